@@ -1,0 +1,35 @@
+* Fenmix testbench fixture
+
+* device under test
+xdut vdd 0 rfp rfn lop lon iref en ifp ifn fenmix
+
+* RF tones from 50 ohm per side
+vrf1p rfp_1 0 sin(0 {a_rf1} 1.9e9)
+vrf2p rfp_2 rfp_1 sin(0 {a_rf2} 1.92e9)
+rrfp rfp_2 rfp 50
+vrf1n rfn_1 0 sin(0 {-a_rf1} 1.9e9)
+vrf2n rfn_2 rfn_1 sin(0 {-a_rf2} 1.92e9)
+rrfn rfn_2 rfn 50
+
+* LO from 50 ohm per side
+vlop lop_1 0 sin(0 {a_lo} 1.8e9)
+rlop lop_1 lop 50
+vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
+rlon lon_1 lon 50
+
+* 10 uA reference with finite compliance
+* The source folds back to zero within about 0.1 V of its own rail, so an open IREF
+* pin draws nothing and settles at a defined voltage. A kit diode clamp in its place
+* stopped the disabled operating point from converging.
+vref ref_rail 0 {vdd}
+biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
+viref iref_src iref 0
+
+* enable driver with a real edge
+ven en_1 0 pulse({en_from} {en_to} {t_en} 1n 1n 1 2)
+ren en_1 en 100
+
+* IF load
+cifp ifp 0 2p
+cifn ifn 0 2p
+rif ifp ifn 1k

@@ -1,0 +1,22 @@
+Fenmix IF offset testbench
+.include spice/fenmix_core.spice
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* LO running, RF sources at zero amplitude
+.param a_rf1=0 a_rf2=0 a_lo=0.4
+.param en_from={vdd} en_to={vdd} t_en=0
+
+.control
+set num_threads=1
+
+* average the differential IF over 36 LO periods after settling
+tran 20p 40n 20n 20p
+let vdiff = v(ifp) - v(ifn)
+meas tran offset_v avg vdiff from=20n to=40n
+let offset_mv = offset_v * 1e3
+echo "offset_mv = $&offset_mv"
+.endc
+.end

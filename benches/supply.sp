@@ -1,0 +1,46 @@
+Fenmix supply testbench
+.include spice/fenmix_core.spice
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* LO running, RF silent
+.param a_rf1=0 a_rf2=0 a_lo=0.4
+.param en_from={vdd} en_to={vdd} t_en=0
+
+.control
+set num_threads=1
+define larger(x, y) (x + y + abs(x - y)) / 2
+
+* enabled: average over 36 LO periods after settling
+tran 20p 30n 10n 20p
+meas tran idd_avg avg i(vdd) from=10n to=30n
+meas tran iref_avg avg i(viref) from=10n to=30n
+let idd_on_ma = (iref_avg - idd_avg) * 1e3
+echo "idd_on_ma = $&idd_on_ma"
+
+* disabled from the start with the LO still running
+alterparam en_from=0
+alterparam en_to=0
+reset
+tran 20p 30n 10n 20p
+meas tran idd_avg avg i(vdd) from=10n to=30n
+meas tran iref_avg avg i(viref) from=10n to=30n
+let idd_off_ua = abs(iref_avg - idd_avg) * 1e6
+echo "idd_off_ua = $&idd_off_ua"
+
+* farther IF output from ground
+let if_off_mv = 1e3 * larger(vecmax(abs(v(ifp))), vecmax(abs(v(ifn))))
+echo "if_off_mv = $&if_off_mv"
+
+* worst gate-drain and gate-source voltage across a quad switch
+let vox_p = larger(vecmax(abs(v(xdut.lop_g) - v(xdut.outp))), vecmax(abs(v(xdut.lop_g) - v(xdut.outn))))
+let vox_n = larger(vecmax(abs(v(xdut.lon_g) - v(xdut.outp))), vecmax(abs(v(xdut.lon_g) - v(xdut.outn))))
+let vox_sp = larger(vecmax(abs(v(xdut.lop_g) - v(xdut.xcore.dp))), vecmax(abs(v(xdut.lop_g) - v(xdut.xcore.dn))))
+let vox_sn = larger(vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dp))), vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dn))))
+let vox_quad_v = larger(larger(vox_p, vox_n), larger(vox_sp, vox_sn))
+echo "vox_quad_v = $&vox_quad_v"
+print vox_quad_v > oxide.txt
+.endc
+.end

@@ -1,0 +1,34 @@
+Fenmix two-tone testbench
+.include spice/fenmix_core.spice
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* source EMF per side for -25 dBm a tone at the pins
+.param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
+.param en_from={vdd} en_to={vdd} t_en=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* settle 40 ns, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
+tran 2p 140n 40n 2p
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata twotone_base.dat vif vrf
+
+* repeat with both tones 3 dB higher
+alterparam a_rf1=18.01m
+alterparam a_rf2=18.01m
+reset
+tran 2p 140n 40n 2p
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata twotone_step.dat vif vrf
+.endc
+.end

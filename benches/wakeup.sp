@@ -1,0 +1,34 @@
+Fenmix wake-up testbench
+.include spice/fenmix_core.spice
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* one tone at -25 dBm, EN rising at 20 ns with a 1 ns edge
+.param a_rf1=12.75m a_rf2=0 a_lo=0.4
+.param en_from=0 en_to={vdd} t_en=20n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* wake from EN low
+tran 20p 1020n 0 20p
+let supply_now = v(vdd)[0]
+set supply = $&supply_now
+linearize v(ifp) v(ifn) v(en)
+let vif = v(ifp) - v(ifn)
+let ven = v(en)
+wrdata wakeup_step.dat vif ven
+
+* reference with EN high from the start
+alterparam en_from=$supply
+reset
+tran 20p 100n 0 20p
+linearize v(ifp) v(ifn)
+let vif = v(ifp) - v(ifn)
+wrdata wakeup_ref.dat vif
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Fenmix mixer tools."""

@@ -1,0 +1,284 @@
+"""Two-tone record extraction."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Tone plan
+PERIOD = 50e-9
+F1 = 1.900e9
+F2 = 1.920e9
+LO = 1.800e9
+IF1 = F1 - LO
+IF2 = F2 - LO
+IM3_LOW = 2 * F1 - F2 - LO
+IM3_HIGH = 2 * F2 - F1 - LO
+
+# Limits
+SOURCE_OHMS = 100.0
+FLOOR_BELOW = 500e6
+FLOOR_MARGIN_DB = 10.0
+IM3_STEP_DB = 9.0
+IM3_STEP_WINDOW_DB = 1.0
+
+COLUMNS = ("time", "vif", "vrf")
+
+# ngspice prints eight significant digits unless numdgt is raised, so a 10 ps
+# step read back near 150 ns carries about 1e-4 of rounding. Allow ten times that.
+STEP_TOLERANCE = 1e-3
+
+
+class TwoToneError(Exception):
+    """A record whose figures cannot be trusted."""
+
+    def __init__(self, path, fault):
+        super().__init__(f"{path}: {fault}")
+        self.path = Path(path)
+        self.fault = fault
+
+
+class RecordError(TwoToneError):
+    """A record file that is missing, garbled, or not a uniform whole-period waveform."""
+
+
+class MeasurementError(TwoToneError):
+    """A record that reads cleanly but fails a check on its tones."""
+
+
+@dataclass
+class Record:
+    """One waveform record, closing end point dropped."""
+
+    path: Path
+    step: float
+    periods: int
+    vif: np.ndarray
+    vrf: np.ndarray
+
+
+@dataclass
+class TwoTone:
+    """Tone amplitudes of one record (V peak) and the figures built on them."""
+
+    path: Path
+    rf1: float
+    rf2: float
+    if1: float
+    if2: float
+    im3_low: float
+    im3_high: float
+    floor: float
+    floor_frequency: float
+
+    @property
+    def pin1_dbm(self):
+        return dbm(self.rf1)
+
+    @property
+    def pin2_dbm(self):
+        return dbm(self.rf2)
+
+    @property
+    def pin_dbm(self):
+        return min(self.pin1_dbm, self.pin2_dbm)
+
+    @property
+    def gain_low_db(self):
+        return db(self.if1 / self.rf1)
+
+    @property
+    def gain_high_db(self):
+        return db(self.if2 / self.rf2)
+
+    @property
+    def gain_db(self):
+        return min(self.gain_low_db, self.gain_high_db)
+
+    @property
+    def iip3_low_dbm(self):
+        return self.pin1_dbm + db(self.if1 / self.im3_low) / 2
+
+    @property
+    def iip3_high_dbm(self):
+        return self.pin2_dbm + db(self.if2 / self.im3_high) / 2
+
+    @property
+    def iip3_dbm(self):
+        return min(self.iip3_low_dbm, self.iip3_high_dbm)
+
+    @property
+    def floor_margin_db(self):
+        weaker = min(self.im3_low, self.im3_high)
+        if self.floor == 0:
+            return math.inf
+        return db(weaker / self.floor)
+
+
+def db(ratio):
+    """Return an amplitude ratio in dB."""
+    return 20 * math.log10(ratio)
+
+
+def dbm(amplitude):
+    """Return the power in dBm of a differential peak amplitude across 100 ohm."""
+    return 10 * math.log10(amplitude**2 / (2 * SOURCE_OHMS) / 1e-3)
+
+
+def read_record(path):
+    """Read one wrdata record (time vif vrf) and return it as a Record."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise RecordError(path, "file not found") from None
+    except UnicodeDecodeError:
+        raise RecordError(path, "holds bytes that are not text") from None
+    except OSError as error:
+        raise RecordError(path, f"cannot be read ({error.strerror})") from None
+
+    # check the file end and header
+    if not text.strip():
+        raise RecordError(path, "is empty")
+    if not text.endswith("\n"):
+        raise RecordError(path, "ends in the middle of a row, the record is truncated")
+    lines = text.splitlines()
+    header = tuple(lines[0].split())
+    if header != COLUMNS:
+        raise RecordError(path, f"header reads '{' '.join(header)}', expected '{' '.join(COLUMNS)}'")
+
+    # parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise RecordError(path, f"line {number} has {len(fields)} columns, expected {len(COLUMNS)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(path, f"line {number} holds a non-numeric value: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise RecordError(path, f"line {number} holds a value that is not finite: {line.strip()}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise RecordError(path, f"holds {len(rows)} rows, too few for a record")
+    time, vif, vrf = np.array(rows).T
+
+    # check the time axis
+    span = time[-1] - time[0]
+    step = span / (len(time) - 1)
+    steps = np.diff(time)
+    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise RecordError(
+            path,
+            f"time step is not uniform ({steps.min() * 1e12:.4g} to {steps.max() * 1e12:.4g} ps), "
+            "the record must be linearized",
+        )
+    periods = round(span / PERIOD)
+    if periods < 1 or abs(span - periods * PERIOD) > STEP_TOLERANCE * step:
+        raise RecordError(
+            path, f"spans {span * 1e9:.4f} ns, not a whole number of {PERIOD * 1e9:.0f} ns periods"
+        )
+    if 2 * F2 * step >= 1:
+        raise RecordError(path, f"step of {step * 1e12:.1f} ps is too coarse for {F2 / 1e9:.3f} GHz")
+
+    # drop the closing point, which repeats the first in phase
+    return Record(path, step, periods, vif[:-1], vrf[:-1])
+
+
+def spectrum(samples, step):
+    """Return (frequencies, peak amplitudes) of a whole-period record, rectangular window."""
+    count = len(samples)
+    amplitudes = 2 * np.abs(np.fft.rfft(samples)) / count
+    amplitudes[0] /= 2
+    if count % 2 == 0:
+        amplitudes[-1] /= 2
+    return np.fft.rfftfreq(count, step), amplitudes
+
+
+def bin_index(count, step, frequency):
+    """Return the FFT bin that holds frequency exactly."""
+    position = frequency * count * step
+    index = round(position)
+    if abs(position - index) > 1e-6 or not 0 <= index <= count // 2:
+        raise ValueError(f"{frequency / 1e6:.3f} MHz falls on no bin of this record")
+    return index
+
+
+def empty_bins(count, step, periods):
+    """Return the indices of the empty IF bins: below 500 MHz and off the 20 MHz grid."""
+    frequencies = np.fft.rfftfreq(count, step)
+    index = np.arange(len(frequencies))
+    return np.flatnonzero((index % periods != 0) & (frequencies < FLOOR_BELOW))
+
+
+def measure(record):
+    """Return the TwoTone of a Record, refusing IM3 within 10 dB of the floor."""
+    if record.periods < 2:
+        raise RecordError(
+            record.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two"
+        )
+    count = len(record.vif)
+    _, rf = spectrum(record.vrf, record.step)
+    frequencies, intermediate = spectrum(record.vif, record.step)
+
+    # read the tone bins
+    def at(amplitudes, frequency):
+        return float(amplitudes[bin_index(count, record.step, frequency)])
+
+    empty = empty_bins(count, record.step, record.periods)
+    loudest = empty[np.argmax(intermediate[empty])]
+    tones = TwoTone(
+        path=record.path,
+        rf1=at(rf, F1),
+        rf2=at(rf, F2),
+        if1=at(intermediate, IF1),
+        if2=at(intermediate, IF2),
+        im3_low=at(intermediate, IM3_LOW),
+        im3_high=at(intermediate, IM3_HIGH),
+        floor=float(intermediate[loudest]),
+        floor_frequency=float(frequencies[loudest]),
+    )
+
+    # refuse a missing tone
+    expected = (
+        ("RF", tones.rf1, F1),
+        ("RF", tones.rf2, F2),
+        ("IF", tones.if1, IF1),
+        ("IF", tones.if2, IF2),
+        ("IM3", tones.im3_low, IM3_LOW),
+        ("IM3", tones.im3_high, IM3_HIGH),
+    )
+    for name, value, frequency in expected:
+        if value <= 0:
+            raise MeasurementError(record.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
+
+    # refuse IM3 near the floor
+    if tones.floor_margin_db < FLOOR_MARGIN_DB:
+        raise MeasurementError(
+            record.path,
+            f"IM3 is only {tones.floor_margin_db:.1f} dB above the floor of the empty IF bins "
+            f"({tones.floor * 1e6:.3g} uV at {tones.floor_frequency / 1e6:.0f} MHz), "
+            f"at least {FLOOR_MARGIN_DB:.0f} dB is needed",
+        )
+    return tones
+
+
+def im3_step_db(base, step):
+    """Return the IM3 rise in dB from the base to the step run, as (lower, upper)."""
+    return db(step.im3_low / base.im3_low), db(step.im3_high / base.im3_high)
+
+
+def check_im3_step(base, step):
+    """Return the IM3 rise farther from 9 dB, refusing either side outside 9 +/- 1 dB."""
+    rises = im3_step_db(base, step)
+    sides = (("lower", IM3_LOW), ("upper", IM3_HIGH))
+    for (side, frequency), rise in zip(sides, rises):
+        if abs(rise - IM3_STEP_DB) > IM3_STEP_WINDOW_DB:
+            raise MeasurementError(
+                step.path,
+                f"{side} IM3 ({frequency / 1e6:.0f} MHz) rises {rise:.2f} dB over {base.path.name}, "
+                f"outside {IM3_STEP_DB:.0f} +/- {IM3_STEP_WINDOW_DB:.0f} dB for the 3 dB step",
+            )
+    return max(rises, key=lambda rise: abs(rise - IM3_STEP_DB))

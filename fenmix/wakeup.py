@@ -1,0 +1,102 @@
+"""Wake-up time from the wake-up testbench records."""
+import os
+import sys
+
+import numpy as np
+
+IF_HZ = 100e6
+WINDOW_S = 10e-9
+HOP_S = 1e-9
+SETTLED_TAIL_S = 100e-9
+TOLERANCE_DB = 1.0
+
+
+class WakeupError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata record with a header line into named columns."""
+    if not os.path.isfile(path):
+        raise WakeupError(f"{path}: record is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[: len(names) + 1] != ["time", *names]:
+            raise WakeupError(f"{path}: header {header} is not time {' '.join(names)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WakeupError(f"{path}: unreadable row ({error})") from None
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
+        raise WakeupError(f"{path}: expected {len(names) + 1} columns and rows of data")
+    step = np.diff(data[:, 0])
+    if np.ptp(step) > 1e-3 * step.mean():
+        raise WakeupError(f"{path}: time step is not uniform")
+    return data[:, 0], [data[:, k + 1] for k in range(len(names))]
+
+
+def tone_amplitude(time, signal, frequency):
+    """Peak amplitude of one tone over a record of whole periods."""
+    phasor = np.exp(-2j * np.pi * frequency * time)
+    return 2 * abs(np.mean(signal * phasor))
+
+
+def envelope(time, signal):
+    """IF amplitude in sliding windows of one IF period, stamped at each window's end."""
+    step = time[1] - time[0]
+    width = int(round(WINDOW_S / step))
+    hop = int(round(HOP_S / step))
+    ends, levels = [], []
+    for start in range(0, len(time) - width + 1, hop):
+        window = slice(start, start + width)
+        levels.append(tone_amplitude(time[window], signal[window], IF_HZ))
+        ends.append(time[start + width - 1] + step)
+    return np.array(ends), np.array(levels)
+
+
+def edge_time(time, enable):
+    """Time at which the enable pin crosses half of its final level."""
+    half = 0.5 * (enable[0] + enable[-1])
+    above = np.nonzero(enable > half)[0]
+    if enable[-1] - enable[0] < 0.5 or len(above) == 0:
+        raise WakeupError("enable never rises in the wake-up record")
+    k = above[0]
+    return time[k - 1] + (half - enable[k - 1]) / (enable[k] - enable[k - 1]) * (time[k] - time[k - 1])
+
+
+def final_amplitude(time, signal):
+    """IF amplitude over the last 50 ns of the record with EN high from the start."""
+    tail = time >= time[-1] - 50e-9
+    return tone_amplitude(time[tail][:-1], signal[tail][:-1], IF_HZ)
+
+
+def wake_time(step_path, reference_path):
+    time, (vif, enable) = read_columns(step_path, ["vif", "ven"])
+    ref_time, (ref_vif,) = read_columns(reference_path, ["vif"])
+    final = final_amplitude(ref_time, ref_vif)
+    if final <= 0:
+        raise WakeupError(f"{reference_path}: no IF tone")
+    ends, levels = envelope(time, vif)
+    error_db = np.abs(20 * np.log10(np.maximum(levels, 1e-30) / final))
+    outside = np.nonzero(error_db > TOLERANCE_DB)[0]
+    settled = outside[-1] + 1 if len(outside) else 0
+    if settled >= len(ends) or ends[settled] > ends[-1] - SETTLED_TAIL_S:
+        raise WakeupError(f"{step_path}: IF amplitude is not within 1 dB of final for the last 100 ns")
+    settled_from = ends[settled]
+    return settled_from - edge_time(time, enable), final
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        wake_s, final = wake_time(os.path.join(run_dir, "wakeup_step.dat"), os.path.join(run_dir, "wakeup_ref.dat"))
+    except WakeupError as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        return 1
+    print(f"wake_ns = {wake_s * 1e9:.2f}")
+    print(f"if_final_mv = {final * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

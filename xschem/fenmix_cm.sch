@@ -1,0 +1,104 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Coupling and common-mode network} -400 -300 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=RFP}
+C {ipin.sym} -400 -140 0 0 {name=p4 lab=RFN}
+C {ipin.sym} -400 -120 0 0 {name=p5 lab=LOP}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=LON}
+C {opin.sym} -400 -80 0 0 {name=p7 lab=RFP_G}
+C {opin.sym} -400 -60 0 0 {name=p8 lab=RFN_G}
+C {opin.sym} -400 -40 0 0 {name=p9 lab=LOP_G}
+C {opin.sym} -400 -20 0 0 {name=p10 lab=LON_G}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=ICM}
+C {ipin.sym} -400 20 0 0 {name=p12 lab=EN}
+C {ipin.sym} -400 40 0 0 {name=p13 lab=ENB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=4 spiceprefix=X}
+T {4 pF, over 30 times the pair gate} 40 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFP_G}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=4 spiceprefix=X}
+T {4 pF, over 30 times the pair gate} 300 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=RFN_G}
+C {lab_pin.sym} 260 30 0 1 {name=l4 lab=RFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
+T {2 pF LO coupling} 560 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=LOP_G}
+C {lab_pin.sym} 520 30 0 1 {name=l6 lab=LOP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
+T {2 pF LO coupling} 820 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=LON_G}
+C {lab_pin.sym} 780 30 0 1 {name=l8 lab=LON}
+C {sky130_fd_pr/res_high_po.sym} 0 -220 0 0 {name=R1 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+T {5 kohm gate feed} 40 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -250 0 1 {name=l9 lab=RF_CM}
+C {lab_pin.sym} 0 -190 0 1 {name=l10 lab=RFP_G}
+C {lab_pin.sym} -20 -220 0 0 {name=l11 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 260 -220 0 0 {name=R2 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+T {5 kohm gate feed} 300 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -250 0 1 {name=l12 lab=RF_CM}
+C {lab_pin.sym} 260 -190 0 1 {name=l13 lab=RFN_G}
+C {lab_pin.sym} 240 -220 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 520 -220 0 0 {name=R3 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+T {5 kohm gate feed} 560 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -250 0 1 {name=l15 lab=LO_CM}
+C {lab_pin.sym} 520 -190 0 1 {name=l16 lab=LOP_G}
+C {lab_pin.sym} 500 -220 0 0 {name=l17 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 780 -220 0 0 {name=R4 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+T {5 kohm gate feed} 820 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -250 0 1 {name=l18 lab=LO_CM}
+C {lab_pin.sym} 780 -190 0 1 {name=l19 lab=LON_G}
+C {lab_pin.sym} 760 -220 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -60 0 0 {name=R5 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+T {1 kohm, 0.2 V shift at 200 uA} 1140 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -90 0 1 {name=l21 lab=ICM}
+C {lab_pin.sym} 1100 -30 0 1 {name=l22 lab=RF_CM}
+C {lab_pin.sym} 1080 -60 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 160 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {a fifth of one pair device at a fifth of its current} 1120 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 130 0 1 {name=l24 lab=RF_CM}
+C {lab_pin.sym} 1060 160 0 0 {name=l25 lab=RF_CM}
+C {lab_pin.sym} 1100 190 0 1 {name=l26 lab=REPS}
+C {lab_pin.sym} 1100 160 0 1 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 380 0 0 {name=R6 W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
+T {one Rs unit, five times Rs at a fifth of the current} 1140 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 350 0 1 {name=l28 lab=REPS}
+C {lab_pin.sym} 1100 410 0 1 {name=l29 lab=HEAD}
+C {lab_pin.sym} 1080 380 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {saturated on RF_CM, its drop follows the tail Vdsat} 1120 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 570 0 1 {name=l31 lab=HEAD}
+C {lab_pin.sym} 1060 600 0 0 {name=l32 lab=RF_CM}
+C {lab_pin.sym} 1100 630 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1100 600 0 1 {name=l34 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -280 0 0 {name=M3 L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {opens the stack, carries no DC, L 0.35 for leakage} 1120 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -310 0 1 {name=l35 lab=ICM}
+C {lab_pin.sym} 1060 -280 0 0 {name=l36 lab=ENB}
+C {lab_pin.sym} 1100 -250 0 1 {name=l37 lab=LO_CM}
+C {lab_pin.sym} 1100 -280 0 1 {name=l38 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -500 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down pull-up} 1120 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -530 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1060 -500 0 0 {name=l40 lab=EN}
+C {lab_pin.sym} 1100 -470 0 1 {name=l41 lab=LO_CM}
+C {lab_pin.sym} 1100 -500 0 1 {name=l42 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 160 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down pull-down} 1380 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1360 130 0 1 {name=l43 lab=RF_CM}
+C {lab_pin.sym} 1320 160 0 0 {name=l44 lab=ENB}
+C {lab_pin.sym} 1360 190 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1360 160 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 380 0 0 {name=C5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {1 pF decoupling} 1380 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 350 0 1 {name=l47 lab=RF_CM}
+C {lab_pin.sym} 1340 410 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -280 0 0 {name=C6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {1 pF decoupling} 1380 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 -310 0 1 {name=l49 lab=LO_CM}
+C {lab_pin.sym} 1340 -250 0 1 {name=l50 lab=VSS}

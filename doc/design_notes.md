@@ -1,0 +1,175 @@
+# Fenmix design notes
+
+These notes keep what was run while the first transistor circuit was sized, what was seen, and each design failure with its cause and fix. Every figure here comes from the schematic (xschem leaf netlists with the hand-written upper levels) unless it says otherwise. Nothing here is from an extracted layout, because the core is not drawn yet.
+
+## Transconductor at 1.9 GHz
+
+The pair, its degeneration and the coil were sized from `make char-gm_rf`, which runs `char/gm_rf.sp` at tt, slow and fast. The deck drives fenmix_cm and fenmix_gm with their two coils (L with a series loss of omega L / 10) from 50 ohm per side, holds DP and DN at 0.58 V with ideal sources as a quad-like load, biases through fenmix_bias from a 10 uA testbench reference, and reads the differential drain current. Small-signal figures come from an AC run at 1.9 GHz, and IIP3 from a two-tone transient (1.900 and 1.920 GHz, -25 dBm each at the pins) with the IM3 of the drain current at 1.880 and 1.940 GHz.
+
+| Corner | gm/Id (1/V) | DC degeneration, Rs + coil loss (ohm) | abs(1 + gm Zs) | Gm from the pins (mS) | Coupling divider (dB) | IM3 of the drain current (dBc) | IM3 above the floor (dB) | IIP3 at the pins (dBm) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 17.7 | 47.2 | 2.22 | 6.79 | -0.23 | -67.2 | 69.7 | +8.61 |
+| slow | 20.9 | 51.6 | 2.46 | 6.77 | -0.20 | -67.7 | 63.6 | +8.83 |
+| fast | 15.5 | 42.5 | 2.04 | 6.84 | -0.27 | -66.6 | 78.3 | +8.31 |
+
+These are the final sizes (pair 150 um, Rs of five 5.73 x 2.2 um units in parallel, 6.5 nH coils), run with the kit's ngspice start-up file as sign-off runs. The transconductor alone has 5 dB more IIP3 than the whole mixer (see below), so the quad and the buffer set the mixer's linearity, not the pair.
+
+The sizes were chosen from a sweep of pair width, Rs and L at slow and fast, made with scratch copies of the same deck. The sweep ran before the headroom element of the replica stack was changed (see the failures below), so its TAIL was 25 to 60 mV higher than in the final cells. It also ran without the kit's ngspice start-up file (see the failures below), so only its differences are used, not its absolute values.
+
+| Pair W (um) | Rs (ohm) | L (nH) | Gm at fast (mS) | IIP3 fast / slow (dBm) |
+| --- | --- | --- | --- | --- |
+| 60 | 40 | 4.5 | 6.70 | 7.36 / 8.12 |
+| 60 | 40 | 3.5 | 7.03 | 6.70 / 7.35 |
+| 60 | 25 | 4.5 | 7.43 | 6.32 / 6.53 |
+| 60 | 30 | 3.5 | 7.61 | 5.88 / 6.13 |
+| 80 | 40 | 4.5 | 7.09 | 7.05 / 7.73 |
+| 80 | 30 | 4.5 | 7.64 | 6.26 / 6.57 |
+| 100 | 40 | 4.5 | 7.35 | 6.91 / 7.53 |
+| 100 | 30 | 4.5 | 7.94 | 6.08 / 6.34 |
+| 80 | 30 | 5.5 | 7.16 | 7.21 / 7.64 |
+| 100 | 35 | 4.5 | 7.64 | 6.51 / 6.95 |
+| 120 | 40 | 4.5 | 7.54 | 6.86 / 7.43 |
+| 100 | 40 | 4.0 | 7.56 | 6.47 / 7.04 |
+| 150 | 40 | 4.5 | 7.75 | 6.88 / 7.38 |
+| 120 | 35 | 4.5 | 7.84 | 6.44 / 6.84 |
+
+The 60 um pair of the plan's first cut gives too little Gm at fast for the gain row. A 150 um pair (30 fingers of 5 um) with Rs of 40 ohm and 4.5 nH keeps the transconductor IIP3 near +7 dBm at both corners with the most Gm at fast. At that size the pair sits at gm/Id of 15.5 to 21.8 per volt over the corners, above the plan's 12 to 16.
+
+### Coil and the IIP3 row
+
+The coil was set in the whole mixer, because the quad and the buffer add most of its IM3. Each attempt below is one run of the two-tone testbench (`signoff sim signoff/fenmix.toml twotone`, or the same deck from a scratch copy where it says so) on the schematic.
+
+| Attempt | Change | Gain at fast (dB) | IIP3 at slow (dBm) | Result |
+| --- | --- | --- | --- | --- |
+| 1 | 4.5 nH, no load filter, p-well diodes out (scratch copy, plain start-up) | 3.58 | +2.29 | IIP3 row missed |
+| 2 | 4.5 nH with the 0.5 pF load filter caps (scratch copy at tt only, plain start-up) | | +3.94 at tt against +3.41 without the caps | buffer IM3 reduced |
+| 3 | 6 nH with the filter caps (sign-off run) | 2.76 | +3.31 | both rows met, 0.31 dB of IIP3 margin |
+| 4 | 6.5 nH (scratch copy with the kit start-up) | 2.50 | +3.65 | both rows met, margins balanced |
+| 5 | 7 nH (scratch copy with the kit start-up) | 2.23 | +3.98 | gain margin too thin |
+
+The design keeps 6.5 nH, which leaves about 0.5 dB of gain at fast and 0.65 dB of IIP3 at slow. Both margins are thin, and the drawn core's parasitics will cost gain.
+
+## Bias and common modes
+
+`make char-bias_op` runs fenmix_bias, fenmix_cm and fenmix_gm with their coils, drains held at 0.58 V, from the 10 uA testbench reference, then again with EN low, then through an EN edge of 1 ns.
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Tail current (mA) | 1.90 | 1.81 | 1.97 |
+| ICM (uA) | 189 | 178 | 197 |
+| RF_CM (V) | 0.953 | 0.998 | 0.912 |
+| LO_CM (V) | 1.145 | 1.197 | 1.089 |
+| LO_CM - RF_CM (V) | 0.192 | 0.199 | 0.177 |
+| TAIL (V) | 0.215 | 0.187 | 0.244 |
+| Tail Vdsat (V) | 0.165 | 0.129 | 0.196 |
+| Least saturation margin in these three cells (mV) | 50 | 58 | 48 |
+| Disabled current, VDD, IREF and drains (uA) | 2.5e-5 | 2.8e-5 | 4.0e-4 |
+| Tail current within 2% after EN (ns) | 101 | 128 | 76 |
+| RF gates within 5 mV after EN (ns) | 151 | 186 | 118 |
+
+With the kit's start-up file the mirror gives 5% less tail current than the plain mode did (2.00 mA at tt), because it bins the multi-finger devices by finger width.
+
+The headroom element under the replica is a saturated nfet_01v8 (4/0.15) whose gate is on RF_CM, so TAIL follows the tail's own Vdsat and its margin stays near 60 mV at every corner (the design review's R10).
+
+## Quad, loads and buffer
+
+`make char-quad_conv`, `char-quad_headroom`, `char-buffer_gain`, `char-buffer_off`, `char-load_res` and `char-core_conv` exercise these cells with stand-ins for the others: ideal 1 mA sources with an RF current on top in place of the pair, LO through 2 pF and 5 kohm to an ideal LO_CM of 1.3 V, and 2-finger diodes for NB_TAIL and NB_BUF.
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| DP at LO crossover (V) | 0.567 | 0.500 | 0.632 |
+| OUTP, OUTN (V) | 1.336 | 1.107 | 1.571 |
+| IFP, IFN (V) | 0.610 | 0.330 | 0.886 |
+| Load resistance (ohm) | 464 | 513 | 409 |
+| RF current to differential IF at 100 MHz (ohm) | 237 | 264 | 207 |
+| Switching efficiency against (2/pi) RL | 0.934 | 0.932 | 0.932 |
+| LO divider into the quad gates (dB) | -0.72 | -0.63 | -0.83 |
+| Buffer gain into 2 pF and 1 kohm (dB) | -1.29 | -1.24 | -1.37 |
+| Follower gm (mS) | 15.4 | 17.0 | 14.2 |
+| Least Vds - Vdsat with a two-tone, switch / follower / sink (mV) | 279 / 870 / 391 | 140 / 916 / 141 | 430 / 785 / 644 |
+| Disabled supply current of these cells (uA) | 0.015 | 0.068 | 2.9e-6 |
+| Whole core with the real fenmix_gm and ideal common modes, pins to IF (dB) | 4.01 | 4.94 | 2.81 |
+
+The buffer loses 1.2 to 1.4 dB against the plan's 1.0 dB. It is limited by the follower gm against the 2 mS per side of the load, and a wider follower gains only about 0.1 dB. The quad's gates add about 155 fF to each LO net, which costs 0.6 to 0.8 dB of LO amplitude.
+
+## Whole mixer
+
+The sign-off testbenches run the whole mixer, every block as transistors. One `signoff run signoff/fenmix.toml` gives:
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Conversion gain (dB) | 3.62 | 4.49 | 2.50 |
+| IIP3 (dBm) | +4.90 | +3.65 | +5.77 |
+| Each tone at the pins (dBm) | -25.19 | -25.17 | -25.22 |
+| IM3 rise for the 3 dB step (dB) | 9.17 | 9.14 | 9.19 |
+| IM3 above the off-grid floor (dB) | 22.2 | 23.8 | 21.5 |
+| IIP3 from the step run (dBm) | +4.81 | +3.58 | +5.67 |
+| Enabled supply current (mA) | 4.31 | 4.04 | 4.52 |
+| Disabled supply current, VDD and IREF pins (uA) | 0.079 | 0.232 | 0.190 |
+| IF outputs with EN low (mV) | 0.10 | 0.12 | 0.16 |
+| Worst quad oxide voltage with EN low and the LO running (V) | 0.50 | 0.65 | 0.44 |
+| Wake-up (ns) | 57.5 | 76.5 | 41.5 |
+| IF offset, mean and sigma over 30 samples (mV) | 0.77, 2.2 | 0.80, 2.4 | |
+| IF offset, \|mean\| + 3 sigma (mV) | 7.4 | 8.05 | |
+| Least Vds - Vdsat over one LO period (mV) | | 50.2 (tail) | 37.5 (tail) |
+
+The headroom figure at fast comes from `signoff sim signoff/fenmix.toml headroom --corner fast`, run while sizing (the design review's R10). At slow the tightest devices are the tail (50 mV), the replica's headroom nfet (75 mV) and the pair (120 mV). At fast they are the tail (37 mV), the pair (70 mV) and the headroom nfet (87 mV).
+
+## Simulation accuracy of the two-tone testbench
+
+The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors well under a microvolt in the IM3 bins. The two-tone deck was run from scratch copies in several forms before the settings were fixed. Each line is one run at tt of the whole mixer at the time (4.5 nH, before the load filter caps), both records. These runs were made without the kit's ngspice start-up file, which the failures below explain. The comparison between settings holds, and the settings were checked again with the start-up file by the tolerance run below and by sign-off itself.
+
+| Settings | Well diodes | IF IM3 at 80 / 140 MHz (uV) | Off-grid floor, largest (uV) | IM3 step (dB) |
+| --- | --- | --- | --- | --- |
+| trap, reltol 1e-3, 10 ps | yes | 51 / 32 | 24 | 6.7 / 10.3 |
+| trap, reltol 1e-3, 2 ps | yes | 95 / 94 | 12 | 7.4 / 7.9 |
+| trap, reltol 1e-3, 1 ps | yes | 79 / 51 | 7.6 | 6.8 / 8.6 |
+| trap, reltol 2e-4, 2 ps | yes | 93 / 93 | 12 | 7.5 / 8.1 |
+| gear, reltol 1e-3, 2 ps | yes | 60 / 25 | 9.6 | 7.9 / 14.2 |
+| trap, chgtol 1e-18, 2 ps | yes | 93 / 95 | 10 | 7.6 / 8.0 |
+| trap, reltol 1e-3, 2 ps | no | 60.1 / 60.8 | 3.3 | 9.2 / 9.2 |
+| trap, reltol 1e-3, 1 ps | no | 60.1 / 60.8 | 3.3 | 9.2 / 9.1 |
+| trap, reltol 1e-3, 2 ps, pw2dn with rs = 0 (a local model copy) | yes | 60.2 / 60.9 | 3.3 | 9.2 / 9.2 |
+
+At the same time the core output (OUTP - OUTN) read 55 to 60 uV of IM3 with a step of 8.7 to 9.2 dB in every run, so the error sat in the buffer. Removing the p-well diodes, or only their series resistance in a local copy of the kit model, made 1 ps and 2 ps agree to 0.1 uV. The testbench therefore runs trap at reltol 1e-3 with a 2 ps maximum step. At reltol 1e-4 and a 10 ps step the runs either stopped with 'timestep too small' at the first time point or had not reached 3 ns after 10 minutes.
+
+`make twotone-tolerance` runs the two-tone deck at tt twice, as it is and with reltol and the maximum step halved, and compares the IM3 of the base records:
+
+| Run | reltol | Maximum step | IM3 at 80 MHz (dBV) | IM3 at 140 MHz (dBV) | IIP3 (dBm) |
+| --- | --- | --- | --- | --- | --- |
+| as in the testbench | 1e-3 | 2 ps | -88.66 | -88.75 | +4.90 |
+| halved | 5e-4 | 1 ps | -88.66 | -88.74 | +4.90 |
+
+IM3 moves by 0.008 dB at most, against the 0.5 dB that the plan allows.
+
+## Design failures
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| Transients of the whole mixer stopped with "timestep too small" at internal source nodes (first at the IF pull-downs). | The schematic default nrd = nrs = 0.29 / W puts a few fF behind tens of ohms at every small device, a node far stiffer than the 2 ps step. | nrd = nrs = 0 on every MOSFET. The diffusion resistance of these multi-finger devices is a few ohms and comes back with the extracted layout. |
+| The disabled operating point did not converge. | The testbench's IREF source was clamped to its rail by a kit diode, which took the whole 10 uA the moment the pin opened. | The testbench reference is a 10 uA source that folds back to zero within about 0.1 V of its own rail (a tanh compliance), so an open pin draws nothing. |
+| IM3 at the IF moved by up to 10 dB between time steps, and the IM3 step read 6.7 to 14 dB. | The series-resistance node of the kit's p-well to deep n-well diode (pw2dn) at each IF pin, about 0.1 ps against a 2 ps step. | The two pw2dn diodes are left out of fenmix_buffer. Each is about 25 fF against the 2 pF IF load, so gain moves by under 0.01 dB. The deep n-well to substrate diodes stay, between VDD and VSS. |
+| With the diodes out, IIP3 at the IF sat 1.1 dB below the core's. | The common node of the quad rises about 0.3 V at every LO peak, and the current that charges it puts about 150 mV peak to peak at twice the LO on OUTP and OUTN. The followers, which drive 2 pF, then swing between 0.4 and 2.3 mA. | A 0.5 pF MIM cap from each of OUTP and OUTN to VSS in fenmix_load (a pole near 680 MHz), which gave 0.5 dB of IIP3 at tt for 0.1 dB of gain. |
+| IIP3 of +2.3 dBm at slow with the 4.5 nH coils (without the filter caps). | The pair's degeneration left too little margin once the quad and buffer added their IM3. | 6.5 nH coils, for +3.65 dBm at slow and 2.50 dB of gain at fast (the attempts are in the table above). |
+| The tail gave 1.84 mA at a Vds of 0.25 V with 40 fingers. | Output conductance of the L = 0.5 um tail. | 44 fingers, 22 times the bias diode. |
+| The tail carried 0.59 mA at slow. | An nfet_01v8 IREF series switch with Vgs 0.88 V and Vsb 0.74 V does not conduct at slow. | An nfet_01v8_lvt switch, 4/0.5. |
+| 0.88 uA disabled current at fast from the LO_CM pull-up alone. | A pfet_01v8 at L = 0.15 um leaks about 0.9 uA per 20 um at ff, 85 C, 1.98 V. | The stack switch is 40/0.35 and the buffer headers are 60/0.35. |
+| The first headroom element of the replica stack (a triode nfet) sat at -0.8 mV of saturation margin at slow. | A triode device cannot hold the specification's saturation at slow. | A saturated nfet_01v8 4/0.15 with its gate on RF_CM. |
+| `ac lin 2 1.90e9 1.92e9` gave a single point in ngspice 45 and the characterisation transient then stalled. | Unclear. | `ac lin 3 1.88e9 1.92e9`. |
+| The offset testbench measured nothing. | `meas ... avg v(ifp, ifn)` is not valid measure syntax. | The difference is taken with `let` first. |
+| Characterisation decks and scratch copies read 0.3 dB more gain and up to 0.7 dB more IIP3 than sign-off for the same netlist. | They ran without the kit's ngspice start-up file (`set ngbehavior=hsa`), whose binning of multi-finger devices gives about 10% less drain current in a 30-finger pair at a fixed Vgs. | scripts/char.sh and the tolerance script copy the kit's start-up file into each run folder, and every characterisation figure above was made again with it. |
+| The oxide goal reads no figure. | A [[goal]] is given only the row figures, not the supply testbench's vox_quad_v. | The testbench's post script refuses a disabled run above 1.98 V, and the goal stands in signoff/pending with a tool: reason. |
+
+## CPU time
+
+Each figure is the wall time of one single-threaded ngspice run, read from its run folder, during one `signoff run signoff/fenmix.toml` that kept all 8 cores busy. It is close to the CPU time of the run.
+
+| Testbench | tt (s) | slow (s) | fast (s) |
+| --- | --- | --- | --- |
+| twotone (both records) | 53 | 56 | 52 |
+| supply (both runs) | 3 | 3 | 2 |
+| wakeup (both runs) | 30 | 28 | 26 |
+| offset, each of 30 samples | 1 to 2 | 1 to 2 | |
+| headroom | | 8 | |
+
+The whole sign-off run, with the planted fault's three supply runs, took 63 s of wall time and 358 s of user time on 8 cores. `make char-gm_rf` takes about 50 s for the three corners and `make char-bias_op` about 5 s.
