@@ -131,7 +131,7 @@ The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors 
 | trap, reltol 1e-3, 1 ps | no | 60.1 / 60.8 | 3.3 | 9.2 / 9.1 |
 | trap, reltol 1e-3, 2 ps, pw2dn with rs = 0 (a local model copy) | yes | 60.2 / 60.9 | 3.3 | 9.2 / 9.2 |
 
-At the same time the core output (OUTP - OUTN) read 55 to 60 uV of IM3 with a step of 8.7 to 9.2 dB in every run, so the error sat in the buffer. Removing the p-well diodes, or only their series resistance in a local copy of the kit model, made 1 ps and 2 ps agree to 0.1 uV. The testbench therefore runs trap at reltol 1e-3 with a 2 ps maximum step. The floor that the extraction compares IM3 with is the largest off-grid bin below 500 MHz, because every bin on the 20 MHz grid holds some product of the tones and the LO. An error that repeats every 50 ns lands on the grid and is not seen by that floor, so the 3 dB step check and the tolerance run below are what catch it. At reltol 1e-4 and a 10 ps step the runs either stopped with 'timestep too small' at the first time point or had not reached 3 ns after 10 minutes.
+At the same time the core output (OUTP - OUTN) read 55 to 60 uV of IM3 with a step of 8.7 to 9.2 dB in every run, so the error sat in the buffer. Removing the p-well diodes, or only their series resistance in a local copy of the kit model, made 1 ps and 2 ps agree to 0.1 uV. The testbench therefore runs trap at reltol 1e-3 with a 2 ps maximum step. At reltol 1e-4 and a 10 ps step the runs either stopped with 'timestep too small' at the first time point or had not reached 3 ns after 10 minutes. The floor that the extraction compares IM3 with is the largest off-grid bin below 500 MHz, because every bin on the 20 MHz grid holds some product of the tones and the LO. An error that repeats every 50 ns lands on the grid and is not seen by that floor, so the 3 dB step check and the tolerance run below are what catch it.
 
 `make twotone-tolerance` runs the two-tone deck at tt twice, as it is and with reltol and the maximum step halved, and compares the IM3 of the base records:
 
