@@ -41,6 +41,5 @@ let vox_sp = larger(vecmax(abs(v(xdut.lop_g) - v(xdut.xcore.dp))), vecmax(abs(v(
 let vox_sn = larger(vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dp))), vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dn))))
 let vox_quad_v = larger(larger(vox_p, vox_n), larger(vox_sp, vox_sn))
 echo "vox_quad_v = $&vox_quad_v"
-print vox_quad_v > oxide.txt
 .endc
 .end

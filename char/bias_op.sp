@@ -1,5 +1,5 @@
 Fenmix bias and common-mode operating point
-.param lcoil=6.5n
+.param lcoil=8.75n
 .param rcoil={2*3.14159265*1.9e9*lcoil/10}
 .param vdrain=0.58
 
@@ -12,7 +12,7 @@ biref rail irefsrc i=10u*tanh((v(rail)-v(irefsrc))/0.05)
 vmeter irefsrc iref 0
 
 * blocks
-xbias vdd 0 iref en enb nb_tail nb_buf icm fenmix_bias
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
 xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm
 xgm 0 rfp_g rfn_g dp dn degp degn tail nb_tail fenmix_gm
 
@@ -63,10 +63,14 @@ let head_v = v(xcm.head)
 let nb_tail = v(nb_tail)
 let nb_buf = v(nb_buf)
 let pg = v(xbias.pg)
+let pb_load_v = v(pb_load)
+let inject_diode_ua = abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let inject_diode_gm_id = @m.xbias.xm17.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[id])
 let icm_vsd = v(vdd) - v(icm)
 let icm_margin_mv = (v(vdd) - v(icm) - abs(@m.xbias.xm9.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 print itail_ma ipair_p_ma ipair_n_ma idd_ma supply_ma iref_ua icm_ua tail_diode_ua buf_diode_ua isink_ma rf_cm lo_cm lo_shift tail_v tail_vdsat
 + tail_margin_mv pair_margin_mv pair_gm_id head_v nb_tail nb_buf pg icm_vsd icm_margin_mv
++ pb_load_v inject_diode_ua inject_diode_gm_id
 
 * find the least saturation margin of the biased devices
 let sat_bias_m4 = (abs(@m.xbias.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xm4.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
@@ -77,6 +81,8 @@ let sat_bias_m8 = (abs(@m.xbias.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbia
 let sat_bias_m9 = (abs(@m.xbias.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm9.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let sat_bias_m10 = (abs(@m.xbias.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xm10.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let sat_bias_m11 = (abs(@m.xbias.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xm11.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_bias_m16 = (abs(@m.xbias.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xm16.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_bias_m17 = (abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let sat_cm_m1 = (abs(@m.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcm.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 let sat_cm_m2 = (abs(@m.xcm.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcm.xm2.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let sat_gm_m1 = (abs(@m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
@@ -90,17 +96,19 @@ let sat_min_mv = (sat_min_mv + sat_bias_m8 - abs(sat_min_mv - sat_bias_m8)) / 2
 let sat_min_mv = (sat_min_mv + sat_bias_m9 - abs(sat_min_mv - sat_bias_m9)) / 2
 let sat_min_mv = (sat_min_mv + sat_bias_m10 - abs(sat_min_mv - sat_bias_m10)) / 2
 let sat_min_mv = (sat_min_mv + sat_bias_m11 - abs(sat_min_mv - sat_bias_m11)) / 2
+let sat_min_mv = (sat_min_mv + sat_bias_m16 - abs(sat_min_mv - sat_bias_m16)) / 2
+let sat_min_mv = (sat_min_mv + sat_bias_m17 - abs(sat_min_mv - sat_bias_m17)) / 2
 let sat_min_mv = (sat_min_mv + sat_cm_m1 - abs(sat_min_mv - sat_cm_m1)) / 2
 let sat_min_mv = (sat_min_mv + sat_cm_m2 - abs(sat_min_mv - sat_cm_m2)) / 2
 let sat_min_mv = (sat_min_mv + sat_gm_m1 - abs(sat_min_mv - sat_gm_m1)) / 2
 let sat_min_mv = (sat_min_mv + sat_gm_m2 - abs(sat_min_mv - sat_gm_m2)) / 2
 let sat_min_mv = (sat_min_mv + sat_gm_m3 - abs(sat_min_mv - sat_gm_m3)) / 2
 print sat_bias_m4 sat_bias_m5 sat_bias_m6 sat_bias_m7 sat_bias_m8 sat_bias_m9 sat_bias_m10
-print sat_bias_m11 sat_cm_m1 sat_cm_m2 sat_gm_m1 sat_gm_m2 sat_gm_m3 sat_min_mv
+print sat_bias_m11 sat_bias_m16 sat_bias_m17 sat_cm_m1 sat_cm_m2 sat_gm_m1 sat_gm_m2 sat_gm_m3 sat_min_mv
 
 * drop enable at 50 ns and raise it again at 1050 ns
 save vvdd#branch vmeter#branch vdp#branch vdn#branch vsink#branch xcm.rf_cm xcm.lo_cm rfp_g lop_g nb_tail nb_buf
-+ xbias.pg iref tail
++ xbias.pg pb_load iref tail
 tran 0.5n 2050n
 
 * measure the disabled currents and rails
@@ -113,6 +121,7 @@ meas tran lo_gate_off find lop_g at=1000n
 meas tran nb_tail_off find nb_tail at=1000n
 meas tran nb_buf_off find nb_buf at=1000n
 meas tran pg_off find xbias.pg at=1000n
+meas tran pb_load_off find pb_load at=1000n
 meas tran iref_pin_off find iref at=1000n
 let idd_off_ua = abs(idd_off_avg) * 1e6
 let iref_off_ua = abs(iref_off_avg) * 1e6

@@ -4,11 +4,15 @@
 vdd VDD 0 {vdd}
 
 * loads with the quad stand-in, 1 mA a side and a differential test current
-xl VDD 0 OUTP OUTN fenmix_load
+* injector bias, the diode of fenmix_bias at 100 uA
+ipb PB_LOAD 0 100u
+xmpb PB_LOAD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=270 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+xl VDD 0 OUTP OUTN PB_LOAD fenmix_load
 ioutp OUTP 0 dc 1m ac 1m 0
 ioutn OUTN 0 dc 1m ac 1m 180
-coutp OUTP 0 30f
-coutn OUTN 0 30f
+coutp OUTP 0 40f
+coutn OUTN 0 40f
 
 * buffer bias, 2-finger diode at 100 uA
 inb 0 NB_BUF 100u

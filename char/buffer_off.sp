@@ -9,6 +9,7 @@ vdd VDD 0 {vdd}
 venb ENB 0 {vdd}
 vnb NB_BUF 0 0
 vlocm lo_cm 0 {vdd}
+* the injector gate line is pulled to VDD
 
 * LO from 50 ohm through the coupling caps and gate resistors
 vlop lop_source 0 dc 0 sin(0 {lo_peak} 1.8e9 0 0 0)
@@ -21,10 +22,10 @@ xrbp LOP_G lo_cm 0 sky130_fd_pr__res_high_po W=0.69 L=9.5 mult=1 m=1
 xrbn LON_G lo_cm 0 sky130_fd_pr__res_high_po W=0.69 L=9.5 mult=1 m=1
 
 * core wire loads, as in fenmix_core; DP and DN are left open because the tail is off
-cdp DP 0 15f
-cdn DN 0 15f
-coutp OUTP 0 30f
-coutn OUTN 0 30f
+cdp DP 0 45f
+cdn DN 0 45f
+coutp OUTP 0 40f
+coutn OUTN 0 40f
 clop LOP_G 0 20f
 clon LON_G 0 20f
 
@@ -35,7 +36,7 @@ rif IFP IFN 1k
 
 * devices under test
 xq 0 LOP_G LON_G DP DN OUTP OUTN fenmix_quad
-xl VDD 0 OUTP OUTN fenmix_load
+xl VDD 0 OUTP OUTN VDD fenmix_load
 xb VDD 0 OUTP OUTN IFP IFN NB_BUF ENB fenmix_buffer
 
 .control

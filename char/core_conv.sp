@@ -4,7 +4,7 @@
 .param lo_cm=1.3
 .param lo_peak=0.4
 .param rf_peak=12.5m
-.param l_deg=6.5n
+.param l_deg=8.75n
 .param r_coil={2 * 3.14159265 * 1.9e9 * l_deg / 10}
 
 * supply
@@ -50,8 +50,12 @@ cifp IFP 0 2p
 cifn IFN 0 2p
 rif IFP IFN 1k
 
+* injector bias, the diode of fenmix_bias at 100 uA
+ipb PB_LOAD 0 100u
+xmpb PB_LOAD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=270 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
 * devices under test
-xc VDD 0 RFP_G RFN_G LOP_G LON_G OUTP OUTN DEGP DEGN TAIL NB_TAIL fenmix_core
+xc VDD 0 RFP_G RFN_G LOP_G LON_G OUTP OUTN DEGP DEGN TAIL NB_TAIL PB_LOAD fenmix_core
 xb VDD 0 OUTP OUTN IFP IFN NB_BUF ENB fenmix_buffer
 
 .control

@@ -1,5 +1,5 @@
 Fenmix transconductor at 1.9 GHz
-.param lcoil=6.5n
+.param lcoil=8.75n
 .param rcoil={2*3.14159265*1.9e9*lcoil/10}
 .param vdrain=0.58
 
@@ -11,7 +11,7 @@ vrail rail 0 {vdd}
 biref rail iref i=10u*tanh((v(rail)-v(iref))/0.05)
 
 * blocks
-xbias vdd 0 iref en enb nb_tail nb_buf icm fenmix_bias
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
 xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm
 xgm 0 rfp_g rfn_g dp dn degp degn tail nb_tail fenmix_gm
 

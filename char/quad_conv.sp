@@ -27,10 +27,10 @@ xrbn LON_G lo_cm 0 sky130_fd_pr__res_high_po W=0.69 L=9.5 mult=1 m=1
 vlocm lo_cm 0 {lo_cm}
 
 * core wire loads, as in fenmix_core
-cdp DP 0 15f
-cdn DN 0 15f
-coutp OUTP 0 30f
-coutn OUTN 0 30f
+cdp DP 0 45f
+cdn DN 0 45f
+coutp OUTP 0 40f
+coutn OUTN 0 40f
 clop LOP_G 0 20f
 clon LON_G 0 20f
 
@@ -44,9 +44,13 @@ cifp IFP 0 2p
 cifn IFN 0 2p
 rif IFP IFN 1k
 
+* injector bias, the diode of fenmix_bias at 100 uA
+ipb PB_LOAD 0 100u
+xmpb PB_LOAD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=270 nf=18 ad=39.15 as=43.5 pd=275.2 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
 * devices under test
 xq 0 LOP_G LON_G DP DN OUTP OUTN fenmix_quad
-xl VDD 0 OUTP OUTN fenmix_load
+xl VDD 0 OUTP OUTN PB_LOAD fenmix_load
 xb VDD 0 OUTP OUTN IFP IFN NB_BUF ENB fenmix_buffer
 
 .control
@@ -55,7 +59,9 @@ set wr_singlescale
 
 * solve the quiescent point, both gates at LO_CM as at crossover
 op
-let rload = (vdd - v(outp)) / 1m
+* the resistors carry the quad current less the injected current
+let inject = abs(@m.xl.xm1.msky130_fd_pr__pfet_01v8[id])
+let rload = (vdd - v(outp)) / (1m - inject)
 echo dp_cross_v = $&v(dp)
 echo dn_cross_v = $&v(dn)
 echo outp_op_v = $&v(outp)
@@ -76,7 +82,7 @@ save @m.xb.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm5.msky130_fd_pr__nfet_01v8[
 save @m.xb.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 option noinit
 tran 1p 100n 0 1p
-let rl = (v(vdd)[0] - v(outp)[0]) / 1m
+let rl = (v(vdd)[0] - v(outp)[0]) / (1m - op1.inject)
 
 * average the DC levels over the record
 meas tran outp_v avg v(outp) from=50n to=100n

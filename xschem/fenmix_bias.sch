@@ -13,6 +13,7 @@ C {opin.sym} -400 -120 0 0 {name=p5 lab=ENB}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=NB_TAIL}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=NB_BUF}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=ICM}
+C {opin.sym} -400 -40 0 0 {name=p9 lab=PB_LOAD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {enable inverter} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -103,3 +104,21 @@ C {lab_pin.sym} 1100 350 0 1 {name=l57 lab=NB_BUF}
 C {lab_pin.sym} 1060 380 0 0 {name=l58 lab=ENB}
 C {lab_pin.sym} 1100 410 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1100 380 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=M16 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten reference units, 100 uA into the injector diode, so the 10 pF injector gate line slews in about 120 ns} 1640 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 130 0 1 {name=l61 lab=PB_LOAD}
+C {lab_pin.sym} 1580 160 0 0 {name=l62 lab=NREF}
+C {lab_pin.sym} 1620 190 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1620 160 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M17 L=1 W=270 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {injector diode, 18 fingers of 15 um against 60 in each injector, so 3.33 times its 100 uA, gm/Id 12.5 to 17 per volt} 1640 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1580 -200 0 0 {name=l66 lab=PB_LOAD}
+C {lab_pin.sym} 1620 -170 0 1 {name=l67 lab=PB_LOAD}
+C {lab_pin.sym} 1620 -200 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down pull-up} 1900 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 -230 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 1840 -200 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 1880 -170 0 1 {name=l71 lab=PB_LOAD}
+C {lab_pin.sym} 1880 -200 0 1 {name=l72 lab=VDD}

@@ -1,0 +1,396 @@
+"""Saturation headroom over one two-tone beat."""
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "fenmix_core.spice"
+TOP = ROOT / "spice" / "fenmix.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+DUT = "xdut"
+ENABLE_NETS = ("en", "enb")
+SETTLE_S = 40e-9
+BEAT_S = 50e-9
+STEP_S = 2e-12
+ON_SHARE = 0.1
+RECORD = "headroom.dat"
+DECK = "headroom.sp"
+QUANTITIES = ("vds", "vdsat", "id")
+
+
+class HeadroomError(Exception):
+    pass
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    cards: list
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    probe: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Margin:
+    device: Device
+    margin_mv: float
+    time_s: float
+
+
+def cards(path):
+    """Return the lowercased cards of a SPICE file, continuations joined and comments dropped."""
+    joined = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(" $ ")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise HeadroomError(f"{path}: continuation line with nothing to continue")
+            joined[-1] += " " + line[1:]
+            continue
+        joined.append(line)
+    joined = [re.sub(r"\s*=\s*", "=", line) for line in joined]
+
+    # keep the case of an included path, because ngspice folds only names
+    result = []
+    for line in joined:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        result.append([keyword, *tokens[1:]] if keyword in (".include", ".inc", ".lib") else line.lower().split())
+    return result
+
+
+def nodes_of(tokens):
+    """Return the positional fields of an instance card, before any parameter."""
+    nodes = []
+    for token in tokens[1:]:
+        if "=" in token or token == "params:":
+            break
+        nodes.append(token)
+    return nodes
+
+
+def netlist_cards(path):
+    """Return the cards of a netlist with the files that it includes read in their place."""
+    result = []
+    for tokens in cards(path):
+        if tokens[0] in (".include", ".inc"):
+            included = Path(path).parent / tokens[1].strip("'\"")
+            if not included.is_file():
+                raise HeadroomError(f"{path}: included file {included} is missing")
+            result.extend(netlist_cards(included))
+        else:
+            result.append(tokens)
+    return result
+
+
+def read_subcircuits(paths):
+    """Return the subcircuits of several files and the cards that lie outside any of them."""
+    subcircuits, top = {}, []
+    for path in paths:
+        current = None
+        for tokens in netlist_cards(path):
+            keyword = tokens[0]
+            if keyword == ".subckt":
+                if current is not None:
+                    raise HeadroomError(f"{path}: nested .subckt {tokens[1]} inside {current.name}")
+                ports = nodes_of(tokens[1:])
+                current = Subcircuit(tokens[1], ports, [])
+            elif keyword == ".ends":
+                if current is None:
+                    raise HeadroomError(f"{path}: .ends without .subckt")
+                subcircuits[current.name] = current
+                current = None
+            elif current is not None:
+                current.cards.append(tokens)
+            else:
+                top.append(tokens)
+        if current is not None:
+            raise HeadroomError(f"{path}: .subckt {current.name} has no .ends")
+    return subcircuits, top
+
+
+def kit_mosfets(header):
+    """Map each kit MOSFET subcircuit to the name of the transistor inside it."""
+    included = [Path(tokens[1].strip("'\"")) for tokens in cards(header) if tokens[0] in (".include", ".inc")]
+    inner = {}
+    for path in included:
+        if not path.is_file():
+            raise HeadroomError(f"{header}: included model file {path} is missing")
+        current, name = None, None
+        for tokens in cards(path):
+            if tokens[0] == ".subckt":
+                current, name = tokens[1], None
+            elif tokens[0] == ".ends":
+                if current is not None and name is not None:
+                    inner[current] = name
+                current = None
+            elif current is not None and tokens[0].startswith("m") and name is None:
+                name = tokens[0]
+    if not inner:
+        raise HeadroomError(f"{header}: no MOSFET subcircuit found in its model files")
+    return inner
+
+
+class Flattener:
+    """Walk the hierarchy below the testbench's DUT, resolving every net to its top-level name."""
+
+    def __init__(self, subcircuits, top, kit):
+        self.subcircuits = subcircuits
+        self.kit = kit
+        self.devices = []
+        self.enable_nets = set()
+        duts = [tokens for tokens in top if tokens[0] == DUT]
+        if len(duts) != 1:
+            raise HeadroomError(f"the testbench holds {len(duts)} instances named {DUT}, not one")
+        nodes = nodes_of(duts[0])
+        self.walk(DUT, nodes[-1], nodes[:-1], depth=0)
+
+    @staticmethod
+    def resolve(path, nets, local):
+        if local in nets:
+            return nets[local]
+        if local in ("0", "gnd"):
+            return "0"
+        return f"{path}.{local}"
+
+    def walk(self, path, name, outer, depth):
+        if name not in self.subcircuits:
+            raise HeadroomError(f"{path}: subcircuit {name} is defined in no netlist")
+        subcircuit = self.subcircuits[name]
+        if len(outer) != len(subcircuit.ports):
+            raise HeadroomError(f"{path}: {len(outer)} nodes for the {len(subcircuit.ports)} ports of {name}")
+        nets = dict(zip(subcircuit.ports, outer))
+        if depth == 0:
+            self.enable_nets = {self.resolve(path, nets, net) for net in ENABLE_NETS}
+        for tokens in subcircuit.cards:
+            instance = tokens[0]
+            if instance.startswith("x"):
+                nodes = nodes_of(tokens)
+                model, local = nodes[-1], [self.resolve(path, nets, node) for node in nodes[:-1]]
+                if model in self.subcircuits:
+                    self.walk(f"{path}.{instance}", model, local, depth + 1)
+                elif model in self.kit:
+                    self.add(f"{path}.{instance}", f"@m.{path}.{instance}.{self.kit[model]}", model, local)
+                elif not model.startswith("sky130_fd_pr__") or "fet" in model:
+                    raise HeadroomError(f"{path}.{instance}: subcircuit {model} is defined in no netlist "
+                                        "and is no MOSFET of the kit's models")
+            elif instance.startswith("m"):
+                nodes = nodes_of(tokens)
+                if len(nodes) < 5:
+                    raise HeadroomError(f"{path}.{instance}: a MOSFET card without four nodes and a model")
+                local = [self.resolve(path, nets, node) for node in nodes[:4]]
+                self.add(f"{path}.{instance}", f"@m.{path}.{instance}", nodes[4], local)
+
+    def add(self, name, probe, model, nets):
+        if len(nets) != 4:
+            raise HeadroomError(f"{name}: a MOSFET with {len(nets)} nodes")
+        drain, gate, source, _ = nets
+        self.devices.append(Device(name, probe, model, drain, gate, source))
+
+
+def classify(devices, enable_nets):
+    """Split the devices into those judged and those left out, each with its reason."""
+    judged, left_out = [], []
+    for device in devices:
+        if device.gate in enable_nets:
+            left_out.append((device, f"power-down switch, gate on {device.gate}"))
+        elif device.drain == device.source:
+            left_out.append((device, f"drain and source both on {device.drain}, carries no current"))
+        else:
+            judged.append(device)
+    return judged, left_out
+
+
+def find_devices(netlist, header, upper_levels):
+    """Return the judged and left-out devices of the simulated netlist."""
+    subcircuits, top = read_subcircuits([netlist, *upper_levels])
+    flat = Flattener(subcircuits, top, kit_mosfets(header))
+    if not flat.devices:
+        raise HeadroomError(f"no MOSFET found below {DUT}")
+    return classify(flat.devices, flat.enable_nets)
+
+
+def upper_levels(netlist):
+    """Return the project's upper levels, without the core where the netlist already holds it."""
+    defined, _ = read_subcircuits([netlist])
+    levels = [] if "fenmix_core" in defined else [CORE]
+    return levels + [TOP, FIXTURE]
+
+
+def vectors(device):
+    return [f"{device.probe}[{quantity}]" for quantity in QUANTITIES]
+
+
+def write_deck(run_dir, header, netlist, levels, devices):
+    probes = [vector for device in devices for vector in vectors(device)]
+    includes = "\n".join(f".include {path}" for path in [header, netlist, *levels])
+    saves = "\n".join(f"save {probe}" for probe in probes)
+    text = f"""Fenmix headroom over one beat
+{includes}
+
+vdd vdd 0 {{vdd}}
+
+* two tones at -25 dBm each with the LO running
+.param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
+.param en_from={{vdd}} en_to={{vdd}} t_en=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{saves}
+tran {STEP_S:g} {SETTLE_S + BEAT_S:g} {SETTLE_S:g} {STEP_S:g}
+wrdata {RECORD} {" ".join(probes)}
+.endc
+.end
+"""
+    deck = Path(run_dir) / DECK
+    deck.write_text(text)
+    return deck
+
+
+def read_record(path, devices):
+    """Return the time and each vector of an ngspice wrdata record, refusing any gap."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeadroomError(f"{path}: record is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise HeadroomError(f"{path}: record is empty")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise HeadroomError(f"{path}: header does not begin with time")
+    expected = [vector.lower() for device in devices for vector in vectors(device)]
+    missing = [vector for vector in expected if vector not in names]
+    if missing:
+        raise HeadroomError(f"{path}: {len(missing)} vectors missing, first {missing[0]}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise HeadroomError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise HeadroomError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise HeadroomError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise HeadroomError(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise HeadroomError(f"{path}: time does not increase")
+    # ngspice stores its first point one step after the start
+    tolerance = 1.01 * STEP_S
+    if time[0] > SETTLE_S + tolerance or time[-1] < SETTLE_S + BEAT_S - 1e-3 * STEP_S:
+        raise HeadroomError(f"{path}: record spans {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                            f"not the beat from {SETTLE_S * 1e9:g} to {(SETTLE_S + BEAT_S) * 1e9:g} ns")
+    if steps.max() > tolerance:
+        raise HeadroomError(f"{path}: a step of {steps.max() * 1e12:.2f} ps, over {STEP_S * 1e12:g} ps")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    return time, columns
+
+
+def margin(device, time, columns):
+    """Least Vds - Vdsat while the device carries more than a tenth of its own peak current."""
+    vds, vdsat, current = (np.abs(columns[vector.lower()]) for vector in vectors(device))
+    peak = current.max()
+    if not peak > 0:
+        raise HeadroomError(f"{device.name}: carries no current in the beat, so it cannot be judged")
+    conducting = current > ON_SHARE * peak
+    headroom = np.where(conducting, vds - vdsat, np.inf)
+    index = int(np.argmin(headroom))
+    return Margin(device, 1e3 * headroom[index], time[index])
+
+
+def measure(devices, record):
+    """Return the margin of every device from one record."""
+    time, columns = read_record(record, devices)
+    return [margin(device, time, columns) for device in devices]
+
+
+def worst(margins):
+    return min(margins, key=lambda entry: entry.margin_mv)
+
+
+def simulate(run_dir, deck):
+    spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    (Path(run_dir) / ".spiceinit").write_text("set num_threads=1\n" + spinit.read_text())
+    with open(Path(run_dir) / "headroom.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise HeadroomError(f"ngspice exited with {result.returncode}, see {run_dir}/headroom.log")
+    check_log(Path(run_dir) / "headroom.log")
+
+
+def check_log(path):
+    """Refuse a run whose log holds an ngspice error, because a missing vector still exits with 0."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if "error" in line.lower():
+            raise HeadroomError(f"ngspice: {line.strip()}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise HeadroomError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    log = sys.stderr
+    try:
+        netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
+        run_dir = environment("SIGNOFF_DIR")
+
+        # find every MOSFET below the DUT
+        levels = upper_levels(netlist)
+        judged, left_out = find_devices(netlist, header, levels)
+        print(f"headroom: {len(judged)} devices judged, {len(left_out)} left out; upper levels "
+              f"{', '.join(str(path.relative_to(ROOT)) for path in levels)}", file=log, flush=True)
+        for device, reason in left_out:
+            print(f"headroom: left out {device.name} ({device.model}), {reason}", file=log)
+
+        # simulate one whole beat after settling
+        deck = write_deck(run_dir, header, netlist, levels, judged)
+        print(f"headroom: simulating {SETTLE_S * 1e9:g} to {(SETTLE_S + BEAT_S) * 1e9:g} ns "
+              f"at a {STEP_S * 1e12:g} ps step", file=log, flush=True)
+        simulate(run_dir, deck)
+
+        # judge every device over the beat
+        margins = measure(judged, Path(run_dir) / RECORD)
+    except HeadroomError as error:
+        print(f"headroom: failed, {error}", file=log)
+        return 1
+
+    for entry in margins:
+        print(f"headroom: {entry.device.name} margin {entry.margin_mv:.1f} mV at {entry.time_s * 1e9:.3f} ns",
+              file=log)
+    least = worst(margins)
+    print(f"headroom: worst {least.device.name} ({least.device.model}) at {least.time_s * 1e9:.3f} ns", file=log)
+    print(f"sat_margin_mv = {least.margin_mv:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+"""Saturation headroom against netlists and records of known margins."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fenmix import headroom
+
+CASES = Path(__file__).parent / "cases"
+TOP = CASES / "headroom_top.spice"
+LEAVES = CASES / "headroom_leaves.spice"
+CORE = CASES / "headroom_core.spice"
+EXTRACTED = CASES / "headroom_extracted.spice"
+TIME = np.arange(0, 25001) * headroom.STEP_S + headroom.SETTLE_S
+
+
+def write_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    return header
+
+
+def device(name, model="sky130_fd_pr__nfet_01v8_lvt"):
+    inner = "m" + model
+    return headroom.Device(name, f"@m.{name}.{inner}", model, "d", "g", "s")
+
+
+def write_record(path, waveforms, time=TIME, header=None):
+    """Write a wrdata record of vds, vdsat and id for each named device."""
+    names = ["time"]
+    columns = [time]
+    for item, (vds, vdsat, current) in waveforms.items():
+        for vector, values in zip(headroom.vectors(item), (vds, vdsat, current)):
+            names.append(vector)
+            columns.append(np.broadcast_to(values, time.shape))
+    with open(path, "w") as handle:
+        handle.write((header or " ".join(names)) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    return path
+
+
+def known_waveforms():
+    phase = 2 * np.pi * (TIME - headroom.SETTLE_S) / 5e-9
+    return {
+        # steady nfet, 300 mV
+        device("xdut.xa"): (0.5, 0.2, 1e-3),
+        # pfet with negative vds, vdsat and id, 150 mV
+        device("xdut.xb", "sky130_fd_pr__pfet_01v8"): (-0.4, -0.25, -2e-4),
+        # swinging device, judged only above a tenth of its own peak: 0.09 - 0.1 V
+        device("xdut.xc"): (0.25 + 0.2 * np.cos(phase), 0.1, 1e-4 * (1 + np.cos(phase)) / 2),
+    }
+
+
+def test_known_margins(tmp_path):
+    waveforms = known_waveforms()
+    print("headroom test: three devices of known margin")
+    margins = headroom.measure(list(waveforms), write_record(tmp_path / "headroom.dat", waveforms))
+    values = {entry.device.name: entry.margin_mv for entry in margins}
+    assert values["xdut.xa"] == pytest.approx(300, abs=0.01)
+    assert values["xdut.xb"] == pytest.approx(150, abs=0.01)
+    assert values["xdut.xc"] == pytest.approx(-10, abs=0.5)
+    assert headroom.worst(margins).device.name == "xdut.xc"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_unequal_margins(order):
+    entries = [headroom.Margin(device("xdut.xlow"), 12.0, 5e-8), headroom.Margin(device("xdut.xhigh"), 24.0, 6e-8)]
+    assert headroom.worst([entries[index] for index in order]).device.name == "xdut.xlow"
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_worst_instant_in_either_half(tmp_path, early):
+    vds = np.full(TIME.shape, 0.5)
+    dip = slice(1000, 1010) if early else slice(24000, 24010)
+    vds[dip] = 0.3
+    item = device("xdut.xd")
+    margins = headroom.measure([item], write_record(tmp_path / "headroom.dat", {item: (vds, 0.2, 1e-3)}))
+    assert margins[0].margin_mv == pytest.approx(100, abs=0.01)
+    assert margins[0].time_s == pytest.approx(TIME[dip.start])
+
+
+def test_hierarchy_finds_the_deep_worst_device(tmp_path):
+    judged, _ = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP])
+    names = [item.name for item in judged]
+    assert "xdut.xcore.xgm.xm1" in names
+    probes = {item.name: item.probe for item in judged}
+    assert probes["xdut.xcore.xgm.xm1"] == "@m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt"
+
+    # give the device two levels down the least margin
+    waveforms = {item: (0.6, 0.2, 1e-4) for item in judged}
+    deep = next(item for item in judged if item.name == "xdut.xcore.xgm.xm1")
+    waveforms[deep] = (0.25, 0.2, 1e-4)
+    least = headroom.worst(headroom.measure(judged, write_record(tmp_path / "headroom.dat", waveforms)))
+    assert least.device.name == "xdut.xcore.xgm.xm1"
+    assert least.margin_mv == pytest.approx(50, abs=0.01)
+
+
+def test_extracted_core_is_walked_flat(tmp_path):
+    judged, left_out = headroom.find_devices(EXTRACTED, write_header(tmp_path), [LEAVES, TOP])
+    probes = {item.name: item.probe for item in judged}
+    assert probes["xdut.xcore.x0"] == "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt"
+    assert probes["xdut.xcore.x3"] == "@m.xdut.xcore.x3.msky130_fd_pr__pfet_01v8"
+    shorted = {item.name: reason for item, reason in left_out if "drain and source" in reason}
+    assert sorted(shorted) == ["xdut.xcore.x1", "xdut.xcore.x2"]
+
+
+def test_core_level_follows_the_netlist():
+    assert headroom.CORE not in headroom.upper_levels(EXTRACTED)
+    assert headroom.CORE in headroom.upper_levels(LEAVES)
+
+
+def test_enable_gates_through_renamed_ports(tmp_path):
+    judged, left_out = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP])
+    switches = {item.name: reason for item, reason in left_out}
+    assert "gate on en" in switches["xdut.xbias.xm1"]
+    assert "gate on xdut.enb" in switches["xdut.xbias.xm2"]
+    names = [item.name for item in judged]
+    # a leaf's own net called EN is no enable
+    assert "xdut.xbias.xm3" in names and "xdut.xbias.xm4" in names
+
+
+def test_undefined_subcircuit_fails(tmp_path):
+    with pytest.raises(headroom.HeadroomError, match="fenmix_core"):
+        headroom.find_devices(LEAVES, write_header(tmp_path), [TOP])
+
+
+def test_missing_vector_fails(tmp_path):
+    waveforms = known_waveforms()
+    record = write_record(tmp_path / "headroom.dat", dict(list(waveforms.items())[:2]))
+    with pytest.raises(headroom.HeadroomError, match="missing"):
+        headroom.measure(list(waveforms), record)
+
+
+@pytest.mark.parametrize("damage", ["word", "short_line", "truncated", "empty", "no_header"])
+def test_garbled_record_fails(tmp_path, damage):
+    waveforms = known_waveforms()
+    record = write_record(tmp_path / "headroom.dat", waveforms)
+    lines = record.read_text().splitlines()
+    if damage == "word":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif damage == "short_line":
+        lines[500] = " ".join(lines[500].split()[:-1])
+    elif damage == "truncated":
+        lines = lines[: len(lines) // 2]
+    elif damage == "empty":
+        lines = []
+    else:
+        lines = lines[1:]
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(headroom.HeadroomError):
+        headroom.measure(list(waveforms), record)
+
+
+def test_device_without_current_fails(tmp_path):
+    item = device("xdut.xoff")
+    record = write_record(tmp_path / "headroom.dat", {item: (0.5, 0.2, 0.0)})
+    with pytest.raises(headroom.HeadroomError, match="no current"):
+        headroom.measure([item], record)
+
+
+def test_ngspice_error_in_log_fails(tmp_path):
+    log = tmp_path / "headroom.log"
+    log.write_text("Reference value :  4.00010e-08\nError: no such vector @m.xdut.xcore.xgm.xm9.msky130_fd_pr__nfet_01v8[vds]\n")
+    with pytest.raises(headroom.HeadroomError, match="no such vector"):
+        headroom.check_log(log)
+    log.write_text("Warning: xdut.xbuffer.xd4: IKR too small - model effect disabled!\n")
+    headroom.check_log(log)
+
+
+def test_included_netlist_is_read(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.include {LEAVES}\n.include {EXTRACTED}\n")
+    assert headroom.CORE not in headroom.upper_levels(netlist)
+    judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP])
+    assert "xdut.xcore.x0" in [item.name for item in judged]

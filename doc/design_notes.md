@@ -115,6 +115,97 @@ The sign-off testbenches run the whole mixer, every block as transistors. One `s
 
 The headroom figure at fast comes from `signoff sim signoff/fenmix.toml headroom --corner fast`, run while sizing (the design review's R10). At slow the tightest devices are the tail (50 mV), the replica's headroom nfet (75 mV) and the pair (120 mV). At fast they are the tail (37 mV), the pair (70 mV) and the headroom nfet (87 mV).
 
+## Load current injection
+
+The sections above size the first circuit, whose wire-load estimates were low. The circuit now carries the floorplan's estimates and two pfet current sources that inject part of each side's DC current at OUTP and OUTN (the architecture, section "Revision after the first circuit: load current injection"). Every figure in this section comes from the schematic with those estimates.
+
+### Wire-load estimates
+
+| Net | Estimate | Where it is |
+| --- | --- | --- |
+| DP, DN | 45 fF each | fenmix_core |
+| DEGP, DEGN | 60 fF each, 30 fF of the pair source (SP, SN) lumped with 30 fF of the Rs to coil-pin strap | fenmix_core |
+| OUTP, OUTN | 40 fF each, the quad drains routed past the injectors to the buffer | fenmix_core |
+| TAIL | 30 fF | fenmix_core |
+| LOP_G, LON_G inside the core | 20 fF each | fenmix_core |
+| PB_LOAD | 20 fF | fenmix_core |
+| DEGP, DEGN and TAIL routes to the coils | 20 fF each | fenmix, kept for good |
+| RFP_G, RFN_G, LOP_G, LON_G from fenmix_cm to the core edge | 15 fF each | fenmix, kept for good |
+
+SP and SN lie inside fenmix_gm, so their estimate is carried on DEGP and DEGN. The 40 ohm of Rs between them is small against the 2.8 kohm of 30 fF at 1.9 GHz. With these estimates and no other change, the first circuit gives 2.02 dB of gain at fast and +3.52 dBm of IIP3 at slow.
+
+### Injectors and their bias
+
+| Device | Cell | Type | W / L (um) | Fingers | Role |
+| --- | --- | --- | --- | --- | --- |
+| M1, M2 | fenmix_load | pfet_01v8 | 900 / 1 | 60 | injectors, source and body at VDD, drain on OUTP and OUTN |
+| R1 to R8 | fenmix_load | res_high_po | 5.73 / 11.3 | | load units, two in series by two in parallel a side (was L = 6.9) |
+| RD1, RD2 | fenmix_load | res_high_po | 5.73 / 11.3 | | end dummies (was L = 6.9) |
+| C1, C2 | fenmix_load | cap_mim_m3_1 | 10 / 10 | | filter caps, 0.21 pF (was 15.7 / 15.7, 0.5 pF) |
+| M16 | fenmix_bias | nfet_01v8 | 20 / 1 | 10 | feed off NREF, ten reference units, 100 uA |
+| M17 | fenmix_bias | pfet_01v8 | 270 / 1 | 18 | injector diode, 18 of the injectors' 15 um fingers |
+| M18 | fenmix_bias | pfet_01v8 | 1 / 0.15 | 1 | pulls PB_LOAD to VDD while EN is low |
+
+The injectors mirror 3.33 times the diode current. `make char-load_res` and `make char-bias_op` give:
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Injected current a side, 1 mA stand-in (mA) | 0.326 | 0.325 | 0.325 |
+| Share of each side's current in the whole mixer (%) | 34 | 35 | 33 |
+| Injector and diode gm/Id (1/V) | 14.2 | 17.2 | 12.5 |
+| PB_LOAD (V) | 0.711 | 0.415 | 0.994 |
+| Feed M16, Vds - Vdsat (mV) | 531 | 266 | 790 |
+| Load resistance (ohm) | 713 | 788 | 629 |
+| Small-signal load at 100 MHz, injector included (ohm) | 669 | 729 | 596 |
+
+The load resistance is 1.54 times the first circuit's, and the drop at slow stays at 0.46 V in the whole mixer. An injector adds about 0.34 pF of drain capacitance, so the filter caps were cut to 0.21 pF. The load cell then puts 0.55 pF on each output (an AC run at tt). With the quad drains, the follower gate and the wire the node carries an estimated 0.7 pF in all, as in the first circuit. The ripple at twice the LO therefore stays where it was (the design review's R17).
+
+The injector gate line carries about 10 pF of gate (cgg of the injectors and the diode at tt and slow). The diode is fed with 100 uA and set at a third of an injector, so the line slews in about 120 ns at slow. A 40 uA feed into a diode of an eighth of an injector would have needed about 300 ns. The IF amplitude hardly depends on the injected current, so the wake-up figure did not move.
+
+### IM3 split at slow
+
+A scratch copy of the two-tone deck wrote v(xdut.outp) - v(xdut.outn) beside the IF and was read with fenmix.tones (base record only). The buffer's IIP3 referred to the pins is worked out from the other two by assuming that the two IM3 terms add in phase.
+
+| Coil | Gain to the core output (dB) | IIP3 at the core output (dBm) | IIP3 at the IF (dBm) | Buffer, referred to the pins (dBm) | Core share of the IF IM3 |
+| --- | --- | --- | --- | --- | --- |
+| 6.5 nH | 8.40 | +3.81 | +3.03 | +10.9 | 84% |
+| 8.5 nH | 6.98 | +5.34 | +4.55 | +12.3 | 83% |
+| 8.75 nH | 6.80 | +5.53 | +4.74 | +12.5 | 83% |
+
+The core output sets most of the IM3 even with the larger IF swing, so the coil is the right lever. The LO drive trades the other way. With the LO source 2 dB higher, the same scratch deck at tt gives 5.52 dB and +5.30 dBm against 4.74 dB and +5.95 dBm, so you should not raise the LO swing at the quad gates to buy gain. Each added nH of coil buys about 0.75 dB of IIP3 at slow for about 0.65 dB of gain at fast.
+
+### Coil attempts
+
+Each attempt was run at tt, slow and fast with `signoff sim signoff/fenmix.toml twotone --corner CORNER --out build/work/circuit/aN_CORNER`, with l_deg set in spice/fenmix.spice.
+
+| Attempt | Change | Gain at fast (dB) | IIP3 at slow (dBm) | Gain / IIP3 at tt | Result |
+| --- | --- | --- | --- | --- | --- |
+| 0 | first circuit with the raised estimates, 6.5 nH | 2.02 | +3.52 | 3.13 / +4.70 | both rows met, neither by 1 dB |
+| 1 | injection, 6.5 nH | 5.23 | +3.03 | 6.27 / +4.26 | IIP3 row met by 0.03 dB only |
+| 2 | injection, 8.5 nH | 3.93 | +4.55 | 4.92 / +5.77 | both rows met by more than 1 dB |
+| 3 | injection, 9 nH | 3.61 | +4.92 | 4.57 / +6.13 | both met, gain margin the thinner |
+| 4 | injection, 8.75 nH | 3.77 | +4.74 | 4.74 / +5.95 | kept, 1.77 dB and 1.74 dB of margin |
+
+### Whole mixer with injection
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Conversion gain (dB) | 4.74 | 5.45 | 3.77 |
+| IIP3 (dBm) | +5.95 | +4.74 | +6.80 |
+| Each tone at the pins (dBm) | -25.19 | -25.16 | -25.22 |
+| IM3 rise for the 3 dB step (dB) | 9.18 | 9.12 | 9.21 |
+| IM3 above the off-grid floor (dB) | 18.7 | 20.0 | 18.2 |
+| Enabled supply current (mA) | 4.41 | 4.14 | 4.62 |
+| Disabled supply current, VDD and IREF pins (uA) | 0.081 | 0.254 | 0.212 |
+| IF outputs with EN low (mV) | 0.10 | 0.12 | 0.14 |
+| Worst quad oxide voltage with EN low (V) | 0.50 | 0.65 | 0.44 |
+| Wake-up (ns) | 61.5 | 77.5 | 42.5 |
+| IF offset, mean and sigma over 30 samples (mV) | 0.12, 1.84 | 0.06, 2.09 | |
+| IF offset, \|mean\| + 3 sigma (mV) | 5.63 | 6.34 | |
+| Least Vds - Vdsat (mV) | | 48.0 (tail) | 35.3 (tail) |
+
+Each figure comes from one `signoff sim signoff/fenmix.toml BENCH --corner CORNER` (offset with `--samples 30`). At slow the injectors keep 284 mV of saturation margin, their feed 266 mV and the quad 272 mV, and the tail (48 mV) is still the tightest device. The offset is lower than the first circuit's, although the load resistance rose. The longer load units match better, the injectors are large, and the quad was left at 10.8 um2 per switch because the 30-sample run leaves 8.7 mV of margin at slow.
+
 ## Simulation accuracy of the two-tone testbench
 
 The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors well under a microvolt in the IM3 bins. The two-tone deck was run from scratch copies in several forms before the settings were fixed. Each line is one run at tt of the whole mixer at the time (4.5 nH, before the load filter caps), both records. These runs were made without the kit's ngspice start-up file, which the failures below explain. The comparison between settings holds, and the settings were checked again with the start-up file by the tolerance run below and by sign-off itself.
@@ -159,6 +250,10 @@ IM3 moves by 0.008 dB at most, against the 0.5 dB that the plan allows.
 | The offset testbench measured nothing. | `meas ... avg v(ifp, ifn)` is not valid measure syntax. | The difference is taken with `let` first. |
 | Characterisation decks and scratch copies read 0.3 dB more gain and up to 0.7 dB more IIP3 than sign-off for the same netlist. | They ran without the kit's ngspice start-up file (`set ngbehavior=hsa`), whose binning of multi-finger devices gives about 10% less drain current in a 30-finger pair at a fixed Vgs. | scripts/char.sh and the tolerance script copy the kit's start-up file into each run folder, and every characterisation figure above was made again with it. |
 | The oxide goal reads no figure. | A [[goal]] is given only the row figures, not the supply testbench's vox_quad_v. | The testbench's post script refuses a disabled run above 1.98 V, and the goal stands in signoff/pending with a tool: reason. |
+| The first injector bias plan, a 40 uA feed into a diode of an eighth of an injector, would have slewed PB_LOAD for about 300 ns after EN (a hand estimate). | The injectors and their diode put about 10 pF of gate on PB_LOAD. | A 100 uA feed into a diode of a third of an injector, about 120 ns at slow. |
+| `make char-load_res` read the drop over 1 mA as the load resistance. | With injection the resistors carry only about two thirds of the quad current. | The deck subtracts the injector current before dividing, and prints the injector's current, gm/Id and margin. |
+| The load impedance at 100 MHz (669 ohm at tt) was first read as a pole near 270 MHz. | The injector's output resistance, about 19 kohm, sits across the 713 ohm load. | An AC run that reads the admittance gives 687 ohm and 0.55 pF at tt, a pole near 420 MHz. |
+| With injection and the 6.5 nH coils the IIP3 at slow fell to +3.03 dBm. | The 3 dB of extra gain puts a larger swing on the quad and the buffer, and the core output alone read +3.81 dBm. | 8.75 nH coils, for +4.74 dBm at slow and 3.77 dB of gain at fast. |
 
 ## CPU time
 
