@@ -1,5 +1,7 @@
 Fenmix two-tone testbench
-.include spice/fenmix_core.spice
+.include build/netlist/fenmix_bias.spice
+.include build/netlist/fenmix_cm.spice
+.include build/netlist/fenmix_buffer.spice
 .include spice/fenmix.spice
 .include benches/fixture.spice
 

@@ -12,9 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "twotone.sp"
 CONFIG = ROOT / "signoff" / "fenmix.toml"
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "fenmix_core.spice"
-CORE_LEVEL = "spice/fenmix_core.spice"
 TOP_LEVEL = "spice/fenmix.spice"
-CORE_CELLS = ("fenmix_gm", "fenmix_quad", "fenmix_load")
 TRAN = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+)$", re.MULTILINE)
 
 
@@ -32,23 +30,24 @@ def cell_netlists():
     with open(CONFIG, "rb") as handle:
         library = tomllib.load(handle)["library"]
     cells = library["cells"]
-    if EXTRACTED_CORE.is_file():
-        cells = [cell for cell in cells if cell not in (*CORE_CELLS, "fenmix_core")]
-        described = f"extracted core ({EXTRACTED_CORE.relative_to(ROOT)}) with the other cells' schematics"
-    else:
-        described = f"schematic netlists of {', '.join(cells)}"
-    paths = [ROOT / library["schematic"].format(cell=cell) for cell in cells]
-    if EXTRACTED_CORE.is_file():
-        paths.append(EXTRACTED_CORE)
+    paths = [EXTRACTED_CORE if cell == "fenmix_core" else ROOT / library["schematic"].format(cell=cell)
+             for cell in cells]
     missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
     if missing:
-        raise SystemExit(f"twotone_variants: {', '.join(missing)} missing, run make netlists")
+        raise SystemExit(f"twotone_variants: {', '.join(missing)} missing, run make all and "
+                         "signoff extract signoff/fenmix_core.toml fenmix_core")
+    others = [cell for cell in cells if cell != "fenmix_core"]
+    if "fenmix_core" in cells:
+        described = f"extracted core ({EXTRACTED_CORE.relative_to(ROOT)}) with the schematics of {', '.join(others)}"
+    else:
+        described = f"schematic netlists of {', '.join(cells)}"
     return paths, described
 
 
-def defines(paths, name):
-    pattern = re.compile(rf"^\.subckt\s+{name}\s", re.IGNORECASE | re.MULTILINE)
-    return any(pattern.search(path.read_text()) for path in paths)
+def subcircuits(path):
+    """Return the names of the subcircuits that a netlist defines."""
+    pattern = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    return {name.lower() for name in pattern.findall(Path(path).read_text())}
 
 
 def top_level(extra_lines):
@@ -63,13 +62,14 @@ def top_level(extra_lines):
 def write_variant(run_dir, corner_name="tt", reltol=None, step_scale=1.0, top_lines=()):
     """Write one self-contained copy of the two-tone deck and return its maximum step."""
     netlists, _ = cell_netlists()
-    core_listed = defines(netlists, "fenmix_core")
+    listed = set().union(*(subcircuits(path) for path in netlists))
     lines = DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.startswith(".include "):
             target = line.split()[1]
-            if target == CORE_LEVEL and core_listed:
+            # drop the deck's own copy of a listed cell, as sign-off does
+            if subcircuits(ROOT / target) & listed:
                 continue
             if target == TOP_LEVEL and top_lines:
                 body.append(top_level(top_lines))

@@ -1,0 +1,755 @@
+# Fenmix core layout
+
+# device sizes as in the schematics (w and l in um, w is the total width)
+set pair_size   {w 150  l 0.15 nf 30}
+set degen_size  {w 5.73 l 2.2  units 5}
+set tail_size   {w 220  l 0.5  nf 44}
+set quad_size   {w 60   l 0.18 nf 12}
+set load_size   {w 5.73 l 11.3}
+set cap_size    {w 10   l 10}
+set inject_size {w 900  l 1    nf 60}
+
+# matched parts of each device, dummy fingers, and the core's half width in um
+set pair_parts   2
+set quad_parts   2
+set inject_parts 4
+set dummy_fingers 2
+set core_half_width 60.0
+
+# LAYOUT_DIR moves the output from build/layout
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
+file mkdir $out
+cd $out
+
+# start from an empty cell, because load reads any layout left in the folder
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+
+proc u {value} { expr {int(round($value * 200.0))} }
+proc size {group key} { dict get [set ::$group] $key }
+
+# Magic keeps generated devices at their fixed bounding box, so every
+# placement and strap below works from the box and the parsed .mag.
+proc shapes {def layer} {
+    set file [open $def.mag]
+    set on 0
+    set found {}
+    while {[gets $file line] >= 0} {
+        if {[string match "<< * >>" $line]} {
+            set on [expr {[lindex $line 1] eq $layer}]
+        } elseif {$on && [lindex $line 0] eq "rect"} {
+            lappend found [lrange $line 1 4]
+        }
+    }
+    close $file
+    return $found
+}
+
+proc shift {rects dx dy} {
+    set moved {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        lappend moved [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return [lsort -integer -index 0 $moved]
+}
+
+# place a kit device with its box lower left at x y and read its terminals
+proc device {name type x y args} {
+    set parameters [dict merge [sky130::${type}_defaults] $args]
+    box values $x $y $x $y
+    magic::gencell sky130::$type $name {*}$parameters
+    set def [instance list celldef $name]
+    writeall force $def
+    lassign [cellname property $def FIXED_BBOX] fx1 fy1 fx2 fy2
+    set dx [expr {$x - $fx1}]
+    set dy [expr {$y - $fy1}]
+    set contacts [concat [shapes $def ndiffc] [shapes $def pdiffc]]
+    set stripes {}
+    set sy1 0
+    set sy2 0
+    foreach r [shift $contacts $dx $dy] {
+        lassign $r x1 y1 x2 y2
+        lappend stripes [expr {($x1 + $x2) / 2}]
+        set sy1 [expr {$y1 - 12}]
+        set sy2 [expr {$y2 + 12}]
+    }
+    set top {}
+    set bottom {}
+    foreach r [shift [shapes $def polycont] $dx $dy] {
+        if {[lindex $r 1] > $dy} { lappend top $r } else { lappend bottom $r }
+    }
+    return [dict create name $name x1 $x y1 $y x2 [expr {$fx2 + $dx}] y2 [expr {$fy2 + $dy}] \
+        stripes $stripes sy1 $sy1 sy2 $sy2 top $top bottom $bottom \
+        heads [shift [shapes $def xpolycontact] $dx $dy]]
+}
+
+proc width_of {type args} {
+    set parameters [dict merge [sky130::${type}_defaults] $args]
+    box values 0 0 0 0
+    magic::gencell sky130::$type probe {*}$parameters
+    set def [instance list celldef probe]
+    lassign [cellname property $def FIXED_BBOX] x1 y1 x2 y2
+    select cell probe
+    delete
+    cellname delete $def
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# record every routed rectangle by net so that shorts between nets fail the run
+set wires {}
+proc wire {net layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+    lappend ::wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# cut with its metals, sized for the kit's one-direction enclosures
+proc via {net cut x1 y1 x2 y2} {
+    switch $cut {
+        via1 { set layers {metal1 6 0 metal2 6 0} }
+        via2 { set layers {metal2 9 0 metal3 5 5} }
+        via3 { set layers {metal3 6 0 metal4 1 1} }
+    }
+    box values $x1 $y1 $x2 $y2
+    paint $cut
+    foreach {layer ex ey} $layers {
+        wire $net $layer [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
+    }
+}
+
+# cuts stacked from metal FROM up to metal TO
+proc stack {net x1 y1 x2 y2 from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $net via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc vertical {net x width y1 y2} {
+    set half [expr {[u $width] / 2}]
+    wire $net metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# strap the chosen stripes (even sources, odd drains) with metal2 between y1 and y2
+proc strap {net devices parity y1 y2} {
+    set xs {}
+    foreach dev $devices {
+        set i 0
+        foreach x [dict get $dev stripes] {
+            if {$i % 2 == $parity} {
+                via $net via1 [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
+            }
+            lappend xs $x
+            incr i
+        }
+    }
+    set xs [lsort -integer $xs]
+    wire $net metal2 [expr {[lindex $xs 0] - 32}] $y1 [expr {[lindex $xs end] + 32}] $y2
+}
+
+# join the gate contacts above and below the fingers with metal1 bars, both
+# as long as the whole row of gates so that a riser at either end meets both
+proc gate_bars {dev} {
+    set bars {}
+    set all [lsort -integer -index 0 [concat [dict get $dev top] [dict get $dev bottom]]]
+    set x1 [lindex $all 0 0]
+    set x2 [lindex [lsort -integer -index 2 $all] end 2]
+    foreach side {top bottom} {
+        set pads [dict get $dev $side]
+        if {[llength $pads] == 0} continue
+        set y1 [lindex $pads 0 1]
+        set y2 [lindex $pads 0 3]
+        box values [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
+        paint metal1
+        dict set bars $side [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
+    }
+    return $bars
+}
+
+# take a gate up to metal3 at x on every bar, and run metal3 to y_end
+proc gate_riser {net dev x y_end} {
+    set ys {}
+    dict for {side bar} [gate_bars $dev] {
+        lassign $bar x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        via $net via1 [expr {$x - 32}] [expr {$yc - 26}] [expr {$x + 32}] [expr {$yc + 26}]
+        via $net via2 [expr {$x - 32}] [expr {$yc - 28}] [expr {$x + 32}] [expr {$yc + 28}]
+        lappend ys [expr {$yc - 33}] [expr {$yc + 33}]
+    }
+    lappend ys $y_end
+    set ys [lsort -integer $ys]
+    vertical $net $x 0.4 [lindex $ys 0] [lindex $ys end]
+}
+
+# tie a dummy to its rail: metal1 over the whole device and its ring sides
+proc dummy_tie {net dev} {
+    set y1 [dict get $dev sy1]
+    set y2 [dict get $dev sy2]
+    foreach bar [dict values [gate_bars $dev]] {
+        set y1 [expr {min($y1, [lindex $bar 1])}]
+        set y2 [expr {max($y2, [lindex $bar 3])}]
+    }
+    wire $net metal1 [expr {[dict get $dev x1] - 23}] $y1 [expr {[dict get $dev x2] + 23}] $y2
+}
+
+# horizontal metal2 from a ring side or plate at x to the rail at rail_x
+proc rail_stub {net x y1 y2 rail_x} {
+    via $net via1 [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
+    wire $net metal2 $x $y1 $rail_x $y2
+    via $net via2 [expr {$rail_x - 40}] $y1 [expr {$rail_x + 40}] $y2
+}
+
+# a row of MOS devices abutted on their guard rings, left to right
+proc mos_row {prefix type x y kinds units} {
+    set devices {}
+    set i 0
+    foreach kind $kinds {
+        set parameters [expr {[dict exists $units $kind] ? [dict get $units $kind] : [dict get $units main]}]
+        set viag [expr {$kind eq "D" ? 100 : 0}]
+        set dev [device ${prefix}_${i}_$kind $type $x $y {*}$parameters viagl $viag viagr $viag]
+        dict set dev kind $kind
+        lappend devices $dev
+        set x [dict get $dev x2]
+        incr i
+    }
+    return $devices
+}
+
+proc pick {devices kinds} {
+    set picked {}
+    foreach dev $devices {
+        if {[lsearch -exact $kinds [dict get $dev kind]] >= 0} { lappend picked $dev }
+    }
+    return $picked
+}
+
+# gate riser at the first top contact, mirrored in the right half; the bars
+# run the whole row of gates, so the mirrored place is on both bars too
+proc riser_x {dev} {
+    set pad [lindex [dict get $dev top] 0]
+    set inset [expr {([lindex $pad 0] + [lindex $pad 2]) / 2 - [dict get $dev x1]}]
+    expr {[center $dev] > 0 ? [dict get $dev x2] - $inset : [dict get $dev x1] + $inset}
+}
+
+# strap height between two fractions of the finger width
+proc band {dev low high} {
+    set height [expr {[dict get $dev sy2] - [dict get $dev sy1]}]
+    list [expr {[dict get $dev sy1] + int(round($low * $height))}] [expr {[dict get $dev sy1] + int(round($high * $height))}]
+}
+
+# the place in lo..hi farthest from every x in avoid
+proc clear_x {lo hi avoid} {
+    set best $lo
+    set best_gap -1
+    for {set x $lo} {$x <= $hi} {incr x 10} {
+        set gap [expr {1 << 30}]
+        foreach a $avoid { set gap [expr {min($gap, abs($x - $a))}] }
+        if {$gap > $best_gap} {
+            set best $x
+            set best_gap $gap
+        }
+    }
+    return $best
+}
+
+proc center {dev} { expr {([dict get $dev x1] + [dict get $dev x2]) / 2} }
+
+proc pin {net layer x1 y1 x2 y2 index} {
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+# finger width and fingers a part for every split device
+proc parts_of {group parts} {
+    set nf [size $group nf]
+    if {$nf % $parts != 0} { error "$group: $nf fingers do not split into $parts parts" }
+    list [expr {double([size $group w]) / $nf}] [expr {$nf / $parts}]
+}
+lassign [parts_of pair_size $pair_parts] pair_w pair_fingers
+lassign [parts_of quad_size $quad_parts] quad_w quad_fingers
+lassign [parts_of inject_size $inject_parts] inject_w inject_fingers
+lassign [parts_of tail_size 1] tail_w
+
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set res sky130_fd_pr__res_high_po_5p73
+set mim sky130_fd_pr__cap_mim_m3_1
+
+# the drain fingers of the pair and the quad carry metal1 only in the upper part, where
+# their straps are, against their coupling to the source fingers (the kit counts a
+# negative coverage from the top); the li left in series is small against the
+# output resistance of the pair and against the loads
+set pair_unit  [list w $pair_w l [size pair_size l] nf $pair_fingers viasrc -45]
+set pair_dummy [list w $pair_w l [size pair_size l] nf $dummy_fingers]
+set quad_unit  [list w $quad_w l [size quad_size l] nf $quad_fingers viasrc -45]
+set quad_dummy [list w $quad_w l [size quad_size l] nf $dummy_fingers]
+set inject_unit  [list w $inject_w l [size inject_size l] nf $inject_fingers]
+set inject_dummy [list w $inject_w l [size inject_size l] nf $dummy_fingers]
+
+load fenmix_core -silent
+snap internal
+
+set left  [u -$core_half_width]
+set right [u $core_half_width]
+set rail_left  [expr {$left + [u 1]}]
+set rail_right [expr {$right - [u 1]}]
+
+# tail and degeneration band
+set y_band [u 8.5]
+lassign [width_of $nfet w $tail_w l [size tail_size l] nf [size tail_size nf]] tail_width tail_height
+set tail [device tail $nfet [expr {-$tail_width / 2}] $y_band w $tail_w l [size tail_size l] \
+    nf [size tail_size nf] viagl 100 viagr 100]
+set degen [list w [size degen_size w] l [size degen_size l] nx [size degen_size units] viagl 100 viagr 100]
+lassign [width_of $res {*}$degen] degen_width degen_height
+set degen_gap [u 1.5]
+set degp [device degp $res [expr {-$tail_width / 2 - $degen_gap - $degen_width}] $y_band {*}$degen]
+set degn [device degn $res [expr {$tail_width / 2 + $degen_gap}] $y_band {*}$degen]
+
+# pair row
+set y_pair [expr {$y_band + max($tail_height, $degen_height) + [u 15.5]}]
+set kinds {D A B B A D}
+lassign [width_of $nfet_lvt {*}$pair_unit] unit_width
+lassign [width_of $nfet_lvt {*}$pair_dummy] dummy_width
+set row [expr {4 * $unit_width + 2 * $dummy_width}]
+set pair [mos_row pair $nfet_lvt [expr {-$row / 2}] $y_pair $kinds [list main $pair_unit D $pair_dummy]]
+
+# quad row
+set y_quad [expr {[dict get [lindex $pair 0] y2] + [u 1.6]}]
+set kinds {D 1 2 3 4 4 3 2 1 D}
+lassign [width_of $nfet_lvt {*}$quad_unit] unit_width
+lassign [width_of $nfet_lvt {*}$quad_dummy] dummy_width
+set row [expr {8 * $unit_width + 2 * $dummy_width}]
+set quad [mos_row quad $nfet_lvt [expr {-$row / 2}] $y_quad $kinds [list main $quad_unit D $quad_dummy]]
+
+# load band: units P and N alternate, mirrored about the centre, dummies at the ends
+set y_load [expr {[dict get [lindex $quad 0] y2] + [u 9.0]}]
+set load_units {RD1 R1 R3 R2 R4 R8 R6 R7 R5 RD2}
+set load [list w [size load_size w] l [size load_size l] nx [llength $load_units] viagl 100 viagr 100]
+lassign [width_of $res {*}$load] load_width load_height
+set loads [device loads $res [u -43] $y_load {*}$load]
+
+set cap [list w [size cap_size w] l [size cap_size l]]
+lassign [width_of $mim {*}$cap] cap_width cap_height
+set cap_y [expr {$y_load + [u 2.5]}]
+set cap_p [device cap_outp $mim [expr {[dict get $loads x2] + [u 3]}] $cap_y {*}$cap]
+set cap_n [device cap_outn $mim [expr {[dict get $cap_p x2] + [u 3]}] $cap_y {*}$cap]
+
+# injector pair: two rows in one n-well, each side's quarters placed ABBA and BAAB
+set y_inject [expr {max([dict get $loads y2], [dict get $cap_n y2]) + [u 6.0]}]
+lassign [width_of $pfet {*}$inject_unit] unit_width unit_height
+lassign [width_of $pfet {*}$inject_dummy] dummy_width
+set row [expr {4 * $unit_width + 2 * $dummy_width}]
+set inject_gap [u 2.4]
+# drain fingers carry metal1 only around their own output strap, against their coupling to VDD
+set inject_units [list P [concat $inject_unit viasrc 30] N [concat $inject_unit viasrc -35] D $inject_dummy]
+set inject_low  [mos_row inject_low $pfet [expr {$left + [u 5]}] $y_inject {D P N N P D} $inject_units]
+set inject_high [mos_row inject_high $pfet [expr {$left + [u 5]}] [expr {$y_inject + $unit_height + $inject_gap}] \
+    {D N P P N D} $inject_units]
+set top_edge [expr {[dict get [lindex $inject_high 0] y2] + [u 3.0]}]
+box values [expr {$left + [u 4.8]}] $y_inject [expr {$left + [u 5.2] + $row}] [expr {$y_inject + 2 * $unit_height + $inject_gap}]
+paint nwell
+
+# rails and bottom bus
+vertical VSS [expr {$rail_left + [u 1]}] 2.0 0 [expr {[dict get $loads y2] + [u 1]}]
+vertical VSS [expr {$rail_right - [u 1]}] 2.0 0 [expr {[dict get $loads y2] + [u 1]}]
+set x_rail_left [expr {$rail_left + [u 1]}]
+set x_rail_right [expr {$rail_right - [u 1]}]
+wire VSS metal4 $left 0 $right [u 3]
+foreach x [list $x_rail_left $x_rail_right] {
+    via VSS via3 [expr {$x - [u 0.8]}] [u 0.3] [expr {$x + [u 0.8]}] [u 2.7]
+}
+
+# tail: sources to the ring and down to VSS, drains to TAIL
+set tail_vss [band $tail 0.02 0.46]
+set tail_drain [band $tail 0.54 0.98]
+strap VSS [list $tail] 0 {*}$tail_vss
+foreach x [list [dict get $tail x1] [dict get $tail x2]] {
+    via VSS via1 [expr {$x - 26}] [lindex $tail_vss 0] [expr {$x + 26}] [lindex $tail_vss 1]
+}
+wire VSS metal2 [dict get $tail x1] [lindex $tail_vss 0] [dict get $tail x2] [lindex $tail_vss 1]
+strap TAIL [list $tail] 1 {*}$tail_drain
+wire TAIL metal4 [expr {[dict get $tail x1] + [u 1.5]}] [u 4] [expr {[dict get $tail x2] - [u 1.5]}] [u 7]
+foreach x {-15 -8 0 8 15} {
+    set x [u $x]
+    via TAIL via2 [expr {$x - [u 0.6]}] [lindex $tail_drain 0] [expr {$x + [u 0.6]}] [lindex $tail_drain 1]
+    vertical TAIL $x 1.5 [u 4] [lindex $tail_drain 1]
+    via TAIL via3 [expr {$x - [u 0.6]}] [u 4.2] [expr {$x + [u 0.6]}] [u 6.8]
+}
+foreach x {-12 -4 4 12} {
+    set x [u $x]
+    via VSS via2 [expr {$x - [u 0.6]}] [lindex $tail_vss 0] [expr {$x + [u 0.6]}] [lindex $tail_vss 1]
+    vertical VSS $x 1.5 0 [lindex $tail_vss 1]
+    via VSS via3 [expr {$x - [u 0.6]}] [u 0.3] [expr {$x + [u 0.6]}] [u 2.7]
+}
+vertical TAIL 0 4.0 0 [u 7]
+set x_bias [expr {([lindex [dict get $tail bottom] 0 0] + [lindex [dict get $tail bottom] 0 2]) / 2}]
+gate_riser NB_TAIL $tail $x_bias 0
+
+# degeneration: heads joined in metal1, DEGP and DEGN down to the edge, SP and SN up
+foreach dev [list $degp $degn] net {DEGP DEGN} {
+    set heads [dict get $dev heads]
+    set low [lsort -integer -index 1 $heads]
+    set bottom_heads [lrange $low 0 [expr {[llength $heads] / 2 - 1}]]
+    set top_heads [lrange $low [expr {[llength $heads] / 2}] end]
+    dict set dev bottom_heads [lsort -integer -index 0 $bottom_heads]
+    dict set dev top_heads [lsort -integer -index 0 $top_heads]
+    foreach group {bottom_heads top_heads} {
+        set hs [dict get $dev $group]
+        box values [expr {[lindex $hs 0 0] + 4}] [expr {[lindex $hs 0 1] + 4}] [expr {[lindex $hs end 2] - 4}] [expr {[lindex $hs 0 3] - 4}]
+        paint metal1
+    }
+    foreach h [dict get $dev bottom_heads] {
+        lassign $h x1 y1 x2 y2
+        stack $net [expr {$x1 + 60}] [expr {$y1 + 40}] [expr {$x2 - 60}] [expr {$y2 - 40}] 1 3
+    }
+    # one metal3 plate from all heads to the pin, so that no head feeds through the metal1 bar
+    set hs [dict get $dev bottom_heads]
+    wire $net metal3 [expr {[lindex $hs 0 0] + 55}] 0 [expr {[lindex $hs end 2] - 55}] [expr {[lindex $hs 0 3] - 35}]
+    if {$net eq "DEGP"} { set degp $dev } else { set degn $dev }
+}
+set ring_y1 [expr {[lindex [dict get $degp bottom_heads] 0 3] + [u 0.5]}]
+rail_stub VSS [dict get $degp x1] $ring_y1 [expr {$ring_y1 + [u 1.0]}] $x_rail_left
+rail_stub VSS [dict get $degn x2] $ring_y1 [expr {$ring_y1 + [u 1.0]}] $x_rail_right
+
+# buses below the pair
+set y_band_top [expr {$y_band + max($tail_height, $degen_height)}]
+set sn_bus [list [expr {$y_band_top + [u 1.0]}] [expr {$y_band_top + [u 6.0]}]]
+set sp_bus [list [expr {$y_band_top + [u 6.5]}] [expr {$y_band_top + [u 11.5]}]]
+set rfn_line [list [expr {$y_band_top + [u 12.2]}] [expr {$y_band_top + [u 12.8]}]]
+set rfp_line [list [expr {$y_band_top + [u 13.4]}] [expr {$y_band_top + [u 14.0]}]]
+
+# pair: ABBA with dummies, SP SN below, DN DP above
+set pair_sp [band [lindex $pair 1] 0.02 0.22]
+set pair_sn [band [lindex $pair 1] 0.27 0.47]
+set pair_dn [band [lindex $pair 1] 0.57 0.75]
+set pair_dp [band [lindex $pair 1] 0.80 0.98]
+set side_a [pick $pair A]
+set side_b [pick $pair B]
+# A1 and A2 sit at the row ends, so their straps stay over their own fingers
+foreach dev $side_a {
+    strap SP [list $dev] 0 {*}$pair_sp
+    strap DP [list $dev] 1 {*}$pair_dp
+}
+strap SN $side_b 0 {*}$pair_sn
+strap DN $side_b 1 {*}$pair_dn
+
+# one wide source drop for each device, from beside its gate riser to its far edge
+foreach dev [concat $side_a $side_b] {
+    set net [expr {[dict get $dev kind] eq "A" ? "SP" : "SN"}]
+    set span [expr {$net eq "SP" ? $pair_sp : $pair_sn}]
+    set bus [expr {$net eq "SP" ? $sp_bus : $sn_bus}]
+    set rx [riser_x $dev]
+    if {[center $dev] < 0} {
+        set x1 [expr {$rx + [u 0.85]}]
+        set x2 [expr {[dict get $dev x2] - [u 0.5]}]
+    } else {
+        set x1 [expr {[dict get $dev x1] + [u 0.5]}]
+        set x2 [expr {$rx - [u 0.85]}]
+    }
+    via $net via2 [expr {$x1 + [u 0.1]}] [lindex $span 0] [expr {$x2 - [u 0.1]}] [lindex $span 1]
+    wire $net metal3 $x1 [lindex $bus 0] $x2 [expr {[lindex $span 1] + 5}]
+    via $net via3 [expr {$x1 + [u 0.1]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x2 - [u 0.1]}] [expr {[lindex $bus 1] - [u 0.2]}]
+}
+
+# SP and SN buses to the degeneration heads
+set degp_heads [dict get $degp top_heads]
+set degn_heads [dict get $degn top_heads]
+set a_right [expr {[center [lindex $side_a end]] + [u 3]}]
+set b_left  [expr {[center [lindex $side_b 0]] - [u 3]}]
+wire SP metal4 [expr {[lindex $degp_heads 0 0]}] [lindex $sp_bus 0] $a_right [lindex $sp_bus 1]
+wire SN metal4 $b_left [lindex $sn_bus 0] [expr {[lindex $degn_heads end 2]}] [lindex $sn_bus 1]
+foreach dev [list $degp $degn] net {SP SN} bus [list $sp_bus $sn_bus] {
+    foreach h [dict get $dev top_heads] {
+        lassign $h x1 y1 x2 y2
+        stack $net [expr {$x1 + 60}] [expr {$y1 + 40}] [expr {$x2 - 60}] [expr {$y2 - 40}] 1 3
+        wire $net metal3 [expr {$x1 + 55}] [expr {$y1 + 35}] [expr {$x2 - 55}] [lindex $bus 1]
+        via $net via3 [expr {$x1 + 60}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x2 - 60}] [expr {[lindex $bus 1] - [u 0.2]}]
+    }
+}
+
+# RF gates to lines on the left edge
+wire RFN_G metal2 $left [lindex $rfn_line 0] [dict get [lindex $side_b end] x2] [lindex $rfn_line 1]
+wire RFP_G metal2 $left [lindex $rfp_line 0] [dict get [lindex $side_a end] x2] [lindex $rfp_line 1]
+foreach dev $pair {
+    set kind [dict get $dev kind]
+    if {$kind eq "D"} continue
+    set net [expr {$kind eq "A" ? "RFP_G" : "RFN_G"}]
+    set line [expr {$kind eq "A" ? $rfp_line : $rfn_line}]
+    set x [riser_x $dev]
+    gate_riser $net $dev $x [lindex $line 0]
+    via $net via2 [expr {$x - 32}] [lindex $line 0] [expr {$x + 32}] [lindex $line 1]
+}
+
+# pair and quad dummies to the rails
+foreach rowset [list $pair $quad] {
+    foreach dev [list [lindex $rowset 0] [lindex $rowset end]] rail [list $x_rail_left $x_rail_right] edge {x1 x2} {
+        dummy_tie VSS $dev
+        set yc [expr {([dict get $dev sy1] + [dict get $dev sy2]) / 2}]
+        rail_stub VSS [dict get $dev $edge] [expr {$yc - [u 0.5]}] [expr {$yc + [u 0.5]}] $rail
+    }
+}
+
+# quad: DP DN below, OUTN OUTP above
+set quad_dp   [band [lindex $quad 1] 0.02 0.20]
+set quad_dn   [band [lindex $quad 1] 0.27 0.45]
+set quad_outn [band [lindex $quad 1] 0.55 0.75]
+set quad_outp [band [lindex $quad 1] 0.80 0.98]
+set sw1 [pick $quad 1]
+set sw2 [pick $quad 2]
+set sw3 [pick $quad 3]
+set sw4 [pick $quad 4]
+set active [lrange $quad 1 end-1]
+strap DP [lrange $quad 1 2] 0 {*}$quad_dp
+strap DP [lrange $quad end-2 end-1] 0 {*}$quad_dp
+strap DN [concat $sw3 $sw4] 0 {*}$quad_dn
+strap OUTN [concat $sw2 $sw4] 1 {*}$quad_outn
+strap OUTP [concat $sw1 $sw3] 1 {*}$quad_outp
+set qx1 [expr {[lindex [dict get [lindex $active 0] stripes] 0] - 32}]
+set qx2 [expr {[lindex [dict get [lindex $active end] stripes] end] + 32}]
+foreach net {OUTN OUTP} span [list $quad_outn $quad_outp] {
+    wire $net metal2 $qx1 [lindex $span 0] $qx2 [lindex $span 1]
+}
+
+# DP and DN straps on the unit boundaries, mirrored about the centre
+set risers [lmap dev [concat [lrange $pair 1 end-1] $active] {riser_x $dev}]
+set a1 [lindex $side_a 0]
+set b1 [lindex $side_b 0]
+set dp_x [clear_x [expr {max([dict get $a1 x1], [dict get [lindex $quad 1] x1]) + [u 0.6]}] \
+    [expr {min([dict get $a1 x2], [dict get [lindex $quad 2] x2]) - [u 0.6]}] $risers]
+set dn_x [clear_x [expr {max([dict get $b1 x1], [dict get [lindex $quad 3] x1]) + [u 0.6]}] \
+    [u -0.6] [concat $risers $dp_x]]
+foreach net {DP DN} offset [list $dp_x $dn_x] pair_span [list $pair_dp $pair_dn] quad_span [list $quad_dp $quad_dn] {
+    foreach x [list $offset [expr {-$offset}]] {
+        via $net via2 [expr {$x - [u 0.3]}] [lindex $pair_span 0] [expr {$x + [u 0.3]}] [lindex $pair_span 1]
+        via $net via2 [expr {$x - [u 0.3]}] [lindex $quad_span 0] [expr {$x + [u 0.3]}] [lindex $quad_span 1]
+        vertical $net $x 0.6 [expr {[lindex $pair_span 0] - 5}] [expr {[lindex $quad_span 1] + 5}]
+    }
+}
+
+# the two DP halves meet in metal4 between the rows, far above the substrate
+set link_y [expr {([dict get [lindex $pair 0] y2] + [dict get [lindex $quad 0] y1]) / 2}]
+wire DP metal4 $dp_x [expr {$link_y - [u 0.2]}] [expr {-$dp_x}] [expr {$link_y + [u 0.2]}]
+foreach x [list $dp_x [expr {-$dp_x}]] {
+    via DP via3 [expr {$x - [u 0.16]}] [expr {$link_y - [u 0.16]}] [expr {$x + [u 0.16]}] [expr {$link_y + [u 0.16]}]
+}
+
+# LO gates to lines on the left edge
+set quad_top [dict get [lindex $quad 0] y2]
+set lop_line [list [expr {$quad_top + [u 0.6]}] [expr {$quad_top + [u 1.2]}]]
+set lon_line [list [expr {$quad_top + [u 1.8]}] [expr {$quad_top + [u 2.4]}]]
+set outp_bus [list [expr {$quad_top + [u 3.0]}] [expr {$quad_top + [u 4.8]}]]
+set outn_bus [list [expr {$quad_top + [u 5.8]}] [expr {$quad_top + [u 7.6]}]]
+wire LOP_G metal2 $left [lindex $lop_line 0] [dict get [lindex $quad end-1] x2] [lindex $lop_line 1]
+wire LON_G metal2 $left [lindex $lon_line 0] [dict get [lindex $quad end-1] x2] [lindex $lon_line 1]
+foreach dev $active {
+    set kind [dict get $dev kind]
+    set net [expr {$kind in {1 4} ? "LOP_G" : "LON_G"}]
+    set line [expr {$kind in {1 4} ? $lop_line : $lon_line}]
+    set x [riser_x $dev]
+    gate_riser $net $dev $x [lindex $line 1]
+    via $net via2 [expr {$x - 32}] [lindex $line 0] [expr {$x + 32}] [lindex $line 1]
+}
+
+# outputs: quad drains up to the buses, which run to the right edge
+wire OUTP metal4 [expr {$left + [u 4]}] [lindex $outp_bus 0] $right [lindex $outp_bus 1]
+wire OUTN metal4 [expr {$left + [u 4]}] [lindex $outn_bus 0] $right [lindex $outn_bus 1]
+foreach net {OUTP OUTN} unit {1 4} span [list $quad_outp $quad_outn] bus [list $outp_bus $outn_bus] {
+    set dev [lindex [pick $quad $unit] 0]
+    set offset [clear_x [expr {[dict get $dev x1] + [u 0.5]}] [expr {[dict get $dev x2] - [u 0.5]}] $risers]
+    foreach x [list $offset [expr {-$offset}]] {
+        lappend out_xs $x
+        via $net via2 [expr {$x - [u 0.3]}] [lindex $span 0] [expr {$x + [u 0.3]}] [lindex $span 1]
+        vertical $net $x 0.6 [expr {[lindex $span 0] - 5}] [lindex $bus 1]
+        via $net via3 [expr {$x - [u 0.3]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x + [u 0.3]}] [expr {[lindex $bus 1] - [u 0.2]}]
+    }
+}
+
+# load array: series links at the bottom heads, VDD and outputs at the top heads
+set heads [lsort -integer -index 1 [dict get $loads heads]]
+set count [llength $load_units]
+set low [lsort -integer -index 0 [lrange $heads 0 [expr {$count - 1}]]]
+set high [lsort -integer -index 0 [lrange $heads $count end]]
+set links {R1 OUTP_A R2 OUTP_A R3 OUTN_A R4 OUTN_A R5 OUTP_B R6 OUTP_B R7 OUTN_B R8 OUTN_B}
+set ends {R1 VDD R3 VDD R5 VDD R7 VDD R2 OUTP R6 OUTP R4 OUTN R8 OUTN}
+set vdd_bus [list [expr {[dict get $loads y2] + [u 1.8]}] [expr {[dict get $loads y2] + [u 4.8]}]]
+set link_rows {OUTP_A upper OUTN_A lower OUTP_B upper OUTN_B lower}
+foreach unit $load_units h_low $low h_high $high {
+    lassign $h_low x1 y1 x2 y2
+    lassign $h_high hx1 hy1 hx2 hy2
+    if {[string match RD* $unit]} {
+        set ring [expr {$unit eq "RD1" ? [dict get $loads x1] : [dict get $loads x2]}]
+        foreach h [list $h_low $h_high] {
+            lassign $h ax1 ay1 ax2 ay2
+            box values [expr {min($ax1, $ring - 23)}] [expr {$ay1 + 4}] [expr {max($ax2, $ring + 23)}] [expr {$ay2 - 4}]
+            paint metal1
+        }
+        continue
+    }
+    # bottom head into its series link
+    set link [dict get $links $unit]
+    set yc [expr {($y1 + $y2) / 2}]
+    if {[dict get $link_rows $link] eq "upper"} {
+        set span [list [expr {$yc + [u 0.1]}] [expr {$y2 - 40}]]
+    } else {
+        set span [list [expr {$y1 + 40}] [expr {$yc - [u 0.1]}]]
+    }
+    via $link via1 [expr {$x1 + 60}] [lindex $span 0] [expr {$x2 - 60}] [lindex $span 1]
+    lappend link_heads($link) [list $x1 $x2 {*}$span]
+    # top head
+    set net [dict get $ends $unit]
+    set xc [clear_x [expr {$hx1 + [u 0.8]}] [expr {$hx2 - [u 0.8]}] $out_xs]
+    if {$net eq "VDD"} {
+        stack VDD [expr {$hx1 + 60}] [expr {$hy1 + 40}] [expr {$hx2 - 60}] [expr {$hy2 - 40}] 1 4
+        wire VDD metal4 [expr {$hx1 + 59}] [expr {$hy1 + 39}] [expr {$hx2 - 59}] [lindex $vdd_bus 1]
+        lappend vdd_stubs [list [expr {$hx1 + 59}] [expr {$hy1 + 39}] [expr {$hx2 - 59}] [lindex $vdd_bus 1]]
+    } else {
+        stack $net [expr {$hx1 + 60}] [expr {$hy1 + 40}] [expr {$hx2 - 60}] [expr {$hy2 - 40}] 1 3
+        set bus [expr {$net eq "OUTP" ? $outp_bus : $outn_bus}]
+        vertical $net $xc 1.0 [lindex $bus 0] [expr {$hy2 - 35}]
+        via $net via3 [expr {$xc - [u 0.35]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$xc + [u 0.35]}] [expr {[lindex $bus 1] - [u 0.2]}]
+    }
+}
+# fill between neighbouring VDD stubs, because a narrow slot beside the bus breaks met4.5a
+foreach a [lrange $vdd_stubs 0 end-1] b [lrange $vdd_stubs 1 end] {
+    if {[lindex $b 0] - [lindex $a 2] < [u 2]} {
+        wire VDD metal4 [lindex $a 2] [lindex $a 1] [lindex $b 0] [lindex $a 3]
+    }
+}
+foreach link [array names link_heads] {
+    set xs {}
+    foreach entry $link_heads($link) { lappend xs [lindex $entry 0] [lindex $entry 1] }
+    set xs [lsort -integer $xs]
+    lassign [lindex $link_heads($link) 0] a b y1 y2
+    wire $link metal2 [expr {[lindex $xs 0] + 54}] $y1 [expr {[lindex $xs end] - 54}] $y2
+}
+set ring_y [expr {[lindex $low 0 3] + [u 1.0]}]
+rail_stub VSS [dict get $loads x1] $ring_y [expr {$ring_y + [u 1.0]}] $x_rail_left
+
+# filter caps: top plates down to the output buses, bottom plates to the right rail
+foreach dev [list $cap_p $cap_n] net {OUTP OUTN} bus [list $outp_bus $outn_bus] {
+    set x1 [dict get $dev x1]
+    set y1 [dict get $dev y1]
+    # the metal3 drop keeps 1.34 um from the MIM (capm.11)
+    wire $net metal4 [expr {$x1 + [u 0.3]}] [expr {$y1 - [u 2.2]}] [expr {$x1 + [u 3]}] [expr {$y1 + [u 1]}]
+    via $net via3 [expr {$x1 + [u 0.3]}] [expr {$y1 - [u 2.2]}] [expr {$x1 + [u 1.3]}] [expr {$y1 - [u 1.7]}]
+    vertical $net [expr {$x1 + [u 0.8]}] 1.0 [lindex $bus 0] [expr {$y1 - [u 1.65]}]
+    via $net via3 [expr {$x1 + [u 0.45]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x1 + [u 1.15]}] [expr {[lindex $bus 1] - [u 0.2]}]
+}
+set plate_y [expr {[dict get $cap_n y2] - [u 0.4]}]
+wire VSS metal3 [expr {[dict get $cap_p x1] + [u 1]}] [expr {$plate_y}] [expr {$x_rail_right}] [expr {$plate_y + [u 2]}]
+
+# injectors: VDD sources, drains to the outputs on the left, gates to PB_LOAD
+wire VDD metal4 $left [lindex $vdd_bus 0] [expr {$right - [u 4]}] [lindex $vdd_bus 1]
+set inject_x1 [dict get [lindex $inject_low 0] x1]
+foreach rowset [list $inject_low $inject_high] {
+    # narrow drain straps far apart, because the injector rows dominate the output capacitance
+    set unit [lindex $rowset 1]
+    set spans [list VDD [band $unit 0.02 0.167] OUTP [band $unit 0.427 0.507] OUTN [band $unit 0.747 0.827]]
+    lappend inject_spans $spans
+    strap VDD [pick $rowset {P N}] 0 {*}[dict get $spans VDD]
+    strap OUTP [pick $rowset P] 1 {*}[dict get $spans OUTP]
+    strap OUTN [pick $rowset N] 1 {*}[dict get $spans OUTN]
+    foreach net {VDD OUTP OUTN} {
+        wire $net metal2 [expr {[dict get [lindex $rowset 0] x2] - 32}] [lindex [dict get $spans $net] 0] \
+            [expr {[dict get [lindex $rowset end] x1] + 32}] [lindex [dict get $spans $net] 1]
+    }
+    # dummies tie to the VDD strap
+    foreach dev [list [lindex $rowset 0] [lindex $rowset end]] {
+        dummy_tie VDD $dev
+        set x [center $dev]
+        via VDD via1 [expr {$x - [u 0.4]}] [lindex [dict get $spans VDD] 0] [expr {$x + [u 0.4]}] [lindex [dict get $spans VDD] 1]
+        wire VDD metal2 [dict get $dev x1] [lindex [dict get $spans VDD] 0] [dict get $dev x2] [lindex [dict get $spans VDD] 1]
+    }
+}
+set vdd_top [expr {[lindex [dict get [lindex $inject_spans 1] VDD] 1]}]
+foreach x {-40 -33 -20 -10 -2 10 20 30} {
+    set x [u $x]
+    foreach spans $inject_spans {
+        set span [dict get $spans VDD]
+        via VDD via2 [expr {$x - [u 0.6]}] [lindex $span 0] [expr {$x + [u 0.6]}] [lindex $span 1]
+    }
+    vertical VDD $x 1.5 [lindex $vdd_bus 0] $vdd_top
+    via VDD via3 [expr {$x - [u 0.6]}] [expr {[lindex $vdd_bus 0] + [u 0.2]}] [expr {$x + [u 0.6]}] [expr {[lindex $vdd_bus 1] - [u 0.2]}]
+}
+foreach net {OUTP OUTN} xs {{-50 -46} {-48 -44}} bus [list $outp_bus $outn_bus] {
+    foreach x $xs {
+        set x [u $x]
+        set ytop 0
+        foreach spans $inject_spans {
+            set span [dict get $spans $net]
+            via $net via2 [expr {$x - [u 0.4]}] [lindex $span 0] [expr {$x + [u 0.4]}] [lindex $span 1]
+            set ytop [lindex $span 1]
+        }
+        vertical $net $x 1.0 [lindex $bus 0] $ytop
+        via $net via3 [expr {$x - [u 0.35]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x + [u 0.35]}] [expr {[lindex $bus 1] - [u 0.2]}]
+    }
+}
+set pb_x [expr {$inject_x1 + [u 1.8]}]
+foreach rowset [list $inject_low $inject_high] {
+    set units [lrange $rowset 1 end-1]
+    set y_line 0
+    foreach dev $units {
+        set bar [dict get [gate_bars $dev] top]
+        lassign $bar x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        via PB_LOAD via1 [expr {$x1 + [u 0.3]}] [expr {$yc - 26}] [expr {$x2 - [u 0.3]}] [expr {$yc + 26}]
+        set y_line $yc
+    }
+    set y1 [expr {$y_line - 26}]
+    set y2 [expr {$y_line + [u 0.9]}]
+    wire PB_LOAD metal2 [expr {$pb_x - [u 0.5]}] $y1 [expr {[dict get [lindex $units end] x2] - [u 0.3]}] $y2
+    via PB_LOAD via2 [expr {$pb_x - [u 0.3]}] $y1 [expr {$pb_x + [u 0.3]}] $y2
+}
+vertical PB_LOAD $pb_x 0.8 [expr {[dict get [lindex $inject_low 0] y2] - [u 1.0]}] $top_edge
+
+# check that routed shapes of different nets keep apart
+set spacing {metal1 28 metal2 28 metal3 60 metal4 60}
+set count [llength $wires]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $wires $i] net layer x1 y1 x2 y2
+    set gap [dict get $spacing $layer]
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $wires $j] other layer2 a1 b1 a2 b2
+        if {$layer ne $layer2 || $net eq $other} continue
+        if {$a1 < $x2 + $gap && $a2 > $x1 - $gap && $b1 < $y2 + $gap && $b2 > $y1 - $gap} {
+            puts "short: $net and $other on $layer at [lmap v [list $x1 $y1 $x2 $y2] {expr {$v / 200.0}}] and [lmap v [list $a1 $b1 $a2 $b2] {expr {$v / 200.0}}]"
+            set shorts 1
+        }
+    }
+}
+
+# port labels at the edges, in the order of the schematic
+pin VDD metal4 $left [lindex $vdd_bus 0] [expr {$left + [u 1]}] [lindex $vdd_bus 1] 1
+pin VSS metal4 [u -30] 0 [u -28] [u 1] 2
+pin RFP_G metal2 $left [lindex $rfp_line 0] [expr {$left + [u 1]}] [lindex $rfp_line 1] 3
+pin RFN_G metal2 $left [lindex $rfn_line 0] [expr {$left + [u 1]}] [lindex $rfn_line 1] 4
+pin LOP_G metal2 $left [lindex $lop_line 0] [expr {$left + [u 1]}] [lindex $lop_line 1] 5
+pin LON_G metal2 $left [lindex $lon_line 0] [expr {$left + [u 1]}] [lindex $lon_line 1] 6
+pin OUTP metal4 [expr {$right - [u 1]}] [lindex $outp_bus 0] $right [lindex $outp_bus 1] 7
+pin OUTN metal4 [expr {$right - [u 1]}] [lindex $outn_bus 0] $right [lindex $outn_bus 1] 8
+set h [lindex [dict get $degp bottom_heads] 2]
+pin DEGP metal3 [expr {[lindex $h 0] + 60}] 0 [expr {[lindex $h 2] - 60}] [u 1] 9
+set h [lindex [dict get $degn bottom_heads] 2]
+pin DEGN metal3 [expr {[lindex $h 0] + 60}] 0 [expr {[lindex $h 2] - 60}] [u 1] 10
+pin TAIL metal3 [u -1] 0 [u 1] [u 1] 11
+pin NB_TAIL metal3 [expr {$x_bias - [u 0.2]}] 0 [expr {$x_bias + [u 0.2]}] [u 1] 12
+pin PB_LOAD metal3 [expr {$pb_x - [u 0.4]}] [expr {$top_edge - [u 1]}] [expr {$pb_x + [u 0.4]}] $top_edge 13
+
+# write the layout and its GDS, then count Magic's own DRC errors
+select top cell
+writeall force
+gds write fenmix_core.gds
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] { incr errors [llength $boxes] }
+puts "fenmix_core: [expr {($right - $left) / 200.0}] x [expr {$top_edge / 200.0}] um, $errors Magic DRC errors, written to $out"
+if {[info exists shorts]} {
+    puts "fenmix_core: routed nets touch, see above"
+    exit 1
+}
+quit -noprompt
