@@ -41,7 +41,7 @@ The plan was read against the specification before any design work, by reviewers
      - At fast, 1.98 V, with EN low and the LO running, LO_CM at VSS puts 2.36 V across every quad gate-drain oxide.
      - medium
      - LO_CM is pulled to VDD in power-down and the stack is opened below it.
-     - supply testbench, disabled run, at every corner; the goal on supply.vox_quad_v of 1.98 V
+     - quad_oxide row of signoff/fenmix.toml (supply.vox_quad_v at most 1.98 V, the supply testbench's disabled run, every corner)
    * - R7
      - The first planted fault (a replica pfet on an ungated line) cannot trip, because every line already dies with the reference.
      - medium
@@ -55,7 +55,7 @@ The plan was read against the specification before any design work, by reviewers
    * - R9
      - At slow the on-switch of the quad reaches Vds = 0.08 V at the LO peak, under its Vdsat, while a quiescent-point check showed 0.26 V of margin.
      - medium
-     - The headroom testbench steps every conducting device through one LO period with the two-tone applied.
+     - The headroom testbench steps every conducting device through the two-tone, now over a whole 50 ns beat (case S1 below).
      - saturation row (headroom testbench at slow)
    * - R10
      - A resistor headroom element fixes the tail's Vds while its Vdsat is highest at fast, so the tail can enter triode at the gain corner.
@@ -67,3 +67,68 @@ The plan was read against the specification before any design work, by reviewers
      - medium
      - Each load is two units in series by two in parallel, with the head terms in the budget.
      - if_offset row at typical and slow (offset testbench, 30 samples)
+
+Second round: the first circuit and the load-injection revision
+---------------------------------------------------------------
+
+After the first circuit met every row on the schematic, its netlists and testbenches were read again with short copies of the two-tone testbench that added capacitance, and the load-injection revision of the plan was read by hand against the kit's model cards. A separate reading of the plan against the specification gave case S1, which was checked by simulation before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R12
+     - DP and DN carried 15 fF of wire estimate, while the route across the pair array to the quad is more like 30 to 45 fF. At 45 fF the IIP3 at slow falls from +3.65 to +3.04 dBm and the gain at fast from 2.50 to 2.36 dB.
+     - high
+     - The quad is drawn directly above the pair, so DP and DN are short symmetric straps. The schematic estimates were raised to 45 fF before the circuit was re-centred, and the extracted core replaces them.
+     - iip3 and conversion_gain rows with the extracted core (signoff/fenmix.toml); conversion_gain_extracted (signoff/fenmix_core.toml)
+   * - R13
+     - SP, SN, DEGP, DEGN and the RF gate nets carried no estimate, and neither did the coil terminals and their routes, which are never extracted. With all of them and R12 the gain at fast falls to about 1.7 dB.
+     - high
+     - spice/fenmix.spice keeps estimates for good on the routes outside the core (DEGP, DEGN and TAIL to the coils, and the RF and LO gate nets). The coil stays an inductor with its Q 10 loss. A make target sweeps the coil terminal capacitance from 0 to 200 fF.
+     - conversion_gain at fast with the extracted core; ``make coil-capacitance`` (recorded in the design notes)
+   * - R14
+     - The headroom testbench probed devices by schematic name. A missing vector makes ngspice's ``let`` fail and keep the previous device's values, so after extraction the tail would silently read another device's margin. It also looked at one LO period only.
+     - high
+     - The headroom testbench walks the simulated netlist to every MOSFET, fails on any ngspice error, missing vector or unparsed line, and takes the least margin over a whole 50 ns beat at a 2 ps step.
+     - saturation row with the extracted core; tests/test_headroom.py (a missing vector, a truncated or garbled record, an ngspice error in the log, a device deep in the hierarchy, the extracted flat form, an EN gate reached through a renamed port)
+   * - R15
+     - Within the first blocks no lever bought back both the gain at fast and the IIP3 at slow once realistic parasitics were in.
+     - high
+     - Two long pfet_01v8 sources inject part of each side's current into OUTP and OUTN, so the load resistance rises at the same drop while DP and DN get no extra capacitance.
+     - conversion_gain and iip3 rows at every corner; the attempts recorded in the design notes
+   * - R16
+     - At ss and -40 C a pfet_01v8 threshold is near 1.18 V. At gm/Id of 8 the injectors' diode leaves its nfet feed 30 to 80 mV of saturation margin, and none at gm/Id of 6.
+     - high
+     - The injectors and their diode are sized for gm/Id of 12 or more, and the headroom testbench includes them and their feed.
+     - saturation row at slow (headroom testbench, every MOSFET)
+   * - R17
+     - Shrinking the filter caps to keep RL C raises the ripple at twice the LO, and 4 dB more gain raises the buffer's share of IM3, so the IIP3 at slow would fall to about +2.6 dBm.
+     - high
+     - About 0.7 pF stays on each output. The coil was re-sized from a measured split of the IM3 at the core output and at the IF at slow.
+     - iip3 row at slow; the IM3 split recorded in the design notes
+   * - R18
+     - The offset terms that scale with RL grow 1.4 to 1.6 times and the injectors add about 3 mV, for 11 to 12 mV against 15 mV.
+     - medium
+     - The quad's W L and the injected share were sized against the 30-sample run.
+     - if_offset row at typical and slow (offset testbench, 30 samples)
+   * - R19
+     - The injectors' drain noise goes straight to the output, about 1 to 1.5 dB of noise figure.
+     - low
+     - Carried into the noise-figure estimate.
+     - noise_figure stretch row, with the model (not built yet, listed in signoff/pending)
+   * - R20
+     - Injectors of about 900 um2 each, interleaved with the load units, would put n-well edges inside the resistor array.
+     - low
+     - The injectors are one interdigitated pair with dummies in a shared n-well beside the load array.
+     - the drawn core's LVS (signoff/fenmix_core.toml); if_offset with the extracted core
+   * - S1
+     - At slow, 1.62 V, -40 C, the two -25 dBm tones peak together once every 50 ns beat and swing each output by about 50 mV there, while one LO period (0.56 ns) sees almost no IF swing. A headroom figure taken over one LO period near the beat null can read +20 mV for a switch that has about -30 mV at the beat peak.
+     - high
+     - The saturation figure is the least Vds - Vdsat over a whole 50 ns beat after settling, at a 2 ps step.
+     - saturation row (headroom testbench); tests/test_headroom.py

@@ -1,6 +1,6 @@
 # Fenmix design notes
 
-These notes keep what was run while the first transistor circuit was sized, what was seen, and each design failure with its cause and fix. Every figure here comes from the schematic (xschem leaf netlists with the hand-written upper levels) unless it says otherwise. Nothing here is from an extracted layout, because the core is not drawn yet.
+These notes keep what was run while the circuit was sized and the core was drawn, what was seen, and each design failure with its cause and fix. The first sections size the first circuit, the section on load current injection re-centres it on the floorplan's wire loads, and the sections on the drawn core give the extracted figures. Every figure comes from the schematic (xschem leaf netlists with the hand-written upper levels and their wire-load estimates) unless it says that it comes from the extracted core.
 
 ## Transconductor at 1.9 GHz
 
@@ -92,9 +92,9 @@ The headroom element under the replica is a saturated nfet_01v8 (4/0.15) whose g
 
 The buffer loses 1.2 to 1.4 dB against the plan's 1.0 dB. It is limited by the follower gm against the 2 mS per side of the load, and a wider follower gains only about 0.1 dB. The quad's gates add about 155 fF to each LO net, which costs 0.6 to 0.8 dB of LO amplitude.
 
-## Whole mixer
+## Whole mixer, first circuit
 
-The sign-off testbenches run the whole mixer, every block as transistors. One `signoff run signoff/fenmix.toml` gives:
+The sign-off testbenches run the whole mixer, every block as transistors. One `signoff run signoff/fenmix.toml` on the first circuit (6.5 nH coils, no injection, the first wire-load estimates) gave:
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -206,6 +206,91 @@ Each attempt was run at tt, slow and fast with `signoff sim signoff/fenmix.toml 
 
 Each figure comes from one `signoff sim signoff/fenmix.toml BENCH --corner CORNER` (offset with `--samples 30`). At slow the injectors keep 284 mV of saturation margin, their feed 266 mV and the quad 272 mV, and the tail (48 mV) is still the tightest device. The offset is lower than the first circuit's, although the load resistance rose. The longer load units match better, the injectors are large, and the quad was left at 10.8 um2 per switch because the 30-sample run leaves 8.7 mV of margin at slow.
 
+## Drawn core
+
+layout/fenmix_core.tcl draws fenmix_core from the kit's device generators (`make layout`, about 6 s). Every size is a parameter at the top of the script, in the schematic's own totals, and the script splits each device into its matched parts. It writes build/layout/fenmix_core.gds, and it exits with an error if two routed nets come closer than the metal spacing. The core is 120.0 um wide and 116.5 um tall.
+
+```
+  top    PB_LOAD pin
+         injectors, two rows of pfet quarters in one n-well   D N P P N D / D P N N P D
+         VDD bus
+         load units  D P N P N N P N P D        filter caps  C_OUTP C_OUTN
+         OUTN and OUTP buses                    OUTP, OUTN pins on the right edge
+         LON_G and LOP_G lines                  LO pins on the left edge
+         quad, common centroid                  D 1 2 3 4 4 3 2 1 D
+         pair, ABBA halves of 15 fingers        D A B B A D
+         RFP_G and RFN_G lines                  RF pins on the left edge
+         SP and SN buses (metal 4, 5 um wide)
+         Rs of the P side (5 units)   tail (44 fingers)   Rs of the N side (5 units)
+         TAIL bus
+  bottom VSS bus, DEGP, NB_TAIL, TAIL and DEGN pins
+```
+
+![fenmix_core layout, drawn by layout/fenmix_core.tcl and pictured by scripts/layout_png.py](fenmix_core_layout.png)
+
+The quad sits directly above the pair, so DP and DN are short mirrored straps in metal 3, and the two DP halves are joined in metal 4. Every device has a substrate or well tie ring to its rail, and VSS is the only substrate net.
+
+`signoff run signoff/fenmix_core.toml --only drc,lvs,pex` passes: no error in the kit's KLayout deck or in Magic's full rules, and LVS matches the 23 devices and 13 ports of the schematic (build/lvs/fenmix_core.spice, the three leaf netlists under spice/fenmix_core.spice). The extraction is capacitance only. It holds 288 MOSFETs (every finger a device, dummies included), 20 resistors, 2 MIM caps and 94 wiring capacitors, with 1297 fF of wiring capacitance in all (fenmix_core.wiring_fF).
+
+| Net | Extracted (fF) | Schematic estimate (fF) | Largest parts (fF) |
+| --- | --- | --- | --- |
+| DP, DN | 53.4, 51.8 | 45 | SP or SN 19 to 21, OUTP and OUTN 8 to 10 each, VSS 5 to 7 |
+| SP, SN | 62.5, 61.0 | 30, lumped on DEGP and DEGN | |
+| DEGP, DEGN | 25.0 each | 30 | VSS 22.5 |
+| OUTP, OUTN | 209, 211 | 40 | VDD 74, PB_LOAD 50 to 54, the other output 33, VSS 27 |
+| TAIL | 66.2 | 30 | VSS 52, NB_TAIL 14 |
+| RF and LO gate nets | 26 to 27 each | 20 on the LO nets | |
+| PB_LOAD | 330 | 20 | |
+
+DP and DN land above the 45 fF estimate. Most of it is the coupling between adjacent fingers inside the pair and the quad, so narrowing the straps moved DP by 1 fF only. OUTP and OUTN carry about 170 fF more than estimated, most of it in the injector array, whose drain fingers lie between its gate and VDD metal. That capacitance is in parallel with the 0.55 pF of the load cell, so the node has about 0.75 pF in all. It lowers the IF pole and the ripple at twice the LO alike.
+
+The degeneration path was checked with a scratch RC extraction, which sign-off does not use. The drawn routing from the pair's source fingers to the Rs heads and on to the DEGP pin is 0.64 ohm (0.82 ohm from the transistor source terminals). With the heads' own li and poly it is 1.85 ohm, and with the kit's contact values in Magic 2.8 ohm, against the 40 ohm of Rs. The tail's drains reach the TAIL pin through 0.46 ohm of routing (1.06 ohm with contacts). None of this comes back in the C-only extraction, so the extracted figures below read Rs about 2 to 3 ohm low.
+
+The planted layout fault (tests/faults/quad_strap.patch) straps the drains of one half of quad switch M3 to OUTN instead of OUTP. The faults check of `signoff run signoff/fenmix_core.toml` plants it in a copy, rebuilds the layout with `make layout`, and LVS fails there (seven LVT devices against six, OUTN with an extra drain, DP and DN unmatched).
+
+## Whole mixer with the extracted core
+
+In signoff/fenmix.toml fenmix_core takes the place of its three children, with its layout, so every row is judged with the extracted core and fenmix_bias, fenmix_cm and fenmix_buffer stay schematics. The wire-load estimates inside fenmix_core are gone, and the estimates in spice/fenmix.spice for the nets outside the core stay. In the table, "schematic" is one `signoff run signoff/fenmix.toml` on the circuit of the section above, before the core was drawn, and "extracted" is one `signoff run signoff/fenmix.toml` with the drawn core (run alongside `signoff run signoff/fenmix_core.toml`, whose conversion_gain_extracted row read the same 4.14, 4.73 and 3.27 dB).
+
+| Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| Conversion gain (dB) | 4.74 | 4.14 | 5.45 | 4.73 | 3.77 | 3.27 |
+| IIP3 (dBm) | +5.95 | +5.96 | +4.74 | +4.75 | +6.80 | +6.89 |
+| IIP3 from the step run (dBm) | | +5.87 | | +4.68 | | +6.81 |
+| IM3 rise for the 3 dB step (dB) | 9.18 | 9.16 | 9.12 | 9.13 | 9.21 | 9.16 |
+| IM3 above the off-grid floor (dB) | 18.7 | 19.7 | 20.0 | 19.5 | 18.2 | 19.3 |
+| Each tone at the pins (dBm) | -25.19 | -25.19 | -25.16 | -25.17 | -25.22 | -25.22 |
+| IF offset, \|mean\| + 3 sigma of 30 samples (mV) | 5.63 | 7.32 | 6.34 | 7.78 | | |
+| IF offset, mean and sigma (mV) | 0.12, 1.84 | -0.33, 2.33 | 0.06, 2.09 | -0.37, 2.47 | | |
+| Least Vds - Vdsat over one beat (mV) | | | 48.0 | 45.4 | 35.3 | 33.7 |
+| Enabled supply current (mA) | 4.41 | 4.40 | 4.14 | 4.10 | 4.62 | 4.62 |
+| Disabled supply current, VDD and IREF pins (uA) | 0.081 | 0.256 | 0.254 | 0.453 | 0.212 | 0.225 |
+| IF outputs with EN low (mV) | 0.10 | 0.13 | 0.12 | 0.16 | 0.14 | 0.15 |
+| Worst quad oxide voltage with EN low (V) | 0.50 | 0.55 | 0.65 | 0.68 | 0.44 | 0.45 |
+| Wake-up (ns) | 61.5 | 61.5 | 77.5 | 81.5 | 42.5 | 43.5 |
+
+The rows hold the supply currents at tt (enabled) and fast (disabled) only, and the offset at tt and slow. The other figures of those benches are printed by the same runs. The headroom figures at fast come from `signoff sim signoff/fenmix.toml headroom --corner fast`, run while sizing.
+
+The extraction costs 0.5 to 0.7 dB of gain, and the IIP3 moves by less than 0.1 dB. The extracted core carries about 170 fF more than the estimate on each output and about 8 fF more on each of DP and DN, and these runs do not separate their shares of the loss. The margins with the extracted core are 1.27 dB on the gain at fast and 1.75 dB on the IIP3 at slow, so the 1 dB aim holds. The tightest device at slow is a finger of the tail (45.4 mV), as on the schematic. The offset rises by about 1.5 mV, and its sigma by about a quarter. The extracted devices are finger by finger, and each finger draws its own mismatch where the schematic draws one for each device. That and the layout's own asymmetry are the two differences, and these runs do not separate them. The disabled current at slow and tt rises by about 0.2 uA with the extracted junctions, still well under the 1 uA that the row holds at fast.
+
+## Headroom testbench
+
+The headroom testbench is a command bench (fenmix/headroom.py). It reads the cell netlists that sign-off hands it in $SIGNOFF_NETLIST, the top level spice/fenmix.spice and the fixture, and walks the hierarchy from xdut down to every MOSFET, so a device of the extracted core is found under its flat name. Each gate net is resolved to the top level. A device whose gate is on the mixer's EN or ENB is a power-down switch and is left out, and so is a device whose drain and source are one net (a shorted dummy), which carries no current. The log lists each device left out with its reason. One deck saves vds, vdsat and id of every other device and runs the two-tone stimulus from 40 to 90 ns at a 2 ps maximum step, which is one whole 50 ns beat after settling. A device is judged while it carries more than a tenth of its own peak current, and the figure is the least \|Vds\| - \|Vdsat\| over all devices. The script fails on any ngspice error, on a missing vector or an unparsed line, on a record that does not span the beat at 2 ps, and on a judged device that carries no current. $SIGNOFF_NETLIST holds only the cells that the bench's cell key names, so that key lists the same cells as [library].
+
+With the extracted core at slow it judges 288 devices and leaves out 31 (14 power-down switches and 17 shorted dummies of the core). Its record of 288 x 3 vectors over 25,000 time points is about 350 MB, written into the run folder under build/.
+
+The bench of the first circuit looked at one LO period at 40 ns. A scratch copy of it on the first circuit at slow, run with `signoff sim signoff/fenmix.toml headroom --corner slow` over 40 to 90 ns, took each device's least margin in three windows:
+
+| Device | One LO period at 40 ns (mV) | One LO period at the beat null, 75 ns (mV) | Whole beat (mV) |
+| --- | --- | --- | --- |
+| quad switches | 312 to 335 | 322 to 326 | 278 to 279 |
+| pair | 120 to 123 | 134 | 109 |
+| buffer sinks | 241 to 252 | 248 to 251 | 208 to 209 |
+| followers | 928 to 948 | 941 to 944 | 875 |
+| tail | 50.2 | 49.6 | 49.5 |
+
+So one LO period overstated the margin of every device that carries the signal by up to 57 mV, as the case of a single period at the beat null predicts. The tail, which sets the figure, carries no IF swing, so the row read 50.2 mV against 49.5 mV over the beat.
+
 ## Simulation accuracy of the two-tone testbench
 
 The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors well under a microvolt in the IM3 bins. The two-tone deck was run from scratch copies in several forms before the settings were fixed. Each line is one run at tt of the whole mixer at the time (4.5 nH, before the load filter caps), both records. These runs were made without the kit's ngspice start-up file, which the failures below explain. The comparison between settings holds, and the settings were checked again with the start-up file by the tolerance run below and by sign-off itself.
@@ -249,22 +334,26 @@ IM3 moves by 0.008 dB at most, against the 0.5 dB that the plan allows.
 | `ac lin 2 1.90e9 1.92e9` gave a single point in ngspice 45 and the characterisation transient then stalled. | Unclear. | `ac lin 3 1.88e9 1.92e9`. |
 | The offset testbench measured nothing. | `meas ... avg v(ifp, ifn)` is not valid measure syntax. | The difference is taken with `let` first. |
 | Characterisation decks and scratch copies read 0.3 dB more gain and up to 0.7 dB more IIP3 than sign-off for the same netlist. | They ran without the kit's ngspice start-up file (`set ngbehavior=hsa`), whose binning of multi-finger devices gives about 10% less drain current in a 30-finger pair at a fixed Vgs. | scripts/char.sh and the tolerance script copy the kit's start-up file into each run folder, and every characterisation figure above was made again with it. |
-| The oxide goal reads no figure. | A [[goal]] is given only the row figures, not the supply testbench's vox_quad_v. | The testbench's post script refuses a disabled run above 1.98 V, and the goal stands in signoff/pending with a tool: reason. |
+| The oxide goal read no figure. | A [[goal]] is given only the row figures, not the supply testbench's vox_quad_v. | The bound is a row of the project's own, quad_oxide (at most 1.98 V at every corner), and the post script that stood in for it is gone. |
 | The first injector bias plan, a 40 uA feed into a diode of an eighth of an injector, would have slewed PB_LOAD for about 300 ns after EN (a hand estimate). | The injectors and their diode put about 10 pF of gate on PB_LOAD. | A 100 uA feed into a diode of a third of an injector, about 120 ns at slow. |
 | `make char-load_res` read the drop over 1 mA as the load resistance. | With injection the resistors carry only about two thirds of the quad current. | The deck subtracts the injector current before dividing, and prints the injector's current, gm/Id and margin. |
 | The load impedance at 100 MHz (669 ohm at tt) was first read as a pole near 270 MHz. | The injector's output resistance, about 19 kohm, sits across the 713 ohm load. | An AC run that reads the admittance gives 687 ohm and 0.55 pF at tt, a pole near 420 MHz. |
 | With injection and the 6.5 nH coils the IIP3 at slow fell to +3.03 dBm. | The 3 dB of extra gain puts a larger swing on the quad and the buffer, and the core output alone read +3.81 dBm. | 8.75 nH coils, for +4.74 dBm at slow and 3.77 dB of gain at fast. |
+| A probe of a device that did not exist gave no figure and no failure. | ngspice printed "no such vector", wrote no record, and still exited with 0. | The headroom script refuses any ngspice log line that holds "error", and any expected vector missing from its record. |
+| The first draft of the layout put 68 fF on DP and 270 fF on OUTP. | Metal 1 ran the full length of every drain finger of the pair, the quad and the injectors. | Metal 1 covers the drain fingers only where their straps land, for 53 fF and 209 fF. It adds a little li resistance on the drain side only. |
+| `make coil-capacitance` and `make twotone-tolerance` started together, and one stopped with "another run is using build/signoff/fenmix_core.extract.fenmix_core". | Both first build the extracted core with `signoff extract`, which refuses a second run in the same folder. | Build build/extracted/fenmix_core.spice once (`make build/extracted/fenmix_core.spice`) before you start the two sweeps at once. |
 
 ## CPU time
 
-Each figure is the wall time of one single-threaded ngspice run, read from its run folder, during one `signoff run signoff/fenmix.toml` that kept all 8 cores busy. It is close to the CPU time of the run.
+Each figure is the wall time of one single-threaded ngspice run with the extracted core, read from the time stamps of its run folder. The runs come from one `signoff run signoff/fenmix.toml` and one `signoff run signoff/fenmix_core.toml` started together on 8 cores, which kept about 10 ngspice runs going at once, so each figure is up to about a quarter above the CPU time of its run.
 
 | Testbench | tt (s) | slow (s) | fast (s) |
 | --- | --- | --- | --- |
-| twotone (both records) | 53 | 56 | 52 |
-| supply (both runs) | 3 | 3 | 2 |
-| wakeup (both runs) | 30 | 28 | 26 |
-| offset, each of 30 samples | 1 to 2 | 1 to 2 | |
-| headroom | | 8 | |
+| twotone (both records), signoff/fenmix.toml | 730 | 775 | 752 |
+| twotone (both records), signoff/fenmix_core.toml | 728 | 751 | 733 |
+| supply (both runs) | 21 | 22 | 26 |
+| wakeup (both runs) | 426 | 391 | 388 |
+| offset, each of 30 samples | 13 to 28 | 12 to 22 | |
+| headroom | | 330 | |
 
-The whole sign-off run, with the planted fault's three supply runs, took 63 s of wall time and 358 s of user time on 8 cores. `make char-gm_rf` takes about 50 s for the three corners and `make char-bias_op` about 5 s.
+The two runs took 802 s and 767 s of wall time. The extracted core has 288 MOSFETs, one for each finger, against 23 devices in the core's schematic, and every testbench runs about 13 times longer than on the schematic (twotone took 53 to 56 s there). On the schematic with the first circuit, the whole `signoff run signoff/fenmix.toml` took 63 s of wall time. `make char-gm_rf` takes about 50 s for the three corners and `make char-bias_op` about 5 s, both on the schematic. `make layout` takes about 6 s, and `signoff run signoff/fenmix_core.toml --only drc,lvs,pex` about 12 s.
