@@ -71,7 +71,7 @@ The picture is made from the built GDS by scripts/layout_png.py (`make layout-pn
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 
-The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance at each coil terminal low: `make coil-capacitance` shows what it costs (doc/design_notes.md, section Coil terminal capacitance).
+The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `make coil-capacitance` gives 2.38 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.22 dB with 200 fF, under the 2 dB row (extracted core, doc/design_notes.md, section Coil terminal capacitance).
 
 ## Getting started
 

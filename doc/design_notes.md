@@ -291,6 +291,18 @@ The bench of the first circuit looked at one LO period at 40 ns. A scratch copy 
 
 So one LO period overstated the margin of every device that carries the signal by up to 57 mV, as the case of a single period at the beat null predicts. The tail, which sets the figure, carries no IF swing, so the row read 50.2 mV against 49.5 mV over the beat.
 
+## Coil terminal capacitance
+
+The coils are outside the macro, so the capacitance at their terminals belongs to the user's floorplan. `make coil-capacitance` runs the two-tone testbench at slow and fast with 0, 100 and 200 fF more from each of DEGP and DEGN to VSS, on top of the route estimates in spice/fenmix.spice. It uses the extracted core when build/extracted/fenmix_core.spice exists (the target builds it with `signoff extract`) and says which netlists it used. COIL_JOBS sets the number of ngspice runs at once (default 6), and the table goes to build/coil_capacitance/result.md. One run with the extracted core and the schematics of fenmix_bias, fenmix_cm and fenmix_buffer gave:
+
+| Added capacitance per side (fF) | Gain at slow (dB) | IIP3 at slow (dBm) | Gain at fast (dB) | IIP3 at fast (dBm) |
+| --- | --- | --- | --- | --- |
+| 0 | 4.73 | +4.75 | 3.27 | +6.89 |
+| 100 | 3.78 | +5.86 | 2.38 | +7.88 |
+| 200 | 2.54 | +7.22 | 1.22 | +9.08 |
+
+The capacitance resonates with the coil and raises the degeneration at 1.9 GHz (by about a third at 200 fF), so it trades gain for IIP3. At 200 fF per side the gain at fast falls to 1.22 dB, under the 2 dB row. Keep the added capacitance at each coil terminal under 100 fF, where the gain at fast is still 2.38 dB. An earlier run of the same target on the schematic netlists gave 3.77, 2.87 and 1.70 dB at fast.
+
 ## Simulation accuracy of the two-tone testbench
 
 The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors well under a microvolt in the IM3 bins. The two-tone deck was run from scratch copies in several forms before the settings were fixed. Each line is one run at tt of the whole mixer at the time (4.5 nH, before the load filter caps), both records. These runs were made without the kit's ngspice start-up file, which the failures below explain. The comparison between settings holds, and the settings were checked again with the start-up file by the tolerance run below and by sign-off itself.
@@ -309,14 +321,16 @@ The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors 
 
 At the same time the core output (OUTP - OUTN) read 55 to 60 uV of IM3 with a step of 8.7 to 9.2 dB in every run, so the error sat in the buffer. Removing the p-well diodes, or only their series resistance in a local copy of the kit model, made 1 ps and 2 ps agree to 0.1 uV. The testbench therefore runs trap at reltol 1e-3 with a 2 ps maximum step. At reltol 1e-4 and a 10 ps step the runs either stopped with 'timestep too small' at the first time point or had not reached 3 ns after 10 minutes. The floor that the extraction compares IM3 with is the largest off-grid bin below 500 MHz, because every bin on the 20 MHz grid holds some product of the tones and the LO. An error that repeats every 50 ns lands on the grid and is not seen by that floor, so the 3 dB step check and the tolerance run below are what catch it.
 
-`make twotone-tolerance` runs the two-tone deck at tt twice, as it is and with reltol and the maximum step halved, and compares the IM3 of the base records:
+`make twotone-tolerance` runs the two-tone deck at tt twice, as it is and with reltol and the maximum step halved, and compares the IM3 of the base records. It simulates the netlists that signoff/fenmix.toml lists, so it now runs on the extracted core. The first two lines are from the first circuit on the schematic, the last two from the circuit of this tree with the extracted core:
 
-| Run | reltol | Maximum step | IM3 at 80 MHz (dBV) | IM3 at 140 MHz (dBV) | IIP3 (dBm) |
-| --- | --- | --- | --- | --- | --- |
-| as in the testbench | 1e-3 | 2 ps | -88.66 | -88.75 | +4.90 |
-| halved | 5e-4 | 1 ps | -88.66 | -88.74 | +4.90 |
+| Circuit | Run | reltol | Maximum step | IM3 at 80 MHz (dBV) | IM3 at 140 MHz (dBV) | IIP3 (dBm) |
+| --- | --- | --- | --- | --- | --- | --- |
+| first circuit, schematic | as in the testbench | 1e-3 | 2 ps | -88.66 | -88.75 | +4.90 |
+| first circuit, schematic | halved | 5e-4 | 1 ps | -88.66 | -88.74 | +4.90 |
+| extracted core | as in the testbench | 1e-3 | 2 ps | -90.02 | -90.38 | +5.96 |
+| extracted core | halved | 5e-4 | 1 ps | -89.67 | -90.04 | +5.79 |
 
-IM3 moves by 0.008 dB at most, against the 0.5 dB that the plan allows.
+On the schematic IM3 moved by 0.008 dB at most. With the extracted core it moves by 0.35 dB, still under the 0.5 dB that the plan allows, and the IIP3 at tt reads 0.17 dB lower with the tighter settings. So the extracted IIP3 figures carry about 0.2 dB of integration error, against 1.75 dB of margin at slow. The tolerance run at tt took 33 minutes of wall time for both runs, with the halved run the longer, so it stays a make target outside CI.
 
 ## Design failures
 
