@@ -290,7 +290,9 @@ set quad_dummy [list w $quad_w l [size quad_size l] nf $dummy_fingers]
 set inject_unit  [list w $inject_w l [size inject_size l] nf $inject_fingers]
 set inject_dummy [list w $inject_w l [size inject_size l] nf $dummy_fingers]
 
+# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
 load fenmix_core -silent
+cellname delete (UNNAMED)
 snap internal
 
 set left  [u -$core_half_width]
