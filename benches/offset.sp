@@ -14,6 +14,9 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 
+* keep only what the figures read, because the extracted core has hundreds of nodes
+save v(ifp) v(ifn)
+
 * average the differential IF over 36 LO periods after settling
 tran 20p 40n 20n 20p
 let vdiff = v(ifp) - v(ifn)

@@ -13,6 +13,9 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
+
+* keep only what the figures read, because the extracted core has hundreds of nodes
+save i(vdd) i(viref) v(ifp) v(ifn) v(xdut.lop_g) v(xdut.lon_g) v(xdut.outp) v(xdut.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
 define larger(x, y) (x + y + abs(x - y)) / 2
 
 * enabled: average over 36 LO periods after settling

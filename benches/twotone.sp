@@ -13,6 +13,9 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
+
+* keep only what the figures read, because the extracted core has hundreds of nodes
+save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 

@@ -77,7 +77,7 @@ The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the mac
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make and the sign-off command `signoff`. The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layout and prints the gain and IIP3:
+Run the two-tone testbench at typical, which builds the netlists and the layout and prints the gain and IIP3 with the extracted core (about 12 minutes on one core, because the extraction simulates every finger as a device):
 
     make twotone
 
