@@ -5,14 +5,12 @@ export PDK_ROOT
 PYTHON ?= .venv/bin/python
 export PYTHON
 SIGNOFF ?= signoff
-CORNERS := tt slow fast
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CHAR_DECKS := $(basename $(notdir $(wildcard char/*.sp)))
 
-.PHONY: all lock netlists venv test signoff twotone twotone-tolerance clean $(CHAR_DECKS:%=char-%)
-.PHONY: layout layout-png
+.PHONY: all lock netlists venv test signoff twotone clean layout layout-png
+.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice layout
 
@@ -37,11 +35,6 @@ build/layout/fenmix_core.gds: layout/fenmix_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fenmix_core.tcl </dev/null
 	test -s $@
 
-# the drawn core's extraction, as sign-off makes it, for the sweeps that run outside sign-off
-build/extracted/fenmix_core.spice: build/layout/fenmix_core.gds build/lvs/fenmix_core.spice signoff/fenmix_core.toml
-	$(SIGNOFF) extract signoff/fenmix_core.toml fenmix_core
-	test -s $@
-
 # picture of the drawn core for the documents (KLayout's Python module)
 PYTHON_EXE ?= python3
 layout-png: build/layout/fenmix_core.gds
@@ -57,10 +50,6 @@ venv: .venv/.done
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# characterise one block deck at every corner
-$(CHAR_DECKS:%=char-%): char-%: netlists venv
-	@for corner in $(CORNERS); do scripts/char.sh char/$*.sp $$corner || exit 1; done
-
 twotone: all venv
 	$(SIGNOFF) sim signoff/fenmix.toml twotone --corner tt
 
@@ -70,12 +59,43 @@ signoff: all venv
 clean:
 	rm -rf build
 
-# two-tone IM3 with reltol and the maximum step halved
-twotone-tolerance: all venv build/extracted/fenmix_core.spice
-	$(PYTHON) scripts/twotone_tolerance.py
+# datasheet sweeps, each through signoff sim with the drawn core extracted, into doc/sweeps
+SWEEP_JOBS ?= 4
+SWEEP_DIR ?= build/sweeps
+SWEEP = $(PYTHON) scripts/sweep.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)
+
+# gain and IIP3 against the LO source amplitude at tt and slow
+sweep-lo: all venv
+	$(SWEEP) lo_drive
+
+# gain, IIP3 and headroom at -40, 27 and 85 C at every corner
+sweep-temperature: all venv
+	$(SWEEP) temperature
+
+# gain and IIP3 at -30 to -15 dBm a tone at tt, one record a point
+sweep-power: all venv
+	$(SWEEP) input_power
 
 # gain and IIP3 at slow and fast against 0 to 200 fF of coil terminal capacitance per side
-COIL_JOBS ?= 6
-.PHONY: coil-capacitance
-coil-capacitance: all venv build/extracted/fenmix_core.spice
-	$(PYTHON) scripts/coil_capacitance.py --jobs $(COIL_JOBS)
+coil-capacitance: all venv
+	$(SWEEP) coil_capacitance
+
+# two-tone IM3 at tt with reltol and the maximum step halved
+twotone-tolerance: all venv
+	$(SWEEP) tolerance
+
+# gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree
+degeneration-resistance: all venv
+	$(PYTHON) scripts/degeneration_resistance.py --jobs $(SWEEP_JOBS)
+
+# the model's IIP3 beside the iip3 row of the last signoff run
+model-iip3: venv
+	$(PYTHON) scripts/model_iip3.py
+
+# whole-mixer IIP2 with a 2 mV step on quad switch M1, schematic core, beside the model's
+iip2-check: all venv
+	$(PYTHON) scripts/iip2_check.py --out $(SWEEP_DIR)/iip2_check
+
+# doc/datasheet.md and its curves from the last signoff runs and doc/sweeps
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py

@@ -1,7 +1,8 @@
 * Fenmix testbench fixture
 
-* device under test
-xdut vdd 0 rfp rfn lop lon iref en ifp ifn fenmix
+* device under test, no added coil terminal capacitance unless c_coil is set
+.param c_coil=0
+xdut vdd 0 rfp rfn lop lon iref en ifp ifn fenmix c_coil={c_coil}
 
 * RF tones from 50 ohm per side
 vrf1p rfp_1 0 sin(0 {a_rf1} 1.9e9)

@@ -25,10 +25,17 @@ meas tran iref_avg avg i(viref) from=10n to=30n
 let idd_on_ma = (iref_avg - idd_avg) * 1e3
 echo "idd_on_ma = $&idd_on_ma"
 
+* IF common mode while enabled
+let if_cm = (v(ifp) + v(ifn)) / 2
+meas tran if_cm_v avg if_cm from=10n to=30n
+
 * disabled from the start with the LO still running
 alterparam en_from=0
 alterparam en_to=0
 reset
+
+* reset drops the save list, so name the vectors again
+save i(vdd) i(viref) v(ifp) v(ifn) v(xdut.lop_g) v(xdut.lon_g) v(xdut.outp) v(xdut.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
 tran 20p 30n 10n 20p
 meas tran idd_avg avg i(vdd) from=10n to=30n
 meas tran iref_avg avg i(viref) from=10n to=30n

@@ -11,8 +11,15 @@ vdd vdd 0 {vdd}
 .param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
 .param en_from={vdd} en_to={vdd} t_en=0
 
+* integration settings, which the tolerance run halves from the command line
+.param tran_reltol=1e-3 tran_step=2p
+.csparam reltol_run={tran_reltol}
+.csparam step_run={tran_step}
+
 .control
 set num_threads=1
+option reltol=$&reltol_run
+echo "twotone: reltol $reltol, maximum step $&step_run s"
 
 * keep only what the figures read, because the extracted core has hundreds of nodes
 save v(ifp) v(ifn) v(rfp) v(rfn)
@@ -20,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 
 * settle 40 ns, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
-tran 2p 140n 40n 2p
+tran $&step_run 140n 40n $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
@@ -30,7 +37,10 @@ wrdata twotone_base.dat vif vrf
 alterparam a_rf1=18.01m
 alterparam a_rf2=18.01m
 reset
-tran 2p 140n 40n 2p
+
+* reset drops the save list, so name the vectors again
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran $&step_run 140n 40n $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

@@ -31,6 +31,9 @@ wrdata wakeup_step.dat vif ven
 * reference with EN high from the start
 alterparam en_from=$supply
 reset
+
+* reset drops the save list, so name the vectors again
+save v(ifp) v(ifn) v(en) v(vdd)
 tran 20p 100n 0 20p
 linearize v(ifp) v(ifn)
 let vif = v(ifp) - v(ifn)

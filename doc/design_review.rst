@@ -26,7 +26,7 @@ The plan was read against the specification before any design work, by reviewers
      - A memoryless transconductor polynomial fitted on fenmix_gm alone misses the coil and the coupling divider, so the model reads 1 to 2 dB high.
      - high
      - The model characterises the transconductor at 1.9 GHz from the pins, through fenmix_cm, fenmix_gm and the coils, as a complex gain with a cubic term.
-     - model_gain row at every corner (the model testbench, not built yet, listed in signoff/pending)
+     - model_gain row at every corner (the model testbench, with the transconductor characterised from the pins through fenmix_cm and the coils in model/core.sp)
    * - R4
      - With EN low the IREF shunt keeps the testbench's 10 uA flowing, and the disabled figure could not see it.
      - high
@@ -121,7 +121,7 @@ After the first circuit met every row on the schematic, its netlists and testben
      - The injectors' drain noise goes straight to the output, about 1 to 1.5 dB of noise figure.
      - low
      - Carried into the noise-figure estimate.
-     - noise_figure stretch row, with the model (not built yet, listed in signoff/pending)
+     - noise_figure stretch row (the model testbench), whose contributions list the injectors as a group of their own
    * - R20
      - Injectors of about 900 um2 each, interleaved with the load units, would put n-well edges inside the resistor array.
      - low
@@ -132,3 +132,48 @@ After the first circuit met every row on the schematic, its netlists and testben
      - high
      - The saturation figure is the least Vds - Vdsat over a whole 50 ns beat after settling, at a 2 ps step.
      - saturation row (headroom testbench); tests/test_headroom.py
+
+Third round: the model
+----------------------
+
+The model section of the plan was read once more against the specification and the measured figures of the drawn core, by hand from the kit's model files. The drawn core itself was read at the same time as a designer would, with runs of its testbenches outside the locked corners, which gave case S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R21
+     - A transconductor deck that holds DP and DN with ideal sources and a quad deck without the pair leave the pair's own drain admittance (about 39 fF of Cgd and 38 fF of junction a side) out of both. The model's gain would read about 0.35 dB high and its IIP3 at slow about 1 dB high.
+     - high
+     - The transconductor and the quad are characterised in one deck (model/core.sp) with the real quad, LO, loads and buffer, 0 V probes between the pair's drains and DP and DN, and the extracted wiring of the core as lumped capacitors, DP and DN on the quad's side of the probes.
+     - model_gain row at every corner (model testbench); ``make model-iip3`` (the model's IIP3 beside the iip3 row, recorded in the design notes)
+   * - R22
+     - A planted fault of one degeneration resistor at a quarter of its length moves the model's gain by only 0.36 to 0.49 dB, because each 5.73 um unit keeps its 68 ohm ends, so it can pass against a nominal error within 0.5 dB.
+     - high
+     - Both resistors of the fenmix_gm schematic at four times their parallel count (mult 20 for 5), exactly Rs/4 with the ends. The drawn core is left as it is.
+     - the fault degeneration_quarter of signoff/fenmix.toml against model_gain; its gain error beside the nominal one at every corner in the design notes
+   * - R23
+     - The IIP2 mechanisms first listed were products of two mismatches or held down by the tail, so iip2_yield_pct would read 100% for any circuit.
+     - medium
+     - The model carries the terms first order in one mismatch: the quad's IM2 and DC steering per mV of switch-pair offset, the follower's IM2 per mV of its offset, and the common-mode IM2 current through the load ratio. The coefficients come from 2 mV threshold steps in the block decks.
+     - iip2_yield stretch row; tests/test_model.py (a known mismatch gives a known IIP2); ``make iip2-check`` (recorded in the design notes)
+   * - R24
+     - The model's offset left out the injector ratio, about 3 mV at 3 sigma.
+     - low
+     - The injector ratio is drawn from separate fenmix_load instances (model/mismatch_load.sp) and enters the offset.
+     - the model's offset_3sigma_mv, printed beside the if_offset row by the model testbench
+   * - R25
+     - .noise heats the source resistors with the corner, so a true 13 dB would read 12.1 dB at 85 C and 13.9 dB at -40 C.
+     - low
+     - The source resistors of model/core.sp carry temp = 16.85, and fenmix/spread.py refuses a deck in which they do not.
+     - noise_figure stretch row at every corner; tests/test_spread.py
+   * - S2
+     - The specification holds saturation at slow, -40 C only, but at ss, 1.62 V, 85 C the tail of the drawn core kept only 7.5 mV of margin (45.4 mV at -40 C), because its Vdsat rises with temperature while TAIL is held by the replica.
+     - medium
+     - The tail was widened to 44 fingers of 7.5 um (330 / 0.5 um) with its bias diode scaled to keep the ratio, so every device keeps at least 30 mV at slow and at fast, at -40 and 85 C.
+     - headroom runs at both ends of the temperature range at slow and fast (design notes, section Tail over temperature); ``make sweep-temperature``

@@ -1,13 +1,13 @@
 """Saturation headroom over one two-tone beat."""
-import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from fenmix import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "fenmix_core.spice"
@@ -268,35 +268,13 @@ wrdata {RECORD} {" ".join(probes)}
 
 def read_record(path, devices):
     """Return the time and each vector of an ngspice wrdata record, refusing any gap."""
-    path = Path(path)
-    if not path.is_file():
-        raise HeadroomError(f"{path}: record is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise HeadroomError(f"{path}: record is empty")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise HeadroomError(f"{path}: header does not begin with time")
     expected = [vector.lower() for device in devices for vector in vectors(device)]
-    missing = [vector for vector in expected if vector not in names]
-    if missing:
-        raise HeadroomError(f"{path}: {len(missing)} vectors missing, first {missing[0]}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise HeadroomError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise HeadroomError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise HeadroomError(f"{path}:{number}: value not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise HeadroomError(f"{path}: {len(rows)} data rows")
-    data = np.array(rows)
-    time = data[:, 0]
+    try:
+        time, columns = spice.read_wrdata(path, expected)
+    except spice.SpiceError as error:
+        raise HeadroomError(str(error)) from None
+
+    # hold the record to one whole beat at the bench's step
     steps = np.diff(time)
     if np.any(steps <= 0):
         raise HeadroomError(f"{path}: time does not increase")
@@ -307,7 +285,6 @@ def read_record(path, devices):
                             f"not the beat from {SETTLE_S * 1e9:g} to {(SETTLE_S + BEAT_S) * 1e9:g} ns")
     if steps.max() > tolerance:
         raise HeadroomError(f"{path}: a step of {steps.max() * 1e12:.2f} ps, over {STEP_S * 1e12:g} ps")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
     return time, columns
 
 
@@ -334,13 +311,12 @@ def worst(margins):
 
 
 def simulate(run_dir, deck):
-    spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    (Path(run_dir) / ".spiceinit").write_text("set num_threads=1\n" + spinit.read_text())
-    with open(Path(run_dir) / "headroom.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise HeadroomError(f"ngspice exited with {result.returncode}, see {run_dir}/headroom.log")
-    check_log(Path(run_dir) / "headroom.log")
+    log = Path(run_dir) / "headroom.log"
+    try:
+        spice.run(deck, log)
+    except spice.SpiceError as error:
+        raise HeadroomError(str(error)) from None
+    check_log(log)
 
 
 def check_log(path):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fenmix import spice
+
 # Tone plan
 PERIOD = 50e-9
 F1 = 1.900e9
@@ -15,6 +17,7 @@ IF1 = F1 - LO
 IF2 = F2 - LO
 IM3_LOW = 2 * F1 - F2 - LO
 IM3_HIGH = 2 * F2 - F1 - LO
+IM2 = F2 - F1
 
 # Limits
 SOURCE_OHMS = 100.0
@@ -129,41 +132,23 @@ def dbm(amplitude):
 def read_record(path):
     """Read one wrdata record (time vif vrf) and return it as a Record."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise RecordError(path, "file not found") from None
-    except UnicodeDecodeError:
-        raise RecordError(path, "holds bytes that are not text") from None
-    except OSError as error:
-        raise RecordError(path, f"cannot be read ({error.strerror})") from None
+    if not path.is_file():
+        raise RecordError(path, "file not found")
 
-    # check the file end and header
-    if not text.strip():
-        raise RecordError(path, "is empty")
-    if not text.endswith("\n"):
-        raise RecordError(path, "ends in the middle of a row, the record is truncated")
-    lines = text.splitlines()
-    header = tuple(lines[0].split())
+    # count the rows first, because the shared reader accepts a record of two
+    lines = path.read_bytes().splitlines()
+    if lines and lines[0].strip() and len(lines) < 4:
+        raise RecordError(path, f"holds {len(lines) - 1} rows, too few for a record")
+
+    # parse through the shared reader, then hold the header to the column order
+    try:
+        time, columns = spice.read_wrdata(path)
+    except spice.SpiceError as error:
+        raise RecordError(path, str(error).removeprefix(f"{path}: ")) from None
+    header = tuple(lines[0].decode("ascii").split())
     if header != COLUMNS:
         raise RecordError(path, f"header reads '{' '.join(header)}', expected '{' '.join(COLUMNS)}'")
-
-    # parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise RecordError(path, f"line {number} has {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(path, f"line {number} holds a non-numeric value: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise RecordError(path, f"line {number} holds a value that is not finite: {line.strip()}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise RecordError(path, f"holds {len(rows)} rows, too few for a record")
-    time, vif, vrf = np.array(rows).T
+    vif, vrf = columns["vif"], columns["vrf"]
 
     # check the time axis
     span = time[-1] - time[0]
@@ -263,6 +248,84 @@ def measure(record):
             f"at least {FLOOR_MARGIN_DB:.0f} dB is needed",
         )
     return tones
+
+
+@dataclass
+class SecondOrder:
+    """Fundamentals and the IM2 product at f2 - f1 of one record (V peak)."""
+
+    path: Path
+    rf1: float
+    rf2: float
+    if1: float
+    if2: float
+    im2: float
+    floor: float
+
+    @property
+    def iip2_low_dbm(self):
+        return dbm(self.rf1) + db(self.if1 / self.im2)
+
+    @property
+    def iip2_high_dbm(self):
+        return dbm(self.rf2) + db(self.if2 / self.im2)
+
+    @property
+    def iip2_dbm(self):
+        return min(self.iip2_low_dbm, self.iip2_high_dbm)
+
+    @property
+    def floor_margin_db(self):
+        return math.inf if self.floor == 0 else db(self.im2 / self.floor)
+
+
+def measure_im2(record, reference=None, check_floor=True):
+    """Return the SecondOrder of a Record, refusing IM2 within 10 dB of the floor unless told not to.
+
+    With a reference record of the same circuit without the mismatch under test, the IM2 and the
+    floor are read from the difference of the two IF records, so only what the mismatch adds is kept.
+    """
+    if record.periods < 2:
+        raise RecordError(
+            record.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two"
+        )
+    count = len(record.vif)
+    vif = record.vif
+    if reference is not None:
+        if len(reference.vif) != count or abs(reference.step - record.step) > STEP_TOLERANCE * record.step:
+            raise RecordError(reference.path, f"does not match {record.path.name} in length and step")
+        vif = record.vif - reference.vif
+    _, rf = spectrum(record.vrf, record.step)
+    _, intermediate = spectrum(record.vif, record.step)
+    _, second = spectrum(vif, record.step)
+
+    def at(amplitudes, frequency):
+        return float(amplitudes[bin_index(count, record.step, frequency)])
+
+    empty = empty_bins(count, record.step, record.periods)
+    result = SecondOrder(
+        path=record.path,
+        rf1=at(rf, F1),
+        rf2=at(rf, F2),
+        if1=at(intermediate, IF1),
+        if2=at(intermediate, IF2),
+        im2=at(second, IM2),
+        floor=float(second[empty].max()),
+    )
+
+    # refuse a missing tone or an IM2 near the floor
+    for name, value, frequency in (("RF", result.rf1, F1), ("RF", result.rf2, F2),
+                                   ("IF", result.if1, IF1), ("IF", result.if2, IF2)):
+        if value <= 0:
+            raise MeasurementError(record.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
+    if check_floor and result.floor_margin_db < FLOOR_MARGIN_DB:
+        against = f" against {reference.path.name}" if reference is not None else ""
+        raise MeasurementError(
+            record.path,
+            f"IM2{against} at {IM2 / 1e6:.0f} MHz is only {result.floor_margin_db:.1f} dB above the floor of the "
+            f"empty IF bins ({result.floor * 1e6:.3g} uV), at least {FLOOR_MARGIN_DB:.0f} dB is needed",
+        )
+    return result
 
 
 def im3_step_db(base, step):

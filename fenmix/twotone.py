@@ -1,5 +1,6 @@
 """Two-tone post script."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,8 @@ from fenmix import tones
 
 BASE_RECORD = "twotone_base.dat"
 STEP_RECORD = "twotone_step.dat"
+IIP2_STEP_RECORD = "iip2_step.dat"
+IIP2_PLAIN_RECORD = "iip2_plain.dat"
 
 
 def progress(message):
@@ -45,14 +48,58 @@ def figures(folder):
     }
 
 
-def main():
+def base_figures(folder):
+    """Return the printed figures of the base record alone, for a point without the 3 dB step."""
+    base = extract(Path(folder) / BASE_RECORD)
+    return {
+        "gain_db": base.gain_db,
+        "iip3_dbm": base.iip3_dbm,
+        "pin_dbm": base.pin_dbm,
+        "pin1_dbm": base.pin1_dbm,
+        "pin2_dbm": base.pin2_dbm,
+        "floor_margin_db": base.floor_margin_db,
+    }
+
+
+def iip2_figures(folder):
+    """Return the IIP2 that the threshold step adds, read from the step record less the plain one."""
+    folder = Path(folder)
+    stepped = tones.read_record(folder / IIP2_STEP_RECORD)
+    plain = tones.read_record(folder / IIP2_PLAIN_RECORD)
+    added = tones.measure_im2(stepped, reference=plain)
+    whole = tones.measure_im2(stepped, check_floor=False)
+    residual = tones.measure_im2(plain, check_floor=False)
+    progress(
+        f"{IIP2_STEP_RECORD} less {IIP2_PLAIN_RECORD}: IM2 {added.im2 * 1e6:.3g} uV, "
+        f"{added.floor_margin_db:.1f} dB above the floor of the difference, IIP2 {added.iip2_dbm:.2f} dBm; "
+        f"IM2 {whole.im2 * 1e6:.3g} uV with the step and {residual.im2 * 1e6:.3g} uV without it"
+    )
+    return {
+        "iip2_dbm": added.iip2_dbm,
+        "pin_dbm": min(tones.dbm(added.rf1), tones.dbm(added.rf2)),
+        "im2_uv": added.im2 * 1e6,
+        "im2_floor_margin_db": added.floor_margin_db,
+        "im2_step_uv": whole.im2 * 1e6,
+        "im2_plain_uv": residual.im2 * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    records = parser.add_mutually_exclusive_group()
+    records.add_argument("--base-only", action="store_true", help="read the base record alone, with no step check")
+    records.add_argument("--iip2", action="store_true", help="read the IIP2 records of a threshold step")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("twotone: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
         return 2
 
     try:
-        results = figures(folder)
+        if args.iip2:
+            results = iip2_figures(folder)
+        else:
+            results = base_figures(folder) if args.base_only else figures(folder)
     except tones.TwoToneError as error:
         print(f"twotone: refused, {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from fenmix import spice
+
 IF_HZ = 100e6
 WINDOW_S = 10e-9
 HOP_S = 1e-9
@@ -19,20 +21,16 @@ def read_columns(path, names):
     """Read an ngspice wrdata record with a header line into named columns."""
     if not os.path.isfile(path):
         raise WakeupError(f"{path}: record is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header[: len(names) + 1] != ["time", *names]:
-            raise WakeupError(f"{path}: header {header} is not time {' '.join(names)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise WakeupError(f"{path}: unreadable row ({error})") from None
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
-        raise WakeupError(f"{path}: expected {len(names) + 1} columns and rows of data")
-    step = np.diff(data[:, 0])
+    try:
+        time, columns = spice.read_wrdata(path)
+    except spice.SpiceError as error:
+        raise WakeupError(f"unreadable record, {error}") from None
+    if list(columns) != names:
+        raise WakeupError(f"{path}: columns {list(columns)} are not {' '.join(names)}")
+    step = np.diff(time)
     if np.ptp(step) > 1e-3 * step.mean():
         raise WakeupError(f"{path}: time step is not uniform")
-    return data[:, 0], [data[:, k + 1] for k in range(len(names))]
+    return time, [columns[name] for name in names]
 
 
 def tone_amplitude(time, signal, frequency):

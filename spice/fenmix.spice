@@ -1,6 +1,6 @@
 * Fenmix top level
 
-.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN params: c_coil=0
 
 * degeneration coil, Q 10 at 1.9 GHz
 .param l_deg=8.75n
@@ -22,6 +22,10 @@ rdegn coil_n TAIL {r_coil}
 croute_degp DEGP VSS 20f
 croute_degn DEGN VSS 20f
 croute_tail TAIL VSS 20f
+
+* what your floorplan adds at each coil terminal, set from the testbench
+ccoil_degp DEGP VSS {c_coil}
+ccoil_degn DEGN VSS {c_coil}
 
 * gate feeds from fenmix_cm to the core edge
 croute_rfp RFP_G VSS 15f

@@ -73,6 +73,7 @@ def write_record(
     noise=1e-6,
     spurs=(),
     seed=1,
+    im2=300e-6,
 ):
     """Write a synthetic two-tone record in the wrdata layout and return its path."""
     count = round(periods * tones.PERIOD / step)
@@ -90,7 +91,7 @@ def write_record(
     # build the IF with its products and LO feedthrough
     vif = tone(gain[0] * rf[0], 100e6, 0.5) + tone(gain[1] * rf[1], 120e6, 2.0)
     vif += tone(im3[0], 80e6, 0.9) + tone(im3[1], 140e6, 1.7)
-    vif += tone(300e-6, 20e6, 0.2) + tone(500e-6, 200e6, 1.3) + tone(400e-6, 240e6, 2.6)
+    vif += tone(im2, 20e6, 0.2) + tone(500e-6, 200e6, 1.3) + tone(400e-6, 240e6, 2.6)
     vif += tone(20e-6, 300e6, 0.4) + tone(200e-6, tones.LO, 0.0) + tone(50e-6, tones.F1, 0.7)
     for frequency, amplitude in spurs:
         vif += tone(amplitude, frequency, 0.0)
@@ -341,16 +342,74 @@ def test_im3_step_outside_the_window_is_refused(tmp_path, rise, side):
     assert "outside 9 +/- 1 dB" in str(caught.value)
 
 
+# IM2 and IIP2
+
+
+def hand_iip2(rf, gain, im2):
+    """Return the IIP2 of each side, worked out from the tone amplitudes."""
+    return tuple(10 * math.log10(amplitude**2 / 200 / 1e-3) + 20 * math.log10(factor * amplitude / im2)
+                 for amplitude, factor in zip(rf, gain))
+
+
+def test_iip2_of_known_im2(tmp_path):
+    result = tones.measure_im2(tones.read_record(write_record(tmp_path / "iip2_step.dat", im2=20e-6)))
+    low, high = hand_iip2(RF, GAIN, 20e-6)
+    print(f"IIP2 {result.iip2_dbm:.3f} dBm, sides {low:.3f} and {high:.3f} dBm")
+    assert result.im2 == pytest.approx(20e-6, rel=0.01)
+    assert result.iip2_low_dbm == pytest.approx(low, abs=TOLERANCE_DB)
+    assert result.iip2_high_dbm == pytest.approx(high, abs=TOLERANCE_DB)
+    assert result.iip2_dbm == pytest.approx(min(low, high), abs=TOLERANCE_DB)
+
+
+def test_doubled_im2_moves_iip2_by_6_db(tmp_path):
+    single = tones.measure_im2(tones.read_record(write_record(tmp_path / "single.dat", im2=20e-6)))
+    double = tones.measure_im2(tones.read_record(write_record(tmp_path / "double.dat", im2=40e-6)))
+    assert single.iip2_dbm - double.iip2_dbm == pytest.approx(20 * math.log10(2), abs=TOLERANCE_DB)
+
+
+@pytest.mark.parametrize("gain_db, worse", [((3.0, 4.5), "low"), ((4.5, 3.0), "high")])
+def test_worse_iip2_side_is_taken(tmp_path, gain_db, worse):
+    gain = tuple(10 ** (db / 20) for db in gain_db)
+    result = tones.measure_im2(tones.read_record(write_record(tmp_path / "iip2_step.dat", rf=(RF[0], RF[0]), gain=gain,
+                                                              im2=20e-6)))
+    low, high = hand_iip2((RF[0], RF[0]), gain, 20e-6)
+    assert result.iip2_dbm == pytest.approx(low if worse == "low" else high, abs=TOLERANCE_DB)
+    assert abs(low - high) > 1.0
+
+
+def test_im2_against_a_reference_keeps_what_the_step_adds(tmp_path):
+    stepped = tones.read_record(write_record(tmp_path / "iip2_step.dat", im2=12e-6))
+    plain = tones.read_record(write_record(tmp_path / "iip2_plain.dat", im2=4e-6, seed=2))
+    added = tones.measure_im2(stepped, reference=plain)
+    assert added.im2 == pytest.approx(8e-6, rel=0.01)
+    assert added.iip2_dbm == pytest.approx(min(hand_iip2(RF, GAIN, 8e-6)), abs=TOLERANCE_DB)
+    assert tones.measure_im2(stepped).im2 == pytest.approx(12e-6, rel=0.01)
+
+
+def test_reference_of_another_length_is_refused(tmp_path):
+    stepped = tones.read_record(write_record(tmp_path / "iip2_step.dat", im2=12e-6))
+    plain = tones.read_record(write_record(tmp_path / "iip2_plain.dat", im2=4e-6, periods=3))
+    with pytest.raises(tones.RecordError, match="does not match iip2_step.dat"):
+        tones.measure_im2(stepped, reference=plain)
+
+
+def test_im2_near_the_floor_is_refused_unless_asked(tmp_path):
+    record = tones.read_record(write_record(tmp_path / "iip2_plain.dat", im2=1e-6, spurs=[(250e6, 1e-6)]))
+    with pytest.raises(tones.MeasurementError, match="IM2 at 20 MHz is only"):
+        tones.measure_im2(record)
+    assert tones.measure_im2(record, check_floor=False).im2 == pytest.approx(1e-6, rel=0.05)
+
+
 # post script
 
 
-def run_post_script(folder):
+def run_post_script(folder, *options):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run(
-        [sys.executable, "-m", "fenmix.twotone"],
+        [sys.executable, "-m", "fenmix.twotone", *options],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -389,3 +448,41 @@ def test_post_script_needs_its_run_folder():
     completed = run_post_script(None)
     assert completed.returncode != 0
     assert "SIGNOFF_DIR" in completed.stderr
+
+
+def printed(completed):
+    lines = completed.stdout.splitlines()
+    assert all(re.fullmatch(r"\w+ = -?\d+\.\d+", line) for line in lines), lines
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_post_script_reads_a_base_record_alone(tmp_path):
+    write_record(tmp_path / twotone.BASE_RECORD)
+    completed = run_post_script(tmp_path, "--base-only")
+    assert completed.returncode == 0, completed.stderr
+    results = printed(completed)
+    expected = hand_figures(RF, GAIN, IM3)
+    assert set(results) == FIGURES - {"im3_step_db", "iip3_step_dbm"}
+    for name in ("gain_db", "iip3_dbm", "pin_dbm"):
+        assert results[name] == pytest.approx(expected[name], abs=0.01), name
+
+
+def test_post_script_reads_the_iip2_records(tmp_path):
+    write_record(tmp_path / twotone.IIP2_STEP_RECORD, im2=20e-6)
+    write_record(tmp_path / twotone.IIP2_PLAIN_RECORD, im2=0.5e-6, seed=2)
+    completed = run_post_script(tmp_path, "--iip2")
+    assert completed.returncode == 0, completed.stderr
+    results = printed(completed)
+
+    # the step adds 19.5 uV in phase with the 0.5 uV that the plain record holds
+    assert results["iip2_dbm"] == pytest.approx(min(hand_iip2(RF, GAIN, 19.5e-6)), abs=0.02)
+    assert results["im2_uv"] == pytest.approx(19.5, abs=0.1)
+    assert results["im2_step_uv"] == pytest.approx(20, abs=0.1)
+    assert results["im2_plain_uv"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_post_script_refuses_a_missing_iip2_record(tmp_path):
+    write_record(tmp_path / twotone.IIP2_STEP_RECORD, im2=20e-6)
+    completed = run_post_script(tmp_path, "--iip2")
+    assert completed.returncode != 0
+    assert "iip2_plain.dat: file not found" in completed.stderr

@@ -68,8 +68,8 @@ C {lab_pin.sym} 1360 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1320 -200 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 1360 -170 0 1 {name=l35 lab=ICM}
 C {lab_pin.sym} 1360 -200 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M10 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail gate diode, 100 uA} 860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M10 L=0.5 W=15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail gate diode, 100 uA, two of the tail fingers of 7.5 um} 860 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 130 0 1 {name=l37 lab=NB_TAIL}
 C {lab_pin.sym} 800 160 0 0 {name=l38 lab=NB_TAIL}
 C {lab_pin.sym} 840 190 0 1 {name=l39 lab=VSS}

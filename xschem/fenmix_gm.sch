@@ -36,8 +36,8 @@ T {five units in parallel, Rs 40 ohm} 420 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 130 0 1 {name=l12 lab=SN}
 C {lab_pin.sym} 380 190 0 1 {name=l13 lab=DEGN}
 C {lab_pin.sym} 360 160 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 180 360 0 0 {name=M3 L=0.5 W=220 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {44 x 5 um, 22 times the bias diode, 1.9 mA at tt} 220 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 360 0 0 {name=M3 L=0.5 W=330 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {44 x 7.5 um, 22 times the bias diode, 1.9 mA at tt, wide for 30 mV of saturation margin at 85 C} 220 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 330 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 160 360 0 0 {name=l16 lab=NB_TAIL}
 C {lab_pin.sym} 200 390 0 1 {name=l17 lab=VSS}

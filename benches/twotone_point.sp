@@ -1,0 +1,30 @@
+Fenmix two-tone point testbench
+.include build/netlist/fenmix_bias.spice
+.include build/netlist/fenmix_cm.spice
+.include build/netlist/fenmix_buffer.spice
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* source EMF per side, 12.75 mV for -25 dBm a tone at the pins
+.param a_rf=12.75m
+.param a_rf1={a_rf} a_rf2={a_rf} a_lo=0.4
+.param en_from={vdd} en_to={vdd} t_en=0
+
+.control
+set num_threads=1
+
+* keep only what the figures read, because the extracted core has hundreds of nodes
+save v(ifp) v(ifn) v(rfp) v(rfn)
+set wr_singlescale
+set wr_vecnames
+
+* settle 40 ns, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
+tran 2p 140n 40n 2p
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata twotone_base.dat vif vrf
+.endc
+.end

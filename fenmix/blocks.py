@@ -1,0 +1,916 @@
+"""Block decks and fits for the mixer model."""
+import json
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fenmix import spice
+from fenmix.spice import SpiceError
+from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+TOP = ROOT / "spice" / "fenmix.spice"
+WIRING = "wiring.spice"
+
+# Tone plan at the pins, on the two-tone testbench's grid
+IM3_LOW = 2 * F1 - F2
+IM3_HIGH = 2 * F2 - F1
+IM2 = F2 - F1
+IMAGE = 1.700e9
+RF_TONES = (F1, F2, IM3_LOW, IM3_HIGH)
+IF_TONES = tuple(frequency - LO for frequency in RF_TONES)
+
+# Floor bands, off the 20 MHz grid
+RF_BAND = (1.7e9, 2.1e9)
+IF_BAND = (5e6, 495e6)
+
+# The step also moves the IF tones a little, and that change leaks into the bins beside them,
+# so the floor of a step's IM2 change is taken below the 80 MHz product, where the IM2 bin lies.
+IM2_BAND = (5e6, 75e6)
+
+# Transient records
+SETTLE_S = 40e-9
+RECORD_S = 100e-9
+STEP_S = 2e-12
+BUFFER_SETTLE_S = 20e-9
+FLOOR_MARGIN_DB = 10.0
+
+# The drain current's IM3 lies only about 12 dB above the record's floor at -25 dBm, so the
+# cubic terms are also fitted to a second two-tone with both source EMFs doubled (6 dB).
+HIGH_SCALE = 2.0
+
+# Offset steps, AC test currents and points
+STEP_MV = 2.0
+CROSSOVER_SHARE = 0.1
+LOAD_POINTS = (20e6, 100e6, 1.8e9)
+BUFFER_POINTS = {"a1_im2": 20e6, "a1_lo": 1.8e9}
+DIFF_TEST = (0.5, -0.5)
+CM_TEST = (0.5, 0.5)
+AC_SWEEP = "ac lin 90 20e6 1.8e9"
+
+# Device probes
+SWITCH_M1 = "@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt"
+SWITCH_M2 = "@m.xquad.xm2.msky130_fd_pr__nfet_01v8_lvt"
+FOLLOWER_P = "@m.xbuffer.xm1.msky130_fd_pr__nfet_01v8"
+INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8"
+INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8"
+
+# Extracted nets of fenmix_core and the ports of the lumped wiring in the core deck
+CORE_NETS = {
+    "vdd": "vdd", "vss": "vss", "rfp_g": "rfp_g", "rfn_g": "rfn_g", "lop_g": "lop_g",
+    "lon_g": "lon_g", "dp": "dp", "dn": "dn", "xgm_sp": "sp", "xgm_sn": "sn", "degp": "degp",
+    "degn": "degn", "tail": "tail", "nb_tail": "nb_tail", "outp": "outp", "outn": "outn",
+    "pb_load": "pb_load",
+}
+CORE_PORTS = ("vdd", "vss", "rfp_g", "rfn_g", "lop_g", "lon_g", "dp", "dn", "dp_gm", "dn_gm",
+              "sp", "sn", "degp", "degn", "tail", "nb_tail", "outp", "outn", "pb_load")
+TRANSCONDUCTOR_NETS = {"xgm_sp", "xgm_sn", "rfp_g", "rfn_g", "degp", "degn", "tail", "nb_tail"}
+PAIR_SIDE = {"dp": "dp_gm", "dn": "dn_gm"}
+LOAD_PORTS = ("vdd", "vss", "outp", "outn", "pb_load")
+LOAD_SIGNALS = {"outp", "outn", "pb_load"}
+
+# The load's inner links between its resistor units carry no label, so Magic names them net_...
+INNER_LINK = re.compile(r"net_")
+
+TOP_PARAMETERS = ("l_deg", "r_coil")
+TOP_ROUTES = ("rfp", "rfn", "lop", "lon", "degp", "degn", "tail")
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+
+
+def spice_number(text):
+    """Return the value of a SPICE number such as 4.3e-18 or 20f."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise SpiceError(f"'{text}' is not a SPICE number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise SpiceError(f"'{text}' is not finite")
+    return value
+
+
+def subcircuit(path, name):
+    """Return the port line and the raw body lines of one subcircuit, continuations kept."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+            start = index
+            break
+    if start is None:
+        raise SpiceError(f"{path}: no subcircuit {name}")
+    header = [lines[start]]
+    index = start + 1
+    while index < len(lines) and lines[index].startswith("+"):
+        header.append(lines[index])
+        index += 1
+    body = []
+    for line in lines[index:]:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".ends":
+            ports = []
+            for token in " ".join(part.lstrip("+") for part in header).split()[2:]:
+                if token.lower() == "params:" or "=" in token:
+                    break
+                ports.append(token)
+            return ports, body
+        if tokens and tokens[0].lower() == ".subckt":
+            break
+        body.append(line)
+    raise SpiceError(f"{path}: subcircuit {name} has no .ends")
+
+
+def joined_cards(lines):
+    """Return the cards of some lines with continuations joined and comments dropped."""
+    cards = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not cards:
+                raise SpiceError(f"continuation with nothing to continue: {text}")
+            cards[-1] += " " + text[1:]
+        else:
+            cards.append(text)
+    return cards
+
+
+# Extracted capacitance
+
+def extracted_capacitance(netlist):
+    """Return {name: (net, net, farads)} of the wiring capacitors of the extracted fenmix_core.
+
+    Nets are lowercased. A capacitor with an end on one of the load's inner links is left out,
+    and a net that no block deck can place is refused.
+    """
+    _, body = subcircuit(netlist, "fenmix_core")
+    capacitors = {}
+    for card in joined_cards(body):
+        tokens = card.split()
+        if not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) != 4:
+            raise SpiceError(f"{netlist}: capacitor card '{card}' is not 'name net net value'")
+        name, first, second = tokens[0].lower(), tokens[1].lower(), tokens[2].lower()
+        farads = spice_number(tokens[3])
+        if farads < 0:
+            raise SpiceError(f"{netlist}: capacitor {name} is negative")
+        if INNER_LINK.match(first) or INNER_LINK.match(second):
+            continue
+        for net in (first, second):
+            if net not in CORE_NETS:
+                raise SpiceError(f"{netlist}: capacitor {name} ends on net {net}, which no block deck holds")
+        if name in capacitors:
+            raise SpiceError(f"{netlist}: capacitor {name} is named twice")
+        capacitors[name] = (first, second, farads)
+    if not capacitors:
+        raise SpiceError(f"{netlist}: fenmix_core holds no wiring capacitor")
+    return capacitors
+
+
+def net_totals(capacitors):
+    """Return the capacitance on each net as the block decks add it, keyed by the deck's name."""
+    totals = {}
+    for first, second, farads in capacitors.values():
+        for net in (first, second):
+            if net != "vss":
+                key = CORE_NETS[net]
+                totals[key] = totals.get(key, 0.0) + farads
+    for key in ("dp", "dn", "sp", "sn", "outp", "outn"):
+        if key not in totals:
+            raise SpiceError(f"the extracted core has no wiring capacitance on {key}")
+    totals["wiring"] = sum(farads for _, _, farads in capacitors.values())
+    return totals
+
+
+def core_node(net, other):
+    """Return the core deck's node for one end of a capacitor."""
+    if net in PAIR_SIDE and other in TRANSCONDUCTOR_NETS:
+        return PAIR_SIDE[net]
+    return CORE_NETS[net]
+
+
+def load_node(net):
+    """Return the load deck's node for one end of a capacitor, VSS for a net that is not there."""
+    node = CORE_NETS[net]
+    return node if node in LOAD_PORTS else "vss"
+
+
+def wiring_cards(capacitors):
+    """Return the capacitor cards of the core deck's wiring and of the load deck's."""
+    core, load = [], []
+    for name, (first, second, farads) in capacitors.items():
+        core.append(f"{name} {core_node(first, second)} {core_node(second, first)} {farads:.6e}")
+        if {CORE_NETS[first], CORE_NETS[second]} & LOAD_SIGNALS:
+            load.append(f"{name} {load_node(first)} {load_node(second)} {farads:.6e}")
+    return core, load
+
+
+def top_level_values(path=TOP):
+    """Return the coil parameters and route estimates of the top level as .param lines."""
+    _, body = subcircuit(path, "fenmix")
+    parameters, routes = {}, {}
+    for card in joined_cards(body):
+        tokens = card.split()
+        if tokens[0].lower() == ".param":
+            for assignment in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card[len(tokens[0]):]):
+                parameters[assignment[0].lower()] = assignment[1]
+        elif tokens[0].lower().startswith("croute_") and len(tokens) == 4:
+            routes[tokens[0].lower()[len("croute_"):]] = tokens[3]
+    lines = []
+    for name in TOP_PARAMETERS:
+        if name not in parameters:
+            raise SpiceError(f"{path}: no .param {name} in fenmix")
+        lines.append(f".param {name}={parameters[name]}")
+    for name in TOP_ROUTES:
+        if name not in routes:
+            raise SpiceError(f"{path}: no route estimate croute_{name} in fenmix")
+        spice_number(routes[name])
+        lines.append(f".param c_route_{name}={routes[name]}")
+    return lines
+
+
+def exposed_transconductor(netlist):
+    """Return fenmix_gm of the netlist again as fenmix_gm_nodes, with SP and SN added as ports."""
+    ports, body = subcircuit(netlist, "fenmix_gm")
+    nodes = set()
+    for card in joined_cards(body):
+        nodes.update(token.lower() for token in card.split()[1:] if "=" not in token)
+    for net in ("sp", "sn"):
+        if net in (port.lower() for port in ports):
+            raise SpiceError(f"{netlist}: fenmix_gm already has a port {net}")
+        if net not in nodes:
+            raise SpiceError(f"{netlist}: fenmix_gm has no net {net}")
+    return [f".subckt fenmix_gm_nodes {' '.join(ports)} SP SN", *body, ".ends fenmix_gm_nodes"]
+
+
+def write_wiring(run_dir, netlist):
+    """Write the generated include of the block decks and return its path and the capacitors."""
+    capacitors = extracted_capacitance(netlist)
+    core, load = wiring_cards(capacitors)
+    lines = [
+        "* Fenmix block wiring, generated from the extracted core and the top level",
+        "",
+        "* coil and route values of the top level",
+        *top_level_values(),
+        "",
+        "* the schematic transconductor with its pair sources brought out",
+        *exposed_transconductor(netlist),
+        "",
+        "* extracted wiring, drain ends on the pair's side where they couple to the transconductor",
+        f".subckt fenmix_core_wiring {' '.join(CORE_PORTS)}",
+        *core,
+        ".ends fenmix_core_wiring",
+        "",
+        "* extracted wiring at the load, far ends outside the load deck on VSS",
+        f".subckt fenmix_load_wiring {' '.join(LOAD_PORTS)}",
+        *load,
+        ".ends fenmix_load_wiring",
+        "",
+    ]
+    path = Path(run_dir) / WIRING
+    path.write_text("\n".join(lines))
+    return path, capacitors
+
+
+# Run decks
+
+def includes(header, netlist, wiring, block):
+    return "\n".join(f".include {Path(path).resolve()}" for path in (header, netlist, wiring, MODEL / block))
+
+
+def transient(step, settle, record):
+    return f"tran {step:g} {settle + record:g} {settle:g} {step:g}\nlinearize"
+
+
+CORE_SAVES = ("vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch v(rfp) v(rfn) v(outp) v(outn) "
+              f"v(lop_g) v(lon_g) v(dp) v(dn) {SWITCH_M1}[id] {SWITCH_M2}[id]")
+CORE_COLUMNS = ("vrf", "idp", "idn", "iqp", "iqn", "voutp", "voutn", "vlop", "vlon", "vdp", "vdn", "isw1", "isw2")
+CORE_LETS = f"""let vrf = v(rfp) - v(rfn)
+let idp = vdrain_p#branch
+let idn = vdrain_n#branch
+let iqp = vquad_p#branch
+let iqn = vquad_n#branch
+let voutp = v(outp)
+let voutn = v(outn)
+let vlop = v(lop_g)
+let vlon = v(lon_g)
+let vdp = v(dp)
+let vdn = v(dn)
+let isw1 = {SWITCH_M1}[id]
+let isw2 = {SWITCH_M2}[id]"""
+
+
+def threshold_step(device):
+    """Return control lines that raise a device's threshold by STEP_MV.
+
+    The kit puts each corner's threshold shift into the delvto of every MOSFET (35 mV on an
+    nfet_01v8_lvt at ss), so the step is added to the value in place and never written over it.
+    """
+    return (f"let delvto_nominal = {device}[delvto]\n"
+            f"let delvto_stepped = delvto_nominal + {STEP_MV * 1e-3:g}\n"
+            "set delvto_restore = $&delvto_nominal\n"
+            f"alter {device}[delvto] = $&delvto_stepped")
+
+
+def threshold_restore(device):
+    """Return the control line that undoes threshold_step, through a variable that outlives the plot."""
+    return f"alter {device}[delvto] = $delvto_restore"
+
+
+def deck_parameters(path):
+    """Return the .param defaults of a block deck, names lowercased, values as written."""
+    parameters = {}
+    for card in joined_cards(Path(path).read_text().splitlines()):
+        if card.split()[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card.split(None, 1)[1]):
+                parameters[name.lower()] = value
+    return parameters
+
+
+def core_deck(run_dir, header, netlist, wiring):
+    defaults = deck_parameters(MODEL / "core.sp")
+    try:
+        higher = {name: HIGH_SCALE * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
+    except KeyError as missing:
+        raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
+    run = transient(STEP_S, SETTLE_S, RECORD_S)
+    text = f"""Fenmix core block run
+{includes(header, netlist, wiring, "core.sp")}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {CORE_SAVES}
+
+* two-tone at the pins with the LO running
+{run}
+{CORE_LETS}
+wrdata core_base.dat {" ".join(CORE_COLUMNS)}
+
+* the same with a {STEP_MV:g} mV threshold step on quad switch M1
+{threshold_step(SWITCH_M1)}
+{run}
+{CORE_LETS}
+wrdata core_step.dat {" ".join(CORE_COLUMNS)}
+{threshold_restore(SWITCH_M1)}
+
+* both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
+alterparam a_rf1={higher["a_rf1"]:.6g}
+alterparam a_rf2={higher["a_rf2"]:.6g}
+reset
+* reset drops the save list
+save {CORE_SAVES}
+{run}
+{CORE_LETS}
+wrdata core_high.dat {" ".join(CORE_COLUMNS)}
+
+* small signal at the image and the RF with the LO at rest
+ac lin 3 {IMAGE:g} {F1:g}
+let vrf = v(rfp) - v(rfn)
+let idiff = vdrain_p#branch - vdrain_n#branch
+let vrf_re = real(vrf)
+let vrf_im = imag(vrf)
+let id_re = real(idiff)
+let id_im = imag(idiff)
+wrdata core_ac.dat vrf_re vrf_im id_re id_im
+.endc
+.end
+"""
+    path = Path(run_dir) / "core_run.sp"
+    path.write_text(text)
+    return path
+
+
+LOAD_COLUMNS = ("vdd", "voutp", "voutn", "iinjp", "iinjn")
+
+
+def load_deck(run_dir, header, netlist, wiring, i_side):
+    ac_lets = """let vdiff = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let vdiff_re = real(vdiff)
+let vdiff_im = imag(vdiff)
+let vcm_re = real(vcm)
+let vcm_im = imag(vcm)"""
+    text = f"""Fenmix load block run
+{includes(header, netlist, wiring, "load.sp")}
+.param i_side={i_side:.9e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(outp) v(outn) {INJECTOR_P}[id] {INJECTOR_N}[id]
+
+* operating point from a short run at rest, because wrdata writes an op plot without a scale
+tran 10p 2n 1n 10p
+linearize
+let vdd = v(vdd)
+let voutp = v(outp)
+let voutn = v(outn)
+let iinjp = {INJECTOR_P}[id]
+let iinjn = {INJECTOR_N}[id]
+wrdata load_op.dat {" ".join(LOAD_COLUMNS)}
+
+* differential test current
+alter @itest_p[acmag] = {abs(DIFF_TEST[0]):g}
+alter @itest_p[acphase] = {0 if DIFF_TEST[0] > 0 else 180}
+alter @itest_n[acmag] = {abs(DIFF_TEST[1]):g}
+alter @itest_n[acphase] = {0 if DIFF_TEST[1] > 0 else 180}
+{AC_SWEEP}
+{ac_lets}
+wrdata load_diff.dat vdiff_re vdiff_im vcm_re vcm_im
+
+* common-mode test current
+alter @itest_p[acmag] = {abs(CM_TEST[0]):g}
+alter @itest_p[acphase] = {0 if CM_TEST[0] > 0 else 180}
+alter @itest_n[acmag] = {abs(CM_TEST[1]):g}
+alter @itest_n[acphase] = {0 if CM_TEST[1] > 0 else 180}
+{AC_SWEEP}
+{ac_lets}
+wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
+.endc
+.end
+"""
+    path = Path(run_dir) / "load_run.sp"
+    path.write_text(text)
+    return path
+
+
+def buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
+    run = transient(STEP_S, BUFFER_SETTLE_S, RECORD_S)
+    lets = "let vout = v(outp) - v(outn)\nlet vif = v(ifp) - v(ifn)"
+    text = f"""Fenmix buffer block run
+{includes(header, netlist, wiring, "buffer.sp")}
+.param v_out={v_out:.9e} a_if1={a_if1:.9e} a_if2={a_if2:.9e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(ifp) v(ifn)
+
+* clean IF two-tone at OUTP and OUTN
+{run}
+{lets}
+wrdata buffer_base.dat vout vif
+
+* the same with a {STEP_MV:g} mV threshold step on the P follower
+{threshold_step(FOLLOWER_P)}
+{run}
+{lets}
+wrdata buffer_step.dat vout vif
+{threshold_restore(FOLLOWER_P)}
+
+* small signal
+{AC_SWEEP}
+{lets}
+let vout_re = real(vout)
+let vout_im = imag(vout)
+let vif_re = real(vif)
+let vif_im = imag(vif)
+wrdata buffer_ac.dat vout_re vout_im vif_re vif_im
+.endc
+.end
+"""
+    path = Path(run_dir) / "buffer_run.sp"
+    path.write_text(text)
+    return path
+
+
+# Records
+
+def off_grid_floor(time_s, signal, low, high):
+    """Return the largest bin between the 20 MHz grid lines from low to high of a whole-period record."""
+    count = len(signal)
+    span = count * (time_s[1] - time_s[0])
+    spectrum = 2 * np.abs(np.fft.rfft(signal)) / count
+    index = np.arange(len(spectrum))
+    frequencies = index / span
+    off_grid = (index % round(span / PERIOD) != 0) & (frequencies >= low) & (frequencies <= high)
+    if not off_grid.any():
+        raise SpiceError(f"no bin off the tone grid from {low:g} to {high:g} Hz")
+    return float(spectrum[off_grid].max())
+
+
+@dataclass
+class Window:
+    """A uniform record over whole periods of the 20 MHz grid, closing point dropped."""
+
+    time: np.ndarray
+    columns: dict
+    path: Path
+
+    def tone(self, name, frequency):
+        return complex(spice.phasor(self.time, self.columns[name], frequency))
+
+    def mean(self, name):
+        return float(np.mean(self.columns[name]))
+
+    def floor(self, name, low, high):
+        return off_grid_floor(self.time, self.columns[name], low, high)
+
+
+def window(path, names, start, span):
+    """Read a transient record and keep exactly span seconds from start at its uniform step."""
+    time_s, columns = spice.read_wrdata(path, names)
+    steps = np.diff(time_s)
+    step = float(np.median(steps))
+    if not step > 0 or np.any(np.abs(steps - step) > 1e-3 * step):
+        raise SpiceError(f"{path}: the time step is not uniform, the record was not linearized")
+    count = round(span / step)
+    if abs(count * step - span) > 1e-3 * step:
+        raise SpiceError(f"{path}: a step of {step:g} s does not divide the {span:g} s record")
+    first = int(np.searchsorted(time_s, start - 0.5 * step))
+    if first >= len(time_s) or abs(time_s[first] - start) > 0.5 * step:
+        raise SpiceError(f"{path}: the record does not begin at {start:g} s")
+    if first + count >= len(time_s) or abs(time_s[first + count] - (start + span)) > 0.5 * step:
+        raise SpiceError(f"{path}: the record ends at {time_s[-1]:g} s, before {start + span:g} s")
+    chosen = slice(first, first + count)
+    return Window(time_s[chosen], {name.lower(): column[chosen] for name, column in columns.items()}, Path(path))
+
+
+def sweep_points(path, names, frequencies):
+    """Return {frequency: {name: complex}} of an AC record written as name_re and name_im."""
+    columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
+    scale, data = spice.read_wrdata(path, columns)
+    points = {}
+    for frequency in frequencies:
+        index = int(np.argmin(np.abs(scale - frequency)))
+        if abs(scale[index] - frequency) > 1e-6 * frequency:
+            raise SpiceError(f"{path}: no point at {frequency:g} Hz")
+        points[frequency] = {name: complex(data[f"{name}_re"][index], data[f"{name}_im"][index]) for name in names}
+    return points
+
+
+def margin_db(signal, floor):
+    if floor == 0:
+        return math.inf
+    return -math.inf if signal == 0 else 20 * math.log10(signal / floor)
+
+
+def mean_of_sides(low, high):
+    return (low + high) / 2
+
+
+# Fits
+
+@dataclass
+class TwoTone:
+    """Input and output phasors of one block in one two-tone run, the two tones first, then their IM3."""
+
+    inputs: tuple
+    outputs: tuple
+    floor: float
+
+    def cubic(self, k1):
+        """Return this run's k3, the mean of its two sides' estimates, for a given k1."""
+        x1, x2, x_low, x_high = self.inputs
+        _, _, y_low, y_high = self.outputs
+        return mean_of_sides((y_low - k1 * x_low) / (x1**2 * x2.conjugate()),
+                             (y_high - k1 * x_high) / (x2**2 * x1.conjugate()))
+
+    def sigma(self):
+        """Return the uncertainty of k3 that the record's floor allows."""
+        x1, x2 = self.inputs[:2]
+        return self.floor / (abs(x1) ** 2 * abs(x2))
+
+
+def two_tone(window, source, output, inputs, outputs, band, clean=False):
+    """Return the TwoTone of a window, inputs at the four input frequencies, outputs at the four output ones."""
+    phasors = [window.tone(source, frequency) for frequency in inputs]
+    if clean:
+        phasors[2:] = [0j, 0j]
+    return TwoTone(tuple(phasors), tuple(window.tone(output, frequency) for frequency in outputs),
+                   window.floor(output, *band))
+
+
+@dataclass
+class Cubic:
+    """An envelope cubic y = k1 x + k3 |x|^2 x with k1 at both tones and each run's own k3."""
+
+    k1: complex
+    k1_second: complex
+    k3: complex
+    own: list
+    margin_db: float
+
+
+def fit_cubic(runs, iterations=8):
+    """Fit the envelope cubic of a block to one or more two-tone runs.
+
+    The runs' k3 are weighted by the inverse square of their floor-limited uncertainty. k1 comes
+    from the first run with the cubic's share of each fundamental taken out, so that the
+    polynomial returns that run's fundamentals.
+    """
+    first = runs[0]
+    x1, x2 = first.inputs[:2]
+    sigmas = [run.sigma() for run in runs]
+    if min(sigmas) == 0:
+        weights = [1.0 if sigma == 0 else 0.0 for sigma in sigmas]
+    else:
+        weights = [(min(sigmas) / sigma) ** 2 for sigma in sigmas]
+    k1, k3 = first.outputs[0] / x1, 0j
+    for _ in range(iterations):
+        own = [run.cubic(k1) for run in runs]
+        k3 = sum(weight * value for weight, value in zip(weights, own)) / sum(weights)
+        k1 = first.outputs[0] / x1 - k3 * (abs(x1) ** 2 + 2 * abs(x2) ** 2)
+    k1_second = first.outputs[1] / x2 - k3 * (abs(x2) ** 2 + 2 * abs(x1) ** 2)
+    combined = min(sigmas) / math.sqrt(sum(weights))
+    return Cubic(k1, k1_second, k3, own, margin_db(abs(k3), combined))
+
+
+def second_order(window, name, first, second):
+    """Return the IM2 phasor of a signal over second conj(first)."""
+    return window.tone(name, IM2) / (second * first.conjugate())
+
+
+def step_margin_db(base, step, name):
+    """Return how far the change of the IM2 phasor lies above the floor of the two records' difference."""
+    difference = step.columns[name] - base.columns[name]
+    change = abs(step.tone(name, IM2) - base.tone(name, IM2))
+    return margin_db(change, off_grid_floor(base.time, difference, *IM2_BAND))
+
+
+def crossover_share(first, second):
+    """Share of the samples in which both switches carry more than a tenth of the pair's current."""
+    first, second = np.abs(first), np.abs(second)
+    pair = first + second
+    if not np.all(pair > 0):
+        raise SpiceError("a switch pair carries no current at some point of the record")
+    both = (first > CROSSOVER_SHARE * pair) & (second > CROSSOVER_SHARE * pair)
+    return float(np.mean(both))
+
+
+def core_signals(window):
+    """Add the differential and common-mode signals of a core record."""
+    columns = window.columns
+    columns["id"] = columns["idp"] - columns["idn"]
+    columns["id_cm"] = (columns["idp"] + columns["idn"]) / 2
+    columns["iq"] = columns["iqp"] - columns["iqn"]
+    columns["iq_cm"] = (columns["iqp"] + columns["iqn"]) / 2
+    columns["vout"] = columns["voutp"] - columns["voutn"]
+    columns["vout_cm"] = (columns["voutp"] + columns["voutn"]) / 2
+    columns["vlo_cm"] = (columns["vlop"] + columns["vlon"]) / 2
+    return window
+
+
+def agreement(cubic):
+    """Return the last run's k3 against the first run's, in dB and degrees."""
+    ratio = cubic.own[-1] / cubic.own[0]
+    return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
+
+
+def fit_transconductor(runs, ac):
+    """Return the transconductor section and its fit figures from the core windows, base run first."""
+    base = runs[0]
+    cubic = fit_cubic([two_tone(run, "vrf", "id", RF_TONES, RF_TONES, RF_BAND, clean=True) for run in runs])
+    v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
+    image = ac[IMAGE]["id"] / ac[IMAGE]["vrf"]
+    signal = ac[F1]["id"] / ac[F1]["vrf"]
+    section = {
+        "y1": cubic.k1,
+        "y1_f2": cubic.k1_second,
+        "y1_image": cubic.k1 * image / signal,
+        "y3": cubic.k3,
+        "y2_cm": second_order(base, "id_cm", v1, v2),
+        "y2_diff": second_order(base, "id", v1, v2),
+        "id_side": base.mean("id_cm"),
+    }
+    weaker = min(abs(base.tone("id", IM3_LOW)), abs(base.tone("id", IM3_HIGH)))
+    magnitude_db, phase_deg = agreement(cubic)
+    figures = {
+        "y3_floor_margin_db": cubic.margin_db,
+        "drain_im3_base_margin_db": margin_db(weaker, base.floor("id", *RF_BAND)),
+        "y3_high_over_base_db": magnitude_db,
+        "y3_high_over_base_deg": phase_deg,
+    }
+    return section, figures
+
+
+def fit_quad(runs, step):
+    """Return the quad section and its fit figures from the core windows, base run first."""
+    base = runs[0]
+    cubic = fit_cubic([two_tone(run, "id", "iq", RF_TONES, IF_TONES, IF_BAND) for run in runs])
+    v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
+    im2_base = second_order(base, "iq", v1, v2)
+    im2_step = second_order(step, "iq", step.tone("vrf", F1), step.tone("vrf", F2))
+    section = {
+        "c1": cubic.k1,
+        "c3": cubic.k3,
+        "im2_per_mv": (im2_step - im2_base) / STEP_MV,
+        "dc_per_mv": (step.mean("iq") - base.mean("iq")) / STEP_MV,
+        "im2_cm": second_order(base, "iq_cm", v1, v2),
+        "i_side": base.mean("iq_cm"),
+        "crossover_share": crossover_share(base.columns["isw1"], base.columns["isw2"]),
+    }
+    magnitude_db, phase_deg = agreement(cubic)
+    figures = {
+        "c3_floor_margin_db": cubic.margin_db,
+        "c3_high_over_base_db": magnitude_db,
+        "c3_high_over_base_deg": phase_deg,
+        "quad_im2_step_floor_margin_db": step_margin_db(base, step, "iq"),
+        "c1_f2_over_c1_db": 20 * math.log10(abs(cubic.k1_second / cubic.k1)),
+    }
+    return section, figures
+
+
+LOAD_KEYS = {20e6: "20e6", 100e6: "100e6", 1.8e9: "1.8e9"}
+
+
+def fit_load(operating, differential, common, i_side):
+    """Return the load section from its operating point and its two AC records."""
+    vdd = float(np.mean(operating["vdd"]))
+    injector = [abs(float(np.mean(operating[name]))) for name in ("iinjp", "iinjn")]
+    resistor = [i_side - current for current in injector]
+    if min(resistor) <= 0:
+        raise SpiceError("the injectors carry all of the side current, so the loads cannot be read")
+    drops = [vdd - float(np.mean(operating[name])) for name in ("voutp", "voutn")]
+    sides = [drop / current for drop, current in zip(drops, resistor)]
+    return {
+        "z_diff": {LOAD_KEYS[f]: differential[f]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1]) for f in LOAD_POINTS},
+        "z_cm": {LOAD_KEYS[f]: common[f]["vcm"] / mean_of_sides(*CM_TEST) for f in LOAD_POINTS},
+        "r_side": mean_of_sides(*sides),
+        "i_resistor": mean_of_sides(*resistor),
+        "i_injector": mean_of_sides(*injector),
+    }
+
+
+def fit_buffer(base, step, ac, v_out):
+    """Return the buffer section and its fit figures from its records."""
+    cubic = fit_cubic([two_tone(base, "vout", "vif", IF_TONES, IF_TONES, IF_BAND, clean=True)])
+    im2_base = second_order(base, "vif", base.tone("vout", IF1), base.tone("vout", IF2))
+    im2_step = second_order(step, "vif", step.tone("vout", IF1), step.tone("vout", IF2))
+    section = {
+        "a1": cubic.k1,
+        "a1_f2": cubic.k1_second,
+        "a1_im2": ac[BUFFER_POINTS["a1_im2"]]["vif"] / ac[BUFFER_POINTS["a1_im2"]]["vout"],
+        "a1_lo": ac[BUFFER_POINTS["a1_lo"]]["vif"] / ac[BUFFER_POINTS["a1_lo"]]["vout"],
+        "a3": cubic.k3,
+        "a2_per_mv": (im2_step - im2_base) / STEP_MV,
+        "dc_per_mv": (step.mean("vif") - base.mean("vif")) / STEP_MV,
+        "v_outp": v_out,
+    }
+    figures = {
+        "a3_floor_margin_db": cubic.margin_db,
+        "buffer_im2_step_floor_margin_db": step_margin_db(base, step, "vif"),
+    }
+    return section, figures
+
+
+def small_signal_gain_db(record):
+    """Return 20 log10 |y1 c1 z_diff(100 MHz) a1| of a record with complex values."""
+    chain = (record["transconductor"]["y1"] * record["quad"]["c1"] * record["load"]["z_diff"]["100e6"]
+             * record["buffer"]["a1"])
+    return 20 * math.log10(abs(chain))
+
+
+def as_json(value):
+    """Return a record with every complex value as [real, imaginary]."""
+    if isinstance(value, dict):
+        return {key: as_json(item) for key, item in value.items()}
+    if isinstance(value, complex):
+        return [value.real, value.imag]
+    return value
+
+
+def check_margins(figures):
+    """Refuse a fit whose terms lie within FLOOR_MARGIN_DB of the records' numerical floor."""
+    for name, value in figures.items():
+        if name.endswith("floor_margin_db") and not value >= FLOOR_MARGIN_DB:
+            raise SpiceError(f"{name} is {value:.1f} dB, under the {FLOOR_MARGIN_DB:g} dB that a fit needs")
+
+
+# Characterisation
+
+def progress(text):
+    print(f"blocks: {text}", file=sys.stderr, flush=True)
+
+
+def run_core(run_dir, header, netlist, wiring):
+    """Simulate the core deck and return its base and higher windows, the step window and the AC points."""
+    progress("core deck, two-tone, switch step, higher two-tone and AC")
+    spice.run(core_deck(run_dir, header, netlist, wiring))
+    records = [core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
+               for name in ("base", "high", "step")]
+    ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
+    return records[:2], records[2], ac
+
+
+def run_load(run_dir, header, netlist, wiring, i_side):
+    """Simulate the load deck and return its section and the load's impedance at 120 MHz."""
+    progress(f"load deck, {i_side * 1e3:.4f} mA a side")
+    spice.run(load_deck(run_dir, header, netlist, wiring, i_side))
+    _, operating = spice.read_wrdata(run_dir / "load_op.dat", LOAD_COLUMNS)
+    differential = sweep_points(run_dir / "load_diff.dat", ("vdiff", "vcm"), (*LOAD_POINTS, IF2))
+    common = sweep_points(run_dir / "load_cm.dat", ("vdiff", "vcm"), LOAD_POINTS)
+    z_second = differential[IF2]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1])
+    return fit_load(operating, differential, common, i_side), z_second
+
+
+def run_buffer(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
+    """Simulate the buffer deck and return its section and figures."""
+    progress(f"buffer deck, {v_out:.4f} V with tones of {a_if1 * 1e3:.2f} and {a_if2 * 1e3:.2f} mV peak")
+    spice.run(buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2))
+    base = window(run_dir / "buffer_base.dat", ("vout", "vif"), BUFFER_SETTLE_S, RECORD_S)
+    step = window(run_dir / "buffer_step.dat", ("vout", "vif"), BUFFER_SETTLE_S, RECORD_S)
+    ac = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), BUFFER_POINTS.values())
+    return fit_buffer(base, step, ac, v_out)
+
+
+def characterise_with_figures(run_dir, header, netlist):
+    """Return the block record (complex values as Python complex) and the fit figures."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    wiring, capacitors = write_wiring(run_dir, netlist)
+    progress(f"{len(capacitors)} wiring capacitors of the extracted core in {wiring.name}")
+
+    # core: transconductor and quad
+    runs, step, ac = run_core(run_dir, header, netlist, wiring)
+    base = runs[0]
+    transconductor, figures = fit_transconductor(runs, ac)
+    quad, quad_figures = fit_quad(runs, step)
+    figures.update(quad_figures)
+    operating = {
+        "v_outp": base.mean("voutp"),
+        "v_outn": base.mean("voutn"),
+        "v_out": base.mean("vout_cm"),
+        "i_side": quad["i_side"],
+        "id_side": transconductor["id_side"],
+        "v_lo_cm": base.mean("vlo_cm"),
+        "v_dp": base.mean("vdp"),
+        "v_dn": base.mean("vdn"),
+    }
+
+    # load and buffer at the core's operating point and IF amplitude
+    load, z_second = run_load(run_dir, header, netlist, wiring, quad["i_side"])
+    buffer, buffer_figures = run_buffer(run_dir, header, netlist, wiring, operating["v_out"],
+                                        abs(base.tone("vout", IF1)), abs(base.tone("vout", IF2)))
+    figures.update(buffer_figures)
+    check_margins(figures)
+
+    record = {
+        "capacitance": net_totals(capacitors),
+        "transconductor": transconductor,
+        "quad": quad,
+        "load": load,
+        "buffer": buffer,
+        "operating": operating,
+    }
+    figures["gain_estimate_db"] = small_signal_gain_db(record)
+    second = transconductor["y1_f2"] * quad["c1"] * z_second * buffer["a1_f2"]
+    figures["gain_estimate_f2_db"] = 20 * math.log10(abs(second))
+    return record, figures
+
+
+def characterise(run_dir, header, netlist):
+    """Run the block decks in run_dir and return the block record's sections, complex values as pairs."""
+    record, _ = characterise_with_figures(run_dir, header, netlist)
+    return as_json(record)
+
+
+def main():
+    try:
+        run_dir = Path(spice.environment("SIGNOFF_DIR"))
+        header = spice.environment("SIGNOFF_HEADER")
+        netlist = spice.environment("SIGNOFF_NETLIST")
+        started = time.monotonic()
+        record, figures = characterise_with_figures(run_dir, header, netlist)
+        elapsed = time.monotonic() - started
+    except (SpiceError, OSError) as failure:
+        print(f"blocks: failed, {failure}", file=sys.stderr)
+        return 1
+
+    (run_dir / "blocks_part.json").write_text(json.dumps(as_json(record), indent=2) + "\n")
+    transconductor, quad, load, buffer = (record[name] for name in ("transconductor", "quad", "load", "buffer"))
+    printed = {
+        "gain_estimate_db": figures.pop("gain_estimate_db"),
+        "y1_ms": 1e3 * abs(transconductor["y1"]),
+        "c1": abs(quad["c1"]),
+        "z_diff_100m_ohm": abs(load["z_diff"]["100e6"]),
+        "a1": abs(buffer["a1"]),
+        "id_side_ma": 1e3 * transconductor["id_side"],
+        "i_side_ma": 1e3 * quad["i_side"],
+        "crossover_share": quad["crossover_share"],
+        **figures,
+        "characterise_s": elapsed,
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,626 @@
+"""Mixer error and noise model."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from fenmix.tones import F1, F2, IF1, IF2, IM3_HIGH, IM3_LOW, LO, PERIOD
+
+# Tone plan, as the two-tone testbench has it
+IM2 = F2 - F1
+
+# Envelope grid, one 50 ns period. A cascade of three cubics is of degree 27, so
+# 128 samples hold every product without aliasing.
+SAMPLES = 128
+
+SOURCE_OHMS = 100.0
+IIP2_GOAL_DBM = 40.0
+LOAD_POINTS = (20e6, 100e6, 1.8e9)
+LOAD_KEYS = ("20e6", "100e6", "1.8e9")
+
+# Record layout: the kind of every key the model reads
+COMPLEX = "complex"
+REAL = "real"
+INTEGER = "integer"
+TEXT = "text"
+LOAD_CURVE = {key: COMPLEX for key in LOAD_KEYS}
+LAYOUT = {
+    "corner": TEXT,
+    "vdd": REAL,
+    "temp": REAL,
+    "tones": {"f1": REAL, "f2": REAL, "f_lo": REAL, "pin_dbm": REAL},
+    "transconductor": {
+        "y1": COMPLEX,
+        "y1_f2": COMPLEX,
+        "y1_image": COMPLEX,
+        "y3": COMPLEX,
+        "y2_cm": COMPLEX,
+        "y2_diff": COMPLEX,
+        "id_side": REAL,
+    },
+    "quad": {
+        "c1": COMPLEX,
+        "c3": COMPLEX,
+        "im2_per_mv": COMPLEX,
+        "dc_per_mv": REAL,
+        "im2_cm": COMPLEX,
+        "i_side": REAL,
+        "crossover_share": REAL,
+    },
+    "load": {
+        "z_diff": LOAD_CURVE,
+        "z_cm": LOAD_CURVE,
+        "r_side": REAL,
+        "i_resistor": REAL,
+        "i_injector": REAL,
+    },
+    "buffer": {
+        "a1": COMPLEX,
+        "a1_f2": COMPLEX,
+        "a1_im2": COMPLEX,
+        "a1_lo": COMPLEX,
+        "a3": COMPLEX,
+        "a2_per_mv": COMPLEX,
+        "dc_per_mv": REAL,
+        "v_outp": REAL,
+    },
+    "mismatch": {
+        "samples": INTEGER,
+        "seed": INTEGER,
+        "pair_current": REAL,
+        "pair_y2": REAL,
+        "switch_offset_mv": REAL,
+        "load_ratio": REAL,
+        "injector_ratio": REAL,
+        "follower_offset_mv": REAL,
+    },
+    "noise": {
+        "drain_source_rf": REAL,
+        "drain_total_rf": REAL,
+        "drain_source_image": REAL,
+        "drain_total_image": REAL,
+        "quad_crossover": REAL,
+        "output": {"load": REAL, "injectors": REAL, "buffer": REAL},
+        "transconductor": {"pair": REAL, "degeneration": REAL, "tail": REAL, "coils": REAL, "bias": REAL},
+    },
+}
+TRANSCONDUCTOR_GROUPS = ("pair", "degeneration", "tail", "coils", "bias")
+OUTPUT_GROUPS = ("load", "injectors", "buffer")
+
+
+class ModelError(Exception):
+    """A block record that the model cannot use, or a figure that it cannot form."""
+
+
+@dataclass
+class Mismatch:
+    """One set of mismatch values.
+
+    dv1 and dv2 are the switch-pair offsets Vt(M1) - Vt(M2) and Vt(M4) - Vt(M3) in mV,
+    df is Vgs(P follower) - Vgs(N follower) in mV, load_ratio is R_P / R_N - 1,
+    injector_ratio is I_inj,P / I_inj,N - 1, pair_current is (Id_P - Id_N) / Id_side and
+    pair_y2 the relative imbalance of the pair devices' second-order coefficient.
+    Every field may also be an array of draws.
+    """
+
+    dv1: float = 0.0
+    dv2: float = 0.0
+    load_ratio: float = 0.0
+    injector_ratio: float = 0.0
+    df: float = 0.0
+    pair_current: float = 0.0
+    pair_y2: float = 0.0
+
+
+@dataclass
+class Cascade:
+    """Envelope phasors of one drive, by frequency offset from the carrier (Hz)."""
+
+    offsets: np.ndarray
+    pin: np.ndarray
+    drain: np.ndarray
+    quad: np.ndarray
+    output: np.ndarray
+    intermediate: np.ndarray
+
+    def at(self, stage, offset):
+        index = np.flatnonzero(np.isclose(self.offsets, offset, rtol=0, atol=1.0))
+        if len(index) != 1:
+            raise ModelError(f"offset {offset / 1e6:.0f} MHz is not on the envelope grid")
+        return complex(getattr(self, stage)[index[0]])
+
+
+@dataclass
+class Sweep:
+    """Two-tone figures against input power."""
+
+    pin_dbm: np.ndarray
+    gain_db: np.ndarray
+    iip3_dbm: np.ndarray
+    fundamental_v: np.ndarray
+    im3_v: np.ndarray
+
+    def as_dict(self):
+        return {name: getattr(self, name).tolist()
+                for name in ("pin_dbm", "gain_db", "iip3_dbm", "fundamental_v", "im3_v")}
+
+
+@dataclass
+class Draws:
+    """Figures of the mismatch draws."""
+
+    offset_mv: np.ndarray
+    iip2_dbm: np.ndarray
+    feedthrough_mv: np.ndarray
+    seed: int
+
+    @property
+    def count(self):
+        return len(self.offset_mv)
+
+    @property
+    def iip2_share(self):
+        return float(np.mean(self.iip2_dbm >= IIP2_GOAL_DBM))
+
+    @property
+    def yield_pct(self):
+        return 100 * self.iip2_share
+
+    @property
+    def iip2_p10_dbm(self):
+        return float(np.percentile(self.iip2_dbm, 10))
+
+    @property
+    def iip2_p50_dbm(self):
+        return float(np.median(self.iip2_dbm))
+
+    @property
+    def offset_3sigma_mv(self):
+        return float(abs(np.mean(self.offset_mv)) + 3 * np.std(self.offset_mv, ddof=1))
+
+    @property
+    def feedthrough_p50_mv(self):
+        return float(np.median(self.feedthrough_mv))
+
+    def as_dict(self):
+        return {
+            "count": self.count,
+            "seed": self.seed,
+            "iip2_goal_dbm": IIP2_GOAL_DBM,
+            "yield_pct": self.yield_pct,
+            "iip2_p10_dbm": self.iip2_p10_dbm,
+            "iip2_p50_dbm": self.iip2_p50_dbm,
+            "offset_3sigma_mv": self.offset_3sigma_mv,
+            "feedthrough_p50_mv": self.feedthrough_p50_mv,
+            "offset_mv": self.offset_mv.tolist(),
+            "iip2_dbm": self.iip2_dbm.tolist(),
+            "feedthrough_mv": self.feedthrough_mv.tolist(),
+        }
+
+
+@dataclass
+class NoiseFigure:
+    """Single-sideband noise figure against 100 ohm, an estimate from block .noise densities."""
+
+    nf_ssb_db: float
+    factor: float
+    output_density: float
+    shares: dict
+    label: str = "estimate from block .noise densities"
+
+    def as_dict(self):
+        return {"nf_ssb_db": self.nf_ssb_db, "factor": self.factor, "output_density": self.output_density,
+                "shares": dict(self.shares), "label": self.label}
+
+
+def tone_amplitude(pin_dbm):
+    """Return the peak differential pin voltage of one tone of pin_dbm across 100 ohm."""
+    return math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def db(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def check_record(record, layout=LAYOUT, where="record"):
+    """Refuse a record with a missing section or key, or a value of the wrong kind."""
+    if not isinstance(record, dict):
+        raise ModelError(f"{where} is not a table")
+    for key, kind in layout.items():
+        name = f"{where}.{key}" if where != "record" else key
+        if key not in record:
+            raise ModelError(f"{name} is missing")
+        value = record[key]
+        if isinstance(kind, dict):
+            check_record(value, kind, name)
+        elif kind == COMPLEX:
+            complex_value(value, name)
+        elif kind == REAL:
+            real_value(value, name)
+        elif kind == INTEGER:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ModelError(f"{name} is {value!r}, not an integer")
+        elif kind == TEXT:
+            if not isinstance(value, str) or not value:
+                raise ModelError(f"{name} is {value!r}, not a name")
+
+
+def real_value(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is {value!r}, not finite")
+    return float(value)
+
+
+def complex_value(value, name):
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise ModelError(f"{name} is {value!r}, not a pair [real, imaginary]")
+    real = real_value(value[0], f"{name}[0]")
+    imaginary = real_value(value[1], f"{name}[1]")
+    return complex(real, imaginary)
+
+
+def line_through(x0, y0, x1, y1):
+    """Return the straight line through two complex points, as a function of x."""
+    slope = (y1 - y0) / (x1 - x0)
+    return lambda x: y0 + slope * (np.asarray(x, dtype=float) - x0)
+
+
+class Mixer:
+    """The drawn mixer predicted from its block record."""
+
+    def __init__(self, record):
+        check_record(record)
+        self.record = record
+        self.corner = record["corner"]
+
+        # check the tone plan
+        tones = record["tones"]
+        for key, planned in (("f1", F1), ("f2", F2), ("f_lo", LO)):
+            if abs(tones[key] - planned) > 1.0:
+                raise ModelError(f"tones.{key} is {tones[key]:.6g} Hz, the model is built for {planned:.6g} Hz")
+
+        def complex_of(section, key):
+            return complex_value(record[section][key], f"{section}.{key}")
+
+        # transconductor
+        self.y1 = complex_of("transconductor", "y1")
+        self.y1_f2 = complex_of("transconductor", "y1_f2")
+        self.y3 = complex_of("transconductor", "y3")
+        self.y2_cm = complex_of("transconductor", "y2_cm")
+        self.y2_diff = complex_of("transconductor", "y2_diff")
+        self.id_side = record["transconductor"]["id_side"]
+
+        # quad
+        self.c1 = complex_of("quad", "c1")
+        self.c3 = complex_of("quad", "c3")
+        self.quad_im2_per_mv = complex_of("quad", "im2_per_mv")
+        self.quad_dc_per_mv = record["quad"]["dc_per_mv"]
+        self.quad_im2_cm = complex_of("quad", "im2_cm")
+        self.crossover_share = record["quad"]["crossover_share"]
+
+        # load
+        load = record["load"]
+        self.z_diff = {point: complex_value(load["z_diff"][key], f"load.z_diff.{key}")
+                       for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
+        self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
+                     for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
+        self.r_side = load["r_side"]
+        self.i_resistor = load["i_resistor"]
+        self.i_injector = load["i_injector"]
+
+        # buffer
+        self.a1 = complex_of("buffer", "a1")
+        self.a1_f2 = complex_of("buffer", "a1_f2")
+        self.a1_im2 = complex_of("buffer", "a1_im2")
+        self.a1_lo = complex_of("buffer", "a1_lo")
+        self.a3 = complex_of("buffer", "a3")
+        self.buffer_im2_per_mv = complex_of("buffer", "a2_per_mv")
+        self.buffer_dc_per_mv = record["buffer"]["dc_per_mv"]
+
+        self.mismatch = record["mismatch"]
+        self.noise = record["noise"]
+
+        # refuse values that no circuit gives
+        for name, value in (("transconductor.id_side", self.id_side), ("load.r_side", self.r_side)):
+            if value <= 0:
+                raise ModelError(f"{name} is {value:.4g}, it must be positive")
+        if not 0 <= self.crossover_share <= 1:
+            raise ModelError(f"quad.crossover_share is {self.crossover_share:.4g}, not a share of the LO period")
+        for key in ("pair_current", "pair_y2", "switch_offset_mv", "load_ratio", "injector_ratio",
+                    "follower_offset_mv"):
+            if self.mismatch[key] < 0:
+                raise ModelError(f"mismatch.{key} is {self.mismatch[key]:.4g}, a sigma cannot be negative")
+        if self.mismatch["samples"] < 2:
+            raise ModelError(f"mismatch.samples is {self.mismatch['samples']}, too few for a sigma")
+        densities = [("noise." + key, self.noise[key]) for key in
+                     ("drain_source_rf", "drain_total_rf", "drain_source_image", "drain_total_image", "quad_crossover")]
+        densities += [(f"noise.output.{key}", self.noise["output"][key]) for key in OUTPUT_GROUPS]
+        densities += [(f"noise.transconductor.{key}", self.noise["transconductor"][key]) for key in TRANSCONDUCTOR_GROUPS]
+        for name, value in densities:
+            if value < 0:
+                raise ModelError(f"{name} is {value:.4g}, a noise density cannot be negative")
+        if self.noise["drain_source_rf"] <= 0:
+            raise ModelError("noise.drain_source_rf is zero, so the source carries no signal noise")
+
+        # fit the linear responses between their points
+        # Y1 and A1 are straight lines through the two tones, so the IM3 products at
+        # 80 and 140 MHz see A1 extrapolated by one tone spacing.
+        self.drain_gain = line_through(F1, self.y1, F2, self.y1_f2)
+        self.buffer_gain = line_through(IF1, self.a1, IF2, self.a1_f2)
+        self.load_impedance = self.fit_load(self.z_diff)
+
+    @classmethod
+    def from_record(cls, record):
+        return cls(record)
+
+    @staticmethod
+    def fit_load(points):
+        """Return Z_L(f) from the admittance quadratic in f through the three points.
+
+        A parallel R C gives an admittance linear in f, so the quadratic holds it exactly
+        and leaves room for the curvature of the drawn load. A real network has
+        Z(-f) = conj(Z(f)), which the envelope needs below 0 Hz.
+        """
+        nodes = np.array(LOAD_POINTS) / 1e9
+        admittances = [1 / points[point] for point in LOAD_POINTS]
+
+        def impedance(frequency):
+            frequency = np.asarray(frequency, dtype=float)
+            x = np.abs(frequency) / 1e9
+            admittance = 0
+            for index, (node, value) in enumerate(zip(nodes, admittances)):
+                others = np.delete(nodes, index)
+                admittance = admittance + value * np.prod([(x - other) / (node - other) for other in others], axis=0)
+            value = 1 / admittance
+            return np.where(frequency < 0, np.conj(value), value)
+
+        return impedance
+
+    def small_signal_gain_db(self):
+        return db(self.y1 * self.c1 * self.z_diff[IF1] * self.a1)
+
+    def cascade(self, pin_dbm, tones=2):
+        """Return the envelope phasors of every stage for one or two tones of pin_dbm each."""
+        if tones not in (1, 2):
+            raise ModelError(f"tones is {tones}, the model drives one or two")
+        amplitude = tone_amplitude(pin_dbm)
+        time = np.arange(SAMPLES) * PERIOD / SAMPLES
+        offsets = np.fft.fftfreq(SAMPLES, PERIOD / SAMPLES)
+
+        def spectrum(envelope):
+            return np.fft.fft(envelope) / SAMPLES
+
+        def envelope(phasors):
+            return np.fft.ifft(phasors) * SAMPLES
+
+        # pins: v(t) = V1 + V2 exp(j 2 pi 20 MHz t)
+        pin = np.full(SAMPLES, amplitude, dtype=complex)
+        if tones == 2:
+            pin = pin + amplitude * np.exp(2j * np.pi * IM2 * time)
+
+        # transconductor: i_d = Y1(f) v + y3 |v|^2 v
+        drain = envelope(self.drain_gain(F1 + offsets) * spectrum(pin)) + self.y3 * np.abs(pin) ** 2 * pin
+
+        # quad: i_if = c1 i_d + c3 |i_d|^2 i_d
+        quad = self.c1 * drain + self.c3 * np.abs(drain) ** 2 * drain
+
+        # load: v_out = Z_L(f) i_if
+        output = envelope(self.load_impedance(IF1 + offsets) * spectrum(quad))
+
+        # buffer: v_if = A1(f) v_out + a3 |v_out|^2 v_out
+        intermediate = (envelope(self.buffer_gain(IF1 + offsets) * spectrum(output))
+                        + self.a3 * np.abs(output) ** 2 * output)
+
+        return Cascade(offsets, spectrum(pin), spectrum(drain), spectrum(quad), spectrum(output),
+                       spectrum(intermediate))
+
+    def spectrum(self, pin_dbm, tones=2, offsets=None):
+        """Return the IF output phasors (V) by absolute IF frequency (Hz).
+
+        With a set of mismatch values, the IM2 at 20 MHz and the LO feedthrough at
+        1.8 GHz are added to the envelope's own products.
+        """
+        stages = self.cascade(pin_dbm, tones)
+        phasors = {}
+        for offset, value in zip(stages.offsets, stages.intermediate):
+            frequency = float(round(IF1 + offset))
+
+            # fold the envelope below 0 Hz onto the real spectrum
+            if frequency < 0:
+                frequency, value = -frequency, np.conj(value)
+            elif frequency == 0:
+                value = complex(value.real, 0.0)
+            phasors[frequency] = phasors.get(frequency, 0) + complex(value)
+
+        # add the mismatch products
+        if offsets is not None:
+            if tones == 2:
+                phasors[IM2] += complex(self.im2_phasor(offsets, pin_dbm))
+            phasors[LO] = phasors.get(LO, 0) + complex(self.lo_feedthrough_phasor(offsets))
+        return dict(sorted(phasors.items()))
+
+    def gain_db(self, pin_dbm=-25.0, tones=1):
+        """Return 20 log of the IF at 100 MHz over the pin tone, the worse tone of two."""
+        phasors = self.spectrum(pin_dbm, tones)
+        amplitude = tone_amplitude(pin_dbm)
+        gains = [db(phasors[IF1] / amplitude)]
+        if tones == 2:
+            gains.append(db(phasors[IF2] / amplitude))
+        return min(gains)
+
+    def iip3_sides_dbm(self, pin_dbm=-25.0):
+        """Return the IIP3 of the lower (80 MHz) and the upper (140 MHz) IM3 side."""
+        phasors = self.spectrum(pin_dbm, tones=2)
+        lower = pin_dbm + (db(phasors[IF1]) - db(phasors[IM3_LOW])) / 2
+        upper = pin_dbm + (db(phasors[IF2]) - db(phasors[IM3_HIGH])) / 2
+        return lower, upper
+
+    def iip3_dbm(self, pin_dbm=-25.0):
+        return min(self.iip3_sides_dbm(pin_dbm))
+
+    def p1db_dbm(self, start_dbm=-40.0, stop_dbm=20.0, step_db=0.25):
+        """Return the one-tone input power at which the gain has fallen 1 dB below small signal."""
+        reference = self.small_signal_gain_db()
+
+        def compression(pin_dbm):
+            return self.gain_db(pin_dbm, tones=1) - reference + 1.0
+
+        # find the first crossing, then close in on it
+        pins = np.arange(start_dbm, stop_dbm + step_db / 2, step_db)
+        previous = compression(pins[0])
+        if previous <= 0:
+            raise ModelError(f"the gain is already 1 dB compressed at {start_dbm:.1f} dBm")
+        for low, high in zip(pins[:-1], pins[1:]):
+            current = compression(high)
+            if current <= 0:
+                return optimize.brentq(compression, low, high, xtol=1e-6)
+        raise ModelError(f"the gain does not compress by 1 dB below {stop_dbm:.1f} dBm")
+
+    def sweep(self, pins_dbm):
+        """Return the two-tone gain (worse tone) and IIP3 (worse side) at every input power."""
+        pins = np.asarray(pins_dbm, dtype=float)
+        gains, intercepts, fundamentals, products = [], [], [], []
+        for pin_dbm in pins:
+            phasors = self.spectrum(pin_dbm, tones=2)
+            amplitude = tone_amplitude(pin_dbm)
+            gains.append(min(db(phasors[IF1] / amplitude), db(phasors[IF2] / amplitude)))
+            intercepts.append(min(pin_dbm + (db(phasors[IF1]) - db(phasors[IM3_LOW])) / 2,
+                                  pin_dbm + (db(phasors[IF2]) - db(phasors[IM3_HIGH])) / 2))
+            fundamentals.append(min(abs(phasors[IF1]), abs(phasors[IF2])))
+            products.append(max(abs(phasors[IM3_LOW]), abs(phasors[IM3_HIGH])))
+        return Sweep(pins, np.array(gains), np.array(intercepts), np.array(fundamentals), np.array(products))
+
+    def duty_error(self, dv):
+        """Return the DC of one switch pair's switching function for an offset dv (mV).
+
+        The DC steering of the quad is I_side (s1 - s2), and each pair's duty-cycle
+        error is linear in its own offset, so s = (dc_per_mv / I_side) dv.
+        """
+        return self.quad_dc_per_mv / self.id_side * np.asarray(dv)
+
+    def im2_phasor(self, offsets, pin_dbm=-25.0):
+        """Return the differential IF at 20 MHz (V) for one or many sets of mismatch values."""
+        stages = self.cascade(pin_dbm, tones=2)
+        product = stages.at("pin", IM2) * np.conj(stages.at("pin", 0.0))
+
+        # quad IM2, odd in dv1 - dv2
+        quad = self.quad_im2_per_mv * (np.asarray(offsets.dv1) - offsets.dv2) * product
+
+        # pair differential IM2, reaching 20 MHz only through the mean duty-cycle error
+        pair = ((self.y2_diff + np.asarray(offsets.pair_y2) * self.y2_cm) * product
+                * (self.duty_error(offsets.dv1) + self.duty_error(offsets.dv2)) / 2)
+
+        # common-mode IM2 through the load ratio
+        common = np.asarray(offsets.load_ratio) * self.z_cm[IM2] * self.quad_im2_cm * product
+
+        # follower IM2 of the IF two-tone at OUTP, OUTN
+        follower = (self.buffer_im2_per_mv * np.asarray(offsets.df)
+                    * stages.at("output", IM2) * np.conj(stages.at("output", 0.0)))
+
+        return self.a1_im2 * (self.z_diff[IM2] * (quad + pair) + common) + follower
+
+    def iip2_dbm(self, offsets, pin_dbm=-25.0):
+        """Return the IIP2 of the worse tone against the IM2 at 20 MHz of the two-tone."""
+        phasors = self.spectrum(pin_dbm, tones=2)
+        im2 = np.abs(self.im2_phasor(offsets, pin_dbm))
+        weaker = min(abs(phasors[IF1]), abs(phasors[IF2]))
+        with np.errstate(divide="ignore"):
+            iip2 = pin_dbm + 20 * np.log10(weaker / im2)
+        return float(iip2) if np.ndim(iip2) == 0 else iip2
+
+    def if_offset_mv(self, offsets):
+        """Return the differential IF DC offset (mV) for one or many sets of mismatch values."""
+        # load ratio and injector ratio through the load resistance
+        loads = (-np.asarray(offsets.load_ratio) * self.i_resistor
+                 + np.asarray(offsets.injector_ratio) * self.i_injector) * self.r_side
+
+        # quad DC steering, and the pair imbalance through the mean duty-cycle error
+        steering = self.quad_dc_per_mv * (np.asarray(offsets.dv1) - offsets.dv2)
+        pair = (np.asarray(offsets.pair_current) * self.id_side
+                * (self.duty_error(offsets.dv1) + self.duty_error(offsets.dv2)) / 2)
+        quad = -self.r_side * (steering + pair)
+
+        # buffer at low frequency, and the follower offset
+        volts = (self.a1_im2 * (loads + quad)).real + self.buffer_dc_per_mv * np.asarray(offsets.df)
+        millivolts = 1e3 * volts
+        return float(millivolts) if np.ndim(millivolts) == 0 else millivolts
+
+    def lo_feedthrough_phasor(self, offsets):
+        """Return the differential IF at 1.8 GHz (V), phase against the LO fundamental."""
+        # c1 is half the fundamental of the switching function
+        drain = np.asarray(offsets.pair_current) * self.id_side
+        quad = 2 * abs(self.c1) * drain
+        return self.a1_lo * self.z_diff[LO] * quad
+
+    def lo_feedthrough_mv(self, offsets):
+        """Return the LO-to-IF feedthrough at 1.8 GHz (mV peak, differential)."""
+        millivolts = 1e3 * np.abs(self.lo_feedthrough_phasor(offsets))
+        return float(millivolts) if np.ndim(millivolts) == 0 else millivolts
+
+    def draw_offsets(self, count, seed):
+        """Return count sets of mismatch values drawn from the record's sigmas."""
+        generator = np.random.default_rng(seed)
+        normal = generator.standard_normal((7, count))
+        sigma = self.mismatch
+        return Mismatch(
+            dv1=sigma["switch_offset_mv"] * normal[0],
+            dv2=sigma["switch_offset_mv"] * normal[1],
+            load_ratio=sigma["load_ratio"] * normal[2],
+            injector_ratio=sigma["injector_ratio"] * normal[3],
+            df=sigma["follower_offset_mv"] * normal[4],
+            pair_current=sigma["pair_current"] * normal[5],
+            pair_y2=sigma["pair_y2"] * normal[6],
+        )
+
+    def draws(self, count=1000, seed=1):
+        """Return the IF offset, IIP2 and feedthrough of count mismatch draws."""
+        if count < 2:
+            raise ModelError(f"{count} draws are too few for a spread")
+        offsets = self.draw_offsets(count, seed)
+        return Draws(
+            offset_mv=np.atleast_1d(self.if_offset_mv(offsets)),
+            iip2_dbm=np.atleast_1d(self.iip2_dbm(offsets)),
+            feedthrough_mv=np.atleast_1d(self.lo_feedthrough_mv(offsets)),
+            seed=seed,
+        )
+
+    def noise_figure(self):
+        """Return the single-sideband noise figure against 100 ohm and each group's share."""
+        noise = self.noise
+        conversion = abs(self.c1 * self.z_diff[IF1] * self.a1) ** 2
+        after_quad = abs(self.z_diff[IF1] * self.a1) ** 2
+
+        # output density at 100 MHz, by group
+        source = conversion * noise["drain_source_rf"]
+        groups = {
+            "source": source,
+            "source_image": conversion * noise["drain_source_image"],
+            "transconductor_image": conversion * (noise["drain_total_image"] - noise["drain_source_image"]),
+            "quad": self.crossover_share * after_quad * noise["quad_crossover"],
+        }
+        devices_rf = noise["drain_total_rf"] - noise["drain_source_rf"]
+        if devices_rf < 0 or groups["transconductor_image"] < 0:
+            raise ModelError("noise: the total drain density lies below the source's own")
+
+        # split the transconductor's own RF noise as its device groups do at f1
+        split = sum(noise["transconductor"][key] for key in TRANSCONDUCTOR_GROUPS)
+        if split == 0 and devices_rf > 0:
+            raise ModelError("noise.transconductor holds no group for the drain's own noise")
+        for key in TRANSCONDUCTOR_GROUPS:
+            share = noise["transconductor"][key] / split if split > 0 else 0.0
+            groups[key] = conversion * devices_rf * share
+        for key in OUTPUT_GROUPS:
+            groups[key] = noise["output"][key]
+
+        total = sum(groups.values())
+        factor = total / source
+        return NoiseFigure(
+            nf_ssb_db=10 * math.log10(factor),
+            factor=factor,
+            output_density=total,
+            shares={key: value / total for key, value in groups.items()},
+        )

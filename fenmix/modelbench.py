@@ -1,0 +1,148 @@
+"""Model testbench."""
+import concurrent.futures
+import json
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from fenmix import blocks, model, spice, spread
+
+ROOT = Path(__file__).resolve().parent.parent
+COMPARE_DECK = ROOT / "model" / "compare.sp"
+COMPARE_RECORD = "compare.dat"
+RF_HZ = 1.900e9
+IF_HZ = 100e6
+SOURCE_OHMS = 100.0
+DRAWS = 1000
+DRAW_SEED = 1900
+SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
+STEP_MV = 2.0
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def compare_deck(run_dir, header, netlist):
+    """Write the one-tone run of the whole mixer with the extracted core."""
+    lines = COMPARE_DECK.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include "):
+            line = f".include {ROOT / line.split()[1]}"
+        body.append(line)
+    deck = Path(run_dir) / "compare.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+    return deck
+
+
+def transistor_gain(run_dir, header, netlist):
+    """Return (gain in dB, tone power at the pins in dBm) of the whole mixer with the extracted core."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice.run(compare_deck(run_dir, header, netlist))
+    time_s, columns = spice.read_wrdata(run_dir / COMPARE_RECORD, ["vif", "vrf"])
+    span = time_s[-1] - time_s[0]
+    if abs(span * IF_HZ - round(span * IF_HZ)) > 1e-3 or round(span * IF_HZ) < 1:
+        raise spice.SpiceError(f"{COMPARE_RECORD} spans {span * 1e9:.3f} ns, not whole IF periods")
+    time_s = time_s[:-1]
+    rf = abs(spice.phasor(time_s, columns["vrf"][:-1], RF_HZ))
+    intermediate = abs(spice.phasor(time_s, columns["vif"][:-1], IF_HZ))
+    if not rf > 0 or not intermediate > 0:
+        raise spice.SpiceError(f"{COMPARE_RECORD} holds no RF or no IF tone")
+    pin_dbm = 10 * math.log10(rf**2 / (2 * SOURCE_OHMS) / 1e-3)
+    return 20 * math.log10(intermediate / rf), pin_dbm
+
+
+def characterise(run_dir, header, netlist):
+    """Return the block record of this corner."""
+    record = {
+        "corner": spice.environment("SIGNOFF_CORNER"),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(spice.environment("SIGNOFF_VDD")),
+        "temp": float(spice.environment("SIGNOFF_TEMP")),
+        "tones": {"f1": model.F1, "f2": model.F2, "f_lo": model.LO, "pin_dbm": -25.0},
+    }
+    started = time.monotonic()
+    record.update(blocks.characterise(run_dir / "blocks", header, netlist))
+    progress(f"blocks characterised in {time.monotonic() - started:.0f} s")
+    started = time.monotonic()
+    record["mismatch"] = spread.mismatch(run_dir / "mismatch", header, netlist)
+    progress(f"mismatch sigmas in {time.monotonic() - started:.0f} s")
+    started = time.monotonic()
+    record["noise"] = spread.noise(run_dir / "noise", header, netlist, run_dir / "blocks", record["operating"])
+    progress(f"noise densities in {time.monotonic() - started:.0f} s")
+    return record
+
+
+def main():
+    try:
+        header = Path(spice.environment("SIGNOFF_HEADER"))
+        netlist = Path(spice.environment("SIGNOFF_NETLIST"))
+        run_dir = Path(spice.environment("SIGNOFF_DIR"))
+
+        # run the comparison beside the block decks, because it is the longest single run
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist)
+            record = characterise(run_dir, header, netlist)
+            transistor_db, pin_dbm = comparison.result()
+        (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
+
+        # evaluate the model at the comparison run's stimulus
+        mixer = model.Mixer.from_record(record)
+        model_db = mixer.gain_db(pin_dbm=pin_dbm, tones=1)
+        sweep = mixer.sweep(SWEEP_DBM).as_dict() | {"p1db_dbm": mixer.p1db_dbm()}
+        phasors = mixer.spectrum(-25.0, tones=2)
+        spectrum = {"pin_dbm": -25.0, "frequency_hz": list(phasors),
+                    "amplitude_v": [abs(value) for value in phasors.values()]}
+        draws = mixer.draws(DRAWS, seed=DRAW_SEED)
+        noise = mixer.noise_figure()
+        step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV))
+        figures = {
+            "gain_error_db": abs(model_db - transistor_db),
+            "model_gain_db": model_db,
+            "transistor_gain_db": transistor_db,
+            "transistor_pin_dbm": pin_dbm,
+            "model_small_signal_gain_db": mixer.small_signal_gain_db(),
+            "model_iip3_dbm": mixer.iip3_dbm(-25.0),
+            "model_p1db_dbm": sweep["p1db_dbm"],
+            "nf_ssb_db": noise.nf_ssb_db,
+            "iip2_yield_pct": draws.yield_pct,
+            "iip2_p10_dbm": draws.iip2_p10_dbm,
+            "iip2_p50_dbm": draws.iip2_p50_dbm,
+            "iip2_step_dbm": step,
+            "offset_3sigma_mv": draws.offset_3sigma_mv,
+            "lo_feedthrough_mv": draws.feedthrough_p50_mv,
+        }
+    except (spice.SpiceError, model.ModelError) as error:
+        print(f"model: failed, {error}", file=sys.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = children.ru_utime + children.ru_stime
+    progress(f"ngspice CPU time {cpu_s:.0f} s")
+    progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
+
+    results = {
+        "corner": record["corner"],
+        "figures": figures,
+        "cpu_s": cpu_s,
+        "record": record,
+        "sweep": sweep,
+        "spectrum": spectrum,
+        "draws": draws.as_dict(),
+        "noise": noise.as_dict(),
+    }
+    (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    for name, value in figures.items():
+        note = " estimate from block .noise densities" if name == "nf_ssb_db" else ""
+        print(f"{name} = {value:.4f}{note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+* Fenmix buffer block: followers into the IF load
+
+* DC level and differential peak of each IF tone at OUTP and OUTN
+.param v_out=1.3 a_if1=30m a_if2=30m
+
+* supply and enable
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* 10 uA reference that folds back within about 0.1 V of its own rail
+vref ref_rail 0 {vdd}
+biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
+viref iref_src iref 0
+
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
+
+* clean two-tone at OUTP and OUTN, 1 V differential for AC
+vif1p outp_1 0 dc {v_out} ac 0.5 sin({v_out} {a_if1 / 2} 100e6)
+vif2p outp outp_1 dc 0 sin(0 {a_if2 / 2} 120e6)
+vif1n outn_1 0 dc {v_out} ac 0.5 180 sin({v_out} {-a_if1 / 2} 100e6)
+vif2n outn outn_1 dc 0 sin(0 {-a_if2 / 2} 120e6)
+
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer
+
+* IF load
+cifp ifp 0 2p
+cifn ifn 0 2p
+rif ifp ifn 1k

@@ -1,0 +1,25 @@
+Fenmix comparison run, one tone, extracted core
+* The model testbench puts the corner header and the cell netlists before this deck.
+.include spice/fenmix.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+
+* one tone of -25 dBm at the pins, LO running
+.param a_rf1=12.75m a_rf2=0 a_lo=0.4
+.param en_from={vdd} en_to={vdd} t_en=0
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(rfp) v(rfn)
+set wr_singlescale
+set wr_vecnames
+
+* settle 40 ns, then two 10 ns periods of the 100 MHz IF
+tran 2p 60n 40n 2p
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata compare.dat vif vrf
+.endc
+.end

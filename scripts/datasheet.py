@@ -1,0 +1,737 @@
+#!/usr/bin/env python3
+"""Fenmix datasheet generator."""
+import argparse
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import records  # noqa: E402
+from records import RecordError  # noqa: E402
+
+from fenmix import tones  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+MIXER = "signoff run signoff/fenmix.toml"
+CORE = "signoff run signoff/fenmix_core.toml"
+DRAWS = 1000
+IIP2_ROW_DBM = 40.0
+MODEL_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db",
+                 "iip2_yield_pct", "iip2_p10_dbm", "iip2_p50_dbm", "iip2_step_dbm", "offset_3sigma_mv",
+                 "lo_feedthrough_mv")
+DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "V": 3, "%": 1}
+FIGURE_SIZE = (6.4, 3.6)
+DPI = 90
+
+
+@dataclass
+class Row:
+    """One row of the specification, as a configuration holds it."""
+
+    name: str
+    config: str
+    figure: str
+    unit: str
+    about: str
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+    corners: tuple = CORNERS
+
+    @property
+    def bench(self):
+        return self.figure.partition(".")[0]
+
+    @property
+    def limit(self):
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} to {self.maximum:g} {self.unit}"
+        if self.minimum is not None:
+            return f"at least {self.minimum:g} {self.unit}"
+        return f"at most {self.maximum:g} {self.unit}"
+
+    def margin(self, value):
+        bounds = [value - self.minimum] if self.minimum is not None else []
+        bounds += [self.maximum - value] if self.maximum is not None else []
+        return min(bounds)
+
+
+@dataclass
+class Inputs:
+    signoff: Path
+    sweeps: Path
+    config: Path
+
+    def mixer(self, *parts):
+        return self.signoff.joinpath("fenmix", *parts)
+
+    def core(self, *parts):
+        return self.signoff.joinpath("fenmix_core", *parts)
+
+
+def progress(message):
+    print(f"datasheet: {message}", flush=True)
+
+
+# configuration and sign-off results
+
+
+def read_rows(config_dir):
+    """Return every row of the two configurations, in their own order."""
+    rows = []
+    for name in ("fenmix", "fenmix_core"):
+        path = Path(config_dir) / f"{name}.toml"
+        if not path.is_file():
+            raise RecordError(f"{path}: missing")
+        settings = tomllib.loads(path.read_text())
+        limits_path = Path(config_dir).parent / settings["include"]
+        if not limits_path.is_file():
+            raise RecordError(f"{limits_path}: missing")
+        limits = tomllib.loads(limits_path.read_text())
+        for entry in limits.get("spec", []) + settings.get("spec", []):
+            rows.append(Row(entry["name"], name, entry["figure"], entry.get("unit", ""), entry.get("about", entry["name"]),
+                            entry.get("min"), entry.get("max"), entry.get("stretch", False),
+                            tuple(entry.get("corners", CORNERS))))
+    return rows
+
+
+def read_status(report_path):
+    """Return {row: status} of the spec check of one report.json."""
+    report = records.read_json(report_path)
+    spec = records.item(report, report_path, "checks", "spec")
+    status = {}
+    for entry in records.item(spec, report_path, "items"):
+        word = {"pass": "met", "fail": "missed", "error": "not measured"}.get(entry.get("status"))
+        if word is None:
+            raise RecordError(f"{report_path}: spec item {entry.get('name')} has the status {entry.get('status')!r}")
+        status[entry["name"]] = word + " (open)" * ("pending" in entry)
+    for note in records.item(spec, report_path, "notes"):
+        match = re.match(r"stretch row (\w+), ([^:]+):", note)
+        if match:
+            status[match[1]] = match[2].replace(" on the schematic", "") + " (stretch)"
+    return report, status
+
+
+def corner_values(row, values, path):
+    """Return {corner: worst value} of one row from the lines of a values.csv."""
+    found = {}
+    for name, where, value, unit, _ in values:
+        if name != row.name:
+            continue
+        corner = re.split(r"[ ,]", where)[0]
+        if unit != row.unit:
+            raise RecordError(f"{path}: row {row.name} at {where} is in {unit}, not {row.unit}")
+        if corner not in found or row.margin(value) < row.margin(found[corner]):
+            found[corner] = value
+    missing = [corner for corner in row.corners if corner not in found]
+    if missing:
+        raise RecordError(f"{path}: no figure of row {row.name} at {', '.join(missing)}")
+    return found
+
+
+def formatted(value, unit):
+    decimals = DECIMALS.get(unit, 3)
+    sign = "+" if unit == "dBm" and value > 0 else ""
+    return f"{sign}{value:.{decimals}f} {unit}".strip()
+
+
+def source_of(row):
+    if row.config == "fenmix_core":
+        return f"extracted, {CORE}"
+    if row.bench == "model":
+        kind = "estimate from block .noise densities, model" if row.name == "noise_figure" else "model"
+        return f"{kind}, {MIXER}"
+    return f"extracted, {MIXER}"
+
+
+def results_table(inputs, rows):
+    """Return the markdown table of every row over the corners, and the verdicts."""
+    tables = {}
+    verdicts = {}
+    for name in ("fenmix", "fenmix_core"):
+        folder = inputs.signoff / name
+        values_path = folder / "spec" / "values.csv"
+        report, status = read_status(folder / "report.json")
+        verdicts[name] = records.item(report, folder / "report.json", "verdict")
+        tables[name] = (values_path, records.read_values(values_path), status, report)
+
+    lines = ["| Row | Limit | tt | slow | fast | Status | Source |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        values_path, values, status, _ = tables[row.config]
+        if row.name not in status:
+            raise RecordError(f"{inputs.signoff / row.config / 'report.json'}: no spec item for row {row.name}")
+        found = corner_values(row, values, values_path)
+        cells = [formatted(found[corner], row.unit) if corner in row.corners else "not judged" for corner in CORNERS]
+        about = (row.about[0].upper() + row.about[1:]).replace("|", "\\|")
+        lines.append(f"| {about} ({row.name}) | {row.limit} | " + " | ".join(cells) + f" | {status[row.name]} | {source_of(row)} |")
+    return "\n".join(lines), verdicts, tables
+
+
+def core_figures(inputs):
+    path = inputs.core("report.json")
+    report = records.read_json(path)
+    area = records.figure(report, path, "figures", "fenmix_core.area_um2")
+    wiring = records.figure(report, path, "figures", "fenmix_core.wiring_fF")
+    return area, wiring
+
+
+def read_models(inputs):
+    """Return {corner: model record}, the whole record at tt and the figures elsewhere."""
+    models = {}
+    for corner in CORNERS:
+        path = inputs.mixer("spec", "model", corner, "model.json")
+        model = records.read_json(path)
+        if records.item(model, path, "corner") != corner:
+            raise RecordError(f"{path}: written for corner {model['corner']}, not {corner}")
+        for name in MODEL_FIGURES:
+            records.figure(model, path, "figures", name)
+        models[corner] = (path, model)
+    path, model = models["tt"]
+    pins = records.series(model, path, "sweep", "pin_dbm")
+    for name in ("gain_db", "iip3_dbm"):
+        records.series(model, path, "sweep", name, length=len(pins))
+    records.figure(model, path, "sweep", "p1db_dbm")
+    frequencies = records.series(model, path, "spectrum", "frequency_hz")
+    records.series(model, path, "spectrum", "amplitude_v", length=len(frequencies))
+    records.figure(model, path, "spectrum", "pin_dbm")
+    records.series(model, path, "draws", "iip2_dbm", length=DRAWS)
+    shares = records.item(model, path, "noise", "shares")
+    if not isinstance(shares, dict) or not shares:
+        raise RecordError(f"{path}: noise.shares is not a table of shares")
+    for name in shares:
+        records.figure(model, path, "noise", "shares", name)
+    records.figure(model, path, "noise", "nf_ssb_db")
+    return models
+
+
+def if_common_mode(inputs):
+    """Return {corner: IF common mode in V} from the supply testbench's run logs."""
+    found = {}
+    for corner in CORNERS:
+        log = inputs.mixer("spec", "supply", corner, "run.log")
+        if not log.is_file():
+            raise RecordError(f"{log}: missing")
+        match = re.findall(r"(?m)^if_cm_v\s*=\s*(\S+)", log.read_text(errors="replace"))
+        if not match:
+            raise RecordError(f"{log}: no if_cm_v line")
+        found[corner] = records.number(match[-1], f"{log}: if_cm_v")
+    return found
+
+
+def transistor_spectrum(inputs):
+    path = inputs.mixer("spec", "twotone", "tt", "twotone_base.dat")
+    try:
+        record = tones.read_record(path)
+        measured = tones.measure(record)
+    except tones.TwoToneError as error:
+        raise RecordError(str(error)) from None
+    frequencies, amplitudes = tones.spectrum(record.vif, record.step)
+    return frequencies, amplitudes, measured
+
+
+# sweeps
+
+
+def sweep(inputs, name, columns):
+    path = inputs.sweeps / f"{name}.csv"
+    comments, rows = records.read_sweep(path, columns)
+    return path, records.target_of(comments), rows
+
+
+def good(rows, status="status"):
+    return [row for row in rows if row[status] == "ok"]
+
+
+def failures(rows, describe, status="status"):
+    return [f"{describe(row)}: {row[status].removeprefix('failed: ')}" for row in rows if row[status] != "ok"]
+
+
+def values(rows, path, name):
+    return [records.sweep_figure(row, path, name) for row in rows]
+
+
+# curves
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    progress(f"wrote {path.name}")
+
+
+def plot_input_power(out, models, power):
+    model_path, model = models["tt"]
+    path, target, rows = power
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    pins = model["sweep"]["pin_dbm"]
+    axes.plot(pins, model["sweep"]["gain_db"], color="tab:blue", label="gain, model")
+    axes.plot(pins, model["sweep"]["iip3_dbm"], color="tab:red", label="IIP3, model")
+    measured = good(rows)
+    axes.plot(values(measured, path, "pin_dbm"), values(measured, path, "gain_db"), "o", color="tab:blue",
+              label=f"gain, extracted, {target}")
+    axes.plot(values(measured, path, "pin_dbm"), values(measured, path, "iip3_dbm"), "s", color="tab:red",
+              label=f"IIP3, extracted, {target}")
+    axes.set_xlabel("Input power a tone (dBm)")
+    axes.set_ylabel("dB, dBm")
+    axes.set_title("Gain and IIP3 against input power at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_input_power.png")
+
+
+def plot_spectrum(out, models, transistors):
+    _, model = models["tt"]
+    frequencies, amplitudes, _ = transistors
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    shown = frequencies < 500e6
+    measured_dbv = 20 * np.log10(np.maximum(amplitudes[shown], 1e-12))
+    axes.plot(frequencies[shown] / 1e6, measured_dbv, color="0.5", lw=0.8, label=f"extracted, {MIXER}")
+
+    # drop the model's products below the transistors' numerical floor, which no record resolves
+    bottom = float(np.min(measured_dbv)) - 10
+    model_frequencies = np.array(model["spectrum"]["frequency_hz"])
+    model_amplitudes = np.array(model["spectrum"]["amplitude_v"])
+    kept = (model_frequencies < 500e6) & (model_amplitudes > 10 ** (bottom / 20))
+    axes.plot(model_frequencies[kept] / 1e6, 20 * np.log10(model_amplitudes[kept]), "o", color="tab:blue",
+              ms=4, label="model")
+    axes.set_ylim(bottom=bottom)
+    axes.set_xlabel("IF frequency (MHz)")
+    axes.set_ylabel("Differential IF (dBV peak)")
+    axes.set_title("Two-tone output spectrum at tt, -25 dBm a tone")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_spectrum.png")
+
+
+def plot_lo_drive(out, lo):
+    path, target, rows = lo
+    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    for corner, color in (("tt", "tab:blue"), ("slow", "tab:red")):
+        measured = [row for row in good(rows) if row["corner"] == corner]
+        steps = values(measured, path, "lo_step_db")
+        gain_axes.plot(steps, values(measured, path, "gain_db"), "o-", color=color, label=corner)
+        iip3_axes.plot(steps, values(measured, path, "iip3_dbm"), "s-", color=color, label=corner)
+    gain_axes.set_ylabel("Gain (dB)")
+    iip3_axes.set_ylabel("IIP3 (dBm)")
+    for axes in (gain_axes, iip3_axes):
+        axes.set_xlabel("LO source amplitude against 0.4 V (dB)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"Gain and IIP3 against LO drive, extracted, {target}", fontsize=10)
+    save(figure, out / "datasheet_lo_drive.png")
+
+
+def plot_temperature(out, temperature):
+    path, target, rows = temperature
+    figure, (gain_axes, iip3_axes, headroom_axes) = plt.subplots(1, 3, figsize=(8.4, 3.4))
+    for corner, color in (("tt", "tab:blue"), ("slow", "tab:red"), ("fast", "tab:green")):
+        mine = [row for row in rows if row["corner"] == corner]
+        twotone = good(mine, "twotone_status")
+        headroom = good(mine, "headroom_status")
+        gain_axes.plot(values(twotone, path, "temp_c"), values(twotone, path, "gain_db"), "o-", color=color, label=corner)
+        iip3_axes.plot(values(twotone, path, "temp_c"), values(twotone, path, "iip3_dbm"), "s-", color=color, label=corner)
+        headroom_axes.plot(values(headroom, path, "temp_c"), values(headroom, path, "sat_margin_mv"), "^-", color=color,
+                           label=corner)
+    gain_axes.set_ylabel("Gain (dB)")
+    iip3_axes.set_ylabel("IIP3 (dBm)")
+    headroom_axes.set_ylabel("Least Vds - Vdsat (mV)")
+    headroom_axes.axhline(0, color="k", lw=0.8)
+    for axes in (gain_axes, iip3_axes, headroom_axes):
+        axes.set_xlabel("Temperature (C)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"Gain, IIP3 and headroom against temperature, extracted, {target}", fontsize=10)
+    save(figure, out / "datasheet_temperature.png")
+
+
+def plot_coil(out, coil):
+    path, target, rows = coil
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, color in (("slow", "tab:red"), ("fast", "tab:green")):
+        measured = [row for row in good(rows) if row["corner"] == corner]
+        axes.plot(values(measured, path, "c_coil_ff"), values(measured, path, "gain_db"), "o-", color=color,
+                  label=f"gain at {corner}")
+    axes.axhline(2.0, color="k", lw=0.8, ls="--", label="conversion_gain limit")
+    axes.set_xlabel("Added capacitance at each coil terminal (fF)")
+    axes.set_ylabel("Gain (dB)")
+    axes.set_title(f"Gain against coil terminal capacitance, extracted, {target}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_coil_capacitance.png")
+
+
+def plot_if_common_mode(out, common_mode):
+    figure, axes = plt.subplots(figsize=(4.8, 3.2))
+    axes.bar(list(common_mode), list(common_mode.values()), color="tab:blue")
+    for index, value in enumerate(common_mode.values()):
+        axes.text(index, value, f"{value:.3f} V", ha="center", va="bottom", fontsize=8)
+    axes.set_ylabel("IF common mode (V)")
+    axes.set_title(f"IF common mode while enabled, extracted ({MIXER})", fontsize=9)
+    save(figure, out / "datasheet_if_common_mode.png")
+
+
+def plot_iip2(out, models):
+    path, model = models["tt"]
+    draws = np.array(model["draws"]["iip2_dbm"])
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.hist(draws, bins=40, color="tab:blue")
+    axes.axvline(IIP2_ROW_DBM, color="k", ls="--", lw=0.8, label="iip2_yield limit, +40 dBm")
+    axes.set_xlabel("IIP2 (dBm)")
+    axes.set_ylabel("Draws")
+    axes.set_title(f"IIP2 of {DRAWS} model mismatch draws at tt")
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_iip2.png")
+
+
+def plot_noise(out, models):
+    _, model = models["tt"]
+    shares = model["noise"]["shares"]
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    names = list(shares)
+    axes.barh(names, [100 * shares[name] for name in names], color="tab:blue")
+    axes.invert_yaxis()
+    axes.set_xlabel("Share of the output noise (%)")
+    axes.set_title(f"Noise contributions at tt, NF {model['noise']['nf_ssb_db']:.1f} dB\n"
+                   "model estimate from block .noise densities", fontsize=9)
+    save(figure, out / "datasheet_noise.png")
+
+
+# document
+
+
+def document(inputs, rows):
+    """Return the datasheet text, and the curves to plot, after every input has been read."""
+    table, verdicts, tables = results_table(inputs, rows)
+    area, wiring = core_figures(inputs)
+    models = read_models(inputs)
+    common_mode = if_common_mode(inputs)
+    transistors = transistor_spectrum(inputs)
+    lo = sweep(inputs, "lo_drive", ("corner", "lo_step_db", "a_lo_v", "gain_db", "iip3_dbm", "status"))
+    temperature = sweep(inputs, "temperature", ("corner", "vdd_v", "temp_c", "gain_db", "iip3_dbm", "twotone_status",
+                                                "sat_margin_mv", "tightest_device", "headroom_status"))
+    power = sweep(inputs, "input_power", ("pin_nominal_dbm", "pin_dbm", "gain_db", "iip3_dbm", "floor_margin_db", "status"))
+    coil = sweep(inputs, "coil_capacitance", ("corner", "c_coil_ff", "gain_db", "iip3_dbm", "status"))
+    degeneration = sweep(inputs, "degeneration_resistance", ("corner", "added_ohm", "gain_db", "iip3_dbm", "status"))
+    iip2 = sweep(inputs, "iip2_check", ("transistor_iip2_dbm", "pin_dbm", "model_iip2_step_dbm"))
+    tolerance = sweep(inputs, "tolerance", ("run", "reltol", "max_step_s", "im3_low_dbv", "im3_high_dbv",
+                                            "im3_move_db", "iip3_dbm", "status"))
+
+    text = [
+        "# Fenmix mixer datasheet",
+        "",
+        "This datasheet is generated by `make datasheet` (scripts/datasheet.py). It is written from the last "
+        f"`{MIXER}` and `{CORE}` (build/signoff/fenmix and build/signoff/fenmix_core: spec/values.csv, report.json "
+        "and the run folders under spec/) and from the recorded sweeps in doc/sweeps. Edit the generator, not this file.",
+        "",
+        f"The sign-off verdicts of those runs were {verdicts['fenmix']} (signoff/fenmix.toml) and "
+        f"{verdicts['fenmix_core']} (signoff/fenmix_core.toml). Every figure says whether it comes from the model, "
+        "the schematic or the extracted layout, and which run made it. \"Extracted\" means the drawn Gilbert core "
+        "(fenmix_gm, fenmix_quad and fenmix_load) extracted from its layout, with fenmix_bias, fenmix_cm and "
+        "fenmix_buffer as schematics and the route estimates outside the core.",
+        "",
+        "## Design",
+        "",
+        "Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz receive path, built in SKY130 "
+        "at 1.8 V. An nfet_01v8_lvt differential pair converts the RF voltage to current. Each source of the pair is "
+        "degenerated by a res_high_po resistor in series with an 8.75 nH coil of Q 10 outside the macro, which raises "
+        "the IIP3 at RF without a DC drop or thermal noise. A quad of nfet_01v8_lvt switches commutates the current "
+        "with the 1.800 GHz LO into res_high_po loads, and two pfet current sources inject about a third of each side's "
+        "DC current at the outputs, so the loads can be larger for the same drop. Two body-tied nfet_01v8 source "
+        "followers drive the 100 MHz IF. A mirror of the 10 uA reference biases every branch, and a replica stack sets "
+        "the RF and LO common modes. While EN is low every branch is off and the IF outputs are held at VSS.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Description |",
+        "| --- | --- | --- |",
+        "| VDD | supply | 1.62 to 1.98 V |",
+        "| VSS | ground | substrate and every source return |",
+        "| RFP, RFN | input | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |",
+        "| LOP, LON | input | LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip |",
+        "| IREF | input | 10 uA into the pin while enabled, opened while disabled |",
+        "| EN | input | active high at VDD level |",
+        "| IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across |",
+        "| DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |",
+        "",
+        "## Operating conditions",
+        "",
+        "| Condition | Value |",
+        "| --- | --- |",
+        "| Supply | 1.62 to 1.98 V |",
+        "| Temperature | -40 to 85 C |",
+        "| Corners | tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), "
+        "fast (ff, 1.98 V, 85 C, resistors and capacitors low) |",
+        "| RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins |",
+        "| LO | 1.800 GHz sine, 0.4 V peak per side from 50 ohm |",
+        "| IF load | 2 pF per side and 1 kohm across |",
+        "| Coil terminal capacitance | under 100 fF per side from your floorplan |",
+        "",
+        "## Results over corners",
+        "",
+        "Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the "
+        "worse of the two tones is given. A cell reads \"not judged\" where the specification holds the row at other "
+        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with the extracted core.",
+        "",
+        table,
+        "",
+    ]
+
+    # model
+    text += [
+        "## Model",
+        "",
+        "The numpy and scipy model predicts the mixer from block simulations of the schematic leaves at each corner, "
+        "with the extracted core capacitance, and the model testbench compares its gain with one run of the whole "
+        f"mixer with the extracted core. Every figure below is from the model bench of `{MIXER}` "
+        "(build/signoff/fenmix/spec/model/CORNER/model.json). The noise figure is an estimate from block .noise "
+        "densities, because ngspice has no periodic noise analysis.",
+        "",
+        "| Figure | tt | slow | fast |",
+        "| --- | --- | --- | --- |",
+    ]
+    labels = {
+        "model_gain_db": ("Conversion gain, model", "dB"),
+        "transistor_gain_db": ("Conversion gain, extracted, one tone", "dB"),
+        "gain_error_db": ("Model gain against the transistors", "dB"),
+        "model_iip3_dbm": ("IIP3, model", "dBm"),
+        "nf_ssb_db": ("Single-sideband noise figure, estimate from block .noise densities", "dB"),
+        "iip2_yield_pct": ("Draws with IIP2 of at least +40 dBm", "%"),
+        "iip2_p10_dbm": ("IIP2 at 10% of the draws", "dBm"),
+        "iip2_p50_dbm": ("IIP2 at 50% of the draws", "dBm"),
+        "iip2_step_dbm": ("IIP2 with 2 mV on quad switch M1", "dBm"),
+        "offset_3sigma_mv": ("IF offset, \\|mean\\| + 3 sigma of the draws", "mV"),
+        "lo_feedthrough_mv": ("LO-to-IF feedthrough", "mV"),
+    }
+    for name in MODEL_FIGURES:
+        about, unit = labels[name]
+        cells = [formatted(models[corner][1]["figures"][name], unit) for corner in CORNERS]
+        text.append(f"| {about} | " + " | ".join(cells) + " |")
+    iip2_path, iip2_target, iip2_rows = iip2
+    check = iip2_rows[0]
+    text += [
+        "",
+        f"The IIP2 coefficients are checked against a whole-mixer two-tone at tt "
+        f"({records.sweep_figure(check, iip2_path, 'pin_dbm'):.1f} dBm a tone) with the same 2 mV threshold step on "
+        f"quad switch M1, which must run on the schematic core because sign-off renumbers the extracted devices "
+        f"(schematic, {iip2_target}): "
+        f"{float(check['transistor_iip2_dbm']):+.2f} dBm on the transistors against "
+        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model.",
+        "",
+    ]
+
+    # layout and the degeneration path
+    degeneration_path, degeneration_target, degeneration_rows = degeneration
+    by_point = {(row["corner"], records.sweep_figure(row, degeneration_path, "added_ohm")): row
+                for row in good(degeneration_rows)}
+    for key in (("fast", 0.0), ("fast", 2.8), ("slow", 0.0), ("slow", 2.8)):
+        if key not in by_point:
+            raise RecordError(f"{degeneration_path}: no good row at {key[0]} with {key[1]:g} ohm added")
+    gain_move = (records.sweep_figure(by_point[("fast", 2.8)], degeneration_path, "gain_db")
+                 - records.sweep_figure(by_point[("fast", 0.0)], degeneration_path, "gain_db"))
+    iip3_move = (records.sweep_figure(by_point[("slow", 2.8)], degeneration_path, "iip3_dbm")
+                 - records.sweep_figure(by_point[("slow", 0.0)], degeneration_path, "iip3_dbm"))
+    text += [
+        "## Layout",
+        "",
+        "| Figure | Value | Source |",
+        "| --- | --- | --- |",
+        f"| Core area (fenmix_core.area_um2) | {area:,.0f} um2 | extracted, {CORE} |",
+        f"| Core wiring capacitance (fenmix_core.wiring_fF) | {wiring:.0f} fF | extracted, {CORE} |",
+        f"| Gain at fast with 2.8 ohm more in each degeneration path | {gain_move:+.2f} dB | "
+        f"extracted, {degeneration_target} |",
+        f"| IIP3 at slow with 2.8 ohm more in each degeneration path | {iip3_move:+.2f} dB | "
+        f"extracted, {degeneration_target} |",
+        "",
+        "The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm "
+        "with contacts, against 40 ohm of Rs) is not in any extracted figure above. The last two lines give its "
+        "effect.",
+        "",
+    ]
+
+    # curves
+    power_path, power_target, power_rows = power
+    lo_path, lo_target, lo_rows = lo
+    temperature_path, temperature_target, temperature_rows = temperature
+    coil_path, coil_target, coil_rows = coil
+    tolerance_path, tolerance_target, tolerance_rows = tolerance
+    runs = {row["run"]: row for row in tolerance_rows}
+    for name in ("nominal", "halved", "move"):
+        if name not in runs or runs[name]["status"] != "ok":
+            raise RecordError(f"{tolerance_path}: no {name} row without a failure")
+    iip3_move = (records.sweep_figure(runs["halved"], tolerance_path, "iip3_dbm")
+                 - records.sweep_figure(runs["nominal"], tolerance_path, "iip3_dbm"))
+    text += [
+        "## Curves",
+        "",
+        "### Gain and IIP3 against input power",
+        "",
+        "![Gain and IIP3 against input power](datasheet_input_power.png)",
+        "",
+        f"The lines are the model sweep at tt ({MIXER}, P1dB {models['tt'][1]['sweep']['p1db_dbm']:+.1f} dBm). "
+        f"The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check "
+        f"({power_target}).",
+        *notes(failures(power_rows, lambda row: f"{row['pin_nominal_dbm']} dBm")),
+        "",
+        "### Output spectrum",
+        "",
+        "![Two-tone output spectrum](datasheet_spectrum.png)",
+        "",
+        f"The line is the differential IF of the extracted mixer at tt ({MIXER}, the two-tone testbench's base "
+        f"record, IIP3 {transistors[2].iip3_dbm:+.2f} dBm). The points are the model's output tones at "
+        f"{models['tt'][1]['spectrum']['pin_dbm']:.0f} dBm a tone.",
+        "",
+        "### LO drive",
+        "",
+        "![Gain and IIP3 against LO drive](datasheet_lo_drive.png)",
+        "",
+        f"The LO source amplitude is stepped from -4 to +4 dB around 0.4 V peak per side (extracted, {lo_target}). "
+        + span_sentence(lo_path, good(lo_rows), "lo_step_db", "dB of LO drive"),
+        *notes(failures(lo_rows, lambda row: f"{row['corner']}, {row['lo_step_db']} dB")),
+        "",
+        "### Temperature",
+        "",
+        "![Gain, IIP3 and headroom against temperature](datasheet_temperature.png)",
+        "",
+        f"Each process corner keeps its own supply (tt 1.8 V, slow 1.62 V, fast 1.98 V) while the temperature is "
+        f"stepped (extracted, {temperature_target}). The headroom is the least Vds - Vdsat of every device that "
+        "must stay saturated over one 50 ns beat of the two-tone.",
+        "",
+        "| Corner | Temperature (C) | Gain (dB) | IIP3 (dBm) | Least Vds - Vdsat (mV) | Tightest device |",
+        "| --- | --- | --- | --- | --- | --- |",
+        *temperature_lines(temperature_path, temperature_rows),
+        *notes(failures(temperature_rows, lambda row: f"two-tone at {row['corner']}, {row['temp_c']} C", "twotone_status")
+               + failures(temperature_rows, lambda row: f"headroom at {row['corner']}, {row['temp_c']} C",
+                          "headroom_status")),
+        "",
+        "### Coil terminal capacitance",
+        "",
+        "![Gain against coil terminal capacitance](datasheet_coil_capacitance.png)",
+        "",
+        f"The capacitance is added from each of DEGP and DEGN to VSS on top of the route estimates (extracted, "
+        f"{coil_target}). It resonates with the coil and raises the degeneration at 1.9 GHz. "
+        + span_sentence(coil_path, good(coil_rows), "c_coil_ff", "fF per side"),
+        "",
+        "| Corner | Added capacitance per side (fF) | Gain (dB) | IIP3 (dBm) |",
+        "| --- | --- | --- | --- |",
+        *[f"| {row['corner']} | {row['c_coil_ff']} | {row['gain_db']} | {row['iip3_dbm']} |" for row in good(coil_rows)],
+        *notes(failures(coil_rows, lambda row: f"{row['corner']}, {row['c_coil_ff']} fF")),
+        "",
+        "### IF common mode",
+        "",
+        "![IF common mode over the corners](datasheet_if_common_mode.png)",
+        "",
+        f"The mean of IFP and IFN while enabled, from the supply testbench (extracted, {MIXER}): "
+        + ", ".join(f"{value:.3f} V at {corner}" for corner, value in common_mode.items()) + ".",
+        "",
+        "### IIP2 over mismatch",
+        "",
+        "![IIP2 histogram of the model draws](datasheet_iip2.png)",
+        "",
+        f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}).",
+        "",
+        "### Noise contributions",
+        "",
+        "![Noise contributions](datasheet_noise.png)",
+        "",
+        f"The shares are those of the model's noise figure estimate from block .noise densities at tt ({MIXER}).",
+        "",
+        "## Accuracy",
+        "",
+        f"With reltol and the maximum step of the two-tone testbench halved, the IM3 at tt moves by "
+        f"{records.sweep_figure(runs['move'], tolerance_path, 'im3_move_db'):.2f} dB and the IIP3 by "
+        f"{iip3_move:+.2f} dB (extracted, {tolerance_target}). Read every transistor IIP3 in this datasheet as "
+        "carrying about that much integration error.",
+        "",
+    ]
+    curves = {
+        "input_power": lambda out: plot_input_power(out, models, power),
+        "spectrum": lambda out: plot_spectrum(out, models, transistors),
+        "lo_drive": lambda out: plot_lo_drive(out, lo),
+        "temperature": lambda out: plot_temperature(out, temperature),
+        "coil": lambda out: plot_coil(out, coil),
+        "if_common_mode": lambda out: plot_if_common_mode(out, common_mode),
+        "iip2": lambda out: plot_iip2(out, models),
+        "noise": lambda out: plot_noise(out, models),
+    }
+    for path, rows_of in ((power_path, power_rows), (lo_path, lo_rows), (coil_path, coil_rows)):
+        if not good(rows_of):
+            raise RecordError(f"{path}: no point without a failure")
+    return "\n".join(text), curves
+
+
+def span_sentence(path, rows, column, unit):
+    """Say how far gain and IIP3 move at each corner between the ends of a sweep."""
+    parts = []
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: float(row[column]))
+        if len(mine) < 2:
+            continue
+        first, last = mine[0], mine[-1]
+        gain = records.sweep_figure(last, path, "gain_db") - records.sweep_figure(first, path, "gain_db")
+        iip3 = records.sweep_figure(last, path, "iip3_dbm") - records.sweep_figure(first, path, "iip3_dbm")
+        parts.append(f"at {corner} the gain moves by {gain:+.2f} dB and the IIP3 by {iip3:+.2f} dB "
+                     f"from {first[column]} to {last[column]} {unit}")
+    if not parts:
+        raise RecordError(f"{path}: no corner with two points without a failure")
+    text = "; ".join(parts)
+    return text[0].upper() + text[1:] + "."
+
+
+def notes(lines):
+    if not lines:
+        return []
+    return ["", "These points failed and are not plotted: " + "; ".join(lines) + "."]
+
+
+def temperature_lines(path, rows):
+    lines = []
+    for row in rows:
+        gain = row["gain_db"] if row["twotone_status"] == "ok" else "failed"
+        iip3 = row["iip3_dbm"] if row["twotone_status"] == "ok" else "failed"
+        margin = row["sat_margin_mv"] if row["headroom_status"] == "ok" else "failed"
+        device = row["tightest_device"] if row["headroom_status"] == "ok" else "failed"
+        lines.append(f"| {row['corner']} | {row['temp_c']} | {gain} | {iip3} | {margin} | {device} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder that holds the fenmix and fenmix_core sign-off outputs")
+    parser.add_argument("--sweeps", type=Path, default=ROOT / "doc" / "sweeps")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for datasheet.md and its curves")
+    args = parser.parse_args()
+    inputs = Inputs(args.signoff, args.sweeps, args.config)
+
+    # read every input before anything is written
+    try:
+        progress(f"reading {args.signoff} and {args.sweeps}")
+        text, curves = document(inputs, read_rows(args.config))
+    except RecordError as error:
+        print(f"datasheet: failed, {error}", file=sys.stderr)
+        return 1
+
+    # write the curves and the text
+    args.out.mkdir(parents=True, exist_ok=True)
+    for draw in curves.values():
+        draw(args.out)
+    (args.out / "datasheet.md").write_text(text)
+    progress(f"wrote {args.out / 'datasheet.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

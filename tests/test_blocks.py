@@ -1,0 +1,622 @@
+"""Block deck fit tests."""
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fenmix import blocks
+from fenmix.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = CASES / "blocks_cells.spice"
+STEP = 50e-12
+RELATIVE = 1e-6
+
+
+def polar(magnitude, degrees):
+    return cmath.rect(magnitude, math.radians(degrees))
+
+
+def passband(time_s, tones, dc=0.0):
+    """Return dc plus the real signal of some phasors {frequency: complex}."""
+    signal = np.full_like(time_s, dc)
+    for frequency, value in tones.items():
+        signal += np.real(value * np.exp(2j * np.pi * frequency * time_s))
+    return signal
+
+
+def write_record(path, start, columns, step=STEP, span=blocks.RECORD_S, scale="time"):
+    """Write a record in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    count = round(span / step)
+    time_s = start + step * np.arange(count + 1)
+    values = {name: build(time_s) for name, build in columns.items()}
+    header = " ".join([scale, *values])
+    rows = [" ".join(f"{number:.12e}" for number in row) for row in zip(time_s, *values.values())]
+    Path(path).write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def write_sweep(path, frequencies, columns):
+    """Write an AC record of complex columns as name_re and name_im."""
+    names = [f"{name}_{part}" for name in columns for part in ("re", "im")]
+    rows = []
+    for frequency in frequencies:
+        values = [frequency]
+        for response in columns.values():
+            value = response(frequency)
+            values += [value.real, value.imag]
+        rows.append(" ".join(f"{number:.12e}" for number in values))
+    Path(path).write_text("\n".join([" ".join(["frequency", *names]), *rows]) + "\n")
+    return path
+
+
+def close(value, expected, relative=RELATIVE):
+    return abs(value - expected) <= relative * abs(expected)
+
+
+# extracted capacitance
+
+
+def test_capacitors_of_the_extracted_core():
+    capacitors = blocks.extracted_capacitance(CELLS)
+    print(f"{len(capacitors)} capacitors: {sorted(capacitors)}")
+    assert set(capacitors) == {f"cw{index}" for index in (0, 1, 2, 3, 5, 6, 7, 8, 10, 11)}
+    assert capacitors["cw0"] == ("dp", "xgm_sp", 2e-14)
+    assert capacitors["cw2"] == ("outp", "dp", 8e-15)
+    assert capacitors["cw7"] == ("outn", "pb_load", 5.4e-14)
+
+
+def test_net_totals_as_added():
+    totals = blocks.net_totals(blocks.extracted_capacitance(CELLS))
+    expected = {"dp": 36e-15, "dn": 22.04e-15, "sp": 29e-15, "sn": 30e-15, "outp": 83e-15,
+                "outn": 56.6e-15, "wiring": 197.64e-15}
+    for key, value in expected.items():
+        print(f"{key}: {totals[key] * 1e15:.2f} fF")
+        assert totals[key] == pytest.approx(value, rel=1e-9), key
+    assert "vss" not in totals
+
+
+def test_drain_ends_placed_on_their_side():
+    core, load = blocks.wiring_cards(blocks.extracted_capacitance(CELLS))
+    core = {card.split()[0]: card.split()[1:3] for card in core}
+    load = {card.split()[0]: card.split()[1:3] for card in load}
+    print(f"core {core}\nload {load}")
+
+    # couplings to the transconductor go on the pair's side of the probes
+    assert core["cw0"] == ["dp_gm", "sp"]
+    assert core["cw5"] == ["dn_gm", "rfp_g"]
+    assert core["cw6"] == ["dn_gm", "sn"]
+
+    # everything else stays on the quad's side or at the load
+    assert core["cw1"] == ["dp", "vss"]
+    assert core["cw2"] == ["outp", "dp"]
+    assert core["cw11"] == ["dn", "dp"]
+    assert core["cw10"] == ["lop_g", "outn"]
+
+    # the load deck keeps its own nets and puts the far ends on VSS
+    assert set(load) == {"cw2", "cw3", "cw7", "cw10"}
+    assert load["cw2"] == ["outp", "vss"]
+    assert load["cw3"] == ["outp", "vdd"]
+    assert load["cw10"] == ["vss", "outn"]
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("blocks_unknown_net.spice", "a_n120_340#"),
+    ("blocks_garbled_capacitor.spice", "7.5x-14"),
+])
+def test_bad_capacitor_is_refused(name, fault):
+    with pytest.raises(SpiceError) as caught:
+        blocks.extracted_capacitance(CASES / name)
+    print(caught.value)
+    assert fault in str(caught.value)
+
+
+def test_netlist_without_the_core_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.read_text().replace("fenmix_core", "fenmix_other"))
+    with pytest.raises(SpiceError, match="no subcircuit fenmix_core"):
+        blocks.extracted_capacitance(path)
+
+
+def test_core_without_ends_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.read_text().replace(".ends fenmix_core", "* cut"))
+    with pytest.raises(SpiceError, match="no .ends"):
+        blocks.extracted_capacitance(path)
+
+
+def test_spice_numbers():
+    for text, value in (("4.3e-18", 4.3e-18), ("20f", 20e-15), ("8.75n", 8.75e-9), ("1meg", 1e6), ("2.5pF", 2.5e-12)):
+        assert blocks.spice_number(text) == pytest.approx(value, rel=1e-12), text
+    with pytest.raises(SpiceError):
+        blocks.spice_number("7.5x-14")
+
+
+# generated include
+
+
+def test_transconductor_copy_brings_out_the_sources():
+    lines = blocks.exposed_transconductor(CELLS)
+    print("\n".join(lines))
+    assert lines[0] == ".subckt fenmix_gm_nodes VSS RFP_G RFN_G DP DN DEGP DEGN TAIL NB_TAIL SP SN"
+    assert lines[-1] == ".ends fenmix_gm_nodes"
+    assert "+ nf=30" in lines
+
+
+def test_transconductor_without_a_source_net_is_refused():
+    with pytest.raises(SpiceError, match="no net sn"):
+        blocks.exposed_transconductor(CASES / "blocks_no_source.spice")
+
+
+def test_top_level_values_are_read():
+    lines = blocks.top_level_values()
+    print("\n".join(lines))
+    assert ".param l_deg=8.75n" in lines
+    assert ".param c_route_degp=20f" in lines
+    assert ".param c_route_lop=15f" in lines
+    assert any(line.startswith(".param r_coil={") and "l_deg" in line for line in lines)
+
+
+def test_ports_stop_at_the_parameters(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt fenmix VDD VSS RFP\n+ RFN params: c_coil=0\nr1 VDD VSS 1k\n.ends fenmix\n")
+    ports, body = blocks.subcircuit(path, "fenmix")
+    assert ports == ["VDD", "VSS", "RFP", "RFN"]
+    assert body == ["r1 VDD VSS 1k"]
+
+
+def test_top_level_without_a_route_is_refused(tmp_path):
+    path = tmp_path / "fenmix.spice"
+    path.write_text("\n".join(line for line in blocks.TOP.read_text().splitlines()
+                              if not line.startswith("croute_tail")))
+    with pytest.raises(SpiceError, match="croute_tail"):
+        blocks.top_level_values(path)
+
+
+def test_wiring_file_holds_every_part(tmp_path):
+    path, capacitors = blocks.write_wiring(tmp_path, CELLS)
+    text = path.read_text()
+    assert text.startswith("* ")
+    for part in (".subckt fenmix_gm_nodes", ".subckt fenmix_core_wiring", ".subckt fenmix_load_wiring",
+                 ".param l_deg="):
+        assert part in text, part
+    assert "cw0 dp_gm sp 2.000000e-14" in text
+    assert "net_" not in text
+
+
+# run decks
+
+
+def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
+    text = blocks.core_deck(tmp_path, "header.spice", "cells.spice", "wiring.spice").read_text()
+    lines = text.splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert [Path(path).name for path in includes] == ["header.spice", "cells.spice", "wiring.spice", "core.sp"]
+    assert "let delvto_nominal = @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]" in lines
+    assert "let delvto_stepped = delvto_nominal + 0.002" in lines
+    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&delvto_stepped" in lines
+    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $delvto_restore" in lines
+    assert "alterparam a_rf1=0.0255" in lines
+    assert "alterparam a_rf2=0.0255" in lines
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 3
+    assert "ac lin 3 1.7e+09 1.9e+09" in lines
+
+
+def test_buffer_deck_steps_the_p_follower(tmp_path):
+    text = blocks.buffer_deck(tmp_path, "h", "n", "w", 1.35, 0.05, 0.048).read_text()
+    assert "let delvto_nominal = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto]" in text
+    assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&delvto_stepped" in text
+    assert ".param v_out=1.350000000e+00 a_if1=5.000000000e-02 a_if2=4.800000000e-02" in text
+
+
+def test_load_deck_sinks_the_side_current(tmp_path):
+    text = blocks.load_deck(tmp_path, "h", "n", "w", 0.95e-3).read_text()
+    assert ".param i_side=9.500000000e-04" in text
+    assert "alter @itest_n[acphase] = 180" in text
+    assert "alter @itest_n[acphase] = 0" in text
+
+
+# transconductor
+
+
+V1 = polar(24.6e-3, 20)
+V2 = polar(24.0e-3, -35)
+Y1 = polar(5.1e-3, -57)
+Y1_F2 = polar(5.0e-3, -58)
+Y3_LOW = complex(-6.3e-4, 1.45e-3)
+Y3_HIGH = complex(-4.8e-4, 1.40e-3)
+Y2_CM = complex(1.5e-4, 2e-5)
+Y2_DIFF = complex(-6e-5, -2e-6)
+ID_SIDE = 0.95e-3
+
+
+def drain_tones(v1, v2, y3_low, y3_high, spur=0.0):
+    """Return the differential and common-mode drain phasors of an envelope cubic with unequal sides."""
+    y3 = (y3_low + y3_high) / 2
+    differential = {
+        blocks.F1: Y1 * v1 + y3 * (abs(v1) ** 2 + 2 * abs(v2) ** 2) * v1,
+        blocks.F2: Y1_F2 * v2 + y3 * (abs(v2) ** 2 + 2 * abs(v1) ** 2) * v2,
+        blocks.IM3_LOW: y3_low * v1**2 * v2.conjugate(),
+        blocks.IM3_HIGH: y3_high * v2**2 * v1.conjugate(),
+        blocks.IM2: Y2_DIFF * v2 * v1.conjugate(),
+        blocks.LO: 2e-7,
+        1.7e9: 5e-7,
+    }
+    if spur:
+        differential[1.89e9] = spur
+    common = {blocks.IM2: Y2_CM * v2 * v1.conjugate(), 2 * blocks.LO: 3e-4}
+    return differential, common
+
+
+def core_columns(v1, v2, differential, common, quad, quad_common, step_dc=0.0, lo=True):
+    """Return the column builders of a core record from its phasors."""
+    def drain(sign):
+        return lambda t: passband(t, common, ID_SIDE) + sign * passband(t, differential) / 2
+
+    def output(sign):
+        return lambda t: passband(t, quad_common, ID_SIDE) + sign * passband(t, quad, step_dc) / 2
+
+    def switch(sign):
+        return lambda t: ID_SIDE * (1 + sign * np.sin(2 * np.pi * blocks.LO * t)) / 2
+
+    pins = {blocks.F1: v1, blocks.F2: v2, blocks.LO: 6e-6 if lo else 0.0}
+    return {
+        "vrf": lambda t: passband(t, pins),
+        "idp": drain(1), "idn": drain(-1),
+        "iqp": output(1), "iqn": output(-1),
+        "voutp": lambda t: passband(t, {blocks.IF1: 0.024}, 1.35),
+        "voutn": lambda t: passband(t, {blocks.IF1: -0.024}, 1.348),
+        "vlop": lambda t: passband(t, {blocks.LO: 0.3}, 1.145),
+        "vlon": lambda t: passband(t, {blocks.LO: -0.3}, 1.145),
+        "vdp": lambda t: np.full_like(t, 0.604),
+        "vdn": lambda t: np.full_like(t, 0.603),
+        "isw1": switch(1), "isw2": switch(-1),
+    }
+
+
+def core_window(path, columns):
+    write_record(path, blocks.SETTLE_S, columns)
+    return blocks.core_signals(blocks.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S))
+
+
+def flat_ac():
+    return {blocks.IMAGE: {"vrf": 1.0, "id": polar(5.3e-3, -52)}, blocks.F1: {"vrf": 1.0, "id": polar(5.1e-3, -57)}}
+
+
+@pytest.mark.parametrize("low, high", [(Y3_LOW, Y3_HIGH), (Y3_HIGH, Y3_LOW)])
+def test_transconductor_of_a_known_cubic(tmp_path, low, high):
+    differential, common = drain_tones(V1, V2, low, high)
+    base = core_window(tmp_path / "base.dat", core_columns(V1, V2, differential, common, {}, {}))
+    section, figures = blocks.fit_transconductor([base], flat_ac())
+    print(f"y1 {section['y1']:.6g}, y3 {section['y3']:.6g}, margin {figures['y3_floor_margin_db']:.1f} dB")
+    assert close(section["y1"], Y1)
+    assert close(section["y1_f2"], Y1_F2)
+    assert close(section["y3"], (Y3_LOW + Y3_HIGH) / 2)
+    assert close(section["y2_cm"], Y2_CM, 1e-4)
+    assert close(section["y2_diff"], Y2_DIFF, 1e-4)
+    assert section["id_side"] == pytest.approx(ID_SIDE, rel=1e-9)
+    assert close(section["y1_image"], Y1 * polar(5.3 / 5.1, 5))
+
+
+def test_transconductor_of_a_memoryless_cubic(tmp_path):
+    gain, cubic = 5e-3, -2.0
+    amplitudes = (24.6e-3, 23.9e-3)
+
+    def pins(t):
+        return amplitudes[0] * np.cos(2 * np.pi * blocks.F1 * t) + amplitudes[1] * np.cos(2 * np.pi * blocks.F2 * t + 1.0)
+
+    def drain(sign):
+        return lambda t: ID_SIDE + sign * (gain * pins(t) + cubic * pins(t) ** 3) / 2
+
+    columns = core_columns(1, 1, {}, {}, {}, {})
+    columns.update({"vrf": pins, "idp": drain(1), "idn": drain(-1)})
+    base = core_window(tmp_path / "base.dat", columns)
+    section, _ = blocks.fit_transconductor([base], flat_ac())
+    print(f"y1 {section['y1']:.6g} against {gain}, y3 {section['y3']:.6g} against {0.75 * cubic}")
+    assert close(section["y1"], gain)
+    assert close(section["y1_f2"], gain)
+    assert close(section["y3"], 0.75 * cubic)
+
+
+def test_higher_run_is_weighted_by_its_floor(tmp_path):
+    v1_high, v2_high = 2 * V1, 2 * V2
+    y3_base, y3_high = complex(-6e-4, 1.4e-3), complex(-5e-4, 1.5e-3)
+    spur_base, spur_high = 2e-9, 8e-9
+    differential, common = drain_tones(V1, V2, y3_base, y3_base, spur_base)
+    base = core_window(tmp_path / "base.dat", core_columns(V1, V2, differential, common, {}, {}))
+    differential, common = drain_tones(v1_high, v2_high, y3_high, y3_high, spur_high)
+    high = core_window(tmp_path / "high.dat", core_columns(v1_high, v2_high, differential, common, {}, {}))
+
+    # each weight is the inverse square of floor / |V1|^2 |V2|
+    weights = [(abs(v1) ** 2 * abs(v2) / spur) ** 2 for v1, v2, spur in ((V1, V2, spur_base),
+                                                                          (v1_high, v2_high, spur_high))]
+    expected = (weights[0] * y3_base + weights[1] * y3_high) / sum(weights)
+    section, figures = blocks.fit_transconductor([base, high], flat_ac())
+    print(f"y3 {section['y3']:.6g} against {expected:.6g}, runs {figures['y3_high_over_base_db']:.2f} dB apart")
+    assert close(section["y3"], expected, 1e-4)
+    assert figures["y3_high_over_base_db"] == pytest.approx(20 * math.log10(abs(y3_high / y3_base)), abs=1e-3)
+    margin = 20 * math.log10(abs(expected) * math.sqrt(sum(weights)))
+    assert figures["y3_floor_margin_db"] == pytest.approx(margin, abs=0.01)
+
+
+def test_im3_near_the_floor_is_refused(tmp_path):
+    differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH, spur=1.2e-8)
+    base = core_window(tmp_path / "base.dat", core_columns(V1, V2, differential, common, {}, {}))
+    _, figures = blocks.fit_transconductor([base], flat_ac())
+    print(f"margin {figures['y3_floor_margin_db']:.2f} dB")
+    assert 4 < figures["y3_floor_margin_db"] < 7
+    with pytest.raises(SpiceError, match="y3_floor_margin_db"):
+        blocks.check_margins(figures)
+
+
+@pytest.mark.parametrize("value, accepted", [(10.1, True), (9.9, False), (math.inf, True), (math.nan, False)])
+def test_margin_limit(value, accepted):
+    figures = {"a3_floor_margin_db": value, "y3_high_over_base_db": -30.0}
+    if accepted:
+        blocks.check_margins(figures)
+    else:
+        with pytest.raises(SpiceError):
+            blocks.check_margins(figures)
+
+
+# quad
+
+
+C1 = polar(0.583, 82.6)
+C1_F2 = polar(0.582, 82.0)
+C3_LOW = complex(1.8e4, -9.0e3)
+C3_HIGH = complex(1.6e4, -8.4e3)
+IM2_BASE = complex(2e-6, 1e-6)
+IM2_STEP = complex(-1.6e-6, 1.2e-6)
+IM2_CM = complex(1.5e-4, 2.4e-5)
+DC_STEP = -1.8e-6
+
+
+def quad_tones(differential, c3_low, c3_high, v1, v2, im2):
+    """Return the differential quad output phasors of an envelope cubic in the drain current."""
+    i1, i2 = differential[blocks.F1], differential[blocks.F2]
+    c3 = (c3_low + c3_high) / 2
+    return {
+        blocks.IF1: C1 * i1 + c3 * (abs(i1) ** 2 + 2 * abs(i2) ** 2) * i1,
+        blocks.IF2: C1_F2 * i2 + c3 * (abs(i2) ** 2 + 2 * abs(i1) ** 2) * i2,
+        blocks.IM3_LOW - blocks.LO: C1 * differential[blocks.IM3_LOW] + c3_low * i1**2 * i2.conjugate(),
+        blocks.IM3_HIGH - blocks.LO: C1 * differential[blocks.IM3_HIGH] + c3_high * i2**2 * i1.conjugate(),
+        blocks.IM2: im2 * v2 * v1.conjugate(),
+        2 * blocks.IF1: 3e-7,
+    }
+
+
+@pytest.mark.parametrize("low, high", [(C3_LOW, C3_HIGH), (C3_HIGH, C3_LOW)])
+def test_quad_of_a_known_cubic_and_step(tmp_path, low, high):
+    differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH)
+    quad_common = {blocks.IM2: IM2_CM * V2 * V1.conjugate()}
+    base = core_window(tmp_path / "base.dat", core_columns(
+        V1, V2, differential, common, quad_tones(differential, low, high, V1, V2, IM2_BASE), quad_common, 3e-7))
+    step = core_window(tmp_path / "step.dat", core_columns(
+        V1, V2, differential, common, quad_tones(differential, low, high, V1, V2, IM2_STEP), quad_common,
+        3e-7 + DC_STEP))
+    section, figures = blocks.fit_quad([base], step)
+    print(f"c1 {section['c1']:.6g}, c3 {section['c3']:.6g}, im2 {section['im2_per_mv']:.4g} per mV, "
+          f"dc {section['dc_per_mv']:.4g} A/mV, crossover {section['crossover_share']:.4f}")
+    assert close(section["c1"], C1)
+    assert close(section["c3"], (C3_LOW + C3_HIGH) / 2, 1e-5)
+    assert close(section["im2_per_mv"], (IM2_STEP - IM2_BASE) / 2, 1e-4)
+    assert section["dc_per_mv"] == pytest.approx(DC_STEP / 2, rel=1e-6)
+    assert close(section["im2_cm"], IM2_CM, 1e-4)
+    assert section["i_side"] == pytest.approx(ID_SIDE, rel=1e-9)
+    assert figures["c1_f2_over_c1_db"] == pytest.approx(20 * math.log10(abs(C1_F2 / C1)), abs=1e-4)
+
+    # both switches above a tenth of the pair while |sin| < 0.8
+    assert section["crossover_share"] == pytest.approx(2 / math.pi * math.asin(0.8), abs=0.015)
+
+
+def test_crossover_share_of_square_steering():
+    phase = np.linspace(0, 1, 1000, endpoint=False)
+    first = np.where(phase < 0.5, 1.0, 0.0)
+    first[(phase > 0.45) & (phase < 0.55)] = 0.5
+    assert blocks.crossover_share(first, 1 - first) == pytest.approx(0.1, abs=0.002)
+    with pytest.raises(SpiceError):
+        blocks.crossover_share(first, np.zeros_like(first))
+
+
+@pytest.mark.parametrize("spur, lowest, highest", [
+    ({110e6: 5e-9, 50e6: 3e-11}, 33.5, 34.5),
+    ({30e6: 5e-9, 50e6: 3e-11}, -11.0, -10.0),
+])
+def test_step_floor_is_taken_beside_the_im2(tmp_path, spur, lowest, highest):
+    """A spur beside the IF tones leaves the IM2 change alone, and one beside the IM2 bin buries it."""
+    start = blocks.BUFFER_SETTLE_S
+    write_record(tmp_path / "base.dat", start, {"vif": lambda t: passband(t, {blocks.IM2: 1e-9})}, step=1e-9)
+    write_record(tmp_path / "step.dat", start, {"vif": lambda t: passband(t, {blocks.IM2: 1e-9 + 1.5e-9, **spur})},
+                 step=1e-9)
+    base, step = (blocks.window(tmp_path / name, ("vif",), start, blocks.RECORD_S) for name in ("base.dat", "step.dat"))
+    margin = blocks.step_margin_db(base, step, "vif")
+    print(f"spur {spur}: margin {margin:.1f} dB")
+    assert lowest < margin < highest
+
+
+# load
+
+
+def parallel_rc(resistance, capacitance, sign=-1.0):
+    return lambda frequency: sign * resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+
+
+def load_records(tmp_path):
+    differential = parallel_rc(700.0, 0.75e-12)
+    common = parallel_rc(680.0, 0.9e-12)
+    frequencies = np.linspace(20e6, 1.8e9, 90)
+    diff = write_sweep(tmp_path / "diff.dat", frequencies,
+                       {"vdiff": lambda f: differential(f) * 1.0, "vcm": lambda f: 0j})
+    cm = write_sweep(tmp_path / "cm.dat", frequencies,
+                     {"vdiff": lambda f: 0j, "vcm": lambda f: common(f) * 0.5})
+    return (blocks.sweep_points(diff, ("vdiff", "vcm"), blocks.LOAD_POINTS),
+            blocks.sweep_points(cm, ("vdiff", "vcm"), blocks.LOAD_POINTS), differential, common)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_of_a_known_network(tmp_path, order):
+    differential, common, z_diff, z_cm = load_records(tmp_path)
+    sides = [(1.35, 0.33e-3), (1.34, 0.31e-3)][::order]
+    operating = {
+        "vdd": np.full(3, 1.8),
+        "voutp": np.full(3, sides[0][0]), "voutn": np.full(3, sides[1][0]),
+        "iinjp": np.full(3, -sides[0][1]), "iinjn": np.full(3, -sides[1][1]),
+    }
+    i_side = 0.95e-3
+    section = blocks.fit_load(operating, differential, common, i_side)
+    print(f"z_diff {section['z_diff']['100e6']:.5g} ohm, r_side {section['r_side']:.3f} ohm")
+    for frequency, key in blocks.LOAD_KEYS.items():
+        assert close(section["z_diff"][key], z_diff(frequency)), key
+        assert close(section["z_cm"][key], z_cm(frequency)), key
+    assert section["z_diff"]["20e6"].real < 0
+    resistances = [(1.8 - 1.35) / (i_side - 0.33e-3), (1.8 - 1.34) / (i_side - 0.31e-3)]
+    assert section["r_side"] == pytest.approx(sum(resistances) / 2, rel=1e-9)
+    assert section["i_resistor"] == pytest.approx(i_side - 0.32e-3, rel=1e-9)
+    assert section["i_injector"] == pytest.approx(0.32e-3, rel=1e-9)
+
+
+def test_sweep_without_its_point_is_refused(tmp_path):
+    path = write_sweep(tmp_path / "ac.dat", np.linspace(30e6, 1.8e9, 60), {"vdiff": lambda f: 1j, "vcm": lambda f: 1j})
+    with pytest.raises(SpiceError, match="no point at 2e\\+07"):
+        blocks.sweep_points(path, ("vdiff", "vcm"), blocks.LOAD_POINTS)
+
+
+def test_load_without_resistor_current_is_refused(tmp_path):
+    differential, common, _, _ = load_records(tmp_path)
+    operating = {"vdd": np.full(3, 1.8), "voutp": np.full(3, 1.35), "voutn": np.full(3, 1.35),
+                 "iinjp": np.full(3, -1e-3), "iinjn": np.full(3, -0.3e-3)}
+    with pytest.raises(SpiceError, match="injectors"):
+        blocks.fit_load(operating, differential, common, 0.95e-3)
+
+
+# buffer
+
+
+VO1 = polar(48.7e-3, 40)
+VO2 = polar(47.0e-3, -70)
+A1 = polar(0.861, -4.4)
+A1_F2 = polar(0.860, -5.3)
+A3_LOW = complex(-0.030, -0.0095)
+A3_HIGH = complex(-0.027, -0.0110)
+A2_BASE = complex(1e-6, 2e-7)
+A2_STEP = complex(2.1e-4, 7e-6)
+DC_BUFFER = -1.7e-3
+
+
+def buffer_columns(a3_low, a3_high, a2, dc, spur=0.0):
+    a3 = (a3_low + a3_high) / 2
+    output = {
+        blocks.IF1: A1 * VO1 + a3 * (abs(VO1) ** 2 + 2 * abs(VO2) ** 2) * VO1,
+        blocks.IF2: A1_F2 * VO2 + a3 * (abs(VO2) ** 2 + 2 * abs(VO1) ** 2) * VO2,
+        80e6: a3_low * VO1**2 * VO2.conjugate(),
+        140e6: a3_high * VO2**2 * VO1.conjugate(),
+        blocks.IM2: a2 * VO2 * VO1.conjugate(),
+    }
+    if spur:
+        output[90e6] = spur
+    return {
+        "vout": lambda t: passband(t, {blocks.IF1: VO1, blocks.IF2: VO2}),
+        "vif": lambda t: passband(t, output, 0.6 + dc),
+    }
+
+
+@pytest.mark.parametrize("low, high", [(A3_LOW, A3_HIGH), (A3_HIGH, A3_LOW)])
+def test_buffer_of_a_known_cubic_and_step(tmp_path, low, high):
+    start = blocks.BUFFER_SETTLE_S
+    write_record(tmp_path / "base.dat", start, buffer_columns(low, high, A2_BASE, 0.0), step=1e-9)
+    write_record(tmp_path / "step.dat", start, buffer_columns(low, high, A2_STEP, DC_BUFFER), step=1e-9)
+    base = blocks.window(tmp_path / "base.dat", ("vout", "vif"), start, blocks.RECORD_S)
+    step = blocks.window(tmp_path / "step.dat", ("vout", "vif"), start, blocks.RECORD_S)
+    ac = {20e6: {"vout": 1.0, "vif": polar(0.864, -0.9)}, 1.8e9: {"vout": 1.0, "vif": polar(0.467, -49)}}
+    section, figures = blocks.fit_buffer(base, step, ac, 1.349)
+    print(f"a1 {section['a1']:.6g}, a3 {section['a3']:.6g}, a2 {section['a2_per_mv']:.4g} per mV")
+    assert close(section["a1"], A1)
+    assert close(section["a1_f2"], A1_F2)
+    assert close(section["a3"], (A3_LOW + A3_HIGH) / 2, 1e-5)
+    assert close(section["a2_per_mv"], (A2_STEP - A2_BASE) / 2, 1e-5)
+    assert section["dc_per_mv"] == pytest.approx(DC_BUFFER / 2, rel=1e-6)
+    assert close(section["a1_im2"], polar(0.864, -0.9))
+    assert close(section["a1_lo"], polar(0.467, -49))
+    assert section["v_outp"] == 1.349
+    assert figures["a3_floor_margin_db"] > 60
+
+
+def test_buffer_im3_under_a_spur_is_refused(tmp_path):
+    start = blocks.BUFFER_SETTLE_S
+    spur = 3e-6
+    for name, a2 in (("base.dat", A2_BASE), ("step.dat", A2_STEP)):
+        write_record(tmp_path / name, start, buffer_columns(A3_LOW, A3_HIGH, a2, 0.0, spur), step=1e-9)
+    windows = [blocks.window(tmp_path / name, ("vout", "vif"), start, blocks.RECORD_S) for name in ("base.dat", "step.dat")]
+    ac = {20e6: {"vout": 1.0, "vif": 0.86}, 1.8e9: {"vout": 1.0, "vif": 0.5}}
+    _, figures = blocks.fit_buffer(*windows, ac, 1.35)
+    print(f"a3 margin {figures['a3_floor_margin_db']:.1f} dB")
+    assert figures["a3_floor_margin_db"] < 10
+    with pytest.raises(SpiceError, match="a3_floor_margin_db"):
+        blocks.check_margins(figures)
+
+
+# whole record
+
+
+def test_small_signal_gain_of_a_known_chain():
+    record = {
+        "transconductor": {"y1": polar(5e-3, -57)},
+        "quad": {"c1": polar(0.6, 80)},
+        "load": {"z_diff": {"100e6": complex(-650, 240)}},
+        "buffer": {"a1": polar(0.86, -4)},
+    }
+    expected = 20 * math.log10(5e-3 * 0.6 * abs(complex(-650, 240)) * 0.86)
+    assert blocks.small_signal_gain_db(record) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(5.046, abs=0.001)
+
+
+def test_complex_values_become_pairs():
+    record = blocks.as_json({"quad": {"c1": 1 + 2j, "i_side": 1e-3}, "load": {"z_diff": {"20e6": -700 + 5j}}})
+    assert record == {"quad": {"c1": [1.0, 2.0], "i_side": 1e-3}, "load": {"z_diff": {"20e6": [-700.0, 5.0]}}}
+
+
+# malformed records
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("blocks_truncated.dat", "truncated"),
+    ("blocks_garbled.dat", "non-numeric"),
+    ("blocks_short.dat", "before 1.2e-07"),
+])
+def test_malformed_record_is_refused(name, fault):
+    with pytest.raises(SpiceError) as caught:
+        blocks.window(CASES / name, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+    print(caught.value)
+    assert fault in str(caught.value)
+
+
+def test_missing_record_is_refused(tmp_path):
+    with pytest.raises(SpiceError, match="missing"):
+        blocks.window(tmp_path / "core_base.dat", blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
+
+
+def test_record_without_a_column_is_refused(tmp_path):
+    path = write_record(tmp_path / "buffer.dat", blocks.BUFFER_SETTLE_S, {"vout": np.cos}, step=1e-9)
+    with pytest.raises(SpiceError, match="vif"):
+        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+
+
+def test_record_that_starts_late_is_refused(tmp_path):
+    path = write_record(tmp_path / "buffer.dat", 25e-9, {"vout": np.cos, "vif": np.sin}, step=1e-9)
+    with pytest.raises(SpiceError, match="does not begin"):
+        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+
+
+def test_record_of_uneven_steps_is_refused(tmp_path):
+    path = write_record(tmp_path / "buffer.dat", blocks.BUFFER_SETTLE_S, {"vout": np.cos, "vif": np.sin}, step=1e-9)
+    lines = path.read_text().splitlines()
+    fields = lines[30].split()
+    fields[0] = f"{float(fields[0]) + 0.3e-9:.12e}"
+    lines[30] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiceError, match="not uniform"):
+        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)

@@ -1,10 +1,10 @@
 # Fenmix design notes
 
-These notes keep what was run while the circuit was sized and the core was drawn, what was seen, and each design failure with its cause and fix. The first sections size the first circuit, the section on load current injection re-centres it on the floorplan's wire loads, and the sections on the drawn core give the extracted figures. Every figure comes from the schematic (xschem leaf netlists with the hand-written upper levels and their wire-load estimates) unless it says that it comes from the extracted core.
+These notes keep what was run while the circuit was sized, the core was drawn and the model was built, what was seen, and each design failure with its cause and fix. The first sections size the first circuit, the section on load current injection re-centres it on the floorplan's wire loads, and the sections on the drawn core give the extracted figures. Every figure comes from the schematic (xschem leaf netlists with the hand-written upper levels and their wire-load estimates) unless it says that it comes from the extracted core.
 
 ## Transconductor at 1.9 GHz
 
-The pair, its degeneration and the coil were sized from `make char-gm_rf`, which runs `char/gm_rf.sp` at tt, slow and fast. The deck drives fenmix_cm and fenmix_gm with their two coils (L with a series loss of omega L / 10) from 50 ohm per side, holds DP and DN at 0.58 V with ideal sources as a quad-like load, biases through fenmix_bias from a 10 uA testbench reference, and reads the differential drain current. Small-signal figures come from an AC run at 1.9 GHz, and IIP3 from a two-tone transient (1.900 and 1.920 GHz, -25 dBm each at the pins) with the IM3 of the drain current at 1.880 and 1.940 GHz.
+The pair, its degeneration and the coil were sized with the transconductor's block characterisation deck, which the project carried while the first circuit was sized and ran at tt, slow and fast with a corner header of its own. The characterisation decks are gone: the model testbench now characterises every block at the corner it is judged at, through sign-off's own header (the architecture, section "Model"). The deck drove fenmix_cm and fenmix_gm with their two coils (L with a series loss of omega L / 10) from 50 ohm per side, held DP and DN at 0.58 V with ideal sources as a quad-like load, biased through fenmix_bias from a 10 uA testbench reference, and read the differential drain current. Small-signal figures came from an AC run at 1.9 GHz, and IIP3 from a two-tone transient (1.900 and 1.920 GHz, -25 dBm each at the pins) with the IM3 of the drain current at 1.880 and 1.940 GHz. Every figure of the first table below and of the sections on bias and on the quad, loads and buffer comes from those decks on the first circuit, before the load current injection and before the tail was widened.
 
 | Corner | gm/Id (1/V) | DC degeneration, Rs + coil loss (ohm) | abs(1 + gm Zs) | Gm from the pins (mS) | Coupling divider (dB) | IM3 of the drain current (dBc) | IM3 above the floor (dB) | IIP3 at the pins (dBm) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -12,7 +12,7 @@ The pair, its degeneration and the coil were sized from `make char-gm_rf`, which
 | slow | 20.9 | 51.6 | 2.46 | 6.77 | -0.20 | -67.7 | 63.6 | +8.83 |
 | fast | 15.5 | 42.5 | 2.04 | 6.84 | -0.27 | -66.6 | 78.3 | +8.31 |
 
-These are the final sizes (pair 150 um, Rs of five 5.73 x 2.2 um units in parallel, 6.5 nH coils), run with the kit's ngspice start-up file as sign-off runs. The transconductor alone has 5 dB more IIP3 than the whole mixer (see below), so the quad and the buffer set the mixer's linearity, not the pair.
+These were the first circuit's sizes (pair 150 um, Rs of five 5.73 x 2.2 um units in parallel, 6.5 nH coils), run with the kit's ngspice start-up file as sign-off runs. The pair and Rs are unchanged since, and the coils are now 8.75 nH. The transconductor alone has 5 dB more IIP3 than the whole mixer (see below), so the quad and the buffer set the mixer's linearity, not the pair.
 
 The sizes were chosen from a sweep of pair width, Rs and L at slow and fast, made with scratch copies of the same deck. The sweep ran before the headroom element of the replica stack was changed (see the failures below), so its TAIL was 25 to 60 mV higher than in the final cells. It also ran without the kit's ngspice start-up file (see the failures below), so only its differences are used, not its absolute values.
 
@@ -51,7 +51,7 @@ The design keeps 6.5 nH, which leaves about 0.5 dB of gain at fast and 0.65 dB o
 
 ## Bias and common modes
 
-`make char-bias_op` runs fenmix_bias, fenmix_cm and fenmix_gm with their coils, drains held at 0.58 V, from the 10 uA testbench reference, then again with EN low, then through an EN edge of 1 ns.
+The bias characterisation deck of the first circuit ran fenmix_bias, fenmix_cm and fenmix_gm with their coils, drains held at 0.58 V, from the 10 uA testbench reference, then again with EN low, then through an EN edge of 1 ns. Its tail was 44 fingers of 5 um, so the tail Vdsat, TAIL and the saturation margins below no longer describe the widened tail (44 fingers of 7.5 um).
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ The headroom element under the replica is a saturated nfet_01v8 (4/0.15) whose g
 
 ## Quad, loads and buffer
 
-`make char-quad_conv`, `char-quad_headroom`, `char-buffer_gain`, `char-buffer_off`, `char-load_res` and `char-core_conv` exercise these cells with stand-ins for the others: ideal 1 mA sources with an RF current on top in place of the pair, LO through 2 pF and 5 kohm to an ideal LO_CM of 1.3 V, and 2-finger diodes for NB_TAIL and NB_BUF.
+Six characterisation decks of the first circuit (quad conversion, quad headroom, buffer gain, buffer off, load resistance and core conversion) exercised these cells with stand-ins for the others: ideal 1 mA sources with an RF current on top in place of the pair, LO through 2 pF and 5 kohm to an ideal LO_CM of 1.3 V, and 2-finger diodes for NB_TAIL and NB_BUF. The loads and filter caps have changed since (see the section on load current injection).
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -146,7 +146,7 @@ SP and SN lie inside fenmix_gm, so their estimate is carried on DEGP and DEGN. T
 | M17 | fenmix_bias | pfet_01v8 | 270 / 1 | 18 | injector diode, 18 of the injectors' 15 um fingers |
 | M18 | fenmix_bias | pfet_01v8 | 1 / 0.15 | 1 | pulls PB_LOAD to VDD while EN is low |
 
-The injectors mirror 3.33 times the diode current. `make char-load_res` and `make char-bias_op` give:
+The injectors mirror 3.33 times the diode current. The load and bias characterisation decks of that time gave, on the circuit with injection and before the tail was widened:
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -273,6 +273,29 @@ The rows hold the supply currents at tt (enabled) and fast (disabled) only, and 
 
 The extraction costs 0.5 to 0.7 dB of gain, and the IIP3 moves by less than 0.1 dB. The extracted core carries about 170 fF more than the estimate on each output and about 8 fF more on each of DP and DN, and these runs do not separate their shares of the loss. The margins with the extracted core are 1.27 dB on the gain at fast and 1.75 dB on the IIP3 at slow, so the 1 dB aim holds. The tightest device at slow is a finger of the tail (45.4 mV), as on the schematic. The offset rises by about 1.5 mV, and its sigma by about a quarter. The extracted devices are finger by finger, and each finger draws its own mismatch where the schematic draws one for each device. That and the layout's own asymmetry are the two differences, and these runs do not separate them. The disabled current at slow and tt rises by about 0.2 uA with the extracted junctions, still well under the 1 uA that the row holds at fast.
 
+### With the widened tail
+
+The tail was widened afterwards (section Tail over temperature) and the core redrawn. One `signoff run signoff/fenmix.toml`, run alongside `signoff run signoff/fenmix_core.toml`, on this tree gave, with the drawn core extracted and fenmix_bias, fenmix_cm and fenmix_buffer as schematics:
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Conversion gain (dB) | 4.141 | 4.724 | 3.285 |
+| IIP3 (dBm) | +6.118 | +4.892 | +7.081 |
+| IIP3 from the step run (dBm) | +6.041 | +4.825 | +7.010 |
+| IM3 rise for the 3 dB step (dB) | 9.14 | 9.12 | 9.14 |
+| IM3 above the off-grid floor (dB) | 21.0 | 20.5 | 20.3 |
+| IF offset, \|mean\| + 3 sigma of 30 samples (mV) | 6.84 | 7.37 | |
+| IF offset, mean and sigma (mV) | 0.13, 2.24 | 0.05, 2.44 | |
+| Least Vds - Vdsat over one beat (mV) | | 66.05 | |
+| Enabled supply current (mA) | 4.41 | 4.10 | 4.65 |
+| Disabled supply current, VDD and IREF pins (uA) | 0.261 | 0.453 | 0.265 |
+| IF outputs with EN low (mV) | 0.13 | 0.16 | 0.15 |
+| IF common mode while enabled (V) | 0.629 | 0.399 | 0.871 |
+| Worst quad oxide voltage with EN low (V) | 0.55 | 0.68 | 0.46 |
+| Wake-up (ns) | 57.5 | 77.5 | 42.5 |
+
+conversion_gain_extracted of signoff/fenmix_core.toml read the same 4.141, 4.724 and 3.285 dB. The core is 120.0 x 118.1 um (14,174 um2) with 1325 fF of wiring capacitance. Against the core before the tail was widened the gain moves by 0.02 dB at most, the IIP3 rises by 0.14 to 0.19 dB, and the saturation margin at slow rises from 45.4 to 66.1 mV. The gain at fast clears its row by 1.29 dB and the IIP3 at slow by 1.89 dB. Both configurations gave SIGNOFF PASS, with the planted faults caught (disabled_output for buffer_header_enable at 1.46 to 1.96 V, model_gain for degeneration_quarter, LVS for quad_strap).
+
 ## Headroom testbench
 
 The headroom testbench is a command bench (fenmix/headroom.py). It reads the cell netlists that sign-off hands it in $SIGNOFF_NETLIST, the top level spice/fenmix.spice and the fixture, and walks the hierarchy from xdut down to every MOSFET, so a device of the extracted core is found under its flat name. Each gate net is resolved to the top level. A device whose gate is on the mixer's EN or ENB is a power-down switch and is left out, and so is a device whose drain and source are one net (a shorted dummy), which carries no current. The log lists each device left out with its reason. One deck saves vds, vdsat and id of every other device and runs the two-tone stimulus from 40 to 90 ns at a 2 ps maximum step, which is one whole 50 ns beat after settling. A device is judged while it carries more than a tenth of its own peak current, and the figure is the least \|Vds\| - \|Vdsat\| over all devices. The script fails on any ngspice error, on a missing vector or an unparsed line, on a record that does not span the beat at 2 ps, and on a judged device that carries no current. $SIGNOFF_NETLIST holds only the cells that the bench's cell key names, so that key lists the same cells as [library].
@@ -293,7 +316,19 @@ So one LO period overstated the margin of every device that carries the signal b
 
 ## Coil terminal capacitance
 
-The coils are outside the macro, so the capacitance at their terminals belongs to the user's floorplan. `make coil-capacitance` runs the two-tone testbench at slow and fast with 0, 100 and 200 fF more from each of DEGP and DEGN to VSS, on top of the route estimates in spice/fenmix.spice. It uses the extracted core when build/extracted/fenmix_core.spice exists (the target builds it with `signoff extract`) and says which netlists it used. COIL_JOBS sets the number of ngspice runs at once (default 6), and the table goes to build/coil_capacitance/result.md. One run with the extracted core and the schematics of fenmix_bias, fenmix_cm and fenmix_buffer gave:
+The coils are outside the macro, so the capacitance at their terminals belongs to your floorplan. The top level takes it as an instance parameter (`.subckt fenmix ... params: c_coil=0`), which puts a capacitor of c_coil from each of DEGP and DEGN to VSS beside the 20 fF route estimates. The fixture defines `.param c_coil=0` and passes it to the instance as `c_coil={c_coil}`, so a testbench or `signoff sim --at c_coil=VALUE` sets it.
+
+`make coil-capacitance` runs `signoff sim signoff/fenmix.toml twotone --corner slow,fast --at c_coil=0,1e-13,2e-13`, with the drawn core extracted and fenmix_bias, fenmix_cm and fenmix_buffer as schematics, and writes doc/sweeps/coil_capacitance.csv. Its run on the circuit of this tree (the tail of 44 fingers of 7.5 um) gave:
+
+| Added capacitance per side (fF) | Gain at slow (dB) | IIP3 at slow (dBm) | Gain at fast (dB) | IIP3 at fast (dBm) |
+| --- | --- | --- | --- | --- |
+| 0 | 4.72 | +4.89 | 3.29 | +7.08 |
+| 100 | 3.77 | +5.99 | 2.39 | +8.08 |
+| 200 | 2.53 | +7.33 | 1.22 | +9.27 |
+
+The capacitance resonates with the coil and raises the degeneration at 1.9 GHz (by about a third at 200 fF), so it trades gain for IIP3. At 200 fF per side the gain at fast falls to 1.22 dB, under the 2 dB row, which the run reports as missed. Keep the added capacitance at each coil terminal under 100 fF, where the gain at fast is still 2.39 dB. Every record passed the floor and 3 dB step checks (IM3 16.0 to 20.5 dB above the floor, steps of 9.12 to 9.28 dB).
+
+Before this tree the target ran a script of its own, since removed, that wrote self-contained copies of the two-tone deck with a corner header of its own and the kit's start-up file. Its run with the extracted core before the tail was widened (44 fingers of 5 um) gave:
 
 | Added capacitance per side (fF) | Gain at slow (dB) | IIP3 at slow (dBm) | Gain at fast (dB) | IIP3 at fast (dBm) |
 | --- | --- | --- | --- | --- |
@@ -301,7 +336,7 @@ The coils are outside the macro, so the capacitance at their terminals belongs t
 | 100 | 3.78 | +5.86 | 2.38 | +7.88 |
 | 200 | 2.54 | +7.22 | 1.22 | +9.08 |
 
-The capacitance resonates with the coil and raises the degeneration at 1.9 GHz (by about a third at 200 fF), so it trades gain for IIP3. At 200 fF per side the gain at fast falls to 1.22 dB, under the 2 dB row. Keep the added capacitance at each coil terminal under 100 fF, where the gain at fast is still 2.38 dB. An earlier run of the same target on the schematic netlists gave 3.77, 2.87 and 1.70 dB at fast.
+The wider tail moves the gain by 0.02 dB at most and raises the IIP3 by 0.11 to 0.20 dB. An earlier run of that script on the schematic netlists gave 3.77, 2.87 and 1.70 dB at fast.
 
 ## Simulation accuracy of the two-tone testbench
 
@@ -321,16 +356,190 @@ The IM3 at the limit lies near -57 dBc, so the testbench needs numerical errors 
 
 At the same time the core output (OUTP - OUTN) read 55 to 60 uV of IM3 with a step of 8.7 to 9.2 dB in every run, so the error sat in the buffer. Removing the p-well diodes, or only their series resistance in a local copy of the kit model, made 1 ps and 2 ps agree to 0.1 uV. The testbench therefore runs trap at reltol 1e-3 with a 2 ps maximum step. At reltol 1e-4 and a 10 ps step the runs either stopped with 'timestep too small' at the first time point or had not reached 3 ns after 10 minutes. The floor that the extraction compares IM3 with is the largest off-grid bin below 500 MHz, because every bin on the 20 MHz grid holds some product of the tones and the LO. An error that repeats every 50 ns lands on the grid and is not seen by that floor, so the 3 dB step check and the tolerance run below are what catch it.
 
-`make twotone-tolerance` runs the two-tone deck at tt twice, as it is and with reltol and the maximum step halved, and compares the IM3 of the base records. It simulates the netlists that signoff/fenmix.toml lists, so it now runs on the extracted core. The first two lines are from the first circuit on the schematic, the last two from the circuit of this tree with the extracted core:
+`make twotone-tolerance` runs the two-tone testbench at tt twice through sign-off, as it is (`signoff sim signoff/fenmix.toml twotone --corner tt`) and with `--at tran_reltol=5e-4 --at tran_step=1e-12`, and compares the IM3 of the base records. The deck holds `.param tran_reltol=1e-3 tran_step=2p`, hands both to its control block with .csparam, sets `option reltol` and the step and maximum step of both transients from them, and prints what it ran with. The halved run's log reads `twotone: reltol 0.0005, maximum step 1E-12 s` and its records were read at a 1.00 ps step, twice the points of the nominal run, so it did run halved. It writes doc/sweeps/tolerance.csv.
+
+The first four lines below come from the script that the target ran before, since removed, which wrote self-contained copies of the deck with a corner header of its own: the first circuit on the schematic, and the extracted core before the tail was widened. The last two lines are the run through sign-off on the circuit of this tree, with the extracted core.
 
 | Circuit | Run | reltol | Maximum step | IM3 at 80 MHz (dBV) | IM3 at 140 MHz (dBV) | IIP3 (dBm) |
 | --- | --- | --- | --- | --- | --- | --- |
 | first circuit, schematic | as in the testbench | 1e-3 | 2 ps | -88.66 | -88.75 | +4.90 |
 | first circuit, schematic | halved | 5e-4 | 1 ps | -88.66 | -88.74 | +4.90 |
-| extracted core | as in the testbench | 1e-3 | 2 ps | -90.02 | -90.38 | +5.96 |
-| extracted core | halved | 5e-4 | 1 ps | -89.67 | -90.04 | +5.79 |
+| extracted core, tail of 5 um fingers | as in the testbench | 1e-3 | 2 ps | -90.02 | -90.38 | +5.96 |
+| extracted core, tail of 5 um fingers | halved | 5e-4 | 1 ps | -89.67 | -90.04 | +5.79 |
+| extracted core, this tree | as in the testbench | 1e-3 | 2 ps | -90.33 | -90.69 | +6.12 |
+| extracted core, this tree | halved | 5e-4 | 1 ps | -89.99 | -90.36 | +5.95 |
 
-On the schematic IM3 moved by 0.008 dB at most. With the extracted core it moves by 0.35 dB, still under the 0.5 dB that the plan allows, and the IIP3 at tt reads 0.17 dB lower with the tighter settings. So the extracted IIP3 figures carry about 0.2 dB of integration error, against 1.75 dB of margin at slow. The tolerance run at tt took 33 minutes of wall time for both runs, with the halved run the longer, so it stays a make target outside CI.
+On the schematic IM3 moved by 0.008 dB at most. With the extracted core it moves by 0.35 dB (0.348 dB on this tree), still under the 0.5 dB that the target allows, and the IIP3 at tt reads 0.17 dB lower with the tighter settings. So the extracted IIP3 figures carry about 0.2 dB of integration error, against 1.89 dB of margin at slow. The two runs went together on two cores and took 670 s of wall time, the halved one the longer (about 11 minutes against 7), so the target stays outside CI.
+
+## Tail over temperature
+
+The specification holds saturation at slow, 1.62 V, -40 C only, but the tail of the drawn core kept only 7.5 mV of margin at ss, 1.62 V, 85 C (45.4 mV at -40 C), because its Vdsat rises with temperature while TAIL is held by the replica's headroom nfet. The design keeps every device at least 30 mV from triode over the whole temperature range at slow and at fast. Each attempt below was judged with `signoff sim signoff/fenmix.toml headroom --corner CORNER --at temp=T`, first with `--schematic` (the core's schematic without wire loads) and then with the drawn core extracted.
+
+| Attempt | Change | slow, -40 C (mV) | slow, 85 C (mV) | fast, -40 C (mV) | fast, 85 C (mV) | Result |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | the drawn core as it was, 44 fingers of 5 um (extracted) | 45.4 | 7.5 | | 33.7 | 85 C at slow missed |
+| 1 | 44 fingers of 7.5 um (330 / 0.5 um), bias diode 15 / 0.5 um in 2 fingers, so the ratio stays 22 (schematic) | 68.8 | 40.4 | 83.9 | 58.7 | met |
+| 1 | the same, core redrawn (extracted) | 66.1 | 37.8 | 83.3 | 63.7 | met, kept |
+
+The wider fingers keep the tail's finger count, so the core's width is unchanged and it grows by 1.6 um in height (120.0 x 118.1 um, 14,174 um2). With the extracted core the tightest device is a tail finger at all four points. On the schematic it was the tail except at fast, 85 C, where a pair device was tightest. The 30-mV aim is met at the first attempt.
+
+## Degeneration path resistance
+
+The C-only extraction leaves out the series resistance of each degeneration path, which a scratch RC extraction put at about 2.8 ohm with the Rs heads and contacts (the section on the drawn core). Neither the model nor the extracted core sees it. `make degeneration-resistance` runs the two-tone testbench at slow and fast on this tree and on a copy of it with 2.8 ohm more in each coil's series loss in spice/fenmix.spice, which is in series with Rs. The run took 466 s of wall time with four ngspice runs at once.
+
+| Corner | Added per path (ohm) | Gain (dB) | IIP3 (dBm) |
+| --- | --- | --- | --- |
+| fast | 0 | 3.285 | +7.081 |
+| fast | 2.8 | 3.153 | +7.152 |
+| slow | 0 | 4.724 | +4.892 |
+| slow | 2.8 | 4.596 | +4.985 |
+
+The missing resistance costs 0.13 dB of gain at fast and adds 0.09 dB of IIP3 at slow, so the extracted figures read the gain about 0.13 dB high at its worst corner. Both rows keep more than 1 dB of margin with it.
+
+## Model
+
+The model predicts the drawn mixer from its schematic leaves (the architecture, section "Model"). It is the command bench `model` of signoff/fenmix.toml (fenmix/modelbench.py), which runs once for each corner through sign-off's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every parameter comes from block simulations at the corner it is judged at. The bench runs the block decks of model/ and fits their parameters (fenmix/blocks.py for the transconductor, the quad, the load and the buffer, fenmix/spread.py for the mismatch sigmas and the noise densities), writes them to blocks.json in its run folder, evaluates the equations of fenmix/model.py, and compares the model's gain with one run of the whole mixer with the extracted core (model/compare.sp, one tone at -25 dBm, 40 ns of settling and 20 ns of record). It writes model.json beside them for the datasheet.
+
+### Block decks
+
+| Deck | Blocks | What it gives |
+| --- | --- | --- |
+| model/core.sp | fenmix_bias, fenmix_cm with the two tones and the LO from 50 ohm, fenmix_gm with its coils and route estimates, fenmix_quad, fenmix_load, fenmix_buffer with its IF load, 0 V probes at the pair's drains and at the quad's outputs | y1, y3 and the IM2 of the probed drain current, c1, c3 and the IM2 and DC steering of the quad output current (with a 2 mV threshold step on switch M1), the share of the LO period in which both switches of a pair conduct |
+| model/load.sp | fenmix_bias, fenmix_load, fenmix_buffer with its IF load, DC sinks of the quad's current | z_diff and z_cm at 20 MHz, 100 MHz and 1.8 GHz, the resistor and injector currents |
+| model/buffer.sp | fenmix_bias, fenmix_buffer with its IF load, driven at OUTP and OUTN with the core's DC level and IF amplitude | a1 at 20 MHz, 100 MHz, 120 MHz and 1.8 GHz, a3, the IM2 and DC per mV of follower offset (a 2 mV step on the P follower) |
+| model/mismatch_*.sp | 60 separate instances of fenmix_gm, fenmix_quad (two a unit, 120 switch pairs), fenmix_load and fenmix_buffer, mismatch on with seed 11 in a copy of the header | the sigmas of the pair current and y2 imbalance, each switch pair's offset, the load and injector ratios, the follower offset |
+| model/noise_*.sp | model/core.sp with the LO frozen at the crossover, model/load.sp, source resistors at 290 K | drain current noise at 1.900 and 1.700 GHz, the quad's noise at the crossover, the load, injector and buffer noise at the IF output |
+
+The extracted wiring of fenmix_core comes into model/core.sp and model/load.sp as 75 lumped capacitors, generated from $SIGNOFF_NETLIST into wiring.spice in the run folder. The 19 capacitors with an end on the load's inner link nets are left out. DP and DN capacitance sits on the quad's side of the drain probes, and a coupling from DP or DN to a net of the transconductor (the pair sources and RF gates) on the pair's side, so that the probed current is what reaches the quad. OUTP and OUTN capacitance sits on the load's side of the quad's output probes, so that z_diff holds it and c1 does not. SP and SN lie inside fenmix_gm, so the deck uses a copy of the fenmix_gm cards of $SIGNOFF_NETLIST with SP and SN brought out as ports, which a change of the schematic still reaches. The drain IM3 lies only 12.5 to 13.5 dB above the numerical floor at -25 dBm, so y3 and c3 are fitted from the -25 dBm run and a run with both source EMFs doubled, each weighted by its floor-limited uncertainty.
+
+### Parameters
+
+From one `signoff sim signoff/fenmix.toml model --corner tt,slow,fast` on this tree (schematic leaves with the extracted wiring):
+
+| Parameter | tt | slow | fast |
+| --- | --- | --- | --- |
+| abs(y1) (mS) | 5.145 | 5.095 | 5.204 |
+| abs(c1) | 0.583 | 0.587 | 0.578 |
+| abs(z_diff) at 100 MHz (ohm) | 660.5 | 714.5 | 593.6 |
+| abs(a1) at 100 MHz | 0.861 | 0.866 | 0.856 |
+| y3 (A/V^3) | -6.31e-4 + 1.51e-3 j | -7.97e-4 + 1.49e-3 j | -5.48e-4 + 1.63e-3 j |
+| c3 (1/A^2) | 1.75e4 - 9.09e3 j | 2.30e4 - 1.32e4 j | 1.34e4 - 6.49e3 j |
+| Quad IM2 per mV (A/V^2) / DC per mV (A) | -9.34e-7 / -8.87e-7 | -1.24e-6 / -8.49e-7 | -7.37e-7 / -9.04e-7 |
+| Follower IM2 per mV (1/V) / DC per mV | 1.05e-4 / -8.51e-4 | 1.53e-4 / -8.57e-4 | 9.27e-5 / -8.45e-4 |
+| Pair drain current a side (mA) / crossover share | 0.956 / 0.0996 | 0.900 / 0.0806 | 0.999 / 0.119 |
+| Load resistance a side (ohm) / injector current (mA) | 712.8 / 0.323 | 788.0 / 0.317 | 628.8 / 0.326 |
+| Pair current imbalance, sigma | 1.306% | 1.430% | 1.215% |
+| Pair y2 imbalance, sigma | 1.663% | 1.684% | 1.743% |
+| Switch-pair offset, sigma (mV) | 2.186 | 2.225 | 2.116 |
+| Load ratio, sigma | 0.240% | 0.241% | 0.239% |
+| Injector ratio, sigma | 0.374% | 0.454% | 0.330% |
+| Follower offset, sigma (mV) | 0.726 | 0.737 | 0.724 |
+
+### Figures
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Model gain, one tone at the comparison run's input (dB) | 4.64 | 5.34 | 3.68 |
+| Transistor gain, extracted core, one tone (dB) | 4.47 | 5.13 | 3.54 |
+| gain_error_db, the model_gain row (dB) | 0.17 | 0.21 | 0.14 |
+| gain_error_db with the planted fault degeneration_quarter (dB) | 0.98 | 1.01 | 0.93 |
+| Model IIP3 (dBm) | +6.45 | +5.19 | +7.46 |
+| Model P1dB, one tone (dBm) | -0.58 | -1.64 | -0.05 |
+| Noise figure, single sideband, an estimate from block .noise densities (dB) | 14.10 | 13.14 | 14.96 |
+| IIP2 at 10% / 50% of the 1000 draws (dBm) | +61.8 / +69.4 | +59.0 / +66.5 | +64.4 / +71.9 |
+| iip2_yield_pct, draws with IIP2 of at least +40 dBm (%) | 100 | 100 | 100 |
+| IIP2 with 2 mV on switch M1 alone (dBm) | +70.5 | +67.7 | +72.8 |
+| IF offset, \|mean\| + 3 sigma of the 1000 draws (mV) | 6.68 | 7.35 | 5.86 |
+| LO-to-IF feedthrough, median of the draws (mV) | 0.36 | 0.36 | 0.35 |
+| ngspice CPU time of the whole testbench (s) | 223 | 232 | 227 |
+
+The model reads 0.14 to 0.21 dB above the transistors, inside the 0.5 dB of the row and close to the error budget of the architecture, whose largest term (0.16 dB) is the lumped extracted capacitance against the extracted core. The buffer deck's clean drive gives a1 0.054 dB above the buffer's gain inside the core deck, because the core's OUTP and OUTN also carry the ripple at twice the LO and the sum products. With the planted fault the model's gain rises by 0.79 to 0.81 dB, while the transistors' does not move, so the row fails at every corner. The plan expected about 1.2 dB from a hand estimate of abs(1 + gm Zs), and these runs do not separate why the rise is smaller. With a nominal error of at most 0.21 dB the fault still leaves at least 0.43 dB of margin over the row's 0.5 dB. The fault figures come from the same testbench on a copy of this tree with the fault's patch applied and the leaf netlists rebuilt, run at the three corners.
+
+The model's offset of 6.7 mV at tt and 7.4 mV at slow stands beside the if_offset row's 30-sample figures with the extracted core (see the section on the whole mixer). The noise figure misses the 14 dB stretch row at tt and at fast. The injectors give 35% of the output noise at tt (41% at slow, 31% at fast), the transconductor's own noise in the image band 14%, the quad at the crossover 13% and the loads 12%. A lower noise figure needs less injected current or degenerated injectors, which costs gain or headroom, so the row stays unmet and printed.
+
+One testbench run at tt took 98 s of wall time alone, and the three corners together took 3 minutes 20 s beside other runs, with the comparison run beside the block decks.
+
+## Datasheet sweeps
+
+The datasheet's curves over LO drive, temperature, input power and coil terminal capacitance come from make targets that run the sign-off testbenches through `signoff sim signoff/fenmix.toml BENCH --corner CORNERS --at NAME=VALUES`. Sign-off extracts the drawn core for each run, and fenmix_bias, fenmix_cm and fenmix_buffer are schematics, as in every row. It writes each --at value as a .param after the deck's own, so the value wins, and it sets temp and vdd in its own header, so that header is the only corner header in the project. Each target writes a small CSV into doc/sweeps whose first line names the target and the wall time and whose next lines give the commands, and it prints the table. A point without figures (a refused record, an ngspice error) stays in the CSV with its reason, and the target then exits non-zero. A row that a point misses, such as the gain at 200 fF, is a result and not a failure. SWEEP_JOBS (default 4) bounds the ngspice runs at once, and SWEEP_DIR (default build/sweeps) holds the run folders.
+
+| Target | Testbench, corners and points | File |
+| --- | --- | --- |
+| `make sweep-lo` | twotone at tt and slow, a_lo of 0.2524, 0.3177, 0.4, 0.5036 and 0.6340 V (-4 to +4 dB of the 0.4 V source) | doc/sweeps/lo_drive.csv |
+| `make sweep-temperature` | twotone and headroom at tt, slow and fast, each at its own supply, at -40, 27 and 85 C | doc/sweeps/temperature.csv |
+| `make sweep-power` | twotone_point at tt, a_rf of 7.17, 12.75, 22.67 and 40.32 mV (-30 to -15 dBm a tone) | doc/sweeps/input_power.csv |
+| `make coil-capacitance` | twotone at slow and fast, c_coil of 0, 100 and 200 fF | doc/sweeps/coil_capacitance.csv |
+| `make twotone-tolerance` | twotone at tt, as it is and with reltol and the maximum step halved | doc/sweeps/tolerance.csv |
+| `make model-iip3` | no run: the iip3 row and the model's model_iip3_dbm at every corner, from the last `signoff run signoff/fenmix.toml` | doc/sweeps/model_iip3.csv |
+| `make iip2-check` | twotone_iip2 at tt with `--schematic`, and the model bench at tt | doc/sweeps/iip2_check.csv |
+
+The testbench twotone_point is the two-tone testbench's base record alone, with the tone EMF set by a_rf and no 3 dB step check, because the mixer compresses at the highest points and the step check there would judge the compression, not the integration. Its post script keeps the floor check. Its point at -25 dBm reads the same gain and IIP3 as the base record of the two-tone testbench at tt, to the printed digit.
+
+Every parameter that the targets set was checked by a run in which its figure moves: a_lo and temp in the tables below, a_rf in pin_dbm (-30.19 to -15.19 dBm), c_coil in the gain (section Coil terminal capacitance), and tran_reltol and tran_step in the log and the record step of the tolerance run. a_rf reaches the sources through `.param a_rf1={a_rf} a_rf2={a_rf}` at the top level of the deck, which ngspice evaluates with the last .param of a_rf.
+
+The runs below were made on the circuit of this tree with SWEEP_DIR=build/work/sheet/sweeps, on a machine shared with other runs, one target at a time except where the table says so. Each run folder is SWEEP_DIR/FILE/RUN, for example build/work/sheet/sweeps/lo_drive/lo and build/work/sheet/sweeps/tolerance/halved, with FILE the CSV's name.
+
+| Target | Command | ngspice runs at once | Wall time (s) |
+| --- | --- | --- | --- |
+| `make sweep-lo` | `signoff sim signoff/fenmix.toml twotone --corner tt,slow --at a_lo=0.252383,0.317731,0.4,0.50357,0.633957` | 4 | 1383 |
+| `make sweep-temperature` | `signoff sim signoff/fenmix.toml twotone headroom --corner tt,slow,fast --at temp=-40,27,85` | 4 | 1535 |
+| `make sweep-power` | `signoff sim signoff/fenmix.toml twotone_point --corner tt --at a_rf=0.00716985,0.01275,0.0226731,0.040319` | 2, beside the coil sweep | 428 |
+| `make coil-capacitance` | `signoff sim signoff/fenmix.toml twotone --corner slow,fast --at c_coil=0,1e-13,2e-13` | 2, beside the power sweep and then the tolerance run | 1254 |
+| `make twotone-tolerance` | the two commands of the tolerance run, at once | 2, beside the coil sweep | 672 |
+
+No point of any sweep failed, and no record was refused.
+
+The datasheet's IF common mode comes from the supply testbench, which prints if_cm_v, the mean of v(ifp) and v(ifn) over the enabled window from 10 to 30 ns. `signoff sim signoff/fenmix.toml supply --corner tt` read 0.629 V with the extracted core, beside 4.41 mA of enabled supply current.
+
+### LO drive
+
+| LO source against 0.4 V (dB) | Gain at tt (dB) | IIP3 at tt (dBm) | Gain at slow (dB) | IIP3 at slow (dBm) |
+| --- | --- | --- | --- | --- |
+| -4 | 3.90 | +7.65 | 4.62 | +6.56 |
+| -2 | 4.07 | +6.91 | 4.71 | +5.61 |
+| 0 | 4.14 | +6.12 | 4.72 | +4.89 |
+| +2 | 4.15 | +6.06 | 4.69 | +5.43 |
+| +4 | 4.15 | +6.78 | 4.67 | +5.51 |
+
+The gain is within 0.06 dB of its largest from 0 dB up, and 0.25 dB (tt) or 0.11 dB (slow) lower at -4 dB, so the switches are fully steered at the design's 0.4 V. The IIP3 is lowest at 0 to +2 dB, the design's own drive, and rises on both sides: by 0.6 to 0.7 dB at +4 dB for no gain, and by 1.5 to 1.7 dB at -4 dB for 0.1 to 0.25 dB of gain. Every record passed the step check (8.72 to 9.24 dB) and the floor check (14.2 to 33.3 dB above the floor). The figures at 0 dB equal those of the temperature sweep at tt and slow at their own temperatures, to the printed digit.
+
+### Temperature and headroom
+
+| Corner | Supply (V) | Temperature (C) | Gain (dB) | IIP3 (dBm) | Least Vds - Vdsat (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.8 | -40 | 4.42 | +5.12 | 77.95 |
+| tt | 1.8 | 27 | 4.14 | +6.12 | 62.43 |
+| tt | 1.8 | 85 | 3.89 | +6.81 | 47.87 |
+| slow | 1.62 | -40 | 4.72 | +4.89 | 66.05 |
+| slow | 1.62 | 27 | 4.40 | +5.80 | 51.27 |
+| slow | 1.62 | 85 | 4.08 | +6.32 | 37.80 |
+| fast | 1.98 | -40 | 3.71 | +5.25 | 83.31 |
+| fast | 1.98 | 27 | 3.48 | +6.42 | 75.57 |
+| fast | 1.98 | 85 | 3.29 | +7.08 | 63.65 |
+
+At every point the tightest device is a finger of the tail (xdut.xcore.x199 or xdut.xcore.x1 of the extracted core, nfet_01v8, 7.5 / 0.5 um). The widened tail keeps 37.8 mV at slow and 85 C, the tightest point of the range, against 7.5 mV with 5 um fingers, and 66.1 mV at slow and -40 C, where the saturation row judges it. The gain falls by 0.42 to 0.65 dB from -40 to 85 C at each corner, and the IIP3 rises by 1.4 to 1.8 dB. The lowest IIP3 of the range is +4.89 dBm at slow and -40 C, and the lowest gain 3.29 dB at fast and 85 C, both the specification's own corners. Every headroom run judged 288 devices and left out 31 (power-down switches and shorted dummies), as in the section on the headroom testbench.
+
+### Input power
+
+| Nominal power a tone (dBm) | Source EMF a side (mV) | Power at the pins (dBm) | Gain (dB) | IIP3 (dBm) | IM3 above the floor (dB) |
+| --- | --- | --- | --- | --- | --- |
+| -30 | 7.17 | -30.19 | 4.15 | +6.38 | 10.6 |
+| -25 | 12.75 | -25.19 | 4.14 | +6.12 | 21.0 |
+| -20 | 22.67 | -20.19 | 4.11 | +6.03 | 30.6 |
+| -15 | 40.32 | -15.19 | 4.02 | +6.10 | 40.2 |
+
+The gain falls by 0.13 dB from -30 to -15 dBm. At -30 dBm the IM3 lies only 10.6 dB above the floor, just inside the check, so that point's IIP3 carries the most numerical error.
+
+### IIP2 testbench
+
+twotone_iip2 runs the whole mixer twice, with a threshold step on quad switch M1 (`alter @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]`, vt_step of 2 mV) and without it, and its post script reads the IIP2 from the IM2 at 20 MHz that the step adds (the step record less the plain one), with the floor of the off-grid bins of that difference. The switch keeps its schematic name only under `signoff sim --schematic`, so the check runs with the schematic core, and the line fails the run anywhere else. Two checks of the testbench at tt, both with the schematic core:
+
+| Tones at the pins (dBm) | IM2 that the step adds (uV) | Floor of the difference (uV) | IIP2 (dBm) | Result |
+| --- | --- | --- | --- | --- |
+| -25.19 | 0.122 | 0.058 | +86.41 | refused, 6.4 dB above the floor |
+| -15.19 | 1.19 | 0.024 | +86.47 | 34.0 dB above the floor |
+
+The IM2 that the step adds sits far below the IM2 of the record itself at -25 dBm (0.61 uV with the step and 0.54 uV without it, under the 3 uV floor of the record's own off-grid bins), so the difference is needed. IM2 rises 2 dB for each dB of drive while the floor of the difference did not rise, so the testbench drives -15 dBm a tone, where the IIP2 of a second-order product is the same (the two runs agree to 0.07 dB). A 10 mV step at -25 dBm raised that floor as much as the IM2 (5.6 dB above it), so a larger step does not help. The step also puts 1.05 mV of DC offset on the IF. The recorded `make iip2-check` compares the figure with the model's iip2_step_dbm and is not run here.
 
 ## Design failures
 
@@ -347,15 +556,15 @@ On the schematic IM3 moved by 0.008 dB at most. With the extracted core it moves
 | The first headroom element of the replica stack (a triode nfet) sat at -0.8 mV of saturation margin at slow. | A triode device cannot hold the specification's saturation at slow. | A saturated nfet_01v8 4/0.15 with its gate on RF_CM. |
 | `ac lin 2 1.90e9 1.92e9` gave a single point in ngspice 45 and the characterisation transient then stalled. | Unclear. | `ac lin 3 1.88e9 1.92e9`. |
 | The offset testbench measured nothing. | `meas ... avg v(ifp, ifn)` is not valid measure syntax. | The difference is taken with `let` first. |
-| Characterisation decks and scratch copies read 0.3 dB more gain and up to 0.7 dB more IIP3 than sign-off for the same netlist. | They ran without the kit's ngspice start-up file (`set ngbehavior=hsa`), whose binning of multi-finger devices gives about 10% less drain current in a 30-finger pair at a fixed Vgs. | scripts/char.sh and the tolerance script copy the kit's start-up file into each run folder, and every characterisation figure above was made again with it. |
+| Characterisation decks and scratch copies read 0.3 dB more gain and up to 0.7 dB more IIP3 than sign-off for the same netlist. | They ran without the kit's ngspice start-up file (`set ngbehavior=hsa`), whose binning of multi-finger devices gives about 10% less drain current in a 30-finger pair at a fixed Vgs. | The characterisation decks and the tolerance run were given the kit's start-up file, and every characterisation figure above was made again with it. Every run now goes through sign-off, whose start-up file sets the same mode. |
 | The oxide goal read no figure. | A [[goal]] is given only the row figures, not the supply testbench's vox_quad_v. | The bound is a row of the project's own, quad_oxide (at most 1.98 V at every corner), and the post script that stood in for it is gone. |
 | The first injector bias plan, a 40 uA feed into a diode of an eighth of an injector, would have slewed PB_LOAD for about 300 ns after EN (a hand estimate). | The injectors and their diode put about 10 pF of gate on PB_LOAD. | A 100 uA feed into a diode of a third of an injector, about 120 ns at slow. |
-| `make char-load_res` read the drop over 1 mA as the load resistance. | With injection the resistors carry only about two thirds of the quad current. | The deck subtracts the injector current before dividing, and prints the injector's current, gm/Id and margin. |
+| The load characterisation deck read the drop over 1 mA as the load resistance. | With injection the resistors carry only about two thirds of the quad current. | The deck subtracted the injector current before dividing, and printed the injector's current, gm/Id and margin. |
 | The load impedance at 100 MHz (669 ohm at tt) was first read as a pole near 270 MHz. | The injector's output resistance, about 19 kohm, sits across the 713 ohm load. | An AC run that reads the admittance gives 687 ohm and 0.55 pF at tt, a pole near 420 MHz. |
 | With injection and the 6.5 nH coils the IIP3 at slow fell to +3.03 dBm. | The 3 dB of extra gain puts a larger swing on the quad and the buffer, and the core output alone read +3.81 dBm. | 8.75 nH coils, for +4.74 dBm at slow and 3.77 dB of gain at fast. |
 | A probe of a device that did not exist gave no figure and no failure. | ngspice printed "no such vector", wrote no record, and still exited with 0. | The headroom script refuses any ngspice log line that holds "error", and any expected vector missing from its record. |
 | The first draft of the layout put 68 fF on DP and 270 fF on OUTP. | Metal 1 ran the full length of every drain finger of the pair, the quad and the injectors. | Metal 1 covers the drain fingers only where their straps land, for 53 fF and 209 fF. It adds a little li resistance on the drain side only. |
-| `make coil-capacitance` and `make twotone-tolerance` started together, and one stopped with "another run is using build/signoff/fenmix_core.extract.fenmix_core". | Both first build the extracted core with `signoff extract`, which refuses a second run in the same folder. | Build build/extracted/fenmix_core.spice once (`make build/extracted/fenmix_core.spice`) before you start the two sweeps at once. |
+| `make coil-capacitance` and `make twotone-tolerance` started together, and one stopped with "another run is using build/signoff/fenmix_core.extract.fenmix_core". | Both first built the extracted core with `signoff extract`, which refuses a second run in the same folder. | The targets now run `signoff sim` with an --out folder of their own, where sign-off extracts the core for that run, so they can run at once (they did, for the runs in these notes). |
 
 ## CPU time
 
@@ -370,4 +579,4 @@ Each figure is the wall time of one single-threaded ngspice run with the extract
 | offset, each of 30 samples | 13 to 28 | 12 to 22 | |
 | headroom | | 330 | |
 
-The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone with an empty HOME took 1800 s in all, 1668 s of it in the two sign-off runs, because the machine ran each ngspice run about twice as slowly then (the first two-tone record alone took 17 minutes against 6 before, with the same deck and netlist). The figures in the table were taken before the testbenches saved only the vectors that their figures read. A 20 ns piece of the two-tone run at tt on the extracted core took 87 s saving every vector and 67 s with the four that the figures need, so the decks now save only those. With the saves the whole two-tone run at tt took 610 s beside four other runs, with the same figures to the last printed digit, and the supply, wake-up and offset runs at tt gave their figures unchanged too. With the saves, one `.ci/run` on a clean clone with an empty HOME took 1146 s in all, and the row figures of its two sign-off runs equal the extracted columns of the table in the section on the extracted core, to the printed digit. The extracted core has 288 MOSFETs, one for each finger, against 23 devices in the core's schematic, and every testbench runs about 13 times longer than on the schematic (twotone took 53 to 56 s there). On the schematic with the first circuit, the whole `signoff run signoff/fenmix.toml` took 63 s of wall time. `make char-gm_rf` takes about 50 s for the three corners and `make char-bias_op` about 5 s, both on the schematic. `make layout` takes about 6 s, and `signoff run signoff/fenmix_core.toml --only drc,lvs,pex` about 12 s.
+The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone with an empty HOME took 1800 s in all, 1668 s of it in the two sign-off runs, because the machine ran each ngspice run about twice as slowly then (the first two-tone record alone took 17 minutes against 6 before, with the same deck and netlist). The figures in the table were taken before the testbenches saved only the vectors that their figures read. A 20 ns piece of the two-tone run at tt on the extracted core took 87 s saving every vector and 67 s with the four that the figures need, so the decks now save only those. With the saves the whole two-tone run at tt took 610 s beside four other runs, with the same figures to the last printed digit, and the supply, wake-up and offset runs at tt gave their figures unchanged too. With the saves, one `.ci/run` on a clean clone with an empty HOME took 1146 s in all, and the row figures of its two sign-off runs equal the extracted columns of the table in the section on the extracted core, to the printed digit. The extracted core has 288 MOSFETs, one for each finger, against 23 devices in the core's schematic, and every testbench runs about 13 times longer than on the schematic (twotone took 53 to 56 s there). On the schematic with the first circuit, the whole `signoff run signoff/fenmix.toml` took 63 s of wall time. The transconductor's characterisation deck took about 50 s for the three corners and the bias deck about 5 s, both on the schematic. `make layout` takes about 6 s, and `signoff run signoff/fenmix_core.toml --only drc,lvs,pex` about 12 s.
