@@ -92,7 +92,7 @@ degeneration-resistance: all venv
 model-iip3: venv
 	$(PYTHON) scripts/model_iip3.py
 
-# whole-mixer IIP2 with a 2 mV step on quad switch M1, schematic core, beside the model's
+# whole-mixer IIP2 with a 2 mV step on quad switch M1, extracted core, beside the model's
 iip2-check: all venv
 	$(PYTHON) scripts/iip2_check.py --out $(SWEEP_DIR)/iip2_check
 

@@ -16,7 +16,7 @@ The plan was read against the specification before any design work, by reviewers
      - At gm/Id of 18 per volt the pair is in moderate inversion, where the square-law IIP3 formula reads 3 dB high, so the every-corner IIP3 falls to about +2.3 dBm.
      - high
      - The budget uses the moderate-inversion coefficient, and gm/Id, Rs and L were set from per-corner 1.9 GHz runs of fenmix_gm with its coils and coupling network.
-     - ``make char-gm_rf`` (recorded in the design notes); the iip3 row at every corner
+     - the former transconductor characterisation deck, recorded in the design notes (section Transconductor at 1.9 GHz); the model testbench, which fits the transconductor at every corner; the iip3 row at every corner
    * - R2
      - A 1 pF RF coupling cap into a 0.2 to 0.4 pF gate costs 1.3 to 3.6 dB of gain, so the gain at fast, 85 C, falls to 1.5 dB or less.
      - high

@@ -86,9 +86,7 @@ def iip2_figures(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    records = parser.add_mutually_exclusive_group()
-    records.add_argument("--base-only", action="store_true", help="read the base record alone, with no step check")
-    records.add_argument("--iip2", action="store_true", help="read the IIP2 records of a threshold step")
+    parser.add_argument("--base-only", action="store_true", help="read the base record alone, with no step check")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -96,10 +94,7 @@ def main(argv=None):
         return 2
 
     try:
-        if args.iip2:
-            results = iip2_figures(folder)
-        else:
-            results = base_figures(folder) if args.base_only else figures(folder)
+        results = base_figures(folder) if args.base_only else figures(folder)
     except tones.TwoToneError as error:
         print(f"twotone: refused, {error}", file=sys.stderr)
         return 1

@@ -524,10 +524,11 @@ def document(inputs, rows):
         "",
         f"The IIP2 coefficients are checked against a whole-mixer two-tone at tt "
         f"({records.sweep_figure(check, iip2_path, 'pin_dbm'):.1f} dBm a tone) with the same 2 mV threshold step on "
-        f"quad switch M1, which must run on the schematic core because sign-off renumbers the extracted devices "
-        f"(schematic, {iip2_target}): "
+        f"every finger of quad switch M1 (extracted, {iip2_target}): "
         f"{float(check['transistor_iip2_dbm']):+.2f} dBm on the transistors against "
-        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model.",
+        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model. The check runs on the extracted core, "
+        f"because the schematic core, which has no wiring capacitance, reads a much higher IIP2 "
+        f"(design notes, section IIP2 testbench).",
         "",
     ]
 

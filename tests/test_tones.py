@@ -467,12 +467,11 @@ def test_post_script_reads_a_base_record_alone(tmp_path):
         assert results[name] == pytest.approx(expected[name], abs=0.01), name
 
 
-def test_post_script_reads_the_iip2_records(tmp_path):
+def test_iip2_records_give_the_im2_that_the_step_adds(tmp_path):
     write_record(tmp_path / twotone.IIP2_STEP_RECORD, im2=20e-6)
     write_record(tmp_path / twotone.IIP2_PLAIN_RECORD, im2=0.5e-6, seed=2)
-    completed = run_post_script(tmp_path, "--iip2")
-    assert completed.returncode == 0, completed.stderr
-    results = printed(completed)
+    results = twotone.iip2_figures(tmp_path)
+    print(results)
 
     # the step adds 19.5 uV in phase with the 0.5 uV that the plain record holds
     assert results["iip2_dbm"] == pytest.approx(min(hand_iip2(RF, GAIN, 19.5e-6)), abs=0.02)
@@ -481,8 +480,7 @@ def test_post_script_reads_the_iip2_records(tmp_path):
     assert results["im2_plain_uv"] == pytest.approx(0.5, abs=0.05)
 
 
-def test_post_script_refuses_a_missing_iip2_record(tmp_path):
+def test_a_missing_iip2_record_is_refused(tmp_path):
     write_record(tmp_path / twotone.IIP2_STEP_RECORD, im2=20e-6)
-    completed = run_post_script(tmp_path, "--iip2")
-    assert completed.returncode != 0
-    assert "iip2_plain.dat: file not found" in completed.stderr
+    with pytest.raises(tones.RecordError, match="iip2_plain.dat: file not found"):
+        twotone.iip2_figures(tmp_path)

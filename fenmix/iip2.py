@@ -1,0 +1,117 @@
+"""Whole-mixer IIP2 with a threshold step on one quad switch."""
+import sys
+from pathlib import Path
+
+from fenmix import headroom, spice, tones, twotone
+
+SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SWITCH_GATE = "xdut.lop_g"
+SWITCH_ENDS = {"xdut.xcore.dp", "xdut.outp"}
+STEP_V = 2e-3
+DECK = "iip2.sp"
+
+# At -25 dBm the IM2 that the step adds lies only about 6 dB above the floor of the
+# difference of the two records, so the tones are 10 dB higher, where the IIP2 of a
+# second-order product is the same.
+SOURCE_EMF_V = 40.32e-3
+
+
+class Iip2Error(Exception):
+    pass
+
+
+def switch_m1(devices):
+    """Return every device of quad switch M1 (LOP_G, DP to OUTP): one in the schematic, its fingers when drawn."""
+    found = [device for device in devices if device.model == SWITCH_MODEL and device.gate == SWITCH_GATE
+             and {device.drain, device.source} == SWITCH_ENDS]
+    if not found:
+        raise Iip2Error(f"no {SWITCH_MODEL} with its gate on {SWITCH_GATE} between "
+                        f"{' and '.join(sorted(SWITCH_ENDS))}")
+    return found
+
+
+def step_lines(devices, step_v):
+    """Return control lines that add step_v to each device's delvto, and lines that put it back.
+
+    The kit puts each corner's threshold shift into delvto, so the step is added to the value
+    in place. A let vector does not outlive the next analysis, so the value is kept in a variable.
+    """
+    raise_lines, restore_lines = [], []
+    for index, device in enumerate(devices):
+        parameter = f"{device.probe}[delvto]"
+        raise_lines += [f"let nominal{index} = {parameter}",
+                        f"let stepped{index} = nominal{index} + {step_v:g}",
+                        f"set restore{index} = $&nominal{index}",
+                        f"alter {parameter} = $&stepped{index}"]
+        restore_lines.append(f"alter {parameter} = $restore{index}")
+    return "\n".join(raise_lines), "\n".join(restore_lines)
+
+
+def write_deck(run_dir, header, netlist, levels, devices):
+    includes = "\n".join(f".include {path}" for path in [header, netlist, *levels])
+    raise_step, restore = step_lines(devices, STEP_V)
+    record = ("linearize v(ifp) v(ifn) v(rfp) v(rfn)\n"
+              "let vif = v(ifp) - v(ifn)\n"
+              "let vrf = v(rfp) - v(rfn)")
+    text = f"""Fenmix IIP2 with a threshold step on quad switch M1
+{includes}
+
+vdd vdd 0 {{vdd}}
+
+* two tones 10 dB above the two-tone testbench's, LO running
+.param a_rf1={SOURCE_EMF_V:g} a_rf2={SOURCE_EMF_V:g} a_lo=0.4
+.param en_from={{vdd}} en_to={{vdd}} t_en=0
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(rfp) v(rfn)
+set wr_singlescale
+set wr_vecnames
+
+* raise the threshold of every part of switch M1
+{raise_step}
+tran 2p 140n 40n 2p
+{record}
+wrdata {twotone.IIP2_STEP_RECORD} vif vrf
+
+* repeat without the step
+{restore}
+tran 2p 140n 40n 2p
+{record}
+wrdata {twotone.IIP2_PLAIN_RECORD} vif vrf
+.endc
+.end
+"""
+    deck = Path(run_dir) / DECK
+    deck.write_text(text)
+    return deck
+
+
+def main():
+    log = sys.stderr
+    try:
+        netlist = spice.environment("SIGNOFF_NETLIST")
+        header = spice.environment("SIGNOFF_HEADER")
+        run_dir = Path(spice.environment("SIGNOFF_DIR"))
+
+        # find switch M1 in the simulated netlist
+        levels = headroom.upper_levels(netlist)
+        judged, _ = headroom.find_devices(netlist, header, levels)
+        devices = switch_m1(judged)
+        print(f"iip2: {STEP_V * 1e3:g} mV on {len(devices)} parts of switch M1: "
+              f"{', '.join(device.name for device in devices)}", file=log, flush=True)
+
+        # simulate with and without the step, and read the IM2 that it adds
+        spice.run(write_deck(run_dir, header, netlist, levels, devices))
+        results = twotone.iip2_figures(run_dir)
+    except (Iip2Error, headroom.HeadroomError, spice.SpiceError, tones.TwoToneError) as error:
+        print(f"iip2: failed, {error}", file=log)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,7 +48,7 @@ Each transistor figure below comes from one `signoff run signoff/fenmix.toml` an
 
 The gain at fast clears its row by 1.29 dB and the IIP3 at slow by 1.89 dB. Each tone is -25.2 dBm at the pins. The drawn core passes DRC and LVS, and each planted fault is caught: the buffer-enable fault by disabled_output, the quarter degeneration of the fenmix_gm schematic by model_gain (0.93 to 1.01 dB of gain error), and the quad strap by LVS. Every device keeps at least 37.8 mV of saturation margin from -40 to 85 C at slow and at fast (doc/design_notes.md, section Tail over temperature). The noise figure misses its stretch row at tt and fast, mostly through the load's injectors, and stands in signoff/pending, which CI prints.
 
-The model reads 0.14 to 0.21 dB above the transistors' gain and 0.30 to 0.38 dB above their IIP3 (`make model-iip3`). Its IIP2 is pessimistic: a whole-mixer two-tone with a 2 mV threshold step on one switch reads +86.5 dBm at tt with the schematic core, against +70.5 dBm from the model (`make iip2-check`, doc/design_notes.md, section Model).
+The model reads 0.14 to 0.21 dB above the transistors' gain and 0.30 to 0.38 dB above their IIP3 (`make model-iip3`). With a 2 mV threshold step on one quad switch it reads the IIP2 3.0 dB below the whole mixer with the extracted core (+70.5 against +73.5 dBm at tt, `make iip2-check`), so its IIP2 yield is a lower bound.
 
 ## Layout
 
@@ -104,7 +104,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 | headroom | the two-tone over one whole 50 ns beat after settling at a 2 ps step, every MOSFET of the simulated netlist | sat_margin_mv |
 | model | block decks of the schematic leaves at the corner (model/), the numpy model, and one run of the whole mixer with the extracted core, one tone at -25 dBm, 40 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
 | twotone_point | one two-tone record at a given source EMF (a_rf), without the 3 dB step check, for the power sweep | gain_db, iip3_dbm, pin_dbm |
-| twotone_iip2 | the two-tone with and without a threshold step on quad switch M1, run with `--schematic` | iip2_dbm |
+| twotone_iip2 | command bench: the two-tone 10 dB higher, with and without a 2 mV threshold step on every part of quad switch M1 | iip2_dbm |
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error.
 
@@ -120,7 +120,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 21 minutes |
 | `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 11 minutes |
 | `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 8 minutes |
-| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 3 minutes |
+| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 8 minutes |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of both configurations and doc/sweeps | seconds |
 | `make layout-png` | the layout picture from the built GDS | seconds |
@@ -136,7 +136,7 @@ Every design failure met so far, the recorded runs and the model's parameters at
 | layout | the Magic script that draws fenmix_core |
 | benches | sign-off testbenches and their shared fixture |
 | model | block decks of the model testbench and its comparison run |
-| fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom testbench, and the shared ngspice runner and record reader |
+| fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, and the shared ngspice runner and record reader |
 | scripts | netlisting, the core's LVS schematic, the sweeps, the datasheet generator and the layout picture |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock by `make lock`) and the pending list |
 | tests | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |

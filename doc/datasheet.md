@@ -72,7 +72,7 @@ The numpy and scipy model predicts the mixer from block simulations of the schem
 | IF offset, \|mean\| + 3 sigma of the draws | 6.68 mV | 7.35 mV | 5.86 mV |
 | LO-to-IF feedthrough | 0.36 mV | 0.36 mV | 0.35 mV |
 
-The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on quad switch M1, which must run on the schematic core because sign-off renumbers the extracted devices (schematic, make iip2-check): +86.47 dBm on the transistors against +70.48 dBm from the model.
+The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +73.47 dBm on the transistors against +70.48 dBm from the model. The check runs on the extracted core, because the schematic core, which has no wiring capacitance, reads a much higher IIP2 (design notes, section IIP2 testbench).
 
 ## Layout
 

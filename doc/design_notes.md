@@ -455,7 +455,7 @@ From one `signoff sim signoff/fenmix.toml model --corner tt,slow,fast` on this t
 
 The model reads 0.14 to 0.21 dB above the transistors, inside the 0.5 dB of the row and close to the error budget of the architecture, whose largest term (0.16 dB) is the lumped extracted capacitance against the extracted core. The buffer deck's clean drive gives a1 0.054 dB above the buffer's gain inside the core deck, because the core's OUTP and OUTN also carry the ripple at twice the LO and the sum products. With the planted fault the model's gain rises by 0.79 to 0.81 dB, while the transistors' does not move, so the row fails at every corner. The plan expected about 1.2 dB from a hand estimate of abs(1 + gm Zs), and these runs do not separate why the rise is smaller. With a nominal error of at most 0.21 dB the fault still leaves at least 0.43 dB of margin over the row's 0.5 dB. The fault figures come from the same testbench on a copy of this tree with the fault's patch applied and the leaf netlists rebuilt, run at the three corners.
 
-The model's offset of 6.7 mV at tt and 7.4 mV at slow stands beside the if_offset row's 30-sample figures with the extracted core (see the section on the whole mixer). The noise figure misses the 14 dB stretch row at tt and at fast. The injectors give 35% of the output noise at tt (41% at slow, 31% at fast), the transconductor's own noise in the image band 14%, the quad at the crossover 13% and the loads 12%. A lower noise figure needs less injected current or degenerated injectors, which costs gain or headroom, so the row stays unmet and printed.
+The IIP2 coefficients were checked against the whole mixer with the extracted core and the same 2 mV step (section IIP2 testbench): the model reads 3.0 dB low at tt. The model's IIP3 reads 0.30 to 0.38 dB above the iip3 row (`make model-iip3`, doc/sweeps/model_iip3.csv). The model's offset of 6.7 mV at tt and 7.4 mV at slow stands beside the if_offset row's 30-sample figures with the extracted core (see the section on the whole mixer). The noise figure misses the 14 dB stretch row at tt and at fast. The injectors give 35% of the output noise at tt (41% at slow, 31% at fast), the transconductor's own noise in the image band 14%, the quad at the crossover 13% and the loads 12%. A lower noise figure needs less injected current or degenerated injectors, which costs gain or headroom, so the row stays unmet and printed.
 
 One testbench run at tt took 98 s of wall time alone, and the three corners together took 3 minutes 20 s beside other runs, with the comparison run beside the block decks.
 
@@ -471,7 +471,7 @@ The datasheet's curves over LO drive, temperature, input power and coil terminal
 | `make coil-capacitance` | twotone at slow and fast, c_coil of 0, 100 and 200 fF | doc/sweeps/coil_capacitance.csv |
 | `make twotone-tolerance` | twotone at tt, as it is and with reltol and the maximum step halved | doc/sweeps/tolerance.csv |
 | `make model-iip3` | no run: the iip3 row and the model's model_iip3_dbm at every corner, from the last `signoff run signoff/fenmix.toml` | doc/sweeps/model_iip3.csv |
-| `make iip2-check` | twotone_iip2 at tt with `--schematic`, and the model bench at tt | doc/sweeps/iip2_check.csv |
+| `make iip2-check` | twotone_iip2 at tt with the extracted core, and the model bench at tt | doc/sweeps/iip2_check.csv |
 
 The testbench twotone_point is the two-tone testbench's base record alone, with the tone EMF set by a_rf and no 3 dB step check, because the mixer compresses at the highest points and the step check there would judge the compression, not the integration. Its post script keeps the floor check. Its point at -25 dBm reads the same gain and IIP3 as the base record of the two-tone testbench at tt, to the printed digit.
 
@@ -532,14 +532,26 @@ The gain falls by 0.13 dB from -30 to -15 dBm. At -30 dBm the IM3 lies only 10.6
 
 ### IIP2 testbench
 
-twotone_iip2 runs the whole mixer twice, with a threshold step on quad switch M1 (`alter @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]`, vt_step of 2 mV) and without it, and its post script reads the IIP2 from the IM2 at 20 MHz that the step adds (the step record less the plain one), with the floor of the off-grid bins of that difference. The switch keeps its schematic name only under `signoff sim --schematic`, so the check runs with the schematic core, and the line fails the run anywhere else. Two checks of the testbench at tt, both with the schematic core:
+twotone_iip2 is a command bench (fenmix/iip2.py). It walks the netlist that sign-off simulates as the headroom testbench does, finds quad switch M1 (gate on LOP_G, between DP and OUTP), which is one device in the schematic core and 12 fingers in the extracted core, and runs the whole mixer twice, with the threshold of every part of M1 raised by 2 mV (added to the kit's own delvto) and without the step. The IM2 at 20 MHz that the step adds (the step record less the plain one) gives the IIP2, with the floor of the off-grid bins of that difference. The tones are 10 dB above the two-tone testbench's, because at -25 dBm the added IM2 lies too near that floor.
+
+The first form of this testbench was a deck that named the schematic switch and so ran only with `signoff sim --schematic`. Its two checks at tt, both with the schematic core:
 
 | Tones at the pins (dBm) | IM2 that the step adds (uV) | Floor of the difference (uV) | IIP2 (dBm) | Result |
 | --- | --- | --- | --- | --- |
 | -25.19 | 0.122 | 0.058 | +86.41 | refused, 6.4 dB above the floor |
 | -15.19 | 1.19 | 0.024 | +86.47 | 34.0 dB above the floor |
 
-The IM2 that the step adds sits far below the IM2 of the record itself at -25 dBm (0.61 uV with the step and 0.54 uV without it, under the 3 uV floor of the record's own off-grid bins), so the difference is needed. IM2 rises 2 dB for each dB of drive while the floor of the difference did not rise, so the testbench drives -15 dBm a tone, where the IIP2 of a second-order product is the same (the two runs agree to 0.07 dB). A 10 mV step at -25 dBm raised that floor as much as the IM2 (5.6 dB above it), so a larger step does not help. The step also puts 1.05 mV of DC offset on the IF. The recorded `make iip2-check` compares the figure with the model's iip2_step_dbm and is not run here.
+The IM2 that the step adds sits far below the IM2 of the record itself at -25 dBm (0.61 uV with the step and 0.54 uV without it, under the 3 uV floor of the record's own off-grid bins), so the difference is needed. IM2 rises 2 dB for each dB of drive while the floor of the difference did not rise, so the testbench drives -15 dBm a tone, where the IIP2 of a second-order product is the same (the two runs agree to 0.07 dB). A 10 mV step at -25 dBm raised that floor as much as the IM2 (5.6 dB above it), so a larger step does not help. The step also puts 1.05 mV of DC offset on the IF, which the model's DC steering of 0.89 uA per mV at tt reproduces through the load and buffer (1.09 mV).
+
+Against the model's +70.5 dBm the schematic core read 16 dB higher. A scratch copy of the deck that stepped the 12 fingers of M1 in the extracted core by name read +73.47 dBm at tt (IM2 of 4.56 uV added at -15.19 dBm, 43.8 dB above the floor), so the drawn core lowers this IIP2 by 13 dB. Two scratch runs of the model's block decks at tt put part of that on the wiring capacitance: without the extracted wiring the quad's IM2 per mV fell from 9.34e-7 to 4.57e-7 A/V^2 (6.2 dB), and the same at -15 dBm read 5.09e-7, so the coefficient is not a numerical floor. The remaining 10 dB between the schematic block deck and the schematic whole mixer, which agree on the DC steering, are not separated by these runs. The check is therefore made against the extracted core, which the model is meant to predict, and the command bench replaced the deck.
+
+`make iip2-check` runs `signoff sim signoff/fenmix.toml twotone_iip2 --corner tt` and `signoff sim signoff/fenmix.toml model --corner tt` and writes doc/sweeps/iip2_check.csv. Its run on this tree took 474 s of wall time:
+
+| Corner | Transistors, extracted core, 2 mV on the 12 fingers of M1 (dBm) | Model, iip2_step_dbm (dBm) | Model - transistors (dB) |
+| --- | --- | --- | --- |
+| tt | +73.47 | +70.48 | -2.99 |
+
+The model reads the IIP2 of a switch offset 3.0 dB below the drawn mixer, so its IIP2 draws are slightly pessimistic and its iip2_yield_pct is a lower bound.
 
 ## Design failures
 
@@ -565,6 +577,13 @@ The IM2 that the step adds sits far below the IM2 of the record itself at -25 dB
 | A probe of a device that did not exist gave no figure and no failure. | ngspice printed "no such vector", wrote no record, and still exited with 0. | The headroom script refuses any ngspice log line that holds "error", and any expected vector missing from its record. |
 | The first draft of the layout put 68 fF on DP and 270 fF on OUTP. | Metal 1 ran the full length of every drain finger of the pair, the quad and the injectors. | Metal 1 covers the drain fingers only where their straps land, for 53 fF and 209 fF. It adds a little li resistance on the drain side only. |
 | `make coil-capacitance` and `make twotone-tolerance` started together, and one stopped with "another run is using build/signoff/fenmix_core.extract.fenmix_core". | Both first built the extracted core with `signoff extract`, which refuses a second run in the same folder. | The targets now run `signoff sim` with an --out folder of their own, where sign-off extracts the core for that run, so they can run at once (they did, for the runs in these notes). |
+| The first threshold steps of the block decks read a follower DC gain of +6.6 mV/mV at slow and -8.2 mV/mV at fast. | `alter @m...[delvto] = 0.002` writes over the corner's own threshold shift, which the kit puts into the delvto of every MOSFET (+35 mV on an nfet_01v8_lvt at ss, -35 mV at ff, none at tt). | The step is added to the value in place and restored through a variable afterwards, in fenmix/blocks.py and in benches/twotone_iip2.sp. |
+| A block deck whose first line was a plain title stopped ngspice when it was included. | The first line of an included file is read as a card. | The block decks of model/ begin with a comment line. |
+| The second run of the two-tone, wake-up and supply testbenches saved every vector of the extracted core. | `reset` drops the save list. | Each testbench names its vectors again after `reset`. |
+| The drain IM3 of the core deck at -25 dBm lay only 12.5 to 13.5 dB above the deck's numerical floor. | The transconductor is far more linear than the whole mixer, so its own IM3 is small against the integration error. | y3 and c3 are fitted from the -25 dBm run and a run with the source EMFs doubled, each weighted by its floor-limited uncertainty. |
+| The records of the mismatch decks were refused by the record reader. | wrdata after a DC sweep writes a v-sweep scale, and the reader took only time or frequency. | fenmix.spice.read_wrdata takes a sweep scale and an exact row count when asked, so every record goes through one reader. |
+| The whole-mixer IIP2 check at -25 dBm a tone was refused. | The IM2 that the 2 mV step adds lies only 6.4 dB above the floor of the difference of the two records. | The check drives -15 dBm a tone, where the IIP2 of a second-order product is the same (the two agree to 0.07 dB). |
+| The first IIP2 check read +86.5 dBm on the transistors against +70.5 dBm from the model. | The check's deck named the schematic switch, so it ran only on the schematic core, which has no wiring capacitance and reads this IIP2 13 dB above the drawn core. | twotone_iip2 is a command bench that finds switch M1, or its 12 fingers, in the simulated netlist, so it runs on the extracted core. |
 
 ## CPU time
 
@@ -580,3 +599,5 @@ Each figure is the wall time of one single-threaded ngspice run with the extract
 | headroom | | 330 | |
 
 The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone with an empty HOME took 1800 s in all, 1668 s of it in the two sign-off runs, because the machine ran each ngspice run about twice as slowly then (the first two-tone record alone took 17 minutes against 6 before, with the same deck and netlist). The figures in the table were taken before the testbenches saved only the vectors that their figures read. A 20 ns piece of the two-tone run at tt on the extracted core took 87 s saving every vector and 67 s with the four that the figures need, so the decks now save only those. With the saves the whole two-tone run at tt took 610 s beside four other runs, with the same figures to the last printed digit, and the supply, wake-up and offset runs at tt gave their figures unchanged too. With the saves, one `.ci/run` on a clean clone with an empty HOME took 1146 s in all, and the row figures of its two sign-off runs equal the extracted columns of the table in the section on the extracted core, to the printed digit. The extracted core has 288 MOSFETs, one for each finger, against 23 devices in the core's schematic, and every testbench runs about 13 times longer than on the schematic (twotone took 53 to 56 s there). On the schematic with the first circuit, the whole `signoff run signoff/fenmix.toml` took 63 s of wall time. The transconductor's characterisation deck took about 50 s for the three corners and the bias deck about 5 s, both on the schematic. `make layout` takes about 6 s, and `signoff run signoff/fenmix_core.toml --only drc,lvs,pex` about 12 s.
+
+The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and fast (model.json of each run). It runs the comparison beside the block decks, so one corner takes about 100 s of wall time on an idle machine. One `signoff run signoff/fenmix.toml` and one `signoff run signoff/fenmix_core.toml` started together on 8 cores, on this tree with the model testbench and the planted degeneration fault, took 789 s of wall time, of which the spec check of signoff/fenmix.toml took 683 s and its faults check 106 s. The three reruns of the model testbench for the degeneration fault are most of the faults check.
