@@ -601,3 +601,5 @@ Each figure is the wall time of one single-threaded ngspice run with the extract
 The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone with an empty HOME took 1800 s in all, 1668 s of it in the two sign-off runs, because the machine ran each ngspice run about twice as slowly then (the first two-tone record alone took 17 minutes against 6 before, with the same deck and netlist). The figures in the table were taken before the testbenches saved only the vectors that their figures read. A 20 ns piece of the two-tone run at tt on the extracted core took 87 s saving every vector and 67 s with the four that the figures need, so the decks now save only those. With the saves the whole two-tone run at tt took 610 s beside four other runs, with the same figures to the last printed digit, and the supply, wake-up and offset runs at tt gave their figures unchanged too. With the saves, one `.ci/run` on a clean clone with an empty HOME took 1146 s in all, and the row figures of its two sign-off runs equal the extracted columns of the table in the section on the extracted core, to the printed digit. The extracted core has 288 MOSFETs, one for each finger, against 23 devices in the core's schematic, and every testbench runs about 13 times longer than on the schematic (twotone took 53 to 56 s there). On the schematic with the first circuit, the whole `signoff run signoff/fenmix.toml` took 63 s of wall time. The transconductor's characterisation deck took about 50 s for the three corners and the bias deck about 5 s, both on the schematic. `make layout` takes about 6 s, and `signoff run signoff/fenmix_core.toml --only drc,lvs,pex` about 12 s.
 
 The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and fast (model.json of each run). It runs the comparison beside the block decks, so one corner takes about 100 s of wall time on an idle machine. One `signoff run signoff/fenmix.toml` and one `signoff run signoff/fenmix_core.toml` started together on 8 cores, on this tree with the model testbench and the planted degeneration fault, took 789 s of wall time, of which the spec check of signoff/fenmix.toml took 683 s and its faults check 106 s. The three reruns of the model testbench for the degeneration fault are most of the faults check.
+
+One `.ci/run` on a clean clone of this tree, with an empty HOME and CI=true, took 1023 s in all on 8 cores, of which the spec check of signoff/fenmix.toml took 844 s, its faults check 110 s and the spec check of signoff/fenmix_core.toml 757 s (the two configurations run at once). 280 tests passed, both configurations gave SIGNOFF PASS, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
