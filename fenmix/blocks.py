@@ -1,9 +1,7 @@
 """Block decks and fits for the mixer model."""
-import json
 import math
 import re
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -873,44 +871,3 @@ def characterise_with_figures(run_dir, header, netlist):
     second = transconductor["y1_f2"] * quad["c1"] * z_second * buffer["a1_f2"]
     figures["gain_estimate_f2_db"] = 20 * math.log10(abs(second))
     return record, figures
-
-
-def characterise(run_dir, header, netlist):
-    """Run the block decks in run_dir and return the block record's sections, complex values as pairs."""
-    record, _ = characterise_with_figures(run_dir, header, netlist)
-    return as_json(record)
-
-
-def main():
-    try:
-        run_dir = Path(spice.environment("SIGNOFF_DIR"))
-        header = spice.environment("SIGNOFF_HEADER")
-        netlist = spice.environment("SIGNOFF_NETLIST")
-        started = time.monotonic()
-        record, figures = characterise_with_figures(run_dir, header, netlist)
-        elapsed = time.monotonic() - started
-    except (SpiceError, OSError) as failure:
-        print(f"blocks: failed, {failure}", file=sys.stderr)
-        return 1
-
-    (run_dir / "blocks_part.json").write_text(json.dumps(as_json(record), indent=2) + "\n")
-    transconductor, quad, load, buffer = (record[name] for name in ("transconductor", "quad", "load", "buffer"))
-    printed = {
-        "gain_estimate_db": figures.pop("gain_estimate_db"),
-        "y1_ms": 1e3 * abs(transconductor["y1"]),
-        "c1": abs(quad["c1"]),
-        "z_diff_100m_ohm": abs(load["z_diff"]["100e6"]),
-        "a1": abs(buffer["a1"]),
-        "id_side_ma": 1e3 * transconductor["id_side"],
-        "i_side_ma": 1e3 * quad["i_side"],
-        "crossover_share": quad["crossover_share"],
-        **figures,
-        "characterise_s": elapsed,
-    }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -68,8 +68,11 @@ def characterise(run_dir, header, netlist):
         "tones": {"f1": model.F1, "f2": model.F2, "f_lo": model.LO, "pin_dbm": -25.0},
     }
     started = time.monotonic()
-    record.update(blocks.characterise(run_dir / "blocks", header, netlist))
+    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist)
+    record.update(blocks.as_json(sections))
     progress(f"blocks characterised in {time.monotonic() - started:.0f} s")
+    for name, value in fits.items():
+        progress(f"fit {name} {value:.2f}")
     started = time.monotonic()
     record["mismatch"] = spread.mismatch(run_dir / "mismatch", header, netlist)
     progress(f"mismatch sigmas in {time.monotonic() - started:.0f} s")

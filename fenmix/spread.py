@@ -1,10 +1,8 @@
 """Mismatch and noise decks of the mixer model."""
 
-import json
 import math
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -499,51 +497,3 @@ def noise(run_dir, header, netlist, capacitance_file, operating):
     progress(f"drain at 1.9 GHz: {section['drain_total_rf']:.4g} A^2/Hz, of it {section['drain_source_rf']:.4g} "
              f"from the source")
     return section
-
-
-def main():
-    try:
-        run_dir = Path(spice.environment("SIGNOFF_DIR"))
-        header = spice.environment("SIGNOFF_HEADER")
-        netlist = spice.environment("SIGNOFF_NETLIST")
-
-        started = time.monotonic()
-        section = mismatch(run_dir / "mismatch", header, netlist)
-        mismatch_s = time.monotonic() - started
-
-        # the operating point of the mismatch decks stands in for the block decks' own
-        started = time.monotonic()
-        wiring = run_dir / "mismatch" / blocks.WIRING
-        point = operating_point(run_dir / "mismatch", header, netlist, wiring)
-        densities = noise(run_dir / "noise", header, netlist, wiring, point)
-        noise_s = time.monotonic() - started
-    except (SpiceError, OSError) as failure:
-        print(f"spread: failed, {failure}", file=sys.stderr)
-        return 1
-
-    (run_dir / "spread.json").write_text(json.dumps({"mismatch": section, "noise": densities}, indent=2) + "\n")
-    output = densities["output"]
-    printed = {
-        "pair_current_pct": 100 * section["pair_current"],
-        "pair_y2_pct": 100 * section["pair_y2"],
-        "switch_offset_mv": section["switch_offset_mv"],
-        "load_ratio_pct": 100 * section["load_ratio"],
-        "injector_ratio_pct": 100 * section["injector_ratio"],
-        "follower_offset_mv": section["follower_offset_mv"],
-        "drain_source_rf_pa2_per_hz": densities["drain_source_rf"] * 1e24,
-        "drain_total_rf_pa2_per_hz": densities["drain_total_rf"] * 1e24,
-        "drain_total_image_pa2_per_hz": densities["drain_total_image"] * 1e24,
-        "quad_crossover_pa2_per_hz": densities["quad_crossover"] * 1e24,
-        "output_load_nv2_per_hz": output["load"] * 1e18,
-        "output_injectors_nv2_per_hz": output["injectors"] * 1e18,
-        "output_buffer_nv2_per_hz": output["buffer"] * 1e18,
-        "mismatch_s": mismatch_s,
-        "noise_s": noise_s,
-    }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
