@@ -453,7 +453,7 @@ From one `signoff sim signoff/fenmix.toml model --corner tt,slow,fast` on this t
 | LO-to-IF feedthrough, median of the draws (mV) | 0.36 | 0.36 | 0.35 |
 | ngspice CPU time of the whole testbench (s) | 223 | 232 | 227 |
 
-The model reads 0.14 to 0.21 dB above the transistors, inside the 0.5 dB of the row and close to the error budget of the architecture, whose largest term (0.16 dB) is the lumped extracted capacitance against the extracted core. The buffer deck's clean drive gives a1 0.054 dB above the buffer's gain inside the core deck, because the core's OUTP and OUTN also carry the ripple at twice the LO and the sum products. With the planted fault the model's gain rises by 0.79 to 0.81 dB, while the transistors' does not move, so the row fails at every corner. The plan expected about 1.2 dB from a hand estimate of abs(1 + gm Zs), and these runs do not separate why the rise is smaller. With a nominal error of at most 0.21 dB the fault still leaves at least 0.43 dB of margin over the row's 0.5 dB. The fault figures come from the same testbench on a copy of this tree with the fault's patch applied and the leaf netlists rebuilt, run at the three corners.
+The model reads 0.14 to 0.21 dB above the transistors, inside the 0.5 dB of the row and close to the error budget of the architecture, whose largest term (0.16 dB) is the lumped extracted capacitance against the extracted core. The buffer deck's clean drive gives a1 0.054 dB above the buffer's gain inside the core deck. Driving the buffer deck with the core's own OUTP and OUTN waveforms reproduces the lower gain, so the difference comes from what else the core puts on those nodes. The common-mode ripple at twice the LO accounts for 0.011 dB of it, and these runs do not separate the rest. With the planted fault the model's gain rises by 0.79 to 0.81 dB, while the transistors' does not move, so the row fails at every corner. The plan expected about 1.2 dB from a hand estimate of abs(1 + gm Zs), and these runs do not separate why the rise is smaller. With a nominal error of at most 0.21 dB the fault still leaves at least 0.43 dB of margin over the row's 0.5 dB. The fault figures come from the same testbench on a copy of this tree with the fault's patch applied and the leaf netlists rebuilt, run at the three corners, and the faults check of `signoff run signoff/fenmix.toml` read the same 0.93 to 1.01 dB.
 
 The IIP2 coefficients were checked against the whole mixer with the extracted core and the same 2 mV step (section IIP2 testbench): the model reads 3.0 dB low at tt. The model's IIP3 reads 0.30 to 0.38 dB above the iip3 row (`make model-iip3`, doc/sweeps/model_iip3.csv). The model's offset of 6.7 mV at tt and 7.4 mV at slow stands beside the if_offset row's 30-sample figures with the extracted core (see the section on the whole mixer). The noise figure misses the 14 dB stretch row at tt and at fast. The injectors give 35% of the output noise at tt (41% at slow, 31% at fast), the transconductor's own noise in the image band 14%, the quad at the crossover 13% and the loads 12%. A lower noise figure needs less injected current or degenerated injectors, which costs gain or headroom, so the row stays unmet and printed.
 
@@ -602,4 +602,4 @@ The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone w
 
 The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and fast (model.json of each run). It runs the comparison beside the block decks, so one corner takes about 100 s of wall time on an idle machine. One `signoff run signoff/fenmix.toml` and one `signoff run signoff/fenmix_core.toml` started together on 8 cores, on this tree with the model testbench and the planted degeneration fault, took 789 s of wall time, of which the spec check of signoff/fenmix.toml took 683 s and its faults check 106 s. The three reruns of the model testbench for the degeneration fault are most of the faults check.
 
-One `.ci/run` on a clean clone of this tree, with an empty HOME and CI=true, took 1023 s in all on 8 cores, of which the spec check of signoff/fenmix.toml took 844 s, its faults check 110 s and the spec check of signoff/fenmix_core.toml 757 s (the two configurations run at once). 280 tests passed, both configurations gave SIGNOFF PASS, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
+Two `.ci/run` on clean clones, each with an empty HOME and CI=true on 8 cores, took 1023 s and 1264 s in all. The second ran on the tree of these notes, in which the model testbench logs its fit margins, and its spec checks took 1063 s (signoff/fenmix.toml) and 1037 s (signoff/fenmix_core.toml) at once, with 132 s of faults check. Both runs passed 280 tests and gave SIGNOFF PASS on both configurations, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
