@@ -49,12 +49,13 @@ def run(deck, log=None):
     return text
 
 
-def read_wrdata(path, names=None, sweep=False, rows=None):
+def read_wrdata(path, names=None, sweep=False, rows=None, min_rows=2):
     """Return (scale, {name: column}) of a wrdata record written with wr_vecnames and wr_singlescale.
 
     The scale is time or frequency, or with sweep a DC sweep's scale (v-sweep, i-sweep). The names
     are compared without case. A record that is missing, empty, cut short, garbled, not finite,
-    without one of the named columns or, where rows is given, of another length is refused.
+    without one of the named columns, or shorter than min_rows (of another length than rows,
+    where rows is given) is refused.
     """
     path = Path(path)
     try:
@@ -91,8 +92,8 @@ def read_wrdata(path, names=None, sweep=False, rows=None):
         if not all(math.isfinite(value) for value in values):
             raise SpiceError(f"{path}: line {number} holds a value that is not finite")
         data_rows.append(values)
-    if rows is None and len(data_rows) < 2:
-        raise SpiceError(f"{path}: {len(data_rows)} data rows, too few for a record")
+    if rows is None and len(data_rows) < min_rows:
+        raise SpiceError(f"{path}: holds {len(data_rows)} rows, too few for a record")
     if rows is not None and len(data_rows) != rows:
         raise SpiceError(f"{path}: {len(data_rows)} data rows, expected {rows}")
     data = np.array(data_rows)

@@ -135,17 +135,13 @@ def read_record(path):
     if not path.is_file():
         raise RecordError(path, "file not found")
 
-    # count the rows first, because the shared reader accepts a record of two
-    lines = path.read_bytes().splitlines()
-    if lines and lines[0].strip() and len(lines) < 4:
-        raise RecordError(path, f"holds {len(lines) - 1} rows, too few for a record")
-
-    # parse through the shared reader, then hold the header to the column order
+    # parse through the shared reader, then hold the header to the column order as written
     try:
-        time, columns = spice.read_wrdata(path)
+        time, columns = spice.read_wrdata(path, min_rows=3)
     except spice.SpiceError as error:
         raise RecordError(path, str(error).removeprefix(f"{path}: ")) from None
-    header = tuple(lines[0].decode("ascii").split())
+    with open(path, encoding="ascii") as handle:
+        header = tuple(handle.readline().split())
     if header != COLUMNS:
         raise RecordError(path, f"header reads '{' '.join(header)}', expected '{' '.join(COLUMNS)}'")
     vif, vrf = columns["vif"], columns["vrf"]
