@@ -95,8 +95,6 @@ def read_sweep(path, names, rows):
     """Return {name: column} of a DC sweep record written by wrdata, refusing a short or garbled one."""
     try:
         _, columns = spice.read_wrdata(path, names, sweep=True, rows=rows)
-    except SpreadError:
-        raise
     except spice.SpiceError as failure:
         raise SpreadError(str(failure)) from None
     return {name: columns[name.lower()] for name in names}

@@ -36,28 +36,23 @@ def figures(folder):
     base = extract(folder / BASE_RECORD)
     step = extract(folder / STEP_RECORD)
     im3_step = tones.check_im3_step(base, step)
-    return {
-        "gain_db": base.gain_db,
-        "iip3_dbm": base.iip3_dbm,
-        "pin_dbm": base.pin_dbm,
-        "pin1_dbm": base.pin1_dbm,
-        "pin2_dbm": base.pin2_dbm,
-        "im3_step_db": im3_step,
-        "floor_margin_db": base.floor_margin_db,
-        "iip3_step_dbm": step.iip3_dbm,
-    }
+    return record_figures(base) | {"im3_step_db": im3_step, "iip3_step_dbm": step.iip3_dbm}
 
 
 def base_figures(folder):
     """Return the printed figures of the base record alone, for a point without the 3 dB step."""
-    base = extract(Path(folder) / BASE_RECORD)
+    return record_figures(extract(Path(folder) / BASE_RECORD))
+
+
+def record_figures(result):
+    """Return the figures that one record gives by itself."""
     return {
-        "gain_db": base.gain_db,
-        "iip3_dbm": base.iip3_dbm,
-        "pin_dbm": base.pin_dbm,
-        "pin1_dbm": base.pin1_dbm,
-        "pin2_dbm": base.pin2_dbm,
-        "floor_margin_db": base.floor_margin_db,
+        "gain_db": result.gain_db,
+        "iip3_dbm": result.iip3_dbm,
+        "pin_dbm": result.pin_dbm,
+        "pin1_dbm": result.pin1_dbm,
+        "pin2_dbm": result.pin2_dbm,
+        "floor_margin_db": result.floor_margin_db,
     }
 
 

@@ -19,8 +19,6 @@ class WakeupError(Exception):
 
 def read_columns(path, names):
     """Read an ngspice wrdata record with a header line into named columns."""
-    if not os.path.isfile(path):
-        raise WakeupError(f"{path}: record is missing")
     try:
         time, columns = spice.read_wrdata(path)
     except spice.SpiceError as error:
