@@ -46,9 +46,9 @@ Each transistor figure below comes from one `signoff run signoff/fenmix.toml` an
 | Core area (fenmix_core.area_um2) | | 14,174 um2, 120.0 x 118.1 um | | | extracted, no limit |
 | Core wiring capacitance (fenmix_core.wiring_fF) | | 1325 fF | | | extracted, no limit |
 
-The gain at fast clears its row by 1.29 dB and the IIP3 at slow by 1.89 dB. Each tone is -25.2 dBm at the pins. The drawn core passes DRC and LVS, and each planted fault is caught: the buffer-enable fault by disabled_output, the quarter degeneration of the fenmix_gm schematic by model_gain (0.93 to 1.01 dB of gain error), and the quad strap by LVS. Every device keeps at least 37.8 mV of saturation margin from -40 to 85 C at slow and at fast (doc/design_notes.md, section Tail over temperature). The noise figure misses its stretch row at tt and fast, mostly through the load's injectors, and stands in signoff/pending, which CI prints.
+The gain at fast clears its row by 1.29 dB and the IIP3 at slow by 1.89 dB. Each tone is -25.2 dBm at the pins. The drawn core passes DRC and LVS, and each planted fault is caught: the buffer-enable fault by disabled_output, the quarter degeneration of the fenmix_gm schematic by model_gain (0.93 to 1.01 dB of gain error), and the quad strap by LVS. Every device keeps at least 37.8 mV of saturation margin from -40 to 85 C at slow and at fast (extracted, `make sweep-temperature`, doc/design_notes.md, section Tail over temperature). The noise figure misses its stretch row at tt and fast, mostly through the load's injectors, and stands in signoff/pending, which CI prints.
 
-The model reads 0.14 to 0.21 dB above the transistors' gain and 0.30 to 0.38 dB above their IIP3 (`make model-iip3`). With a 2 mV threshold step on one quad switch it reads the IIP2 3.0 dB below the whole mixer with the extracted core (+70.5 against +73.5 dBm at tt, `make iip2-check`), so its IIP2 yield is a lower bound.
+The model reads 0.14 to 0.21 dB above the transistors' gain (the model testbench of the run above) and 0.30 to 0.38 dB above their IIP3 (`make model-iip3` on that run). With a 2 mV threshold step on one quad switch it reads the IIP2 3.0 dB below the whole mixer with the extracted core (+70.5 against +73.5 dBm at tt, `make iip2-check`), so its IIP2 yield is a lower bound.
 
 ## Layout
 
@@ -112,7 +112,7 @@ The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load a
 
 Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-off's header is the only corner header, and writes a small CSV into doc/sweeps, which the datasheet reads. SWEEP_JOBS (default 4) bounds the ngspice runs at once.
 
-| Make target | What it does | Wall time on this tree |
+| Make target | What it does | Wall time of its recorded run on this tree (doc/design_notes.md) |
 | --- | --- | --- |
 | `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | 23 minutes |
 | `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 26 minutes |
