@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png
 .PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check datasheet degeneration-resistance
 
-all: lock netlists build/lvs/fenmix_core.spice layout
+all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice layout
 
 # copy the locked limits, or keep the committed copy where no shared lock lies beside the clone
 lock:
@@ -29,11 +29,21 @@ build/lvs/fenmix_core.spice: build/netlist/fenmix_gm.spice build/netlist/fenmix_
 		build/netlist/fenmix_load.spice spice/fenmix_core.spice scripts/core_netlist.sh
 	scripts/core_netlist.sh build/netlist spice/fenmix_core.spice $@
 
-# draw the core in Magic and write build/layout/fenmix_core.gds
-layout: build/layout/fenmix_core.gds
-build/layout/fenmix_core.gds: layout/fenmix_core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fenmix_core.tcl </dev/null
-	test -s $@
+# the buffer's schematic for LVS: Magic extracts the deep n-well diodes only under the
+# photo layer, so they leave the netlist that LVS compares and come back as wiring
+build/lvs/fenmix_buffer.spice: build/netlist/fenmix_buffer.spice
+	mkdir -p $(dir $@)
+	grep -v 'parasitic__diode_ps2dn' $< >$@.tmp
+	mv $@.tmp $@
+
+# draw the core and every leaf in Magic, each into a folder of its own under build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/fenmix_*.tcl))
+layout: $(LAYOUTS)
+build/layout/fenmix_%.gds: layout/fenmix_%.tcl layout/devices.tcl
+	LAYOUT_DIR=$(CURDIR)/build/layout/fenmix_$* $(MAGIC) $< </dev/null
+	test -s build/layout/fenmix_$*/fenmix_$*.gds
+	cp build/layout/fenmix_$*/fenmix_$*.gds $@
 
 # picture of the drawn core for the documents (KLayout's Python module)
 PYTHON_EXE ?= python3
