@@ -56,8 +56,8 @@ AC_SWEEP = "ac lin 90 20e6 1.8e9"
 SWITCH_M1 = "@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt"
 SWITCH_M2 = "@m.xquad.xm2.msky130_fd_pr__nfet_01v8_lvt"
 FOLLOWER_P = "@m.xbuffer.xm1.msky130_fd_pr__nfet_01v8"
-INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8"
-INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8"
+INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8_lvt"
+INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 
 # Extracted nets of fenmix_core and the ports of the lumped wiring in the core deck
 CORE_NETS = {

@@ -43,9 +43,11 @@ TRANSCONDUCTOR_MODELS = {
 }
 LOAD_MODELS = {
     "sky130_fd_pr__res_high_po": "load",
-    "sky130_fd_pr__pfet_01v8": "injectors",
+    "sky130_fd_pr__pfet_01v8_lvt": "injectors",
     "sky130_fd_pr__cap_mim_m3_1": None,
 }
+# the injectors' source resistors are res_high_po like the loads, but their noise is the injectors'
+LOAD_DEVICES = {"xri1": "injectors", "xri2": "injectors"}
 TRANSCONDUCTOR_GROUPS = ("pair", "degeneration", "tail", "coils", "bias")
 OUTPUT_GROUPS = ("load", "injectors", "buffer")
 
@@ -294,8 +296,8 @@ def mismatch(run_dir, header, netlist):
 # Noise densities
 
 
-def device_groups(netlist, cell, models):
-    """Return {device: group} of one cell of the netlist, by the kit model of each device."""
+def device_groups(netlist, cell, models, devices=None):
+    """Return {device: group} of one cell of the netlist, by name where devices names it, else by kit model."""
     _, body = blocks.subcircuit(netlist, cell)
     groups = {}
     for card in blocks.joined_cards(body):
@@ -303,6 +305,9 @@ def device_groups(netlist, cell, models):
         name = tokens[0].lower()
         if not name.startswith("x"):
             raise SpreadError(f"{netlist}: {cell} holds {name}, which is not a kit device")
+        if devices and name in devices:
+            groups[name] = devices[name]
+            continue
 
         # take the model as the last token before the first parameter
         positional = []
@@ -491,7 +496,7 @@ def noise(run_dir, header, netlist, capacitance_file, operating):
         raise SpreadError("a noise deck ran with the KLU solver, whose .noise densities are wrong")
     section = noise_section(run_dir / "noise_drain.dat", run_dir / "noise_quad.dat", run_dir / "noise_output.dat",
                             device_groups(netlist, "fenmix_gm", TRANSCONDUCTOR_MODELS),
-                            device_groups(netlist, "fenmix_load", LOAD_MODELS))
+                            device_groups(netlist, "fenmix_load", LOAD_MODELS, LOAD_DEVICES))
     progress(f"drain at 1.9 GHz: {section['drain_total_rf']:.4g} A^2/Hz, of it {section['drain_source_rf']:.4g} "
              f"from the source")
     return section

@@ -110,9 +110,9 @@ C {lab_pin.sym} 1620 130 0 1 {name=l61 lab=PB_LOAD}
 C {lab_pin.sym} 1580 160 0 0 {name=l62 lab=NREF}
 C {lab_pin.sym} 1620 190 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 160 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M17 L=1 W=270 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {injector diode, 18 fingers of 15 um against 60 in each injector, so 3.33 times its 100 uA, gm/Id 12.5 to 17 per volt} 1640 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M17 L=0.7 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {injector diode, three units of 6 x 10 um at L 0.7 against ten in each injector, so 3.33 times its 100 uA} 1640 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=PB_S}
 C {lab_pin.sym} 1580 -200 0 0 {name=l66 lab=PB_LOAD}
 C {lab_pin.sym} 1620 -170 0 1 {name=l67 lab=PB_LOAD}
 C {lab_pin.sym} 1620 -200 0 1 {name=l68 lab=VDD}
@@ -122,3 +122,8 @@ C {lab_pin.sym} 1880 -230 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1840 -200 0 0 {name=l70 lab=EN}
 C {lab_pin.sym} 1880 -170 0 1 {name=l71 lab=PB_LOAD}
 C {lab_pin.sym} 1880 -200 0 1 {name=l72 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 1600 -420 0 0 {name=R1 W=1.41 L=26 model=res_high_po spiceprefix=X mult=3}
+T {diode degeneration, three units as the injectors' ten, so that resistors and devices alike set the ratio} 1620 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -450 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 1600 -390 0 1 {name=l81 lab=PB_S}
+C {lab_pin.sym} 1580 -420 0 0 {name=l82 lab=VSS}

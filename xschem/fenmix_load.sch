@@ -61,22 +61,32 @@ C {lab_pin.sym} 1800 -30 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 1800 30 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1780 0 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.21 pF, with the injector drain 0.55 pF on the node, which cuts the ripple at twice the LO into the follower} 220 260 0 0 0.2 0.2 {}
+T {0.21 pF, which with the injector drain cuts the ripple at twice the LO into the follower} 220 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 270 0 1 {name=l40 lab=OUTP}
 C {lab_pin.sym} 200 330 0 1 {name=l41 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {as C1} 420 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 270 0 1 {name=l42 lab=OUTN}
 C {lab_pin.sym} 400 330 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M1 L=1 W=900 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {injector, 60 x 15 um at L 1 for W L 900 um2, 0.33 mA at tt, gm/Id 12.5 to 17 per volt, about 0.31 pF of drain} 840 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M1 L=0.7 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {injector, ten units of 6 x 10 um at L 0.7, 0.32 mA at tt, gm/Id 11 to 16 per volt; LVT so that its diode leaves the feed room at ss and -40 C, W 600 so that its drain loads OUTP less, L 0.7 for output resistance} 840 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 1 {name=l44 lab=INJP}
 C {lab_pin.sym} 780 300 0 0 {name=l45 lab=PB_LOAD}
 C {lab_pin.sym} 820 330 0 1 {name=l46 lab=OUTP}
 C {lab_pin.sym} 820 300 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M2 L=1 W=900 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 300 0 0 {name=M2 L=0.7 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {same as M1, interdigitated with it} 1140 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 270 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 1120 270 0 1 {name=l48 lab=INJN}
 C {lab_pin.sym} 1080 300 0 0 {name=l49 lab=PB_LOAD}
 C {lab_pin.sym} 1120 330 0 1 {name=l50 lab=OUTN}
 C {lab_pin.sym} 1120 300 0 1 {name=l51 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 800 520 0 0 {name=RI1 W=1.41 L=26 model=res_high_po spiceprefix=X mult=10}
+T {source degeneration, ten 1.41 x 26 um units as the injector's own, about 0.2 V at tt, so that the resistor and not the device sets the injected current and its noise} 820 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 490 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 800 550 0 1 {name=l53 lab=INJP}
+C {lab_pin.sym} 780 520 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 520 0 0 {name=RI2 W=1.41 L=26 model=res_high_po spiceprefix=X mult=10}
+T {same as RI1} 1120 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 490 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1100 550 0 1 {name=l56 lab=INJN}
+C {lab_pin.sym} 1080 520 0 0 {name=l57 lab=VSS}
