@@ -37,7 +37,7 @@ proc isolated_well {dev} {
     box values $x1 $y1 $x2 $y2
     paint dnwell
 
-    # ring sides, painted apart so that nothing inside is touched
+    # paint the ring sides apart, so that nothing inside is touched
     set ox1 [expr {$x1 - $outside}]
     set oy1 [expr {$y1 - $outside}]
     set ox2 [expr {$x2 + $outside}]
@@ -48,7 +48,7 @@ proc isolated_well {dev} {
         paint nwell
     }
 
-    # tap stripes with li and metal1 all round
+    # add tap stripes with li and metal1 all round
     set shift [expr {($inside - $outside) / 2}]
     set cx1 [expr {$x1 + $shift}]
     set cy1 [expr {$y1 + $shift}]
@@ -106,7 +106,7 @@ lassign [width_of $nfet {*}$sink_dummy] dummy_width
 lassign [width_of $nfet {*}$pull_unit] pull_width pull_height
 set well_reach [u [expr {$well_gap + $well_inside + $well_outside}]]
 
-# sink row above the VSS rail, dummies at both ends
+# place the sink row above the VSS rail, dummies at both ends
 puts "fenmix_buffer: placing the sinks and pull-downs"
 set vss_rail [list 0 [u 2.5]]
 set y_sink [u 3.0]
@@ -117,7 +117,7 @@ set sink_vss [band $sink 0.02 0.30]
 set sink_ifn [band $sink 0.36 0.64]
 set sink_ifp [band $sink 0.70 0.98]
 
-# pull-downs at the row ends, each centred on its own output strap
+# place a pull-down at each row end, centred on its own output strap
 set row_left [dict get [lindex $sinks 0] x1]
 set row_right [dict get [lindex $sinks end] x2]
 set pull_y {}
@@ -128,7 +128,7 @@ foreach span [list $sink_ifp $sink_ifn] {
 set pull_p [device pull_p $nfet [expr {$row_left - $pull_width}] [lindex $pull_y 0] {*}$pull_unit viagl 100]
 set pull_n [device pull_n $nfet $row_right [lindex $pull_y 1] {*}$pull_unit viagr 100]
 
-# followers in their isolated wells, mirrored, with the headers between them
+# place the followers in isolated wells, mirrored, with the headers between them
 puts "fenmix_buffer: placing the followers and headers"
 set enb_line [list [expr {[dict get $sink y2] + [u 0.6]}] [expr {[dict get $sink y2] + [u 1.2]}]]
 set y_follower [expr {[dict get $sink y2] + [u 1.6] + $well_reach}]
@@ -142,7 +142,7 @@ set well_n [isolated_well $follower_n]
 box values [dict get $well_p ox2] [dict get $well_p oy1] [dict get $well_n ox1] [dict get $well_p oy2]
 paint nwell
 
-# cell edges and rails
+# set the cell edges and draw the rails
 set left [expr {min([dict get $well_p ox1], [dict get $pull_p x1]) - [u 0.6]}]
 set right [expr {-$left}]
 set top_edge [expr {[dict get $well_p oy2] + [u 0.5]}]
@@ -150,7 +150,7 @@ set vdd_rail [list [expr {[dict get $follower_p y2] + [u 0.5]}] $top_edge]
 wire VSS metal4 $left [lindex $vss_rail 0] $right [lindex $vss_rail 1]
 wire VDD metal4 $left [lindex $vdd_rail 0] $right [lindex $vdd_rail 1]
 
-# follower bands: sources and their own well below, drains towards the headers above
+# strap the follower sources and their own well below, the drains above
 puts "fenmix_buffer: routing"
 set follower_if [band $follower_p 0.02 0.42]
 set follower_drain [band $follower_p 0.50 0.70]
@@ -163,7 +163,7 @@ foreach dev [list $follower_p $follower_n] net {IFP IFN} {
     wire $net metal2 [dict get $dev x1] [lindex $follower_if 0] [dict get $dev x2] [lindex $follower_if 1]
 }
 
-# drains straight across to the header drains at the same height
+# run the drains straight across to the header drains at the same height
 foreach follower [list $follower_p $follower_n] header [list $header_m $header_p] net {DRAINP DRAINN} {
     strap $net [list $follower] 1 {*}$follower_drain
     strap $net [list $header] 1 {*}$follower_drain
@@ -171,7 +171,7 @@ foreach follower [list $follower_p $follower_n] header [list $header_m $header_p
         [expr {[lindex [dict get $header stripes] end-1] + 32}] [lindex $follower_drain 1]
 }
 
-# header sources and n-tap rings to VDD, up to the rail
+# take the header sources and n-tap rings up to the VDD rail
 strap VDD [list $header_m $header_p] 0 {*}$header_vdd
 foreach x [list [dict get $header_m x1] 0 [dict get $header_p x2]] {
     via VDD via1 [expr {$x - 26}] [lindex $header_vdd 0] [expr {$x + 26}] [lindex $header_vdd 1]
@@ -184,7 +184,7 @@ foreach x {-3.0 -1.3 1.3 3.0} {
     via VDD via3 [expr {$x - [u 0.4]}] [expr {[lindex $vdd_rail 0] + [u 0.3]}] [expr {$x + [u 0.4]}] [expr {[lindex $vdd_rail 1] - [u 0.3]}]
 }
 
-# n-well rings to the VDD rail along their top sides, clear of the gate risers
+# tie the n-well rings to the VDD rail along their top sides, clear of the gate risers
 foreach well [list $well_p $well_n] sign {-1 1} {
     set y [dict get $well tap_y2]
     foreach x {8.5 11.5 14.5 17.5} {
@@ -193,14 +193,14 @@ foreach well [list $well_p $well_n] sign {-1 1} {
     }
 }
 
-# follower gates up to the top edge
+# raise the follower gates to the top edge
 foreach dev [list $follower_p $follower_n] net {OUTP OUTN} {
     set x [riser_x $dev]
     gate_riser $net $dev $x $top_edge
     lappend gate_x $x
 }
 
-# follower sources down to the sink drains, one of them on to the bottom edge
+# drop the follower sources to the sink drains, one of them on to the bottom edge
 foreach net {IFP IFN} sign {-1 1} span [list $sink_ifp $sink_ifn] {
     foreach x {8.5 11.5 14.0} {
         set x [expr {$sign * [u $x]}]
@@ -213,7 +213,7 @@ foreach net {IFP IFN} sign {-1 1} span [list $sink_ifp $sink_ifn] {
     }
 }
 
-# sink drains take turns, IFP on every other drain stripe and IFN on the rest
+# alternate the sink drains, IFP on every other drain stripe and IFN on the rest
 set count [llength [dict get $sink stripes]]
 set ifp_stripes {}
 set ifn_stripes {}
@@ -227,8 +227,8 @@ set sink_x2 [expr {[lindex [dict get $sink stripes] end] + 32}]
 stripe_strap IFP $sink $ifp_stripes {*}$sink_ifp [dict get $pull_p x2] $sink_x2
 stripe_strap IFN $sink $ifn_stripes {*}$sink_ifn $sink_x1 [dict get $pull_n x1]
 
-# pull-down drains on the output straps, which narrow to the drain stripe so that
-# they keep clear of the gate contacts above and below it
+# join the pull-down drains to the output straps, narrowed over the drain stripe so that
+# they keep 0.14 um from the gate vias, whose metal2 Magic writes 0.28 um tall
 foreach dev [list $pull_p $pull_n] net {IFP IFN} drain [list $pull_p_drain $pull_n_drain] span [list $sink_ifp $sink_ifn] edge {x2 x1} {
     set low [lindex [dict get $dev bottom] 0]
     set high [lindex [dict get $dev top] 0]
@@ -243,7 +243,7 @@ wire VSS metal1 [expr {[dict get $pull_p x1] - 23}] [dict get $pull_p sy1] [expr
 set source [lindex [dict get $pull_n stripes] 1]
 wire VSS metal1 [expr {$source - 23}] [dict get $pull_n sy1] [expr {[dict get $pull_n x2] + 23}] [dict get $pull_n sy2]
 
-# sink sources and dummies to the VSS rail
+# tie the sink sources and dummies to the VSS rail
 strap VSS [list $sink] 0 {*}$sink_vss
 wire VSS metal2 $row_left [lindex $sink_vss 0] $row_right [lindex $sink_vss 1]
 foreach dev [list [lindex $sinks 0] [lindex $sinks end]] {
@@ -258,7 +258,7 @@ foreach x {-5.5 -3.0 0 3.0 5.5} {
     via VSS via3 [expr {$x - [u 0.4]}] [u 0.5] [expr {$x + [u 0.4]}] [expr {[lindex $vss_rail 1] - [u 0.3]}]
 }
 
-# sink gates to NB_BUF on the left edge
+# bring the sink gates to NB_BUF on the left edge
 set pad [lindex [dict get $sink bottom] 0]
 set nb_x [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
 set nb_y [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}]
@@ -266,7 +266,7 @@ gate_riser NB_BUF $sink $nb_x $nb_y
 set nb_line [list [expr {$nb_y - 30}] [expr {$nb_y + 30}]]
 wire NB_BUF metal2 $left [lindex $nb_line 0] [expr {$nb_x + 32}] [lindex $nb_line 1]
 
-# header and pull-down gates to the ENB line, which runs from the left edge
+# join the header and pull-down gates on the ENB line from the left edge
 foreach dev [list $header_m $header_p $pull_p $pull_n] {
     set x [riser_x $dev]
     gate_riser ENB $dev $x [lindex $enb_line 0]
@@ -275,7 +275,7 @@ foreach dev [list $header_m $header_p $pull_p $pull_n] {
 }
 wire ENB metal2 $left [lindex $enb_line 0] [expr {[lindex $enb_x end] + 32}] [lindex $enb_line 1]
 
-# port labels at the edges, in the order of the schematic
+# label the ports at the edges, in the order of the schematic
 set if_x [u 11.5]
 pin VDD metal4 $left [lindex $vdd_rail 0] [expr {$left + [u 1]}] [lindex $vdd_rail 1] 1
 pin VSS metal4 $left [lindex $vss_rail 0] [expr {$left + [u 1]}] [lindex $vss_rail 1] 2
