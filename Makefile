@@ -45,10 +45,12 @@ build/layout/fenmix_%.gds: layout/fenmix_%.tcl layout/devices.tcl
 	test -s build/layout/fenmix_$*/fenmix_$*.gds
 	cp build/layout/fenmix_$*/fenmix_$*.gds $@
 
-# picture of the drawn core for the documents (KLayout's Python module)
+# pictures of the drawn cells for the documents (KLayout's Python module)
 PYTHON_EXE ?= python3
-layout-png: build/layout/fenmix_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/fenmix_core.gds doc/fenmix_core_layout.png
+layout-png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # install the Python packages into a folder of the project's own
 venv: .venv/.done

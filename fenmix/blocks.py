@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import headroom, spice
 from fenmix.spice import SpiceError
 from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
 
@@ -55,7 +55,7 @@ AC_SWEEP = "ac lin 90 20e6 1.8e9"
 # Device probes
 SWITCH_M1 = "@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt"
 SWITCH_M2 = "@m.xquad.xm2.msky130_fd_pr__nfet_01v8_lvt"
-FOLLOWER_P = "@m.xbuffer.xm1.msky130_fd_pr__nfet_01v8"
+FOLLOWER_MODEL = "sky130_fd_pr__nfet_01v8"
 INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8_lvt"
 INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 
@@ -310,21 +310,51 @@ let isw1 = {SWITCH_M1}[id]
 let isw2 = {SWITCH_M2}[id]"""
 
 
-def threshold_step(device):
-    """Return control lines that raise a device's threshold by STEP_MV.
+def threshold_lines(probes, step_v=STEP_MV * 1e-3):
+    """Return control lines that raise the threshold of every device probe by step_v, and lines that undo it.
 
     The kit puts each corner's threshold shift into the delvto of every MOSFET (35 mV on an
     nfet_01v8_lvt at ss), so the step is added to the value in place and never written over it.
+    A let vector does not outlive the next analysis, so each nominal value is kept in a variable.
     """
-    return (f"let delvto_nominal = {device}[delvto]\n"
-            f"let delvto_stepped = delvto_nominal + {STEP_MV * 1e-3:g}\n"
-            "set delvto_restore = $&delvto_nominal\n"
-            f"alter {device}[delvto] = $&delvto_stepped")
+    raise_lines, restore_lines = [], []
+    for index, probe in enumerate(probes):
+        parameter = f"{probe}[delvto]"
+        raise_lines += [f"let nominal{index} = {parameter}",
+                        f"let stepped{index} = nominal{index} + {step_v:g}",
+                        f"set restore{index} = $&nominal{index}",
+                        f"alter {parameter} = $&stepped{index}"]
+        restore_lines.append(f"alter {parameter} = $restore{index}")
+    return "\n".join(raise_lines), "\n".join(restore_lines)
 
 
-def threshold_restore(device):
-    """Return the control line that undoes threshold_step, through a variable that outlives the plot."""
-    return f"alter {device}[delvto] = $delvto_restore"
+def follower_probes(netlist, header):
+    """Return the probe of every device of the P follower (gate OUTP, source IFP) in the simulated fenmix_buffer.
+
+    The schematic holds one device and the drawn buffer one per finger, under names that
+    extraction gives and with drain and source in either order, so the devices are found by
+    model and nets.
+    """
+    ports, body = subcircuit(netlist, "fenmix_buffer")
+    ports = [port.lower() for port in ports]
+    for net in ("outp", "ifp"):
+        if net not in ports:
+            raise SpiceError(f"{netlist}: fenmix_buffer has no port {net}")
+    inner = headroom.kit_mosfets(header)
+    probes = []
+    for card in joined_cards(body):
+        tokens = card.lower().split()
+        nodes = []
+        for token in tokens[1:]:
+            if "=" in token:
+                break
+            nodes.append(token)
+        if tokens[0].startswith("x") and len(nodes) == 5 and nodes[4] == FOLLOWER_MODEL \
+                and nodes[1] == "outp" and "ifp" in (nodes[0], nodes[2]):
+            probes.append(f"@m.xbuffer.{tokens[0]}.{inner[FOLLOWER_MODEL]}")
+    if not probes:
+        raise SpiceError(f"{netlist}: fenmix_buffer holds no {FOLLOWER_MODEL} with its gate on OUTP and source on IFP")
+    return probes
 
 
 def deck_parameters(path):
@@ -344,6 +374,7 @@ def core_deck(run_dir, header, netlist, wiring):
     except KeyError as missing:
         raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
     run = transient(STEP_S, SETTLE_S, RECORD_S)
+    switch_raise, switch_restore = threshold_lines([SWITCH_M1])
     text = f"""Fenmix core block run
 {includes(header, netlist, wiring, "core.sp")}
 
@@ -359,11 +390,11 @@ save {CORE_SAVES}
 wrdata core_base.dat {" ".join(CORE_COLUMNS)}
 
 * the same with a {STEP_MV:g} mV threshold step on quad switch M1
-{threshold_step(SWITCH_M1)}
+{switch_raise}
 {run}
 {CORE_LETS}
 wrdata core_step.dat {" ".join(CORE_COLUMNS)}
-{threshold_restore(SWITCH_M1)}
+{switch_restore}
 
 * both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
 alterparam a_rf1={higher["a_rf1"]:.6g}
@@ -449,6 +480,7 @@ wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
 
 def buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
     run = transient(STEP_S, BUFFER_SETTLE_S, RECORD_S)
+    follower_raise, follower_restore = threshold_lines(follower_probes(netlist, header))
     lets = "let vout = v(outp) - v(outn)\nlet vif = v(ifp) - v(ifn)"
     text = f"""Fenmix buffer block run
 {includes(header, netlist, wiring, "buffer.sp")}
@@ -466,11 +498,11 @@ save v(outp) v(outn) v(ifp) v(ifn)
 wrdata buffer_base.dat vout vif
 
 * the same with a {STEP_MV:g} mV threshold step on the P follower
-{threshold_step(FOLLOWER_P)}
+{follower_raise}
 {run}
 {lets}
 wrdata buffer_step.dat vout vif
-{threshold_restore(FOLLOWER_P)}
+{follower_restore}
 
 * small signal
 {AC_SWEEP}

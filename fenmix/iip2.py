@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 
-from fenmix import headroom, spice, tones, twotone
+from fenmix import blocks, headroom, spice, tones, twotone
 
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_GATE = "xdut.lop_g"
@@ -30,26 +30,9 @@ def switch_m1(devices):
     return found
 
 
-def step_lines(devices, step_v):
-    """Return control lines that add step_v to each device's delvto, and lines that put it back.
-
-    The kit puts each corner's threshold shift into delvto, so the step is added to the value
-    in place. A let vector does not outlive the next analysis, so the value is kept in a variable.
-    """
-    raise_lines, restore_lines = [], []
-    for index, device in enumerate(devices):
-        parameter = f"{device.probe}[delvto]"
-        raise_lines += [f"let nominal{index} = {parameter}",
-                        f"let stepped{index} = nominal{index} + {step_v:g}",
-                        f"set restore{index} = $&nominal{index}",
-                        f"alter {parameter} = $&stepped{index}"]
-        restore_lines.append(f"alter {parameter} = $restore{index}")
-    return "\n".join(raise_lines), "\n".join(restore_lines)
-
-
 def write_deck(run_dir, header, netlist, levels, devices):
     includes = "\n".join(f".include {path}" for path in [header, netlist, *levels])
-    raise_step, restore = step_lines(devices, STEP_V)
+    raise_step, restore = blocks.threshold_lines([device.probe for device in devices], STEP_V)
     record = ("linearize v(ifp) v(ifn) v(rfp) v(rfn)\n"
               "let vif = v(ifp) - v(ifn)\n"
               "let vrf = v(rfp) - v(rfn)")

@@ -187,6 +187,13 @@ def bin_index(count, step, frequency):
     return index
 
 
+def tone_amplitude(record, frequency):
+    """Return the peak amplitude of the IF record at one frequency of the 20 MHz grid."""
+    count = len(record.vif)
+    _, amplitudes = spectrum(record.vif, record.step)
+    return float(amplitudes[bin_index(count, record.step, frequency)])
+
+
 def empty_bins(count, step, periods):
     """Return the indices of the empty IF bins: below 500 MHz and off the 20 MHz grid."""
     frequencies = np.fft.rfftfreq(count, step)

@@ -56,6 +56,23 @@ def record_figures(result):
     }
 
 
+def second_order_figures(folder):
+    """Return the IIP2 and the LO feedthrough at the IF of the base record of one mismatch sample."""
+    record = tones.read_record(Path(folder) / BASE_RECORD)
+    second = tones.measure_im2(record)
+    feedthrough = tones.tone_amplitude(record, tones.LO)
+    progress(
+        f"{BASE_RECORD}: IM2 {second.im2 * 1e6:.3g} uV, {second.floor_margin_db:.1f} dB above the floor, "
+        f"IIP2 {second.iip2_dbm:.2f} dBm, LO at the IF {feedthrough * 1e3:.4g} mV"
+    )
+    return {
+        "iip2_dbm": second.iip2_dbm,
+        "pin_dbm": min(tones.dbm(second.rf1), tones.dbm(second.rf2)),
+        "im2_floor_margin_db": second.floor_margin_db,
+        "lo_feedthrough_mv": feedthrough * 1e3,
+    }
+
+
 def iip2_figures(folder):
     """Return the IIP2 that the threshold step adds, read from the step record less the plain one."""
     folder = Path(folder)
@@ -82,6 +99,8 @@ def iip2_figures(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--base-only", action="store_true", help="read the base record alone, with no step check")
+    parser.add_argument("--second-order", action="store_true",
+                        help="read the IIP2 and the LO feedthrough of the base record alone")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -89,7 +108,12 @@ def main(argv=None):
         return 2
 
     try:
-        results = base_figures(folder) if args.base_only else figures(folder)
+        if args.second_order:
+            results = second_order_figures(folder)
+        elif args.base_only:
+            results = base_figures(folder)
+        else:
+            results = figures(folder)
     except tones.TwoToneError as error:
         print(f"twotone: refused, {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Picture of the drawn Fenmix core."""
+"""Picture of a drawn Fenmix cell."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-CAPTION = "fenmix_core from layout/fenmix_core.tcl, picture by scripts/layout_png.py"
+CAPTION = "{cell} from layout/{cell}.tcl, picture by scripts/layout_png.py"
 SHOWN = {
     (64, 20): "nwell",
     (65, 20): "diff",
@@ -27,14 +27,14 @@ def main():
     gds, png = sys.argv[1], sys.argv[2]
     layer_properties = sys.argv[3] if len(sys.argv) > 3 else LAYER_PROPERTIES
 
-    # load the core and write its caption under it as polygons, so it scales with the picture
+    # load the cell and write its caption under it as polygons, so it scales with the picture
     view = lay.LayoutView()
     index = view.load_layout(gds, True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
     box = top.dbbox()
     generator = db.TextGenerator.default_generator()
-    caption = generator.text(CAPTION, layout.dbu, 1.0)
+    caption = generator.text(CAPTION.format(cell=top.name), layout.dbu, 1.0)
     caption = caption.transformed(db.ICplxTrans(box.width() / (caption.bbox().width() * layout.dbu)))
     shift = db.DTrans(box.left, box.bottom - 1.6 * caption.bbox().height() * layout.dbu)
     top.shapes(layout.layer(*CAPTION_LAYER)).insert(caption.transformed(db.ICplxTrans(shift.to_itype(layout.dbu))))
@@ -58,7 +58,7 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
 
-    # render with the whole core and caption in the frame
+    # render with the whole cell and caption in the frame
     frame = top.dbbox().enlarged(2.0, 2.0)
     height = int(WIDTH * frame.height() / frame.width())
     view.save_image_with_options(png, WIDTH, height, 0, 1, 0, frame, False)

@@ -195,20 +195,26 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     lines = text.splitlines()
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
     assert [Path(path).name for path in includes] == ["header.spice", "cells.spice", "wiring.spice", "core.sp"]
-    assert "let delvto_nominal = @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]" in lines
-    assert "let delvto_stepped = delvto_nominal + 0.002" in lines
-    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&delvto_stepped" in lines
-    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $delvto_restore" in lines
+    assert "let nominal0 = @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]" in lines
+    assert "let stepped0 = nominal0 + 0.002" in lines
+    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&stepped0" in lines
+    assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0" in lines
     assert "alterparam a_rf1=0.0255" in lines
     assert "alterparam a_rf2=0.0255" in lines
     assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 3
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
 
 
-def test_buffer_deck_steps_the_p_follower(tmp_path):
-    text = blocks.buffer_deck(tmp_path, "h", "n", "w", 1.35, 0.05, 0.048).read_text()
-    assert "let delvto_nominal = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto]" in text
-    assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&delvto_stepped" in text
+def test_buffer_deck_steps_every_finger_of_the_p_follower(tmp_path):
+    netlist = CASES / "blocks_buffers_extracted.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    text = blocks.buffer_deck(tmp_path, header, netlist, "w", 1.35, 0.05, 0.048).read_text()
+    for index, name in enumerate(("x1", "x2", "x4")):
+        assert f"let nominal{index} = @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto]" in text
+        assert f"alter @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto] = $&stepped{index}" in text
+        assert f"alter @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto] = $restore{index}" in text
+    assert "x3.msky130" not in text
     assert ".param v_out=1.350000000e+00 a_if1=5.000000000e-02 a_if2=4.800000000e-02" in text
 
 
@@ -620,3 +626,29 @@ def test_record_of_uneven_steps_is_refused(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SpiceError, match="not uniform"):
         blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+
+
+# Follower probes
+
+def kit_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    return header
+
+
+def test_follower_probe_of_the_schematic(tmp_path):
+    probes = blocks.follower_probes(CASES / "blocks_buffers.spice", kit_header(tmp_path))
+    assert probes == ["@m.xbuffer.xm1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_follower_fingers_of_the_extraction_in_either_orientation(tmp_path):
+    probes = blocks.follower_probes(CASES / "blocks_buffers_extracted.spice", kit_header(tmp_path))
+    assert probes == [f"@m.xbuffer.{name}.msky130_fd_pr__nfet_01v8" for name in ("x1", "x2", "x4")]
+
+
+def test_a_buffer_without_the_follower_fails(tmp_path):
+    netlist = tmp_path / "buffer.spice"
+    netlist.write_text(".subckt fenmix_buffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB\n"
+                       "XM2 DRAINN OUTN IFN IFN sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20\n.ends\n")
+    with pytest.raises(SpiceError, match="no sky130_fd_pr__nfet_01v8 with its gate on OUTP"):
+        blocks.follower_probes(netlist, kit_header(tmp_path))

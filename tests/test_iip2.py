@@ -1,7 +1,7 @@
 """Switch selection and threshold step of the IIP2 testbench."""
 import pytest
 
-from fenmix import headroom, iip2
+from fenmix import blocks, headroom, iip2
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -28,7 +28,7 @@ def test_a_netlist_without_the_switch_fails():
 
 
 def test_the_step_is_added_to_the_corner_shift_and_put_back():
-    raise_lines, restore = iip2.step_lines([device("xdut.xcore.xquad.xm1")], 2e-3)
+    raise_lines, restore = blocks.threshold_lines([device("xdut.xcore.xquad.xm1").probe], 2e-3)
     print(raise_lines, restore, sep="\n")
     parameter = f"@m.xdut.xcore.xquad.xm1.m{LVT}[delvto]"
     assert f"let nominal0 = {parameter}" in raise_lines

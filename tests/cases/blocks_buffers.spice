@@ -1,0 +1,7 @@
+* Follower probe cases: the buffer as a schematic and as a flat extraction
+
+.subckt fenmix_buffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB
+XM1 DRAINP OUTP IFP IFP sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20
+XM2 DRAINN OUTN IFN IFN sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20
+XM5 IFP NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=20
+.ends fenmix_buffer
