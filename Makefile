@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png
-.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check datasheet degeneration-resistance
+.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice layout
 
@@ -107,6 +107,10 @@ model-iip3: venv
 # whole-mixer IIP2 with a 2 mV step on quad switch M1, extracted core, beside the model's
 iip2-check: all venv
 	$(PYTHON) scripts/iip2_check.py --out $(SWEEP_DIR)/iip2_check
+
+# whole-mixer IIP2 and LO feedthrough of 8 mismatch samples at tt beside the model's 1000 draws
+iip2-spread: all venv
+	$(PYTHON) scripts/iip2_spread.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)/iip2_spread
 
 # doc/datasheet.md and its curves from the last signoff runs and doc/sweeps
 datasheet: venv

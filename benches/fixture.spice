@@ -4,18 +4,21 @@
 .param c_coil=0
 xdut vdd 0 rfp rfn lop lon iref en ifp ifn fenmix c_coil={c_coil}
 
+* tone plan, which the IF response moves from the command line
+.param f_rf1=1.9e9 f_rf2=1.92e9 f_lo=1.8e9
+
 * RF tones from 50 ohm per side
-vrf1p rfp_1 0 sin(0 {a_rf1} 1.9e9)
-vrf2p rfp_2 rfp_1 sin(0 {a_rf2} 1.92e9)
+vrf1p rfp_1 0 sin(0 {a_rf1} {f_rf1})
+vrf2p rfp_2 rfp_1 sin(0 {a_rf2} {f_rf2})
 rrfp rfp_2 rfp 50
-vrf1n rfn_1 0 sin(0 {-a_rf1} 1.9e9)
-vrf2n rfn_2 rfn_1 sin(0 {-a_rf2} 1.92e9)
+vrf1n rfn_1 0 sin(0 {-a_rf1} {f_rf1})
+vrf2n rfn_2 rfn_1 sin(0 {-a_rf2} {f_rf2})
 rrfn rfn_2 rfn 50
 
 * LO from 50 ohm per side
-vlop lop_1 0 sin(0 {a_lo} 1.8e9)
+vlop lop_1 0 sin(0 {a_lo} {f_lo})
 rlop lop_1 lop 50
-vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
+vlon lon_1 0 sin(0 {-a_lo} {f_lo})
 rlon lon_1 lon 50
 
 * 10 uA reference with finite compliance

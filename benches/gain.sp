@@ -12,17 +12,26 @@ vdd vdd 0 {vdd}
 .param a_rf1=0 a_rf2=12.75m a_lo=0.4
 .param en_from={vdd} en_to={vdd} t_en=0
 
+* record length, one period of the 40 MHz grid unless the IF response asks for more
+.param t_record=25n
+.csparam stop_run={40n + t_record}
+.csparam rf_run={f_rf2}
+.csparam lo_run={f_lo}
+
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then one 25 ns period of the 40 MHz grid at a 2 ps step
-tran 2p 65n 40n 2p
+* settle 40 ns, then record at a 2 ps step
+tran 2p $&stop_run 40n 2p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata gain.dat vif vrf
+
+* the tone plan for the post script, in words so that it is not read as a figure
+echo "gain: tones at $&rf_run Hz RF and $&lo_run Hz LO"
 .endc
 .end

@@ -51,6 +51,7 @@ BUFFER_POINTS = {"a1_im2": 20e6, "a1_lo": 1.8e9}
 DIFF_TEST = (0.5, -0.5)
 CM_TEST = (0.5, 0.5)
 AC_SWEEP = "ac lin 90 20e6 1.8e9"
+IF_RESPONSE = tuple(20e6 * step for step in range(1, 31))
 
 # Device probes
 SWITCH_M1 = "@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt"
@@ -860,6 +861,25 @@ def run_buffer(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
     return fit_buffer(base, step, ac, v_out)
 
 
+def if_response(run_dir, frequencies=IF_RESPONSE):
+    """Return {IF: load impedance times buffer gain, over their value at 100 MHz} from the block AC records.
+
+    The transconductor and the quad work at the RF and the LO, so with the RF held at 1.900 GHz
+    the IF response of the chain is that of the load and the buffer alone.
+    """
+    run_dir = Path(run_dir)
+    load = sweep_points(run_dir / "load_diff.dat", ("vdiff",), (*frequencies, IF1))
+    buffer = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), (*frequencies, IF1))
+
+    def chain(frequency):
+        return load[frequency]["vdiff"] * buffer[frequency]["vif"] / buffer[frequency]["vout"]
+
+    reference = chain(IF1)
+    if reference == 0:
+        raise SpiceError(f"{run_dir}: the load and buffer carry nothing at {IF1:g} Hz")
+    return {frequency: chain(frequency) / reference for frequency in frequencies}
+
+
 def characterise_with_figures(run_dir, header, netlist):
     """Return the block record (complex values as Python complex) and the fit figures."""
     run_dir = Path(run_dir)
@@ -899,6 +919,7 @@ def characterise_with_figures(run_dir, header, netlist):
         "buffer": buffer,
         "operating": operating,
     }
+    record["if_response"] = {f"{frequency:g}": value for frequency, value in if_response(run_dir).items()}
     figures["gain_estimate_db"] = small_signal_gain_db(record)
     second = transconductor["y1_f2"] * quad["c1"] * z_second * buffer["a1_f2"]
     figures["gain_estimate_f2_db"] = 20 * math.log10(abs(second))

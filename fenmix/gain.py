@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,10 +11,8 @@ import numpy as np
 from fenmix import spice
 
 RECORD = "gain.dat"
-RF_HZ = 1.920e9
-LO_HZ = 1.800e9
-IF_HZ = RF_HZ - LO_HZ
-GRID_HZ = 40e6
+LOG = "run.log"
+TONES = re.compile(r"^gain: tones at (\S+) Hz RF and (\S+) Hz LO\s*$")
 SOURCE_OHMS = 100.0
 STEP_TOLERANCE = 1e-3
 RF_SHARE = 0.9
@@ -27,38 +26,64 @@ def progress(message):
     print(f"gain: {message}", file=sys.stderr)
 
 
-def measure(path):
-    """Return (gain in dB, tone power at the pins in dBm) of one record of whole 25 ns periods."""
+def tone_plan(path):
+    """Return (RF, LO) in Hz as the deck printed them into its log."""
     path = Path(path)
+    if not path.is_file():
+        raise GainError(f"{path}: the deck's log is missing")
+    found = [TONES.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise GainError(f"{path}: {len(found)} tone plan lines, expected one")
+    try:
+        rf_hz, lo_hz = float(found[0][1]), float(found[0][2])
+    except ValueError:
+        raise GainError(f"{path}: the tone plan line is garbled: {found[0][0]}") from None
+    if not 0 < lo_hz < rf_hz:
+        raise GainError(f"{path}: an RF of {rf_hz:g} Hz over an LO of {lo_hz:g} Hz gives no down-converted IF")
+    return rf_hz, lo_hz
+
+
+def whole_periods(span, frequency):
+    periods = span * frequency
+    return round(periods) >= 1 and abs(periods - round(periods)) <= STEP_TOLERANCE
+
+
+def measure(path, rf_hz, lo_hz):
+    """Return (gain in dB, tone power at the pins in dBm) of one record of whole RF and IF periods."""
+    path = Path(path)
+    if_hz = rf_hz - lo_hz
     try:
         time, columns = spice.read_wrdata(path, ["vif", "vrf"], min_rows=3)
     except spice.SpiceError as error:
         raise GainError(str(error)) from None
 
-    # hold the record to whole, uniform periods of the 40 MHz grid
+    # hold the record to a uniform step over whole RF, LO and IF periods
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
     if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
         raise GainError(f"{path}: time step is not uniform, the record must be linearized")
-    periods = round(span * GRID_HZ)
-    if periods < 1 or abs(span * GRID_HZ - periods) > STEP_TOLERANCE:
-        raise GainError(f"{path}: spans {span * 1e9:.3f} ns, not whole {1e9 / GRID_HZ:.0f} ns periods")
-    if 2 * RF_HZ * step >= 1:
-        raise GainError(f"{path}: step of {step * 1e12:.1f} ps is too coarse for {RF_HZ / 1e9:.3f} GHz")
+    for name, frequency in (("RF", rf_hz), ("LO", lo_hz), ("IF", if_hz)):
+        if not whole_periods(span, frequency):
+            raise GainError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of the "
+                            f"{frequency / 1e6:.0f} MHz {name}")
+    if 2 * rf_hz * step >= 1:
+        raise GainError(f"{path}: step of {step * 1e12:.1f} ps is too coarse for {rf_hz / 1e9:.3f} GHz")
 
     # read the RF and IF phasors, closing point dropped
     time = time[:-1]
-    rf = abs(spice.phasor(time, columns["vrf"][:-1], RF_HZ))
-    intermediate = abs(spice.phasor(time, columns["vif"][:-1], IF_HZ))
+    rf = abs(spice.phasor(time, columns["vrf"][:-1], rf_hz))
+    intermediate = abs(spice.phasor(time, columns["vif"][:-1], if_hz))
     if not rf > 0 or not intermediate > 0:
-        raise GainError(f"{path}: holds no RF tone at {RF_HZ / 1e6:.0f} MHz or no IF tone at {IF_HZ / 1e6:.0f} MHz")
+        raise GainError(f"{path}: holds no RF tone at {rf_hz / 1e6:.0f} MHz or no IF tone at {if_hz / 1e6:.0f} MHz")
 
     # the pins carry one clean tone, so a record whose RF column is mostly something else is refused
     share = rf**2 / 2 / np.mean(columns["vrf"][:-1] ** 2)
     if share < RF_SHARE:
-        raise GainError(f"{path}: holds no RF tone at {RF_HZ / 1e6:.0f} MHz ({share:.1%} of the RF column's power)")
+        raise GainError(f"{path}: holds no RF tone at {rf_hz / 1e6:.0f} MHz ({share:.1%} of the RF column's power)")
     pin_dbm = 10 * math.log10(rf**2 / (2 * SOURCE_OHMS) / 1e-3)
-    progress(f"read {path.name}, {periods} periods at {step * 1e12:.2f} ps")
+    progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, RF {rf_hz / 1e6:.0f} MHz, "
+             f"IF {if_hz / 1e6:.0f} MHz")
     return 20 * math.log10(intermediate / rf), pin_dbm
 
 
@@ -68,12 +93,14 @@ def main():
         print("gain: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
         return 2
     try:
-        gain_db, pin_dbm = measure(Path(folder) / RECORD)
+        rf_hz, lo_hz = tone_plan(Path(folder) / LOG)
+        gain_db, pin_dbm = measure(Path(folder) / RECORD, rf_hz, lo_hz)
     except GainError as error:
         print(f"gain: refused, {error}", file=sys.stderr)
         return 1
     print(f"gain_db = {gain_db:.3f}")
     print(f"pin_dbm = {pin_dbm:.3f}")
+    print(f"if_mhz = {(rf_hz - lo_hz) / 1e6:.3f}")
     return 0
 
 

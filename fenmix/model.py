@@ -26,6 +26,8 @@ REAL = "real"
 INTEGER = "integer"
 TEXT = "text"
 LOAD_CURVE = {key: COMPLEX for key in LOAD_KEYS}
+IF_RESPONSE = tuple(20e6 * step for step in range(1, 31))
+IF_RESPONSE_CURVE = {f"{frequency:g}": COMPLEX for frequency in IF_RESPONSE}
 LAYOUT = {
     "corner": TEXT,
     "vdd": REAL,
@@ -85,6 +87,7 @@ LAYOUT = {
         "output": {"load": REAL, "injectors": REAL, "buffer": REAL},
         "transconductor": {"pair": REAL, "degeneration": REAL, "tail": REAL, "coils": REAL, "bias": REAL},
     },
+    "if_response": IF_RESPONSE_CURVE,
 }
 TRANSCONDUCTOR_GROUPS = ("pair", "degeneration", "tail", "coils", "bias")
 OUTPUT_GROUPS = ("load", "injectors", "buffer")
@@ -382,6 +385,27 @@ class Mixer:
 
     def small_signal_gain_db(self):
         return db(self.y1 * self.c1 * self.z_diff[IF1] * self.a1)
+
+    def if_response_db(self):
+        """Return {IF: small-signal gain in dB} with the RF held at 1.900 GHz and the LO moved.
+
+        Y1 stays at the RF, and c1 is taken as flat over the LO range, so the IF response
+        is that of the load impedance times the buffer gain, relative to 100 MHz.
+        """
+        curve = self.record["if_response"]
+        return {frequency: self.small_signal_gain_db() + db(complex_value(curve[f"{frequency:g}"], "if_response"))
+                for frequency in IF_RESPONSE}
+
+    def if_corner_hz(self, drop_db):
+        """Return the IF above 100 MHz at which the gain is drop_db below its 100 MHz value, or None past 600 MHz."""
+        response = self.if_response_db()
+        reference = self.small_signal_gain_db()
+        frequencies = [frequency for frequency in IF_RESPONSE if frequency >= IF1]
+        for low, high in zip(frequencies, frequencies[1:]):
+            below_low, below_high = reference - response[low], reference - response[high]
+            if below_low < drop_db <= below_high:
+                return low + (high - low) * (drop_db - below_low) / (below_high - below_low)
+        return None
 
     def cascade(self, pin_dbm, tones=2):
         """Return the envelope phasors of every stage for one or two tones of pin_dbm each."""

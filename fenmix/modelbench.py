@@ -105,6 +105,9 @@ def main():
         draws = mixer.draws(DRAWS, seed=DRAW_SEED)
         noise = mixer.noise_figure()
         step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV))
+        response = mixer.if_response_db()
+        if_response = {"frequency_hz": list(response), "gain_db": list(response.values()),
+                       "if_1db_hz": mixer.if_corner_hz(1.0), "if_3db_hz": mixer.if_corner_hz(3.0)}
         figures = {
             "gain_error_db": abs(model_db - transistor_db),
             "model_gain_db": model_db,
@@ -138,6 +141,7 @@ def main():
         "sweep": sweep,
         "spectrum": spectrum,
         "draws": draws.as_dict(),
+        "if_response": if_response,
         "noise": noise.as_dict(),
     }
     (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")

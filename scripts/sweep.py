@@ -59,6 +59,8 @@ class Invocation:
     corners: tuple
     at: dict = field(default_factory=dict)
     schematic: bool = False
+    samples: int = 0
+    seed: int = 0
 
     def command(self, out, jobs):
         command = ["signoff", "sim", CONFIG, *self.benches, "--corner", ",".join(self.corners)]
@@ -66,6 +68,8 @@ class Invocation:
             command += ["--at", f"{name}=" + ",".join(word(value) for value in values)]
         if self.schematic:
             command.append("--schematic")
+        if self.samples:
+            command += ["--samples", str(self.samples), "--seed", str(self.seed)]
         return command + ["-j", str(jobs), "--out", str(out / self.name)]
 
     def shown(self):

@@ -19,6 +19,7 @@ TOLERANCE_DB = 0.05
 Y1 = 0.01
 C1 = 0.6
 Z = -500.0
+POLE_HZ = 350e6
 A1 = 0.8
 A1_LOW = 0.9
 Z_LO = complex(-20.0, 80.0)
@@ -93,7 +94,15 @@ def linear_record():
             "output": {"load": 0.0, "injectors": 0.0, "buffer": 0.0},
             "transconductor": {"pair": 0.0, "degeneration": 0.0, "tail": 0.0, "coils": 0.0, "bias": 0.0},
         },
+        "if_response": one_pole(POLE_HZ),
     }
+
+
+def one_pole(pole_hz):
+    """Return an IF response record of one real pole, relative to 100 MHz."""
+    def response(frequency):
+        return 1 / complex(1, frequency / pole_hz)
+    return {f"{frequency:g}": pair(response(frequency) / response(100e6)) for frequency in model.IF_RESPONSE}
 
 
 def cubic_for(iip3_dbm, linear, drive):
@@ -584,3 +593,29 @@ def test_three_tones_are_refused():
 
 def test_module_keeps_the_tone_plan():
     assert (model.IF1, model.IF2, model.IM3_LOW, model.IM3_HIGH, model.IM2) == (100e6, 120e6, 80e6, 140e6, 20e6)
+
+
+# IF response
+
+
+def test_if_response_of_one_pole_has_its_corners():
+    mixer = Mixer(linear_record())
+    response = mixer.if_response_db()
+    assert response[100e6] == pytest.approx(mixer.small_signal_gain_db(), abs=1e-9)
+    for drop_db in (1.0, 3.0):
+        # a single pole falls by drop_db below its 100 MHz value where 1 + (f/p)^2 grows by 10^(drop/10)
+        expected = POLE_HZ * math.sqrt(10 ** (drop_db / 10) * (1 + (100e6 / POLE_HZ) ** 2) - 1)
+        assert mixer.if_corner_hz(drop_db) == pytest.approx(expected, rel=0.02)
+
+
+def test_if_response_beyond_its_last_point_gives_no_corner():
+    record = linear_record()
+    record["if_response"] = one_pole(5e9)
+    assert Mixer(record).if_corner_hz(3.0) is None
+
+
+def test_record_without_if_response_is_refused():
+    record = linear_record()
+    del record["if_response"]
+    with pytest.raises(ModelError, match="if_response is missing"):
+        Mixer(record)
