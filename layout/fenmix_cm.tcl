@@ -1,0 +1,469 @@
+# Fenmix common-mode block layout
+
+# device sizes as in the schematic (w and l in um, w of a MOS is its finger width)
+set cap_size      {w 22.2 l 22.2}
+set gate_res_size {w 0.69 l 9.5}
+set shift_size    {w 1.41 l 3.2}
+set degen_size    {w 5.73 l 2.2}
+set replica_size  {w 5 l 0.15 nf 6}
+set dummy_size    {w 5 l 0.15 nf 2}
+set sink_size     {w 4 l 0.15 nf 1}
+set feed_size     {w 5 l 0.35 nf 8}
+set pull_size     {w 1 l 0.15 nf 1}
+
+# cap rows of the upper half from the pin edge, the lower half mirrored
+# F flips a unit so that its bottom-plate contact is on the left. Neighbours of one
+# cap then face each other with their top plates, and the via4 to the strap goes
+# between them, because a via4 may not sit on the MIM contact (mimcc is not stackable).
+set outer_row {C1 F C1 N C1 F C1 N}
+set inner_row {C3 F C3 N C5 F}
+set mirrored {C1 C2 C3 C4 C5 C6}
+set plate_nets {C1 {RFP_G RFP} C2 {RFN_G RFN} C3 {LOP_G LOP} C4 {LON_G LON} C5 {RF_CM VSS} C6 {LO_CM VSS}}
+
+# LAYOUT_DIR moves the output from build/layout
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
+file mkdir $out
+cd $out
+
+# start from an empty cell, because load reads any layout left in the folder
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+
+source [file join $root layout devices.tcl]
+
+set mim sky130_fd_pr__cap_mim_m3_1
+set gate_res sky130_fd_pr__res_high_po_0p69
+set shift_res sky130_fd_pr__res_high_po_1p41
+set degen_res sky130_fd_pr__res_high_po_5p73
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+proc box_of {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach r $rects {
+        set x1 [expr {min($x1, [lindex $r 0])}]
+        set y1 [expr {min($y1, [lindex $r 1])}]
+        set x2 [expr {max($x2, [lindex $r 2])}]
+        set y2 [expr {max($y2, [lindex $r 3])}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# place a MIM unit, flipped on request
+# Magic flips a unit about the centre of its own box, so its plates are read back
+# mirrored within the same metal3 outline.
+proc mim_unit {name x y flip} {
+    set parameters [dict merge [sky130::${::mim}_defaults] $::cap_size]
+    box values $x $y $x $y
+    magic::gencell sky130::$::mim $name {*}$parameters
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    if {$flip} {
+        select cell $name
+        sideways
+    }
+    lassign [box_of [shapes $def metal3]] mx1 my1 mx2 my2
+    set unit [dict create name $name flip $flip x1 $x y1 $y x2 [expr {$x + $mx2 - $mx1}] y2 [expr {$y + $my2 - $my1}]]
+    foreach {key layer} {cap mimcap plate mimcapcontact} {
+        lassign [box_of [shapes $def $layer]] x1 y1 x2 y2
+        if {$flip} {
+            set px1 [expr {$x + $mx2 - $x2}]
+            set px2 [expr {$x + $mx2 - $x1}]
+        } else {
+            set px1 [expr {$x + $x1 - $mx1}]
+            set px2 [expr {$x + $x2 - $mx1}]
+        }
+        dict set unit $key [list $px1 [expr {$y + $y1 - $my1}] $px2 [expr {$y + $y2 - $my1}]]
+    }
+    return $unit
+}
+
+proc via4 {net x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint via4
+    wire $net metal5 [expr {$x1 - 24}] [expr {$y1 - 24}] [expr {$x2 + 24}] [expr {$y2 + 24}]
+}
+
+proc next_name {cap} {
+    if {![dict exists $::units $cap]} { return ${cap}_0 }
+    return ${cap}_[llength [dict get $::units $cap]]
+}
+
+# link facing top plates in metal4, via4 in the gap
+proc plate_link {net a b y1 y2} {
+    set x1 [expr {[lindex [dict get $a plate] 2] - 20}]
+    set x2 [expr {[lindex [dict get $b plate] 0] + 20}]
+    wire $net metal4 $x1 $y1 $x2 $y2
+    set c1 [lindex [dict get $a cap] 2]
+    set c2 [lindex [dict get $b cap] 0]
+    set xc [expr {($c1 + $c2) / 2}]
+    via4 $net [expr {$xc - 118}] [expr {$y1 + 24}] [expr {$xc + 118}] [expr {$y2 - 24}]
+}
+
+proc head_boxes {dev} {
+    lsort -integer -index 1 [dict get $dev heads]
+}
+
+proc center_y {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2} }
+proc center_x {r} { expr {([lindex $r 0] + [lindex $r 2]) / 2} }
+
+# stack vias on a resistor head
+proc head_stack {net head to} {
+    lassign $head x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set half [expr {min(40, ($x2 - $x1) / 2 - 30)}]
+    stack $net [expr {$xc - $half}] [expr {$y1 + 40}] [expr {$xc + $half}] [expr {$y2 - 40}] 1 $to
+}
+
+# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
+load fenmix_cm -silent
+cellname delete (UNNAMED)
+snap internal
+
+# place inner cap rows beside the centre line
+set gap [u 1.2]
+set y_inner [expr {$gap / 2}]
+set units {}
+set x 0
+foreach {cap orientation} $inner_row {
+    set unit [mim_unit [next_name $cap] $x $y_inner [expr {$orientation eq "F"}]]
+    dict lappend units $cap $unit
+    if {![info exists pitch]} {
+        set unit_width [expr {[dict get $unit x2] - [dict get $unit x1]}]
+        set unit_height [expr {[dict get $unit y2] - [dict get $unit y1]}]
+        set pitch [expr {$unit_width + $gap}]
+    }
+    incr x $pitch
+}
+
+# place outer rows and the mirrored half
+set y_outer [expr {$y_inner + $unit_height + $gap}]
+set x 0
+foreach {cap orientation} $outer_row {
+    dict lappend units $cap [mim_unit [next_name $cap] $x $y_outer [expr {$orientation eq "F"}]]
+    incr x $pitch
+}
+foreach {upper lower} $mirrored {
+    set i 0
+    foreach unit [dict get $units $upper] {
+        set y [expr {-[dict get $unit y2]}]
+        dict lappend units $lower [mim_unit ${lower}_$i [dict get $unit x1] $y [dict get $unit flip]]
+        incr i
+    }
+}
+set left 0
+set right [expr {3 * $pitch + $unit_width}]
+set top [expr {$y_outer + $unit_height}]
+set bottom [expr {-$top}]
+set x_dev [expr {3 * $pitch}]
+puts "fenmix_cm: 14 MIM units placed, pitch [expr {$pitch / 200.0}] um"
+
+# join bottom plates within a row
+dict for {cap list} $units {
+    set net [lindex [dict get $plate_nets $cap] 1]
+    foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+        if {[dict get $a y1] != [dict get $b y1]} continue
+        wire $net metal3 [dict get $a x2] [dict get $a y1] [dict get $b x1] [dict get $a y2]
+    }
+}
+# share one VSS plate between C5 and C6
+set c5 [lindex [dict get $units C5] 0]
+wire VSS metal3 [dict get $c5 x1] [expr {-$y_inner}] [dict get $c5 x2] $y_inner
+
+# strap RF top plates over the outer rows
+foreach cap {C1 C2} sign {1 -1} {
+    set net [lindex [dict get $plate_nets $cap] 0]
+    lassign [dict get $units $cap] u0 u1 u2 u3
+    set yc [expr {$sign * ($y_outer + $unit_height / 2)}]
+    set y1 [expr {$yc - [u 1.5]}]
+    set y2 [expr {$yc + [u 1.5]}]
+    plate_link $net $u0 $u1 $y1 $y2
+    plate_link $net $u2 $u3 $y1 $y2
+    wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $y1 [expr {[lindex [dict get $u3 cap] 0] - 18}] $y2
+}
+
+# strap LO top plates to the core edge
+set lo_strap [list [u 12.25] [u 15.25]]
+foreach cap {C3 C4} sign {1 -1} {
+    set net [lindex [dict get $plate_nets $cap] 0]
+    lassign [dict get $units $cap] u0 u1
+    set y1 [expr {$sign > 0 ? [lindex $lo_strap 0] : -[lindex $lo_strap 1]}]
+    set y2 [expr {$sign > 0 ? [lindex $lo_strap 1] : -[lindex $lo_strap 0]}]
+    plate_link $net $u0 $u1 $y1 $y2
+    wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $y1 $right $y2
+    set strap_$cap [list $y1 $y2]
+}
+
+# place gate resistors at the core edge
+set gate [concat $gate_res_size viagl 100]
+lassign [width_of $gate_res {*}$gate] res_width res_height
+set ring_out 17
+# keep the ring's p+ implant inside the cell edge
+set x_r1 [expr {$right - $res_width - [u 0.25]}]
+# the two rings stay apart, because their contacts would not line up (licon.2)
+set x_r3 [expr {$x_r1 - $res_width - [u 0.5]}]
+set y_r1 [expr {$y_inner + $unit_height - $res_height}]
+set r1 [device r1 $gate_res $x_r1 $y_r1 {*}$gate_res_size]
+set r2 [device r2 $gate_res $x_r1 [expr {-$y_r1 - $res_height}] {*}$gate_res_size]
+set r3 [device r3 $gate_res $x_r3 $y_inner {*}$gate]
+set r4 [device r4 $gate_res $x_r3 [expr {-$y_inner - $res_height}] {*}$gate]
+
+# drop RF plates to R1 and R2
+foreach cap {C1 C2} dev [list $r1 $r2] sign {1 -1} {
+    set net [lindex [dict get $plate_nets $cap] 0]
+    set unit [lindex [dict get $units $cap] 3]
+    set plate [dict get $unit plate]
+    lassign [head_boxes $dev] low high
+    set head [expr {$sign > 0 ? $high : $low}]
+    head_stack $net $head 4
+    set hy1 [lindex $head 1]
+    set hy2 [lindex $head 3]
+    set edge [expr {$sign > 0 ? [lindex $plate 1] + 20 : [lindex $plate 3] - 20}]
+    wire $net metal4 [expr {[lindex $plate 2] - [u 2]}] $hy1 [expr {[lindex $plate 2] - 20}] $edge
+    wire $net metal4 [expr {[lindex $plate 2] - [u 2]}] $hy1 $right $hy2
+    set gate_pin_$cap [list [expr {$right - [u 0.5]}] $hy1 $right $hy2]
+}
+
+# land LO straps on R3 and R4
+foreach cap {C3 C4} dev [list $r3 $r4] sign {1 -1} {
+    set net [lindex [dict get $plate_nets $cap] 0]
+    lassign [head_boxes $dev] low high
+    set head [expr {$sign > 0 ? $high : $low}]
+    head_stack $net $head 4
+    set xc [center_x $head]
+    set yc [center_y $head]
+    via4 $net [expr {$xc - 118}] [expr {$yc - 118}] [expr {$xc + 118}] [expr {$yc + 118}]
+}
+
+# join inner resistor heads
+set rf_cm_x [center_x [lindex [head_boxes $r1] 0]]
+set lo_cm_x [center_x [lindex [head_boxes $r3] 0]]
+foreach head [list [lindex [head_boxes $r1] 0] [lindex [head_boxes $r2] 1]] {
+    head_stack RF_CM $head 2
+}
+wire RF_CM metal2 [expr {$rf_cm_x - 40}] [expr {[lindex [head_boxes $r2] 1 3] - 40}] [expr {$rf_cm_x + 40}] [expr {[lindex [head_boxes $r1] 0 1] + 40}]
+foreach head [list [lindex [head_boxes $r3] 0] [lindex [head_boxes $r4] 1]] {
+    head_stack LO_CM $head 2
+}
+wire LO_CM metal2 [expr {$lo_cm_x - 40}] [expr {[lindex [head_boxes $r4] 1 3] - 40}] [expr {$lo_cm_x + 40}] [expr {[lindex [head_boxes $r3] 0 1] + 40}]
+
+# run control lanes under C2
+set lane_x [expr {$x_dev + [u 0.7]}]
+foreach {net width} {VSS 1.0 VDD 1.0 ICM 0.5 ENB 0.5 EN 0.5} {
+    set lane($net) [list $lane_x [expr {$lane_x + [u $width]}]]
+    set lane_x [expr {$lane_x + [u $width] + [u 0.5]}]
+}
+proc lane {net y_top} {
+    lassign $::lane($net) x1 x2
+    wire $net metal2 $x1 $::bottom $x2 $y_top
+}
+proc lane_tap {net y1 y2} {
+    lassign $::lane($net) x1 x2
+    set yc [expr {($y1 + $y2) / 2}]
+    set half [expr {max(36, ($y2 - $y1) / 2)}]
+    wire $net metal1 $x1 [expr {$yc - $half}] $x2 [expr {$yc + $half}]
+    via $net via1 [expr {$x1 + 6}] [expr {$yc - $half}] [expr {$x2 - 6}] [expr {$yc + $half}]
+}
+set x_devices [expr {$lane_x + [u 0.7]}]
+puts "fenmix_cm: gate resistors and lanes placed"
+
+# lay the VSS rail on the centre line
+set rail_y1 [u -0.55]
+set rail_y2 [u 0.55]
+wire VSS metal1 [lindex $lane(VSS) 0] $rail_y1 [expr {[dict get $r3 x1] + 23}] $rail_y2
+lane VSS $rail_y2
+lane_tap VSS $rail_y1 $rail_y2
+wire VSS metal3 [dict get $c5 x2] [u -1.5] [lindex $lane(VSS) 1] [u 1.5]
+via VSS via2 [expr {[lindex $lane(VSS) 0] + 9}] [u -1.5] [expr {[lindex $lane(VSS) 1] - 9}] [u -0.7]
+
+# place the replica group above the centre line
+set shift [concat $shift_size viagr 100]
+set shift_height [lindex [width_of $shift_res {*}$shift] 1]
+set region_top [expr {$y_inner + $unit_height - [u 0.2]}]
+set r5 [device r5 $shift_res $x_devices [expr {$region_top - $shift_height}] {*}$shift]
+
+set replica_unit [list w [size replica_size w] l [size replica_size l] nf [size replica_size nf]]
+set dummy_unit [list w [size dummy_size w] l [size dummy_size l] nf [size dummy_size nf]]
+set replica_height [lindex [width_of $nfet_lvt {*}$replica_unit] 1]
+set x_replica [expr {[dict get $r5 x2] + [u 0.5]}]
+set replica [mos_row m1 $nfet_lvt $x_replica [expr {$region_top - $replica_height}] {D M D} \
+    [list main $replica_unit D $dummy_unit]]
+set m1 [lindex $replica 1]
+
+set degen [concat $degen_size viagt 100 viagb 100]
+set r6 [device r6 $degen_res [expr {$x_replica - [u 0.3]}] [u 1.5] {*}$degen]
+set m2 [device m2 $nfet [expr {[dict get $r6 x2] + [u 0.5]}] [u 1.5] {*}$sink_size topc 1 botc 0 viagl 100]
+set m5 [device m5 $nfet $x_devices [u 8.5] {*}$pull_size topc 1 botc 0 viagb 100]
+
+# lay the RF_CM bus and spine
+set spine_x2 [expr {[dict get $r3 x1] - $ring_out - [u 0.3]}]
+set spine_x1 [expr {$spine_x2 - [u 0.6]}]
+set bus [list [expr {$region_top - [u 1.75]}] $region_top]
+wire RF_CM metal3 [dict get $r5 x1] [lindex $bus 0] $spine_x2 [lindex $bus 1]
+
+# strap the replica, tie its dummies
+set replica_source [band $m1 0.02 0.45]
+set replica_drain [band $m1 0.55 0.98]
+strap REPS [list $m1] 0 {*}$replica_source
+strap RF_CM [list $m1] 1 {*}$replica_drain
+set drains [lsort -integer [dict get $m1 stripes]]
+foreach i {1 3 5} {
+    set x [lindex $drains $i]
+    via RF_CM via2 [expr {$x - 32}] [expr {[lindex $bus 0] + 10}] [expr {$x + 32}] [lindex $replica_drain 1]
+}
+foreach dev [pick $replica D] { dummy_tie VSS $dev }
+
+# wire the shift resistor
+lassign [head_boxes $r5] r5_low r5_high
+set r5_x [center_x $r5_low]
+via ICM via1 [expr {$r5_x - 100}] [expr {[lindex $r5_high 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_high 3] - 40}]
+wire ICM metal2 [lindex $lane(ICM) 0] [expr {[lindex $r5_high 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_high 3] - 40}]
+lane ICM [expr {[lindex $r5_high 3] - 40}]
+set r5_cm [list [expr {$r5_x - 100}] [expr {[lindex $r5_low 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_low 3] - 40}]]
+stack RF_CM {*}$r5_cm 1 3
+
+# raise replica gates to RF_CM
+set riser_x [expr {[lindex $drains 1] + 48}]
+gate_riser RF_CM $m1 $riser_x [lindex $r5_cm 1]
+wire RF_CM metal3 [lindex $r5_cm 0] [lindex $r5_cm 1] [expr {$riser_x + 40}] [lindex $r5_cm 3]
+
+# wire REPS and HEAD
+lassign [head_boxes $r6] r6_low r6_high
+set reps_x [expr {[lindex $drains 4]}]
+wire REPS metal2 [expr {$reps_x - 32}] [expr {[lindex $r6_high 1] + 40}] [expr {$reps_x + 32}] [lindex $replica_source 1]
+via REPS via1 [expr {$reps_x - 32}] [expr {[lindex $r6_high 1] + 40}] [expr {$reps_x + 32}] [expr {[lindex $r6_high 3] - 40}]
+set m2_stripes [lsort -integer [dict get $m2 stripes]]
+set head_y [list [expr {[lindex $r6_low 1] + 60}] [expr {[lindex $r6_low 3] - 60}]]
+via HEAD via1 [expr {[lindex $r6_low 2] - [u 1.5]}] [lindex $head_y 0] [expr {[lindex $r6_low 2] - 40}] [lindex $head_y 1]
+set head_x2 [expr {[lindex $m2_stripes 1] + 32}]
+wire HEAD metal2 [expr {[lindex $r6_low 2] - [u 1.5]}] [lindex $head_y 0] $head_x2 [lindex $head_y 1]
+via HEAD via1 [expr {[lindex $m2_stripes 1] - 26}] [lindex $head_y 0] [expr {[lindex $m2_stripes 1] + 26}] [lindex $head_y 1]
+
+# wire the sink M2
+set m2_bar [dict get [gate_bars $m2] top]
+wire RF_CM metal1 [lindex $m2_bar 2] [lindex $m2_bar 1] [expr {$spine_x2 - 10}] [lindex $m2_bar 3]
+set bar_y [expr {([lindex $m2_bar 1] + [lindex $m2_bar 3]) / 2}]
+set spine_xc [expr {($spine_x1 + $spine_x2) / 2}]
+via RF_CM via1 [expr {$spine_xc - 32}] [expr {$bar_y - 26}] [expr {$spine_xc + 32}] [expr {$bar_y + 26}]
+via RF_CM via2 [expr {$spine_xc - 32}] [expr {$bar_y - 28}] [expr {$spine_xc + 32}] [expr {$bar_y + 28}]
+wire RF_CM metal3 $spine_x1 [expr {$bar_y - 40}] $spine_x2 [lindex $bus 1]
+set yc [expr {([dict get $m2 sy1] + [dict get $m2 sy2]) / 2}]
+wire VSS metal1 [expr {[dict get $m2 x1] - 23}] [expr {$yc - [u 0.3]}] [expr {[lindex $m2_stripes 0] + 23}] [expr {$yc + [u 0.3]}]
+
+# bring RF_CM from R1
+set r1_cm [lindex [head_boxes $r1] 0]
+set exit_y [list [expr {[lindex $r1_cm 1] + 80}] [expr {[lindex $r1_cm 3] - 80}]]
+wire RF_CM metal2 $spine_x1 [lindex $exit_y 0] [expr {$rf_cm_x + 40}] [lindex $exit_y 1]
+via RF_CM via2 [expr {$spine_x1 + 20}] [lindex $exit_y 0] [expr {$spine_x2 - 20}] [lindex $exit_y 1]
+
+# wire the pull-down M5
+set m5_stripes [lsort -integer [dict get $m5 stripes]]
+set m5_bar [dict get [gate_bars $m5] top]
+wire ENB metal1 [lindex $lane(ENB) 0] [lindex $m5_bar 1] [lindex $m5_bar 2] [lindex $m5_bar 3]
+lane ENB [lindex $m5_bar 3]
+lane_tap ENB [lindex $m5_bar 1] [lindex $m5_bar 3]
+set x [lindex $m5_stripes 1]
+via RF_CM via1 [expr {$x - 26}] [dict get $m5 sy1] [expr {$x + 26}] [dict get $m5 sy2]
+wire RF_CM metal2 [expr {$x - 32}] [dict get $m5 sy1] [expr {$x + 32}] [lindex $r5_cm 3]
+
+# tie rings to VSS
+set x [lindex $m5_stripes 0]
+wire VSS metal1 [expr {$x - 23}] [expr {[dict get $m5 y1] - 23}] [expr {$x + 23}] [dict get $m5 sy2]
+wire VSS metal1 [expr {[dict get $m5 x1] + [u 0.2]}] $rail_y2 [expr {[dict get $m5 x1] + [u 0.7]}] [expr {[dict get $m5 y1] + 10}]
+wire VSS metal1 [expr {[dict get $r6 x1] + [u 0.5]}] $rail_y2 [expr {[dict get $r6 x1] + [u 1.0]}] [expr {[dict get $r6 y1] + 10}]
+wire VSS metal1 [expr {[dict get $m2 x1] - 23}] $rail_y2 [expr {[dict get $m2 x1] + 23}] [expr {[dict get $m2 y1] + 10}]
+set dummy [lindex $replica 0]
+wire VSS metal1 [expr {[dict get $dummy x1] + [u 0.1]}] [expr {[dict get $r6 y2] - 10}] [expr {[dict get $dummy x1] + [u 0.5]}] [dict get $dummy sy1]
+wire VSS metal1 [expr {[dict get $r5 x2] + 23}] [u 18.5] [expr {[dict get $dummy x1] - 23}] [u 19.0]
+wire VSS metal1 [expr {[dict get $r3 x1] - 23}] [expr {-[dict get $r3 y1] - 20}] [expr {[dict get $r3 x1] + 23}] [expr {[dict get $r3 y1] + 20}]
+
+# bring the C5 plate to the bus
+set plate [dict get $c5 plate]
+set c5_link [list [expr {[lindex $bus 0] - [u 0.25]}] [expr {[lindex $plate 3] - 20}]]
+wire RF_CM metal4 [expr {[lindex $plate 2] - 20}] [lindex $c5_link 0] $x_replica [lindex $c5_link 1]
+via RF_CM via3 [expr {[dict get $r5 x1] + [u 0.3]}] [expr {[lindex $bus 0] + 20}] [expr {$x_replica - [u 0.2]}] [expr {[lindex $c5_link 1] - 20}]
+
+puts "fenmix_cm: replica group wired"
+
+# lay the LO_CM line and bring the C6 plate
+set lo_line [list [u -2.25] [u -0.75]]
+set landing [list [expr {$x_devices + [u 2.8]}] [expr {$x_devices + [u 4.3]}]]
+wire LO_CM metal2 [expr {$x_devices + [u 1.0]}] [lindex $lo_line 0] [expr {$lo_cm_x + 40}] [lindex $lo_line 1]
+set plate [dict get [lindex [dict get $units C6] 0] plate]
+set c6_link [list [expr {[lindex $lo_line 0] + 20}] [expr {[lindex $lo_line 1] - 80}]]
+wire LO_CM metal4 [expr {[lindex $plate 2] - 20}] [lindex $c6_link 0] [lindex $landing 1] [lindex $c6_link 1]
+foreach cut {via3 via2} {
+    via LO_CM $cut [expr {[lindex $landing 0] + 20}] [lindex $c6_link 0] [expr {[lindex $landing 1] - 20}] [lindex $c6_link 1]
+}
+
+# place the LO switches below the centre line
+set pull [concat $pull_size topc 0 botc 1 viagt 100]
+set pull_height [lindex [width_of $pfet {*}$pull] 1]
+set m4 [device m4 $pfet [expr {$x_devices + [u 0.5]}] [expr {[lindex $lo_line 0] - [u 0.8] - $pull_height}] {*}$pull]
+set feed [list w [size feed_size w] l [size feed_size l] nf [size feed_size nf] viagt 100]
+set feed_height [lindex [width_of $pfet {*}$feed] 1]
+# keep the two n-wells 1.27 um apart (nwell.2a)
+set m3 [device m3 $pfet [expr {$x_devices + [u 0.3]}] [expr {[dict get $m4 y1] - [u 1.9] - $feed_height}] {*}$feed]
+
+# wire the pull-up M4
+set m4_stripes [lsort -integer [dict get $m4 stripes]]
+set x [lindex $m4_stripes 1]
+via LO_CM via1 [expr {$x - 26}] [dict get $m4 sy1] [expr {$x + 26}] [dict get $m4 sy2]
+wire LO_CM metal2 [expr {$x - 32}] [dict get $m4 sy1] [expr {$x + 32}] [lindex $lo_line 0]
+set x [lindex $m4_stripes 0]
+wire VDD metal1 [expr {$x - 23}] [dict get $m4 sy1] [expr {$x + 23}] [expr {[dict get $m4 y2] + 10}]
+wire VDD metal1 [lindex $lane(VDD) 0] [expr {[dict get $m4 y2] - 23}] [expr {[dict get $m4 x1] + 30}] [expr {[dict get $m4 y2] + 23}]
+lane VDD [expr {[dict get $m4 y2] + 23}]
+lane_tap VDD [expr {[dict get $m4 y2] - 23}] [expr {[dict get $m4 y2] + 23}]
+set m4_bar [dict get [gate_bars $m4] bottom]
+wire EN metal1 [lindex $lane(EN) 0] [lindex $m4_bar 1] [lindex $m4_bar 2] [lindex $m4_bar 3]
+lane EN [lindex $m4_bar 3]
+lane_tap EN [lindex $m4_bar 1] [lindex $m4_bar 3]
+
+# wire the feed M3
+set feed_source [band $m3 0.02 0.45]
+set feed_drain [band $m3 0.55 0.98]
+strap ICM [list $m3] 0 {*}$feed_source
+strap LO_CM [list $m3] 1 {*}$feed_drain
+set m3_stripes [lsort -integer [dict get $m3 stripes]]
+foreach i {5 7} {
+    set x [lindex $m3_stripes $i]
+    wire LO_CM metal2 [expr {$x - 32}] [lindex $feed_drain 0] [expr {$x + 32}] [lindex $lo_line 0]
+}
+set x [lindex $m3_stripes 0]
+wire ICM metal1 [lindex $lane(ICM) 0] [lindex $feed_source 0] [expr {$x + 23}] [lindex $feed_source 1]
+lane_tap ICM {*}$feed_source
+dict for {side bar} [gate_bars $m3] {
+    wire ENB metal1 [lindex $lane(ENB) 0] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+    lane_tap ENB [lindex $bar 1] [lindex $bar 3]
+}
+set ring_y [list [expr {[dict get $m3 y2] - 23}] [expr {[dict get $m3 y2] + 23}]]
+wire VDD metal1 [lindex $lane(VDD) 0] [lindex $ring_y 0] [expr {[dict get $m3 x1] + 30}] [lindex $ring_y 1]
+lane_tap VDD {*}$ring_y
+
+puts "fenmix_cm: LO switches wired"
+
+# label ports in schematic order
+set rf_y [list [expr {$y_outer + $unit_height / 2 - [u 1.5]}] [expr {$y_outer + $unit_height / 2 + [u 1.5]}]]
+set edge [expr {$bottom + [u 0.5]}]
+pin VDD metal2 [lindex $lane(VDD) 0] $bottom [lindex $lane(VDD) 1] $edge 1
+pin VSS metal2 [lindex $lane(VSS) 0] $bottom [lindex $lane(VSS) 1] $edge 2
+pin RFP metal3 $left [lindex $rf_y 0] [expr {$left + [u 1]}] [lindex $rf_y 1] 3
+pin RFN metal3 $left [expr {-[lindex $rf_y 1]}] [expr {$left + [u 1]}] [expr {-[lindex $rf_y 0]}] 4
+pin LOP metal3 $left [lindex $lo_strap 0] [expr {$left + [u 1]}] [lindex $lo_strap 1] 5
+pin LON metal3 $left [expr {-[lindex $lo_strap 1]}] [expr {$left + [u 1]}] [expr {-[lindex $lo_strap 0]}] 6
+pin RFP_G metal4 {*}$gate_pin_C1 7
+pin RFN_G metal4 {*}$gate_pin_C2 8
+pin LOP_G metal5 [expr {$right - [u 1]}] [lindex $strap_C3 0] $right [lindex $strap_C3 1] 9
+pin LON_G metal5 [expr {$right - [u 1]}] [lindex $strap_C4 0] $right [lindex $strap_C4 1] 10
+pin ICM metal2 [lindex $lane(ICM) 0] $bottom [lindex $lane(ICM) 1] $edge 11
+pin EN metal2 [lindex $lane(EN) 0] $bottom [lindex $lane(EN) 1] $edge 12
+pin ENB metal2 [lindex $lane(ENB) 0] $bottom [lindex $lane(ENB) 1] $edge 13
+
+# write the layout and its GDS
+select top cell
+writeall force
+gds write fenmix_cm.gds
+puts "fenmix_cm: [expr {($right - $left) / 200.0}] x [expr {($top - $bottom) / 200.0}] um, written to $out"
+quit -noprompt
