@@ -201,7 +201,7 @@ lassign [width_of $gate_res {*}$gate] res_width res_height
 set ring_out 17
 # keep the ring's p+ implant inside the cell edge
 set x_r1 [expr {$right - $res_width - [u 0.25]}]
-# the two rings stay apart, because their contacts would not line up (licon.2)
+# keep the R1 and R3 rings apart, because their contacts would not line up (licon.2)
 set x_r3 [expr {$x_r1 - $res_width - [u 0.5]}]
 set y_r1 [expr {$y_inner + $unit_height - $res_height}]
 set r1 [device r1 $gate_res $x_r1 $y_r1 {*}$gate_res_size]
