@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png
-.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread datasheet degeneration-resistance
+.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice layout
 
@@ -99,6 +99,10 @@ twotone-tolerance: all venv
 # gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree
 degeneration-resistance: all venv
 	$(PYTHON) scripts/degeneration_resistance.py --jobs $(SWEEP_JOBS)
+
+# gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, beside the model's line
+if-response: all venv
+	$(SWEEP) if_response
 
 # the model's IIP3 beside the iip3 row of the last signoff run
 model-iip3: venv

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 
 * record length, one period of the 40 MHz grid unless the IF response asks for more
 .param t_record=25n
-.csparam stop_run={40n + t_record}
+.csparam record_run={t_record}
 .csparam rf_run={f_rf2}
 .csparam lo_run={f_lo}
 
@@ -25,6 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * settle 40 ns, then record at a 2 ps step
+let stop_run = 40e-9 + record_run
 tran 2p $&stop_run 40n 2p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)

@@ -297,15 +297,19 @@ def plot_spectrum(out, models, transistors):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     shown = frequencies < 500e6
     measured_dbv = 20 * np.log10(np.maximum(amplitudes[shown], 1e-12))
-    axes.plot(frequencies[shown] / 1e6, measured_dbv, color="0.5", lw=0.8, label=f"extracted, {MIXER}")
+
+    # draw each FFT bin as a stem from the bottom of the axes, because the bins are discrete tones
+    bottom = float(np.min(measured_dbv)) - 10
+    stems = axes.stem(frequencies[shown] / 1e6, measured_dbv, linefmt="0.55", markerfmt=" ", basefmt=" ",
+                      bottom=bottom, label=f"extracted, {MIXER}")
+    stems.stemlines.set_linewidth(0.8)
 
     # drop the model's products below the transistors' numerical floor, which no record resolves
-    bottom = float(np.min(measured_dbv)) - 10
     model_frequencies = np.array(model["spectrum"]["frequency_hz"])
     model_amplitudes = np.array(model["spectrum"]["amplitude_v"])
     kept = (model_frequencies < 500e6) & (model_amplitudes > 10 ** (bottom / 20))
     axes.plot(model_frequencies[kept] / 1e6, 20 * np.log10(model_amplitudes[kept]), "o", color="tab:blue",
-              ms=4, label="model")
+              ms=4, mfc="none", label="model")
     axes.set_ylim(bottom=bottom)
     axes.set_xlabel("IF frequency (MHz)")
     axes.set_ylabel("Differential IF (dBV peak)")

@@ -13,6 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import records  # noqa: E402
+
 from fenmix import tones  # noqa: E402
 
 CONFIG = "signoff/fenmix.toml"
@@ -29,6 +33,9 @@ PINS_DBM = (-30, -25, -20, -15)
 COIL_FF = (0, 100, 200)
 CORNER_VDD = {"tt": 1.8, "slow": 1.62, "fast": 1.98}
 IM3_MOVE_LIMIT_DB = 0.5
+IF_RF_HZ = 1.9e9
+IF_POINTS_HZ = (20e6, 100e6, 300e6)
+IF_RECORD_S = 50e-9
 
 TWOTONE_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "im3_step_db", "floor_margin_db")
 POINT_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "floor_margin_db")
@@ -257,6 +264,43 @@ def tolerance():
     return [nominal, halved], rows
 
 
+def if_response():
+    """Gain against IF at tt and fast, the RF at 1.900 GHz and the LO moved, beside the model's line."""
+    lo_hz = [IF_RF_HZ - frequency for frequency in IF_POINTS_HZ]
+    transistors = Invocation("if_points", ("gain",), ("tt", "fast"),
+                             {"f_rf2": [IF_RF_HZ], "f_lo": lo_hz, "t_record": [IF_RECORD_S]})
+    model = Invocation("if_model", ("model",), ("tt", "fast"))
+
+    def rows(out, outcomes):
+        for corner in transistors.corners:
+            outcome = find(outcomes, "model", corner)
+            state = status(outcome, point_folder(out, model, outcome), ("model_small_signal_gain_db",))
+            line = {}
+            if state == "ok":
+                response = records.read_json(point_folder(out, model, outcome) / "model.json")["if_response"]
+                line = dict(zip(response["frequency_hz"], response["gain_db"]))
+                yield {"corner": corner, "source": "model", "if_1db_mhz": megahertz(response["if_1db_hz"]),
+                       "if_3db_mhz": megahertz(response["if_3db_hz"]), "status": state}
+                for frequency, gain in line.items():
+                    yield {"corner": corner, "source": "model", "if_mhz": f"{frequency / 1e6:.0f}",
+                           "gain_db": f"{gain:.3f}", "status": state}
+            else:
+                yield {"corner": corner, "source": "model", "status": state}
+            for frequency, lo in zip(IF_POINTS_HZ, lo_hz):
+                outcome = find(outcomes, "gain", corner, f_rf2=IF_RF_HZ, f_lo=float(word(lo)), t_record=IF_RECORD_S)
+                state = status(outcome, point_folder(out, transistors, outcome), ("gain_db", "if_mhz"))
+                predicted = line.get(frequency)
+                yield {"corner": corner, "source": "transistors", "if_mhz": f"{frequency / 1e6:.0f}",
+                       **figures(outcome, ("gain_db",), state),
+                       "model_gain_db": "" if predicted is None else f"{predicted:.3f}", "status": state}
+
+    return [transistors, model], rows
+
+
+def megahertz(value):
+    return "beyond 600" if value is None else f"{value / 1e6:.0f}"
+
+
 def settings(log):
     """Return the reltol and maximum step that the two-tone deck says it ran with."""
     found = re.findall(r"twotone: reltol (\S+), maximum step (\S+) s", log.read_text(errors="replace"))
@@ -271,6 +315,7 @@ SWEEPS_BY_NAME = {
     "input_power": ("sweep-power", input_power),
     "coil_capacitance": ("coil-capacitance", coil_capacitance),
     "tolerance": ("twotone-tolerance", tolerance),
+    "if_response": ("if-response", if_response),
 }
 
 
