@@ -177,3 +177,48 @@ The model section of the plan was read once more against the specification and t
      - medium
      - The tail was widened to 44 fingers of 7.5 um (330 / 0.5 um) with its bias diode scaled to keep the ratio, so every device keeps at least 30 mV at slow and at fast, at -40 and 85 C.
      - headroom runs at both ends of the temperature range at slow and fast (design notes, section Tail over temperature); ``make sweep-temperature``
+
+Fourth round: beyond the specification
+--------------------------------------
+
+The revision that takes Fenmix beyond the specification (a quieter load, the remaining leaves drawn, the top level drawn and the two options) was read once more against the specification, the figures of the built design and the kit's files, by hand. The top level and the options come in later steps, so R30 and the top-level part of R28 stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R26
+     - With gamma of 1 a degenerated injector's noise falls only by 1 + gm R, about 3.2 at fast and 2.4 with gamma of 2/3, and at slow the drop across the resistor, the injector's Vdsat and 75 mV of upward swing over a beat ask for more than the 0.46 V that the load leaves.
+     - medium
+     - The injectors and their diode are pfet_01v8_lvt with res_high_po source resistors of ten and three 1.41 x 26 um units (about 0.2 V at tt), so PB_LOAD leaves the feed room. The injectors were drawn at 600 / 0.7 um, gm/Id of 15 at slow. The aim is the 14 dB stretch row at every corner with the injectors under 15% of the output noise.
+     - noise_figure stretch row at every corner (model testbench); saturation row; ``make sweep-temperature`` at -40, 27 and 85 C; conversion_gain at fast. The attempts are in the design notes, section A quieter load.
+   * - R27
+     - The buffer schematic holds two ps2dn diodes from VSS to VDD, which Magic extracts only under the photo layer, so the drawn buffer cannot match.
+     - medium
+     - The Makefile writes build/lvs/fenmix_buffer.spice, the buffer's netlist without the two diodes, and signoff/fenmix_buffer.toml and signoff/fenmix.toml compare the layout with it. The deep n-well's capacitance comes back as wiring.
+     - lvs of signoff/fenmix_buffer.toml
+   * - R28
+     - With the buffer drawn, the model's buffer deck would step @m.xbuffer.xm1 by its schematic name in a flat extraction of 94 fingers, and ngspice would stop. With the macro drawn, the model's reading of the top level and the testbenches' inclusion of spice/fenmix.spice would break.
+     - high
+     - The buffer deck finds every finger of the P follower by model and nets in the simulated netlist (fenmix.blocks.follower_probes) and steps them all, and the IIP2 testbench shares its threshold step lines. The drawn bias, cm and buffer blocks enter the block decks as their extractions, wiring included. The top-level part is for the step that draws the macro.
+     - model_gain at every corner with every leaf drawn; tests/test_blocks.py (schematic and extracted followers, a buffer without one)
+   * - R29
+     - With every leaf extracted, each testbench of signoff/fenmix.toml simulates about 1.55 times as many devices, which puts CI past 120 minutes on a 2-core machine.
+     - low
+     - The drawn core's row and every leaf's row use the one-tone gain testbench (benches/gain.sp) instead of the two-tone. .ci/run prints the CPU time of its sign-off runs and fails above 180 core-minutes.
+     - the CPU time that .ci/run prints; CI on a clean clone (design notes, section CPU time)
+   * - R30
+     - Moving the buffer-enable patch into the top-level layout makes it a second layout fault, and probes inside the core void the supply testbench under the drawn macro.
+     - medium
+     - Open: the top level is not drawn yet. The fault still patches the buffer's instance in spice/fenmix.spice, and the supply testbench probes only nets labelled in the drawn core.
+     - the buffer_header_enable fault of signoff/fenmix.toml
+   * - R31
+     - The extracted OUTP carried about 0.75 pF, of which the filter cap was 0.21 pF and the injector drains 0.34 pF, so opening the filter cap alone leaves the wide-IF pole near 430 MHz.
+     - medium
+     - The LVT injectors are 600 / 0.7 um instead of 900 / 1 um, which the design notes compare with the extracted OUTP capacitance. The wide-IF option is sized later from the extracted node.
+     - the extracted OUTP and OUTN capacitance in the design notes, section A quieter load

@@ -25,12 +25,21 @@ from fenmix import tones  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 MIXER = "signoff run signoff/fenmix.toml"
 CORE = "signoff run signoff/fenmix_core.toml"
+LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer")
+CONFIGS = ("fenmix", *LEAVES)
+LEAF_ROLES = {
+    "fenmix_bias": "bias mirror, enable inverter and power-down switches",
+    "fenmix_cm": "RF and LO coupling caps, gate resistors and the replica stack",
+    "fenmix_core": "transconductor, quad and loads with their injectors",
+    "fenmix_buffer": "IF source followers, sinks, headers and pull-downs",
+}
 DRAWS = 1000
 IIP2_ROW_DBM = 40.0
 MODEL_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db",
                  "iip2_yield_pct", "iip2_p10_dbm", "iip2_p50_dbm", "iip2_step_dbm", "offset_3sigma_mv",
                  "lo_feedthrough_mv")
 DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "V": 3, "%": 1}
+SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 90
 
@@ -76,8 +85,8 @@ class Inputs:
     def mixer(self, *parts):
         return self.signoff.joinpath("fenmix", *parts)
 
-    def core(self, *parts):
-        return self.signoff.joinpath("fenmix_core", *parts)
+    def run(self, config, *parts):
+        return self.signoff.joinpath(config, *parts)
 
 
 def progress(message):
@@ -88,9 +97,9 @@ def progress(message):
 
 
 def read_rows(config_dir):
-    """Return every row of the two configurations, in their own order."""
+    """Return every row of the configurations, in their own order."""
     rows = []
-    for name in ("fenmix", "fenmix_core"):
+    for name in CONFIGS:
         path = Path(config_dir) / f"{name}.toml"
         if not path.is_file():
             raise RecordError(f"{path}: missing")
@@ -146,9 +155,13 @@ def formatted(value, unit):
     return f"{sign}{value:.{decimals}f} {unit}".strip()
 
 
+def run_of(config):
+    return f"signoff run signoff/{config}.toml"
+
+
 def source_of(row):
-    if row.config == "fenmix_core":
-        return f"extracted, {CORE}"
+    if row.config != "fenmix":
+        return f"extracted, {run_of(row.config)}"
     if row.bench == "model":
         kind = "estimate from block .noise densities, model" if row.name == "noise_figure" else "model"
         return f"{kind}, {MIXER}"
@@ -159,7 +172,7 @@ def results_table(inputs, rows):
     """Return the markdown table of every row over the corners, and the verdicts."""
     tables = {}
     verdicts = {}
-    for name in ("fenmix", "fenmix_core"):
+    for name in CONFIGS:
         folder = inputs.signoff / name
         values_path = folder / "spec" / "values.csv"
         report, status = read_status(folder / "report.json")
@@ -174,16 +187,20 @@ def results_table(inputs, rows):
         found = corner_values(row, values, values_path)
         cells = [formatted(found[corner], row.unit) if corner in row.corners else "not judged" for corner in CORNERS]
         about = (row.about[0].upper() + row.about[1:]).replace("|", "\\|")
-        lines.append(f"| {about} ({row.name}) | {row.limit} | " + " | ".join(cells) + f" | {status[row.name]} | {source_of(row)} |")
+        name = row.name if row.config == "fenmix" else f"{row.config}.{row.name}"
+        lines.append(f"| {about} ({name}) | {row.limit} | " + " | ".join(cells) + f" | {status[row.name]} | {source_of(row)} |")
     return "\n".join(lines), verdicts, tables
 
 
-def core_figures(inputs):
-    path = inputs.core("report.json")
-    report = records.read_json(path)
-    area = records.figure(report, path, "figures", "fenmix_core.area_um2")
-    wiring = records.figure(report, path, "figures", "fenmix_core.wiring_fF")
-    return area, wiring
+def layout_figures(inputs):
+    """Return {leaf: (area in um2, wiring capacitance in fF)} from each leaf's own sign-off report."""
+    found = {}
+    for leaf in LEAVES:
+        path = inputs.run(leaf, "report.json")
+        report = records.read_json(path)
+        found[leaf] = (records.figure(report, path, "figures", f"{leaf}.area_um2"),
+                       records.figure(report, path, "figures", f"{leaf}.wiring_fF"))
+    return found
 
 
 def read_models(inputs):
@@ -386,17 +403,43 @@ def plot_if_common_mode(out, common_mode):
     save(figure, out / "datasheet_if_common_mode.png")
 
 
-def plot_iip2(out, models):
+def plot_iip2(out, models, spread):
     path, model = models["tt"]
     draws = np.array(model["draws"]["iip2_dbm"])
+    spread_path, spread_target, spread_rows = spread
+    samples = [records.sweep_figure(row, spread_path, "iip2_dbm") for row in spread_rows
+               if row["sample"] not in SPREAD_SUMMARY]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.hist(draws, bins=40, color="tab:blue")
+    axes.hist(draws, bins=40, color="tab:blue", label="model draws")
+    axes.plot(samples, np.zeros(len(samples)), "v", color="tab:red", ms=7, clip_on=False,
+              label=f"extracted, {len(samples)} mismatch samples")
     axes.axvline(IIP2_ROW_DBM, color="k", ls="--", lw=0.8, label="iip2_yield limit, +40 dBm")
     axes.set_xlabel("IIP2 (dBm)")
     axes.set_ylabel("Draws")
     axes.set_title(f"IIP2 of {DRAWS} model mismatch draws at tt")
     axes.legend(fontsize=7)
     save(figure, out / "datasheet_iip2.png")
+
+
+def plot_if_response(out, response):
+    path, target, rows = response
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    colours = {"tt": "tab:blue", "fast": "tab:red"}
+    for corner, colour in colours.items():
+        line = [row for row in good(rows) if row["corner"] == corner and row["source"] == "model" and row["if_mhz"]]
+        points = [row for row in good(rows) if row["corner"] == corner and row["source"] == "transistors"]
+        if not line:
+            raise RecordError(f"{path}: no model line at {corner}")
+        axes.plot(values(line, path, "if_mhz"), values(line, path, "gain_db"), color=colour,
+                  label=f"{corner}, model")
+        axes.plot(values(points, path, "if_mhz"), values(points, path, "gain_db"), "o", color=colour,
+                  label=f"{corner}, extracted")
+    axes.set_xlabel("IF frequency (MHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Gain against IF, RF at 1.900 GHz, LO moved")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_if_response.png")
 
 
 def plot_noise(out, models):
@@ -418,7 +461,7 @@ def plot_noise(out, models):
 def document(inputs, rows):
     """Return the datasheet text, and the curves to plot, after every input has been read."""
     table, verdicts, tables = results_table(inputs, rows)
-    area, wiring = core_figures(inputs)
+    drawn = layout_figures(inputs)
     models = read_models(inputs)
     common_mode = if_common_mode(inputs)
     transistors = transistor_spectrum(inputs)
@@ -431,19 +474,24 @@ def document(inputs, rows):
     iip2 = sweep(inputs, "iip2_check", ("transistor_iip2_dbm", "pin_dbm", "model_iip2_step_dbm"))
     tolerance = sweep(inputs, "tolerance", ("run", "reltol", "max_step_s", "im3_low_dbv", "im3_high_dbv",
                                             "im3_move_db", "iip3_dbm", "status"))
+    response = sweep(inputs, "if_response", ("corner", "source", "if_mhz", "gain_db", "model_gain_db",
+                                             "if_1db_mhz", "if_3db_mhz", "status"))
+    spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "iip2_rank_pct", "lo_feedthrough_mv",
+                                           "feedthrough_rank_pct", "status", "medians"))
 
     text = [
         "# Fenmix mixer datasheet",
         "",
         "This datasheet is generated by `make datasheet` (scripts/datasheet.py). It is written from the last "
-        f"`{MIXER}` and `{CORE}` (build/signoff/fenmix and build/signoff/fenmix_core: spec/values.csv, report.json "
-        "and the run folders under spec/) and from the recorded sweeps in doc/sweeps. Edit the generator, not this file.",
+        f"`signoff run` of every configuration in signoff/ (build/signoff/NAME: spec/values.csv, report.json and the "
+        "run folders under spec/) and from the recorded sweeps in doc/sweeps. Edit the generator, not this file.",
         "",
-        f"The sign-off verdicts of those runs were {verdicts['fenmix']} (signoff/fenmix.toml) and "
-        f"{verdicts['fenmix_core']} (signoff/fenmix_core.toml). Every figure says whether it comes from the model, "
-        "the schematic or the extracted layout, and which run made it. \"Extracted\" means the drawn Gilbert core "
-        "(fenmix_gm, fenmix_quad and fenmix_load) extracted from its layout, with fenmix_bias, fenmix_cm and "
-        "fenmix_buffer as schematics and the route estimates outside the core.",
+        "The sign-off verdicts of those runs were "
+        + ", ".join(f"{verdicts[name]} ({name}.toml)" for name in CONFIGS)
+        + ". Every figure says whether it comes from the model, the schematic or the extracted layout, and which run "
+        "made it. \"Extracted\" means that every leaf (fenmix_bias, fenmix_cm, fenmix_core with fenmix_gm, "
+        "fenmix_quad and fenmix_load, and fenmix_buffer) is extracted from its own layout, with the route estimates "
+        "between the blocks and to the coils, because the top level is not drawn yet.",
         "",
         "## Design",
         "",
@@ -550,10 +598,20 @@ def document(inputs, rows):
     text += [
         "## Layout",
         "",
+        "Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit's device generators, and "
+        "passes DRC and LVS in its own configuration of kind analog. The top level is not drawn yet, so the "
+        "macro's outline is not given here.",
+        "",
+        "| Leaf | Contents | Area (um2) | Wiring capacitance (fF) | Source |",
+        "| --- | --- | --- | --- | --- |",
+        *[f"| {leaf} | {LEAF_ROLES[leaf]} | {area:,.0f} | {wiring:.0f} | extracted, {run_of(leaf)} |"
+          for leaf, (area, wiring) in drawn.items()],
+        f"| all leaves | | {sum(area for area, _ in drawn.values()):,.0f} | | |",
+        "",
+        *[f"![{leaf} layout]({leaf}_layout.png)" for leaf in LEAVES],
+        "",
         "| Figure | Value | Source |",
         "| --- | --- | --- |",
-        f"| Core area (fenmix_core.area_um2) | {area:,.0f} um2 | extracted, {CORE} |",
-        f"| Core wiring capacitance (fenmix_core.wiring_fF) | {wiring:.0f} fF | extracted, {CORE} |",
         f"| Gain at fast with 2.8 ohm more in each degeneration path | {gain_move:+.2f} dB | "
         f"extracted, {degeneration_target} |",
         f"| IIP3 at slow with 2.8 ohm more in each degeneration path | {iip3_move:+.2f} dB | "
@@ -561,7 +619,8 @@ def document(inputs, rows):
         "",
         "The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm "
         "with contacts, against 40 ohm of Rs) is not in any extracted figure above. The last two lines give its "
-        "effect.",
+        "effect. The wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring "
+        "beside the MIM device, about 45 fF a unit.",
         "",
     ]
 
@@ -596,6 +655,22 @@ def document(inputs, rows):
         f"The line is the differential IF of the extracted mixer at tt ({MIXER}, the two-tone testbench's base "
         f"record, IIP3 {transistors[2].iip3_dbm:+.2f} dBm). The points are the model's output tones at "
         f"{models['tt'][1]['spectrum']['pin_dbm']:.0f} dBm a tone.",
+        "",
+        "### IF response",
+        "",
+        "![Gain against IF frequency](datasheet_if_response.png)",
+        "",
+        f"The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the IF. The lines are the "
+        f"model's small-signal gain at tt and fast ({response[1]}), in which the load and the buffer carry the IF "
+        f"response. The points are the extracted mixer, one tone a point with a 50 ns record ({response[1]}).",
+        "",
+        "| Corner | IF (MHz) | Gain, extracted (dB) | Gain, model (dB) |",
+        "| --- | --- | --- | --- |",
+        *[f"| {row['corner']} | {row['if_mhz']} | {row['gain_db']} | {row['model_gain_db']} |"
+          for row in good(response[2]) if row["source"] == "transistors"],
+        "",
+        *if_corner_lines(response),
+        *notes(failures(response[2], lambda row: f"{row['source']} at {row['corner']}, {row['if_mhz'] or 'line'} MHz")),
         "",
         "### LO drive",
         "",
@@ -644,7 +719,11 @@ def document(inputs, rows):
         "",
         "![IIP2 histogram of the model draws](datasheet_iip2.png)",
         "",
-        f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}).",
+        f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}). The marks on its "
+        f"axis are the whole mixer with every leaf extracted, at tt, one fixed-seed mismatch sample each, two tones "
+        f"of -15 dBm ({spread[1]}).",
+        "",
+        *spread_lines(spread),
         "",
         "### Noise contributions",
         "",
@@ -667,13 +746,51 @@ def document(inputs, rows):
         "temperature": lambda out: plot_temperature(out, temperature),
         "coil": lambda out: plot_coil(out, coil),
         "if_common_mode": lambda out: plot_if_common_mode(out, common_mode),
-        "iip2": lambda out: plot_iip2(out, models),
+        "iip2": lambda out: plot_iip2(out, models, spread),
+        "if_response": lambda out: plot_if_response(out, response),
         "noise": lambda out: plot_noise(out, models),
     }
     for path, rows_of in ((power_path, power_rows), (lo_path, lo_rows), (coil_path, coil_rows)):
         if not good(rows_of):
             raise RecordError(f"{path}: no point without a failure")
     return "\n".join(text), curves
+
+
+def if_corner_lines(response):
+    """Say where the model's gain falls 1 dB and 3 dB below its 100 MHz value at each corner."""
+    path, target, rows = response
+    lines = []
+    for row in good(rows):
+        if row["source"] == "model" and not row["if_mhz"]:
+            lines.append(f"At {row['corner']} the model's gain is 1 dB below its 100 MHz value at "
+                         f"{row['if_1db_mhz']} MHz and 3 dB below at {row['if_3db_mhz']} MHz.")
+    if not lines:
+        raise RecordError(f"{path}: no model corner frequencies")
+    return [" ".join(lines)]
+
+
+def spread_lines(spread):
+    """Return the table of the mismatch samples beside the model's draws."""
+    path, target, rows = spread
+    samples = [row for row in rows if row["sample"] not in SPREAD_SUMMARY]
+    summary = {row["sample"]: row for row in rows}
+    if not samples:
+        raise RecordError(f"{path}: no sample rows")
+    for name in SPREAD_SUMMARY:
+        if name not in summary:
+            raise RecordError(f"{path}: no row '{name}'")
+    lines = ["| Sample | IIP2 (dBm) | Share of model draws below (%) | LO at the IF (mV) | Share of model draws below (%) |",
+             "| --- | --- | --- | --- | --- |"]
+    lines += [f"| {row['sample']} | {row['iip2_dbm']} | {row['iip2_rank_pct']} | {row['lo_feedthrough_mv']} | "
+              f"{row['feedthrough_rank_pct']} |" for row in samples]
+    gap = summary["samples less model"]
+    samples_median = summary["median of the samples"]
+    model_median = summary["median of the model's draws"]
+    ratio = gap["lo_feedthrough_mv"].removeprefix("x ")
+    lines += ["", f"The samples' median IIP2 is {samples_median['iip2_dbm']} dBm against {model_median['iip2_dbm']} "
+              f"dBm for the model's draws ({gap['iip2_dbm']} dB), and their median LO feedthrough is {ratio} times "
+              f"the model's. Against the 3 dB that the medians may differ by, this is {gap['medians']}."]
+    return lines
 
 
 def span_sentence(path, rows, column, unit):

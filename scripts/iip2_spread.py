@@ -75,6 +75,7 @@ def compare(sample_dir, model_json):
             "feedthrough_rank_pct": f"{rank_pct(found['lo_feedthrough_mv'], feedthrough_draws):.1f}",
             "pin_dbm": f"{found['pin_dbm']:.2f}",
             "im2_floor_margin_db": f"{found['im2_floor_margin_db']:.1f}",
+            "status": "ok",
         })
 
     # medians of the samples against the model's
@@ -82,11 +83,11 @@ def compare(sample_dir, model_json):
     feedthrough_ratio = statistics.median(feedthrough) / float(np.median(feedthrough_draws))
     state = "met" if abs(iip2_gap) <= MEDIAN_LIMIT_DB else f"missed: the medians differ by {iip2_gap:+.2f} dB"
     rows.append({"sample": "median of the samples", "iip2_dbm": f"{statistics.median(iip2):.2f}",
-                 "lo_feedthrough_mv": f"{statistics.median(feedthrough):.4g}"})
+                 "lo_feedthrough_mv": f"{statistics.median(feedthrough):.4g}", "status": "ok"})
     rows.append({"sample": "median of the model's draws", "iip2_dbm": f"{np.median(iip2_draws):.2f}",
-                 "lo_feedthrough_mv": f"{np.median(feedthrough_draws):.4g}"})
+                 "lo_feedthrough_mv": f"{np.median(feedthrough_draws):.4g}", "status": "ok"})
     rows.append({"sample": "samples less model", "iip2_dbm": f"{iip2_gap:+.2f}",
-                 "lo_feedthrough_mv": f"x {feedthrough_ratio:.3g}", "status": state})
+                 "lo_feedthrough_mv": f"x {feedthrough_ratio:.3g}", "status": "ok", "medians": state})
     return rows, state
 
 
