@@ -41,7 +41,7 @@ proc unit_of {group args} {
     concat [list w $w l [size $group l]] $args
 }
 
-# the mirrors of the reference are split in halves of five fingers, one each side
+# split each mirror of the reference into halves of five fingers, one each side
 set mirror_unit  [unit_of mirror_size nf [expr {[size mirror_size nf] / 2}]]
 set reference_unit [unit_of reference_size nf 1]
 set reference_dummy [unit_of reference_size nf $reference_dummies]
@@ -133,7 +133,7 @@ proc pad_bar {net bar direction} {
     wire $net metal1 $x1 $y1 $x2 $y2
 }
 
-# columns: the rows on the left, the degeneration on the right
+# set the columns, the rows on the left and the degeneration on the right
 set left 0
 set column_x1 [u 0.5]
 set column_x2 [expr {$column_x1 + max($pmirror_row, $reference_row)}]
@@ -141,7 +141,7 @@ set center [expr {($column_x1 + $column_x2) / 2}]
 set degen_x [expr {$column_x2 + [u 1.0]}]
 set right [expr {$degen_x + $degen_width + [u 0.5]}]
 
-# bands from the bottom up
+# stack the bands from the bottom up
 set vss_rail [list 0 [u 2.5]]
 set y_reference [u 3.0]
 set y_nfet [expr {$y_reference + $row_height + [u 1.6]}]
@@ -151,7 +151,7 @@ set y_inject [expr {$y_pmirror + $pmirror_height + [u 1.4]}]
 set vdd_rail [list [expr {$y_inject + $inject_height + [u 0.45]}] [expr {$y_inject + $inject_height + [u 2.95]}]]
 set top_edge [lindex $vdd_rail 1]
 
-# metal3 tracks that run up the cell (x in um)
+# choose the metal3 tracks that run up the cell (x in um)
 set x_iref [u 1.0]
 set x_en   [u 2.0]
 set x_enb  [u 3.0]
@@ -209,7 +209,7 @@ paint nwell
 wire VSS metal4 $left [lindex $vss_rail 0] $right [lindex $vss_rail 1]
 wire VDD metal4 $left [lindex $vdd_rail 0] $right [lindex $vdd_rail 1]
 
-# reference row: sources low, PB_LOAD in the middle, PG high, NREF along the top gate bars
+# strap the reference row: sources low, PB_LOAD in the middle, PG high, NREF on the top gate bars
 puts "fenmix_bias: routing the reference row"
 set ref_a [lindex $reference 1]
 set ref_vss [band $ref_a 0.02 0.26]
@@ -249,7 +249,7 @@ foreach dev [list [lindex $reference 0] [lindex $reference end]] {
     via VSS via1 [expr {$x - [u 0.3]}] [lindex $ref_vss 0] [expr {$x + [u 0.3]}] [lindex $ref_vss 1]
 }
 
-# VSS line under the nfet band, dropped through the reference row to the rail
+# run a VSS line under the nfet band and drop it through the reference row to the rail
 set vss_line [list [expr {[dict get $ref_a y2] + [u 0.3]}] [expr {$y_nfet - [u 0.75]}]]
 wire VSS metal2 $column_x1 [lindex $vss_line 0] $column_x2 [lindex $vss_line 1]
 foreach x $vss_drops {
@@ -260,7 +260,7 @@ foreach x $vss_drops {
     rail_tap VSS $x $vss_rail
 }
 
-# pfet mirror: drain stripes take turns so that every device is centred on the row
+# strap the pfet mirror, its drain stripes taking turns so that every device is centred on the row
 puts "fenmix_bias: routing the pfet mirror"
 set mirror [lindex $pmirror 1]
 set pm_pg   [band $mirror 0.02 0.15]
@@ -291,7 +291,7 @@ foreach dev [list [lindex $pmirror 0] [lindex $pmirror end]] {
 }
 set pm_bars [gate_bars $mirror]
 
-# injector diode: PB_S high to meet the degeneration heads, PB_LOAD in the middle
+# strap the injector diode, PB_S high to meet the degeneration heads and PB_LOAD in the middle
 puts "fenmix_bias: routing the injector diode and its degeneration"
 set diode [lindex $inject 1]
 set in_pb  [band $diode 0.40 0.60]
@@ -299,7 +299,7 @@ set in_pbs [band $diode 0.82 0.98]
 set in_vdd [band $diode 0.04 0.14]
 stripe_vias PB_S $diode [stripes_of $diode 0] {*}$in_pbs
 stripe_vias PB_LOAD $diode [stripes_of $diode 1] {*}$in_pb
-set dx2 [expr {[lindex [dict get $diode stripes] end] + 32}]
+set dx2 [expr {[lindex [dict get $diode stripes] end-1] + 32}]
 wire PB_LOAD metal2 [expr {[stripe_x $diode 1] - 32}] [lindex $in_pb 0] $dx2 [lindex $in_pb 1]
 set in_bars [gate_bars $diode]
 foreach dev [list [lindex $inject 0] [lindex $inject end]] {
@@ -310,7 +310,7 @@ foreach dev [list [lindex $inject 0] [lindex $inject end]] {
     lappend vdd_risers $x
 }
 
-# degeneration: dummy units on the ring, bottom heads on VDD, top heads on PB_S
+# tie the dummy units to the ring, the bottom heads to VDD and the top heads to PB_S
 set heads [lsort -integer -index 1 [dict get $degen_cell heads]]
 set count [expr {[llength $heads] / 2}]
 set low [lsort -integer -index 0 [lrange $heads 0 [expr {$count - 1}]]]
@@ -336,14 +336,14 @@ foreach h [lrange $high 1 end-1] {
 }
 wire PB_S metal2 [expr {[stripe_x $diode 0] - 32}] [lindex $in_pbs 0] $pbs_x2 [lindex $in_pbs 1]
 
-# ring to the VSS rail at its lower right corner
+# take the degeneration ring to the VSS rail at its lower right corner
 set ring_x [dict get $degen_cell x2]
 set ring_y [expr {[dict get $degen_cell y1] + [u 0.6]}]
 stack VSS [expr {$ring_x - 32}] $ring_y [expr {$ring_x + 32}] [expr {$ring_y + [u 0.4]}] 1 3
 track VSS $ring_x [u 0.2] [expr {$ring_y + [u 0.4]}]
 rail_tap VSS $ring_x $vss_rail
 
-# VDD from the pfet mirror's sources and the diode's dummies up to the rail
+# raise the pfet mirror's sources and the diode's dummies to the VDD rail
 foreach x [list [u 23.0] [u 34.0] {*}$vdd_risers] {
     band_tap VDD $x $pm_vdd
     track VDD $x [lindex $pm_vdd 0] [lindex $vdd_rail 1]
@@ -351,7 +351,7 @@ foreach x [list [u 23.0] [u 34.0] {*}$vdd_risers] {
 }
 foreach x $vdd_risers { band_tap VDD $x $in_vdd }
 
-# nfet band: tail and buffer diodes with their power-down switches beside them
+# strap the tail and buffer diodes, their power-down switches on their drain bands
 puts "fenmix_bias: routing the nfet band"
 set tail_m [lindex $tail 1]
 set sink_m [lindex $sink 1]
@@ -379,7 +379,7 @@ foreach dev [list $series $down_nref $inverter_low $down_tail $down_buf] edge {x
     ring_drop VSS $dev $edge [lindex $vss_line 1]
 }
 
-# diode gates on the tracks that carry their nets up
+# tie the diode gates to the tracks that carry their nets up
 foreach dev [list $tail_m $sink_m] net {NB_TAIL NB_BUF} x [list $x_tail $x_buf] span [list $tail_drain $sink_drain] {
     dict for {side bar} [gate_bars $dev] { bar_tap $net $bar $x }
     band_tap $net $x $span
@@ -391,7 +391,7 @@ band_tap NB_TAIL $x_tail $pm_tail
 track NB_BUF $x_buf [expr {$sink_low - 33}] [lindex $pm_buf 1]
 band_tap NB_BUF $x_buf $pm_buf
 
-# ENB line above the switches, fed by the inverter's nfet
+# run ENB above the switches from the inverter's nfet
 set enb_line [list [expr {$y_nfet + [u 4.1]}] [expr {$y_nfet + [u 4.45]}]]
 foreach dev [list $down_nref $down_tail $down_buf] {
     set bar [dict get [gate_bars $dev] top]
@@ -407,7 +407,7 @@ wire ENB metal2 [expr {$xd - 32}] [lindex $drain_span 0] [expr {$xd + 32}] [lind
 wire ENB metal2 [expr {$x_enb - [u 0.25]}] [lindex $enb_line 0] [expr {$enb_end + 32}] [lindex $enb_line 1]
 band_tap ENB $x_enb $enb_line
 
-# NREF from the series switch and its power-down switch down to the reference gates
+# drop NREF from the series switch and its power-down switch to the reference gates
 set nref_low [list [expr {[dict get $down_nref sy1] + [u 0.25]}] [expr {[dict get $down_nref sy2] - [u 0.25]}]]
 stripe_vias NREF $down_nref {0} {*}$nref_low
 wire NREF metal2 [expr {$x_nref - [u 0.25]}] [lindex $nref_low 0] [expr {[stripe_x $down_nref 0] + 32}] [lindex $nref_low 1]
@@ -419,14 +419,14 @@ band_tap NREF $x_nref $nref_high
 band_tap NREF $x_nref $nref_line
 track NREF $x_nref [lindex $nref_line 0] [lindex $nref_high 1]
 
-# IREF from the series switch down to the bottom edge
+# drop IREF from the series switch to the bottom edge
 set iref_span [list [expr {[dict get $series sy1] + [u 0.6]}] [expr {[dict get $series sy1] + [u 1.1]}]]
 stripe_vias IREF $series {0} {*}$iref_span
 wire IREF metal2 [expr {$x_iref - [u 0.25]}] [lindex $iref_span 0] [expr {[stripe_x $series 0] + 32}] [lindex $iref_span 1]
 band_tap IREF $x_iref $iref_span
 track IREF $x_iref 0 [lindex $iref_span 1]
 
-# EN to the series switch, the inverter and the pfet switches
+# bring EN to the series switch, the inverter and the pfet switches
 bar_tap EN [dict get [gate_bars $series] top] $x_en
 set bar [dict get [gate_bars $inverter_low] bottom]
 set x [expr {([lindex $bar 0] + [lindex $bar 2]) / 2}]
@@ -445,7 +445,7 @@ wire EN metal2 [expr {$x_en - [u 0.25]}] [lindex $en_high 0] [expr {$en_end + 38
 band_tap EN $x_en $en_high
 track EN $x_en 0 [lindex $en_high 1]
 
-# pfet switches and the inverter's pfet: sources to their rings, rings to the rail
+# tie the pfet sources to their rings and the rings to the VDD rail
 ring_bridge VDD $inverter_high 1 x2
 ring_bridge VDD $up_pg 0 x1
 ring_bridge VDD $up_pb 0 x1
@@ -457,7 +457,7 @@ foreach dev [list $inverter_high $up_pg $up_pb] edge {x2 x1 x1} {
     rail_tap VDD $x $vdd_rail
 }
 
-# ENB from the inverter's pfet, PG to its switch, PB_LOAD switch on the diode's band
+# join the inverter's pfet to ENB and the PG and PB_LOAD switches to their nets
 set enb_high [band $inverter_high 0.45 0.60]
 stripe_vias ENB $inverter_high {0} {*}$enb_high
 wire ENB metal2 [expr {$x_enb - [u 0.25]}] [lindex $enb_high 0] [expr {[stripe_x $inverter_high 0] + 32}] [lindex $enb_high 1]
@@ -470,22 +470,22 @@ set pb_stub [list [expr {[dict get $up_pb sy1] + [u 0.25]}] [expr {[dict get $up
 stripe_vias PB_LOAD $up_pb {1} {*}$pb_stub
 wire PB_LOAD metal2 [expr {[stripe_x $up_pb 1] - 32}] [lindex $pb_stub 0] [expr {[stripe_x $diode 1] + 32}] [lindex $pb_stub 1]
 
-# pad the gate contacts that nothing is tied to
-foreach dev [list $inverter_low $inverter_high $up_pg $up_pb] { pad_bar EN [dict get [gate_bars $dev] top] 1 }
-foreach dev [list $down_nref $down_tail $down_buf] { pad_bar ENB [dict get [gate_bars $dev] bottom] -1 }
-pad_bar EN [dict get [gate_bars $series] bottom] -1
-
-# PG from the reference row's mirror up through the pfet gates to its switch
+# raise PG from the reference row through the pfet gates to its switch
 band_tap PG $x_pg $ref_pg
 dict for {side bar} $pm_bars { bar_tap PG $bar $x_pg }
 band_tap PG $x_pg $pm_pg
 track PG $x_pg [lindex $ref_pg 0] [lindex $pg_span 1]
 
-# PB_LOAD from the reference row's mirror up through the diode's gates to the top edge
+# raise PB_LOAD from the reference row through the diode's gates to the top edge
 band_tap PB_LOAD $x_pb $ref_pb
 dict for {side bar} $in_bars { bar_tap PB_LOAD $bar $x_pb }
 band_tap PB_LOAD $x_pb $in_pb
 track PB_LOAD $x_pb [lindex $ref_pb 0] $top_edge
+
+# pad the gate contacts that nothing is tied to
+foreach dev [list $inverter_low $inverter_high $up_pg $up_pb] { pad_bar EN [dict get [gate_bars $dev] top] 1 }
+foreach dev [list $down_nref $down_tail $down_buf] { pad_bar ENB [dict get [gate_bars $dev] bottom] -1 }
+pad_bar EN [dict get [gate_bars $series] bottom] -1
 
 # label the ports at the edges, in the order of the schematic
 pin VDD metal4 $left [lindex $vdd_rail 0] [expr {$left + [u 1]}] [lindex $vdd_rail 1] 1
