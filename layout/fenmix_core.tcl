@@ -7,7 +7,8 @@ set tail_size   {w 330  l 0.5  nf 44}
 set quad_size   {w 60   l 0.18 nf 12}
 set load_size   {w 5.73 l 11.3}
 set cap_size    {w 10   l 10}
-set inject_size {w 900  l 1    nf 60}
+set inject_size {w 600  l 0.7  nf 60}
+set source_size {w 1.41 l 26   units 10}
 
 # matched parts of each device, dummy fingers, and the core's half width in um
 set pair_parts   2
@@ -34,8 +35,9 @@ lassign [parts_of tail_size 1] tail_w
 
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set res sky130_fd_pr__res_high_po_5p73
+set res_narrow sky130_fd_pr__res_high_po_1p41
 set mim sky130_fd_pr__cap_mim_m3_1
 
 # the drain fingers of the pair and the quad carry metal1 only in the upper part, where
@@ -101,18 +103,30 @@ set cap_n [device cap_outn $mim [expr {[dict get $cap_p x2] + [u 3]}] $cap_y {*}
 
 # injector pair: two rows in one n-well, each side's quarters placed ABBA and BAAB
 set y_inject [expr {max([dict get $loads y2], [dict get $cap_n y2]) + [u 6.0]}]
-lassign [width_of $pfet {*}$inject_unit] unit_width unit_height
-lassign [width_of $pfet {*}$inject_dummy] dummy_width
+lassign [width_of $pfet_lvt {*}$inject_unit] unit_width unit_height
+lassign [width_of $pfet_lvt {*}$inject_dummy] dummy_width
 set row [expr {4 * $unit_width + 2 * $dummy_width}]
 set inject_gap [u 2.4]
-# drain fingers carry metal1 only around their own output strap, against their coupling to VDD
-set inject_units [list P [concat $inject_unit viasrc 30] N [concat $inject_unit viasrc -35] D $inject_dummy]
-set inject_low  [mos_row inject_low $pfet [expr {$left + [u 5]}] $y_inject {D P N N P D} $inject_units]
-set inject_high [mos_row inject_high $pfet [expr {$left + [u 5]}] [expr {$y_inject + $unit_height + $inject_gap}] \
+set inject_x [expr {$left + [u 3]}]
+# drain fingers carry metal1 only around their own output strap and source fingers only
+# over the two source straps, against the coupling of the outputs to their neighbours
+set inject_units [list P [concat $inject_unit viasrc 30 viadrn +35] N [concat $inject_unit viasrc -30 viadrn +35] \
+    D $inject_dummy]
+set inject_low  [mos_row inject_low $pfet_lvt $inject_x $y_inject {D P N N P D} $inject_units]
+set inject_high [mos_row inject_high $pfet_lvt $inject_x [expr {$y_inject + $unit_height + $inject_gap}] \
     {D N P P N D} $inject_units]
-set top_edge [expr {[dict get [lindex $inject_high 0] y2] + [u 3.0]}]
-box values [expr {$left + [u 4.8]}] $y_inject [expr {$left + [u 5.2] + $row}] [expr {$y_inject + 2 * $unit_height + $inject_gap}]
+set inject_top [dict get [lindex $inject_high 0] y2]
+box values [expr {$inject_x - [u 0.2]}] $y_inject [expr {$inject_x + $row + [u 0.2]}] $inject_top
 paint nwell
+
+# source resistors: one array right of the n-well, sides P and N placed ABBA, dummies at the ends
+set source_kinds [concat D [lrepeat [expr {[size source_size units] / 2}] P N N P] D]
+set source [list w [size source_size w] l [size source_size l] nx [llength $source_kinds] viagr 100]
+lassign [width_of $res_narrow {*}$source] source_width source_height
+# keep the bottom ring clear of the load ring, and the top level with the injectors where it can be
+set source_y [expr {max($inject_top - $source_height, max([dict get $loads y2], [dict get $cap_n y2]) + [u 0.7])}]
+set sources [device sources $res_narrow [expr {$inject_x + $row + [u 1.2]}] $source_y {*}$source]
+set top_edge [expr {max($inject_top, [dict get $sources y2]) + [u 3.0]}]
 
 # rails and bottom bus
 vertical VSS [expr {$rail_left + [u 1]}] 2.0 0 [expr {[dict get $loads y2] + [u 1]}]
@@ -403,39 +417,42 @@ foreach dev [list $cap_p $cap_n] net {OUTP OUTN} bus [list $outp_bus $outn_bus] 
 set plate_y [expr {[dict get $cap_n y2] - [u 0.4]}]
 wire VSS metal3 [expr {[dict get $cap_p x1] + [u 1]}] [expr {$plate_y}] [expr {$x_rail_right}] [expr {$plate_y + [u 2]}]
 
-# injectors: VDD sources, drains to the outputs on the left, gates to PB_LOAD
+# injectors: sources to INJP and INJN, drains to the outputs on the left, gates to PB_LOAD
 wire VDD metal4 $left [lindex $vdd_bus 0] [expr {$right - [u 4]}] [lindex $vdd_bus 1]
 set inject_x1 [dict get [lindex $inject_low 0] x1]
+set right_dummy [lindex $inject_low end]
+set injp_x [expr {[dict get $right_dummy x1] + [u 0.9]}]
+set injn_x [expr {[dict get $right_dummy x1] + [u 2.3]}]
 foreach rowset [list $inject_low $inject_high] {
     # narrow drain straps far apart, because the injector rows dominate the output capacitance
     set unit [lindex $rowset 1]
-    set spans [list VDD [band $unit 0.02 0.167] OUTP [band $unit 0.427 0.507] OUTN [band $unit 0.747 0.827]]
+    set spans [list INJP [band $unit 0.02 0.14] INJN [band $unit 0.20 0.32] \
+        OUTP [band $unit 0.46 0.54] OUTN [band $unit 0.80 0.88]]
     lappend inject_spans $spans
-    strap VDD [pick $rowset {P N}] 0 {*}[dict get $spans VDD]
+    strap INJP [pick $rowset P] 0 {*}[dict get $spans INJP]
+    strap INJN [pick $rowset N] 0 {*}[dict get $spans INJN]
     strap OUTP [pick $rowset P] 1 {*}[dict get $spans OUTP]
     strap OUTN [pick $rowset N] 1 {*}[dict get $spans OUTN]
-    foreach net {VDD OUTP OUTN} {
-        wire $net metal2 [expr {[dict get [lindex $rowset 0] x2] - 32}] [lindex [dict get $spans $net] 0] \
-            [expr {[dict get [lindex $rowset end] x1] + 32}] [lindex [dict get $spans $net] 1]
+
+    # run the drain straps to the drops on the left and the source straps over the right dummy
+    set row_x1 [expr {[dict get [lindex $rowset 0] x2] - 32}]
+    set ends [list INJP [expr {$injp_x + [u 0.45]}] INJN [expr {$injn_x + [u 0.45]}] \
+        OUTP [expr {[dict get [lindex $rowset end] x1] + 32}] OUTN [expr {[dict get [lindex $rowset end] x1] + 32}]]
+    dict for {net x2} $ends {
+        wire $net metal2 $row_x1 [lindex [dict get $spans $net] 0] $x2 [lindex [dict get $spans $net] 1]
     }
-    # dummies tie to the VDD strap
+
+    # tie both dummies to their ring, and the left one up to metal4
     foreach dev [list [lindex $rowset 0] [lindex $rowset end]] {
         dummy_tie VDD $dev
-        set x [center $dev]
-        via VDD via1 [expr {$x - [u 0.4]}] [lindex [dict get $spans VDD] 0] [expr {$x + [u 0.4]}] [lindex [dict get $spans VDD] 1]
-        wire VDD metal2 [dict get $dev x1] [lindex [dict get $spans VDD] 0] [dict get $dev x2] [lindex [dict get $spans VDD] 1]
     }
+    set dev [lindex $rowset 0]
+    set yc [expr {([dict get $dev sy1] + [dict get $dev sy2]) / 2}]
+    stack VDD [expr {[dict get $dev x1] + [u 0.4]}] [expr {$yc - [u 0.5]}] [expr {[dict get $dev x1] + [u 1.0]}] \
+        [expr {$yc + [u 0.5]}] 1 4
+    set vdd_top [expr {$yc + [u 0.5]}]
 }
-set vdd_top [expr {[lindex [dict get [lindex $inject_spans 1] VDD] 1]}]
-foreach x {-40 -33 -20 -10 -2 10 20 30} {
-    set x [u $x]
-    foreach spans $inject_spans {
-        set span [dict get $spans VDD]
-        via VDD via2 [expr {$x - [u 0.6]}] [lindex $span 0] [expr {$x + [u 0.6]}] [lindex $span 1]
-    }
-    vertical VDD $x 1.5 [lindex $vdd_bus 0] $vdd_top
-    via VDD via3 [expr {$x - [u 0.6]}] [expr {[lindex $vdd_bus 0] + [u 0.2]}] [expr {$x + [u 0.6]}] [expr {[lindex $vdd_bus 1] - [u 0.2]}]
-}
+wire VDD metal4 [expr {$inject_x1 + [u 0.3]}] [lindex $vdd_bus 0] [expr {$inject_x1 + [u 1.1]}] [expr {$vdd_top + 1}]
 foreach net {OUTP OUTN} xs {{-50 -46} {-48 -44}} bus [list $outp_bus $outn_bus] {
     foreach x $xs {
         set x [u $x]
@@ -449,7 +466,7 @@ foreach net {OUTP OUTN} xs {{-50 -46} {-48 -44}} bus [list $outp_bus $outn_bus] 
         via $net via3 [expr {$x - [u 0.35]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x + [u 0.35]}] [expr {[lindex $bus 1] - [u 0.2]}]
     }
 }
-set pb_x [expr {$inject_x1 + [u 1.8]}]
+set pb_x [expr {$inject_x1 + [u 2.1]}]
 foreach rowset [list $inject_low $inject_high] {
     set units [lrange $rowset 1 end-1]
     set y_line 0
@@ -466,6 +483,54 @@ foreach rowset [list $inject_low $inject_high] {
     via PB_LOAD via2 [expr {$pb_x - [u 0.3]}] $y1 [expr {$pb_x + [u 0.3]}] $y2
 }
 vertical PB_LOAD $pb_x 0.8 [expr {[dict get [lindex $inject_low 0] y2] - [u 1.0]}] $top_edge
+
+# source array: VDD at the bottom heads, INJP and INJN at the top heads, dummies to the ring in li,
+# because the ring carries metal1 only on its right side, away from the source buses
+set heads [lsort -integer -index 1 [dict get $sources heads]]
+set count [llength $source_kinds]
+set low [lsort -integer -index 0 [lrange $heads 0 [expr {$count - 1}]]]
+set high [lsort -integer -index 0 [lrange $heads $count end]]
+lassign [lindex $high 0] hx1 hy1 hx2 hy2
+set yc [expr {($hy1 + $hy2) / 2}]
+# each side takes one half of every top head, and its bus widens away from the other
+set source_vias [list INJP [list [expr {$yc + [u 0.1]}] [expr {$hy2 - 40}]] INJN [list [expr {$hy1 + 40}] [expr {$yc - [u 0.1]}]]]
+set source_buses [list INJP [list [expr {$yc + [u 0.1]}] [expr {[dict get $sources y2] + [u 0.2]}]] \
+    INJN [list [expr {$hy1 - [u 1.0]}] [expr {$yc - [u 0.1]}]]]
+set active_x {}
+foreach kind $source_kinds h_low $low h_high $high {
+    if {$kind eq "D"} {
+        set ring [expr {$h_low eq [lindex $low 0] ? [dict get $sources x1] : [dict get $sources x2]}]
+        foreach h [list $h_low $h_high] {
+            lassign $h ax1 ay1 ax2 ay2
+            box values [expr {min($ax1, $ring - 23)}] [expr {$ay1 + 4}] [expr {max($ax2, $ring + 23)}] [expr {$ay2 - 4}]
+            paint locali
+        }
+        continue
+    }
+    lassign $h_low x1 y1 x2 y2
+    stack VDD [expr {$x1 + 60}] [expr {$y1 + 40}] [expr {$x2 - 60}] [expr {$y2 - 40}] 1 4
+    lappend active_x $x1 $x2
+    set net [expr {$kind eq "P" ? "INJP" : "INJN"}]
+    lassign $h_high x1 y1 x2 y2
+    via $net via1 [expr {$x1 + 60}] [lindex [dict get $source_vias $net] 0] [expr {$x2 - 60}] [lindex [dict get $source_vias $net] 1]
+    dict set source_end $net [expr {$x2 - 54}]
+}
+set active_x [lsort -integer $active_x]
+wire VDD metal4 [expr {[lindex $active_x 0] + 59}] [expr {[lindex $low 0 1] + 39}] [expr {[lindex $active_x end] - 59}] \
+    [lindex $vdd_bus 1]
+foreach net {INJP INJN} x [list $injp_x $injn_x] {
+    lassign [dict get $source_buses $net] y1 y2
+    wire $net metal2 [expr {$x - [u 0.45]}] $y1 [dict get $source_end $net] $y2
+    foreach spans $inject_spans {
+        set span [dict get $spans $net]
+        via $net via2 [expr {$x - [u 0.3]}] [lindex $span 0] [expr {$x + [u 0.3]}] [lindex $span 1]
+    }
+    via $net via2 [expr {$x - [u 0.3]}] [expr {$y1 + [u 0.1]}] [expr {$x + [u 0.3]}] [expr {$y2 - [u 0.1]}]
+    vertical $net $x 0.8 [expr {[lindex [dict get [lindex $inject_spans 0] $net] 0] - 5}] $y2
+}
+set ring_y [expr {[dict get $sources y1] + [u 1.0]}]
+vertical VSS $x_rail_right 2.0 [dict get $loads y2] [expr {$ring_y + [u 1.0]}]
+rail_stub VSS [dict get $sources x2] $ring_y [expr {$ring_y + [u 1.0]}] $x_rail_right
 
 # port labels at the edges, in the order of the schematic
 pin VDD metal4 $left [lindex $vdd_bus 0] [expr {$left + [u 1]}] [lindex $vdd_bus 1] 1
