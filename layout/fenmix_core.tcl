@@ -110,7 +110,7 @@ set inject_gap [u 2.4]
 set inject_x [expr {$left + [u 3]}]
 # drain fingers carry metal1 only around their own output strap and source fingers only
 # over the two source straps, against the coupling of the outputs to their neighbours
-set inject_units [list P [concat $inject_unit viasrc 30 viadrn +35] N [concat $inject_unit viasrc -30 viadrn +35] \
+set inject_units [list P [concat $inject_unit viasrc 20 viadrn +35] N [concat $inject_unit viasrc -20 viadrn +35] \
     D $inject_dummy]
 set inject_low  [mos_row inject_low $pfet_lvt $inject_x $y_inject {D P N N P D} $inject_units]
 set inject_high [mos_row inject_high $pfet_lvt $inject_x [expr {$y_inject + $unit_height + $inject_gap}] \
@@ -423,23 +423,30 @@ set inject_x1 [dict get [lindex $inject_low 0] x1]
 set right_dummy [lindex $inject_low end]
 set injp_x [expr {[dict get $right_dummy x1] + [u 0.9]}]
 set injn_x [expr {[dict get $right_dummy x1] + [u 2.3]}]
+# one drop a side, far apart, left of the load array
+set outp_x [u -51.5]
+set outn_x [u -44.5]
 foreach rowset [list $inject_low $inject_high] {
     # narrow drain straps far apart, because the injector rows dominate the output capacitance
     set unit [lindex $rowset 1]
     set spans [list INJP [band $unit 0.02 0.14] INJN [band $unit 0.20 0.32] \
-        OUTP [band $unit 0.46 0.54] OUTN [band $unit 0.80 0.88]]
+        OUTP [band $unit 0.475 0.525] OUTN [band $unit 0.835 0.885]]
     lappend inject_spans $spans
     strap INJP [pick $rowset P] 0 {*}[dict get $spans INJP]
     strap INJN [pick $rowset N] 0 {*}[dict get $spans INJN]
     strap OUTP [pick $rowset P] 1 {*}[dict get $spans OUTP]
     strap OUTN [pick $rowset N] 1 {*}[dict get $spans OUTN]
 
-    # run the drain straps to the drops on the left and the source straps over the right dummy
-    set row_x1 [expr {[dict get [lindex $rowset 0] x2] - 32}]
-    set ends [list INJP [expr {$injp_x + [u 0.45]}] INJN [expr {$injn_x + [u 0.45]}] \
-        OUTP [expr {[dict get [lindex $rowset end] x1] + 32}] OUTN [expr {[dict get [lindex $rowset end] x1] + 32}]]
-    dict for {net x2} $ends {
-        wire $net metal2 $row_x1 [lindex [dict get $spans $net] 0] $x2 [lindex [dict get $spans $net] 1]
+    # run the drain straps left to their drops and the source straps over the right dummy
+    foreach net {OUTP OUTN} kind {P N} x [list $outp_x $outn_x] {
+        lassign [dict get $spans $net] y1 y2
+        set first [lindex [dict get [lindex [pick $rowset $kind] 0] stripes] 0]
+        wire $net metal2 [expr {$x - [u 0.5]}] $y1 [expr {$first + 32}] $y2
+    }
+    foreach net {INJP INJN} kind {P N} x [list $injp_x $injn_x] {
+        lassign [dict get $spans $net] y1 y2
+        set last [lindex [dict get [lindex [pick $rowset $kind] end] stripes] end]
+        wire $net metal2 [expr {$last - 32}] $y1 [expr {$x + [u 0.45]}] $y2
     }
 
     # tie both dummies to their ring, and the left one up to metal4
@@ -453,18 +460,13 @@ foreach rowset [list $inject_low $inject_high] {
     set vdd_top [expr {$yc + [u 0.5]}]
 }
 wire VDD metal4 [expr {$inject_x1 + [u 0.3]}] [lindex $vdd_bus 0] [expr {$inject_x1 + [u 1.1]}] [expr {$vdd_top + 1}]
-foreach net {OUTP OUTN} xs {{-50 -46} {-48 -44}} bus [list $outp_bus $outn_bus] {
-    foreach x $xs {
-        set x [u $x]
-        set ytop 0
-        foreach spans $inject_spans {
-            set span [dict get $spans $net]
-            via $net via2 [expr {$x - [u 0.4]}] [lindex $span 0] [expr {$x + [u 0.4]}] [lindex $span 1]
-            set ytop [lindex $span 1]
-        }
-        vertical $net $x 1.0 [lindex $bus 0] $ytop
-        via $net via3 [expr {$x - [u 0.35]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x + [u 0.35]}] [expr {[lindex $bus 1] - [u 0.2]}]
+foreach net {OUTP OUTN} x [list $outp_x $outn_x] bus [list $outp_bus $outn_bus] {
+    foreach spans $inject_spans {
+        set span [dict get $spans $net]
+        via $net via2 [expr {$x - [u 0.4]}] [lindex $span 0] [expr {$x + [u 0.4]}] [lindex $span 1]
     }
+    vertical $net $x 1.0 [lindex $bus 0] [lindex $span 1]
+    via $net via3 [expr {$x - [u 0.35]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x + [u 0.35]}] [expr {[lindex $bus 1] - [u 0.2]}]
 }
 set pb_x [expr {$inject_x1 + [u 2.1]}]
 foreach rowset [list $inject_low $inject_high] {
