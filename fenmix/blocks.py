@@ -60,12 +60,15 @@ FOLLOWER_MODEL = "sky130_fd_pr__nfet_01v8"
 INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8_lvt"
 INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 
-# Extracted nets of fenmix_core and the ports of the lumped wiring in the core deck
+# Extracted nets of fenmix_core and the ports of the lumped wiring in the core deck. The injectors'
+# sources (INJP, INJN) lie inside fenmix_load, where no block deck reaches them, and each sits behind
+# about 630 ohm to VDD and the injector's 1/gm, so their wiring is lumped to VDD.
 CORE_NETS = {
     "vdd": "vdd", "vss": "vss", "rfp_g": "rfp_g", "rfn_g": "rfn_g", "lop_g": "lop_g",
     "lon_g": "lon_g", "dp": "dp", "dn": "dn", "xgm_sp": "sp", "xgm_sn": "sn", "degp": "degp",
     "degn": "degn", "tail": "tail", "nb_tail": "nb_tail", "outp": "outp", "outn": "outn",
     "pb_load": "pb_load",
+    "xload_injp": "vdd", "xload_injn": "vdd",
 }
 CORE_PORTS = ("vdd", "vss", "rfp_g", "rfn_g", "lop_g", "lon_g", "dp", "dn", "dp_gm", "dn_gm",
               "sp", "sn", "degp", "degn", "tail", "nb_tail", "outp", "outn", "pb_load")

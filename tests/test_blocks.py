@@ -652,3 +652,11 @@ def test_a_buffer_without_the_follower_fails(tmp_path):
                        "XM2 DRAINN OUTN IFN IFN sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20\n.ends\n")
     with pytest.raises(SpiceError, match="no sky130_fd_pr__nfet_01v8 with its gate on OUTP"):
         blocks.follower_probes(netlist, kit_header(tmp_path))
+
+
+def test_injector_source_wiring_is_lumped_to_vdd(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text().replace("Cw11 dn dp 1e-15", "Cw11 dn dp 1e-15\nCw12 OUTP xload_injp 6f"))
+    core, load = blocks.wiring_cards(blocks.extracted_capacitance(netlist))
+    assert "cw12 outp vdd 6.000000e-15" in core
+    assert "cw12 outp vdd 6.000000e-15" in load
