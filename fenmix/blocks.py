@@ -14,7 +14,11 @@ from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 TOP = ROOT / "spice" / "fenmix.spice"
+NETLISTS = ROOT / "build" / "netlist"
 WIRING = "wiring.spice"
+
+# leaves that the block decks take as schematic views with the simulated cell's wiring
+VIEW_LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_buffer")
 
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
@@ -257,10 +261,52 @@ def exposed_transconductor(netlist):
     return [f".subckt fenmix_gm_nodes {' '.join(ports)} SP SN", *body, ".ends fenmix_gm_nodes"]
 
 
-def write_wiring(run_dir, netlist):
+def card_nets(card):
+    """Return the lowercased nets of an instance card, before its model and parameters."""
+    positional = []
+    for token in card.split()[1:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        positional.append(token.lower())
+    return positional[:-1]
+
+
+def leaf_view(netlist, leaf, schematic_dir=NETLISTS):
+    """Return the cards of LEAF_model: the leaf's schematic with the wiring capacitors of the simulated leaf.
+
+    A drawn leaf comes into the netlist flat, one device a finger, which made the block decks about six
+    times slower. Its schematic with the extracted wiring between the same named nets keeps the wiring
+    at the cost of the per-finger junctions. A capacitor on a net that the schematic does not hold is refused.
+    """
+    ports, body = subcircuit(Path(schematic_dir) / f"{leaf}.spice", leaf)
+    cards = joined_cards(body)
+    nets = {port.lower() for port in ports} | {"0"}
+    for card in cards:
+        nets.update(card_nets(card))
+    _, simulated = subcircuit(netlist, leaf)
+    wiring = []
+    for card in joined_cards(simulated):
+        tokens = card.split()
+        if not tokens[0].lower().startswith("cw"):
+            continue
+        if len(tokens) != 4:
+            raise SpiceError(f"{netlist}: capacitor card '{card}' is not 'name net net value'")
+        for net in tokens[1:3]:
+            if net.lower() not in nets:
+                raise SpiceError(f"{netlist}: {leaf} capacitor {tokens[0]} ends on net {net}, which its schematic lacks")
+        wiring.append(f"{tokens[0]} {tokens[1]} {tokens[2]} {spice_number(tokens[3]):.6e}")
+    return [f".subckt {leaf}_model {' '.join(ports)}", *cards, *wiring, f".ends {leaf}_model"], len(wiring)
+
+
+def write_wiring(run_dir, netlist, schematic_dir=NETLISTS):
     """Write the generated include of the block decks and return its path and the capacitors."""
     capacitors = extracted_capacitance(netlist)
     core, load = wiring_cards(capacitors)
+    views = []
+    for leaf in VIEW_LEAVES:
+        cards, count = leaf_view(netlist, leaf, schematic_dir)
+        progress(f"{leaf}_model: the schematic with {count} wiring capacitors of the simulated {leaf}")
+        views += ["", f"* {leaf}: its schematic and the wiring of the simulated cell", *cards]
     lines = [
         "* Fenmix block wiring, generated from the extracted core and the top level",
         "",
@@ -279,6 +325,7 @@ def write_wiring(run_dir, netlist):
         f".subckt fenmix_load_wiring {' '.join(LOAD_PORTS)}",
         *load,
         ".ends fenmix_load_wiring",
+        *views,
         "",
     ]
     path = Path(run_dir) / WIRING
@@ -332,18 +379,18 @@ def threshold_lines(probes, step_v=STEP_MV * 1e-3):
     return "\n".join(raise_lines), "\n".join(restore_lines)
 
 
-def follower_probes(netlist, header):
-    """Return the probe of every device of the P follower (gate OUTP, source IFP) in the simulated fenmix_buffer.
+def follower_probes(netlist, header, cell="fenmix_buffer"):
+    """Return the probe of every device of the P follower (gate OUTP, source IFP) in one buffer subcircuit.
 
     The schematic holds one device and the drawn buffer one per finger, under names that
     extraction gives and with drain and source in either order, so the devices are found by
     model and nets.
     """
-    ports, body = subcircuit(netlist, "fenmix_buffer")
+    ports, body = subcircuit(netlist, cell)
     ports = [port.lower() for port in ports]
     for net in ("outp", "ifp"):
         if net not in ports:
-            raise SpiceError(f"{netlist}: fenmix_buffer has no port {net}")
+            raise SpiceError(f"{netlist}: {cell} has no port {net}")
     inner = headroom.kit_mosfets(header)
     probes = []
     for card in joined_cards(body):
@@ -357,7 +404,7 @@ def follower_probes(netlist, header):
                 and nodes[1] == "outp" and "ifp" in (nodes[0], nodes[2]):
             probes.append(f"@m.xbuffer.{tokens[0]}.{inner[FOLLOWER_MODEL]}")
     if not probes:
-        raise SpiceError(f"{netlist}: fenmix_buffer holds no {FOLLOWER_MODEL} with its gate on OUTP and source on IFP")
+        raise SpiceError(f"{netlist}: {cell} holds no {FOLLOWER_MODEL} with its gate on OUTP and source on IFP")
     return probes
 
 
@@ -484,7 +531,7 @@ wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
 
 def buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
     run = transient(STEP_S, BUFFER_SETTLE_S, RECORD_S)
-    follower_raise, follower_restore = threshold_lines(follower_probes(netlist, header))
+    follower_raise, follower_restore = threshold_lines(follower_probes(wiring, header, "fenmix_buffer_model"))
     lets = "let vout = v(outp) - v(outn)\nlet vif = v(ifp) - v(ifn)"
     text = f"""Fenmix buffer block run
 {includes(header, netlist, wiring, "buffer.sp")}

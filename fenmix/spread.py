@@ -277,7 +277,7 @@ def mismatch(run_dir, header, netlist):
 
     # buffer
     values = {"v_out": point["v_out"], "v_nb_buf": point["v_nb_buf"]}
-    spice.run(compose("mismatch_buffer.sp", run_dir, (seeded, netlist), parameter_lines(values)))
+    spice.run(compose("mismatch_buffer.sp", run_dir, (seeded, netlist, wiring), parameter_lines(values)))
     follower_offset = sigma(follower_offsets(run_dir / "mismatch_buffer.dat"), "follower offset")
     progress(f"buffer, {INSTANCES} buffers: follower offset {follower_offset:.4f} mV")
 

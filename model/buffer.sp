@@ -12,7 +12,7 @@ vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
 viref iref_src iref 0
 
-xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias_model
 
 * clean two-tone at OUTP and OUTN, 1 V differential for AC
 vif1p outp_1 0 dc {v_out} ac 0.5 sin({v_out} {a_if1 / 2} 100e6)
@@ -20,7 +20,7 @@ vif2p outp outp_1 dc 0 sin(0 {a_if2 / 2} 120e6)
 vif1n outn_1 0 dc {v_out} ac 0.5 180 sin({v_out} {-a_if1 / 2} 100e6)
 vif2n outn outn_1 dc 0 sin(0 {-a_if2 / 2} 120e6)
 
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
 
 * IF load
 cifp ifp 0 2p

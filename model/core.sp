@@ -12,7 +12,7 @@ vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
 viref iref_src iref 0
 
-xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias_model
 
 * RF tones from 50 ohm per side, 1 V differential for AC
 * The source resistors are held at 290 K, so a .noise run of this circuit
@@ -30,7 +30,7 @@ rlop lop_1 lop 50
 vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
 rlon lon_1 lon 50
 
-xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm
+xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm_model
 
 * gate feeds from fenmix_cm to the core edge
 croute_rfp rfp_g 0 {c_route_rfp}
@@ -61,7 +61,7 @@ vquad_p outp outp_q 0
 vquad_n outn outn_q 0
 
 xload vdd 0 outp outn pb_load fenmix_load
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
 
 * extracted wiring of the drawn core, lumped
 xwiring vdd 0 rfp_g rfn_g lop_g lon_g dp dn dp_gm dn_gm sp sn degp degn tail nb_tail outp outn pb_load

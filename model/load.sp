@@ -12,7 +12,7 @@ vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
 viref iref_src iref 0
 
-xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias
+xbias vdd 0 iref en enb nb_tail nb_buf icm pb_load fenmix_bias_model
 
 * quad stand-in, DC sinks of the measured side current
 isink_p outp 0 {i_side}
@@ -23,7 +23,7 @@ itest_p outp 0 dc 0 ac 0.5
 itest_n outn 0 dc 0 ac 0.5 180
 
 xload vdd 0 outp outn pb_load fenmix_load
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
 
 * extracted wiring of the drawn core at OUTP, OUTN and PB_LOAD, lumped
 xwiring vdd 0 outp outn pb_load fenmix_load_wiring

@@ -8,7 +8,7 @@ Fenmix follower mismatch, 60 separate buffers
 .param v_out=1.34 v_nb_buf=0.6
 
 .subckt buffer_unit vdd in nb_buf
-xbuffer vdd 0 in in ifp ifn nb_buf 0 fenmix_buffer
+xbuffer vdd 0 in in ifp ifn nb_buf 0 fenmix_buffer_model
 .ends buffer_unit
 
 vdd vdd 0 {vdd}

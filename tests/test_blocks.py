@@ -176,15 +176,48 @@ def test_top_level_without_a_route_is_refused(tmp_path):
         blocks.top_level_values(path)
 
 
+SCHEMATICS = CASES / "blocks_schematics"
+LEAVES = CASES / "blocks_leaves.spice"
+
+
+def cells_with_leaves(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text() + "\n" + LEAVES.read_text())
+    return netlist
+
+
 def test_wiring_file_holds_every_part(tmp_path):
-    path, capacitors = blocks.write_wiring(tmp_path, CELLS)
+    path, capacitors = blocks.write_wiring(tmp_path, cells_with_leaves(tmp_path), SCHEMATICS)
     text = path.read_text()
     assert text.startswith("* ")
     for part in (".subckt fenmix_gm_nodes", ".subckt fenmix_core_wiring", ".subckt fenmix_load_wiring",
-                 ".param l_deg="):
+                 ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_cm_model", ".subckt fenmix_buffer_model"):
         assert part in text, part
     assert "cw0 dp_gm sp 2.000000e-14" in text
     assert "net_" not in text
+
+
+def test_leaf_view_is_the_schematic_with_the_simulated_wiring(tmp_path):
+    cards, count = blocks.leaf_view(cells_with_leaves(tmp_path), "fenmix_buffer", SCHEMATICS)
+    assert cards[0] == ".subckt fenmix_buffer_model VDD VSS OUTP OUTN IFP IFN NB_BUF ENB"
+    assert "XM1 DRAINP OUTP IFP IFP sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20" in cards
+    assert "Cw0 OUTP DRAINP 4.400000e-15" in cards
+    assert "Cw1 IFP VSS 2.200000e-14" in cards
+    assert count == 2
+    assert not any(card.startswith("X0 ") for card in cards)
+
+
+def test_leaf_view_of_a_schematic_leaf_has_no_wiring(tmp_path):
+    cards, count = blocks.leaf_view(SCHEMATICS / "fenmix_bias.spice", "fenmix_bias", SCHEMATICS)
+    assert count == 0
+    assert cards[-1] == ".ends fenmix_bias_model"
+
+
+def test_leaf_view_refuses_a_net_that_the_schematic_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAVES.read_text().replace("Cw1 PG VDD", "Cw1 a_12_7# VDD"))
+    with pytest.raises(SpiceError, match="ends on net a_12_7#, which its schematic lacks"):
+        blocks.leaf_view(netlist, "fenmix_bias", SCHEMATICS)
 
 
 # run decks
@@ -205,16 +238,15 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
 
 
-def test_buffer_deck_steps_every_finger_of_the_p_follower(tmp_path):
-    netlist = CASES / "blocks_buffers_extracted.spice"
+def test_buffer_deck_steps_the_p_follower_of_the_buffer_view(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
-    text = blocks.buffer_deck(tmp_path, header, netlist, "w", 1.35, 0.05, 0.048).read_text()
-    for index, name in enumerate(("x1", "x2", "x4")):
-        assert f"let nominal{index} = @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto]" in text
-        assert f"alter @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto] = $&stepped{index}" in text
-        assert f"alter @m.xbuffer.{name}.msky130_fd_pr__nfet_01v8[delvto] = $restore{index}" in text
-    assert "x3.msky130" not in text
+    wiring, _ = blocks.write_wiring(tmp_path, cells_with_leaves(tmp_path), SCHEMATICS)
+    text = blocks.buffer_deck(tmp_path, header, "n", wiring, 1.35, 0.05, 0.048).read_text()
+    assert "let nominal0 = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto]" in text
+    assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&stepped0" in text
+    assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $restore0" in text
+    assert "nominal1" not in text
     assert ".param v_out=1.350000000e+00 a_if1=5.000000000e-02 a_if2=4.800000000e-02" in text
 
 
