@@ -1,5 +1,23 @@
 # Fenmix layout procedures
 
+set layout_root [file dirname [file dirname [file normalize [info script]]]]
+
+# open an empty CELL in its output folder (build/layout unless LAYOUT_DIR is set)
+proc open_layout {cell} {
+    global env out
+    set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$::layout_root/build/layout"}]
+    file mkdir $out
+    cd $out
+
+    # start from an empty cell, because load reads any layout left in the folder
+    foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+
+    # drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
+    load $cell -silent
+    cellname delete (UNNAMED)
+    snap internal
+}
+
 proc u {value} { expr {int(round($value * 200.0))} }
 proc size {group key} { dict get [set ::$group] $key }
 

@@ -19,16 +19,7 @@ set reference_dummies 1
 set pmirror_dummies 2
 set diode_dummies 1
 
-# LAYOUT_DIR moves the output from build/layout
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
-file mkdir $out
-cd $out
-
-# start from an empty cell, because load reads any layout left in the folder
-foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
-
-source [file join $root layout devices.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -56,10 +47,7 @@ set inject_unit  [unit_of inject_size nf [size inject_size nf]]
 set inject_dummy [unit_of inject_size nf $diode_dummies]
 set degen [list w [size degen_size w] l [size degen_size l] nx [expr {[size degen_size units] + 2}]]
 
-# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
-load fenmix_bias -silent
-cellname delete (UNNAMED)
-snap internal
+open_layout fenmix_bias
 
 lassign [width_of $nfet {*}$mirror_unit] mirror_width row_height
 lassign [width_of $nfet {*}$reference_unit] reference_width

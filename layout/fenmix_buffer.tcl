@@ -14,16 +14,7 @@ set well_inside  1.05
 set well_outside 0.4
 set header_gap   0.4
 
-# LAYOUT_DIR moves the output from build/layout
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
-file mkdir $out
-cd $out
-
-# start from an empty cell, because load reads any layout left in the folder
-foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
-
-source [file join $root layout devices.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 # deep n-well around a device, with its n-well ring and a VDD tap on the ring's centre line
 proc isolated_well {dev} {
@@ -94,10 +85,7 @@ set sink_unit [list w $sink_w l [size sink_size l] nf [expr {2 * [size sink_size
 set sink_dummy [list w $sink_w l [size sink_size l] nf $dummy_fingers]
 set pull_unit [list w [size pull_size w] l [size pull_size l] nf [size pull_size nf]]
 
-# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
-load fenmix_buffer -silent
-cellname delete (UNNAMED)
-snap internal
+open_layout fenmix_buffer
 
 lassign [width_of $nfet {*}$follower_unit] follower_width follower_height
 lassign [width_of $pfet {*}$header_unit] header_width

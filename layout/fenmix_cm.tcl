@@ -20,16 +20,7 @@ set inner_row {C3 F C3 N C5 F}
 set mirrored {C1 C2 C3 C4 C5 C6}
 set plate_nets {C1 {RFP_G RFP} C2 {RFN_G RFN} C3 {LOP_G LOP} C4 {LON_G LON} C5 {RF_CM VSS} C6 {LO_CM VSS}}
 
-# LAYOUT_DIR moves the output from build/layout
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
-file mkdir $out
-cd $out
-
-# start from an empty cell, because load reads any layout left in the folder
-foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
-
-source [file join $root layout devices.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 set mim sky130_fd_pr__cap_mim_m3_1
 set gate_res sky130_fd_pr__res_high_po_0p69
@@ -116,10 +107,7 @@ proc head_stack {net head to} {
     stack $net [expr {$xc - $half}] [expr {$y1 + 40}] [expr {$xc + $half}] [expr {$y2 - 40}] 1 $to
 }
 
-# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
-load fenmix_cm -silent
-cellname delete (UNNAMED)
-snap internal
+open_layout fenmix_cm
 
 # place inner cap rows beside the centre line
 set gap [u 1.2]

@@ -17,16 +17,7 @@ set inject_parts 4
 set dummy_fingers 2
 set core_half_width 60.0
 
-# LAYOUT_DIR moves the output from build/layout
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$root/build/layout"}]
-file mkdir $out
-cd $out
-
-# start from an empty cell, because load reads any layout left in the folder
-foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
-
-source [file join $root layout devices.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 lassign [parts_of pair_size $pair_parts] pair_w pair_fingers
 lassign [parts_of quad_size $quad_parts] quad_w quad_fingers
@@ -51,10 +42,7 @@ set quad_dummy [list w $quad_w l [size quad_size l] nf $dummy_fingers]
 set inject_unit  [list w $inject_w l [size inject_size l] nf $inject_fingers]
 set inject_dummy [list w $inject_w l [size inject_size l] nf $dummy_fingers]
 
-# drop the empty cell that Magic starts in, so that writeall meets no unnamed cell
-load fenmix_core -silent
-cellname delete (UNNAMED)
-snap internal
+open_layout fenmix_core
 
 set left  [u -$core_half_width]
 set right [u $core_half_width]
