@@ -19,8 +19,9 @@ save v(ifp) v(ifn) v(en) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
-* wake from EN low
-tran 20p 1020n 0 20p
+* wake from EN low, 600 ns past the edge, so that a wake-up at the 500 ns limit still shows
+* the 100 ns of settled amplitude that the post script asks for
+tran 20p 620n 0 20p
 let supply_now = v(vdd)[0]
 set supply = $&supply_now
 linearize v(ifp) v(ifn) v(en)
