@@ -110,7 +110,10 @@ proc head_stack {net head to} {
 open_layout fenmix_cm
 
 # place inner cap rows beside the centre line
+# The gap after the second column is 3.0 um, so that the LO gates can drop to metal1
+# there, 1.2 um clear of both bottom plates (capm.2b).
 set gap [u 1.2]
+set split [u 1.8]
 set y_inner [expr {$gap / 2}]
 set units {}
 set x 0
@@ -123,6 +126,7 @@ foreach {cap orientation} $inner_row {
         set pitch [expr {$unit_width + $gap}]
     }
     incr x $pitch
+    if {$x == 2 * $pitch} { incr x $split }
 }
 
 # place outer rows and the mirrored half
@@ -131,6 +135,7 @@ set x 0
 foreach {cap orientation} $outer_row {
     dict lappend units $cap [mim_unit [next_name $cap] $x $y_outer [expr {$orientation eq "F"}]]
     incr x $pitch
+    if {$x == 2 * $pitch} { incr x $split }
 }
 foreach {upper lower} $mirrored {
     set i 0
@@ -141,10 +146,10 @@ foreach {upper lower} $mirrored {
     }
 }
 set left 0
-set right [expr {3 * $pitch + $unit_width}]
+set right [expr {3 * $pitch + $split + $unit_width}]
 set top [expr {$y_outer + $unit_height}]
 set bottom [expr {-$top}]
-set x_dev [expr {3 * $pitch}]
+set x_dev [expr {3 * $pitch + $split}]
 puts "fenmix_cm: 14 MIM units placed, pitch [expr {$pitch / 200.0}] um"
 
 # join bottom plates within a row
@@ -159,6 +164,17 @@ dict for {cap list} $units {
 set c5 [lindex [dict get $units C5] 0]
 wire VSS metal3 [dict get $c5 x1] [expr {-$y_inner}] [dict get $c5 x2] $y_inner
 
+# shield C5 and C6 from the RF caps across the row gaps
+# Without these VSS lines the RF_CM and LO_CM top plates face the RFP_G and RFN_G top
+# plates across a 2 um gap. Each line hangs on the VSS bottom-plate strip of its cap.
+foreach cap {C5 C6} sign {1 -1} {
+    set unit [lindex [dict get $units $cap] 0]
+    set edge [expr {$sign > 0 ? [dict get $unit y2] : -[dict get $unit y1]}]
+    set x1 [expr {[dict get $unit x1] + 4}]
+    wire VSS metal4 $x1 [expr {$sign * ($edge - 20)}] [expr {$x1 + 96}] [expr {$sign * ($edge + 60)}]
+    wire VSS metal4 $x1 [expr {$sign * ($edge + 40)}] [expr {[dict get $unit x2] + [u 1.0]}] [expr {$sign * ($edge + 180)}]
+}
+
 # strap RF top plates over the outer rows
 foreach cap {C1 C2} sign {1 -1} {
     set net [lindex [dict get $plate_nets $cap] 0]
@@ -171,7 +187,7 @@ foreach cap {C1 C2} sign {1 -1} {
     wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $y1 [expr {[lindex [dict get $u3 cap] 0] - 18}] $y2
 }
 
-# strap LO top plates to the core edge
+# link LO top plates
 set lo_strap [list [u 12.25] [u 15.25]]
 foreach cap {C3 C4} sign {1 -1} {
     set net [lindex [dict get $plate_nets $cap] 0]
@@ -179,8 +195,7 @@ foreach cap {C3 C4} sign {1 -1} {
     set y1 [expr {$sign > 0 ? [lindex $lo_strap 0] : -[lindex $lo_strap 1]}]
     set y2 [expr {$sign > 0 ? [lindex $lo_strap 1] : -[lindex $lo_strap 0]}]
     plate_link $net $u0 $u1 $y1 $y2
-    wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $y1 $right $y2
-    set strap_$cap [list $y1 $y2]
+    set link_$cap [list $y1 $y2]
 }
 
 # place gate resistors at the core edge
@@ -213,17 +228,6 @@ foreach cap {C1 C2} dev [list $r1 $r2] sign {1 -1} {
     set gate_pin_$cap [list [expr {$right - [u 0.5]}] $hy1 $right $hy2]
 }
 
-# land LO straps on R3 and R4
-foreach cap {C3 C4} dev [list $r3 $r4] sign {1 -1} {
-    set net [lindex [dict get $plate_nets $cap] 0]
-    lassign [head_boxes $dev] low high
-    set head [expr {$sign > 0 ? $high : $low}]
-    head_stack $net $head 4
-    set xc [center_x $head]
-    set yc [center_y $head]
-    via4 $net [expr {$xc - 118}] [expr {$yc - 118}] [expr {$xc + 118}] [expr {$yc + 118}]
-}
-
 # join inner resistor heads
 set rf_cm_x [center_x [lindex [head_boxes $r1] 0]]
 set lo_cm_x [center_x [lindex [head_boxes $r3] 0]]
@@ -236,15 +240,13 @@ foreach head [list [lindex [head_boxes $r3] 0] [lindex [head_boxes $r4] 1]] {
 }
 wire LO_CM metal2 [expr {$lo_cm_x - 40}] [expr {[lindex [head_boxes $r4] 1 3] - 40}] [expr {$lo_cm_x + 40}] [expr {[lindex [head_boxes $r3] 0 1] + 40}]
 
-# run control lanes under C2
+# run control lanes from edge to edge
+# Every lane crosses C1 as far as it crosses C2, so that RFP and RFN see the same lanes.
 set lane_x [expr {$x_dev + [u 0.7]}]
 foreach {net width} {VSS 1.0 VDD 1.0 ICM 0.5 ENB 0.5 EN 0.5} {
     set lane($net) [list $lane_x [expr {$lane_x + [u $width]}]]
+    wire $net metal2 $lane_x $bottom [expr {$lane_x + [u $width]}] $top
     set lane_x [expr {$lane_x + [u $width] + [u 0.5]}]
-}
-proc lane {net y_top} {
-    lassign $::lane($net) x1 x2
-    wire $net metal2 $x1 $::bottom $x2 $y_top
 }
 proc lane_tap {net y1 y2} {
     lassign $::lane($net) x1 x2
@@ -256,90 +258,132 @@ proc lane_tap {net y1 y2} {
 set x_devices [expr {$lane_x + [u 0.7]}]
 puts "fenmix_cm: gate resistors and lanes placed"
 
+# run LO gates under C5 and C6 to R3 and R4
+# Each gate drops to metal1 in the wide gap before C5 or C6 and crosses that cap under
+# its VSS bottom plate, which keeps it off the RF_CM and LO_CM top plates. Metal1 also
+# passes under the lanes. Past the lanes it rises to metal5 at its resistor head height.
+set x_rise [expr {$lane_x + [u 0.3]}]
+foreach cap {C3 C4} dev [list $r3 $r4] sign {1 -1} {
+    set net [lindex [dict get $plate_nets $cap] 0]
+    lassign [dict get $units $cap] u0 u1
+    lassign [head_boxes $dev] low high
+    set head [expr {$sign > 0 ? $high : $low}]
+    set yc [center_y $head]
+    set y1 [expr {$yc - [u 0.8]}]
+    set y2 [expr {$yc + [u 0.8]}]
+
+    # strap the top plates to the drop
+    set x_drop [expr {[dict get $u1 x2] + [u 1.5]}]
+    lassign [set link_$cap] link_y1 link_y2
+    wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $link_y1 [expr {$x_drop + 142}] $link_y2
+    via4 $net [expr {$x_drop - 118}] [expr {$yc - 118}] [expr {$x_drop + 118}] [expr {$yc + 118}]
+    wire $net metal3 [expr {$x_drop - [u 0.3]}] [expr {$yc - [u 0.6]}] [expr {$x_drop + [u 0.3]}] [expr {$yc + [u 0.6]}]
+    stack $net [expr {$x_drop - [u 0.2]}] [expr {$yc - [u 0.4]}] [expr {$x_drop + [u 0.2]}] [expr {$yc + [u 0.4]}] 1 4
+
+    # cross under the cap and the lanes, then rise
+    wire $net metal1 [expr {$x_drop - [u 0.3]}] [expr {$yc - [u 0.6]}] [expr {$x_rise + [u 0.3]}] [expr {$yc + [u 0.6]}]
+    stack $net [expr {$x_rise - [u 0.25]}] [expr {$yc - [u 0.4]}] [expr {$x_rise + [u 0.25]}] [expr {$yc + [u 0.4]}] 1 4
+    via4 $net [expr {$x_rise - 118}] [expr {$yc - 118}] [expr {$x_rise + 118}] [expr {$yc + 118}]
+
+    # strap to the head and the core edge
+    head_stack $net $head 4
+    set xc [center_x $head]
+    via4 $net [expr {$xc - 118}] [expr {$yc - 118}] [expr {$xc + 118}] [expr {$yc + 118}]
+    wire $net metal5 [expr {$x_rise - 142}] $y1 $right $y2
+    set strap_$cap [list $y1 $y2]
+}
+
 # lay the VSS rail on the centre line
 set rail_y1 [u -0.55]
 set rail_y2 [u 0.55]
 wire VSS metal1 [lindex $lane(VSS) 0] $rail_y1 [expr {[dict get $r3 x1] + 23}] $rail_y2
-lane VSS $rail_y2
 lane_tap VSS $rail_y1 $rail_y2
 wire VSS metal3 [dict get $c5 x2] [u -1.5] [lindex $lane(VSS) 1] [u 1.5]
 via VSS via2 [expr {[lindex $lane(VSS) 0] + 9}] [u -1.5] [expr {[lindex $lane(VSS) 1] - 9}] [u -0.7]
 
-# place the replica group above the centre line
+# place the replica group between the centre line and the LOP_G strap
+# The RF_CM and LO_CM devices keep 2 um from both LO gate straps and stay far from the
+# RF caps, so that neither common mode couples more to one side of a pair.
+set y_in [u 1.5]
 set shift [concat $shift_size viagr 100]
-set shift_height [lindex [width_of $shift_res {*}$shift] 1]
-set region_top [expr {$y_inner + $unit_height - [u 0.2]}]
-set r5 [device r5 $shift_res $x_devices [expr {$region_top - $shift_height}] {*}$shift]
-
+set r5 [device r5 $shift_res $x_devices $y_in {*}$shift]
 set replica_unit [list w [size replica_size w] l [size replica_size l] nf [size replica_size nf]]
 set dummy_unit [list w [size dummy_size w] l [size dummy_size l] nf [size dummy_size nf]]
-set replica_height [lindex [width_of $nfet_lvt {*}$replica_unit] 1]
 set x_replica [expr {[dict get $r5 x2] + [u 0.5]}]
-set replica [mos_row m1 $nfet_lvt $x_replica [expr {$region_top - $replica_height}] {D M D} \
-    [list main $replica_unit D $dummy_unit]]
+set replica [mos_row m1 $nfet_lvt $x_replica $y_in {D M D} [list main $replica_unit D $dummy_unit]]
 set m1 [lindex $replica 1]
 
-set degen [concat $degen_size viagt 100 viagb 100]
-set r6 [device r6 $degen_res [expr {$x_replica - [u 0.3]}] [u 1.5] {*}$degen]
-set m2 [device m2 $nfet [expr {[dict get $r6 x2] + [u 0.5]}] [u 1.5] {*}$sink_size topc 1 botc 0 viagl 100]
-set m5 [device m5 $nfet $x_devices [u 8.5] {*}$pull_size topc 1 botc 0 viagb 100]
+# place the pull-down M5 over the left dummy
+set dummy [lindex $replica 0]
+set m5 [device m5 $nfet [dict get $dummy x1] [expr {[dict get $dummy y2] + [u 0.5]}] {*}$pull_size topc 1 botc 0 viagb 100]
 
-# lay the RF_CM bus and spine
+# place the sink group beyond the LOP_G strap
+set y_out [expr {[lindex $strap_C3 1] + [u 1.05]}]
+set degen [concat $degen_size viagt 100 viagb 100]
+set r6 [device r6 $degen_res [expr {$x_devices + [u 2.08]}] $y_out {*}$degen]
+set m2 [device m2 $nfet [expr {[dict get $r6 x2] + [u 0.5]}] $y_out {*}$sink_size topc 0 botc 1 viagl 100]
+
+# lay the RF_CM bus at the shift resistor head
+lassign [head_boxes $r5] r5_low r5_high
+set r5_x [center_x $r5_low]
+set r5_cm [list [expr {$r5_x - 100}] [expr {[lindex $r5_low 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_low 3] - 40}]]
+stack RF_CM {*}$r5_cm 1 3
+set bus [list [lindex $r5_cm 1] [lindex $r5_cm 3]]
 set spine_x2 [expr {[dict get $r3 x1] - $ring_out - [u 0.3]}]
 set spine_x1 [expr {$spine_x2 - [u 0.6]}]
-set bus [list [expr {$region_top - [u 1.75]}] $region_top]
 wire RF_CM metal3 [dict get $r5 x1] [lindex $bus 0] $spine_x2 [lindex $bus 1]
 
-# strap the replica, tie its dummies
-set replica_source [band $m1 0.02 0.45]
-set replica_drain [band $m1 0.55 0.98]
+# strap the replica, drains under the bus, tie its dummies
+set replica_drain [band $m1 0.02 0.45]
+set replica_source [band $m1 0.55 0.98]
 strap REPS [list $m1] 0 {*}$replica_source
 strap RF_CM [list $m1] 1 {*}$replica_drain
 set drains [lsort -integer [dict get $m1 stripes]]
+set overlap [list [expr {max([lindex $bus 0], [lindex $replica_drain 0]) + 10}] [expr {min([lindex $bus 1], [lindex $replica_drain 1]) - 10}]]
 foreach i {1 3 5} {
     set x [lindex $drains $i]
-    via RF_CM via2 [expr {$x - 32}] [expr {[lindex $bus 0] + 10}] [expr {$x + 32}] [lindex $replica_drain 1]
+    via RF_CM via2 [expr {$x - 32}] [lindex $overlap 0] [expr {$x + 32}] [lindex $overlap 1]
 }
 foreach dev [pick $replica D] { dummy_tie VSS $dev }
 
-# wire the shift resistor
-lassign [head_boxes $r5] r5_low r5_high
-set r5_x [center_x $r5_low]
-via ICM via1 [expr {$r5_x - 100}] [expr {[lindex $r5_high 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_high 3] - 40}]
-wire ICM metal2 [lindex $lane(ICM) 0] [expr {[lindex $r5_high 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_high 3] - 40}]
-lane ICM [expr {[lindex $r5_high 3] - 40}]
-set r5_cm [list [expr {$r5_x - 100}] [expr {[lindex $r5_low 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_low 3] - 40}]]
-stack RF_CM {*}$r5_cm 1 3
-
-# raise replica gates to RF_CM
+# raise replica gates to the bus
 set riser_x [expr {[lindex $drains 1] + 48}]
-gate_riser RF_CM $m1 $riser_x [lindex $r5_cm 1]
-wire RF_CM metal3 [lindex $r5_cm 0] [lindex $r5_cm 1] [expr {$riser_x + 40}] [lindex $r5_cm 3]
+gate_riser RF_CM $m1 $riser_x [lindex $bus 1]
 
-# wire REPS and HEAD
+# tie the shift resistor to ICM
+set icm_y [list [expr {[lindex $r5_high 1] + 40}] [expr {[lindex $r5_high 3] - 40}]]
+wire ICM metal1 [lindex $lane(ICM) 0] [lindex $icm_y 0] [expr {$r5_x + 100}] [lindex $icm_y 1]
+lane_tap ICM {*}$icm_y
+
+# wire REPS and HEAD through the degeneration resistor
 lassign [head_boxes $r6] r6_low r6_high
-set reps_x [expr {[lindex $drains 4]}]
-wire REPS metal2 [expr {$reps_x - 32}] [expr {[lindex $r6_high 1] + 40}] [expr {$reps_x + 32}] [lindex $replica_source 1]
-via REPS via1 [expr {$reps_x - 32}] [expr {[lindex $r6_high 1] + 40}] [expr {$reps_x + 32}] [expr {[lindex $r6_high 3] - 40}]
+set reps_x [lindex $drains 4]
+wire REPS metal2 [expr {$reps_x - 32}] [lindex $replica_source 0] [expr {$reps_x + 32}] [expr {[lindex $r6_low 3] - 40}]
+via REPS via1 [expr {$reps_x - 32}] [expr {[lindex $r6_low 1] + 40}] [expr {$reps_x + 32}] [expr {[lindex $r6_low 3] - 40}]
 set m2_stripes [lsort -integer [dict get $m2 stripes]]
-set head_y [list [expr {[lindex $r6_low 1] + 60}] [expr {[lindex $r6_low 3] - 60}]]
-via HEAD via1 [expr {[lindex $r6_low 2] - [u 1.5]}] [lindex $head_y 0] [expr {[lindex $r6_low 2] - 40}] [lindex $head_y 1]
-set head_x2 [expr {[lindex $m2_stripes 1] + 32}]
-wire HEAD metal2 [expr {[lindex $r6_low 2] - [u 1.5]}] [lindex $head_y 0] $head_x2 [lindex $head_y 1]
-via HEAD via1 [expr {[lindex $m2_stripes 1] - 26}] [lindex $head_y 0] [expr {[lindex $m2_stripes 1] + 26}] [lindex $head_y 1]
+set head_x [lindex $m2_stripes 1]
+set head_y [list [expr {[lindex $r6_high 1] + 40}] [expr {[lindex $r6_high 1] + [u 1.0]}]]
+via HEAD via1 [expr {[lindex $r6_high 2] - [u 1.5]}] [lindex $head_y 0] [expr {[lindex $r6_high 2] - 40}] [lindex $head_y 1]
+wire HEAD metal2 [expr {[lindex $r6_high 2] - [u 1.5]}] [lindex $head_y 0] [expr {$head_x + 32}] [lindex $head_y 1]
+set drain_y [list [expr {[dict get $m2 sy2] - [u 1.5]}] [dict get $m2 sy2]]
+via HEAD via1 [expr {$head_x - 26}] [lindex $drain_y 0] [expr {$head_x + 26}] [lindex $drain_y 1]
+wire HEAD metal2 [expr {$head_x - 32}] [lindex $drain_y 0] [expr {$head_x + 32}] [lindex $head_y 1]
 
-# wire the sink M2
-set m2_bar [dict get [gate_bars $m2] top]
-wire RF_CM metal1 [lindex $m2_bar 2] [lindex $m2_bar 1] [expr {$spine_x2 - 10}] [lindex $m2_bar 3]
-set bar_y [expr {([lindex $m2_bar 1] + [lindex $m2_bar 3]) / 2}]
+# wire the sink M2 gate to the spine
+# The spine runs as far below the centre line as above it, so that it crosses the
+# LON_G strap exactly as it crosses the LOP_G strap on its way to the M2 gate.
+set m2_bar [dict get [gate_bars $m2] bottom]
+set bar_y [center_y $m2_bar]
 set spine_xc [expr {($spine_x1 + $spine_x2) / 2}]
+wire RF_CM metal1 [lindex $m2_bar 2] [lindex $m2_bar 1] [expr {$spine_xc + 32}] [lindex $m2_bar 3]
 via RF_CM via1 [expr {$spine_xc - 32}] [expr {$bar_y - 26}] [expr {$spine_xc + 32}] [expr {$bar_y + 26}]
 via RF_CM via2 [expr {$spine_xc - 32}] [expr {$bar_y - 28}] [expr {$spine_xc + 32}] [expr {$bar_y + 28}]
-wire RF_CM metal3 $spine_x1 [expr {$bar_y - 40}] $spine_x2 [lindex $bus 1]
+set spine_end [expr {$bar_y + 40}]
+wire RF_CM metal3 $spine_x1 [expr {-$spine_end}] $spine_x2 $spine_end
 set yc [expr {([dict get $m2 sy1] + [dict get $m2 sy2]) / 2}]
 wire VSS metal1 [expr {[dict get $m2 x1] - 23}] [expr {$yc - [u 0.3]}] [expr {[lindex $m2_stripes 0] + 23}] [expr {$yc + [u 0.3]}]
 
-# bring RF_CM from R1
+# bring RF_CM from R1 to the spine
 set r1_cm [lindex [head_boxes $r1] 0]
 set exit_y [list [expr {[lindex $r1_cm 1] + 80}] [expr {[lindex $r1_cm 3] - 80}]]
 wire RF_CM metal2 $spine_x1 [lindex $exit_y 0] [expr {$rf_cm_x + 40}] [lindex $exit_y 1]
@@ -349,28 +393,30 @@ via RF_CM via2 [expr {$spine_x1 + 20}] [lindex $exit_y 0] [expr {$spine_x2 - 20}
 set m5_stripes [lsort -integer [dict get $m5 stripes]]
 set m5_bar [dict get [gate_bars $m5] top]
 wire ENB metal1 [lindex $lane(ENB) 0] [lindex $m5_bar 1] [lindex $m5_bar 2] [lindex $m5_bar 3]
-lane ENB [lindex $m5_bar 3]
 lane_tap ENB [lindex $m5_bar 1] [lindex $m5_bar 3]
 set x [lindex $m5_stripes 1]
 via RF_CM via1 [expr {$x - 26}] [dict get $m5 sy1] [expr {$x + 26}] [dict get $m5 sy2]
-wire RF_CM metal2 [expr {$x - 32}] [dict get $m5 sy1] [expr {$x + 32}] [lindex $r5_cm 3]
+wire RF_CM metal2 [expr {$x - 32}] [lindex $overlap 0] [expr {$x + 32}] [dict get $m5 sy2]
+via RF_CM via2 [expr {$x - 32}] [lindex $overlap 0] [expr {$x + 32}] [lindex $overlap 1]
 
 # tie rings to VSS
+set vss_y [list [expr {$y_out - [u 0.25]}] [expr {$y_out + [u 0.1]}]]
+wire VSS metal1 [lindex $lane(VSS) 0] [lindex $vss_y 0] [expr {[dict get $m2 x1] + 23}] [lindex $vss_y 1]
+lane_tap VSS {*}$vss_y
 set x [lindex $m5_stripes 0]
-wire VSS metal1 [expr {$x - 23}] [expr {[dict get $m5 y1] - 23}] [expr {$x + 23}] [dict get $m5 sy2]
-wire VSS metal1 [expr {[dict get $m5 x1] + [u 0.2]}] $rail_y2 [expr {[dict get $m5 x1] + [u 0.7]}] [expr {[dict get $m5 y1] + 10}]
-wire VSS metal1 [expr {[dict get $r6 x1] + [u 0.5]}] $rail_y2 [expr {[dict get $r6 x1] + [u 1.0]}] [expr {[dict get $r6 y1] + 10}]
-wire VSS metal1 [expr {[dict get $m2 x1] - 23}] $rail_y2 [expr {[dict get $m2 x1] + 23}] [expr {[dict get $m2 y1] + 10}]
-set dummy [lindex $replica 0]
-wire VSS metal1 [expr {[dict get $dummy x1] + [u 0.1]}] [expr {[dict get $r6 y2] - 10}] [expr {[dict get $dummy x1] + [u 0.5]}] [dict get $dummy sy1]
-wire VSS metal1 [expr {[dict get $r5 x2] + 23}] [u 18.5] [expr {[dict get $dummy x1] - 23}] [u 19.0]
+wire VSS metal1 [expr {$x - 23}] [expr {[dict get $dummy sy2] - [u 0.5]}] [expr {$x + 23}] [dict get $m5 sy2]
+wire VSS metal1 [expr {[dict get $r6 x1] + [u 0.5]}] [lindex $vss_y 0] [expr {[dict get $r6 x1] + [u 1.0]}] [expr {[dict get $r6 y1] + 10}]
+wire VSS metal1 [expr {[dict get $m2 x1] - 23}] [lindex $vss_y 0] [expr {[dict get $m2 x1] + 23}] [expr {[dict get $m2 y1] + 10}]
+wire VSS metal1 [expr {[dict get $r5 x2] - 23}] $rail_y2 [expr {[dict get $r5 x2] + 23}] [expr {[dict get $r5 y1] + 20}]
+foreach dev [pick $replica D] {
+    wire VSS metal1 [expr {[dict get $dev x1] + [u 0.1]}] $rail_y2 [expr {[dict get $dev x1] + [u 0.5]}] [dict get $dev sy1]
+}
 wire VSS metal1 [expr {[dict get $r3 x1] - 23}] [expr {-[dict get $r3 y1] - 20}] [expr {[dict get $r3 x1] + 23}] [expr {[dict get $r3 y1] + 20}]
 
 # bring the C5 plate to the bus
 set plate [dict get $c5 plate]
-set c5_link [list [expr {[lindex $bus 0] - [u 0.25]}] [expr {[lindex $plate 3] - 20}]]
-wire RF_CM metal4 [expr {[lindex $plate 2] - 20}] [lindex $c5_link 0] $x_replica [lindex $c5_link 1]
-via RF_CM via3 [expr {[dict get $r5 x1] + [u 0.3]}] [expr {[lindex $bus 0] + 20}] [expr {$x_replica - [u 0.2]}] [expr {[lindex $c5_link 1] - 20}]
+wire RF_CM metal4 [expr {[lindex $plate 2] - 20}] [lindex $bus 0] $x_replica [lindex $bus 1]
+via RF_CM via3 [expr {[dict get $r5 x1] + [u 0.3]}] [expr {[lindex $bus 0] + 20}] [expr {$x_replica - [u 0.2]}] [expr {[lindex $bus 1] - 20}]
 
 puts "fenmix_cm: replica group wired"
 
@@ -385,14 +431,15 @@ foreach cut {via3 via2} {
     via LO_CM $cut [expr {[lindex $landing 0] + 20}] [lindex $c6_link 0] [expr {[lindex $landing 1] - 20}] [lindex $c6_link 1]
 }
 
-# place the LO switches below the centre line
+# place the LO switches side by side below the centre line
 set pull [concat $pull_size topc 0 botc 1 viagt 100]
 set pull_height [lindex [width_of $pfet {*}$pull] 1]
-set m4 [device m4 $pfet [expr {$x_devices + [u 0.5]}] [expr {[lindex $lo_line 0] - [u 0.8] - $pull_height}] {*}$pull]
+set lo_top [expr {[lindex $lo_line 0] - [u 0.8]}]
+set m4 [device m4 $pfet [expr {$x_devices + [u 0.5]}] [expr {$lo_top - $pull_height}] {*}$pull]
 set feed [list w [size feed_size w] l [size feed_size l] nf [size feed_size nf] viagt 100]
 set feed_height [lindex [width_of $pfet {*}$feed] 1]
 # keep the two n-wells 1.27 um apart (nwell.2a)
-set m3 [device m3 $pfet [expr {$x_devices + [u 0.3]}] [expr {[dict get $m4 y1] - [u 1.9] - $feed_height}] {*}$feed]
+set m3 [device m3 $pfet [expr {[dict get $m4 x2] + [u 1.9]}] [expr {$lo_top - $feed_height}] {*}$feed]
 
 # wire the pull-up M4
 set m4_stripes [lsort -integer [dict get $m4 stripes]]
@@ -401,15 +448,14 @@ via LO_CM via1 [expr {$x - 26}] [dict get $m4 sy1] [expr {$x + 26}] [dict get $m
 wire LO_CM metal2 [expr {$x - 32}] [dict get $m4 sy1] [expr {$x + 32}] [lindex $lo_line 0]
 set x [lindex $m4_stripes 0]
 wire VDD metal1 [expr {$x - 23}] [dict get $m4 sy1] [expr {$x + 23}] [expr {[dict get $m4 y2] + 10}]
-wire VDD metal1 [lindex $lane(VDD) 0] [expr {[dict get $m4 y2] - 23}] [expr {[dict get $m4 x1] + 30}] [expr {[dict get $m4 y2] + 23}]
-lane VDD [expr {[dict get $m4 y2] + 23}]
-lane_tap VDD [expr {[dict get $m4 y2] - 23}] [expr {[dict get $m4 y2] + 23}]
+set ring_y [list [expr {$lo_top - 23}] [expr {$lo_top + 23}]]
+wire VDD metal1 [lindex $lane(VDD) 0] [lindex $ring_y 0] [expr {[dict get $m3 x1] + 30}] [lindex $ring_y 1]
+lane_tap VDD {*}$ring_y
 set m4_bar [dict get [gate_bars $m4] bottom]
 wire EN metal1 [lindex $lane(EN) 0] [lindex $m4_bar 1] [lindex $m4_bar 2] [lindex $m4_bar 3]
-lane EN [lindex $m4_bar 3]
 lane_tap EN [lindex $m4_bar 1] [lindex $m4_bar 3]
 
-# wire the feed M3
+# wire the feed M3, gates from the lane at the bottom bar
 set feed_source [band $m3 0.02 0.45]
 set feed_drain [band $m3 0.55 0.98]
 strap ICM [list $m3] 0 {*}$feed_source
@@ -422,13 +468,9 @@ foreach i {5 7} {
 set x [lindex $m3_stripes 0]
 wire ICM metal1 [lindex $lane(ICM) 0] [lindex $feed_source 0] [expr {$x + 23}] [lindex $feed_source 1]
 lane_tap ICM {*}$feed_source
-dict for {side bar} [gate_bars $m3] {
-    wire ENB metal1 [lindex $lane(ENB) 0] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
-    lane_tap ENB [lindex $bar 1] [lindex $bar 3]
-}
-set ring_y [list [expr {[dict get $m3 y2] - 23}] [expr {[dict get $m3 y2] + 23}]]
-wire VDD metal1 [lindex $lane(VDD) 0] [lindex $ring_y 0] [expr {[dict get $m3 x1] + 30}] [lindex $ring_y 1]
-lane_tap VDD {*}$ring_y
+set bar [dict get [gate_bars $m3] bottom]
+wire ENB metal1 [lindex $lane(ENB) 0] [lindex $bar 1] [lindex $bar 0] [lindex $bar 3]
+lane_tap ENB [lindex $bar 1] [lindex $bar 3]
 
 puts "fenmix_cm: LO switches wired"
 
