@@ -461,6 +461,8 @@ One testbench run at tt took 98 s of wall time alone, and the three corners toge
 
 ## Datasheet sweeps
 
+The tables of this section were made on the circuit before the quieter load, with the core alone drawn. `make sweep-temperature`, `make sweep-power`, `make coil-capacitance`, `make twotone-tolerance`, `make if-response`, `make iip2-check` and `make iip2-spread` were made again on this circuit with every leaf drawn (section Sweeps on this circuit). `make sweep-lo` and `make degeneration-resistance` were not, so the datasheet leaves them out.
+
 The datasheet's curves over LO drive, temperature, input power and coil terminal capacitance come from make targets that run the sign-off testbenches through `signoff sim signoff/fenmix.toml BENCH --corner CORNERS --at NAME=VALUES`. Sign-off extracts the drawn core for each run, and fenmix_bias, fenmix_cm and fenmix_buffer are schematics, as in every row. It writes each --at value as a .param after the deck's own, so the value wins, and it sets temp and vdd in its own header, so that header is the only corner header in the project. Each target writes a small CSV into doc/sweeps whose first line names the target and the wall time and whose next lines give the commands, and it prints the table. A point without figures (a refused record, an ngspice error) stays in the CSV with its reason, and the target then exits non-zero. A row that a point misses, such as the gain at 200 fF, is a result and not a failure. SWEEP_JOBS (default 4) bounds the ngspice runs at once, and SWEEP_DIR (default build/sweeps) holds the run folders.
 
 | Target | Testbench, corners and points | File |
@@ -553,6 +555,140 @@ Against the model's +70.5 dBm the schematic core read 16 dB higher. A scratch co
 
 The model reads the IIP2 of a switch offset 3.0 dB below the drawn mixer, so its IIP2 draws are slightly pessimistic and its iip2_yield_pct is a lower bound.
 
+## Sweeps on this circuit
+
+Every sweep below ran with every leaf extracted, through `signoff sim` as the section above describes, and all but `make iip2-spread` ran before the cm block was redrawn for symmetry. The redraw moved the whole mixer's gain and IIP3 by 0.01 dB at most (the conversion_gain and iip3 rows of the CI run against the same points of the temperature sweep).
+
+| Target | Result | Wall time |
+| --- | --- | --- |
+| `make sweep-temperature` | gain 4.51, 4.22, 3.97 dB at tt, 4.90, 4.57, 4.26 dB at slow, 3.69, 3.44, 3.23 dB at fast (-40, 27, 85 C); IIP3 +4.17 to +5.34 dBm, least +3.83 dBm at slow and -40 C; headroom in the section Headroom, gain and capacitance | 3579 s |
+| `make sweep-power` | gain 4.24, 4.22, 4.18, 4.03 dB and IIP3 +4.91, +4.75, +4.70, +4.63 dBm at -30, -25, -20 and -15 dBm a tone, tt | 642 s |
+| `make coil-capacitance` | with 0, 100 and 200 fF more at each coil terminal: gain 4.90, 3.95, 2.71 dB at slow and 3.23, 2.32, 1.15 dB at fast; IIP3 +3.83, +4.87, +6.12 dBm at slow | 2237 s |
+| `make twotone-tolerance` | IM3 moves 0.40 dB with reltol and the maximum step halved, IIP3 +4.75 against +4.59 dBm | 1574 s |
+| `make if-response` | section IF response | 1446 s |
+| `make iip2-check` | +68.42 dBm with 2 mV on switch M1 against +69.68 dBm from the model; the step adds 8.1 uV of IM2 to 127.9 uV without it | 1003 s |
+| `make iip2-spread` | section IIP2 over mismatch samples | 1890 s |
+
+With 100 fF more at each coil terminal the gain at fast falls to 2.32 dB, still over the 2 dB row, and with 200 fF to 1.15 dB, under it. The IM3 move of the tolerance run stays under its 0.5 dB limit, but it is close to it, so read every transistor IIP3 as carrying about 0.4 dB of integration error.
+
+## A quieter load
+
+The load's injectors gave 31 to 41% of the output noise in the model's estimate, because each put its whole drain noise current straight onto OUTP or OUTN. Each injector now has a res_high_po source resistor, and the injectors and their diode moved to pfet_01v8_lvt, whose threshold (about 0.72 V at ss and -40 C) leaves the diode's nfet feed room once the diode carries the same drop. The diode's resistor is made of the same units, three against the injectors' ten, so the 3.33 mirror ratio is set by resistors and devices alike. In power-down PB_LOAD is pulled to VDD and the loads hold OUTP and OUTN at VDD, so the LVT devices sit at a Vds of zero.
+
+| Device | Cell | Type | W / L (um) | Fingers or units | Role |
+| --- | --- | --- | --- | --- | --- |
+| M1, M2 | fenmix_load | pfet_01v8_lvt | 600 / 0.7 | 60 | injectors, sources on INJP and INJN |
+| RI1, RI2 | fenmix_load | res_high_po | 1.41 / 26 | ten in parallel | source degeneration, about 630 ohm and 0.2 V at tt |
+| M17 | fenmix_bias | pfet_01v8_lvt | 180 / 0.7 | 18 | injector diode, source on PB_S |
+| R1 | fenmix_bias | res_high_po | 1.41 / 26 | three in parallel | the diode's degeneration |
+
+A scratch deck of one injector and its diode (the kit's corner files, the drain held at VDD - 0.45 V, PB_LOAD decoupled, because the diode's own noise is common to both sides and cancels at the differential output) gave:
+
+| Injector | Corner | Current (mA) | gm/Id (1/V) | Drain noise (pA/rtHz) | Device output resistance (kohm) |
+| --- | --- | --- | --- | --- | --- |
+| pfet_01v8 900 / 1, no resistor (before) | tt / fast | 0.325 / 0.326 | 14.2 / 12.5 | 8.12 / 8.35 | 52.8 / 51.1 |
+| pfet_01v8_lvt 400 / 0.35 with 627 ohm | tt / fast | 0.313 / 0.336 | 12.8 / 11.0 | 4.23 / 4.77 | 1.83 / 1.81 |
+| pfet_01v8_lvt 600 / 0.7 with 627 ohm (kept) | tt / slow / fast | 0.321 / 0.316 / 0.326 | 12.7 / 15.9 / 11.0 | 4.34 / 3.77 / 4.87 | 4.0 / 3.7 / 4.2 |
+
+PB_LOAD sits at 1.00 V at tt and 0.60 V at slow with the LVT diode. Degeneration halves the noise current, a cut of 3.1 to 3.5 times in power, close to the estimate of the architecture (section A quieter load) for gamma near 1. The LVT device has a far lower output resistance than the long pfet_01v8, so its length trades gain against drain capacitance.
+
+### Noise attempts
+
+| Attempt | Injector | Model at fast: noise figure, injectors' share, gain | Kept |
+| --- | --- | --- | --- |
+| 1 | 400 / 0.35 um, ten 1.41 x 26 um units | 14.01 dB, 12.8%, 3.13 dB (0.55 dB below the circuit before, because the degenerated injector's output resistance of about 7 kohm sits across the 629 ohm load) | no |
+| 2 | 600 / 0.7 um, ten 1.41 x 26 um units | 13.98 dB, 13.2%, 3.44 dB | yes |
+| 3 | 600 / 0.7 um, ten 1.41 x 29 um units | 13.99 dB, 12.5%, 3.44 dB against 3.50 dB for attempt 2 in the same testbench | no |
+
+Attempts 1 and 2 ran the model testbench (`signoff sim signoff/fenmix.toml model --corner fast`) with the new load schematic beside the core as it was drawn before, and with the drawn bias, cm and buffer blocks as their flat extractions. Attempt 3 ran the same testbench on a scratch copy of the tree with the resistor units 3 um longer, with the model as it now stands (schematic views of the drawn leaves, section Leaves drawn). On the kept circuit with every leaf drawn the model testbench reads 12.87 dB at tt and 14.01 dB at fast with the schematic views, and 12.86, 11.53 and 13.98 dB at tt, slow and fast with the flat extractions, the injectors giving 13.3 to 13.5% of the output noise at every corner. The 0.01 to 0.03 dB that the attempts move the figure is far below what an estimate from block .noise densities resolves, so the stretch row stands in signoff/pending at 14.01 dB. Attempt 3 was not kept, because its 23 mV of extra drop takes the injector's headroom at slow and 85 C from 55.4 to 31.6 mV (headroom testbench on the schematic), against the aim of 30 mV, and lowers the gain at fast by 0.06 dB, for 0.03 dB of noise figure.
+
+### Linearity
+
+The degenerated LVT injectors cost IIP3. With every leaf drawn the iip3 row reads +3.84 dBm at slow, against +4.89 dBm for the circuit before and the aim of +4.6 dBm, though it still clears the specification's +3 dBm. A two-tone at slow on the schematic (`signoff sim signoff/fenmix.toml twotone --schematic --corner slow` on scratch copies of the tree) separates the injector's share:
+
+| Injector and its resistor units | Gain (dB) | IIP3 (dBm) |
+| --- | --- | --- |
+| 600 / 0.7 um, 1.41 x 26 um (kept) | 6.21 | +3.91 |
+| 400 / 0.35 um, 1.41 x 26 um | 5.97 | +4.72 |
+| 860 / 1 um, 1.41 x 26 um | 6.12 | +3.19 |
+| 600 / 0.7 um, 1.41 x 19 um (0.15 V of drop) | 6.23 | +4.66 |
+
+The extraction of every leaf costs about 0.08 dB against the schematic at slow. A wider injector loses IIP3 and a shorter one or a smaller drop wins it back, so the IM3 comes from the injector's drain current and its drain junction, which the IF swing modulates at the small Vds that degeneration leaves. Each variant that reaches +4.6 dBm on the schematic gives up another aim: the 400 / 0.35 um injector loses 0.24 dB of gain at slow and read 14.01 dB of noise figure and 3.13 dB of model gain at fast (attempt 1 above), and 0.15 V of drop puts back about a quarter of the injectors' noise. The model's load is linear, so it does not see this IM3: its IIP3 reads +6.60, +5.29 and +7.68 dBm at tt, slow and fast against the iip3 row's +4.76, +3.84 and +5.33 dBm (1.45 to 2.35 dB high, where it read 0.30 to 0.38 dB high before). The kept circuit misses the IIP3 aim with +3.84 dBm at slow, and the next step of the design, which opens the load again for the wide-IF option, is where a shorter injector and the IF pole can be traded together.
+
+### Headroom, gain and capacitance
+
+| Aim | Figure | Source |
+| --- | --- | --- |
+| noise_figure at most 14 dB at every corner, injectors under 15% | 12.87, 11.53 and 14.02 dB at tt, slow and fast, injectors 13.3 to 13.6%, missed at fast | model, one `.ci/run` on a clean clone of this tree |
+| conversion_gain at least 3.0 dB at fast | 3.23 dB, met | extracted, one `.ci/run` on a clean clone of this tree |
+| iip3 at least +4.6 dBm at slow | +3.84 dBm, missed | extracted, one `.ci/run` on a clean clone of this tree |
+| saturation over a whole beat at least 30 mV at -40, 27 and 85 C | 59.0, 53.4 and 40.1 mV at slow, 48.8, 44.4 and 40.4 mV at tt, 27.8, 22.3 and 16.5 mV at fast, the injectors the tightest at tt and fast, missed at fast | extracted, `make sweep-temperature`, run before the cm block's symmetric redraw |
+| OUTP and OUTN without the filter cap under 0.45 pF | about 395 and 393 fF, met | extracted core, wiring from build/extracted/fenmix_core.spice and the devices' small-signal capacitance at tt |
+
+The OUTP figure is 138 fF of wiring, 192 fF of injector drain (about 65 fF of junction and 128 fF of overlap and intrinsic), 53 fF of quad drains and 12 fF of load resistor bodies. The same count gives about 605 fF for the core as drawn before.
+
+## Leaves drawn
+
+Every leaf is now drawn by a Magic script of its own from the kit's device generators, and each script opens its cell through the shared procedures of layout/devices.tcl. Each leaf has a configuration of kind analog (signoff/NAME.toml) that compares its layout with its schematic and judges conversion_gain_extracted from the one-tone gain testbench (benches/gain.sp, 1.920 GHz at -25 dBm at the pins, an IF of 120 MHz, 40 ns of settling and 25 ns of record) on the whole mixer with that leaf alone extracted. signoff/fenmix_core.toml moved from the two-tone testbench to the same one-tone testbench. The figures below come from one `.ci/run` on a clean clone of this tree.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Gain at tt / slow / fast (dB) |
+| --- | --- | --- | --- | --- |
+| fenmix_bias | 50.3 x 41.4 | 2,082 | 314 | 5.40 / 6.21 / 4.28 |
+| fenmix_cm | 101.6 x 94.0 | 9,554 | 937 | 5.37 / 6.23 / 4.21 |
+| fenmix_core | 120.0 x 108.4 | 13,007 | 1,082 | 4.23 / 4.97 / 3.18 |
+| fenmix_buffer | 45.6 x 27.1 | 1,239 | 368 | 5.36 / 6.20 / 4.21 |
+
+A leaf's gain figure is higher than the core's because its configuration keeps the other three leaves as schematics, and the core's schematic carries no wiring. Against its schematic (`signoff sim --schematic` of the gain testbench), the drawn bias block moved the gain by +0.02 dB at tt and +0.07 dB at fast, and the buffer and the first cm drawing by under 0.01 dB at every corner on the circuit before the quieter load. The four leaves add up to about 25,880 um2 before the top-level straps. The figures of the drawn cm block are those of its symmetric redraw (section IIP2 over mismatch samples).
+
+The bias block holds the reference and its two x10 mirrors in one row of 2 / 1 um fingers, the mirrors placed symmetrically about the reference finger with one dummy at each end. The pfet mirror is one interdigitated row of 40 fingers of 5 / 0.5 um whose drain order reads the same from both ends, so that each of the four devices is centred on the row. Each diode has the finger width and length of the device it mirrors into (the tail's 7.5 / 0.5 um, the sinks' 5 / 0.5 um, the injectors' 10 / 0.7 um), in the generators' own orientation, and the injector diode's three degeneration units stand between two dummy units.
+
+The coupling and common-mode block is a 4 x 4 grid of MIM units mirrored about its horizontal centre line: the RF caps in the outer rows, the LO caps and the two decoupling caps in the inner rows, and the devices in the two spare slots beside the centre line at the edge that faces the core. The LO gate lines drop to metal1 under the decoupling caps' bottom plates, the supply and control lanes run the full height of the cell, and VSS metal4 lines shield the decoupling caps' top plates from the RF caps', so that each P net and its N mirror couple to every other net alike. The bottom plates (metal3) of the coupling caps face the RF and LO pins on the left edge, and the gate resistors stand at the core edge next to the gate pins. The replica has the pair's 5 / 0.15 um fingers with two-finger dummies. About 650 fF of its 937 fF of wiring is metal4 over metal3 under the MIM top plates, which the kit's Magic rules count as wiring beside the MIM device, so the figure reads high.
+
+The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the pfet headers between the two wells. The sinks are one 40-finger row of 5 / 0.5 um whose drain stripes alternate between IFP and IFN, with two-finger dummies at the ends. OUTP and OUTN come in on the top edge and IFP and IFN leave on the bottom edge. The two ps2dn diodes of the schematic leave the netlist that LVS compares (build/lvs/fenmix_buffer.spice), and the deep n-well's capacitance comes back as wiring (88 fF from VDD to VSS, about 26 fF from each follower's p-well to VDD).
+
+The core's injector rows were redrawn for the LVT injectors: two rows of four 15-finger parts a side (D P N N P D above D N P P N D) in one n-well, and one array of 22 res_high_po units of 1.41 x 26 um (D, five times ABBA, D) beside it outside the n-well. Each output now leaves the injectors through one metal3 drop instead of four, which cut the OUTP to OUTN coupling from 30 to 21 fF. The core is 9.7 um shorter than before. The planted quad-strap fault was moved to the new line numbers of the script and LVS still catches it.
+
+The model simulates the drawn bias, cm and buffer blocks as their schematics with the wiring capacitors of their extractions between the same named nets (fenmix_bias_model, fenmix_cm_model and fenmix_buffer_model in the generated wiring.spice). With the flat extractions themselves in the block decks, one model testbench run took about 1,300 s of ngspice CPU time at each corner, against about 410 s with the schematic views. Every wiring capacitor of the three extractions lies between nets that the schematics name, so no wiring is left out. The per-finger junctions of the extraction are not in the views.
+
+## IF response
+
+`make if-response` holds one tone at 1.900 GHz, -25 dBm at the pins, and moves the LO (1.880, 1.800 and 1.600 GHz) for IFs of 20, 100 and 300 MHz, with a 50 ns record each (the gain testbench with f_rf2, f_lo and t_record set from the command line), at tt and fast with every leaf extracted. The model's line is its small-signal gain with the load impedance times the buffer gain taken from the block AC records at each IF, relative to 100 MHz, because the transconductor works at the fixed RF and the quad's switching gain is taken as flat over the LO range. The run of doc/sweeps/if_response.csv was made before the cm block was redrawn for symmetry (next section).
+
+| Corner | IF (MHz) | Extracted (dB) | Model (dB) |
+| --- | --- | --- | --- |
+| tt | 20 | 4.79 | 4.95 |
+| tt | 100 | 4.46 | 4.63 |
+| tt | 300 | 2.07 | 2.33 |
+| fast | 20 | 3.65 | 3.74 |
+| fast | 100 | 3.42 | 3.50 |
+| fast | 300 | 1.55 | 1.64 |
+
+The model reads 0.09 to 0.26 dB high at every point, and the drop from 100 to 300 MHz agrees within 0.1 dB (2.39 against 2.30 dB at tt, 1.86 against 1.86 dB at fast). From the model's line the gain is 1 dB below its 100 MHz value at 205 MHz (tt) and 227 MHz (fast), and 3 dB below at 344 and 382 MHz.
+
+## IIP2 over mismatch samples
+
+`make iip2-spread` runs the whole mixer with every leaf extracted at tt, two tones of -15 dBm (where a sample's IM2 clears the numerical floor), for 8 fixed-seed mismatch samples (`signoff sim ... --samples 8 --seed 12`), beside the model testbench at tt, and places each sample among the model's 1000 draws.
+
+With the cm block as first drawn, the 8 samples read +42.4 to +45.7 dBm, median +44.05 dBm, against the model's median of +68.65 dBm, 24.6 dB apart, and every sample lay below every one of the model's draws. Their LO feedthrough (0.14 to 0.65 mV, median 0.50 mV) lay at 21 to 72% of the model's draws, 1.23 times the model's median. The samples spread over only 3.3 dB, where an IM2 first order in random mismatch spreads far wider, so a systematic IM2 had to dominate. These runs located it:
+
+| Run, at tt with two tones of -15 dBm and no mismatch | IM2 | Source |
+| --- | --- | --- |
+| `make iip2-check`, every leaf extracted, plain record | 128 uV at the IF (about +45 dBm) | doc/sweeps/iip2_check.csv of that run |
+| fenmix_core alone extracted, the rest schematic | under the floor (6.5 dB below it) | scratch configuration with the twotone_spread bench |
+| fenmix_bias alone extracted | under the floor (15.0 dB below it) | the same |
+| fenmix_buffer alone extracted | under the floor (4.4 dB below it) | the same |
+| fenmix_cm alone extracted | +44.66 dBm | the same |
+| the extracted cm netlist in place of its schematic | +44.66 dBm | scratch copy, `--schematic` |
+| the extracted cm devices without their wiring capacitors | under the floor | the same |
+| the cm schematic with every wiring capacitor of its extraction | +44.63 dBm | the same |
+| the cm schematic with only LOP_G to RF_CM (8.9 fF), or only LON_G to LO_CM (8.2 fF) | under the floor | the same |
+
+So the systematic IM2 came from the cm block's wiring, and from no single coupling. Its extraction was not mirror-symmetric: LOP_G coupled 8.9 fF to RF_CM and LON_G 8.2 fF to LO_CM with no mirror partner, RFN carried 2.4, 1.9, 1.9 and 2.9 fF to EN, ENB, ICM and VDD where RFP carried none, and RFN and RFP differed by 2.6 fF to VSS. A likely path, which these runs do not separate, is the RF reaching the common-mode and control nets from one side only and each common-mode net reaching one LO gate only, so that a low-frequency product of the two tones drives the LO gates differentially and steers the quad's DC current. The model carries only terms first order in random mismatch, so it cannot see a systematic IM2 of the layout.
+
+fenmix_cm was then redrawn so that for each mirror pair (RFP and RFN, RFP_G and RFN_G, LOP and LON, LOP_G and LON_G) and every other net the two couplings agree within 0.5 fF or 5% (largest residue 0.37 against 0.25 fF, LOP_G and LON_G to RF_CM). The samples did not move: the 8 samples read +42.5 to +45.8 dBm, median +44.01 dBm, against the model's +68.94 dBm, 24.9 dB apart (doc/sweeps/iip2_spread.csv). So the asymmetry was not the mechanism. A last scratch run found it: the cm schematic with only its four same-polarity couplings from the RF nets to the LO nets (RFP to LOP and RFN to LON, 2.33 fF each, on the pin side, and RFP_G to LOP_G and RFN_G to LON_G, 1.63 fF each, on the gate side), which the symmetric drawing keeps, reads +45.30 dBm with no mismatch. The RF that reaches the LO gates in phase with the RF at the quad's drains mixes with it in the switches, so the IM2 at 20 MHz is differential at the output. This is a coupling of the block's own floorplan, in which the LO caps and lines sit beside the RF caps and lines, not a mismatch, so it needs a shield between the RF and LO halves of the block, more distance, or an equal cross coupling (RFP to LON as strong as RFP to LOP) that makes the leak common to both LO gates. Neither was drawn in this step. The model carries only mismatch terms, although its core deck holds the cm block's wiring and so the same systematic IM2 in its base run, so the IM2 of that run is what the model must add to every draw. Both stand in signoff/pending. Every sample still clears the +40 dBm of the iip2_yield stretch row, by 2.4 dB at the least.
+
+The old IIP2 testbench on the schematic, which the design notes of the model left 10 dB apart from the schematic block deck, was run once more on this circuit (`signoff sim signoff/fenmix.toml twotone_iip2 --schematic --corner tt`). It reads +63.7 dBm with the 2 mV step on switch M1, against +68.4 dBm on the extracted leaves and +69.7 dBm from the model (`make iip2-check`, before the cm redraw). The model's block decks cannot run on the schematic alone, because they need the extracted wiring, so the old gap was not measured again, and its cause is not known.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -584,6 +720,20 @@ The model reads the IIP2 of a switch offset 3.0 dB below the drawn mixer, so its
 | The records of the mismatch decks were refused by the record reader. | wrdata after a DC sweep writes a v-sweep scale, and the reader took only time or frequency. | fenmix.spice.read_wrdata takes a sweep scale and an exact row count when asked, so every record goes through one reader. |
 | The whole-mixer IIP2 check at -25 dBm a tone was refused. | The IM2 that the 2 mV step adds lies only 6.4 dB above the floor of the difference of the two records. | The check drives -15 dBm a tone, where the IIP2 of a second-order product is the same (the two agree to 0.07 dB). |
 | The first IIP2 check read +86.5 dBm on the transistors against +70.5 dBm from the model. | The check's deck named the schematic switch, so it ran only on the schematic core, which has no wiring capacitance and reads this IIP2 13 dB above the drawn core. | twotone_iip2 is a command bench that finds switch M1, or its 12 fingers, in the simulated netlist, so it runs on the extracted core. |
+| The first headroom run of the quieter load read -23 mV at the buffer sinks at slow. | build/lvs/fenmix_core.spice, the core's schematic, had not been made again after the load changed, so the old pfet_01v8 injectors sat on the new LVT diode's PB_LOAD and carried almost nothing. | The core's schematic is made from the leaf netlists by `make all`, and the run was repeated with it (57 mV at slow). |
+| The injectors of 400 / 0.35 um cost 0.55 dB of gain at fast in the model. | A degenerated LVT injector of that length has only about 7 kohm of output resistance across the 629 ohm load. | 600 / 0.7 um, whose 4 kohm device output resistance gives about 15 kohm degenerated. |
+| The model testbench refused the redrawn core ("capacitor cw48 ends on net xload_injn, which no block deck holds"). | The injectors' sources INJP and INJN lie inside fenmix_load, which the block decks take as a schematic. | Their wiring is lumped to VDD, behind which each sits through about 630 ohm and the injector's 1/gm. |
+| With the bias, cm and buffer blocks drawn, the model testbench took about 1,300 s of ngspice CPU time at each corner, six times as long. | Their flat extractions, one device a finger, sat in every block deck. | The block decks take each drawn leaf as its schematic with the wiring capacitors of its extraction (fenmix_bias_model and the others), about 410 s a corner. |
+| The gain testbench with `--at t_record=5e-08` was refused ("the deck of bench gain never uses {t_record}"). | The record length entered the deck only inside an expression, {40n + t_record}. | `.csparam record_run={t_record}`, added to the settling time in the control block. |
+| Two-tone runs of the whole mixer stopped after 30 minutes. | Eighteen ngspice runs shared the 8 cores, and a two-tone with every leaf extracted takes about 20 minutes of one core. | The two-tone testbench may take 90 minutes and the wake-up, headroom and model testbenches 60, and CI gives each leaf's configuration one core beside the mixer's. |
+| Every mismatch sample of the whole mixer read an IIP2 of about +44 dBm, 24.6 dB under the model. | The wiring of the first cm drawing was not mirror-symmetric (section IIP2 over mismatch samples). | fenmix_cm redrawn with every mirror pair's couplings matched. |
+| The buffer's pull-down drains shorted to ENB, with IFP, IFN and NB_BUF, in the first LVS. | The output strap ran over the pull-downs' gate contacts. | The strap is narrowed over the pull-down drain stripe. |
+| m2.2 and m3.2 spacing in the buffer. | Magic writes a gate via's metal2 0.28 um tall, not the 0.26 um drawn, and the outer IF verticals sat too close to the NB_BUF riser. | Clearances taken from the written via, and the verticals moved in by 0.5 um. |
+| capm.2b_a, capm.11 and met3.3d in the cm redraw, and via4 refused on a MIM top plate. | Metal3 of another net within 1.2 um of a bottom plate, and the MIM contact is not stackable in the kit's Magic rules. | A 3.0 um gap before the third column for the LO drops, and every via4 in the capm-free gap between two facing plates. |
+| licon.2, and VDD, EN and ENB open at the cm pfets. | Two abutted resistor guard rings with unaligned contacts, and lane taps on bars under the 0.26 um via1 minimum. | 0.5 um between the rings, and a metal1 pad of at least 0.36 um under every lane tap. |
+| ct.2, mcon.2, m1.1, m1.2 and m1.6 in the bias block. | Ring vias on two sides of one generated device met its corner contacts, and a lone gate contact of a 0.15 um device is under the metal1 area minimum. | Ring vias on one side only, and each unused gate contact grown to 0.29 x 0.35 um. |
+| EN shorted to PB_LOAD in the bias block, and three pfets reached VDD only through their n-well. | A stub at the height of the EN line, and `stack ... 1 2`, which makes via1 alone, where a via2 was needed. | The stub inside XM18's drain stripe, and `stack ... 1 3`. |
+| The left dummy of the injectors' resistor array was unconnected in LVS. | The array's ring contacts are on the right side only, so that the INJP and INJN buses can cross the left ring, which leaves that side without metal1. | The dummy heads are tied to the ring in li. |
 
 ## CPU time
 
@@ -603,3 +753,5 @@ The two runs took 802 s and 767 s of wall time. One `.ci/run` on a clean clone w
 The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and fast (model.json of each run). It runs the comparison beside the block decks, so one corner takes about 100 s of wall time on an idle machine. One `signoff run signoff/fenmix.toml` and one `signoff run signoff/fenmix_core.toml` started together on 8 cores, on this tree with the model testbench and the planted degeneration fault, took 789 s of wall time, of which the spec check of signoff/fenmix.toml took 683 s and its faults check 106 s. The three reruns of the model testbench for the degeneration fault are most of the faults check.
 
 Two `.ci/run` on clean clones, each with an empty HOME and CI=true on 8 cores, took 1023 s and 1264 s in all. The second ran on the tree of these notes, in which the model testbench logs its fit margins, and its spec checks took 1063 s (signoff/fenmix.toml) and 1037 s (signoff/fenmix_core.toml) at once, with 132 s of faults check. Both runs passed 280 tests and gave SIGNOFF PASS on both configurations, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
+
+With every leaf drawn, one `.ci/run` on a clean clone of this tree with an empty HOME and CI=true took 2012 s in all on 8 cores, while `make iip2-spread` ran beside it (about 16 ngspice runs at once), and passed 307 tests. Its five sign-off runs took 1895 s of wall time and 8,632 s of CPU time, which the script prints from the shell's `times` (144 core-minutes, against the budget of 180), and every configuration gave SIGNOFF PASS. The spec check of signoff/fenmix.toml took 1696 s and its faults check 197 s, and the slowest leaf, signoff/fenmix_core.toml, took 1034 s for its gain rows beside them. The model testbench took 354, 324 and 297 s of ngspice CPU time at tt, slow and fast (model.json), against about 1,300 s a corner with the flat extractions of the drawn leaves in its block decks. The wake-up testbench now records 600 ns past the edge instead of 1000 ns, which still shows a wake-up at the 500 ns limit with the 100 ns of settled amplitude that its post script asks for. A two-tone run with every leaf extracted took about 20 minutes of one core, against about 12 with the core alone drawn.
