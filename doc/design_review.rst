@@ -196,7 +196,7 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
      - With gamma of 1 a degenerated injector's noise falls only by 1 + gm R, about 3.2 at fast and 2.4 with gamma of 2/3, and at slow the drop across the resistor, the injector's Vdsat and 75 mV of upward swing over a beat ask for more than the 0.46 V that the load leaves.
      - medium
      - The injectors and their diode are pfet_01v8_lvt with res_high_po source resistors of ten and three 1.41 x 26 um units (about 0.2 V at tt), so PB_LOAD leaves the feed room. The injectors were drawn at 600 / 0.7 um, gm/Id of 15 at slow. The aim is the 14 dB stretch row at every corner with the injectors under 15% of the output noise.
-     - noise_figure stretch row at every corner (model testbench); saturation row; ``make sweep-temperature`` at -40, 27 and 85 C; conversion_gain at fast. The attempts are in the design notes, section A quieter load.
+     - noise_figure stretch row at every corner (model testbench: 12.87, 11.53 and 14.02 dB, injectors about 13%); saturation row; ``make sweep-temperature`` at -40, 27 and 85 C, where the injectors keep 16.5 to 27.8 mV at fast, under the aim of 30 mV; conversion_gain at fast (3.23 dB). The three attempts and the IIP3 that the injectors cost are in the design notes, section A quieter load, and the aims not met stand in signoff/pending.
    * - R27
      - The buffer schematic holds two ps2dn diodes from VSS to VDD, which Magic extracts only under the photo layer, so the drawn buffer cannot match.
      - medium
@@ -205,8 +205,8 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R28
      - With the buffer drawn, the model's buffer deck would step @m.xbuffer.xm1 by its schematic name in a flat extraction of 94 fingers, and ngspice would stop. With the macro drawn, the model's reading of the top level and the testbenches' inclusion of spice/fenmix.spice would break.
      - high
-     - The buffer deck finds every finger of the P follower by model and nets in the simulated netlist (fenmix.blocks.follower_probes) and steps them all, and the IIP2 testbench shares its threshold step lines. The drawn bias, cm and buffer blocks enter the block decks as their extractions, wiring included. The top-level part is for the step that draws the macro.
-     - model_gain at every corner with every leaf drawn; tests/test_blocks.py (schematic and extracted followers, a buffer without one)
+     - The block decks take each drawn bias, cm and buffer block as its schematic netlisted under a name of its own (fenmix_bias_model and the others, generated into wiring.spice) with every wiring capacitor of its extraction between the same named nets, so the follower's threshold step finds its device by model and nets (fenmix.blocks.follower_probes, which also finds every finger of a flat extraction), and the IIP2 testbench shares its threshold step lines. A capacitor on a net that the schematic lacks is refused. The top-level part is for the step that draws the macro.
+     - model_gain at every corner with every leaf drawn (0.08 to 0.27 dB); tests/test_blocks.py (schematic and extracted followers, a buffer without one, the leaf views and a view's refused net)
    * - R29
      - With every leaf extracted, each testbench of signoff/fenmix.toml simulates about 1.55 times as many devices, which puts CI past 120 minutes on a 2-core machine.
      - low
@@ -220,5 +220,5 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R31
      - The extracted OUTP carried about 0.75 pF, of which the filter cap was 0.21 pF and the injector drains 0.34 pF, so opening the filter cap alone leaves the wide-IF pole near 430 MHz.
      - medium
-     - The LVT injectors are 600 / 0.7 um instead of 900 / 1 um, which the design notes compare with the extracted OUTP capacitance. The wide-IF option is sized later from the extracted node.
+     - The LVT injectors are 600 / 0.7 um instead of 900 / 1 um, and OUTP and OUTN now carry about 395 fF each without the filter cap against about 605 fF before (wiring from the extraction, devices from a small-signal count at tt). The wide-IF option is sized later from the extracted node.
      - the extracted OUTP and OUTN capacitance in the design notes, section A quieter load

@@ -515,7 +515,7 @@ def document(inputs, rows):
         "",
         "Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the "
         "worse of the two tones is given. A cell reads \"not judged\" where the specification holds the row at other "
-        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with the extracted core.",
+        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with every leaf extracted.",
         "",
         table,
         "",
@@ -559,9 +559,7 @@ def document(inputs, rows):
         f"({records.sweep_figure(check, iip2_path, 'pin_dbm'):.1f} dBm a tone) with the same 2 mV threshold step on "
         f"every finger of quad switch M1 (extracted, {iip2_target}): "
         f"{float(check['transistor_iip2_dbm']):+.2f} dBm on the transistors against "
-        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model. The check runs on the extracted core, "
-        f"because the schematic core, which has no wiring capacitance, reads a much higher IIP2 "
-        f"(design notes, section IIP2 testbench).",
+        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model, with every leaf extracted.",
         "",
     ]
 

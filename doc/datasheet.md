@@ -35,7 +35,7 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 
 ## Results over corners
 
-Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the worse of the two tones is given. A cell reads "not judged" where the specification holds the row at other corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with the extracted core.
+Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the worse of the two tones is given. A cell reads "not judged" where the specification holds the row at other corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with every leaf extracted.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -75,7 +75,7 @@ The numpy and scipy model predicts the mixer from block simulations of the schem
 | IF offset, \|mean\| + 3 sigma of the draws | 6.48 mV | 6.93 mV | 5.77 mV |
 | LO-to-IF feedthrough | 0.40 mV | 0.39 mV | 0.40 mV |
 
-The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +68.42 dBm on the transistors against +69.68 dBm from the model. The check runs on the extracted core, because the schematic core, which has no wiring capacitance, reads a much higher IIP2 (design notes, section IIP2 testbench).
+The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +68.42 dBm on the transistors against +69.68 dBm from the model, with every leaf extracted.
 
 ## Layout
 
