@@ -625,6 +625,16 @@ The extraction of every leaf costs about 0.08 dB against the schematic at slow. 
 | saturation over a whole beat at least 30 mV at -40, 27 and 85 C | 59.0, 53.4 and 40.1 mV at slow, 48.8, 44.4 and 40.4 mV at tt, 27.8, 22.3 and 16.5 mV at fast, the injectors the tightest at tt and fast, missed at fast | extracted, `make sweep-temperature`, run before the cm block's symmetric redraw |
 | OUTP and OUTN without the filter cap under 0.45 pF | about 395 and 393 fF, met | extracted core, wiring from build/extracted/fenmix_core.spice and the devices' small-signal capacitance at tt |
 
+The injectors are the tightest devices at tt and fast, and at fast their margin falls under the aim. The headroom testbench at fast and 85 C on the schematic (`signoff sim signoff/fenmix.toml headroom --schematic --corner fast --at temp=85` on scratch copies of the tree) compares the same variants as the linearity runs above:
+
+| Injector and its resistor units | Least margin at fast, 85 C, schematic (mV) |
+| --- | --- |
+| 600 / 0.7 um, 1.41 x 26 um (kept; 16.5 mV with every leaf extracted) | 3.5 |
+| 400 / 0.35 um, 1.41 x 26 um | 7.6 |
+| 600 / 0.7 um, 1.41 x 19 um (0.15 V of drop) | 46.6 |
+
+The resistor's drop is the lever: with 0.15 V the injector keeps 46.6 mV at fast and 85 C and the IIP3 at slow rises to +4.66 dBm on the schematic, while about a quarter more injector noise comes back. The noise figure is a stretch row estimated from block .noise densities, whereas the IIP3 is the headline, so a drop near 0.15 V is the change to make first when the load is opened again. It was not made here, because every leaf's configuration, the sweeps and the model comparison would have to be run again.
+
 The OUTP figure is 138 fF of wiring, 192 fF of injector drain (about 65 fF of junction and 128 fF of overlap and intrinsic), 53 fF of quad drains and 12 fF of load resistor bodies. The same count gives about 605 fF for the core as drawn before.
 
 ## Leaves drawn
