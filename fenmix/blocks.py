@@ -9,6 +9,7 @@ import numpy as np
 
 from fenmix import headroom, spice
 from fenmix.spice import SpiceError
+from fenmix.model import IF_RESPONSE
 from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +56,6 @@ BUFFER_POINTS = {"a1_im2": 20e6, "a1_lo": 1.8e9}
 DIFF_TEST = (0.5, -0.5)
 CM_TEST = (0.5, 0.5)
 AC_SWEEP = "ac lin 90 20e6 1.8e9"
-IF_RESPONSE = tuple(20e6 * step for step in range(1, 31))
 
 # Device probes
 SWITCH_M1 = "@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt"
@@ -263,12 +263,7 @@ def exposed_transconductor(netlist):
 
 def card_nets(card):
     """Return the lowercased nets of an instance card, before its model and parameters."""
-    positional = []
-    for token in card.split()[1:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        positional.append(token.lower())
-    return positional[:-1]
+    return headroom.nodes_of(card.lower().split())[:-1]
 
 
 def leaf_view(netlist, leaf, schematic_dir=NETLISTS):
@@ -395,11 +390,7 @@ def follower_probes(netlist, header, cell="fenmix_buffer"):
     probes = []
     for card in joined_cards(body):
         tokens = card.lower().split()
-        nodes = []
-        for token in tokens[1:]:
-            if "=" in token:
-                break
-            nodes.append(token)
+        nodes = headroom.nodes_of(tokens)
         if tokens[0].startswith("x") and len(nodes) == 5 and nodes[4] == FOLLOWER_MODEL \
                 and nodes[1] == "outp" and "ifp" in (nodes[0], nodes[2]):
             probes.append(f"@m.xbuffer.{tokens[0]}.{inner[FOLLOWER_MODEL]}")

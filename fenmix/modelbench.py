@@ -1,7 +1,6 @@
 """Model testbench."""
 import concurrent.futures
 import json
-import math
 import os
 import resource
 import sys
@@ -10,14 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, model, spice, spread
+from fenmix import blocks, gain, model, spice, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
 COMPARE_RECORD = "compare.dat"
 RF_HZ = 1.900e9
 IF_HZ = 100e6
-SOURCE_OHMS = 100.0
 DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
@@ -45,17 +43,10 @@ def transistor_gain(run_dir, header, netlist):
     """Return (gain in dB, tone power at the pins in dBm) of the whole mixer with the extracted core."""
     run_dir.mkdir(parents=True, exist_ok=True)
     spice.run(compare_deck(run_dir, header, netlist))
-    time_s, columns = spice.read_wrdata(run_dir / COMPARE_RECORD, ["vif", "vrf"])
-    span = time_s[-1] - time_s[0]
-    if abs(span * IF_HZ - round(span * IF_HZ)) > 1e-3 or round(span * IF_HZ) < 1:
-        raise spice.SpiceError(f"{COMPARE_RECORD} spans {span * 1e9:.3f} ns, not whole IF periods")
-    time_s = time_s[:-1]
-    rf = abs(spice.phasor(time_s, columns["vrf"][:-1], RF_HZ))
-    intermediate = abs(spice.phasor(time_s, columns["vif"][:-1], IF_HZ))
-    if not rf > 0 or not intermediate > 0:
-        raise spice.SpiceError(f"{COMPARE_RECORD} holds no RF or no IF tone")
-    pin_dbm = 10 * math.log10(rf**2 / (2 * SOURCE_OHMS) / 1e-3)
-    return 20 * math.log10(intermediate / rf), pin_dbm
+    try:
+        return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, RF_HZ - IF_HZ)
+    except gain.GainError as error:
+        raise spice.SpiceError(str(error)) from None
 
 
 def characterise(run_dir, header, netlist):

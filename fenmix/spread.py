@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, spice
+from fenmix import blocks, headroom, spice
 from fenmix.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -310,12 +310,7 @@ def device_groups(netlist, cell, models, devices=None):
             continue
 
         # take the model as the last token before the first parameter
-        positional = []
-        for token in tokens:
-            if "=" in token:
-                break
-            positional.append(token)
-        model = positional[-1].lower()
+        model = [name, *headroom.nodes_of(tokens)][-1].lower()
         if model not in models:
             raise SpreadError(f"{netlist}: {cell} device {name} is a {model}, which no noise group takes")
         groups[name] = models[model]

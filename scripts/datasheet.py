@@ -24,7 +24,6 @@ from fenmix import tones  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 MIXER = "signoff run signoff/fenmix.toml"
-CORE = "signoff run signoff/fenmix_core.toml"
 LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer")
 CONFIGS = ("fenmix", *LEAVES)
 LEAF_ROLES = {

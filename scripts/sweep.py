@@ -277,10 +277,15 @@ def if_response():
             state = status(outcome, point_folder(out, model, outcome), ("model_small_signal_gain_db",))
             line = {}
             if state == "ok":
-                response = records.read_json(point_folder(out, model, outcome) / "model.json")["if_response"]
-                line = dict(zip(response["frequency_hz"], response["gain_db"]))
-                yield {"corner": corner, "source": "model", "if_1db_mhz": megahertz(response["if_1db_hz"]),
-                       "if_3db_mhz": megahertz(response["if_3db_hz"]), "status": state}
+                path = point_folder(out, model, outcome) / "model.json"
+                record = records.read_json(path)
+                frequencies = records.series(record, path, "if_response", "frequency_hz")
+                line = dict(zip(frequencies, records.series(record, path, "if_response", "gain_db",
+                                                            length=len(frequencies))))
+                yield {"corner": corner, "source": "model",
+                       "if_1db_mhz": megahertz(records.item(record, path, "if_response", "if_1db_hz")),
+                       "if_3db_mhz": megahertz(records.item(record, path, "if_response", "if_3db_hz")),
+                       "status": state}
                 for frequency, gain in line.items():
                     yield {"corner": corner, "source": "model", "if_mhz": f"{frequency / 1e6:.0f}",
                            "gain_db": f"{gain:.3f}", "status": state}
@@ -379,7 +384,7 @@ def main():
     try:
         text, wall_s = run(invocations, out, args.jobs)
         rows = list(rows_of(out, parse_summary(text)))
-    except (SweepError, tones.TwoToneError) as error:
+    except (SweepError, records.RecordError, tones.TwoToneError) as error:
         print(f"sweep: failed, {error}", file=sys.stderr)
         return 1
 
