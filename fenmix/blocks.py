@@ -154,24 +154,35 @@ def joined_cards(lines):
 
 # Extracted capacitance
 
+def capacitor_cards(netlist, cell, prefix="c"):
+    """Return (name, net, net, farads) of every capacitor card of one subcircuit whose name has prefix, as written.
+
+    A card that is not 'name net net value', or a negative value, is refused.
+    """
+    _, body = subcircuit(netlist, cell)
+    found = []
+    for card in joined_cards(body):
+        tokens = card.split()
+        if not tokens[0].lower().startswith(prefix):
+            continue
+        if len(tokens) != 4:
+            raise SpiceError(f"{netlist}: capacitor card '{card}' is not 'name net net value'")
+        farads = spice_number(tokens[3])
+        if farads < 0:
+            raise SpiceError(f"{netlist}: capacitor {tokens[0].lower()} is negative")
+        found.append((tokens[0], tokens[1], tokens[2], farads))
+    return found
+
+
 def extracted_capacitance(netlist):
     """Return {name: (net, net, farads)} of the wiring capacitors of the extracted fenmix_core.
 
     Nets are lowercased. A capacitor with an end on one of the load's inner links is left out,
     and a net that no block deck can place is refused.
     """
-    _, body = subcircuit(netlist, "fenmix_core")
     capacitors = {}
-    for card in joined_cards(body):
-        tokens = card.split()
-        if not tokens[0].lower().startswith("c"):
-            continue
-        if len(tokens) != 4:
-            raise SpiceError(f"{netlist}: capacitor card '{card}' is not 'name net net value'")
-        name, first, second = tokens[0].lower(), tokens[1].lower(), tokens[2].lower()
-        farads = spice_number(tokens[3])
-        if farads < 0:
-            raise SpiceError(f"{netlist}: capacitor {name} is negative")
+    for name, first, second, farads in capacitor_cards(netlist, "fenmix_core"):
+        name, first, second = name.lower(), first.lower(), second.lower()
         if INNER_LINK.match(first) or INNER_LINK.match(second):
             continue
         for net in (first, second):
@@ -278,18 +289,12 @@ def leaf_view(netlist, leaf, schematic_dir=NETLISTS):
     nets = {port.lower() for port in ports} | {"0"}
     for card in cards:
         nets.update(card_nets(card))
-    _, simulated = subcircuit(netlist, leaf)
     wiring = []
-    for card in joined_cards(simulated):
-        tokens = card.split()
-        if not tokens[0].lower().startswith("cw"):
-            continue
-        if len(tokens) != 4:
-            raise SpiceError(f"{netlist}: capacitor card '{card}' is not 'name net net value'")
-        for net in tokens[1:3]:
+    for name, first, second, farads in capacitor_cards(netlist, leaf, "cw"):
+        for net in (first, second):
             if net.lower() not in nets:
-                raise SpiceError(f"{netlist}: {leaf} capacitor {tokens[0]} ends on net {net}, which its schematic lacks")
-        wiring.append(f"{tokens[0]} {tokens[1]} {tokens[2]} {spice_number(tokens[3]):.6e}")
+                raise SpiceError(f"{netlist}: {leaf} capacitor {name} ends on net {net}, which its schematic lacks")
+        wiring.append(f"{name} {first} {second} {farads:.6e}")
     return [f".subckt {leaf}_model {' '.join(ports)}", *cards, *wiring, f".ends {leaf}_model"], len(wiring)
 
 

@@ -692,3 +692,10 @@ def test_injector_source_wiring_is_lumped_to_vdd(tmp_path):
     core, load = blocks.wiring_cards(blocks.extracted_capacitance(netlist))
     assert "cw12 outp vdd 6.000000e-15" in core
     assert "cw12 outp vdd 6.000000e-15" in load
+
+
+def test_leaf_view_refuses_a_negative_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAVES.read_text().replace("Cw1 PG VDD 1.2e-15", "Cw1 PG VDD -1.2e-15"))
+    with pytest.raises(SpiceError, match="capacitor cw1 is negative"):
+        blocks.leaf_view(netlist, "fenmix_bias", SCHEMATICS)
