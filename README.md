@@ -26,7 +26,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ on this tree (one `.ci/run` on a clean clone), with every leaf extracted (C only) and the route estimates between the blocks. Sign-off calls the rows of signoff/fenmix.toml "met on the schematic" because the model testbench simulates the schematic leaves of the core. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the wiring of their extractions.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ on this tree (the sign-off runs of one `.ci/run` on a clean clone; the clean-clone runs after it gave the same row figures), with every leaf extracted (C only) and the route estimates between the blocks. Sign-off calls the rows of signoff/fenmix.toml "met on the schematic" because the model testbench simulates the schematic leaves of the core. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the wiring of their extractions.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -45,7 +45,7 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.87 dB | 11.53 dB | 14.02 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-Every binding row of the specification is met, the noise-figure stretch row is missed at fast by 0.02 dB, and every configuration gives SIGNOFF PASS. The gain at fast clears its row by 1.23 dB and the IIP3 at slow by 0.84 dB, and each tone is -25.2 dBm at the pins. Each planted fault is caught: the buffer-enable fault by disabled_output (1.40 to 1.96 V), the quarter degeneration of the fenmix_gm schematic by model_gain (0.90 to 1.08 dB of gain error), and the quad strap by LVS. The CPU time of the five sign-off runs was 144 core-minutes.
+Every binding row of the specification is met, the noise-figure stretch row is missed at fast by 0.02 dB, and every configuration gives SIGNOFF PASS. The gain at fast clears its row by 1.23 dB and the IIP3 at slow by 0.84 dB, and each tone is -25.2 dBm at the pins. Each planted fault is caught: the buffer-enable fault by disabled_output (1.40 to 1.96 V), the quarter degeneration of the fenmix_gm schematic by model_gain (0.90 to 1.08 dB of gain error), and the quad strap by LVS. The five sign-off runs of that `.ci/run` took 144 core-minutes of CPU time beside a sweep, and 104 core-minutes in a later clean-clone run alone on the machine (doc/design_notes.md, section CPU time).
 
 The load's injectors are now degenerated, which takes their share of the output noise from 31 to 41% to about 13% and the noise figure estimate at fast from 14.96 to 14.02 dB, 0.02 dB over its stretch row. They cost IIP3: the iip3 row at slow fell from +4.89 to +3.84 dBm. The IF offset grew from 6.8 to 9.4 mV at tt, of which 3.3 mV is a mean offset of the 30 samples. Every device keeps at least 40 mV of saturation margin from -40 to 85 C at tt and slow, but the injectors keep only 16.5 to 27.8 mV at fast (`make sweep-temperature`). These figures, and the three attempts behind them, are in doc/design_notes.md, section A quieter load, and the aims that are not met stand in signoff/pending, which CI prints.
 

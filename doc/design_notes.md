@@ -764,4 +764,4 @@ The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and
 
 Two `.ci/run` on clean clones, each with an empty HOME and CI=true on 8 cores, took 1023 s and 1264 s in all. The second ran on the tree of these notes, in which the model testbench logs its fit margins, and its spec checks took 1063 s (signoff/fenmix.toml) and 1037 s (signoff/fenmix_core.toml) at once, with 132 s of faults check. Both runs passed 280 tests and gave SIGNOFF PASS on both configurations, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
 
-With every leaf drawn, one `.ci/run` on a clean clone of this tree with an empty HOME and CI=true took 2012 s in all on 8 cores, while `make iip2-spread` ran beside it (about 16 ngspice runs at once), and passed 307 tests. Its five sign-off runs took 1895 s of wall time and 8,632 s of CPU time, which the script prints from the shell's `times` (144 core-minutes, against the budget of 180), and every configuration gave SIGNOFF PASS. The spec check of signoff/fenmix.toml took 1696 s and its faults check 197 s, and the slowest leaf, signoff/fenmix_core.toml, took 1034 s for its gain rows beside them. The model testbench took 354, 324 and 297 s of ngspice CPU time at tt, slow and fast (model.json), against about 1,300 s a corner with the flat extractions of the drawn leaves in its block decks. The wake-up testbench now records 600 ns past the edge instead of 1000 ns, which still shows a wake-up at the 500 ns limit with the 100 ns of settled amplitude that its post script asks for. A two-tone run with every leaf extracted took about 20 minutes of one core, against about 12 with the core alone drawn. A second `.ci/run` on a clean clone, on the tree of these notes and alone on the machine, took 1210 s in all, 1145 s of it in the sign-off runs with 7,291 s of CPU time (122 core-minutes), passed 307 tests and gave SIGNOFF PASS on every configuration, with every row figure equal to the first run's.
+With every leaf drawn, one `.ci/run` on a clean clone of this tree with an empty HOME and CI=true took 2012 s in all on 8 cores, while `make iip2-spread` ran beside it (about 16 ngspice runs at once), and passed 307 tests. Its five sign-off runs took 1895 s of wall time and 8,632 s of CPU time, which the script prints from the shell's `times` (144 core-minutes, against the budget of 180), and every configuration gave SIGNOFF PASS. The spec check of signoff/fenmix.toml took 1696 s and its faults check 197 s, and the slowest leaf, signoff/fenmix_core.toml, took 1034 s for its gain rows beside them. The model testbench took 354, 324 and 297 s of ngspice CPU time at tt, slow and fast (model.json), against about 1,300 s a corner with the flat extractions of the drawn leaves in its block decks. The wake-up testbench now records 600 ns past the edge instead of 1000 ns, which still shows a wake-up at the 500 ns limit with the 100 ns of settled amplitude that its post script asks for. A two-tone run with every leaf extracted took about 20 minutes of one core, against about 12 with the core alone drawn. A second `.ci/run` on a clean clone, on the tree of these notes and alone on the machine, took 1210 s in all, 1145 s of it in the sign-off runs with 7,291 s of CPU time (122 core-minutes), passed 307 tests and gave SIGNOFF PASS on every configuration, with every row figure equal to the first run's. A third, also alone on the machine, took 1002 s in all, 949 s of it in the sign-off runs with 6,207 s of CPU time (104 core-minutes), with the same verdicts and row figures.
