@@ -1,0 +1,118 @@
+"""Differential RF-to-LO coupling of an extraction."""
+import argparse
+import sys
+from pathlib import Path
+
+from fenmix.blocks import capacitor_cards, joined_cards, subcircuit
+from fenmix.spice import SpiceError
+
+# RF-side swing relative to RFP; the degeneration pins and the pair's sources swing about half
+RF_SWING = {
+    "rfp": 1.0, "rfn": -1.0,
+    "rfp_g": 1.0, "rfn_g": -1.0,
+    "degp": 0.5, "degn": -0.5,
+    "xgm_sp": 0.5, "xgm_sn": -0.5,
+}
+
+# LO-side polarity times the impedance that a coupled current sees, referred to the pin side:
+# about 44 ohm on LOP and LON, about 53 ohm on the gates behind the coupling caps
+PIN_OHMS = 44.0
+GATE_OHMS = 53.0
+LO_WEIGHT = {
+    "lop": 1.0, "lon": -1.0,
+    "lop_g": GATE_OHMS / PIN_OHMS, "lon_g": -GATE_OHMS / PIN_OHMS,
+}
+
+# nets that each drawn cell must hold, so that a renamed or missing net cannot read as no coupling
+REQUIRED = {
+    "fenmix_cm": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g"),
+    "fenmix_core": ("rfp_g", "rfn_g", "lop_g", "lon_g", "degp", "degn"),
+}
+BUDGET_F = 0.5e-15
+
+
+def cell_nets(netlist, cell):
+    """Return the lowercased ports and card nodes of one subcircuit."""
+    ports, body = subcircuit(netlist, cell)
+    nets = {port.lower() for port in ports}
+    for card in joined_cards(body):
+        tokens = card.split()
+        if tokens[0].startswith("."):
+            continue
+        nets.update(token.lower() for token in tokens[1:] if "=" not in token)
+    return nets
+
+
+def rf_lo_pair(first, second):
+    """Return (rf, lo) when a capacitor joins an RF-side net to an LO-side one, else None."""
+    first, second = first.lower(), second.lower()
+    if first in RF_SWING and second in LO_WEIGHT:
+        return first, second
+    if second in RF_SWING and first in LO_WEIGHT:
+        return second, first
+    return None
+
+
+def couplings(netlist, cell):
+    """Return (name, rf, lo, farads) of every RF-to-LO capacitor of one extracted cell."""
+    required = REQUIRED.get(cell, tuple(RF_SWING) + tuple(LO_WEIGHT))
+    nets = cell_nets(netlist, cell)
+    missing = [net for net in required if net not in nets]
+    if missing:
+        raise SpiceError(f"{netlist}: {cell} has no net {', '.join(missing)}")
+    found = []
+    for name, first, second, farads in capacitor_cards(netlist, cell):
+        pair = rf_lo_pair(first, second)
+        if pair:
+            found.append((name, *pair, farads))
+    return found
+
+
+def per_side(found):
+    """Return the summed differential coupling of some couplings, per side and referred to the pin side."""
+    return 0.5 * sum(RF_SWING[rf] * LO_WEIGHT[lo] * farads for _, rf, lo, farads in found)
+
+
+def strip(netlist, cells, out):
+    """Write a copy of a netlist without the RF-to-LO capacitors of some cells, and return their names."""
+    removed = {cell: {name for name, *_ in couplings(netlist, cell)} for cell in cells}
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    kept, inside, dropping = [], None, False
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            inside = tokens[1].lower() if len(tokens) > 1 else None
+        elif tokens and tokens[0].lower() == ".ends":
+            inside = None
+        if line.startswith("+") and dropping:
+            continue
+        dropping = bool(tokens) and inside in removed and tokens[0] in removed[inside]
+        if not dropping:
+            kept.append(line)
+    Path(out).write_text("\n".join(kept) + "\n")
+    return sorted(name for names in removed.values() for name in names)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="extracted netlist")
+    parser.add_argument("--cell", action="append", required=True, help="extracted subcircuit, repeated")
+    arguments = parser.parse_args(argv)
+    total = 0.0
+    try:
+        for cell in arguments.cell:
+            found = couplings(arguments.netlist, cell)
+            for name, rf, lo, farads in sorted(found, key=lambda item: -item[3]):
+                print(f"coupling: {cell} {name} {rf.upper()} to {lo.upper()} {farads * 1e15:.3f} fF")
+            side = per_side(found)
+            print(f"coupling: {cell} differential {side * 1e15:+.3f} fF per side, referred to the pin side")
+            total += side
+    except (OSError, SpiceError) as error:
+        print(f"coupling: {error}", file=sys.stderr)
+        return 1
+    print(f"coupling: total {total * 1e15:+.3f} fF per side, budget {BUDGET_F * 1e15:.1f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
