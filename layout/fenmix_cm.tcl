@@ -12,12 +12,15 @@ set feed_size     {w 5 l 0.35 nf 8}
 set pull_size     {w 1 l 0.15 nf 1}
 
 # cap rows of the upper half from the pin edge, the lower half mirrored
-# F flips a unit so that its bottom-plate contact is on the left. Neighbours of one
-# cap then face each other with their top plates, and the via4 to the strap goes
-# between them, because a via4 may not sit on the MIM contact (mimcc is not stackable).
+# F flips a unit so that its bottom-plate contact is on the left. Neighbours then face
+# each other with their top plates, and the via4 to a strap goes between them, because
+# a via4 may not sit on the MIM contact (mimcc is not stackable).
+# The LO caps form a checkerboard (LOP over LON in the first column, LON over LOP in
+# the second), so that each RF row faces one LOP and one LON unit of mirrored shape and
+# its leak reaches both LO gates alike.
 set outer_row {C1 F C1 N C1 F C1 N}
-set inner_row {C3 F C3 N C5 F}
-set mirrored {C1 C2 C3 C4 C5 C6}
+set inner_row {C3 F C4 N C5 F}
+set mirrored {C1 C2 C3 C4 C4 C3 C5 C6}
 set plate_nets {C1 {RFP_G RFP} C2 {RFN_G RFN} C3 {LOP_G LOP} C4 {LON_G LON} C5 {RF_CM VSS} C6 {LO_CM VSS}}
 
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
@@ -137,14 +140,15 @@ foreach {cap orientation} $outer_row {
     incr x $pitch
     if {$x == 2 * $pitch} { incr x $split }
 }
+set upper_half $units
 foreach {upper lower} $mirrored {
-    set i 0
-    foreach unit [dict get $units $upper] {
+    foreach unit [dict get $upper_half $upper] {
         set y [expr {-[dict get $unit y2]}]
-        dict lappend units $lower [mim_unit ${lower}_$i [dict get $unit x1] $y [dict get $unit flip]]
-        incr i
+        dict lappend units $lower [mim_unit [next_name $lower] [dict get $unit x1] $y [dict get $unit flip]]
     }
 }
+lassign [dict get $units C3] lop_upper lop_lower
+lassign [dict get $units C4] lon_upper lon_lower
 set left 0
 set right [expr {3 * $pitch + $split + $unit_width}]
 set top [expr {$y_outer + $unit_height}]
@@ -187,16 +191,56 @@ foreach cap {C1 C2} sign {1 -1} {
     wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $y1 [expr {[lindex [dict get $u3 cap] 0] - 18}] $y2
 }
 
-# link LO top plates
+# set the LO strap height and find the gap between the LO columns
 set lo_strap [list [u 12.25] [u 15.25]]
-foreach cap {C3 C4} sign {1 -1} {
-    set net [lindex [dict get $plate_nets $cap] 0]
-    lassign [dict get $units $cap] u0 u1
-    set y1 [expr {$sign > 0 ? [lindex $lo_strap 0] : -[lindex $lo_strap 1]}]
-    set y2 [expr {$sign > 0 ? [lindex $lo_strap 1] : -[lindex $lo_strap 0]}]
-    plate_link $net $u0 $u1 $y1 $y2
-    set link_$cap [list $y1 $y2]
+set x_lo_gap [expr {([lindex [dict get $lop_upper cap] 2] + [lindex [dict get $lon_upper cap] 0]) / 2}]
+
+# cross the LO top plates at the centre of the checkerboard
+# LON_G joins its two plates in metal4 through the corner gap. LOP_G bridges over it in
+# metal5 from a via4 in each column gap, clear of every MIM contact.
+set lon_plate_upper [dict get $lon_upper plate]
+set lon_plate_lower [dict get $lon_lower plate]
+wire LON_G metal4 [expr {$x_lo_gap - 40}] -40 [expr {[lindex $lon_plate_upper 0] + 68}] [expr {[lindex $lon_plate_upper 1] + 50}]
+wire LON_G metal4 [expr {[lindex $lon_plate_lower 2] - 68}] [expr {[lindex $lon_plate_lower 3] - 50}] [expr {$x_lo_gap + 40}] 40
+set lop_plate_upper [dict get $lop_upper plate]
+set lop_plate_lower [dict get $lop_lower plate]
+set pad_y [u 2.2]
+wire LOP_G metal4 [expr {[lindex $lop_plate_upper 2] - 20}] [expr {$pad_y - 118}] [expr {$x_lo_gap + 118}] [expr {$pad_y + 118}]
+wire LOP_G metal4 [expr {$x_lo_gap - 118}] [expr {-$pad_y - 118}] [expr {[lindex $lop_plate_lower 0] + 20}] [expr {-$pad_y + 118}]
+foreach y [list $pad_y [expr {-$pad_y}]] {
+    via4 LOP_G [expr {$x_lo_gap - 118}] [expr {$y - 118}] [expr {$x_lo_gap + 118}] [expr {$y + 118}]
 }
+wire LOP_G metal5 [expr {$x_lo_gap - 160}] [expr {-$pad_y - 142}] [expr {$x_lo_gap + 160}] [expr {$pad_y + 142}]
+
+# cross the LO bottom plates under the checkerboard in metal2
+# Each net runs under its own plates and lands on them beside their contact strips,
+# where the metal3 is clear of the MIM. LON passes under the LOP vertical in metal1.
+proc strip_via {net unit y} {
+    lassign [dict get $unit cap] x1 y1 x2 y2
+    set x [expr {[dict get $unit flip] ? $x1 - [u 0.5] : $x2 + [u 0.5]}]
+    via $net via2 [expr {$x - 32}] [expr {$y - 28}] [expr {$x + 32}] [expr {$y + 28}]
+    return $x
+}
+set y_near [u 1.6]
+set y_far [u 2.6]
+set line_half [u 0.2]
+set x_lop [expr {$x_lo_gap - [u 0.35]}]
+set x_lon [expr {$x_lo_gap + [u 0.35]}]
+set x_lop_upper [strip_via LOP $lop_upper $y_near]
+set x_lop_lower [strip_via LOP $lop_lower [expr {-$y_far}]]
+wire LOP metal2 [expr {$x_lop_upper - 40}] [expr {$y_near - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
+wire LOP metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
+wire LOP metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop_lower + 40}] [expr {-$y_far + $line_half}]
+set x_lon_lower [strip_via LON $lon_lower [expr {-$y_near}]]
+set x_lon_upper [strip_via LON $lon_upper $y_far]
+set x_under [expr {$x_lop - $line_half - [u 0.7]}]
+wire LON metal2 [expr {$x_lon_lower - 40}] [expr {-$y_near - $line_half}] [expr {$x_lop - $line_half - [u 0.3]}] [expr {-$y_near + $line_half}]
+wire LON metal1 [expr {$x_under - 40}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {-$y_near + $line_half}]
+foreach x [list $x_under $x_lon] {
+    via LON via1 [expr {$x - 26}] [expr {-$y_near - 32}] [expr {$x + 26}] [expr {-$y_near + 32}]
+}
+wire LON metal2 [expr {$x_lon - $line_half}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {$y_far + $line_half}]
+wire LON metal2 [expr {$x_lon - $line_half}] [expr {$y_far - $line_half}] [expr {$x_lon_upper + 40}] [expr {$y_far + $line_half}]
 
 # place gate resistors at the core edge
 set gate [concat $gate_res_size viagl 100]
@@ -204,13 +248,15 @@ lassign [width_of $gate_res {*}$gate] res_width res_height
 set ring_out 17
 # keep the ring's p+ implant inside the cell edge
 set x_r1 [expr {$right - $res_width - [u 0.25]}]
-# keep the R1 and R3 rings apart, because their contacts would not line up (licon.2)
+# keep the RF and LO gate resistor rings apart, because their contacts would not line up (licon.2)
 set x_r3 [expr {$x_r1 - $res_width - [u 0.5]}]
 set y_r1 [expr {$y_inner + $unit_height - $res_height}]
 set r1 [device r1 $gate_res $x_r1 $y_r1 {*}$gate_res_size]
 set r2 [device r2 $gate_res $x_r1 [expr {-$y_r1 - $res_height}] {*}$gate_res_size]
-set r3 [device r3 $gate_res $x_r3 $y_inner {*}$gate]
-set r4 [device r4 $gate_res $x_r3 [expr {-$y_inner - $res_height}] {*}$gate]
+# R4 (LON_G) stands above the centre line and R3 (LOP_G) below, where the checkerboard
+# brings each gate to its drop.
+set r4 [device r4 $gate_res $x_r3 $y_inner {*}$gate]
+set r3 [device r3 $gate_res $x_r3 [expr {-$y_inner - $res_height}] {*}$gate]
 
 # drop RF plates to R1 and R2
 foreach cap {C1 C2} dev [list $r1 $r2] sign {1 -1} {
@@ -230,15 +276,15 @@ foreach cap {C1 C2} dev [list $r1 $r2] sign {1 -1} {
 
 # join inner resistor heads
 set rf_cm_x [center_x [lindex [head_boxes $r1] 0]]
-set lo_cm_x [center_x [lindex [head_boxes $r3] 0]]
+set lo_cm_x [center_x [lindex [head_boxes $r4] 0]]
 foreach head [list [lindex [head_boxes $r1] 0] [lindex [head_boxes $r2] 1]] {
     head_stack RF_CM $head 2
 }
 wire RF_CM metal2 [expr {$rf_cm_x - 40}] [expr {[lindex [head_boxes $r2] 1 3] - 40}] [expr {$rf_cm_x + 40}] [expr {[lindex [head_boxes $r1] 0 1] + 40}]
-foreach head [list [lindex [head_boxes $r3] 0] [lindex [head_boxes $r4] 1]] {
+foreach head [list [lindex [head_boxes $r4] 0] [lindex [head_boxes $r3] 1]] {
     head_stack LO_CM $head 2
 }
-wire LO_CM metal2 [expr {$lo_cm_x - 40}] [expr {[lindex [head_boxes $r4] 1 3] - 40}] [expr {$lo_cm_x + 40}] [expr {[lindex [head_boxes $r3] 0 1] + 40}]
+wire LO_CM metal2 [expr {$lo_cm_x - 40}] [expr {[lindex [head_boxes $r3] 1 3] - 40}] [expr {$lo_cm_x + 40}] [expr {[lindex [head_boxes $r4] 0 1] + 40}]
 
 # run control lanes from edge to edge
 # Every lane crosses C1 as far as it crosses C2, so that RFP and RFN see the same lanes.
@@ -258,24 +304,26 @@ proc lane_tap {net y1 y2} {
 set x_devices [expr {$lane_x + [u 0.7]}]
 puts "fenmix_cm: gate resistors and lanes placed"
 
-# run LO gates under C5 and C6 to R3 and R4
+# run LO gates under C5 and C6 to R4 and R3
 # Each gate drops to metal1 in the wide gap before C5 or C6 and crosses that cap under
 # its VSS bottom plate, which keeps it off the RF_CM and LO_CM top plates. Metal1 also
 # passes under the lanes. Past the lanes it rises to metal5 at its resistor head height.
 set x_rise [expr {$lane_x + [u 0.3]}]
-foreach cap {C3 C4} dev [list $r3 $r4] sign {1 -1} {
-    set net [lindex [dict get $plate_nets $cap] 0]
-    lassign [dict get $units $cap] u0 u1
+foreach net {LON_G LOP_G} dev [list $r4 $r3] sign {1 -1} \
+        inner [list $lop_upper $lon_lower] outer [list $lon_upper $lop_lower] {
     lassign [head_boxes $dev] low high
     set head [expr {$sign > 0 ? $high : $low}]
     set yc [center_y $head]
     set y1 [expr {$yc - [u 0.8]}]
     set y2 [expr {$yc + [u 0.8]}]
 
-    # strap the top plates to the drop
-    set x_drop [expr {[dict get $u1 x2] + [u 1.5]}]
-    lassign [set link_$cap] link_y1 link_y2
-    wire $net metal5 [expr {[lindex [dict get $u0 cap] 2] + 18}] $link_y1 [expr {$x_drop + 142}] $link_y2
+    # take the second column's plate up in the column gap and strap it to the drop
+    set link_y1 [expr {$sign > 0 ? [lindex $lo_strap 0] : -[lindex $lo_strap 1]}]
+    set link_y2 [expr {$sign > 0 ? [lindex $lo_strap 1] : -[lindex $lo_strap 0]}]
+    wire $net metal4 [expr {$x_lo_gap - 118}] $link_y1 [expr {[lindex [dict get $outer plate] 0] + 20}] $link_y2
+    via4 $net [expr {$x_lo_gap - 118}] [expr {$link_y1 + 24}] [expr {$x_lo_gap + 118}] [expr {$link_y2 - 24}]
+    set x_drop [expr {[dict get $outer x2] + [u 1.5]}]
+    wire $net metal5 [expr {[lindex [dict get $inner cap] 2] + 18}] $link_y1 [expr {$x_drop + 142}] $link_y2
     via4 $net [expr {$x_drop - 118}] [expr {$yc - 118}] [expr {$x_drop + 118}] [expr {$yc + 118}]
     wire $net metal3 [expr {$x_drop - [u 0.3]}] [expr {$yc - [u 0.6]}] [expr {$x_drop + [u 0.3]}] [expr {$yc + [u 0.6]}]
     stack $net [expr {$x_drop - [u 0.2]}] [expr {$yc - [u 0.4]}] [expr {$x_drop + [u 0.2]}] [expr {$yc + [u 0.4]}] 1 4
@@ -290,18 +338,18 @@ foreach cap {C3 C4} dev [list $r3 $r4] sign {1 -1} {
     set xc [center_x $head]
     via4 $net [expr {$xc - 118}] [expr {$yc - 118}] [expr {$xc + 118}] [expr {$yc + 118}]
     wire $net metal5 [expr {$x_rise - 142}] $y1 $right $y2
-    set strap_$cap [list $y1 $y2]
+    set strap_$net [list $y1 $y2]
 }
 
 # lay the VSS rail on the centre line
 set rail_y1 [u -0.55]
 set rail_y2 [u 0.55]
-wire VSS metal1 [lindex $lane(VSS) 0] $rail_y1 [expr {[dict get $r3 x1] + 23}] $rail_y2
+wire VSS metal1 [lindex $lane(VSS) 0] $rail_y1 [expr {[dict get $r4 x1] + 23}] $rail_y2
 lane_tap VSS $rail_y1 $rail_y2
 wire VSS metal3 [dict get $c5 x2] [u -1.5] [lindex $lane(VSS) 1] [u 1.5]
 via VSS via2 [expr {[lindex $lane(VSS) 0] + 9}] [u -1.5] [expr {[lindex $lane(VSS) 1] - 9}] [u -0.7]
 
-# place the replica group between the centre line and the LOP_G strap
+# place the replica group between the centre line and the LON_G strap
 # The RF_CM and LO_CM devices keep 2 um from both LO gate straps and stay far from the
 # RF caps, so that neither common mode couples more to one side of a pair.
 set y_in [u 1.5]
@@ -317,8 +365,8 @@ set m1 [lindex $replica 1]
 set dummy [lindex $replica 0]
 set m5 [device m5 $nfet [dict get $dummy x1] [expr {[dict get $dummy y2] + [u 0.5]}] {*}$pull_size topc 1 botc 0 viagb 100]
 
-# place the sink group beyond the LOP_G strap
-set y_out [expr {[lindex $strap_C3 1] + [u 1.05]}]
+# place the sink group beyond the LON_G strap
+set y_out [expr {[lindex $strap_LON_G 1] + [u 1.05]}]
 set degen [concat $degen_size viagt 100 viagb 100]
 set r6 [device r6 $degen_res [expr {$x_devices + [u 2.08]}] $y_out {*}$degen]
 set m2 [device m2 $nfet [expr {[dict get $r6 x2] + [u 0.5]}] $y_out {*}$sink_size topc 0 botc 1 viagl 100]
@@ -329,7 +377,7 @@ set r5_x [center_x $r5_low]
 set r5_cm [list [expr {$r5_x - 100}] [expr {[lindex $r5_low 1] + 40}] [expr {$r5_x + 100}] [expr {[lindex $r5_low 3] - 40}]]
 stack RF_CM {*}$r5_cm 1 3
 set bus [list [lindex $r5_cm 1] [lindex $r5_cm 3]]
-set spine_x2 [expr {[dict get $r3 x1] - $ring_out - [u 0.3]}]
+set spine_x2 [expr {[dict get $r4 x1] - $ring_out - [u 0.3]}]
 set spine_x1 [expr {$spine_x2 - [u 0.6]}]
 wire RF_CM metal3 [dict get $r5 x1] [lindex $bus 0] $spine_x2 [lindex $bus 1]
 
@@ -371,7 +419,7 @@ wire HEAD metal2 [expr {$head_x - 32}] [lindex $drain_y 0] [expr {$head_x + 32}]
 
 # wire the sink M2 gate to the spine
 # The spine runs as far below the centre line as above it, so that it crosses the
-# LON_G strap exactly as it crosses the LOP_G strap on its way to the M2 gate.
+# LOP_G strap exactly as it crosses the LON_G strap on its way to the M2 gate.
 set m2_bar [dict get [gate_bars $m2] bottom]
 set bar_y [center_y $m2_bar]
 set spine_xc [expr {($spine_x1 + $spine_x2) / 2}]
@@ -411,7 +459,7 @@ wire VSS metal1 [expr {[dict get $r5 x2] - 23}] $rail_y2 [expr {[dict get $r5 x2
 foreach dev [pick $replica D] {
     wire VSS metal1 [expr {[dict get $dev x1] + [u 0.1]}] $rail_y2 [expr {[dict get $dev x1] + [u 0.5]}] [dict get $dev sy1]
 }
-wire VSS metal1 [expr {[dict get $r3 x1] - 23}] [expr {-[dict get $r3 y1] - 20}] [expr {[dict get $r3 x1] + 23}] [expr {[dict get $r3 y1] + 20}]
+wire VSS metal1 [expr {[dict get $r4 x1] - 23}] [expr {-[dict get $r4 y1] - 20}] [expr {[dict get $r4 x1] + 23}] [expr {[dict get $r4 y1] + 20}]
 
 # bring the C5 plate to the bus
 set plate [dict get $c5 plate]
@@ -485,8 +533,8 @@ pin LOP metal3 $left [lindex $lo_strap 0] [expr {$left + [u 1]}] [lindex $lo_str
 pin LON metal3 $left [expr {-[lindex $lo_strap 1]}] [expr {$left + [u 1]}] [expr {-[lindex $lo_strap 0]}] 6
 pin RFP_G metal4 {*}$gate_pin_C1 7
 pin RFN_G metal4 {*}$gate_pin_C2 8
-pin LOP_G metal5 [expr {$right - [u 1]}] [lindex $strap_C3 0] $right [lindex $strap_C3 1] 9
-pin LON_G metal5 [expr {$right - [u 1]}] [lindex $strap_C4 0] $right [lindex $strap_C4 1] 10
+pin LOP_G metal5 [expr {$right - [u 1]}] [lindex $strap_LOP_G 0] $right [lindex $strap_LOP_G 1] 9
+pin LON_G metal5 [expr {$right - [u 1]}] [lindex $strap_LON_G 0] $right [lindex $strap_LON_G 1] 10
 pin ICM metal2 [lindex $lane(ICM) 0] $bottom [lindex $lane(ICM) 1] $edge 11
 pin EN metal2 [lindex $lane(EN) 0] $bottom [lindex $lane(EN) 1] $edge 12
 pin ENB metal2 [lindex $lane(ENB) 0] $bottom [lindex $lane(ENB) 1] $edge 13
