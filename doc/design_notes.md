@@ -699,6 +699,40 @@ fenmix_cm was then redrawn so that for each mirror pair (RFP and RFN, RFP_G and 
 
 The old IIP2 testbench on the schematic, which the design notes of the model left 10 dB apart from the schematic block deck, was run once more on this circuit (`signoff sim signoff/fenmix.toml twotone_iip2 --schematic --corner tt`). It reads +63.7 dBm with the 2 mV step on switch M1, against +68.4 dBm on the extracted leaves and +69.7 dBm from the model (`make iip2-check`, before the cm redraw). The model's block decks cannot run on the schematic alone, because they need the extracted wiring, so the old gap was not measured again, and its cause is not known.
 
+## RF and LO isolation in the cm block
+
+The four LO coupling units of fenmix_cm now form a checkerboard, LOP over LON in the first column and LON over LOP in the second, and each unit is the mirror image of its neighbour in the row. Each RF row therefore faces one LOP and one LON unit of the same shape, so its leak reaches both LO gates alike as a common mode, which the quad rejects. The two LOP bottom plates are joined in metal2 under their own plates and the two LON plates likewise, with LON passing under the LOP vertical in metal1 at the centre. LON_G joins its top plates in metal4 through the corner gap, and LOP_G bridges over it in metal5. The upper drop and R4 now carry LON_G and the lower drop and R3 carry LOP_G, so the gate pins on the core edge read LON_G above LOP_G, in the order of the core's own LO lines. The LO pins on the pin edge keep their places.
+
+Of the three cures the checkerboard costs no area. A VSS shield needs metal3 between the facing bottom plates, and Magic keeps unrelated metal3 1.34 um from a MIM, so each of the two RF-to-LO row gaps would grow from 1.2 to 2.58 um (2.76 um more height, about 280 um2). More distance would need gaps of 8 um, the side halo beyond which Magic extracts no coupling (13.6 um more height).
+
+The couplings come from `signoff extract signoff/fenmix_cm.toml fenmix_cm` and `.venv/bin/python -m fenmix.coupling build/extracted/fenmix_cm.spice --cell fenmix_cm`, and the size, wiring and gain from `signoff run -j 2 signoff/fenmix_cm.toml`, each on the drawing before and after on the same machine (extracted, C only).
+
+| Figure | Before | After |
+| --- | --- | --- |
+| RFP to LOP and RFN to LON, pin side (fF) | 2.330 | 1.137 |
+| RFP to LON and RFN to LOP, pin side (fF) | | 1.137 |
+| RFP_G to LOP_G and RFN_G to LON_G (fF) | 1.629 | 0.801 |
+| RFP_G to LON_G and RFN_G to LOP_G (fF) | | 0.828 |
+| Each RF net to the other plate of an LO cap (RFP_G to LOP and the like, fF) | 0.130, same polarity only | 0.065, both polarities |
+| Summed differential coupling, per side (fF) | +4.579 | -0.032 |
+| Size (um) | 101.6 x 94.0 | 101.6 x 94.0 |
+| Area (um2) | 9,554 | 9,554 |
+| Wiring capacitance (fF) | 936.7 | 949.3 |
+| conversion_gain_extracted at tt, slow and fast (dB) | 5.371, 6.225, 4.210 | 5.369, 6.224, 4.206 |
+
+The pin side now cancels exactly. The -0.032 fF that is left comes from the route of the upper and lower LO gates beyond the caps (the straps, drops and gate resistors), which gives 0.027 fF from RFP_G to LON_G and from RFN_G to LOP_G. In the earlier drawing the same route carried the gate of the same polarity.
+
+| Net | To VSS before (fF) | To VSS after (fF) |
+| --- | --- | --- |
+| RFP, RFN | 42.39, 42.32 | 42.43, 42.36 |
+| LOP, LON | 17.93, 17.93 | 21.06, 21.22 |
+| RFP_G, RFN_G | 9.34, 9.43 | 9.34, 9.43 |
+| LOP_G, LON_G | 11.73, 11.71 | 12.46, 12.14 |
+
+No shield was drawn, so the only ground capacitance added is that of the metal2 joins under the LO bottom plates (about 3.2 fF on LOP and LON) and of the gate crossing (0.4 to 0.7 fF on LOP_G and LON_G). The LO nets now couple more to each other, because LOP and LON units sit side by side. LOP to LON rose from 2.33 to 5.88 fF and LOP_G to LON_G from 1.60 to 5.03 fF. Every P net still couples to every other net within 0.5 fF or 5% of its N mirror. The largest residues come from the gate crossing (LOP_G and LON_G to VSS 12.46 and 12.14 fF, LOP_G to LON 0.69 fF against LON_G to LOP 0.58 fF).
+
+The whole mixer's IIP2 (`make iip2-spread`) has not been run on this drawing, so the iip2_spread row in signoff/pending still gives the figure of the earlier one.
+
 ## Design failures
 
 | Failure | Cause | Fix |
