@@ -305,8 +305,10 @@ def device_groups(netlist, cell, models, devices=None):
         name = tokens[0].lower()
         if not name.startswith("x"):
             raise SpreadError(f"{netlist}: {cell} holds {name}, which is not a kit device")
-        if devices and name in devices:
-            groups[name] = devices[name]
+        # a unit of an xschem array such as xri1[9] takes the array's group
+        array = name.split("[")[0]
+        if devices and array in devices:
+            groups[name] = devices[array]
             continue
 
         # take the model as the last token before the first parameter

@@ -122,8 +122,8 @@ C {lab_pin.sym} 1880 -230 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1840 -200 0 0 {name=l70 lab=EN}
 C {lab_pin.sym} 1880 -170 0 1 {name=l71 lab=PB_LOAD}
 C {lab_pin.sym} 1880 -200 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1600 -420 0 0 {name=R1 W=1.41 L=26 model=res_high_po spiceprefix=X mult=3}
-T {diode degeneration, three units as the injectors' ten, so that resistors and devices alike set the ratio} 1620 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -420 0 0 {name=R1[2:0] W=1.41 L=12.1 model=res_high_po spiceprefix=X mult=1}
+T {diode degeneration, three separate units as the injectors' ten, so that resistors and devices alike set the ratio} 1620 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -450 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1600 -390 0 1 {name=l81 lab=PB_S}
 C {lab_pin.sym} 1580 -420 0 0 {name=l82 lab=VSS}

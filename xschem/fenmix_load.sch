@@ -80,12 +80,12 @@ C {lab_pin.sym} 1120 270 0 1 {name=l48 lab=INJN}
 C {lab_pin.sym} 1080 300 0 0 {name=l49 lab=PB_LOAD}
 C {lab_pin.sym} 1120 330 0 1 {name=l50 lab=OUTN}
 C {lab_pin.sym} 1120 300 0 1 {name=l51 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 800 520 0 0 {name=RI1 W=1.41 L=26 model=res_high_po spiceprefix=X mult=10}
-T {source degeneration, ten 1.41 x 26 um units as the injector's own, about 0.2 V at tt, so that the resistor and not the device sets the injected current and its noise} 820 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 520 0 0 {name=RI1[9:0] W=1.41 L=12.1 model=res_high_po spiceprefix=X mult=1}
+T {source degeneration, ten separate 1.41 x 12.1 um units so that each draws its own mismatch, about 0.1 V at tt: enough to halve the injector's noise, short enough to leave 0.18 V of Vsd above Vdsat at ff, 85 C, where less margin cost IIP3} 820 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 490 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 800 550 0 1 {name=l53 lab=INJP}
 C {lab_pin.sym} 780 520 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 520 0 0 {name=RI2 W=1.41 L=26 model=res_high_po spiceprefix=X mult=10}
+C {sky130_fd_pr/res_high_po.sym} 1100 520 0 0 {name=RI2[9:0] W=1.41 L=12.1 model=res_high_po spiceprefix=X mult=1}
 T {same as RI1} 1120 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 490 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1100 550 0 1 {name=l56 lab=INJN}
