@@ -8,7 +8,7 @@ set icm_size       {w 80   l 0.5  nf 16}
 set tail_size      {w 15   l 0.5  nf 2}
 set sink_size      {w 10   l 0.5  nf 2}
 set inject_size    {w 180  l 0.7  nf 18}
-set degen_size     {w 1.41 l 26   units 3}
+set degen_size     {w 1.41 l 12.1 units 3}
 set series_size    {w 4    l 0.5  nf 1}
 set inverter_p     {w 4    l 0.15 nf 1}
 set inverter_n     {w 2    l 0.15 nf 1}
@@ -163,7 +163,10 @@ puts "fenmix_bias: placing the diodes and the degeneration"
 set units [list D $inject_dummy M $inject_unit]
 set inject_row [expr {$inject_width + 2 * $inject_dummy_width}]
 set inject [mos_row inject $pfet_lvt [expr {$column_x2 - $inject_row}] $y_inject {D M D} $units]
-set degen_y [expr {$y_inject + $inject_height - $degen_height}]
+# drop the degeneration below the diode's top so that its lower heads clear the pfet mirror's
+# upper band; its upper heads then reach PB_S on metal2
+set degen_drop [u 2.2]
+set degen_y [expr {$y_inject + $inject_height - $degen_height - $degen_drop}]
 set degen_cell [device degen $res $degen_x $degen_y {*}$degen viagl 100 viagr 100]
 
 # place the series switch, the power-down nfets and the tail and buffer diodes in the nfet band
@@ -319,7 +322,8 @@ foreach h [lrange $low 1 end-1] {
 }
 foreach h [lrange $high 1 end-1] {
     lassign $h hx1 hy1 hx2 hy2
-    via PB_S via1 [expr {$hx1 + 60}] [lindex $in_pbs 0] [expr {$hx2 - 60}] [lindex $in_pbs 1]
+    via PB_S via1 [expr {$hx1 + 60}] [expr {$hy1 + 40}] [expr {$hx2 - 60}] [expr {$hy2 - 40}]
+    wire PB_S metal2 [expr {$hx1 + 54}] [expr {$hy1 + 35}] [expr {$hx2 - 54}] [lindex $in_pbs 1]
     set pbs_x2 [expr {$hx2 - 54}]
 }
 wire PB_S metal2 [expr {[stripe_x $diode 0] - 32}] [lindex $in_pbs 0] $pbs_x2 [lindex $in_pbs 1]
