@@ -18,15 +18,21 @@ vdd vdd 0 {vdd}
 .csparam rf_run={f_rf2}
 .csparam lo_run={f_lo}
 
+* maximum time step, which a tolerance run can move from the command line; 4 ps gives the
+* gain of 2 ps within 0.001 dB at every corner, while IM3 needs the two-tone's 2 ps
+* (design notes, section CPU time)
+.param tran_step=4p
+.csparam step_run={tran_step}
+
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then record at a 2 ps step
+* settle 40 ns, then record at the maximum step
 let stop_run = 40e-9 + record_run
-tran 2p $&stop_run 40n 2p
+tran $&step_run $&stop_run 40n $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

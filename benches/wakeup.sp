@@ -11,6 +11,11 @@ vdd vdd 0 {vdd}
 .param a_rf1=12.75m a_rf2=0 a_lo=0.4
 .param en_from=0 en_to={vdd} t_en=20n
 
+* maximum time step, which a tolerance run can move from the command line; 40 ps gives the
+* wake-up of 20 ps within one 1 ns hop of the envelope at every corner (design notes, section CPU time)
+.param tran_step=40p
+.csparam step_run={tran_step}
+
 .control
 set num_threads=1
 
@@ -21,7 +26,7 @@ set wr_vecnames
 
 * wake from EN low, 600 ns past the edge, so that a wake-up at the 500 ns limit still shows
 * the 100 ns of settled amplitude that the post script asks for
-tran 20p 620n 0 20p
+tran $&step_run 620n 0 $&step_run
 let supply_now = v(vdd)[0]
 set supply = $&supply_now
 linearize v(ifp) v(ifn) v(en)
@@ -35,7 +40,7 @@ reset
 
 * reset drops the save list, so name the vectors again
 save v(ifp) v(ifn) v(en) v(vdd)
-tran 20p 100n 0 20p
+tran $&step_run 100n 0 $&step_run
 linearize v(ifp) v(ifn)
 let vif = v(ifp) - v(ifn)
 wrdata wakeup_ref.dat vif
