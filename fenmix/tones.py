@@ -74,6 +74,7 @@ class TwoTone:
     im3_high: float
     floor: float
     floor_frequency: float
+    lo_at_rf: float
 
     @property
     def pin1_dbm(self):
@@ -86,6 +87,10 @@ class TwoTone:
     @property
     def pin_dbm(self):
         return min(self.pin1_dbm, self.pin2_dbm)
+
+    @property
+    def lo_at_rf_dbm(self):
+        return dbm(self.lo_at_rf)
 
     @property
     def gain_low_db(self):
@@ -227,6 +232,7 @@ def measure(record):
         im3_high=at(intermediate, IM3_HIGH),
         floor=float(intermediate[loudest]),
         floor_frequency=float(frequencies[loudest]),
+        lo_at_rf=at(rf, LO),
     )
 
     # refuse a missing tone
@@ -237,6 +243,7 @@ def measure(record):
         ("IF", tones.if2, IF2),
         ("IM3", tones.im3_low, IM3_LOW),
         ("IM3", tones.im3_high, IM3_HIGH),
+        ("RF-pin LO", tones.lo_at_rf, LO),
     )
     for name, value, frequency in expected:
         if value <= 0:
@@ -264,6 +271,7 @@ class SecondOrder:
     if2: float
     im2: float
     floor: float
+    lo_at_rf: float
 
     @property
     def iip2_low_dbm(self):
@@ -276,6 +284,10 @@ class SecondOrder:
     @property
     def iip2_dbm(self):
         return min(self.iip2_low_dbm, self.iip2_high_dbm)
+
+    @property
+    def lo_at_rf_dbm(self):
+        return dbm(self.lo_at_rf)
 
     @property
     def floor_margin_db(self):
@@ -314,11 +326,13 @@ def measure_im2(record, reference=None, check_floor=True):
         if2=at(intermediate, IF2),
         im2=at(second, IM2),
         floor=float(second[empty].max()),
+        lo_at_rf=at(rf, LO),
     )
 
     # refuse a missing tone or an IM2 near the floor
     for name, value, frequency in (("RF", result.rf1, F1), ("RF", result.rf2, F2),
-                                   ("IF", result.if1, IF1), ("IF", result.if2, IF2)):
+                                   ("IF", result.if1, IF1), ("IF", result.if2, IF2),
+                                   ("RF-pin LO", result.lo_at_rf, LO)):
         if value <= 0:
             raise MeasurementError(record.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
     if check_floor and result.floor_margin_db < FLOOR_MARGIN_DB:

@@ -25,7 +25,7 @@ def extract(path):
     result = tones.measure(record)
     progress(
         f"{path.name}: gain {result.gain_db:.2f} dB, IIP3 {result.iip3_dbm:.2f} dBm, "
-        f"IM3 {result.floor_margin_db:.1f} dB above the floor"
+        f"IM3 {result.floor_margin_db:.1f} dB above the floor, LO at the RF pins {result.lo_at_rf_dbm:.2f} dBm"
     )
     return result
 
@@ -53,23 +53,26 @@ def record_figures(result):
         "pin1_dbm": result.pin1_dbm,
         "pin2_dbm": result.pin2_dbm,
         "floor_margin_db": result.floor_margin_db,
+        "lo_at_rf_dbm": result.lo_at_rf_dbm,
     }
 
 
 def second_order_figures(folder):
-    """Return the IIP2 and the LO feedthrough at the IF of the base record of one mismatch sample."""
+    """Return the IIP2, the LO feedthrough at the IF and the LO at the RF pins of one mismatch sample."""
     record = tones.read_record(Path(folder) / BASE_RECORD)
     second = tones.measure_im2(record)
     feedthrough = tones.tone_amplitude(record, tones.LO)
     progress(
         f"{BASE_RECORD}: IM2 {second.im2 * 1e6:.3g} uV, {second.floor_margin_db:.1f} dB above the floor, "
-        f"IIP2 {second.iip2_dbm:.2f} dBm, LO at the IF {feedthrough * 1e3:.4g} mV"
+        f"IIP2 {second.iip2_dbm:.2f} dBm, LO at the IF {feedthrough * 1e3:.4g} mV, "
+        f"LO at the RF pins {second.lo_at_rf_dbm:.2f} dBm"
     )
     return {
         "iip2_dbm": second.iip2_dbm,
         "pin_dbm": min(tones.dbm(second.rf1), tones.dbm(second.rf2)),
         "im2_floor_margin_db": second.floor_margin_db,
         "lo_feedthrough_mv": feedthrough * 1e3,
+        "lo_at_rf_dbm": second.lo_at_rf_dbm,
     }
 
 

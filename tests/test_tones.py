@@ -25,6 +25,7 @@ FIGURES = {
     "im3_step_db",
     "floor_margin_db",
     "iip3_step_dbm",
+    "lo_at_rf_dbm",
 }
 
 
@@ -74,6 +75,7 @@ def write_record(
     spurs=(),
     seed=1,
     im2=300e-6,
+    rf_lines=(),
 ):
     """Write a synthetic two-tone record in the wrdata layout and return its path."""
     count = round(periods * tones.PERIOD / step)
@@ -86,6 +88,8 @@ def write_record(
 
     # build the pin voltage
     vrf = tone(rf[0], tones.F1, 0.3) + tone(rf[1], tones.F2, 1.1)
+    for frequency, amplitude in rf_lines:
+        vrf += tone(amplitude, frequency, 0.8)
     vrf += noise * rng.standard_normal(len(time))
 
     # build the IF with its products and LO feedthrough
@@ -484,3 +488,58 @@ def test_a_missing_iip2_record_is_refused(tmp_path):
     write_record(tmp_path / twotone.IIP2_STEP_RECORD, im2=20e-6)
     with pytest.raises(tones.RecordError, match="iip2_plain.dat: file not found"):
         twotone.iip2_figures(tmp_path)
+
+
+# LO at the RF pins
+
+LO_AT_RF_DBM = -48.0
+
+
+def test_lo_at_the_rf_pins_reads_its_level(tmp_path):
+    line = (tones.LO, amplitude_for(LO_AT_RF_DBM))
+    path = write_record(tmp_path / twotone.BASE_RECORD, step=2e-12, rf_lines=[line])
+    results = twotone.base_figures(tmp_path)
+    print(f"LO at the RF pins {results['lo_at_rf_dbm']:.3f} dBm against {LO_AT_RF_DBM} dBm")
+    assert results["lo_at_rf_dbm"] == pytest.approx(LO_AT_RF_DBM, abs=0.01)
+    assert tones.measure_im2(tones.read_record(path)).lo_at_rf_dbm == pytest.approx(LO_AT_RF_DBM, abs=0.01)
+
+
+def test_lo_at_the_rf_pins_keeps_the_rf_tones(tmp_path):
+    line = (tones.LO, amplitude_for(LO_AT_RF_DBM))
+    result = measure(write_record(tmp_path / twotone.BASE_RECORD, step=2e-12, rf_lines=[line]))
+    expected = hand_figures(RF, GAIN, IM3)
+    for name in ("pin1_dbm", "pin2_dbm", "gain_db", "iip3_dbm"):
+        assert getattr(result, name) == pytest.approx(expected[name], abs=TOLERANCE_DB), name
+
+
+def test_line_beside_the_lo_is_not_read_as_the_lo(tmp_path):
+    # the bin at exactly 1.800 GHz is read, so a line at 1.790 GHz leaves only the noise there
+    line = (1.790e9, amplitude_for(LO_AT_RF_DBM))
+    write_record(tmp_path / twotone.BASE_RECORD, step=2e-12, rf_lines=[line])
+    results = twotone.base_figures(tmp_path)
+    print(f"LO at the RF pins {results['lo_at_rf_dbm']:.1f} dBm with the line at 1.790 GHz")
+    assert results["lo_at_rf_dbm"] < LO_AT_RF_DBM - 60
+
+
+def test_second_order_mode_prints_the_lo_at_the_rf_pins(tmp_path):
+    line = (tones.LO, amplitude_for(LO_AT_RF_DBM))
+    write_record(tmp_path / twotone.BASE_RECORD, step=2e-12, rf_lines=[line])
+    completed = run_post_script(tmp_path, "--second-order")
+    assert completed.returncode == 0, completed.stderr
+    results = printed(completed)
+    assert set(results) == {"iip2_dbm", "pin_dbm", "im2_floor_margin_db", "lo_feedthrough_mv", "lo_at_rf_dbm"}
+    assert results["lo_at_rf_dbm"] == pytest.approx(LO_AT_RF_DBM, abs=0.01)
+    assert "LO at the RF pins -48.00 dBm" in completed.stderr
+
+
+def test_truncated_record_with_an_lo_line_is_refused(tmp_path):
+    line = (tones.LO, amplitude_for(LO_AT_RF_DBM))
+    path = write_record(tmp_path / twotone.BASE_RECORD, step=2e-12, rf_lines=[line])
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2].rstrip("\n")[:-7])
+    with pytest.raises(tones.RecordError, match=r"twotone_base\.dat: record ends in the middle of a row"):
+        twotone.base_figures(tmp_path)
+    completed = run_post_script(tmp_path, "--base-only")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "cut short" in completed.stderr
