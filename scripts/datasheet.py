@@ -231,18 +231,28 @@ def read_models(inputs):
     return models
 
 
-def if_common_mode(inputs):
-    """Return {corner: IF common mode in V} from the supply testbench's run logs."""
+def logged_figures(inputs, bench, log_name, name):
+    """Return {corner: figure} that one testbench of the mixer printed into a log of each corner's run."""
     found = {}
     for corner in CORNERS:
-        log = inputs.mixer("spec", "supply", corner, "run.log")
+        log = inputs.mixer("spec", bench, corner, log_name)
         if not log.is_file():
             raise RecordError(f"{log}: missing")
-        match = re.findall(r"(?m)^if_cm_v\s*=\s*(\S+)", log.read_text(errors="replace"))
+        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log.read_text(errors="replace"))
         if not match:
-            raise RecordError(f"{log}: no if_cm_v line")
-        found[corner] = records.number(match[-1], f"{log}: if_cm_v")
+            raise RecordError(f"{log}: no {name} line")
+        found[corner] = records.number(match[-1], f"{log}: {name}")
     return found
+
+
+def if_common_mode(inputs):
+    """Return {corner: IF common mode in V} from the supply testbench's run logs."""
+    return logged_figures(inputs, "supply", "run.log", "if_cm_v")
+
+
+def lo_at_rf(inputs):
+    """Return {corner: LO at the RF pins in dBm} that the two-tone post script printed."""
+    return logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
 
 
 def transistor_spectrum(inputs):
@@ -314,11 +324,14 @@ def plot_spectrum(out, models, transistors):
     shown = frequencies < 500e6
     measured_dbv = 20 * np.log10(np.maximum(amplitudes[shown], 1e-12))
 
-    # draw each FFT bin as a stem from the bottom of the axes, because the bins are discrete tones
+    # draw each FFT bin as a stem from the bottom of the axes, because the bins are discrete tones;
+    # the small filled heads stay visible inside the model's open circles
     bottom = float(np.min(measured_dbv)) - 10
-    stems = axes.stem(frequencies[shown] / 1e6, measured_dbv, linefmt="0.55", markerfmt=" ", basefmt=" ",
+    stems = axes.stem(frequencies[shown] / 1e6, measured_dbv, linefmt="0.55", markerfmt="D", basefmt=" ",
                       bottom=bottom, label=f"extracted, {MIXER}")
     stems.stemlines.set_linewidth(0.8)
+    stems.markerline.set_color("0.25")
+    stems.markerline.set_markersize(2.5)
 
     # drop the model's products below the transistors' numerical floor, which no record resolves
     model_frequencies = np.array(model["spectrum"]["frequency_hz"])
@@ -445,6 +458,7 @@ def document(inputs, rows):
     drawn = layout_figures(inputs)
     models = read_models(inputs)
     common_mode = if_common_mode(inputs)
+    lo_levels = lo_at_rf(inputs)
     transistors = transistor_spectrum(inputs)
     temperature = sweep(inputs, "temperature", ("corner", "vdd_v", "temp_c", "gain_db", "iip3_dbm", "twotone_status",
                                                 "sat_margin_mv", "tightest_device", "headroom_status"))
@@ -517,6 +531,18 @@ def document(inputs, rows):
         "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with every leaf extracted.",
         "",
         table,
+        "",
+        "### LO at the RF pins",
+        "",
+        "The LO reaches the RF pins through the same couplings of the cm block that give the mixer its systematic "
+        "IM2, and travels from there towards the LNA. The figure is the differential RF-pin voltage at exactly "
+        "1.800 GHz in the two-tone testbench's base record, as power across 100 ohm "
+        f"(extracted, {MIXER}).",
+        "",
+        "| Figure | tt | slow | fast |",
+        "| --- | --- | --- | --- |",
+        "| LO at the RF pins, differential | " + " | ".join(formatted(lo_levels[corner], "dBm") for corner in CORNERS)
+        + " |",
         "",
     ]
 
