@@ -24,6 +24,10 @@ vdd vdd 0 {vdd}
 .param tran_step=4p
 .csparam step_run={tran_step}
 
+* KLU gives the default solver's figures to the printed digit in less time (design notes,
+* section CPU time); it breaks .noise, so it stays out of the noise decks
+.options klu
+
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)

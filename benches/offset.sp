@@ -11,6 +11,10 @@ vdd vdd 0 {vdd}
 .param a_rf1=0 a_rf2=0 a_lo=0.4
 .param en_from={vdd} en_to={vdd} t_en=0
 
+* KLU gives the default solver's figures to the printed digit in less time (design notes,
+* section CPU time); it breaks .noise, so it stays out of the noise decks
+.options klu
+
 .control
 set num_threads=1
 

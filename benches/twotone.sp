@@ -16,6 +16,10 @@ vdd vdd 0 {vdd}
 .csparam reltol_run={tran_reltol}
 .csparam step_run={tran_step}
 
+* KLU gives the default solver's figures to the printed digit in less time (design notes,
+* section CPU time); it breaks .noise, so it stays out of the noise decks
+.options klu
+
 .control
 set num_threads=1
 option reltol=$&reltol_run

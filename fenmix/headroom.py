@@ -251,6 +251,9 @@ vdd vdd 0 {{vdd}}
 .param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
 .param en_from={{vdd}} en_to={{vdd}} t_en=0
 
+* KLU gives the default solver's figures to the printed digit in less time
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
