@@ -699,6 +699,10 @@ fenmix_cm was then redrawn so that for each mirror pair (RFP and RFN, RFP_G and 
 
 The old IIP2 testbench on the schematic, which the design notes of the model left 10 dB apart from the schematic block deck, was run once more on this circuit (`signoff sim signoff/fenmix.toml twotone_iip2 --schematic --corner tt`). It reads +63.7 dBm with the 2 mV step on switch M1, against +68.4 dBm on the extracted leaves and +69.7 dBm from the model (`make iip2-check`, before the cm redraw). The model's block decks cannot run on the schematic alone, because they need the extracted wiring, so the old gap was not measured again, and its cause is not known.
 
+### LO at the RF pins
+
+The same RF-to-LO couplings carry the LO back to the RF pins and on towards the LNA. The two-tone post script prints it as lo_at_rf_dbm, the differential RF-pin voltage at exactly 1.800 GHz in the base record, as power across 100 ohm, and the twotone_spread bench prints it with each mismatch sample. One run at tt with every leaf extracted (`signoff sim signoff/fenmix.toml twotone --corner tt`) read -48.26 dBm in both records, about 47 dB under the -1.0 dBm that the LO sources (0.4 V peak per side from 50 ohm) can deliver. The run's other figures equal the iip3 and conversion_gain rows at tt (4.221 dB, +4.76 dBm). It was not run at slow or fast, and no row bounds it.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -765,3 +769,64 @@ The model testbench takes 223, 232 and 227 s of ngspice CPU time at tt, slow and
 Two `.ci/run` on clean clones, each with an empty HOME and CI=true on 8 cores, took 1023 s and 1264 s in all. The second ran on the tree of these notes, in which the model testbench logs its fit margins, and its spec checks took 1063 s (signoff/fenmix.toml) and 1037 s (signoff/fenmix_core.toml) at once, with 132 s of faults check. Both runs passed 280 tests and gave SIGNOFF PASS on both configurations, and every row figure of both equals those of the run above, in which the two-tone, wake-up and supply testbenches did not yet name their vectors again after `reset`.
 
 With every leaf drawn, one `.ci/run` on a clean clone of this tree with an empty HOME and CI=true took 2012 s in all on 8 cores, while `make iip2-spread` ran beside it (about 16 ngspice runs at once), and passed 307 tests. Its five sign-off runs took 1895 s of wall time and 8,632 s of CPU time, which the script prints from the shell's `times` (144 core-minutes, against the budget of 180), and every configuration gave SIGNOFF PASS. The spec check of signoff/fenmix.toml took 1696 s and its faults check 197 s, and the slowest leaf, signoff/fenmix_core.toml, took 1034 s for its gain rows beside them. The model testbench took 354, 324 and 297 s of ngspice CPU time at tt, slow and fast (model.json), against about 1,300 s a corner with the flat extractions of the drawn leaves in its block decks. The wake-up testbench now records 600 ns past the edge instead of 1000 ns, which still shows a wake-up at the 500 ns limit with the 100 ns of settled amplitude that its post script asks for. A two-tone run with every leaf extracted took about 20 minutes of one core, against about 12 with the core alone drawn. A second `.ci/run` on a clean clone, on the tree of these notes and alone on the machine, took 1210 s in all, 1145 s of it in the sign-off runs with 7,291 s of CPU time (122 core-minutes), passed 307 tests and gave SIGNOFF PASS on every configuration, with every row figure equal to the first run's. A third, also alone on the machine, took 1002 s in all, 949 s of it in the sign-off runs with 6,207 s of CPU time (104 core-minutes), with the same verdicts and row figures.
+
+### Sharing the cores
+
+`.ci/run` used to start every configuration at once: signoff/fenmix.toml with `-j $(nproc)` and each leaf's configuration with `-j 1`, so twelve simulations shared the 8 cores, and a thirteenth while the model testbench ran its comparison beside its block decks. It now keeps the sum of the -j values at or under `nproc` at every moment. On 4 or more cores one slot in eight (at least one) serves the leaves' configurations, which run from a queue with `-j 1` each, fenmix_core first because its gain runs are the longest. One core is kept for the model testbench's comparison run, and signoff/fenmix.toml takes the rest, so on 8 cores it runs with `-j 6` beside one leaf at a time. On fewer cores the leaves run first, as many at once as there are cores, and signoff/fenmix.toml follows with every core. Each configuration's log is printed in the old order, and a configuration that fails or leaves no exit status fails CI. The script prints its CPU figure against a budget of 150 core-minutes, warns past 150 and fails past 220.
+
+The scheduling part was tested by itself, from a copy of the script's loop in /tmp in which a stand-in for `signoff run` logged its start, its end and its -j into a shared file and slept (6 s for fenmix, 3 s for fenmix_core, 1 s for each other leaf, with fenmix_cm exiting 1). With `nproc` at 8 the mixer's run started with `-j 6` beside fenmix_core, and fenmix_bias, fenmix_buffer and fenmix_cm followed one at a time, so the sum of the -j values never passed 7. With `nproc` at 4 it was `-j 2` beside one leaf (at most 3). With `nproc` at 2 the leaves ran two at a time and the mixer's run followed with `-j 2`, and the sum never passed 2. In every case the logs came out in the order of the configurations, the failing leaf made the exit status 1, and `times` counted the stand-ins' CPU time through the queue's subshell. The whole of CI was not run on this tree, so its printed figure under this scheme is not known yet.
+
+### Testbench steps and KLU
+
+Each run below is one `signoff sim signoff/fenmix.toml BENCH --corner CORNER --out /tmp/cpu/RUN` with every leaf extracted, and each CPU time is the ngspice process's own (utime + stime, read from /proc every 2 s, so a run's last 2 s may be missing). The machine was shared with other workers, with about five ngspice runs going at first and eight or more later, so the times are only comparable between the two runs of one pair, which ran together. The two-tone testbench keeps its 2 ps step and its records, because halving that step moves its IM3 by 0.35 dB (section Simulation accuracy of the two-tone testbench).
+
+The gain and wake-up decks now hold `.param tran_step` with `.csparam`, as the two-tone deck does, so `--at tran_step=4p` moves their maximum step. The step runs were `signoff sim -j 2 signoff/fenmix.toml gain --corner tt,slow,fast --at tran_step=2p,4p --out /tmp/cpu/gain_step` and the same for wakeup with `--at tran_step=20p,40p`.
+
+| Testbench | Corner | Step | Figure | CPU time (s) |
+| --- | --- | --- | --- | --- |
+| gain | tt | 2 ps / 4 ps | 4.235 / 4.234 dB | about 308 / 170 (wall time, before the CPU times were read) |
+| gain | slow | 2 ps / 4 ps | 4.918 / 4.917 dB | 322 / 181 |
+| gain | fast | 2 ps / 4 ps | 3.239 / 3.238 dB | 305 / 180 |
+| gain, signoff/fenmix_core.toml | tt | 2 ps / 4 ps | 4.231 / 4.229 dB | 226 / 129 |
+| gain, signoff/fenmix_bias.toml | tt | 2 ps / 4 ps | 5.397 / 5.398 dB | 61 / 31 |
+| wakeup | tt | 20 ps / 40 ps | 78.49 / 77.49 ns | 590 / 341 |
+| wakeup | slow | 20 ps / 40 ps | 102.49 / 102.49 ns | 561 / 296 |
+| wakeup | fast | 20 ps / 40 ps | 57.49 / 57.49 ns | 457 / 251 |
+
+The gain moves by 0.002 dB at most against the 0.02 dB allowed, so the gain testbench now runs at 4 ps. The wake-up moves by one 1 ns hop of its envelope at tt and not at all at slow and fast, within the 1 ns allowed, so the wake-up testbench now runs at 40 ps. Its final IF amplitude reads 1.5 to 2.0% lower at 40 ps (40.07 against 40.77 mV at tt), which the wake-up does not see, because it is read against the final amplitude of the same run.
+
+KLU was tried from a scratch copy of the tree (/tmp/cpu/klu_tree) in which every transient deck, and the decks that fenmix/headroom.py and fenmix/iip2.py write, held `.options klu`, and each run's log read "Using KLU as Direct Linear Solver". Each pair below ran together, with the gain and wake-up decks at their new steps.
+
+| Testbench | Corner | Figures, default solver / KLU | CPU time (s) |
+| --- | --- | --- | --- |
+| twotone | tt | gain 4.221 / 4.221 dB, IIP3 +4.760 / +4.760 dBm, IM3 step 9.066 / 9.066 dB, every printed figure equal | 1500 / 1341 |
+| twotone_point | tt | every printed figure equal (gain 4.221 dB, IIP3 +4.760 dBm) | 793 / 653 |
+| twotone_iip2 | tt | IIP2 +68.528 / +68.528 dBm, IM2 7.994 / 7.995 uV, floor margin 44.50 / 44.58 dB | 1556 / 1313 |
+| headroom | slow | 59.15 / 59.15 mV, and every device's margin in the log equal | 656 / 569 |
+| offset, 6 samples | tt | every sample equal to six digits (-7.638 to -1.310 mV) | 212 / 177 for the six |
+| wakeup | tt | 77.49 / 77.49 ns, final amplitude 40.066 / 40.066 mV | 341 / 221 (not run together) |
+| gain | tt | 4.234 / 4.234 dB | about 170 / 163 (not run together) |
+| gain | slow, fast | 4.917 / 4.917 dB, 3.238 / 3.238 dB | 241 / 190, 227 / 180 (a later pair, beside about nine other runs) |
+| supply | tt | idd_off_ua 0.25508 / 0.25339, if_off_mv 0.15082 / 0.15062, vox_quad_v 0.55195 / 0.55165 | 33 / 28 |
+
+Every figure that is judged against a tolerance is unchanged, so the two-tone, two-tone point, gain, wake-up and offset decks and the decks of the headroom and IIP2 testbenches now carry `.options klu`. The supply testbench keeps the default solver, because its disabled figures move in the third digit and it saves 5 s a run. No deck with a .noise analysis takes KLU, and the model testbench's decks are unchanged. The wake-up and gain decks of this tree, at their new steps with KLU, gave 102.49 and 57.49 ns and 4.917 and 3.238 dB at slow and fast (`signoff sim -j 2 signoff/fenmix.toml gain wakeup --corner slow,fast --out /tmp/cpu/adopted_slow_fast`), the figures of the runs above.
+
+### What moves the figure
+
+The signoff/fenmix.toml configuration holds nearly all of the CPU time. Counting each testbench's runs in one CI (the faults check reruns the model testbench and the supply testbench at every corner) at the times above gives the split below. The two-tone runs at slow and fast are taken at the tt figure, and the model testbench at the 297 to 354 s of ngspice time that its model.json recorded in the clean-clone runs above.
+
+| Testbench | Runs in one CI | CPU time before (s) | CPU time now (s) |
+| --- | --- | --- | --- |
+| twotone | 3 | 4,500 | 4,020 |
+| offset | 60 | 2,120 | 1,770 |
+| model, with the degeneration fault | 6 | about 1,950 | about 1,950 |
+| wakeup | 3 | 1,610 | about 710 |
+| headroom | 1 | 660 | 570 |
+| supply, with the buffer-enable fault | 6 | 200 | 200 |
+| gain, signoff/fenmix_core.toml | 3 | 680 | 390 |
+| gain, the other three leaves | 9 | 550 | 280 |
+| all | | 12,270 (205 core-minutes) | about 9,890 (165 core-minutes) |
+
+These sums are higher than any CI figure, because every run here had four to eight other ngspice runs beside it, but their ratio holds: the changes take about a fifth off, which would bring the 184 core-minutes of the twelve-at-once run to about 148 and the 104 of the quietest run to about 84. The leaves' configurations hold only about 7% of it now, and the fenmix_core configuration, whose gain runs simulate the whole extracted core, is the longest leaf.
+
+The rest of the spread between runs of one tree comes from what shares the machine. `times` counts only the CI shell's own descendants, so a sweep started beside CI (`make iip2-spread` beside the 144 core-minute run) adds none of its own time, but it slows every CI simulation, and the clean runs alone on the machine printed 122 and 104. The same held in these runs: the two-tone testbench at tt took 1,500 s of CPU time with about five ngspice runs on the 8 cores, against about 1,200 s recorded on a quieter machine. Simulations at once on the shared cache and memory raise each other's CPU time even when none waits for a core, which is why the same tree took 184 core-minutes with twelve at once and 161 with two. The model testbench's two ngspice runs, the comparison and the block decks, both count in `times`, because they are children of its command, and its comparison adds one simulation beyond the configuration's -j for part of each of its six runs, which the kept core now absorbs. The machine is a KVM guest, and its steal time stayed under 1% of the CPU time during these runs, so it does not explain the spread here.
