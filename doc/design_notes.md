@@ -829,4 +829,4 @@ The signoff/fenmix.toml configuration holds nearly all of the CPU time. Counting
 
 These sums are higher than any CI figure, because every run here had four to eight other ngspice runs beside it, but their ratio holds: the changes take about a fifth off, which would bring the 184 core-minutes of the twelve-at-once run to about 148 and the 104 of the quietest run to about 84. The leaves' configurations hold only about 7% of it now, and the fenmix_core configuration, whose gain runs simulate the whole extracted core, is the longest leaf.
 
-The rest of the spread between runs of one tree comes from what shares the machine. `times` counts only the CI shell's own descendants, so a sweep started beside CI (`make iip2-spread` beside the 144 core-minute run) adds none of its own time, but it slows every CI simulation, and the clean runs alone on the machine printed 122 and 104. The same held in these runs: the two-tone testbench at tt took 1,500 s of CPU time with about five ngspice runs on the 8 cores, against about 1,200 s recorded on a quieter machine. Simulations at once on the shared cache and memory raise each other's CPU time even when none waits for a core, which is why the same tree took 184 core-minutes with twelve at once and 161 with two. The model testbench's two ngspice runs, the comparison and the block decks, both count in `times`, because they are children of its command, and its comparison adds one simulation beyond the configuration's -j for part of each of its six runs, which the kept core now absorbs. The machine is a KVM guest, and its steal time stayed under 1% of the CPU time during these runs, so it does not explain the spread here.
+The rest of the spread between runs of one tree comes from what shares the machine. `times` counts only the CI shell's own descendants, so a sweep started beside CI (`make iip2-spread` beside the 144 core-minute run) adds none of its own time, but it slows every CI simulation, and the clean runs alone on the machine printed 122 and 104. The same held in these runs: the two-tone testbench at tt took 1,500 s of CPU time with about five ngspice runs on the 8 cores, against about 1,200 s recorded on a quieter machine. Simulations at once on the shared cache and memory raise each other's CPU time even when none waits for a core, which is why the same tree took 184 core-minutes with twelve at once and 161 with two. The model testbench's two ngspice runs, the comparison and the block decks, both count in `times`, because they are children of its command, and its comparison adds one simulation beyond the configuration's -j for part of each of its six runs, which the kept core now absorbs on 4 or more cores (on 2 cores it still shares them). The machine is a KVM guest, and its steal time stayed under 1% of the CPU time during these runs, so it does not explain the spread here.
