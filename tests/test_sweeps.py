@@ -93,6 +93,18 @@ def test_model_iip3_beside_each_corner():
              for row in rows}
     assert found == {"tt": ("5.91", "6.05", "+0.14"), "slow": ("4.69", "4.81", "+0.12"),
                      "fast": ("6.83", "6.97", "+0.14")}
+    decks = {row["corner"]: (row["deck_iip3_dbm"], row["model_minus_deck_db"], row["aim"]) for row in rows}
+    assert decks["slow"] == ("4.74", "+0.07", "within 0.5 dB: met")
+
+
+def test_model_iip3_reads_the_model_from_another_run(tmp_path):
+    shutil.copytree(MIXER, tmp_path / "fenmix")
+    shutil.copytree(MIXER / "spec" / "model", tmp_path / "model" / "spec" / "model")
+    path = tmp_path / "model" / "spec" / "model" / "fast" / "model.json"
+    path.write_text(path.read_text().replace('"model_iip3_dbm": 6.97', '"model_iip3_dbm": 7.53'))
+    rows = model_iip3.compare(tmp_path / "fenmix", tmp_path / "model")
+    assert rows[2]["model_minus_transistors_db"] == "+0.70"
+    assert rows[2]["aim"] == "within 0.5 dB: missed"
 
 
 def test_model_iip3_needs_every_corner(tmp_path):
