@@ -885,11 +885,32 @@ def fit_quad(runs, step):
         "c3_high_over_base_db": magnitude_db,
         "c3_high_over_base_deg": phase_deg,
         "quad_im2_step_floor_margin_db": step_margin_db(base, step, "iq"),
-        "im2_step_if_uv": 1e6 * abs(step.tone("vif", IM2) - base.tone("vif", IM2)),
-        "im2_step_quad_na": 1e9 * abs(step.tone("iq", IM2) - base.tone("iq", IM2)),
         "c1_f2_over_c1_db": 20 * math.log10(abs(cubic.k1_second / cubic.k1)),
     }
     return section, figures
+
+
+def fit_offset_im2(base, step, z_im2, a1_im2, offset_v):
+    """Return the IF IM2 per volt of output offset that the switch step adds beyond its quad's own, and its figures.
+
+    The step steers DC current as well as IM2, and the offset that it leaves at OUTP and OUTN turns
+    part of the load's common-mode IM2 differential. The quad's own share reaches the IF as
+    a1 Z_L(20 MHz) times its output current, so the rest of the step's IM2 at the IF, over
+    V2 conj(V1), is taken per volt of offset_v, the step's output offset as the model works it out
+    (its DC steering through the load resistance), so that the model gives back the step.
+    """
+    product = base.tone("vrf", F2) * base.tone("vrf", F1).conjugate()
+    at_if = (step.tone("vif", IM2) - base.tone("vif", IM2)) / product
+    quad = a1_im2 * z_im2 * (step.tone("iq", IM2) - base.tone("iq", IM2)) / product
+    if offset_v == 0 or quad == 0:
+        raise SpiceError(f"{step.path}: the switch step moves neither the output offset nor the quad's IM2")
+    figures = {
+        "im2_step_if_floor_margin_db": step_margin_db(base, step, "vif"),
+        "im2_step_if_over_quad_db": 20 * math.log10(abs(at_if / quad)),
+        "step_offset_mv": 1e3 * (step.mean("vout") - base.mean("vout")),
+        "step_offset_estimate_mv": 1e3 * offset_v,
+    }
+    return (at_if - quad) / offset_v, figures
 
 
 def fit_systematic(base, uncoupled):
@@ -1114,6 +1135,12 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     buffer, buffer_figures = run_buffer(run_dir, header, netlist, wiring, operating["v_out"],
                                         abs(base.tone("vout", IF1)), abs(base.tone("vout", IF2)))
     figures.update(buffer_figures)
+
+    # IM2 that an output offset turns differential, from the switch step at the IF
+    estimate = -load["r_side"] * quad["dc_per_mv"] * STEP_MV
+    load["im2_per_offset"], offset_figures = fit_offset_im2(base, step, load["z_diff"]["20e6"], buffer["a1_im2"],
+                                                            estimate)
+    figures.update(offset_figures)
     check_margins(figures)
 
     record = {

@@ -56,6 +56,7 @@ LAYOUT = {
         "z_diff": LOAD_CURVE,
         "z_cm": LOAD_CURVE,
         "z3": COMPLEX,
+        "im2_per_offset": COMPLEX,
         "r_side": REAL,
         "i_resistor": REAL,
         "i_injector": REAL,
@@ -323,6 +324,7 @@ class Mixer:
         self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
                      for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
         self.z3 = complex_value(load["z3"], "load.z3")
+        self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
         self.r_side = load["r_side"]
         self.i_resistor = load["i_resistor"]
         self.i_injector = load["i_injector"]
@@ -580,10 +582,13 @@ class Mixer:
         follower = (self.buffer_im2_per_mv * np.asarray(offsets.df)
                     * stages.at("output", IM2) * np.conj(stages.at("output", 0.0)))
 
+        # the load's common-mode IM2 that the output offset turns differential
+        converted = self.im2_per_offset * self.output_offset_v(offsets) * product
+
         # IM2 of the drawn cells' RF-to-LO couplings at the IF
         layout = self.im2_systematic * product if systematic else 0
 
-        return self.a1_im2 * (self.z_diff[IM2] * (quad + pair) + common) + follower + layout
+        return self.a1_im2 * (self.z_diff[IM2] * (quad + pair) + common) + follower + converted + layout
 
     def iip2_dbm(self, offsets, pin_dbm=-25.0, systematic=True):
         """Return the IIP2 of the worse tone against the IM2 at 20 MHz of the two-tone."""
@@ -594,11 +599,8 @@ class Mixer:
             iip2 = pin_dbm + 20 * np.log10(weaker / im2)
         return float(iip2) if np.ndim(iip2) == 0 else iip2
 
-    def if_offset_mv(self, offsets, systematic=True):
-        """Return the differential IF DC offset (mV) for one or many sets of mismatch values.
-
-        The drawn cells' own offset, without mismatch, is added to every set unless systematic is false.
-        """
+    def output_offset_v(self, offsets):
+        """Return the differential DC offset at OUTP and OUTN (V) for one or many sets of mismatch values."""
         # load ratio and injector ratio through the load resistance
         loads = (-np.asarray(offsets.load_ratio) * self.i_resistor
                  + np.asarray(offsets.injector_ratio) * self.i_injector) * self.r_side
@@ -607,10 +609,16 @@ class Mixer:
         steering = self.quad_dc_per_mv * (np.asarray(offsets.dv1) - offsets.dv2)
         pair = (np.asarray(offsets.pair_current) * self.id_side
                 * (self.duty_error(offsets.dv1) + self.duty_error(offsets.dv2)) / 2)
-        quad = -self.r_side * (steering + pair)
+        return loads - self.r_side * (steering + pair)
 
+    def if_offset_mv(self, offsets, systematic=True):
+        """Return the differential IF DC offset (mV) for one or many sets of mismatch values.
+
+        The drawn cells' own offset, without mismatch, is added to every set unless systematic is false.
+        """
         # buffer at low frequency, and the follower offset
-        volts = (self.a1_im2 * (loads + quad)).real + self.buffer_dc_per_mv * np.asarray(offsets.df)
+        volts = ((self.a1_im2 * self.output_offset_v(offsets)).real
+                 + self.buffer_dc_per_mv * np.asarray(offsets.df))
         if systematic:
             volts = volts + self.offset_systematic
         millivolts = 1e3 * volts

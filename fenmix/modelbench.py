@@ -1,6 +1,7 @@
 """Model testbench."""
 import cmath
 import concurrent.futures
+import copy
 import json
 import math
 import os
@@ -30,7 +31,7 @@ STIMULUS = ("a_lo",)
 
 # fit figures that the testbench prints beside the model's own
 PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_systematic_floor_margin_db",
-                "deck_iip3_dbm")
+                "im2_step_if_floor_margin_db", "deck_iip3_dbm")
 
 
 def progress(message):
@@ -126,6 +127,8 @@ def main():
         draws = mixer.draws(DRAWS, seed=DRAW_SEED)
         noise = mixer.noise_figure()
         step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
+        quad_alone = copy.copy(mixer)
+        quad_alone.im2_per_offset = 0j
         z3 = mixer.z3
         response = mixer.if_response_db()
         im3 = {block: {"dbc": 20 * math.log10(abs(value)) if value else -math.inf,
@@ -150,6 +153,7 @@ def main():
             "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
             "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
             "iip2_step_dbm": step,
+            "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
             "offset_3sigma_mv": draws.offset_3sigma_mv,
             "offset_systematic_mv": 1e3 * mixer.offset_systematic,
             "lo_feedthrough_mv": draws.feedthrough_p50_mv,

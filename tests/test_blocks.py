@@ -643,6 +643,49 @@ def test_load_im3_under_a_spur_is_refused(tmp_path):
         blocks.check_margins(figures)
 
 
+# IM2 of an output offset
+
+
+Z_IM2 = complex(-690.0, 35.0)
+A1_IM2 = polar(0.864, -0.9)
+K_OFFSET = complex(1.1, -0.5)
+
+
+def offset_windows(tmp_path, quad_im2, offset_v, k=K_OFFSET):
+    """Return base and step core windows whose IF IM2 holds the quad's own and an offset's share."""
+    differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH)
+    product = V2 * V1.conjugate()
+    windows = []
+    for name, im2, offset in (("base", 0j, 0.0), ("step", quad_im2, offset_v)):
+        quad = {blocks.IF1: 7.3e-5, blocks.IF2: 7.2e-5, blocks.IM2: 3e-9 + im2 * product}
+        intermediate = {blocks.IF1: 0.041, blocks.IM2: 1e-6 + (A1_IM2 * Z_IM2 * im2 + k * offset) * product}
+        columns = core_columns(V1, V2, differential, common, quad, {}, intermediate=intermediate)
+        columns["voutp"] = lambda t, dc=1.35 + offset / 2: passband(t, {blocks.IF1: 0.024}, dc)
+        columns["voutn"] = lambda t, dc=1.35 - offset / 2: passband(t, {blocks.IF1: -0.024}, dc)
+        windows.append(core_window(tmp_path / f"core_{name}.dat", columns))
+    return windows
+
+
+def test_offset_im2_is_what_the_step_adds_beyond_its_quad(tmp_path):
+    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 1.3e-3)
+    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.3e-3)
+    print(f"im2 per offset {k:.6g} against {K_OFFSET}, {figures}")
+    assert close(k, K_OFFSET, 1e-5)
+    assert figures["step_offset_mv"] == pytest.approx(1.3, rel=1e-9)
+    assert figures["im2_step_if_floor_margin_db"] > 40
+
+    # taken per volt of the model's own estimate of the offset, so that the model gives back the step
+    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.4e-3)
+    assert close(k, K_OFFSET * 1.3 / 1.4, 1e-5)
+    assert figures["step_offset_estimate_mv"] == pytest.approx(1.4, rel=1e-9)
+
+
+def test_step_without_an_offset_is_refused(tmp_path):
+    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 0.0)
+    with pytest.raises(SpiceError, match="moves neither"):
+        blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 0.0)
+
+
 # systematic IM2 by difference
 
 

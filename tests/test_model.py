@@ -64,8 +64,8 @@ def linear_record():
             "i_side": 1e-3,
             "crossover_share": 0.25,
         },
-        "load": {"z_diff": flat, "z_cm": flat_cm, "z3": pair(0), "r_side": 700.0, "i_resistor": 0.6e-3,
-                 "i_injector": 0.3e-3},
+        "load": {"z_diff": flat, "z_cm": flat_cm, "z3": pair(0), "im2_per_offset": pair(0), "r_side": 700.0,
+                 "i_resistor": 0.6e-3, "i_injector": 0.3e-3},
         "buffer": {
             "a1": pair(A1),
             "a1_f2": pair(A1),
@@ -377,6 +377,23 @@ def test_load_ratio_carries_the_common_mode_im2():
     im2 = A1_LOW * 0.01 * 400 * 1e-4 * amplitude(PIN_DBM) ** 2
     iip2 = mixer.iip2_dbm(Mismatch(load_ratio=0.01))
     print(f"1% load ratio: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
+    assert iip2 == pytest.approx(iip2_by_hand(im2), abs=0.01)
+
+
+@pytest.mark.parametrize("offsets, volts", [
+    # -0.01 x 0.6 mA x 700 ohm and 2 mV on M1 steering -2 uA into OUTP, both at OUTP - OUTN
+    (Mismatch(load_ratio=0.01), -4.2e-3),
+    (Mismatch(dv1=2.0), 1.4e-3),
+])
+def test_output_offset_turns_the_common_mode_im2_differential(offsets, volts):
+    record = linear_record()
+    record["quad"]["dc_per_mv"] = -1e-6
+    record["load"]["im2_per_offset"] = pair(complex(2.0, -1.0))
+    mixer = Mixer.from_record(record)
+    assert mixer.output_offset_v(offsets) == pytest.approx(volts, rel=1e-9)
+    im2 = abs(complex(2.0, -1.0)) * abs(volts) * amplitude(PIN_DBM) ** 2
+    iip2 = mixer.iip2_dbm(offsets)
+    print(f"{offsets}: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
     assert iip2 == pytest.approx(iip2_by_hand(im2), abs=0.01)
 
 
