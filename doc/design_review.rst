@@ -222,3 +222,38 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
      - medium
      - The LVT injectors are 600 / 0.7 um instead of 900 / 1 um, and OUTP and OUTN now carry about 395 fF each without the filter cap against about 605 fF before (wiring from the extraction, devices from a small-signal count at tt). The wide-IF option is sized later from the extracted node.
      - the extracted OUTP and OUTN capacitance in the design notes, section A quieter load
+
+Fifth round: the linearity back and the macro drawn
+---------------------------------------------------
+
+The steps that take the linearity back and draw the macro were read once more against the specification, the measured figures of the circuit with every leaf drawn and the project's own records, by hand. R35 is for the step that draws the macro, so it stays open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R32
+     - The IIP2 aim cannot be measured in one record. At -15 dBm a tone each sample's IIP2 plus its floor margin is +67.1 to +68.1 dBm, and the spread refuses an IM2 within 10 dB of the floor, so no single record shows more than about +57.6 dBm, and the model's systematic phasor from one -25 dBm record of the core deck would be integration error of its own size.
+     - high
+     - The systematic IM2 is read from the difference of two runs without mismatch that share their integration error, the extraction as it is and the same extraction with every RF-to-LO coupling capacitor removed (fenmix.coupling.strip), in the whole mixer and in the model's core deck alike. A sample's random part is the sample less the run without mismatch. Each difference carries its floor margin.
+     - ``make iip2-spread`` (systematic and random parts with their floor margins, doc/sweeps/iip2_spread.csv); the model's systematic IM2 phasor against the whole mixer's difference run; tests/test_spread.py and tests/test_blocks.py for the differences
+   * - R33
+     - A budget of 0.2 fF per coupling site lets the sites add up: with both cm sites at 0.2 fF the systematic IIP2 is about +63.8 dBm, and with the top level's routes as well about +57.8 dBm, while every site meets its own budget. DEGP and DEGN, which swing about half as much as RFP, had none.
+     - medium
+     - One budget for the sum over the extraction: each RF-side net's coupling to LOP less its coupling to LON, and likewise on the gate side, weighted by the impedance that it drives (53 against 44 ohm) and by its swing relative to RFP (DEGP, DEGN and the pair's sources at one half), under 0.5 fF per side referred to the pin side. fenmix_cm was redrawn with its LO units as a checkerboard, so each RF row faces one LOP and one LON unit alike.
+     - ``python -m fenmix.coupling`` on the extraction (fenmix_cm -0.032 fF, fenmix_core +0.010 fF per side, against +4.579 fF before); tests/test_coupling.py (a known netlist, the LO nets swapped, a missing net refused)
+   * - R34
+     - A median of 8 samples within 3 dB of the model's median is a coin toss, because the model's random IM2 is dominated by the quad term, whose 20 log spreads with a sigma of about 9.6 dB, so the 8-sample median spreads with about 3.4 dB.
+     - medium
+     - The model is judged on its deterministic parts: its systematic IM2 against the whole mixer's difference run within 1 dB, and its quad IM2 coefficient against the 2 mV step of the IIP2 check within 1 dB. The samples' ranks among the draws are printed for information only.
+     - ``make iip2-spread``; ``make iip2-check``; the model's IIP3 against the iip3 row (``make model-iip3``)
+   * - R35
+     - The macro cannot hold the planned placement in 30,000 um2. The leaves add up to 25,880 um2, the planned arrangement abuts to 267.2 x 149.8 um (40,030 um2), and the tightest placement that keeps the neighbours abuts to 221.6 x 135.5 um (30,030 um2) with no gap, strap or route.
+     - medium
+     - Open: the macro is not drawn yet. Its area aim comes from a floorplan sketch with the straps, gaps and coil routes drawn, at most 36,000 um2. The cm block's redraw for isolation kept its 101.6 x 94.0 um.
+     - the macro's area figure from its own configuration, once it is drawn
