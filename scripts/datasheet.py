@@ -348,6 +348,24 @@ def plot_spectrum(out, models, transistors):
     save(figure, out / "datasheet_spectrum.png")
 
 
+def plot_lo_drive(out, lo):
+    path, target, rows = lo
+    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    for corner, color in (("tt", "tab:blue"), ("slow", "tab:red")):
+        measured = [row for row in good(rows) if row["corner"] == corner]
+        steps = values(measured, path, "lo_step_db")
+        gain_axes.plot(steps, values(measured, path, "gain_db"), "o-", color=color, label=corner)
+        iip3_axes.plot(steps, values(measured, path, "iip3_dbm"), "s-", color=color, label=corner)
+    gain_axes.set_ylabel("Gain (dB)")
+    iip3_axes.set_ylabel("IIP3 (dBm)")
+    for axes in (gain_axes, iip3_axes):
+        axes.set_xlabel("LO source amplitude against 0.4 V (dB)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"Gain and IIP3 against LO drive, extracted, {target}", fontsize=10)
+    save(figure, out / "datasheet_lo_drive.png")
+
+
 def plot_temperature(out, temperature):
     path, target, rows = temperature
     figure, (gain_axes, iip3_axes, headroom_axes) = plt.subplots(1, 3, figsize=(8.4, 3.4))
@@ -460,10 +478,12 @@ def document(inputs, rows):
     common_mode = if_common_mode(inputs)
     lo_levels = lo_at_rf(inputs)
     transistors = transistor_spectrum(inputs)
+    lo = sweep(inputs, "lo_drive", ("corner", "lo_step_db", "a_lo_v", "gain_db", "iip3_dbm", "status"))
     temperature = sweep(inputs, "temperature", ("corner", "vdd_v", "temp_c", "gain_db", "iip3_dbm", "twotone_status",
                                                 "sat_margin_mv", "tightest_device", "headroom_status"))
     power = sweep(inputs, "input_power", ("pin_nominal_dbm", "pin_dbm", "gain_db", "iip3_dbm", "floor_margin_db", "status"))
     coil = sweep(inputs, "coil_capacitance", ("corner", "c_coil_ff", "gain_db", "iip3_dbm", "status"))
+    degeneration = sweep(inputs, "degeneration_resistance", ("corner", "added_ohm", "gain_db", "iip3_dbm", "status"))
     iip2 = sweep(inputs, "iip2_check", ("transistor_iip2_dbm", "pin_dbm", "model_iip2_step_dbm"))
     tolerance = sweep(inputs, "tolerance", ("run", "reltol", "max_step_s", "im3_low_dbv", "im3_high_dbv",
                                             "im3_move_db", "iip3_dbm", "status"))
@@ -588,7 +608,17 @@ def document(inputs, rows):
         "",
     ]
 
-    # layout
+    # layout and the degeneration path
+    degeneration_path, degeneration_target, degeneration_rows = degeneration
+    by_point = {(row["corner"], records.sweep_figure(row, degeneration_path, "added_ohm")): row
+                for row in good(degeneration_rows)}
+    for key in (("fast", 0.0), ("fast", 2.8), ("slow", 0.0), ("slow", 2.8)):
+        if key not in by_point:
+            raise RecordError(f"{degeneration_path}: no good row at {key[0]} with {key[1]:g} ohm added")
+    gain_move = (records.sweep_figure(by_point[("fast", 2.8)], degeneration_path, "gain_db")
+                 - records.sweep_figure(by_point[("fast", 0.0)], degeneration_path, "gain_db"))
+    iip3_move = (records.sweep_figure(by_point[("slow", 2.8)], degeneration_path, "iip3_dbm")
+                 - records.sweep_figure(by_point[("slow", 0.0)], degeneration_path, "iip3_dbm"))
     text += [
         "## Layout",
         "",
@@ -604,16 +634,23 @@ def document(inputs, rows):
         "",
         *[f"![{leaf} layout]({leaf}_layout.png)" for leaf in LEAVES],
         "",
+        "| Figure | Value | Source |",
+        "| --- | --- | --- |",
+        f"| Gain at fast with 2.8 ohm more in each degeneration path | {gain_move:+.2f} dB | "
+        f"extracted, {degeneration_target} |",
+        f"| IIP3 at slow with 2.8 ohm more in each degeneration path | {iip3_move:+.2f} dB | "
+        f"extracted, {degeneration_target} |",
+        "",
         "The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm "
-        "with contacts, against 40 ohm of Rs) is not in any extracted figure above. `make degeneration-resistance` "
-        "gives its effect, but it has not been run on this circuit yet, so its last record is not shown here. The "
-        "wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring "
+        "with contacts, against 40 ohm of Rs) is not in any extracted figure above. The last two lines give its "
+        "effect. The wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring "
         "beside the MIM device, about 45 fF a unit.",
         "",
     ]
 
     # curves
     power_path, power_target, power_rows = power
+    lo_path, lo_target, lo_rows = lo
     temperature_path, temperature_target, temperature_rows = temperature
     coil_path, coil_target, coil_rows = coil
     tolerance_path, tolerance_target, tolerance_rows = tolerance
@@ -661,8 +698,11 @@ def document(inputs, rows):
         "",
         "### LO drive",
         "",
-        "`make sweep-lo` has not been run on this circuit yet, so its last record, which belongs to the circuit "
-        "before the load's injectors were degenerated and the other leaves were drawn, is not shown here.",
+        "![Gain and IIP3 against LO drive](datasheet_lo_drive.png)",
+        "",
+        f"The LO source amplitude is stepped from -4 to +4 dB around 0.4 V peak per side (extracted, {lo_target}). "
+        + span_sentence(lo_path, good(lo_rows), "lo_step_db", "dB of LO drive"),
+        *notes(failures(lo_rows, lambda row: f"{row['corner']}, {row['lo_step_db']} dB")),
         "",
         "### Temperature",
         "",
@@ -726,6 +766,7 @@ def document(inputs, rows):
     curves = {
         "input_power": lambda out: plot_input_power(out, models, power),
         "spectrum": lambda out: plot_spectrum(out, models, transistors),
+        "lo_drive": lambda out: plot_lo_drive(out, lo),
         "temperature": lambda out: plot_temperature(out, temperature),
         "coil": lambda out: plot_coil(out, coil),
         "if_common_mode": lambda out: plot_if_common_mode(out, common_mode),
@@ -733,7 +774,7 @@ def document(inputs, rows):
         "if_response": lambda out: plot_if_response(out, response),
         "noise": lambda out: plot_noise(out, models),
     }
-    for path, rows_of in ((power_path, power_rows), (coil_path, coil_rows)):
+    for path, rows_of in ((power_path, power_rows), (lo_path, lo_rows), (coil_path, coil_rows)):
         if not good(rows_of):
             raise RecordError(f"{path}: no point without a failure")
     return "\n".join(text), curves

@@ -87,7 +87,8 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
         "signoff run signoff/fenmix_core.toml |" in text
     assert "| fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,385 | 905 |" in text
     assert "| all leaves | | 26,411 | | |" in text
-    assert "`make degeneration-resistance` gives its effect, but it has not been run on this circuit yet" in text
+    assert "| Gain at fast with 2.8 ohm more in each degeneration path | -0.13 dB |" in text
+    assert "| IIP3 at slow with 2.8 ohm more in each degeneration path | +0.19 dB |" in text
     assert "0.629 V at tt, 0.351 V at slow, 0.893 V at fast" in text
     assert "| LO at the RF pins, differential | -48.40 dBm | -47.90 dBm | -49.10 dBm |" in text
 
@@ -100,13 +101,13 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert "this is met." in text
 
     # failed sweep points are written down
-    assert "`make sweep-lo` has not been run on this circuit yet" in text
+    assert "These points failed and are not plotted: tt, 4 dB: twotone: refused, hand-made step failure." in text
     assert "+54.20 dBm on the transistors against +55.00 dBm from the model" in text
     assert "the IM3 at tt moves by 0.35 dB and the IIP3 by -0.17 dB" in text
     assert "(-15.2 dBm a tone)" in text
 
     # curves
-    for name in ("input_power", "spectrum", "temperature", "coil_capacitance", "if_common_mode", "iip2",
+    for name in ("input_power", "spectrum", "lo_drive", "temperature", "coil_capacitance", "if_common_mode", "iip2",
                  "noise", "if_response"):
         png = tmp_path / "out" / f"datasheet_{name}.png"
         assert png.is_file() and 5_000 < png.stat().st_size < 150_000, name
@@ -123,6 +124,8 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     "signoff/fenmix/spec/values.csv",
     "sweeps/if_response.csv",
     "sweeps/iip2_spread.csv",
+    "sweeps/lo_drive.csv",
+    "sweeps/degeneration_resistance.csv",
 ])
 def test_missing_input_fails(inputs, tmp_path, missing):
     (inputs / missing).unlink()
