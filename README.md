@@ -26,30 +26,28 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ on this tree (the sign-off runs of one `.ci/run` on a clean clone; the clean-clone runs after it gave the same row figures), with every leaf extracted (C only) and the route estimates between the blocks. Sign-off calls the rows of signoff/fenmix.toml "met on the schematic" because the model testbench simulates the schematic leaves of the core. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the wiring of their extractions.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of the tree before the last model change, below the table), with every leaf extracted (C only) and the route estimates between the blocks. Sign-off calls the rows of signoff/fenmix.toml "met on the schematic" because the model testbench simulates the schematic leaves of the core. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the wiring of their extractions.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at typical | at least 2 dB | 4.22 dB | | | met, extracted |
-| Conversion gain | at least 2 dB | 4.22 dB | 4.90 dB | 3.23 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.23 to 5.40 dB | 4.97 to 6.23 dB | 3.18 to 4.28 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +4.76 dBm | +3.84 dBm | +5.33 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 9.36 mV | 10.05 mV | | met, extracted |
-| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 59.2 mV | | met, extracted |
-| Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
-| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.263 uA | met, extracted |
-| IF outputs with EN low | at most 100 mV | 0.15 mV | 0.18 mV | 0.17 mV | met, extracted |
-| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 78.5 ns | 102.5 ns | 57.5 ns | met, extracted |
+| Conversion gain at typical | at least 2 dB | 4.26 dB | | | met, extracted |
+| Conversion gain | at least 2 dB | 4.26 dB | 4.90 dB | 3.32 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.27 to 5.42 dB | 4.97 to 6.19 dB | 3.28 to 4.37 dB | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +5.92 dBm | +4.66 dBm | +6.69 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 8.33 mV | 8.76 mV | | met, extracted |
+| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.0 mV | | met, extracted |
+| Enabled supply current | at most 5.2 mA | 4.43 mA | | | met, extracted |
+| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.258 uA | met, extracted |
+| IF outputs with EN low | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met, extracted |
+| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.55 V | 0.68 V | 0.45 V | met, extracted |
 | Model gain against the transistors | at most 0.5 dB | 0.17 dB | 0.27 dB | 0.08 dB | met, model |
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.87 dB | 11.53 dB | 14.02 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-Every binding row of the specification is met, the noise-figure stretch row is missed at fast by 0.02 dB, and every configuration gives SIGNOFF PASS. The gain at fast clears its row by 1.23 dB and the IIP3 at slow by 0.84 dB, and each tone is -25.2 dBm at the pins. Each planted fault is caught: the buffer-enable fault by disabled_output (1.40 to 1.96 V), the quarter degeneration of the fenmix_gm schematic by model_gain (0.90 to 1.08 dB of gain error), and the quad strap by LVS. The five sign-off runs of that `.ci/run` took 144 core-minutes of CPU time beside a sweep, and 104 core-minutes in a later clean-clone run alone on the machine (doc/design_notes.md, section CPU time).
+The transistor rows above come from the sign-off runs of one `.ci/run` on a clean clone of the tree before the last model change (every leaf extracted), and the leaves' rows from the same run. In that run the model testbench refused its fit at every corner, because the redrawn cm block leaves the layout's systematic IM2 under the floor of its difference run, so the model rows failed and signoff/fenmix.toml gave SIGNOFF FAIL. The model now bounds that term instead (doc/design_notes.md, section The injectors re-centred for IIP3), and the model rows above come from `signoff sim signoff/fenmix.toml model` at each corner on this tree. The whole of CI was not run again on it.
 
-The load's injectors are now degenerated, which takes their share of the output noise from 31 to 41% to about 13% and the noise figure estimate at fast from 14.96 to 14.02 dB, 0.02 dB over its stretch row. They cost IIP3: the iip3 row at slow fell from +4.89 to +3.84 dBm. The IF offset grew from 6.8 to 9.4 mV at tt, of which 3.3 mV is a mean offset of the 30 samples. Every device keeps at least 40 mV of saturation margin from -40 to 85 C at tt and slow, but the injectors keep only 16.5 to 27.8 mV at fast (`make sweep-temperature`). These figures, and the three attempts behind them, are in doc/design_notes.md, section A quieter load, and the aims that are not met stand in signoff/pending, which CI prints.
-
-The model reads 0.08 to 0.27 dB above the transistors' gain and 0.09 to 0.26 dB above their IF response (`make if-response`). Its IIP3 reads 1.45 to 2.35 dB above the iip3 row (+6.60, +5.29 and +7.68 dBm against +4.76, +3.84 and +5.33 dBm), because its load is linear and the IM3 of the degenerated injectors is not in it. Its IIP2 does not describe the drawn mixer: 8 mismatch samples of the whole mixer read +42.5 to +45.8 dBm against the model's median of +68.9 dBm (`make iip2-spread`), because the cm block couples each RF net to the LO net of the same polarity, which gives a systematic IM2 that the model's draws do not carry (a scratch run with those four couplings alone reproduces it) (doc/design_notes.md, section IIP2 over mismatch samples). Every sample still clears the +40 dBm of the stretch row.
+The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the IIP3 back: +5.92, +4.66 and +6.69 dBm at tt, slow and fast against +4.76, +3.84 and +5.33 dBm before, for the same gain. The injectors' ten source units and the diode's three are separate instances, and the IF offset fell from 9.36 to 8.33 mV at tt. Every device keeps at least 40.1 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it reads +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`). The cm block's LO units are now a checkerboard, which takes the summed differential RF-to-LO coupling from +4.58 to -0.03 fF per side, and the layout's systematic IM2 then lies under the floor of a two-tone difference at -15 dBm a tone. The LO at the RF pins reads -97.1, -97.0 and -97.1 dBm across 100 ohm at tt, slow and fast, against -48.3 dBm at tt with the cm block as drawn before. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3 and RF and LO isolation in the cm block.
 
 ## Layout
 
