@@ -928,18 +928,12 @@ def fit_systematic(base, uncoupled):
     change = complex(spice.phasor(base.time, difference, IM2))
     v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
     current = base.tone("iq", IM2) - uncoupled.tone("iq", IM2)
-    floor = off_grid_floor(base.time, difference, *IM2_BAND)
     section = {"im2_if": change / (v2 * v1.conjugate()), "offset_v": float(np.mean(difference))}
     figures = {
-        "im2_systematic_floor_margin_db": margin_db(abs(change), floor),
+        "im2_systematic_floor_margin_db": margin_db(abs(change), off_grid_floor(base.time, difference, *IM2_BAND)),
         "im2_systematic_quad_na": 1e9 * abs(current),
         "im2_systematic_uv": 1e6 * abs(change),
     }
-
-    # A balanced layout leaves the couplings' IM2 under the floor of the difference, where the phasor
-    # is not resolved: the model still adds the small difference, and the bound is printed beside it
-    if not figures["im2_systematic_floor_margin_db"] >= FLOOR_MARGIN_DB:
-        figures["im2_systematic_bound_uv"] = 1e6 * floor * 10 ** (FLOOR_MARGIN_DB / 20)
     return section, figures
 
 
@@ -1025,14 +1019,8 @@ def as_json(value):
 
 
 def check_margins(figures):
-    """Refuse a fit whose terms lie within FLOOR_MARGIN_DB of the records' numerical floor.
-
-    The systematic IM2 is the one term that may lie under it, because there it only bounds what the
-    layout adds (fit_systematic).
-    """
+    """Refuse a fit whose terms lie within FLOOR_MARGIN_DB of the records' numerical floor."""
     for name, value in figures.items():
-        if name == "im2_systematic_floor_margin_db" and "im2_systematic_bound_uv" in figures:
-            continue
         if name.endswith("floor_margin_db") and not value >= FLOOR_MARGIN_DB:
             raise SpiceError(f"{name} is {value:.1f} dB, under the {FLOOR_MARGIN_DB:g} dB that a fit needs")
 

@@ -160,7 +160,6 @@ def main():
             "load_z3_mv_per_ma3": abs(z3) * 1e-6,
             "load_z3_deg": math.degrees(cmath.phase(z3)),
             **{name: fits[name] for name in PRINTED_FITS},
-            **{name: fits[name] for name in ("im2_systematic_bound_uv",) if name in fits},
         }
     except (spice.SpiceError, model.ModelError) as error:
         print(f"model: failed, {error}", file=sys.stderr)

@@ -717,22 +717,14 @@ def test_systematic_im2_of_a_known_difference(tmp_path):
     blocks.check_margins(figures)
 
 
-def test_systematic_im2_under_the_floor_of_the_difference_is_bounded(tmp_path):
+def test_systematic_im2_under_the_floor_of_the_difference_is_refused(tmp_path):
     windows = systematic_windows(tmp_path, im2_if=IM2_IF * 1e-3)
     windows[0].columns["vif"] = windows[0].columns["vif"] + 2e-7 * np.cos(2 * np.pi * 50e6 * windows[0].time)
     _, figures = blocks.fit_systematic(*windows)
     print(f"margin {figures['im2_systematic_floor_margin_db']:.1f} dB")
     assert figures["im2_systematic_floor_margin_db"] < 10
-    assert figures["im2_systematic_bound_uv"] > figures["im2_systematic_uv"]
-    blocks.check_margins(figures)
-
-
-def test_another_term_under_the_floor_is_still_refused_beside_a_bounded_systematic_im2(tmp_path):
-    windows = systematic_windows(tmp_path, im2_if=IM2_IF * 1e-3)
-    windows[0].columns["vif"] = windows[0].columns["vif"] + 2e-7 * np.cos(2 * np.pi * 50e6 * windows[0].time)
-    _, figures = blocks.fit_systematic(*windows)
-    with pytest.raises(SpiceError, match="z3_floor_margin_db"):
-        blocks.check_margins(figures | {"z3_floor_margin_db": 4.0})
+    with pytest.raises(SpiceError, match="im2_systematic_floor_margin_db"):
+        blocks.check_margins(figures)
 
 
 def test_a_truncated_uncoupled_record_fails(tmp_path):

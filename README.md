@@ -56,14 +56,14 @@ Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit'
 | Leaf | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 314 |
-| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 949 |
-| fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.1 | 12,974 | 1,086 |
+| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 937 |
+| fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.4 | 13,007 | 1,082 |
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
-| all leaves | | | 25,849 | |
+| all leaves | | | 25,882 | |
 
 Areas and wiring come from each leaf's own sign-off run (NAME.area_um2, NAME.wiring_fF), extracted, C only.
 
-In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net, with its four LO units as a checkerboard so that each RF row faces one LOP and one LON unit alike. The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
+In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
 
 ![fenmix_core layout](doc/fenmix_core_layout.png)
 
@@ -132,15 +132,15 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 
 | Make target | What it does | Recorded run on this circuit (doc/design_notes.md) |
 | --- | --- | --- |
-| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 134 minutes at SWEEP_JOBS=3 on a loaded machine |
-| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 11 minutes, not run since the injectors were re-centred |
-| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 24 minutes, not run since the injectors were re-centred |
+| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 60 minutes |
+| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 11 minutes |
+| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 24 minutes |
 | `make iip2-spread` | the whole mixer's IIP2 and LO feedthrough for 8 fixed-seed mismatch samples at tt, beside the model's 1000 draws | 32 minutes |
 | `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 17 minutes |
-| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 37 minutes, not run since the injectors were re-centred |
-| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 26 minutes, not run since the injectors were re-centred |
-| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | 96 minutes at SWEEP_JOBS=4 on a loaded machine |
-| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 71 minutes at SWEEP_JOBS=2 on a loaded machine |
+| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 37 minutes |
+| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 26 minutes |
+| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | not run on this circuit |
+| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | not run on this circuit |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
