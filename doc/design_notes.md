@@ -778,7 +778,7 @@ The extraction costs 0.31 dB of IIP3 at slow against the schematic, where it cos
 
 ### The systematic IM2 after the checkerboard
 
-`make iip2-spread` on this circuit (SWEEP_JOBS=4, build/sweeps_iip2) ran the whole mixer at tt, two tones of -15 dBm, without mismatch, once as extracted and once with the 16 RF-to-LO capacitors of fenmix_cm and the 8 of fenmix_core removed (fenmix.coupling.strip). Each record alone now lies under the floor: the post script refused both, with the IM2 2.8 and 2.1 dB above the floor of the empty IF bins. Their difference shares the integration error and reads 0.51 uV at 20 MHz, 18.0 dB above its own floor, which is a systematic IIP2 of +92.5 dBm against the aim of +62 dBm (read from the two records with fenmix.tones.measure_im2 and the uncoupled run as its reference). Its model run then stopped, because the model's core deck leaves the same term 6.8 dB under the floor of its own difference, and the fit refused it. The model now bounds that term instead: it adds the unresolved difference, prints im2_systematic_bound_uv beside its margin, and every other term keeps its 10 dB refusal. The 8 samples ran, but the spread's comparison with the model was not completed on this circuit, so doc/sweeps/iip2_spread.csv still holds the record of the earlier cm drawing.
+The IIP2 spread script of the model change that was taken back (below) ran, on this circuit (`make iip2-spread SWEEP_JOBS=4`, build/sweeps_iip2), the whole mixer at tt, two tones of -15 dBm, without mismatch, once as extracted and once with the 16 RF-to-LO capacitors of fenmix_cm and the 8 of fenmix_core removed (fenmix.coupling.strip). Each record alone now lies under the floor: the post script refused both, with the IM2 2.8 and 2.1 dB above the floor of the empty IF bins. Their difference shares the integration error and reads 0.51 uV at 20 MHz, 18.0 dB above its own floor, which is a systematic IIP2 of +92.5 dBm against the aim of +62 dBm (read from the two records with fenmix.tones.measure_im2 and the uncoupled run as its reference). Its model run then stopped, because the model's core deck leaves the same term 6.8 dB under the floor of its own difference, and the fit refused it. A first mend that bounded that term let the tt run through, but the slow run then refused the switch step's IM2 at the IF (7.9 dB above its floor), another term of the same change. The model's load cubic and systematic IM2 terms were therefore taken back from this tree, and the model is again the one with a linear load and IM2 terms first order in mismatch (section Model). The 8 samples ran, but their comparison with the model was not made on this circuit, so doc/sweeps/iip2_spread.csv still holds the record of the earlier cm drawing.
 
 ## Design failures
 
@@ -826,7 +826,7 @@ The extraction costs 0.31 dB of IIP3 at slow against the schematic, where it cos
 | EN shorted to PB_LOAD in the bias block, and three pfets reached VDD only through their n-well. | A stub at the height of the EN line, and `stack ... 1 2`, which makes via1 alone, where a via2 was needed. | The stub inside XM18's drain stripe, and `stack ... 1 3`. |
 | The degenerated injectors took the IIP3 at slow from +4.89 to +3.84 dBm. | The 0.2 V of source drop left the injector 0.06 to 0.18 V of Vsd above Vdsat, where its output conductance is nonlinear (section The injectors re-centred for IIP3). | Source units of 1.41 x 12.1 um, about 0.1 V of drop, for +4.66 dBm at slow. |
 | The bias block's first LVS with the shorter diode units shorted VDD to VSS and NB_BUF. | Top-aligned with the diode, the shorter array put its lower heads on the pfet mirror's band. | The array sits 2.2 um lower, and its upper heads reach PB_S on metal2. |
-| One `.ci/run` on a clean clone failed the model rows at every corner ("im2_systematic_floor_margin_db is 6.8 dB, under the 10 dB that a fit needs"). | With the checkerboard cm block the layout's systematic IM2 lies under the floor of the core deck's difference run, and the fit refused every term under its floor. | The systematic IM2 alone is bounded there rather than refused (section The systematic IM2 after the checkerboard). |
+| One `.ci/run` on a clean clone failed the model rows at every corner ("im2_systematic_floor_margin_db is 6.8 dB, under the 10 dB that a fit needs"). | With the checkerboard cm block the layout's systematic IM2 lies under the floor of the core deck's difference run, and the fit refused every term under its floor. | Not mended on this tree: the model's load cubic and systematic IM2 terms were taken back (section The systematic IM2 after the checkerboard). |
 | The left dummy of the injectors' resistor array was unconnected in LVS. | The array's ring contacts are on the right side only, so that the INJP and INJN buses can cross the left ring, which leaves that side without metal1. | The dummy heads are tied to the ring in li. |
 
 ## CPU time
