@@ -41,11 +41,11 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | IF outputs with EN low | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met, extracted |
 | Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.55 V | 0.68 V | 0.45 V | met, extracted |
-| Model gain against the transistors | at most 0.5 dB | 0.17 dB | 0.27 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.87 dB | 11.53 dB | 14.02 dB | missed at fast, model |
+| Model gain against the transistors | at most 0.5 dB | 0.17 dB | 0.25 dB | 0.09 dB | met, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.17 dB | 11.87 dB | 14.28 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The transistor rows above come from the sign-off runs of one `.ci/run` on a clean clone of the tree before the model's last change (every leaf extracted), and the leaves' rows from the same run. In that run the model testbench of that tree, which then carried a load cubic and a systematic IM2 term, refused its fit at every corner, because the balanced cm block leaves the layout's systematic IM2 under the floor of its difference run, so the model rows failed and signoff/fenmix.toml gave SIGNOFF FAIL. Those two terms were taken back, so the model is the one described below, with a linear load. Its rows above come from `signoff sim signoff/fenmix.toml model` at each corner on this tree (MODEL_ROWS). The whole of CI was not run again on it.
+The transistor rows above come from the sign-off runs of one `.ci/run` on a clean clone of the tree before the model's last change (every leaf extracted), and the leaves' rows from the same run. In that run the model testbench of that tree, which then carried a load cubic and a systematic IM2 term, refused its fit at every corner, because the balanced cm block leaves the layout's systematic IM2 under the floor of its difference run, so the model rows failed and signoff/fenmix.toml gave SIGNOFF FAIL. Those two terms were taken back, so the model is the one described below, with a linear load. Its rows above come from `signoff sim signoff/fenmix.toml model` at each corner on this tree (tt and slow after the model change was taken back, fast just before it was merged, with the same model code). The model's IIP3 reads +6.55, +5.27 and +7.59 dBm, 0.61 to 0.90 dB above the iip3 row, against 1.45 to 2.35 dB before the injectors were re-centred. The whole of CI was not run again on it.
 
 The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the IIP3 back: +5.92, +4.66 and +6.69 dBm at tt, slow and fast against +4.76, +3.84 and +5.33 dBm before, for the same gain. The injectors' ten source units and the diode's three are separate instances, and the IF offset fell from 9.36 to 8.33 mV at tt. Every device keeps at least 40.1 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it reads +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`). The cm block's LO units are now a checkerboard, which takes the summed differential RF-to-LO coupling from +4.58 to -0.03 fF per side, and the layout's systematic IM2 then lies under the floor of a two-tone difference at -15 dBm a tone. The LO at the RF pins reads -97.1, -97.0 and -97.1 dBm across 100 ohm at tt, slow and fast, against -48.3 dBm at tt with the cm block as drawn before. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3 and RF and LO isolation in the cm block.
 
