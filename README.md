@@ -103,7 +103,7 @@ Run the tests:
 
 ## Sign-off
 
-The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. Every configuration gives SIGNOFF PASS on this tree.
+The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. On the clean-clone run named under Results the four leaves' configurations gave SIGNOFF PASS and signoff/fenmix.toml failed only its model rows; the whole sign-off has not been run again on this tree since the model change was taken back.
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
