@@ -9,7 +9,7 @@ import numpy as np
 
 from fenmix import headroom, spice
 from fenmix.spice import SpiceError
-from fenmix.model import IF_RESPONSE
+from fenmix.model import IF_RESPONSE, SOURCE_OHMS, tone_amplitude
 from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,12 @@ SETTLE_S = 40e-9
 RECORD_S = 100e-9
 STEP_S = 2e-12
 BUFFER_SETTLE_S = 20e-9
+LOAD_SETTLE_S = 20e-9
+LOAD_STEP_S = 5e-12
 FLOOR_MARGIN_DB = 10.0
+
+# The load's test tones are the quad's IF current at the model's own two-tone level
+PIN_DBM = -25.0
 
 # The drain current's IM3 lies only about 12 dB above the record's floor at -25 dBm, so the
 # cubic terms are also fitted to a second two-tone with both source EMFs doubled (6 dB).
@@ -80,6 +85,10 @@ TRANSCONDUCTOR_NETS = {"xgm_sp", "xgm_sn", "rfp_g", "rfn_g", "degp", "degn", "ta
 PAIR_SIDE = {"dp": "dp_gm", "dn": "dn_gm"}
 LOAD_PORTS = ("vdd", "vss", "outp", "outn", "pb_load")
 LOAD_SIGNALS = {"outp", "outn", "pb_load"}
+
+# instances of the core deck that hold the wiring of each drawn cell, and the prefix of a view's wiring
+WIRING_INSTANCES = {"fenmix_cm": "xcm", "fenmix_core": "xwiring"}
+VIEW_WIRING = "cw"
 
 # The load's inner links between its resistor units carry no label, so Magic names them net_...
 INNER_LINK = re.compile(r"net_")
@@ -290,7 +299,7 @@ def leaf_view(netlist, leaf, schematic_dir=NETLISTS):
     for card in cards:
         nets.update(card_nets(card))
     wiring = []
-    for name, first, second, farads in capacitor_cards(netlist, leaf, "cw"):
+    for name, first, second, farads in capacitor_cards(netlist, leaf, VIEW_WIRING):
         for net in (first, second):
             if net.lower() not in nets:
                 raise SpiceError(f"{netlist}: {leaf} capacitor {name} ends on net {net}, which its schematic lacks")
@@ -344,8 +353,9 @@ def transient(step, settle, record):
 
 
 CORE_SAVES = ("vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch v(rfp) v(rfn) v(outp) v(outn) "
-              f"v(lop_g) v(lon_g) v(dp) v(dn) {SWITCH_M1}[id] {SWITCH_M2}[id]")
-CORE_COLUMNS = ("vrf", "idp", "idn", "iqp", "iqn", "voutp", "voutn", "vlop", "vlon", "vdp", "vdn", "isw1", "isw2")
+              f"v(ifp) v(ifn) v(lop_g) v(lon_g) v(dp) v(dn) {SWITCH_M1}[id] {SWITCH_M2}[id]")
+CORE_COLUMNS = ("vrf", "idp", "idn", "iqp", "iqn", "voutp", "voutn", "vif", "vlop", "vlon", "vdp", "vdn",
+                "isw1", "isw2")
 CORE_LETS = f"""let vrf = v(rfp) - v(rfn)
 let idp = vdrain_p#branch
 let idn = vdrain_n#branch
@@ -353,6 +363,7 @@ let iqp = vquad_p#branch
 let iqn = vquad_n#branch
 let voutp = v(outp)
 let voutn = v(outn)
+let vif = v(ifp) - v(ifn)
 let vlop = v(lop_g)
 let vlon = v(lon_g)
 let vdp = v(dp)
@@ -414,7 +425,36 @@ def deck_parameters(path):
     return parameters
 
 
-def core_deck(run_dir, header, netlist, wiring):
+def coupling_devices(found, capacitors):
+    """Return (device, farads) in the core deck of every RF-to-LO coupling capacitor found in the drawn cells.
+
+    found maps each cell to its couplings as fenmix.coupling lists them. A capacitor that the deck's
+    wiring does not hold is refused, because removing it could not change the run.
+    """
+    devices = []
+    for cell, couplings in found.items():
+        if cell not in WIRING_INSTANCES:
+            raise SpiceError(f"{cell} is simulated by no instance of the core deck with its wiring")
+        for name, rf, lo, farads in couplings:
+            held = name.lower() in capacitors if cell == "fenmix_core" else name.lower().startswith(VIEW_WIRING)
+            if not held:
+                raise SpiceError(f"{cell} capacitor {name} ({rf.upper()} to {lo.upper()}) is not in the block wiring")
+            devices.append((f"c.{WIRING_INSTANCES[cell]}.{name.lower()}", farads))
+    if not devices:
+        raise SpiceError("the drawn cells hold no RF-to-LO coupling capacitor, so no systematic IM2 can be read "
+                         "by difference")
+    return devices
+
+
+def coupling_lines(devices):
+    """Return control lines that remove the coupling capacitors, and lines that put them back."""
+    remove = [f"alter {device} = 0" for device, _ in devices]
+    restore = [f"alter {device} = {farads:.6e}" for device, farads in devices]
+    return "\n".join(remove), "\n".join(restore)
+
+
+def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
+    """Write the core block's run. parameters are .param lines that follow model/core.sp, so that they win."""
     defaults = deck_parameters(MODEL / "core.sp")
     try:
         higher = {name: HIGH_SCALE * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
@@ -422,8 +462,10 @@ def core_deck(run_dir, header, netlist, wiring):
         raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
     run = transient(STEP_S, SETTLE_S, RECORD_S)
     switch_raise, switch_restore = threshold_lines([SWITCH_M1])
+    uncouple, couple = coupling_lines(devices)
     text = f"""Fenmix core block run
 {includes(header, netlist, wiring, "core.sp")}
+{chr(10).join(parameters)}
 
 .control
 set num_threads=1
@@ -442,6 +484,13 @@ wrdata core_base.dat {" ".join(CORE_COLUMNS)}
 {CORE_LETS}
 wrdata core_step.dat {" ".join(CORE_COLUMNS)}
 {switch_restore}
+
+* the same without the step and without the {len(devices)} RF-to-LO coupling capacitors of the wiring
+{uncouple}
+{run}
+{CORE_LETS}
+wrdata core_uncoupled.dat {" ".join(CORE_COLUMNS)}
+{couple}
 
 * both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
 alterparam a_rf1={higher["a_rf1"]:.6g}
@@ -521,6 +570,34 @@ wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
 .end
 """
     path = Path(run_dir) / "load_run.sp"
+    path.write_text(text)
+    return path
+
+
+LOAD_TWOTONE_COLUMNS = ("iq", "vout")
+
+
+def load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2):
+    run = transient(LOAD_STEP_S, LOAD_SETTLE_S, RECORD_S)
+    text = f"""Fenmix load block two-tone run
+{includes(header, netlist, wiring, "load_twotone.sp")}
+.param i_side={i_side:.9e} v_drain={v_drain:.9e} a_if1={a_if1:.9e} a_if2={a_if2:.9e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vquad_p#branch vquad_n#branch v(outp) v(outn)
+
+* differential IF two-tone into the load
+{run}
+let iq = vquad_p#branch - vquad_n#branch
+let vout = v(outp) - v(outn)
+wrdata load_twotone.dat {" ".join(LOAD_TWOTONE_COLUMNS)}
+.endc
+.end
+"""
+    path = Path(run_dir) / "load_twotone_run.sp"
     path.write_text(text)
     return path
 
@@ -744,6 +821,15 @@ def core_signals(window):
     return window
 
 
+def chain_iip3_dbm(window):
+    """Return the IIP3 at the IF of a core record, the worse side, and its IM3 margin over the off-grid floor."""
+    v1, v2 = abs(window.tone("vrf", F1)), abs(window.tone("vrf", F2))
+    y1, y2, y_low, y_high = (abs(window.tone("vif", frequency)) for frequency in IF_TONES)
+    pins = [10 * math.log10(value**2 / (2 * SOURCE_OHMS) / 1e-3) for value in (v1, v2)]
+    iip3 = min(pins[0] + 10 * math.log10(y1 / y_low), pins[1] + 10 * math.log10(y2 / y_high))
+    return iip3, margin_db(min(y_low, y_high), window.floor("vif", *IF_BAND))
+
+
 def agreement(cubic):
     """Return the last run's k3 against the first run's, in dB and degrees."""
     ratio = cubic.own[-1] / cubic.own[0]
@@ -804,6 +890,53 @@ def fit_quad(runs, step):
     return section, figures
 
 
+def fit_offset_im2(base, step, z_im2, a1_im2, offset_v):
+    """Return the IF IM2 per volt of output offset that the switch step adds beyond its quad's own, and its figures.
+
+    The step steers DC current as well as IM2, and the offset that it leaves at OUTP and OUTN turns
+    part of the load's common-mode IM2 differential. The quad's own share reaches the IF as
+    a1 Z_L(20 MHz) times its output current, so the rest of the step's IM2 at the IF, over
+    V2 conj(V1), is taken per volt of offset_v, the step's output offset as the model works it out
+    (its DC steering through the load resistance), so that the model gives back the step.
+    """
+    product = base.tone("vrf", F2) * base.tone("vrf", F1).conjugate()
+    at_if = (step.tone("vif", IM2) - base.tone("vif", IM2)) / product
+    quad = a1_im2 * z_im2 * (step.tone("iq", IM2) - base.tone("iq", IM2)) / product
+    if offset_v == 0 or quad == 0:
+        raise SpiceError(f"{step.path}: the switch step moves neither the output offset nor the quad's IM2")
+    figures = {
+        "im2_step_if_floor_margin_db": step_margin_db(base, step, "vif"),
+        "im2_step_if_over_quad_db": 20 * math.log10(abs(at_if / quad)),
+        "step_offset_mv": 1e3 * (step.mean("vout") - base.mean("vout")),
+        "step_offset_estimate_mv": 1e3 * offset_v,
+    }
+    return (at_if - quad) / offset_v, figures
+
+
+def fit_systematic(base, uncoupled):
+    """Return the section of what the RF-to-LO couplings add at the IF, and its figures.
+
+    Both runs share their integration error, so the IM2 is read from the difference of the two
+    records and compared with the off-grid floor of that difference. It is read at the IF, because
+    the couplings also leave a DC offset at OUTP and OUTN (the LO they carry to the RF nets mixes
+    with itself), which turns the load's common-mode IM2 differential, and the quad's output
+    current does not hold that share.
+    """
+    if len(base.time) != len(uncoupled.time) or not np.allclose(base.time, uncoupled.time, rtol=0, atol=1e-15):
+        raise SpiceError(f"{uncoupled.path}: its time points are not those of {base.path.name}")
+    difference = base.columns["vif"] - uncoupled.columns["vif"]
+    change = complex(spice.phasor(base.time, difference, IM2))
+    v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
+    current = base.tone("iq", IM2) - uncoupled.tone("iq", IM2)
+    section = {"im2_if": change / (v2 * v1.conjugate()), "offset_v": float(np.mean(difference))}
+    figures = {
+        "im2_systematic_floor_margin_db": margin_db(abs(change), off_grid_floor(base.time, difference, *IM2_BAND)),
+        "im2_systematic_quad_na": 1e9 * abs(current),
+        "im2_systematic_uv": 1e6 * abs(change),
+    }
+    return section, figures
+
+
 LOAD_KEYS = {20e6: "20e6", 100e6: "100e6", 1.8e9: "1.8e9"}
 
 
@@ -823,6 +956,28 @@ def fit_load(operating, differential, common, i_side):
         "i_resistor": mean_of_sides(*resistor),
         "i_injector": mean_of_sides(*injector),
     }
+
+
+def fit_load_cubic(window, z_low, z_high):
+    """Return the load's envelope cubic z3 of v = Z_L(f) i + z3 |i|^2 i and its figures.
+
+    i is the current from the load into the quad probes and v the differential output. The probe
+    current carries a little IM3 of its own through the quad's drain capacitance, so Z_L at each
+    IM3 frequency (z_low at 80 MHz, z_high at 140 MHz) takes its share out first.
+    """
+    run = two_tone(window, "iq", "vout", IF_TONES, IF_TONES, IF_BAND)
+    x1, x2, x_low, x_high = run.inputs
+    y1, y2, y_low, y_high = run.outputs
+    low = (y_low - z_low * x_low) / (x1**2 * x2.conjugate())
+    high = (y_high - z_high * x_high) / (x2**2 * x1.conjugate())
+    z3 = mean_of_sides(low, high)
+    figures = {
+        "z3_floor_margin_db": margin_db(abs(z3), run.sigma()),
+        "load_im3_dbc": max(20 * math.log10(abs(y_low / y1)), 20 * math.log10(abs(y_high / y2))),
+        "load_tone_mv": 1e3 * min(abs(y1), abs(y2)),
+        "z3_low_over_high_db": 20 * math.log10(abs(low / high)),
+    }
+    return z3, figures
 
 
 def fit_buffer(base, step, ac, v_out):
@@ -876,25 +1031,33 @@ def progress(text):
     print(f"blocks: {text}", file=sys.stderr, flush=True)
 
 
-def run_core(run_dir, header, netlist, wiring):
-    """Simulate the core deck and return its base and higher windows, the step window and the AC points."""
-    progress("core deck, two-tone, switch step, higher two-tone and AC")
-    spice.run(core_deck(run_dir, header, netlist, wiring))
+def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
+    """Simulate the core deck and return its base and higher windows, the step and uncoupled windows and the AC points."""
+    progress(f"core deck, two-tone, switch step, without {len(devices)} RF-to-LO couplings, higher two-tone and AC")
+    spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
     records = [core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
-               for name in ("base", "high", "step")]
+               for name in ("base", "high", "step", "uncoupled")]
     ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
-    return records[:2], records[2], ac
+    return records[:2], records[2], records[3], ac
 
 
 def run_load(run_dir, header, netlist, wiring, i_side):
-    """Simulate the load deck and return its section and the load's impedance at 120 MHz."""
+    """Simulate the load deck and return its section and the load's impedance at 120, 80 and 140 MHz."""
     progress(f"load deck, {i_side * 1e3:.4f} mA a side")
     spice.run(load_deck(run_dir, header, netlist, wiring, i_side))
     _, operating = spice.read_wrdata(run_dir / "load_op.dat", LOAD_COLUMNS)
-    differential = sweep_points(run_dir / "load_diff.dat", ("vdiff", "vcm"), (*LOAD_POINTS, IF2))
+    differential = sweep_points(run_dir / "load_diff.dat", ("vdiff", "vcm"), (*LOAD_POINTS, *IF_TONES))
     common = sweep_points(run_dir / "load_cm.dat", ("vdiff", "vcm"), LOAD_POINTS)
-    z_second = differential[IF2]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1])
-    return fit_load(operating, differential, common, i_side), z_second
+    impedance = {frequency: differential[frequency]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1]) for frequency in IF_TONES}
+    return fit_load(operating, differential, common, i_side), impedance
+
+
+def run_load_twotone(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, impedance):
+    """Simulate the load deck's two-tone and return the load's z3 and its figures."""
+    progress(f"load two-tone, {a_if1 * 1e6:.2f} and {a_if2 * 1e6:.2f} uA peak, quad sources at {v_drain:.4f} V")
+    spice.run(load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2))
+    record = window(run_dir / "load_twotone.dat", LOAD_TWOTONE_COLUMNS, LOAD_SETTLE_S, RECORD_S)
+    return fit_load_cubic(record, impedance[IF_TONES[2]], impedance[IF_TONES[3]])
 
 
 def run_buffer(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
@@ -926,19 +1089,27 @@ def if_response(run_dir, frequencies=IF_RESPONSE):
     return {frequency: chain(frequency) / reference for frequency in frequencies}
 
 
-def characterise_with_figures(run_dir, header, netlist):
-    """Return the block record (complex values as Python complex) and the fit figures."""
+def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()):
+    """Return the block record (complex values as Python complex) and the fit figures.
+
+    couplings maps each drawn cell to its RF-to-LO coupling capacitors (fenmix.coupling.couplings),
+    and parameters are .param lines of the stimulus that the core block takes over its own.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     wiring, capacitors = write_wiring(run_dir, netlist)
     progress(f"{len(capacitors)} wiring capacitors of the extracted core in {wiring.name}")
+    devices = coupling_devices(couplings, capacitors)
 
     # core: transconductor and quad
-    runs, step, ac = run_core(run_dir, header, netlist, wiring)
+    runs, step, uncoupled, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
     base = runs[0]
     transconductor, figures = fit_transconductor(runs, ac)
     quad, quad_figures = fit_quad(runs, step)
     figures.update(quad_figures)
+    systematic, systematic_figures = fit_systematic(base, uncoupled)
+    figures.update(systematic_figures)
+    figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
     operating = {
         "v_outp": base.mean("voutp"),
         "v_outn": base.mean("voutn"),
@@ -951,10 +1122,25 @@ def characterise_with_figures(run_dir, header, netlist):
     }
 
     # load and buffer at the core's operating point and IF amplitude
-    load, z_second = run_load(run_dir, header, netlist, wiring, quad["i_side"])
+    load, impedance = run_load(run_dir, header, netlist, wiring, quad["i_side"])
+    z_second = impedance[IF2]
+
+    # load two-tone at the quad's IF current of the model's own two-tone level
+    scale = tone_amplitude(PIN_DBM)
+    a_if1, a_if2 = (abs(base.tone("iq", tone)) * scale / abs(base.tone("vrf", rf))
+                    for tone, rf in ((IF1, F1), (IF2, F2)))
+    load["z3"], load_figures = run_load_twotone(run_dir, header, netlist, wiring, quad["i_side"],
+                                                (operating["v_dp"] + operating["v_dn"]) / 2, a_if1, a_if2, impedance)
+    figures.update(load_figures)
     buffer, buffer_figures = run_buffer(run_dir, header, netlist, wiring, operating["v_out"],
                                         abs(base.tone("vout", IF1)), abs(base.tone("vout", IF2)))
     figures.update(buffer_figures)
+
+    # IM2 that an output offset turns differential, from the switch step at the IF
+    estimate = -load["r_side"] * quad["dc_per_mv"] * STEP_MV
+    load["im2_per_offset"], offset_figures = fit_offset_im2(base, step, load["z_diff"]["20e6"], buffer["a1_im2"],
+                                                            estimate)
+    figures.update(offset_figures)
     check_margins(figures)
 
     record = {
@@ -963,6 +1149,7 @@ def characterise_with_figures(run_dir, header, netlist):
         "quad": quad,
         "load": load,
         "buffer": buffer,
+        "systematic": systematic,
         "operating": operating,
     }
     record["if_response"] = {f"{frequency:g}": value for frequency, value in if_response(run_dir).items()}

@@ -1,5 +1,6 @@
 """Mixer error and noise model."""
 
+import copy
 import math
 from dataclasses import dataclass
 
@@ -54,6 +55,8 @@ LAYOUT = {
     "load": {
         "z_diff": LOAD_CURVE,
         "z_cm": LOAD_CURVE,
+        "z3": COMPLEX,
+        "im2_per_offset": COMPLEX,
         "r_side": REAL,
         "i_resistor": REAL,
         "i_injector": REAL,
@@ -68,6 +71,7 @@ LAYOUT = {
         "dc_per_mv": REAL,
         "v_outp": REAL,
     },
+    "systematic": {"im2_if": COMPLEX, "offset_v": REAL},
     "mismatch": {
         "samples": INTEGER,
         "seed": INTEGER,
@@ -91,6 +95,7 @@ LAYOUT = {
 }
 TRANSCONDUCTOR_GROUPS = ("pair", "degeneration", "tail", "coils", "bias")
 OUTPUT_GROUPS = ("load", "injectors", "buffer")
+CUBICS = {"transconductor": "y3", "quad": "c3", "load": "z3", "buffer": "a3"}
 
 
 class ModelError(Exception):
@@ -156,6 +161,7 @@ class Draws:
 
     offset_mv: np.ndarray
     iip2_dbm: np.ndarray
+    iip2_random_dbm: np.ndarray
     feedthrough_mv: np.ndarray
     seed: int
 
@@ -180,6 +186,10 @@ class Draws:
         return float(np.median(self.iip2_dbm))
 
     @property
+    def iip2_random_p50_dbm(self):
+        return float(np.median(self.iip2_random_dbm))
+
+    @property
     def offset_3sigma_mv(self):
         return float(abs(np.mean(self.offset_mv)) + 3 * np.std(self.offset_mv, ddof=1))
 
@@ -195,10 +205,12 @@ class Draws:
             "yield_pct": self.yield_pct,
             "iip2_p10_dbm": self.iip2_p10_dbm,
             "iip2_p50_dbm": self.iip2_p50_dbm,
+            "iip2_random_p50_dbm": self.iip2_random_p50_dbm,
             "offset_3sigma_mv": self.offset_3sigma_mv,
             "feedthrough_p50_mv": self.feedthrough_p50_mv,
             "offset_mv": self.offset_mv.tolist(),
             "iip2_dbm": self.iip2_dbm.tolist(),
+            "iip2_random_dbm": self.iip2_random_dbm.tolist(),
             "feedthrough_mv": self.feedthrough_mv.tolist(),
         }
 
@@ -311,6 +323,8 @@ class Mixer:
                        for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
         self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
                      for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
+        self.z3 = complex_value(load["z3"], "load.z3")
+        self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
         self.r_side = load["r_side"]
         self.i_resistor = load["i_resistor"]
         self.i_injector = load["i_injector"]
@@ -323,6 +337,10 @@ class Mixer:
         self.a3 = complex_of("buffer", "a3")
         self.buffer_im2_per_mv = complex_of("buffer", "a2_per_mv")
         self.buffer_dc_per_mv = record["buffer"]["dc_per_mv"]
+
+        # the drawn cells' own IM2 and offset at the IF, without mismatch
+        self.im2_systematic = complex_of("systematic", "im2_if")
+        self.offset_systematic = record["systematic"]["offset_v"]
 
         self.mismatch = record["mismatch"]
         self.noise = record["noise"]
@@ -432,8 +450,8 @@ class Mixer:
         # quad: i_if = c1 i_d + c3 |i_d|^2 i_d
         quad = self.c1 * drain + self.c3 * np.abs(drain) ** 2 * drain
 
-        # load: v_out = Z_L(f) i_if
-        output = envelope(self.load_impedance(IF1 + offsets) * spectrum(quad))
+        # load: v_out = Z_L(f) i_if + z3 |i_if|^2 i_if
+        output = envelope(self.load_impedance(IF1 + offsets) * spectrum(quad)) + self.z3 * np.abs(quad) ** 2 * quad
 
         # buffer: v_if = A1(f) v_out + a3 |v_out|^2 v_out
         intermediate = (envelope(self.buffer_gain(IF1 + offsets) * spectrum(output))
@@ -486,6 +504,20 @@ class Mixer:
     def iip3_dbm(self, pin_dbm=-25.0):
         return min(self.iip3_sides_dbm(pin_dbm))
 
+    def im3_by_block(self, pin_dbm=-25.0):
+        """Return {block: lower IM3 over the lower tone at the IF} with that block's cubic alone, and with all."""
+        shares = {}
+        for block, name in CUBICS.items():
+            alone = copy.copy(self)
+            for other in CUBICS.values():
+                if other != name:
+                    setattr(alone, other, 0j)
+            phasors = alone.spectrum(pin_dbm, tones=2)
+            shares[block] = complex(phasors[IM3_LOW] / phasors[IF1])
+        phasors = self.spectrum(pin_dbm, tones=2)
+        shares["all"] = complex(phasors[IM3_LOW] / phasors[IF1])
+        return shares
+
     def p1db_dbm(self, start_dbm=-40.0, stop_dbm=20.0, step_db=0.25):
         """Return the one-tone input power at which the gain has fallen 1 dB below small signal."""
         reference = self.small_signal_gain_db()
@@ -526,10 +558,15 @@ class Mixer:
         """
         return self.quad_dc_per_mv / self.id_side * np.asarray(dv)
 
-    def im2_phasor(self, offsets, pin_dbm=-25.0):
-        """Return the differential IF at 20 MHz (V) for one or many sets of mismatch values."""
+    def im2_phasor(self, offsets, pin_dbm=-25.0, systematic=True):
+        """Return the differential IF at 20 MHz (V) for one or many sets of mismatch values.
+
+        The layout's own IM2, which the drawn cells' RF-to-LO couplings give without any mismatch,
+        is added to every set unless systematic is false.
+        """
         stages = self.cascade(pin_dbm, tones=2)
         product = stages.at("pin", IM2) * np.conj(stages.at("pin", 0.0))
+
 
         # quad IM2, odd in dv1 - dv2
         quad = self.quad_im2_per_mv * (np.asarray(offsets.dv1) - offsets.dv2) * product
@@ -545,19 +582,25 @@ class Mixer:
         follower = (self.buffer_im2_per_mv * np.asarray(offsets.df)
                     * stages.at("output", IM2) * np.conj(stages.at("output", 0.0)))
 
-        return self.a1_im2 * (self.z_diff[IM2] * (quad + pair) + common) + follower
+        # the load's common-mode IM2 that the output offset turns differential
+        converted = self.im2_per_offset * self.output_offset_v(offsets) * product
 
-    def iip2_dbm(self, offsets, pin_dbm=-25.0):
+        # IM2 of the drawn cells' RF-to-LO couplings at the IF
+        layout = self.im2_systematic * product if systematic else 0
+
+        return self.a1_im2 * (self.z_diff[IM2] * (quad + pair) + common) + follower + converted + layout
+
+    def iip2_dbm(self, offsets, pin_dbm=-25.0, systematic=True):
         """Return the IIP2 of the worse tone against the IM2 at 20 MHz of the two-tone."""
         phasors = self.spectrum(pin_dbm, tones=2)
-        im2 = np.abs(self.im2_phasor(offsets, pin_dbm))
+        im2 = np.abs(self.im2_phasor(offsets, pin_dbm, systematic))
         weaker = min(abs(phasors[IF1]), abs(phasors[IF2]))
         with np.errstate(divide="ignore"):
             iip2 = pin_dbm + 20 * np.log10(weaker / im2)
         return float(iip2) if np.ndim(iip2) == 0 else iip2
 
-    def if_offset_mv(self, offsets):
-        """Return the differential IF DC offset (mV) for one or many sets of mismatch values."""
+    def output_offset_v(self, offsets):
+        """Return the differential DC offset at OUTP and OUTN (V) for one or many sets of mismatch values."""
         # load ratio and injector ratio through the load resistance
         loads = (-np.asarray(offsets.load_ratio) * self.i_resistor
                  + np.asarray(offsets.injector_ratio) * self.i_injector) * self.r_side
@@ -566,10 +609,18 @@ class Mixer:
         steering = self.quad_dc_per_mv * (np.asarray(offsets.dv1) - offsets.dv2)
         pair = (np.asarray(offsets.pair_current) * self.id_side
                 * (self.duty_error(offsets.dv1) + self.duty_error(offsets.dv2)) / 2)
-        quad = -self.r_side * (steering + pair)
+        return loads - self.r_side * (steering + pair)
 
+    def if_offset_mv(self, offsets, systematic=True):
+        """Return the differential IF DC offset (mV) for one or many sets of mismatch values.
+
+        The drawn cells' own offset, without mismatch, is added to every set unless systematic is false.
+        """
         # buffer at low frequency, and the follower offset
-        volts = (self.a1_im2 * (loads + quad)).real + self.buffer_dc_per_mv * np.asarray(offsets.df)
+        volts = ((self.a1_im2 * self.output_offset_v(offsets)).real
+                 + self.buffer_dc_per_mv * np.asarray(offsets.df))
+        if systematic:
+            volts = volts + self.offset_systematic
         millivolts = 1e3 * volts
         return float(millivolts) if np.ndim(millivolts) == 0 else millivolts
 
@@ -601,13 +652,14 @@ class Mixer:
         )
 
     def draws(self, count=1000, seed=1):
-        """Return the IF offset, IIP2 and feedthrough of count mismatch draws."""
+        """Return the IF offset, IIP2 (with and without the layout's own IM2) and feedthrough of count draws."""
         if count < 2:
             raise ModelError(f"{count} draws are too few for a spread")
         offsets = self.draw_offsets(count, seed)
         return Draws(
             offset_mv=np.atleast_1d(self.if_offset_mv(offsets)),
             iip2_dbm=np.atleast_1d(self.iip2_dbm(offsets)),
+            iip2_random_dbm=np.atleast_1d(self.iip2_dbm(offsets, systematic=False)),
             feedthrough_mv=np.atleast_1d(self.lo_feedthrough_mv(offsets)),
             seed=seed,
         )

@@ -1,6 +1,9 @@
 """Model testbench."""
+import cmath
 import concurrent.futures
+import copy
 import json
+import math
 import os
 import resource
 import sys
@@ -9,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, gain, model, spice, spread
+from fenmix import blocks, coupling, gain, model, spice, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
@@ -20,10 +23,29 @@ DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
 STEP_MV = 2.0
+COUPLED_CELLS = ("fenmix_cm", "fenmix_core")
+
+# stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
+# decks' own defaults would win, so the testbench puts them after each deck's
+STIMULUS = ("a_lo",)
+
+# fit figures that the testbench prints beside the model's own
+PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_systematic_floor_margin_db",
+                "im2_step_if_floor_margin_db", "deck_iip3_dbm")
 
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def stimulus():
+    """Return the .param lines of every stimulus parameter that sign-off was given."""
+    lines = []
+    for name in STIMULUS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            lines.append(f".param {name}={float(value):.9g}")
+    return lines
 
 
 def compare_deck(run_dir, header, netlist):
@@ -33,6 +55,8 @@ def compare_deck(run_dir, header, netlist):
     for line in lines[1:]:
         if line.lower().startswith(".include "):
             line = f".include {ROOT / line.split()[1]}"
+        if line.strip().lower() == ".control":
+            body += stimulus()
         body.append(line)
     deck = Path(run_dir) / "compare.sp"
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
@@ -58,8 +82,15 @@ def characterise(run_dir, header, netlist):
         "temp": float(spice.environment("SIGNOFF_TEMP")),
         "tones": {"f1": model.F1, "f2": model.F2, "f_lo": model.LO, "pin_dbm": -25.0},
     }
+    parameters = stimulus()
+    for line in parameters:
+        progress(f"stimulus {line}")
     started = time.monotonic()
-    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist)
+    couplings = {cell: coupling.couplings(netlist, cell) for cell in COUPLED_CELLS}
+    for cell, found in couplings.items():
+        progress(f"{cell}: {len(found)} RF-to-LO coupling capacitors, "
+                 f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
+    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist, couplings, parameters)
     record.update(blocks.as_json(sections))
     progress(f"blocks characterised in {time.monotonic() - started:.0f} s")
     for name, value in fits.items():
@@ -70,7 +101,7 @@ def characterise(run_dir, header, netlist):
     started = time.monotonic()
     record["noise"] = spread.noise(run_dir / "noise", header, netlist, run_dir / "blocks", record["operating"])
     progress(f"noise densities in {time.monotonic() - started:.0f} s")
-    return record
+    return record, fits
 
 
 def main():
@@ -82,7 +113,7 @@ def main():
         # run the comparison beside the block decks, because it is the longest single run
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist)
-            record = characterise(run_dir, header, netlist)
+            record, fits = characterise(run_dir, header, netlist)
             transistor_db, pin_dbm = comparison.result()
         (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -95,8 +126,16 @@ def main():
                     "amplitude_v": [abs(value) for value in phasors.values()]}
         draws = mixer.draws(DRAWS, seed=DRAW_SEED)
         noise = mixer.noise_figure()
-        step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV))
+        step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
+        quad_alone = copy.copy(mixer)
+        quad_alone.im2_per_offset = 0j
+        z3 = mixer.z3
         response = mixer.if_response_db()
+        im3 = {block: {"dbc": 20 * math.log10(abs(value)) if value else -math.inf,
+                       "deg": math.degrees(cmath.phase(value))}
+               for block, value in mixer.im3_by_block(-25.0).items()}
+        for block, value in im3.items():
+            progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")
         if_response = {"frequency_hz": list(response), "gain_db": list(response.values()),
                        "if_1db_hz": mixer.if_corner_hz(1.0), "if_3db_hz": mixer.if_corner_hz(3.0)}
         figures = {
@@ -111,9 +150,16 @@ def main():
             "iip2_yield_pct": draws.yield_pct,
             "iip2_p10_dbm": draws.iip2_p10_dbm,
             "iip2_p50_dbm": draws.iip2_p50_dbm,
+            "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
+            "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
             "iip2_step_dbm": step,
+            "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
             "offset_3sigma_mv": draws.offset_3sigma_mv,
+            "offset_systematic_mv": 1e3 * mixer.offset_systematic,
             "lo_feedthrough_mv": draws.feedthrough_p50_mv,
+            "load_z3_mv_per_ma3": abs(z3) * 1e-6,
+            "load_z3_deg": math.degrees(cmath.phase(z3)),
+            **{name: fits[name] for name in PRINTED_FITS},
         }
     except (spice.SpiceError, model.ModelError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
@@ -133,6 +179,7 @@ def main():
         "spectrum": spectrum,
         "draws": draws.as_dict(),
         "if_response": if_response,
+        "im3_by_block": im3,
         "noise": noise.as_dict(),
     }
     (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")

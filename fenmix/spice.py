@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -37,12 +38,17 @@ def run(deck, log=None):
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
     environment("SPICE_USERINIT_DIR")
+
+    # wait for this run alone, so that its own CPU time is known while another run goes on beside it
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"spice: {deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode} on {deck.name}, see {log}")
     for line in text.splitlines():
         if FAILURES.search(line):
             raise SpiceError(f"ngspice on {deck.name}: {line.strip()} (see {log})")

@@ -68,9 +68,10 @@ class Invocation:
     schematic: bool = False
     samples: int = 0
     seed: int = 0
+    config: str = CONFIG
 
     def command(self, out, jobs):
-        command = ["signoff", "sim", CONFIG, *self.benches, "--corner", ",".join(self.corners)]
+        command = ["signoff", "sim", str(self.config), *self.benches, "--corner", ",".join(self.corners)]
         for name, values in self.at.items():
             command += ["--at", f"{name}=" + ",".join(word(value) for value in values)]
         if self.schematic:

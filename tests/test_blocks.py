@@ -223,8 +223,11 @@ def test_leaf_view_refuses_a_net_that_the_schematic_lacks(tmp_path):
 # run decks
 
 
+COUPLINGS = [("c.xcm.cw51", 2.33032e-15), ("c.xwiring.cw25", 1.166e-16)]
+
+
 def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
-    text = blocks.core_deck(tmp_path, "header.spice", "cells.spice", "wiring.spice").read_text()
+    text = blocks.core_deck(tmp_path, "header.spice", "cells.spice", "wiring.spice", COUPLINGS).read_text()
     lines = text.splitlines()
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
     assert [Path(path).name for path in includes] == ["header.spice", "cells.spice", "wiring.spice", "core.sp"]
@@ -234,8 +237,48 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0" in lines
     assert "alterparam a_rf1=0.0255" in lines
     assert "alterparam a_rf2=0.0255" in lines
-    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 3
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 4
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
+
+
+def test_core_deck_runs_once_without_the_couplings_and_puts_them_back(tmp_path):
+    lines = blocks.core_deck(tmp_path, "h", "n", "w", COUPLINGS).read_text().splitlines()
+    removed = [lines.index("alter c.xcm.cw51 = 0"), lines.index("alter c.xwiring.cw25 = 0")]
+    record = lines.index(f"wrdata core_uncoupled.dat {' '.join(blocks.CORE_COLUMNS)}")
+    restored = [lines.index("alter c.xcm.cw51 = 2.330320e-15"), lines.index("alter c.xwiring.cw25 = 1.166000e-16")]
+    higher = lines.index("alterparam a_rf1=0.0255")
+    print(f"removed at {removed}, record at {record}, restored at {restored}, higher tones at {higher}")
+    assert lines.index("wrdata core_step.dat " + " ".join(blocks.CORE_COLUMNS)) < min(removed)
+    assert max(removed) < lines.index("tran 2e-12 1.4e-07 4e-08 2e-12", max(removed)) < record < min(restored)
+    assert max(restored) < higher
+
+
+def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
+    found = {"fenmix_cm": [("Cw51", "rfp", "lop", 2.33e-15)],
+             "fenmix_core": [("Cw25", "rfp_g", "lop_g", 1.17e-16)]}
+    devices = blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
+    assert devices == [("c.xcm.cw51", 2.33e-15), ("c.xwiring.cw25", 1.17e-16)]
+
+
+@pytest.mark.parametrize("found, fault", [
+    ({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, "capacitor C7 \\(RFP to LOP\\) is not in the block wiring"),
+    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99"),
+    ({"fenmix_bias": [("Cw1", "rfp", "lop", 1e-16)]}, "no instance of the core deck"),
+    ({"fenmix_cm": [], "fenmix_core": []}, "no RF-to-LO coupling capacitor"),
+])
+def test_coupling_capacitor_outside_the_wiring_is_refused(found, fault):
+    with pytest.raises(SpiceError, match=fault):
+        blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
+
+
+def test_load_twotone_deck_drives_the_quad_outputs(tmp_path):
+    text = blocks.load_twotone_deck(tmp_path, "h", "n", "w", 0.9e-3, 0.55, 75e-6, 74e-6).read_text()
+    assert ".param i_side=9.000000000e-04 v_drain=5.500000000e-01 a_if1=7.500000000e-05 a_if2=7.400000000e-05" in text
+    assert "tran 5e-12 1.2e-07 2e-08 5e-12" in text
+    assert "let iq = vquad_p#branch - vquad_n#branch" in text
+    deck = (blocks.MODEL / "load_twotone.sp").read_text()
+    assert "itest1_p outp_q 0 sin(0 {a_if1 / 2} 100e6)" in deck
+    assert "vquad_p outp outp_q 0" in deck
 
 
 def test_buffer_deck_steps_the_p_follower_of_the_buffer_view(tmp_path):
@@ -289,7 +332,7 @@ def drain_tones(v1, v2, y3_low, y3_high, spur=0.0):
     return differential, common
 
 
-def core_columns(v1, v2, differential, common, quad, quad_common, step_dc=0.0, lo=True):
+def core_columns(v1, v2, differential, common, quad, quad_common, step_dc=0.0, lo=True, intermediate=None):
     """Return the column builders of a core record from its phasors."""
     def drain(sign):
         return lambda t: passband(t, common, ID_SIDE) + sign * passband(t, differential) / 2
@@ -307,6 +350,7 @@ def core_columns(v1, v2, differential, common, quad, quad_common, step_dc=0.0, l
         "iqp": output(1), "iqn": output(-1),
         "voutp": lambda t: passband(t, {blocks.IF1: 0.024}, 1.35),
         "voutn": lambda t: passband(t, {blocks.IF1: -0.024}, 1.348),
+        "vif": lambda t: passband(t, intermediate or {blocks.IF1: 0.04}),
         "vlop": lambda t: passband(t, {blocks.LO: 0.3}, 1.145),
         "vlon": lambda t: passband(t, {blocks.LO: -0.3}, 1.145),
         "vdp": lambda t: np.full_like(t, 0.604),
@@ -529,6 +573,174 @@ def test_load_without_resistor_current_is_refused(tmp_path):
                  "iinjp": np.full(3, -1e-3), "iinjn": np.full(3, -0.3e-3)}
     with pytest.raises(SpiceError, match="injectors"):
         blocks.fit_load(operating, differential, common, 0.95e-3)
+
+
+# load two-tone
+
+
+IQ1 = polar(74.9e-6, 30)
+IQ2 = polar(74.2e-6, -80)
+Z3_LOW = complex(3.62e7, -5.0e6)
+Z3_HIGH = complex(3.72e7, -1.2e7)
+
+
+def load_impedance(frequency):
+    return -725.0 / (1 + 2j * np.pi * frequency * 725.0 * 0.75e-12)
+
+
+def load_columns(z3_low, z3_high, leak=0.0, spur=0.0):
+    """Return the columns of a load two-tone whose probe current carries a little IM3 of its own."""
+    z3 = (z3_low + z3_high) / 2
+    current = {blocks.IF1: IQ1, blocks.IF2: IQ2, 80e6: leak * IQ1, 140e6: -leak * IQ2}
+    voltage = {
+        blocks.IF1: load_impedance(blocks.IF1) * IQ1 + z3 * (abs(IQ1) ** 2 + 2 * abs(IQ2) ** 2) * IQ1,
+        blocks.IF2: load_impedance(blocks.IF2) * IQ2 + z3 * (abs(IQ2) ** 2 + 2 * abs(IQ1) ** 2) * IQ2,
+        80e6: load_impedance(80e6) * current[80e6] + z3_low * IQ1**2 * IQ2.conjugate(),
+        140e6: load_impedance(140e6) * current[140e6] + z3_high * IQ2**2 * IQ1.conjugate(),
+    }
+    if spur:
+        voltage[110e6] = spur
+    return {"iq": lambda t: passband(t, current), "vout": lambda t: passband(t, voltage, 1e-4)}
+
+
+def load_window(path, columns, step=STEP):
+    write_record(path, blocks.LOAD_SETTLE_S, columns, step=step)
+    return blocks.window(path, blocks.LOAD_TWOTONE_COLUMNS, blocks.LOAD_SETTLE_S, blocks.RECORD_S)
+
+
+# z3 of a known cubic must come back within 1e-5 of itself, the IM3 of the probe current taken out first
+@pytest.mark.parametrize("low, high", [(Z3_LOW, Z3_HIGH), (Z3_HIGH, Z3_LOW)])
+def test_load_of_a_known_cubic(tmp_path, low, high):
+    window = load_window(tmp_path / "load.dat", load_columns(low, high, leak=2e-3))
+    z3, figures = blocks.fit_load_cubic(window, load_impedance(80e6), load_impedance(140e6))
+    print(f"z3 {z3:.6g} against {(low + high) / 2:.6g}, load IM3 {figures['load_im3_dbc']:.2f} dBc, "
+          f"margin {figures['z3_floor_margin_db']:.1f} dB")
+    assert close(z3, (Z3_LOW + Z3_HIGH) / 2, 1e-5)
+    assert figures["z3_low_over_high_db"] == pytest.approx(20 * math.log10(abs(low / high)), abs=1e-3)
+    y1 = abs(load_impedance(blocks.IF1) * IQ1)
+    assert figures["load_tone_mv"] == pytest.approx(1e3 * abs(load_impedance(blocks.IF2) * IQ2), rel=1e-3)
+    y2 = abs(load_impedance(blocks.IF2) * IQ2)
+    y_low = abs(load_impedance(80e6) * 2e-3 * IQ1 + low * IQ1**2 * IQ2.conjugate())
+    y_high = abs(-load_impedance(140e6) * 2e-3 * IQ2 + high * IQ2**2 * IQ1.conjugate())
+    assert figures["load_im3_dbc"] == pytest.approx(max(20 * math.log10(y_low / y1), 20 * math.log10(y_high / y2)),
+                                                    abs=0.01)
+    assert figures["z3_floor_margin_db"] > 60
+    blocks.check_margins(figures)
+
+
+def test_load_cubic_without_its_probe_current_im3_reads_wrong(tmp_path):
+    window = load_window(tmp_path / "load.dat", load_columns(Z3_LOW, Z3_LOW, leak=2e-2))
+    z3, _ = blocks.fit_load_cubic(window, 0, 0)
+    assert not close(z3, Z3_LOW, 1e-2)
+
+
+def test_load_im3_under_a_spur_is_refused(tmp_path):
+    window = load_window(tmp_path / "load.dat", load_columns(Z3_LOW, Z3_HIGH, spur=1e-5))
+    _, figures = blocks.fit_load_cubic(window, load_impedance(80e6), load_impedance(140e6))
+    print(f"z3 margin {figures['z3_floor_margin_db']:.1f} dB")
+    assert figures["z3_floor_margin_db"] < 10
+    with pytest.raises(SpiceError, match="z3_floor_margin_db"):
+        blocks.check_margins(figures)
+
+
+# IM2 of an output offset
+
+
+Z_IM2 = complex(-690.0, 35.0)
+A1_IM2 = polar(0.864, -0.9)
+K_OFFSET = complex(1.1, -0.5)
+
+
+def offset_windows(tmp_path, quad_im2, offset_v, k=K_OFFSET):
+    """Return base and step core windows whose IF IM2 holds the quad's own and an offset's share."""
+    differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH)
+    product = V2 * V1.conjugate()
+    windows = []
+    for name, im2, offset in (("base", 0j, 0.0), ("step", quad_im2, offset_v)):
+        quad = {blocks.IF1: 7.3e-5, blocks.IF2: 7.2e-5, blocks.IM2: 3e-9 + im2 * product}
+        intermediate = {blocks.IF1: 0.041, blocks.IM2: 1e-6 + (A1_IM2 * Z_IM2 * im2 + k * offset) * product}
+        columns = core_columns(V1, V2, differential, common, quad, {}, intermediate=intermediate)
+        columns["voutp"] = lambda t, dc=1.35 + offset / 2: passband(t, {blocks.IF1: 0.024}, dc)
+        columns["voutn"] = lambda t, dc=1.35 - offset / 2: passband(t, {blocks.IF1: -0.024}, dc)
+        windows.append(core_window(tmp_path / f"core_{name}.dat", columns))
+    return windows
+
+
+def test_offset_im2_is_what_the_step_adds_beyond_its_quad(tmp_path):
+    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 1.3e-3)
+    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.3e-3)
+    print(f"im2 per offset {k:.6g} against {K_OFFSET}, {figures}")
+    assert close(k, K_OFFSET, 1e-5)
+    assert figures["step_offset_mv"] == pytest.approx(1.3, rel=1e-9)
+    assert figures["im2_step_if_floor_margin_db"] > 40
+
+    # taken per volt of the model's own estimate of the offset, so that the model gives back the step
+    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.4e-3)
+    assert close(k, K_OFFSET * 1.3 / 1.4, 1e-5)
+    assert figures["step_offset_estimate_mv"] == pytest.approx(1.4, rel=1e-9)
+
+
+def test_step_without_an_offset_is_refused(tmp_path):
+    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 0.0)
+    with pytest.raises(SpiceError, match="moves neither"):
+        blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 0.0)
+
+
+# systematic IM2 by difference
+
+
+IM2_IF = complex(0.021, -0.004)
+OFFSET_V = -3.6e-3
+
+
+def systematic_windows(tmp_path, im2_if=IM2_IF, spur=0.0):
+    """Return base and uncoupled core windows whose IF differs by a known IM2 and offset."""
+    differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH)
+    shared = {blocks.IF1: 0.052, blocks.IF2: polar(0.051, 40), blocks.IM2: 1e-6, 80e6: 5e-5, 110e6: spur}
+    coupled = dict(shared)
+    coupled[blocks.IM2] = shared[blocks.IM2] + im2_if * V2 * V1.conjugate()
+    windows = []
+    for name, intermediate, offset in (("base", coupled, OFFSET_V), ("uncoupled", shared, 0.0)):
+        columns = core_columns(V1, V2, differential, common, {}, {}, intermediate=intermediate)
+        columns["vif"] = lambda t, tones=intermediate, dc=offset: passband(t, tones, dc)
+        windows.append(core_window(tmp_path / f"core_{name}.dat", columns))
+    return windows
+
+
+def test_systematic_im2_of_a_known_difference(tmp_path):
+    section, figures = blocks.fit_systematic(*systematic_windows(tmp_path))
+    print(f"im2_if {section['im2_if']:.6g} against {IM2_IF:.6g}, offset {section['offset_v'] * 1e3:.4f} mV, "
+          f"margin {figures['im2_systematic_floor_margin_db']:.1f} dB")
+    assert close(section["im2_if"], IM2_IF, 1e-6)
+    assert section["offset_v"] == pytest.approx(OFFSET_V, rel=1e-9)
+    assert figures["im2_systematic_uv"] == pytest.approx(1e6 * abs(IM2_IF * V2 * V1.conjugate()), rel=1e-6)
+    blocks.check_margins(figures)
+
+
+def test_systematic_im2_under_the_floor_of_the_difference_is_refused(tmp_path):
+    windows = systematic_windows(tmp_path, im2_if=IM2_IF * 1e-3)
+    windows[0].columns["vif"] = windows[0].columns["vif"] + 2e-7 * np.cos(2 * np.pi * 50e6 * windows[0].time)
+    _, figures = blocks.fit_systematic(*windows)
+    print(f"margin {figures['im2_systematic_floor_margin_db']:.1f} dB")
+    assert figures["im2_systematic_floor_margin_db"] < 10
+    with pytest.raises(SpiceError, match="im2_systematic_floor_margin_db"):
+        blocks.check_margins(figures)
+
+
+def test_a_truncated_uncoupled_record_fails(tmp_path):
+    systematic_windows(tmp_path)
+    path = tmp_path / "core_uncoupled.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(SpiceError, match="before 1.4e-07"):
+        blocks.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
+
+
+def test_records_on_other_time_points_are_refused(tmp_path):
+    base, uncoupled = systematic_windows(tmp_path)
+    uncoupled.time = uncoupled.time + 1e-12
+    with pytest.raises(SpiceError, match="time points"):
+        blocks.fit_systematic(base, uncoupled)
 
 
 # buffer

@@ -64,7 +64,8 @@ def linear_record():
             "i_side": 1e-3,
             "crossover_share": 0.25,
         },
-        "load": {"z_diff": flat, "z_cm": flat_cm, "r_side": 700.0, "i_resistor": 0.6e-3, "i_injector": 0.3e-3},
+        "load": {"z_diff": flat, "z_cm": flat_cm, "z3": pair(0), "im2_per_offset": pair(0), "r_side": 700.0,
+                 "i_resistor": 0.6e-3, "i_injector": 0.3e-3},
         "buffer": {
             "a1": pair(A1),
             "a1_f2": pair(A1),
@@ -75,6 +76,7 @@ def linear_record():
             "dc_per_mv": -0.9e-3,
             "v_outp": 1.3,
         },
+        "systematic": {"im2_if": pair(0), "offset_v": 0.0},
         "mismatch": {
             "samples": 60,
             "seed": 7,
@@ -183,13 +185,15 @@ def test_parallel_rc_load_is_held_between_its_points():
 # intercepts of a known cubic
 
 
-@pytest.mark.parametrize("block", ["transconductor", "quad", "buffer"])
+@pytest.mark.parametrize("block", ["transconductor", "quad", "load", "buffer"])
 def test_known_cubic_gives_its_iip3(block):
     record = linear_record()
     if block == "transconductor":
         record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
     elif block == "quad":
         record["quad"]["c3"] = pair(cubic_for(5.0, C1, Y1))
+    elif block == "load":
+        record["load"]["z3"] = pair(cubic_for(5.0, Z, Y1 * C1))
     else:
         record["buffer"]["a3"] = pair(cubic_for(5.0, A1, Y1 * C1 * abs(Z)))
     mixer = Mixer.from_record(record)
@@ -253,6 +257,34 @@ def test_sweep_agrees_with_the_single_figures():
     assert np.diff(20 * np.log10(sweep.im3_v)) == pytest.approx([15.0, 15.0], abs=0.1)
 
 
+def test_load_cubic_adds_to_the_quad_cubic_in_phase():
+    # two cubics of +8 dBm each that add in phase give 20 log 2 more IM3, +5 - 0.01 dBm
+    record = linear_record()
+    record["quad"]["c3"] = pair(cubic_for(8.0103, C1, Y1))
+    record["load"]["z3"] = pair(cubic_for(8.0103, Z, Y1 * C1))
+    iip3 = Mixer.from_record(record).iip3_dbm(PIN_DBM)
+    print(f"quad and load cubics of +8.01 dBm each: IIP3 {iip3:.3f} dBm against +5.00 dBm")
+    assert iip3 == pytest.approx(5.0, abs=TOLERANCE_DB)
+
+    # and cancel in opposite phase, but for the higher orders of the cascade
+    record["load"]["z3"] = pair(-cubic_for(8.0103, Z, Y1 * C1))
+    assert Mixer.from_record(record).iip3_dbm(PIN_DBM) > 25
+
+
+def test_im3_of_each_block_alone():
+    record = linear_record()
+    record["quad"]["c3"] = pair(cubic_for(8.0, C1, Y1))
+    record["load"]["z3"] = pair(1j * cubic_for(12.0, Z, Y1 * C1))
+    shares = Mixer.from_record(record).im3_by_block(PIN_DBM)
+    print({block: f"{abs(value):.3g}" for block, value in shares.items()})
+    assert abs(shares["transconductor"]) < 1e-12 and abs(shares["buffer"]) < 1e-12
+
+    # IM3 over the tone is 2 (PIN - IIP3) for a cubic alone, and the two add as phasors
+    assert 20 * math.log10(abs(shares["quad"])) == pytest.approx(2 * (PIN_DBM - 8.0), abs=TOLERANCE_DB)
+    assert 20 * math.log10(abs(shares["load"])) == pytest.approx(2 * (PIN_DBM - 12.0), abs=TOLERANCE_DB)
+    assert abs(shares["all"] - shares["quad"] - shares["load"]) < 0.01 * abs(shares["all"])
+
+
 def test_spectrum_holds_the_im3_products_at_their_frequencies():
     record = linear_record()
     record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
@@ -285,6 +317,49 @@ def test_known_switch_offset_gives_its_iip2():
     assert mixer.iip2_dbm(Mismatch(dv1=2.0, dv2=2.0)) == math.inf
 
 
+def test_systematic_im2_is_added_to_every_draw():
+    record = linear_record()
+    record["quad"]["im2_per_mv"] = pair(2e-5)
+    record["systematic"]["im2_if"] = pair(complex(0.02, -0.01))
+    record["mismatch"]["switch_offset_mv"] = 2.0
+    mixer = Mixer.from_record(record)
+    layout = complex(0.02, -0.01) * amplitude(PIN_DBM) ** 2
+    expected = iip2_by_hand(abs(layout))
+    print(f"systematic IIP2 {mixer.iip2_dbm(Mismatch()):.3f} dBm against {expected:.3f} dBm")
+    assert mixer.iip2_dbm(Mismatch()) == pytest.approx(expected, abs=0.01)
+    assert mixer.iip2_dbm(Mismatch(), systematic=False) == math.inf
+
+    # every draw holds the random part plus the systematic phasor
+    offsets = mixer.draw_offsets(50, seed=4)
+    random = mixer.im2_phasor(offsets, systematic=False)
+    assert np.allclose(mixer.im2_phasor(offsets), random + layout, rtol=0, atol=1e-12 * abs(layout))
+    draws = mixer.draws(50, seed=4)
+    assert np.allclose(draws.iip2_random_dbm, mixer.iip2_dbm(offsets, systematic=False))
+    assert np.allclose(draws.iip2_dbm, mixer.iip2_dbm(offsets))
+    assert draws.iip2_p50_dbm < draws.iip2_random_p50_dbm
+
+
+def test_step_iip2_can_leave_out_the_systematic_im2():
+    record = linear_record()
+    record["quad"]["im2_per_mv"] = pair(2e-5)
+    record["systematic"]["im2_if"] = pair(0.05)
+    mixer = Mixer.from_record(record)
+    im2 = A1_LOW * abs(Z) * 2e-5 * 2.0 * amplitude(PIN_DBM) ** 2
+    assert mixer.iip2_dbm(Mismatch(dv1=2.0), systematic=False) == pytest.approx(iip2_by_hand(im2), abs=0.01)
+    assert mixer.iip2_dbm(Mismatch(dv1=2.0)) != pytest.approx(iip2_by_hand(im2), abs=0.5)
+
+
+def test_systematic_offset_is_added_to_every_draw():
+    record = linear_record()
+    record["systematic"]["offset_v"] = -3.5e-3
+    record["mismatch"]["load_ratio"] = 0.002
+    mixer = Mixer.from_record(record)
+    assert mixer.if_offset_mv(Mismatch()) == pytest.approx(-3.5, abs=1e-9)
+    assert mixer.if_offset_mv(Mismatch(), systematic=False) == 0
+    draws = mixer.draws(1000, seed=3)
+    assert float(np.mean(draws.offset_mv)) == pytest.approx(-3.5, abs=0.1)
+
+
 def test_quad_im2_is_odd_in_the_offset_difference():
     record = linear_record()
     record["quad"]["im2_per_mv"] = pair(2e-6)
@@ -302,6 +377,23 @@ def test_load_ratio_carries_the_common_mode_im2():
     im2 = A1_LOW * 0.01 * 400 * 1e-4 * amplitude(PIN_DBM) ** 2
     iip2 = mixer.iip2_dbm(Mismatch(load_ratio=0.01))
     print(f"1% load ratio: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
+    assert iip2 == pytest.approx(iip2_by_hand(im2), abs=0.01)
+
+
+@pytest.mark.parametrize("offsets, volts", [
+    # -0.01 x 0.6 mA x 700 ohm and 2 mV on M1 steering -2 uA into OUTP, both at OUTP - OUTN
+    (Mismatch(load_ratio=0.01), -4.2e-3),
+    (Mismatch(dv1=2.0), 1.4e-3),
+])
+def test_output_offset_turns_the_common_mode_im2_differential(offsets, volts):
+    record = linear_record()
+    record["quad"]["dc_per_mv"] = -1e-6
+    record["load"]["im2_per_offset"] = pair(complex(2.0, -1.0))
+    mixer = Mixer.from_record(record)
+    assert mixer.output_offset_v(offsets) == pytest.approx(volts, rel=1e-9)
+    im2 = abs(complex(2.0, -1.0)) * abs(volts) * amplitude(PIN_DBM) ** 2
+    iip2 = mixer.iip2_dbm(offsets)
+    print(f"{offsets}: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
     assert iip2 == pytest.approx(iip2_by_hand(im2), abs=0.01)
 
 
