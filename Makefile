@@ -112,7 +112,8 @@ model-iip3: venv
 iip2-check: all venv
 	$(PYTHON) scripts/iip2_check.py --out $(SWEEP_DIR)/iip2_check
 
-# whole-mixer IIP2 and LO feedthrough of 8 mismatch samples at tt beside the model's 1000 draws
+# whole-mixer IIP2 at tt: the layout's own, from two runs without mismatch with and without the
+# RF-to-LO couplings, and each of 8 mismatch samples less the first, beside the model's
 iip2-spread: all venv
 	$(PYTHON) scripts/iip2_spread.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)/iip2_spread
 
