@@ -55,6 +55,7 @@ HIGH_SCALE = 2.0
 
 # Offset steps, AC test currents and points
 STEP_MV = 2.0
+OFFSET_A = 1e-6
 CROSSOVER_SHARE = 0.1
 LOAD_POINTS = (20e6, 100e6, 1.8e9)
 BUFFER_POINTS = {"a1_im2": 20e6, "a1_lo": 1.8e9}
@@ -467,6 +468,9 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
 {includes(header, netlist, wiring, "core.sp")}
 {chr(10).join(parameters)}
 
+* differential DC test current from OUTN into OUTP, zero but in its own run
+ioffset outn outp dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -491,6 +495,13 @@ wrdata core_step.dat {" ".join(CORE_COLUMNS)}
 {CORE_LETS}
 wrdata core_uncoupled.dat {" ".join(CORE_COLUMNS)}
 {couple}
+
+* the same with {OFFSET_A * 1e6:g} uA of differential DC current into the outputs, for the IM2 of an output offset
+alter @ioffset[dc] = {OFFSET_A:g}
+{run}
+{CORE_LETS}
+wrdata core_offset.dat {" ".join(CORE_COLUMNS)}
+alter @ioffset[dc] = 0
 
 * both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
 alterparam a_rf1={higher["a_rf1"]:.6g}
@@ -890,27 +901,37 @@ def fit_quad(runs, step):
     return section, figures
 
 
-def fit_offset_im2(base, step, z_im2, a1_im2, offset_v):
-    """Return the IF IM2 per volt of output offset that the switch step adds beyond its quad's own, and its figures.
+def fit_offset_im2(base, offset, step, z_im2, a1_im2):
+    """Return the IM2 at the IF per volt of output offset, over V2 conj(V1), and its figures.
 
-    The step steers DC current as well as IM2, and the offset that it leaves at OUTP and OUTN turns
-    part of the load's common-mode IM2 differential. The quad's own share reaches the IF as
-    a1 Z_L(20 MHz) times its output current, so the rest of the step's IM2 at the IF, over
-    V2 conj(V1), is taken per volt of offset_v, the step's output offset as the model works it out
-    (its DC steering through the load resistance), so that the model gives back the step.
+    An offset at OUTP and OUTN turns part of the load's common-mode IM2 differential, so every
+    mismatch that leaves one adds IM2 that its own current does not show. The offset run drives a DC
+    current into the outputs and nothing else. Its quad current hardly moves, and the little that
+    reaches the IF as a1 Z_L(20 MHz) times that current is taken out first. The switch step shows the
+    same path, beside its quad's own IM2, and its figures are printed for comparison.
     """
     product = base.tone("vrf", F2) * base.tone("vrf", F1).conjugate()
-    at_if = (step.tone("vif", IM2) - base.tone("vif", IM2)) / product
-    quad = a1_im2 * z_im2 * (step.tone("iq", IM2) - base.tone("iq", IM2)) / product
-    if offset_v == 0 or quad == 0:
-        raise SpiceError(f"{step.path}: the switch step moves neither the output offset nor the quad's IM2")
+
+    def split(run):
+        at_if = (run.tone("vif", IM2) - base.tone("vif", IM2)) / product
+        quad = a1_im2 * z_im2 * (run.tone("iq", IM2) - base.tone("iq", IM2)) / product
+        return at_if, quad, run.mean("vout") - base.mean("vout")
+
+    at_if, quad, volts = split(offset)
+    if volts == 0:
+        raise SpiceError(f"{offset.path}: the test current leaves no offset at the outputs")
+    per_volt = (at_if - quad) / volts
+    step_if, step_quad, step_volts = split(step)
     figures = {
-        "im2_step_if_floor_margin_db": step_margin_db(base, step, "vif"),
-        "im2_step_if_over_quad_db": 20 * math.log10(abs(at_if / quad)),
-        "step_offset_mv": 1e3 * (step.mean("vout") - base.mean("vout")),
-        "step_offset_estimate_mv": 1e3 * offset_v,
+        "im2_offset_floor_margin_db": step_margin_db(base, offset, "vif"),
+        "im2_offset_quad_share": abs(quad / at_if),
+        "offset_run_mv": 1e3 * volts,
+        "im2_step_if_above_floor_db": step_margin_db(base, step, "vif"),
+        "im2_step_if_over_quad_db": 20 * math.log10(abs(step_if / step_quad)),
+        "im2_step_offset_share_db": 20 * math.log10(abs(per_volt * step_volts / step_quad)),
+        "step_offset_mv": 1e3 * step_volts,
     }
-    return (at_if - quad) / offset_v, figures
+    return per_volt, figures
 
 
 def fit_systematic(base, uncoupled):
@@ -1032,13 +1053,14 @@ def progress(text):
 
 
 def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
-    """Simulate the core deck and return its base and higher windows, the step and uncoupled windows and the AC points."""
-    progress(f"core deck, two-tone, switch step, without {len(devices)} RF-to-LO couplings, higher two-tone and AC")
+    """Simulate the core deck and return its windows by run and its AC points."""
+    progress(f"core deck, two-tone, switch step, without {len(devices)} RF-to-LO couplings, output offset, "
+             "higher two-tone and AC")
     spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
-    records = [core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
-               for name in ("base", "high", "step", "uncoupled")]
+    records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
+               for name in ("base", "high", "step", "uncoupled", "offset")}
     ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
-    return records[:2], records[2], records[3], ac
+    return records, ac
 
 
 def run_load(run_dir, header, netlist, wiring, i_side):
@@ -1102,12 +1124,12 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     devices = coupling_devices(couplings, capacitors)
 
     # core: transconductor and quad
-    runs, step, uncoupled, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
-    base = runs[0]
+    records, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
+    runs, step, base = [records["base"], records["high"]], records["step"], records["base"]
     transconductor, figures = fit_transconductor(runs, ac)
     quad, quad_figures = fit_quad(runs, step)
     figures.update(quad_figures)
-    systematic, systematic_figures = fit_systematic(base, uncoupled)
+    systematic, systematic_figures = fit_systematic(base, records["uncoupled"])
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
     operating = {
@@ -1136,10 +1158,9 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
                                         abs(base.tone("vout", IF1)), abs(base.tone("vout", IF2)))
     figures.update(buffer_figures)
 
-    # IM2 that an output offset turns differential, from the switch step at the IF
-    estimate = -load["r_side"] * quad["dc_per_mv"] * STEP_MV
-    load["im2_per_offset"], offset_figures = fit_offset_im2(base, step, load["z_diff"]["20e6"], buffer["a1_im2"],
-                                                            estimate)
+    # IM2 that an output offset turns differential, at the IF
+    load["im2_per_offset"], offset_figures = fit_offset_im2(base, records["offset"], step, load["z_diff"]["20e6"],
+                                                            buffer["a1_im2"])
     figures.update(offset_figures)
     check_margins(figures)
 

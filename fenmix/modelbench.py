@@ -31,7 +31,7 @@ STIMULUS = ("a_lo",)
 
 # fit figures that the testbench prints beside the model's own
 PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_systematic_floor_margin_db",
-                "im2_step_if_floor_margin_db", "deck_iip3_dbm")
+                "im2_offset_floor_margin_db", "deck_iip3_dbm")
 
 
 def progress(message):

@@ -237,7 +237,7 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0" in lines
     assert "alterparam a_rf1=0.0255" in lines
     assert "alterparam a_rf2=0.0255" in lines
-    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 4
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 5
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
 
 
@@ -251,6 +251,12 @@ def test_core_deck_runs_once_without_the_couplings_and_puts_them_back(tmp_path):
     assert lines.index("wrdata core_step.dat " + " ".join(blocks.CORE_COLUMNS)) < min(removed)
     assert max(removed) < lines.index("tran 2e-12 1.4e-07 4e-08 2e-12", max(removed)) < record < min(restored)
     assert max(restored) < higher
+
+    # the output offset's own run, its test current back at zero before the higher tones
+    assert "ioffset outn outp dc 0" in lines
+    offset = lines.index("alter @ioffset[dc] = 1e-06")
+    assert max(restored) < offset < lines.index(f"wrdata core_offset.dat {' '.join(blocks.CORE_COLUMNS)}")
+    assert lines.index("alter @ioffset[dc] = 0") < higher
 
 
 def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
@@ -651,12 +657,12 @@ A1_IM2 = polar(0.864, -0.9)
 K_OFFSET = complex(1.1, -0.5)
 
 
-def offset_windows(tmp_path, quad_im2, offset_v, k=K_OFFSET):
-    """Return base and step core windows whose IF IM2 holds the quad's own and an offset's share."""
+def offset_windows(tmp_path, runs, k=K_OFFSET):
+    """Return core windows, base first, whose IF IM2 holds each run's quad IM2 and its output offset's share."""
     differential, common = drain_tones(V1, V2, Y3_LOW, Y3_HIGH)
     product = V2 * V1.conjugate()
     windows = []
-    for name, im2, offset in (("base", 0j, 0.0), ("step", quad_im2, offset_v)):
+    for name, im2, offset in (("base", 0j, 0.0), *runs):
         quad = {blocks.IF1: 7.3e-5, blocks.IF2: 7.2e-5, blocks.IM2: 3e-9 + im2 * product}
         intermediate = {blocks.IF1: 0.041, blocks.IM2: 1e-6 + (A1_IM2 * Z_IM2 * im2 + k * offset) * product}
         columns = core_columns(V1, V2, differential, common, quad, {}, intermediate=intermediate)
@@ -666,24 +672,41 @@ def offset_windows(tmp_path, quad_im2, offset_v, k=K_OFFSET):
     return windows
 
 
-def test_offset_im2_is_what_the_step_adds_beyond_its_quad(tmp_path):
-    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 1.3e-3)
-    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.3e-3)
+STEP_IM2 = complex(-1.2e-6, 4e-7)
+
+
+def test_im2_of_an_output_offset(tmp_path):
+    base, offset, step = offset_windows(tmp_path, [("offset", complex(4e-9, 1e-9), 1.29e-3),
+                                                   ("step", STEP_IM2, 1.22e-3)])
+    k, figures = blocks.fit_offset_im2(base, offset, step, Z_IM2, A1_IM2)
     print(f"im2 per offset {k:.6g} against {K_OFFSET}, {figures}")
     assert close(k, K_OFFSET, 1e-5)
-    assert figures["step_offset_mv"] == pytest.approx(1.3, rel=1e-9)
-    assert figures["im2_step_if_floor_margin_db"] > 40
+    assert figures["offset_run_mv"] == pytest.approx(1.29, rel=1e-9)
+    assert figures["im2_offset_floor_margin_db"] > 40
+    assert figures["im2_offset_quad_share"] < 0.01
 
-    # taken per volt of the model's own estimate of the offset, so that the model gives back the step
-    k, figures = blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 1.4e-3)
-    assert close(k, K_OFFSET * 1.3 / 1.4, 1e-5)
-    assert figures["step_offset_estimate_mv"] == pytest.approx(1.4, rel=1e-9)
+    # the step's offset share against its quad's own IM2
+    share = abs(K_OFFSET * 1.22e-3 / (A1_IM2 * Z_IM2 * STEP_IM2))
+    assert figures["im2_step_offset_share_db"] == pytest.approx(20 * math.log10(share), abs=1e-3)
+    assert figures["step_offset_mv"] == pytest.approx(1.22, rel=1e-9)
+    blocks.check_margins(figures)
 
 
-def test_step_without_an_offset_is_refused(tmp_path):
-    base, step = offset_windows(tmp_path, complex(-1.2e-6, 4e-7), 0.0)
-    with pytest.raises(SpiceError, match="moves neither"):
-        blocks.fit_offset_im2(base, step, Z_IM2, A1_IM2, 0.0)
+def test_offset_run_without_an_offset_is_refused(tmp_path):
+    base, offset, step = offset_windows(tmp_path, [("offset", 0j, 0.0), ("step", STEP_IM2, 1.22e-3)])
+    with pytest.raises(SpiceError, match="leaves no offset"):
+        blocks.fit_offset_im2(base, offset, step, Z_IM2, A1_IM2)
+
+
+def test_offset_im2_under_the_floor_is_refused(tmp_path):
+    base, offset, step = offset_windows(tmp_path, [("offset", 0j, 1.29e-3), ("step", STEP_IM2, 1.22e-3)],
+                                        k=complex(2e-4, 0))
+    offset.columns["vif"] = offset.columns["vif"] + 2e-8 * np.cos(2 * np.pi * 50e6 * offset.time)
+    _, figures = blocks.fit_offset_im2(base, offset, step, Z_IM2, A1_IM2)
+    print(f"margin {figures['im2_offset_floor_margin_db']:.1f} dB")
+    assert figures["im2_offset_floor_margin_db"] < 10
+    with pytest.raises(SpiceError, match="im2_offset_floor_margin_db"):
+        blocks.check_margins(figures)
 
 
 # systematic IM2 by difference
