@@ -582,8 +582,11 @@ class Mixer:
         follower = (self.buffer_im2_per_mv * np.asarray(offsets.df)
                     * stages.at("output", IM2) * np.conj(stages.at("output", 0.0)))
 
-        # the load's common-mode IM2 that the output offset turns differential
-        converted = self.im2_per_offset * self.output_offset_v(offsets) * product
+        # The load's common-mode IM2 that the output offset turns differential. im2_per_offset is taken
+        # per volt of an offset as simulated, so the offset goes through the load's small-signal
+        # resistance (Z_L at 20 MHz), which the injectors' output resistance holds and r_side does not.
+        small_signal = abs(self.z_diff[IM2])
+        converted = self.im2_per_offset * self.output_offset_v(offsets, small_signal) * product
 
         # IM2 of the drawn cells' RF-to-LO couplings at the IF
         layout = self.im2_systematic * product if systematic else 0
@@ -599,17 +602,22 @@ class Mixer:
             iip2 = pin_dbm + 20 * np.log10(weaker / im2)
         return float(iip2) if np.ndim(iip2) == 0 else iip2
 
-    def output_offset_v(self, offsets):
-        """Return the differential DC offset at OUTP and OUTN (V) for one or many sets of mismatch values."""
+    def output_offset_v(self, offsets, resistance=None):
+        """Return the differential DC offset at OUTP and OUTN (V) for one or many sets of mismatch values.
+
+        The offset is worked out through the load's resistance a side, r_side unless another is given.
+        """
+        resistance = self.r_side if resistance is None else resistance
+
         # load ratio and injector ratio through the load resistance
         loads = (-np.asarray(offsets.load_ratio) * self.i_resistor
-                 + np.asarray(offsets.injector_ratio) * self.i_injector) * self.r_side
+                 + np.asarray(offsets.injector_ratio) * self.i_injector) * resistance
 
         # quad DC steering, and the pair imbalance through the mean duty-cycle error
         steering = self.quad_dc_per_mv * (np.asarray(offsets.dv1) - offsets.dv2)
         pair = (np.asarray(offsets.pair_current) * self.id_side
                 * (self.duty_error(offsets.dv1) + self.duty_error(offsets.dv2)) / 2)
-        return loads - self.r_side * (steering + pair)
+        return loads - resistance * (steering + pair)
 
     def if_offset_mv(self, offsets, systematic=True):
         """Return the differential IF DC offset (mV) for one or many sets of mismatch values.

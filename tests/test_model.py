@@ -391,7 +391,9 @@ def test_output_offset_turns_the_common_mode_im2_differential(offsets, volts):
     record["load"]["im2_per_offset"] = pair(complex(2.0, -1.0))
     mixer = Mixer.from_record(record)
     assert mixer.output_offset_v(offsets) == pytest.approx(volts, rel=1e-9)
-    im2 = abs(complex(2.0, -1.0)) * abs(volts) * amplitude(PIN_DBM) ** 2
+
+    # the IM2 takes the offset through the load's small-signal 500 ohm, not r_side's 700 ohm
+    im2 = abs(complex(2.0, -1.0)) * abs(volts) * 500 / 700 * amplitude(PIN_DBM) ** 2
     iip2 = mixer.iip2_dbm(offsets)
     print(f"{offsets}: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
     assert iip2 == pytest.approx(iip2_by_hand(im2), abs=0.01)
