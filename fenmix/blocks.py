@@ -53,6 +53,10 @@ PIN_DBM = -25.0
 # cubic terms are also fitted to a second two-tone with both source EMFs doubled (6 dB).
 HIGH_SCALE = 2.0
 
+# The layout's systematic IM2 is read by difference at -15 dBm a tone, as make iip2-spread reads the
+# whole mixer's, because at -25 dBm the balanced cm block leaves it within 10 dB of the difference's floor.
+SYSTEMATIC_DB = 10.0
+
 # Offset steps, AC test currents and points
 STEP_MV = 2.0
 OFFSET_A = 1e-6
@@ -459,6 +463,7 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
     defaults = deck_parameters(MODEL / "core.sp")
     try:
         higher = {name: HIGH_SCALE * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
+        stronger = {name: 10 ** (SYSTEMATIC_DB / 20) * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
     except KeyError as missing:
         raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
     run = transient(STEP_S, SETTLE_S, RECORD_S)
@@ -489,13 +494,6 @@ wrdata core_base.dat {" ".join(CORE_COLUMNS)}
 wrdata core_step.dat {" ".join(CORE_COLUMNS)}
 {switch_restore}
 
-* the same without the step and without the {len(devices)} RF-to-LO coupling capacitors of the wiring
-{uncouple}
-{run}
-{CORE_LETS}
-wrdata core_uncoupled.dat {" ".join(CORE_COLUMNS)}
-{couple}
-
 * the same with {OFFSET_A * 1e6:g} uA of differential DC current into the outputs, for the IM2 of an output offset
 alter @ioffset[dc] = {OFFSET_A:g}
 {run}
@@ -512,6 +510,21 @@ save {CORE_SAVES}
 {run}
 {CORE_LETS}
 wrdata core_high.dat {" ".join(CORE_COLUMNS)}
+
+* both tones {SYSTEMATIC_DB:g} dB over the two-tone, the level of the difference runs of make iip2-spread,
+* with the couplings and then without the {len(devices)} RF-to-LO coupling capacitors of the wiring
+alterparam a_rf1={stronger["a_rf1"]:.6g}
+alterparam a_rf2={stronger["a_rf2"]:.6g}
+reset
+save {CORE_SAVES}
+{run}
+{CORE_LETS}
+wrdata core_strong.dat {" ".join(CORE_COLUMNS)}
+{uncouple}
+{run}
+{CORE_LETS}
+wrdata core_uncoupled.dat {" ".join(CORE_COLUMNS)}
+{couple}
 
 * small signal at the image and the RF with the LO at rest
 ac lin 3 {IMAGE:g} {F1:g}
@@ -1054,11 +1067,11 @@ def progress(text):
 
 def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
     """Simulate the core deck and return its windows by run and its AC points."""
-    progress(f"core deck, two-tone, switch step, without {len(devices)} RF-to-LO couplings, output offset, "
-             "higher two-tone and AC")
+    progress(f"core deck, two-tone, switch step, output offset, higher two-tone, strong two-tone with and without "
+             f"{len(devices)} RF-to-LO couplings, and AC")
     spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
     records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
-               for name in ("base", "high", "step", "uncoupled", "offset")}
+               for name in ("base", "high", "step", "offset", "strong", "uncoupled")}
     ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
     return records, ac
 
@@ -1129,7 +1142,7 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     transconductor, figures = fit_transconductor(runs, ac)
     quad, quad_figures = fit_quad(runs, step)
     figures.update(quad_figures)
-    systematic, systematic_figures = fit_systematic(base, records["uncoupled"])
+    systematic, systematic_figures = fit_systematic(records["strong"], records["uncoupled"])
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
     operating = {

@@ -237,7 +237,9 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0" in lines
     assert "alterparam a_rf1=0.0255" in lines
     assert "alterparam a_rf2=0.0255" in lines
-    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 5
+    assert "alterparam a_rf1=0.040319" in lines
+    assert "alterparam a_rf2=0.040319" in lines
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 6
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
 
 
@@ -247,15 +249,22 @@ def test_core_deck_runs_once_without_the_couplings_and_puts_them_back(tmp_path):
     record = lines.index(f"wrdata core_uncoupled.dat {' '.join(blocks.CORE_COLUMNS)}")
     restored = [lines.index("alter c.xcm.cw51 = 2.330320e-15"), lines.index("alter c.xwiring.cw25 = 1.166000e-16")]
     higher = lines.index("alterparam a_rf1=0.0255")
-    print(f"removed at {removed}, record at {record}, restored at {restored}, higher tones at {higher}")
-    assert lines.index("wrdata core_step.dat " + " ".join(blocks.CORE_COLUMNS)) < min(removed)
+    stronger = lines.index("alterparam a_rf1=0.040319")
+    strong = lines.index(f"wrdata core_strong.dat {' '.join(blocks.CORE_COLUMNS)}")
+    print(f"higher tones at {higher}, strong at {stronger}, its record at {strong}, removed at {removed}, "
+          f"record at {record}, restored at {restored}")
+
+    # the strong pair runs last of the transients, both at the strong level, the couplings removed between them
+    assert lines.index(f"wrdata core_high.dat {' '.join(blocks.CORE_COLUMNS)}") < stronger < strong < min(removed)
     assert max(removed) < lines.index("tran 2e-12 1.4e-07 4e-08 2e-12", max(removed)) < record < min(restored)
-    assert max(restored) < higher
+    assert "reset" not in lines[strong:record]
+    assert max(restored) < lines.index("ac lin 3 1.7e+09 1.9e+09")
 
     # the output offset's own run, its test current back at zero before the higher tones
     assert "ioffset outn outp dc 0" in lines
     offset = lines.index("alter @ioffset[dc] = 1e-06")
-    assert max(restored) < offset < lines.index(f"wrdata core_offset.dat {' '.join(blocks.CORE_COLUMNS)}")
+    assert lines.index(f"wrdata core_step.dat {' '.join(blocks.CORE_COLUMNS)}") < offset
+    assert offset < lines.index(f"wrdata core_offset.dat {' '.join(blocks.CORE_COLUMNS)}")
     assert lines.index("alter @ioffset[dc] = 0") < higher
 
 
