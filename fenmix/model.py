@@ -17,6 +17,7 @@ IM2 = F2 - F1
 SAMPLES = 128
 
 SOURCE_OHMS = 100.0
+RESOLVED_MARGIN_DB = 10.0
 IIP2_GOAL_DBM = 40.0
 LOAD_POINTS = (20e6, 100e6, 1.8e9)
 LOAD_KEYS = ("20e6", "100e6", "1.8e9")
@@ -71,7 +72,7 @@ LAYOUT = {
         "dc_per_mv": REAL,
         "v_outp": REAL,
     },
-    "systematic": {"im2_if": COMPLEX, "offset_v": REAL},
+    "systematic": {"im2_if": COMPLEX, "offset_v": REAL, "floor_margin_db": REAL},
     "mismatch": {
         "samples": INTEGER,
         "seed": INTEGER,
@@ -341,6 +342,11 @@ class Mixer:
         # the drawn cells' own IM2 and offset at the IF, without mismatch
         self.im2_systematic = complex_of("systematic", "im2_if")
         self.offset_systematic = record["systematic"]["offset_v"]
+
+        # Within RESOLVED_MARGIN_DB of the floor of its difference the layout's IM2 is a bound: its reading is
+        # carried as it is, and the figures say that it is not measured
+        self.systematic_margin_db = record["systematic"]["floor_margin_db"]
+        self.systematic_resolved = self.systematic_margin_db >= RESOLVED_MARGIN_DB
 
         self.mismatch = record["mismatch"]
         self.noise = record["noise"]

@@ -134,6 +134,10 @@ def main():
         im3 = {block: {"dbc": 20 * math.log10(abs(value)) if value else -math.inf,
                        "deg": math.degrees(cmath.phase(value))}
                for block, value in mixer.im3_by_block(-25.0).items()}
+        if not mixer.systematic_resolved:
+            progress(f"note: the layout's systematic IM2 lies {mixer.systematic_margin_db:.1f} dB above the floor of "
+                     f"its difference, under the {model.RESOLVED_MARGIN_DB:g} dB of a measured term, so "
+                     "iip2_systematic_dbm is its reading within the floor and the draws carry that reading")
         for block, value in im3.items():
             progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")
         if_response = {"frequency_hz": list(response), "gain_db": list(response.values()),

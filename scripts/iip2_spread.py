@@ -28,6 +28,8 @@ RECORD = "twotone_base.dat"
 # 10 dB above the two-tone testbench's -25 dBm a tone, where a sample's IM2 clears the floor
 A_RF_V = 40.32e-3
 SYSTEMATIC_AIM_DB = 1.0
+# the margin over the floor of its own difference under which the model's systematic IM2 is a bound
+MODEL_MARGIN_DB = 10.0
 COUPLED_CELLS = ("fenmix_cm", "fenmix_core")
 EXTRACTED = ROOT / "build" / "extracted"
 SYSTEMATIC_ROW = "systematic, as extracted less without the RF-to-LO couplings"
@@ -123,16 +125,22 @@ def systematic_row(nominal, uncoupled, model):
         added = tones.measure_im2(nominal, reference=uncoupled)
     except tones.TwoToneError as error:
         return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
-    gap = predicted - added.iip2_dbm
+    difference = predicted - added.iip2_dbm
+    gap = difference
     aim = "met" if abs(gap) <= SYSTEMATIC_AIM_DB else "missed"
+    if model["systematic_margin_db"] < MODEL_MARGIN_DB:
+        aim = (f"not judged, the model's difference lies {model['systematic_margin_db']:.1f} dB above its floor, "
+               f"under {MODEL_MARGIN_DB:g} dB")
+        gap = None
     return row | {
         "iip2_dbm": f"{added.iip2_dbm:.2f}",
         "im2_uv": f"{added.im2 * 1e6:.4g}",
         "pin_dbm": f"{min(tones.dbm(added.rf1), tones.dbm(added.rf2)):.2f}",
         "im2_floor_margin_db": f"{added.floor_margin_db:.1f}",
-        "model_minus_transistors_db": f"{gap:+.2f}",
+        "model_minus_transistors_db": f"{difference:+.2f}",
         "status": "ok",
-        "medians": f"aim of {SYSTEMATIC_AIM_DB:g} dB {aim}",
+        "model_floor_margin_db": f"{model['systematic_margin_db']:.1f}",
+        "medians": aim if gap is None else f"aim of {SYSTEMATIC_AIM_DB:g} dB {aim}",
     }, gap
 
 
@@ -174,6 +182,7 @@ def read_model(model_json):
         raise records.RecordError(f"{model_json}: written for corner {model['corner']}, not tt")
     return {
         "systematic_dbm": records.figure(model, model_json, "figures", "iip2_systematic_dbm"),
+        "systematic_margin_db": records.figure(model, model_json, "figures", "im2_systematic_floor_margin_db"),
         "iip2": records.series(model, model_json, "draws", "iip2_dbm"),
         "random": records.series(model, model_json, "draws", "iip2_random_dbm"),
         "feedthrough": records.series(model, model_json, "draws", "feedthrough_mv"),

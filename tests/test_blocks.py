@@ -191,8 +191,9 @@ def test_wiring_file_holds_every_part(tmp_path):
     text = path.read_text()
     assert text.startswith("* ")
     for part in (".subckt fenmix_gm_nodes", ".subckt fenmix_core_wiring", ".subckt fenmix_load_wiring",
-                 ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_cm_model", ".subckt fenmix_buffer_model"):
+                 ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_buffer_model"):
         assert part in text, part
+    assert "fenmix_cm_model" not in text
     assert "cw0 dp_gm sp 2.000000e-14" in text
     assert "net_" not in text
 
@@ -274,10 +275,12 @@ def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
     devices = blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
     assert devices == [("c.xcm.cw51", 2.33e-15), ("c.xwiring.cw25", 1.17e-16)]
 
+    # the deck takes fenmix_cm as simulated, so any capacitor of its own is in its instance
+    assert blocks.coupling_devices({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, {}) == [("c.xcm.c7", 2e-15)]
+
 
 @pytest.mark.parametrize("found, fault", [
-    ({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, "capacitor C7 \\(RFP to LOP\\) is not in the block wiring"),
-    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99"),
+    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99 \\(RFP_G to LOP_G\\) is not in the block wiring"),
     ({"fenmix_bias": [("Cw1", "rfp", "lop", 1e-16)]}, "no instance of the core deck"),
     ({"fenmix_cm": [], "fenmix_core": []}, "no RF-to-LO coupling capacitor"),
 ])
@@ -745,18 +748,22 @@ def test_systematic_im2_of_a_known_difference(tmp_path):
           f"margin {figures['im2_systematic_floor_margin_db']:.1f} dB")
     assert close(section["im2_if"], IM2_IF, 1e-6)
     assert section["offset_v"] == pytest.approx(OFFSET_V, rel=1e-9)
+    assert section["floor_margin_db"] == figures["im2_systematic_floor_margin_db"]
     assert figures["im2_systematic_uv"] == pytest.approx(1e6 * abs(IM2_IF * V2 * V1.conjugate()), rel=1e-6)
     blocks.check_margins(figures)
 
 
-def test_systematic_im2_under_the_floor_of_the_difference_is_refused(tmp_path):
+def test_systematic_im2_under_the_floor_of_the_difference_is_bounded(tmp_path):
     windows = systematic_windows(tmp_path, im2_if=IM2_IF * 1e-3)
     windows[0].columns["vif"] = windows[0].columns["vif"] + 2e-7 * np.cos(2 * np.pi * 50e6 * windows[0].time)
     _, figures = blocks.fit_systematic(*windows)
     print(f"margin {figures['im2_systematic_floor_margin_db']:.1f} dB")
     assert figures["im2_systematic_floor_margin_db"] < 10
-    with pytest.raises(SpiceError, match="im2_systematic_floor_margin_db"):
-        blocks.check_margins(figures)
+
+    # the model carries the layout's IM2 as a bound, with its margin, while another term near its floor is refused
+    blocks.check_margins(figures)
+    with pytest.raises(SpiceError, match="c3_floor_margin_db"):
+        blocks.check_margins(figures | {"c3_floor_margin_db": 9.0})
 
 
 def test_a_truncated_uncoupled_record_fails(tmp_path):

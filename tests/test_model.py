@@ -76,7 +76,7 @@ def linear_record():
             "dc_per_mv": -0.9e-3,
             "v_outp": 1.3,
         },
-        "systematic": {"im2_if": pair(0), "offset_v": 0.0},
+        "systematic": {"im2_if": pair(0), "offset_v": 0.0, "floor_margin_db": 30.0},
         "mismatch": {
             "samples": 60,
             "seed": 7,
@@ -337,6 +337,25 @@ def test_systematic_im2_is_added_to_every_draw():
     assert np.allclose(draws.iip2_random_dbm, mixer.iip2_dbm(offsets, systematic=False))
     assert np.allclose(draws.iip2_dbm, mixer.iip2_dbm(offsets))
     assert draws.iip2_p50_dbm < draws.iip2_random_p50_dbm
+
+
+def test_systematic_im2_near_its_floor_is_carried_as_a_bound():
+    record = linear_record()
+    record["systematic"]["im2_if"] = pair(complex(0.02, -0.01))
+    record["systematic"]["floor_margin_db"] = 9.9
+    mixer = Mixer.from_record(record)
+    assert not mixer.systematic_resolved
+    assert mixer.iip2_dbm(Mismatch()) == pytest.approx(iip2_by_hand(abs(complex(0.02, -0.01)) * amplitude(PIN_DBM) ** 2),
+                                                       abs=0.01)
+    record["systematic"]["floor_margin_db"] = 10.0
+    assert Mixer.from_record(record).systematic_resolved
+
+
+def test_a_record_without_the_systematic_margin_is_refused():
+    record = linear_record()
+    del record["systematic"]["floor_margin_db"]
+    with pytest.raises(ModelError, match="systematic.floor_margin_db is missing"):
+        Mixer.from_record(record)
 
 
 def test_step_iip2_can_leave_out_the_systematic_im2():

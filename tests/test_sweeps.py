@@ -211,7 +211,7 @@ SYSTEMATIC = complex(60e-6, -25e-6)
 RANDOM = [complex(2e-6, 1e-6) * (index - 3.5) for index in range(8)]
 
 
-def spread_runs(tmp_path, systematic=SYSTEMATIC):
+def spread_runs(tmp_path, systematic=SYSTEMATIC, model_margin_db=14.1):
     """Write the records of the two runs without mismatch, the eight samples and the model, and return the runs."""
     runs = iip2_spread.invocations(tmp_path, {"extracted": tmp_path / "x", "uncoupled": tmp_path / "u"})
     point = "tt_a_rf_0.04032"
@@ -221,7 +221,8 @@ def spread_runs(tmp_path, systematic=SYSTEMATIC):
         folder = tmp_path / "samples" / "spec" / "twotone_spread" / f"{point}_sample_{120001 + index}"
         write_spread_record(folder / "twotone_base.dat", systematic + random, seed=3 + index)
     draws = np.linspace(40.0, 60.0, 1000)
-    model = {"corner": "tt", "figures": {"iip2_systematic_dbm": spread_iip2(SYSTEMATIC) + 0.4},
+    model = {"corner": "tt", "figures": {"iip2_systematic_dbm": spread_iip2(SYSTEMATIC) + 0.4,
+                                         "im2_systematic_floor_margin_db": model_margin_db},
              "draws": {"iip2_dbm": draws.tolist(), "iip2_random_dbm": (draws + 20).tolist(),
                        "feedthrough_mv": np.linspace(0.1, 0.9, 1000).tolist()}}
     (tmp_path / "model.json").write_text(json.dumps(model))
@@ -253,6 +254,16 @@ def test_iip2_spread_reads_the_systematic_and_random_parts_by_difference(tmp_pat
     assert float(samples[0]["iip2_rank_pct"]) == pytest.approx(100 * np.mean(np.linspace(40, 60, 1000) <= whole), abs=0.1)
     assert [row["sample"] for row in rows[9:]] == list(iip2_spread.SUMMARY)
     assert rows[-1]["medians"] == iip2_spread.INFORMATION
+
+
+def test_model_systematic_term_near_its_floor_is_not_judged(tmp_path):
+    runs = spread_runs(tmp_path, model_margin_db=9.9)
+    rows, gap = iip2_spread.compare(tmp_path, runs, tmp_path / "model.json")
+    print(rows[0])
+    assert gap is None
+    assert rows[0]["status"] == "ok"
+    assert rows[0]["model_minus_transistors_db"] == "+0.40"
+    assert rows[0]["medians"].startswith("not judged, the model's difference lies 9.9 dB above its floor")
 
 
 def test_systematic_difference_under_its_floor_is_refused(tmp_path):
