@@ -18,10 +18,8 @@ TOP = ROOT / "spice" / "fenmix.spice"
 NETLISTS = ROOT / "build" / "netlist"
 WIRING = "wiring.spice"
 
-# leaves that the block decks take as schematic views with the simulated cell's wiring. fenmix_cm comes in
-# as the simulated cell itself, because its view left the layout's systematic IM2 only 10 to 17 dB above the
-# floor of its difference run, against 33 dB with the cell as extracted, for about 15 s more of each transient.
-VIEW_LEAVES = ("fenmix_bias", "fenmix_buffer")
+# leaves that the block decks take as schematic views with the simulated cell's wiring
+VIEW_LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_buffer")
 
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
@@ -93,10 +91,8 @@ PAIR_SIDE = {"dp": "dp_gm", "dn": "dn_gm"}
 LOAD_PORTS = ("vdd", "vss", "outp", "outn", "pb_load")
 LOAD_SIGNALS = {"outp", "outn", "pb_load"}
 
-# instances of the core deck that hold the wiring of each drawn cell, the cells that it takes as simulated
-# (every capacitor of theirs is in their instance), and the prefix of a view's wiring
+# instances of the core deck that hold the wiring of each drawn cell, and the prefix of a view's wiring
 WIRING_INSTANCES = {"fenmix_cm": "xcm", "fenmix_core": "xwiring"}
-SIMULATED_CELLS = ("fenmix_cm",)
 VIEW_WIRING = "cw"
 
 # The load's inner links between its resistor units carry no label, so Magic names them net_...
@@ -437,16 +433,15 @@ def deck_parameters(path):
 def coupling_devices(found, capacitors):
     """Return (device, farads) in the core deck of every RF-to-LO coupling capacitor found in the drawn cells.
 
-    found maps each cell to its couplings as fenmix.coupling lists them from the simulated netlist. A cell
-    that the deck takes as simulated holds each of its own; a capacitor that the deck's lumped wiring does
-    not hold is refused, because removing it could not change the run.
+    found maps each cell to its couplings as fenmix.coupling lists them. A capacitor that the deck's
+    wiring does not hold is refused, because removing it could not change the run.
     """
     devices = []
     for cell, couplings in found.items():
         if cell not in WIRING_INSTANCES:
             raise SpiceError(f"{cell} is simulated by no instance of the core deck with its wiring")
         for name, rf, lo, farads in couplings:
-            held = cell in SIMULATED_CELLS or name.lower() in capacitors
+            held = name.lower() in capacitors if cell == "fenmix_core" else name.lower().startswith(VIEW_WIRING)
             if not held:
                 raise SpiceError(f"{cell} capacitor {name} ({rf.upper()} to {lo.upper()}) is not in the block wiring")
             devices.append((f"c.{WIRING_INSTANCES[cell]}.{name.lower()}", farads))

@@ -30,8 +30,7 @@ rlop lop_1 lop 50
 vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
 rlon lon_1 lon 50
 
-* fenmix_cm as simulated, so that its RF-to-LO couplings sit on its own nets
-xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm
+xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm_model
 
 * gate feeds from fenmix_cm to the core edge
 croute_rfp rfp_g 0 {c_route_rfp}

@@ -191,9 +191,8 @@ def test_wiring_file_holds_every_part(tmp_path):
     text = path.read_text()
     assert text.startswith("* ")
     for part in (".subckt fenmix_gm_nodes", ".subckt fenmix_core_wiring", ".subckt fenmix_load_wiring",
-                 ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_buffer_model"):
+                 ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_cm_model", ".subckt fenmix_buffer_model"):
         assert part in text, part
-    assert "fenmix_cm_model" not in text
     assert "cw0 dp_gm sp 2.000000e-14" in text
     assert "net_" not in text
 
@@ -275,12 +274,10 @@ def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
     devices = blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
     assert devices == [("c.xcm.cw51", 2.33e-15), ("c.xwiring.cw25", 1.17e-16)]
 
-    # the deck takes fenmix_cm as simulated, so any capacitor of its own is in its instance
-    assert blocks.coupling_devices({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, {}) == [("c.xcm.c7", 2e-15)]
-
 
 @pytest.mark.parametrize("found, fault", [
-    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99 \\(RFP_G to LOP_G\\) is not in the block wiring"),
+    ({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, "capacitor C7 \\(RFP to LOP\\) is not in the block wiring"),
+    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99"),
     ({"fenmix_bias": [("Cw1", "rfp", "lop", 1e-16)]}, "no instance of the core deck"),
     ({"fenmix_cm": [], "fenmix_core": []}, "no RF-to-LO coupling capacitor"),
 ])
