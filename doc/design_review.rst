@@ -241,7 +241,7 @@ The steps that take the linearity back and draw the macro were read once more ag
      - The IIP2 aim cannot be measured in one record. At -15 dBm a tone each sample's IIP2 plus its floor margin is +67.1 to +68.1 dBm, and the spread refuses an IM2 within 10 dB of the floor, so no single record shows more than about +57.6 dBm, and the model's systematic phasor from one -25 dBm record of the core deck would be integration error of its own size.
      - high
      - The systematic IM2 is read from the difference of two runs without mismatch that share their integration error, the extraction as it is and the same extraction with every RF-to-LO coupling capacitor removed (fenmix.coupling.strip), in the whole mixer and in the model's core deck alike. A sample's random part is the sample less the run without mismatch. Each difference carries its floor margin.
-     - Open on this tree: one difference run of the whole mixer at tt read a systematic IIP2 of +92.5 dBm, 18.0 dB above the difference's floor (design notes, section The systematic IM2 after the checkerboard), but the scripts that read it and the model's phasor were taken back, because the model's fits refused the balanced layout's IM2 under their floor
+     - ``make iip2-spread`` (doc/sweeps/iip2_spread.csv): the whole mixer's systematic IIP2 by difference is +92.51 dBm at tt, 18.0 dB above the difference's floor, and each of the 8 samples' random parts lies 11.6 to 39.0 dB above its own; the model's core deck reads the same difference at -15 dBm a tone, 9.9 to 16.6 dB above its floor, and carries it as a bound where it lies under 10 dB (slow); tests/test_blocks.py and tests/test_sweeps.py (a known difference, a difference under its floor, records on other time points, a truncated record)
    * - R33
      - A budget of 0.2 fF per coupling site lets the sites add up: with both cm sites at 0.2 fF the systematic IIP2 is about +63.8 dBm, and with the top level's routes as well about +57.8 dBm, while every site meets its own budget. DEGP and DEGN, which swing about half as much as RFP, had none.
      - medium
@@ -251,7 +251,7 @@ The steps that take the linearity back and draw the macro were read once more ag
      - A median of 8 samples within 3 dB of the model's median is a coin toss, because the model's random IM2 is dominated by the quad term, whose 20 log spreads with a sigma of about 9.6 dB, so the 8-sample median spreads with about 3.4 dB.
      - medium
      - The model is judged on its deterministic parts: its systematic IM2 against the whole mixer's difference run within 1 dB, and its quad IM2 coefficient against the 2 mV step of the IIP2 check within 1 dB. The samples' ranks among the draws are printed for information only.
-     - Open on this tree: the model's deterministic comparisons were taken back with its new terms; ``make model-iip3`` still prints the model's IIP3 beside the iip3 row
+     - ``make model-iip3`` and the model testbench: the model's IIP3 is +0.23, +0.36 and +0.03 dB from the iip3 row at tt, slow and fast, met; its systematic IIP2 is 4.26 dB under the whole mixer's difference run and its 2 mV step figure 11.7 dB under ``make iip2-check``, both in signoff/pending after three recorded attempts (design notes, section The model's load cubic and the layout's own IM2); the samples' ranks are printed for information only in doc/sweeps/iip2_spread.csv
    * - R35
      - The macro cannot hold the planned placement in 30,000 um2. The leaves add up to 25,880 um2, the planned arrangement abuts to 267.2 x 149.8 um (40,030 um2), and the tightest placement that keeps the neighbours abuts to 221.6 x 135.5 um (30,030 um2) with no gap, strap or route.
      - medium

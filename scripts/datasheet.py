@@ -39,6 +39,7 @@ MODEL_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_
                  "lo_feedthrough_mv")
 DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "V": 3, "%": 1}
 SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
+SPREAD_SYSTEMATIC = "systematic, as extracted less without the RF-to-LO couplings"
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 90
 
@@ -419,12 +420,11 @@ def plot_iip2(out, models, spread):
     path, model = models["tt"]
     draws = np.array(model["draws"]["iip2_dbm"])
     spread_path, spread_target, spread_rows = spread
-    samples = [records.sweep_figure(row, spread_path, "iip2_dbm") for row in spread_rows
-               if row["sample"] not in SPREAD_SUMMARY]
+    samples = [records.sweep_figure(row, spread_path, "random_iip2_dbm") for row in sample_rows(spread)]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.hist(draws, bins=40, color="tab:blue", label="model draws")
     axes.plot(samples, np.zeros(len(samples)), "v", color="tab:red", ms=7, clip_on=False,
-              label=f"extracted, {len(samples)} mismatch samples")
+              label=f"extracted, random part of {len(samples)} mismatch samples")
     axes.axvline(IIP2_ROW_DBM, color="k", ls="--", lw=0.8, label="iip2_yield limit, +40 dBm")
     axes.set_xlabel("IIP2 (dBm)")
     axes.set_ylabel("Draws")
@@ -489,8 +489,10 @@ def document(inputs, rows):
                                             "im3_move_db", "iip3_dbm", "status"))
     response = sweep(inputs, "if_response", ("corner", "source", "if_mhz", "gain_db", "model_gain_db",
                                              "if_1db_mhz", "if_3db_mhz", "status"))
-    spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "iip2_rank_pct", "lo_feedthrough_mv",
-                                           "feedthrough_rank_pct", "status", "medians"))
+    spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "im2_floor_margin_db", "model_iip2_dbm",
+                                           "model_minus_transistors_db", "lo_feedthrough_mv", "feedthrough_rank_pct",
+                                           "random_iip2_dbm", "random_floor_margin_db", "random_rank_pct",
+                                           "status", "medians"))
 
     text = [
         "# Fenmix mixer datasheet",
@@ -604,7 +606,11 @@ def document(inputs, rows):
         f"({records.sweep_figure(check, iip2_path, 'pin_dbm'):.1f} dBm a tone) with the same 2 mV threshold step on "
         f"every finger of quad switch M1 (extracted, {iip2_target}): "
         f"{float(check['transistor_iip2_dbm']):+.2f} dBm on the transistors against "
-        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model, with every leaf extracted.",
+        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model, with every leaf extracted. The step's IM2 "
+        f"at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the "
+        f"step's output offset turns differential in the load, so the model cannot place it closely"
+        + (", and it reads the lower IIP2, the conservative side." if float(check["model_iip2_step_dbm"])
+           < float(check["transistor_iip2_dbm"]) else "."),
         "",
     ]
 
@@ -793,27 +799,50 @@ def if_corner_lines(response):
     return [" ".join(lines)]
 
 
-def spread_lines(spread):
-    """Return the table of the mismatch samples beside the model's draws."""
-    path, target, rows = spread
-    samples = [row for row in rows if row["sample"] not in SPREAD_SUMMARY]
-    summary = {row["sample"]: row for row in rows}
+def sample_rows(spread):
+    """Return the rows of the mismatch samples, refusing a record without any."""
+    path, _, rows = spread
+    samples = [row for row in rows if row["sample"] not in SPREAD_SUMMARY and row["sample"] != SPREAD_SYSTEMATIC]
     if not samples:
         raise RecordError(f"{path}: no sample rows")
-    for name in SPREAD_SUMMARY:
+    return samples
+
+
+def spread_lines(spread):
+    """Return the layout's own IIP2 and the table of the mismatch samples beside the model's draws."""
+    path, target, rows = spread
+    summary = {row["sample"]: row for row in rows}
+    for name in (SPREAD_SYSTEMATIC, *SPREAD_SUMMARY):
         if name not in summary:
             raise RecordError(f"{path}: no row '{name}'")
-    lines = ["| Sample | IIP2 (dBm) | Share of model draws below (%) | LO at the IF (mV) | Share of model draws below (%) |",
-             "| --- | --- | --- | --- | --- |"]
-    lines += [f"| {row['sample']} | {row['iip2_dbm']} | {row['iip2_rank_pct']} | {row['lo_feedthrough_mv']} | "
-              f"{row['feedthrough_rank_pct']} |" for row in samples]
+    systematic = summary[SPREAD_SYSTEMATIC]
+    if systematic["status"] != "ok":
+        raise RecordError(f"{path}: the systematic row {systematic['status']}")
+    lines = [f"The layout's own IIP2, without mismatch, is read from the difference of two runs that share their "
+             f"integration error, the mixer as extracted and the same with every RF-to-LO coupling capacitor of "
+             f"fenmix_cm and fenmix_core removed: {records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
+             f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor of that "
+             f"difference. The model's core deck reads "
+             f"{records.sweep_figure(systematic, path, 'model_iip2_dbm'):+.2f} dBm "
+             f"({systematic['model_minus_transistors_db']} dB, {systematic['medians']}).",
+             "",
+             "Each sample's random part is the sample less the run without mismatch, because each record alone lies "
+             "near its own floor.",
+             "",
+             "| Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) "
+             "| LO at the IF (mV) | Share of model draws below (%) |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    lines += [f"| {row['sample']} | {row['random_iip2_dbm']} | {row['random_floor_margin_db']} | "
+              f"{row['random_rank_pct']} | {row['lo_feedthrough_mv']} | {row['feedthrough_rank_pct']} |"
+              for row in sample_rows(spread)]
     gap = summary["samples less model"]
     samples_median = summary["median of the samples"]
     model_median = summary["median of the model's draws"]
     ratio = gap["lo_feedthrough_mv"].removeprefix("x ")
-    lines += ["", f"The samples' median IIP2 is {samples_median['iip2_dbm']} dBm against {model_median['iip2_dbm']} "
-              f"dBm for the model's draws ({gap['iip2_dbm']} dB), and their median LO feedthrough is {ratio} times "
-              f"the model's. Against the 3 dB that the medians may differ by, this is {gap['medians']}."]
+    lines += ["", f"The samples' median random IIP2 is {samples_median['random_iip2_dbm']} dBm against "
+              f"{model_median['random_iip2_dbm']} dBm for the model's random draws, and their median LO feedthrough "
+              f"is {ratio} times the model's. A median of {len(sample_rows(spread))} samples spreads too widely to "
+              f"judge the model, so these figures are for information only."]
     return lines
 
 

@@ -96,9 +96,12 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert "| tt | 300 | 2.600 | 2.500 |" in text
     assert "At tt the model's gain is 1 dB below its 100 MHz value at 260 MHz and 3 dB below at 480 MHz." in text
     assert "transistors at fast, 300 MHz: gain: refused, hand-made" in text
-    assert "| tt_a_rf_0.04032_sample_120002 | 66.30 | 30.1 | 0.62 | 70.0 |" in text
-    assert "median IIP2 is 71.20 dBm against 69.40 dBm for the model's draws (+1.80 dB)" in text
-    assert "this is met." in text
+    assert "The samples' median random IIP2 is 71.40 dBm against 69.60 dBm for the model's random draws" in text
+    assert "for information only" in text
+    assert "coupling capacitor of fenmix_cm and fenmix_core removed: +91.30 dBm, 18.5 dB above the floor" in text
+    assert "The model's core deck reads +90.10 dBm (-1.20 dB, aim of 1 dB missed)" in text
+    assert "| tt_a_rf_0.04032_sample_120002 | 66.40 | 26.0 | 31.0 | 0.62 | 70.0 |" in text
+    assert "systematic, as extracted" not in text.split("| Sample |")[1]
 
     # failed sweep points are written down
     assert "These points failed and are not plotted: tt, 4 dB: twotone: refused, hand-made step failure." in text
@@ -159,6 +162,11 @@ def edit(path, old, new):
      "figures.nf_ssb_db is not a finite number"),
     (lambda root: edit(root / "signoff/fenmix/report.json", '"name": "wakeup"', '"name": "wake"'),
      "no spec item for row wakeup"),
+    (lambda root: edit(root / "sweeps/iip2_spread.csv", '"systematic, as extracted', '"layout, as extracted'),
+     "no row 'systematic, as extracted less without the RF-to-LO couplings'"),
+    (lambda root: edit(root / "sweeps/iip2_spread.csv", "aim of 1 dB missed,,,,,,", "aim of 1 dB missed,,,,,,\n"
+                       "tt_a_rf_0.04032_sample_120009,,,70.1,,-15.2,9.0,,ok,,,50.0,0.41,50.0,70.x,30.0,50.0"),
+     "random_iip2_dbm"),
 ])
 def test_garbled_input_fails(inputs, tmp_path, damage, named):
     damage(inputs)

@@ -414,7 +414,7 @@ The extracted wiring of fenmix_core comes into model/core.sp and model/load.sp a
 
 ### Parameters
 
-From one `signoff sim signoff/fenmix.toml model --corner tt,slow,fast` on this tree (schematic leaves with the extracted wiring):
+From one `signoff sim signoff/fenmix.toml model --corner tt,slow,fast` on the first drawn core, before the quieter load and the drawn leaves (schematic leaves with the extracted wiring; the present figures are in section The model's load cubic and the layout's own IM2):
 
 | Parameter | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -547,7 +547,7 @@ The IM2 that the step adds sits far below the IM2 of the record itself at -25 dB
 
 Against the model's +70.5 dBm the schematic core read 16 dB higher. A scratch copy of the deck that stepped the 12 fingers of M1 in the extracted core by name read +73.47 dBm at tt (IM2 of 4.56 uV added at -15.19 dBm, 43.8 dB above the floor), so the drawn core lowers this IIP2 by 13 dB. Two scratch runs of the model's block decks at tt put part of that on the wiring capacitance: without the extracted wiring the quad's IM2 per mV fell from 9.34e-7 to 4.57e-7 A/V^2 (6.2 dB), and the same at -15 dBm read 5.09e-7, so the coefficient is not a numerical floor. The remaining 10 dB between the schematic block deck and the schematic whole mixer, which agree on the DC steering, are not separated by these runs. The check is therefore made against the extracted core, which the model is meant to predict, and the command bench replaced the deck.
 
-`make iip2-check` runs `signoff sim signoff/fenmix.toml twotone_iip2 --corner tt` and `signoff sim signoff/fenmix.toml model --corner tt` and writes doc/sweeps/iip2_check.csv. Its run on this tree took 474 s of wall time:
+`make iip2-check` runs `signoff sim signoff/fenmix.toml twotone_iip2 --corner tt` and `signoff sim signoff/fenmix.toml model --corner tt` and writes doc/sweeps/iip2_check.csv. Its run on the first drawn core took 474 s of wall time (the present run is in section The quad's IM2 against the 2 mV step):
 
 | Corner | Transistors, extracted core, 2 mV on the 12 fingers of M1 (dBm) | Model, iip2_step_dbm (dBm) | Model - transistors (dB) |
 | --- | --- | --- | --- |
@@ -778,7 +778,87 @@ The extraction costs 0.31 dB of IIP3 at slow against the schematic, where it cos
 
 ### The systematic IM2 after the checkerboard
 
-The IIP2 spread script of the model change that was taken back (below) ran, on this circuit (`make iip2-spread SWEEP_JOBS=4`, build/sweeps_iip2), the whole mixer at tt, two tones of -15 dBm, without mismatch, once as extracted and once with the 16 RF-to-LO capacitors of fenmix_cm and the 8 of fenmix_core removed (fenmix.coupling.strip). Each record alone now lies under the floor: the post script refused both, with the IM2 2.8 and 2.1 dB above the floor of the empty IF bins. Their difference shares the integration error and reads 0.51 uV at 20 MHz, 18.0 dB above its own floor, which is a systematic IIP2 of +92.5 dBm against the aim of +62 dBm (read from the two records with fenmix.tones.measure_im2 and the uncoupled run as its reference). Its model run then stopped, because the model's core deck leaves the same term 6.8 dB under the floor of its own difference, and the fit refused it. A first mend that bounded that term let the tt run through, but the slow run then refused the switch step's IM2 at the IF (7.9 dB above its floor), another term of the same change. The model's load cubic and systematic IM2 terms were therefore taken back from this tree, and the model is again the one with a linear load and IM2 terms first order in mismatch (section Model). The 8 samples ran, but their comparison with the model was not made on this circuit, so doc/sweeps/iip2_spread.csv still holds the record of the earlier cm drawing.
+`make iip2-spread` (build/sweeps/iip2_spread, SWEEP_JOBS=5, 2105 s of wall time) ran the whole mixer at tt, two tones of -15 dBm, every leaf extracted, without mismatch, once as extracted and once with the 16 RF-to-LO capacitors of fenmix_cm and the 8 of fenmix_core removed (fenmix.coupling.strip). Each record alone lies under the floor: the post script refused both, as it should, with the IM2 near the floor of the empty IF bins. Their difference shares the integration error and reads 0.511 uV at 20 MHz, 18.0 dB above its own floor, which is a systematic IIP2 of +92.51 dBm against the aim of +62 dBm. A run of the previous session on the same circuit read the same +92.5 dBm, so the figure is deterministic. The LO at the RF pins reads -96.96 dBm in the same record. Section The model's load cubic and the layout's own IM2 has the model's side and the samples.
+
+## The model's load cubic and the layout's own IM2
+
+The model of section Model had a linear load and IM2 terms of first order in mismatch. It now carries three more terms, each fitted at the corner it is judged at:
+
+- The load's cubic, v = Z_L(f) i + z3 |i|^2 i at the IF, from a two-tone of its own (model/load_twotone.sp): fenmix_load with fenmix_bias, the buffer on OUTP and OUTN into its IF load, the quad's sources held at the core's drain level, and two differential IF currents at 100 and 120 MHz at the quad's IF current of the -25 dBm two-tone (fenmix.blocks.fit_load_cubic).
+- The layout's systematic IM2 at the IF: two runs of the core deck without mismatch at -15 dBm a tone, the level of the difference runs of make iip2-spread, one as extracted and one with the 24 RF-to-LO coupling capacitors of the wiring removed. The phasor of their difference at 20 MHz, over V2 conj(V1), is added to every draw (fenmix.blocks.fit_systematic). At -25 dBm the balanced cm block left it 6.8 dB under the floor of its difference, which stopped one CI run (section Design failures).
+- The IM2 that an output offset turns differential: a run with 1 uA of differential DC current into OUTP and OUTN, per volt of its offset, applied to each draw's output offset through the load's small-signal resistance |Z_L(20 MHz)| (fenmix.blocks.fit_offset_im2).
+
+Every fit term must lie 10 dB above the floor of its record or the fit is refused, except the layout's systematic IM2. A balanced layout leaves that term near the floor of any difference at some corner, so the record keeps its margin, the model marks it as a bound where the margin is under 10 dB (fenmix.model.Mixer.systematic_resolved), the testbench prints a note, and make iip2-spread does not judge the model's systematic figure against the whole mixer from such a record. At slow it lies 9.9 dB above its floor, so there it is a bound.
+
+### Figures
+
+From `signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3 --out build/sweeps/model` on this tree (block decks with the schematic leaves and the extracted wiring, comparison run with every leaf extracted). The iip3 row is the extracted two-tone of the clean-clone `.ci/run` of the circuit (README, section Results), which the model change does not touch.
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Model IIP3 (dBm) | +6.15 | +5.02 | +6.72 |
+| iip3 row, extracted (dBm) | +5.92 | +4.66 | +6.69 |
+| Model less row (dB), aim within 0.5 dB | +0.23 | +0.36 | +0.03 |
+| Model IIP3 with the linear load, before (dBm) | +6.55 | +5.27 | +7.59 |
+| Core deck's own IIP3 at the IF, transistors at -25 dBm (dBm) | +6.11 | +4.97 | +6.70 |
+| Load z3 (mV/mA^3, phase) | 11.5, -15.1 deg | 9.3, -5.9 deg | 15.9, -14.5 deg |
+| IM3 at 80 MHz by block alone, transconductor / quad / load / buffer (dBc) | -73.9 / -65.1 / -80.2 / -80.8 | -73.5 / -62.6 / -82.8 / -76.6 | -73.6 / -67.3 / -76.2 / -83.7 |
+| gain_error_db, the model_gain row (dB, at most 0.5) | 0.165 | 0.254 | 0.086 |
+| Noise figure estimate (dB) | 13.17 | 11.87 | 14.28 |
+| Systematic IIP2 of the core deck's difference (dBm), its floor margin | +88.26, 14.1 dB | +87.46, 9.9 dB (a bound) | +90.74, 16.6 dB |
+| IIP2 with 2 mV on switch M1 alone (dBm), and the quad's current alone | +90.06, +70.56 | +87.82, +67.92 | +76.78, +72.37 |
+| IIP2 at 10% / 50% of the 1000 draws (dBm) | +65.2 / +72.4 | +63.4 / +70.8 | +62.9 / +70.2 |
+| iip2_yield_pct (%) | 100 | 100 | 100 |
+| IF offset, \|mean\| + 3 sigma (mV) | 6.74 | 7.26 | 5.99 |
+| ngspice CPU time of the testbench (s) | 652 | 651 | 627 |
+
+The model's IIP3 now lies within 0.36 dB of the iip3 row at every corner, against 0.61 to 0.90 dB with the linear load, so that aim is met. The load's own IM3 is 15 to 20 dB under the quad's, and the load cubic moved the model's IIP3 by 0.25 to 0.87 dB through its phase against the quad's term. The quad's cubic c3 is fitted from the drain current to the quad's output current with the load in place, so it holds the injector's IM3 that needs the commutated current (section The injectors re-centred for IIP3). Of the testbench's CPU time, the comparison run takes about 365 s and the core deck about 240 s, of which the added -15 dBm pair is about 80 s.
+
+### The systematic IM2 against the whole mixer
+
+The whole mixer's difference reads +92.51 dBm (section The systematic IM2 after the checkerboard), the model +88.26 dBm at tt, 4.26 dB low, so the aim of 1 dB is missed. The model's figure is the conservative side: it predicts more IM2 than the drawn mixer gives. Three attempts, each read at tt with the -15 dBm pair of the core deck (scratch decks run with the kit's start-up file of a sign-off run):
+
+| Attempt | Leaves in the core deck | IM2 of the difference (uV) | Floor margin (dB) | Systematic IIP2 (dBm) | Less the whole mixer (dB) |
+| --- | --- | --- | --- | --- | --- |
+| -25 dBm a tone (the change taken back) | schematic views with the extracted wiring | under the floor | 6.8 | refused | |
+| 1 (kept) | schematic views with the extracted wiring | 0.863 | 14.1 | +88.26 | -4.26 |
+| 2 | fenmix_cm as extracted | 0.803 | 11.6 | +88.89 | -3.62 |
+| 3 | fenmix_cm, fenmix_bias and fenmix_buffer as extracted | 0.778 | 39.6 | about +89.2, scaled from attempt 1 by the IM2 | about -3.3 |
+
+The leaves' views explain at most 0.9 dB. The remaining 3.3 dB lies in what only the whole mixer has: the core's own devices as extracted, one a finger, and the load's inner links that the lumped wiring leaves out, or the top level's route estimates. These runs do not separate which. Attempt 2 costs about 2 core-minutes a corner for 0.6 dB, so the views stay. With all three leaves extracted the floor of the difference falls by 25 dB, so the views' own numerical noise sets the floor of attempt 1, which is why slow lies under 10 dB; which view makes it was not separated. The row model_systematic_im2_aim stays in signoff/pending with the best figure of -3.3 dB.
+
+### The quad's IM2 against the 2 mV step
+
+`make iip2-check` (`signoff sim signoff/fenmix.toml twotone_iip2 --corner tt -j 1`, 1439 s, every leaf extracted, -15.23 dBm a tone, its records read again beside the model record of build/sweeps/model) finds that the 2 mV step on switch M1 adds only 0.175 uV of IM2 at the IF, 14.9 dB above the floor of the difference, an IIP2 of +101.80 dBm. The quad's output current alone would put it near +70.6 dBm. The core deck shows the same: its step changes the quad's output current by 26.8 dB over the floor, while its IF changes 27.0 dB less than that current gives through the load and buffer, 4.5 dB under the floor at -25 dBm. The offset run explains it: the step's DC offset at OUTP and OUTN (1.22 mV) turns the load's common-mode IM2 differential at 0.61 dB more than the quad's own IM2 and 176 deg from it, so the two nearly cancel. In the whole mixer they cancel by about 31 dB.
+
+| Attempt at the model's step figure, tt | Model iip2_step_dbm | Less the whole mixer (dB) |
+| --- | --- | --- |
+| 1 (kept): the output offset's IM2 through \|Z_L(20 MHz)\| (681.5 ohm) | +90.05 | -11.74 |
+| 2: the same through r_side, the DC resistance a side (712.8 ohm) | +88.26 | -13.54 |
+| 3: the quad's current alone, without the offset's IM2 | +70.56 | -31.24 |
+
+A residual 31 dB under either of two separately fitted terms cannot be predicted within 1 dB: a 0.1 dB error in either term's size moves it by about 10 dB. The aim of 1 dB is therefore out of reach as the IIP2 check measures it, and the row model_quad_im2_aim stays in signoff/pending with its best figure of -11.7 dB. The model's step figure stays the conservative side. The same near-cancellation makes the model's random IM2 of the switch offsets pessimistic where it is dominated by the quad term.
+
+### The samples
+
+The 8 mismatch samples of seed 12 (same run, every leaf extracted, -15 dBm a tone) are read as the sample less the run without mismatch, which shares the integration error. Their random IIP2 reads +59.4 to +88.4 dBm, median +73.2 dBm, each 11.6 to 39.0 dB above the floor of its difference. The model's random draws have their median at +72.6 dBm at tt. The ranks of the samples among the model's draws are in doc/sweeps/iip2_spread.csv for information only, because a median of 8 samples spreads with a sigma of about 3.4 dB. Each sample alone lies within 12 dB of, or under, the floor of its own record, so its whole IIP2 there is a bound. The lowest random part, +59.4 dBm, stands 19 dB above the iip2_yield limit of +40 dBm.
+
+### Why the IIP3 is lowest at the nominal LO drive
+
+`make sweep-lo` on this circuit (doc/sweeps/lo_drive.csv, extracted) reads +6.00, +5.32, +4.66, +5.13 and +5.28 dBm at slow for -4, -2, 0, +2 and +4 dB of LO source. The model at the same drives (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=0.252383,0.317731,0.50357,0.633957 -j 4`, with the nominal from build/sweeps/model; the first of these runs took the cm block as extracted, which moves no IM3 term) follows it:
+
+| LO source (dB) | -4 | -2 | 0 | +2 | +4 |
+| --- | --- | --- | --- | --- | --- |
+| IIP3, transistors, extracted (dBm) | +6.00 | +5.32 | +4.66 | +5.13 | +5.28 |
+| IIP3, model (dBm) | +6.94 | +5.91 | +5.02 | +5.02 | +5.44 |
+| Quad IM3 alone (dBc, phase) | -68.3, -103 deg | -65.0, -103 deg | -62.6, -105 deg | -63.5, -115 deg | -67.7, -178 deg |
+| Transconductor IM3 alone (dBc, phase) | -75.0, +177 deg | -74.4, +178 deg | -73.5, +179 deg | -72.4, +180 deg | -70.8, +177 deg |
+| abs(c3) (1/A^2), phase | 1.32e4, -19 deg | 1.97e4, -21 deg | 2.61e4, -27 deg | 2.39e4, -44 deg | 1.52e4, -116 deg |
+| abs(y3) (A/V^3) | 1.41e-3 | 1.51e-3 | 1.67e-3 | 1.88e-3 | 2.24e-3 |
+| Pair drain level DP (V) | 0.517 | 0.551 | 0.595 | 0.652 | 0.726 |
+| Share of the LO period with both switches on | 0.141 | 0.108 | 0.082 | 0.060 | 0.042 |
+
+The quad's IM3 sets the sum, and the quad's cubic is largest at the nominal drive. Below it, more LO makes c3 grow; above it, c3 falls and turns in phase by about 90 deg, while the transconductor's y3 grows steadily with the LO because the pair's drains follow the LO peaks up and its Vds shrinks. The sum is therefore largest, and the IIP3 lowest, near the nominal drive, and the model places the minimum between 0 and +2 dB, where the transistors place it at 0 dB. What makes c3 peak there was not separated by a run. Two terms of the quad are a likely pair: the crossover, whose share falls with more drive, and the switches' own Vds, which shrinks as DP rises towards OUTP. The nominal drive is the specification's LO of 0.8 V peak from 50 ohm a side, so it stays. The datasheet's LO drive curve shows what 2 dB less gives: 0.66 dB more IIP3 at slow for 0.08 dB less gain at tt.
 
 ## Design failures
 
@@ -826,7 +906,9 @@ The IIP2 spread script of the model change that was taken back (below) ran, on t
 | EN shorted to PB_LOAD in the bias block, and three pfets reached VDD only through their n-well. | A stub at the height of the EN line, and `stack ... 1 2`, which makes via1 alone, where a via2 was needed. | The stub inside XM18's drain stripe, and `stack ... 1 3`. |
 | The degenerated injectors took the IIP3 at slow from +4.89 to +3.84 dBm. | The 0.2 V of source drop left the injector 0.06 to 0.18 V of Vsd above Vdsat, where its output conductance is nonlinear (section The injectors re-centred for IIP3). | Source units of 1.41 x 12.1 um, about 0.1 V of drop, for +4.66 dBm at slow. |
 | The bias block's first LVS with the shorter diode units shorted VDD to VSS and NB_BUF. | Top-aligned with the diode, the shorter array put its lower heads on the pfet mirror's band. | The array sits 2.2 um lower, and its upper heads reach PB_S on metal2. |
-| One `.ci/run` on a clean clone failed the model rows at every corner ("im2_systematic_floor_margin_db is 6.8 dB, under the 10 dB that a fit needs"). | With the checkerboard cm block the layout's systematic IM2 lies under the floor of the core deck's difference run, and the fit refused every term under its floor. | Not mended on this tree: the model's load cubic and systematic IM2 terms were taken back (section The systematic IM2 after the checkerboard). |
+| One `.ci/run` on a clean clone failed the model rows at every corner ("im2_systematic_floor_margin_db is 6.8 dB, under the 10 dB that a fit needs"). | With the checkerboard cm block the layout's systematic IM2 lies under the floor of the core deck's difference run at -25 dBm a tone, and the fit refused every term under its floor. | The core deck reads the layout's IM2 at -15 dBm a tone, and the model carries that one term as a bound, with its margin printed, where it still lies within 10 dB of the floor (section The model's load cubic and the layout's own IM2). |
+| The model testbench at slow refused the switch step's IM2 at the IF, 7.9 dB above its floor. | The step's IM2 at the IF nearly cancels (below), so the step run cannot carry the IM2 that an output offset turns differential. | The output offset's IM2 comes from a run of its own with a 1 uA differential DC test current into the outputs (im2_offset_floor_margin_db 37 to 46 dB). |
+| Scratch copies of the core deck read another operating point (LO common mode 20 mV higher) and a difference floor 20 dB lower than the same deck inside the testbench. | They were run with a bare `ngspice -b`, without the kit's start-up file that sign-off gives through SPICE_USERINIT_DIR (ngbehavior=hsa among others). | Scratch decks are run with SPICE_USERINIT_DIR set to a sign-off run's spice folder; the first two scratch readings were thrown away. |
 | The left dummy of the injectors' resistor array was unconnected in LVS. | The array's ring contacts are on the right side only, so that the INJP and INJN buses can cross the left ring, which leaves that side without metal1. | The dummy heads are tied to the ring in li. |
 
 ## CPU time
