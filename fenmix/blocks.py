@@ -467,6 +467,14 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
     except KeyError as missing:
         raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
     run = transient(STEP_S, SETTLE_S, RECORD_S)
+
+    def record(name):
+        return f"{run}\n{CORE_LETS}\nwrdata core_{name}.dat {' '.join(CORE_COLUMNS)}"
+
+    def retone(amplitudes):
+        lines = [f"alterparam {name}={value:.6g}" for name, value in amplitudes.items()]
+        return "\n".join([*lines, "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
+
     switch_raise, switch_restore = threshold_lines([SWITCH_M1])
     uncouple, couple = coupling_lines(devices)
     text = f"""Fenmix core block run
@@ -476,6 +484,9 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
 * differential DC test current from OUTN into OUTP, zero but in its own run
 ioffset outn outp dc 0
 
+* KLU here only, because model/core.sp also serves the noise deck, where KLU breaks .noise
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -483,47 +494,28 @@ set wr_vecnames
 save {CORE_SAVES}
 
 * two-tone at the pins with the LO running
-{run}
-{CORE_LETS}
-wrdata core_base.dat {" ".join(CORE_COLUMNS)}
+{record('base')}
 
 * the same with a {STEP_MV:g} mV threshold step on quad switch M1
 {switch_raise}
-{run}
-{CORE_LETS}
-wrdata core_step.dat {" ".join(CORE_COLUMNS)}
+{record('step')}
 {switch_restore}
 
 * the same with {OFFSET_A * 1e6:g} uA of differential DC current into the outputs, for the IM2 of an output offset
 alter @ioffset[dc] = {OFFSET_A:g}
-{run}
-{CORE_LETS}
-wrdata core_offset.dat {" ".join(CORE_COLUMNS)}
+{record('offset')}
 alter @ioffset[dc] = 0
 
 * both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
-alterparam a_rf1={higher["a_rf1"]:.6g}
-alterparam a_rf2={higher["a_rf2"]:.6g}
-reset
-* reset drops the save list
-save {CORE_SAVES}
-{run}
-{CORE_LETS}
-wrdata core_high.dat {" ".join(CORE_COLUMNS)}
+{retone(higher)}
+{record('high')}
 
 * both tones {SYSTEMATIC_DB:g} dB over the two-tone, the level of the difference runs of make iip2-spread,
 * with the couplings and then without the {len(devices)} RF-to-LO coupling capacitors of the wiring
-alterparam a_rf1={stronger["a_rf1"]:.6g}
-alterparam a_rf2={stronger["a_rf2"]:.6g}
-reset
-save {CORE_SAVES}
-{run}
-{CORE_LETS}
-wrdata core_strong.dat {" ".join(CORE_COLUMNS)}
+{retone(stronger)}
+{record('strong')}
 {uncouple}
-{run}
-{CORE_LETS}
-wrdata core_uncoupled.dat {" ".join(CORE_COLUMNS)}
+{record('uncoupled')}
 {couple}
 
 * small signal at the image and the RF with the LO at rest

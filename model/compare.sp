@@ -9,6 +9,10 @@ vdd vdd 0 {vdd}
 .param a_rf1=12.75m a_rf2=0 a_lo=0.4
 .param en_from={vdd} en_to={vdd} t_en=0
 
+* KLU and a 4 ps maximum step, as in the gain testbench: against the default solver at 2 ps they move
+* the gain by under 0.001 dB at every corner (design notes, section CPU time)
+.options klu
+
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
@@ -16,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 
 * settle 40 ns, then two 10 ns periods of the 100 MHz IF
-tran 2p 60n 40n 2p
+tran 4p 60n 40n 4p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

@@ -803,16 +803,16 @@ From `signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3 --out bui
 | Core deck's own IIP3 at the IF, transistors at -25 dBm (dBm) | +6.11 | +4.97 | +6.70 |
 | Load z3 (mV/mA^3, phase) | 11.5, -15.1 deg | 9.3, -5.9 deg | 15.9, -14.5 deg |
 | IM3 at 80 MHz by block alone, transconductor / quad / load / buffer (dBc) | -73.9 / -65.1 / -80.2 / -80.8 | -73.5 / -62.6 / -82.8 / -76.6 | -73.6 / -67.3 / -76.2 / -83.7 |
-| gain_error_db, the model_gain row (dB, at most 0.5) | 0.165 | 0.254 | 0.086 |
+| gain_error_db, the model_gain row (dB, at most 0.5) | 0.165 | 0.255 | 0.087 |
 | Noise figure estimate (dB) | 13.17 | 11.87 | 14.28 |
 | Systematic IIP2 of the core deck's difference (dBm), its floor margin | +88.26, 14.1 dB | +87.46, 9.9 dB (a bound) | +90.74, 16.6 dB |
 | IIP2 with 2 mV on switch M1 alone (dBm), and the quad's current alone | +90.06, +70.56 | +87.82, +67.92 | +76.78, +72.37 |
 | IIP2 at 10% / 50% of the 1000 draws (dBm) | +65.2 / +72.4 | +63.4 / +70.8 | +62.9 / +70.2 |
 | iip2_yield_pct (%) | 100 | 100 | 100 |
 | IF offset, \|mean\| + 3 sigma (mV) | 6.74 | 7.26 | 5.99 |
-| ngspice CPU time of the testbench (s) | 652 | 651 | 627 |
+| ngspice CPU time of the testbench (s) | 428 | 451 | 423 |
 
-The model's IIP3 now lies within 0.36 dB of the iip3 row at every corner, against 0.61 to 0.90 dB with the linear load, so that aim is met. The load's own IM3 is 15 to 20 dB under the quad's, and the load cubic moved the model's IIP3 by 0.25 to 0.87 dB through its phase against the quad's term. The quad's cubic c3 is fitted from the drain current to the quad's output current with the load in place, so it holds the injector's IM3 that needs the commutated current (section The injectors re-centred for IIP3). Of the testbench's CPU time, the comparison run takes about 365 s and the core deck about 240 s, of which the added -15 dBm pair is about 80 s.
+The model's IIP3 now lies within 0.36 dB of the iip3 row at every corner, against 0.61 to 0.90 dB with the linear load, so that aim is met. The load's own IM3 is 15 to 20 dB under the quad's, and the load cubic moved the model's IIP3 by 0.25 to 0.87 dB through its phase against the quad's term. The quad's cubic c3 is fitted from the drain current to the quad's output current with the load in place, so it holds the injector's IM3 that needs the commutated current (section The injectors re-centred for IIP3). Of the testbench's CPU time, the comparison run takes about 170 s at the gain testbench's 4 ps step with KLU (section CPU time, The model testbench's own runs) and the core deck about 230 s, of which the added -15 dBm pair is about 75 s.
 
 ### The systematic IM2 against the whole mixer
 
@@ -971,7 +971,19 @@ KLU was tried from a scratch copy of the tree (/tmp/cpu/klu_tree) in which every
 | gain | slow, fast | 4.917 / 4.917 dB, 3.238 / 3.238 dB | 241 / 190, 227 / 180 (a later pair, beside about nine other runs) |
 | supply | tt | idd_off_ua 0.25508 / 0.25339, if_off_mv 0.15082 / 0.15062, vox_quad_v 0.55195 / 0.55165 | 33 / 28 |
 
-Every figure that is judged against a tolerance is unchanged, so the two-tone, two-tone point, gain, wake-up and offset decks and the decks of the headroom and IIP2 testbenches now carry `.options klu`. The supply testbench keeps the default solver, because its disabled figures move in the third digit and it saves 5 s a run. No deck with a .noise analysis takes KLU, and the model testbench's decks are unchanged. The wake-up and gain decks of this tree, at their new steps with KLU, gave 102.49 and 57.49 ns and 4.917 and 3.238 dB at slow and fast (`signoff sim -j 2 signoff/fenmix.toml gain wakeup --corner slow,fast --out /tmp/cpu/adopted_slow_fast`), the figures of the runs above.
+Every figure that is judged against a tolerance is unchanged, so the two-tone, two-tone point, gain, wake-up and offset decks and the decks of the headroom and IIP2 testbenches now carry `.options klu`. The supply testbench keeps the default solver, because its disabled figures move in the third digit and it saves 5 s a run. No deck with a .noise analysis takes KLU. The wake-up and gain decks of this tree, at their new steps with KLU, gave 102.49 and 57.49 ns and 4.917 and 3.238 dB at slow and fast (`signoff sim -j 2 signoff/fenmix.toml gain wakeup --corner slow,fast --out /tmp/cpu/adopted_slow_fast`), the figures of the runs above.
+
+### The model testbench's own runs
+
+The load cubic, the output offset's run and the -15 dBm pair of the core deck (section The model's load cubic and the layout's own IM2) took the model testbench from about 320 s to about 650 s of ngspice CPU time a corner, and the faults check runs it three times more, so its six runs would have cost about 65 core-minutes of one CI. Its comparison run, about 360 s of it, is a one-tone gain run of the whole extracted mixer like the gain testbench, so it now takes the gain testbench's 4 ps step and KLU. The tolerance run took each corner's comparison deck of `signoff sim signoff/fenmix.toml model --corner tt,slow,fast --out build/sweeps/model` and ran it again at 4 ps with KLU, with that run's kit start-up file:
+
+| Corner | Transistor gain, 2 ps / 4 ps with KLU (dB) | CPU time (s) |
+| --- | --- | --- |
+| tt | 4.4757 / 4.4750 | 352 / 200, the second beside about twelve other runs |
+| slow | 5.1716 / 5.1710 | 360 / 205 |
+| fast | 3.4925 / 3.4916 | 367 / 202 |
+
+The gain moves by under 0.001 dB against the row's 0.5 dB. The core deck's six transients take KLU too, in the deck that fenmix/blocks.py writes and not in model/core.sp, which the noise deck also reads. The same testbench at tt, slow and fast with both changes (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3`, the run now in build/sweeps/model) printed every model figure of the run before them to the printed digit, but the transistor gain, which moved by under 0.001 dB, and one floor margin, by 0.001 dB. The testbench then took 428, 451 and 423 s of ngspice CPU time at tt, slow and fast, beside about ten other runs, against 652, 651 and 627 s, so the six runs of one CI come to about 44 core-minutes.
 
 ### What moves the figure
 
