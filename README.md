@@ -126,21 +126,21 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error.
 
-The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load and buffer from the block decks model/core.sp, model/load.sp and model/buffer.sp (fenmix/blocks.py), with the extracted wiring of the core read from the netlist that sign-off hands it and the drawn bias, cm and buffer blocks simulated as their schematics with the wiring capacitors of their extractions, and takes the mismatch sigmas and noise densities from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/spread.py). It writes the parameters (blocks.json) and every model result (model.json) into its run folder. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load and buffer from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp (fenmix/blocks.py), reads the layout's own IM2 from two core-deck runs at -15 dBm a tone with and without the RF-to-LO coupling capacitors, and the IM2 of an output offset from a run with a DC test current, with the extracted wiring of the core read from the netlist that sign-off hands it and the drawn bias, cm and buffer blocks simulated as their schematics with the wiring capacitors of their extractions, and takes the mismatch sigmas and noise densities from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/spread.py). It writes the parameters (blocks.json) and every model result (model.json) into its run folder. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-off's header is the only corner header, and writes a small CSV into doc/sweeps, which the datasheet reads. SWEEP_JOBS (default 4) bounds the ngspice runs at once.
 
-| Make target | What it does | Recorded run on this circuit (doc/design_notes.md) |
+| Make target | What it does | Wall time of its recorded run on this circuit, beside other runs |
 | --- | --- | --- |
-| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 60 minutes |
-| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 11 minutes |
+| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 134 minutes |
+| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 30 minutes |
 | `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 24 minutes |
-| `make iip2-spread` | the whole mixer's IIP2 and LO feedthrough for 8 fixed-seed mismatch samples at tt, beside the model's 1000 draws | 32 minutes |
-| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 17 minutes |
+| `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings, and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 35 minutes |
+| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 24 minutes |
 | `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 37 minutes |
 | `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 26 minutes |
-| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | not run on this circuit |
-| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | not run on this circuit |
+| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | 96 minutes |
+| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 71 minutes |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |

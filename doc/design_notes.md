@@ -461,7 +461,7 @@ One testbench run at tt took 98 s of wall time alone, and the three corners toge
 
 ## Datasheet sweeps
 
-The tables of this section were made on the circuit before the quieter load, with the core alone drawn. `make sweep-temperature`, `make sweep-power`, `make coil-capacitance`, `make twotone-tolerance`, `make if-response`, `make iip2-check` and `make iip2-spread` were made again on this circuit with every leaf drawn (section Sweeps on this circuit). `make sweep-lo` and `make degeneration-resistance` were not, so the datasheet leaves them out.
+The tables of this section were made on the circuit before the quieter load, with the core alone drawn. `make sweep-temperature`, `make sweep-power`, `make coil-capacitance`, `make twotone-tolerance`, `make if-response`, `make iip2-check` and `make iip2-spread` were made again on the quieter load with every leaf drawn (section Sweeps on the quieter load), and every sweep was made again on the re-centred injectors (section Sweeps on the re-centred injectors).
 
 The datasheet's curves over LO drive, temperature, input power and coil terminal capacitance come from make targets that run the sign-off testbenches through `signoff sim signoff/fenmix.toml BENCH --corner CORNERS --at NAME=VALUES`. Sign-off extracts the drawn core for each run, and fenmix_bias, fenmix_cm and fenmix_buffer are schematics, as in every row. It writes each --at value as a .param after the deck's own, so the value wins, and it sets temp and vdd in its own header, so that header is the only corner header in the project. Each target writes a small CSV into doc/sweeps whose first line names the target and the wall time and whose next lines give the commands, and it prints the table. A point without figures (a refused record, an ngspice error) stays in the CSV with its reason, and the target then exits non-zero. A row that a point misses, such as the gain at 200 fF, is a result and not a failure. SWEEP_JOBS (default 4) bounds the ngspice runs at once, and SWEEP_DIR (default build/sweeps) holds the run folders.
 
@@ -555,7 +555,7 @@ Against the model's +70.5 dBm the schematic core read 16 dB higher. A scratch co
 
 The model reads the IIP2 of a switch offset 3.0 dB below the drawn mixer, so its IIP2 draws are slightly pessimistic and its iip2_yield_pct is a lower bound.
 
-## Sweeps on this circuit
+## Sweeps on the quieter load
 
 Every sweep below ran with every leaf extracted, through `signoff sim` as the section above describes, and all but `make iip2-spread` ran before the cm block was redrawn for symmetry. The redraw moved the whole mixer's gain and IIP3 by 0.01 dB at most (the conversion_gain and iip3 rows of the CI run against the same points of the temperature sweep).
 
