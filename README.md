@@ -85,7 +85,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 
-The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. You can set your estimate on the instance as `c_coil` (for example `xmix ... fenmix c_coil=60f`), which adds it from each of DEGP and DEGN to VSS. `make coil-capacitance` gives 2.32 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.15 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on this circuit).
+The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. You can set your estimate on the instance as `c_coil` (for example `xmix ... fenmix c_coil=60f`), which adds it from each of DEGP and DEGN to VSS. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
 ## Getting started
 
@@ -134,11 +134,11 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | --- | --- | --- |
 | `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 134 minutes |
 | `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 30 minutes |
-| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 24 minutes |
+| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 31 minutes |
 | `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings, and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 35 minutes |
 | `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 24 minutes |
-| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 37 minutes |
-| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 26 minutes |
+| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 25 minutes |
+| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 46 minutes |
 | `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | 96 minutes |
 | `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 71 minutes |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |

@@ -860,6 +860,24 @@ The 8 mismatch samples of seed 12 (same run, every leaf extracted, -15 dBm a ton
 
 The quad's IM3 sets the sum, and the quad's cubic is largest at the nominal drive. Below it, more LO makes c3 grow; above it, c3 falls and turns in phase by about 90 deg, while the transconductor's y3 grows steadily with the LO because the pair's drains follow the LO peaks up and its Vds shrinks. The sum is therefore largest, and the IIP3 lowest, near the nominal drive, and the model places the minimum between 0 and +2 dB, where the transistors place it at 0 dB. What makes c3 peak there was not separated by a run. Two terms of the quad are a likely pair: the crossover, whose share falls with more drive, and the switches' own Vds, which shrinks as DP rises towards OUTP. The nominal drive is the specification's LO of 0.8 V peak from 50 ohm a side, so it stays. The datasheet's LO drive curve shows what 2 dB less gives: 0.66 dB more IIP3 at slow for 0.08 dB less gain at tt.
 
+## Sweeps on the re-centred injectors
+
+Every sweep below ran on this circuit with every leaf extracted, through `signoff sim` as the section Datasheet sweeps describes, with SWEEP_DIR=build/sweeps and other runs beside it. Its CSV in doc/sweeps names its commands.
+
+| Target | Result | Wall time |
+| --- | --- | --- |
+| `make sweep-temperature` | gain 4.52, 4.26, 4.03 dB at tt, 4.90, 4.59, 4.31 dB at slow, 3.73, 3.51, 3.32 dB at fast (-40, 27, 85 C); IIP3 +5.09 to +6.69 dBm, least +4.66 dBm at slow and -40 C; saturation margin over a beat at least 40.1 mV (slow, 85 C) | 8058 s |
+| `make sweep-lo` | section Why the IIP3 is lowest at the nominal LO drive | 5776 s |
+| `make degeneration-resistance` | with 2.8 ohm more in each degeneration path, gain at fast 3.19 against 3.32 dB and IIP3 at slow +4.75 against +4.66 dBm | 4230 s |
+| `make sweep-power` | gain 4.27, 4.26, 4.22, 4.12 dB and IIP3 +6.15, +5.92, +5.89, +5.85 dBm at -30, -25, -20 and -15 dBm a tone, tt | 1796 s |
+| `make if-response` | 1 dB IF bandwidth 212 MHz at tt and 239 MHz at fast (model); transistors 4.78, 4.48, 2.22 dB at 20, 100 and 300 MHz at tt against the model's 4.93, 4.65, 2.48 dB | 1863 s |
+| `make twotone-tolerance` | IM3 moves 0.32 dB with reltol and the maximum step halved, IIP3 +5.77 against +5.92 dBm | 2747 s |
+| `make coil-capacitance` | with 0, 100 and 200 fF more at each coil terminal: gain 4.90, 3.94, 2.70 dB at slow and 3.32, 2.42, 1.24 dB at fast; IIP3 +4.66, +5.70, +6.97 dBm at slow | 1480 s |
+| `make iip2-check` | section The quad's IM2 against the 2 mV step | 1439 s |
+| `make iip2-spread` | sections The systematic IM2 after the checkerboard and The samples | 2105 s |
+
+No point of any sweep failed. With 100 fF more at each coil terminal the gain at fast falls to 2.42 dB, over the 2 dB row, and with 200 fF to 1.24 dB, under it. The IM3 move of the tolerance run stays under its 0.5 dB limit, so read every transistor IIP3 as carrying about 0.3 dB of integration error, against 1.66 dB of margin at slow. The sweep-lo, sweep-temperature and degeneration-resistance runs were made before the model's new terms, on the same circuit and netlists, and their testbenches have changed since only by the solver option, which keeps their printed figures (section CPU time).
+
 ## Design failures
 
 | Failure | Cause | Fix |
