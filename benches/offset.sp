@@ -15,6 +15,11 @@ vdd vdd 0 {vdd}
 * section CPU time); it breaks .noise, so it stays out of the noise decks
 .options klu
 
+* maximum time step, which a tolerance run can move from the command line; 40 ps gives each sample's
+* offset of 20 ps within 0.03 mV at tt and slow (design notes, section CPU time)
+.param tran_step=40p
+.csparam step_run={tran_step}
+
 .control
 set num_threads=1
 
@@ -22,7 +27,7 @@ set num_threads=1
 save v(ifp) v(ifn)
 
 * average the differential IF over 36 LO periods after settling
-tran 20p 40n 20n 20p
+tran $&step_run 40n 20n $&step_run
 let vdiff = v(ifp) - v(ifn)
 meas tran offset_v avg vdiff from=20n to=40n
 let offset_mv = offset_v * 1e3

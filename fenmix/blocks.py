@@ -49,13 +49,12 @@ FLOOR_MARGIN_DB = 10.0
 # The load's test tones are the quad's IF current at the model's own two-tone level
 PIN_DBM = -25.0
 
-# The drain current's IM3 lies only about 12 dB above the record's floor at -25 dBm, so the
-# cubic terms are also fitted to a second two-tone with both source EMFs doubled (6 dB).
-HIGH_SCALE = 2.0
-
-# The layout's systematic IM2 is read by difference at -15 dBm a tone, as make iip2-spread reads the
-# whole mixer's, because at -25 dBm the balanced cm block leaves it within 10 dB of the difference's floor.
-SYSTEMATIC_DB = 10.0
+# The drain current's IM3 lies only about 12 dB above the record's floor at -25 dBm, so the cubic
+# terms are also fitted to a second two-tone 10 dB higher, -15 dBm a tone, where the whole mixer's IIP3
+# reads 0.07 dB under its -25 dBm figure. The same level serves the layout's systematic IM2, read by
+# difference there as make iip2-spread reads the whole mixer's, because at -25 dBm the balanced cm
+# block leaves it within 10 dB of the difference's floor.
+HIGH_DB = 10.0
 
 # Offset steps, AC test currents and points
 STEP_MV = 2.0
@@ -462,8 +461,7 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
     """Write the core block's run. parameters are .param lines that follow model/core.sp, so that they win."""
     defaults = deck_parameters(MODEL / "core.sp")
     try:
-        higher = {name: HIGH_SCALE * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
-        stronger = {name: 10 ** (SYSTEMATIC_DB / 20) * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
+        higher = {name: 10 ** (HIGH_DB / 20) * spice_number(defaults[name]) for name in ("a_rf1", "a_rf2")}
     except KeyError as missing:
         raise SpiceError(f"model/core.sp has no .param {missing.args[0]}") from None
     run = transient(STEP_S, SETTLE_S, RECORD_S)
@@ -506,14 +504,10 @@ alter @ioffset[dc] = {OFFSET_A:g}
 {record('offset')}
 alter @ioffset[dc] = 0
 
-* both tones {20 * math.log10(HIGH_SCALE):.0f} dB higher, for the cubic terms
+* both tones {HIGH_DB:g} dB higher, for the cubic terms and the layout's IM2, with the couplings and then
+* without the {len(devices)} RF-to-LO coupling capacitors of the wiring
 {retone(higher)}
 {record('high')}
-
-* both tones {SYSTEMATIC_DB:g} dB over the two-tone, the level of the difference runs of make iip2-spread,
-* with the couplings and then without the {len(devices)} RF-to-LO coupling capacitors of the wiring
-{retone(stronger)}
-{record('strong')}
 {uncouple}
 {record('uncoupled')}
 {couple}
@@ -1069,11 +1063,11 @@ def progress(text):
 
 def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
     """Simulate the core deck and return its windows by run and its AC points."""
-    progress(f"core deck, two-tone, switch step, output offset, higher two-tone, strong two-tone with and without "
+    progress(f"core deck, two-tone, switch step, output offset, higher two-tone with and without "
              f"{len(devices)} RF-to-LO couplings, and AC")
     spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
     records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
-               for name in ("base", "high", "step", "offset", "strong", "uncoupled")}
+               for name in ("base", "high", "step", "offset", "uncoupled")}
     ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
     return records, ac
 
@@ -1144,7 +1138,7 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     transconductor, figures = fit_transconductor(runs, ac)
     quad, quad_figures = fit_quad(runs, step)
     figures.update(quad_figures)
-    systematic, systematic_figures = fit_systematic(records["strong"], records["uncoupled"])
+    systematic, systematic_figures = fit_systematic(records["high"], records["uncoupled"])
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
     operating = {

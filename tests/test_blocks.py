@@ -226,7 +226,7 @@ def test_leaf_view_refuses_a_net_that_the_schematic_lacks(tmp_path):
 COUPLINGS = [("c.xcm.cw51", 2.33032e-15), ("c.xwiring.cw25", 1.166e-16)]
 
 
-def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
+def test_core_deck_steps_switch_m1_and_raises_the_tones_10_db(tmp_path):
     text = blocks.core_deck(tmp_path, "header.spice", "cells.spice", "wiring.spice", COUPLINGS).read_text()
     lines = text.splitlines()
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
@@ -235,11 +235,9 @@ def test_core_deck_steps_switch_m1_and_doubles_the_tones(tmp_path):
     assert "let stepped0 = nominal0 + 0.002" in lines
     assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&stepped0" in lines
     assert "alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0" in lines
-    assert "alterparam a_rf1=0.0255" in lines
-    assert "alterparam a_rf2=0.0255" in lines
     assert "alterparam a_rf1=0.040319" in lines
     assert "alterparam a_rf2=0.040319" in lines
-    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 6
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 5
     assert "ac lin 3 1.7e+09 1.9e+09" in lines
 
 
@@ -248,16 +246,15 @@ def test_core_deck_runs_once_without_the_couplings_and_puts_them_back(tmp_path):
     removed = [lines.index("alter c.xcm.cw51 = 0"), lines.index("alter c.xwiring.cw25 = 0")]
     record = lines.index(f"wrdata core_uncoupled.dat {' '.join(blocks.CORE_COLUMNS)}")
     restored = [lines.index("alter c.xcm.cw51 = 2.330320e-15"), lines.index("alter c.xwiring.cw25 = 1.166000e-16")]
-    higher = lines.index("alterparam a_rf1=0.0255")
-    stronger = lines.index("alterparam a_rf1=0.040319")
-    strong = lines.index(f"wrdata core_strong.dat {' '.join(blocks.CORE_COLUMNS)}")
-    print(f"higher tones at {higher}, strong at {stronger}, its record at {strong}, removed at {removed}, "
-          f"record at {record}, restored at {restored}")
+    higher = lines.index("alterparam a_rf1=0.040319")
+    high = lines.index(f"wrdata core_high.dat {' '.join(blocks.CORE_COLUMNS)}")
+    print(f"higher tones at {higher}, their record at {high}, removed at {removed}, record at {record}, "
+          f"restored at {restored}")
 
-    # the strong pair runs last of the transients, both at the strong level, the couplings removed between them
-    assert lines.index(f"wrdata core_high.dat {' '.join(blocks.CORE_COLUMNS)}") < stronger < strong < min(removed)
+    # the higher pair runs last of the transients, both 10 dB up, the couplings removed between them
+    assert higher < high < min(removed)
     assert max(removed) < lines.index("tran 2e-12 1.4e-07 4e-08 2e-12", max(removed)) < record < min(restored)
-    assert "reset" not in lines[strong:record]
+    assert "reset" not in lines[high:record]
     assert max(restored) < lines.index("ac lin 3 1.7e+09 1.9e+09")
 
     # the output offset's own run, its test current back at zero before the higher tones

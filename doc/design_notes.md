@@ -410,7 +410,7 @@ The model predicts the drawn mixer from its schematic leaves (the architecture, 
 | model/mismatch_*.sp | 60 separate instances of fenmix_gm, fenmix_quad (two a unit, 120 switch pairs), fenmix_load and fenmix_buffer, mismatch on with seed 11 in a copy of the header | the sigmas of the pair current and y2 imbalance, each switch pair's offset, the load and injector ratios, the follower offset |
 | model/noise_*.sp | model/core.sp with the LO frozen at the crossover, model/load.sp, source resistors at 290 K | drain current noise at 1.900 and 1.700 GHz, the quad's noise at the crossover, the load, injector and buffer noise at the IF output |
 
-The extracted wiring of fenmix_core comes into model/core.sp and model/load.sp as 75 lumped capacitors, generated from $SIGNOFF_NETLIST into wiring.spice in the run folder. The 19 capacitors with an end on the load's inner link nets are left out. DP and DN capacitance sits on the quad's side of the drain probes, and a coupling from DP or DN to a net of the transconductor (the pair sources and RF gates) on the pair's side, so that the probed current is what reaches the quad. OUTP and OUTN capacitance sits on the load's side of the quad's output probes, so that z_diff holds it and c1 does not. SP and SN lie inside fenmix_gm, so the deck uses a copy of the fenmix_gm cards of $SIGNOFF_NETLIST with SP and SN brought out as ports, which a change of the schematic still reaches. The drain IM3 lies only 12.5 to 13.5 dB above the numerical floor at -25 dBm, so y3 and c3 are fitted from the -25 dBm run and a run with both source EMFs doubled, each weighted by its floor-limited uncertainty.
+The extracted wiring of fenmix_core comes into model/core.sp and model/load.sp as 75 lumped capacitors, generated from $SIGNOFF_NETLIST into wiring.spice in the run folder. The 19 capacitors with an end on the load's inner link nets are left out. DP and DN capacitance sits on the quad's side of the drain probes, and a coupling from DP or DN to a net of the transconductor (the pair sources and RF gates) on the pair's side, so that the probed current is what reaches the quad. OUTP and OUTN capacitance sits on the load's side of the quad's output probes, so that z_diff holds it and c1 does not. SP and SN lie inside fenmix_gm, so the deck uses a copy of the fenmix_gm cards of $SIGNOFF_NETLIST with SP and SN brought out as ports, which a change of the schematic still reaches. The drain IM3 lies only 12.5 to 13.5 dB above the numerical floor at -25 dBm, so y3 and c3 are fitted from the -25 dBm run and a run 10 dB higher (-15 dBm a tone, both source EMFs doubled on the first drawn core), each weighted by its floor-limited uncertainty.
 
 ### Parameters
 
@@ -796,23 +796,23 @@ From `signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3 --out bui
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| Model IIP3 (dBm) | +6.15 | +5.02 | +6.72 |
+| Model IIP3 (dBm) | +6.13 | +5.08 | +6.66 |
 | iip3 row, extracted (dBm) | +5.92 | +4.66 | +6.69 |
-| Model less row (dB), aim within 0.5 dB | +0.23 | +0.36 | +0.03 |
+| Model less row (dB), aim within 0.5 dB | +0.21 | +0.43 | -0.04 |
 | Model IIP3 with the linear load, before (dBm) | +6.55 | +5.27 | +7.59 |
 | Core deck's own IIP3 at the IF, transistors at -25 dBm (dBm) | +6.11 | +4.97 | +6.70 |
 | Load z3 (mV/mA^3, phase) | 11.5, -15.1 deg | 9.3, -5.9 deg | 15.9, -14.5 deg |
-| IM3 at 80 MHz by block alone, transconductor / quad / load / buffer (dBc) | -73.9 / -65.1 / -80.2 / -80.8 | -73.5 / -62.6 / -82.8 / -76.6 | -73.6 / -67.3 / -76.2 / -83.7 |
-| gain_error_db, the model_gain row (dB, at most 0.5) | 0.165 | 0.255 | 0.087 |
+| IM3 at 80 MHz by block alone, transconductor / quad / load / buffer (dBc) | -73.4 / -65.2 / -80.2 / -80.8 | -73.0 / -63.1 / -82.8 / -76.5 | -73.1 / -67.3 / -76.2 / -83.7 |
+| gain_error_db, the model_gain row (dB, at most 0.5) | 0.166 | 0.255 | 0.087 |
 | Noise figure estimate (dB) | 13.17 | 11.87 | 14.28 |
 | Systematic IIP2 of the core deck's difference (dBm), its floor margin | +88.26, 14.1 dB | +87.46, 9.9 dB (a bound) | +90.74, 16.6 dB |
 | IIP2 with 2 mV on switch M1 alone (dBm), and the quad's current alone | +90.06, +70.56 | +87.82, +67.92 | +76.78, +72.37 |
 | IIP2 at 10% / 50% of the 1000 draws (dBm) | +65.2 / +72.4 | +63.4 / +70.8 | +62.9 / +70.2 |
 | iip2_yield_pct (%) | 100 | 100 | 100 |
 | IF offset, \|mean\| + 3 sigma (mV) | 6.74 | 7.26 | 5.99 |
-| ngspice CPU time of the testbench (s) | 428 | 451 | 423 |
+| ngspice CPU time of the testbench (s) | 381 | 374 | 374 |
 
-The model's IIP3 now lies within 0.36 dB of the iip3 row at every corner, against 0.61 to 0.90 dB with the linear load, so that aim is met. The load's own IM3 is 15 to 20 dB under the quad's, and the load cubic moved the model's IIP3 by 0.25 to 0.87 dB through its phase against the quad's term. The quad's cubic c3 is fitted from the drain current to the quad's output current with the load in place, so it holds the injector's IM3 that needs the commutated current (section The injectors re-centred for IIP3). Of the testbench's CPU time, the comparison run takes about 170 s at the gain testbench's 4 ps step with KLU (section CPU time, The model testbench's own runs) and the core deck about 230 s, of which the added -15 dBm pair is about 75 s.
+The model's IIP3 now lies within 0.43 dB of the iip3 row at every corner, against 0.61 to 0.90 dB with the linear load, so that aim is met. The load's own IM3 is 9 to 20 dB under the quad's, and the load cubic moved the model's IIP3 by 0.2 to 0.9 dB through its phase against the quad's term. The cubic terms are fitted from the -25 dBm run and the -15 dBm run that also serves the layout's IM2, where the whole mixer's IIP3 reads 0.07 dB under its -25 dBm figure (`make sweep-power`). A first cut fitted them from a run at -19 dBm instead, one more transient, and read +6.15, +5.02 and +6.72 dBm. The quad's cubic c3 is fitted from the drain current to the quad's output current with the load in place, so it holds the injector's IM3 that needs the commutated current (section The injectors re-centred for IIP3). Of the testbench's CPU time, the comparison run takes about 170 s at the gain testbench's 4 ps step with KLU (section CPU time, The model testbench's own runs) and the core deck's five transients about 190 s.
 
 ### The systematic IM2 against the whole mixer
 
@@ -845,7 +845,7 @@ The 8 mismatch samples of seed 12 (same run, every leaf extracted, -15 dBm a ton
 
 ### Why the IIP3 is lowest at the nominal LO drive
 
-`make sweep-lo` on this circuit (doc/sweeps/lo_drive.csv, extracted) reads +6.00, +5.32, +4.66, +5.13 and +5.28 dBm at slow for -4, -2, 0, +2 and +4 dB of LO source. The model at the same drives (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=0.252383,0.317731,0.50357,0.633957 -j 4`, with the nominal from build/sweeps/model; the first of these runs took the cm block as extracted, which moves no IM3 term) follows it:
+`make sweep-lo` on this circuit (doc/sweeps/lo_drive.csv, extracted) reads +6.00, +5.32, +4.66, +5.13 and +5.28 dBm at slow for -4, -2, 0, +2 and +4 dB of LO source. The model at the same drives (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=0.252383,0.317731,0.50357,0.633957 -j 4` and the nominal run at slow, both with the first cut of the cubic fit from a -19 dBm run and the four off-nominal runs with the cm block as extracted, which moves no IM3 term) follows it. With the present fit the model reads +5.08 dBm at the nominal drive:
 
 | LO source (dB) | -4 | -2 | 0 | +2 | +4 |
 | --- | --- | --- | --- | --- | --- |
@@ -1001,7 +1001,18 @@ The load cubic, the output offset's run and the -15 dBm pair of the core deck (s
 | slow | 5.1716 / 5.1710 | 360 / 205 |
 | fast | 3.4925 / 3.4916 | 367 / 202 |
 
-The gain moves by under 0.001 dB against the row's 0.5 dB. The core deck's six transients take KLU too, in the deck that fenmix/blocks.py writes and not in model/core.sp, which the noise deck also reads. The same testbench at tt, slow and fast with both changes (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3`, the run now in build/sweeps/model) printed every model figure of the run before them to the printed digit, but the transistor gain, which moved by under 0.001 dB, and one floor margin, by 0.001 dB. The testbench then took 428, 451 and 423 s of ngspice CPU time at tt, slow and fast, beside about ten other runs, against 652, 651 and 627 s, so the six runs of one CI come to about 44 core-minutes.
+The gain moves by under 0.001 dB against the row's 0.5 dB. The core deck's six transients take KLU too, in the deck that fenmix/blocks.py writes and not in model/core.sp, which the noise deck also reads. The same testbench at tt, slow and fast with both changes (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3`) printed every model figure of the run before them to the printed digit, but the transistor gain, which moved by under 0.001 dB, and one floor margin, by 0.001 dB. The testbench then took 428, 451 and 423 s of ngspice CPU time at tt, slow and fast, beside about ten other runs, against 652, 651 and 627 s.
+
+The core deck then fitted its cubic terms from a -19 dBm run and read the layout's IM2 from a -15 dBm pair. The -19 dBm run is gone, and the -15 dBm run serves both (section The model's load cubic and the layout's own IM2), which took the testbench to 381, 374 and 374 s (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast -j 3 --out build/sweeps/model`, the run that the model's figures come from). The model's IIP3 moved by -0.02, +0.06 and -0.07 dB and every other model figure by under 0.01 dB.
+
+The offset testbench's 60 runs take its maximum step from 20 to 40 ps. The tolerance run was `signoff sim signoff/fenmix.toml offset --corner tt,slow --samples 8 --seed 7 --at tran_step=2e-11,4e-11 -j 8`, every leaf extracted:
+
+| Corner | \|mean\| + 3 sigma of 8 samples, 20 ps / 40 ps (mV) | Largest change of one sample (mV) | Wall time of one run, 20 ps / 40 ps, 8 runs at once on 8 cores (s) |
+| --- | --- | --- | --- |
+| tt | 8.194 / 8.176 | 0.028 | 32 to 34 / 21 to 30 |
+| slow | 8.509 / 8.493 | 0.027 | 47 to 56 / 24 to 32 |
+
+The figure moves by under 0.02 mV against 6.2 mV of margin to the 15 mV limit, so the testbench now runs at 40 ps.
 
 ### What moves the figure
 
