@@ -251,7 +251,7 @@ The steps that take the linearity back and draw the macro were read once more ag
      - A median of 8 samples within 3 dB of the model's median is a coin toss, because the model's random IM2 is dominated by the quad term, whose 20 log spreads with a sigma of about 9.6 dB, so the 8-sample median spreads with about 3.4 dB.
      - medium
      - The model is judged on its deterministic parts: its systematic IM2 against the whole mixer's difference run within 1 dB, and its quad IM2 coefficient against the 2 mV step of the IIP2 check within 1 dB. The samples' ranks among the draws are printed for information only.
-     - ``make model-iip3`` and the model testbench: the model's IIP3 is +0.23, +0.36 and +0.03 dB from the iip3 row at tt, slow and fast, met; its systematic IIP2 is 4.26 dB under the whole mixer's difference run and its 2 mV step figure 11.7 dB under ``make iip2-check``, both in signoff/pending after three recorded attempts (design notes, section The model's load cubic and the layout's own IM2); the samples' ranks are printed for information only in doc/sweeps/iip2_spread.csv
+     - ``make model-iip3`` and the model testbench: the model's IIP3 is +0.21, +0.43 and -0.04 dB from the iip3 row at tt, slow and fast, met; its systematic IIP2 is 4.26 dB under the whole mixer's difference run and its 2 mV step figure 11.7 dB under ``make iip2-check``, both in signoff/pending after three recorded attempts (design notes, section The model's load cubic and the layout's own IM2); the samples' ranks are printed for information only in doc/sweeps/iip2_spread.csv
    * - R35
      - The macro cannot hold the planned placement in 30,000 um2. The leaves add up to 25,880 um2, the planned arrangement abuts to 267.2 x 149.8 um (40,030 um2), and the tightest placement that keeps the neighbours abuts to 221.6 x 135.5 um (30,030 um2) with no gap, strap or route.
      - medium

@@ -750,7 +750,7 @@ def document(inputs, rows):
         "![IIP2 histogram of the model draws](datasheet_iip2.png)",
         "",
         f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}). The marks on its "
-        f"axis are the whole mixer with every leaf extracted, at tt, one fixed-seed mismatch sample each, two tones "
+        f"axis are the random parts of the whole mixer's fixed-seed mismatch samples, every leaf extracted, at tt, two tones "
         f"of -15 dBm ({spread[1]}).",
         "",
         *spread_lines(spread),

@@ -39,23 +39,31 @@ Gain and IIP3 are referred to the differential RF voltage at the pins, with powe
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.22 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.22 dB | 4.90 dB | 3.23 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +4.76 dBm | +3.84 dBm | +5.33 dBm | met | extracted, signoff run signoff/fenmix.toml |
-| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -9.36 mV | -10.05 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 59.15 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.42 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.263 uA | met | extracted, signoff run signoff/fenmix.toml |
-| IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.15 mV | 0.18 mV | 0.17 mV | met | extracted, signoff run signoff/fenmix.toml |
-| Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 78.5 ns | 102.5 ns | 57.5 ns | met | extracted, signoff run signoff/fenmix.toml |
-| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.17 dB | 0.27 dB | 0.08 dB | met | model, signoff run signoff/fenmix.toml |
-| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 12.87 dB | 11.53 dB | 14.02 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
+| First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.25 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.25 dB | 4.90 dB | 3.32 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +5.92 dBm | +4.66 dBm | +6.69 dBm | met | extracted, signoff run signoff/fenmix.toml |
+| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -8.31 mV | -8.74 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.02 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.43 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.258 uA | met | extracted, signoff run signoff/fenmix.toml |
+| IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met | extracted, signoff run signoff/fenmix.toml |
+| Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met | extracted, signoff run signoff/fenmix.toml |
+| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.17 dB | 0.25 dB | 0.09 dB | met | model, signoff run signoff/fenmix.toml |
+| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.17 dB | 11.87 dB | 14.28 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
 | Share of 1000 model mismatch draws with IIP2 of at least +40 dBm (iip2_yield) | at least 90 % | 100.0 % | 100.0 % | 100.0 % | met (stretch) | model, signoff run signoff/fenmix.toml |
-| Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.552 V | 0.680 V | 0.454 V | met | extracted, signoff run signoff/fenmix.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.40 dB | 6.21 dB | 4.28 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn coupling and common-mode block extracted (fenmix_cm.conversion_gain_extracted) | at least 2 dB | 5.37 dB | 6.22 dB | 4.21 dB | met | extracted, signoff run signoff/fenmix_cm.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn core extracted (fenmix_core.conversion_gain_extracted) | at least 2 dB | 4.23 dB | 4.97 dB | 3.18 dB | met | extracted, signoff run signoff/fenmix_core.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.36 dB | 6.20 dB | 4.21 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.551 V | 0.680 V | 0.453 V | met | extracted, signoff run signoff/fenmix.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.42 dB | 6.18 dB | 4.37 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn coupling and common-mode block extracted (fenmix_cm.conversion_gain_extracted) | at least 2 dB | 5.40 dB | 6.20 dB | 4.31 dB | met | extracted, signoff run signoff/fenmix_cm.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn core extracted (fenmix_core.conversion_gain_extracted) | at least 2 dB | 4.27 dB | 4.97 dB | 3.28 dB | met | extracted, signoff run signoff/fenmix_core.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.39 dB | 6.18 dB | 4.31 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
+
+### LO at the RF pins
+
+The LO reaches the RF pins through the same couplings of the cm block that give the mixer its systematic IM2, and travels from there towards the LNA. The figure is the differential RF-pin voltage at exactly 1.800 GHz in the two-tone testbench's base record, as power across 100 ohm (extracted, signoff run signoff/fenmix.toml).
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| LO at the RF pins, differential | -97.11 dBm | -97.02 dBm | -97.14 dBm |
 
 ## Model
 
@@ -63,19 +71,19 @@ The numpy and scipy model predicts the mixer from block simulations of the schem
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| Conversion gain, model | 4.63 dB | 5.46 dB | 3.50 dB |
-| Conversion gain, extracted, one tone | 4.46 dB | 5.19 dB | 3.42 dB |
-| Model gain against the transistors | 0.17 dB | 0.27 dB | 0.08 dB |
-| IIP3, model | +6.60 dBm | +5.29 dBm | +7.68 dBm |
-| Single-sideband noise figure, estimate from block .noise densities | 12.87 dB | 11.53 dB | 14.02 dB |
+| Conversion gain, model | 4.64 dB | 5.43 dB | 3.58 dB |
+| Conversion gain, extracted, one tone | 4.47 dB | 5.17 dB | 3.49 dB |
+| Model gain against the transistors | 0.17 dB | 0.25 dB | 0.09 dB |
+| IIP3, model | +6.13 dBm | +5.08 dBm | +6.66 dBm |
+| Single-sideband noise figure, estimate from block .noise densities | 13.17 dB | 11.87 dB | 14.28 dB |
 | Draws with IIP2 of at least +40 dBm | 100.0 % | 100.0 % | 100.0 % |
-| IIP2 at 10% of the draws | +61.34 dBm | +58.86 dBm | +63.15 dBm |
-| IIP2 at 50% of the draws | +68.94 dBm | +66.25 dBm | +70.73 dBm |
-| IIP2 with 2 mV on quad switch M1 | +69.95 dBm | +67.51 dBm | +71.46 dBm |
-| IF offset, \|mean\| + 3 sigma of the draws | 6.48 mV | 6.93 mV | 5.77 mV |
-| LO-to-IF feedthrough | 0.40 mV | 0.39 mV | 0.40 mV |
+| IIP2 at 10% of the draws | +65.20 dBm | +63.42 dBm | +62.88 dBm |
+| IIP2 at 50% of the draws | +72.39 dBm | +70.84 dBm | +70.17 dBm |
+| IIP2 with 2 mV on quad switch M1 | +90.05 dBm | +87.82 dBm | +76.78 dBm |
+| IF offset, \|mean\| + 3 sigma of the draws | 6.74 mV | 7.26 mV | 5.99 mV |
+| LO-to-IF feedthrough | 0.41 mV | 0.39 mV | 0.40 mV |
 
-The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +68.42 dBm on the transistors against +69.68 dBm from the model, with every leaf extracted.
+The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +101.80 dBm on the transistors against +90.05 dBm from the model, with every leaf extracted. The step's IM2 at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the step's output offset turns differential in the load, so the model cannot place it closely, and it reads the lower IIP2, the conservative side.
 
 ## Layout
 
@@ -83,18 +91,23 @@ Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit'
 
 | Leaf | Contents | Area (um2) | Wiring capacitance (fF) | Source |
 | --- | --- | --- | --- | --- |
-| fenmix_bias | bias mirror, enable inverter and power-down switches | 2,082 | 314 | extracted, signoff run signoff/fenmix_bias.toml |
-| fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,554 | 937 | extracted, signoff run signoff/fenmix_cm.toml |
-| fenmix_core | transconductor, quad and loads with their injectors | 13,007 | 1082 | extracted, signoff run signoff/fenmix_core.toml |
+| fenmix_bias | bias mirror, enable inverter and power-down switches | 2,082 | 313 | extracted, signoff run signoff/fenmix_bias.toml |
+| fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,554 | 949 | extracted, signoff run signoff/fenmix_cm.toml |
+| fenmix_core | transconductor, quad and loads with their injectors | 12,974 | 1086 | extracted, signoff run signoff/fenmix_core.toml |
 | fenmix_buffer | IF source followers, sinks, headers and pull-downs | 1,239 | 368 | extracted, signoff run signoff/fenmix_buffer.toml |
-| all leaves | | 25,882 | | |
+| all leaves | | 25,849 | | |
 
 ![fenmix_bias layout](fenmix_bias_layout.png)
 ![fenmix_cm layout](fenmix_cm_layout.png)
 ![fenmix_core layout](fenmix_core_layout.png)
 ![fenmix_buffer layout](fenmix_buffer_layout.png)
 
-The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm with contacts, against 40 ohm of Rs) is not in any extracted figure above. `make degeneration-resistance` gives its effect, but it has not been run on this circuit yet, so its last record is not shown here. The wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring beside the MIM device, about 45 fF a unit.
+| Figure | Value | Source |
+| --- | --- | --- |
+| Gain at fast with 2.8 ohm more in each degeneration path | -0.13 dB | extracted, make degeneration-resistance |
+| IIP3 at slow with 2.8 ohm more in each degeneration path | +0.09 dB | extracted, make degeneration-resistance |
+
+The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm with contacts, against 40 ohm of Rs) is not in any extracted figure above. The last two lines give its effect. The wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring beside the MIM device, about 45 fF a unit.
 
 ## Curves
 
@@ -102,13 +115,13 @@ The extraction is capacitance only, so the series resistance of the drawn degene
 
 ![Gain and IIP3 against input power](datasheet_input_power.png)
 
-The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -0.4 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
+The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -1.6 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
 
 ### Output spectrum
 
 ![Two-tone output spectrum](datasheet_spectrum.png)
 
-The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +4.76 dBm). The points are the model's output tones at -25 dBm a tone.
+The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +5.92 dBm). The points are the model's output tones at -25 dBm a tone.
 
 ### IF response
 
@@ -118,18 +131,20 @@ The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the
 
 | Corner | IF (MHz) | Gain, extracted (dB) | Gain, model (dB) |
 | --- | --- | --- | --- |
-| tt | 20 | 4.789 | 4.952 |
-| tt | 100 | 4.459 | 4.633 |
-| tt | 300 | 2.074 | 2.329 |
-| fast | 20 | 3.654 | 3.744 |
-| fast | 100 | 3.418 | 3.502 |
-| fast | 300 | 1.554 | 1.644 |
+| tt | 20 | 4.775 | 4.934 |
+| tt | 100 | 4.475 | 4.645 |
+| tt | 300 | 2.221 | 2.483 |
+| fast | 20 | 3.694 | 3.788 |
+| fast | 100 | 3.491 | 3.583 |
+| fast | 300 | 1.795 | 1.913 |
 
-At tt the model's gain is 1 dB below its 100 MHz value at 205 MHz and 3 dB below at 344 MHz. At fast the model's gain is 1 dB below its 100 MHz value at 227 MHz and 3 dB below at 382 MHz.
+At tt the model's gain is 1 dB below its 100 MHz value at 212 MHz and 3 dB below at 354 MHz. At fast the model's gain is 1 dB below its 100 MHz value at 239 MHz and 3 dB below at 399 MHz.
 
 ### LO drive
 
-`make sweep-lo` has not been run on this circuit yet, so its last record, which belongs to the circuit before the load's injectors were degenerated and the other leaves were drawn, is not shown here.
+![Gain and IIP3 against LO drive](datasheet_lo_drive.png)
+
+The LO source amplitude is stepped from -4 to +4 dB around 0.4 V peak per side (extracted, make sweep-lo). At tt the gain moves by +0.26 dB and the IIP3 by -0.72 dB from -4 to 4 dB of LO drive; at slow the gain moves by +0.05 dB and the IIP3 by -0.72 dB from -4 to 4 dB of LO drive.
 
 ### Temperature
 
@@ -139,55 +154,59 @@ Each process corner keeps its own supply (tt 1.8 V, slow 1.62 V, fast 1.98 V) wh
 
 | Corner | Temperature (C) | Gain (dB) | IIP3 (dBm) | Least Vds - Vdsat (mV) | Tightest device |
 | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 4.513 | 4.171 | 48.82 | xdut.xcore.x86 |
-| tt | 27 | 4.222 | 4.746 | 44.43 | xdut.xcore.x86 |
-| tt | 85 | 3.969 | 5.151 | 40.38 | xdut.xcore.x86 |
-| slow | -40 | 4.901 | 3.831 | 58.97 | xdut.xcore.x86 |
-| slow | 27 | 4.572 | 4.455 | 53.43 | xdut.xcore.x210 |
-| slow | 85 | 4.264 | 4.837 | 40.07 | xdut.xcore.x2 |
-| fast | -40 | 3.69 | 4.343 | 27.82 | xdut.xcore.x86 |
-| fast | 27 | 3.44 | 4.99 | 22.25 | xdut.xcore.x86 |
-| fast | 85 | 3.226 | 5.338 | 16.45 | xdut.xcore.x86 |
+| tt | -40 | 4.516 | 5.091 | 80.19 | xdut.xcore.x211 |
+| tt | 27 | 4.255 | 5.916 | 64.76 | xdut.xcore.x211 |
+| tt | 85 | 4.027 | 6.411 | 50.27 | xdut.xcore.x2 |
+| slow | -40 | 4.896 | 4.656 | 68.02 | xdut.xcore.x211 |
+| slow | 27 | 4.591 | 5.447 | 53.47 | xdut.xcore.x211 |
+| slow | 85 | 4.305 | 5.908 | 40.14 | xdut.xcore.x2 |
+| fast | -40 | 3.727 | 5.424 | 85.81 | xdut.xcore.x211 |
+| fast | 27 | 3.507 | 6.324 | 78.14 | xdut.xcore.x211 |
+| fast | 85 | 3.319 | 6.694 | 65.39 | xdut.xcore.x4 |
 
 ### Coil terminal capacitance
 
 ![Gain against coil terminal capacitance](datasheet_coil_capacitance.png)
 
-The capacitance is added from each of DEGP and DEGN to VSS on top of the route estimates (extracted, make coil-capacitance). It resonates with the coil and raises the degeneration at 1.9 GHz. At slow the gain moves by -2.19 dB and the IIP3 by +2.29 dB from 0 to 200 fF per side; at fast the gain moves by -2.08 dB and the IIP3 by +2.12 dB from 0 to 200 fF per side.
+The capacitance is added from each of DEGP and DEGN to VSS on top of the route estimates (extracted, make coil-capacitance). It resonates with the coil and raises the degeneration at 1.9 GHz. At slow the gain moves by -2.19 dB and the IIP3 by +2.31 dB from 0 to 200 fF per side; at fast the gain moves by -2.08 dB and the IIP3 by +2.08 dB from 0 to 200 fF per side.
 
 | Corner | Added capacitance per side (fF) | Gain (dB) | IIP3 (dBm) |
 | --- | --- | --- | --- |
-| slow | 0 | 4.901 | 3.831 |
-| slow | 100 | 3.95 | 4.866 |
-| slow | 200 | 2.711 | 6.122 |
-| fast | 0 | 3.226 | 5.338 |
-| fast | 100 | 2.324 | 6.303 |
-| fast | 200 | 1.149 | 7.463 |
+| slow | 0 | 4.896 | 4.656 |
+| slow | 100 | 3.943 | 5.703 |
+| slow | 200 | 2.704 | 6.97 |
+| fast | 0 | 3.319 | 6.694 |
+| fast | 100 | 2.416 | 7.66 |
+| fast | 200 | 1.24 | 8.778 |
 
 ### IF common mode
 
 ![IF common mode over the corners](datasheet_if_common_mode.png)
 
-The mean of IFP and IFN while enabled, from the supply testbench (extracted, signoff run signoff/fenmix.toml): 0.626 V at tt, 0.402 V at slow, 0.865 V at fast.
+The mean of IFP and IFN while enabled, from the supply testbench (extracted, signoff run signoff/fenmix.toml): 0.629 V at tt, 0.403 V at slow, 0.869 V at fast.
 
 ### IIP2 over mismatch
 
 ![IIP2 histogram of the model draws](datasheet_iip2.png)
 
-The histogram holds the IIP2 of 1000 mismatch draws of the model at tt (signoff run signoff/fenmix.toml). The marks on its axis are the whole mixer with every leaf extracted, at tt, one fixed-seed mismatch sample each, two tones of -15 dBm (make iip2-spread).
+The histogram holds the IIP2 of 1000 mismatch draws of the model at tt (signoff run signoff/fenmix.toml). The marks on its axis are the random parts of the whole mixer's fixed-seed mismatch samples, every leaf extracted, at tt, two tones of -15 dBm (make iip2-spread).
 
-| Sample | IIP2 (dBm) | Share of model draws below (%) | LO at the IF (mV) | Share of model draws below (%) |
-| --- | --- | --- | --- | --- |
-| tt_a_rf_0.04032_sample_120001 | 42.77 | 0.0 | 0.657 | 72.3 |
-| tt_a_rf_0.04032_sample_120002 | 43.90 | 0.0 | 0.553 | 63.4 |
-| tt_a_rf_0.04032_sample_120003 | 44.67 | 0.0 | 0.612 | 68.8 |
-| tt_a_rf_0.04032_sample_120004 | 42.54 | 0.0 | 0.247 | 33.0 |
-| tt_a_rf_0.04032_sample_120005 | 44.55 | 0.0 | 0.239 | 32.2 |
-| tt_a_rf_0.04032_sample_120006 | 44.12 | 0.0 | 0.137 | 20.0 |
-| tt_a_rf_0.04032_sample_120007 | 43.77 | 0.0 | 0.528 | 60.8 |
-| tt_a_rf_0.04032_sample_120008 | 45.76 | 0.0 | 0.465 | 55.5 |
+The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the mixer as extracted and the same with every RF-to-LO coupling capacitor of fenmix_cm and fenmix_core removed: +92.51 dBm, 18.0 dB above the floor of that difference. The model's core deck reads +88.26 dBm (-4.26 dB, aim of 1 dB missed).
 
-The samples' median IIP2 is 44.01 dBm against 68.94 dBm for the model's draws (-24.93 dB), and their median LO feedthrough is 1.23 times the model's. Against the 3 dB that the medians may differ by, this is missed: the medians differ by -24.93 dB.
+Each sample's random part is the sample less the run without mismatch, because each record alone lies near its own floor.
+
+| Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) | LO at the IF (mV) | Share of model draws below (%) |
+| --- | --- | --- | --- | --- | --- |
+| tt_a_rf_0.04032_sample_120001 | 65.75 | 39.0 | 12.2 | 0.1175 | 16.7 |
+| tt_a_rf_0.04032_sample_120002 | 72.25 | 14.5 | 47.7 | 0.8435 | 83.5 |
+| tt_a_rf_0.04032_sample_120003 | 59.43 | 32.7 | 0.2 | 0.1449 | 21.0 |
+| tt_a_rf_0.04032_sample_120004 | 88.36 | 15.5 | 91.0 | 0.8229 | 82.4 |
+| tt_a_rf_0.04032_sample_120005 | 78.19 | 11.6 | 71.8 | 1.713 | 99.9 |
+| tt_a_rf_0.04032_sample_120006 | 74.17 | 22.2 | 58.5 | 0.414 | 50.7 |
+| tt_a_rf_0.04032_sample_120007 | 84.37 | 12.1 | 86.3 | 0.8979 | 86.4 |
+| tt_a_rf_0.04032_sample_120008 | 63.63 | 29.9 | 4.9 | 0.5343 | 61.2 |
+
+The samples' median random IIP2 is 73.21 dBm against 72.61 dBm for the model's random draws, and their median LO feedthrough is 1.67 times the model's. A median of 8 samples spreads too widely to judge the model, so these figures are for information only.
 
 ### Noise contributions
 
@@ -197,4 +216,4 @@ The shares are those of the model's noise figure estimate from block .noise dens
 
 ## Accuracy
 
-With reltol and the maximum step of the two-tone testbench halved, the IM3 at tt moves by 0.40 dB and the IIP3 by -0.16 dB (extracted, make twotone-tolerance). Read every transistor IIP3 in this datasheet as carrying about that much integration error.
+With reltol and the maximum step of the two-tone testbench halved, the IM3 at tt moves by 0.32 dB and the IIP3 by -0.15 dB (extracted, make twotone-tolerance). Read every transistor IIP3 in this datasheet as carrying about that much integration error.

@@ -1033,3 +1033,14 @@ The signoff/fenmix.toml configuration holds nearly all of the CPU time. Counting
 These sums are higher than any CI figure, because every run here had four to eight other ngspice runs beside it, but their ratio holds: the changes take about a fifth off, which would bring the 184 core-minutes of the twelve-at-once run to about 148 and the 104 of the quietest run to about 84. The leaves' configurations hold only about 7% of it now, and the fenmix_core configuration, whose gain runs simulate the whole extracted core, is the longest leaf.
 
 The rest of the spread between runs of one tree comes from what shares the machine. `times` counts only the CI shell's own descendants, so a sweep started beside CI (`make iip2-spread` beside the 144 core-minute run) adds none of its own time, but it slows every CI simulation, and the clean runs alone on the machine printed 122 and 104. The same held in these runs: the two-tone testbench at tt took 1,500 s of CPU time with about five ngspice runs on the 8 cores, against about 1,200 s recorded on a quieter machine. Simulations at once on the shared cache and memory raise each other's CPU time even when none waits for a core, which is why the same tree took 184 core-minutes with twelve at once and 161 with two. The model testbench's two ngspice runs, the comparison and the block decks, both count in `times`, because they are children of its command, and its comparison adds one simulation beyond the configuration's -j for part of each of its six runs, which the kept core now absorbs on 4 or more cores (on 2 cores it still shares them). The machine is a KVM guest, and its steal time stayed under 1% of the CPU time during these runs, so it does not explain the spread here.
+
+### Clean-clone runs of this tree
+
+Two `.ci/run` on clean clones with an empty HOME and CI=true, each alone on the 8 cores, gave SIGNOFF PASS on all five configurations and passed 365 tests:
+
+| Tree | Wall time in all (s) | Sign-off wall time (s) | Sign-off CPU time (s) | Core-minutes |
+| --- | --- | --- | --- | --- |
+| the model's comparison at 4 ps with KLU, the core deck with KLU, the cubic fit from a -19 dBm run, the offset testbench at 20 ps | 1896 | 1772 | 10,924 | 182 |
+| the cubic fit from the -15 dBm run, the offset testbench at 40 ps (this tree) | 1865 | 1752 | 10,447 | 174 |
+
+Both miss the 150 core-minutes that CI budgets for a 2-core machine. Read from the run folders of the first (wall times of runs that shared the cores with seven others), the two-tone testbench's three runs took about 4,100 s, the model testbench's six runs (three for the degeneration fault) about 2,800 s, the offset testbench's 60 runs about 1,560 s, the wake-up testbench's three about 850 s, the headroom run 636 s, and the leaves' twelve gain runs and the supply runs the rest. The model testbench took 423 to 499 s a run in CI against 374 to 381 s alone with five other runs, and the two-tone run about 1,350 s against about 1,200 s on a quieter machine, so about a tenth of the figure is the eight simulations at once on one machine. The two-tone testbench keeps its step and records, and the rest that is left is the headroom run's 2 ps step, which no tolerance run has tried yet. The row ci_cpu_time_aim of signoff/pending holds the figure.
