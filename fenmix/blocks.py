@@ -10,7 +10,7 @@ import numpy as np
 from fenmix import headroom, spice
 from fenmix.spice import SpiceError
 from fenmix.model import IF_RESPONSE, SOURCE_OHMS, tone_amplitude
-from fenmix.tones import F1, F2, IF1, IF2, LO, PERIOD
+from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, LO, PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -44,7 +44,6 @@ STEP_S = 2e-12
 BUFFER_SETTLE_S = 20e-9
 LOAD_SETTLE_S = 20e-9
 LOAD_STEP_S = 5e-12
-FLOOR_MARGIN_DB = 10.0
 
 # The load's test tones are the quad's IF current at the model's own two-tone level
 PIN_DBM = -25.0

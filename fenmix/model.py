@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from fenmix.tones import F1, F2, IF1, IF2, IM3_HIGH, IM3_LOW, LO, PERIOD
+from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM3_HIGH, IM3_LOW, LO, PERIOD
 
 # Tone plan, as the two-tone testbench has it
 IM2 = F2 - F1
@@ -17,7 +17,6 @@ IM2 = F2 - F1
 SAMPLES = 128
 
 SOURCE_OHMS = 100.0
-RESOLVED_MARGIN_DB = 10.0
 IIP2_GOAL_DBM = 40.0
 LOAD_POINTS = (20e6, 100e6, 1.8e9)
 LOAD_KEYS = ("20e6", "100e6", "1.8e9")
@@ -343,10 +342,10 @@ class Mixer:
         self.im2_systematic = complex_of("systematic", "im2_if")
         self.offset_systematic = record["systematic"]["offset_v"]
 
-        # Within RESOLVED_MARGIN_DB of the floor of its difference the layout's IM2 is a bound: its reading is
+        # Within FLOOR_MARGIN_DB of the floor of its difference the layout's IM2 is a bound: its reading is
         # carried as it is, and the figures say that it is not measured
         self.systematic_margin_db = record["systematic"]["floor_margin_db"]
-        self.systematic_resolved = self.systematic_margin_db >= RESOLVED_MARGIN_DB
+        self.systematic_resolved = self.systematic_margin_db >= FLOOR_MARGIN_DB
 
         self.mismatch = record["mismatch"]
         self.noise = record["noise"]

@@ -136,7 +136,7 @@ def main():
                for block, value in mixer.im3_by_block(-25.0).items()}
         if not mixer.systematic_resolved:
             progress(f"note: the layout's systematic IM2 lies {mixer.systematic_margin_db:.1f} dB above the floor of "
-                     f"its difference, under the {model.RESOLVED_MARGIN_DB:g} dB of a measured term, so "
+                     f"its difference, under the {model.FLOOR_MARGIN_DB:g} dB of a measured term, so "
                      "iip2_systematic_dbm is its reading within the floor and the draws carry that reading")
         for block, value in im3.items():
             progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")

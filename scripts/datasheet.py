@@ -750,8 +750,8 @@ def document(inputs, rows):
         "![IIP2 histogram of the model draws](datasheet_iip2.png)",
         "",
         f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}). The marks on its "
-        f"axis are the random parts of the whole mixer's fixed-seed mismatch samples, every leaf extracted, at tt, two tones "
-        f"of -15 dBm ({spread[1]}).",
+        f"axis are the random parts of the whole mixer's fixed-seed mismatch samples, every leaf extracted, at tt, "
+        f"two tones of -15 dBm ({spread[1]}).",
         "",
         *spread_lines(spread),
         "",
@@ -832,16 +832,17 @@ def spread_lines(spread):
              "| Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) "
              "| LO at the IF (mV) | Share of model draws below (%) |",
              "| --- | --- | --- | --- | --- | --- |"]
+    samples = sample_rows(spread)
     lines += [f"| {row['sample']} | {row['random_iip2_dbm']} | {row['random_floor_margin_db']} | "
               f"{row['random_rank_pct']} | {row['lo_feedthrough_mv']} | {row['feedthrough_rank_pct']} |"
-              for row in sample_rows(spread)]
+              for row in samples]
     gap = summary["samples less model"]
     samples_median = summary["median of the samples"]
     model_median = summary["median of the model's draws"]
     ratio = gap["lo_feedthrough_mv"].removeprefix("x ")
     lines += ["", f"The samples' median random IIP2 is {samples_median['random_iip2_dbm']} dBm against "
               f"{model_median['random_iip2_dbm']} dBm for the model's random draws, and their median LO feedthrough "
-              f"is {ratio} times the model's. A median of {len(sample_rows(spread))} samples spreads too widely to "
+              f"is {ratio} times the model's. A median of {len(samples)} samples spreads too widely to "
               f"judge the model, so these figures are for information only."]
     return lines
 

@@ -28,8 +28,6 @@ RECORD = "twotone_base.dat"
 # 10 dB above the two-tone testbench's -25 dBm a tone, where a sample's IM2 clears the floor
 A_RF_V = 40.32e-3
 SYSTEMATIC_AIM_DB = 1.0
-# the margin over the floor of its own difference under which the model's systematic IM2 is a bound
-MODEL_MARGIN_DB = 10.0
 COUPLED_CELLS = ("fenmix_cm", "fenmix_core")
 EXTRACTED = ROOT / "build" / "extracted"
 SYSTEMATIC_ROW = "systematic, as extracted less without the RF-to-LO couplings"
@@ -127,10 +125,10 @@ def systematic_row(nominal, uncoupled, model):
         return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
     difference = predicted - added.iip2_dbm
     gap = difference
-    aim = "met" if abs(gap) <= SYSTEMATIC_AIM_DB else "missed"
-    if model["systematic_margin_db"] < MODEL_MARGIN_DB:
+    aim = "met" if abs(difference) <= SYSTEMATIC_AIM_DB else "missed"
+    if model["systematic_margin_db"] < tones.FLOOR_MARGIN_DB:
         aim = (f"not judged, the model's difference lies {model['systematic_margin_db']:.1f} dB above its floor, "
-               f"under {MODEL_MARGIN_DB:g} dB")
+               f"under {tones.FLOOR_MARGIN_DB:g} dB")
         gap = None
     return row | {
         "iip2_dbm": f"{added.iip2_dbm:.2f}",
