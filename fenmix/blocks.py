@@ -949,7 +949,7 @@ def fit_systematic(base, uncoupled):
     current = base.tone("iq", IM2) - uncoupled.tone("iq", IM2)
     margin = margin_db(abs(change), off_grid_floor(base.time, difference, *IM2_BAND))
     section = {"im2_if": change / (v2 * v1.conjugate()), "offset_v": float(np.mean(difference)),
-               "floor_margin_db": margin if math.isfinite(margin) else -999.0}
+               "floor_margin_db": min(max(margin, -999.0), 999.0)}
     figures = {
         "im2_systematic_floor_margin_db": margin,
         "im2_systematic_quad_na": 1e9 * abs(current),

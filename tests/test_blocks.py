@@ -747,6 +747,15 @@ def test_systematic_im2_of_a_known_difference(tmp_path):
     blocks.check_margins(figures)
 
 
+def test_systematic_difference_without_a_floor_is_kept_as_resolved(tmp_path):
+    base, uncoupled = systematic_windows(tmp_path)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(blocks, "off_grid_floor", lambda *args: 0.0)
+        section, figures = blocks.fit_systematic(base, uncoupled)
+    assert figures["im2_systematic_floor_margin_db"] == math.inf
+    assert section["floor_margin_db"] == 999.0
+
+
 def test_systematic_im2_under_the_floor_of_the_difference_is_bounded(tmp_path):
     windows = systematic_windows(tmp_path, im2_if=IM2_IF * 1e-3)
     windows[0].columns["vif"] = windows[0].columns["vif"] + 2e-7 * np.cos(2 * np.pi * 50e6 * windows[0].time)
