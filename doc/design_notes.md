@@ -1036,12 +1036,13 @@ The rest of the spread between runs of one tree comes from what shares the machi
 
 ### Clean-clone runs of this tree
 
-Three `.ci/run` on clean clones with an empty HOME and CI=true on the 8 cores gave SIGNOFF PASS on all five configurations and passed 365 tests. The first two ran alone on the machine:
+Four `.ci/run` on clean clones with an empty HOME and CI=true on the 8 cores gave SIGNOFF PASS on all five configurations and passed 365 tests (366 in the last), with equal row figures. All but the third ran alone on the machine:
 
 | Tree | Wall time in all (s) | Sign-off wall time (s) | Sign-off CPU time (s) | Core-minutes |
 | --- | --- | --- | --- | --- |
 | the model's comparison at 4 ps with KLU, the core deck with KLU, the cubic fit from a -19 dBm run, the offset testbench at 20 ps | 1896 | 1772 | 10,924 | 182 |
 | the cubic fit from the -15 dBm run, the offset testbench at 40 ps (this tree) | 1865 | 1752 | 10,447 | 174 |
 | the same, with only documents changed and the 6-minute headroom step run below beside it | 1987 | 1841 | 10,988 | 183 |
+| the same, with one floor constant shared and the datasheet's sample rows read once, alone on the machine | 1786 | 1664 | 9,691 | 161 |
 
-All three miss the 150 core-minutes that CI budgets for a 2-core machine, and the last two show how far one other simulation for a few minutes moves the figure of one tree. Read from the run folders of the first (wall times of runs that shared the cores with seven others), the two-tone testbench's three runs took about 4,100 s, the model testbench's six runs (three for the degeneration fault) about 2,800 s, the offset testbench's 60 runs about 1,560 s, the wake-up testbench's three about 850 s, the headroom run 636 s, and the leaves' twelve gain runs and the supply runs the rest. The model testbench took 423 to 499 s a run in CI against 374 to 381 s alone with five other runs, and the two-tone run about 1,350 s against about 1,200 s on a quieter machine, so about a tenth of the figure is the eight simulations at once on one machine. The two-tone testbench keeps its step and records. A scratch copy of this tree with the headroom testbench at 4 ps (`signoff sim signoff/fenmix.toml headroom --corner slow`, beside a CI run) read 67.88 mV against 68.02 mV at 2 ps in 359 s of CPU time, which would take about 4 core-minutes off. That change is not made on this tree, because no CI run has shown its figure yet, and it would leave the figure near 170. The row ci_cpu_time_aim of signoff/pending holds the figure.
+All four miss the 150 core-minutes that CI budgets for a 2-core machine, and the last three, of one circuit and one set of testbenches, show how far the figure moves with what else the host runs (161 to 183). Read from the run folders of the first (wall times of runs that shared the cores with seven others), the two-tone testbench's three runs took about 4,100 s, the model testbench's six runs (three for the degeneration fault) about 2,800 s, the offset testbench's 60 runs about 1,560 s, the wake-up testbench's three about 850 s, the headroom run 636 s, and the leaves' twelve gain runs and the supply runs the rest. The model testbench took 423 to 499 s a run in CI against 374 to 381 s alone with five other runs, and the two-tone run about 1,350 s against about 1,200 s on a quieter machine, so about a tenth of the figure is the eight simulations at once on one machine. The two-tone testbench keeps its step and records. A scratch copy of this tree with the headroom testbench at 4 ps (`signoff sim signoff/fenmix.toml headroom --corner slow`, beside a CI run) read 67.88 mV against 68.02 mV at 2 ps in 359 s of CPU time, which would take about 4 core-minutes off. That change is not made on this tree, because no CI run has shown its figure yet, and it would leave the figure near 170. The row ci_cpu_time_aim of signoff/pending holds the figure.
