@@ -34,9 +34,10 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then record at the maximum step
-let stop_run = 40e-9 + record_run
-tran $&step_run $&stop_run 40n $&step_run
+* settle 10 ns, then record at the maximum step; records after 10 to 40 ns of settling give the
+* gain within 0.003 dB at every corner (design notes, section CPU time)
+let stop_run = 10e-9 + record_run
+tran $&step_run $&stop_run 10n $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

@@ -26,10 +26,11 @@ set num_threads=1
 * keep only what the figures read, because the extracted core has hundreds of nodes
 save v(ifp) v(ifn)
 
-* average the differential IF over 36 LO periods after settling
-tran $&step_run 40n 20n $&step_run
+* average the differential IF over 18 LO periods after 10 ns of settling, which gives each sample's
+* offset of a 20 ns average after 20 ns within 0.01 mV at tt and slow (design notes, section CPU time)
+tran $&step_run 20n 10n $&step_run
 let vdiff = v(ifp) - v(ifn)
-meas tran offset_v avg vdiff from=20n to=40n
+meas tran offset_v avg vdiff from=10n to=20n
 let offset_mv = offset_v * 1e3
 echo "offset_mv = $&offset_mv"
 .endc

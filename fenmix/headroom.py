@@ -15,9 +15,11 @@ TOP = ROOT / "spice" / "fenmix.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 DUT = "xdut"
 ENABLE_NETS = ("en", "enb")
-SETTLE_S = 40e-9
+# 20 ns of settling and a 4 ps step give the least margin of 40 ns and 2 ps within 0.1 mV at slow
+# (design notes, section CPU time)
+SETTLE_S = 20e-9
 BEAT_S = 50e-9
-STEP_S = 2e-12
+STEP_S = 4e-12
 ON_SHARE = 0.1
 RECORD = "headroom.dat"
 DECK = "headroom.sp"

@@ -19,8 +19,8 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then two 10 ns periods of the 100 MHz IF
-tran 4p 60n 40n 4p
+* settle 10 ns, as the gain testbench does, then two 10 ns periods of the 100 MHz IF
+tran 4p 30n 10n 4p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

@@ -11,7 +11,11 @@ TOP = CASES / "headroom_top.spice"
 LEAVES = CASES / "headroom_leaves.spice"
 CORE = CASES / "headroom_core.spice"
 EXTRACTED = CASES / "headroom_extracted.spice"
-TIME = np.arange(0, 25001) * headroom.STEP_S + headroom.SETTLE_S
+# one whole beat, closing point included, at a 2 ps step: finer than the testbench's, which the reader
+# accepts, so that the swinging device below is sampled within 0.5 mV of its known margin
+RECORD_STEP_S = 2e-12
+POINTS = round(headroom.BEAT_S / RECORD_STEP_S) + 1
+TIME = np.arange(0, POINTS) * RECORD_STEP_S + headroom.SETTLE_S
 
 
 def write_header(tmp_path):
@@ -72,7 +76,7 @@ def test_worst_of_unequal_margins(order):
 @pytest.mark.parametrize("early", [True, False])
 def test_worst_instant_in_either_half(tmp_path, early):
     vds = np.full(TIME.shape, 0.5)
-    dip = slice(1000, 1010) if early else slice(24000, 24010)
+    dip = slice(POINTS // 25, POINTS // 25 + 10) if early else slice(POINTS - POINTS // 25, POINTS - POINTS // 25 + 10)
     vds[dip] = 0.3
     item = device("xdut.xd")
     margins = headroom.measure([item], write_record(tmp_path / "headroom.dat", {item: (vds, 0.2, 1e-3)}))

@@ -116,13 +116,13 @@ The project is judged by the sign-off command `signoff`, which this project need
 | twotone | two tones at -25 dBm, then 3 dB higher, LO on, 100 ns records after 40 ns of settling at a 2 ps step | gain_db, iip3_dbm, pin_dbm, im3_step_db, floor_margin_db |
 | supply | EN high with the LO on, then EN low from the start with the LO still on | idd_on_ma, idd_off_ua, if_off_mv, vox_quad_v, if_cm_v |
 | wakeup | one tone, EN rising with a 1 ns edge at 20 ns, against a run with EN high from the start | wake_ns |
-| offset | LO on, RF sources at zero amplitude, 30 mismatch samples, the IF averaged over 20 ns after 20 ns of settling at a 40 ps step | offset_mv |
-| headroom | the two-tone over one whole 50 ns beat after settling at a 2 ps step, every MOSFET of the simulated netlist | sat_margin_mv |
-| model | block decks of the schematic leaves with the wiring of the drawn ones at the corner (model/), the numpy model, and one run of the whole mixer with every leaf extracted, one tone at -25 dBm, 40 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
+| offset | LO on, RF sources at zero amplitude, 30 mismatch samples, the IF averaged over 10 ns (18 LO periods) after 10 ns of settling at a 40 ps step | offset_mv |
+| headroom | the two-tone over one whole 50 ns beat after 20 ns of settling at a 4 ps step, every MOSFET of the simulated netlist | sat_margin_mv |
+| model | block decks of the schematic leaves with the wiring of the drawn ones at the corner (model/), the numpy model, and one run of the whole mixer with every leaf extracted, one tone at -25 dBm, 10 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
 | twotone_point | one two-tone record at a given source EMF (a_rf), without the 3 dB step check, for the power sweep | gain_db, iip3_dbm, pin_dbm |
 | twotone_iip2 | command bench: the two-tone 10 dB higher, with and without a 2 mV threshold step on every part of quad switch M1 | iip2_dbm |
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
-| gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 40 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
+| gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 10 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error.
 

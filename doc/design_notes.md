@@ -1046,3 +1046,41 @@ Four `.ci/run` on clean clones with an empty HOME and CI=true on the 8 cores gav
 | the same, with one floor constant shared and the datasheet's sample rows read once, alone on the machine | 1786 | 1664 | 9,691 | 161 |
 
 All four miss the 150 core-minutes that CI budgets for a 2-core machine, and the last three, of one circuit and one set of testbenches, show how far the figure moves with what else the host runs (161 to 183). Read from the run folders of the first (wall times of runs that shared the cores with seven others), the two-tone testbench's three runs took about 4,100 s, the model testbench's six runs (three for the degeneration fault) about 2,800 s, the offset testbench's 60 runs about 1,560 s, the wake-up testbench's three about 850 s, the headroom run 636 s, and the leaves' twelve gain runs and the supply runs the rest. The model testbench took 423 to 499 s a run in CI against 374 to 381 s alone with five other runs, and the two-tone run about 1,350 s against about 1,200 s on a quieter machine, so about a tenth of the figure is the eight simulations at once on one machine. The two-tone testbench keeps its step and records. A scratch copy of this tree with the headroom testbench at 4 ps (`signoff sim signoff/fenmix.toml headroom --corner slow`, beside a CI run) read 67.88 mV against 68.02 mV at 2 ps in 359 s of CPU time, which would take about 4 core-minutes off. That change is not made on this tree, because no CI run has shown its figure yet, and it would leave the figure near 170. The row ci_cpu_time_aim of signoff/pending holds the figure.
+
+### Settling before the records
+
+Every transient testbench starts from the DC operating point with the LO and RF sources running from t = 0, and settles before it records. The settling times were read from runs that record from t = 0: a scratch copy of this tree whose gain, two-tone and offset decks started their records at 0 (`signoff sim signoff/fenmix.toml gain --corner tt,slow,fast`, the same for twotone, `signoff sim signoff/fenmix.toml offset --corner tt,slow --samples 8 --seed 7`, and the gain testbench of each leaf's configuration at every corner, every leaf extracted in signoff/fenmix.toml). Each record was cut into windows of the testbench's own length that start 10 to 40 ns in, and each window was read by the testbench's own post script or measure. A window is what a run with that settling time records, because the run is the same up to the window's end; the gain testbench as changed below gave 4.266, 4.909 and 3.330 dB at tt, slow and fast, against 4.2658, 4.9092 and 3.3298 from the windows that start at 10 ns.
+
+| Testbench, figure | Corner | Window from 10 ns | 20 ns | 30 ns | 40 ns |
+| --- | --- | --- | --- | --- | --- |
+| gain, gain_db (dB), signoff/fenmix.toml | tt / slow / fast | 4.2658 / 4.9092 / 3.3298 | 4.2650 / 4.9087 / 3.3287 | 4.2645 / 4.9083 / 3.3281 | 4.2640 / 4.9079 / 3.3276 |
+| gain, signoff/fenmix_core.toml | tt / slow / fast | 4.2710 / 4.9699 / 3.2841 | 4.2701 / 4.9694 / 3.2829 | 4.2695 / 4.9690 / 3.2821 | 4.2690 / 4.9685 / 3.2815 |
+| gain, signoff/fenmix_bias.toml | tt / slow / fast | 5.4223 / 6.1859 / 4.3756 | 5.4217 / 6.1855 / 4.3746 | 5.4212 / 6.1851 / 4.3739 | 5.4208 / 6.1848 / 4.3734 |
+| gain, signoff/fenmix_cm.toml | tt / slow / fast | 5.3976 / 6.2018 / 4.3089 | 5.3970 / 6.2014 / 4.3079 | 5.3966 / 6.2011 / 4.3073 | 5.3962 / 6.2008 / 4.3068 |
+| gain, signoff/fenmix_buffer.toml | tt / slow / fast | 5.3923 / 6.1812 / 4.3165 | 5.3916 / 6.1808 / 4.3155 | 5.3912 / 6.1805 / 4.3148 | 5.3907 / 6.1802 / 4.3143 |
+| twotone, iip3_dbm (dBm) | tt / slow / fast | +5.537 / +4.381 / +6.207 | +5.754 / +4.534 / +6.504 | +5.795 / +4.564 / +6.561 | +5.916 / +4.656 / +6.694 |
+| twotone, gain_db (dB) | tt / slow / fast | 4.2552 / 4.8962 / 3.3195 | 4.2547 / 4.8957 / 3.3190 | 4.2547 / 4.8957 / 3.3189 | 4.2547 / 4.8958 / 3.3189 |
+| twotone, im3_step_db (dB) | tt / slow / fast | 8.68 / 8.77 / 8.50 | 8.90 / 8.91 / 8.80 | 8.94 / 8.94 / 8.84 | 9.07 / 9.03 / 9.03 |
+
+The windows that start at 40 ns give the two-tone figures of the clean-clone run on this circuit to the printed digit (+5.92, +4.66, +6.69 dBm). The one-tone gain moves by at most 0.0026 dB between 10 and 40 ns of settling at any corner of any configuration, against the 0.02 dB that a change of the gain testbench may move it, so the gain testbench now settles 10 ns, and the model testbench's comparison run, which is the same one-tone run at 1.900 GHz, does too. Its transistor gain read 4.4768, 5.1723 and 3.4940 dB at tt, slow and fast (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast`), against 4.4750, 5.1710 and 3.4916 dB with 40 ns, and every model figure stayed to the printed digit. The two-tone testbench keeps its 40 ns: its IIP3 still rises by 0.06 to 0.13 dB over the last 10 ns of settling and by 0.12 to 0.19 dB from 20 to 40 ns, while its gain stays within 0.001 dB, so its IM3 bins still hold some of the start-up transient at 40 ns. The row's reading therefore lies on the low side of the settled IIP3, by an amount that this run does not bound; a longer settling time was not tried.
+
+The offset testbench's windows gave the |mean| + 3 sigma of the 8 samples as below, each window averaged over whole LO periods:
+
+| Corner | 20 to 40 ns (the testbench before, mV) | 10 to 20 ns (mV) | 15 to 25 ns (mV) | Largest change of one sample, 10 to 20 ns (mV) |
+| --- | --- | --- | --- | --- |
+| tt | 8.1759 | 8.1784 | 8.1770 | 0.0078 |
+| slow | 8.4930 | 8.4943 | 8.4934 | 0.0079 |
+
+So the offset testbench now averages over 18 LO periods from 10 to 20 ns, and its run as changed gave 8.1785 and 8.4945 mV at tt and slow for the same samples (`signoff sim signoff/fenmix.toml offset --corner tt,slow --samples 8 --seed 7 --out /tmp/cpu/off10`). Its 40 ps step stays: the same samples at 80 ps (`--at tran_step=8e-11`) read 7.640 and 8.674 mV, 0.54 and 0.18 mV away.
+
+The headroom testbench simulates one whole 50 ns beat of the two tones after settling. Three runs at slow side by side (`signoff sim signoff/fenmix.toml headroom --corner slow`, the second and third from scratch copies with the constants changed):
+
+| Settling, step | sat_margin_mv at slow | CPU time of the ngspice run (s) |
+| --- | --- | --- |
+| 40 ns, 2 ps (the testbench before) | 68.02 | 300 |
+| 40 ns, 4 ps | 67.88 | 192 |
+| 20 ns, 4 ps (the testbench now) | 67.96 | 168 |
+
+The least margin moves by 0.06 mV against its 68 mV, so the headroom testbench now settles 20 ns at a 4 ps step.
+
+On this machine, each pair below ran side by side, as the decks of one run folder with the deck's settling as before and as now (`/usr/bin/time`, the run's own kit start-up file): the gain testbench at tt took 104 s and 58 s, one offset sample 10.0 s and 5.6 s, and the comparison run of the model testbench 15,011 and 7,511 time points (91 s and 47 s). Counted over one CI (the leaves' twelve gain runs, the offset testbench's 60 runs, one headroom run and the model testbench's six comparison runs), these changes take about 1,100 s of CPU time off on this machine, about a fifth of the figure that its per-run times add up to.
