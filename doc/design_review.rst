@@ -210,8 +210,8 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R29
      - With every leaf extracted, each testbench of signoff/fenmix.toml simulates about 1.55 times as many devices, which puts CI past 120 minutes on a 2-core machine.
      - low
-     - The drawn core's row and every leaf's row use the one-tone gain testbench (benches/gain.sp) instead of the two-tone. .ci/run prints the CPU time of its sign-off runs and fails above 180 core-minutes.
-     - the CPU time that .ci/run prints; CI on a clean clone (design notes, section CPU time)
+     - The drawn core's row and every leaf's row use the one-tone gain testbench (benches/gain.sp) instead of the two-tone. .ci/run keeps the simulations at once at or under the cores, prints the CPU time of its sign-off runs against 150 core-minutes, warns past 150 and fails past 220. The gain, wake-up, offset and headroom testbenches take the steps and settling times, and the transient decks the KLU solver, that tolerance runs allowed; the two-tone testbench keeps its step, records and settling.
+     - the CPU time that .ci/run prints: 83 core-minutes in the last clean-clone CI, on a machine about twice as fast as the one of the 161 to 183 before the last cuts (design notes, sections CPU time, Settling before the records and Clean-clone runs of this tree)
    * - R30
      - Moving the buffer-enable patch into the top-level layout makes it a second layout fault, and probes inside the core void the supply testbench under the drawn macro.
      - medium

@@ -43,19 +43,19 @@ Gain and IIP3 are referred to the differential RF voltage at the pins, with powe
 | Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.25 dB | 4.90 dB | 3.32 dB | met | extracted, signoff run signoff/fenmix.toml |
 | Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +5.92 dBm | +4.66 dBm | +6.69 dBm | met | extracted, signoff run signoff/fenmix.toml |
 | Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -8.31 mV | -8.74 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.02 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 67.96 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.43 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.258 uA | met | extracted, signoff run signoff/fenmix.toml |
 | IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met | extracted, signoff run signoff/fenmix.toml |
 | Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met | extracted, signoff run signoff/fenmix.toml |
-| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.17 dB | 0.25 dB | 0.09 dB | met | model, signoff run signoff/fenmix.toml |
+| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.16 dB | 0.25 dB | 0.08 dB | met | model, signoff run signoff/fenmix.toml |
 | Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.17 dB | 11.87 dB | 14.28 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
 | Share of 1000 model mismatch draws with IIP2 of at least +40 dBm (iip2_yield) | at least 90 % | 100.0 % | 100.0 % | 100.0 % | met (stretch) | model, signoff run signoff/fenmix.toml |
 | Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.551 V | 0.680 V | 0.453 V | met | extracted, signoff run signoff/fenmix.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.42 dB | 6.18 dB | 4.37 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.42 dB | 6.19 dB | 4.38 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
 | Voltage conversion gain, differential IF over differential RF at the pins, with the drawn coupling and common-mode block extracted (fenmix_cm.conversion_gain_extracted) | at least 2 dB | 5.40 dB | 6.20 dB | 4.31 dB | met | extracted, signoff run signoff/fenmix_cm.toml |
 | Voltage conversion gain, differential IF over differential RF at the pins, with the drawn core extracted (fenmix_core.conversion_gain_extracted) | at least 2 dB | 4.27 dB | 4.97 dB | 3.28 dB | met | extracted, signoff run signoff/fenmix_core.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.39 dB | 6.18 dB | 4.31 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.39 dB | 6.18 dB | 4.32 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
 
 ### LO at the RF pins
 
@@ -72,8 +72,8 @@ The numpy and scipy model predicts the mixer from block simulations of the schem
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
 | Conversion gain, model | 4.64 dB | 5.43 dB | 3.58 dB |
-| Conversion gain, extracted, one tone | 4.47 dB | 5.17 dB | 3.49 dB |
-| Model gain against the transistors | 0.17 dB | 0.25 dB | 0.09 dB |
+| Conversion gain, extracted, one tone | 4.48 dB | 5.17 dB | 3.49 dB |
+| Model gain against the transistors | 0.16 dB | 0.25 dB | 0.08 dB |
 | IIP3, model | +6.13 dBm | +5.08 dBm | +6.66 dBm |
 | Single-sideband noise figure, estimate from block .noise densities | 13.17 dB | 11.87 dB | 14.28 dB |
 | Draws with IIP2 of at least +40 dBm | 100.0 % | 100.0 % | 100.0 % |
