@@ -154,15 +154,15 @@ Each process corner keeps its own supply (tt 1.8 V, slow 1.62 V, fast 1.98 V) wh
 
 | Corner | Temperature (C) | Gain (dB) | IIP3 (dBm) | Least Vds - Vdsat (mV) | Tightest device |
 | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 4.516 | 5.091 | 80.19 | xdut.xcore.x211 |
-| tt | 27 | 4.255 | 5.916 | 64.76 | xdut.xcore.x211 |
-| tt | 85 | 4.027 | 6.411 | 50.27 | xdut.xcore.x2 |
-| slow | -40 | 4.896 | 4.656 | 68.02 | xdut.xcore.x211 |
-| slow | 27 | 4.591 | 5.447 | 53.47 | xdut.xcore.x211 |
-| slow | 85 | 4.305 | 5.908 | 40.14 | xdut.xcore.x2 |
-| fast | -40 | 3.727 | 5.424 | 85.81 | xdut.xcore.x211 |
-| fast | 27 | 3.507 | 6.324 | 78.14 | xdut.xcore.x211 |
-| fast | 85 | 3.319 | 6.694 | 65.39 | xdut.xcore.x4 |
+| tt | -40 | 4.516 | 5.091 | 80.12 | xdut.xcore.x211 |
+| tt | 27 | 4.255 | 5.916 | 64.65 | xdut.xcore.x211 |
+| tt | 85 | 4.027 | 6.411 | 50.14 | xdut.xcore.x2 |
+| slow | -40 | 4.896 | 4.656 | 67.96 | xdut.xcore.x211 |
+| slow | 27 | 4.591 | 5.447 | 53.39 | xdut.xcore.x211 |
+| slow | 85 | 4.305 | 5.908 | 39.98 | xdut.xcore.x2 |
+| fast | -40 | 3.727 | 5.424 | 85.71 | xdut.xcore.x211 |
+| fast | 27 | 3.507 | 6.324 | 77.61 | xdut.xcore.x4 |
+| fast | 85 | 3.319 | 6.694 | 64.92 | xdut.xcore.x10 |
 
 ### Coil terminal capacitance
 

@@ -866,7 +866,7 @@ Every sweep below ran on this circuit with every leaf extracted, through `signof
 
 | Target | Result | Wall time |
 | --- | --- | --- |
-| `make sweep-temperature` | gain 4.52, 4.26, 4.03 dB at tt, 4.90, 4.59, 4.31 dB at slow, 3.73, 3.51, 3.32 dB at fast (-40, 27, 85 C); IIP3 +5.09 to +6.69 dBm, least +4.66 dBm at slow and -40 C; saturation margin over a beat at least 40.1 mV (slow, 85 C) | 8058 s |
+| `make sweep-temperature` | gain 4.52, 4.26, 4.03 dB at tt, 4.90, 4.59, 4.31 dB at slow, 3.73, 3.51, 3.32 dB at fast (-40, 27, 85 C); IIP3 +5.09 to +6.69 dBm, least +4.66 dBm at slow and -40 C; saturation margin over a beat at least 40.1 mV (slow, 85 C); run again with the headroom testbench at 20 ns of settling and 4 ps (section Settling before the records), alone on the machine of the last clean-clone CI with SWEEP_JOBS=8: every gain and IIP3 equal to the printed digit, the margin at least 39.98 mV (slow, 85 C), each point within 0.53 mV of the run before | 8058 s, and 1287 s for the second run |
 | `make sweep-lo` | section Why the IIP3 is lowest at the nominal LO drive | 5776 s |
 | `make degeneration-resistance` | with 2.8 ohm more in each degeneration path, gain at fast 3.19 against 3.32 dB and IIP3 at slow +4.75 against +4.66 dBm | 4230 s |
 | `make sweep-power` | gain 4.27, 4.26, 4.22, 4.12 dB and IIP3 +6.15, +5.92, +5.89, +5.85 dBm at -30, -25, -20 and -15 dBm a tone, tt | 1796 s |
