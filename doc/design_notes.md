@@ -1063,7 +1063,7 @@ Every transient testbench starts from the DC operating point with the LO and RF 
 | twotone, gain_db (dB) | tt / slow / fast | 4.2552 / 4.8962 / 3.3195 | 4.2547 / 4.8957 / 3.3190 | 4.2547 / 4.8957 / 3.3189 | 4.2547 / 4.8958 / 3.3189 |
 | twotone, im3_step_db (dB) | tt / slow / fast | 8.68 / 8.77 / 8.50 | 8.90 / 8.91 / 8.80 | 8.94 / 8.94 / 8.84 | 9.07 / 9.03 / 9.03 |
 
-The windows that start at 40 ns give the two-tone figures of the clean-clone run on this circuit to the printed digit (+5.92, +4.66, +6.69 dBm). The one-tone gain moves by at most 0.0026 dB between 10 and 40 ns of settling at any corner of any configuration, against the 0.02 dB that a change of the gain testbench may move it, so the gain testbench now settles 10 ns, and the model testbench's comparison run, which is the same one-tone run at 1.900 GHz, does too. Its transistor gain read 4.4768, 5.1723 and 3.4940 dB at tt, slow and fast (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast`), against 4.4750, 5.1710 and 3.4916 dB with 40 ns, and every model figure stayed to the printed digit. The two-tone testbench keeps its 40 ns: its IIP3 still rises by 0.06 to 0.13 dB over the last 10 ns of settling and by 0.12 to 0.19 dB from 20 to 40 ns, while its gain stays within 0.001 dB, so its IM3 bins still hold some of the start-up transient at 40 ns. The row's reading therefore lies on the low side of the settled IIP3, by an amount that this run does not bound; a longer settling time was not tried.
+The windows that start at 40 ns give the two-tone figures of the clean-clone run on this circuit to the printed digit (+5.92, +4.66, +6.69 dBm). The one-tone gain moves by at most 0.0026 dB between 10 and 40 ns of settling at any corner of any configuration, against the 0.02 dB that a change of the gain testbench may move it, so the gain testbench now settles 10 ns, and the model testbench's comparison run, which is the same one-tone run at 1.900 GHz, does too. Its transistor gain read 4.4768, 5.1723 and 3.4940 dB at tt, slow and fast (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast`), against 4.4750, 5.1710 and 3.4916 dB with 40 ns, and every model figure stayed to the printed digit. The IF-response sweep (`make if-response`, doc/sweeps) ran the gain testbench with its 40 ns of settling before this change and was not run again; at the 120 MHz IF of these windows the change moves the gain by at most 0.003 dB. The two-tone testbench keeps its 40 ns: its IIP3 still rises by 0.06 to 0.13 dB over the last 10 ns of settling and by 0.12 to 0.19 dB from 20 to 40 ns, while its gain stays within 0.001 dB, so its IM3 bins still hold some of the start-up transient at 40 ns. The row's reading therefore lies on the low side of the settled IIP3, by an amount that this run does not bound; a longer settling time was not tried.
 
 The offset testbench's windows gave the |mean| + 3 sigma of the 8 samples as below, each window averaged over whole LO periods:
 
