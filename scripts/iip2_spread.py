@@ -124,12 +124,12 @@ def systematic_row(nominal, uncoupled, model):
     except tones.TwoToneError as error:
         return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
     difference = predicted - added.iip2_dbm
-    gap = difference
-    aim = "met" if abs(difference) <= SYSTEMATIC_AIM_DB else "missed"
-    if model["systematic_margin_db"] < tones.FLOOR_MARGIN_DB:
+    judged = model["systematic_margin_db"] >= tones.FLOOR_MARGIN_DB
+    if judged:
+        aim = f"aim of {SYSTEMATIC_AIM_DB:g} dB {'met' if abs(difference) <= SYSTEMATIC_AIM_DB else 'missed'}"
+    else:
         aim = (f"not judged, the model's difference lies {model['systematic_margin_db']:.1f} dB above its floor, "
                f"under {tones.FLOOR_MARGIN_DB:g} dB")
-        gap = None
     return row | {
         "iip2_dbm": f"{added.iip2_dbm:.2f}",
         "im2_uv": f"{added.im2 * 1e6:.4g}",
@@ -138,8 +138,8 @@ def systematic_row(nominal, uncoupled, model):
         "model_minus_transistors_db": f"{difference:+.2f}",
         "status": "ok",
         "model_floor_margin_db": f"{model['systematic_margin_db']:.1f}",
-        "medians": aim if gap is None else f"aim of {SYSTEMATIC_AIM_DB:g} dB {aim}",
-    }, gap
+        "medians": aim,
+    }, difference if judged else None
 
 
 def lo_at_rf_dbm(record):

@@ -76,7 +76,8 @@ def test_worst_of_unequal_margins(order):
 @pytest.mark.parametrize("early", [True, False])
 def test_worst_instant_in_either_half(tmp_path, early):
     vds = np.full(TIME.shape, 0.5)
-    dip = slice(POINTS // 25, POINTS // 25 + 10) if early else slice(POINTS - POINTS // 25, POINTS - POINTS // 25 + 10)
+    start = POINTS // 25 if early else POINTS - POINTS // 25
+    dip = slice(start, start + 10)
     vds[dip] = 0.3
     item = device("xdut.xd")
     margins = headroom.measure([item], write_record(tmp_path / "headroom.dat", {item: (vds, 0.2, 1e-3)}))
