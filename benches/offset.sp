@@ -15,8 +15,9 @@ vdd vdd 0 {vdd}
 * section CPU time); it breaks .noise, so it stays out of the noise decks
 .options klu
 
-* maximum time step, which a tolerance run can move from the command line; 40 ps gives each sample's
-* offset of 20 ps within 0.03 mV at tt and slow (design notes, section CPU time)
+* maximum time step, which a tolerance run can move from the command line; 40 ps gave each sample's
+* offset of 20 ps within 0.03 mV at tt and slow when the average ran from 20 to 40 ns, and 80 ps moved
+* the figure by up to 0.54 mV (design notes, section CPU time)
 .param tran_step=40p
 .csparam step_run={tran_step}
 
