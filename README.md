@@ -45,9 +45,9 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.17 dB | 11.87 dB | 14.28 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The rows above come from the sign-off runs of one `.ci/run` on a clean clone of this tree with an empty HOME on 8 cores, which gave SIGNOFF PASS on all five configurations and took 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes, against the budget of 150). The machine of that run simulates about twice as fast as the ones of the runs before it, which printed 161 to 183 core-minutes for this circuit before the one-tone, offset and headroom testbenches settled for a shorter time; those cuts take about a fifth off on the same machine (doc/design_notes.md, sections Settling before the records and Clean-clone runs of this tree). Its row figures equal those of the runs before it to the printed digit but the saturation margin (67.96 against 68.02 mV), the model gain (0.16 and 0.08 dB at tt and fast against 0.17 and 0.09 dB) and the leaves' gains, which moved by at most 0.003 dB. The model now carries the load's own cubic, the layout's systematic IM2 read by difference, and the IM2 that an output offset turns differential. Its IIP3 reads +6.13, +5.08 and +6.66 dBm at tt, slow and fast, within 0.43 dB of the iip3 row, against 0.61 to 0.90 dB with the linear load before (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast --out build/sweeps/model`). Two of the model's IM2 aims are missed after three recorded attempts each and stay in signoff/pending: its systematic IIP2 reads +88.26 dBm against the whole mixer's +92.51 dBm (`make iip2-spread`), and its IIP2 with 2 mV on one quad switch +90.05 dBm against the whole mixer's +101.80 dBm (`make iip2-check`), where the step's IM2 is the small residual of two terms that nearly cancel. Both errors lie on the conservative side. These figures and their runs are in doc/design_notes.md, section The model's load cubic and the layout's own IM2.
+The rows above come from the sign-off runs of one `.ci/run` on a clean clone of this tree with an empty HOME on 8 cores, which gave SIGNOFF PASS on all five configurations and took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes, against the budget of 150); a run of the same testbenches one commit of code tidying earlier printed 83 core-minutes with the same row figures. The machine of that run simulates about twice as fast as the ones of the runs before it, which printed 161 to 183 core-minutes for this circuit before the one-tone, offset and headroom testbenches settled for a shorter time; those cuts take about a fifth off on the same machine (doc/design_notes.md, sections Settling before the records and Clean-clone runs of this tree). Its row figures equal those of the runs before it to the printed digit but the saturation margin (67.96 against 68.02 mV), the model gain (0.16 and 0.08 dB at tt and fast against 0.17 and 0.09 dB) and the leaves' gains, which moved by at most 0.003 dB. The model now carries the load's own cubic, the layout's systematic IM2 read by difference, and the IM2 that an output offset turns differential. Its IIP3 reads +6.13, +5.08 and +6.66 dBm at tt, slow and fast, within 0.43 dB of the iip3 row, against 0.61 to 0.90 dB with the linear load before (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast --out build/sweeps/model`). Two of the model's IM2 aims are missed after three recorded attempts each and stay in signoff/pending: its systematic IIP2 reads +88.26 dBm against the whole mixer's +92.51 dBm (`make iip2-spread`), and its IIP2 with 2 mV on one quad switch +90.05 dBm against the whole mixer's +101.80 dBm (`make iip2-check`), where the step's IM2 is the small residual of two terms that nearly cancel. Both errors lie on the conservative side. These figures and their runs are in doc/design_notes.md, section The model's load cubic and the layout's own IM2.
 
-The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the IIP3 back: +5.92, +4.66 and +6.69 dBm at tt, slow and fast against +4.76, +3.84 and +5.33 dBm before, for the same gain. The injectors' ten source units and the diode's three are separate instances, and the IF offset fell from 9.36 to 8.33 mV at tt (8.31 mV in the clean-clone run above, with the offset testbench at its present 40 ps step). Every device keeps at least 39.98 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it reads +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`), because the quad's own cubic is largest there (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=...`, the model at the same drives). The cm block's LO units are now a checkerboard, which takes the summed differential RF-to-LO coupling from +4.58 to -0.03 fF per side. The layout's own IIP2, read from the difference of two runs without mismatch with and without the RF-to-LO coupling capacitors, is +92.51 dBm at tt, against the aim of +62 dBm, and the random part of 8 mismatch samples reads +59.4 to +88.4 dBm (`make iip2-spread`). The LO at the RF pins reads -97.1, -97.0 and -97.1 dBm across 100 ohm at tt, slow and fast, against -48.3 dBm at tt with the cm block as drawn before. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3, RF and LO isolation in the cm block, The systematic IM2 after the checkerboard and Why the IIP3 is lowest at the nominal LO drive.
+The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the IIP3 back: +5.92, +4.66 and +6.69 dBm at tt, slow and fast against +4.76, +3.84 and +5.33 dBm before, for the same gain. The injectors' ten source units and the diode's three are separate instances, and the IF offset fell from 9.36 to 8.33 mV at tt (8.31 mV in the clean-clone run above, with the offset testbench as it now runs, section Settling before the records of doc/design_notes.md). Every device keeps at least 39.98 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it reads +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`), because the quad's own cubic is largest there (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=...`, the model at the same drives). The cm block's LO units are now a checkerboard, which takes the summed differential RF-to-LO coupling from +4.58 to -0.03 fF per side. The layout's own IIP2, read from the difference of two runs without mismatch with and without the RF-to-LO coupling capacitors, is +92.51 dBm at tt, against the aim of +62 dBm, and the random part of 8 mismatch samples reads +59.4 to +88.4 dBm (`make iip2-spread`). The LO at the RF pins reads -97.1, -97.0 and -97.1 dBm across 100 ohm at tt, slow and fast, against -48.3 dBm at tt with the cm block as drawn before. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3, RF and LO isolation in the cm block, The systematic IM2 after the checkerboard and Why the IIP3 is lowest at the nominal LO drive.
 
 ## Layout
 

@@ -1036,7 +1036,7 @@ The rest of the spread between runs of one tree comes from what shares the machi
 
 ### Clean-clone runs of this tree
 
-Five `.ci/run` on clean clones with an empty HOME and CI=true on 8 cores gave SIGNOFF PASS on all five configurations and passed 365 tests (366 in the last two). The first four have equal row figures, and all but the third ran alone on the machine:
+Six `.ci/run` on clean clones with an empty HOME and CI=true on 8 cores gave SIGNOFF PASS on all five configurations and passed 365 tests (366 in the last three). The first four have equal row figures, and all but the third ran alone on the machine:
 
 | Tree | Wall time in all (s) | Sign-off wall time (s) | Sign-off CPU time (s) | Core-minutes |
 | --- | --- | --- | --- | --- |
@@ -1045,6 +1045,7 @@ Five `.ci/run` on clean clones with an empty HOME and CI=true on 8 cores gave SI
 | the same, with only documents changed and the 6-minute headroom step run below beside it | 1987 | 1841 | 10,988 | 183 |
 | the same, with one floor constant shared and the datasheet's sample rows read once, alone on the machine | 1786 | 1664 | 9,691 | 161 |
 | the gain, comparison and offset runs settling 10 ns and the headroom run 20 ns at 4 ps (section Settling before the records), alone on another machine of the same kind, see below | 1030 | 960 | 5,031 | 83 |
+| the same testbenches, with the IIP2 spread's systematic gap derived and one deck comment mended, on the same machine, alone | 948 | 876 | 4,601 | 76 |
 
 The first four miss the 150 core-minutes that CI budgets for a 2-core machine, and the last three, of one circuit and one set of testbenches, show how far the figure moves with what else the host runs (161 to 183). Read from the run folders of the first (wall times of runs that shared the cores with seven others), the two-tone testbench's three runs took about 4,100 s, the model testbench's six runs (three for the degeneration fault) about 2,800 s, the offset testbench's 60 runs about 1,560 s, the wake-up testbench's three about 850 s, the headroom run 636 s, and the leaves' twelve gain runs and the supply runs the rest. The model testbench took 423 to 499 s a run in CI against 374 to 381 s alone with five other runs, and the two-tone run about 1,350 s against about 1,200 s on a quieter machine, so about a tenth of the figure is the eight simulations at once on one machine. The two-tone testbench keeps its step and records. A scratch copy of this tree with the headroom testbench at 4 ps (`signoff sim signoff/fenmix.toml headroom --corner slow`, beside a CI run) read 67.88 mV against 68.02 mV at 2 ps in 359 s of CPU time, which would take about 4 core-minutes off. That change is not made on this tree, because no CI run has shown its figure yet, and it would leave the figure near 170. The row ci_cpu_time_aim of signoff/pending holds the figure.
 
@@ -1086,6 +1087,6 @@ The least margin moves by 0.06 mV against its 68 mV, so the headroom testbench n
 
 On the machine of the clean-clone run below, each pair here ran side by side, as the decks of one run folder with the deck's settling as before and as now (`/usr/bin/time`, the run's own kit start-up file): the gain testbench at tt took 104 s and 58 s, one offset sample 10.0 s and 5.6 s, and the comparison run of the model testbench 15,011 and 7,511 time points (91 s and 47 s).
 
-The tree of this section ran `.ci/run` once on a clean clone with an empty HOME and CI=true, alone on an 8-core KVM guest that reports an AMD EPYC of family 25 (lscpu): SIGNOFF PASS on all five configurations, 366 tests, 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes). Its row figures equal those of the four runs above to the printed digit but saturation, 67.96 against 68.02 mV (the headroom run above), the model gain, 0.16, 0.25 and 0.08 dB against 0.17, 0.25 and 0.09 dB (the comparison's transistor gain rose by 0.002 dB), and the leaves' conversion_gain_extracted, which rose by at most 0.003 dB (fenmix_bias at fast 4.376 dB, printed 4.38 against 4.37). The IF offset of the 30 samples read 8.311 and 8.744 mV at tt and slow, as before to the printed digit.
+The tree of this section first ran `.ci/run` on a clean clone with an empty HOME and CI=true, alone on an 8-core KVM guest that reports an AMD EPYC of family 25 (lscpu): SIGNOFF PASS on all five configurations, 366 tests, 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes). A second run there, on the tree with the IIP2 spread's systematic gap derived and one deck comment mended, took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes), with every row figure equal to the first's to the last digit of values.csv. The first run's row figures equal those of the four runs above to the printed digit but saturation, 67.96 against 68.02 mV (the headroom run above), the model gain, 0.16, 0.25 and 0.08 dB against 0.17, 0.25 and 0.09 dB (the comparison's transistor gain rose by 0.002 dB), and the leaves' conversion_gain_extracted, which rose by at most 0.003 dB (fenmix_bias at fast 4.376 dB, printed 4.38 against 4.37). The IF offset of the 30 samples read 8.311 and 8.744 mV at tt and slow, as before to the printed digit.
 
-This machine runs ngspice about twice as fast as the ones of the four runs above: the two-tone testbench at tt took about 10.5 minutes of wall time here beside five other runs, against about 20 to 25 minutes there, and one offset sample 8.6 s alone and 9.4 to 10.8 s with eight at once, against 21 to 30 s with eight at once there. So the 83 core-minutes of this run and the 161 to 183 of the runs above are not comparable, and the machine that a CI run lands on moves the figure more than anything else found. The cuts of this section, counted from the pairs above (the leaves' twelve gain runs at 46 s less each, the offset testbench's 60 runs at 4.4 s, the headroom run at 132 s and the model testbench's six comparison runs at about 44 s), take about 1,200 s off the 6,200 s that this tree would have taken here before them, about a fifth. On the slower machines of the four runs above, where the same share would bring 161 to 183 core-minutes to about 130 to 148, the tree is expected under the 150 of the budget, but no run there has shown it.
+This machine runs ngspice about twice as fast as the ones of the four runs above: the two-tone testbench at tt took about 10.5 minutes of wall time here beside five other runs, against about 20 to 25 minutes there, and one offset sample 8.6 s alone and 9.4 to 10.8 s with eight at once, against 21 to 30 s with eight at once there. So the 76 and 83 core-minutes of these two runs and the 161 to 183 of the runs above are not comparable, and the machine that a CI run lands on moves the figure more than anything else found. The cuts of this section, counted from the pairs above (the leaves' twelve gain runs at 46 s less each, the offset testbench's 60 runs at 4.4 s, the headroom run at 132 s and the model testbench's six comparison runs at about 44 s), take about 1,200 s off the 6,200 s that this tree would have taken here before them, about a fifth. On the slower machines of the four runs above, where the same share would bring 161 to 183 core-minutes to about 130 to 148, the tree is expected under the 150 of the budget, but no run there has shown it.
