@@ -1,0 +1,403 @@
+# Fenmix macro layout
+
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
+
+# leaf sizes in um, as each leaf's own script draws it
+set bias_size   {50.28 41.41}
+set cm_size     {101.64 94.0}
+set core_size   {120.0 108.12}
+set buffer_size {45.64 27.14}
+
+# floorplan in um: channels between the leaves and the macro edge
+set bottom_channel 4.0
+set left_channel   4.0
+set leaf_gap       3.0
+set gate_channel   9.0
+set right_strap    5.0
+set top_gap        1.59
+
+# paint and cut in um, for a script that places rather than generates
+proc rect {net layer x1 y1 x2 y2} {
+    wire $net $layer [u $x1] [u $y1] [u $x2] [u $y2]
+}
+
+proc cut {net kind x1 y1 x2 y2} {
+    if {$kind eq "via4"} {
+        box values [u $x1] [u $y1] [u $x2] [u $y2]
+        paint via4
+        wire $net metal5 [expr {[u $x1] - 24}] [expr {[u $y1] - 24}] [expr {[u $x2] + 24}] [expr {[u $y2] + 24}]
+    } else {
+        via $net $kind [u $x1] [u $y1] [u $x2] [u $y2]
+    }
+}
+
+# a vertical run of cuts from metal FROM up to metal TO, centred on x y
+proc riser {net x y from to} {
+    set sizes {1 0.26 2 0.28 3 0.32 4 1.18}
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {[dict get $sizes $level] / 2.0}]
+        cut $net via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc edge_pin {net layer x1 y1 x2 y2 index} {
+    pin $net $layer [u $x1] [u $y1] [u $x2] [u $y2] $index
+}
+
+proc inner_label {net layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+    label $net c $layer
+}
+
+# read the drawn leaves from their GDS, so that nothing is written back into their folders
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$layout_root/build/layout/fenmix"}]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+foreach leaf {fenmix_bias fenmix_cm fenmix_core fenmix_buffer} {
+    gds read [file join $layout_root build layout $leaf.gds]
+}
+load fenmix -silent
+catch {cellname delete (UNNAMED)}
+snap internal
+
+# place the leaves: cm over bias on the left, core and buffer on the right
+puts "fenmix: placing the leaves"
+lassign $bias_size bias_w bias_h
+lassign $cm_size cm_w cm_h
+lassign $core_size core_w core_h
+lassign $buffer_size buffer_w buffer_h
+set bias_x [expr {$left_channel + $cm_w - $bias_w}]
+set bias_y $bottom_channel
+set cm_x $left_channel
+set cm_y [expr {$bias_y + $bias_h + $leaf_gap + $cm_h / 2.0}]
+set core_left [expr {$left_channel + $cm_w + $gate_channel}]
+set core_x [expr {$core_left + $core_w / 2.0}]
+set core_y $bottom_channel
+set core_right [expr {$core_left + $core_w}]
+set width [expr {$core_right}]
+set buffer_x [expr {$core_right - $right_strap - 1.0 - $buffer_w / 2.0}]
+set buffer_bottom [expr {$core_y + $core_h + $leaf_gap}]
+set buffer_y [expr {$buffer_bottom + $buffer_h}]
+set cm_top [expr {$cm_y + $cm_h / 2.0}]
+set height [expr {$cm_top + $top_gap}]
+
+box values 0 0 0 0
+getcell fenmix_bias child 0 0 parent [u $bias_x] [u $bias_y]
+getcell fenmix_cm child 0 0 parent [u $cm_x] [u $cm_y]
+getcell fenmix_core child 0 0 parent [u $core_x] [u $core_y]
+# the buffer is flipped so that its followers' gates face the core and the IF faces the edge
+getcell fenmix_buffer v child 0 0 parent [u $buffer_x] [u $buffer_y]
+
+# leaf port places in macro um
+proc at_bias {x y} { list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}] }
+proc at_cm {x y} { list [expr {$::cm_x + $x}] [expr {$::cm_y + $y}] }
+proc at_core {x y} { list [expr {$::core_x + $x}] [expr {$::core_y + $y}] }
+proc at_buffer {x y} { list [expr {$::buffer_x + $x}] [expr {$::buffer_y - $y}] }
+
+# supply straps on metal5: VSS along the bottom and right edges, VDD along the top and left
+puts "fenmix: supply straps"
+set vss_top [expr {$core_y + 3.0}]
+set strap_x1 [expr {$width - $right_strap}]
+rect VSS metal5 0 0 $width $vss_top
+rect VSS metal5 $strap_x1 0 $width $height
+set vdd_bottom [expr {$height - 3.0}]
+rect VDD metal5 0 $vdd_bottom [expr {$strap_x1 - 1.6}] $height
+rect VDD metal5 0 [expr {$vss_top + 1.6}] 3.0 $height
+
+# tie the bias and core VSS rails to the bottom strap, and join them across the gate channel
+rect VSS metal4 [expr {$bias_x + $bias_w}] $core_y $core_left [expr {$core_y + 2.5}]
+foreach x [list [expr {$bias_x + 3}] [expr {$bias_x + 25}] [expr {$bias_x + 45}]] {
+    cut VSS via4 [expr {$x - 0.59}] [expr {$bias_y + 0.66}] [expr {$x + 0.59}] [expr {$bias_y + 1.84}]
+}
+for {set x [expr {$core_left + 6}]} {$x < $core_right - 2} {set x [expr {$x + 12}]} {
+    cut VSS via4 [expr {$x - 0.59}] [expr {$core_y + 0.91}] [expr {$x + 0.59}] [expr {$core_y + 2.09}]
+}
+
+# tie the flipped buffer's VSS rail, now on top, to the right strap
+set buffer_right [expr {$buffer_x + $buffer_w / 2.0}]
+set rail_low [expr {$buffer_y - 2.4}]
+set rail_high [expr {$buffer_y - 0.1}]
+rect VSS metal4 $buffer_right $rail_low [expr {$width - 0.3}] $rail_high
+cut VSS via4 [expr {$strap_x1 + 1.0}] [expr {$rail_low + 0.56}] [expr {$strap_x1 + 2.18}] [expr {$rail_low + 1.74}]
+
+# drop VDD from the top strap onto the core's VDD plane and the flipped buffer's VDD rail
+foreach x {125 145 165} {
+    rect VDD metal5 [expr {$x - 1.0}] [expr {$core_y + 74.0}] [expr {$x + 1.0}] $vdd_bottom
+    for {set y [expr {$core_y + 75.0}]} {$y < $core_y + 98.0} {set y [expr {$y + 4.0}]} {
+        cut VDD via4 [expr {$x - 0.59}] $y [expr {$x + 0.59}] [expr {$y + 1.18}]
+    }
+}
+set buffer_vdd [expr {$buffer_bottom + 0.97}]
+foreach offset {-9.5 9.5} {
+    set x [expr {$buffer_x + $offset}]
+    rect VDD metal5 [expr {$x - 1.0}] [expr {$buffer_vdd - 0.8}] [expr {$x + 1.0}] $vdd_bottom
+    cut VDD via4 [expr {$x - 0.59}] [expr {$buffer_vdd - 0.59}] [expr {$x + 0.59}] [expr {$buffer_vdd + 0.59}]
+}
+
+# take the bias VDD rail out to the left strap
+set bias_vdd [list [expr {$bias_y + 38.91}] [expr {$bias_y + 41.41}]]
+rect VDD metal4 0.2 [lindex $bias_vdd 0] $bias_x [lindex $bias_vdd 1]
+cut VDD via4 0.91 [expr {[lindex $bias_vdd 0] + 0.66}] 2.09 [expr {[lindex $bias_vdd 0] + 1.84}]
+
+# feed the cm block's VDD lane from the bias VDD rail below it, on the lane's left side, because
+# metal3 in the gap above the cm block would sit within the MIM spacing of its top row
+lassign [at_cm 79.98 -47.0] lane_x lane_bottom
+set stack_y [expr {$lane_bottom - 1.9}]
+rect VDD metal2 [expr {$lane_x - 0.2}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.2}] $lane_bottom
+rect VDD metal3 [expr {$lane_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
+riser VDD $lane_x $stack_y 2 4
+rect VDD metal4 [expr {$lane_x - 0.3}] [expr {$bias_y + $bias_h - 0.5}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
+
+# tie the cm block's VSS lane to a metal5 strap over the bias, down to the bottom strap
+lassign [at_cm 78.78 -47.0] lane_x lane_bottom
+set stack_y [expr {$lane_bottom - 2.11}]
+rect VSS metal2 [expr {$lane_x - 0.5}] [expr {$stack_y - 0.4}] [expr {$lane_x + 0.5}] $lane_bottom
+rect VSS metal3 [expr {$lane_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
+riser VSS $lane_x $stack_y 2 4
+cut VSS via4 [expr {$lane_x - 0.59}] [expr {$stack_y - 0.59}] [expr {$lane_x + 0.59}] [expr {$stack_y + 0.59}]
+rect VSS metal5 [expr {$lane_x - 0.9}] 0 [expr {$lane_x + 0.9}] [expr {$stack_y + 0.9}]
+
+# gate channel tracks in metal3, from the cm side: control lines, shield, LO, shield, RF
+# The RF tracks sit beside each other and apart from the LO tracks, with grounded shields
+# between, and every stub that crosses a track crosses its partner too, so that each RF gate
+# net couples alike to LOP_G and LON_G.
+set channel_x $core_left
+set track_x [dict create]
+foreach net {PB_LOAD NB_BUF SHIELD_LO LOP_G LON_G SHIELD_RF RFN_G RFP_G} index {0 1 2 3 4 5 6 7} {
+    dict set track_x $net [expr {$left_channel + $cm_w + 0.76 + 0.8 * $index}]
+}
+proc track {net y1 y2} {
+    set x [dict get $::track_x $net]
+    set layer_net [expr {[string match SHIELD* $net] ? "VSS" : $net}]
+    rect $layer_net metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# gate pins of the cm block and of the core, macro um
+lassign [at_cm 101.64 21.555] cm_edge cm_rfp
+set cm_rfn [expr {$cm_y - 21.555}]
+set cm_lop [expr {$cm_y - 13.745}]
+set cm_lon [expr {$cm_y + 13.745}]
+lassign [at_core -60 31.27] core_edge core_rfp
+set core_rfn [expr {$core_y + 30.07}]
+set core_lop [expr {$core_y + 48.71}]
+set core_lon [expr {$core_y + 49.91}]
+
+# RF gates: metal4 stubs from the cm block down metal3 tracks to metal2 stubs at the core
+puts "fenmix: gate routes"
+foreach net {RFP_G RFN_G} from [list $cm_rfp $cm_rfn] to [list $core_rfp $core_rfn] {
+    set x [dict get $track_x $net]
+    rect $net metal4 [expr {$cm_edge - 0.3}] [expr {$from - 0.65}] [expr {$x + 0.2}] [expr {$from + 0.65}]
+    cut $net via3 [expr {$x - 0.16}] [expr {$from - 0.16}] [expr {$x + 0.16}] [expr {$from + 0.16}]
+    track $net [expr {$to - 0.3}] [expr {$from + 0.3}]
+    cut $net via2 [expr {$x - 0.14}] [expr {$to - 0.2}] [expr {$x + 0.14}] [expr {$to + 0.2}]
+    rect $net metal2 [expr {$x - 0.2}] [expr {$to - 0.3}] [expr {$core_edge + 0.5}] [expr {$to + 0.3}]
+}
+
+# LO gates: metal5 stubs from the cm block, down through via4 and via3 to their tracks
+foreach net {LOP_G LON_G} from [list $cm_lop $cm_lon] to [list $core_lop $core_lon] {
+    set x [dict get $track_x $net]
+    rect $net metal5 [expr {$cm_edge - 0.5}] [expr {$from - 0.8}] [expr {$x + 0.71}] [expr {$from + 0.8}]
+    cut $net via4 [expr {$x - 0.59}] [expr {$from - 0.59}] [expr {$x + 0.59}] [expr {$from + 0.59}]
+    cut $net via3 [expr {$x - 0.16}] [expr {$from - 0.16}] [expr {$x + 0.16}] [expr {$from + 0.16}]
+    track $net [expr {$to - 0.3}] [expr {$from + 0.3}]
+    cut $net via2 [expr {$x - 0.14}] [expr {$to - 0.2}] [expr {$x + 0.14}] [expr {$to + 0.2}]
+    rect $net metal2 [expr {$x - 0.2}] [expr {$to - 0.3}] [expr {$core_edge + 0.5}] [expr {$to + 0.3}]
+}
+
+# grounded shields, tied at the bottom to the metal4 VSS bar across the channel
+track SHIELD_LO [expr {$core_y + 0.5}] [expr {$cm_rfp + 2.0}]
+track SHIELD_RF [expr {$core_y + 0.5}] [expr {$cm_lon + 2.0}]
+foreach net {SHIELD_LO SHIELD_RF} {
+    set x [dict get $track_x $net]
+    cut VSS via3 [expr {$x - 0.16}] [expr {$core_y + 1.09}] [expr {$x + 0.16}] [expr {$core_y + 1.41}]
+}
+
+# PB_LOAD: from the bias top, right through the gap under the cm block, up the channel, over to the core top
+puts "fenmix: bias lines"
+lassign [at_bias 30.0 41.41] pb_x bias_top
+set gap_mid [expr {$bias_top + 0.6}]
+set x [dict get $track_x PB_LOAD]
+rect PB_LOAD metal3 [expr {$pb_x - 0.2}] [expr {$bias_top - 0.5}] [expr {$pb_x + 0.2}] [expr {$gap_mid + 0.2}]
+rect PB_LOAD metal3 [expr {$pb_x - 0.2}] [expr {$gap_mid - 0.2}] [expr {$x + 0.2}] [expr {$gap_mid + 0.2}]
+lassign [at_core -54.9 108.12] core_pb core_top
+set pb_line [expr {$core_top + 1.3}]
+track PB_LOAD [expr {$gap_mid - 0.2}] [expr {$pb_line + 0.3}]
+cut PB_LOAD via2 [expr {$x - 0.14}] [expr {$pb_line - 0.14}] [expr {$x + 0.14}] [expr {$pb_line + 0.14}]
+rect PB_LOAD metal2 [expr {$x - 0.2}] [expr {$pb_line - 0.2}] [expr {$core_pb + 0.2}] [expr {$pb_line + 0.2}]
+cut PB_LOAD via2 [expr {$core_pb - 0.14}] [expr {$pb_line - 0.14}] [expr {$core_pb + 0.14}] [expr {$pb_line + 0.14}]
+rect PB_LOAD metal3 [expr {$core_pb - 0.2}] [expr {$core_top - 0.5}] [expr {$core_pb + 0.2}] [expr {$pb_line + 0.2}]
+
+# NB_BUF: from the bias's right edge up the channel and over the core to the buffer's left edge
+lassign [at_bias 50.28 21.895] bias_right nb_y
+lassign [at_buffer -22.82 3.51] buffer_left nb_buffer
+set x [dict get $track_x NB_BUF]
+rect NB_BUF metal2 [expr {$bias_right - 0.5}] [expr {$nb_y - 0.3}] [expr {$x + 0.2}] [expr {$nb_y + 0.3}]
+cut NB_BUF via2 [expr {$x - 0.14}] [expr {$nb_y - 0.14}] [expr {$x + 0.14}] [expr {$nb_y + 0.14}]
+track NB_BUF [expr {$nb_y - 0.3}] [expr {$nb_buffer + 0.2}]
+cut NB_BUF via2 [expr {$x - 0.14}] [expr {$nb_buffer - 0.14}] [expr {$x + 0.14}] [expr {$nb_buffer + 0.14}]
+rect NB_BUF metal2 [expr {$x - 0.2}] [expr {$nb_buffer - 0.2}] [expr {$buffer_left + 0.5}] [expr {$nb_buffer + 0.2}]
+
+# ENB: up the cm block's lane, along the gap above it and down to the buffer's left edge
+lassign [at_cm 82.53 47.0] enb_lane lane_top
+lassign [at_buffer -22.82 10.47] buffer_left enb_buffer
+set enb_line [expr {$lane_top + 0.8}]
+set enb_x [expr {$buffer_left - 1.6}]
+rect ENB metal2 [expr {$enb_lane - 0.25}] [expr {$lane_top - 0.2}] [expr {$enb_lane + 0.25}] [expr {$enb_line + 0.2}]
+rect ENB metal2 [expr {$enb_lane - 0.25}] [expr {$enb_line - 0.2}] [expr {$enb_x + 0.2}] [expr {$enb_line + 0.2}]
+cut ENB via2 [expr {$enb_x - 0.14}] [expr {$enb_line - 0.14}] [expr {$enb_x + 0.14}] [expr {$enb_line + 0.14}]
+rect ENB metal3 [expr {$enb_x - 0.2}] [expr {$enb_buffer - 0.3}] [expr {$enb_x + 0.2}] [expr {$enb_line + 0.2}]
+cut ENB via2 [expr {$enb_x - 0.14}] [expr {$enb_buffer - 0.14}] [expr {$enb_x + 0.14}] [expr {$enb_buffer + 0.14}]
+rect ENB metal2 [expr {$enb_x - 0.2}] [expr {$enb_buffer - 0.3}] [expr {$buffer_left + 0.5}] [expr {$enb_buffer + 0.3}]
+
+# bias bottom pins: IREF and EN straight to the edge, EN and ENB also round the bias to the cm lanes
+set lines [dict create EN 51.96 ENB 52.76 ICM 53.56 NB_TAIL 54.36]
+foreach net {EN ENB ICM NB_TAIL} { dict set lines $net [expr {$bias_x - 55.36 + [dict get $lines $net]}] }
+foreach net {IREF EN ENB} local {1.0 2.0 3.0} branch {{} 2.2 3.2} {
+    lassign [at_bias $local 0] x
+    set low [expr {$net eq "ENB" ? 3.0 : 0.0}]
+    rect $net metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$bias_y + 0.5}]
+    if {$branch eq ""} continue
+    set line [dict get $lines $net]
+    cut $net via2 [expr {$x - 0.14}] [expr {$branch - 0.14}] [expr {$x + 0.14}] [expr {$branch + 0.14}]
+    rect $net metal2 [expr {$line - 0.2}] [expr {$branch - 0.2}] [expr {$x + 0.2}] [expr {$branch + 0.2}]
+    cut $net via2 [expr {$line - 0.14}] [expr {$branch - 0.14}] [expr {$line + 0.14}] [expr {$branch + 0.14}]
+}
+
+# ICM from the bias's left edge to its line
+lassign [at_bias 0 22.845] bias_left icm_y
+set line [dict get $lines ICM]
+rect ICM metal2 [expr {$line - 0.2}] [expr {$icm_y - 0.3}] [expr {$bias_left + 0.5}] [expr {$icm_y + 0.3}]
+cut ICM via2 [expr {$line - 0.14}] [expr {$icm_y - 0.14}] [expr {$line + 0.14}] [expr {$icm_y + 0.14}]
+
+# control lines up the free corner to metal1 bars in the gap under the cm block, each to its lane
+set bars [dict create EN 0.95 ENB 1.55 ICM 2.15]
+foreach net {EN ENB ICM} lane {83.53 82.53 81.53} from [list 2.0 3.0 $icm_y] {
+    set line [dict get $lines $net]
+    set bar [expr {$bias_top + [dict get $bars $net]}]
+    rect $net metal3 [expr {$line - 0.2}] [expr {$from - 0.2}] [expr {$line + 0.2}] [expr {$bar + 0.2}]
+    riser $net $line $bar 1 3
+    lassign [at_cm $lane -47.0] lane_x lane_bottom
+    rect $net metal1 [expr {$line - 0.2}] [expr {$bar - 0.15}] [expr {$lane_x + 0.2}] [expr {$bar + 0.15}]
+    rect $net metal2 [expr {$lane_x - 0.25}] [expr {$bar - 0.2}] [expr {$lane_x + 0.25}] [expr {$lane_bottom + 0.1}]
+    cut $net via1 [expr {$lane_x - 0.13}] [expr {$bar - 0.13}] [expr {$lane_x + 0.13}] [expr {$bar + 0.13}]
+}
+
+# NB_TAIL: from the bias top left through the gap, down the free corner and along the bottom channel
+lassign [at_bias 14.53 41.41] tail_pin bias_top
+set line [dict get $lines NB_TAIL]
+set bar [expr {$bias_top + 0.4}]
+rect NB_TAIL metal3 [expr {$tail_pin - 0.2}] [expr {$bias_top - 0.5}] [expr {$tail_pin + 0.2}] [expr {$bar + 0.2}]
+cut NB_TAIL via2 [expr {$tail_pin - 0.14}] [expr {$bar - 0.14}] [expr {$tail_pin + 0.14}] [expr {$bar + 0.14}]
+rect NB_TAIL metal2 [expr {$line - 0.2}] [expr {$bar - 0.2}] [expr {$tail_pin + 0.2}] [expr {$bar + 0.2}]
+cut NB_TAIL via2 [expr {$line - 0.14}] [expr {$bar - 0.14}] [expr {$line + 0.14}] [expr {$bar + 0.14}]
+set run_y 0.95
+rect NB_TAIL metal3 [expr {$line - 0.2}] [expr {$run_y - 0.2}] [expr {$line + 0.2}] [expr {$bar + 0.2}]
+riser NB_TAIL $line $run_y 1 3
+lassign [at_core -16.985 0] core_tail_gate
+rect NB_TAIL metal1 [expr {$line - 0.2}] [expr {$run_y - 0.15}] [expr {$core_tail_gate + 0.2}] [expr {$run_y + 0.15}]
+riser NB_TAIL $core_tail_gate $run_y 1 3
+rect NB_TAIL metal3 [expr {$core_tail_gate - 0.2}] [expr {$run_y - 0.2}] [expr {$core_tail_gate + 0.2}] [expr {$core_y + 0.5}]
+
+# coil pins straight down from the core's edge
+foreach net {DEGP TAIL DEGN} center {-35.3 0 35.3} half {2.565 1.0 2.565} {
+    lassign [at_core $center 0] x
+    rect $net metal3 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$core_y + 0.5}]
+}
+
+# IF outputs from the core's output lines over the core on metal5 to the flipped buffer's gates
+puts "fenmix: IF routes"
+foreach net {OUTP OUTN} local {50.81 53.61} gate {-19.41 19.41} {
+    set line [expr {$core_y + $local + 0.9}]
+    lassign [at_buffer $gate 27.14] x buffer_low
+    cut $net via4 [expr {$x - 0.59}] [expr {$line - 0.59}] [expr {$x + 0.59}] [expr {$line + 0.59}]
+    set stack_y [expr {$buffer_low - 1.3}]
+    rect $net metal5 [expr {$x - 0.8}] [expr {$line - 0.71}] [expr {$x + 0.8}] [expr {$stack_y + 0.71}]
+    cut $net via4 [expr {$x - 0.59}] [expr {$stack_y - 0.59}] [expr {$x + 0.59}] [expr {$stack_y + 0.59}]
+    cut $net via3 [expr {$x - 0.16}] [expr {$stack_y - 0.16}] [expr {$x + 0.16}] [expr {$stack_y + 0.16}]
+    rect $net metal3 [expr {$x - 0.2}] [expr {$stack_y - 0.3}] [expr {$x + 0.2}] [expr {$buffer_low + 0.5}]
+    dict set if_x $net $x
+}
+foreach net {IFP IFN} local {-11.5 11.5} {
+    lassign [at_buffer $local 0] x buffer_high
+    rect $net metal3 [expr {$x - 0.75}] [expr {$buffer_high - 0.5}] [expr {$x + 0.75}] $height
+}
+
+# RF and LO pins on the left: LO straight out, RF down the left channel to the bottom edge
+puts "fenmix: RF and LO pins"
+foreach net {LOP LON} low {12.25 -15.25} high {13.145 -14.345} {
+    lassign [at_cm 0 $low] x y1
+    lassign [at_cm 0 $high] x y2
+    rect $net metal3 0 $y1 [expr {$x + 0.5}] $y2
+    dict set pin_y $net [list $y1 $y2]
+}
+foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {10.4 18.4} pin_x {14.0 24.0} {
+    lassign [at_cm 0 $local] x y
+    rect $net metal3 [expr {$column - 0.4}] [expr {$y - 1.5}] [expr {$x + 0.5}] [expr {$y + 1.5}]
+    cut $net via2 [expr {$column - 0.3}] [expr {$y - 0.6}] [expr {$column + 0.3}] [expr {$y + 0.6}]
+    rect $net metal2 [expr {$column - 0.4}] [expr {$turn - 0.4}] [expr {$column + 0.4}] [expr {$y + 1.0}]
+    rect $net metal2 [expr {$column - 0.4}] [expr {$turn - 0.4}] [expr {$pin_x + 1.5}] [expr {$turn + 0.4}]
+    cut $net via2 [expr {$pin_x - 1.0}] [expr {$turn - 0.3}] [expr {$pin_x + 1.0}] [expr {$turn + 0.3}]
+    rect $net metal3 [expr {$pin_x - 1.5}] 0 [expr {$pin_x + 1.5}] [expr {$turn + 0.4}]
+}
+
+# label the pins on the edges, in the order of the macro's subcircuit
+puts "fenmix: pins and labels"
+edge_pin VDD metal5 0 [expr {$height - 3.0}] 1.0 $height 1
+edge_pin VSS metal5 0 0 1.0 $vss_top 2
+edge_pin RFP metal3 12.5 0 15.5 0.5 3
+edge_pin RFN metal3 22.5 0 25.5 0.5 4
+foreach net {LOP LON} index {5 6} {
+    lassign [dict get $pin_y $net] y1 y2
+    edge_pin $net metal3 0 $y1 0.5 $y2 $index
+}
+foreach net {IREF EN} local {1.0 2.0} index {7 8} {
+    lassign [at_bias $local 0] x
+    edge_pin $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5 $index
+}
+foreach net {IFP IFN} local {-11.5 11.5} index {9 10} {
+    lassign [at_buffer $local 0] x
+    edge_pin $net metal3 [expr {$x - 0.75}] [expr {$height - 0.5}] [expr {$x + 0.75}] $height $index
+}
+foreach net {DEGP DEGN TAIL} center {-35.3 35.3 0} half {2.565 2.565 1.0} index {11 12 13} {
+    lassign [at_core $center 0] x
+    edge_pin $net metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 0.5 $index
+}
+
+# label the nets that the testbenches probe, and the other routes, in the top cell
+foreach net {LOP_G LON_G RFP_G RFN_G} to [list $core_lop $core_lon $core_rfp $core_rfn] {
+    set x [dict get $track_x $net]
+    inner_label $net metal3 [expr {$x - 0.2}] [expr {$to + 0.5}] [expr {$x + 0.2}] [expr {$to + 1.0}]
+}
+foreach net {OUTP OUTN} {
+    set x [dict get $if_x $net]
+    inner_label $net metal5 [expr {$x - 0.8}] [expr {$core_y + 65.0}] [expr {$x + 0.8}] [expr {$core_y + 66.0}]
+}
+foreach net {PB_LOAD NB_BUF} {
+    set x [dict get $track_x $net]
+    inner_label $net metal3 [expr {$x - 0.2}] [expr {$core_y + 60.0}] [expr {$x + 0.2}] [expr {$core_y + 60.5}]
+}
+foreach net {ENB ICM NB_TAIL} {
+    set x [dict get $lines $net]
+    inner_label $net metal3 [expr {$x - 0.2}] [expr {$bias_y + 30.0}] [expr {$x + 0.2}] [expr {$bias_y + 30.5}]
+}
+
+# the pair's drains inside the core: DP on its metal4 link between the rows, DN on its metal3 strap
+lassign [at_core -5.0 40.24] x1 y1
+lassign [at_core -4.6 40.64] x2 y2
+inner_label DP metal4 $x1 $y1 $x2 $y2
+lassign [at_core -0.84 38.0] x1 y1
+lassign [at_core -0.44 39.0] x2 y2
+inner_label DN metal3 $x1 $y1 $x2 $y2
+
+# report what Magic refused while painting
+for {set i 0} {$i < [feedback count]} {incr i} {
+    puts "fenmix: feedback [feedback find $i]"
+}
+
+select top cell
+save fenmix
+gds write fenmix.gds
+puts "fenmix: [format %.2f $width] x [format %.2f $height] um, written to $out"
+quit -noprompt
