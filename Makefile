@@ -9,10 +9,10 @@ SIGNOFF ?= signoff
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all lock netlists venv test signoff twotone clean layout layout-png
+.PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef
 .PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
 
-all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice layout
+all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef
 
 # copy the locked limits, or keep the committed copy where no shared lock lies beside the clone
 lock:
@@ -36,19 +36,38 @@ build/lvs/fenmix_buffer.spice: build/netlist/fenmix_buffer.spice
 	grep -v 'parasitic__diode_ps2dn' $< >$@.tmp
 	mv $@.tmp $@
 
+# the macro's schematic for LVS and sign-off: every leaf under the top level
+build/lvs/fenmix.spice: build/netlist/fenmix_bias.spice build/netlist/fenmix_cm.spice \
+		build/lvs/fenmix_buffer.spice build/lvs/fenmix_core.spice spice/fenmix.spice
+	mkdir -p $(dir $@)
+	{ echo "* Fenmix macro, schematic for LVS"; cat $^; } >$@.tmp
+	mv $@.tmp $@
+
 # draw the core and every leaf in Magic, each into a folder of its own under build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/fenmix_*.tcl))
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/fenmix.gds
 build/layout/fenmix_%.gds: layout/fenmix_%.tcl layout/devices.tcl
 	LAYOUT_DIR=$(CURDIR)/build/layout/fenmix_$* $(MAGIC) $< </dev/null
 	test -s build/layout/fenmix_$*/fenmix_$*.gds
 	cp build/layout/fenmix_$*/fenmix_$*.gds $@
 
+# place the drawn leaves into the macro and strap them
+build/layout/fenmix.gds: layout/fenmix.tcl layout/devices.tcl $(LAYOUTS)
+	LAYOUT_DIR=$(CURDIR)/build/layout/fenmix $(MAGIC) $< </dev/null
+	test -s build/layout/fenmix/fenmix.gds
+	cp build/layout/fenmix/fenmix.gds $@
+
+# the macro's LEF, written by Magic from the macro's GDS
+lef: build/lef/fenmix.lef
+build/lef/fenmix.lef: layout/lef.tcl build/layout/fenmix.gds
+	$(MAGIC) $< </dev/null
+	test -s $@
+
 # pictures of the drawn cells for the documents (KLayout's Python module)
 PYTHON_EXE ?= python3
-layout-png: $(LAYOUTS)
-	for gds in $(LAYOUTS); do \
+layout-png: $(LAYOUTS) build/layout/fenmix.gds
+	for gds in $(LAYOUTS) build/layout/fenmix.gds; do \
 	  cell=$$(basename $$gds .gds); $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$${cell}_layout.png || exit 1; \
 	done
 

@@ -878,6 +878,45 @@ Every sweep below ran on this circuit with every leaf extracted, through `signof
 
 No point of any sweep failed. With 100 fF more at each coil terminal the gain at fast falls to 2.42 dB, over the 2 dB row, and with 200 fF to 1.24 dB, under it. The IM3 move of the tolerance run stays under its 0.5 dB limit, so read every transistor IIP3 as carrying about 0.3 dB of integration error, against 1.66 dB of margin at slow. The sweep-lo, sweep-temperature and degeneration-resistance runs were made before the model's new terms, on the same circuit and netlists, and their testbenches have changed since only by the solver option, which keeps their printed figures (section CPU time).
 
+## The macro drawn
+
+### Floorplan
+
+The macro places the four drawn leaves in two columns with no router, by one Magic script (layout/fenmix.tcl). The cm block stands over the bias block on the left, the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. A 9 um gate channel between the columns carries the gate routes from the cm block to the core. The RF side is the bottom edge, where the coil pins leave the core straight down, and the LO pins stay on the cm block's own left edge.
+
+```
+ y=144  +--VDD metal5 strap along the top edge--------------------------------+ VSS
+        |  ENB (metal2 in the 1.6 um gap over the cm block)        IFP  IFN   | metal5
+        | +-----------------------------+ g |               +------------+  | strap
+  LOP --| | fenmix_cm 101.6 x 94.0      | a |  NB_BUF,      | buffer     |  | along
+        | |  RF caps top and bottom,    | t |  PB_LOAD      | (flipped)  |  | the
+  LON --| |  LO caps in the middle      | e |  over the     +--^------^--+  | right
+  VDD   | |  lanes VSS VDD ICM ENB EN ->| c | +--core top---------+----|--+ | edge
+  metal5| +-----------------------------+ h | | fenmix_core          OUTP OUTN| |
+  strap |   free corner  | gap, control   a | | 120.0 x 108.1   metal5 over | |
+  on    |   RFP RFN      +----------------+ n | |                  the core   | |
+  the   |   IREF EN      | fenmix_bias    | n | |                             | |
+  left  |   lines up     | 50.3 x 41.4    | e | |                             | |
+  edge  |                +----------------+ l | +-----DEGP----TAIL----DEGN----+ |
+ y=0    +--VSS metal5 strap along the bottom edge, bottom channel (NB_TAIL)----+
+           RFP  RFN      IREF EN                 DEGP   TAIL   DEGN
+        x=0                                                                 x=234.6
+```
+
+| Part | Size | Why |
+| --- | --- | --- |
+| left channel | 4.0 um | RFP and RFN down to the bottom edge on metal2, under the LO pin stubs (metal3) and the VDD strap (metal5) |
+| bottom channel | 4.0 um | the coil pins straight down, NB_TAIL along the bottom on metal1, the bias pins IREF and EN |
+| gap between the bias and the cm block | 3.0 um | the control lines to the cm block's lanes on metal1, the VDD and VSS ties of its lanes, PB_LOAD and NB_TAIL out of the bias top |
+| gate channel | 9.0 um | eight metal3 tracks at 0.8 um pitch: PB_LOAD, NB_BUF, a VSS shield, LOP_G, LON_G, a VSS shield, RFN_G, RFP_G |
+| gap between the core and the buffer | 3.0 um | the OUTP and OUTN stacks from metal5 down to the buffer's gate pins |
+| gap over the cm block | 1.59 um | ENB to the buffer on metal2; no metal3 may go there, within the MIM spacing of the top row |
+| supply straps | 3.0 um (VDD), 7.0 and 5.0 um (VSS) | metal5 over the edges; the core's VDD plane takes three metal5 drops from the top strap |
+
+The macro is 234.64 x 144.00 um, 33,788 um2 (fenmix.area_um2 of `signoff run signoff/fenmix_macro.toml --only drc,lvs`, against an aim of at most 36,000 um2). The leaves take 25,880 um2 of it. The free corner under the cm block's left half (about 51 x 41 um) holds the RF pin routes and the control lines, and is the price of keeping the bias block next to the tail and under the cm block's lanes.
+
+The gate routes leave the cm block on metal4 (RF) and metal5 (LO), run down metal3 tracks and enter the core on metal2. The tracks are ordered so that every crossing is shared: the RFN_G stub from the cm block crosses both LO tracks, each LO stub at the core crosses both RF tracks, and RFP_G's stubs cross no LO track. The RF pin route of RFP passes under both LO pin stubs alike, and RFN passes none. The core's output lines (metal4, the whole core wide) are picked up over the core on metal5 at the x of the buffer's gates, so OUTP and OUTN take runs of nearly one length (59 and 57 um) and each crosses the other's line once.
+
 ## Design failures
 
 | Failure | Cause | Fix |
