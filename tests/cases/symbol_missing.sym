@@ -1,0 +1,52 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+spice_primitive=true
+}
+V {}
+S {}
+E {}
+L 4 -100 -120 100 -120 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -120 -100 100 {}
+L 4 100 -120 100 100 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
+L 4 0 -140 0 -120 {}
+T {VDD} 0 -116 0 0 0.2 0.2 {hcenter=true}
+B 5 -62.5 117.5 -57.5 122.5 {name=VSS dir=inout}
+L 4 -60 100 -60 120 {}
+T {VSS} -60 84 0 0 0.2 0.2 {hcenter=true}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=RFP dir=in}
+L 4 -120 -80 -100 -80 {}
+T {RFP} -95 -86 0 0 0.2 0.2 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=RFN dir=in}
+L 4 -120 -60 -100 -60 {}
+T {RFN} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=LOP dir=in}
+L 4 -120 -20 -100 -20 {}
+T {LOP} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=LON dir=in}
+L 4 -120 0 -100 0 {}
+T {LON} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=IREF dir=in}
+L 4 -120 40 -100 40 {}
+T {IREF} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=EN dir=in}
+L 4 -120 60 -100 60 {}
+T {EN} -95 54 0 0 0.2 0.2 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=IFP dir=out}
+L 4 100 -80 120 -80 {}
+T {IFP} 95 -86 0 1 0.2 0.2 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=IFN dir=out}
+L 4 100 -60 120 -60 {}
+T {IFN} 95 -66 0 1 0.2 0.2 {}
+B 5 -22.5 117.5 -17.5 122.5 {name=DEGP dir=inout}
+L 4 -20 100 -20 120 {}
+T {DEGP} -20 84 0 0 0.2 0.2 {hcenter=true}
+B 5 17.5 117.5 22.5 122.5 {name=DEGN dir=inout}
+L 4 20 100 20 120 {}
+T {DEGN} 20 84 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -18 0 0 0.3 0.3 {hcenter=true}
+T {@name} -100 -140 0 0 0.2 0.2 {}
