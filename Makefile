@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all lock netlists venv test signoff twotone clean layout layout-png
+.PHONY: all lock netlists venv test signoff twotone clean layout layout-png symbol-png
 .PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice layout
@@ -51,6 +51,10 @@ layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 	  cell=$$(basename $$gds .gds); $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# picture of the macro symbol for the datasheet (xschem's SVG export, rendered by ImageMagick)
+symbol-png:
+	scripts/symbol_png.sh doc/fenmix_symbol.png
 
 # install the Python packages into a folder of the project's own
 venv: .venv/.done
