@@ -87,9 +87,19 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 
 The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. You can set your estimate on the instance as `c_coil` (for example `xmix ... fenmix c_coil=60f`), which adds it from each of DEGP and DEGN to VSS. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
+## Symbols
+
+Every leaf, fenmix_core and the macro have an xschem symbol in the xschem folder (NAME.sym). To place the macro in your own schematic, add the folder to your library path (for example `append XSCHEM_LIBRARY_PATH :/path/to/fenmix/xschem` in your xschemrc) and place fenmix.sym. The pins of each symbol follow the port order of its subcircuit exactly, with the inputs on the left, the outputs on the right, VDD on top and VSS at the bottom, beside the coil pins DEGP, DEGN and TAIL of the macro.
+
+![fenmix symbol](doc/fenmix_symbol.png)
+
+A leaf symbol lies beside the schematic of the same name, so xschem netlists the leaf from that schematic. The symbols of fenmix and fenmix_core carry `spice_primitive=true`, so xschem writes only the instance card (`x1 VDD VSS ... TAIL fenmix`), and you include spice/fenmix.spice, spice/fenmix_core.spice and the leaves' netlists (build/netlist, from `make netlists`) yourself. Without that attribute xschem 3.4.7 writes an empty `.subckt` for a symbol with no schematic beside it, which would shadow the SPICE definition. An `.include` in `spice_sym_def` was not used because xschem then reorders the pins after the included `.subckt` line and writes the include into your netlist.
+
+`make test` compares the pins of every symbol with the ports of its subcircuit (tests/test_symbols.py), and `make symbol-png` draws the picture above from xschem's SVG export with ImageMagick.
+
 ## Getting started
 
-You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make and the sign-off command `signoff`. The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
+You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
 Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with every leaf extracted (about 20 minutes on one core, because the extraction simulates every finger as a device):
 
@@ -144,6 +154,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
+| `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 
@@ -151,13 +162,13 @@ Every design failure met so far, the recorded runs and the model's parameters at
 
 | Folder | Contents |
 | --- | --- |
-| xschem | leaf cells: fenmix_bias, fenmix_cm, fenmix_gm, fenmix_quad, fenmix_load, fenmix_buffer |
+| xschem | leaf cells (fenmix_bias, fenmix_cm, fenmix_gm, fenmix_quad, fenmix_load, fenmix_buffer), and a symbol for every leaf, fenmix_core and fenmix |
 | spice | upper levels: fenmix_core (the drawn core's hierarchy) and fenmix (with the coils and the route estimates outside the core) |
 | layout | the Magic scripts that draw fenmix_core, fenmix_bias, fenmix_cm and fenmix_buffer, and their shared procedures (devices.tcl) |
 | benches | sign-off testbenches and their shared fixture |
 | model | block decks of the model testbench and its comparison run |
 | fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, and the shared ngspice runner and record reader |
-| scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator and the layout pictures |
+| scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator, the layout pictures and the symbol picture |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock by `make lock`) and the pending list |
 | tests | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |
-| doc | the datasheet and its curves, the sweep results (doc/sweeps), design notes, design review findings and the layout pictures |
+| doc | the datasheet and its curves, the sweep results (doc/sweeps), design notes, design review findings, the layout pictures and the symbol picture |

@@ -21,6 +21,10 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 
+You can place the macro in xschem with xschem/fenmix.sym, whose pins follow the port order of the fenmix subcircuit.
+
+![fenmix symbol](fenmix_symbol.png)
+
 ## Operating conditions
 
 | Condition | Value |
