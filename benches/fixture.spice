@@ -1,8 +1,25 @@
 * Fenmix testbench fixture
 
-* device under test, no added coil terminal capacitance unless c_coil is set
+* device under test
+xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail fenmix
+
+* degeneration coils of Q 10 at 1.9 GHz, from each coil pin to the tail
+.param l_deg=8.75n
+.param r_coil={2 * 3.14159265 * 1.9e9 * l_deg / 10}
+ldegp degp coil_p {l_deg}
+rdegp coil_p tail {r_coil}
+ldegn degn coil_n {l_deg}
+rdegn coil_n tail {r_coil}
+
+* routes from the coil pins out to the coils
+croute_degp degp 0 20f
+croute_degn degn 0 20f
+croute_tail tail 0 20f
+
+* what your floorplan adds at each coil terminal, none unless c_coil is set
 .param c_coil=0
-xdut vdd 0 rfp rfn lop lon iref en ifp ifn fenmix c_coil={c_coil}
+ccoil_degp degp 0 {c_coil}
+ccoil_degn degn 0 {c_coil}
 
 * tone plan, which the IF response moves from the command line
 .param f_rf1=1.9e9 f_rf2=1.92e9 f_lo=1.8e9

@@ -15,6 +15,7 @@ from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, LO, PERIOD
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 TOP = ROOT / "spice" / "fenmix.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
 NETLISTS = ROOT / "build" / "netlist"
 WIRING = "wiring.spice"
 
@@ -96,8 +97,11 @@ VIEW_WIRING = "cw"
 # The load's inner links between its resistor units carry no label, so Magic names them net_...
 INNER_LINK = re.compile(r"net_")
 
-TOP_PARAMETERS = ("l_deg", "r_coil")
-TOP_ROUTES = ("rfp", "rfn", "lop", "lon", "degp", "degn", "tail")
+# The coils and their routes sit in the testbench fixture, outside the macro, and the gate feeds
+# in the top level until it is drawn and extracted.
+FIXTURE_PARAMETERS = ("l_deg", "r_coil")
+FIXTURE_ROUTES = ("degp", "degn", "tail")
+TOP_ROUTES = ("rfp", "rfn", "lop", "lon")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -246,28 +250,58 @@ def wiring_cards(capacitors):
     return core, load
 
 
-def top_level_values(path=TOP):
-    """Return the coil parameters and route estimates of the top level as .param lines."""
-    _, body = subcircuit(path, "fenmix")
+def outside_subcircuits(path):
+    """Return the raw lines of a file that lie outside every subcircuit."""
+    lines, inside = [], False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside:
+            lines.append(line)
+    return lines
+
+
+def assigned_values(lines):
+    """Return the .param values and the croute_ capacitors of some lines, names lowercased, values as written."""
     parameters, routes = {}, {}
-    for card in joined_cards(body):
+    for card in joined_cards(lines):
         tokens = card.split()
         if tokens[0].lower() == ".param":
             for assignment in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card[len(tokens[0]):]):
                 parameters[assignment[0].lower()] = assignment[1]
         elif tokens[0].lower().startswith("croute_") and len(tokens) == 4:
             routes[tokens[0].lower()[len("croute_"):]] = tokens[3]
+    return parameters, routes
+
+
+def route_lines(path, where, routes, names):
     lines = []
-    for name in TOP_PARAMETERS:
-        if name not in parameters:
-            raise SpiceError(f"{path}: no .param {name} in fenmix")
-        lines.append(f".param {name}={parameters[name]}")
-    for name in TOP_ROUTES:
+    for name in names:
         if name not in routes:
-            raise SpiceError(f"{path}: no route estimate croute_{name} in fenmix")
+            raise SpiceError(f"{path}: no route estimate croute_{name} in {where}")
         spice_number(routes[name])
         lines.append(f".param c_route_{name}={routes[name]}")
     return lines
+
+
+def coil_and_route_values(top=TOP, fixture=FIXTURE):
+    """Return the coil parameters and route estimates that the block decks take, as .param lines.
+
+    The coils, their loss and their routes are read from the fixture, the gate feeds from fenmix.
+    """
+    parameters, routes = assigned_values(outside_subcircuits(fixture))
+    lines = []
+    for name in FIXTURE_PARAMETERS:
+        if name not in parameters:
+            raise SpiceError(f"{fixture}: no .param {name} in the fixture")
+        lines.append(f".param {name}={parameters[name]}")
+    lines += route_lines(fixture, "the fixture", routes, FIXTURE_ROUTES)
+    _, body = subcircuit(top, "fenmix")
+    _, routes = assigned_values(body)
+    return lines + route_lines(top, "fenmix", routes, TOP_ROUTES)
 
 
 def exposed_transconductor(netlist):
@@ -320,10 +354,10 @@ def write_wiring(run_dir, netlist, schematic_dir=NETLISTS):
         progress(f"{leaf}_model: the schematic with {count} wiring capacitors of the simulated {leaf}")
         views += ["", f"* {leaf}: its schematic and the wiring of the simulated cell", *cards]
     lines = [
-        "* Fenmix block wiring, generated from the extracted core and the top level",
+        "* Fenmix block wiring, generated from the extracted core, the fixture and the top level",
         "",
-        "* coil and route values of the top level",
-        *top_level_values(),
+        "* coils and coil routes of the fixture, gate feeds of the top level",
+        *coil_and_route_values(),
         "",
         "* the schematic transconductor with its pair sources brought out",
         *exposed_transconductor(netlist),

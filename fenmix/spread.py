@@ -258,7 +258,7 @@ def mismatch(run_dir, header, netlist):
     # pair
     values = {name: point[name] for name in ("v_gate", "v_drain", "v_tail", "v_nb_tail")}
     spice.run(compose("mismatch_pair.sp", run_dir, (seeded, netlist),
-                      [*blocks.top_level_values(), *parameter_lines(values)]))
+                      [*blocks.coil_and_route_values(), *parameter_lines(values)]))
     pair_current, pair_y2 = pair_sigmas(*pair_samples(run_dir / "mismatch_pair.dat"))
     progress(f"pair, {INSTANCES} transconductors: current {pair_current:.4%}, second order {pair_y2:.4%}")
 

@@ -151,13 +151,21 @@ def test_transconductor_without_a_source_net_is_refused():
         blocks.exposed_transconductor(CASES / "blocks_no_source.spice")
 
 
-def test_top_level_values_are_read():
-    lines = blocks.top_level_values()
+def test_coil_and_route_values_are_read():
+    lines = blocks.coil_and_route_values()
     print("\n".join(lines))
     assert ".param l_deg=8.75n" in lines
     assert ".param c_route_degp=20f" in lines
+    assert ".param c_route_tail=20f" in lines
     assert ".param c_route_lop=15f" in lines
     assert any(line.startswith(".param r_coil={") and "l_deg" in line for line in lines)
+
+
+def test_coils_are_read_from_the_fixture_alone(tmp_path):
+    top = tmp_path / "fenmix.spice"
+    top.write_text(blocks.TOP.read_text().replace(".ends fenmix", ".param l_deg=1n\ncroute_degp DEGP VSS 99f\n.ends fenmix"))
+    lines = blocks.coil_and_route_values(top=top)
+    assert ".param l_deg=8.75n" in lines and ".param c_route_degp=20f" in lines
 
 
 def test_ports_stop_at_the_parameters(tmp_path):
@@ -168,12 +176,15 @@ def test_ports_stop_at_the_parameters(tmp_path):
     assert body == ["r1 VDD VSS 1k"]
 
 
-def test_top_level_without_a_route_is_refused(tmp_path):
-    path = tmp_path / "fenmix.spice"
-    path.write_text("\n".join(line for line in blocks.TOP.read_text().splitlines()
-                              if not line.startswith("croute_tail")))
-    with pytest.raises(SpiceError, match="croute_tail"):
-        blocks.top_level_values(path)
+@pytest.mark.parametrize("file, card", [("fixture", "croute_tail"), ("fixture", ".param l_deg"),
+                                        ("fixture", ".param r_coil"), ("top", "croute_lop")])
+def test_missing_coil_or_route_is_refused(tmp_path, file, card):
+    paths = {"top": blocks.TOP, "fixture": blocks.FIXTURE}
+    edited = tmp_path / paths[file].name
+    edited.write_text("\n".join(line for line in paths[file].read_text().splitlines() if not line.startswith(card)))
+    paths[file] = edited
+    with pytest.raises(SpiceError, match=card.split()[-1]):
+        blocks.coil_and_route_values(**paths)
 
 
 SCHEMATICS = CASES / "blocks_schematics"
