@@ -16,7 +16,7 @@ import sweep  # noqa: E402
 # drawn routing, heads and contacts of one path, from the scratch RC extraction of the core
 ADDED_OHMS = (0.0, 2.8)
 CORNERS = ("slow", "fast")
-COIL_RESISTORS = re.compile(r"^(r(?:degp|degn) \S+ TAIL )\{r_coil\}$", re.MULTILINE)
+COIL_RESISTORS = re.compile(r"^(r(?:degp|degn) \S+ tail )\{r_coil\}$", re.MULTILINE)
 BUILT = ("build/netlist", "build/lvs", "build/layout")
 
 
@@ -38,11 +38,11 @@ def copy_tree(copy):
 
 def add_resistance(copy, ohms):
     """Put ohms more in series with each coil's loss, which is in series with Rs."""
-    top = copy / "spice" / "fenmix.spice"
-    text, count = COIL_RESISTORS.subn(lambda match: f"{match[1]}{{r_coil + {ohms:g}}}", top.read_text())
+    fixture = copy / "benches" / "fixture.spice"
+    text, count = COIL_RESISTORS.subn(lambda match: f"{match[1]}{{r_coil + {ohms:g}}}", fixture.read_text())
     if count != 2:
-        raise sweep.SweepError(f"{top}: found {count} coil resistors, expected rdegp and rdegn")
-    top.write_text(text)
+        raise sweep.SweepError(f"{fixture}: found {count} coil resistors, expected rdegp and rdegn")
+    fixture.write_text(text)
 
 
 def simulate(where, out, jobs):
@@ -95,7 +95,7 @@ def main():
     with open(path) as handle:
         lines = handle.readlines()
     lines.insert(1, f"# the added rows run on a copy of this tree with {ADDED_OHMS[1]:g} ohm more in each coil's "
-                    "series loss in spice/fenmix.spice\n")
+                    "series loss in benches/fixture.spice\n")
     path.write_text("".join(lines))
     _, shown = sweep.table(rows)
     print(shown)

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import degeneration_resistance  # noqa: E402
 import iip2_check  # noqa: E402
 import iip2_spread  # noqa: E402
 import model_iip3  # noqa: E402
@@ -322,3 +323,22 @@ def test_iip2_spread_reads_earlier_runs_again_with_a_given_model(tmp_path):
     assert lines[4] == f"# model: record {tmp_path / 'model.json'}"
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     assert rows[0]["sample"] == iip2_spread.SYSTEMATIC_ROW and rows[0]["status"] == "ok"
+
+
+def test_added_degeneration_resistance_edits_the_fixture_coils(tmp_path):
+    fixture = tmp_path / "benches" / "fixture.spice"
+    fixture.parent.mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", fixture)
+    degeneration_resistance.add_resistance(tmp_path, 2.8)
+    edited = [line for line in fixture.read_text().splitlines() if line.startswith(("rdegp", "rdegn"))]
+    print("\n".join(edited))
+    assert edited == ["rdegp coil_p tail {r_coil + 2.8}", "rdegn coil_n tail {r_coil + 2.8}"]
+
+
+def test_fixture_without_its_coils_is_refused(tmp_path):
+    fixture = tmp_path / "benches" / "fixture.spice"
+    fixture.parent.mkdir()
+    fixture.write_text("\n".join(line for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()
+                                 if not line.startswith("rdegn")))
+    with pytest.raises(sweep.SweepError, match="found 1 coil resistors"):
+        degeneration_resistance.add_resistance(tmp_path, 2.8)
