@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "fenmix_core.spice"
 TOP = ROOT / "spice" / "fenmix.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
+# the project's own upper levels, each included only where the simulated netlist lacks it
+OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE}
 DUT = "xdut"
 ENABLE_NETS = ("en", "enb")
 # 20 ns of settling and a 4 ps step give the least margin of 40 ns and 2 ps within 0.1 mV at slow
@@ -229,11 +231,34 @@ def find_devices(netlist, header, upper_levels):
     return classify(flat.devices, flat.enable_nets)
 
 
-def upper_levels(netlist):
-    """Return the project's upper levels, without the core where the netlist already holds it."""
+def upper_levels(netlist, own=OWN_LEVELS, fixture=FIXTURE):
+    """Return the files that the testbench includes after the netlist: the fixture, and before it
+    each of the project's own upper levels that the netlist does not define.
+
+    A drawn top level comes into the netlist flat, and including the project's own fenmix over it
+    would define it twice. Every subcircuit that an included level instantiates must be defined.
+    """
+    def instantiated(cards, user):
+        return [(nodes_of(tokens)[-1], user) for tokens in cards
+                if tokens[0].startswith("x") and not nodes_of(tokens)[-1].startswith("sky130_fd_pr__")]
+
     defined, _ = read_subcircuits([netlist])
-    levels = [] if "fenmix_core" in defined else [CORE]
-    return levels + [TOP, FIXTURE]
+    _, top = read_subcircuits([fixture])
+    needed = instantiated(top, fixture)
+    levels = []
+    while needed:
+        name, user = needed.pop(0)
+        if name in defined:
+            continue
+        if name not in own:
+            raise HeadroomError(f"{netlist} defines no subcircuit {name}, which {user} instantiates")
+        subcircuits, _ = read_subcircuits([own[name]])
+        if name not in subcircuits:
+            raise HeadroomError(f"{own[name]} defines no subcircuit {name}")
+        defined.update(subcircuits)
+        levels.insert(0, own[name])
+        needed += instantiated(subcircuits[name].cards, own[name])
+    return levels + [fixture]
 
 
 def vectors(device):

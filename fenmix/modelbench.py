@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, coupling, gain, model, spice, spread
+from fenmix import blocks, coupling, gain, headroom, model, spice, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
@@ -51,22 +51,25 @@ def stimulus():
 def compare_deck(run_dir, header, netlist):
     """Write the one-tone run of the whole mixer with the extracted core."""
     lines = COMPARE_DECK.read_text().splitlines()
+    levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
     body = []
     for line in lines[1:]:
-        if line.lower().startswith(".include "):
-            line = f".include {ROOT / line.split()[1]}"
         if line.strip().lower() == ".control":
             body += stimulus()
         body.append(line)
     deck = Path(run_dir) / "compare.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *levels, *body]) + "\n")
     return deck
 
 
 def transistor_gain(run_dir, header, netlist):
     """Return (gain in dB, tone power at the pins in dBm) of the whole mixer with the extracted core."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    spice.run(compare_deck(run_dir, header, netlist))
+    try:
+        deck = compare_deck(run_dir, header, netlist)
+    except headroom.HeadroomError as error:
+        raise spice.SpiceError(str(error)) from None
+    spice.run(deck)
     try:
         return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, RF_HZ - IF_HZ)
     except gain.GainError as error:

@@ -1,7 +1,6 @@
 Fenmix comparison run, one tone, extracted core
-* The model testbench puts the corner header and the cell netlists before this deck.
-.include spice/fenmix.spice
-.include benches/fixture.spice
+* The model testbench puts the corner header, the cell netlists, the upper levels that the
+* netlist does not define and the fixture before this deck.
 
 vdd vdd 0 {vdd}
 

@@ -8,9 +8,12 @@ from fenmix import headroom
 
 CASES = Path(__file__).parent / "cases"
 TOP = CASES / "headroom_top.spice"
+FIXTURE = CASES / "headroom_fixture.spice"
+MACRO = CASES / "headroom_macro.spice"
 LEAVES = CASES / "headroom_leaves.spice"
 CORE = CASES / "headroom_core.spice"
 EXTRACTED = CASES / "headroom_extracted.spice"
+OWN = {"fenmix": TOP, "fenmix_core": CORE}
 # one whole beat, closing point included, at a 2 ps step: finer than the testbench's, which the reader
 # accepts, so that the swinging device below is sampled within 0.5 mV of its known margin
 RECORD_STEP_S = 2e-12
@@ -86,7 +89,7 @@ def test_worst_instant_in_either_half(tmp_path, early):
 
 
 def test_hierarchy_finds_the_deep_worst_device(tmp_path):
-    judged, _ = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP])
+    judged, _ = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP, FIXTURE])
     names = [item.name for item in judged]
     assert "xdut.xcore.xgm.xm1" in names
     probes = {item.name: item.probe for item in judged}
@@ -102,7 +105,7 @@ def test_hierarchy_finds_the_deep_worst_device(tmp_path):
 
 
 def test_extracted_core_is_walked_flat(tmp_path):
-    judged, left_out = headroom.find_devices(EXTRACTED, write_header(tmp_path), [LEAVES, TOP])
+    judged, left_out = headroom.find_devices(EXTRACTED, write_header(tmp_path), [LEAVES, TOP, FIXTURE])
     probes = {item.name: item.probe for item in judged}
     assert probes["xdut.xcore.x0"] == "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt"
     assert probes["xdut.xcore.x3"] == "@m.xdut.xcore.x3.msky130_fd_pr__pfet_01v8"
@@ -110,13 +113,59 @@ def test_extracted_core_is_walked_flat(tmp_path):
     assert sorted(shorted) == ["xdut.xcore.x1", "xdut.xcore.x2"]
 
 
-def test_core_level_follows_the_netlist():
-    assert headroom.CORE not in headroom.upper_levels(EXTRACTED)
-    assert headroom.CORE in headroom.upper_levels(LEAVES)
+def test_core_level_follows_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAVES.read_text() + EXTRACTED.read_text())
+    assert headroom.upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
+    assert headroom.upper_levels(LEAVES, OWN, FIXTURE) == [CORE, TOP, FIXTURE]
+
+
+def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
+    levels = headroom.upper_levels(MACRO, OWN, FIXTURE)
+    print("headroom test: upper levels of a flat macro", [path.name for path in levels])
+    assert levels == [FIXTURE]
+    judged, left_out = headroom.find_devices(MACRO, write_header(tmp_path), levels)
+    assert sorted(item.name for item in judged) == ["xdut.x1", "xdut.x2", "xdut.x3"]
+    assert [(item.name, reason) for item, reason in left_out] == [("xdut.x0", "power-down switch, gate on en")]
+    gates = {item.name: item.gate for item in judged}
+    assert gates["xdut.x2"] == "xdut.xcore_nb"
+
+
+def test_macro_ports_of_the_top_level_and_the_fixture():
+    subcircuits, top = headroom.read_subcircuits([headroom.TOP, headroom.FIXTURE])
+    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail".split()
+    assert subcircuits["fenmix"].ports == ports
+    dut = next(tokens for tokens in top if tokens[0] == headroom.DUT)
+    assert len(headroom.nodes_of(dut)) == len(ports) + 1
+
+
+def test_bench_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    text = (CASES / "upper_cells.spice").read_text()
+    start = text.index(".subckt fenmix_cm ")
+    netlist.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert headroom.main() == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "defines no subcircuit fenmix_cm, which" in error and "spice/fenmix.spice instantiates" in error
+    assert not (tmp_path / headroom.DECK).exists()
+
+
+@pytest.mark.parametrize("dropped", ["fenmix_bias", "fenmix_gm"])
+def test_netlist_without_a_needed_subcircuit_fails(tmp_path, dropped):
+    netlist = tmp_path / "cells.spice"
+    text = LEAVES.read_text()
+    start = text.index(f".subckt {dropped} ")
+    netlist.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
+    with pytest.raises(headroom.HeadroomError, match=f"defines no subcircuit {dropped}, which .* instantiates"):
+        headroom.upper_levels(netlist, OWN, FIXTURE)
 
 
 def test_enable_gates_through_renamed_ports(tmp_path):
-    judged, left_out = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP])
+    judged, left_out = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP, FIXTURE])
     switches = {item.name: reason for item, reason in left_out}
     assert "gate on en" in switches["xdut.xbias.xm1"]
     assert "gate on xdut.enb" in switches["xdut.xbias.xm2"]
@@ -127,7 +176,7 @@ def test_enable_gates_through_renamed_ports(tmp_path):
 
 def test_undefined_subcircuit_fails(tmp_path):
     with pytest.raises(headroom.HeadroomError, match="fenmix_core"):
-        headroom.find_devices(LEAVES, write_header(tmp_path), [TOP])
+        headroom.find_devices(LEAVES, write_header(tmp_path), [TOP, FIXTURE])
 
 
 def test_missing_vector_fails(tmp_path):
@@ -176,6 +225,6 @@ def test_ngspice_error_in_log_fails(tmp_path):
 def test_included_netlist_is_read(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.include {LEAVES}\n.include {EXTRACTED}\n")
-    assert headroom.CORE not in headroom.upper_levels(netlist)
-    judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP])
+    assert headroom.upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
+    judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP, FIXTURE])
     assert "xdut.xcore.x0" in [item.name for item in judged]

@@ -1,9 +1,15 @@
-"""Switch selection and threshold step of the IIP2 testbench."""
+"""Switch selection, threshold step and includes of the IIP2 testbench."""
+import re
+from pathlib import Path
+
 import pytest
 
 from fenmix import blocks, headroom, iip2
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = CASES / "upper_cells.spice"
+MACRO = CASES / "upper_macro.spice"
 
 
 def device(name, gate="xdut.lop_g", drain="xdut.outp", source="xdut.xcore.dp", model=LVT):
@@ -36,3 +42,59 @@ def test_the_step_is_added_to_the_corner_shift_and_put_back():
     assert f"alter {parameter} = $&stepped0" in raise_lines
     assert restore == f"alter {parameter} = $restore0"
     assert "= 0.002" not in raise_lines
+
+
+def write_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n")
+    return header
+
+
+def included(deck):
+    return [Path(line.split()[1]) for line in deck.read_text().splitlines() if line.startswith(".include ")]
+
+
+def definitions(paths, name):
+    """Count the subcircuits called name that some files define."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\s", re.IGNORECASE | re.MULTILINE)
+    return sum(len(pattern.findall(path.read_text())) for path in paths)
+
+
+def test_leaf_cells_take_the_project_top_level(tmp_path):
+    header = write_header(tmp_path)
+    levels = headroom.upper_levels(CELLS)
+    assert levels == [headroom.TOP, headroom.FIXTURE]
+    judged, _ = headroom.find_devices(CELLS, header, levels)
+    devices = iip2.switch_m1(judged)
+    assert [item.name for item in devices] == ["xdut.xcore.x1", "xdut.xcore.x2"]
+    paths = included(iip2.write_deck(tmp_path, header, CELLS, levels, devices))
+    print("iip2 test: leaf cells include", [path.name for path in paths])
+    assert paths == [header, CELLS, headroom.TOP, headroom.FIXTURE]
+    assert definitions(paths[1:], "fenmix") == 1
+
+
+def test_drawn_top_level_is_taken_from_the_netlist(tmp_path):
+    header = write_header(tmp_path)
+    levels = headroom.upper_levels(MACRO)
+    assert levels == [headroom.FIXTURE]
+    judged, _ = headroom.find_devices(MACRO, header, levels)
+    assert "xdut.x1" in [item.name for item in judged]
+    paths = included(iip2.write_deck(tmp_path, header, MACRO, levels, judged[:1]))
+    print("iip2 test: flat macro includes", [path.name for path in paths])
+    assert paths == [header, MACRO, headroom.FIXTURE]
+    assert definitions(paths[1:], "fenmix") == 1
+    assert definitions(paths[1:], "fenmix_core") == 0
+
+
+def test_netlist_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    text = CELLS.read_text()
+    netlist.write_text(text[:text.index(".subckt fenmix_buffer")])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert iip2.main() == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "defines no subcircuit fenmix_buffer" in error
+    assert not (tmp_path / iip2.DECK).exists()

@@ -1,12 +1,19 @@
 """Model testbench tests."""
+from pathlib import Path
 
-from fenmix import blocks, modelbench
+import pytest
+
+from fenmix import blocks, headroom, modelbench, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = CASES / "upper_cells.spice"
+MACRO = CASES / "upper_macro.spice"
 
 
 def test_lo_drive_of_sign_off_follows_each_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_A_LO", "0.3177")
     assert modelbench.stimulus() == [".param a_lo=0.3177"]
-    lines = modelbench.compare_deck(tmp_path, "header.spice", "cells.spice").read_text().splitlines()
+    lines = modelbench.compare_deck(tmp_path, "header.spice", CELLS).read_text().splitlines()
     print("\n".join(lines[:12]))
     assert lines.index(".param a_lo=0.3177") > lines.index(".param a_rf1=12.75m a_rf2=0 a_lo=0.4")
     assert lines.index(".param a_lo=0.3177") < lines.index(".control")
@@ -20,5 +27,30 @@ def test_lo_drive_of_sign_off_follows_each_deck(tmp_path, monkeypatch):
 def test_nominal_lo_drive_adds_nothing(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_A_LO", raising=False)
     assert modelbench.stimulus() == []
-    text = modelbench.compare_deck(tmp_path, "header.spice", "cells.spice").read_text()
+    text = modelbench.compare_deck(tmp_path, "header.spice", CELLS).read_text()
     assert text.count("a_lo=") == 1
+
+
+def included(deck):
+    return [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include ")]
+
+
+def test_comparison_includes_the_top_level_over_leaf_cells(tmp_path):
+    paths = included(modelbench.compare_deck(tmp_path, "header.spice", CELLS))
+    print("model test: comparison with leaf cells includes", paths)
+    assert paths == ["header.spice", str(CELLS), str(headroom.TOP), str(headroom.FIXTURE)]
+
+
+def test_comparison_takes_a_drawn_top_level_from_the_netlist(tmp_path):
+    paths = included(modelbench.compare_deck(tmp_path, "header.spice", MACRO))
+    print("model test: comparison with a flat macro includes", paths)
+    assert paths == ["header.spice", str(MACRO), str(headroom.FIXTURE)]
+
+
+def test_comparison_without_a_leaf_of_the_top_level_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = CELLS.read_text()
+    netlist.write_text(text[:text.index(".subckt fenmix_buffer")])
+    with pytest.raises(spice.SpiceError, match="defines no subcircuit fenmix_buffer"):
+        modelbench.transistor_gain(tmp_path / "compare", "header.spice", netlist)
+    assert not (tmp_path / "compare" / "compare.sp").exists()
