@@ -205,8 +205,8 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R28
      - With the buffer drawn, the model's buffer deck would step @m.xbuffer.xm1 by its schematic name in a flat extraction of 94 fingers, and ngspice would stop. With the macro drawn, the model's reading of the top level and the testbenches' inclusion of spice/fenmix.spice would break.
      - high
-     - The block decks take each drawn bias, cm and buffer block as its schematic netlisted under a name of its own (fenmix_bias_model and the others, generated into wiring.spice) with every wiring capacitor of its extraction between the same named nets, so the follower's threshold step finds its device by model and nets (fenmix.blocks.follower_probes, which also finds every finger of a flat extraction), and the IIP2 testbench shares its threshold step lines. A capacitor on a net that the schematic lacks is refused. The top-level part is for the step that draws the macro.
-     - model_gain at every corner with every leaf drawn (0.08 to 0.27 dB); tests/test_blocks.py (schematic and extracted followers, a buffer without one, the leaf views and a view's refused net)
+     - The block decks take each drawn bias, cm and buffer block as its schematic netlisted under a name of its own (fenmix_bias_model and the others, generated into wiring.spice) with every wiring capacitor of its extraction between the same named nets, so the follower's threshold step finds its device by model and nets (fenmix.blocks.follower_probes, which also finds every finger of a flat extraction), and the IIP2 testbench shares its threshold step lines. A capacitor on a net that the schematic lacks is refused. The model reads the coils and their routes from the testbench fixture, and the headroom and IIP2 testbenches and the model's comparison run include spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core. Lumping a flat macro's capacitance by net and probing its flat net names are for the step that draws the macro.
+     - model_gain at every corner with every leaf drawn (0.08 to 0.27 dB); tests/test_blocks.py (schematic and extracted followers, a buffer without one, the leaf views and a view's refused net); tests/test_headroom.py, tests/test_iip2.py and tests/test_modelbench.py (a flat macro, leaf cells and a netlist that lacks a needed subcircuit)
    * - R29
      - With every leaf extracted, each testbench of signoff/fenmix.toml simulates about 1.55 times as many devices, which puts CI past 120 minutes on a 2-core machine.
      - low

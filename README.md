@@ -84,8 +84,9 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | IREF | input | 10 uA into the pin while enabled, opened while disabled |
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
+| DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 
-The two degeneration coils (8.75 nH, Q 10 at 1.9 GHz) are placed outside the macro, each from DEGP or DEGN to TAIL. They are part of spice/fenmix.spice, which is the netlist you instantiate, together with estimates of the routes from the core's edge to the coils and from fenmix_cm to the core. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. You can set your estimate on the instance as `c_coil` (for example `xmix ... fenmix c_coil=60f`), which adds it from each of DEGP and DEGN to VSS. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
+The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. spice/fenmix.spice still carries the 15 fF route estimates from fenmix_cm to the core until the top level is drawn and extracted. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
 ## Getting started
 
@@ -124,7 +125,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
 | gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 10 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
 
-The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error.
+The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 
 The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load and buffer from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp (fenmix/blocks.py), reads the layout's own IM2 from two core-deck runs at -15 dBm a tone with and without the RF-to-LO coupling capacitors, and the IM2 of an output offset from a run with a DC test current, with the extracted wiring of the core read from the netlist that sign-off hands it and the drawn bias, cm and buffer blocks simulated as their schematics with the wiring capacitors of their extractions, and takes the mismatch sigmas and noise densities from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/spread.py). It writes the parameters (blocks.json) and every model result (model.json) into its run folder. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -152,9 +153,9 @@ Every design failure met so far, the recorded runs and the model's parameters at
 | Folder | Contents |
 | --- | --- |
 | xschem | leaf cells: fenmix_bias, fenmix_cm, fenmix_gm, fenmix_quad, fenmix_load, fenmix_buffer |
-| spice | upper levels: fenmix_core (the drawn core's hierarchy) and fenmix (with the coils and the route estimates outside the core) |
+| spice | upper levels: fenmix_core (the drawn core's hierarchy) and fenmix (the top level, with the route estimates from fenmix_cm to the core) |
 | layout | the Magic scripts that draw fenmix_core, fenmix_bias, fenmix_cm and fenmix_buffer, and their shared procedures (devices.tcl) |
-| benches | sign-off testbenches and their shared fixture |
+| benches | sign-off testbenches and their shared fixture, which holds the coils, their routes and the coil terminal capacitance |
 | model | block decks of the model testbench and its comparison run |
 | fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, and the shared ngspice runner and record reader |
 | scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator and the layout pictures |

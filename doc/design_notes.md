@@ -129,8 +129,8 @@ The sections above size the first circuit, whose wire-load estimates were low. T
 | TAIL | 30 fF | fenmix_core |
 | LOP_G, LON_G inside the core | 20 fF each | fenmix_core |
 | PB_LOAD | 20 fF | fenmix_core |
-| DEGP, DEGN and TAIL routes to the coils | 20 fF each | fenmix, kept for good |
-| RFP_G, RFN_G, LOP_G, LON_G from fenmix_cm to the core edge | 15 fF each | fenmix, kept for good |
+| DEGP, DEGN and TAIL routes to the coils | 20 fF each | the testbench fixture, kept for good |
+| RFP_G, RFN_G, LOP_G, LON_G from fenmix_cm to the core edge | 15 fF each | fenmix, until the top level is drawn and extracted |
 
 SP and SN lie inside fenmix_gm, so their estimate is carried on DEGP and DEGN. The 40 ohm of Rs between them is small against the 2.8 kohm of 30 fF at 1.9 GHz. With these estimates and no other change, the first circuit gives 2.02 dB of gain at fast and +3.52 dBm of IIP3 at slow.
 
@@ -298,7 +298,7 @@ conversion_gain_extracted of signoff/fenmix_core.toml read the same 4.141, 4.724
 
 ## Headroom testbench
 
-The headroom testbench is a command bench (fenmix/headroom.py). It reads the cell netlists that sign-off hands it in $SIGNOFF_NETLIST, the top level spice/fenmix.spice and the fixture, and walks the hierarchy from xdut down to every MOSFET, so a device of the extracted core is found under its flat name. Each gate net is resolved to the top level. A device whose gate is on the mixer's EN or ENB is a power-down switch and is left out, and so is a device whose drain and source are one net (a shorted dummy), which carries no current. The log lists each device left out with its reason. One deck saves vds, vdsat and id of every other device and runs the two-tone stimulus from 40 to 90 ns at a 2 ps maximum step, which is one whole 50 ns beat after settling. A device is judged while it carries more than a tenth of its own peak current, and the figure is the least \|Vds\| - \|Vdsat\| over all devices. The script fails on any ngspice error, on a missing vector or an unparsed line, on a record that does not span the beat at 2 ps, and on a judged device that carries no current. $SIGNOFF_NETLIST holds only the cells that the bench's cell key names, so that key lists the same cells as [library].
+The headroom testbench is a command bench (fenmix/headroom.py). It reads the cell netlists that sign-off hands it in $SIGNOFF_NETLIST and the fixture, with the top level spice/fenmix.spice and the core spice/fenmix_core.spice only where that netlist does not define fenmix or fenmix_core, and walks the hierarchy from xdut down to every MOSFET, so a device of the extracted core is found under its flat name. Each gate net is resolved to the top level. A device whose gate is on the mixer's EN or ENB is a power-down switch and is left out, and so is a device whose drain and source are one net (a shorted dummy), which carries no current. The log lists each device left out with its reason. One deck saves vds, vdsat and id of every other device and runs the two-tone stimulus from 40 to 90 ns at a 2 ps maximum step, which is one whole 50 ns beat after settling. A device is judged while it carries more than a tenth of its own peak current, and the figure is the least \|Vds\| - \|Vdsat\| over all devices. The script fails on any ngspice error, on a missing vector or an unparsed line, on a record that does not span the beat at 2 ps, and on a judged device that carries no current. $SIGNOFF_NETLIST holds only the cells that the bench's cell key names, so that key lists the same cells as [library].
 
 With the extracted core at slow it judges 288 devices and leaves out 31 (14 power-down switches and 17 shorted dummies of the core). Its record of 288 x 3 vectors over 25,000 time points is about 350 MB, written into the run folder under build/.
 
@@ -316,7 +316,7 @@ So one LO period overstated the margin of every device that carries the signal b
 
 ## Coil terminal capacitance
 
-The coils are outside the macro, so the capacitance at their terminals belongs to your floorplan. The top level takes it as an instance parameter (`.subckt fenmix ... params: c_coil=0`), which puts a capacitor of c_coil from each of DEGP and DEGN to VSS beside the 20 fF route estimates. The fixture defines `.param c_coil=0` and passes it to the instance as `c_coil={c_coil}`, so a testbench or `signoff sim --at c_coil=VALUE` sets it.
+The coils are outside the macro, so the capacitance at their terminals belongs to your floorplan. The testbench fixture (benches/fixture.spice) holds the coils, their 20 fF route estimates and a capacitor of c_coil from each of DEGP and DEGN to ground. It defines `.param c_coil=0`, so a testbench or `signoff sim --at c_coil=VALUE` sets it. The runs below were made while the coils and c_coil (then an instance parameter) were still part of spice/fenmix.spice.
 
 `make coil-capacitance` runs `signoff sim signoff/fenmix.toml twotone --corner slow,fast --at c_coil=0,1e-13,2e-13`, with the drawn core extracted and fenmix_bias, fenmix_cm and fenmix_buffer as schematics, and writes doc/sweeps/coil_capacitance.csv. Its run on the circuit of this tree (the tail of 44 fingers of 7.5 um) gave:
 
@@ -337,6 +337,23 @@ Before this tree the target ran a script of its own, since removed, that wrote s
 | 200 | 2.54 | +7.22 | 1.22 | +9.08 |
 
 The wider tail moves the gain by 0.02 dB at most and raises the IIP3 by 0.11 to 0.20 dB. An earlier run of that script on the schematic netlists gave 3.77, 2.87 and 1.70 dB at fast.
+
+## The coils in the testbench fixture
+
+The top level is to be drawn as one hard macro, and a drawn macro holds no ideal element. The two coils with their Q 10 series loss, the 20 fF routes from DEGP, DEGN and TAIL out to the coils and the coil terminal capacitance c_coil were therefore moved from spice/fenmix.spice into benches/fixture.spice, and DEGP, DEGN and TAIL became ports of fenmix (`fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL`). The four 15 fF gate-feed estimates stay in spice/fenmix.spice until the drawn macro is extracted. The model reads l_deg, r_coil and the coil routes from the fixture and the gate feeds from the top level, and it refuses a missing .param or route as before.
+
+The headroom and IIP2 testbenches and the model's comparison run include spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, because a drawn macro comes into that netlist flat and would otherwise be defined twice. They refuse a netlist that lacks a subcircuit which an included level needs. The probes by hierarchy (xdut.xcore.dp in the IIP2 testbench and the supply testbench) are unchanged, since the flat net names are set by the layout.
+
+Each run below used every leaf extracted, one `signoff sim signoff/fenmix.toml BENCH --corner CORNER` with its own folder, at most two at once.
+
+| Testbench | Corner | Before the move | After the move |
+| --- | --- | --- | --- |
+| gain | tt | gain_db 4.266, pin_dbm -25.224 | the same, with a record identical to every digit |
+| supply | tt | idd_on_ma 4.4262, idd_off_ua 0.24947, if_off_mv 0.14928, vox_quad_v 0.55089, if_cm_v 0.62864 | the same |
+| model | tt | not run | gain_error_db 0.1638, nf_ssb_db 13.173, model_iip3_dbm 6.1293, iip2_systematic_dbm 88.256 |
+| headroom | slow | not run | sat_margin_mv 67.96, 442 devices judged and 68 left out |
+
+The model and headroom figures equal those of the last clean-clone CI run under Results in the README (0.16 dB, 13.17 dB and 67.96 mV).
 
 ## Simulation accuracy of the two-tone testbench
 
@@ -385,7 +402,7 @@ The wider fingers keep the tail's finger count, so the core's width is unchanged
 
 ## Degeneration path resistance
 
-The C-only extraction leaves out the series resistance of each degeneration path, which a scratch RC extraction put at about 2.8 ohm with the Rs heads and contacts (the section on the drawn core). Neither the model nor the extracted core sees it. `make degeneration-resistance` runs the two-tone testbench at slow and fast on this tree and on a copy of it with 2.8 ohm more in each coil's series loss in spice/fenmix.spice, which is in series with Rs. The run took 466 s of wall time with four ngspice runs at once.
+The C-only extraction leaves out the series resistance of each degeneration path, which a scratch RC extraction put at about 2.8 ohm with the Rs heads and contacts (the section on the drawn core). Neither the model nor the extracted core sees it. `make degeneration-resistance` runs the two-tone testbench at slow and fast on this tree and on a copy of it with 2.8 ohm more in each coil's series loss, which is in series with Rs. The recorded run below edited the loss in spice/fenmix.spice, and the target now edits it in benches/fixture.spice. The run took 466 s of wall time with four ngspice runs at once.
 
 | Corner | Added per path (ohm) | Gain (dB) | IIP3 (dBm) |
 | --- | --- | --- | --- |
