@@ -6,7 +6,8 @@ from fenmix import blocks, headroom, spice, tones, twotone
 
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_GATE = "xdut.lop_g"
-SWITCH_ENDS = {"xdut.xcore.dp", "xdut.outp"}
+# the drain node of the pair as the core's own level names it, and as the flat macro names it
+SWITCH_ENDS = ({"xdut.xcore.dp", "xdut.outp"}, {"xdut.xcore_dp", "xdut.outp"})
 STEP_V = 2e-3
 DECK = "iip2.sp"
 
@@ -23,10 +24,10 @@ class Iip2Error(Exception):
 def switch_m1(devices):
     """Return every device of quad switch M1 (LOP_G, DP to OUTP): one in the schematic, its fingers when drawn."""
     found = [device for device in devices if device.model == SWITCH_MODEL and device.gate == SWITCH_GATE
-             and {device.drain, device.source} == SWITCH_ENDS]
+             and {device.drain, device.source} in SWITCH_ENDS]
     if not found:
         raise Iip2Error(f"no {SWITCH_MODEL} with its gate on {SWITCH_GATE} between "
-                        f"{' and '.join(sorted(SWITCH_ENDS))}")
+                        f"{' or '.join(' and '.join(sorted(ends)) for ends in SWITCH_ENDS)}")
     return found
 
 

@@ -28,6 +28,15 @@ def test_every_finger_of_the_switch_is_found_in_either_orientation():
     assert [item.name for item in found] == ["xdut.xcore.x10", "xdut.xcore.x13"]
 
 
+def test_the_switch_is_found_in_the_flat_macro():
+    fingers = [device("xdut.x41", source="xdut.xcore_dp"), device("xdut.x42", drain="xdut.xcore_dp", source="xdut.outp")]
+    others = [device("xdut.x43", drain="xdut.outn", source="xdut.xcore_dn"),
+              device("xdut.x44", gate="xdut.lon_g", source="xdut.xcore_dp")]
+    found = iip2.switch_m1(others + fingers)
+    print([item.name for item in found])
+    assert [item.name for item in found] == ["xdut.x41", "xdut.x42"]
+
+
 def test_a_netlist_without_the_switch_fails():
     with pytest.raises(iip2.Iip2Error, match="no sky130_fd_pr__nfet_01v8_lvt"):
         iip2.switch_m1([device("xdut.xcore.x6", drain="xdut.outn", source="xdut.xcore.dn")])
