@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import matplotlib
@@ -24,14 +24,27 @@ from fenmix import tones  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 MIXER = "signoff run signoff/fenmix.toml"
+MACRO = "fenmix"
 LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer")
-CONFIGS = ("fenmix", *LEAVES)
+CONFIGS = ("fenmix", *LEAVES, "fenmix_macro")
 LEAF_ROLES = {
     "fenmix_bias": "bias mirror, enable inverter and power-down switches",
     "fenmix_cm": "RF and LO coupling caps, gate resistors and the replica stack",
     "fenmix_core": "transconductor, quad and loads with their injectors",
     "fenmix_buffer": "IF source followers, sinks, headers and pull-downs",
 }
+PIN_DESCRIPTIONS = {
+    "VDD": "1.62 to 1.98 V",
+    "VSS": "substrate and every source return",
+    **dict.fromkeys(("RFP", "RFN"), "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"),
+    **dict.fromkeys(("LOP", "LON"), "LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip"),
+    "IREF": "10 uA into the pin while enabled, opened while disabled",
+    "EN": "active high at VDD level",
+    **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
+    **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
+}
+SIDES = ("left", "right", "bottom", "top")
+EDGE_TOLERANCE_UM = 1e-4
 DRAWS = 1000
 IIP2_ROW_DBM = 40.0
 MODEL_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db",
@@ -81,6 +94,8 @@ class Inputs:
     signoff: Path
     sweeps: Path
     config: Path
+    lef: Path
+    subcircuit: Path
 
     def mixer(self, *parts):
         return self.signoff.joinpath("fenmix", *parts)
@@ -193,13 +208,13 @@ def results_table(inputs, rows):
 
 
 def layout_figures(inputs):
-    """Return {leaf: (area in um2, wiring capacitance in fF)} from each leaf's own sign-off report."""
+    """Return {cell: (area in um2, wiring capacitance in fF)} from the own sign-off report of each leaf and the macro."""
     found = {}
-    for leaf in LEAVES:
-        path = inputs.run(leaf, "report.json")
+    for config, cell in [(leaf, leaf) for leaf in LEAVES] + [("fenmix_macro", MACRO)]:
+        path = inputs.run(config, "report.json")
         report = records.read_json(path)
-        found[leaf] = (records.figure(report, path, "figures", f"{leaf}.area_um2"),
-                       records.figure(report, path, "figures", f"{leaf}.wiring_fF"))
+        found[cell] = (records.figure(report, path, "figures", f"{cell}.area_um2"),
+                       records.figure(report, path, "figures", f"{cell}.wiring_fF"))
     return found
 
 
@@ -265,6 +280,216 @@ def transistor_spectrum(inputs):
         raise RecordError(str(error)) from None
     frequencies, amplitudes = tones.spectrum(record.vif, record.step)
     return frequencies, amplitudes, measured
+
+
+# macro LEF and ports
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str = None
+    use: str = None
+    shapes: list = field(default_factory=list)
+
+
+class LefReader:
+    """Statements of one LEF file, read token by token."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise RecordError(f"{self.path}: missing")
+        text = re.sub(r"#[^\n]*", "", self.path.read_text(errors="replace"))
+        self.tokens = re.findall(r'"[^"]*"|\S+', text)
+        self.position = 0
+
+    def at_end(self):
+        return self.position >= len(self.tokens)
+
+    def next(self, where):
+        if self.at_end():
+            raise RecordError(f"{self.path}: ends inside {where}")
+        self.position += 1
+        return self.tokens[self.position - 1]
+
+    def statement(self, where):
+        words = []
+        while (token := self.next(where)) != ";":
+            words.append(token)
+        return words
+
+    def numbers(self, words, where):
+        return [records.number(word, f"{self.path}: {where}") for word in words]
+
+    def end(self, name, where):
+        token = self.next(where)
+        if token != name:
+            raise RecordError(f"{self.path}: {where} ends with END {token}, not END {name}")
+
+
+def read_port(reader, pin):
+    where = f"a PORT of pin {pin.name}"
+    layer = None
+    while (keyword := reader.next(where)) != "END":
+        words = reader.statement(where)
+        if keyword == "LAYER" and words:
+            layer = words[0]
+        elif keyword in ("RECT", "POLYGON"):
+            if layer is None:
+                raise RecordError(f"{reader.path}: {keyword} before any LAYER in {where}")
+            if words[:1] == ["MASK"]:
+                words = words[2:]
+            numbers = reader.numbers(words, f"{keyword} of pin {pin.name}")
+            if keyword == "RECT" and len(numbers) == 4:
+                left, bottom, right, top = numbers
+                points = [(left, bottom), (right, bottom), (right, top), (left, top)]
+            elif keyword == "POLYGON" and len(numbers) >= 6 and len(numbers) % 2 == 0:
+                points = list(zip(numbers[::2], numbers[1::2]))
+            else:
+                raise RecordError(f"{reader.path}: {keyword} of pin {pin.name} has {len(numbers)} coordinates")
+            pin.shapes.append((layer, points))
+        elif keyword != "CLASS":
+            raise RecordError(f"{reader.path}: {keyword} in {where} is not read")
+
+
+def read_pin(reader):
+    pin = Pin(reader.next("PIN"))
+    where = f"pin {pin.name}"
+    while (keyword := reader.next(where)) != "END":
+        if keyword == "PORT":
+            read_port(reader, pin)
+            continue
+        words = reader.statement(where)
+        if keyword == "DIRECTION" and words:
+            pin.direction = " ".join(words)
+        elif keyword == "USE" and words:
+            pin.use = " ".join(words)
+    reader.end(pin.name, where)
+    for name, value in (("DIRECTION", pin.direction), ("USE", pin.use)):
+        if value is None:
+            raise RecordError(f"{reader.path}: pin {pin.name} has no {name}")
+    if not pin.shapes:
+        raise RecordError(f"{reader.path}: pin {pin.name} has no shape")
+    return pin
+
+
+def read_lef(path, cell=MACRO):
+    """Return (width, height, {name: Pin}) of one MACRO of a LEF."""
+    reader = LefReader(path)
+    starts = [index for index in range(len(reader.tokens) - 1) if reader.tokens[index:index + 2] == ["MACRO", cell]]
+    if not starts:
+        raise RecordError(f"{reader.path}: no MACRO {cell}")
+    reader.position = starts[0] + 2
+    where = f"MACRO {cell}"
+    size = None
+    pins = {}
+    while (keyword := reader.next(where)) != "END":
+        if keyword == "PIN":
+            pin = read_pin(reader)
+            if pin.name in pins:
+                raise RecordError(f"{reader.path}: pin {pin.name} is given twice")
+            pins[pin.name] = pin
+            continue
+        if keyword == "OBS":
+            while reader.next("OBS") != "END":
+                reader.statement("OBS")
+            continue
+        words = reader.statement(where)
+        if keyword == "SIZE":
+            if len(words) != 3 or words[1] != "BY":
+                raise RecordError(f"{reader.path}: SIZE {' '.join(words)} is not WIDTH BY HEIGHT")
+            size = reader.numbers(words[::2], "SIZE")
+            if min(size) <= 0:
+                raise RecordError(f"{reader.path}: SIZE {' '.join(words)} is not positive")
+
+        # the outline is taken from 0 0 to SIZE, so a shifted origin is refused rather than misread
+        elif keyword == "ORIGIN" and reader.numbers(words, "ORIGIN") != [0.0, 0.0]:
+            raise RecordError(f"{reader.path}: ORIGIN {' '.join(words)} is not 0 0")
+    reader.end(cell, where)
+    if size is None:
+        raise RecordError(f"{reader.path}: MACRO {cell} has no SIZE")
+    if not pins:
+        raise RecordError(f"{reader.path}: MACRO {cell} has no PIN")
+    return size[0], size[1], pins
+
+
+def edge_widths(shapes, width, height):
+    """Return (side, layer, length) of every stretch of the outline that the shapes touch."""
+    lines = {"left": (0, 0.0, height), "right": (0, width, height), "bottom": (1, 0.0, width), "top": (1, height, width)}
+    spans = {}
+    for layer, points in shapes:
+        for start, end in zip(points, points[1:] + points[:1]):
+            for side, (axis, position, length) in lines.items():
+                if max(abs(start[axis] - position), abs(end[axis] - position)) > EDGE_TOLERANCE_UM:
+                    continue
+                low, high = sorted((start[1 - axis], end[1 - axis]))
+                low, high = max(low, 0.0), min(high, length)
+                if high - low > EDGE_TOLERANCE_UM:
+                    spans.setdefault((side, layer), []).append((low, high))
+
+    # merge the overlapping stretches of each side and layer
+    found = []
+    for side, layer in sorted(spans, key=lambda key: (SIDES.index(key[0]), key[1])):
+        total, reach = 0.0, -1.0
+        for low, high in sorted(spans[(side, layer)]):
+            total += max(0.0, high - max(low, reach))
+            reach = max(reach, high)
+        found.append((side, layer, total))
+    return found
+
+
+def subcircuit_ports(path, cell=MACRO):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise RecordError(f"{path}: no .subckt {cell}")
+
+
+def macro_pins(inputs):
+    """Return (width, height, rows) of the macro, a row a port in the subcircuit's order."""
+    width, height, pins = read_lef(inputs.lef)
+    ports = subcircuit_ports(inputs.subcircuit)
+    for name in pins:
+        if name not in ports:
+            raise RecordError(f"{inputs.lef}: pin {name} is no port of {MACRO} in {inputs.subcircuit}")
+    rows = []
+    for name in ports:
+        if name not in pins:
+            raise RecordError(f"{inputs.lef}: no PIN {name}, a port of {MACRO} in {inputs.subcircuit}")
+        if name not in PIN_DESCRIPTIONS:
+            raise RecordError(f"{inputs.subcircuit}: port {name} has no description in the generator")
+        edges = edge_widths(pins[name].shapes, width, height)
+        if not edges:
+            raise RecordError(f"{inputs.lef}: pin {name} has no shape on the macro's edge")
+        rows.append((pins[name], edges))
+    return width, height, rows
+
+
+def pin_lines(rows):
+    lines = ["| Pin | Direction | Use | Side | Metal | Width along the edge (um) | Description |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for pin, edges in rows:
+        sides = list(dict.fromkeys(side for side, _, _ in edges))
+        layers = list(dict.fromkeys(layer for _, layer, _ in edges))
+        if len(edges) == 1:
+            widths = f"{edges[0][2]:.3f}"
+        else:
+            widths = ", ".join(f"{length:.3f} ({side}{', ' + layer if len(layers) > 1 else ''})"
+                               for side, layer, length in edges)
+        lines.append(f"| {pin.name} | {pin.direction} | {pin.use} | {', '.join(sides)} | {', '.join(layers)} | "
+                     f"{widths} | {PIN_DESCRIPTIONS[pin.name]} |")
+    return lines
 
 
 # sweeps
@@ -474,6 +699,8 @@ def document(inputs, rows):
     """Return the datasheet text, and the curves to plot, after every input has been read."""
     table, verdicts, tables = results_table(inputs, rows)
     drawn = layout_figures(inputs)
+    macro_area, macro_wiring = drawn.pop(MACRO)
+    macro_width, macro_height, pins = macro_pins(inputs)
     models = read_models(inputs)
     common_mode = if_common_mode(inputs)
     lo_levels = lo_at_rf(inputs)
@@ -504,9 +731,10 @@ def document(inputs, rows):
         "The sign-off verdicts of those runs were "
         + ", ".join(f"{verdicts[name]} ({name}.toml)" for name in CONFIGS)
         + ". Every figure says whether it comes from the model, the schematic or the extracted layout, and which run "
-        "made it. \"Extracted\" means that every leaf (fenmix_bias, fenmix_cm, fenmix_core with fenmix_gm, "
-        "fenmix_quad and fenmix_load, and fenmix_buffer) is extracted from its own layout, with the route estimates "
-        "between the blocks and to the coils, because the top level is not drawn yet.",
+        "made it. \"Extracted\" means that the whole macro is extracted as one layout (C only). Every transistor "
+        "figure of fenmix.toml and fenmix_macro.toml is judged that way, with the two degeneration coils, their "
+        "routes and the coil terminal capacitance in the testbench fixture outside the macro. A leaf's own row "
+        "(fenmix_bias.conversion_gain_extracted and the like) is judged with that leaf alone extracted.",
         "",
         "## Design",
         "",
@@ -522,16 +750,11 @@ def document(inputs, rows):
         "",
         "## Pins",
         "",
-        "| Pin | Direction | Description |",
-        "| --- | --- | --- |",
-        "| VDD | supply | 1.62 to 1.98 V |",
-        "| VSS | ground | substrate and every source return |",
-        "| RFP, RFN | input | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |",
-        "| LOP, LON | input | LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip |",
-        "| IREF | input | 10 uA into the pin while enabled, opened while disabled |",
-        "| EN | input | active high at VDD level |",
-        "| IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across |",
-        "| DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |",
+        *pin_lines(pins),
+        "",
+        "The direction, use, side, metal and width of each pin are read from the macro's LEF, which `make lef` writes "
+        "with Magic from the macro's GDS (build/lef/fenmix.lef). The width is the length of the pin's shape along "
+        "the edge of the macro, and a supply strap that runs into a corner is given on both of its sides.",
         "",
         "You can place the macro in xschem with xschem/fenmix.sym, whose pins follow the port order of the fenmix subcircuit.",
         "",
@@ -554,7 +777,7 @@ def document(inputs, rows):
         "",
         "Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the "
         "worse of the two tones is given. A cell reads \"not judged\" where the specification holds the row at other "
-        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples with every leaf extracted.",
+        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro.",
         "",
         table,
         "",
@@ -576,9 +799,9 @@ def document(inputs, rows):
     text += [
         "## Model",
         "",
-        "The numpy and scipy model predicts the mixer from block simulations of the schematic leaves at each corner, "
-        "with the wiring capacitance of every drawn leaf from its extraction, and the model testbench compares its gain "
-        f"with one run of the whole mixer with every leaf extracted. Every figure below is from the model bench of `{MIXER}` "
+        "The model's block decks take the schematic leaves at each corner with the wiring capacitance of the whole "
+        "macro's extraction, lumped by net, and the numpy and scipy model predicts the mixer from them. The model "
+        f"testbench compares its gain with one run of the extracted macro. Every figure below is from the model bench of `{MIXER}` "
         "(build/signoff/fenmix/spec/model/CORNER/model.json). The noise figure is an estimate from block .noise "
         "densities, because ngspice has no periodic noise analysis.",
         "",
@@ -610,7 +833,7 @@ def document(inputs, rows):
         f"({records.sweep_figure(check, iip2_path, 'pin_dbm'):.1f} dBm a tone) with the same 2 mV threshold step on "
         f"every finger of quad switch M1 (extracted, {iip2_target}): "
         f"{float(check['transistor_iip2_dbm']):+.2f} dBm on the transistors against "
-        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model, with every leaf extracted. The step's IM2 "
+        f"{float(check['model_iip2_step_dbm']):+.2f} dBm from the model, with the whole macro extracted. The step's IM2 "
         f"at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the "
         f"step's output offset turns differential in the load, so the model cannot place it closely"
         + (", and it reads the lower IIP2, the conservative side." if float(check["model_iip2_step_dbm"])
@@ -632,9 +855,19 @@ def document(inputs, rows):
     text += [
         "## Layout",
         "",
+        "The macro is drawn by layout/fenmix.tcl, which places the four drawn leaves and straps them. Its DRC, LVS, "
+        "C-only extraction and LEF are judged in its own configuration of kind analog, fenmix_macro.toml.",
+        "",
+        "| Figure | Value | Source |",
+        "| --- | --- | --- |",
+        f"| Macro size, width x height | {macro_width:.2f} x {macro_height:.2f} um | SIZE of the LEF from `make lef` |",
+        f"| Macro area | {macro_area:,.0f} um2 | extracted, {run_of('fenmix_macro')} |",
+        f"| Macro wiring capacitance | {macro_wiring:.0f} fF | extracted, {run_of('fenmix_macro')} |",
+        "",
+        "![fenmix layout](fenmix_layout.png)",
+        "",
         "Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit's device generators, and "
-        "passes DRC and LVS in its own configuration of kind analog. The top level is not drawn yet, so the "
-        "macro's outline is not given here.",
+        "passes DRC and LVS in its own configuration of kind analog.",
         "",
         "| Leaf | Contents | Area (um2) | Wiring capacitance (fF) | Source |",
         "| --- | --- | --- | --- | --- |",
@@ -733,7 +966,8 @@ def document(inputs, rows):
         "",
         "![Gain against coil terminal capacitance](datasheet_coil_capacitance.png)",
         "",
-        f"The capacitance is added from each of DEGP and DEGN to VSS on top of the route estimates (extracted, "
+        "The capacitance is added in the testbench fixture from each of DEGP and DEGN to VSS, beside the fixture's "
+        "20 fF routes to the coils (extracted, "
         f"{coil_target}). It resonates with the coil and raises the degeneration at 1.9 GHz. "
         + span_sentence(coil_path, good(coil_rows), "c_coil_ff", "fF per side"),
         "",
@@ -754,7 +988,7 @@ def document(inputs, rows):
         "![IIP2 histogram of the model draws](datasheet_iip2.png)",
         "",
         f"The histogram holds the IIP2 of {DRAWS} mismatch draws of the model at tt ({MIXER}). The marks on its "
-        f"axis are the random parts of the whole mixer's fixed-seed mismatch samples, every leaf extracted, at tt, "
+        f"axis are the random parts of the extracted macro's fixed-seed mismatch samples at tt, "
         f"two tones of -15 dBm ({spread[1]}).",
         "",
         *spread_lines(spread),
@@ -889,16 +1123,19 @@ def temperature_lines(path, rows):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff",
-                        help="folder that holds the fenmix and fenmix_core sign-off outputs")
+                        help="folder that holds the sign-off outputs of every configuration")
     parser.add_argument("--sweeps", type=Path, default=ROOT / "doc" / "sweeps")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef" / "fenmix.lef", help="the macro's LEF")
+    parser.add_argument("--subcircuit", type=Path, default=ROOT / "spice" / "fenmix.spice",
+                        help="netlist that holds the macro's .subckt line")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for datasheet.md and its curves")
     args = parser.parse_args()
-    inputs = Inputs(args.signoff, args.sweeps, args.config)
+    inputs = Inputs(args.signoff, args.sweeps, args.config, args.lef, args.subcircuit)
 
     # read every input before anything is written
     try:
-        progress(f"reading {args.signoff} and {args.sweeps}")
+        progress(f"reading {args.signoff}, {args.sweeps} and {args.lef}")
         text, curves = document(inputs, read_rows(args.config))
     except RecordError as error:
         print(f"datasheet: failed, {error}", file=sys.stderr)
