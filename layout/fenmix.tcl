@@ -344,8 +344,10 @@ foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {10.4 18.4} pin_x
 
 # label the pins on the edges, in the order of the macro's subcircuit
 puts "fenmix: pins and labels"
-edge_pin VDD metal5 0 [expr {$height - 3.0}] 1.0 $height 1
-edge_pin VSS metal5 0 0 1.0 $vss_top 2
+# the supply pins cover the longest strap pieces that hold no via, which is what Magic writes as
+# a pin's shape in the LEF
+edge_pin VDD metal5 0 $vdd_bottom [expr {$strap_x1 - 1.6}] $height 1
+edge_pin VSS metal5 $strap_x1 [expr {$vss_top + 1.0}] $width [expr {$rail_low - 1.0}] 2
 edge_pin RFP metal3 12.5 0 15.5 0.5 3
 edge_pin RFN metal3 22.5 0 25.5 0.5 4
 foreach net {LOP LON} index {5 6} {
