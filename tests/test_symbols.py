@@ -13,7 +13,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 LEAVES = ["fenmix_bias", "fenmix_cm", "fenmix_gm", "fenmix_quad", "fenmix_load", "fenmix_buffer"]
 UPPER = ["fenmix_core", "fenmix"]
 MACRO_PORTS = "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL".split()
-COIL_PINS = ["DEGP", "DEGN", "TAIL"]
 SCHEMATIC_DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
 PIN = re.compile(r"^B 5 (\S+ ){4}\{(?P<props>[^}]*)\}", re.M)
@@ -66,14 +65,8 @@ def subckt_ports(path, cell):
 
 def macro_ports(path=SPICE / "fenmix.spice"):
     ports = subckt_ports(path, "fenmix")
-    if ports == MACRO_PORTS:
-        return ports
-
-    # accept the top level that still holds the coils, but judge the symbol by the macro's pins
-    without_coils = [port for port in MACRO_PORTS if port not in COIL_PINS]
-    assert ports == without_coils, f"{path.name} ports {ports} are neither {MACRO_PORTS} nor {without_coils}"
-    print(f"symbols: {path.name} still lacks {' '.join(COIL_PINS)}, judging fenmix.sym by the macro's pins")
-    return MACRO_PORTS
+    assert ports == MACRO_PORTS, f"{path.name} ports {ports} are not the macro's {MACRO_PORTS}"
+    return ports
 
 
 def cell_ports(cell):
@@ -162,7 +155,7 @@ def test_subckt_ports_stop_at_parameters(tmp_path):
 
 @pytest.mark.parametrize("ports, accepted", [
     (" ".join(MACRO_PORTS), True),
-    ("VDD VSS RFP RFN LOP LON IREF EN IFP IFN params: c_coil=0", True),
+    ("VDD VSS RFP RFN LOP LON IREF EN IFP IFN params: c_coil=0", False),
     ("VDD VSS RFP RFN LOP LON IREF EN IFN IFP DEGP DEGN TAIL", False),
 ])
 def test_macro_ports_from_the_top_level(tmp_path, ports, accepted):
@@ -171,5 +164,5 @@ def test_macro_ports_from_the_top_level(tmp_path, ports, accepted):
     if accepted:
         assert macro_ports(deck) == MACRO_PORTS
     else:
-        with pytest.raises(AssertionError, match="neither"):
+        with pytest.raises(AssertionError, match="not the macro's"):
             macro_ports(deck)
