@@ -181,7 +181,7 @@ The model section of the plan was read once more against the specification and t
 Fourth round: beyond the specification
 --------------------------------------
 
-The revision that takes Fenmix beyond the specification (a quieter load, the remaining leaves drawn, the top level drawn and the two options) was read once more against the specification, the figures of the built design and the kit's files, by hand. The top level and the options come in later steps, so R30 and the top-level part of R28 stay open here.
+The revision that takes Fenmix beyond the specification (a quieter load, the remaining leaves drawn, the top level drawn and the two options) was read once more against the specification, the figures of the built design and the kit's files, by hand. The options come in later steps.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +205,8 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R28
      - With the buffer drawn, the model's buffer deck would step @m.xbuffer.xm1 by its schematic name in a flat extraction of 94 fingers, and ngspice would stop. With the macro drawn, the model's reading of the top level and the testbenches' inclusion of spice/fenmix.spice would break.
      - high
-     - The block decks take each drawn bias, cm and buffer block as its schematic netlisted under a name of its own (fenmix_bias_model and the others, generated into wiring.spice) with every wiring capacitor of its extraction between the same named nets, so the follower's threshold step finds its device by model and nets (fenmix.blocks.follower_probes, which also finds every finger of a flat extraction), and the IIP2 testbench shares its threshold step lines. A capacitor on a net that the schematic lacks is refused. The model reads the coils and their routes from the testbench fixture, and the headroom and IIP2 testbenches and the model's comparison run include spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core. Lumping a flat macro's capacitance by net and probing its flat net names are for the step that draws the macro.
-     - model_gain at every corner with every leaf drawn (0.08 to 0.27 dB); tests/test_blocks.py (schematic and extracted followers, a buffer without one, the leaf views and a view's refused net); tests/test_headroom.py, tests/test_iip2.py and tests/test_modelbench.py (a flat macro, leaf cells and a netlist that lacks a needed subcircuit)
+     - The block decks take each drawn bias, cm and buffer block as its schematic netlisted under a name of its own (fenmix_bias_model and the others, generated into wiring.spice), so the follower's threshold step finds its device by model and nets (fenmix.blocks.follower_probes, which also finds every finger of a flat extraction), and the IIP2 testbench shares its threshold step lines. With the macro drawn and listed alone, the model reads the coils and their routes from the testbench fixture and lumps the flat macro's wiring capacitance by net: each capacitor goes to the core deck or to the view of the leaf that holds both of its nets, and one between two blocks is lumped to VSS at each end and counted. The headroom and IIP2 testbenches and the model's comparison run include spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, and the IIP2 testbench finds quad switch M1 under the flat macro's net names.
+     - model_gain at every corner of signoff/fenmix.toml with the whole macro extracted; the saturation row with the drawn macro (442 devices judged, as before the macro was drawn); tests/test_blocks.py, tests/test_headroom.py, tests/test_iip2.py and tests/test_modelbench.py (a flat macro, leaf cells, a cross-block capacitor and a netlist that lacks a needed subcircuit)
    * - R29
      - With every leaf extracted, each testbench of signoff/fenmix.toml simulates about 1.55 times as many devices, which puts CI past 120 minutes on a 2-core machine.
      - low
@@ -215,8 +215,8 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
    * - R30
      - Moving the buffer-enable patch into the top-level layout makes it a second layout fault, and probes inside the core void the supply testbench under the drawn macro.
      - medium
-     - Open: the top level is not drawn yet. The fault still patches the buffer's instance in spice/fenmix.spice, and the supply testbench probes only nets labelled in the drawn core.
-     - the buffer_header_enable fault of signoff/fenmix.toml
+     - The patch wires the buffer's enable to EN in spice/fenmix.spice and in layout/fenmix.tcl alike (the buffer's enable line starts from the cm block's EN lane instead of its ENB lane), so LVS still matches and only disabled_output can catch it. DP, DN, LOP_G, LON_G, OUTP and OUTN, every net of the oxide figure, are labelled in the macro's top cell.
+     - the buffer_header_enable fault of signoff/fenmix.toml; a patched copy of the tree passed LVS of signoff/fenmix_macro.toml and read if_off_mv 1741.9 at tt against the 100 mV of disabled_output
    * - R31
      - The extracted OUTP carried about 0.75 pF, of which the filter cap was 0.21 pF and the injector drains 0.34 pF, so opening the filter cap alone leaves the wide-IF pole near 430 MHz.
      - medium
@@ -226,7 +226,7 @@ The revision that takes Fenmix beyond the specification (a quieter load, the rem
 Fifth round: the linearity back and the macro drawn
 ---------------------------------------------------
 
-The steps that take the linearity back and draw the macro were read once more against the specification, the measured figures of the circuit with every leaf drawn and the project's own records, by hand. R35 is for the step that draws the macro, so it stays open here.
+The steps that take the linearity back and draw the macro were read once more against the specification, the measured figures of the circuit with every leaf drawn and the project's own records, by hand.
 
 .. list-table::
    :header-rows: 1
@@ -255,5 +255,5 @@ The steps that take the linearity back and draw the macro were read once more ag
    * - R35
      - The macro cannot hold the planned placement in 30,000 um2. The leaves add up to 25,880 um2, the planned arrangement abuts to 267.2 x 149.8 um (40,030 um2), and the tightest placement that keeps the neighbours abuts to 221.6 x 135.5 um (30,030 um2) with no gap, strap or route.
      - medium
-     - Open: the macro is not drawn yet. Its area aim comes from a floorplan sketch with the straps, gaps and coil routes drawn, at most 36,000 um2. The cm block's redraw for isolation kept its 101.6 x 94.0 um.
-     - the macro's area figure from its own configuration, once it is drawn
+     - The floorplan was sketched with its channels, gaps and straps (design notes, section The macro drawn): the cm block over the bias block, the core beside them behind a 9 um gate channel, the buffer over the core's right end, a 4 um channel on the left and at the bottom, and metal5 straps over the edges. The coil routes leave the core straight down to its pins, so they add no area. The macro is 234.64 x 144.00 um, 33,788 um2.
+     - fenmix.area_um2 of signoff/fenmix_macro.toml (33,788 um2 against the aim of 36,000)

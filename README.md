@@ -6,22 +6,27 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md), made by `make datasheet` 
 
 ## Block diagram
 
+The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The coils sit outside it, on the RF side.
+
 ```
-  RFP RFN  LOP LON
-    |   |   |   |
- +--v---v---v---v--+ RFP_G RFN_G  +-------------------+ OUTP OUTN +---------------+
- | fenmix_cm       |------------->| fenmix_core       |---------->| fenmix_buffer |--> IFP IFN
- | (drawn)         | LOP_G LON_G  | (drawn)           |           | (drawn)       |
- | coupling caps,  |------------->|  fenmix_load      |           | followers,    |
- | replica stack   |              |  fenmix_quad      |           | sinks, headers|
- +--------^--------+              |  fenmix_gm        |           +-------^-------+
-          | ICM                   +--+-----+-----+----+                   |
- +--------+--------+ NB_TAIL,        ^   DEGP  DEGN  TAIL                 |
- | fenmix_bias     | PB_LOAD         |     |     |     |     NB_BUF, ENB  |
- | (drawn) mirror, |-----------------+     |     |     |                  |
- | EN inverter, PD |-----------------------------------------------------+
- +--^----------^---+               [L_DEGP] [L_DEGN]   |  coils of Q 10, 8.75 nH
-   IREF        EN                      +--------+------+
+          LOP LON (left edge)                                     IFP IFN (top edge)
+            |   |                                                     ^   ^
+ +----------v---v--------------------------------------------------- |---|------+
+ | +-----------------+ RFP_G RFN_G  +-------------------+ OUTP OUTN +-+---+---+  |
+ | | fenmix_cm       |------------->| fenmix_core       |---------->| fenmix_  |  |
+ | | coupling caps,  | LOP_G LON_G  |  fenmix_load      |           | buffer   |  |
+ | | replica stack   |------------->|  fenmix_quad      |           +----^-----+  |
+ | +--------^--------+              |  fenmix_gm        |       NB_BUF, ENB     |
+ | ICM, EN, |ENB                    +--+-----+-----+----+                       |
+ | +--------+--------+ NB_TAIL,        ^   DEGP  TAIL  DEGN                     |
+ | | fenmix_bias     | PB_LOAD         |     |     |     |                      |
+ | | mirror, EN inv, |-----------------+     |     |     |                      |
+ | | power-down      |-------------------------------------------------------->|
+ | +--^----------^---+                     |     |     |                      |
+ +----|----------|-------------------------|-----|-----|----------------------+
+   RFP RFN  IREF EN (bottom edge)         DEGP  TAIL  DEGN (bottom edge)
+                                     [L_DEGP] |  [L_DEGN]  coils of Q 10, 8.75 nH,
+                                          +---+---+        outside the macro
 ```
 
 ## Results
