@@ -1,4 +1,4 @@
-"""Differential RF-to-LO coupling of an extraction."""
+"""Differential RF-to-LO coupling of the extracted macro."""
 import argparse
 import sys
 from pathlib import Path
@@ -6,12 +6,13 @@ from pathlib import Path
 from fenmix.blocks import capacitor_cards, joined_cards, subcircuit
 from fenmix.spice import SpiceError
 
-# RF-side swing relative to RFP; the degeneration pins and the pair's sources swing about half
+# RF-side swing relative to RFP, nets as the flat macro names them; the degeneration pins and the
+# pair's sources swing about half
 RF_SWING = {
     "rfp": 1.0, "rfn": -1.0,
     "rfp_g": 1.0, "rfn_g": -1.0,
     "degp": 0.5, "degn": -0.5,
-    "xgm_sp": 0.5, "xgm_sn": -0.5,
+    "xcore_xgm_sp": 0.5, "xcore_xgm_sn": -0.5,
 }
 
 # LO-side polarity times the impedance that a coupled current sees, referred to the pin side:
@@ -23,10 +24,9 @@ LO_WEIGHT = {
     "lop_g": GATE_OHMS / PIN_OHMS, "lon_g": -GATE_OHMS / PIN_OHMS,
 }
 
-# nets that each drawn cell must hold, so that a renamed or missing net cannot read as no coupling
+# nets that the macro must hold, so that a renamed or missing net cannot read as no coupling
 REQUIRED = {
-    "fenmix_cm": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g"),
-    "fenmix_core": ("rfp_g", "rfn_g", "lop_g", "lon_g", "degp", "degn"),
+    "fenmix": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "degp", "degn"),
 }
 BUDGET_F = 0.5e-15
 
@@ -54,7 +54,7 @@ def rf_lo_pair(first, second):
 
 
 def couplings(netlist, cell):
-    """Return (name, rf, lo, farads) of every RF-to-LO capacitor of one extracted cell."""
+    """Return (name, rf, lo, farads) of every RF-to-LO capacitor of one extracted subcircuit."""
     required = REQUIRED.get(cell, tuple(RF_SWING) + tuple(LO_WEIGHT))
     nets = cell_nets(netlist, cell)
     missing = [net for net in required if net not in nets]

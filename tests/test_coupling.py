@@ -7,46 +7,62 @@ from fenmix import coupling
 from fenmix.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
-KNOWN = CASES / "coupling_cm.spice"
+KNOWN = CASES / "coupling_macro.spice"
 GATE = 53.0 / 44.0
 
-# pin side: RFP-LOP and RFN-LON add, RFP-LON subtracts; gate side weighted by its impedance
-KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5) * 1e-15
-KNOWN_GATE_F = 0.5 * (1.1 + 1.1) * GATE * 1e-15
+# pin side: RFP-LOP and RFN-LON add, RFP-LON and DEGN-LOP subtract; gate side weighted by its impedance,
+# the pair's source and the coil pin at half the swing
+KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5 - 0.5 * 0.2) * 1e-15
+KNOWN_GATE_F = 0.5 * (1.1 + 1.1 + 0.5 * 0.4) * GATE * 1e-15
+KNOWN_NAMES = ["C0", "C1", "C2", "C3", "C4", "C7", "C8"]
 
 
-def test_known_netlist_sums_every_site():
-    found = coupling.couplings(KNOWN, "fenmix_cm")
-    assert sorted(name for name, *_ in found) == ["C0", "C1", "C2", "C3", "C4"]
+def test_known_macro_sums_every_site():
+    found = coupling.couplings(KNOWN, "fenmix")
+    print("coupling test: found", [(name, rf, lo) for name, rf, lo, _ in found])
+    assert sorted(name for name, *_ in found) == KNOWN_NAMES
+    assert next(item for item in found if item[0] == "C7")[1:3] == ("xcore_xgm_sp", "lop_g")
     assert coupling.per_side(found) == pytest.approx(KNOWN_PIN_F + KNOWN_GATE_F, rel=1e-9)
 
 
-def test_swapped_lo_nets_flip_the_pin_side():
-    found = coupling.couplings(CASES / "coupling_swapped.spice", "fenmix_cm")
-    assert coupling.per_side(found) == pytest.approx(KNOWN_GATE_F - KNOWN_PIN_F, rel=1e-9)
+def test_swapped_lo_nets_change_the_sign():
+    known = coupling.per_side(coupling.couplings(KNOWN, "fenmix"))
+    swapped = coupling.per_side(coupling.couplings(CASES / "coupling_swapped.spice", "fenmix"))
+    print(f"coupling test: {known * 1e15:+.4f} fF as drawn, {swapped * 1e15:+.4f} fF with the LO swapped")
+    assert known > 0
+    assert swapped == pytest.approx(-known, rel=1e-9)
 
 
 def test_missing_net_fails():
     with pytest.raises(SpiceError, match="lon_g"):
-        coupling.couplings(CASES / "coupling_missing.spice", "fenmix_cm")
+        coupling.couplings(CASES / "coupling_missing.spice", "fenmix")
+
+
+def test_macro_without_its_coil_pins_fails(tmp_path):
+    path = tmp_path / "macro.spice"
+    path.write_text(KNOWN.read_text().replace(" DEGP DEGN TAIL", " TAIL").replace("C8 DEGN LOP 0.2f\n", ""))
+    with pytest.raises(SpiceError, match="no net degp, degn"):
+        coupling.couplings(path, "fenmix")
 
 
 def test_missing_net_fails_the_command(capsys):
-    assert coupling.main([str(CASES / "coupling_missing.spice"), "--cell", "fenmix_cm"]) == 1
+    assert coupling.main([str(CASES / "coupling_missing.spice"), "--cell", "fenmix"]) == 1
     assert "no net lon_g" in capsys.readouterr().err
 
 
 def test_command_prints_the_total(capsys):
-    assert coupling.main([str(KNOWN), "--cell", "fenmix_cm"]) == 0
-    last = capsys.readouterr().out.splitlines()[-1]
-    assert f"{(KNOWN_PIN_F + KNOWN_GATE_F) * 1e15:+.3f} fF per side" in last
+    assert coupling.main([str(KNOWN), "--cell", "fenmix"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    print("\n".join(printed))
+    assert f"fenmix differential {(KNOWN_PIN_F + KNOWN_GATE_F) * 1e15:+.3f} fF per side" in printed[-2]
+    assert f"{(KNOWN_PIN_F + KNOWN_GATE_F) * 1e15:+.3f} fF per side" in printed[-1]
 
 
 def test_strip_removes_only_the_rf_to_lo_capacitors(tmp_path):
     out = tmp_path / "stripped.spice"
-    removed = coupling.strip(KNOWN, ["fenmix_cm"], out)
-    assert removed == ["C0", "C1", "C2", "C3", "C4"]
+    removed = coupling.strip(KNOWN, ["fenmix"], out)
+    assert removed == KNOWN_NAMES
     text = out.read_text()
-    assert "C5 RFP VSS 40f" in text and "C6 LOP rf_cm" in text
+    assert "C5 RFP VSS 40f" in text and "C6 LOP xcm_rf_cm" in text and "C9 xcore_dp lop_g 3f" in text
     assert "1.1e-15" not in text
-    assert coupling.couplings(out, "fenmix_cm") == []
+    assert coupling.couplings(out, "fenmix") == []

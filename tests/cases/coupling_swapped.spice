@@ -1,15 +1,19 @@
-* Coupling cases: the known cm extraction with LOP and LON swapped
-.subckt fenmix_cm VDD VSS RFP RFN LON LOP RFP_G RFN_G LOP_G LON_G ICM EN ENB
-X1 RFP_G RFP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
-X2 RFN_G RFN sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
-X3 LOP_G LON sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
-X4 LON_G LOP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+* Coupling cases: the known macro with every LO net swapped, P for N
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
+X1 rfp_g RFP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X2 rfn_g RFN sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X3 lon_g LON sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X4 lop_g LOP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X5 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 C0 RFP LON 2.0f
 C1 RFN LOP 2.0f
 C2 RFP LOP 0.5f
-C3 RFP_G LOP_G 1.1e-15
-C4 LON_G RFN_G
+C3 rfp_g lon_g 1.1e-15
+C4 lop_g rfn_g
 + 1.1e-15
 C5 RFP VSS 40f
-C6 LON rf_cm 0.3f
-.ends
+C6 LON xcm_rf_cm 0.3f
+C7 xcore_xgm_sp lon_g 0.4f
+C8 DEGN LON 0.2f
+C9 xcore_dp lon_g 3f
+.ends fenmix

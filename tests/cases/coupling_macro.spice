@@ -1,0 +1,19 @@
+* Coupling cases: a small flat macro with known RF-to-LO capacitors
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
+X1 rfp_g RFP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X2 rfn_g RFN sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X3 lop_g LOP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X4 lon_g LON sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X5 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+C0 RFP LOP 2.0f
+C1 RFN LON 2.0f
+C2 RFP LON 0.5f
+C3 rfp_g lop_g 1.1e-15
+C4 lon_g rfn_g
++ 1.1e-15
+C5 RFP VSS 40f
+C6 LOP xcm_rf_cm 0.3f
+C7 xcore_xgm_sp lop_g 0.4f
+C8 DEGN LOP 0.2f
+C9 xcore_dp lop_g 3f
+.ends fenmix
