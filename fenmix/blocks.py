@@ -15,12 +15,15 @@ from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, LO, PERIOD
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 TOP = ROOT / "spice" / "fenmix.spice"
+CORE_LEVEL = ROOT / "spice" / "fenmix_core.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 NETLISTS = ROOT / "build" / "netlist"
 WIRING = "wiring.spice"
 
-# leaves that the block decks take as schematic views with the simulated cell's wiring
-VIEW_LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_buffer")
+# the drawn macro, flat in the simulated netlist, and its core, whose wiring the core deck lumps;
+# every other block of its top level is taken as a schematic view with its share of the wiring
+MACRO = "fenmix"
+CORE_CELL = "fenmix_core"
 
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
@@ -73,9 +76,10 @@ FOLLOWER_MODEL = "sky130_fd_pr__nfet_01v8"
 INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8_lvt"
 INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 
-# Extracted nets of fenmix_core and the ports of the lumped wiring in the core deck. The injectors'
-# sources (INJP, INJN) lie inside fenmix_load, where no block deck reaches them, and each sits behind
-# about 630 ohm to VDD and the injector's 1/gm, so their wiring is lumped to VDD.
+# Nets of fenmix_core as the core level names them, which the flat macro prefixes with xcore_, and
+# the ports of the lumped wiring in the core deck. The injectors' sources (INJP, INJN) lie inside
+# fenmix_load, where no block deck reaches them, and each sits behind about 630 ohm to VDD and the
+# injector's 1/gm, so their wiring is lumped to VDD.
 CORE_NETS = {
     "vdd": "vdd", "vss": "vss", "rfp_g": "rfp_g", "rfn_g": "rfn_g", "lop_g": "lop_g",
     "lon_g": "lon_g", "dp": "dp", "dn": "dn", "xgm_sp": "sp", "xgm_sn": "sn", "degp": "degp",
@@ -90,18 +94,17 @@ PAIR_SIDE = {"dp": "dp_gm", "dn": "dn_gm"}
 LOAD_PORTS = ("vdd", "vss", "outp", "outn", "pb_load")
 LOAD_SIGNALS = {"outp", "outn", "pb_load"}
 
-# instances of the core deck that hold the wiring of each drawn cell, and the prefix of a view's wiring
-WIRING_INSTANCES = {"fenmix_cm": "xcm", "fenmix_core": "xwiring"}
-VIEW_WIRING = "cw"
+# subcircuits of the core deck that hold the lumped wiring
+CORE_WIRING = "fenmix_core_wiring"
+VIEW_SUFFIX = "_model"
 
 # The load's inner links between its resistor units carry no label, so Magic names them net_...
 INNER_LINK = re.compile(r"net_")
 
-# The coils and their routes sit in the testbench fixture, outside the macro, and the gate feeds
-# in the top level until it is drawn and extracted.
+# The coils and their routes sit in the testbench fixture, outside the macro. The gate feeds are
+# drawn, so their capacitance comes with the macro's wiring.
 FIXTURE_PARAMETERS = ("l_deg", "r_coil")
 FIXTURE_ROUTES = ("degp", "degn", "tail")
-TOP_ROUTES = ("rfp", "rfn", "lop", "lon")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -190,26 +193,147 @@ def capacitor_cards(netlist, cell, prefix="c"):
     return found
 
 
-def extracted_capacitance(netlist):
-    """Return {name: (net, net, farads)} of the wiring capacitors of the extracted fenmix_core.
+def top_level(top=TOP):
+    """Return (instance, cell, nodes) of every card of the macro's top level, lowercased."""
+    _, body = subcircuit(top, MACRO)
+    instances = []
+    for card in joined_cards(body):
+        tokens = card.lower().split()
+        nodes = headroom.nodes_of(tokens)
+        if not tokens[0].startswith("x") or len(nodes) < 2:
+            raise SpiceError(f"{top}: {MACRO} holds '{card}', which is no block instance")
+        instances.append((tokens[0], nodes[-1], nodes[:-1]))
+    if not any(cell == CORE_CELL for _, cell, _ in instances):
+        raise SpiceError(f"{top}: {MACRO} holds no {CORE_CELL}")
+    return instances
 
-    Nets are lowercased. A capacitor with an end on one of the load's inner links is left out,
-    and a net that no block deck can place is refused.
+
+def schematic_nets(ports, body):
+    """Return {lowercased net: net as written} of a schematic's ports and card nodes."""
+    nets = {port.lower(): port for port in ports}
+    for card in joined_cards(body):
+        for net in headroom.nodes_of(card.split())[:-1]:
+            nets.setdefault(net.lower(), net)
+    return nets
+
+
+@dataclass
+class Block:
+    """One instance of the macro's top level and the flat nets that it holds, each with its name in the block."""
+
+    instance: str
+    cell: str
+    nets: dict
+
+    @property
+    def ground(self):
+        return self.nets["vss"]
+
+
+def macro_blocks(top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS):
+    """Return the blocks of the macro, the core first and the others in the top level's order.
+
+    The flat macro names a top-level net as the top level does (lowercased here) and a block's inner
+    net under its instance (xcm_lo_cm). The core's nets are named as the core level names them,
+    and every other block's as its schematic does.
     """
-    capacitors = {}
-    for name, first, second, farads in capacitor_cards(netlist, "fenmix_core"):
-        name, first, second = name.lower(), first.lower(), second.lower()
-        if INNER_LINK.match(first) or INNER_LINK.match(second):
-            continue
-        for net in (first, second):
-            if net not in CORE_NETS:
-                raise SpiceError(f"{netlist}: capacitor {name} ends on net {net}, which no block deck holds")
-        if name in capacitors:
+    found = []
+    for instance, cell, nodes in top_level(top):
+        if cell == CORE_CELL:
+            path = core_level
+            ports, _ = subcircuit(path, cell)
+            own = {net: net for net in CORE_NETS}
+        else:
+            path = Path(schematic_dir) / f"{cell}.spice"
+            ports, body = subcircuit(path, cell)
+            own = schematic_nets(ports, body)
+        if len(ports) != len(nodes):
+            raise SpiceError(f"{top}: {instance} has {len(nodes)} nodes, and {cell} in {path} {len(ports)} ports")
+        nets = {}
+        for node, port in zip(nodes, ports):
+            if port.lower() not in own:
+                raise SpiceError(f"{path}: port {port} of {cell} is a net that no block deck places")
+            if nets.setdefault(node, own[port.lower()]) != own[port.lower()]:
+                raise SpiceError(f"{top}: {instance} ties two ports of {cell} to {node}")
+        outer = {port.lower() for port in ports}
+        nets.update({f"{instance}_{net}": name for net, name in own.items() if net not in outer})
+        if "vss" not in nets:
+            raise SpiceError(f"{top}: {instance} has no port on VSS")
+        found.append(Block(instance, cell, nets))
+    return sorted(found, key=lambda block: block.cell != CORE_CELL)
+
+
+@dataclass
+class MacroWiring:
+    """The flat macro's wiring capacitors as the block decks take them.
+
+    core holds {name: (net, net, farads)} in the core level's names, views {cell: [(name, net, net, farads)]}
+    in each schematic's, and held {name: subcircuit} where each capacitor held whole lies in the generated
+    include. lumped and links list (name, net, net, farads) as the macro writes them.
+    """
+
+    core: dict
+    views: dict
+    held: dict
+    lumped: list
+    links: list
+
+    def summary(self):
+        return {
+            "core": len(self.core),
+            "views": {cell: len(capacitors) for cell, capacitors in self.views.items()},
+            "lumped": len(self.lumped),
+            "lumped_farads": sum(farads for *_, farads in self.lumped),
+            "links": len(self.links),
+            "links_farads": sum(farads for *_, farads in self.links),
+        }
+
+
+def macro_wiring(netlist, top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS):
+    """Return the wiring capacitors of the flat macro, each given to a block by its nets.
+
+    A capacitor goes whole to the first block that holds both of its nets, the core first, because
+    the core deck holds every block. One between nets of two blocks (an inner net of fenmix_cm and
+    DP) is held whole by no block, so each end is lumped to VSS in the first block that holds it.
+    A capacitor on one of the load's inner links is left out, and a net that no block holds is refused.
+    """
+    found = macro_blocks(top, core_level, schematic_dir)
+    wiring = MacroWiring({}, {block.cell: [] for block in found if block.cell != CORE_CELL}, {}, [], [])
+
+    def place(block, name, first, second, farads):
+        if block.cell == CORE_CELL:
+            wiring.core[name.lower()] = (first, second, farads)
+            return CORE_WIRING
+        wiring.views[block.cell].append((name, first, second, farads))
+        return block.cell + VIEW_SUFFIX
+
+    names = set()
+    for name, first, second, farads in capacitor_cards(netlist, MACRO):
+        if name.lower() in names:
             raise SpiceError(f"{netlist}: capacitor {name} is named twice")
-        capacitors[name] = (first, second, farads)
-    if not capacitors:
-        raise SpiceError(f"{netlist}: fenmix_core holds no wiring capacitor")
-    return capacitors
+        names.add(name.lower())
+        ends = (first.lower(), second.lower())
+        if any(INNER_LINK.match(net) for net in ends):
+            wiring.links.append((name, first, second, farads))
+            continue
+        holders = []
+        for net in ends:
+            holders.append([block for block in found if net in block.nets])
+            if not holders[-1]:
+                raise SpiceError(f"{netlist}: capacitor {name} ends on net {net}, which no block deck holds")
+
+        # whole where one block holds both ends, else each end to VSS
+        whole = [block for block in holders[0] if block in holders[1]]
+        if whole:
+            block = whole[0]
+            wiring.held[name.lower()] = place(block, name, block.nets[ends[0]], block.nets[ends[1]], farads)
+        else:
+            for held, net in zip(holders, ends):
+                place(held[0], name, held[0].nets[net], held[0].ground, farads)
+            wiring.lumped.append((name, first, second, farads))
+    if not wiring.core:
+        raise SpiceError(f"{netlist}: {MACRO} holds no wiring capacitor of {CORE_CELL}")
+    return wiring
 
 
 def net_totals(capacitors):
@@ -287,21 +411,15 @@ def route_lines(path, where, routes, names):
     return lines
 
 
-def coil_and_route_values(top=TOP, fixture=FIXTURE):
-    """Return the coil parameters and route estimates that the block decks take, as .param lines.
-
-    The coils, their loss and their routes are read from the fixture, the gate feeds from fenmix.
-    """
+def coil_and_route_values(fixture=FIXTURE):
+    """Return the coil parameters and coil route estimates of the fixture as .param lines."""
     parameters, routes = assigned_values(outside_subcircuits(fixture))
     lines = []
     for name in FIXTURE_PARAMETERS:
         if name not in parameters:
             raise SpiceError(f"{fixture}: no .param {name} in the fixture")
         lines.append(f".param {name}={parameters[name]}")
-    lines += route_lines(fixture, "the fixture", routes, FIXTURE_ROUTES)
-    _, body = subcircuit(top, "fenmix")
-    _, routes = assigned_values(body)
-    return lines + route_lines(top, "fenmix", routes, TOP_ROUTES)
+    return lines + route_lines(fixture, "the fixture", routes, FIXTURE_ROUTES)
 
 
 def exposed_transconductor(netlist):
@@ -318,56 +436,43 @@ def exposed_transconductor(netlist):
     return [f".subckt fenmix_gm_nodes {' '.join(ports)} SP SN", *body, ".ends fenmix_gm_nodes"]
 
 
-def card_nets(card):
-    """Return the lowercased nets of an instance card, before its model and parameters."""
-    return headroom.nodes_of(card.lower().split())[:-1]
+def leaf_view(leaf, capacitors, schematic_dir=NETLISTS):
+    """Return the cards of LEAF_model: the leaf's schematic with its share of the macro's wiring.
 
-
-def leaf_view(netlist, leaf, schematic_dir=NETLISTS):
-    """Return the cards of LEAF_model: the leaf's schematic with the wiring capacitors of the simulated leaf.
-
-    A drawn leaf comes into the netlist flat, one device a finger, which made the block decks about six
-    times slower. Its schematic with the extracted wiring between the same named nets keeps the wiring
-    at the cost of the per-finger junctions. A capacitor on a net that the schematic does not hold is refused.
+    The flat macro holds one device a finger, which made the block decks about six times slower, so
+    each leaf other than the core is simulated as its schematic with the extracted wiring between its
+    own nets, at the cost of the per-finger junctions.
     """
     ports, body = subcircuit(Path(schematic_dir) / f"{leaf}.spice", leaf)
-    cards = joined_cards(body)
-    nets = {port.lower() for port in ports} | {"0"}
-    for card in cards:
-        nets.update(card_nets(card))
-    wiring = []
-    for name, first, second, farads in capacitor_cards(netlist, leaf, VIEW_WIRING):
-        for net in (first, second):
-            if net.lower() not in nets:
-                raise SpiceError(f"{netlist}: {leaf} capacitor {name} ends on net {net}, which its schematic lacks")
-        wiring.append(f"{name} {first} {second} {farads:.6e}")
-    return [f".subckt {leaf}_model {' '.join(ports)}", *cards, *wiring, f".ends {leaf}_model"], len(wiring)
+    wiring = [f"{name} {first} {second} {farads:.6e}" for name, first, second, farads in capacitors]
+    name = leaf + VIEW_SUFFIX
+    return [f".subckt {name} {' '.join(ports)}", *joined_cards(body), *wiring, f".ends {name}"]
 
 
-def write_wiring(run_dir, netlist, schematic_dir=NETLISTS):
-    """Write the generated include of the block decks and return its path and the capacitors."""
-    capacitors = extracted_capacitance(netlist)
-    core, load = wiring_cards(capacitors)
+def write_wiring(run_dir, netlist, schematic_dir=None, top=TOP, core_level=CORE_LEVEL):
+    """Write the generated include of the block decks and return its path and the macro's wiring."""
+    schematic_dir = schematic_dir or NETLISTS
+    wiring = macro_wiring(netlist, top, core_level, schematic_dir)
+    core, load = wiring_cards(wiring.core)
     views = []
-    for leaf in VIEW_LEAVES:
-        cards, count = leaf_view(netlist, leaf, schematic_dir)
-        progress(f"{leaf}_model: the schematic with {count} wiring capacitors of the simulated {leaf}")
-        views += ["", f"* {leaf}: its schematic and the wiring of the simulated cell", *cards]
+    for leaf, capacitors in wiring.views.items():
+        views += ["", f"* {leaf}: its schematic and its share of the macro's wiring",
+                  *leaf_view(leaf, capacitors, schematic_dir)]
     lines = [
-        "* Fenmix block wiring, generated from the extracted core, the fixture and the top level",
+        "* Fenmix block wiring, generated from the extracted macro and the fixture",
         "",
-        "* coils and coil routes of the fixture, gate feeds of the top level",
+        "* coils and coil routes of the fixture",
         *coil_and_route_values(),
         "",
         "* the schematic transconductor with its pair sources brought out",
         *exposed_transconductor(netlist),
         "",
-        "* extracted wiring, drain ends on the pair's side where they couple to the transconductor",
-        f".subckt fenmix_core_wiring {' '.join(CORE_PORTS)}",
+        "* the core's wiring, drain ends on the pair's side where they couple to the transconductor",
+        f".subckt {CORE_WIRING} {' '.join(CORE_PORTS)}",
         *core,
-        ".ends fenmix_core_wiring",
+        f".ends {CORE_WIRING}",
         "",
-        "* extracted wiring at the load, far ends outside the load deck on VSS",
+        "* the core's wiring at the load, far ends outside the load deck on VSS",
         f".subckt fenmix_load_wiring {' '.join(LOAD_PORTS)}",
         *load,
         ".ends fenmix_load_wiring",
@@ -376,7 +481,7 @@ def write_wiring(run_dir, netlist, schematic_dir=NETLISTS):
     ]
     path = Path(run_dir) / WIRING
     path.write_text("\n".join(lines))
-    return path, capacitors
+    return path, wiring
 
 
 # Run decks
@@ -462,23 +567,34 @@ def deck_parameters(path):
     return parameters
 
 
-def coupling_devices(found, capacitors):
-    """Return (device, farads) in the core deck of every RF-to-LO coupling capacitor found in the drawn cells.
+def deck_instances(deck=MODEL / "core.sp"):
+    """Return {subcircuit: instance} of the instance cards of a block deck, lowercased."""
+    instances = {}
+    for card in joined_cards(Path(deck).read_text().splitlines()):
+        tokens = card.lower().split()
+        nodes = headroom.nodes_of(tokens)
+        if tokens[0].startswith("x") and nodes:
+            instances.setdefault(nodes[-1], tokens[0])
+    return instances
 
-    found maps each cell to its couplings as fenmix.coupling lists them. A capacitor that the deck's
-    wiring does not hold is refused, because removing it could not change the run.
+
+def coupling_devices(found, wiring, deck=MODEL / "core.sp"):
+    """Return (device, farads) in the core deck of every RF-to-LO coupling capacitor of the macro.
+
+    found lists the couplings as fenmix.coupling lists them. A capacitor that no block holds whole is
+    refused, because removing its lumped ends would leave the coupling out of both runs.
     """
+    instances = deck_instances(deck)
     devices = []
-    for cell, couplings in found.items():
-        if cell not in WIRING_INSTANCES:
-            raise SpiceError(f"{cell} is simulated by no instance of the core deck with its wiring")
-        for name, rf, lo, farads in couplings:
-            held = name.lower() in capacitors if cell == "fenmix_core" else name.lower().startswith(VIEW_WIRING)
-            if not held:
-                raise SpiceError(f"{cell} capacitor {name} ({rf.upper()} to {lo.upper()}) is not in the block wiring")
-            devices.append((f"c.{WIRING_INSTANCES[cell]}.{name.lower()}", farads))
+    for name, rf, lo, farads in found:
+        where = wiring.held.get(name.lower())
+        if where is None:
+            raise SpiceError(f"capacitor {name} ({rf.upper()} to {lo.upper()}) is held whole by no block deck")
+        if where.lower() not in instances:
+            raise SpiceError(f"{deck} holds no instance of {where}, where capacitor {name} lies")
+        devices.append((f"c.{instances[where.lower()]}.{name.lower()}", farads))
     if not devices:
-        raise SpiceError("the drawn cells hold no RF-to-LO coupling capacitor, so no systematic IM2 can be read "
+        raise SpiceError(f"{MACRO} holds no RF-to-LO coupling capacitor, so no systematic IM2 can be read "
                          "by difference")
     return devices
 
@@ -1156,14 +1272,19 @@ def if_response(run_dir, frequencies=IF_RESPONSE):
 def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()):
     """Return the block record (complex values as Python complex) and the fit figures.
 
-    couplings maps each drawn cell to its RF-to-LO coupling capacitors (fenmix.coupling.couplings),
-    and parameters are .param lines of the stimulus that the core block takes over its own.
+    couplings lists the macro's RF-to-LO coupling capacitors (fenmix.coupling.couplings), and
+    parameters are .param lines of the stimulus that the core block takes over its own.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    wiring, capacitors = write_wiring(run_dir, netlist)
-    progress(f"{len(capacitors)} wiring capacitors of the extracted core in {wiring.name}")
-    devices = coupling_devices(couplings, capacitors)
+    wiring, macro = write_wiring(run_dir, netlist)
+    shares = macro.summary()
+    views = ", ".join(f"{count} in {cell}{VIEW_SUFFIX}" for cell, count in shares["views"].items())
+    progress(f"wiring of the macro in {wiring.name}: {shares['core']} capacitors in {CORE_WIRING}, {views}")
+    progress(f"{shares['lumped']} capacitors between two blocks, {shares['lumped_farads'] * 1e15:.2f} fF, "
+             "lumped to VSS at each end")
+    progress(f"{shares['links']} capacitors on the load's inner links, {shares['links_farads'] * 1e15:.2f} fF, left out")
+    devices = coupling_devices(couplings, macro)
 
     # core: transconductor and quad
     records, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
@@ -1207,7 +1328,8 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     check_margins(figures)
 
     record = {
-        "capacitance": net_totals(capacitors),
+        "capacitance": net_totals(macro.core),
+        "wiring": shares,
         "transconductor": transconductor,
         "quad": quad,
         "load": load,

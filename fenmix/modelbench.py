@@ -23,7 +23,6 @@ DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
 STEP_MV = 2.0
-COUPLED_CELLS = ("fenmix_cm", "fenmix_core")
 
 # stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
 # decks' own defaults would win, so the testbench puts them after each deck's
@@ -49,7 +48,7 @@ def stimulus():
 
 
 def compare_deck(run_dir, header, netlist):
-    """Write the one-tone run of the whole mixer with the extracted core."""
+    """Write the one-tone run of the whole mixer as the netlist holds it."""
     lines = COMPARE_DECK.read_text().splitlines()
     levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
     body = []
@@ -63,7 +62,7 @@ def compare_deck(run_dir, header, netlist):
 
 
 def transistor_gain(run_dir, header, netlist):
-    """Return (gain in dB, tone power at the pins in dBm) of the whole mixer with the extracted core."""
+    """Return (gain in dB, tone power at the pins in dBm) of the whole mixer as the netlist holds it."""
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
         deck = compare_deck(run_dir, header, netlist)
@@ -74,6 +73,14 @@ def transistor_gain(run_dir, header, netlist):
         return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, RF_HZ - IF_HZ)
     except gain.GainError as error:
         raise spice.SpiceError(str(error)) from None
+
+
+def macro_couplings(netlist):
+    """Return the RF-to-LO coupling capacitors of the flat macro, after printing their sum."""
+    found = coupling.couplings(netlist, blocks.MACRO)
+    progress(f"{blocks.MACRO}: {len(found)} RF-to-LO coupling capacitors, "
+             f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
+    return found
 
 
 def characterise(run_dir, header, netlist):
@@ -89,10 +96,7 @@ def characterise(run_dir, header, netlist):
     for line in parameters:
         progress(f"stimulus {line}")
     started = time.monotonic()
-    couplings = {cell: coupling.couplings(netlist, cell) for cell in COUPLED_CELLS}
-    for cell, found in couplings.items():
-        progress(f"{cell}: {len(found)} RF-to-LO coupling capacitors, "
-                 f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
+    couplings = macro_couplings(netlist)
     sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist, couplings, parameters)
     record.update(blocks.as_json(sections))
     progress(f"blocks characterised in {time.monotonic() - started:.0f} s")

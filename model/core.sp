@@ -32,12 +32,6 @@ rlon lon_1 lon 50
 
 xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm_model
 
-* gate feeds from fenmix_cm to the core edge
-croute_rfp rfp_g 0 {c_route_rfp}
-croute_rfn rfn_g 0 {c_route_rfn}
-croute_lop lop_g 0 {c_route_lop}
-croute_lon lon_g 0 {c_route_lon}
-
 * transconductor, its copy with the pair sources SP and SN as ports
 xgm 0 rfp_g rfn_g dp_gm dn_gm degp degn tail nb_tail sp sn fenmix_gm_nodes
 
@@ -63,7 +57,7 @@ vquad_n outn outn_q 0
 xload vdd 0 outp outn pb_load fenmix_load
 xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
 
-* extracted wiring of the drawn core, lumped
+* the core's share of the macro's extracted wiring, lumped
 xwiring vdd 0 rfp_g rfn_g lop_g lon_g dp dn dp_gm dn_gm sp sn degp degn tail nb_tail outp outn pb_load
 + fenmix_core_wiring
 

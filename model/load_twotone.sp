@@ -35,7 +35,7 @@ vquad_n outn outn_q 0
 xload vdd 0 outp outn pb_load fenmix_load
 xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
 
-* extracted wiring of the drawn core at OUTP, OUTN and PB_LOAD, lumped
+* the core's share of the macro's extracted wiring at OUTP, OUTN and PB_LOAD, lumped
 xwiring vdd 0 outp outn pb_load fenmix_load_wiring
 
 * IF load

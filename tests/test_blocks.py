@@ -57,22 +57,68 @@ def close(value, expected, relative=RELATIVE):
     return abs(value - expected) <= relative * abs(expected)
 
 
-# extracted capacitance
+# wiring of the flat macro
+
+SCHEMATICS = CASES / "blocks_schematics"
 
 
-def test_capacitors_of_the_extracted_core():
-    capacitors = blocks.extracted_capacitance(CELLS)
-    print(f"{len(capacitors)} capacitors: {sorted(capacitors)}")
-    assert set(capacitors) == {f"cw{index}" for index in (0, 1, 2, 3, 5, 6, 7, 8, 10, 11)}
-    assert capacitors["cw0"] == ("dp", "xgm_sp", 2e-14)
-    assert capacitors["cw2"] == ("outp", "dp", 8e-15)
-    assert capacitors["cw7"] == ("outn", "pb_load", 5.4e-14)
+def macro_wiring(netlist=CELLS):
+    return blocks.macro_wiring(netlist, schematic_dir=SCHEMATICS)
+
+
+def test_macro_wiring_is_split_by_block():
+    wiring = macro_wiring()
+    views = {cell: {name: (first, second) for name, first, second, _ in capacitors}
+             for cell, capacitors in wiring.views.items()}
+    print(f"core {sorted(wiring.core)}\nviews {views}")
+    assert set(wiring.core) == {f"cw{index}" for index in (0, 1, 2, 3, 5, 6, 7, 8, 10, 11, 12, 13, 50, 51)}
+    assert list(views) == ["fenmix_bias", "fenmix_cm", "fenmix_buffer"]
+
+    # the core in its own names, every other block in its schematic's
+    assert wiring.core["cw0"] == ("dp", "xgm_sp", 2e-14)
+    assert wiring.core["cw2"] == ("outp", "dp", 8e-15)
+    assert wiring.core["cw7"] == ("outn", "pb_load", 5.4e-14)
+    assert views["fenmix_bias"] == {"Cw23": ("ICM", "EN"), "Cw30": ("NREF", "VSS"), "Cw31": ("PG", "VDD"),
+                                    "Cw51": ("PG", "VSS")}
+    assert views["fenmix_cm"] == {"Cw20": ("RFP", "RFP_G"), "Cw21": ("RF_CM", "VSS"), "Cw22": ("RFP", "LOP"),
+                                  "Cw24": ("LON_G", "LON"), "Cw50": ("LO_CM", "VSS"), "Cw52": ("RFN", "VSS")}
+    assert views["fenmix_buffer"] == {"Cw40": ("OUTP", "DRAINP"), "Cw41": ("IFP", "VSS"), "Cw42": ("OUTN", "NB_BUF"),
+                                      "Cw52": ("IFN", "VSS")}
+
+
+def test_capacitor_that_two_blocks_hold_goes_to_the_core_first():
+    wiring = macro_wiring()
+    assert wiring.core["cw12"] == ("rfp_g", "lop_g", 1.1e-15)
+    assert wiring.held["cw12"] == "fenmix_core_wiring"
+    assert wiring.held["cw22"] == "fenmix_cm_model"
+    assert wiring.held["cw42"] == "fenmix_buffer_model"
+
+
+def test_capacitor_between_blocks_is_lumped_at_each_end_and_counted():
+    wiring = macro_wiring()
+    lumped = {name: (first, second) for name, first, second, _ in wiring.lumped}
+    summary = wiring.summary()
+    print(f"lumped {lumped}, {summary}")
+    assert lumped == {"Cw50": ("xcm_lo_cm", "xcore_dp"), "Cw51": ("xbias_pg", "outp"), "Cw52": ("RFN", "IFN")}
+    assert wiring.core["cw50"] == ("dp", "vss", 2e-16)
+    assert wiring.core["cw51"] == ("outp", "vss", 6e-16)
+    assert not any(name in wiring.held for name in ("cw50", "cw51", "cw52"))
+    assert summary["lumped"] == 3
+    assert summary["lumped_farads"] == pytest.approx(0.9e-15, rel=1e-9)
+
+
+def test_capacitors_on_the_load_links_are_left_out_and_counted():
+    wiring = macro_wiring()
+    assert [name for name, *_ in wiring.links] == ["Cw4", "Cw9"]
+    assert wiring.summary()["links_farads"] == pytest.approx(4.1e-15, rel=1e-9)
+    placed = len(wiring.core) + sum(len(capacitors) for capacitors in wiring.views.values())
+    assert placed + len(wiring.links) == 27 + len(wiring.lumped)
 
 
 def test_net_totals_as_added():
-    totals = blocks.net_totals(blocks.extracted_capacitance(CELLS))
-    expected = {"dp": 36e-15, "dn": 22.04e-15, "sp": 29e-15, "sn": 30e-15, "outp": 83e-15,
-                "outn": 56.6e-15, "wiring": 197.64e-15}
+    totals = blocks.net_totals(macro_wiring().core)
+    expected = {"dp": 36.2e-15, "dn": 22.04e-15, "sp": 29e-15, "sn": 30e-15, "outp": 83.6e-15,
+                "outn": 56.6e-15, "rfp_g": 1.14e-15, "rfn_g": 2e-15, "lop_g": 3.7e-15, "wiring": 201.54e-15}
     for key, value in expected.items():
         print(f"{key}: {totals[key] * 1e15:.2f} fF")
         assert totals[key] == pytest.approx(value, rel=1e-9), key
@@ -80,7 +126,7 @@ def test_net_totals_as_added():
 
 
 def test_drain_ends_placed_on_their_side():
-    core, load = blocks.wiring_cards(blocks.extracted_capacitance(CELLS))
+    core, load = blocks.wiring_cards(macro_wiring().core)
     core = {card.split()[0]: card.split()[1:3] for card in core}
     load = {card.split()[0]: card.split()[1:3] for card in load}
     print(f"core {core}\nload {load}")
@@ -95,9 +141,10 @@ def test_drain_ends_placed_on_their_side():
     assert core["cw2"] == ["outp", "dp"]
     assert core["cw11"] == ["dn", "dp"]
     assert core["cw10"] == ["lop_g", "outn"]
+    assert core["cw50"] == ["dp", "vss"]
 
     # the load deck keeps its own nets and puts the far ends on VSS
-    assert set(load) == {"cw2", "cw3", "cw7", "cw10"}
+    assert set(load) == {"cw2", "cw3", "cw7", "cw10", "cw51"}
     assert load["cw2"] == ["outp", "vss"]
     assert load["cw3"] == ["outp", "vdd"]
     assert load["cw10"] == ["vss", "outn"]
@@ -109,23 +156,73 @@ def test_drain_ends_placed_on_their_side():
 ])
 def test_bad_capacitor_is_refused(name, fault):
     with pytest.raises(SpiceError) as caught:
-        blocks.extracted_capacitance(CASES / name)
+        macro_wiring(CASES / name)
     print(caught.value)
     assert fault in str(caught.value)
 
 
-def test_netlist_without_the_core_is_refused(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS.read_text().replace("fenmix_core", "fenmix_other"))
-    with pytest.raises(SpiceError, match="no subcircuit fenmix_core"):
-        blocks.extracted_capacitance(path)
+@pytest.mark.parametrize("net", ["xcore_xquad_m1_g", "xbias_a_12_7#", "xlobuf_out", "outp_q"])
+def test_capacitor_on_a_net_that_no_block_holds_is_refused(tmp_path, net):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD", f"Cw31 {net} VDD"))
+    with pytest.raises(SpiceError, match=f"capacitor Cw31 ends on net {net}, which no block deck holds"):
+        macro_wiring(netlist)
 
 
-def test_core_without_ends_is_refused(tmp_path):
+def test_capacitor_named_twice_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg", "CW30 xbias_pg"))
+    with pytest.raises(SpiceError, match="CW30 is named twice"):
+        macro_wiring(netlist)
+
+
+def test_netlist_without_the_macro_is_refused(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(CELLS.read_text().replace(".ends fenmix_core", "* cut"))
+    path.write_text(CELLS.read_text().replace("fenmix VDD", "fenmix_other VDD"))
+    with pytest.raises(SpiceError, match="no subcircuit fenmix"):
+        macro_wiring(path)
+
+
+def test_macro_without_ends_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.read_text().replace(".ends fenmix\n", "* cut\n"))
     with pytest.raises(SpiceError, match="no .ends"):
-        blocks.extracted_capacitance(path)
+        macro_wiring(path)
+
+
+def test_macro_without_core_wiring_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    kept = [line for line in CELLS.read_text().splitlines()
+            if not line.startswith(("Cw0 ", "Cw1 ", "Cw2 ", "Cw3 ", "Cw5 ", "Cw6 ", "Cw7 ", "+ 5.4", "Cw8 ", "Cw10 ",
+                                    "Cw11 ", "Cw12 ", "Cw13 ", "Cw50 ", "Cw51 "))]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(SpiceError, match="holds no wiring capacitor of fenmix_core"):
+        macro_wiring(path)
+
+
+def test_top_level_instances_and_their_nets():
+    instances = blocks.top_level()
+    assert [(instance, cell) for instance, cell, _ in instances] == [
+        ("xbias", "fenmix_bias"), ("xcm", "fenmix_cm"), ("xcore", "fenmix_core"), ("xbuffer", "fenmix_buffer")]
+    found = {block.instance: block for block in blocks.macro_blocks(schematic_dir=SCHEMATICS)}
+    assert list(found) == ["xcore", "xbias", "xcm", "xbuffer"]
+    assert found["xcore"].nets["degp"] == "degp" and found["xcore"].nets["xcore_xgm_sp"] == "xgm_sp"
+    assert found["xcm"].nets["rfp_g"] == "RFP_G" and found["xcm"].nets["xcm_lo_cm"] == "LO_CM"
+    assert "xcm_rfp_g" not in found["xcm"].nets
+    assert found["xbuffer"].nets["enb"] == "ENB" and found["xbuffer"].ground == "VSS"
+
+
+@pytest.mark.parametrize("edit, fault", [
+    (lambda text: text.replace("xbuffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB", "xbuffer VDD VSS OUTP OUTN IFP IFN ENB"),
+     "xbuffer has 7 nodes, and fenmix_buffer"),
+    (lambda text: text.replace(".ends fenmix", "rshort OUTP OUTN 1\n.ends fenmix"), "which is no block instance"),
+    (lambda text: text.replace(" fenmix_core\n", " fenmix_core_other\n"), "holds no fenmix_core"),
+])
+def test_top_level_that_cannot_be_read_is_refused(tmp_path, edit, fault):
+    top = tmp_path / "fenmix.spice"
+    top.write_text(edit(blocks.TOP.read_text()))
+    with pytest.raises(SpiceError, match=fault):
+        blocks.macro_wiring(CELLS, top=top, schematic_dir=SCHEMATICS)
 
 
 def test_spice_numbers():
@@ -157,15 +254,11 @@ def test_coil_and_route_values_are_read():
     assert ".param l_deg=8.75n" in lines
     assert ".param c_route_degp=20f" in lines
     assert ".param c_route_tail=20f" in lines
-    assert ".param c_route_lop=15f" in lines
     assert any(line.startswith(".param r_coil={") and "l_deg" in line for line in lines)
 
-
-def test_coils_are_read_from_the_fixture_alone(tmp_path):
-    top = tmp_path / "fenmix.spice"
-    top.write_text(blocks.TOP.read_text().replace(".ends fenmix", ".param l_deg=1n\ncroute_degp DEGP VSS 99f\n.ends fenmix"))
-    lines = blocks.coil_and_route_values(top=top)
-    assert ".param l_deg=8.75n" in lines and ".param c_route_degp=20f" in lines
+    # the gate feeds are drawn, so no estimate of them is taken
+    assert not any("c_route_lop" in line or "c_route_rfp" in line for line in lines)
+    assert "c_route_rfp" not in (blocks.MODEL / "core.sp").read_text()
 
 
 def test_ports_stop_at_the_parameters(tmp_path):
@@ -176,59 +269,43 @@ def test_ports_stop_at_the_parameters(tmp_path):
     assert body == ["r1 VDD VSS 1k"]
 
 
-@pytest.mark.parametrize("file, card", [("fixture", "croute_tail"), ("fixture", ".param l_deg"),
-                                        ("fixture", ".param r_coil"), ("top", "croute_lop")])
-def test_missing_coil_or_route_is_refused(tmp_path, file, card):
-    paths = {"top": blocks.TOP, "fixture": blocks.FIXTURE}
-    edited = tmp_path / paths[file].name
-    edited.write_text("\n".join(line for line in paths[file].read_text().splitlines() if not line.startswith(card)))
-    paths[file] = edited
+@pytest.mark.parametrize("card", ["croute_tail", ".param l_deg", ".param r_coil"])
+def test_missing_coil_or_route_is_refused(tmp_path, card):
+    edited = tmp_path / "fixture.spice"
+    edited.write_text("\n".join(line for line in blocks.FIXTURE.read_text().splitlines() if not line.startswith(card)))
     with pytest.raises(SpiceError, match=card.split()[-1]):
-        blocks.coil_and_route_values(**paths)
-
-
-SCHEMATICS = CASES / "blocks_schematics"
-LEAVES = CASES / "blocks_leaves.spice"
-
-
-def cells_with_leaves(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.read_text() + "\n" + LEAVES.read_text())
-    return netlist
+        blocks.coil_and_route_values(fixture=edited)
 
 
 def test_wiring_file_holds_every_part(tmp_path):
-    path, capacitors = blocks.write_wiring(tmp_path, cells_with_leaves(tmp_path), SCHEMATICS)
+    path, wiring = blocks.write_wiring(tmp_path, CELLS, SCHEMATICS)
     text = path.read_text()
     assert text.startswith("* ")
     for part in (".subckt fenmix_gm_nodes", ".subckt fenmix_core_wiring", ".subckt fenmix_load_wiring",
                  ".param l_deg=", ".subckt fenmix_bias_model", ".subckt fenmix_cm_model", ".subckt fenmix_buffer_model"):
         assert part in text, part
     assert "cw0 dp_gm sp 2.000000e-14" in text
+    assert "cw50 dp vss 2.000000e-16" in text
+    assert "Cw50 LO_CM VSS 2.000000e-16" in text
     assert "net_" not in text
+    assert wiring.summary()["core"] == 14
 
 
-def test_leaf_view_is_the_schematic_with_the_simulated_wiring(tmp_path):
-    cards, count = blocks.leaf_view(cells_with_leaves(tmp_path), "fenmix_buffer", SCHEMATICS)
+def test_leaf_view_is_the_schematic_with_its_share_of_the_wiring():
+    cards = blocks.leaf_view("fenmix_buffer", macro_wiring().views["fenmix_buffer"], SCHEMATICS)
     assert cards[0] == ".subckt fenmix_buffer_model VDD VSS OUTP OUTN IFP IFN NB_BUF ENB"
     assert "XM1 DRAINP OUTP IFP IFP sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20" in cards
-    assert "Cw0 OUTP DRAINP 4.400000e-15" in cards
-    assert "Cw1 IFP VSS 2.200000e-14" in cards
-    assert count == 2
-    assert not any(card.startswith("X0 ") for card in cards)
+    assert "Cw40 OUTP DRAINP 4.400000e-15" in cards
+    assert "Cw41 IFP VSS 2.200000e-14" in cards
+    assert "Cw52 IFN VSS 1.000000e-16" in cards
+    assert cards[-1] == ".ends fenmix_buffer_model"
+    assert not any(card.startswith("X5 ") for card in cards)
 
 
-def test_leaf_view_of_a_schematic_leaf_has_no_wiring(tmp_path):
-    cards, count = blocks.leaf_view(SCHEMATICS / "fenmix_bias.spice", "fenmix_bias", SCHEMATICS)
-    assert count == 0
-    assert cards[-1] == ".ends fenmix_bias_model"
-
-
-def test_leaf_view_refuses_a_net_that_the_schematic_lacks(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(LEAVES.read_text().replace("Cw1 PG VDD", "Cw1 a_12_7# VDD"))
-    with pytest.raises(SpiceError, match="ends on net a_12_7#, which its schematic lacks"):
-        blocks.leaf_view(netlist, "fenmix_bias", SCHEMATICS)
+def test_leaf_view_without_wiring_is_the_schematic():
+    cards = blocks.leaf_view("fenmix_bias", [], SCHEMATICS)
+    assert cards[0] == ".subckt fenmix_bias_model VDD VSS IREF EN ENB NB_TAIL NB_BUF ICM PB_LOAD"
+    assert len(cards) == 4
 
 
 # run decks
@@ -277,21 +354,33 @@ def test_core_deck_runs_once_without_the_couplings_and_puts_them_back(tmp_path):
 
 
 def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
-    found = {"fenmix_cm": [("Cw51", "rfp", "lop", 2.33e-15)],
-             "fenmix_core": [("Cw25", "rfp_g", "lop_g", 1.17e-16)]}
-    devices = blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
-    assert devices == [("c.xcm.cw51", 2.33e-15), ("c.xwiring.cw25", 1.17e-16)]
+    wiring = macro_wiring()
+    found = [("Cw22", "rfp", "lop", 2e-15), ("Cw12", "rfp_g", "lop_g", 1.1e-15)]
+    assert blocks.coupling_devices(found, wiring) == [("c.xcm.cw22", 2e-15), ("c.xwiring.cw12", 1.1e-15)]
+
+
+def test_core_deck_instances_are_read_from_the_deck():
+    instances = blocks.deck_instances()
+    assert instances["fenmix_core_wiring"] == "xwiring"
+    assert instances["fenmix_cm_model"] == "xcm"
+    assert instances["fenmix_bias_model"] == "xbias"
 
 
 @pytest.mark.parametrize("found, fault", [
-    ({"fenmix_cm": [("C7", "rfp", "lop", 2e-15)]}, "capacitor C7 \\(RFP to LOP\\) is not in the block wiring"),
-    ({"fenmix_core": [("Cw99", "rfp_g", "lop_g", 1e-16)]}, "capacitor Cw99"),
-    ({"fenmix_bias": [("Cw1", "rfp", "lop", 1e-16)]}, "no instance of the core deck"),
-    ({"fenmix_cm": [], "fenmix_core": []}, "no RF-to-LO coupling capacitor"),
+    ([("Cw52", "rfn", "lop", 1e-16)], "capacitor Cw52 \\(RFN to LOP\\) is held whole by no block deck"),
+    ([("Cw99", "rfp_g", "lop_g", 1e-16)], "capacitor Cw99"),
+    ([], "no RF-to-LO coupling capacitor"),
 ])
 def test_coupling_capacitor_outside_the_wiring_is_refused(found, fault):
     with pytest.raises(SpiceError, match=fault):
-        blocks.coupling_devices(found, {"cw25": ("lop_g", "rfp_g", 1.17e-16)})
+        blocks.coupling_devices(found, macro_wiring())
+
+
+def test_coupling_in_a_block_that_the_core_deck_lacks_is_refused(tmp_path):
+    deck = tmp_path / "core.sp"
+    deck.write_text((blocks.MODEL / "core.sp").read_text().replace("fenmix_cm_model", "fenmix_cm"))
+    with pytest.raises(SpiceError, match="holds no instance of fenmix_cm_model"):
+        blocks.coupling_devices([("Cw22", "rfp", "lop", 2e-15)], macro_wiring(), deck)
 
 
 def test_load_twotone_deck_drives_the_quad_outputs(tmp_path):
@@ -307,7 +396,7 @@ def test_load_twotone_deck_drives_the_quad_outputs(tmp_path):
 def test_buffer_deck_steps_the_p_follower_of_the_buffer_view(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
-    wiring, _ = blocks.write_wiring(tmp_path, cells_with_leaves(tmp_path), SCHEMATICS)
+    wiring, _ = blocks.write_wiring(tmp_path, CELLS, SCHEMATICS)
     text = blocks.buffer_deck(tmp_path, header, "n", wiring, 1.35, 0.05, 0.048).read_text()
     assert "let nominal0 = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto]" in text
     assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&stepped0" in text
@@ -953,14 +1042,14 @@ def test_a_buffer_without_the_follower_fails(tmp_path):
 
 def test_injector_source_wiring_is_lumped_to_vdd(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.read_text().replace("Cw11 dn dp 1e-15", "Cw11 dn dp 1e-15\nCw12 OUTP xload_injp 6f"))
-    core, load = blocks.wiring_cards(blocks.extracted_capacitance(netlist))
-    assert "cw12 outp vdd 6.000000e-15" in core
-    assert "cw12 outp vdd 6.000000e-15" in load
+    netlist.write_text(CELLS.read_text().replace("Cw12 rfp_g", "Cw14 outp xcore_xload_injp 6f\nCw12 rfp_g"))
+    core, load = blocks.wiring_cards(macro_wiring(netlist).core)
+    assert "cw14 outp vdd 6.000000e-15" in core
+    assert "cw14 outp vdd 6.000000e-15" in load
 
 
-def test_leaf_view_refuses_a_negative_capacitor(tmp_path):
+def test_negative_wiring_capacitor_is_refused(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(LEAVES.read_text().replace("Cw1 PG VDD 1.2e-15", "Cw1 PG VDD -1.2e-15"))
-    with pytest.raises(SpiceError, match="capacitor cw1 is negative"):
-        blocks.leaf_view(netlist, "fenmix_bias", SCHEMATICS)
+    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD 1.2e-15", "Cw31 xbias_pg VDD -1.2e-15"))
+    with pytest.raises(SpiceError, match="capacitor cw31 is negative"):
+        macro_wiring(netlist)

@@ -54,3 +54,19 @@ def test_comparison_without_a_leaf_of_the_top_level_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="defines no subcircuit fenmix_buffer"):
         modelbench.transistor_gain(tmp_path / "compare", "header.spice", netlist)
     assert not (tmp_path / "compare" / "compare.sp").exists()
+
+
+def test_couplings_are_summed_over_the_flat_macro(capsys):
+    found = modelbench.macro_couplings(CASES / "blocks_cells.spice")
+    printed = capsys.readouterr().err
+    print(printed)
+    assert sorted(name for name, *_ in found) == ["Cw12", "Cw22"]
+    assert "fenmix: 2 RF-to-LO coupling capacitors" in printed
+    devices = blocks.coupling_devices(found, blocks.macro_wiring(CASES / "blocks_cells.spice",
+                                                                  schematic_dir=CASES / "blocks_schematics"))
+    assert sorted(device for device, _ in devices) == ["c.xcm.cw22", "c.xwiring.cw12"]
+
+
+def test_netlist_of_leaf_cells_without_the_macro_is_refused():
+    with pytest.raises(spice.SpiceError, match="no subcircuit fenmix"):
+        modelbench.macro_couplings(CELLS)

@@ -1,6 +1,7 @@
 """Mismatch and noise fit tests."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -479,3 +480,35 @@ def test_missing_wiring_is_refused(tmp_path):
         spread.wiring_file(tmp_path)
     (tmp_path / spread.blocks.WIRING).write_text("* wiring\n")
     assert spread.wiring_file(tmp_path) == tmp_path / spread.blocks.WIRING
+
+
+def test_mismatch_decks_take_the_macro_wiring_and_the_fixture_coils(tmp_path, monkeypatch):
+    cases = Path(__file__).resolve().parent / "cases"
+    monkeypatch.setattr(spread.blocks, "NETLISTS", cases / "blocks_schematics")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    point = {"v(rfp_g)": 0.95, "v(rfn_g)": 0.95, "v(lop_g)": 1.15, "v(lon_g)": 1.15, "v(dp)": 0.6, "v(dn)": 0.6,
+             "v(tail)": 0.22, "v(nb_tail)": 0.6, "v(outp)": 1.34, "v(outn)": 1.34, "v(pb_load)": 0.71,
+             "v(nb_buf)": 0.6, "vdrain_p#branch": 0.95e-3, "vdrain_n#branch": 0.95e-3,
+             "vquad_p#branch": 1.2e-3, "vquad_n#branch": 1.2e-3}
+    decks = []
+
+    # stand in for ngspice: the operating point, then stop at the pair deck
+    def run(deck, log=None):
+        decks.append(Path(deck))
+        if Path(deck).name == "mismatch_operating.sp":
+            write_sweep(Path(deck).parent / "mismatch_operating.dat", [0.0],
+                        {name: [value] for name, value in point.items()})
+            return ""
+        raise SpiceError("stopped after the pair deck")
+
+    monkeypatch.setattr(spread.spice, "run", run)
+    with pytest.raises(SpiceError, match="stopped after the pair deck"):
+        spread.mismatch(tmp_path, header, cases / "blocks_cells.spice")
+    assert [deck.name for deck in decks] == ["mismatch_operating.sp", "mismatch_pair.sp"]
+    wiring = (tmp_path / spread.blocks.WIRING).read_text()
+    assert ".subckt fenmix_core_wiring" in wiring and "Cw50 LO_CM VSS 2.000000e-16" in wiring
+    assert f".include {tmp_path / spread.blocks.WIRING}" in decks[0].read_text()
+    pair = decks[1].read_text()
+    assert ".param l_deg=8.75n" in pair and ".param c_route_degp=20f" in pair
+    assert "c_route_rfp" not in pair
