@@ -934,6 +934,48 @@ The macro is 234.64 x 144.00 um, 33,788 um2 (fenmix.area_um2 of `signoff run sig
 
 The gate routes leave the cm block on metal4 (RF) and metal5 (LO), run down metal3 tracks and enter the core on metal2. The tracks are ordered so that every crossing is shared: the RFN_G stub from the cm block crosses both LO tracks, each LO stub at the core crosses both RF tracks, and RFP_G's stubs cross no LO track. The RF pin route of RFP passes under both LO pin stubs alike, and RFN passes none. The core's output lines (metal4, the whole core wide) are picked up over the core on metal5 at the x of the buffer's gates, so OUTP and OUTN take runs of nearly one length (59 and 57 um) and each crosses the other's line once.
 
+### How the model reads the macro
+
+With the macro listed alone, $SIGNOFF_NETLIST holds fenmix flat, with no fenmix_core and no extracted leaf in it, so the model testbench splits the flat macro's wiring among its block decks by net (fenmix.blocks.macro_wiring). The instance cards of spice/fenmix.spice tell which top-level net lies on which port of which leaf, and the flat macro names each leaf's inner nets after its instance (xcore_dp, xcm_lo_cm, xbias_pg). A capacitor whose two nets lie in one block goes to that block. The core's share goes into fenmix_core_wiring and fenmix_load_wiring with the node names the decks used before (xcore_xgm_sp is SP, and a DP or DN end that couples to the transconductor sits on the pair's side of the drain probe). The shares of fenmix_bias, fenmix_cm and fenmix_buffer go into their schematic views, with the inner nets named as the schematic names them. Where both nets lie in several blocks (RFP_G to LOP_G lies in fenmix_cm and in the core), the core takes the capacitor, because the core deck holds every block. A capacitor between nets of two blocks is held whole by no view, so each end is lumped to VSS in the block that holds it, and the testbench prints their number and capacitance. The capacitors on the load's inner links (net_...) are left out as before, and their total is printed too. A net that no block holds stops the testbench.
+
+The gate feeds between fenmix_cm and the core are drawn, so the core deck no longer takes the four 15 fF route estimates, and their capacitance comes with the wiring. The coils, their loss and their 20 fF routes still come from benches/fixture.spice. The RF-to-LO coupling sum (`python -m fenmix.coupling NETLIST --cell fenmix`) and the core deck's run without the couplings read the flat macro, with the pair sources (xcore_xgm_sp, xcore_xgm_sn) at half the swing. The tt netlist holds 20 such capacitors, -0.058 fF per side referred to the pin side, against the budget of 0.5 fF. All 20 lie whole in one block (12 in fenmix_cm, 8 in the core), so the uncoupled run removes every one of them.
+
+| Share of the 288 wiring capacitors of the tt netlist (2,984 fF) | Capacitors | Capacitance (fF) |
+| --- | --- | --- |
+| fenmix_core_wiring | 108 | 1,522.0 |
+| fenmix_cm_model | 88 | 880.2 |
+| fenmix_bias_model | 62 | 320.1 |
+| fenmix_buffer_model | 28 | 241.7 |
+| between two blocks, lumped to VSS at each end | 17 | 4.79 |
+| on the load's inner links, left out | 19 | 24.96 |
+
+Each block's figure counts the lumped ends that it holds. The largest capacitor lumped across blocks is 2.60 fF from RFN to PB_LOAD, and the next 0.89 fF from RFP to NB_BUF. The slow and fast runs split their netlists the same way.
+
+The figures below come from `signoff sim signoff/fenmix.toml model --corner CORNER --out build/sim/model_CORNER` at tt, slow and fast (two at once), with the comparison run on the whole extracted macro. The figures before come from section The model's load cubic and the layout's own IM2, where the comparison run had every leaf extracted under the schematic top level with its route estimates.
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| gain_error_db, the model_gain row (dB, at most 0.5) | 0.162 | 0.252 | 0.083 |
+| gain_error_db before (dB) | 0.166 | 0.255 | 0.087 |
+| Model gain, one tone at the comparison run's input (dB) | 4.585 | 5.367 | 3.526 |
+| Transistor gain, whole extracted macro, one tone (dB) | 4.423 | 5.115 | 3.443 |
+| Model IIP3 (dBm), before | +6.19, +6.13 | +5.13, +5.08 | +6.72, +6.66 |
+| Model P1dB, one tone (dBm) | -1.50 | -2.26 | -1.47 |
+| Noise figure estimate (dB), before | 13.22, 13.17 | 11.92, 11.87 | 14.33, 14.28 |
+| Systematic IIP2 of the core deck's difference (dBm), its floor margin | +83.06, 11.4 dB | +81.49, 26.4 dB | +83.38, 14.2 dB |
+| The same before (dBm) | +88.26 | +87.46 | +90.74 |
+| IIP2 with 2 mV on switch M1 alone (dBm), and the quad's current alone | +91.36, +70.45 | +86.01, +67.80 | +77.48, +72.10 |
+| IIP2 at 10% / 50% of the 1000 draws (dBm) | +65.0 / +72.4 | +63.4 / +70.7 | +63.1 / +70.2 |
+| iip2_yield_pct (%) | 100 | 100 | 100 |
+| IF offset, \|mean\| + 3 sigma (mV) | 6.76 | 7.28 | 6.00 |
+| LO-to-IF feedthrough, median of the draws (mV) | 0.40 | 0.39 | 0.40 |
+| Load z3 (mV/mA^3, phase) | 11.4, -15.6 deg | 9.3, -6.5 deg | 15.8, -15.1 deg |
+| ngspice CPU time of the testbench (s) | 353 | 343 | 334 |
+
+The model gain stays within 0.004 dB of its error before at every corner, and model_gain passes with at least 0.24 dB to spare. The noise figure still misses the 14 dB stretch row at fast. The layout's systematic IM2 in the core deck reads 5.2 to 7.4 dB more than before, and these runs do not separate how much of that comes from the drawn routes between the blocks and how much from the new split of the wiring. The whole mixer's difference on the drawn macro (`make iip2-spread`) was not run, so the model's systematic IIP2 is not yet judged against it. Its extraction and scratch configurations were written without its runs (the functions extractions and invocations of scripts/iip2_spread.py), and sign-off accepted the macro without its 20 couplings (268 wiring capacitors, 0.000 fF per side) in `signoff sim build/sweeps/iip2_spread_dry/uncoupled.toml supply --corner tt`, where every supply row was met. The twotone_iip2 command of `make iip2-check` does not run on the macro yet, because fenmix/iip2.py looks for switch M1 between OUTP and xcore.dp, which the flat macro names xcore_dp.
+
+The planted fault degeneration_quarter still fails model_gain. On a copy of this tree with tests/faults/degeneration_quarter.patch applied and `make netlists` run, `signoff sim signoff/fenmix.toml model --corner tt` read a gain error of 0.969 dB (model 5.392 dB against the unchanged 4.423 dB of the transistors), against 0.98 dB on the first drawn core.
+
 ## Design failures
 
 | Failure | Cause | Fix |
