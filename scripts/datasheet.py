@@ -498,7 +498,7 @@ def pin_lines(rows):
 def sweep(inputs, name, columns):
     path = inputs.sweeps / f"{name}.csv"
     comments, rows = records.read_sweep(path, columns)
-    return path, records.target_of(comments), rows
+    return path, records.run_of_sweep(comments), rows
 
 
 def good(rows, status="status"):

@@ -12,6 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 GENERATOR = ROOT / "scripts" / "datasheet.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+import records  # noqa: E402
 
 
 def write_two_tone(path, step=20e-12):
@@ -61,7 +63,9 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert ("verdicts of those runs were OPEN (fenmix.toml), PASS (fenmix_bias.toml), PASS (fenmix_cm.toml), "
             "PASS (fenmix_core.toml), PASS (fenmix_buffer.toml), PASS (fenmix_macro.toml).") in text
     assert "the whole macro is extracted as one layout (C only)" in text
-    assert "route estimates" not in text and "not drawn" not in text and "every leaf extracted" not in text
+    # the only leaves extracted with estimated routes are those of the sweeps recorded before the macro was drawn
+    current = text.replace(records.BEFORE_MACRO, "")
+    assert "route estimates" not in current and "not drawn" not in current and "every leaf extracted" not in current
 
     # corners in their own columns
     gain = table_row(text, "conversion_gain")

@@ -56,17 +56,29 @@ The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the 
 
 ## Layout
 
-Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit's device generators, and every script opens its cell through the shared procedures of layout/devices.tcl. Each leaf passes DRC and LVS in its own configuration, and every port is labelled on metal at the cell's edge. The top level is not drawn yet.
+The macro is drawn by layout/fenmix.tcl, which places the four drawn leaves and straps their ports with no router, and every leaf by a Magic script of its own (layout/NAME.tcl) from the kit's device generators through the shared procedures of layout/devices.tcl. The macro and each leaf pass DRC and LVS in their own configurations, every port is labelled on metal at the edge, and Magic writes the macro's LEF from its GDS (`make lef`, layout/lef.tcl).
 
-| Leaf | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
+| Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
+| fenmix | the macro: the four leaves, their routes and the supply straps | 234.6 x 144.0 | 33,788 | 2,984 |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 314 |
 | fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 937 |
 | fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.4 | 13,007 | 1,082 |
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
-| all leaves | | | 25,882 | |
 
-Areas and wiring come from each leaf's own sign-off run (NAME.area_um2, NAME.wiring_fF), extracted, C only.
+Areas and wiring come from each cell's own sign-off run (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 25,882 um2 of the macro.
+
+The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
+
+| Pin | Side | Metal |
+| --- | --- | --- |
+| RFP, RFN, DEGP, DEGN, TAIL, IREF, EN | bottom | metal3 |
+| LOP, LON | left | metal3 |
+| IFP, IFN | top | metal3 |
+| VDD | top, with its strap down the left edge | metal5 |
+| VSS | right, with its strap along the bottom edge | metal5 |
+
+![fenmix layout](doc/fenmix_layout.png)
 
 In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
 
@@ -76,7 +88,7 @@ In the core the pair is an ABBA array with dummies, the quad a common-centroid a
 
 ![fenmix_bias layout](doc/fenmix_bias_layout.png) ![fenmix_buffer layout](doc/fenmix_buffer_layout.png)
 
-The pictures are made from the built GDS by scripts/layout_png.py (`make layout-png`).
+The pictures are made from the built GDS by scripts/layout_png.py (`make layout-png`). The pictures show the device layers and metal1 to metal4, so the macro's metal5 straps and its metal5 runs over the core are not drawn.
 
 ## Pins
 
@@ -91,7 +103,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 
-The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. spice/fenmix.spice still carries the 15 fF route estimates from fenmix_cm to the core until the top level is drawn and extracted. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
+The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
 ## Symbols
 
@@ -107,7 +119,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with every leaf extracted (about 20 minutes on one core, because the extraction simulates every finger as a device):
+Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (about 20 minutes on one core, because the extraction simulates every finger as a device):
 
     make twotone
 
@@ -123,7 +135,8 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/fenmix.toml | models | every row of the specification on the whole mixer with every leaf extracted, the model testbench, and the planted buffer-enable and degeneration faults |
+| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, the model testbench, and the planted buffer-enable and degeneration faults |
+| signoff/fenmix_macro.toml | analog | DRC, LVS and the C-only extraction of the whole macro, sign-off's lef check on build/lef/fenmix.lef, and the locked row conversion_gain_extracted at every corner from the gain testbench |
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |
 
