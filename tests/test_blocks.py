@@ -176,17 +176,14 @@ def test_capacitor_named_twice_is_refused(tmp_path):
         macro_wiring(netlist)
 
 
-def test_netlist_without_the_macro_is_refused(tmp_path):
+@pytest.mark.parametrize("text, damaged, fault", [
+    ("fenmix VDD", "fenmix_other VDD", "no subcircuit fenmix"),
+    (".ends fenmix\n", "* cut\n", "no .ends"),
+])
+def test_netlist_without_a_whole_macro_is_refused(tmp_path, text, damaged, fault):
     path = tmp_path / "cells.spice"
-    path.write_text(CELLS.read_text().replace("fenmix VDD", "fenmix_other VDD"))
-    with pytest.raises(SpiceError, match="no subcircuit fenmix"):
-        macro_wiring(path)
-
-
-def test_macro_without_ends_is_refused(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS.read_text().replace(".ends fenmix\n", "* cut\n"))
-    with pytest.raises(SpiceError, match="no .ends"):
+    path.write_text(CELLS.read_text().replace(text, damaged))
+    with pytest.raises(SpiceError, match=fault):
         macro_wiring(path)
 
 
