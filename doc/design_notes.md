@@ -934,6 +934,21 @@ The macro is 234.64 x 144.00 um, 33,788 um2 (fenmix.area_um2 of `signoff run sig
 
 The gate routes leave the cm block on metal4 (RF) and metal5 (LO), run down metal3 tracks and enter the core on metal2. The tracks are ordered so that every crossing is shared: the RFN_G stub from the cm block crosses both LO tracks, each LO stub at the core crosses both RF tracks, and RFP_G's stubs cross no LO track. The RF pin route of RFP passes under both LO pin stubs alike, and RFN passes none. The core's output lines (metal4, the whole core wide) are picked up over the core on metal5 at the x of the buffer's gates, so OUTP and OUTN take runs of nearly one length (59 and 57 um) and each crosses the other's line once.
 
+### First runs on the whole extracted macro
+
+With the macro listed alone in signoff/fenmix.toml, every testbench simulates its flat extraction. Sign-off drops the decks' own includes of the top level and the leaves, and it maps a probe by hierarchy such as v(xdut.xcore.dp) onto the flat net xcore_dp. The runs below were made while the design was being worked on, each with `signoff sim signoff/fenmix.toml BENCH --corner CORNER --out build/sim/NAME`, beside other runs.
+
+| Testbench and corner | Before the macro was drawn (every leaf extracted, route estimates between the blocks) | Whole macro extracted |
+| --- | --- | --- |
+| gain, tt: gain_db | 4.266 dB | 4.206 dB |
+| twotone, slow: gain_db, iip3_dbm | 4.90 dB, +4.66 dBm | 4.831 dB, +4.693 dBm |
+| headroom, slow: sat_margin_mv | 67.96 mV (442 devices judged) | 67.92 mV (442 devices judged, 68 left out) |
+| supply, tt: idd_on_ma, idd_off_ua, if_off_mv, vox_quad_v | 4.4262 mA, 0.2495 uA, 0.149 mV, 0.551 V | 4.4262 mA, 0.2507 uA, 0.146 mV, 0.551 V |
+
+The drawn routes cost 0.06 dB of gain at tt against the estimates, and the IIP3 at slow is 0.03 dB higher. The summed differential RF-to-LO coupling of the whole macro's extraction is -0.058 fF per side referred to the pin side (`python -m fenmix.coupling NETLIST --cell fenmix` on the tt netlist), against -0.032 fF of the cm block alone, so the channel's shields and shared crossings add about -0.03 fF.
+
+The buffer-enable fault was tried by hand on a copy of the tree with tests/faults/buffer_header_enable.patch applied and `make build/lvs/fenmix.spice build/layout/fenmix.gds` run: `signoff run signoff/fenmix_macro.toml --only drc,lvs` passed on the copy, and the supply testbench at tt read if_off_mv 1741.9 against the 100 mV of disabled_output, with every probe of the oxide figure found.
+
 ### How the model reads the macro
 
 With the macro listed alone, $SIGNOFF_NETLIST holds fenmix flat, with no fenmix_core and no extracted leaf in it, so the model testbench splits the flat macro's wiring among its block decks by net (fenmix.blocks.macro_wiring). The instance cards of spice/fenmix.spice tell which top-level net lies on which port of which leaf, and the flat macro names each leaf's inner nets after its instance (xcore_dp, xcm_lo_cm, xbias_pg). A capacitor whose two nets lie in one block goes to that block. The core's share goes into fenmix_core_wiring and fenmix_load_wiring with the node names the decks used before (xcore_xgm_sp is SP, and a DP or DN end that couples to the transconductor sits on the pair's side of the drain probe). The shares of fenmix_bias, fenmix_cm and fenmix_buffer go into their schematic views, with the inner nets named as the schematic names them. Where both nets lie in several blocks (RFP_G to LOP_G lies in fenmix_cm and in the core), the core takes the capacitor, because the core deck holds every block. A capacitor between nets of two blocks is held whole by no view, so each end is lumped to VSS in the block that holds it, and the testbench prints their number and capacitance. The capacitors on the load's inner links (net_...) are left out as before, and their total is printed too. A net that no block holds stops the testbench.
