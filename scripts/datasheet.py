@@ -783,7 +783,7 @@ def document(inputs, rows):
         "",
         "### LO at the RF pins",
         "",
-        "The LO reaches the RF pins through the same couplings of the cm block that give the mixer its systematic "
+        "The LO reaches the RF pins through the same RF-to-LO couplings of the macro that give the mixer its systematic "
         "IM2, and travels from there towards the LNA. The figure is the differential RF-pin voltage at exactly "
         "1.800 GHz in the two-tone testbench's base record, as power across 100 ohm "
         f"(extracted, {MIXER}).",

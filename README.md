@@ -31,28 +31,31 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of this tree, below the table), with every leaf extracted (C only) and the route estimates between the blocks. Sign-off calls the rows of signoff/fenmix.toml "met on the schematic" because the model testbench simulates the schematic leaves of the core. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the wiring of their extractions.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of this tree, named below the table), with the whole macro extracted as one layout (C only) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at typical | at least 2 dB | 4.26 dB | | | met, extracted |
-| Conversion gain | at least 2 dB | 4.26 dB | 4.90 dB | 3.32 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.27 to 5.42 dB | 4.97 to 6.20 dB | 3.28 to 4.38 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +5.92 dBm | +4.66 dBm | +6.69 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 8.31 mV | 8.74 mV | | met, extracted |
-| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.0 mV | | met, extracted |
+| Conversion gain at typical | at least 2 dB | 4.19 dB | | | met, extracted |
+| Conversion gain | at least 2 dB | 4.19 dB | 4.83 dB | 3.26 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.21 dB | 4.85 dB | 3.27 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.30 to 5.46 dB | 5.00 to 6.23 dB | 3.32 to 4.42 dB | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +5.89 dBm | +4.69 dBm | +6.76 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 5.99 mV | 6.31 mV | | met, extracted |
+| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 67.9 mV | | met, extracted |
 | Enabled supply current | at most 5.2 mA | 4.43 mA | | | met, extracted |
-| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.258 uA | met, extracted |
+| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.259 uA | met, extracted |
 | IF outputs with EN low | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met, extracted |
 | Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.55 V | 0.68 V | 0.45 V | met, extracted |
 | Model gain against the transistors | at most 0.5 dB | 0.16 dB | 0.25 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.17 dB | 11.87 dB | 14.28 dB | missed at fast, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.22 dB | 11.92 dB | 14.33 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The rows above come from the sign-off runs of one `.ci/run` on a clean clone of this tree with an empty HOME on 8 cores, which gave SIGNOFF PASS on all five configurations and took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes, against the budget of 150); a run of the same testbenches one commit of code tidying earlier printed 83 core-minutes with the same row figures. The machine of that run simulates about twice as fast as the ones of the runs before it, which printed 161 to 183 core-minutes for this circuit before the one-tone, offset and headroom testbenches settled for a shorter time; those cuts take about a fifth off on the same machine (doc/design_notes.md, sections Settling before the records and Clean-clone runs of this tree). Its row figures equal those of the runs before it to the printed digit but the saturation margin (67.96 against 68.02 mV), the model gain (0.16 and 0.08 dB at tt and fast against 0.17 and 0.09 dB) and the leaves' gains, which moved by at most 0.003 dB. The model now carries the load's own cubic, the layout's systematic IM2 read by difference, and the IM2 that an output offset turns differential. Its IIP3 reads +6.13, +5.08 and +6.66 dBm at tt, slow and fast, within 0.43 dB of the iip3 row, against 0.61 to 0.90 dB with the linear load before (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast --out build/sweeps/model`). Two of the model's IM2 aims are missed after three recorded attempts each and stay in signoff/pending: its systematic IIP2 reads +88.26 dBm against the whole mixer's +92.51 dBm (`make iip2-spread`), and its IIP2 with 2 mV on one quad switch +90.05 dBm against the whole mixer's +101.80 dBm (`make iip2-check`), where the step's IM2 is the small residual of two terms that nearly cancel. Both errors lie on the conservative side. These figures and their runs are in doc/design_notes.md, section The model's load cubic and the layout's own IM2.
+The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit 905f83d with an empty HOME on 8 cores, which gave SIGNOFF PASS on all six configurations and took 1911 s in all, 1774 s of it in the sign-off runs with 8,154 s of CPU time (135 core-minutes, against the budget of 150). The supply testbench of the tree before the macro was drawn and of the macro took 44 and 45 s side by side on that machine, so the rise from the 76 core-minutes of the run before comes from the machine (doc/design_notes.md, section Sign-off time with the macro).
 
-The injectors' source drop is now about 0.1 V instead of 0.2 V, which gives the IIP3 back: +5.92, +4.66 and +6.69 dBm at tt, slow and fast against +4.76, +3.84 and +5.33 dBm before, for the same gain. The injectors' ten source units and the diode's three are separate instances, and the IF offset fell from 9.36 to 8.33 mV at tt (8.31 mV in the clean-clone run above, with the offset testbench as it now runs, section Settling before the records of doc/design_notes.md). Every device keeps at least 39.98 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it reads +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`), because the quad's own cubic is largest there (`signoff sim signoff/fenmix.toml model --corner slow --at a_lo=...`, the model at the same drives). The cm block's LO units are now a checkerboard, which takes the summed differential RF-to-LO coupling from +4.58 to -0.03 fF per side. The layout's own IIP2, read from the difference of two runs without mismatch with and without the RF-to-LO coupling capacitors, is +92.51 dBm at tt, against the aim of +62 dBm, and the random part of 8 mismatch samples reads +59.4 to +88.4 dBm (`make iip2-spread`). The LO at the RF pins reads -97.1, -97.0 and -97.1 dBm across 100 ohm at tt, slow and fast, against -48.3 dBm at tt with the cm block as drawn before. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3, RF and LO isolation in the cm block, The systematic IM2 after the checkerboard and Why the IIP3 is lowest at the nominal LO drive.
+Against the tree before the macro was drawn (every leaf extracted from its own layout, with route estimates between the blocks and to the coils), the drawn routes moved the gain by -0.07, -0.07 and -0.06 dB and the IIP3 by -0.03, +0.03 and +0.07 dB at tt, slow and fast, within the 0.2 dB that the macro was allowed. The IF offset reads 5.99 and 6.31 mV against 8.31 and 8.74 mV before (mean -0.13 mV and sigma 1.95 mV over the 30 samples at tt); these runs do not show why it fell, and the model's own 3 sigma from its block mismatch decks reads 6.76 and 7.28 mV. The summed differential RF-to-LO coupling of the whole macro's extraction is -0.058 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against the budget of 0.5 fF. The layout's own IIP2, read from the difference of two runs without mismatch with and without the macro's 20 RF-to-LO coupling capacitors, is +81.35 dBm at tt, 22.7 dB above the floor of the difference, against the aim of +62 dBm, and the LO at the RF pins reads -88.6 dBm across 100 ohm (`make iip2-spread`). With 2 mV on one quad switch the whole macro reads an IIP2 of +96.77 dBm (`make iip2-check`). These figures and their runs are in doc/design_notes.md, section The macro drawn.
+
+The injectors' source drop of about 0.1 V gives the IIP3 its margin, and every device kept at least 39.98 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, recorded before the macro was drawn, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it read +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`, recorded before the macro was drawn), because the quad's own cubic is largest there. The cm block's LO units form a checkerboard, so each RF row faces one LOP and one LON unit alike. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3, RF and LO isolation in the cm block and Why the IIP3 is lowest at the nominal LO drive.
 
 ## Layout
 
@@ -103,7 +106,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 
-The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gives 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (every leaf extracted, doc/design_notes.md, section Sweeps on the re-centred injectors).
+The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gave 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (recorded before the macro was drawn, with every leaf extracted from its own layout, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
 ## Symbols
 
@@ -172,7 +175,7 @@ The block decks simulate the schematic leaves, and the wiring of the flat fenmix
 
 Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-off's header is the only corner header, and writes a small CSV into doc/sweeps, which the datasheet reads. SWEEP_JOBS (default 4) bounds the ngspice runs at once.
 
-| Make target | What it does | Wall time of its recorded run on this circuit, beside other runs |
+| Make target | What it does | Wall time of its recorded run, beside other runs |
 | --- | --- | --- |
 | `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 21 minutes (SWEEP_JOBS=8, alone on the machine of the last clean-clone CI) |
 | `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 30 minutes |
@@ -187,6 +190,8 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
+
+Only `make iip2-spread` and `make iip2-check` have been run again on the drawn macro. The other sweeps in doc/sweeps were recorded before the macro was drawn, with every leaf extracted from its own layout and route estimates between the blocks, and the datasheet says so beside each of their figures.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 

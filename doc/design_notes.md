@@ -949,6 +949,36 @@ The drawn routes cost 0.06 dB of gain at tt against the estimates, and the IIP3 
 
 The buffer-enable fault was tried by hand on a copy of the tree with tests/faults/buffer_header_enable.patch applied and `make build/lvs/fenmix.spice build/layout/fenmix.gds` run: `signoff run signoff/fenmix_macro.toml --only drc,lvs` passed on the copy, and the supply testbench at tt read if_off_mv 1741.9 against the 100 mV of disabled_output, with every probe of the oxide figure found.
 
+### Sign-off time with the macro
+
+One `.ci/run` on a clean clone of the tree with the macro drawn (commit 905f83d, empty HOME, CI=true, 8 cores, nothing else running) passed 442 tests and gave SIGNOFF PASS on all six configurations. It took 1911 s in all, 1774 s of it in the sign-off runs, with 8,154 s of CPU time (135 core-minutes, against the budget of 150). That is 32 minutes against the aim of 30 on 8 cores.
+
+| Part | Wall time |
+| --- | --- |
+| twotone of signoff/fenmix.toml, each corner | 1242 to 1270 s |
+| spec check of signoff/fenmix.toml (-j 5) | 1278 s |
+| faults check of signoff/fenmix.toml, both faults at once | 494 s, of which the degeneration fault's three model reruns took 491 s |
+| queue of the leaves and the macro (two slots) | 529 s, of which signoff/fenmix_macro.toml took 650 s of one slot (DRC 260 s, three gain runs 359 s) |
+
+The faults check starts only after the spec check, and with `-j 5` the three model reruns of the degeneration fault, each a comparison run beside its block decks, ran two and then one at a time. The queue had finished 21 minutes before the mixer's configuration. `.ci/run` now gives the mixer's configuration `-j 6` again beside one slot, and starts the queue with the macro's configuration.
+
+The CPU figure is higher than the 76 core-minutes of the last clean-clone run of the tree before the macro was drawn, but the netlists are not slower. The supply testbench at tt of that tree (77f1bc1, every leaf extracted) and of the macro, run side by side on this machine, took 44 and 45 s, and both simulated netlists hold 579 MOSFETs. So the rise comes from the machine, whose speed the CPU figure follows (section Clean-clone runs of this tree), and not from the drawn macro.
+
+### The layout's own IIP2 of the macro
+
+`make iip2-spread` (SWEEP_JOBS=5, 2231 s of wall time, beside `make iip2-check`) stripped the 20 RF-to-LO coupling capacitors of the flat macro and ran the two runs without mismatch and 8 fixed-seed mismatch samples at -15 dBm a tone. `make iip2-check` ran beside it (1338 s).
+
+| Figure, tt, whole macro extracted | Before the macro was drawn | Whole macro |
+| --- | --- | --- |
+| systematic IIP2, as extracted less without the couplings | +92.51 dBm | +81.35 dBm, 22.7 dB above the floor of the difference |
+| the model's systematic IIP2 | +88.26 dBm (4.26 dB low) | +83.06 dBm (1.72 dB high) |
+| LO at the RF pins, differential | -97.1 dBm | -88.6 dBm |
+| IIP2 with 2 mV on switch M1, transistors | +101.80 dBm | +96.77 dBm, 21.5 dB above its floor |
+| the same, model | +90.05 dBm (11.74 dB low) | +91.36 dBm (5.41 dB low) |
+| random part of the samples that cleared the floor | +59.4 to +88.4 dBm | +59.75 to +76.86 dBm (five of eight) |
+
+The systematic IIP2 keeps 19 dB over the aim of +62 dBm, although it is 11 dB under the cm block's alone. The coupling sum of the whole macro, -0.058 fF per side, is close to the cm block's -0.032 fF, so the drop does not follow the weighted sum of the RF-to-LO capacitors alone, and these runs do not show which of the macro's routes carries the rest. The LO at the RF pins rose by 8.5 dB in the same way. Three of the eight samples were refused, their IM2 against the base record lying 7.0 to 8.8 dB above the floor of the empty IF bins, under the 10 dB that a reading needs; they stay in doc/sweeps/iip2_spread.csv as failed rows. The model's systematic IM2 now reads on the optimistic side, 1.72 dB over the aim of 1 dB, and the row model_systematic_im2_aim stays in signoff/pending. The step figure of the model came 6.3 dB closer to the transistors, and model_quad_im2_aim stays out of reach for the reason given in section The quad's IM2 against the 2 mV step.
+
 ### How the model reads the macro
 
 With the macro listed alone, $SIGNOFF_NETLIST holds fenmix flat, with no fenmix_core and no extracted leaf in it, so the model testbench splits the flat macro's wiring among its block decks by net (fenmix.blocks.macro_wiring). The instance cards of spice/fenmix.spice tell which top-level net lies on which port of which leaf, and the flat macro names each leaf's inner nets after its instance (xcore_dp, xcm_lo_cm, xbias_pg). A capacitor whose two nets lie in one block goes to that block. The core's share goes into fenmix_core_wiring and fenmix_load_wiring with the node names the decks used before (xcore_xgm_sp is SP, and a DP or DN end that couples to the transconductor sits on the pair's side of the drain probe). The shares of fenmix_bias, fenmix_cm and fenmix_buffer go into their schematic views, with the inner nets named as the schematic names them. Where both nets lie in several blocks (RFP_G to LOP_G lies in fenmix_cm and in the core), the core takes the capacitor, because the core deck holds every block. A capacitor between nets of two blocks is held whole by no view, so each end is lumped to VSS in the block that holds it, and the testbench prints their number and capacitance. The capacitors on the load's inner links (net_...) are left out as before, and their total is printed too. A net that no block holds stops the testbench.
