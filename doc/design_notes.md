@@ -977,7 +977,7 @@ The CPU figure is higher than the 76 core-minutes of the last clean-clone run of
 | the same, model | +90.05 dBm (11.74 dB low) | +91.36 dBm (5.41 dB low) |
 | random part of the samples that cleared the floor | +59.4 to +88.4 dBm | +59.75 to +76.86 dBm (five of eight) |
 
-The systematic IIP2 keeps 19 dB over the aim of +62 dBm, although it is 11 dB under the cm block's alone. The coupling sum of the whole macro, -0.058 fF per side, is close to the cm block's -0.032 fF, so the drop does not follow the weighted sum of the RF-to-LO capacitors alone, and these runs do not show which of the macro's routes carries the rest. The LO at the RF pins rose by 8.5 dB in the same way. Three of the eight samples were refused, their IM2 against the base record lying 7.0 to 8.8 dB above the floor of the empty IF bins, under the 10 dB that a reading needs; they stay in doc/sweeps/iip2_spread.csv as failed rows. The model's systematic IM2 now reads on the optimistic side, 1.72 dB over the aim of 1 dB, and the row model_systematic_im2_aim stays in signoff/pending. The step figure of the model came 6.3 dB closer to the transistors, and model_quad_im2_aim stays out of reach for the reason given in section The quad's IM2 against the 2 mV step.
+The systematic IIP2 keeps 19 dB over the aim of +62 dBm, although it is 11 dB under the figure of the tree before the macro was drawn. The coupling sum of the whole macro, -0.058 fF per side, is close to the -0.032 fF of the cm block and +0.010 fF of the core of that tree, so the drop does not follow the weighted sum of the RF-to-LO capacitors alone, and these runs do not show which of the macro's routes carries the rest. The LO at the RF pins rose by 8.5 dB in the same way. Three of the eight samples were refused, their IM2 against the base record lying 7.0 to 8.8 dB above the floor of the empty IF bins, under the 10 dB that a reading needs; they stay in doc/sweeps/iip2_spread.csv as failed rows. The model's systematic IM2 now reads on the optimistic side, 1.72 dB over the aim of 1 dB, and the row model_systematic_im2_aim stays in signoff/pending. The step figure of the model came 6.3 dB closer to the transistors, and model_quad_im2_aim stays out of reach for the reason given in section The quad's IM2 against the 2 mV step.
 
 ### How the model reads the macro
 
