@@ -645,7 +645,7 @@ def plot_iip2(out, models, spread):
     path, model = models["tt"]
     draws = np.array(model["draws"]["iip2_dbm"])
     spread_path, spread_target, spread_rows = spread
-    samples = [records.sweep_figure(row, spread_path, "random_iip2_dbm") for row in sample_rows(spread)]
+    samples = [records.sweep_figure(row, spread_path, "random_iip2_dbm") for row in good(sample_rows(spread))]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.hist(draws, bins=40, color="tab:blue", label="model draws")
     axes.plot(samples, np.zeros(len(samples)), "v", color="tab:red", ms=7, clip_on=False,
@@ -1057,8 +1057,8 @@ def spread_lines(spread):
     if systematic["status"] != "ok":
         raise RecordError(f"{path}: the systematic row {systematic['status']}")
     lines = [f"The layout's own IIP2, without mismatch, is read from the difference of two runs that share their "
-             f"integration error, the mixer as extracted and the same with every RF-to-LO coupling capacitor of "
-             f"fenmix_cm and fenmix_core removed: {records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
+             f"integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor "
+             f"removed ({target}): {records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
              f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor of that "
              f"difference. The model's core deck reads "
              f"{records.sweep_figure(systematic, path, 'model_iip2_dbm'):+.2f} dBm "
@@ -1070,10 +1070,12 @@ def spread_lines(spread):
              "| Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) "
              "| LO at the IF (mV) | Share of model draws below (%) |",
              "| --- | --- | --- | --- | --- | --- |"]
-    samples = sample_rows(spread)
+    every = sample_rows(spread)
+    samples = good(every)
     lines += [f"| {row['sample']} | {row['random_iip2_dbm']} | {row['random_floor_margin_db']} | "
               f"{row['random_rank_pct']} | {row['lo_feedthrough_mv']} | {row['feedthrough_rank_pct']} |"
               for row in samples]
+    lines += notes(failures(every, lambda row: f"sample {row['sample']}"))
     gap = summary["samples less model"]
     samples_median = summary["median of the samples"]
     model_median = summary["median of the model's draws"]

@@ -113,7 +113,7 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert "transistors at fast, 300 MHz: gain: refused, hand-made" in text
     assert "The samples' median random IIP2 is 71.40 dBm against 69.60 dBm for the model's random draws" in text
     assert "for information only" in text
-    assert "coupling capacitor of fenmix_cm and fenmix_core removed: +91.30 dBm, 18.5 dB above the floor" in text
+    assert "coupling capacitor removed (make iip2-spread): +91.30 dBm, 18.5 dB above the floor" in text
     assert "The model's core deck reads +90.10 dBm (-1.20 dB, aim of 1 dB missed)" in text
     assert "| tt_a_rf_0.04032_sample_120002 | 66.40 | 26.0 | 31.0 | 0.62 | 70.0 |" in text
     assert "systematic, as extracted" not in text.split("| Sample |")[1]
@@ -281,3 +281,17 @@ def test_draws_must_number_a_thousand(inputs, tmp_path):
     completed = generate(inputs, tmp_path / "out")
     assert completed.returncode != 0
     assert "draws.iip2_dbm holds 999 values, not 1000" in completed.stderr
+
+
+def test_a_refused_sample_is_named_and_left_out(inputs, tmp_path):
+    path = inputs / "sweeps" / "iip2_spread.csv"
+    refused = "failed: IM2 at 20 MHz is only 8.5 dB above the floor"
+    text = path.read_text().replace("tt_a_rf_0.04032_sample_120002,,,66.30,,-15.20,4.0,,ok,,,30.1,0.62,70.0,66.40,26.0,31.0",
+                                    f"tt_a_rf_0.04032_sample_120002,,,66.30,,-15.20,-2.0,,{refused},,,30.1,0.62,70.0,,,")
+    path.write_text(text)
+    completed = generate(inputs, tmp_path / "out")
+    print(completed.stdout)
+    assert completed.returncode == 0, completed.stderr
+    datasheet = (tmp_path / "out" / "datasheet.md").read_text()
+    assert "| tt_a_rf_0.04032_sample_120002 |" not in datasheet
+    assert "sample tt_a_rf_0.04032_sample_120002: IM2 at 20 MHz is only 8.5 dB above the floor" in datasheet

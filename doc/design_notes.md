@@ -951,16 +951,23 @@ The buffer-enable fault was tried by hand on a copy of the tree with tests/fault
 
 ### Sign-off time with the macro
 
-One `.ci/run` on a clean clone of the tree with the macro drawn (commit 905f83d, empty HOME, CI=true, 8 cores, nothing else running) passed 442 tests and gave SIGNOFF PASS on all six configurations. It took 1911 s in all, 1774 s of it in the sign-off runs, with 8,154 s of CPU time (135 core-minutes, against the budget of 150). That is 32 minutes against the aim of 30 on 8 cores.
+Each run below is one `.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores and nothing else running. Each passed every test and gave SIGNOFF PASS on all six configurations, with the same row figures.
 
-| Part | Wall time |
-| --- | --- |
-| twotone of signoff/fenmix.toml, each corner | 1242 to 1270 s |
-| spec check of signoff/fenmix.toml (-j 5) | 1278 s |
-| faults check of signoff/fenmix.toml, both faults at once | 494 s, of which the degeneration fault's three model reruns took 491 s |
-| queue of the leaves and the macro (two slots) | 529 s, of which signoff/fenmix_macro.toml took 650 s of one slot (DRC 260 s, three gain runs 359 s) |
+| Run | Commit | Cores of the mixer's configuration, slots of the queue | In all | Sign-off runs | CPU time of the sign-off runs |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 905f83d | 5, 2 | 1911 s | 1774 s | 8,154 s (135 core-minutes) |
+| 2 | b590327 | 6, 1 | 2162 s | 2006 s | 10,142 s (169 core-minutes) |
+| 3 | 33ee019 | 5, 2 | 2134 s | 1957 s | 9,164 s (152 core-minutes) |
 
-The faults check starts only after the spec check, and with `-j 5` the three model reruns of the degeneration fault, each a comparison run beside its block decks, ran two and then one at a time. The queue had finished 21 minutes before the mixer's configuration. `.ci/run` now gives the mixer's configuration `-j 6` again beside one slot, and starts the queue with the macro's configuration.
+| Part | Run 1 | Run 2 | Run 3 |
+| --- | --- | --- | --- |
+| twotone of signoff/fenmix.toml, each corner | 1242 to 1270 s | 1572 to 1612 s | 1389 to 1419 s |
+| model, each corner | 213 to 228 s | 329 to 363 s | |
+| spec check of signoff/fenmix.toml | 1278 s | 1625 s | 1429 s |
+| faults check of signoff/fenmix.toml, both faults at once | 494 s | 380 s | 527 s |
+| queue of the macro and the leaves | 530 s | 914 s | 460 s |
+
+The two-tone record is the longest single run, and the faults check starts only after the spec check, so the wall time is about one two-tone run, the three model reruns of the degeneration fault and the set-up. With one slot for the queue and six cores for the mixer's configuration (run 2) every ngspice run took about a quarter longer than in run 1, and the faults check, which could then run the three model reruns at once, saved 114 s of it. Run 3, with the allocation of run 1 again, read 152 core-minutes, so the same tree and allocation moved by 13% between two runs on this machine, and the allocation of run 2 cannot be judged from one run. `.ci/run` keeps the allocation of runs 1 and 3. The wall time missed the aim of 30 minutes on 8 cores in all three runs (best 1911 s), and the CPU time the aim of 150 core-minutes in runs 2 and 3 (best 135 core-minutes), with the same testbenches as before the macro was drawn. Both aims stay in signoff/pending. On a 2-core machine these CPU figures would give about 70 to 90 minutes of sign-off, within the 120 minutes of CI there. This is an estimate, and no run on 2 cores was made.
 
 The CPU figure is higher than the 76 core-minutes of the last clean-clone run of the tree before the macro was drawn, but the netlists are not slower. The supply testbench at tt of that tree (77f1bc1, every leaf extracted) and of the macro, run side by side on this machine, took 44 and 45 s, and both simulated netlists hold 579 MOSFETs. So the rise comes from the machine, whose speed the CPU figure follows (section Clean-clone runs of this tree), and not from the drawn macro.
 
