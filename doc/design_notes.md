@@ -951,13 +951,14 @@ The buffer-enable fault was tried by hand on a copy of the tree with tests/fault
 
 ### Sign-off time with the macro
 
-Each run below is one `.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores and nothing else running. Each passed every test and gave SIGNOFF PASS on all six configurations, with the same row figures.
+Each run below is one `.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores and nothing else running. Each passed every test and gave SIGNOFF PASS on all six configurations, with the same row figures. Run 4 is of the last commit that touches code or tests; the commits after it change documents only.
 
 | Run | Commit | Cores of the mixer's configuration, slots of the queue | In all | Sign-off runs | CPU time of the sign-off runs |
 | --- | --- | --- | --- | --- | --- |
 | 1 | 905f83d | 5, 2 | 1911 s | 1774 s | 8,154 s (135 core-minutes) |
 | 2 | b590327 | 6, 1 | 2162 s | 2006 s | 10,142 s (169 core-minutes) |
 | 3 | 33ee019 | 5, 2 | 2134 s | 1957 s | 9,164 s (152 core-minutes) |
+| 4 | 5f11e95 | 5, 2 | 2307 s | 2136 s | 9,882 s (164 core-minutes) |
 
 | Part | Run 1 | Run 2 | Run 3 |
 | --- | --- | --- | --- |
@@ -967,7 +968,7 @@ Each run below is one `.ci/run` on a clean clone with an empty HOME, CI=true, 8 
 | faults check of signoff/fenmix.toml, both faults at once | 494 s | 380 s | 527 s |
 | queue of the macro and the leaves | 530 s | 914 s | 460 s |
 
-The two-tone record is the longest single run, and the faults check starts only after the spec check, so the wall time is about one two-tone run, the three model reruns of the degeneration fault and the set-up. With one slot for the queue and six cores for the mixer's configuration (run 2) every ngspice run took about a quarter longer than in run 1, and the faults check, which could then run the three model reruns at once, saved 114 s of it. Run 3, with the allocation of run 1 again, read 152 core-minutes, so the same tree and allocation moved by 13% between two runs on this machine, and the allocation of run 2 cannot be judged from one run. `.ci/run` keeps the allocation of runs 1 and 3. The wall time missed the aim of 30 minutes on 8 cores in all three runs (best 1911 s), and the CPU time the aim of 150 core-minutes in runs 2 and 3 (best 135 core-minutes), with the same testbenches as before the macro was drawn. Both aims stay in signoff/pending. On a 2-core machine these CPU figures would give about 70 to 90 minutes of sign-off, within the 120 minutes of CI there. This is an estimate, and no run on 2 cores was made.
+The two-tone record is the longest single run, and the faults check starts only after the spec check, so the wall time is about one two-tone run, the three model reruns of the degeneration fault and the set-up. With one slot for the queue and six cores for the mixer's configuration (run 2) every ngspice run took about a quarter longer than in run 1, and the faults check, which could then run the three model reruns at once, saved 114 s of it. Runs 3 and 4, with the allocation of run 1 again, read 152 and 164 core-minutes, so the same allocation moved by up to 21% between runs on this machine, and the allocation of run 2 cannot be judged from one run. `.ci/run` keeps the allocation of runs 1 and 3. The wall time missed the aim of 30 minutes on 8 cores in all four runs (best 1911 s), and the CPU time the aim of 150 core-minutes in runs 2, 3 and 4 (best 135 core-minutes), with the same testbenches as before the macro was drawn. Both aims stay in signoff/pending. On a 2-core machine these CPU figures would give about 70 to 90 minutes of sign-off, within the 120 minutes of CI there. This is an estimate, and no run on 2 cores was made.
 
 The CPU figure is higher than the 76 core-minutes of the last clean-clone run of the tree before the macro was drawn, but the netlists are not slower. The supply testbench at tt of that tree (77f1bc1, every leaf extracted) and of the macro, run side by side on this machine, took 44 and 45 s, and both simulated netlists hold 579 MOSFETs. So the rise comes from the machine, whose speed the CPU figure follows (section Clean-clone runs of this tree), and not from the drawn macro.
 
