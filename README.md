@@ -64,12 +64,12 @@ The macro is drawn by layout/fenmix.tcl, which places the four drawn leaves and 
 | Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
 | fenmix | the macro: the four leaves, their routes and the supply straps | 234.6 x 144.0 | 33,788 | 2,984 |
-| fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 314 |
-| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 937 |
-| fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.4 | 13,007 | 1,082 |
+| fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 313 |
+| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 949 |
+| fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.1 | 12,974 | 1,086 |
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
 
-Areas and wiring come from each cell's own sign-off run (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 25,882 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 33ee019 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 25,849 um2 of the macro.
 
 The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
