@@ -1,7 +1,7 @@
 * Fenmix testbench fixture
 
 * device under test
-xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail fenmix
+xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf fenmix
 
 * degeneration coils of Q 10 at 1.9 GHz, from each coil pin to the tail
 .param l_deg=8.75n
@@ -37,6 +37,19 @@ vlop lop_1 0 sin(0 {a_lo} {f_lo})
 rlop lop_1 lop 50
 vlon lon_1 0 sin(0 {-a_lo} {f_lo})
 rlon lon_1 lon 50
+
+* buffered LO from 50 ohm per side into the on-chip 100 ohm termination, idle unless a_lob is set;
+* 141.4 mV a side gives -10 dBm across a matched termination
+.param a_lob=0
+vlobp lobp_1 0 sin(0 {a_lob} {f_lo})
+rlobp lobp_1 lobp 50
+vlobn lobn_1 0 sin(0 {-a_lob} {f_lo})
+rlobn lobn_1 lobn 50
+
+* LO buffer select with a real edge, low unless set
+.param lobuf_from=0 lobuf_to=0 t_lobuf=0
+vlobuf lobuf_1 0 pulse({lobuf_from} {lobuf_to} {t_lobuf} 1n 1n 1 2)
+rlobuf lobuf_1 lobuf 100
 
 * 10 uA reference with finite compliance
 * The source folds back to zero within about 0.1 V of its own rail, so an open IREF

@@ -1,6 +1,6 @@
 * Fenmix macro
 
-.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF
 
 xbias VDD VSS IREF EN ENB NB_TAIL NB_BUF ICM PB_LOAD fenmix_bias
 xcm VDD VSS RFP RFN LOP LON RFP_G RFN_G LOP_G LON_G ICM EN ENB fenmix_cm
