@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import lodrive, spice
 
 RECORD = "gain.dat"
 LOG = "run.log"
@@ -101,6 +101,10 @@ def main():
     print(f"gain_db = {gain_db:.3f}")
     print(f"pin_dbm = {pin_dbm:.3f}")
     print(f"if_mhz = {(rf_hz - lo_hz) / 1e6:.3f}")
+
+    # the buffered testbench also bounds the LO at the gates
+    if "--lo-drive" in sys.argv[1:]:
+        return lodrive.main(folder)
     return 0
 
 

@@ -16,7 +16,25 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 # the project's own upper levels, each included only where the simulated netlist lacks it
 OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE}
 DUT = "xdut"
-ENABLE_NETS = ("en", "enb")
+ENABLE_NETS = ("en", "enb", "lobuf")
+SUPPLY_NETS = ("vdd", "vss", "0")
+PASSIVE_MODELS = ("sky130_fd_pr__res", "sky130_fd_pr__cap")
+
+# Each mode drives the macro with its own stimulus and turns some blocks off. In the buffered mode
+# the LO buffer's limiting inverters and drivers switch rail to rail, so of its devices only those of
+# the self-biased stages, whose gates sit on the stage inputs, must stay saturated.
+MODES = {
+    "direct": {
+        "stimulus": {"a_lo": "0.4"},
+        "off_blocks": ("xlobuf",),
+        "analog_gates": {},
+    },
+    "lobuf": {
+        "stimulus": {"a_lo": "0", "a_lob": "141.4m", "lobuf_from": "{vdd}", "lobuf_to": "{vdd}"},
+        "off_blocks": (),
+        "analog_gates": {"xlobuf": ("inp", "inn")},
+    },
+}
 # 20 ns of settling and a 4 ps step give the least margin of 40 ns and 2 ps within 0.1 mV at slow
 # (design notes, section CPU time)
 SETTLE_S = 20e-9
@@ -160,6 +178,8 @@ class Flattener:
         self.kit = kit
         self.devices = []
         self.enable_nets = set()
+        self.passive_nets = set()
+        self.ports = set()
         duts = [tokens for tokens in top if tokens[0] == DUT]
         if len(duts) != 1:
             raise HeadroomError(f"the testbench holds {len(duts)} instances named {DUT}, not one")
@@ -183,6 +203,7 @@ class Flattener:
         nets = dict(zip(subcircuit.ports, outer))
         if depth == 0:
             self.enable_nets = {self.resolve(path, nets, net) for net in ENABLE_NETS}
+            self.ports = set(outer)
         for tokens in subcircuit.cards:
             instance = tokens[0]
             if instance.startswith("x"):
@@ -192,6 +213,8 @@ class Flattener:
                     self.walk(f"{path}.{instance}", model, local, depth + 1)
                 elif model in self.kit:
                     self.add(f"{path}.{instance}", f"@m.{path}.{instance}.{self.kit[model]}", model, local)
+                elif model.startswith(PASSIVE_MODELS):
+                    self.passive_nets.update(local)
                 elif not model.startswith("sky130_fd_pr__") or "fet" in model:
                     raise HeadroomError(f"{path}.{instance}: subcircuit {model} is defined in no netlist "
                                         "and is no MOSFET of the kit's models")
@@ -209,26 +232,72 @@ class Flattener:
         self.devices.append(Device(name, probe, model, drain, gate, source))
 
 
-def classify(devices, enable_nets):
+def control_nets(devices, enable_nets, passive_nets, ports):
+    """Return the enable nets and every net that the enable gates form from them.
+
+    A net is formed from the enables when every device whose channel touches it has its gate on
+    an enable or a net already formed, and no resistor or capacitor of the kit touches it. The
+    macro's ports and supplies are never formed nets.
+    """
+    control = set(enable_nets)
+    channels = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            channels.setdefault(net, []).append(device)
+    fixed = set(SUPPLY_NETS) | set(ports) | set(passive_nets)
+    grown = True
+    while grown:
+        grown = False
+        for net, touching in channels.items():
+            if net in control or net in fixed or net.rsplit(".", 1)[-1] in SUPPLY_NETS:
+                continue
+            if all(device.gate in control for device in touching):
+                control.add(net)
+                grown = True
+    return control
+
+
+def block_of(device, blocks):
+    """Return the block of the top level that holds a device, by its path or its nets, or None."""
+    for block in blocks:
+        inner = (f"{DUT}.{block}.", f"{DUT}.{block}_")
+        if device.name.startswith(inner[0]):
+            return block
+        if any(net.startswith(inner) for net in (device.drain, device.gate, device.source)):
+            return block
+    return None
+
+
+def classify(devices, enable_nets, passive_nets=(), ports=(), mode="direct"):
     """Split the devices into those judged and those left out, each with its reason."""
+    settings = MODES[mode]
+    control = control_nets(devices, enable_nets, passive_nets, ports)
+    analog = settings["analog_gates"]
     judged, left_out = [], []
     for device in devices:
+        block = block_of(device, (*settings["off_blocks"], *analog))
         if device.gate in enable_nets:
             left_out.append((device, f"power-down switch, gate on {device.gate}"))
+        elif device.gate in control:
+            left_out.append((device, f"mode switch, gate on {device.gate}, which the enable gates form"))
         elif device.drain == device.source:
             left_out.append((device, f"drain and source both on {device.drain}, carries no current"))
+        elif block in settings["off_blocks"]:
+            left_out.append((device, f"in {block}, which the {mode} mode turns off"))
+        elif block in analog and device.gate.rsplit(".", 1)[-1].removeprefix(f"{block}_") not in analog[block]:
+            left_out.append((device, f"switching inverter of {block}, gate on {device.gate}"))
         else:
             judged.append(device)
     return judged, left_out
 
 
-def find_devices(netlist, header, upper_levels):
+def find_devices(netlist, header, upper_levels, mode="direct"):
     """Return the judged and left-out devices of the simulated netlist."""
     subcircuits, top = read_subcircuits([netlist, *upper_levels])
     flat = Flattener(subcircuits, top, kit_mosfets(header))
     if not flat.devices:
         raise HeadroomError(f"no MOSFET found below {DUT}")
-    return classify(flat.devices, flat.enable_nets)
+    return classify(flat.devices, flat.enable_nets, flat.passive_nets, flat.ports, mode)
 
 
 def upper_levels(netlist, own=OWN_LEVELS, fixture=FIXTURE):
@@ -265,8 +334,9 @@ def vectors(device):
     return [f"{device.probe}[{quantity}]" for quantity in QUANTITIES]
 
 
-def write_deck(run_dir, header, netlist, levels, devices):
+def write_deck(run_dir, header, netlist, levels, devices, mode="direct"):
     probes = [vector for device in devices for vector in vectors(device)]
+    stimulus = "\n".join(f".param {name}={value}" for name, value in MODES[mode]["stimulus"].items())
     includes = "\n".join(f".include {path}" for path in [header, netlist, *levels])
     saves = "\n".join(f"save {probe}" for probe in probes)
     text = f"""Fenmix headroom over one beat
@@ -274,8 +344,9 @@ def write_deck(run_dir, header, netlist, levels, devices):
 
 vdd vdd 0 {{vdd}}
 
-* two tones at -25 dBm each with the LO running
-.param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
+* two tones at -25 dBm each with the LO of the {mode} mode running
+.param a_rf1=12.75m a_rf2=12.75m
+{stimulus}
 .param en_from={{vdd}} en_to={{vdd}} t_en=0
 
 * KLU gives the default solver's figures to the printed digit in less time
@@ -363,22 +434,27 @@ def environment(name):
     return value
 
 
-def main():
+def main(arguments=None):
     log = sys.stderr
+    arguments = sys.argv[1:] if arguments is None else arguments
+    mode = arguments[arguments.index("--mode") + 1] if "--mode" in arguments[:-1] else "direct"
+    if mode not in MODES:
+        print(f"headroom: failed, no mode {mode}, only {', '.join(MODES)}", file=log)
+        return 1
     try:
         netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
         run_dir = environment("SIGNOFF_DIR")
 
         # find every MOSFET below the DUT
         levels = upper_levels(netlist)
-        judged, left_out = find_devices(netlist, header, levels)
-        print(f"headroom: {len(judged)} devices judged, {len(left_out)} left out; upper levels "
+        judged, left_out = find_devices(netlist, header, levels, mode)
+        print(f"headroom: {mode} mode, {len(judged)} devices judged, {len(left_out)} left out; upper levels "
               f"{', '.join(str(path.relative_to(ROOT)) for path in levels)}", file=log, flush=True)
         for device, reason in left_out:
             print(f"headroom: left out {device.name} ({device.model}), {reason}", file=log)
 
         # simulate one whole beat after settling
-        deck = write_deck(run_dir, header, netlist, levels, judged)
+        deck = write_deck(run_dir, header, netlist, levels, judged, mode)
         print(f"headroom: simulating {SETTLE_S * 1e9:g} to {(SETTLE_S + BEAT_S) * 1e9:g} ns "
               f"at a {STEP_S * 1e12:g} ps step", file=log, flush=True)
         simulate(run_dir, deck)

@@ -133,7 +133,7 @@ def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
 
 def test_macro_ports_of_the_top_level_and_the_fixture():
     subcircuits, top = headroom.read_subcircuits([headroom.TOP, headroom.FIXTURE])
-    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail".split()
+    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf".split()
     assert subcircuits["fenmix"].ports == ports
     dut = next(tokens for tokens in top if tokens[0] == headroom.DUT)
     assert len(headroom.nodes_of(dut)) == len(ports) + 1
@@ -228,3 +228,39 @@ def test_included_netlist_is_read(tmp_path):
     assert headroom.upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
     judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP, FIXTURE])
     assert "xdut.xcore.x0" in [item.name for item in judged]
+
+
+MODES = CASES / "headroom_modes.spice"
+
+
+def mode_fixture(tmp_path):
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("* fixture\nxdut vdd 0 en lobuf lop lop_g outp fenmix\n")
+    return fixture
+
+
+@pytest.mark.parametrize("mode", ["direct", "lobuf"])
+def test_mode_switches_and_formed_enables_are_left_out(tmp_path, mode):
+    judged, left_out = headroom.find_devices(MODES, write_header(tmp_path), [mode_fixture(tmp_path)], mode)
+    reasons = {item.name: reason for item, reason in left_out}
+    names = [item.name for item in judged]
+    assert "gate on lobuf" in reasons["xdut.m1"] and "gate on lobuf" in reasons["xdut.m2"]
+    assert "xdut.direct, which the enable gates form" in reasons["xdut.m3"]
+    assert "gate on en" in reasons["xdut.m4"]
+    # lo_cm carries a resistor, and OUTP is a port, so neither is a formed net
+    assert "xdut.m5" in names and "xdut.m6" in names
+    for gated in ("xdut.m7", "xdut.m8", "xdut.m9"):
+        assert "which the enable gates form" in reasons[gated]
+    if mode == "direct":
+        for idle in ("xdut.m14", "xdut.m15", "xdut.m16", "xdut.m17"):
+            assert "which the direct mode turns off" in reasons[idle]
+    else:
+        assert "xdut.m14" in names and "xdut.m15" in names
+        for switching in ("xdut.m16", "xdut.m17"):
+            assert "switching inverter of xlobuf" in reasons[switching]
+    assert len(judged) + len(left_out) == 17
+
+
+def test_unknown_mode_fails(capsys):
+    assert headroom.main(["--mode", "unknown"]) == 1
+    assert "no mode unknown" in capsys.readouterr().err

@@ -1,0 +1,101 @@
+"""LO drive at the quad gates from the buffered gain testbench's record."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fenmix import spice
+
+RECORD = "lo_drive.dat"
+COLUMNS = ["lop_g", "lon_g", "outp", "outn", "dp", "dn"]
+LO_HZ = 1.8e9
+LOW, HIGH = 0.1, 0.9
+LEAST_SWING_V = 0.05
+LEAST_EDGES = 20
+
+
+class DriveError(Exception):
+    """A gate record whose LO figures cannot be read."""
+
+
+def progress(message):
+    print(f"lodrive: {message}", file=sys.stderr)
+
+
+def crossings(time, signal, level, rising):
+    """Return the times at which signal crosses level in one direction, interpolated."""
+    above = signal >= level
+    where = np.nonzero(above[1:] != above[:-1])[0]
+    where = where[above[where + 1] == rising]
+    fraction = (level - signal[where]) / (signal[where + 1] - signal[where])
+    return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def edges(time, signal, rising):
+    """Return the 10 to 90% times of every whole edge of one direction, from the node's own levels."""
+    bottom, top = np.min(signal), np.max(signal)
+    low = bottom + LOW * (top - bottom)
+    high = bottom + HIGH * (top - bottom)
+    starts = crossings(time, signal, low if rising else high, rising)
+    ends = crossings(time, signal, high if rising else low, rising)
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) == 0:
+            break
+        # an edge ends before the next one starts, else the node wandered back between the levels
+        following = starts[starts > start]
+        if len(following) and following[0] < later[0]:
+            continue
+        found.append(later[0] - start)
+    return np.array(found)
+
+
+def measure(path):
+    """Return (differential peak in V, worst 10-90% edge in s, worst quad oxide voltage in V)."""
+    try:
+        time, columns = spice.read_wrdata(path, COLUMNS, min_rows=100)
+    except spice.SpiceError as error:
+        raise DriveError(str(error)) from None
+    if np.any(np.diff(time) <= 0):
+        raise DriveError(f"{path}: time does not rise monotonically")
+    span = time[-1] - time[0]
+    if span * LO_HZ < LEAST_EDGES:
+        raise DriveError(f"{path}: spans {span * 1e9:.2f} ns, under {LEAST_EDGES} LO periods")
+
+    # differential peak
+    difference = columns["lop_g"] - columns["lon_g"]
+    peak = (np.max(difference) - np.min(difference)) / 2
+
+    # worst edge of either gate node, rising or falling
+    worst = 0.0
+    for name in ("lop_g", "lon_g"):
+        signal = columns[name]
+        if np.ptp(signal) < LEAST_SWING_V:
+            raise DriveError(f"{path}: {name} swings {1e3 * np.ptp(signal):.1f} mV, so it has no LO edges")
+        for rising in (True, False):
+            times = edges(time, signal, rising)
+            if len(times) < LEAST_EDGES:
+                raise DriveError(f"{path}: {name} has {len(times)} whole {'rising' if rising else 'falling'} "
+                                 f"edges, under {LEAST_EDGES}")
+            worst = max(worst, float(np.max(times)))
+
+    # gate-drain and gate-source of every quad switch
+    oxide = 0.0
+    for gate in ("lop_g", "lon_g"):
+        for other in ("outp", "outn", "dp", "dn"):
+            oxide = max(oxide, float(np.max(np.abs(columns[gate] - columns[other]))))
+    progress(f"read {Path(path).name}, {len(time)} points over {span * 1e9:.1f} ns")
+    return peak, worst, oxide
+
+
+def main(folder):
+    try:
+        peak, edge, oxide = measure(Path(folder) / RECORD)
+    except DriveError as error:
+        print(f"lodrive: refused, {error}", file=sys.stderr)
+        return 1
+    print(f"lo_peak_v = {peak:.4f}")
+    print(f"lo_edge_ps = {edge * 1e12:.2f}")
+    print(f"vox_quad_v = {oxide:.4f}")
+    return 0
