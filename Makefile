@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
-.PHONY: sweep-lo sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
+.PHONY: sweep-lo sweep-lo-buffer sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef
 
@@ -102,6 +102,10 @@ SWEEP = $(PYTHON) scripts/sweep.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)
 # gain and IIP3 against the LO source amplitude at tt and slow
 sweep-lo: all venv
 	$(SWEEP) lo_drive
+
+# buffered gain and IIP3 at tt against -16 to -4 dBm of LO across the termination
+sweep-lo-buffer: all venv
+	$(SWEEP) lo_buffer
 
 # gain, IIP3 and headroom at -40, 27 and 85 C at every corner
 sweep-temperature: all venv

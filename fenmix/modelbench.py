@@ -28,6 +28,15 @@ STEP_MV = 2.0
 # decks' own defaults would win, so the testbench puts them after each deck's
 STIMULUS = ("a_lo",)
 
+# the options' stimulus, which follows every block deck and the comparison run, so that it wins
+MODES = {
+    "lobuf": (".param a_lo=0", ".param a_lob=141.4m", ".param lobuf_level={vdd}",
+              ".param lobuf_from={vdd}", ".param lobuf_to={vdd}"),
+}
+# the figures of each option that the modes testbench prints, under the mode's name
+MODE_FIGURES = ("gain_error_db", "model_gain_db", "transistor_gain_db", "model_small_signal_gain_db",
+                "model_iip3_dbm", "nf_ssb_db")
+
 # fit figures that the testbench prints beside the model's own
 PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_systematic_floor_margin_db",
                 "im2_offset_floor_margin_db", "deck_iip3_dbm")
@@ -47,25 +56,25 @@ def stimulus():
     return lines
 
 
-def compare_deck(run_dir, header, netlist):
+def compare_deck(run_dir, header, netlist, mode_lines=()):
     """Write the one-tone run of the whole mixer as the netlist holds it."""
     lines = COMPARE_DECK.read_text().splitlines()
     levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".control":
-            body += stimulus()
+            body += [*stimulus(), *mode_lines]
         body.append(line)
     deck = Path(run_dir) / "compare.sp"
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *levels, *body]) + "\n")
     return deck
 
 
-def transistor_gain(run_dir, header, netlist):
+def transistor_gain(run_dir, header, netlist, mode_lines=()):
     """Return (gain in dB, tone power at the pins in dBm) of the whole mixer as the netlist holds it."""
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        deck = compare_deck(run_dir, header, netlist)
+        deck = compare_deck(run_dir, header, netlist, mode_lines)
     except headroom.HeadroomError as error:
         raise spice.SpiceError(str(error)) from None
     spice.run(deck)
@@ -83,8 +92,8 @@ def macro_couplings(netlist):
     return found
 
 
-def characterise(run_dir, header, netlist):
-    """Return the block record of this corner."""
+def characterise(run_dir, header, netlist, mode_lines=()):
+    """Return the block record of this corner, with an option's stimulus where mode_lines hold one."""
     record = {
         "corner": spice.environment("SIGNOFF_CORNER"),
         "process": os.environ.get("SIGNOFF_PROCESS", ""),
@@ -92,7 +101,7 @@ def characterise(run_dir, header, netlist):
         "temp": float(spice.environment("SIGNOFF_TEMP")),
         "tones": {"f1": model.F1, "f2": model.F2, "f_lo": model.LO, "pin_dbm": -25.0},
     }
-    parameters = stimulus()
+    parameters = [*stimulus(), *mode_lines]
     for line in parameters:
         progress(f"stimulus {line}")
     started = time.monotonic()
@@ -111,80 +120,69 @@ def characterise(run_dir, header, netlist):
     return record, fits
 
 
-def main():
-    try:
-        header = Path(spice.environment("SIGNOFF_HEADER"))
-        netlist = Path(spice.environment("SIGNOFF_NETLIST"))
-        run_dir = Path(spice.environment("SIGNOFF_DIR"))
+def evaluate(run_dir, header, netlist, mode_lines=()):
+    """Return the figures and the results record of the model against the transistors."""
+    # run the comparison beside the block decks, because it is the longest single run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist, mode_lines)
+        record, fits = characterise(run_dir, header, netlist, mode_lines)
+        transistor_db, pin_dbm = comparison.result()
+    (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
-        # run the comparison beside the block decks, because it is the longest single run
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist)
-            record, fits = characterise(run_dir, header, netlist)
-            transistor_db, pin_dbm = comparison.result()
-        (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
-
-        # evaluate the model at the comparison run's stimulus
-        mixer = model.Mixer.from_record(record)
-        model_db = mixer.gain_db(pin_dbm=pin_dbm, tones=1)
-        sweep = mixer.sweep(SWEEP_DBM).as_dict() | {"p1db_dbm": mixer.p1db_dbm()}
-        phasors = mixer.spectrum(-25.0, tones=2)
-        spectrum = {"pin_dbm": -25.0, "frequency_hz": list(phasors),
-                    "amplitude_v": [abs(value) for value in phasors.values()]}
-        draws = mixer.draws(DRAWS, seed=DRAW_SEED)
-        noise = mixer.noise_figure()
-        step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
-        quad_alone = copy.copy(mixer)
-        quad_alone.im2_per_offset = 0j
-        z3 = mixer.z3
-        response = mixer.if_response_db()
-        im3 = {block: {"dbc": 20 * math.log10(abs(value)) if value else -math.inf,
-                       "deg": math.degrees(cmath.phase(value))}
-               for block, value in mixer.im3_by_block(-25.0).items()}
-        if not mixer.systematic_resolved:
-            progress(f"note: the layout's systematic IM2 lies {mixer.systematic_margin_db:.1f} dB above the floor of "
-                     f"its difference, under the {model.FLOOR_MARGIN_DB:g} dB of a measured term, so "
-                     "iip2_systematic_dbm is its reading within the floor and the draws carry that reading")
-        for block, value in im3.items():
-            progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")
-        if_response = {"frequency_hz": list(response), "gain_db": list(response.values()),
-                       "if_1db_hz": mixer.if_corner_hz(1.0), "if_3db_hz": mixer.if_corner_hz(3.0)}
-        figures = {
-            "gain_error_db": abs(model_db - transistor_db),
-            "model_gain_db": model_db,
-            "transistor_gain_db": transistor_db,
-            "transistor_pin_dbm": pin_dbm,
-            "model_small_signal_gain_db": mixer.small_signal_gain_db(),
-            "model_iip3_dbm": mixer.iip3_dbm(-25.0),
-            "model_p1db_dbm": sweep["p1db_dbm"],
-            "nf_ssb_db": noise.nf_ssb_db,
-            "iip2_yield_pct": draws.yield_pct,
-            "iip2_p10_dbm": draws.iip2_p10_dbm,
-            "iip2_p50_dbm": draws.iip2_p50_dbm,
-            "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
-            "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
-            "iip2_step_dbm": step,
-            "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
-            "offset_3sigma_mv": draws.offset_3sigma_mv,
-            "offset_systematic_mv": 1e3 * mixer.offset_systematic,
-            "lo_feedthrough_mv": draws.feedthrough_p50_mv,
-            "load_z3_mv_per_ma3": abs(z3) * 1e-6,
-            "load_z3_deg": math.degrees(cmath.phase(z3)),
-            **{name: fits[name] for name in PRINTED_FITS},
-        }
-    except (spice.SpiceError, model.ModelError) as error:
-        print(f"model: failed, {error}", file=sys.stderr)
-        return 1
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = children.ru_utime + children.ru_stime
-    progress(f"ngspice CPU time {cpu_s:.0f} s")
-    progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
-
+    # evaluate the model at the comparison run's stimulus
+    mixer = model.Mixer.from_record(record)
+    model_db = mixer.gain_db(pin_dbm=pin_dbm, tones=1)
+    sweep = mixer.sweep(SWEEP_DBM).as_dict() | {"p1db_dbm": mixer.p1db_dbm()}
+    phasors = mixer.spectrum(-25.0, tones=2)
+    spectrum = {"pin_dbm": -25.0, "frequency_hz": list(phasors),
+                "amplitude_v": [abs(value) for value in phasors.values()]}
+    draws = mixer.draws(DRAWS, seed=DRAW_SEED)
+    noise = mixer.noise_figure()
+    step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
+    quad_alone = copy.copy(mixer)
+    quad_alone.im2_per_offset = 0j
+    z3 = mixer.z3
+    response = mixer.if_response_db()
+    im3 = {block: {"dbc": 20 * math.log10(abs(value)) if value else -math.inf,
+                   "deg": math.degrees(cmath.phase(value))}
+           for block, value in mixer.im3_by_block(-25.0).items()}
+    if not mixer.systematic_resolved:
+        progress(f"note: the layout's systematic IM2 lies {mixer.systematic_margin_db:.1f} dB above the floor of "
+                 f"its difference, under the {model.FLOOR_MARGIN_DB:g} dB of a measured term, so "
+                 "iip2_systematic_dbm is its reading within the floor and the draws carry that reading")
+    for block, value in im3.items():
+        progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")
+    for group, share in noise.shares.items():
+        progress(f"noise share of {group}: {100 * share:.1f}%")
+    progress(f"quad crossover share of the LO period: {mixer.crossover_share:.4f}")
+    if_response = {"frequency_hz": list(response), "gain_db": list(response.values()),
+                   "if_1db_hz": mixer.if_corner_hz(1.0), "if_3db_hz": mixer.if_corner_hz(3.0)}
+    figures = {
+        "gain_error_db": abs(model_db - transistor_db),
+        "model_gain_db": model_db,
+        "transistor_gain_db": transistor_db,
+        "transistor_pin_dbm": pin_dbm,
+        "model_small_signal_gain_db": mixer.small_signal_gain_db(),
+        "model_iip3_dbm": mixer.iip3_dbm(-25.0),
+        "model_p1db_dbm": sweep["p1db_dbm"],
+        "nf_ssb_db": noise.nf_ssb_db,
+        "iip2_yield_pct": draws.yield_pct,
+        "iip2_p10_dbm": draws.iip2_p10_dbm,
+        "iip2_p50_dbm": draws.iip2_p50_dbm,
+        "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
+        "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
+        "iip2_step_dbm": step,
+        "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
+        "offset_3sigma_mv": draws.offset_3sigma_mv,
+        "offset_systematic_mv": 1e3 * mixer.offset_systematic,
+        "lo_feedthrough_mv": draws.feedthrough_p50_mv,
+        "load_z3_mv_per_ma3": abs(z3) * 1e-6,
+        "load_z3_deg": math.degrees(cmath.phase(z3)),
+        **{name: fits[name] for name in PRINTED_FITS},
+    }
     results = {
         "corner": record["corner"],
         "figures": figures,
-        "cpu_s": cpu_s,
         "record": record,
         "sweep": sweep,
         "spectrum": spectrum,
@@ -193,9 +191,42 @@ def main():
         "im3_by_block": im3,
         "noise": noise.as_dict(),
     }
-    (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
-    for name, value in figures.items():
-        note = " estimate from block .noise densities" if name == "nf_ssb_db" else ""
+    return figures, results
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    modes = "--modes" in arguments
+    try:
+        header = Path(spice.environment("SIGNOFF_HEADER"))
+        netlist = Path(spice.environment("SIGNOFF_NETLIST"))
+        run_dir = Path(spice.environment("SIGNOFF_DIR"))
+        if modes:
+            printed = {}
+            for mode, lines in MODES.items():
+                progress(f"{mode} mode")
+                figures, results = evaluate(run_dir / mode, header, netlist, lines)
+                (run_dir / mode / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+                printed.update({f"{mode}_{name}": figures[name] for name in MODE_FIGURES})
+        else:
+            printed, results = evaluate(run_dir, header, netlist)
+    except (spice.SpiceError, model.ModelError) as error:
+        print(f"model: failed, {error}", file=sys.stderr)
+        return 1
+
+    cpu_s = cpu_seconds()
+    progress(f"ngspice CPU time {cpu_s:.0f} s")
+    progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
+    if not modes:
+        results["cpu_s"] = cpu_s
+        (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    for name, value in printed.items():
+        note = " estimate from block .noise densities" if name.endswith("nf_ssb_db") else ""
         print(f"{name} = {value:.4f}{note}")
     return 0
 

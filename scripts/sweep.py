@@ -28,6 +28,10 @@ A_RF_V = 12.75e-3
 PIN_NOMINAL_DBM = -25.0
 
 LO_STEPS_DB = (-4, -2, 0, 2, 4)
+# buffered LO across the on-chip termination: 141.4 mV a side from 50 ohm gives -10 dBm
+A_LOB_V = 141.4e-3
+LOB_NOMINAL_DBM = -10.0
+LOB_DBM = (-16, -13, -10, -7, -4)
 TEMPERATURES_C = (-40, 27, 85)
 PINS_DBM = (-30, -25, -20, -15)
 COIL_FF = (0, 100, 200)
@@ -176,6 +180,20 @@ def lo_drive():
     return [invocation], rows
 
 
+def lo_buffer():
+    levels = {dbm: A_LOB_V * 10 ** ((dbm - LOB_NOMINAL_DBM) / 20) for dbm in LOB_DBM}
+    invocation = Invocation("lo_buffer", ("twotone_lobuf",), ("tt",), {"a_lob": list(levels.values())})
+
+    def rows(out, outcomes):
+        for dbm, a_lob in levels.items():
+            outcome = find(outcomes, "twotone_lobuf", "tt", a_lob=float(word(a_lob)))
+            state = status(outcome, point_folder(out, invocation, outcome), TWOTONE_FIGURES)
+            yield {"corner": "tt", "lo_dbm": dbm, "a_lob_v": word(a_lob),
+                   **figures(outcome, TWOTONE_FIGURES, state), "status": state}
+
+    return [invocation], rows
+
+
 def temperature():
     invocation = Invocation("temperature", ("twotone", "headroom"), ("tt", "slow", "fast"),
                             {"temp": list(TEMPERATURES_C)})
@@ -317,6 +335,7 @@ def settings(log):
 
 SWEEPS_BY_NAME = {
     "lo_drive": ("sweep-lo", lo_drive),
+    "lo_buffer": ("sweep-lo-buffer", lo_buffer),
     "temperature": ("sweep-temperature", temperature),
     "input_power": ("sweep-power", input_power),
     "coil_capacitance": ("coil-capacitance", coil_capacitance),
