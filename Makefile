@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
-.PHONY: sweep-lo sweep-lo-buffer sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread if-response datasheet degeneration-resistance
+.PHONY: sweep-lo sweep-lo-buffer sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef
 
@@ -143,6 +143,11 @@ iip2-check: all venv
 # RF-to-LO couplings, and each of 8 mismatch samples less the first, beside the model's
 iip2-spread: all venv
 	$(PYTHON) scripts/iip2_spread.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)/iip2_spread
+
+# the buffered macro's own IIP2 at tt, from two runs without mismatch with and without the
+# RF-to-LO couplings, and its LO at the RF pins
+iip2-lobuf: all venv
+	$(PYTHON) scripts/iip2_lobuf.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)/iip2_lobuf
 
 # doc/datasheet.md and its curves from the last signoff runs and doc/sweeps
 datasheet: venv

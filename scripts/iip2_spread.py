@@ -82,13 +82,13 @@ def scratch_config(out, name, folder, config=ROOT / sweep.CONFIG):
     return path
 
 
-def invocations(out, folders):
+def invocations(out, folders, bench=BENCH):
     """Return the stages of runs: the two without mismatch, the samples, and the model."""
     extracted = scratch_config(out, "extracted", folders["extracted"])
     uncoupled = scratch_config(out, "uncoupled", folders["uncoupled"])
     at = {"a_rf": [A_RF_V]}
-    nominal = sweep.Invocation("nominal", (BENCH,), ("tt",), at, config=extracted)
-    stripped = sweep.Invocation("uncoupled", (BENCH,), ("tt",), at, config=uncoupled)
+    nominal = sweep.Invocation("nominal", (bench,), ("tt",), at, config=extracted)
+    stripped = sweep.Invocation("uncoupled", (bench,), ("tt",), at, config=uncoupled)
     samples = sweep.Invocation("samples", (BENCH,), ("tt",), at, samples=SAMPLES, seed=SEED, config=extracted)
     model = sweep.Invocation("model", ("model",), ("tt",))
     return {"nominal": nominal, "uncoupled": stripped, "samples": samples, "model": model}
@@ -105,7 +105,7 @@ def shown(invocation):
 
 def point_record(out, invocation):
     """Return the two-tone record of a run without samples, whether or not its post script refused it."""
-    outcome = sweep.find([], BENCH, "tt", a_rf=A_RF_V)
+    outcome = sweep.find([], invocation.benches[0], "tt", a_rf=A_RF_V)
     return tones.read_record(sweep.point_folder(out, invocation, outcome) / RECORD)
 
 
