@@ -47,8 +47,8 @@ vlobn lobn_1 0 sin(0 {-a_lob} {f_lo})
 rlobn lobn_1 lobn 50
 
 * LO buffer select with a real edge, low unless set
-.param lobuf_from=0 lobuf_to=0 t_lobuf=0
-vlobuf lobuf_1 0 pulse({lobuf_from} {lobuf_to} {t_lobuf} 1n 1n 1 2)
+.param lobuf_from=0 lobuf_to=0 t_lobuf=0 lobuf_width=1
+vlobuf lobuf_1 0 pulse({lobuf_from} {lobuf_to} {t_lobuf} 1n 1n {lobuf_width} 2)
 rlobuf lobuf_1 lobuf 100
 
 * 10 uA reference with finite compliance
