@@ -1217,6 +1217,15 @@ Every transient testbench starts from the DC operating point with the LO and RF 
 
 The windows that start at 40 ns give the two-tone figures of the clean-clone run on this circuit to the printed digit (+5.92, +4.66, +6.69 dBm). The one-tone gain moves by at most 0.0026 dB between 10 and 40 ns of settling at any corner of any configuration, against the 0.02 dB that a change of the gain testbench may move it, so the gain testbench now settles 10 ns, and the model testbench's comparison run, which is the same one-tone run at 1.900 GHz, does too. Its transistor gain read 4.4768, 5.1723 and 3.4940 dB at tt, slow and fast (`signoff sim signoff/fenmix.toml model --corner tt,slow,fast`), against 4.4750, 5.1710 and 3.4916 dB with 40 ns, and every model figure stayed to the printed digit. The IF-response sweep (`make if-response`, doc/sweeps) ran the gain testbench with its 40 ns of settling before this change and was not run again; at the 120 MHz IF of these windows the change moves the gain by at most 0.003 dB. The two-tone testbench keeps its 40 ns: its IIP3 still rises by 0.06 to 0.13 dB over the last 10 ns of settling and by 0.12 to 0.19 dB from 20 to 40 ns, while its gain stays within 0.001 dB, so its IM3 bins still hold some of the start-up transient at 40 ns. The row's reading therefore lies on the low side of the settled IIP3, by an amount that this run does not bound; a longer settling time was not tried.
 
+The two-tone testbench was run once more with 80 ns of settling on the drawn macro (commit 1f254bb, `signoff sim signoff/fenmix.toml twotone --corner tt --at t_settle=8e-8` and the same at slow, with `t_settle` a .param of the deck, records from 80 to 180 ns, the whole macro extracted):
+
+| Corner | iip3 row, 40 ns of settling (clean-clone run of 5f11e95) | 80 ns of settling | gain_db, 40 / 80 ns | im3_step_db at 80 ns |
+| --- | --- | --- | --- | --- |
+| tt | +5.89 dBm | +5.789 dBm | 4.19 / 4.194 dB | 8.80 dB |
+| slow | +4.69 dBm | +4.593 dBm | 4.83 / 4.831 dB | |
+
+With 80 ns of settling the IIP3 reads 0.10 dB under the row's figure at both corners, although it had risen by 0.06 to 0.13 dB over the last 10 ns before 40 ns. The IM3 therefore still moves with the settling time at 40 ns, in either direction, by about 0.1 dB. The row keeps its 40 ns, and its margin of 1.69 dB at slow holds that 0.1 dB. A third settling time was not run.
+
 The offset testbench's windows gave the |mean| + 3 sigma of the 8 samples as below, each window averaged over whole LO periods:
 
 | Corner | 20 to 40 ns (the testbench before, mV) | 10 to 20 ns (mV) | 15 to 25 ns (mV) | Largest change of one sample, 10 to 20 ns (mV) |
