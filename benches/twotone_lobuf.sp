@@ -15,7 +15,8 @@ vdd vdd 0 {vdd}
 .param lobuf_from={vdd} lobuf_to={vdd} t_lobuf=0
 
 * integration settings, which the tolerance run halves from the command line
-.param tran_reltol=1e-3 tran_step=2p
+.param tran_reltol=1e-3 tran_step=2p t_settle=40n
+.csparam settle_run={t_settle}
 .csparam reltol_run={tran_reltol}
 .csparam step_run={tran_step}
 
@@ -33,8 +34,10 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
-tran $&step_run 140n 40n $&step_run
+* settle 40 ns unless a settling run moves t_settle, then record two 50 ns periods of the 20 MHz
+* grid at a 2 ps step
+let stop_run = settle_run + 100e-9
+tran $&step_run $&stop_run $&settle_run $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
@@ -47,7 +50,7 @@ reset
 
 * reset drops the save list, so name the vectors again
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran $&step_run 140n 40n $&step_run
+tran $&step_run $&stop_run $&settle_run $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
