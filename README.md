@@ -51,11 +51,14 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.22 dB | 11.92 dB | 14.33 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit 33ee019 with an empty HOME on 8 cores, which gave SIGNOFF PASS on all six configurations and took 2134 s in all, 1957 s of it in the sign-off runs with 9,164 s of CPU time (152 core-minutes, against the budget of 150). Three more clean-clone runs of the same testbenches on the same machine gave the same row figures in 1911 s with 135 core-minutes, 2162 s with 169 and, on the last commit that touches code (5f11e95), 2307 s with 164, so CI misses its aim of 30 minutes on 8 cores on this machine, and the CPU aim in three of the four runs; both are listed in signoff/pending. The supply testbench of the tree before the macro was drawn and of the macro took 44 and 45 s side by side on that machine, so the rise from the 76 core-minutes of the last run before comes from the machine (doc/design_notes.md, section Sign-off time with the macro). The datasheet is made from the sign-off runs of the 33ee019 run.
+The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit 33ee019 with an empty HOME on 8 cores, which gave SIGNOFF PASS on all six configurations. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
-Against the tree before the macro was drawn (every leaf extracted from its own layout, with route estimates between the blocks and to the coils), the drawn routes moved the gain by -0.07, -0.07 and -0.06 dB and the IIP3 by -0.03, +0.03 and +0.07 dB at tt, slow and fast, within the 0.2 dB that the macro was allowed. The IF offset reads 5.99 and 6.31 mV against 8.31 and 8.74 mV before (mean -0.13 mV and sigma 1.95 mV over the 30 samples at tt); these runs do not show why it fell, and the model's own 3 sigma from its block mismatch decks reads 6.76 and 7.28 mV. The summed differential RF-to-LO coupling of the whole macro's extraction is -0.058 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against the budget of 0.5 fF. The layout's own IIP2, read from the difference of two runs without mismatch with and without the macro's 20 RF-to-LO coupling capacitors, is +81.35 dBm at tt, 22.7 dB above the floor of the difference, against the aim of +62 dBm, and the LO at the RF pins reads -88.6 dBm across 100 ohm (`make iip2-spread`). With 2 mV on one quad switch the whole macro reads an IIP2 of +96.77 dBm (`make iip2-check`). These figures and their runs are in doc/design_notes.md, section The macro drawn.
+These items are open and listed in signoff/pending with their reasons and best figures:
 
-The injectors' source drop of about 0.1 V gives the IIP3 its margin, and every device kept at least 39.98 mV of saturation margin over a beat from -40 to 85 C at every corner (`make sweep-temperature`, recorded before the macro was drawn, least at slow and 85 C). The IIP3 is lowest at the nominal LO drive: at slow it read +5.32 and +5.13 dBm with 2 dB less and more LO (`make sweep-lo`, recorded before the macro was drawn), because the quad's own cubic is largest there. The cm block's LO units form a checkerboard, so each RF row faces one LOP and one LON unit alike. These figures and their runs are in doc/design_notes.md, sections The injectors re-centred for IIP3, RF and LO isolation in the cm block and Why the IIP3 is lowest at the nominal LO drive.
+- noise_figure, a stretch row, missed at fast (14.33 dB against at most 14 dB)
+- the model's systematic IM2 against the whole mixer's difference run (1.72 dB high, against within 1 dB)
+- the model's quad IM2 coefficient against the 2 mV step (5.41 dB low, against within 1 dB)
+- the CI wall time on 8 cores and the sign-off CPU time on this machine
 
 ## Layout
 
