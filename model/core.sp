@@ -3,9 +3,10 @@
 * source EMF per side, as in the two-tone testbench, and the LO drive
 .param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
 
-* supply and enable
+* supply, enable and the direct LO selected
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+vlobuf lobuf 0 0
 
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
@@ -30,7 +31,7 @@ rlop lop_1 lop 50
 vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
 rlon lon_1 lon 50
 
-xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb fenmix_cm_model
+xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb lobuf fenmix_cm_model
 
 * transconductor, its copy with the pair sources SP and SN as ports
 xgm 0 rfp_g rfn_g dp_gm dn_gm degp degn tail nb_tail sp sn fenmix_gm_nodes

@@ -18,6 +18,7 @@ C {opin.sym} -400 -20 0 0 {name=p10 lab=LON_G}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=ICM}
 C {ipin.sym} -400 20 0 0 {name=p12 lab=EN}
 C {ipin.sym} -400 40 0 0 {name=p13 lab=ENB}
+C {ipin.sym} -400 60 0 0 {name=p14 lab=LOBUF}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=4 spiceprefix=X}
 T {4 pF, over 30 times the pair gate} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFP_G}
@@ -26,14 +27,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L
 T {4 pF, over 30 times the pair gate} 300 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=RFN_G}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=RFN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
-T {2 pF LO coupling} 560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=20.8 L=22.2 MF=2 spiceprefix=X}
+T {1.9 pF LO coupling, narrowed for the pin beside it} 560 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=LOP_G}
-C {lab_pin.sym} 520 30 0 1 {name=l6 lab=LOP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
-T {2 pF LO coupling} 820 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 30 0 1 {name=l6 lab=LOP_PLATE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C4 model=cap_mim_m3_1 W=20.8 L=22.2 MF=2 spiceprefix=X}
+T {1.9 pF LO coupling, narrowed for the pin beside it} 820 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=LON_G}
-C {lab_pin.sym} 780 30 0 1 {name=l8 lab=LON}
+C {lab_pin.sym} 780 30 0 1 {name=l8 lab=LON_PLATE}
 C {sky130_fd_pr/res_high_po.sym} 0 -220 0 0 {name=R1 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
 T {5 kohm gate feed} 40 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -250 0 1 {name=l9 lab=RF_CM}
@@ -102,3 +103,86 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -280 0 0 {name=C6 model=cap_mim_m3_1 W=22
 T {1 pF decoupling} 1380 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 -310 0 1 {name=l49 lab=LO_CM}
 C {lab_pin.sym} 1340 -250 0 1 {name=l50 lab=VSS}
+T {Direct LO switches and their control} 1700 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=M6 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pin-side LO switch, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 1740 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -530 0 1 {name=l51 lab=LOP_PLATE}
+C {lab_pin.sym} 1680 -500 0 0 {name=l52 lab=DIRECT_ON}
+C {lab_pin.sym} 1720 -470 0 1 {name=l53 lab=LOP}
+C {lab_pin.sym} 1720 -500 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -500 0 0 {name=M7 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pin-side LO switch, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 2000 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 -530 0 1 {name=l55 lab=LON_PLATE}
+C {lab_pin.sym} 1940 -500 0 0 {name=l56 lab=DIRECT_ON}
+C {lab_pin.sym} 1980 -470 0 1 {name=l57 lab=LON}
+C {lab_pin.sym} 1980 -500 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1700 -220 0 0 {name=R7 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+T {16 kohm, holds the open plate at LO_CM, off the junction and the threshold} 1740 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -250 0 1 {name=l59 lab=PLATE_BIAS}
+C {lab_pin.sym} 1700 -190 0 1 {name=l60 lab=LOP_PLATE}
+C {lab_pin.sym} 1680 -220 0 0 {name=l61 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1960 -220 0 0 {name=R8 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+T {16 kohm, holds the open plate at LO_CM, off the junction and the threshold} 2000 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1960 -250 0 1 {name=l62 lab=PLATE_BIAS}
+C {lab_pin.sym} 1960 -190 0 1 {name=l63 lab=LON_PLATE}
+C {lab_pin.sym} 1940 -220 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 60 0 0 {name=M8 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {DIRECT_ON is EN and not LOBUF at the LO_CM level, L 0.35 for leakage, well on LO_CM} 1740 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 30 0 1 {name=l65 lab=LO_CM}
+C {lab_pin.sym} 1680 60 0 0 {name=l66 lab=ENB}
+C {lab_pin.sym} 1720 90 0 1 {name=l67 lab=DIRECT_STACK}
+C {lab_pin.sym} 1720 60 0 1 {name=l68 lab=LO_CM}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 260 0 0 {name=M9 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {open while LOBUF is high} 1740 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 230 0 1 {name=l69 lab=DIRECT_STACK}
+C {lab_pin.sym} 1680 260 0 0 {name=l70 lab=LOBUF}
+C {lab_pin.sym} 1720 290 0 1 {name=l71 lab=DIRECT_ON}
+C {lab_pin.sym} 1720 260 0 1 {name=l72 lab=LO_CM}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 60 0 0 {name=M10 L=0.35 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds the switches open while disabled, when LO_CM is at VDD} 2000 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 30 0 1 {name=l73 lab=DIRECT_ON}
+C {lab_pin.sym} 1940 60 0 0 {name=l74 lab=ENB}
+C {lab_pin.sym} 1980 90 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1980 60 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 260 0 0 {name=M11 L=0.35 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {opens the switches while LOBUF is high} 2000 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 230 0 1 {name=l77 lab=DIRECT_ON}
+C {lab_pin.sym} 1940 260 0 0 {name=l78 lab=LOBUF}
+C {lab_pin.sym} 1980 290 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1980 260 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PLATE_BIAS is EN and LOBUF at the LO_CM level, L 0.35 for leakage, well on LO_CM} 1740 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 470 0 1 {name=l81 lab=LO_CM}
+C {lab_pin.sym} 1680 500 0 0 {name=l82 lab=ENB}
+C {lab_pin.sym} 1720 530 0 1 {name=l83 lab=BIAS_STACK}
+C {lab_pin.sym} 1720 500 0 1 {name=l84 lab=LO_CM}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 700 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lifts the open plates in buffered mode} 1740 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 670 0 1 {name=l85 lab=BIAS_STACK}
+C {lab_pin.sym} 1680 700 0 0 {name=l86 lab=DIRECT_ON}
+C {lab_pin.sym} 1720 730 0 1 {name=l87 lab=PLATE_BIAS}
+C {lab_pin.sym} 1720 700 0 1 {name=l88 lab=LO_CM}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 500 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeps the plate bias off VDD while disabled, when LO_CM is at VDD} 2000 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 470 0 1 {name=l89 lab=PLATE_BIAS}
+C {lab_pin.sym} 1940 500 0 0 {name=l90 lab=ENB}
+C {lab_pin.sym} 1980 530 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1980 500 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 700 0 0 {name=M15 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {plates at the pins' DC in direct mode, so no DC flows into the LO pins} 2000 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 670 0 1 {name=l93 lab=PLATE_BIAS}
+C {lab_pin.sym} 1940 700 0 0 {name=l94 lab=DIRECT_ON}
+C {lab_pin.sym} 1980 730 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1980 700 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -500 0 0 {name=M16 L=0.35 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {plate at VSS while disabled, so the open switch's leak under the LO is not drawn through C3 from VDD} 2260 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2240 -530 0 1 {name=l97 lab=LOP_PLATE}
+C {lab_pin.sym} 2200 -500 0 0 {name=l98 lab=ENB}
+C {lab_pin.sym} 2240 -470 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 2240 -500 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -500 0 0 {name=M17 L=0.35 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {plate at VSS while disabled, so the open switch's leak under the LO is not drawn through C3 from VDD} 2520 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 -530 0 1 {name=l101 lab=LON_PLATE}
+C {lab_pin.sym} 2460 -500 0 0 {name=l102 lab=ENB}
+C {lab_pin.sym} 2500 -470 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 2500 -500 0 1 {name=l104 lab=VSS}

@@ -50,5 +50,8 @@ T {EN} -115 74 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=ENB dir=in}
 L 4 -140 100 -120 100 {}
 T {ENB} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=LOBUF dir=in}
+L 4 -140 120 -120 120 {}
+T {LOBUF} -115 114 0 0 0.2 0.2 {}
 T {@symname} 0 2 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -140 0 0 0.2 0.2 {}

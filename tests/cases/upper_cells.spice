@@ -5,7 +5,7 @@ XM1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XM2 NB_TAIL NB_TAIL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1
 .ends
 
-.subckt fenmix_cm VDD VSS RFP RFN LOP LON RFP_G RFN_G LOP_G LON_G ICM EN ENB
+.subckt fenmix_cm VDD VSS RFP RFN LOP LON RFP_G RFN_G LOP_G LON_G ICM EN ENB LOBUF
 XR1 RFP RFP_G VSS sky130_fd_pr__res_high_po W=1 L=1
 XR2 LOP LOP_G VSS sky130_fd_pr__res_high_po W=1 L=1
 .ends
