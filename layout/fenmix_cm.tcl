@@ -2,6 +2,7 @@
 
 # device sizes as in the schematic (w and l in um, w of a MOS is its finger width)
 set cap_size      {w 22.2 l 22.2}
+set lo_cap_size   {w 20.8 l 22.2}
 set gate_res_size {w 0.69 l 9.5}
 set shift_size    {w 1.41 l 3.2}
 set degen_size    {w 5.73 l 2.2}
@@ -10,6 +11,10 @@ set dummy_size    {w 5 l 0.15 nf 2}
 set sink_size     {w 4 l 0.15 nf 1}
 set feed_size     {w 5 l 0.35 nf 8}
 set pull_size     {w 1 l 0.15 nf 1}
+set switch_size   {w 5 l 0.15 nf 8}
+set plate_res_size {w 0.35 l 15}
+set gate_size     {w 1 l 0.35 nf 1}
+set hold_size     {w 2.5 l 0.35 nf 2}
 
 # cap rows of the upper half from the pin edge, the lower half mirrored
 # F flips a unit so that its bottom-plate contact is on the left. Neighbours then face
@@ -21,7 +26,8 @@ set pull_size     {w 1 l 0.15 nf 1}
 set outer_row {C1 F C1 N C1 F C1 N}
 set inner_row {C3 F C4 N C5 F}
 set mirrored {C1 C2 C3 C4 C4 C3 C5 C6}
-set plate_nets {C1 {RFP_G RFP} C2 {RFN_G RFN} C3 {LOP_G LOP} C4 {LON_G LON} C5 {RF_CM VSS} C6 {LO_CM VSS}}
+set plate_nets {C1 {RFP_G RFP} C2 {RFN_G RFN} C3 {LOP_G LOP_PLATE} C4 {LON_G LON_PLATE} C5 {RF_CM VSS} C6 {LO_CM VSS}}
+set lo_caps {C3 C4}
 
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
@@ -32,6 +38,7 @@ set degen_res sky130_fd_pr__res_high_po_5p73
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
+set plate_res sky130_fd_pr__res_high_po_0p35
 
 proc box_of {rects} {
     lassign [lindex $rects 0] x1 y1 x2 y2
@@ -47,8 +54,8 @@ proc box_of {rects} {
 # place a MIM unit, flipped on request
 # Magic flips a unit about the centre of its own box, so its plates are read back
 # mirrored within the same metal3 outline.
-proc mim_unit {name x y flip} {
-    set parameters [dict merge [sky130::${::mim}_defaults] $::cap_size]
+proc mim_unit {name x y flip {size cap_size}} {
+    set parameters [dict merge [sky130::${::mim}_defaults] [set ::$size]]
     box values $x $y $x $y
     magic::gencell sky130::$::mim $name {*}$parameters
     set def [instance list celldef $name]
@@ -58,7 +65,7 @@ proc mim_unit {name x y flip} {
         sideways
     }
     lassign [box_of [shapes $def metal3]] mx1 my1 mx2 my2
-    set unit [dict create name $name flip $flip x1 $x y1 $y x2 [expr {$x + $mx2 - $mx1}] y2 [expr {$y + $my2 - $my1}]]
+    set unit [dict create name $name size $size flip $flip x1 $x y1 $y x2 [expr {$x + $mx2 - $mx1}] y2 [expr {$y + $my2 - $my1}]]
     foreach {key layer} {cap mimcap plate mimcapcontact} {
         lassign [box_of [shapes $def $layer]] x1 y1 x2 y2
         if {$flip} {
@@ -71,6 +78,19 @@ proc mim_unit {name x y flip} {
         dict set unit $key [list $px1 [expr {$y + $y1 - $my1}] $px2 [expr {$y + $y2 - $my1}]]
     }
     return $unit
+}
+
+# metal3 outline of a unit of one size, from a probe that is deleted again
+proc mim_outline {size} {
+    set parameters [dict merge [sky130::${::mim}_defaults] [set ::$size]]
+    box values 0 0 0 0
+    magic::gencell sky130::$::mim probe {*}$parameters
+    set def [instance list celldef probe]
+    if {![file exists $def.mag]} { writeall force $def }
+    lassign [box_of [shapes $def metal3]] x1 y1 x2 y2
+    select cell probe
+    delete
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
 proc via4 {net x1 y1 x2 y2} {
@@ -113,20 +133,25 @@ proc head_stack {net head to} {
 open_layout fenmix_cm
 
 # place inner cap rows beside the centre line
-# The gap after the second column is 3.0 um, so that the LO gates can drop to metal1
-# there, 1.2 um clear of both bottom plates (capm.2b).
+# The gap after the second column is at least 3.0 um, so that the LO gates can drop to
+# metal1 there, 1.2 um clear of both bottom plates (capm.2b). The LO units are narrowed on
+# their bottom-plate side, so that each LO pin keeps a metal3 island on the edge, 0.4 um
+# clear of the unit's wide metal3 (met3.3d), while the top plates keep their places.
 set gap [u 1.2]
 set split [u 1.8]
 set y_inner [expr {$gap / 2}]
+lassign [mim_outline cap_size] unit_width unit_height
+set lo_width [lindex [mim_outline lo_cap_size] 0]
+set pitch [expr {$unit_width + $gap}]
 set units {}
 set x 0
 foreach {cap orientation} $inner_row {
-    set unit [mim_unit [next_name $cap] $x $y_inner [expr {$orientation eq "F"}]]
-    dict lappend units $cap $unit
-    if {![info exists pitch]} {
-        set unit_width [expr {[dict get $unit x2] - [dict get $unit x1]}]
-        set unit_height [expr {[dict get $unit y2] - [dict get $unit y1]}]
-        set pitch [expr {$unit_width + $gap}]
+    set flip [expr {$orientation eq "F"}]
+    if {$cap in $lo_caps} {
+        set shift [expr {$flip ? $unit_width - $lo_width : 0}]
+        dict lappend units $cap [mim_unit [next_name $cap] [expr {$x + $shift}] $y_inner $flip lo_cap_size]
+    } else {
+        dict lappend units $cap [mim_unit [next_name $cap] $x $y_inner $flip]
     }
     incr x $pitch
     if {$x == 2 * $pitch} { incr x $split }
@@ -144,7 +169,7 @@ set upper_half $units
 foreach {upper lower} $mirrored {
     foreach unit [dict get $upper_half $upper] {
         set y [expr {-[dict get $unit y2]}]
-        dict lappend units $lower [mim_unit [next_name $lower] [dict get $unit x1] $y [dict get $unit flip]]
+        dict lappend units $lower [mim_unit [next_name $lower] [dict get $unit x1] $y [dict get $unit flip] [dict get $unit size]]
     }
 }
 lassign [dict get $units C3] lop_upper lop_lower
@@ -214,33 +239,34 @@ wire LOP_G metal5 [expr {$x_lo_gap - 160}] [expr {-$pad_y - 142}] [expr {$x_lo_g
 
 # cross the LO bottom plates under the checkerboard in metal2
 # Each net runs under its own plates and lands on them beside their contact strips,
-# where the metal3 is clear of the MIM. LON passes under the LOP vertical in metal1.
+# where the metal3 is clear of the MIM. LON_PLATE passes under the LOP_PLATE vertical in
+# metal1. The crossing keeps 9 um from the centre line, where the switch control runs.
 proc strip_via {net unit y} {
     lassign [dict get $unit cap] x1 y1 x2 y2
     set x [expr {[dict get $unit flip] ? $x1 - [u 0.5] : $x2 + [u 0.5]}]
     via $net via2 [expr {$x - 32}] [expr {$y - 28}] [expr {$x + 32}] [expr {$y + 28}]
     return $x
 }
-set y_near [u 1.6]
-set y_far [u 2.6]
+set y_near [u 9.0]
+set y_far [u 10.0]
 set line_half [u 0.2]
 set x_lop [expr {$x_lo_gap - [u 0.35]}]
 set x_lon [expr {$x_lo_gap + [u 0.35]}]
-set x_lop_upper [strip_via LOP $lop_upper $y_near]
-set x_lop_lower [strip_via LOP $lop_lower [expr {-$y_far}]]
-wire LOP metal2 [expr {$x_lop_upper - 40}] [expr {$y_near - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
-wire LOP metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
-wire LOP metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop_lower + 40}] [expr {-$y_far + $line_half}]
-set x_lon_lower [strip_via LON $lon_lower [expr {-$y_near}]]
-set x_lon_upper [strip_via LON $lon_upper $y_far]
+set x_lop_upper [strip_via LOP_PLATE $lop_upper $y_near]
+set x_lop_lower [strip_via LOP_PLATE $lop_lower [expr {-$y_far}]]
+wire LOP_PLATE metal2 [expr {$x_lop_upper - 40}] [expr {$y_near - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
+wire LOP_PLATE metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop + $line_half}] [expr {$y_near + $line_half}]
+wire LOP_PLATE metal2 [expr {$x_lop - $line_half}] [expr {-$y_far - $line_half}] [expr {$x_lop_lower + 40}] [expr {-$y_far + $line_half}]
+set x_lon_lower [strip_via LON_PLATE $lon_lower [expr {-$y_near}]]
+set x_lon_upper [strip_via LON_PLATE $lon_upper $y_far]
 set x_under [expr {$x_lop - $line_half - [u 0.7]}]
-wire LON metal2 [expr {$x_lon_lower - 40}] [expr {-$y_near - $line_half}] [expr {$x_lop - $line_half - [u 0.3]}] [expr {-$y_near + $line_half}]
-wire LON metal1 [expr {$x_under - 40}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {-$y_near + $line_half}]
+wire LON_PLATE metal2 [expr {$x_lon_lower - 40}] [expr {-$y_near - $line_half}] [expr {$x_lop - $line_half - [u 0.3]}] [expr {-$y_near + $line_half}]
+wire LON_PLATE metal1 [expr {$x_under - 40}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {-$y_near + $line_half}]
 foreach x [list $x_under $x_lon] {
-    via LON via1 [expr {$x - 26}] [expr {-$y_near - 32}] [expr {$x + 26}] [expr {-$y_near + 32}]
+    via LON_PLATE via1 [expr {$x - 26}] [expr {-$y_near - 32}] [expr {$x + 26}] [expr {-$y_near + 32}]
 }
-wire LON metal2 [expr {$x_lon - $line_half}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {$y_far + $line_half}]
-wire LON metal2 [expr {$x_lon - $line_half}] [expr {$y_far - $line_half}] [expr {$x_lon_upper + 40}] [expr {$y_far + $line_half}]
+wire LON_PLATE metal2 [expr {$x_lon - $line_half}] [expr {-$y_near - $line_half}] [expr {$x_lon + $line_half}] [expr {$y_far + $line_half}]
+wire LON_PLATE metal2 [expr {$x_lon - $line_half}] [expr {$y_far - $line_half}] [expr {$x_lon_upper + 40}] [expr {$y_far + $line_half}]
 
 # place gate resistors at the core edge
 set gate [concat $gate_res_size viagl 100]
@@ -294,6 +320,10 @@ foreach {net width} {VSS 1.0 VDD 1.0 ICM 0.5 ENB 0.5 EN 0.5} {
     wire $net metal2 $lane_x $bottom [expr {$lane_x + [u $width]}] $top
     set lane_x [expr {$lane_x + [u $width] + [u 0.5]}]
 }
+# LOBUF takes the free track on the cap side of the lanes, because the devices and the LO gate
+# risers leave no room beyond EN
+set lane(LOBUF) [list [expr {$x_dev - [u 0.3]}] [expr {$x_dev + [u 0.2]}]]
+wire LOBUF metal2 [lindex $lane(LOBUF) 0] $bottom [lindex $lane(LOBUF) 1] $top
 proc lane_tap {net y1 y2} {
     lassign $::lane($net) x1 x2
     set yc [expr {($y1 + $y2) / 2}]
@@ -522,6 +552,225 @@ lane_tap ENB [lindex $bar 1] [lindex $bar 3]
 
 puts "fenmix_cm: LO switches wired"
 
+# place the direct LO switches under the pin-side LO units, mirrored about the centre line
+# Each switch stands between its pin, a metal3 island on the edge, and its unit's bottom-plate
+# strip. DIRECT_ON joins the two switches at their gate bars that face the centre line, so that
+# the LO that each switch couples into its gate cancels there. At L 0.15 the kit contacts the
+# fingers from the top and the bottom in turn, so a link beside each switch joins its two bars.
+proc rect {net layer x1 y1 x2 y2} {
+    wire $net $layer [u $x1] [u $y1] [u $x2] [u $y2]
+}
+proc cut_at {net kind x y} {
+    lassign [dict get {via1 {26 26} via2 {32 28}} $kind] half_x half_y
+    via $net $kind [expr {[u $x] - $half_x}] [expr {[u $y] - $half_y}] [expr {[u $x] + $half_x}] [expr {[u $y] + $half_y}]
+}
+proc um {value} { expr {$value / 200.0} }
+
+set switch [list w [size switch_size w] l [size switch_size l] nf [size switch_size nf] viagl 100]
+set plate_unit [list w [size plate_res_size w] l [size plate_res_size l] viagl 100]
+set switch_height [lindex [width_of $nfet {*}$switch] 1]
+set plate_res_height [lindex [width_of $plate_res {*}$plate_unit] 1]
+set strip_x 2.3
+foreach net {LOP LON} sign {1 -1} name {m6 m7} res {r7 r8} {
+    set plate ${net}_PLATE
+    if {$sign > 0} {
+        set sw [device $name $nfet [u 3.6] [u 1.9] {*}$switch]
+        set rr [device $res $plate_res [u 9.4] [u 1.85] {*}$plate_unit]
+        set inner_band [band $sw 0.02 0.45]
+        set outer_band [band $sw 0.55 0.98]
+        set bar [dict get [gate_bars $sw] bottom]
+        lassign [head_boxes $rr] inner_head outer_head
+    } else {
+        set sw [device $name $nfet [u 3.6] [expr {-[u 1.9] - $switch_height}] {*}$switch]
+        set rr [device $res $plate_res [u 9.4] [expr {-[u 1.85] - $plate_res_height}] {*}$plate_unit]
+        set inner_band [band $sw 0.55 0.98]
+        set outer_band [band $sw 0.02 0.45]
+        set bar [dict get [gate_bars $sw] top]
+        lassign [head_boxes $rr] outer_head inner_head
+    }
+    set switch_$net $sw
+    set plate_res_$net $rr
+    set inner_head_$net $inner_head
+
+    # pin side on the even fingers, next to the centre line, and the plate side on the odd ones
+    strap $net [list $sw] 0 {*}$inner_band
+    strap $plate [list $sw] 1 {*}$outer_band
+    set first [lindex [lsort -integer [dict get $sw stripes]] 0]
+    wire $net metal2 [u 0.2] [lindex $inner_band 0] $first [lindex $inner_band 1]
+    wire $plate metal2 [u $strip_x] [lindex $outer_band 0] $first [lindex $outer_band 1]
+    cut_at $plate via2 [expr {$strip_x + 0.16}] [um [expr {([lindex $outer_band 0] + [lindex $outer_band 1]) / 2}]]
+
+    # the pin's island on the edge and the pin side's run up to it
+    rect $net metal3 0 [expr {$sign > 0 ? 11.6 : -15.9}] 1.0 [expr {$sign > 0 ? 15.9 : -11.6}]
+    set inner_edge [um [lindex $inner_band [expr {$sign > 0 ? 0 : 1}]]]
+    rect $net metal2 0.2 $inner_edge 0.8 [expr {$sign * 12.2}]
+    cut_at $net via2 0.5 [expr {$sign * 12.0}]
+
+    # the plate resistor's outer head to the strip past the switch, its inner head to PLATE_BIAS
+    set head_y [um [center_y $outer_head]]
+    set head_x [um [center_x $outer_head]]
+    cut_at $plate via1 $head_x $head_y
+    rect $plate metal2 $strip_x [expr {$head_y - 0.2}] [expr {$head_x + 0.16}] [expr {$head_y + 0.2}]
+    cut_at $plate via2 [expr {$strip_x + 0.16}] $head_y
+    cut_at PLATE_BIAS via1 $head_x [um [center_y $inner_head]]
+
+    # join the two gate bars beside the switch, and take the inner one to DIRECT_ON, which crosses
+    # the centre line in metal2
+    set link_x [expr {[um [dict get $sw x2]] + 0.1}]
+    foreach side {top bottom} {
+        lassign [dict get [gate_bars $sw] $side] x1 y1 x2 y2
+        rect DIRECT_ON metal1 [um $x2] [um $y1] [expr {$link_x + 0.3}] [um $y2]
+        lappend link_ends [um $y1] [um $y2]
+    }
+    rect DIRECT_ON metal1 $link_x [tcl::mathfunc::min {*}$link_ends] [expr {$link_x + 0.3}] [tcl::mathfunc::max {*}$link_ends]
+    unset link_ends
+    cut_at DIRECT_ON via1 6.09 [um [center_y $bar]]
+
+    # VSS round the outer end of the switch, from its ring to the resistor's ring
+    set outer_y [expr {$sign > 0 ? [um [dict get $sw y2]] + 0.13 : [um [dict get $sw y1]] - 0.33}]
+    rect VSS metal1 3.2 $outer_y [expr {[um [dict get $rr x1]] + 0.1}] [expr {$outer_y + 0.2}]
+}
+rect VSS metal1 3.2 [expr {[um [dict get $switch_LON y1]] - 0.33}] [expr {[um [dict get $switch_LOP x1]] + 0.15}] \
+    [expr {[um [dict get $switch_LOP y2]] + 0.33}]
+set bar_y [um [center_y [dict get [gate_bars $switch_LOP] bottom]]]
+rect DIRECT_ON metal2 5.93 [expr {-$bar_y - 0.13}] 6.25 [expr {$bar_y + 0.13}]
+cut_at DIRECT_ON via1 6.09 -0.3
+
+# PLATE_BIAS between the resistors' inner heads, down the centre line to its track
+set head_x [um [center_x $inner_head_LOP]]
+rect PLATE_BIAS metal2 [expr {$head_x - 0.16}] [um [center_y $inner_head_LON]] [expr {$head_x + 0.16}] [um [center_y $inner_head_LOP]]
+cut_at PLATE_BIAS via1 $head_x 1.1
+puts "fenmix_cm: direct LO switches placed"
+
+# place the switch control gates between the plate resistors and the checkerboard centre
+# The upper row holds n gates with their gates down, the lower row the plate shunt of LON and
+# the p gates with their gates up, so that the control tracks run between the rows. Devices of
+# one height abut on their rings, which take their contacts from the first device of each group.
+set gate_unit [list w [size gate_size w] l [size gate_size l] nf [size gate_size nf]]
+set hold_unit [list w [size hold_size w] l [size hold_size l] nf [size hold_size nf]]
+set x_logic 11.6
+set x [u $x_logic]
+foreach {name unit extra} [list m14 $gate_unit {viagt 100} m15 $gate_unit {} gap 0.7 {} \
+        m16 $hold_unit {viagt 100} m10 $hold_unit {} m11 $hold_unit {}] {
+    if {$name eq "gap"} {
+        set x [expr {$x + [u $unit]}]
+        continue
+    }
+    set $name [device $name $nfet $x [u 2.9] {*}$unit topc 0 botc 1 {*}$extra]
+    set x [dict get [set $name] x2]
+}
+set x [u $x_logic]
+foreach {name type unit extra} [list m17 $nfet $hold_unit {viagb 100} gap {} 0.6 {} \
+        m8 $pfet $gate_unit {viagb 100} m9 $pfet $gate_unit {} m12 $pfet $gate_unit {} m13 $pfet $gate_unit {}] {
+    if {$name eq "gap"} {
+        # keep the n-well clear of the n gate's tap
+        set x [expr {$x + [u $unit]}]
+        continue
+    }
+    set height [lindex [width_of $type {*}$unit topc 1 botc 0] 1]
+    set $name [device $name $type $x [expr {-[u 2.9] - $height}] {*}$unit topc 1 botc 0 {*}$extra]
+    set x [dict get [set $name] x2]
+}
+proc stripe {dev index} { um [lindex [lsort -integer [dict get $dev stripes]] $index] }
+proc stripe_mid {dev} { um [expr {([dict get $dev sy1] + [dict get $dev sy2]) / 2}] }
+proc bar_of {dev side} { dict get [gate_bars $dev] $side }
+proc edge_of {dev key} { um [dict get $dev $key] }
+
+# control tracks between the rows, and the supply tracks beyond them
+set track [dict create VSS 7.3 ENB 2.4 LOBUF 1.8 PLATE_BIAS 1.1 DIRECT_ON -0.3 ENB_LOW -1.7 LOW -7.3]
+proc track {net x1 x2 {name ""}} {
+    set y [dict get $::track [expr {$name eq "" ? $net : $name}]]
+    rect $net metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+set x_direct_m15 [expr {[edge_of $m15 x2] + 0.2}]
+set x_lobuf_m11 [expr {[edge_of $m11 x2] + 0.2}]
+set x_lobuf_m9 [expr {[edge_of $m9 x1] + 0.3}]
+set x_direct_m13 [expr {[edge_of $m13 x2] + 0.3}]
+track VSS [expr {[edge_of $plate_res_LOP x1] - 0.1}] [um [lindex $lane(VSS) 0]]
+lane_tap VSS [u 7.15] [u 7.45]
+set x_link [expr {$x_logic - 0.45}]
+track ENB [expr {$x_link - 0.16}] [um [lindex $lane(ENB) 0]]
+lane_tap ENB [u 2.25] [u 2.55]
+track LOBUF [expr {$x_lobuf_m9 - 0.16}] [um [lindex $lane(LOBUF) 0]]
+lane_tap LOBUF [u 1.65] [u 1.95]
+track PLATE_BIAS [expr {[um [center_x $inner_head_LOP]] - 0.16}] [expr {[stripe $m13 1] + 0.16}]
+track DIRECT_ON 5.93 [expr {$x_direct_m13 + 0.16}]
+track ENB [expr {$x_link - 0.16}] [expr {[um [lindex [bar_of $m12 top] 0]] + 0.3}] ENB_LOW
+track VSS [expr {[edge_of $plate_res_LON x1] - 0.1}] [edge_of $m17 x2] LOW
+rect ENB metal2 [expr {$x_link - 0.16}] -1.83 [expr {$x_link + 0.16}] 2.53
+cut_at ENB via1 $x_link [dict get $track ENB]
+cut_at ENB via1 $x_link [dict get $track ENB_LOW]
+
+# upper row: sources and ring to VSS
+foreach dev [list $m14 $m15 $m16 $m10 $m11] {
+    set ring_top [edge_of $dev y2]
+    rect VSS metal1 [edge_of $dev x1] [expr {$ring_top - 0.2}] [edge_of $dev x2] 7.45
+    set i 0
+    foreach x [lsort -integer [dict get $dev stripes]] {
+        if {$i % 2 == 0} { rect VSS metal1 [expr {[um $x] - 0.115}] [um [dict get $dev sy2]] [expr {[um $x] + 0.115}] $ring_top }
+        incr i
+    }
+}
+
+# lower row: n sources and ring to VSS, p sources and the n-well ring to LO_CM
+set i 0
+foreach x [lsort -integer [dict get $m17 stripes]] {
+    if {$i % 2 == 0} { rect VSS metal1 [expr {[um $x] - 0.115}] -7.45 [expr {[um $x] + 0.115}] [um [dict get $m17 sy1]] }
+    incr i
+}
+rect VSS metal1 [edge_of $m17 x1] -7.45 [edge_of $m17 x2] [expr {[edge_of $m17 y1] + 0.2}]
+rect LO_CM metal1 [edge_of $m8 x1] -7.45 [edge_of $m13 x2] [expr {[edge_of $m8 y1] + 0.2}]
+foreach dev [list $m8 $m12] {
+    set x [stripe $dev 0]
+    rect LO_CM metal1 [expr {$x - 0.115}] -7.45 [expr {$x + 0.115}] [um [dict get $dev sy1]]
+}
+
+# the two stacks inside the p gates
+foreach {from to net} [list $m8 $m9 DIRECT_STACK $m12 $m13 BIAS_STACK] {
+    set mid [stripe_mid $from]
+    rect $net metal1 [expr {[stripe $from 1] - 0.115}] [expr {$mid - 0.15}] [expr {[stripe $to 0] + 0.115}] [expr {$mid + 0.15}]
+}
+
+# gates: ENB on its tracks in metal1, the others through metal2 beside their devices
+foreach {dev side track_name} [list $m14 bottom ENB $m16 bottom ENB $m10 bottom ENB \
+        $m17 top ENB_LOW $m8 top ENB_LOW $m12 top ENB_LOW] {
+    lassign [bar_of $dev $side] x1 y1 x2 y2
+    set y [dict get $track $track_name]
+    rect ENB metal1 [um $x1] [expr {min($y, [um $y1])}] [expr {[um $x1] + 0.3}] [expr {max($y, [um $y2])}]
+}
+foreach {dev side net x_via to} [list $m15 bottom DIRECT_ON $x_direct_m15 -0.3 $m11 bottom LOBUF $x_lobuf_m11 1.8 \
+        $m9 top LOBUF $x_lobuf_m9 1.8 $m13 top DIRECT_ON $x_direct_m13 -0.3] {
+    lassign [bar_of $dev $side] x1 y1 x2 y2
+    rect $net metal1 [expr {min([um $x1], $x_via - 0.16)}] [um $y1] [expr {max([um $x2], $x_via + 0.16)}] [um $y2]
+    set bar_y [um [center_y [list $x1 $y1 $x2 $y2]]]
+    cut_at $net via1 $x_via $bar_y
+    rect $net metal2 [expr {$x_via - 0.16}] [expr {min($bar_y, $to) - 0.13}] [expr {$x_via + 0.16}] [expr {max($bar_y, $to) + 0.13}]
+    cut_at $net via1 $x_via $to
+}
+
+# drains: PLATE_BIAS, DIRECT_ON and the plate shunts, each through metal2 to its track or plate line
+set plate_line [um [expr {$y_near + $line_half}]]
+foreach {dev net to} [list $m14 PLATE_BIAS 1.1 $m15 PLATE_BIAS 1.1 $m16 LOP_PLATE $plate_line \
+        $m10 DIRECT_ON -0.3 $m11 DIRECT_ON -0.3 $m17 LON_PLATE -$plate_line \
+        $m9 DIRECT_ON -0.3 $m13 PLATE_BIAS 1.1] {
+    set x [stripe $dev 1]
+    set mid [stripe_mid $dev]
+    cut_at $net via1 $x $mid
+    rect $net metal2 [expr {$x - 0.16}] [expr {min($mid, $to) - 0.13}] [expr {$x + 0.16}] [expr {max($mid, $to) + 0.13}]
+    if {$net ni {LOP_PLATE LON_PLATE}} { cut_at $net via1 $x $to }
+}
+
+# LO_CM from the pull-up M4's drain, under the lanes between M4 and the ICM strap of M3, to the
+# checkerboard centre and down to the lower track
+set x [lindex $m4_stripes 1]
+set feed_y -5.7
+wire LO_CM metal2 [expr {$x - 32}] [u [expr {$feed_y - 0.13}]] [expr {$x + 32}] [dict get $m4 sy1]
+cut_at LO_CM via1 [um $x] $feed_y
+rect LO_CM metal1 23.4 [expr {$feed_y - 0.15}] [expr {[um $x] + 0.16}] [expr {$feed_y + 0.15}]
+rect LO_CM metal1 23.4 [expr {[dict get $track LOW] - 0.15}] 23.7 [expr {$feed_y + 0.15}]
+track LO_CM [edge_of $m8 x1] 23.7 LOW
+puts "fenmix_cm: switch control gates wired"
+
 # label ports in schematic order
 set rf_y [list [expr {$y_outer + $unit_height / 2 - [u 1.5]}] [expr {$y_outer + $unit_height / 2 + [u 1.5]}]]
 set edge [expr {$bottom + [u 0.5]}]
@@ -538,6 +787,7 @@ pin LON_G metal5 [expr {$right - [u 1]}] [lindex $strap_LON_G 0] $right [lindex 
 pin ICM metal2 [lindex $lane(ICM) 0] $bottom [lindex $lane(ICM) 1] $edge 11
 pin EN metal2 [lindex $lane(EN) 0] $bottom [lindex $lane(EN) 1] $edge 12
 pin ENB metal2 [lindex $lane(ENB) 0] $bottom [lindex $lane(ENB) 1] $edge 13
+pin LOBUF metal2 [lindex $lane(LOBUF) 0] $bottom [lindex $lane(LOBUF) 1] $edge 14
 
 # write the layout and its GDS
 select top cell
