@@ -16,17 +16,23 @@ RF_SWING = {
 }
 
 # LO-side polarity times the impedance that a coupled current sees, referred to the pin side:
-# about 44 ohm on LOP and LON, about 53 ohm on the gates behind the coupling caps
+# about 44 ohm on LOP and LON, about 53 ohm on the gates behind the coupling caps. The coupling
+# caps' bottom plates sit behind the closed direct LO switches, so they count as the pins; the
+# cm block names them lop_plate and lon_plate, the flat macro under the block's instance.
 PIN_OHMS = 44.0
 GATE_OHMS = 53.0
 LO_WEIGHT = {
     "lop": 1.0, "lon": -1.0,
+    "lop_plate": 1.0, "lon_plate": -1.0,
+    "xcm_lop_plate": 1.0, "xcm_lon_plate": -1.0,
     "lop_g": GATE_OHMS / PIN_OHMS, "lon_g": -GATE_OHMS / PIN_OHMS,
 }
 
-# nets that the macro must hold, so that a renamed or missing net cannot read as no coupling
+# nets that each extraction must hold, so that a renamed or missing net cannot read as no coupling
 REQUIRED = {
-    "fenmix": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "degp", "degn"),
+    "fenmix": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "degp", "degn",
+               "xcm_lop_plate", "xcm_lon_plate"),
+    "fenmix_cm": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "lop_plate", "lon_plate"),
 }
 BUDGET_F = 0.5e-15
 

@@ -10,11 +10,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = CASES / "coupling_macro.spice"
 GATE = 53.0 / 44.0
 
-# pin side: RFP-LOP and RFN-LON add, RFP-LON and DEGN-LOP subtract; gate side weighted by its impedance,
-# the pair's source and the coil pin at half the swing
-KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5 - 0.5 * 0.2) * 1e-15
+# pin side: RFP-LOP and RFN-LON add, RFP-LON, DEGN-LOP and RFN to the LOP plate behind its switch
+# subtract; gate side weighted by its impedance, the pair's source and the coil pin at half the swing
+KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5 - 0.5 * 0.2 - 0.3) * 1e-15
 KNOWN_GATE_F = 0.5 * (1.1 + 1.1 + 0.5 * 0.4) * GATE * 1e-15
-KNOWN_NAMES = ["C0", "C1", "C2", "C3", "C4", "C7", "C8"]
+KNOWN_NAMES = ["C0", "C1", "C10", "C2", "C3", "C4", "C7", "C8"]
+CM = CASES / "coupling_cm.spice"
+# the four plate couplings cancel, so the gate pair and the pin pair remain
+CM_F = 0.5 * (0.5 * GATE + 0.2) * 1e-15
 
 
 def test_known_macro_sums_every_site():
@@ -66,3 +69,17 @@ def test_strip_removes_only_the_rf_to_lo_capacitors(tmp_path):
     assert "C5 RFP VSS 40f" in text and "C6 LOP xcm_rf_cm" in text and "C9 xcore_dp lop_g 3f" in text
     assert "1.1e-15" not in text
     assert coupling.couplings(out, "fenmix") == []
+
+
+def test_cm_block_alone_sums_its_switched_plates():
+    found = coupling.couplings(CM, "fenmix_cm")
+    print("coupling test: the cm block alone", [(name, rf, lo) for name, rf, lo, _ in found])
+    assert sorted(name for name, *_ in found) == ["C0", "C1", "C2", "C3", "C4", "C5"]
+    assert coupling.per_side(found) == pytest.approx(CM_F, rel=1e-9)
+
+
+def test_cm_block_without_its_plates_fails(tmp_path):
+    path = tmp_path / "cm.spice"
+    path.write_text(CM.read_text().replace("lop_plate", "lop"))
+    with pytest.raises(SpiceError, match="no net lop_plate"):
+        coupling.couplings(path, "fenmix_cm")

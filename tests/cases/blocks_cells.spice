@@ -6,6 +6,8 @@ X2 net_138_415_61_375 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=11.3
 X3 xbias_pg xbias_nref VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
 X4 rfp_g xcm_rf_cm VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 X5 xbuffer_drainp outp IFP IFP sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.3
+X6 lop_g xcm_lop_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=20.8
+X7 lon_g xcm_lon_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=20.8
 Cw0 xcore_dp xcore_xgm_sp 2e-14
 Cw1 xcore_dp VSS 7.0e-15
 Cw2 outp xcore_dp 8f

@@ -2,9 +2,11 @@
 .subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
 X1 rfp_g RFP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
 X2 rfn_g RFN sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
-X3 lon_g LON sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
-X4 lop_g LOP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X3 lon_g xcm_lon_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X4 lop_g xcm_lop_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
 X5 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X6 xcm_lop_plate xcm_direct_on LOP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X7 xcm_lon_plate xcm_direct_on LON VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 C0 RFP LON 2.0f
 C1 RFN LOP 2.0f
 C2 RFP LOP 0.5f
@@ -16,4 +18,6 @@ C6 LON xcm_rf_cm 0.3f
 C7 xcore_xgm_sp lon_g 0.4f
 C8 DEGN LON 0.2f
 C9 xcore_dp lon_g 3f
+C10 RFN xcm_lon_plate 0.3f
+C11 xcm_direct_on xcm_lop_plate 1f
 .ends fenmix

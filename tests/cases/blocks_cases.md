@@ -4,7 +4,7 @@ The block fits of fenmix.blocks read two kinds of input: the cell netlist that s
 
 | File | Content |
 | --- | --- |
-| blocks_cells.spice | A flat fenmix as Magic writes the drawn macro, with 27 wiring capacitors between named nets, and a schematic fenmix_gm. Top-level nets are lowercase (rfp_g, outp), ports as in the port line, and each block's inner nets carry its instance (xcore_dp, xcm_lo_cm). Two capacitors lie on the load's inner links (net_...), two are continued on a second line, two join nets that both fenmix_cm and the core hold, and three join nets of two blocks (xcm_lo_cm to xcore_dp, xbias_pg to outp, RFN to IFN). The tests know the block of every capacitor and the total on every net. |
+| blocks_cells.spice | A flat fenmix as Magic writes the drawn macro, with 27 wiring capacitors between named nets, the LO coupling caps on the plates behind the direct LO switches, and a schematic fenmix_gm. Top-level nets are lowercase (rfp_g, outp), ports as in the port line, and each block's inner nets carry its instance (xcore_dp, xcm_lo_cm). Two capacitors lie on the load's inner links (net_...), two are continued on a second line, two join nets that both fenmix_cm and the core hold, and three join nets of two blocks (xcm_lo_cm to xcore_dp, xbias_pg to outp, RFN to IFN). The tests know the block of every capacitor and the total on every net. |
 | blocks_schematics | Cut-down schematics of fenmix_bias, fenmix_cm and fenmix_buffer, which name the inner nets of blocks_cells.spice. |
 | blocks_unknown_net.spice | As blocks_cells.spice, with one capacitor ending on a net that no block holds (a_n120_340#). |
 | blocks_garbled_capacitor.spice | As blocks_cells.spice, with one capacitor value that is no number (7.5x-14). |
@@ -15,4 +15,4 @@ The block fits of fenmix.blocks read two kinds of input: the cell netlist that s
 
 Good records are not kept here. The tests write them at run time from phasors of known answer.
 
-The coupling sum of fenmix.coupling reads three more flat macros. coupling_macro.spice holds seven RF-to-LO capacitors of known sum on the pins, the gates, a pair source and a coil pin, beside three capacitors that join no RF net to an LO net. coupling_swapped.spice is the same macro with every LO net swapped, P for N, so its sum has the opposite sign. coupling_missing.spice lacks LON_G, so its sum is refused.
+The coupling sum of fenmix.coupling reads three more flat macros and the cm block alone. coupling_macro.spice holds eight RF-to-LO capacitors of known sum on the pins, the LOP plate behind its direct LO switch, the gates, a pair source and a coil pin, beside four capacitors that join no RF net to an LO net. coupling_swapped.spice is the same macro with every LO net swapped, P for N, so its sum has the opposite sign. coupling_missing.spice lacks LON_G, so its sum is refused. coupling_cm.spice is a cut-down fenmix_cm whose four RF couplings to the switched plates cancel, beside one on the gates, one on a pin and two that join no RF net to an LO net.
