@@ -17,6 +17,10 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE}
 DUT = "xdut"
 ENABLE_NETS = ("en", "enb")
+# the LO mode select: the devices that it gates, and those gated by the nets that they drive,
+# switch the LO path and carry no signal current in the direct mode
+MODE_NETS = ("lobuf",)
+RAILS = ("vdd", "vss")
 # 20 ns of settling and a 4 ps step give the least margin of 40 ns and 2 ps within 0.1 mV at slow
 # (design notes, section CPU time)
 SETTLE_S = 20e-9
@@ -160,6 +164,8 @@ class Flattener:
         self.kit = kit
         self.devices = []
         self.enable_nets = set()
+        self.mode_seeds = set()
+        self.rails = set()
         duts = [tokens for tokens in top if tokens[0] == DUT]
         if len(duts) != 1:
             raise HeadroomError(f"the testbench holds {len(duts)} instances named {DUT}, not one")
@@ -183,6 +189,8 @@ class Flattener:
         nets = dict(zip(subcircuit.ports, outer))
         if depth == 0:
             self.enable_nets = {self.resolve(path, nets, net) for net in ENABLE_NETS}
+            self.mode_seeds = {self.resolve(path, nets, net) for net in MODE_NETS}
+            self.rails = {self.resolve(path, nets, net) for net in RAILS}
         for tokens in subcircuit.cards:
             instance = tokens[0]
             if instance.startswith("x"):
@@ -209,12 +217,26 @@ class Flattener:
         self.devices.append(Device(name, probe, model, drain, gate, source))
 
 
-def classify(devices, enable_nets):
+def mode_nets(devices, seeds, rails):
+    """Return the mode select nets and every net that a device gated by one of them drives, the
+    rails left out, so that the gates formed from the select and the switches they drive are found."""
+    found = set(seeds)
+    while True:
+        grown = found | {net for device in devices if device.gate in found
+                         for net in (device.drain, device.source) if net not in rails}
+        if grown == found:
+            return found
+        found = grown
+
+
+def classify(devices, enable_nets, mode=frozenset()):
     """Split the devices into those judged and those left out, each with its reason."""
     judged, left_out = [], []
     for device in devices:
         if device.gate in enable_nets:
             left_out.append((device, f"power-down switch, gate on {device.gate}"))
+        elif device.gate in mode:
+            left_out.append((device, f"LO mode switch or gate, gate on {device.gate}"))
         elif device.drain == device.source:
             left_out.append((device, f"drain and source both on {device.drain}, carries no current"))
         else:
@@ -228,7 +250,7 @@ def find_devices(netlist, header, upper_levels):
     flat = Flattener(subcircuits, top, kit_mosfets(header))
     if not flat.devices:
         raise HeadroomError(f"no MOSFET found below {DUT}")
-    return classify(flat.devices, flat.enable_nets)
+    return classify(flat.devices, flat.enable_nets, mode_nets(flat.devices, flat.mode_seeds, flat.rails))
 
 
 def upper_levels(netlist, own=OWN_LEVELS, fixture=FIXTURE):

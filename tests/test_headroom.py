@@ -133,7 +133,7 @@ def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
 
 def test_macro_ports_of_the_top_level_and_the_fixture():
     subcircuits, top = headroom.read_subcircuits([headroom.TOP, headroom.FIXTURE])
-    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail".split()
+    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf".split()
     assert subcircuits["fenmix"].ports == ports
     dut = next(tokens for tokens in top if tokens[0] == headroom.DUT)
     assert len(headroom.nodes_of(dut)) == len(ports) + 1
@@ -172,6 +172,30 @@ def test_enable_gates_through_renamed_ports(tmp_path):
     names = [item.name for item in judged]
     # a leaf's own net called EN is no enable
     assert "xdut.xbias.xm3" in names and "xdut.xbias.xm4" in names
+
+
+def test_mode_select_leaves_out_the_gates_and_switches_that_it_drives():
+    def fet(name, drain, gate, source):
+        return headroom.Device(name, f"@m.{name}", "sky130_fd_pr__nfet_01v8", drain, gate, source)
+
+    devices = [
+        fet("xdut.xcm.xm9", "xdut.xcm.direct_on", "lobuf", "vdd"),
+        fet("xdut.xcm.xm11", "xdut.xcm.direct_on", "lobuf", "0"),
+        fet("xdut.xcm.xm6", "xdut.xcm.lop_plate", "xdut.xcm.direct_on", "lop"),
+        fet("xdut.xcm.xm15", "xdut.xcm.plate_bias", "xdut.xcm.direct_on", "0"),
+        fet("xdut.xcm.xm10", "xdut.xcm.direct_on", "xdut.enb", "0"),
+        # judged: a gate on a rail, and the quad, whose gate meets the plate only through a cap
+        fet("xdut.xbias.xm9", "xdut.xbias.pg", "vdd", "0"),
+        fet("xdut.xcore.xquad.xm1", "outp", "xdut.lop_g", "xdut.dp"),
+    ]
+    mode = headroom.mode_nets(devices, {"lobuf"}, {"vdd", "0"})
+    print("headroom test: mode nets", sorted(mode))
+    assert mode == {"lobuf", "xdut.xcm.direct_on", "xdut.xcm.lop_plate", "lop", "xdut.xcm.plate_bias"}
+    judged, left_out = headroom.classify(devices, {"en", "xdut.enb"}, mode)
+    assert [item.name for item in judged] == ["xdut.xbias.xm9", "xdut.xcore.xquad.xm1"]
+    reasons = {item.name: reason for item, reason in left_out}
+    assert reasons["xdut.xcm.xm6"] == "LO mode switch or gate, gate on xdut.xcm.direct_on"
+    assert reasons["xdut.xcm.xm10"] == "power-down switch, gate on xdut.enb"
 
 
 def test_undefined_subcircuit_fails(tmp_path):
