@@ -42,6 +42,8 @@ PIN_DESCRIPTIONS = {
     "EN": "active high at VDD level",
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
+    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO input, for the LO buffer that the macro does not hold yet"),
+    "LOBUF": "active high at VDD level, opens the direct LO switches for the buffered LO; low by default",
 }
 SIDES = ("left", "right", "bottom", "top")
 EDGE_TOLERANCE_UM = 1e-4

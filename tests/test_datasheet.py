@@ -149,7 +149,7 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     print(section)
 
     # every port in the subcircuit's order, with side, metal and width from the LEF
-    assert list(rows) == "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL".split()
+    assert list(rows) == "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF".split()
     expected = {
         "VDD": ["INOUT", "POWER", "left, top", "met5", "100.000 (left), 60.000 (top)"],
         "VSS": ["INOUT", "GROUND", "right, bottom", "met4", "6.000 (right), 50.000 (bottom)"],
@@ -161,6 +161,7 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
         "IFN": ["OUTPUT", "SIGNAL", "right", "met3", "1.500"],
         "DEGP": ["INOUT", "SIGNAL", "top", "met4", "5.000"],
         "TAIL": ["INOUT", "SIGNAL", "top", "met3", "2.000"],
+        "LOBUF": ["INPUT", "SIGNAL", "top", "met3", "0.500"],
     }
     for name, cells in expected.items():
         assert rows[name][:5] == cells, name
