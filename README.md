@@ -83,7 +83,7 @@ The cm block stands over the bias block on the left, and the core on the right w
 
 ![fenmix layout](doc/fenmix_layout.png)
 
-In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
+In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The direct LO switches, which LOBUF opens for the buffered LO, and their control gates lie under the pin-side LO units (doc/design_notes.md, section The direct LO switches). The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
 
 ![fenmix_core layout](doc/fenmix_core_layout.png)
 

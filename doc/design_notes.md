@@ -1029,6 +1029,84 @@ The model gain stays within 0.004 dB of its error before at every corner, and mo
 
 The planted fault degeneration_quarter still fails model_gain. On a copy of this tree with tests/faults/degeneration_quarter.patch applied and `make netlists` run, `signoff sim signoff/fenmix.toml model --corner tt` read a gain error of 0.969 dB (model 5.392 dB against the unchanged 4.423 dB of the transistors), against 0.98 dB on the first drawn core.
 
+## The direct LO switches
+
+With LOBUF high the LO buffer drives LOP_G and LON_G through a coupling cap of about the gate's own capacitance, and the direct LO caps would load each gate with the 50 ohm source behind them (11.2 + j9.9 mS at 1.8 GHz). Each direct LO path therefore gets a series nfet_01v8 of 40 / 0.15 um (eight fingers of 5 um) on the pin side of its coupling cap, M6 for LOP and M7 for LON. The cap's bottom plate becomes its own net, LOP_PLATE or LON_PLATE. A switch on the gate side loads the gate node with its channel capacitance, and a core-oxide switch with its gate at VDD sees the pin's -0.4 V below it, so the switch gate, DIRECT_ON, is driven from LO_CM (1.145 V at tt, 1.089 V at fast) by a NOR of ENB and LOBUF. A second NOR of ENB and DIRECT_ON gives PLATE_BIAS, which holds each open plate at LO_CM through 16 kohm (res_high_po 0.35 x 15 um) while LOBUF is high, so that the plate's swing from the buffered LO stays off the junction and the switch threshold. Both NORs are pfet_01v8 and nfet_01v8 of L 0.35 um, the pfets in a well on LO_CM.
+
+| Mode | DIRECT_ON | PLATE_BIAS and the plates | Switches |
+| --- | --- | --- | --- |
+| EN high, LOBUF low (direct) | LO_CM | VSS, plates at the pins' DC | closed |
+| EN high, LOBUF high (buffered) | VSS | LO_CM | open |
+| EN low | VSS | VSS, the plates held by M16 and M17 | open |
+
+With EN low LO_CM sits at VDD, so a closed switch would see VDD plus the pin's swing, and the switches stay open. The open switch still conducts about 1 uA at the pin's negative peaks at fast. With 21 kohm plate resistors alone the plates settled with a time constant of about 40 ns, and the supply testbench read 1.04 uA drawn from VDD through the gate resistors and C3 and C4 in its window. M16 and M17 (nfet_01v8 5 / 0.35 um on ENB) hold the plates at VSS while disabled, so that this current comes from VSS.
+
+The LO coupling units were narrowed from 22.2 to 20.8 um on their bottom-plate side, so that each LO pin keeps a metal3 island on the edge, and C3 and C4 are 1.88 pF. The switches, the plate resistors and the control gates lie under the pin-side LO units, between the two LO pins, and the plate crossing under the checkerboard moved to 9 and 10 um from the centre line. LOBUF runs on a metal2 lane of its own on the cap side of the other lanes, edge to edge, and its pin is on the bottom edge at x 77.28 to 77.78 um.
+
+### Sizing from the LO path
+
+The switch width was set from AC runs of the whole schematic mixer at its operating point, the LO sources at 0.4 V EMF behind 50 ohm, with the switch gate tied to LO_CM and 0.2 pF from each gate to VSS for the buffer's off driver. The loss of LO at LOP_G flattens above 40 um, as the switch's own capacitance grows with its width.
+
+| Switch, 0.2 pF on the gates | LO at LOP_G, tt | slow |
+| --- | --- | --- |
+| none | -0.85 dB | -0.78 dB |
+| 10 um | -2.40 dB | -2.10 dB |
+| 20 um | -1.57 dB | -1.40 dB |
+| 40 um | -1.27 dB | -1.17 dB |
+| 80 um | -1.26 dB | -1.18 dB |
+
+The figures are against the path without switch or 0.2 pF. In the gain testbench's transient at tt with the 0.2 pF, an LVT switch of 40 um gave 319.5 mV of LO at LOP_G, a thick-oxide nfet_g5v0d10v5 of 80 / 0.5 um with its gate at VDD 307.9 mV, and the nfet_01v8 of 40 um 306.3 mV. The nfet_01v8 was kept for its higher threshold, which keeps the open switch's conduction at the pin's negative peaks small. A thick-oxide switch would sit fully on in the model's noise decks, where the kit gives it negative thermal noise.
+
+| LO at LOP_G, peak | tt, AC | tt, transient | slow, AC | slow, transient |
+| --- | --- | --- | --- | --- |
+| without the switch | 366.1 mV | 371.8 mV | 369.2 mV | 375.6 mV |
+| without the switch, 0.2 pF | 331.8 mV | 336.4 mV | 337.4 mV | 342.8 mV |
+| with the switch | 353.9 mV | 349.1 mV | 358.1 mV | 352.4 mV |
+| with the switch, 0.2 pF | 311.2 mV | 300.1 mV | 318.3 mV | 306.5 mV |
+| with the switch, extracted cm block | 343.7 mV | | 348.4 mV | |
+| with the switch, extracted cm block, 0.2 pF | 300.7 mV | | 307.9 mV | |
+
+The transient figures are the LO fundamental at LOP_G in the gain testbench's record. With the 0.2 pF the gain testbench read 5.359 dB at tt and 6.208 dB at slow, against 5.441 and 6.238 dB without switch or 0.2 pF.
+
+In buffered mode (LOBUF high, the direct sources at zero amplitude) the direct path adds the following to LOP_G at 1.8 GHz, from AC runs with a test current into the gates less the same run without the LO coupling caps.
+
+| Direct path in buffered mode | tt | slow |
+| --- | --- | --- |
+| without the switch | 11.215 + j9.926 mS | 12.350 + j9.720 mS |
+| schematic with the switch | 0.062 + j0.257 mS (22.7 fF) | 0.058 + j0.269 mS (23.8 fF) |
+| extracted cm block with the switch | 0.043 + j0.466 mS (41.2 fF) | 0.041 + j0.479 mS (42.3 fF) |
+
+### Runs before and after
+
+The gain, two-tone and supply runs are `signoff sim signoff/fenmix.toml BENCH --corner CORNER --schematic`, on a copy of the tree before the switch and on this tree. The model testbench refuses a schematic macro (it needs the macro's wiring), and the drawn macro of the tree before could not be extracted, because the top level carries no labels for LOBP, LOBN and LOBUF. The model rows are therefore from copies of layout/fenmix.tcl with those labels added, and with a stub that carries LOBUF below the cm block's lane, each run through a copy of signoff/fenmix.toml that points at its GDS (build/scratch).
+
+| Figure | Before | After |
+| --- | --- | --- |
+| gain_db, tt | 5.441 dB | 5.415 dB |
+| gain_db, slow | 6.238 dB | 6.224 dB |
+| gain_db, fast | 4.361 dB | 4.315 dB |
+| twotone, slow: gain_db, iip3_dbm | 6.224 dB, +4.897 dBm | 6.211 dB, +5.075 dBm |
+| model, tt, extracted macro: nf_ssb_db, gain_error_db | 13.223 dB, 0.162 dB | 13.253 dB, 0.146 dB |
+| supply, fast: idd_on_ma, idd_off_ua, vox_quad_v | 4.6445 mA, 0.216 uA, 0.449 V | 4.6429 mA, 0.0248 uA, 0.111 V |
+| supply, fast, LOBUF high: idd_off_ua | | 0.0256 uA |
+| headroom, slow: sat_margin_mv | 68.96 mV (25 judged) | 69.08 mV (25 judged, the same devices) |
+| fenmix_cm configuration, extracted: conversion_gain_extracted, tt, slow, fast | 5.431, 6.230, 4.348 dB | 5.403, 6.222, 4.286 dB |
+| summed differential RF-to-LO coupling of the cm block | -0.032 fF per side | -0.012 fF per side |
+
+The headroom testbench leaves out every device gated by LOBUF or by a net that those devices drive, the switches among them. With EN low the switches are open, so the LO no longer reaches the quad gates, and the quad oxide figure fell from 0.449 to 0.111 V.
+
+### Voltages across the new devices
+
+A transient of the supply testbench's circuit at fast over 10 to 30 ns gave the worst gate-source, gate-drain and drain-source voltage of every device. For buffered mode a rail-to-rail square through 0.2 pF drove each gate, which swung LOP_G from 0.45 to 1.73 V.
+
+| Mode, fast | M6 and M7 | Pin-side junction | Worst other new device |
+| --- | --- | --- | --- |
+| direct | 1.464 V | 0.389 V forward | 1.110 V |
+| buffered | 1.743 V (plates 0.44 to 1.71 V) | reverse | 1.984 V (M9 and M11, LOBUF at VDD) |
+| EN low, LO running | 0.404 V | 0.399 V forward | 1.985 V (M10, ENB at VDD) |
+
+The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fast, while the LO couples 3 to 5 mV of ripple below VSS onto their drains, so they read up to 5 mV over 1.98 V. M10 is 5 um wide; at 1 um it read 11 mV over and at 10 um 3 mV.
+
 ## Design failures
 
 | Failure | Cause | Fix |
