@@ -174,6 +174,31 @@ def test_enable_gates_through_renamed_ports(tmp_path):
     assert "xdut.xbias.xm3" in names and "xdut.xbias.xm4" in names
 
 
+def test_mode_select_leaves_out_the_gates_and_switches_that_it_drives():
+    def fet(name, drain, gate, source):
+        return headroom.Device(name, f"@m.{name}", "sky130_fd_pr__nfet_01v8", drain, gate, source)
+
+    devices = [
+        fet("xdut.xcm.xm9", "xdut.xcm.direct_on", "lobuf", "vdd"),
+        fet("xdut.xcm.xm11", "xdut.xcm.direct_on", "lobuf", "0"),
+        fet("xdut.xcm.xm6", "xdut.xcm.lop_plate", "xdut.xcm.direct_on", "lop"),
+        fet("xdut.xcm.xm15", "xdut.xcm.plate_bias", "xdut.xcm.direct_on", "0"),
+        fet("xdut.xcm.xm10", "xdut.xcm.direct_on", "xdut.enb", "0"),
+        # judged: a gate on a rail, and the quad, whose gate meets the plate only through a cap
+        fet("xdut.xbias.xm9", "xdut.xbias.pg", "vdd", "0"),
+        fet("xdut.xcore.xquad.xm1", "outp", "xdut.lop_g", "xdut.dp"),
+    ]
+    enables = {"en", "xdut.enb", "lobuf"}
+    control = headroom.control_nets(devices, enables, {"xdut.xcm.lop_plate"}, {"lop", "outp", "vdd", "0"})
+    print("headroom test: formed nets", sorted(control - enables))
+    assert control - enables == {"xdut.xcm.direct_on", "xdut.xcm.plate_bias"}
+    judged, left_out = headroom.classify(devices, enables, {"xdut.xcm.lop_plate"}, {"lop", "outp", "vdd", "0"})
+    assert [item.name for item in judged] == ["xdut.xbias.xm9", "xdut.xcore.xquad.xm1"]
+    reasons = {item.name: reason for item, reason in left_out}
+    assert reasons["xdut.xcm.xm6"] == "mode switch, gate on xdut.xcm.direct_on, which the enable gates form"
+    assert reasons["xdut.xcm.xm10"] == "power-down switch, gate on xdut.enb"
+
+
 def test_undefined_subcircuit_fails(tmp_path):
     with pytest.raises(headroom.HeadroomError, match="fenmix_core"):
         headroom.find_devices(LEAVES, write_header(tmp_path), [TOP, FIXTURE])
