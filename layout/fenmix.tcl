@@ -332,7 +332,7 @@ foreach net {LOP LON} low {12.25 -15.25} high {13.145 -14.345} {
     rect $net metal3 0 $y1 [expr {$x + 0.5}] $y2
     dict set pin_y $net [list $y1 $y2]
 }
-foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {10.4 18.4} pin_x {14.0 24.0} {
+foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {5.2 7.2} pin_x {14.0 24.0} {
     lassign [at_cm 0 $local] x y
     rect $net metal3 [expr {$column - 0.4}] [expr {$y - 1.5}] [expr {$x + 0.5}] [expr {$y + 1.5}]
     cut $net via2 [expr {$column - 0.3}] [expr {$y - 0.6}] [expr {$column + 0.3}] [expr {$y + 0.6}]

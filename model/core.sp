@@ -3,10 +3,11 @@
 * source EMF per side, as in the two-tone testbench, and the LO drive
 .param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
 
-* supply, enable and the direct LO selected
+* supply, enable, and the LO mode, direct unless a stimulus line sets lobuf_level
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vlobuf lobuf 0 0
+.param lobuf_level=0
+vlobuf lobuf 0 {lobuf_level}
 
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
@@ -30,6 +31,14 @@ vlop lop_1 0 sin(0 {a_lo} 1.8e9)
 rlop lop_1 lop 50
 vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
 rlon lon_1 lon 50
+
+* buffered LO from 50 ohm per side into the termination, idle unless a_lob is set
+.param a_lob=0
+vlobp lobp_1 0 sin(0 {a_lob} 1.8e9)
+rlobp lobp_1 lobp 50
+vlobn lobn_1 0 sin(0 {-a_lob} 1.8e9)
+rlobn lobn_1 lobn 50
+xlobuf vdd 0 lobp lobn lobuf en lop_g lon_g fenmix_lobuf_model
 
 xcm vdd 0 rfp rfn lop lon rfp_g rfn_g lop_g lon_g icm en enb lobuf fenmix_cm_model
 
