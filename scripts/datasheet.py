@@ -113,19 +113,35 @@ def progress(message):
 # configuration and sign-off results
 
 
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: not valid TOML ({error})") from None
+
+
+def included_rows(config_dir, path, settings):
+    """Return the rows of every limits file that one configuration includes, in its order."""
+    include = settings.get("include")
+    names = [include] if isinstance(include, str) else include
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise RecordError(f"{path}: include is neither a path nor a list of paths")
+    entries = []
+    for name in names:
+        entries += read_toml(Path(config_dir).parent / name).get("spec", [])
+    return entries
+
+
 def read_rows(config_dir):
     """Return every row of the configurations, in their own order."""
     rows = []
     for name in CONFIGS:
         path = Path(config_dir) / f"{name}.toml"
-        if not path.is_file():
-            raise RecordError(f"{path}: missing")
-        settings = tomllib.loads(path.read_text())
-        limits_path = Path(config_dir).parent / settings["include"]
-        if not limits_path.is_file():
-            raise RecordError(f"{limits_path}: missing")
-        limits = tomllib.loads(limits_path.read_text())
-        for entry in limits.get("spec", []) + settings.get("spec", []):
+        settings = read_toml(path)
+        for entry in included_rows(config_dir, path, settings) + settings.get("spec", []):
             rows.append(Row(entry["name"], name, entry["figure"], entry.get("unit", ""), entry.get("about", entry["name"]),
                             entry.get("min"), entry.get("max"), entry.get("stretch", False),
                             tuple(entry.get("corners", CORNERS))))

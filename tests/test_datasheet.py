@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +30,12 @@ def write_two_tone(path, step=20e-12):
 
 @pytest.fixture
 def inputs(tmp_path):
-    """Copy the hand-made tree and add the transistors' two-tone record."""
+    """Copy the hand-made tree and the project's configurations, and add the transistors' two-tone record."""
     shutil.copytree(CASES, tmp_path / "in")
+    config = tmp_path / "in" / "tree" / "signoff"
+    config.mkdir(parents=True)
+    for path in (ROOT / "signoff").glob("*.toml"):
+        shutil.copy(path, config)
     record = tmp_path / "in" / "signoff" / "fenmix" / "spec" / "twotone" / "tt" / "twotone_base.dat"
     record.parent.mkdir(parents=True, exist_ok=True)
     write_two_tone(record)
@@ -41,7 +46,7 @@ def generate(inputs, out):
     print(f"datasheet test: generating into {out}")
     return subprocess.run(
         [sys.executable, str(GENERATOR), "--signoff", str(inputs / "signoff"), "--sweeps", str(inputs / "sweeps"),
-         "--lef", str(inputs / "fenmix.lef"), "--out", str(out)],
+         "--lef", str(inputs / "fenmix.lef"), "--config", str(inputs / "tree" / "signoff"), "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
 
@@ -296,3 +301,36 @@ def test_a_refused_sample_is_named_and_left_out(inputs, tmp_path):
     datasheet = (tmp_path / "out" / "datasheet.md").read_text()
     assert "| tt_a_rf_0.04032_sample_120002 |" not in datasheet
     assert "sample tt_a_rf_0.04032_sample_120002: IM2 at 20 MHz is only 8.5 dB above the floor" in datasheet
+
+
+def test_include_list_is_read(inputs, tmp_path):
+    config = inputs / "tree" / "signoff"
+    included = tomllib.loads((config / "fenmix.toml").read_text())["include"]
+    assert isinstance(included, list) and len(included) == 2
+    completed = generate(inputs, tmp_path / "out")
+    assert completed.returncode == 0, completed.stderr
+    text = (tmp_path / "out" / "datasheet.md").read_text()
+
+    # a row of each included limits file, and one of the configuration's own
+    for name in ("conversion_gain", "lobuf_conversion_gain", "lobuf_lo_peak"):
+        assert table_row(text, name)
+
+
+@pytest.mark.parametrize("damage, named", [
+    (lambda config: (config / "fenmix_lo_buffer_mode.limits.toml").unlink(),
+     "tree/signoff/fenmix_lo_buffer_mode.limits.toml: missing"),
+    (lambda config: edit(config / "fenmix.toml", '"signoff/fenmix_lo_buffer_mode.limits.toml"]',
+                         '"signoff/fenmix_lo_buffer.limits.toml"]'),
+     "tree/signoff/fenmix_lo_buffer.limits.toml: missing"),
+    (lambda config: edit(config / "fenmix_core.toml", 'include = "signoff/fenmix_core.limits.toml"', "include = 3"),
+     "fenmix_core.toml: include is neither a path nor a list of paths"),
+    (lambda config: edit(config / "fenmix_lo_buffer_mode.limits.toml", "[[spec]]", "[[spec]"),
+     "fenmix_lo_buffer_mode.limits.toml: not valid TOML"),
+])
+def test_bad_include_fails(inputs, tmp_path, damage, named):
+    damage(inputs / "tree" / "signoff")
+    completed = generate(inputs, tmp_path / "out")
+    print(completed.stderr)
+    assert completed.returncode != 0
+    assert named in completed.stderr
+    assert not (tmp_path / "out" / "datasheet.md").exists()
