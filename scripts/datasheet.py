@@ -25,13 +25,14 @@ from fenmix import tones  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 MIXER = "signoff run signoff/fenmix.toml"
 MACRO = "fenmix"
-LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer")
+LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer", "fenmix_lobuf")
 CONFIGS = ("fenmix", *LEAVES, "fenmix_macro")
 LEAF_ROLES = {
     "fenmix_bias": "bias mirror, enable inverter and power-down switches",
     "fenmix_cm": "RF and LO coupling caps, gate resistors and the replica stack",
     "fenmix_core": "transconductor, quad and loads with their injectors",
     "fenmix_buffer": "IF source followers, sinks, headers and pull-downs",
+    "fenmix_lobuf": "termination, self-biased and limiting inverters, drivers, coupling caps and enable gates",
 }
 PIN_DESCRIPTIONS = {
     "VDD": "1.62 to 1.98 V",
@@ -873,7 +874,7 @@ def document(inputs, rows):
     text += [
         "## Layout",
         "",
-        "The macro is drawn by layout/fenmix.tcl, which places the four drawn leaves and straps them. Its DRC, LVS, "
+        "The macro is drawn by layout/fenmix.tcl, which places the drawn leaves and straps them. Its DRC, LVS, "
         "C-only extraction and LEF are judged in its own configuration of kind analog, fenmix_macro.toml.",
         "",
         "| Figure | Value | Source |",
