@@ -38,13 +38,14 @@ PIN_DESCRIPTIONS = {
     "VDD": "1.62 to 1.98 V",
     "VSS": "substrate and every source return",
     **dict.fromkeys(("RFP", "RFN"), "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"),
-    **dict.fromkeys(("LOP", "LON"), "LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip"),
+    **dict.fromkeys(("LOP", "LON"), "direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, "
+                                    "used while LOBUF is low"),
     "IREF": "10 uA into the pin while enabled, opened while disabled",
     "EN": "active high at VDD level",
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
-    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO input, for the LO buffer that the macro does not hold yet"),
-    "LOBUF": "active high at VDD level, opens the direct LO switches for the buffered LO; low by default",
+    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination"),
+    "LOBUF": "high at VDD level selects the buffered LO, and the direct LO pins may then stay on idle 50 ohm sources",
 }
 SIDES = ("left", "right", "bottom", "top")
 EDGE_TOLERANCE_UM = 1e-4

@@ -181,6 +181,9 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     # one description a pin, and where the table comes from
     assert rows["RFP"][5] == "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"
     assert rows["IREF"][5] == "10 uA into the pin while enabled, opened while disabled"
+    assert rows["LOP"][5].startswith("direct LO at 1.800 GHz") and rows["LOP"][5].endswith("used while LOBUF is low")
+    assert rows["LOBN"][5] == "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination"
+    assert rows["LOBUF"][5].startswith("high at VDD level selects the buffered LO")
     assert "read from the macro's LEF, which `make lef` writes" in section
 
 
