@@ -54,7 +54,30 @@ IIP2_ROW_DBM = 40.0
 MODEL_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db",
                  "iip2_yield_pct", "iip2_p10_dbm", "iip2_p50_dbm", "iip2_step_dbm", "offset_3sigma_mv",
                  "lo_feedthrough_mv")
-DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "V": 3, "%": 1}
+MODEL_LABELS = {
+    "model_gain_db": ("Conversion gain, model", "dB"),
+    "transistor_gain_db": ("Conversion gain, extracted, one tone", "dB"),
+    "gain_error_db": ("Model gain against the transistors", "dB"),
+    "model_iip3_dbm": ("IIP3, model", "dBm"),
+    "nf_ssb_db": ("Single-sideband noise figure, estimate from block .noise densities", "dB"),
+    "iip2_yield_pct": ("Draws with IIP2 of at least +40 dBm", "%"),
+    "iip2_p10_dbm": ("IIP2 at 10% of the draws", "dBm"),
+    "iip2_p50_dbm": ("IIP2 at 50% of the draws", "dBm"),
+    "iip2_step_dbm": ("IIP2 with 2 mV on quad switch M1", "dBm"),
+    "offset_3sigma_mv": ("IF offset, \\|mean\\| + 3 sigma of the draws", "mV"),
+    "lo_feedthrough_mv": ("LO-to-IF feedthrough", "mV"),
+}
+DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "ps": 1, "V": 3, "%": 1}
+
+# the buffered mode: its testbenches, the model's mode record and the LO drive around -10 dBm
+LOBUF_PINS = ("LOBP", "LOBN", "LOBUF")
+LOBUF_SUFFIX = "_lobuf"
+MODES_BENCH = "model_modes"
+MODE_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db")
+LOB_NOMINAL_DBM = -10.0
+LOB_SPAN_DBM = (-16.0, -4.0)
+LOB_IIP3_AIM_DB = 1.0
+
 SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
 SPREAD_SYSTEMATIC = "systematic, as extracted less without the RF-to-LO couplings"
 FIGURE_SIZE = (6.4, 3.6)
@@ -200,11 +223,18 @@ def source_of(row):
     if row.bench == "model":
         kind = "estimate from block .noise densities, model" if row.name == "noise_figure" else "model"
         return f"{kind}, {MIXER}"
+    if row.bench == MODES_BENCH:
+        return f"model, {MIXER}"
     return f"extracted, {MIXER}"
 
 
-def results_table(inputs, rows):
-    """Return the markdown table of every row over the corners, and the verdicts."""
+def buffered(row):
+    """Say whether a row belongs to the buffered LO mode."""
+    return row.bench.endswith(LOBUF_SUFFIX) or row.bench == MODES_BENCH
+
+
+def read_runs(inputs):
+    """Return {configuration: (values path, values, status, report)} and the verdicts of every sign-off run."""
     tables = {}
     verdicts = {}
     for name in CONFIGS:
@@ -213,7 +243,13 @@ def results_table(inputs, rows):
         report, status = read_status(folder / "report.json")
         verdicts[name] = records.item(report, folder / "report.json", "verdict")
         tables[name] = (values_path, records.read_values(values_path), status, report)
+    return tables, verdicts
 
+
+def results_table(inputs, tables, rows, mode):
+    """Return the markdown table of one mode's rows over the corners."""
+    if not rows:
+        raise RecordError(f"{inputs.config}: no row of the {mode}")
     lines = ["| Row | Limit | tt | slow | fast | Status | Source |", "| --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         values_path, values, status, _ = tables[row.config]
@@ -224,7 +260,7 @@ def results_table(inputs, rows):
         about = (row.about[0].upper() + row.about[1:]).replace("|", "\\|")
         name = row.name if row.config == "fenmix" else f"{row.config}.{row.name}"
         lines.append(f"| {about} ({name}) | {row.limit} | " + " | ".join(cells) + f" | {status[row.name]} | {source_of(row)} |")
-    return "\n".join(lines), verdicts, tables
+    return "\n".join(lines)
 
 
 def layout_figures(inputs):
@@ -258,13 +294,31 @@ def read_models(inputs):
     records.series(model, path, "spectrum", "amplitude_v", length=len(frequencies))
     records.figure(model, path, "spectrum", "pin_dbm")
     records.series(model, path, "draws", "iip2_dbm", length=DRAWS)
+    noise_shares(model, path)
+    return models
+
+
+def noise_shares(model, path):
+    """Return {group: share} of a model record's noise figure, refusing a garbled table."""
     shares = records.item(model, path, "noise", "shares")
     if not isinstance(shares, dict) or not shares:
         raise RecordError(f"{path}: noise.shares is not a table of shares")
     for name in shares:
         records.figure(model, path, "noise", "shares", name)
     records.figure(model, path, "noise", "nf_ssb_db")
-    return models
+    return shares
+
+
+def read_mode_model(inputs):
+    """Return the path and the model record of the buffered mode at tt from the modes testbench."""
+    path = inputs.mixer("spec", MODES_BENCH, "tt", "lobuf", "model.json")
+    model = records.read_json(path)
+    if records.item(model, path, "corner") != "tt":
+        raise RecordError(f"{path}: written for corner {model['corner']}, not tt")
+    for name in MODE_FIGURES:
+        records.figure(model, path, "figures", name)
+    noise_shares(model, path)
+    return path, model
 
 
 def logged_figures(inputs, bench, log_name, name):
@@ -712,16 +766,203 @@ def plot_noise(out, models):
     save(figure, out / "datasheet_noise.png")
 
 
+def plot_lo_buffer(out, lo_buffer):
+    path, target, rows = lo_buffer
+    measured = sorted(good(tt_rows(rows)), key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
+    levels = values(measured, path, "lo_dbm")
+    reference = nominal_iip3(path, measured)
+    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    gain_axes.plot(levels, values(measured, path, "gain_db"), "o-", color="tab:blue", label="tt")
+    iip3_axes.plot(levels, values(measured, path, "iip3_dbm"), "s-", color="tab:blue", label="tt")
+    iip3_axes.axhspan(reference - LOB_IIP3_AIM_DB, reference + LOB_IIP3_AIM_DB, color="tab:green", alpha=0.15,
+                      label=f"within {LOB_IIP3_AIM_DB:g} dB of the IIP3 at {LOB_NOMINAL_DBM:g} dBm")
+    gain_axes.set_ylabel("Gain (dB)")
+    iip3_axes.set_ylabel("IIP3 (dBm)")
+    for axes in (gain_axes, iip3_axes):
+        axes.set_xlabel("LO across the termination (dBm)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"Gain and IIP3 against the buffered LO, extracted, {target}", fontsize=10)
+    save(figure, out / "datasheet_lo_buffer.png")
+
+
+def plot_noise_lobuf(out, models, mode_model):
+    _, direct = models["tt"]
+    _, buffered_model = mode_model
+    modes = (("direct LO", direct, "tab:blue"), ("buffered LO", buffered_model, "tab:orange"))
+    names = list(dict.fromkeys([*direct["noise"]["shares"], *buffered_model["noise"]["shares"]]))
+    positions = np.arange(len(names))
+    height = 0.4
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for index, (mode, model, colour) in enumerate(modes):
+        shares = model["noise"]["shares"]
+        axes.barh(positions + (index - 0.5) * height, [100 * shares.get(name, 0.0) for name in names], height,
+                  color=colour, label=f"{mode}, NF {model['noise']['nf_ssb_db']:.1f} dB")
+    axes.set_yticks(positions, names)
+    axes.invert_yaxis()
+    axes.set_xlabel("Share of the output noise (%)")
+    axes.set_title(f"Noise contributions at tt in each LO mode\nmodel estimate from block .noise densities, {MIXER}",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    save(figure, out / "datasheet_noise_lobuf.png")
+
+
+def tt_rows(rows):
+    return [row for row in rows if row["corner"] == "tt"]
+
+
+def nominal_iip3(path, measured):
+    """Return the IIP3 of the buffered LO sweep's -10 dBm point at tt, refusing a sweep without it."""
+    for row in measured:
+        if records.sweep_figure(row, path, "lo_dbm") == LOB_NOMINAL_DBM:
+            return records.sweep_figure(row, path, "iip3_dbm")
+    raise RecordError(f"{path}: no point at tt and {LOB_NOMINAL_DBM:g} dBm without a failure")
+
+
+def lo_buffer_lines(lo_buffer):
+    """Say how far the buffered IIP3 moves from its -10 dBm value over the LO sweep, and name the failed points."""
+    path, target, rows = lo_buffer
+    measured = sorted(good(tt_rows(rows)), key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
+    if len(measured) < 2:
+        raise RecordError(f"{path}: fewer than two points at tt without a failure")
+    reference = nominal_iip3(path, measured)
+    levels = values(measured, path, "lo_dbm")
+    moves = [iip3 - reference for iip3 in values(measured, path, "iip3_dbm")]
+    worst = max(range(len(moves)), key=lambda index: abs(moves[index]))
+    gains = values(measured, path, "gain_db")
+
+    # a span that the good points do not cover cannot show the aim met
+    if abs(moves[worst]) > LOB_IIP3_AIM_DB:
+        verdict = "missed"
+    elif levels[0] <= LOB_SPAN_DBM[0] and levels[-1] >= LOB_SPAN_DBM[1]:
+        verdict = "met"
+    else:
+        verdict = "not shown, because the failed points leave part of that span without a figure"
+    return [
+        f"The LO source on LOBP and LOBN is stepped at tt (extracted, {target}). From {levels[0]:g} to "
+        f"{levels[-1]:g} dBm the IIP3 departs furthest from its value at {LOB_NOMINAL_DBM:g} dBm "
+        f"({reference:+.2f} dBm) at {levels[worst]:g} dBm, by {moves[worst]:+.2f} dB. The aim of within {LOB_IIP3_AIM_DB:g} dB over {LOB_SPAN_DBM[0]:g} to "
+        f"{LOB_SPAN_DBM[1]:g} dBm is {verdict}. The gain lies between {min(gains):.2f} and {max(gains):.2f} dB.",
+        *notes(failures(rows, lambda row: f"{row['corner']}, {row['lo_dbm']} dBm")),
+    ]
+
+
+def iip2_lobuf_row(iip2_lobuf):
+    """Return the one row of the buffered IIP2 record, the layout's own IIP2 by difference."""
+    path, _, rows = iip2_lobuf
+    if len(rows) != 1:
+        raise RecordError(f"{path}: holds {len(rows)} rows, not one")
+    row = rows[0]
+    if row["sample"] != SPREAD_SYSTEMATIC:
+        raise RecordError(f"{path}: the row is '{row['sample']}', not '{SPREAD_SYSTEMATIC}'")
+    for name in ("iip2_dbm", "im2_uv", "pin_dbm", "im2_floor_margin_db", "lo_at_rf_dbm"):
+        records.sweep_figure(row, path, name)
+    return row
+
+
+def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, spread, iip2_lobuf, lo_buffer):
+    """Return the lines of the buffered LO mode's section."""
+    _, mode = mode_model
+    direct = models["tt"][1]
+    spread_path, spread_target, _ = spread
+    systematic = spread_systematic(spread)
+    iip2_path, iip2_target, _ = iip2_lobuf
+    own = iip2_lobuf_row(iip2_lobuf)
+    direct_shares = direct["noise"]["shares"]
+    mode_shares = mode["noise"]["shares"]
+    moved = max(dict.fromkeys([*direct_shares, *mode_shares]),
+                key=lambda name: abs(mode_shares.get(name, 0.0) - direct_shares.get(name, 0.0)))
+    lines = [
+        "## Buffered LO mode",
+        "",
+        "With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. A series switch in each "
+        "direct LO path opens, and the LO buffer (fenmix_lobuf) amplifies the small LO across its on-chip 100 ohm "
+        "termination to a square wave, which drives the quad gates through coupling caps. While LOBUF is low the "
+        "buffer is switched off, and with EN low every branch is off whatever LOBUF is.",
+        "",
+        *pin_lines([(pin, edges) for pin, edges in pins if pin.name in LOBUF_PINS]),
+        "",
+        "### Buffered operating conditions",
+        "",
+        "| Condition | Value |",
+        "| --- | --- |",
+        "| LOBUF | high, at VDD level |",
+        f"| Buffered LO | 1.800 GHz sine on LOBP and LOBN, {LOB_NOMINAL_DBM:g} dBm across the on-chip 100 ohm "
+        "termination (141.4 mV peak a side from 50 ohm) |",
+        "| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude |",
+        "| Supply, temperature, corners, RF tones and IF load | as in the default mode |",
+        "",
+        "### Buffered results over corners",
+        "",
+        "Each row is judged with the conditions above in the buffered testbenches of the sign-off run that its "
+        "source names.",
+        "",
+        results_table(inputs, tables, [row for row in rows if buffered(row)], "buffered LO mode"),
+        "",
+        "### Model figures in each LO mode",
+        "",
+        f"Both columns come from the model at tt in `{MIXER}`, the buffered one from the modes testbench "
+        f"(build/signoff/fenmix/spec/{MODES_BENCH}/tt/lobuf/model.json) and the direct one from the model testbench "
+        "(build/signoff/fenmix/spec/model/tt/model.json). The one-tone gain is the testbench's own run of the "
+        "extracted macro in the same mode.",
+        "",
+        "| Figure | Buffered LO | Direct LO |",
+        "| --- | --- | --- |",
+        *[f"| {MODEL_LABELS[name][0]} | {formatted(mode['figures'][name], MODEL_LABELS[name][1])} | "
+          f"{formatted(direct['figures'][name], MODEL_LABELS[name][1])} |" for name in MODE_FIGURES],
+        "",
+        "### IIP2 and LO at the RF pins",
+        "",
+        "Each mode's own IIP2 without mismatch is read at tt from the difference of two runs, the macro as extracted "
+        "and the same with every RF-to-LO coupling capacitor removed.",
+        "",
+        "| Figure | Buffered LO | Direct LO |",
+        "| --- | --- | --- |",
+        f"| IIP2 without mismatch, by difference | {formatted(records.sweep_figure(own, iip2_path, 'iip2_dbm'), 'dBm')} "
+        f"(extracted, {iip2_target}) | {formatted(records.sweep_figure(systematic, spread_path, 'iip2_dbm'), 'dBm')} "
+        f"(extracted, {spread_target}) |",
+        f"| Tone at the pins | {formatted(records.sweep_figure(own, iip2_path, 'pin_dbm'), 'dBm')} | "
+        f"{formatted(records.sweep_figure(systematic, spread_path, 'pin_dbm'), 'dBm')} |",
+        f"| Margin of that IM2 above the floor of the difference | "
+        f"{records.sweep_figure(own, iip2_path, 'im2_floor_margin_db'):.1f} dB | "
+        f"{records.sweep_figure(systematic, spread_path, 'im2_floor_margin_db'):.1f} dB |",
+        f"| LO at the RF pins, differential | {formatted(records.sweep_figure(own, iip2_path, 'lo_at_rf_dbm'), 'dBm')} "
+        f"(extracted, {iip2_target}) | {formatted(lo_levels['tt'], 'dBm')} (extracted, {MIXER}, two-tone testbench) |",
+        "",
+        f"The buffered IIP2 is judged against the aim that {iip2_target} records ({own['aim']}). The LO at the RF "
+        "pins is the differential RF-pin voltage at exactly 1.800 GHz as power across 100 ohm.",
+        "",
+        "### LO drive of the buffer",
+        "",
+        "![Gain and IIP3 against the buffered LO](datasheet_lo_buffer.png)",
+        "",
+        *lo_buffer_lines(lo_buffer),
+        "",
+        "### Noise contributions in each LO mode",
+        "",
+        "![Noise contributions in each LO mode](datasheet_noise_lobuf.png)",
+        "",
+        f"The shares are those of the model's noise figure estimate from block .noise densities at tt in each mode "
+        f"({MIXER}, the same two records as the model figures above). The {moved} share moves most, from "
+        f"{100 * direct_shares.get(moved, 0.0):.1f}% with the direct LO to {100 * mode_shares.get(moved, 0.0):.1f}% "
+        "with the buffered LO.",
+        "",
+    ]
+    return lines
+
+
 # document
 
 
 def document(inputs, rows):
     """Return the datasheet text, and the curves to plot, after every input has been read."""
-    table, verdicts, tables = results_table(inputs, rows)
+    tables, verdicts = read_runs(inputs)
+    table = results_table(inputs, tables, [row for row in rows if not buffered(row)], "default mode")
     drawn = layout_figures(inputs)
     macro_area, macro_wiring = drawn.pop(MACRO)
     macro_width, macro_height, pins = macro_pins(inputs)
     models = read_models(inputs)
+    mode_model = read_mode_model(inputs)
     common_mode = if_common_mode(inputs)
     lo_levels = lo_at_rf(inputs)
     transistors = transistor_spectrum(inputs)
@@ -736,10 +977,14 @@ def document(inputs, rows):
                                             "im3_move_db", "iip3_dbm", "status"))
     response = sweep(inputs, "if_response", ("corner", "source", "if_mhz", "gain_db", "model_gain_db",
                                              "if_1db_mhz", "if_3db_mhz", "status"))
-    spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "im2_floor_margin_db", "model_iip2_dbm",
+    spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "pin_dbm", "im2_floor_margin_db", "model_iip2_dbm",
                                            "model_minus_transistors_db", "lo_feedthrough_mv", "feedthrough_rank_pct",
                                            "random_iip2_dbm", "random_floor_margin_db", "random_rank_pct",
                                            "status", "medians"))
+    lo_buffer = sweep(inputs, "lo_buffer", ("corner", "lo_dbm", "a_lob_v", "gain_db", "iip3_dbm", "pin_dbm",
+                                            "im3_step_db", "floor_margin_db", "status"))
+    iip2_lobuf = sweep(inputs, "iip2_lobuf", ("sample", "iip2_dbm", "im2_uv", "pin_dbm", "im2_floor_margin_db",
+                                              "lo_at_rf_dbm", "aim"))
 
     text = [
         "# Fenmix mixer datasheet",
@@ -766,7 +1011,9 @@ def document(inputs, rows):
         "res_high_po resistor, inject about a third of each side's DC current at the outputs, so the loads can be larger "
         "for the same drop. Two body-tied nfet_01v8 source "
         "followers drive the 100 MHz IF. A mirror of the 10 uA reference biases every branch, and a replica stack sets "
-        "the RF and LO common modes. While EN is low every branch is off and the IF outputs are held at VSS.",
+        "the RF and LO common modes. While EN is low every branch is off and the IF outputs are held at VSS. "
+        "With LOBUF high an LO buffer on the macro lets the mixer run from a small LO instead (section Buffered LO "
+        "mode).",
         "",
         "## Pins",
         "",
@@ -789,12 +1036,14 @@ def document(inputs, rows):
         "| Corners | tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), "
         "fast (ff, 1.98 V, 85 C, resistors and capacitors low) |",
         "| RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins |",
+        "| LOBUF | low, for the direct LO on LOP and LON |",
         "| LO | 1.800 GHz sine, 0.4 V peak per side from 50 ohm |",
         "| IF load | 2 pF per side and 1 kohm across |",
         "| Coil terminal capacitance | under 100 fF per side from your floorplan |",
         "",
         "## Results over corners",
         "",
+        "The rows below are those of the default mode, with the direct LO. "
         "Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the "
         "worse of the two tones is given. A cell reads \"not judged\" where the specification holds the row at other "
         "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro.",
@@ -815,6 +1064,8 @@ def document(inputs, rows):
         "",
     ]
 
+    text += buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, spread, iip2_lobuf, lo_buffer)
+
     # model
     text += [
         "## Model",
@@ -828,21 +1079,8 @@ def document(inputs, rows):
         "| Figure | tt | slow | fast |",
         "| --- | --- | --- | --- |",
     ]
-    labels = {
-        "model_gain_db": ("Conversion gain, model", "dB"),
-        "transistor_gain_db": ("Conversion gain, extracted, one tone", "dB"),
-        "gain_error_db": ("Model gain against the transistors", "dB"),
-        "model_iip3_dbm": ("IIP3, model", "dBm"),
-        "nf_ssb_db": ("Single-sideband noise figure, estimate from block .noise densities", "dB"),
-        "iip2_yield_pct": ("Draws with IIP2 of at least +40 dBm", "%"),
-        "iip2_p10_dbm": ("IIP2 at 10% of the draws", "dBm"),
-        "iip2_p50_dbm": ("IIP2 at 50% of the draws", "dBm"),
-        "iip2_step_dbm": ("IIP2 with 2 mV on quad switch M1", "dBm"),
-        "offset_3sigma_mv": ("IF offset, \\|mean\\| + 3 sigma of the draws", "mV"),
-        "lo_feedthrough_mv": ("LO-to-IF feedthrough", "mV"),
-    }
     for name in MODEL_FIGURES:
-        about, unit = labels[name]
+        about, unit = MODEL_LABELS[name]
         cells = [formatted(models[corner][1]["figures"][name], unit) for corner in CORNERS]
         text.append(f"| {about} | " + " | ".join(cells) + " |")
     iip2_path, iip2_target, iip2_rows = iip2
@@ -1037,6 +1275,8 @@ def document(inputs, rows):
         "iip2": lambda out: plot_iip2(out, models, spread),
         "if_response": lambda out: plot_if_response(out, response),
         "noise": lambda out: plot_noise(out, models),
+        "lo_buffer": lambda out: plot_lo_buffer(out, lo_buffer),
+        "noise_lobuf": lambda out: plot_noise_lobuf(out, models, mode_model),
     }
     for path, rows_of in ((power_path, power_rows), (lo_path, lo_rows), (coil_path, coil_rows)):
         if not good(rows_of):
@@ -1066,16 +1306,26 @@ def sample_rows(spread):
     return samples
 
 
+def spread_systematic(spread):
+    """Return the row of the layout's own IIP2 without mismatch, refusing a missing or failed one."""
+    path, _, rows = spread
+    summary = {row["sample"]: row for row in rows}
+    if SPREAD_SYSTEMATIC not in summary:
+        raise RecordError(f"{path}: no row '{SPREAD_SYSTEMATIC}'")
+    systematic = summary[SPREAD_SYSTEMATIC]
+    if systematic["status"] != "ok":
+        raise RecordError(f"{path}: the systematic row {systematic['status']}")
+    return systematic
+
+
 def spread_lines(spread):
     """Return the layout's own IIP2 and the table of the mismatch samples beside the model's draws."""
     path, target, rows = spread
     summary = {row["sample"]: row for row in rows}
-    for name in (SPREAD_SYSTEMATIC, *SPREAD_SUMMARY):
+    for name in SPREAD_SUMMARY:
         if name not in summary:
             raise RecordError(f"{path}: no row '{name}'")
-    systematic = summary[SPREAD_SYSTEMATIC]
-    if systematic["status"] != "ok":
-        raise RecordError(f"{path}: the systematic row {systematic['status']}")
+    systematic = spread_systematic(spread)
     lines = [f"The layout's own IIP2, without mismatch, is read from the difference of two runs that share their "
              f"integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor "
              f"removed ({target}): {records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
