@@ -10,7 +10,7 @@ NETLIST = ROOT / "build" / "netlist"
 SPICE = ROOT / "spice"
 CASES = Path(__file__).resolve().parent / "cases"
 
-LEAVES = ["fenmix_bias", "fenmix_cm", "fenmix_gm", "fenmix_quad", "fenmix_load", "fenmix_buffer"]
+LEAVES = ["fenmix_bias", "fenmix_cm", "fenmix_gm", "fenmix_quad", "fenmix_load", "fenmix_buffer", "fenmix_lobuf"]
 UPPER = ["fenmix_core", "fenmix"]
 MACRO_PORTS = "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF".split()
 SCHEMATIC_DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
