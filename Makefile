@@ -38,7 +38,8 @@ build/lvs/fenmix_buffer.spice: build/netlist/fenmix_buffer.spice
 
 # the macro's schematic for LVS and sign-off: every leaf under the top level
 build/lvs/fenmix.spice: build/netlist/fenmix_bias.spice build/netlist/fenmix_cm.spice \
-		build/lvs/fenmix_buffer.spice build/lvs/fenmix_core.spice spice/fenmix.spice
+		build/lvs/fenmix_buffer.spice build/netlist/fenmix_lobuf.spice build/lvs/fenmix_core.spice \
+		spice/fenmix.spice
 	mkdir -p $(dir $@)
 	{ echo "* Fenmix macro, schematic for LVS"; cat $^; } >$@.tmp
 	mv $@.tmp $@

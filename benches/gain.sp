@@ -2,6 +2,7 @@ Fenmix one-tone gain testbench
 .include build/netlist/fenmix_bias.spice
 .include build/netlist/fenmix_cm.spice
 .include build/netlist/fenmix_buffer.spice
+.include build/netlist/fenmix_lobuf.spice
 .include build/lvs/fenmix_core.spice
 .include spice/fenmix.spice
 .include benches/fixture.spice

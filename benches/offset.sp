@@ -2,6 +2,7 @@ Fenmix IF offset testbench
 .include build/netlist/fenmix_bias.spice
 .include build/netlist/fenmix_cm.spice
 .include build/netlist/fenmix_buffer.spice
+.include build/netlist/fenmix_lobuf.spice
 .include spice/fenmix.spice
 .include benches/fixture.spice
 
