@@ -7,6 +7,7 @@ set bias_size   {50.28 41.41}
 set cm_size     {101.64 94.0}
 set core_size   {120.0 108.12}
 set buffer_size {45.64 27.14}
+set lobuf_size  {45.91 38.04}
 
 # floorplan in um: channels between the leaves and the macro edge
 set bottom_channel 4.0
@@ -55,7 +56,7 @@ set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "$layout_root/
 file mkdir $out
 cd $out
 foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
-foreach leaf {fenmix_bias fenmix_cm fenmix_core fenmix_buffer} {
+foreach leaf {fenmix_bias fenmix_cm fenmix_core fenmix_buffer fenmix_lobuf} {
     gds read [file join $layout_root build layout $leaf.gds]
 }
 load fenmix -silent
@@ -81,6 +82,10 @@ set buffer_x [expr {$core_right - $right_strap - 1.0 - $buffer_w / 2.0}]
 set buffer_bottom [expr {$core_y + $core_h + $leaf_gap}]
 set buffer_y [expr {$buffer_bottom + $buffer_h}]
 set cm_top [expr {$cm_y + $cm_h / 2.0}]
+# the LO buffer fills the corner under the cm block, left of the bias block, between the RF pin
+# routes at the bottom and the bias VDD feed at the top
+set lobuf_x [expr {$left_channel}]
+set lobuf_y 22.9
 set height [expr {$cm_top + $top_gap}]
 
 box values 0 0 0 0
@@ -89,12 +94,14 @@ getcell fenmix_cm child 0 0 parent [u $cm_x] [u $cm_y]
 getcell fenmix_core child 0 0 parent [u $core_x] [u $core_y]
 # the buffer is flipped so that its followers' gates face the core and the IF faces the edge
 getcell fenmix_buffer v child 0 0 parent [u $buffer_x] [u $buffer_y]
+getcell fenmix_lobuf child 0 0 parent [u $lobuf_x] [u $lobuf_y]
 
 # leaf port places in macro um
 proc at_bias {x y} { list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}] }
 proc at_cm {x y} { list [expr {$::cm_x + $x}] [expr {$::cm_y + $y}] }
 proc at_core {x y} { list [expr {$::core_x + $x}] [expr {$::core_y + $y}] }
 proc at_buffer {x y} { list [expr {$::buffer_x + $x}] [expr {$::buffer_y - $y}] }
+proc at_lobuf {x y} { list [expr {$::lobuf_x + $x}] [expr {$::lobuf_y + $y}] }
 
 # supply straps on metal5: VSS along the bottom and right edges, VDD along the top and left
 puts "fenmix: supply straps"
@@ -138,8 +145,27 @@ foreach offset {-9.5 9.5} {
 
 # take the bias VDD rail out to the left strap
 set bias_vdd [list [expr {$bias_y + 38.91}] [expr {$bias_y + 41.41}]]
-rect VDD metal4 0.2 [lindex $bias_vdd 0] $bias_x [lindex $bias_vdd 1]
-cut VDD via4 0.91 [expr {[lindex $bias_vdd 0] + 0.66}] 2.09 [expr {[lindex $bias_vdd 0] + 1.84}]
+rect VDD metal4 4.2 [lindex $bias_vdd 0] $bias_x [lindex $bias_vdd 1]
+
+# feed that rail from the left strap on metal5, because metal4 left of it carries the LO buffer's
+# control lines up to the gap under the cm block
+set feed_x2 [expr {$lobuf_x + 21.6}]
+rect VDD metal5 0 [expr {[lindex $bias_vdd 0] + 0.1}] $feed_x2 [expr {[lindex $bias_vdd 1] - 0.1}]
+foreach x {8.0 16.0} {
+    cut VDD via4 [expr {$x - 0.59}] [expr {[lindex $bias_vdd 0] + 0.66}] [expr {$x + 0.59}] [expr {[lindex $bias_vdd 0] + 1.84}]
+}
+
+# join the LO buffer's two VDD rails, top and bottom, and the bias VDD rail above them on a metal4
+# strip down the buffer's middle, where the buffer holds no metal4
+set lobuf_vdd_x [expr {$lobuf_x + 20.0}]
+lassign [at_lobuf 0 18.72] x lobuf_top_rail
+lassign [at_lobuf 0 -18.72] x lobuf_bottom_rail
+rect VDD metal4 [expr {$lobuf_vdd_x - 0.8}] [expr {$lobuf_bottom_rail - 0.3}] [expr {$lobuf_vdd_x + 0.8}] [expr {[lindex $bias_vdd 0] + 0.5}]
+foreach rail [list $lobuf_top_rail $lobuf_bottom_rail] {
+    cut VDD via2 [expr {$lobuf_vdd_x - 0.14}] [expr {$rail - 0.14}] [expr {$lobuf_vdd_x + 0.14}] [expr {$rail + 0.14}]
+    rect VDD metal3 [expr {$lobuf_vdd_x - 0.35}] [expr {$rail - 0.35}] [expr {$lobuf_vdd_x + 0.35}] [expr {$rail + 0.35}]
+    cut VDD via3 [expr {$lobuf_vdd_x - 0.16}] [expr {$rail - 0.16}] [expr {$lobuf_vdd_x + 0.16}] [expr {$rail + 0.16}]
+}
 
 # feed the cm block's VDD lane from the bias VDD rail below it, on the lane's left side, because
 # metal3 in the gap above the cm block would sit within the MIM spacing of its top row
@@ -324,6 +350,61 @@ foreach net {IFP IFN} local {-11.5 11.5} {
     rect $net metal3 [expr {$x - 0.75}] [expr {$buffer_high - 0.5}] [expr {$x + 0.75}] $height
 }
 
+# LO buffer: its outputs on metal4 over the bias block to the LO tracks, which come down the
+# gate channel to meet them; both outputs cross the same nets on the way, so they load alike
+puts "fenmix: LO buffer"
+foreach net {LOP_G LON_G} local {-12.35 12.35} {
+    lassign [at_lobuf 45.91 $local] lobuf_right y
+    set x [dict get $track_x $net]
+    rect $net metal4 [expr {$lobuf_right - 1.0}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
+    cut $net via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    set to [expr {$net eq "LOP_G" ? $core_lop : $core_lon}]
+    track $net [expr {$y - 0.3}] [expr {$to - 0.3}]
+}
+
+# LO buffer VSS: its metal2 port out to a metal5 strip down to the bottom strap
+lassign [at_lobuf 45.91 0] lobuf_right lobuf_mid
+set vss_x [expr {$lobuf_right + 1.0}]
+rect VSS metal2 [expr {$lobuf_right - 1.0}] [expr {$lobuf_mid - 0.25}] [expr {$vss_x + 0.2}] [expr {$lobuf_mid + 0.25}]
+cut VSS via2 [expr {$vss_x - 0.14}] [expr {$lobuf_mid - 0.14}] [expr {$vss_x + 0.14}] [expr {$lobuf_mid + 0.14}]
+rect VSS metal3 [expr {$vss_x - 0.3}] [expr {$lobuf_mid - 0.25}] [expr {$vss_x + 0.3}] [expr {$lobuf_mid + 0.25}]
+cut VSS via3 [expr {$vss_x - 0.16}] [expr {$lobuf_mid - 0.16}] [expr {$vss_x + 0.16}] [expr {$lobuf_mid + 0.16}]
+rect VSS metal4 [expr {$vss_x - 0.78}] [expr {$lobuf_mid - 0.78}] [expr {$vss_x + 0.78}] [expr {$lobuf_mid + 0.78}]
+cut VSS via4 [expr {$vss_x - 0.59}] [expr {$lobuf_mid - 0.59}] [expr {$vss_x + 0.59}] [expr {$lobuf_mid + 0.59}]
+rect VSS metal5 [expr {$vss_x - 0.8}] 0 [expr {$vss_x + 0.8}] [expr {$lobuf_mid + 0.8}]
+
+# LO buffer inputs: LOBP, LOBN and LOBUF straight out to the left edge on metal3
+foreach net {LOBP LOBN} local {12.7 -12.7} {
+    lassign [at_lobuf 0 $local] x y
+    rect $net metal3 0 [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$y + 0.5}]
+    dict set pin_y $net [list [expr {$y - 0.5}] [expr {$y + 0.5}]]
+}
+lassign [at_lobuf 0 -0.4] x lobuf_select
+rect LOBUF metal3 0 [expr {$lobuf_select - 0.15}] [expr {$x + 0.5}] [expr {$lobuf_select + 0.15}]
+dict set pin_y LOBUF [list [expr {$lobuf_select - 0.15}] [expr {$lobuf_select + 0.15}]]
+
+# LOBUF and EN up the left channel on metal4, then on metal1 bars through the gap under the cm
+# block: LOBUF to its lane in the cm block, EN to the EN line beside the bias block
+set gap_bars [dict create LOBUF [expr {$bias_y + $bias_h + 0.29}] EN [expr {$bias_y + $bias_h + 0.95}]]
+lassign [at_lobuf 0 0.4] x lobuf_enable
+foreach net {LOBUF EN} column {3.7 0.6} from [list $lobuf_select $lobuf_enable] {
+    set bar [dict get $gap_bars $net]
+    cut $net via3 [expr {$column - 0.16}] [expr {$from - 0.16}] [expr {$column + 0.16}] [expr {$from + 0.16}]
+    rect $net metal4 [expr {$column - 0.2}] [expr {$from - 0.2}] [expr {$column + 0.2}] [expr {$bar + 0.2}]
+    riser $net $column $bar 1 4
+    rect $net metal3 [expr {$column - 0.3}] [expr {$bar - 0.25}] [expr {$column + 0.3}] [expr {$bar + 0.25}]
+    if {$net eq "EN"} {
+        rect EN metal3 [expr {$column - 0.2}] [expr {$from - 0.165}] [expr {$x + 0.5}] [expr {$from + 0.165}]
+    }
+}
+lassign [at_cm 77.53 -47.0] lobuf_lane lane_bottom
+set bar [dict get $gap_bars LOBUF]
+rect LOBUF metal1 3.5 [expr {$bar - 0.15}] [expr {$lobuf_lane + 0.2}] [expr {$bar + 0.15}]
+riser LOBUF $lobuf_lane $bar 1 2
+rect LOBUF metal2 [expr {$lobuf_lane - 0.25}] [expr {$bar - 0.2}] [expr {$lobuf_lane + 0.25}] [expr {$lane_bottom + 0.1}]
+set bar [dict get $gap_bars EN]
+rect EN metal1 0.4 [expr {$bar - 0.15}] [dict get $lines EN] [expr {$bar + 0.15}]
+
 # RF and LO pins on the left: LO straight out, RF down the left channel to the bottom edge
 puts "fenmix: RF and LO pins"
 foreach net {LOP LON} low {12.25 -15.25} high {13.145 -14.345} {
@@ -332,7 +413,7 @@ foreach net {LOP LON} low {12.25 -15.25} high {13.145 -14.345} {
     rect $net metal3 0 $y1 [expr {$x + 0.5}] $y2
     dict set pin_y $net [list $y1 $y2]
 }
-foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {5.2 7.2} pin_x {14.0 24.0} {
+foreach net {RFP RFN} local {35.7 -35.7} column {1.4 2.8} turn {1.4 2.6} pin_x {14.0 24.0} {
     lassign [at_cm 0 $local] x y
     rect $net metal3 [expr {$column - 0.4}] [expr {$y - 1.5}] [expr {$x + 0.5}] [expr {$y + 1.5}]
     cut $net via2 [expr {$column - 0.3}] [expr {$y - 0.6}] [expr {$column + 0.3}] [expr {$y + 0.6}]
@@ -351,6 +432,10 @@ edge_pin VSS metal5 $strap_x1 [expr {$vss_top + 1.0}] $width [expr {$rail_low - 
 edge_pin RFP metal3 12.5 0 15.5 0.5 3
 edge_pin RFN metal3 22.5 0 25.5 0.5 4
 foreach net {LOP LON} index {5 6} {
+    lassign [dict get $pin_y $net] y1 y2
+    edge_pin $net metal3 0 $y1 0.5 $y2 $index
+}
+foreach net {LOBP LOBN LOBUF} index {14 15 16} {
     lassign [dict get $pin_y $net] y1 y2
     edge_pin $net metal3 0 $y1 0.5 $y2 $index
 }
