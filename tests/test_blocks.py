@@ -72,7 +72,7 @@ def test_macro_wiring_is_split_by_block():
              for cell, capacitors in wiring.views.items()}
     print(f"core {sorted(wiring.core)}\nviews {views}")
     assert set(wiring.core) == {f"cw{index}" for index in (0, 1, 2, 3, 5, 6, 7, 8, 10, 11, 12, 13, 50, 51)}
-    assert list(views) == ["fenmix_bias", "fenmix_cm", "fenmix_buffer"]
+    assert list(views) == ["fenmix_bias", "fenmix_cm", "fenmix_buffer", "fenmix_lobuf"]
 
     # the core in its own names, every other block in its schematic's
     assert wiring.core["cw0"] == ("dp", "xgm_sp", 2e-14)
@@ -84,6 +84,7 @@ def test_macro_wiring_is_split_by_block():
                                   "Cw24": ("LON_G", "LON"), "Cw50": ("LO_CM", "VSS"), "Cw52": ("RFN", "VSS")}
     assert views["fenmix_buffer"] == {"Cw40": ("OUTP", "DRAINP"), "Cw41": ("IFP", "VSS"), "Cw42": ("OUTN", "NB_BUF"),
                                       "Cw52": ("IFN", "VSS")}
+    assert views["fenmix_lobuf"] == {}
 
 
 def test_capacitor_that_two_blocks_hold_goes_to_the_core_first():
@@ -200,9 +201,10 @@ def test_macro_without_core_wiring_is_refused(tmp_path):
 def test_top_level_instances_and_their_nets():
     instances = blocks.top_level()
     assert [(instance, cell) for instance, cell, _ in instances] == [
-        ("xbias", "fenmix_bias"), ("xcm", "fenmix_cm"), ("xcore", "fenmix_core"), ("xbuffer", "fenmix_buffer")]
+        ("xbias", "fenmix_bias"), ("xcm", "fenmix_cm"), ("xcore", "fenmix_core"), ("xbuffer", "fenmix_buffer"),
+        ("xlobuf", "fenmix_lobuf")]
     found = {block.instance: block for block in blocks.macro_blocks(schematic_dir=SCHEMATICS)}
-    assert list(found) == ["xcore", "xbias", "xcm", "xbuffer"]
+    assert list(found) == ["xcore", "xbias", "xcm", "xbuffer", "xlobuf"]
     assert found["xcore"].nets["degp"] == "degp" and found["xcore"].nets["xcore_xgm_sp"] == "xgm_sp"
     assert found["xcm"].nets["rfp_g"] == "RFP_G" and found["xcm"].nets["xcm_lo_cm"] == "LO_CM"
     assert "xcm_rfp_g" not in found["xcm"].nets

@@ -21,3 +21,7 @@ C0 dp VSS 12.4f
 .subckt fenmix_buffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB
 XM1 VDD OUTP IFP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 .ends
+
+.subckt fenmix_lobuf VDD VSS LOBP LOBN LOBUF EN LOP_G LON_G
+XR1 LOBN LOBP VSS sky130_fd_pr__res_high_po W=5.73 L=0.52
+.ends
