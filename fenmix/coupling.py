@@ -28,10 +28,22 @@ LO_WEIGHT = {
     "lop_g": GATE_OHMS / PIN_OHMS, "lon_g": -GATE_OHMS / PIN_OHMS,
 }
 
+# The LO buffer's nets, with the polarity of the LO that each carries against LOP_G. A current into
+# LOBP or LOBN sees the 50 ohm source beside the 100 ohm termination, about 25 ohm a side. Each
+# stage inverts, so the LOBP chain ends on LON_G. The inner nets are counted as if coupled to the
+# gates themselves, without the chain's gain, so their weight is an estimate.
+LOBUF_PIN_OHMS = 25.0
+LOBUF_CHAIN = (("inp", "inn", 1), ("ampp", "ampn", -1), ("limp", "limn", 1), ("drvp", "drvn", -1))
+LO_WEIGHT |= {"lobp": LOBUF_PIN_OHMS / PIN_OHMS, "lobn": -LOBUF_PIN_OHMS / PIN_OHMS}
+for positive, negative, polarity in LOBUF_CHAIN:
+    LO_WEIGHT[f"xlobuf_{positive}"] = polarity * GATE_OHMS / PIN_OHMS
+    LO_WEIGHT[f"xlobuf_{negative}"] = -polarity * GATE_OHMS / PIN_OHMS
+
 # nets that each extraction must hold, so that a renamed or missing net cannot read as no coupling
 REQUIRED = {
     "fenmix": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "degp", "degn",
-               "xcm_lop_plate", "xcm_lon_plate"),
+               "xcm_lop_plate", "xcm_lon_plate", "lobp", "lobn",
+               *(f"xlobuf_{net}" for positive, negative, _ in LOBUF_CHAIN for net in (positive, negative))),
     "fenmix_cm": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "lop_plate", "lon_plate"),
 }
 BUDGET_F = 0.5e-15

@@ -14,7 +14,10 @@ GATE = 53.0 / 44.0
 # subtract; gate side weighted by its impedance, the pair's source and the coil pin at half the swing
 KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5 - 0.5 * 0.2 - 0.3) * 1e-15
 KNOWN_GATE_F = 0.5 * (1.1 + 1.1 + 0.5 * 0.4) * GATE * 1e-15
-KNOWN_NAMES = ["C0", "C1", "C10", "C2", "C3", "C4", "C7", "C8"]
+# the LO buffer: RFP to LOBP behind about 25 ohm adds, RFN to the LOBP chain's driver, which
+# carries the LO of LON_G, adds too
+KNOWN_BUFFER_F = 0.5 * (0.4 * 25.0 / 44.0 + 0.2 * GATE) * 1e-15
+KNOWN_NAMES = ["C0", "C1", "C10", "C12", "C13", "C2", "C3", "C4", "C7", "C8"]
 CM = CASES / "coupling_cm.spice"
 # the four plate couplings cancel, so the gate pair and the pin pair remain
 CM_F = 0.5 * (0.5 * GATE + 0.2) * 1e-15
@@ -25,7 +28,7 @@ def test_known_macro_sums_every_site():
     print("coupling test: found", [(name, rf, lo) for name, rf, lo, _ in found])
     assert sorted(name for name, *_ in found) == KNOWN_NAMES
     assert next(item for item in found if item[0] == "C7")[1:3] == ("xcore_xgm_sp", "lop_g")
-    assert coupling.per_side(found) == pytest.approx(KNOWN_PIN_F + KNOWN_GATE_F, rel=1e-9)
+    assert coupling.per_side(found) == pytest.approx(KNOWN_PIN_F + KNOWN_GATE_F + KNOWN_BUFFER_F, rel=1e-9)
 
 
 def test_swapped_lo_nets_change_the_sign():
@@ -57,8 +60,8 @@ def test_command_prints_the_total(capsys):
     assert coupling.main([str(KNOWN), "--cell", "fenmix"]) == 0
     printed = capsys.readouterr().out.splitlines()
     print("\n".join(printed))
-    assert f"fenmix differential {(KNOWN_PIN_F + KNOWN_GATE_F) * 1e15:+.3f} fF per side" in printed[-2]
-    assert f"{(KNOWN_PIN_F + KNOWN_GATE_F) * 1e15:+.3f} fF per side" in printed[-1]
+    assert f"fenmix differential {(KNOWN_PIN_F + KNOWN_GATE_F + KNOWN_BUFFER_F) * 1e15:+.3f} fF per side" in printed[-2]
+    assert f"{(KNOWN_PIN_F + KNOWN_GATE_F + KNOWN_BUFFER_F) * 1e15:+.3f} fF per side" in printed[-1]
 
 
 def test_strip_removes_only_the_rf_to_lo_capacitors(tmp_path):

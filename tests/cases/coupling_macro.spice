@@ -1,5 +1,5 @@
 * Coupling cases: a small flat macro with known RF-to-LO capacitors
-.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF
 X1 rfp_g RFP sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
 X2 rfn_g RFN sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
 X3 lop_g xcm_lop_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
@@ -7,6 +7,14 @@ X4 lon_g xcm_lon_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
 X5 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 X6 xcm_lop_plate xcm_direct_on LOP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X7 xcm_lon_plate xcm_direct_on LON VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X10 xlobuf_inp LOBP sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X11 xlobuf_inn LOBN sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X12 xlobuf_ampp xlobuf_inp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X13 xlobuf_ampn xlobuf_inn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X14 xlobuf_limp xlobuf_ampp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X15 xlobuf_limn xlobuf_ampn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X16 xlobuf_drvp xlobuf_limp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X17 xlobuf_drvn xlobuf_limn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 C0 RFP LOP 2.0f
 C1 RFN LON 2.0f
 C2 RFP LON 0.5f
@@ -20,4 +28,6 @@ C8 DEGN LOP 0.2f
 C9 xcore_dp lop_g 3f
 C10 RFN xcm_lop_plate 0.3f
 C11 xcm_direct_on xcm_lon_plate 1f
+C12 RFP LOBP 0.4f
+C13 RFN xlobuf_drvp 0.2f
 .ends fenmix
