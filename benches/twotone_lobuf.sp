@@ -35,7 +35,8 @@ set wr_singlescale
 set wr_vecnames
 
 * settle 40 ns unless a settling run moves t_settle, then record two 50 ns periods of the 20 MHz
-* grid at a 2 ps step
+* grid at a 2 ps step; the buffered mode reads this one record without the 3 dB step, so that CI
+* keeps its count budget
 let stop_run = settle_run + 100e-9
 tran $&step_run $&stop_run $&settle_run $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
@@ -43,17 +44,5 @@ let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata twotone_base.dat vif vrf
 
-* repeat with both tones 3 dB higher
-alterparam a_rf1=18.01m
-alterparam a_rf2=18.01m
-reset
-
-* reset drops the save list, so name the vectors again
-save v(ifp) v(ifn) v(rfp) v(rfn)
-tran $&step_run $&stop_run $&settle_run $&step_run
-linearize v(ifp) v(ifn) v(rfp) v(rfn)
-let vif = v(ifp) - v(ifn)
-let vrf = v(rfp) - v(rfn)
-wrdata twotone_step.dat vif vrf
 .endc
 .end

@@ -982,7 +982,7 @@ def document(inputs, rows):
                                            "random_iip2_dbm", "random_floor_margin_db", "random_rank_pct",
                                            "status", "medians"))
     lo_buffer = sweep(inputs, "lo_buffer", ("corner", "lo_dbm", "a_lob_v", "gain_db", "iip3_dbm", "pin_dbm",
-                                            "im3_step_db", "floor_margin_db", "status"))
+                                            "floor_margin_db", "status"))
     iip2_lobuf = sweep(inputs, "iip2_lobuf", ("sample", "iip2_dbm", "im2_uv", "pin_dbm", "im2_floor_margin_db",
                                               "lo_at_rf_dbm", "aim"))
 

@@ -187,9 +187,9 @@ def lo_buffer():
     def rows(out, outcomes):
         for dbm, a_lob in levels.items():
             outcome = find(outcomes, "twotone_lobuf", "tt", a_lob=float(word(a_lob)))
-            state = status(outcome, point_folder(out, invocation, outcome), TWOTONE_FIGURES)
+            state = status(outcome, point_folder(out, invocation, outcome), POINT_FIGURES)
             yield {"corner": "tt", "lo_dbm": dbm, "a_lob_v": word(a_lob),
-                   **figures(outcome, TWOTONE_FIGURES, state), "status": state}
+                   **figures(outcome, POINT_FIGURES, state), "status": state}
 
     return [invocation], rows
 

@@ -294,8 +294,8 @@ def edit(path, old, new):
      "no spec item for row lobuf_wakeup"),
     (lambda root: edit(root / "signoff/fenmix/spec/values.csv", "lobuf_lo_peak,slow,0.846,V", "lobuf_lo_peak,slow,0.846,mV"),
      "row lobuf_lo_peak at slow is in mV, not V"),
-    (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-10,0.1414,4.62,5.95,-25.21,9.1,20.0,ok",
-                       'tt,-10,0.1414,,,,,,"failed: hand-made"'), "lo_buffer.csv: no point at tt and -10 dBm"),
+    (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-10,0.1414,4.62,5.95,-25.21,20.0,ok",
+                       'tt,-10,0.1414,,,,,"failed: hand-made"'), "lo_buffer.csv: no point at tt and -10 dBm"),
     (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-13,0.100108,4.55,5.81,", "tt,-13,0.100108,4.55,5.8l,"),
      "lo_buffer.csv: iip3_dbm: '5.8l' is not a number"),
     (lambda root: edit(root / "sweeps/lo_buffer.csv", ",a_lob_v,", ",a_lo_v,"), "lo_buffer.csv: no column a_lob_v"),
@@ -452,8 +452,8 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     ("7.10", "The aim of within 1 dB over -16 to -4 dBm is missed."),
 ])
 def test_lo_buffer_aim(inputs, tmp_path, iip3, verdict):
-    edit(inputs / "sweeps/lo_buffer.csv", 'tt,-4,0.282136,,,,,,"failed: twotone: refused, hand-made buffered step failure"',
-         f"tt,-4,0.282136,4.69,{iip3},-25.21,9.1,20.1,ok")
+    edit(inputs / "sweeps/lo_buffer.csv", 'tt,-4,0.282136,,,,,"failed: twotone: refused, hand-made buffered step failure"',
+         f"tt,-4,0.282136,4.69,{iip3},-25.21,20.1,ok")
     completed = generate(inputs, tmp_path / "out")
     assert completed.returncode == 0, completed.stderr
     section = buffered_section((tmp_path / "out" / "datasheet.md").read_text())
