@@ -38,12 +38,12 @@ LO_WEIGHT |= {"lobp": LOBUF_PIN_OHMS / PIN_OHMS, "lobn": -LOBUF_PIN_OHMS / PIN_O
 for positive, negative, polarity in LOBUF_CHAIN:
     LO_WEIGHT[f"xlobuf_{positive}"] = polarity * GATE_OHMS / PIN_OHMS
     LO_WEIGHT[f"xlobuf_{negative}"] = -polarity * GATE_OHMS / PIN_OHMS
+LOBUF_NETS = ("lobp", "lobn", *(f"xlobuf_{net}" for positive, negative, _ in LOBUF_CHAIN for net in (positive, negative)))
 
 # nets that each extraction must hold, so that a renamed or missing net cannot read as no coupling
 REQUIRED = {
     "fenmix": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "degp", "degn",
-               "xcm_lop_plate", "xcm_lon_plate", "lobp", "lobn",
-               *(f"xlobuf_{net}" for positive, negative, _ in LOBUF_CHAIN for net in (positive, negative))),
+               "xcm_lop_plate", "xcm_lon_plate", *LOBUF_NETS),
     "fenmix_cm": ("rfp", "rfn", "rfp_g", "rfn_g", "lop", "lon", "lop_g", "lon_g", "lop_plate", "lon_plate"),
 }
 BUDGET_F = 0.5e-15

@@ -85,11 +85,21 @@ def transistor_gain(run_dir, header, netlist, mode_lines=()):
 
 
 def macro_couplings(netlist):
-    """Return the RF-to-LO coupling capacitors of the flat macro, after printing their sum."""
+    """Return the RF-to-LO coupling capacitors of the flat macro that the core deck removes, after
+    printing their sum.
+
+    A capacitor to one of the LO buffer's nets joins two blocks, so the block decks lump its ends to
+    VSS and the difference run cannot remove it; it is printed and left out of the list.
+    """
     found = coupling.couplings(netlist, blocks.MACRO)
     progress(f"{blocks.MACRO}: {len(found)} RF-to-LO coupling capacitors, "
              f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
-    return found
+    buffer_nets = set(coupling.LOBUF_NETS)
+    to_buffer = [item for item in found if item[2] in buffer_nets]
+    if to_buffer:
+        progress(f"{len(to_buffer)} of them end on the LO buffer's nets, "
+                 f"{coupling.per_side(to_buffer) * 1e15:+.3f} fF per side, lumped to VSS at each end")
+    return [item for item in found if item[2] not in buffer_nets]
 
 
 def characterise(run_dir, header, netlist, mode_lines=()):

@@ -81,10 +81,11 @@ def test_macro_wiring_is_split_by_block():
     assert views["fenmix_bias"] == {"Cw23": ("ICM", "EN"), "Cw30": ("NREF", "VSS"), "Cw31": ("PG", "VDD"),
                                     "Cw51": ("PG", "VSS")}
     assert views["fenmix_cm"] == {"Cw20": ("RFP", "RFP_G"), "Cw21": ("RF_CM", "VSS"), "Cw22": ("RFP", "LOP"),
-                                  "Cw24": ("LON_G", "LON"), "Cw50": ("LO_CM", "VSS"), "Cw52": ("RFN", "VSS")}
+                                  "Cw24": ("LON_G", "LON"), "Cw50": ("LO_CM", "VSS"), "Cw52": ("RFN", "VSS"),
+                                  "Cw60": ("RFN", "VSS")}
     assert views["fenmix_buffer"] == {"Cw40": ("OUTP", "DRAINP"), "Cw41": ("IFP", "VSS"), "Cw42": ("OUTN", "NB_BUF"),
                                       "Cw52": ("IFN", "VSS")}
-    assert views["fenmix_lobuf"] == {}
+    assert views["fenmix_lobuf"] == {"Cw60": ("LOBN", "VSS")}
 
 
 def test_capacitor_that_two_blocks_hold_goes_to_the_core_first():
@@ -100,12 +101,13 @@ def test_capacitor_between_blocks_is_lumped_at_each_end_and_counted():
     lumped = {name: (first, second) for name, first, second, _ in wiring.lumped}
     summary = wiring.summary()
     print(f"lumped {lumped}, {summary}")
-    assert lumped == {"Cw50": ("xcm_lo_cm", "xcore_dp"), "Cw51": ("xbias_pg", "outp"), "Cw52": ("RFN", "IFN")}
+    assert lumped == {"Cw50": ("xcm_lo_cm", "xcore_dp"), "Cw51": ("xbias_pg", "outp"), "Cw52": ("RFN", "IFN"),
+                      "Cw60": ("RFN", "LOBN")}
     assert wiring.core["cw50"] == ("dp", "vss", 2e-16)
     assert wiring.core["cw51"] == ("outp", "vss", 6e-16)
     assert not any(name in wiring.held for name in ("cw50", "cw51", "cw52"))
-    assert summary["lumped"] == 3
-    assert summary["lumped_farads"] == pytest.approx(0.9e-15, rel=1e-9)
+    assert summary["lumped"] == 4
+    assert summary["lumped_farads"] == pytest.approx(1.4e-15, rel=1e-9)
 
 
 def test_capacitors_on_the_load_links_are_left_out_and_counted():
@@ -113,7 +115,7 @@ def test_capacitors_on_the_load_links_are_left_out_and_counted():
     assert [name for name, *_ in wiring.links] == ["Cw4", "Cw9"]
     assert wiring.summary()["links_farads"] == pytest.approx(4.1e-15, rel=1e-9)
     placed = len(wiring.core) + sum(len(capacitors) for capacitors in wiring.views.values())
-    assert placed + len(wiring.links) == 27 + len(wiring.lumped)
+    assert placed + len(wiring.links) == 28 + len(wiring.lumped)
 
 
 def test_net_totals_as_added():

@@ -61,7 +61,8 @@ def test_couplings_are_summed_over_the_flat_macro(capsys):
     printed = capsys.readouterr().err
     print(printed)
     assert sorted(name for name, *_ in found) == ["Cw12", "Cw22"]
-    assert "fenmix: 2 RF-to-LO coupling capacitors" in printed
+    assert "fenmix: 3 RF-to-LO coupling capacitors" in printed
+    assert "1 of them end on the LO buffer's nets" in printed
     devices = blocks.coupling_devices(found, blocks.macro_wiring(CASES / "blocks_cells.spice",
                                                                   schematic_dir=CASES / "blocks_schematics"))
     assert sorted(device for device, _ in devices) == ["c.xcm.cw22", "c.xwiring.cw12"]

@@ -1,5 +1,5 @@
 * Fenmix block test cells: a flat macro and the schematic fenmix_gm
-.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF
 X0 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X1 outp lop_g xcore_dp VSS sky130_fd_pr__nfet_01v8_lvt ad=0.75 pd=5.3 as=0.75 ps=5.3 w=5 l=0.18
 X2 net_138_415_61_375 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=11.3
@@ -8,6 +8,14 @@ X4 rfp_g xcm_rf_cm VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 X5 xbuffer_drainp outp IFP IFP sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.3
 X6 lop_g xcm_lop_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=20.8
 X7 lon_g xcm_lon_plate sky130_fd_pr__cap_mim_m3_1 l=22.2 w=20.8
+X8 xlobuf_inp LOBP sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X9 xlobuf_inn LOBN sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X10 xlobuf_ampp xlobuf_inp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X11 xlobuf_ampn xlobuf_inn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X12 xlobuf_limp xlobuf_ampp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X13 xlobuf_limn xlobuf_ampn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X14 xlobuf_drvp xlobuf_limp xlobuf_vss3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X15 xlobuf_drvn xlobuf_limn xlobuf_vss3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 Cw0 xcore_dp xcore_xgm_sp 2e-14
 Cw1 xcore_dp VSS 7.0e-15
 Cw2 outp xcore_dp 8f
@@ -37,6 +45,7 @@ Cw42 outn nb_buf 7e-16
 Cw50 xcm_lo_cm xcore_dp 2e-16
 Cw51 xbias_pg outp 6e-16
 Cw52 RFN IFN 1e-16
+Cw60 RFN LOBN 0.5f
 .ends fenmix
 
 * fenmix_gm
