@@ -12,6 +12,7 @@ LO_HZ = 1.8e9
 LOW, HIGH = 0.1, 0.9
 LEAST_SWING_V = 0.05
 LEAST_EDGES = 20
+GRID_S = 0.25e-12
 
 
 class DriveError(Exception):
@@ -29,6 +30,21 @@ def crossings(time, signal, level, rising):
     where = where[above[where + 1] == rising]
     fraction = (level - signal[where]) / (signal[where + 1] - signal[where])
     return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def detrended(time, signal):
+    """Return the signal on a uniform grid less its mean over one LO period around each point.
+
+    The gate nodes settle to their DC level through the cm block's gate resistors for tens of ns after
+    the LO starts, so levels taken over the whole record would miss the edges of the later periods.
+    """
+    grid = np.arange(time[0], time[-1], GRID_S)
+    values = np.interp(grid, time, signal)
+    width = int(round(1 / (LO_HZ * GRID_S)))
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    mean = (total[width:] - total[:-width]) / width
+    start = width // 2
+    return grid[start:start + len(mean)], values[start:start + len(mean)] - mean
 
 
 def edges(time, signal, rising):
@@ -73,8 +89,9 @@ def measure(path):
         signal = columns[name]
         if np.ptp(signal) < LEAST_SWING_V:
             raise DriveError(f"{path}: {name} swings {1e3 * np.ptp(signal):.1f} mV, so it has no LO edges")
+        steady_time, steady = detrended(time, signal)
         for rising in (True, False):
-            times = edges(time, signal, rising)
+            times = edges(steady_time, steady, rising)
             if len(times) < LEAST_EDGES:
                 raise DriveError(f"{path}: {name} has {len(times)} whole {'rising' if rising else 'falling'} "
                                  f"edges, under {LEAST_EDGES}")
