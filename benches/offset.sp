@@ -34,5 +34,8 @@ let vdiff = v(ifp) - v(ifn)
 meas tran offset_v avg vdiff from=10n to=20n
 let offset_mv = offset_v * 1e3
 echo "offset_mv = $&offset_mv"
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -40,6 +40,9 @@ wrdata twotone_base.dat vif vrf
 * repeat with both tones 3 dB higher
 alterparam a_rf1=18.01m
 alterparam a_rf2=18.01m
+
+* count the accepted time points before reset clears them
+rusage accept totalcputime
 reset
 
 * reset drops the save list, so name the vectors again
@@ -49,5 +52,8 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata twotone_step.dat vif vrf
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -620,7 +620,8 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
 
     def retone(amplitudes):
         lines = [f"alterparam {name}={value:.6g}" for name, value in amplitudes.items()]
-        return "\n".join([*lines, "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
+        return "\n".join([*lines, "* count the accepted time points before reset clears them", spice.COUNT,
+                          "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
 
     switch_raise, switch_restore = threshold_lines([SWITCH_M1])
     uncouple, couple = coupling_lines(devices)
@@ -670,6 +671,9 @@ let vrf_im = imag(vrf)
 let id_re = real(idiff)
 let id_im = imag(idiff)
 wrdata core_ac.dat vrf_re vrf_im id_re id_im
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """
@@ -725,6 +729,9 @@ alter @itest_n[acphase] = {0 if CM_TEST[1] > 0 else 180}
 {AC_SWEEP}
 {ac_lets}
 wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """
@@ -753,6 +760,9 @@ save vquad_p#branch vquad_n#branch v(outp) v(outn)
 let iq = vquad_p#branch - vquad_n#branch
 let vout = v(outp) - v(outn)
 wrdata load_twotone.dat {" ".join(LOAD_TWOTONE_COLUMNS)}
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """
@@ -795,6 +805,9 @@ let vout_im = imag(vout)
 let vif_re = real(vif)
 let vif_im = imag(vif)
 wrdata buffer_ac.dat vout_re vout_im vif_re vif_im
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """

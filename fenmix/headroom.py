@@ -288,6 +288,9 @@ set wr_vecnames
 {saves}
 tran {STEP_S:g} {SETTLE_S + BEAT_S:g} {SETTLE_S:g} {STEP_S:g}
 wrdata {RECORD} {" ".join(probes)}
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """

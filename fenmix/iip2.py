@@ -66,6 +66,9 @@ wrdata {twotone.IIP2_STEP_RECORD} vif vrf
 tran 2p 140n 40n 2p
 {record}
 wrdata {twotone.IIP2_PLAIN_RECORD} vif vrf
+
+* count the accepted time points for the CI budget
+{spice.COUNT}
 .endc
 .end
 """

@@ -16,6 +16,10 @@ FAILURES = re.compile(
     re.IGNORECASE,
 )
 
+# the accepted time points of the loaded circuit and ngspice's own time, for the CI budget; a deck
+# prints them before every reset, which clears them, and at the end of its control block
+COUNT = "rusage accept totalcputime"
+
 
 class SpiceError(Exception):
     """A simulation or a record that cannot be trusted."""

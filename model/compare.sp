@@ -24,5 +24,8 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata compare.dat vif vrf
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

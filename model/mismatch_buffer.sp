@@ -86,5 +86,8 @@ set wr_singlescale
 set wr_vecnames
 dc vrest 0 0 1
 wrdata mismatch_buffer.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

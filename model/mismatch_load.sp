@@ -87,5 +87,8 @@ set wr_vecnames
 * injectors on, then off
 dc voff 0 1 1
 wrdata mismatch_load.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

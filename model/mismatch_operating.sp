@@ -14,5 +14,8 @@ set wr_vecnames
 save v(rfp_g) v(rfn_g) v(lop_g) v(lon_g) v(dp) v(dn) v(tail) v(nb_tail) v(outp) v(outn) v(pb_load) v(nb_buf) v(ifp) v(ifn) vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch
 dc vrest 0 0 1
 wrdata mismatch_operating.dat v(rfp_g) v(rfn_g) v(lop_g) v(lon_g) v(dp) v(dn) v(tail) v(nb_tail) v(outp) v(outn) v(pb_load) v(nb_buf) v(ifp) v(ifn) vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -91,5 +91,8 @@ set wr_vecnames
 * gate steps of 10 mV from -20 to +20 mV around the operating point
 dc vstep -0.02 0.02 0.01
 wrdata mismatch_pair.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -94,5 +94,8 @@ set wr_vecnames
 * differential LO steps of -5, 0 and +5 mV about the common mode
 dc vstep -0.005 0.005 0.005
 wrdata mismatch_quad.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -27,5 +27,8 @@ wrdata noise_drain.dat all
 noise v(quad_p, quad_n) vrf1p lin 3 60e6 100e6 1
 setplot noise3
 wrdata noise_quad.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -12,5 +12,8 @@ set wr_vecnames
 noise v(ifp, ifn) itest_p lin 3 60e6 100e6 1
 setplot noise1
 wrdata noise_output.dat all
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

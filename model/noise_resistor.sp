@@ -16,5 +16,8 @@ wrdata noise_resistor_op.dat v(a)
 noise v(a) ibias lin 3 1e6 3e6 1
 setplot noise1
 wrdata noise_resistor.dat onoise_spectrum
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end
