@@ -112,14 +112,17 @@ def find_runs(root, configs):
             continue
         decks = {path.with_suffix(""): path for path in folder.rglob("*.sp")}
         logs = {path.with_suffix(""): path for path in folder.rglob("*.log")}
+        strays = [log for stem, log in sorted(logs.items())
+                  if stem not in decks and NGSPICE_LOG.search(log.read_text(errors="replace"))]
+        errors += [f"{log}: an ngspice log with no deck beside it" for log in strays]
+        if not decks and not strays:
+            # every configuration here simulates, so one with no run stopped before its simulations
+            errors.append(f"{folder}: no ngspice run in this configuration's folder")
         for stem, deck in sorted(decks.items()):
             if stem not in logs:
                 errors.append(f"{deck}: a deck with no log beside it")
-        for stem, log in sorted(logs.items()):
-            if stem not in decks:
-                if NGSPICE_LOG.search(log.read_text(errors="replace")):
-                    errors.append(f"{log}: an ngspice log with no deck beside it")
-                continue
+        for stem in sorted(decks.keys() & logs.keys()):
+            log = logs[stem]
             testbench, corner = place(log.relative_to(root))
             try:
                 points, seconds = read_run(decks[stem], log)

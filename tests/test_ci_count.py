@@ -73,7 +73,21 @@ def test_unparsable_count_fails(capsys):
 def test_no_logs_fails(capsys):
     status, out, err = count(CASES / "no_logs", capsys)
     assert status == 1
-    assert "no ngspice log under" in err and "sum" not in out
+    assert "fenmix_bias: no ngspice run in this configuration's folder" in err and "sum" not in out
+
+
+def test_configuration_without_runs_fails_beside_others(tmp_path, capsys):
+    root = copy_normal(tmp_path)
+    shutil.copytree(CASES / "no_logs" / "fenmix_bias", root / "fenmix_bias")
+    status, out, err = count(root, capsys)
+    assert status == 1
+    assert "fenmix_bias: no ngspice run in this configuration's folder" in err and "sum" not in out
+
+
+def test_empty_root_fails(tmp_path, capsys):
+    (tmp_path / "signoff").mkdir()
+    status, _, err = count(tmp_path / "signoff", capsys)
+    assert status == 1 and "no ngspice log under" in err
 
 
 def test_missing_root_fails(tmp_path, capsys):
