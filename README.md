@@ -130,7 +130,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds) and writes the macro's LEF (build/lef/fenmix.lef). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs against a budget of 150 core-minutes and fails past 220.
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds) and writes the macro's LEF (build/lef/fenmix.lef). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
