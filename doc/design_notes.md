@@ -1241,3 +1241,94 @@ On the machine of the clean-clone run below, each pair here ran side by side, as
 The tree of this section first ran `.ci/run` on a clean clone with an empty HOME and CI=true, alone on an 8-core KVM guest that reports an AMD EPYC of family 25 (lscpu): SIGNOFF PASS on all five configurations, 366 tests, 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes). A second run there, on the tree with the IIP2 spread's systematic gap derived and one deck comment mended, took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes), with every row figure equal to the first's to the last digit of values.csv. The first run's row figures equal those of the four runs above to the printed digit but saturation, 67.96 against 68.02 mV (the headroom run above), the model gain, 0.16, 0.25 and 0.08 dB against 0.17, 0.25 and 0.09 dB (the comparison's transistor gain rose by 0.002 dB), and the leaves' conversion_gain_extracted, which rose by at most 0.003 dB (fenmix_bias at fast 4.376 dB, printed 4.38 against 4.37). The IF offset of the 30 samples read 8.311 and 8.744 mV at tt and slow, as before to the printed digit.
 
 This machine runs ngspice about twice as fast as the ones of the four runs above: the two-tone testbench at tt took about 10.5 minutes of wall time here beside five other runs, against about 20 to 25 minutes there, and one offset sample 8.6 s alone and 9.4 to 10.8 s with eight at once, against 21 to 30 s with eight at once there. So the 76 and 83 core-minutes of these two runs and the 161 to 183 of the runs above are not comparable, and the machine that a CI run lands on moves the figure more than anything else found. The cuts of this section, counted from the pairs above (the leaves' twelve gain runs at 46 s less each, the offset testbench's 60 runs at 4.4 s, the headroom run at 132 s and the model testbench's six comparison runs at about 44 s), take about 1,200 s off the 6,200 s that this tree would have taken here before them, about a fifth. On the slower machines of the four runs above, where the same share would bring 161 to 183 core-minutes to about 130 to 148, the tree is expected under the 150 of the budget, but no run there has shown it.
+
+## The CI count budget
+
+CI gates the sign-off runs on the accepted transient time points of their ngspice runs, because the CPU time that `.ci/run` prints follows the host: one tree read 76 core-minutes on one 8-core host and 123 on another. The count depends on the netlists, the decks and the ngspice build, and not on how fast the host runs them. Every deck in benches/ and model/ and every deck that a command testbench writes (fenmix/headroom.py, fenmix/iip2.py, fenmix/blocks.py, and model/ through fenmix/spread.py and fenmix/modelbench.py) runs `rusage accept totalcputime` at the end of its control block and before every `reset`, because a reset loads the circuit again and clears the count. ngspice then prints two lines:
+
+```
+Accepted timepoints = 70011
+Total elapsed time (seconds) = 593.462
+```
+
+A run with no transient (the mismatch decks' DC sweeps and the noise decks' operating point and .noise) prints a count of 0, so every ngspice run of the sign-off runs prints at least one count. Sign-off judges lines of the form name = number, and it ignored both of these lines, whose names hold spaces: `signoff sim signoff/fenmix.toml supply --corner tt --out build/sim/count_supply` on the linearity tree (below) printed the same figures as before (idd_on_ma 4.4262, idd_off_ua 0.24947, if_off_mv 0.14928, vox_quad_v 0.55089) and met the same four rows, and neither line came out among its figures or in spec/values.csv. The same command on this tree stops before the simulation, because the drawn macro has no labels yet on LOBP, LOBN and LOBUF.
+
+scripts/ci_count.py reads every ngspice log under build/signoff after the sign-off runs. A log is the NAME.log beside each deck NAME.sp: sign-off's run.log beside run.sp in CONFIG/spec/BENCH/CORNER (CORNER_sample_N for a mismatch sample) and in CONFIG/faults/FAULT/run/spec/BENCH/CORNER, and the logs that fenmix/spice.py writes beside the decks of the command testbenches, in the run folder (headroom.sp, iip2.sp) and in the model testbench's blocks/, compare/, mismatch/ and noise/. It sums the counts of each log and prints a row for each testbench (`--by corner` and `--by deck` split them further), then the line `ci_count: sum N accepted time points in M ngspice runs`. It exits with 1, and gives no sum, when any of these holds:
+
+- a deck has no log beside it, or a log that holds ngspice's own lines has no deck
+- a log holds no count, or a count that is not a whole number
+- a log holds fewer or more counts than its deck loads the circuit (once, and once more for each `reset`)
+- a deck that runs a transient counts 0, or a deck that runs none counts more
+- a log holds no ngspice time beside its count
+- a configuration's folder holds no ngspice run, or is missing
+
+`.ci/run` passes it the names of the configurations that it ran, prints the sum beside the budget and fails when the sum passes the budget or the script fails. It still prints the CPU time of the sign-off runs from `times`, which gates nothing now.
+
+Note that ngspice 45 on this machine measures its time as elapsed time, not CPU time, although the keyword is totalcputime. A small test deck pinned to one core beside a busy loop read 14.95 s of transient analysis time where its process took 7.48 s of CPU time in 14.98 s, and alone it read 6.71 s against 6.71 s of CPU time. On a machine with free cores the two agree: the 79 command-testbench runs of the measurement below printed 1,799.9 s of ngspice time against 1,798.5 s of CPU time, which fenmix/spice.py prints for each run from wait4.
+
+### The measurement
+
+The budget is 1.6 times the count of the linearity tree (commit 77f1bc1). On the slowest 8-core host measured, an Intel Xeon guest at 2.0 GHz, CI of that tree took 1608 s on 8 cores with 123 core-minutes of sign-off CPU time, and 3956 s on 2 cores of the same host with 120. CI has 120 minutes on a 2-core machine, so the sign-off runs must stay under about 1.6 times that tree's work. Its count was taken on a clean clone (`git clone /work/main /work/linearity-count`, `git checkout 77f1bc1`) with the count lines of its decks and command testbenches and scripts/ci_count.py as an uncommitted change, built with `make venv all`. `make lock` also copied three limits files from the shared lock that the tree's configurations do not include. Its five configurations were then run as its `.ci/run` runs them, but with at most 2 simulations at once, on a machine shared with other workers (load average 1.2 to 5.9, with up to 7 ngspice runs on the machine in all):
+
+```
+nice -n 10 signoff run -j 1 signoff/fenmix.toml
+nice -n 10 signoff run -j 2 signoff/fenmix_core.toml
+nice -n 10 signoff run -j 2 signoff/fenmix_bias.toml
+nice -n 10 signoff run -j 2 signoff/fenmix_buffer.toml
+nice -n 10 signoff run -j 2 signoff/fenmix_cm.toml
+.venv/bin/python scripts/ci_count.py fenmix fenmix_core fenmix_bias fenmix_buffer fenmix_cm
+```
+
+The model testbench runs its comparison beside its block decks, so signoff/fenmix.toml with `-j 1` had two simulations at times. The host showed 8 cores (`nproc`) and the model name Intel(R) Xeon(R) Processor @ 2.00GHz (`lscpu`). Every configuration gave SIGNOFF PASS, and the runs took 7220 s of wall time (7037 s of it in signoff/fenmix.toml). The script read 163 ngspice runs:
+
+| Figure | Value |
+| --- | --- |
+| accepted time points of the linearity tree | 3,656,289 |
+| ngspice time of those runs | 7,594 s (127 core-minutes) |
+| budget in .ci/run, 1.6 times the count | 5,850,062 |
+
+This tree was measured the same way after it. Its configurations signoff/fenmix.toml and signoff/fenmix_macro.toml stopped before any simulation, because the drawn macro does not carry the LOBP, LOBN and LOBUF pins yet, so the script refused their folders. The four leaves gave SIGNOFF PASS with 105,132 time points in 12 runs (225 s), equal to the leaves of the linearity tree, whose gain testbench is the same deck.
+
+The figures here come from this machine's runs.
+
+### Count against ngspice time
+
+The table splits the linearity tree's run by testbench and corner, and the model testbench by deck. The last column is each group's ngspice seconds per time point over the whole run's (7,594 s over 3,656,289 points, 2.08 ms).
+
+| Testbench | Runs | Time points | ngspice time (s) | Share of the points (%) | Share of the time (%) | Seconds per point, relative |
+| --- | --- | --- | --- | --- | --- | --- |
+| twotone, tt | 1 | 140,022 | 1,554.9 | 3.8 | 20.5 | 5.35 |
+| twotone, slow | 1 | 140,022 | 1,183.6 | 3.8 | 15.6 | 4.07 |
+| twotone, fast | 1 | 140,022 | 1,428.6 | 3.8 | 18.8 | 4.91 |
+| wakeup, every corner | 3 | 54,090 | 666.2 | 1.5 | 8.8 | 5.93 |
+| headroom, slow | 1 | 17,511 | 206.2 | 0.5 | 2.7 | 5.67 |
+| offset, 30 samples at tt and 30 at slow | 60 | 30,660 | 539.8 | 0.8 | 7.1 | 8.48 |
+| supply, every corner | 3 | 9,066 | 123.9 | 0.2 | 1.6 | 6.58 |
+| supply, buffer_header_enable fault | 3 | 9,066 | 70.6 | 0.2 | 0.9 | 3.75 |
+| model, core block deck | 3 | 1,050,120 | 422.5 | 28.7 | 5.6 | 0.19 |
+| model, buffer block deck | 3 | 360,048 | 57.2 | 9.8 | 0.8 | 0.08 |
+| model, load two-tone deck | 3 | 72,024 | 16.6 | 2.0 | 0.2 | 0.11 |
+| model, load deck | 3 | 624 | 1.5 | 0.0 | 0.0 | 1.19 |
+| model, comparison run | 3 | 22,533 | 200.8 | 0.6 | 2.6 | 4.29 |
+| model, mismatch and noise decks | 24 | 0 | 20.4 | 0.0 | 0.3 | |
+| model, degeneration_quarter fault, every deck | 39 | 1,505,349 | 874.7 | 41.2 | 11.5 | 0.28 |
+| gain, fenmix_core | 3 | 26,283 | 120.4 | 0.7 | 1.6 | 2.21 |
+| gain, fenmix_bias, fenmix_buffer and fenmix_cm | 9 | 78,849 | 106.5 | 2.2 | 1.4 | 0.65 |
+
+The count follows the ngspice time within about 20% only between runs of one deck on one netlist: the two-tone corners lie within 15% of their mean, the wake-up corners within 2%, and the three corners of each leaf's gain testbench within 23%. Between testbenches it does not. A time point costs 0.08 to 8.5 times the run's average, and every group but the load deck strays by more than 20%:
+
+- The model's block decks simulate the schematic leaves with the wiring lumped by net (the core's schematic holds 23 devices against 288 in its extraction), so their points are cheap (0.08 to 0.28). With the fault's reruns they make 81% of the count and 15% of the time.
+- The two-tone, wake-up, headroom and comparison runs simulate the whole mixer with every leaf extracted (579 MOSFETs and their wiring), so their points cost 4 to 6 times the average. The headroom run also saves three vectors of every device.
+- The offset samples (511 points each), the supply runs (1,511 points a load, with the default solver and not KLU) and the mismatch and noise decks (no transient at all) are short, so the netlist, the kit's models and the operating point, which the count does not see, take much of their time.
+- The gain testbench of fenmix_core simulates the extracted core and the other leaves' gain testbenches a single small extracted leaf, so the same 8,761 points a run cost 2.2 and 0.65 times the average.
+- The supply reruns of the buffer_header_enable fault took 57% of the time of the supply testbench for the same points on a netlist of the same size. These runs do not show why.
+
+So the budget bounds the sum of the points, not the CPU time. Because 81% of the linearity tree's points are the model's cheap block-deck points, a tree can stay under the budget while its CPU time rises far more than 1.6 times: 0.6 times 3,656,289 points more at the two-tone's cost of 9.9 ms a point would add about 21,800 s to the 7,594 s, about 3.9 times. The same points added to the model's block decks at their cost of 0.38 ms would add about 11%.
+
+### What was not measured
+
+- No other host: the count depends on the netlists, the decks and the ngspice build, but no run here shows that another host gives the same sum.
+- No whole `.ci/run`, and no run on 2 cores.
+- The configurations signoff/fenmix.toml and signoff/fenmix_macro.toml of this tree, which do not simulate until the macro carries its new pins.
+- The IIP2 testbench (twotone_iip2) and the datasheet sweeps, which print the count too but are not part of the sign-off runs.
+- No count weighted by the size of the circuit, and no budget for each testbench, both of which the table suggests.
