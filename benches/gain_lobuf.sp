@@ -59,5 +59,8 @@ wrdata gain.dat vif vrf
 
 * the tone plan for the post script, in words so that it is not read as a figure
 echo "gain: tones at $&rf_run Hz RF and $&lo_run Hz LO"
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -34,6 +34,9 @@ meas tran if_cm_v avg if_cm from=10n to=30n
 * disabled from the start with LOBUF high and the buffered LO still running
 alterparam en_from=0
 alterparam en_to=0
+
+* count the accepted time points before reset clears them
+rusage accept totalcputime
 reset
 
 * reset drops the save list, so name the vectors again
@@ -55,5 +58,8 @@ let vox_sp = larger(vecmax(abs(v(xdut.lop_g) - v(xdut.xcore.dp))), vecmax(abs(v(
 let vox_sn = larger(vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dp))), vecmax(abs(v(xdut.lon_g) - v(xdut.xcore.dn))))
 let vox_quad_v = larger(larger(vox_p, vox_n), larger(vox_sp, vox_sn))
 echo "vox_quad_v = $&vox_quad_v"
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -41,5 +41,8 @@ let lon_g = v(xdut.lon_g)
 let lobuf = v(lobuf)
 let idd = -i(vdd)
 wrdata toggle.dat nb_tail pb_load nb_buf icm lo_cm rf_cm outp outn ifp ifn lop_g lon_g lobuf idd
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

@@ -33,5 +33,8 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata twotone_base.dat vif vrf
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end

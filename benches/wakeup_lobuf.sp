@@ -43,6 +43,9 @@ wrdata wakeup_step.dat vif ven
 
 * reference with EN high from the start
 alterparam en_from=$supply
+
+* count the accepted time points before reset clears them
+rusage accept totalcputime
 reset
 
 * reset drops the save list, so name the vectors again
@@ -51,5 +54,8 @@ tran $&step_run 100n 0 $&step_run
 linearize v(ifp) v(ifn)
 let vif = v(ifp) - v(ifn)
 wrdata wakeup_ref.dat vif
+
+* count the accepted time points for the CI budget
+rusage accept totalcputime
 .endc
 .end
