@@ -403,7 +403,7 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     assert table_row(section, "lobuf_conversion_gain")[2:] == [
         "4.62 dB", "5.08 dB", "3.71 dB", "met", "extracted, signoff run signoff/fenmix.toml"]
     assert table_row(section, "lobuf_iip3")[2:5] == ["not judged", "+4.12 dBm", "not judged"]
-    assert table_row(section, "lobuf_lo_peak")[1] == "0.675 to 1.125 V"
+    assert table_row(section, "lobuf_lo_peak")[1] == "0.63 to 1.05 V"
     assert table_row(section, "lobuf_lo_edge")[2:6] == ["31.5 ps", "58.2 ps", "26.8 ps", "missed (open)"]
     assert table_row(section, "lobuf_model_gain")[2:] == [
         "0.21 dB", "not judged", "not judged", "met", "model, signoff run signoff/fenmix.toml"]
