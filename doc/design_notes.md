@@ -1039,6 +1039,61 @@ The model gain stays within 0.004 dB of its error before at every corner, and mo
 
 The planted fault degeneration_quarter still fails model_gain. On a copy of this tree with tests/faults/degeneration_quarter.patch applied and `make netlists` run, `signoff sim signoff/fenmix.toml model --corner tt` read a gain error of 0.969 dB (model 5.392 dB against the unchanged 4.423 dB of the transistors), against 0.98 dB on the first drawn core.
 
+## The LO buffer
+
+With LOBUF and EN high, fenmix_lobuf takes the LO on LOBP and LOBN across an on-chip termination of 102 ohm (res_high_po 5.73 x 0.52 um, 90 to 114 ohm over the corners), about 71 mV peak a side from -10 dBm, and drives LOP_G and LON_G through a MIM coupling cap a side. Each side is a chain of three LVT inverters: an AC-coupled self-biased inverter (295 fF input cap, 21 kohm res_high_po feedback), a limiting inverter with a feedback resistor of its own, and a driver. Each chain inverts, so the LOBP chain drives LON_G and LOP_G follows LOBP, as on the direct path. The first two stages share one header and footer and the drivers another, all pfet_01v8 and nfet_01v8 of L 0.35 um, switched by BUFENB and BUFEN, which a NAND of EN and LOBUF and an inverter form in the leaf from the same standard devices. With LOBUF or EN low the buffer draws no current, and an nfet_01v8 on each driver output holds it and its coupling cap at VSS. The sizes and the reason for each are beside the devices in xschem/fenmix_lobuf.sch.
+
+| Block | Size, each side | Reason |
+| --- | --- | --- |
+| first stage | nfet_01v8_lvt 2 x 2 / 0.15 um, pfet_01v8_lvt 4 x 4 / 0.35 um | pfet four times the nfet for equal pull-up and pull-down; the LVT pfet has no model under L 0.35 um |
+| limiting stage, driver | nfet_01v8_lvt 4 x 2 / 0.15 um, pfet_01v8_lvt 8 x 4 / 0.35 um | the same unit cell, so that they share the first stage's threshold |
+| coupling cap | MIM 11.5 x 11.5 um, 271 fF | about the gate node's own capacitance |
+| headers, shared | pfet_01v8 48 x 4 / 0.35 um (stages), 32 x 4 / 0.35 um (drivers) | an off pfet_01v8_lvt 10 / 0.35 um leaks about 2 uA at fast |
+
+The design value of the gate LO is 0.84 V peak of LOP_G less LON_G, read as half its peak-to-peak over a record, from the leaf's schematic in the schematic mixer with 30 fF from each gate to VSS and 13.5 fF across for the wiring. The row lobuf_lo_peak holds it within 25%, 0.63 to 1.05 V.
+
+The leaf is drawn by layout/fenmix_lobuf.tcl, 45.91 x 38.04 um (1,746 um2, 440 fF of wiring), one side drawn as a subcell and placed again mirrored about the centre line. Its two VDD rails, along the top and bottom edges, are joined by the macro on a metal4 strip down the middle of the cell, where the cell holds no metal4. In the macro it fills the corner under the cm block and left of the bias block, between the RF pin routes, which now turn at 1.4 and 2.6 um over the bottom edge, and the bias block's VDD feed above it, which now reaches the left strap on metal5.
+
+### Runs on the whole extracted macro
+
+Each figure below is from `signoff sim signoff/fenmix.toml BENCH --corner CORNER` on this tree, the whole macro extracted (C only), one bench at a time beside others on this machine.
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| buffered conversion gain, gain_lobuf (dB) | 4.288 | 4.795 | 3.404 |
+| gate LO peak, LOP_G less LON_G (V) | 0.767 | 0.508 | 0.713 |
+| worst 10 to 90% edge at LOP_G or LON_G (ps) | 165.8 | 208.0 | 148.3 |
+| quad oxide with the buffered LO (V) | 0.837 | 0.876 | 0.800 |
+| supply current, buffered, supply_lobuf (mA) | 7.274 | | 9.242 |
+| disabled current with LOBUF high and the buffered LO running (uA) | 0.00023 | | 0.0027 |
+| least saturation margin over a beat, headroom_lobuf (mV) | | 67.85 | |
+| wake-up, wakeup_lobuf (ns) | | 96.5 | |
+| direct-mode gain, gain (dB), against 4.21 in the macro's own configuration before | 4.100 | | |
+| direct-mode least saturation margin, headroom (mV), against 67.92 before | | 68.49 | |
+
+The headroom testbench judges 442 devices in the direct mode, exactly the devices that it judged before, and leaves out the LO buffer's 60 idle devices, the direct LO switches and their gates, and the gates that form BUFEN and BUFENB. In the buffered mode it judges those 442 and the 12 devices of the two self-biased first stages, whose gates sit on INP and INN, and leaves out the limiting inverters and drivers.
+
+The gate nodes settle to their DC level through the cm block's 27 kohm gate resistors and the coupling caps. In the gain testbench's record at slow, from 10 to 35 ns, the mean of LOP_G falls from 1.273 to 1.205 V, so the LO figures are read from each gate node less its mean over one LO period.
+
+The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes --corner tt`, the leaves as schematics with the macro's wiring, the LO buffer's schematic driving the quad in the core deck) gives a buffered gain of 4.660 dB against 4.512 dB on the transistors at 1.900 GHz (0.148 dB apart), an IIP3 of +7.20 dBm and a noise figure estimate of 13.01 dB against 13.22 dB in the direct mode. The quad's share of the output noise is 12.4%. The RF couplings to the buffer's nets (7 capacitors) join two blocks, so the block decks lump their ends to VSS and the model's difference run leaves them in.
+
+### Attempts at the edge
+
+The edge row asks for 55 ps, a fifth of the half period, at every corner, and the drawn buffer gives two to four times that. At slow the first stage gains about 1.8 and the limiting stage about 2.7 at 1.8 GHz, so the driver sees a 0.3 to 0.4 V sine instead of a square, and the driver's pfet_01v8 header (about 30 uA/um at slow) drops during each edge. Fed an ideal 20 ps square in the mixer at slow, the drawn driver gives 104 ps rising and 62 ps falling on the schematic, 75 ps with its header shorted. The attempts, each the schematic leaf in the whole mixer (edge at slow / tt / fast, supply current at tt, "wiring" with the drawn cell's lumped wiring):
+
+1. the drawn design: 119.1 / 110.8 / 100.1 ps, 7.11 mA; with the leaf extracted 128.5 / 115.6 / 102.9 ps, 7.16 mA
+2. pfet_01v8_lvt at L 0.15 um in the stages: the kit has no model under L 0.35 um, and Magic's rules refuse it
+3. pfet to nfet width ratio of 2:1 in all three stages: 125.0 / 108.6 / 99.4 ps, 6.83 mA, and 0.42 V of peak at slow
+4. first stage doubled: 116.6 / 105.5 / 98.4 ps, 7.58 mA
+5. input cap of 14 um, feedback resistor of 40 um, first stage doubled with both: 116.3 / 104.9 / 98.1 ps, 7.57 mA
+6. driver 1.5 times, 2 pF from the driver rails' header side to the footer side, 9.5 um coupling cap, larger front stages: 84 to 94 / 83 to 89 / 85 to 87 ps, 7.76 to 8.71 mA
+7. five LVT stages: 53.4 / 63.8 / 61.7 ps, 8.07 mA, without wiring
+8. five stages with a pfet_01v8 driver of L 0.15 um: 53.7 / 44.7 / 41.0 ps without wiring, 64.2 / 53.4 / 47.2 ps with it, 7.77 mA
+9. five stages, smaller front stages: 65.5 / 52.1 / 52.7 ps, 7.48 mA
+10. five stages with a larger driver and 3 pF of decoupling on the driver rails: 53.7 / 45.3 / 43.4 ps, 8.63 mA at tt and 10.5 mA at fast, and too large for the cell
+
+Every design that met 55 ps at slow with the wiring drew more than 7.5 mA at tt, the limit of the lobuf_supply row, and needed five stages and about 3 pF that the cell cannot hold. The drawn buffer is kept, and lobuf_lo_edge stays in signoff/pending with its figures. The gate LO peak at slow, 0.508 V against at least 0.63 V, misses for the same reason, and the macro's LO routes add to the gate load that the leaf was designed for; that row is in signoff/pending too.
+
 ## The direct LO switches
 
 With LOBUF high the LO buffer drives LOP_G and LON_G through a coupling cap of about the gate's own capacitance, and the direct LO caps would load each gate with the 50 ohm source behind them (11.2 + j9.9 mS at 1.8 GHz). Each direct LO path therefore gets a series nfet_01v8 of 40 / 0.15 um (eight fingers of 5 um) on the pin side of its coupling cap, M6 for LOP and M7 for LON. The cap's bottom plate becomes its own net, LOP_PLATE or LON_PLATE. A switch on the gate side loads the gate node with its channel capacitance, and a core-oxide switch with its gate at VDD sees the pin's -0.4 V below it, so the switch gate, DIRECT_ON, is driven from LO_CM (1.145 V at tt, 1.089 V at fast) by a NOR of ENB and LOBUF. A second NOR of ENB and DIRECT_ON gives PLATE_BIAS, which holds each open plate at LO_CM through 16 kohm (res_high_po 0.35 x 15 um) while LOBUF is high, so that the plate's swing from the buffered LO stays off the junction and the switch threshold. Both NORs are pfet_01v8 and nfet_01v8 of L 0.35 um, the pfets in a well on LO_CM.
