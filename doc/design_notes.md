@@ -1073,7 +1073,7 @@ Each figure below is from `signoff sim signoff/fenmix.toml BENCH --corner CORNER
 
 The headroom testbench judges 442 devices in the direct mode, exactly the devices that it judged before, and leaves out the LO buffer's 60 idle devices, the direct LO switches and their gates, and the gates that form BUFEN and BUFENB. In the buffered mode it judges those 442 and the 12 devices of the two self-biased first stages, whose gates sit on INP and INN, and leaves out the limiting inverters and drivers.
 
-The gate nodes settle to their DC level through the cm block's 27 kohm gate resistors and the coupling caps. In the gain testbench's record at slow, from 10 to 35 ns, the mean of LOP_G falls from 1.273 to 1.205 V, so the LO figures are read from each gate node less its mean over one LO period.
+The gate nodes settle to their DC level through the cm block's gate resistors and the caps on them. In the gain testbench's record at slow, from 10 to 35 ns, the mean of LOP_G falls from 1.273 to 1.205 V, so the LO figures are read from each gate node less its mean over one LO period.
 
 The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes --corner tt`, the leaves as schematics with the macro's wiring, the LO buffer's schematic driving the quad in the core deck) gives a buffered gain of 4.660 dB against 4.512 dB on the transistors at 1.900 GHz (0.148 dB apart), an IIP3 of +7.20 dBm and a noise figure estimate of 13.01 dB against 13.22 dB in the direct mode. The quad's share of the output noise is 12.4%. The RF couplings to the buffer's nets (7 capacitors) join two blocks, so the block decks lump their ends to VSS and the model's difference run leaves them in.
 
