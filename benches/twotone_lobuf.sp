@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 .param lobuf_from={vdd} lobuf_to={vdd} t_lobuf=0
 
 * integration settings, which the tolerance run halves from the command line
-.param tran_reltol=1e-3 tran_step=2p t_settle=40n
+.param tran_reltol=1e-3 tran_step=2p t_settle=100n
 .csparam settle_run={t_settle}
 .csparam reltol_run={tran_reltol}
 .csparam step_run={tran_step}
@@ -34,9 +34,10 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns unless a settling run moves t_settle, then record two 50 ns periods of the 20 MHz
-* grid at a 2 ps step; the buffered mode reads this one record without the 3 dB step, so that CI
-* keeps its count budget
+* settle 100 ns, because with the buffered LO the gate nodes settle to their DC level through the
+* cm block's gate resistors for tens of ns, and after 40 ns at slow the tones' slow change of gain
+* put sidebands 7.6 dB under the IM3 into the empty bins; then record two 50 ns periods of the
+* 20 MHz grid at a 2 ps step, one record without the 3 dB step, so that CI keeps its count budget
 let stop_run = settle_run + 100e-9
 tran $&step_run $&stop_run $&settle_run $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
