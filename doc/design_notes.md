@@ -1403,7 +1403,7 @@ Accepted timepoints = 70011
 Total elapsed time (seconds) = 593.462
 ```
 
-A run with no transient (the mismatch decks' DC sweeps and the noise decks' operating point and .noise) prints a count of 0, so every ngspice run of the sign-off runs prints at least one count. Sign-off judges lines of the form name = number, and it ignored both of these lines, whose names hold spaces: `signoff sim signoff/fenmix.toml supply --corner tt --out build/sim/count_supply` on the linearity tree (below) printed the same figures as before (idd_on_ma 4.4262, idd_off_ua 0.24947, if_off_mv 0.14928, vox_quad_v 0.55089) and met the same four rows, and neither line came out among its figures or in spec/values.csv. The same command on this tree stops before the simulation, because the drawn macro has no labels yet on LOBP, LOBN and LOBUF.
+A run with no transient (the mismatch decks' DC sweeps and the noise decks' operating point and .noise) prints a count of 0, so every ngspice run of the sign-off runs prints at least one count. Sign-off judges lines of the form name = number, and it ignored both of these lines, whose names hold spaces: `signoff sim signoff/fenmix.toml supply --corner tt --out build/sim/count_supply` on the linearity tree (below) printed the same figures as before (idd_on_ma 4.4262, idd_off_ua 0.24947, if_off_mv 0.14928, vox_quad_v 0.55089) and met the same four rows, and neither line came out among its figures or in spec/values.csv. The same command could not run on this tree while its macro was drawn without LOBP, LOBN and LOBUF, so the first run of these decks here with the count lines is the clean-clone CI run named in the README.
 
 scripts/ci_count.py reads every ngspice log under build/signoff after the sign-off runs. A log is the NAME.log beside each deck NAME.sp: sign-off's run.log beside run.sp in CONFIG/spec/BENCH/CORNER (CORNER_sample_N for a mismatch sample) and in CONFIG/faults/FAULT/run/spec/BENCH/CORNER, and the logs that fenmix/spice.py writes beside the decks of the command testbenches, in the run folder (headroom.sp, iip2.sp) and in the model testbench's blocks/, compare/, mismatch/ and noise/. It sums the counts of each log and prints a row for each testbench (`--by corner` and `--by deck` split them further), then the line `ci_count: sum N accepted time points in M ngspice runs`. It exits with 1, and gives no sum, when any of these holds:
 
@@ -1481,6 +1481,22 @@ So the budget bounds the sum of the points, not the CPU time. Because 81% of the
 
 - No other host: the count depends on the netlists, the decks and the ngspice build, but no run here shows that another host gives the same sum.
 - No whole `.ci/run`, and no run on 2 cores.
-- The configurations signoff/fenmix.toml and signoff/fenmix_macro.toml of this tree, which do not simulate until the macro carries its new pins.
+- The configurations signoff/fenmix.toml and signoff/fenmix_macro.toml of this tree before the macro carried the LO buffer's pins; the whole tree's sum is the one that the clean-clone CI run named in the README prints.
 - The IIP2 testbench (twotone_iip2) and the datasheet sweeps, which print the count too but are not part of the sign-off runs.
 - No count weighted by the size of the circuit, and no budget for each testbench, both of which the table suggests.
+
+### The options' runs counted
+
+Before the buffered testbenches were built, the runs that the two options add to one CI run were counted from the per-run counts of the table above (a one-tone gain run about 8,800 time points, a two-tone record 70,000, a wake-up run 18,000, a headroom run 17,500, a supply run 3,000 a transient, the model testbench's block decks about 480,000 and its comparison run 7,500):
+
+| Runs | Option | Count, about |
+| --- | --- | --- |
+| gain_lobuf at three corners in signoff/fenmix.toml and again in signoff/fenmix_lobuf.toml | LO buffer | 53,000 |
+| twotone_lobuf at slow, one record after 100 ns of settling | LO buffer | 100,000 |
+| supply_lobuf at tt and fast, wakeup_lobuf and headroom_lobuf at slow | LO buffer | 48,000 |
+| model_modes at tt, the buffered mode | LO buffer | 490,000 |
+| the half-strength driver fault, gain_lobuf at three corners | LO buffer, once entered | 26,000 |
+| gain_wide at three corners, twotone_wide at slow, supply_wide at tt and fast, droop_wide at tt, the stuck-switch fault | wide IF | about 130,000 |
+| the wide mode's figures in model_modes | wide IF | about 490,000 |
+
+The two options add about 1.3 million time points to the linearity tree's 3.66 million and the macro's own few tens of thousands, about 5.0 million against the budget of 5.85 million. The model testbench's block decks are most of it, and their time points cost about a fifth of the average, so the CPU time rises less than the count.
