@@ -1487,7 +1487,7 @@ So the budget bounds the sum of the points, not the CPU time. Because 81% of the
 
 ### The options' runs counted
 
-Before the buffered testbenches were built, the runs that the two options add to one CI run were counted from the per-run counts of the table above (a one-tone gain run about 8,800 time points, a two-tone record 70,000, a wake-up run 18,000, a headroom run 17,500, a supply run 3,000 a transient, the model testbench's block decks about 480,000 and its comparison run 7,500):
+The runs that the two options add to one CI run are counted here from the per-run counts of the table above (a one-tone gain run about 8,800 time points, a two-tone record 70,000, a wake-up run 18,000, a headroom run 17,500, a supply run 3,000 a transient, the model testbench's block decks about 480,000 and its comparison run 7,500):
 
 | Runs | Option | Count, about |
 | --- | --- | --- |
