@@ -1077,6 +1077,14 @@ The gate nodes settle to their DC level through the cm block's gate resistors an
 
 The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes --corner tt`, the leaves as schematics with the macro's wiring, the LO buffer's schematic driving the quad in the core deck) gives a buffered gain of 4.660 dB against 4.512 dB on the transistors at 1.900 GHz (0.148 dB apart), an IIP3 of +7.20 dBm and a noise figure estimate of 13.01 dB against 13.22 dB in the direct mode. The quad's share of the output noise is 12.4%. The RF couplings to the buffer's nets (7 capacitors) join two blocks, so the block decks lump their ends to VSS and the model's difference run leaves them in.
 
+### The buffered two-tone, LO drive and IIP2
+
+The buffered two-tone testbench at slow with 40 ns of settling was refused by its post script: the IM3 stood only 7.6 dB above the empty bins, which held 8 to 12 uV at 90, 110 and 130 MHz, 10 MHz from the tones, while the record's mean did not move. Those are the sidebands of a slow change of the tones' gain, as the gate nodes settle. With 100 ns of settling the same run gave an IIP3 of +6.029 dBm, 31.0 dB above the floor, and a gain of 4.769 dB (`signoff sim signoff/fenmix.toml twotone_lobuf --corner slow`), so the buffered two-tone testbench settles 100 ns and reads one record without the 3 dB step.
+
+`make sweep-lo-buffer` (doc/sweeps/lo_buffer.csv) ran that testbench at tt from -16 to -4 dBm of LO across the termination. The IIP3 reads +6.653, +6.423, +7.061, +7.618 and +7.845 dBm at -16, -13, -10, -7 and -4 dBm, so it stays within 1 dB of its -10 dBm value over the sweep (-0.64 to +0.78 dB), and the gain moves from 4.043 to 4.411 dB.
+
+`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's, because the buffer's square LO and its inputs beside the RF pin routes couple more LO back. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
+
 ### Attempts at the edge
 
 The edge row asks for 55 ps, a fifth of the half period, at every corner, and the drawn buffer gives two to four times that. At slow the first stage gains about 1.8 and the limiting stage about 2.7 at 1.8 GHz, so the driver sees a 0.3 to 0.4 V sine instead of a square, and the driver's pfet_01v8 header (about 30 uA/um at slow) drops during each edge. Fed an ideal 20 ps square in the mixer at slow, the drawn driver gives 104 ps rising and 62 ps falling on the schematic, 75 ps with its header shorted. The attempts, each the schematic leaf in the whole mixer (edge at slow / tt / fast, supply current at tt, "wiring" with the drawn cell's lumped wiring):
