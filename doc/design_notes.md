@@ -1083,7 +1083,7 @@ The buffered two-tone testbench at slow with 40 ns of settling was refused by it
 
 `make sweep-lo-buffer` (doc/sweeps/lo_buffer.csv) ran that testbench at tt from -16 to -4 dBm of LO across the termination. The IIP3 reads +6.653, +6.423, +7.061, +7.618 and +7.845 dBm at -16, -13, -10, -7 and -4 dBm, so it stays within 1 dB of its -10 dBm value over the sweep (-0.64 to +0.78 dB), and the gain moves from 4.043 to 4.411 dB.
 
-`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's, because the buffer's square LO and its inputs beside the RF pin routes couple more LO back. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
+`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's. These runs do not separate the paths; the buffer's inputs lie beside the RF pin routes, and LOBP and LOBN couple 0.27 to 0.75 fF each to RFP and RFN in the extraction. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
 
 ### Attempts at the edge
 
