@@ -1067,7 +1067,7 @@ Each figure below is from `signoff sim signoff/fenmix.toml BENCH --corner CORNER
 | supply current, buffered, supply_lobuf (mA) | 7.274 | | 9.242 |
 | disabled current with LOBUF high and the buffered LO running (uA) | 0.00023 | | 0.0027 |
 | least saturation margin over a beat, headroom_lobuf (mV) | | 67.85 | |
-| wake-up, wakeup_lobuf (ns) | | 96.5 | |
+| wake-up, wakeup_lobuf (ns) | 72.5 | 96.5 | 53.5 |
 | direct-mode gain, gain (dB), against 4.21 in the macro's own configuration before | 4.100 | | |
 | direct-mode least saturation margin, headroom (mV), against 67.92 before | | 68.49 | |
 
