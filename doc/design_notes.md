@@ -1077,6 +1077,10 @@ The gate nodes settle to their DC level through the cm block's gate resistors an
 
 The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes --corner tt`, the leaves as schematics with the macro's wiring, the LO buffer's schematic driving the quad in the core deck) gives a buffered gain of 4.660 dB against 4.512 dB on the transistors at 1.900 GHz (0.148 dB apart), an IIP3 of +7.20 dBm and a noise figure estimate of 13.01 dB against 13.22 dB in the direct mode. The quad's share of the output noise is 12.4%. The RF couplings to the buffer's nets (7 capacitors) join two blocks, so the block decks lump their ends to VSS and the model's difference run leaves them in.
 
+### A LOBUF toggle with EN high
+
+`signoff sim signoff/fenmix.toml toggle_lobuf --corner tt` holds EN high with both LOs running and RF silent, raises LOBUF at 100 ns and lowers it at 400 ns, and compares every bias and signal node's mean from 900 to 1000 ns with its mean from 50 to 100 ns (fenmix/toggle.py). The largest shift is 0.80 mV on LOP_G and LON_G, whose DC settles through the gate resistors, then 0.51 mV on LO_CM and 0.24 mV on ICM; the IF outputs move by 0.07 mV and the supply current by 0.2 uA. Every node's 10 ns mean lies within 1 mV of its value before the toggle from 293 ns after LOBUF falls, inside the wake-up row's 500 ns. This run was made once, at tt, on the tree of the clean-clone CI run named in the README.
+
 ### The buffered two-tone, LO drive and IIP2
 
 The buffered two-tone testbench at slow with 40 ns of settling was refused by its post script: the IM3 stood only 7.6 dB above the empty bins, which held 8 to 12 uV at 90, 110 and 130 MHz, 10 MHz from the tones, while the record's mean did not move. Those are the sidebands of a slow change of the tones' gain, as the gate nodes settle. With 100 ns of settling the same run gave an IIP3 of +6.029 dBm, 31.0 dB above the floor, and a gain of 4.769 dB (`signoff sim signoff/fenmix.toml twotone_lobuf --corner slow`), so the buffered two-tone testbench settles 100 ns and reads one record without the 3 dB step.
