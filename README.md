@@ -40,8 +40,8 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | --- | --- | --- | --- | --- | --- |
 | Conversion gain at typical | at least 2 dB | 4.19 dB | | | met, extracted |
 | Conversion gain | at least 2 dB | 4.19 dB | 4.83 dB | 3.26 dB | met, extracted |
-| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.21 dB | 4.85 dB | 3.27 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.30 to 5.46 dB | 5.00 to 6.23 dB | 3.32 to 4.42 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.10 dB | 4.85 dB | 3.02 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.24 to 5.31 dB | 5.01 to 6.14 dB | 3.15 to 4.17 dB | met, extracted |
 | IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +5.89 dBm | +4.69 dBm | +6.76 dBm | met, extracted |
 | Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 5.99 mV | 6.31 mV | | met, extracted |
 | Least Vds - Vdsat over one 50 ns beat | at least 0 | | 67.9 mV | | met, extracted |
@@ -54,14 +54,35 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.22 dB | 11.92 dB | 14.33 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit 33ee019 with an empty HOME on 8 cores, which gave SIGNOFF PASS on all six configurations. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+### Buffered LO mode
+
+With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the direct LO pins on 50 ohm at zero amplitude:
+
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain, buffered | at least 2 dB | 4.29 dB | 4.80 dB | 3.40 dB | met, extracted |
+| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.61 dB | 6.24 dB | 4.62 dB | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +6.03 dBm | | met, extracted |
+| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.003 uA | met, extracted |
+| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.767 V | 0.508 V | 0.713 V | missed at slow, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 165.8 ps | 208.0 ps | 148.3 ps | missed, extracted |
+| Quad oxide voltage, buffered | at most 1.98 V | 0.837 V | 0.876 V | 0.800 V | met, extracted |
+| Supply current, buffered | at most 7.5 mA | 7.27 mA | | | met, extracted |
+| Least Vds - Vdsat over one beat, the mixer and the buffer's self-biased stages | at least 0 | | 67.9 mV | | met, extracted |
+| Wake-up, buffered | at most 500 ns | | 96.5 ns | | met, extracted |
+| Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
+
+The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit c95a8c9 with an empty HOME on 8 cores (CI_SUMMARY). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
-- noise_figure, a stretch row, missed at fast (14.33 dB against at most 14 dB)
-- the model's systematic IM2 against the whole mixer's difference run (1.72 dB high, against within 1 dB)
-- the model's quad IM2 coefficient against the 2 mV step (5.41 dB low, against within 1 dB)
-- the CI wall time on 8 cores and the sign-off CPU time on this machine
+- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; twelve attempts are recorded in doc/design_notes.md, section The LO buffer
+- the planted fault of a driver at half strength, written as a patch and entered once those two rows are met
+- the buffered noise figure aim of 0.5 dB under the direct mode's (0.21 dB under)
+- noise_figure, a stretch row, missed at fast
+- the model's systematic IM2 against the whole mixer's difference run, and the model's quad IM2 coefficient against the 2 mV step
+- the CI wall time on 8 cores, the sign-off CPU time on this machine, and a CI count that follows each testbench's CPU time
+- the wide-IF mode, not built yet
 
 ## Layout
 
