@@ -1184,6 +1184,10 @@ A transient of the supply testbench's circuit at fast over 10 to 30 ns gave the 
 
 The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fast, while the LO couples 3 to 5 mV of ripple below VSS onto their drains, so they read up to 5 mV over 1.98 V. M10 is 5 um wide; at 1 um it read 11 mV over and at 10 um 3 mV.
 
+## The first clean-clone run with the LO buffer
+
+`.ci/run` on a clean clone of c95a8c9 (empty HOME, CI=true, 8 cores) passed the 524 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro. In signoff/fenmix.toml the two-tone testbench at slow was refused by its post script: its IM3 stood only 8.8 dB above the empty IF bins, which held 9.93 uV at 110 MHz, so the iip3 row was not measured at slow, the same sidebands of slow settling that refused the buffered two-tone after 40 ns. At tt and fast the direct mode read an IIP3 of +7.29 and +7.56 dBm and a gain of 4.095 and 3.023 dB. The noise figure estimate read 13.55, 12.17 and 14.79 dB at tt, slow and fast, 0.33, 0.25 and 0.46 dB over the macro's figures before, against the 0.3 dB that the direct mode may lose. The tree was not landed. The next runs are the direct two-tone testbench with a longer settling time at slow, and the LO lost on the gates to the buffer's coupling caps and routes, which sets the noise figure's rise.
+
 ## Design failures
 
 | Failure | Cause | Fix |
