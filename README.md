@@ -72,7 +72,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 96.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The rows above come from the sign-off runs of one `.ci/run` on a clean clone of commit c95a8c9 with an empty HOME on 8 cores (CI_SUMMARY). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The gains of the macro's own configuration and of the leaves' configurations come from the sign-off runs of one `.ci/run` on a clean clone of commit c95a8c9 with an empty HOME on 8 cores, in which those configurations gave SIGNOFF PASS; that run refused the two-tone testbench at slow in signoff/fenmix.toml (design notes, section The first clean-clone run with the LO buffer), so the other rows of the first table are still those of the clean-clone run of 33ee019. The buffered rows come from `signoff sim signoff/fenmix.toml BENCH --corner CORNER` runs of the same tree, the whole macro extracted, and fenmix_lobuf's own row from `signoff run signoff/fenmix_lobuf.toml` (design notes, section The LO buffer). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
