@@ -7,7 +7,8 @@ set limit_n  {w 2 l 0.15 nf 4}
 set limit_p  {w 4 l 0.35 nf 8}
 set driver_n {w 2 l 0.15 nf 4}
 set driver_p {w 4 l 0.35 nf 8}
-set pull_n   {w 2 l 0.15 nf 2}
+set pull_n   {w 2 l 4 nf 1}
+set hold_n   {w 1 l 0.5 nf 1}
 set input_cap    {w 12 l 12}
 set coupling_cap {w 11.5 l 11.5}
 
@@ -124,13 +125,15 @@ set x_devices [u 16.1]
 set gap [u 0.45]
 
 # place the nfet row on the centre line: the first stage, the front footer, the limiting stage,
-# the driver, its footer and the pull-down
+# the driver, its footer and the pull-down, and the hold-down of the driver's input above and
+# right of the pull-down
 set n1 [device n1 $nfet_lvt $x_devices 0 {*}$first_n viagb 100]
 set f12 [device f12 $nfet [expr {[dict get $n1 x2] + $gap}] 0 {*}$front_footer topc 1 botc 0 viagb 100]
 set n2 [device n2 $nfet_lvt [expr {[dict get $f12 x2] + $gap}] 0 {*}$limit_n viagb 100]
 set n3 [device n3 $nfet_lvt [expr {[dict get $n2 x2] + $gap}] 0 {*}$driver_n viagb 100]
 set f3 [device f3 $nfet [expr {[dict get $n3 x2] + $gap}] 0 {*}$driver_footer topc 1 botc 0 viagb 100]
 set pull [device pull $nfet [expr {[dict get $f3 x2] + $gap}] 0 {*}$pull_n viagb 100]
+set hold [device hold $nfet [expr {[dict get $pull x2] + $gap}] [expr {[dict get $pull y2] + $gap}] {*}$hold_n topc 1 botc 0]
 
 # place the LVT pfets above, and the header halves above them with a gap, because the rows'
 # widths differ and shared ring sides would put their contacts out of line (licon.2)
@@ -356,8 +359,8 @@ set hbar3 [lindex $hbars end]
 tap1 BUFENB $pull_xg [bar_y $hbar3]
 wire BUFENB metal2 [expr {$pull_xg - 32}] [bar_y [dict get $pbars top]] [expr {$pull_xg + 32}] [bar_y $hbar3]
 
-# pull-down: drains on the driver output line, which runs over the last footer; its sources
-# reach VSS in metal2, because its lower gate bar blocks the stripes
+# pull-down: drain on the driver output line, which runs over the last footer; its source
+# reaches VSS in metal2, because its lower gate bar blocks the stripe
 strap DRV [list $pull] 1 {*}$n_high
 strap VSS [list $pull] 0 {*}$n_low
 set xv [lindex [dict get $pull stripes] 0]
@@ -370,6 +373,18 @@ wire DRV metal2 [lindex [dict get $pull stripes] 1] [lindex $n_high 0] [expr {$x
 set yd [expr {([lindex $n_high 0] + [lindex $n_high 1]) / 2}]
 via DRV via2 [expr {$x_drop - 32}] [expr {$yd - 28}] [expr {$x_drop + 32}] [expr {$yd + 28}]
 wire DRV metal3 [expr {$x_drop - 60}] [expr {$yd - 60}] [expr {$x_drop + 60}] [expr {[dict get $cc y1] + 40}]
+
+# hold-down: gate bar out to the BUFENB riser, left stripe across to the driver's gate riser in
+# metal1 above the pull-down, right stripe down to the VSS line in metal2
+set hold_bar [dict get [gate_bars $hold] top]
+wire BUFENB metal1 [expr {$pull_xg - 30}] [lindex $hold_bar 1] [lindex $hold_bar 2] [lindex $hold_bar 3]
+tap1 BUFENB $pull_xg [bar_y $hold_bar]
+lassign [dict get $hold stripes] hold_drain hold_source
+set y_hold [expr {([dict get $hold sy1] + [dict get $hold sy2]) / 2}]
+tap1 LIM $g3 $y_hold
+wire LIM metal1 [expr {$g3 - 26}] [expr {$y_hold - 30}] [expr {$hold_drain + 23}] [expr {$y_hold + 30}]
+via VSS via1 [expr {$hold_source - 26}] [expr {$y_hold - 40}] [expr {$hold_source + 26}] [expr {$y_hold + 40}]
+wire VSS metal2 [expr {$hold_source - 32}] 0 [expr {$hold_source + 32}] [expr {$y_hold + 40}]
 
 # take the top plate out to the cell edge
 lassign [dict get $cc plate] px1 py1 px2 py2

@@ -72,16 +72,23 @@ C {lab_pin.sym} 840 400 0 0 {name=l33 lab=LIMP}
 C {lab_pin.sym} 880 430 0 1 {name=l34 lab=DRVP}
 C {lab_pin.sym} 880 400 0 1 {name=l35 lab=VDD}
 T {8 fingers of 4/0.35 LVT, sized at slow with the nfet} 900 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 700 0 0 {name=M13 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 700 0 0 {name=M13 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 670 0 1 {name=l36 lab=DRVP}
 C {lab_pin.sym} 1140 700 0 0 {name=l37 lab=BUFENB}
 C {lab_pin.sym} 1180 730 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1180 700 0 1 {name=l39 lab=VSS}
-T {holds the driver output within 0.12 V of VSS against the direct LO through the coupling cap} 1200 640 0 0 0.2 0.2 {}
+T {holds the driver output at VSS with LOBUF low, and at about 7 kohm (L 4) hardly loads the quad gates through the coupling cap} 1200 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 400 0 0 {name=C3 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 370 0 1 {name=l40 lab=LON_G}
 C {lab_pin.sym} 1160 430 0 1 {name=l41 lab=DRVP}
 T {271 fF, about the gate node's own capacitance (quad gates, gate resistor, off direct path, wiring)} 1200 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 100 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 70 0 1 {name=l120 lab=LIMP}
+C {lab_pin.sym} 1140 100 0 0 {name=l121 lab=BUFENB}
+C {lab_pin.sym} 1180 130 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 1180 100 0 1 {name=l123 lab=VSS}
+T {holds the driver input at VSS with LOBUF low, so that the} 1200 20 0 0 0.2 0.2 {}
+T {LVT nfet stays off while the direct LO pulls DRVP below VSS} 1200 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l42 lab=INN}
 C {lab_pin.sym} 0 1330 0 1 {name=l43 lab=LOBN}
@@ -132,16 +139,23 @@ C {lab_pin.sym} 840 1300 0 0 {name=l71 lab=LIMN}
 C {lab_pin.sym} 880 1330 0 1 {name=l72 lab=DRVN}
 C {lab_pin.sym} 880 1300 0 1 {name=l73 lab=VDD}
 T {8 fingers of 4/0.35 LVT, sized at slow with the nfet} 900 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1600 0 0 {name=M14 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1600 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1570 0 1 {name=l74 lab=DRVN}
 C {lab_pin.sym} 1140 1600 0 0 {name=l75 lab=BUFENB}
 C {lab_pin.sym} 1180 1630 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 1180 1600 0 1 {name=l77 lab=VSS}
-T {holds the driver output within 0.12 V of VSS against the direct LO through the coupling cap} 1200 1540 0 0 0.2 0.2 {}
+T {holds the driver output at VSS with LOBUF low, and at about 7 kohm (L 4) hardly loads the quad gates through the coupling cap} 1200 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1300 0 0 {name=C4 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1270 0 1 {name=l78 lab=LOP_G}
 C {lab_pin.sym} 1160 1330 0 1 {name=l79 lab=DRVN}
 T {271 fF, about the gate node's own capacitance (quad gates, gate resistor, off direct path, wiring)} 1200 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1000 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 970 0 1 {name=l124 lab=LIMN}
+C {lab_pin.sym} 1140 1000 0 0 {name=l125 lab=BUFENB}
+C {lab_pin.sym} 1180 1030 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1180 1000 0 1 {name=l127 lab=VSS}
+T {holds the driver input at VSS with LOBUF low, so that the} 1200 920 0 0 0.2 0.2 {}
+T {LVT nfet stays off while the direct LO pulls DRVN below VSS} 1200 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M15 L=0.35 W=4 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1480 100 0 0 {name=l81 lab=BUFENB}
