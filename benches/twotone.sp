@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 .param en_from={vdd} en_to={vdd} t_en=0
 
 * integration settings, which the tolerance run halves from the command line
-.param tran_reltol=1e-3 tran_step=2p t_settle=40n
+.param tran_reltol=1e-3 tran_step=2p t_settle=60n
 .csparam settle_run={t_settle}
 .csparam reltol_run={tran_reltol}
 .csparam step_run={tran_step}
@@ -32,8 +32,9 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns unless a settling run moves t_settle, then record two 50 ns periods of the 20 MHz
-* grid at a 2 ps step
+* settle 60 ns unless a settling run moves t_settle, then record two 50 ns periods of the 20 MHz
+* grid at a 2 ps step. The quad gates' DC drifts by about 10 mV over the first 100 ns as the LO
+* starts, and after 40 ns at slow the IM3 stood only 12 dB over the sidebands of that drift
 let stop_run = settle_run + 100e-9
 tran $&step_run $&stop_run $&settle_run $&step_run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
