@@ -175,7 +175,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 | Testbench | What it does | Figures |
 | --- | --- | --- |
-| twotone | two tones at -25 dBm, then 3 dB higher, LO on, 100 ns records after 40 ns of settling at a 2 ps step | gain_db, iip3_dbm, pin_dbm, im3_step_db, floor_margin_db |
+| twotone | two tones at -25 dBm, then 3 dB higher, LO on, 100 ns records after 60 ns of settling at a 2 ps step | gain_db, iip3_dbm, pin_dbm, im3_step_db, floor_margin_db |
 | supply | EN high with the LO on, then EN low from the start with the LO still on | idd_on_ma, idd_off_ua, if_off_mv, vox_quad_v, if_cm_v |
 | wakeup | one tone, EN rising with a 1 ns edge at 20 ns, against a run with EN high from the start | wake_ns |
 | offset | LO on, RF sources at zero amplitude, 30 mismatch samples, the IF averaged over 10 ns (18 LO periods) after 10 ns of settling at a 40 ps step | offset_mv |

@@ -1041,7 +1041,7 @@ The planted fault degeneration_quarter still fails model_gain. On a copy of this
 
 ## The LO buffer
 
-With LOBUF and EN high, fenmix_lobuf takes the LO on LOBP and LOBN across an on-chip termination of 102 ohm (res_high_po 5.73 x 0.52 um, 90 to 114 ohm over the corners), about 71 mV peak a side from -10 dBm, and drives LOP_G and LON_G through a MIM coupling cap a side. Each side is a chain of three LVT inverters: an AC-coupled self-biased inverter (295 fF input cap, 21 kohm res_high_po feedback), a limiting inverter with a feedback resistor of its own, and a driver. Each chain inverts, so the LOBP chain drives LON_G and LOP_G follows LOBP, as on the direct path. The first two stages share one header and footer and the drivers another, all pfet_01v8 and nfet_01v8 of L 0.35 um, switched by BUFENB and BUFEN, which a NAND of EN and LOBUF and an inverter form in the leaf from the same standard devices. With LOBUF or EN low the buffer draws no current, and an nfet_01v8 on each driver output holds it and its coupling cap at VSS. The sizes and the reason for each are beside the devices in xschem/fenmix_lobuf.sch.
+With LOBUF and EN high, fenmix_lobuf takes the LO on LOBP and LOBN across an on-chip termination of 102 ohm (res_high_po 5.73 x 0.52 um, 90 to 114 ohm over the corners), about 71 mV peak a side from -10 dBm, and drives LOP_G and LON_G through a MIM coupling cap a side. Each side is a chain of three LVT inverters: an AC-coupled self-biased inverter (295 fF input cap, 21 kohm res_high_po feedback), a limiting inverter with a feedback resistor of its own, and a driver. Each chain inverts, so the LOBP chain drives LON_G and LOP_G follows LOBP, as on the direct path. The first two stages share one header and footer and the drivers another, all pfet_01v8 and nfet_01v8 of L 0.35 um, switched by BUFENB and BUFEN, which a NAND of EN and LOBUF and an inverter form in the leaf from the same standard devices. With LOBUF or EN low the buffer draws no current, an nfet_01v8 of 2 / 4 um on each driver output holds it and its coupling cap at VSS, and an nfet_01v8 of 1 / 0.5 um holds each driver's input at VSS, so that the idle drivers stay off while the direct LO swings their outputs (section The idle buffer's load on the direct LO, and the two-tone settling). The sizes and the reason for each are beside the devices in xschem/fenmix_lobuf.sch.
 
 | Block | Size, each side | Reason |
 | --- | --- | --- |
@@ -1188,6 +1188,26 @@ The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fas
 
 `.ci/run` on a clean clone of c95a8c9 (empty HOME, CI=true, 8 cores) passed the 524 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro. In signoff/fenmix.toml the two-tone testbench at slow was refused by its post script: its IM3 stood only 8.8 dB above the empty IF bins, which held 9.93 uV at 110 MHz, so the iip3 row was not measured at slow, the same sidebands of slow settling that refused the buffered two-tone after 40 ns. At tt and fast the direct mode read an IIP3 of +7.29 and +7.56 dBm and a gain of 4.095 and 3.023 dB. The noise figure estimate read 13.55, 12.17 and 14.79 dB at tt, slow and fast, 0.33, 0.25 and 0.46 dB over the macro's figures before, against the 0.3 dB that the direct mode may lose. The tree was not landed. The next runs are the direct two-tone testbench with a longer settling time at slow, and the LO lost on the gates to the buffer's coupling caps and routes, which sets the noise figure's rise.
 
+### The idle buffer's load on the direct LO, and the two-tone settling
+
+The two-tone records of that run were read again, each as 100 ns windows from longer runs that record from t = 0 (the run's own extracted netlist and kit start-up file, one ngspice run to 200 ns a case in a scratch folder). The same cases gave the peak-to-peak LO at LOP_G over 10 to 16 ns. Each variant is the run's extracted macro with only the LO buffer's pull-down devices edited in its netlist.
+
+| Case, slow unless named | LOP_G LO, peak to peak | DRVP swing | IM3 over the floor, window from 40 / 50 / 60 ns | IIP3 at 40 / 60 ns | gain at 40 ns |
+| --- | --- | --- | --- | --- | --- |
+| drawn: pull-downs 2 x 2 / 0.15 um (196 ohm) | 513 mV | 155 mV | 9.1 / 13.1 / 18.5 dB | +6.25 / +6.09 dBm | 4.811 dB |
+| pull-downs 2 x 0.42 / 6 um | 512 mV | 254 mV | 8.2 / 12.7 / 18.6 dB | +6.36 / +6.23 dBm | 4.830 dB |
+| no pull-down | 627 mV | 562 mV, DRVP at 0.94 V | 9.2 / 14.1 / 20.3 dB | +6.02 / +5.75 dBm | 4.875 dB |
+| pull-down 2 / 4 um and the driver input held at VSS | 606 mV | 502 mV | 12.1 / 16.3 / 22.1 dB | +6.15 / +5.87 dBm | 4.874 dB |
+| the same, tt | 607 mV | 491 mV | 20.7 / 26.0 / 32.0 dB | +7.01 / +6.97 dBm | 4.199 dB |
+| drawn, fast | 495 mV | 183 mV | 9.9 / 14.9 / 20.6 dB | +7.61 / +8.09 dBm | 3.095 dB |
+| pull-downs 2 x 0.42 / 6 um, fast | 519 mV | 375 mV | 14.6 / 19.3 / 24.9 dB | +7.71 / +8.01 dBm | 3.185 dB |
+
+The drawn pull-down held DRVP and DRVN within 0.12 V of VSS, so each 271 fF coupling cap hung from its gate node to VSS through about 200 ohm, and the gates lost 1.4 dB of LO. A weaker pull-down alone did not help at slow, because DRVP then swings below VSS, the LVT driver nfet, whose gate floats near mid-supply with the buffer off, turns on, and DRVP meets the driver rails' footer side. With the driver's input held at VSS as well, the LO at the gates came within 0.2 dB of the case without any pull-down, while DRVP and DRVN still sit at VSS (mean 15 mV at slow, 5 mV at fast).
+
+The leaf now has one nfet_01v8 2 / 4 um pull-down a side (M13, M14, about 7 kohm at tt) and an nfet_01v8 1 / 0.5 um on each driver input (M25 on LIMP, M26 on LIMN), all gated by BUFENB, and is drawn so (layout/fenmix_lobuf.tcl, DRC and LVS clean, the outline and ports unchanged). `signoff sim signoff/fenmix_lobuf.toml gain_lobuf --corner tt` read 5.599 dB, against 5.607 dB before. The model testbench (`signoff sim signoff/fenmix.toml model --corner tt` and `--corner fast` on a scratch copy of this tree) gives a noise figure estimate of 13.316 and 14.494 dB, against 13.549 and 14.788 dB with the drawn pull-downs and 13.223 and 14.33 dB on the macro without the buffer, so the direct mode stays within the 0.3 dB it may lose. With the coupling caps shrunk to 2 x 2 um in the schematic the estimate at tt read 13.285 dB, so the caps alone still cost about 0.03 dB. With only the pull-downs at 0.42 / 6 um in the schematic it read 13.545 dB, which shows that the loss came from the LO at the gates and not from the pull-down's own noise.
+
+In every case the quad gates' DC rises by about 10 mV over the first 100 ns as the LO starts (1.183 to 1.194 V at slow, time constant about 45 ns), and the IM3 windows show its sidebands: 40 ns of settling leaves the IM3 9 to 12 dB over the empty bins at slow, against the 10 dB that the post script asks for. The same drift held 24 dB of margin on the macro without the buffer, whose IIP3 was 1.5 dB lower and its IM3 correspondingly higher. The two-tone testbench therefore settles 60 ns, where the margin is 18 to 22 dB at slow, and the IIP3 reads 0.15 to 0.3 dB lower than at 40 ns, within the 0.1 to 0.3 dB that the IM3 wanders between windows. This costs 20 ns more of each of its six records.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -1198,6 +1218,8 @@ The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fas
 | With the diodes out, IIP3 at the IF sat 1.1 dB below the core's. | The common node of the quad rises about 0.3 V at every LO peak, and the current that charges it puts about 150 mV peak to peak at twice the LO on OUTP and OUTN. The followers, which drive 2 pF, then swing between 0.4 and 2.3 mA. | A 0.5 pF MIM cap from each of OUTP and OUTN to VSS in fenmix_load (a pole near 680 MHz), which gave 0.5 dB of IIP3 at tt for 0.1 dB of gain. |
 | IIP3 of +2.3 dBm at slow with the 4.5 nH coils (without the filter caps). | The pair's degeneration left too little margin once the quad and buffer added their IM3. | 6.5 nH coils, for +3.65 dBm at slow and 2.50 dB of gain at fast (the attempts are in the table above). |
 | The tail gave 1.84 mA at a Vds of 0.25 V with 40 fingers. | Output conductance of the L = 0.5 um tail. | 44 fingers, 22 times the bias diode. |
+| In the direct mode the quad gates lost 1.4 dB of LO with the LO buffer in the macro, and the noise figure estimate rose by 0.33 dB at tt and 0.46 dB at fast. | The idle buffer's pull-downs held each 271 fF coupling cap at VSS through about 200 ohm, and a weaker pull-down let the LVT driver nfet turn on below VSS. | Pull-downs of 2 / 4 um and the driver inputs held at VSS by BUFENB. |
+| The direct two-tone testbench at slow was refused with its IM3 8.8 dB over the empty bins. | The quad gates' DC drifts by about 10 mV with a 45 ns time constant as the LO starts, and the macro with the buffer has 1.5 dB more IIP3, so less IM3 over the drift's sidebands. | 60 ns of settling. |
 | The tail carried 0.59 mA at slow. | An nfet_01v8 IREF series switch with Vgs 0.88 V and Vsb 0.74 V does not conduct at slow. | An nfet_01v8_lvt switch, 4/0.5. |
 | 0.88 uA disabled current at fast from the LO_CM pull-up alone. | A pfet_01v8 at L = 0.15 um leaks about 0.9 uA per 20 um at ff, 85 C, 1.98 V. | The stack switch is 40/0.35 and the buffer headers are 60/0.35. |
 | The first headroom element of the replica stack (a triode nfet) sat at -0.8 mV of saturation margin at slow. | A triode device cannot hold the specification's saturation at slow. | A saturated nfet_01v8 4/0.15 with its gate on RF_CM. |
@@ -1383,7 +1405,7 @@ The two-tone testbench was run once more with 80 ns of settling on the drawn mac
 | tt | +5.89 dBm | +5.789 dBm | 4.19 / 4.194 dB | 8.80 dB |
 | slow | +4.69 dBm | +4.593 dBm | 4.83 / 4.831 dB | |
 
-With 80 ns of settling the IIP3 reads 0.10 dB under the row's figure at both corners, although it had risen by 0.06 to 0.13 dB over the last 10 ns before 40 ns. The IM3 therefore still moves with the settling time at 40 ns, in either direction, by about 0.1 dB. The row keeps its 40 ns, and its margin of 1.69 dB at slow holds that 0.1 dB. A third settling time was not run.
+With 80 ns of settling the IIP3 reads 0.10 dB under the row's figure at both corners, although it had risen by 0.06 to 0.13 dB over the last 10 ns before 40 ns. The IM3 therefore still moves with the settling time at 40 ns, in either direction, by about 0.1 dB. The row kept its 40 ns then, and its margin of 1.69 dB at slow held that 0.1 dB. With the LO buffer in the macro the testbench settles 60 ns (section The idle buffer's load on the direct LO, and the two-tone settling).
 
 The offset testbench's windows gave the |mean| + 3 sigma of the 8 samples as below, each window averaged over whole LO periods:
 
