@@ -1199,6 +1199,7 @@ The two-tone records of that run were read again, each as 100 ns windows from lo
 | no pull-down | 627 mV | 562 mV, DRVP at 0.94 V | 9.2 / 14.1 / 20.3 dB | +6.02 / +5.75 dBm | 4.875 dB |
 | pull-down 2 / 4 um and the driver input held at VSS | 606 mV | 502 mV | 12.1 / 16.3 / 22.1 dB | +6.15 / +5.87 dBm | 4.874 dB |
 | the same, tt | 607 mV | 491 mV | 20.7 / 26.0 / 32.0 dB | +7.01 / +6.97 dBm | 4.199 dB |
+| the same, fast | 583 mV | 461 mV | 14.7 / 18.7 / 22.7 dB | +7.50 / +7.63 dBm | 3.261 dB |
 | drawn, fast | 495 mV | 183 mV | 9.9 / 14.9 / 20.6 dB | +7.61 / +8.09 dBm | 3.095 dB |
 | pull-downs 2 x 0.42 / 6 um, fast | 519 mV | 375 mV | 14.6 / 19.3 / 24.9 dB | +7.71 / +8.01 dBm | 3.185 dB |
 
