@@ -276,17 +276,17 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - The direct LO caps stay on the gates in buffered mode, and with the LO pins on 50 ohm at zero amplitude they add 11.2 + j9.9 mS to LOP_G at 1.8 GHz, which cuts the buffered swing to about a fifth.
      - high
      - A series nfet_01v8 of 40 / 0.15 um on the pin side of each direct LO cap, its gate driven from LO_CM by a NOR of ENB and LOBUF, opens while LOBUF is high, and the open plates are held at LO_CM. The coupling cap is sized from the gate node's own capacitance. The buffered testbenches keep the fixture's 50 ohm LO sources connected at zero amplitude.
-     - an AC run of the LO path: the direct path adds 0.043 + j0.466 mS to LOP_G at tt with the drawn cm block, against 11.2 + j9.9 mS before (design notes, section The direct LO switches); gain_lobuf, 4.29 / 4.80 / 3.40 dB at tt, slow and fast on the whole extracted macro
+     - an AC run of the LO path: the direct path adds 0.043 + j0.466 mS to LOP_G at tt with the drawn cm block, against 11.2 + j9.9 mS before (design notes, section The direct LO switches); gain_lobuf, 4.28 / 4.78 / 3.40 dB at tt, slow and fast on the whole extracted macro (clean-clone CI run named in the README)
    * - R37
      - Idle drivers wide enough for 1.8 GHz leak past the disabled-current row, and the self-biased stages draw class-A current unless they are cut too.
      - high
      - Every stage of the buffer is fed through a shared header and footer of pfet_01v8 and nfet_01v8 of L 0.35 um, switched by the gates that form BUFEN from EN and LOBUF in the leaf. The disabled testbench runs with LOBUF low and again with LOBUF high.
-     - lobuf_supply_disabled at fast on the whole extracted macro: 0.0027 uA with EN low, LOBUF high and the buffered LO running (supply_lobuf); supply_disabled in the direct mode
+     - lobuf_supply_disabled at fast on the whole extracted macro: 0.0023 uA with EN low, LOBUF high and the buffered LO running (supply_lobuf); supply_disabled in the direct mode, 0.027 uA
    * - R39
      - Gain and IIP3 hardly move with the LO drive, so a weak or dead buffer passes every buffered row of gain and IIP3.
      - medium
      - The buffered rows bound the LO at the gates: its peak within 25% of the design value and its 10 to 90% edge under 55 ps at every corner, read from the gain testbench with the direct LO at zero amplitude. A planted driver of half strength must trip one of them.
-     - lobuf_lo_peak and lobuf_lo_edge, which read the drawn buffer as too weak: the edge misses at every corner (166 / 208 / 148 ps) and the peak at slow (0.508 V), both listed in signoff/pending with the attempts of the design notes (section The LO buffer). The half-strength fault is written as a patch and waits for those rows, because it cannot show anything while they miss.
+     - lobuf_lo_peak and lobuf_lo_edge, which read the drawn buffer as too weak: the edge misses at every corner (166 / 209 / 149 ps) and the peak at slow (0.493 V), both listed in signoff/pending with the attempts of the design notes (section The LO buffer). The half-strength fault is written as a patch and waits for those rows, because it cannot show anything while they miss.
    * - R40
      - The options' runs take CI past 120 minutes on two cores.
      - medium
@@ -296,12 +296,12 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - The headroom testbench leaves out only devices gated by EN or ENB, so the direct LO switches and every idle device of the LO buffer would fail the saturation row in the direct mode.
      - high
      - The testbench also leaves out every device whose gate is on LOBUF or on a net that the enable gates form (every device on such a net has its gate on an enable or a formed net, and no resistor or capacitor of the kit touches it), every device of a block that the run's mode turns off, and in the buffered mode the buffer's limiting inverters and drivers. It prints the count that it judges and each device that it leaves out.
-     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges 442 devices in the direct mode, as before, at 68.49 mV, and headroom_lobuf judges those and the 12 devices of the self-biased stages at 67.85 mV at slow
+     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges 442 devices in the direct mode, as before, at 68.61 mV, and headroom_lobuf judges those and the 12 devices of the self-biased stages at 67.92 mV at slow
    * - R42
      - No series switch on the gate side of the direct LO cap loses under 2 dB of LO, and a core-oxide switch on the pin side with its gate at VDD sees 1.98 + 0.4 V.
      - high
      - The switch is on the pin side with its gate at LO_CM, so it sees at most 1.46 V at fast, and its size was set from an AC run of the LO path at tt and slow with 0.2 pF standing for the off driver.
-     - the direct mode's rows against the macro's figures: one-tone gain 4.10 dB at tt against 4.21 dB (gain of signoff/fenmix.toml), IIP3 and noise figure in the CI run named in the README; the sizing table in the design notes, section The direct LO switches
+     - the direct mode's rows against the macro's figures before the buffer, in the CI run named in the README: two-tone gain 4.20 / 4.90 / 3.20 dB against 4.19 / 4.83 / 3.26 dB, IIP3 +6.97 / +5.93 / +7.60 dBm against +5.89 / +4.69 / +6.76 dBm, noise figure estimate 13.32 / 11.98 / 14.49 dB against 13.22 / 11.92 / 14.33 dB; the sizing table in the design notes, section The direct LO switches, and the buffer's idle pull-downs in section The idle buffer's load on the direct LO, and the two-tone settling
    * - R43
      - Standard stages gain under 1 at 1.8 GHz at slow, and off LVT devices leak twice the disabled-current row at fast.
      - high

@@ -34,24 +34,24 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of this tree, named below the table), with the whole macro extracted as one layout (C only) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit a05a445 with an empty HOME on 8 cores, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at typical | at least 2 dB | 4.19 dB | | | met, extracted |
-| Conversion gain | at least 2 dB | 4.19 dB | 4.83 dB | 3.26 dB | met, extracted |
-| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.10 dB | 4.85 dB | 3.02 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.24 to 5.31 dB | 5.01 to 6.14 dB | 3.15 to 4.17 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +5.89 dBm | +4.69 dBm | +6.76 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 5.99 mV | 6.31 mV | | met, extracted |
-| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 67.9 mV | | met, extracted |
-| Enabled supply current | at most 5.2 mA | 4.43 mA | | | met, extracted |
-| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.259 uA | met, extracted |
-| IF outputs with EN low | at most 100 mV | 0.15 mV | 0.18 mV | 0.16 mV | met, extracted |
-| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 92.5 ns | 53.5 ns | met, extracted |
-| Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.55 V | 0.68 V | 0.45 V | met, extracted |
-| Model gain against the transistors | at most 0.5 dB | 0.16 dB | 0.25 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.22 dB | 11.92 dB | 14.33 dB | missed at fast, model |
+| Conversion gain at typical | at least 2 dB | 4.20 dB | | | met, extracted |
+| Conversion gain | at least 2 dB | 4.20 dB | 4.90 dB | 3.20 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.21 dB | 4.91 dB | 3.20 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.32 to 5.42 dB | 5.05 to 6.22 dB | 3.30 to 4.35 dB | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.97 dBm | +5.93 dBm | +7.60 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 5.48 mV | 5.75 mV | | met, extracted |
+| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.6 mV | | met, extracted |
+| Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
+| Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.027 uA | met, extracted |
+| IF outputs with EN low | at most 100 mV | 0.005 mV | 0.002 mV | 0.007 mV | met, extracted |
+| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 73.5 ns | 96.5 ns | 55.5 ns | met, extracted |
+| Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.21 V | 0.38 V | 0.12 V | met, extracted |
+| Model gain against the transistors | at most 0.5 dB | 0.14 dB | 0.21 dB | 0.07 dB | met, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.32 dB | 11.98 dB | 14.49 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
 ### Buffered LO mode
@@ -60,25 +60,25 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffered | at least 2 dB | 4.29 dB | 4.80 dB | 3.40 dB | met, extracted |
-| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.61 dB | 6.24 dB | 4.62 dB | met, extracted |
-| IIP3, buffered | at least +3 dBm | | +6.03 dBm | | met, extracted |
-| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.003 uA | met, extracted |
-| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.767 V | 0.508 V | 0.713 V | missed at slow, extracted |
-| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 165.8 ps | 208.0 ps | 148.3 ps | missed, extracted |
-| Quad oxide voltage, buffered | at most 1.98 V | 0.837 V | 0.876 V | 0.800 V | met, extracted |
+| Conversion gain, buffered | at least 2 dB | 4.28 dB | 4.78 dB | 3.40 dB | met, extracted |
+| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.60 dB | 6.24 dB | 4.62 dB | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +6.10 dBm | | met, extracted |
+| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.002 uA | met, extracted |
+| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.763 V | 0.493 V | 0.710 V | missed at slow, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 166.2 ps | 208.7 ps | 148.8 ps | missed, extracted |
+| Quad oxide voltage, buffered | at most 1.98 V | 0.837 V | 0.876 V | 0.797 V | met, extracted |
 | Supply current, buffered | at most 7.5 mA | 7.27 mA | | | met, extracted |
 | Least Vds - Vdsat over one beat, the mixer and the buffer's self-biased stages | at least 0 | | 67.9 mV | | met, extracted |
-| Wake-up, buffered | at most 500 ns | | 96.5 ns | | met, extracted |
+| Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The gains of the macro's own configuration and of the leaves' configurations come from the sign-off runs of one `.ci/run` on a clean clone of commit c95a8c9 with an empty HOME on 8 cores, in which those configurations gave SIGNOFF PASS; that run refused the two-tone testbench at slow in signoff/fenmix.toml (design notes, section The first clean-clone run with the LO buffer), so the other rows of the first table are still those of the clean-clone run of 33ee019. The buffered rows come from `signoff sim signoff/fenmix.toml BENCH --corner CORNER` runs of the same tree, the whole macro extracted, and fenmix_lobuf's own row from `signoff run signoff/fenmix_lobuf.toml` (design notes, section The LO buffer). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents, the order in which signoff/fenmix.toml starts its testbenches, and the pin directions that layout/lef.tcl gives LOBP, LOBN and LOBUF in the LEF. The datasheet's LO-drive sweep of the buffered mode and its buffered IIP2 were recorded on commit a49183e, before the LO buffer's idle pull-downs changed (design notes, section The second clean-clone run with the LO buffer). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
-- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; twelve attempts are recorded in doc/design_notes.md, section The LO buffer
+- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; twelve attempts at the edge are recorded in doc/design_notes.md, section The LO buffer
 - the planted fault of a driver at half strength, written as a patch and entered once those two rows are met
-- the buffered noise figure aim of 0.5 dB under the direct mode's (0.21 dB under)
+- the buffered noise figure aim of 0.5 dB under the direct mode's (0.30 dB under)
 - noise_figure, a stretch row, missed at fast
 - the model's systematic IM2 against the whole mixer's difference run, and the model's quad IM2 coefficient against the 2 mV step
 - the CI wall time on 8 cores, the sign-off CPU time on this machine, and a CI count that follows each testbench's CPU time
@@ -90,14 +90,14 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 
 | Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
-| fenmix | the macro: the four leaves, their routes and the supply straps | 234.6 x 144.0 | 33,788 | 2,984 |
+| fenmix | the macro: the five leaves, their routes and the supply straps | 234.6 x 144.0 | 33,788 | 3,609 |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 313 |
-| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack | 101.6 x 94.0 | 9,554 | 949 |
+| fenmix_cm | RF and LO coupling caps, gate resistors, replica stack, direct LO switches | 101.6 x 94.0 | 9,554 | 1,063 |
 | fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.1 | 12,974 | 1,086 |
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
-| fenmix_lobuf | LO buffer: termination, self-biased and limiting LVT inverters, drivers, coupling caps, enable gates | 45.9 x 38.0 | 1,746 | 440 |
+| fenmix_lobuf | LO buffer: termination, self-biased and limiting LVT inverters, drivers, coupling caps, enable gates | 45.9 x 38.0 | 1,746 | 450 |
 
-Areas and wiring come from each cell's own sign-off run of the 33ee019 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 25,849 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the a05a445 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
 
 The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, with LOBP, LOBN and LOBUF straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 

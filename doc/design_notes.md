@@ -1056,7 +1056,7 @@ The leaf is drawn by layout/fenmix_lobuf.tcl, 45.91 x 38.04 um (1,746 um2, 440 f
 
 ### Runs on the whole extracted macro
 
-Each figure below is from `signoff sim signoff/fenmix.toml BENCH --corner CORNER` on this tree, the whole macro extracted (C only), one bench at a time beside others on this machine.
+Each figure below is from `signoff sim signoff/fenmix.toml BENCH --corner CORNER` on the tree of commit a49183e, before the idle buffer's pull-downs were changed, the whole macro extracted (C only), one bench at a time beside others on this machine. The clean-clone CI run named in the README gives the figures of the buffer as drawn now.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -1208,6 +1208,25 @@ The drawn pull-down held DRVP and DRVN within 0.12 V of VSS, so each 271 fF coup
 The leaf now has one nfet_01v8 2 / 4 um pull-down a side (M13, M14, about 7 kohm at tt) and an nfet_01v8 1 / 0.5 um on each driver input (M25 on LIMP, M26 on LIMN), all gated by BUFENB, and is drawn so (layout/fenmix_lobuf.tcl, DRC and LVS clean, the outline and ports unchanged). `signoff sim signoff/fenmix_lobuf.toml gain_lobuf --corner tt` read 5.599 dB, against 5.607 dB before. The model testbench (`signoff sim signoff/fenmix.toml model --corner tt` and `--corner fast` on a scratch copy of this tree) gives a noise figure estimate of 13.316 and 14.494 dB, against 13.549 and 14.788 dB with the drawn pull-downs and 13.223 and 14.33 dB on the macro without the buffer, so the direct mode stays within the 0.3 dB it may lose. With the coupling caps shrunk to 2 x 2 um in the schematic the estimate at tt read 13.285 dB, so the caps alone still cost about 0.03 dB. With only the pull-downs at 0.42 / 6 um in the schematic it read 13.545 dB, which shows that the loss came from the LO at the gates and not from the pull-down's own noise.
 
 In every case the quad gates' DC rises by about 10 mV over the first 100 ns as the LO starts (1.183 to 1.194 V at slow, time constant about 45 ns), and the IM3 windows show its sidebands: 40 ns of settling leaves the IM3 9 to 12 dB over the empty bins at slow, against the 10 dB that the post script asks for. The same drift held 24 dB of margin on the macro without the buffer, whose IIP3 was 1.5 dB lower and its IM3 correspondingly higher. The two-tone testbench therefore settles 60 ns, where the margin is 18 to 22 dB at slow, and the IIP3 reads 0.15 to 0.3 dB lower than at 40 ns, within the 0.1 to 0.3 dB that the IM3 wanders between windows. This costs 20 ns more of each of its six records.
+
+### The second clean-clone run with the LO buffer
+
+`.ci/run` on a clean clone of a05a445, with the new pull-downs and 60 ns of two-tone settling (empty HOME, CI=true, 8 cores), passed the 524 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml, whose spec check met 19 of its 21 rows and failed only lobuf_lo_peak and lobuf_lo_edge, both in signoff/pending. The direct mode read, against the macro before the buffer (clean-clone run of 5f11e95):
+
+| Figure | tt | slow | fast | Before, tt / slow / fast |
+| --- | --- | --- | --- | --- |
+| two-tone gain (dB) | 4.199 | 4.896 | 3.197 | 4.19 / 4.83 / 3.26 |
+| IIP3 (dBm) | +6.974 | +5.928 | +7.595 | +5.89 / +4.69 / +6.76 |
+| IM3 over the empty bins (dB) | 32.2 | 21.8 | 24.3 | 22.8 / 24.0 / 21.5 |
+| noise figure estimate (dB) | 13.316 | 11.979 | 14.494 | 13.22 / 11.92 / 14.33 |
+| one-tone gain of fenmix_macro (dB) | 4.207 | 4.907 | 3.202 | 4.21 at tt |
+| LO at the RF pins, two-tone testbench (dBm) | -92.63 | -92.44 | -93.11 | -88.63 / -88.47 / -88.82 |
+
+So the gain stays within 0.07 dB and the noise figure estimate within 0.16 dB of the figures before, and the IIP3 is higher at every corner. The buffered rows read 4.280 / 4.779 / 3.398 dB of gain, +6.098 dBm of IIP3 at slow, 0.763 / 0.493 / 0.710 V of gate LO peak and 166.2 / 208.7 / 148.8 ps of edge, and model_modes a buffered noise figure estimate of 13.02 dB, 0.30 dB under the direct mode's.
+
+The run took 5866 s in all, 5592 s of it in the sign-off runs with 22,018 s of CPU time (366 core-minutes), on an 8-core Intel Xeon guest at 2.0 GHz (lscpu), the host on which the linearity tree took 123 core-minutes. The count gate passed with 4,438,687 accepted time points against the budget of 5,850,062. The two-tone testbench took 9,250 s of ngspice time for its 480,066 points (19 ms a point, against 11 ms for the linearity tree's), the model testbench 2,111 s and its three reruns for the degeneration fault 1,747 s, the buffered two-tone 1,854 s, the offset samples 1,303 s and the wake-up testbench 1,306 s. The buffered two-tone started only after the direct testbenches, at 03:25 against 02:39, and ran alone for its last half hour, so signoff/fenmix.toml now lists it beside the direct two-tone. At this CPU time a 2-core machine of this kind would take about three hours over the sign-off runs, so CI does not fit its 120 minutes there, which the count gate does not show (signoff/pending, ci_cpu_time_aim).
+
+The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered IIP2 by difference (make iip2-lobuf) that the datasheet shows were recorded on commit a49183e, before the idle pull-downs changed, and were not run again. In the buffered mode the pull-downs and M25 and M26 are off, and the buffered gain and IIP3 rows moved by -0.008 dB and +0.07 dB between that tree's runs and this one.
 
 ## Design failures
 
