@@ -1224,7 +1224,9 @@ In every case the quad gates' DC rises by about 10 mV over the first 100 ns as t
 
 So the gain stays within 0.07 dB and the noise figure estimate within 0.16 dB of the figures before, and the IIP3 is higher at every corner. The buffered rows read 4.280 / 4.779 / 3.398 dB of gain, +6.098 dBm of IIP3 at slow, 0.763 / 0.493 / 0.710 V of gate LO peak and 166.2 / 208.7 / 148.8 ps of edge, and model_modes a buffered noise figure estimate of 13.02 dB, 0.30 dB under the direct mode's.
 
-The run took 5866 s in all, 5592 s of it in the sign-off runs with 22,018 s of CPU time (366 core-minutes), on an 8-core Intel Xeon guest at 2.0 GHz (lscpu), the host on which the linearity tree took 123 core-minutes. The count gate passed with 4,438,687 accepted time points against the budget of 5,850,062. The two-tone testbench took 9,250 s of ngspice time for its 480,066 points (19 ms a point, against 11 ms for the linearity tree's), the model testbench 2,111 s and its three reruns for the degeneration fault 1,747 s, the buffered two-tone 1,854 s, the offset samples 1,303 s and the wake-up testbench 1,306 s. The buffered two-tone started only after the direct testbenches, at 03:25 against 02:39, and ran alone for its last half hour, so signoff/fenmix.toml now lists it beside the direct two-tone. At this CPU time a 2-core machine of this kind would take about three hours over the sign-off runs, so CI does not fit its 120 minutes there, which the count gate does not show (signoff/pending, ci_cpu_time_aim).
+The run took 5866 s in all, 5592 s of it in the sign-off runs with 22,018 s of CPU time (366 core-minutes), on an 8-core Intel Xeon guest at 2.0 GHz (lscpu), the host on which the linearity tree took 123 core-minutes. The count gate passed with 4,438,687 accepted time points against the budget of 5,850,062. The two-tone testbench took 9,250 s of ngspice time for its 480,066 points (19 ms a point, against 11 ms for the linearity tree's), the model testbench 2,111 s and its three reruns for the degeneration fault 1,747 s, the buffered two-tone 1,854 s, the offset samples 1,303 s and the wake-up testbench 1,306 s. The buffered two-tone started only after the direct testbenches, at 03:25 against 02:39, and ran alone for its last half hour. Sign-off starts the testbenches in the order of the rows that use them, and the buffered IIP3 row comes from the buffered mode's locked limits, after the default mode's rows. Listing its [[bench]] beside the direct two-tone in signoff/fenmix.toml did not change that order (a second clean-clone run, below), so that listing was taken back. At this CPU time a 2-core machine of this kind would take about three hours over the sign-off runs, so CI does not fit its 120 minutes there, which the count gate does not show (signoff/pending, ci_cpu_time_aim).
+
+A second `.ci/run` on a clean clone of 0223856 (the LEF's pin directions for LOBP, LOBN and LOBUF, the regenerated datasheet and documents, and the buffered two-tone's [[bench]] listed beside the direct one) gave the same verdicts and every row figure of values.csv equal to the first run's. It took 5312 s in all, 5123 s of it in the sign-off runs with 19,720 s of CPU time (328 core-minutes), and made the same 4,438,687 time points. The buffered two-tone again started only after the direct testbenches, at 05:03 against 04:23.
 
 The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered IIP2 by difference (make iip2-lobuf) that the datasheet shows were recorded on commit a49183e, before the idle pull-downs changed, and were not run again. In the buffered mode the pull-downs and M25 and M26 are off, and the buffered gain and IIP3 rows moved by -0.008 dB and +0.07 dB between that tree's runs and this one.
 
