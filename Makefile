@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
 .PHONY: sweep-lo sweep-lo-buffer sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
 
-all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef
+all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef \
+		build/merged/fenmix.spice
 
 # copy the locked limits, or keep the committed copy where no shared lock lies beside the clone
 lock:
@@ -58,6 +59,15 @@ build/layout/fenmix.gds: layout/fenmix.tcl layout/devices.tcl $(LAYOUTS)
 	LAYOUT_DIR=$(CURDIR)/build/layout/fenmix $(MAGIC) $< </dev/null
 	test -s build/layout/fenmix/fenmix.gds
 	cp build/layout/fenmix/fenmix.gds $@
+
+# the macro's extraction with each transistor's parallel fingers as one instance (m and mult),
+# which signoff/fenmix.toml simulates: Magic's netlist from the macro's own configuration, which
+# keeps Magic's, merged by fenmix/merge.py; sign-off matches it against the layout again
+build/merged/fenmix.spice: build/layout/fenmix.gds build/lvs/fenmix.spice fenmix/merge.py
+	$(SIGNOFF) extract signoff/fenmix_macro.toml fenmix
+	mkdir -p $(dir $@)
+	$(PYTHON) -m fenmix.merge build/extracted/fenmix.spice $@.tmp
+	mv $@.tmp $@
 
 # the macro's LEF, written by Magic from the macro's GDS
 lef: build/lef/fenmix.lef

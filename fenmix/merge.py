@@ -1,0 +1,135 @@
+"""Merge the parallel fingers of an extracted netlist into one instance each.
+
+Magic extracts every finger of a multi-finger transistor as its own device. With
+C-only extraction the fingers of one device share all four nets, so they are one
+transistor in parallel: ngspice evaluates the merged instance once, with m equal
+to the finger count, instead of once a finger. A group is merged only where
+model, drain and source (either way round), gate, bulk, w, l and nf all agree.
+
+- m multiplies the instance's current and capacitance (ngspice's subcircuit
+  multiplier).
+- mult is the kit's mismatch area factor: its models divide every mismatch draw
+  by sqrt(l * w * mult), so one instance of m fingers draws the mismatch of their
+  mean, as the fingers' own draws average.
+- ad, as, pd and ps are the fingers' means, taken with each finger's drain and
+  source turned to the group's order, so that the junction areas and perimeters
+  sum to the same totals.
+
+Resistors, capacitors and every other line are kept as they are.
+
+    python -m fenmix.merge IN.spice OUT.spice
+"""
+
+import sys
+from collections import OrderedDict
+
+AREA = ("ad", "as", "pd", "ps")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _number(text):
+    """A SPICE number with its scale suffix (1.26k, 3.5u, 2meg)."""
+    low = text.lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if low.endswith(suffix):
+            return float(low[: -len(suffix)]) * SCALE[suffix]
+    return float(low)
+
+
+def _is_fet(model):
+    return model.startswith("sky130_fd_pr__") and "fet_" in model
+
+
+def _split(line):
+    """An X line's name, nets, model and parameters, or None for any other line."""
+    words = line.split()
+    if not words or not words[0][0] in "xX":
+        return None
+    params = OrderedDict()
+    head = []
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            head.append(word)
+    if len(head) != 5 or not _is_fet(head[-1]):
+        return None
+    return words[0], head[:4], head[4], params
+
+
+def _join(lines):
+    """Continuation lines (+) joined to the line that they continue."""
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] = out[-1].rstrip("\n") + " " + line[1:].strip() + "\n"
+        else:
+            out.append(line)
+    return out
+
+
+def merge(lines):
+    """The netlist's lines with each group of parallel fingers as one instance."""
+    lines = _join(lines)
+    groups = OrderedDict()
+    order = []
+    for index, line in enumerate(lines):
+        parsed = _split(line)
+        if parsed is None:
+            order.append(("line", line))
+            continue
+        name, (drain, gate, source, bulk), model, params = parsed
+        if "m" in params or "mult" in params:
+            raise ValueError(f"{name}: already multiplied, not merged")
+        low, high = sorted((drain, source))
+        key = (model, low, high, gate, bulk, params.get("w"), params.get("l"), params.get("nf", "1"))
+        if key not in groups:
+            groups[key] = []
+            order.append(("group", key))
+        turned = dict(params)
+        if drain != low:
+            turned["ad"], turned["as"] = params.get("as", "0"), params.get("ad", "0")
+            turned["pd"], turned["ps"] = params.get("ps", "0"), params.get("pd", "0")
+        groups[key].append((name, turned))
+    out = []
+    for kind, item in order:
+        if kind == "line":
+            out.append(item)
+            continue
+        members = groups[item]
+        model, low, high, gate, bulk = item[:5]
+        name, first = members[0]
+        count = len(members)
+        params = OrderedDict()
+        for key, value in first.items():
+            if key in AREA:
+                total = sum(_number(p.get(key, "0")) for _, p in members)
+                params[key] = f"{total / count:.6g}"
+            else:
+                params[key] = value
+        words = [name, low, gate, high, bulk, model]
+        words += [f"{key}={value}" for key, value in params.items()]
+        if count > 1:
+            words += [f"mult={count}", f"m={count}"]
+        out.append(" ".join(words) + "\n")
+    return out
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python -m fenmix.merge IN.spice OUT.spice")
+    with open(argv[1]) as handle:
+        lines = handle.readlines()
+    merged = merge(lines)
+    with open(argv[2], "w") as handle:
+        handle.writelines(merged)
+    before = sum(1 for line in _join(lines) if _split(line))
+    after = sum(1 for line in merged if _split(line))
+    print(f"merge: {before} transistors as {after} instances")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
