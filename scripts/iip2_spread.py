@@ -67,13 +67,19 @@ def extractions(out):
 def scratch_config(out, name, folder, config=ROOT / sweep.CONFIG):
     """Write a copy of the mixer's configuration that simulates the given extraction of the macro."""
     lines = Path(config).read_text().splitlines()
-    written, placed = [], set()
+    written, placed, cell = [], set(), None
     for line in lines:
+        # drop the configuration's own extraction of a coupled cell, which the scratch copy replaces
+        if cell in placed and line.strip().startswith("extracted = "):
+            continue
+        if line.strip().startswith("["):
+            cell = None
         written.append(line)
         match = re.fullmatch(r'name = "(\w+)"', line.strip())
         if match and match[1] in COUPLED_CELLS and written[-2].strip() == "[[cell]]":
             written.append(f'extracted = "{folder / (match[1] + ".spice")}"')
             placed.add(match[1])
+            cell = match[1]
     missing = [cell for cell in COUPLED_CELLS if cell not in placed]
     if missing:
         raise SpreadError(f"{config}: no [[cell]] entry for {', '.join(missing)}")
