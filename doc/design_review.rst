@@ -296,7 +296,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - The headroom testbench leaves out only devices gated by EN or ENB, so the direct LO switches and every idle device of the LO buffer would fail the saturation row in the direct mode.
      - high
      - The testbench also leaves out every device whose gate is on LOBUF or on a net that the enable gates form (every device on such a net has its gate on an enable or a formed net, and no resistor or capacitor of the kit touches it), every device of a block that the run's mode turns off, and in the buffered mode the buffer's limiting inverters and drivers. It prints the count that it judges and each device that it leaves out.
-     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges 442 devices in the direct mode, as before, at 68.61 mV, and headroom_lobuf judges those and the 12 devices of the self-biased stages at 67.92 mV at slow
+     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges the same 442 transistor fingers in the direct mode as before, now as 25 merged instances, at 68.61 mV, and headroom_lobuf judges those and the 12 fingers of the self-biased stages (29 instances) at 67.92 mV at slow
    * - R42
      - No series switch on the gate side of the direct LO cap loses under 2 dB of LO, and a core-oxide switch on the pin side with its gate at VDD sees 1.98 + 0.4 V.
      - high
@@ -306,7 +306,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - Standard stages gain under 1 at 1.8 GHz at slow, and off LVT devices leak twice the disabled-current row at fast.
      - high
      - The stages are nfet_01v8_lvt and pfet_01v8_lvt behind standard headers and footers of L 0.35 um, and no LVT device is left across the supply while the macro is off. The LVT pfet has no model under L 0.35 um, so the stages gain about 1.8 and 2.7 at slow, which is what leaves the edge row unmet.
-     - lobuf_conversion_gain at every corner and lobuf_supply_disabled at fast on the whole extracted macro; lobuf_lo_edge in signoff/pending
+     - lobuf_conversion_gain at every corner and lobuf_supply_disabled at fast on the whole extracted macro; lobuf_lo_edge and lobuf_lo_peak in signoff/pending, each out of reach within the 7.5 mA of lobuf_supply after the attempts of the design notes, section Attempts at the edge
    * - R45
      - Counted at the design notes' CPU times, the options' runs take an 8-core host past 30 minutes, and a budget set from a measured tree enforces nothing.
      - medium

@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit a05a445 with an empty HOME on 8 cores, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 75f19ce with an empty HOME on 8 cores, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -42,8 +42,8 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Conversion gain | at least 2 dB | 4.20 dB | 4.90 dB | 3.20 dB | met, extracted |
 | Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.21 dB | 4.91 dB | 3.20 dB | met, extracted |
 | Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.32 to 5.42 dB | 5.05 to 6.22 dB | 3.30 to 4.35 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.97 dBm | +5.93 dBm | +7.60 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 5.48 mV | 5.75 mV | | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.98 dBm | +5.93 dBm | +7.60 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 7.99 mV | 8.31 mV | | met, extracted |
 | Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.6 mV | | met, extracted |
 | Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
 | Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.027 uA | met, extracted |
@@ -62,26 +62,26 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | --- | --- | --- | --- | --- | --- |
 | Conversion gain, buffered | at least 2 dB | 4.28 dB | 4.78 dB | 3.40 dB | met, extracted |
 | Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.60 dB | 6.24 dB | 4.62 dB | met, extracted |
-| IIP3, buffered | at least +3 dBm | | +6.10 dBm | | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +6.04 dBm | | met, extracted |
 | Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.002 uA | met, extracted |
-| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.763 V | 0.493 V | 0.710 V | missed at slow, extracted |
-| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 166.2 ps | 208.7 ps | 148.8 ps | missed, extracted |
+| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.763 V | 0.493 V | 0.710 V | missed at slow, out of reach, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 166.2 ps | 208.7 ps | 148.8 ps | missed, out of reach, extracted |
 | Quad oxide voltage, buffered | at most 1.98 V | 0.837 V | 0.876 V | 0.797 V | met, extracted |
 | Supply current, buffered | at most 7.5 mA | 7.27 mA | | | met, extracted |
 | Least Vds - Vdsat over one beat, the mixer and the buffer's self-biased stages | at least 0 | | 67.9 mV | | met, extracted |
 | Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents and the pin directions that layout/lef.tcl gives LOBP, LOBN and LOBUF in the LEF. The datasheet's LO-drive sweep of the buffered mode and its buffered IIP2 were recorded on commit a49183e, before the LO buffer's idle pull-downs changed (design notes, section The second clean-clone run with the LO buffer). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents, the two sweeps of the buffered mode below and the records of three attempts that signoff/fenmix.toml lists under the edge and peak rows. The datasheet's LO-drive sweep of the buffered mode (`make sweep-lo-buffer`) and its buffered IIP2 (`make iip2-lobuf`) were run on the tree of that run. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
-- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; twelve attempts at the edge are recorded in doc/design_notes.md, section The LO buffer
-- the planted fault of a driver at half strength, written as a patch and entered once those two rows are met
-- the buffered noise figure aim of 0.5 dB under the direct mode's (0.30 dB under)
+- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; both are out of reach within the 7.5 mA of the buffered supply row, after the 28 attempts recorded in doc/design_notes.md, section Attempts at the edge
+- the planted fault of a driver at half strength, written as a patch and not entered while those two rows miss
+- the buffered noise figure aim of 0.5 dB under the direct mode's (0.30 dB under; three attempts recorded, the only one that meets it draws 8.2 mA)
 - noise_figure, a stretch row, missed at fast
 - the model's systematic IM2 against the whole mixer's difference run, and the model's quad IM2 coefficient against the 2 mV step
-- the CI wall time on 8 cores, the sign-off CPU time on this machine, and a CI count that follows each testbench's CPU time
+- the CI wall time on 8 cores, and a CI count that follows each testbench's CPU time
 - the wide-IF mode, not built yet
 
 ## Layout
@@ -97,7 +97,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
 | fenmix_lobuf | LO buffer: termination, self-biased and limiting LVT inverters, drivers, coupling caps, enable gates | 45.9 x 38.0 | 1,746 | 450 |
 
-Areas and wiring come from each cell's own sign-off run of the a05a445 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 75f19ce clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
 
 The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, with LOBP, LOBN and LOBUF straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -152,7 +152,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (about 20 minutes on one core, because the extraction simulates every finger as a device):
+Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (about 6 minutes on one core):
 
     make twotone
 
@@ -160,7 +160,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds) and writes the macro's LEF (build/lef/fenmix.lef). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms, which makes the whole-macro testbenches about ten times faster (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
@@ -168,7 +168,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, the model testbench, and the planted buffer-enable and degeneration faults |
+| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable and degeneration faults |
 | signoff/fenmix_macro.toml | analog | DRC, LVS and the C-only extraction of the whole macro, sign-off's lef check on build/lef/fenmix.lef, and the locked row conversion_gain_extracted at every corner from the gain testbench |
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |

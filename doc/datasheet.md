@@ -56,8 +56,8 @@ The rows below are those of the default mode, with the direct LO. Gain and IIP3 
 | --- | --- | --- | --- | --- | --- | --- |
 | First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.20 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.20 dB | 4.90 dB | 3.20 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.97 dBm | +5.93 dBm | +7.59 dBm | met | extracted, signoff run signoff/fenmix.toml |
-| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | 5.48 mV | -5.75 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.98 dBm | +5.93 dBm | +7.59 dBm | met | extracted, signoff run signoff/fenmix.toml |
+| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -7.99 mV | -8.31 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.61 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.42 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.027 uA | met | extracted, signoff run signoff/fenmix.toml |
@@ -79,7 +79,7 @@ The LO reaches the RF pins through the same RF-to-LO couplings of the macro that
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| LO at the RF pins, differential | -92.64 dBm | -92.44 dBm | -93.11 dBm |
+| LO at the RF pins, differential | -92.63 dBm | -92.44 dBm | -93.11 dBm |
 
 ## Buffered LO mode
 
@@ -107,7 +107,7 @@ Each row is judged with the conditions above in the buffered testbenches of the 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.28 dB | 4.78 dB | 3.40 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.10 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.04 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current with LOBUF high and the buffered LO running (lobuf_supply_disabled) | at most 1 uA | not judged | not judged | 0.002 uA | met | extracted, signoff run signoff/fenmix.toml |
 | Peak of LOP_G less LON_G with the buffered LO, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.763 V | 0.493 V | 0.710 V | missed (open) | extracted, signoff run signoff/fenmix.toml |
 | Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 166.2 ps | 208.7 ps | 148.8 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
@@ -136,10 +136,10 @@ Each mode's own IIP2 without mismatch is read at tt from the difference of two r
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| IIP2 without mismatch, by difference | +71.36 dBm (extracted, make iip2-lobuf) | +81.35 dBm (extracted, make iip2-spread) |
+| IIP2 without mismatch, by difference | +71.16 dBm (extracted, make iip2-lobuf) | +81.35 dBm (extracted, make iip2-spread) |
 | Tone at the pins | -15.25 dBm | -15.24 dBm |
-| Margin of that IM2 above the floor of the difference | 32.4 dB | 22.7 dB |
-| LO at the RF pins, differential | -78.16 dBm (extracted, make iip2-lobuf) | -92.64 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
+| Margin of that IM2 above the floor of the difference | 31.7 dB | 22.7 dB |
+| LO at the RF pins, differential | -78.22 dBm (extracted, make iip2-lobuf) | -92.63 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
 
 The buffered IIP2 is judged against the aim that make iip2-lobuf records (at least +62 dBm, met). The LO at the RF pins is the differential RF-pin voltage at exactly 1.800 GHz as power across 100 ohm.
 
@@ -147,7 +147,7 @@ The buffered IIP2 is judged against the aim that make iip2-lobuf records (at lea
 
 ![Gain and IIP3 against the buffered LO](datasheet_lo_buffer.png)
 
-The LO source on LOBP and LOBN is stepped at tt (extracted, make sweep-lo-buffer). From -16 to -4 dBm the IIP3 departs furthest from its value at -10 dBm (+7.06 dBm) at -4 dBm, by +0.78 dB. The aim of within 1 dB over -16 to -4 dBm is met. The gain lies between 4.04 and 4.41 dB.
+The LO source on LOBP and LOBN is stepped at tt (extracted, make sweep-lo-buffer). From -16 to -4 dBm the IIP3 departs furthest from its value at -10 dBm (+7.01 dBm) at -4 dBm, by +0.83 dB. The aim of within 1 dB over -16 to -4 dBm is met. The gain lies between 4.03 and 4.41 dB.
 
 ### Noise contributions in each LO mode
 
@@ -223,7 +223,7 @@ The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -0.9 
 
 ![Two-tone output spectrum](datasheet_spectrum.png)
 
-The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.97 dBm). The points are the model's output tones at -25 dBm a tone.
+The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.98 dBm). The points are the model's output tones at -25 dBm a tone.
 
 ### IF response
 

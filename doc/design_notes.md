@@ -1085,9 +1085,9 @@ The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes
 
 The buffered two-tone testbench at slow with 40 ns of settling was refused by its post script: the IM3 stood only 7.6 dB above the empty bins, which held 8 to 12 uV at 90, 110 and 130 MHz, 10 MHz from the tones, while the record's mean did not move. Those are the sidebands of a slow change of the tones' gain, as the gate nodes settle. With 100 ns of settling the same run gave an IIP3 of +6.029 dBm, 31.0 dB above the floor, and a gain of 4.769 dB (`signoff sim signoff/fenmix.toml twotone_lobuf --corner slow`), so the buffered two-tone testbench settles 100 ns and reads one record without the 3 dB step.
 
-`make sweep-lo-buffer` (doc/sweeps/lo_buffer.csv) ran that testbench at tt from -16 to -4 dBm of LO across the termination. The IIP3 reads +6.653, +6.423, +7.061, +7.618 and +7.845 dBm at -16, -13, -10, -7 and -4 dBm, so it stays within 1 dB of its -10 dBm value over the sweep (-0.64 to +0.78 dB), and the gain moves from 4.043 to 4.411 dB.
+`make sweep-lo-buffer` (doc/sweeps/lo_buffer.csv) ran that testbench at tt from -16 to -4 dBm of LO across the termination. The IIP3 reads +6.653, +6.423, +7.061, +7.618 and +7.845 dBm at -16, -13, -10, -7 and -4 dBm, so it stays within 1 dB of its -10 dBm value over the sweep (-0.64 to +0.78 dB), and the gain moves from 4.043 to 4.411 dB. Run again on the tree of 75f19ce, with the new idle pull-downs and the merged extraction (304 s of wall time with three runs at once), it reads +6.563, +6.426, +7.013, +7.582 and +7.839 dBm (-0.59 to +0.83 dB about the -10 dBm value), with 4.033 to 4.407 dB of gain, and doc/sweeps/lo_buffer.csv holds that run.
 
-`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's. These runs do not separate the paths; the buffer's inputs lie beside the RF pin routes, and LOBP and LOBN couple 0.27 to 0.75 fF each to RFP and RFN in the extraction. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
+`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. Run again on the tree of 75f19ce (107 s of wall time) it reads +71.16 dBm, 31.7 dB above that floor, with -78.22 dBm of LO at the RF pins, and doc/sweeps/iip2_lobuf.csv holds that run. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's. These runs do not separate the paths; the buffer's inputs lie beside the RF pin routes, and LOBP and LOBN couple 0.27 to 0.75 fF each to RFP and RFN in the extraction. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
 
 ### Attempts at the edge
 
@@ -1105,6 +1105,47 @@ The edge row asks for 55 ps, a fifth of the half period, at every corner, and th
 10. five stages with a larger driver and 3 pF of decoupling on the driver rails: 53.7 / 45.3 / 43.4 ps, 8.63 mA at tt and 10.5 mA at fast, and too large for the cell
 
 Every design that met 55 ps at slow with the wiring drew more than 7.5 mA at tt, the limit of the lobuf_supply row, and needed five stages and about 3 pF that the cell cannot hold. The drawn buffer is kept, and lobuf_lo_edge stays in signoff/pending with its figures. The gate LO peak at slow, 0.508 V against at least 0.63 V, misses for the same reason, and the macro's LO routes add to the gate load that the leaf was designed for; that row is in signoff/pending too.
+
+A second round of ten attempts swapped a schematic variant of the leaf into the whole extracted macro: the buffer's 39 extracted devices (those on its inner nets, its feedback-resistor segments and the termination) were taken out of the run folders of `signoff sim signoff/fenmix.toml gain_lobuf --corner slow` and `supply_lobuf --corner tt`, the variant's devices put in under the same net names, every wiring capacitor of the extraction kept, and 10 fF added on each new net. With the drawn schematic swapped in, this gives 209.3 / 166.0 / 148.8 ps of edge and 0.474 / 0.771 / 0.727 V of peak at slow / tt / fast and 7.395 mA at tt, against 208.7 / 166.2 / 148.8 ps, 0.493 / 0.763 / 0.710 V and 7.273 mA as extracted. The variants take the junctions of shared diffusion, which read about 0.1 mA above the extraction. The mean currents at tt, as extracted, show where the buffer's 2.84 mA goes: 1.55 mA through the front stages' header (0.26 mA a side in the first stage and 0.52 mA in the second, all class-A current) and 1.29 mA through the drivers' header (0.65 mA a side, about the C V f of 200 fF at 1.8 GHz).
+
+| Attempt | Change | Edge, slow / tt / fast (ps) | Peak, slow / tt / fast (V) | Supply, tt (mA) |
+| --- | --- | --- | --- | --- |
+| 13 | five stages, a small LVT front, pfet_01v8 L 0.15 pull-ups in the last two (DC-coupled), 1 pF on the drivers' rail | 346 at slow | 0.205 at slow | 7.55 |
+| 14 | 13 with a 12 / 40 um driver and an LVT nfet pull-up assist from the other side | 336 at slow | 0.124 at slow | 7.12 |
+| 15 | an all-LVT front and pre-driver, a 12 / 24 um standard-Vt driver with the assist | 170.8 at slow | 0.756 at slow | 7.04 |
+| 16 | 15 with the driver's pfet replaced by the assist and cross-coupled pfets | 233.1 at slow | 0.654 at slow | 7.19 |
+| 17 | 15's front, an AC-coupled self-biased pre-driver with a standard-Vt pfet, a 14 / 48 um standard-Vt driver, a 10.5 um coupling cap, 1 pF on the drivers' rail and no footer there | 142.9 / 90.8 / 76.8 | 0.776 / 0.795 / 0.813 | 7.29 |
+| 18 | seven stages with a 1:1 LVT front | refused: a spur near 1.4 GHz | | 7.66 |
+| 19 | 18 without the front's footer, a 128 um header and decoupling on both switched rails | 124.5 / 74.9 / 57.2 | 0.798 / 0.806 / 0.809 | 7.82 |
+| 20 | 15 with a 14 um assist | 171.3 at slow | 0.748 at slow | 7.08 |
+| 21 | 17 with a weak cross-coupled inverter pair on the driver inputs | 138.8 at slow | 0.777 at slow | 7.61 |
+| 22 | 19 with its pull-ups trimmed toward the supply aim | refused: 15 rising edges in the record, gain 0.50 dB | | 7.51 |
+
+In every variant the rising edge is the slower, often by a factor of two, and the front stages gain only 2 to 3 each at 1.8 GHz at every corner. At slow a pfet_01v8 of L 0.15 gives about 107 uA/um, a pfet_01v8_lvt of L 0.35 about 119 uA/um and an nfet_01v8_lvt about 456 uA/um, and the pfet_01v8 header of L 0.35 about 33 uA/um. Each driver output carries 175 to 195 fF, so a 48 ps rise at slow needs about 5 mA of pull-up, at least 50 um of standard-Vt pfet, whose own gate must then rise in about 40 ps. A chain with a fan-out of 2 to that driver needs about 3.1 to 3.5 mA at tt, against the 3.0 mA that the lobuf_supply row leaves beside the direct mode's 4.42 mA. The edge row is therefore out of reach within the supply row, and signoff/fenmix.toml lists three attempts' records under it. Attempt 17 meets the peak row at every corner within the supply row, but it leaves the plan's circuit (standard-Vt devices in the driver, and no footer on the drivers' rail), and it is not drawn.
+
+Six more attempts kept the plan's circuit (LVT stages, a header and a footer on every stage) and aimed at the peak at slow alone, each the drawn schematic with some sizes changed, swapped in the same way with the schematic's own junctions. The drawn schematic swapped in gives 0.468 V of peak and 208.9 ps at slow and 7.394 mA at tt, so this swap reads about 0.12 mA above the extraction. The unit is 2 nfet and 4 pfet fingers in the first stage and 4 and 8 in the limiting stage and the driver, and the decoupling is nfet_01v8 of 5 / 5 um across the drivers' switched rails.
+
+| Attempt | Change | Peak, slow / tt / fast (V) | Edge, slow / tt / fast (ps) | Supply, tt (mA) |
+| --- | --- | --- | --- | --- |
+| 23 | first and limiting stages of 3 / 6 fingers, a 14 um coupling cap | 0.366 at slow | 226.3 at slow | 7.547 |
+| 24 | every header and footer twice as wide | 0.558 at slow | 201.0 at slow | 7.811 |
+| 25 | the drivers' header and footer twice as wide, 6 driver nfet fingers, 0.41 pF of decoupling | 0.562 at slow | 206.4 at slow | 7.556 |
+| 26 | 25 with 5 driver nfet fingers, 0.83 pF, a 13.5 um coupling cap and a 14 um input cap | 0.584 / 0.900 / 0.854 | 206.5 / 160.3 / 142.8 | 7.613 |
+| 27 | 26 with the front's header and footer twice as wide, a first stage of 3 / 6 fingers and 6 driver nfet fingers | 0.813 / 0.968 / 0.948 | 194.2 / 150.3 / 135.2 | 8.214 |
+| 28 | 26 with first and limiting stages of 3 / 6 fingers and a 10 um limiting feedback resistor | 0.578 at slow | 215.6 at slow | 7.649 |
+
+The quad oxide stays under 0.91 V in every run. In attempts 23 and 28 the limiting stage's output settles 60 to 154 mV under its input at slow, so the driver's output sits at 1.16 to 1.35 V and clips at its rail. More driver nfet fingers bring its trip point down (a mean of 0.649 V with 6, 0.831 V with 5). Only attempt 27 reaches 0.70 V at slow, at about 8.1 mA as extracted, and its peak at tt is already near the top of the band, so it cannot be trimmed back into the supply row. Within the plan's circuit the peak row is therefore out of reach beside the supply row too, and signoff/fenmix.toml lists three attempts' records under it.
+
+The buffered noise figure estimate of model_modes follows the buffer's edges. It was run for attempts 25, 26 and 27 with each variant's netlist in place of the leaf's schematic, which the model's block decks simulate (`signoff sim signoff/fenmix.toml model_modes --corner tt` on a copy of the tree), against 13.02 dB for the drawn buffer and 13.32 dB for the direct mode in the clean-clone run named in the README:
+
+| Attempt | Buffered noise figure estimate (dB) | Under the direct mode's (dB) | Supply at tt, swap (mA) |
+| --- | --- | --- | --- |
+| drawn buffer | 13.02 | 0.30 | 7.39 |
+| 25 | 12.88 | 0.44 | 7.56 |
+| 26 | 12.83 | 0.49 | 7.61 |
+| 27 | 12.65 | 0.67 | 8.21 |
+
+Only attempt 27 is 0.5 dB under the direct mode's, and it draws more than the supply row allows, so the aim stays missed. The transistor gain of these runs comes from the extracted macro with the drawn buffer, so their model gain errors are not figures of the variants.
 
 ## The direct LO switches
 
@@ -1224,11 +1265,11 @@ In every case the quad gates' DC rises by about 10 mV over the first 100 ns as t
 
 So the gain stays within 0.07 dB and the noise figure estimate within 0.16 dB of the figures before, and the IIP3 is higher at every corner. The buffered rows read 4.280 / 4.779 / 3.398 dB of gain, +6.098 dBm of IIP3 at slow, 0.763 / 0.493 / 0.710 V of gate LO peak and 166.2 / 208.7 / 148.8 ps of edge, and model_modes a buffered noise figure estimate of 13.02 dB, 0.30 dB under the direct mode's.
 
-The run took 5866 s in all, 5592 s of it in the sign-off runs with 22,018 s of CPU time (366 core-minutes), on an 8-core Intel Xeon guest at 2.0 GHz (lscpu), the host on which the linearity tree took 123 core-minutes. The count gate passed with 4,438,687 accepted time points against the budget of 5,850,062. The two-tone testbench took 9,250 s of ngspice time for its 480,066 points (19 ms a point, against 11 ms for the linearity tree's), the model testbench 2,111 s and its three reruns for the degeneration fault 1,747 s, the buffered two-tone 1,854 s, the offset samples 1,303 s and the wake-up testbench 1,306 s. The buffered two-tone started only after the direct testbenches, at 03:25 against 02:39, and ran alone for its last half hour. Sign-off starts the testbenches in the order of the rows that use them, and the buffered IIP3 row comes from the buffered mode's locked limits, after the default mode's rows. Listing its [[bench]] beside the direct two-tone in signoff/fenmix.toml did not change that order (a second clean-clone run, below), so that listing was taken back. At this CPU time a 2-core machine of this kind would take about three hours over the sign-off runs, so CI does not fit its 120 minutes there, which the count gate does not show (signoff/pending, ci_cpu_time_aim).
+The run took 5866 s in all, 5592 s of it in the sign-off runs with 22,018 s of CPU time (366 core-minutes), on an 8-core Intel Xeon guest at 2.0 GHz (lscpu), the host on which the linearity tree took 123 core-minutes. The count gate passed with 4,438,687 accepted time points against the budget of 5,850,062. The two-tone testbench took 9,250 s of ngspice time for its 480,066 points (19 ms a point, against 11 ms for the linearity tree's), the model testbench 2,111 s and its three reruns for the degeneration fault 1,747 s, the buffered two-tone 1,854 s, the offset samples 1,303 s and the wake-up testbench 1,306 s. The buffered two-tone started only after the direct testbenches, at 03:25 against 02:39, and ran alone for its last half hour. Sign-off starts the testbenches in the order of the rows that use them, and the buffered IIP3 row comes from the buffered mode's locked limits, after the default mode's rows. Listing its [[bench]] beside the direct two-tone in signoff/fenmix.toml did not change that order (a second clean-clone run, below), so that listing was taken back. At this CPU time a 2-core machine of this kind would take about three hours over the sign-off runs, so CI did not fit its 120 minutes there, which the count gate does not show. The merged extraction brought the figure to 106 core-minutes (section The extraction with its fingers merged).
 
 A second `.ci/run` on a clean clone of 0223856 (the LEF's pin directions for LOBP, LOBN and LOBUF, the regenerated datasheet and documents, and the buffered two-tone's [[bench]] listed beside the direct one) gave the same verdicts and every row figure of values.csv equal to the first run's. It took 5312 s in all, 5123 s of it in the sign-off runs with 19,720 s of CPU time (328 core-minutes), and made the same 4,438,687 time points. The buffered two-tone again started only after the direct testbenches, at 05:03 against 04:23.
 
-The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered IIP2 by difference (make iip2-lobuf) that the datasheet shows were recorded on commit a49183e, before the idle pull-downs changed, and were not run again. In the buffered mode the pull-downs and M25 and M26 are off, and the buffered gain and IIP3 rows moved by -0.008 dB and +0.07 dB between that tree's runs and this one.
+The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered IIP2 by difference (make iip2-lobuf) were first recorded on commit a49183e, before the idle pull-downs changed, and were run again on the tree of 75f19ce with the merged extraction (section The buffered two-tone, LO drive and IIP2).
 
 ## Design failures
 
@@ -1282,6 +1323,8 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 | The model testbench at slow refused the switch step's IM2 at the IF, 7.9 dB above its floor. | The step's IM2 at the IF nearly cancels (below), so the step run cannot carry the IM2 that an output offset turns differential. | The output offset's IM2 comes from a run of its own with a 1 uA differential DC test current into the outputs (im2_offset_floor_margin_db 37 to 46 dB). |
 | Scratch copies of the core deck read another operating point (LO common mode 20 mV higher) and a difference floor 20 dB lower than the same deck inside the testbench. | They were run with a bare `ngspice -b`, without the kit's start-up file that sign-off gives through SPICE_USERINIT_DIR (ngbehavior=hsa among others). | Scratch decks are run with SPICE_USERINIT_DIR set to a sign-off run's spice folder; the first two scratch readings were thrown away. |
 | The left dummy of the injectors' resistor array was unconnected in LVS. | The array's ring contacts are on the right side only, so that the INJP and INJN buses can cross the left ring, which leaves that side without metal1. | The dummy heads are tied to the ring in li. |
+| The buffer-enable fault's run was refused: the merged netlist was not an extraction of the patched macro. | The fault's build rebuilt the layout and the LVS schematic but not build/merged/fenmix.spice, so the copy held the merged netlist of the healthy layout. | The fault's build names build/merged/fenmix.spice too. |
+| A test of the IIP2 spread's scratch configuration found two `extracted` lines under the macro. | signoff/fenmix.toml now names the merged netlist itself, and the scratch copy added its own. | The scratch copy replaces the configuration's `extracted` line. |
 
 ## CPU time
 
@@ -1453,6 +1496,36 @@ On the machine of the clean-clone run below, each pair here ran side by side, as
 The tree of this section first ran `.ci/run` on a clean clone with an empty HOME and CI=true, alone on an 8-core KVM guest that reports an AMD EPYC of family 25 (lscpu): SIGNOFF PASS on all five configurations, 366 tests, 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes). A second run there, on the tree with the IIP2 spread's systematic gap derived and one deck comment mended, took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes), with every row figure equal to the first's to the last digit of values.csv. The first run's row figures equal those of the four runs above to the printed digit but saturation, 67.96 against 68.02 mV (the headroom run above), the model gain, 0.16, 0.25 and 0.08 dB against 0.17, 0.25 and 0.09 dB (the comparison's transistor gain rose by 0.002 dB), and the leaves' conversion_gain_extracted, which rose by at most 0.003 dB (fenmix_bias at fast 4.376 dB, printed 4.38 against 4.37). The IF offset of the 30 samples read 8.311 and 8.744 mV at tt and slow, as before to the printed digit.
 
 This machine runs ngspice about twice as fast as the ones of the four runs above: the two-tone testbench at tt took about 10.5 minutes of wall time here beside five other runs, against about 20 to 25 minutes there, and one offset sample 8.6 s alone and 9.4 to 10.8 s with eight at once, against 21 to 30 s with eight at once there. So the 76 and 83 core-minutes of these two runs and the 161 to 183 of the runs above are not comparable, and the machine that a CI run lands on moves the figure more than anything else found. The cuts of this section, counted from the pairs above (the leaves' twelve gain runs at 46 s less each, the offset testbench's 60 runs at 4.4 s, the headroom run at 132 s and the model testbench's six comparison runs at about 44 s), take about 1,200 s off the 6,200 s that this tree would have taken here before them, about a fifth. On the slower machines of the four runs above, where the same share would bring 161 to 183 core-minutes to about 130 to 148, the tree is expected under the 150 of the budget, but no run there has shown it.
+
+## The extraction with its fingers merged
+
+Magic extracts every finger of a transistor as a device of its own, so the flat extraction of the macro holds 721 MOSFETs, and ngspice evaluates each of them at every time point. With C-only extraction the fingers of one transistor share all four nets, so fenmix/merge.py writes them as one instance with `m` equal to the finger count, which multiplies the instance in ngspice, and `mult` equal to it too, which the kit's models use only to divide each mismatch draw by sqrt(l w mult). It merges fingers only where the model, the drain and source (either way round), the gate, the bulk, w, l and nf all agree, and takes the mean of their junction areas and perimeters, each finger turned to the group's drain first, so the totals stay the same. Resistors and capacitors are kept as they are. The macro's 721 MOSFETs become 85 instances. `make build/merged/fenmix.spice` takes Magic's netlist from `signoff extract signoff/fenmix_macro.toml fenmix` and merges it, and signoff/fenmix.toml names the result as the macro's `extracted` netlist. Sign-off then matches it against the layout before every run and refuses one that is not an extraction of the drawn cell. It refused a stale copy in the first run of the buffer-enable fault, whose build did not yet write the merged netlist of the patched layout, so the fault's build now names that target too. signoff/fenmix_macro.toml and the leaves' configurations keep Magic's own netlists.
+
+The merged netlist gives the same waveforms. The gain testbench at tt (the run folder of `signoff sim signoff/fenmix.toml gain --corner tt`, once with Magic's netlist and once merged) accepted 8,761 time points in both runs, and the differential IF differed by at most 0.11 uV in a record of 28 mV rms, while the run took 9.5 s instead of 131 s. tests/test_merge.py compares the drain current and the 1 GHz admittance of a few fingers with their merged instance in ngspice. For mismatch, 60 fixed seeds of two 16-finger nfet_01v8 of 2 / 0.15 um at 0.7 V gave a current difference of 6.10% sigma as fingers and 6.09% merged.
+
+`signoff run -j 6 signoff/fenmix.toml` on this tree, beside up to two other simulations on the machine, took 1,246 s of wall time and 76.6 core-minutes of CPU time (`time`), the spec check 712 s and the faults check 532 s. Its row figures equal those of the clean-clone run of 0223856 within 1e-5 of each value, but for these:
+
+| Row | Magic's netlist | Merged |
+| --- | --- | --- |
+| iip3 at tt (dBm) | +6.974 | +6.977 |
+| lobuf_iip3 at slow (dBm) | +6.098 | +6.040 |
+| if_offset, 3 sigma of 30 samples, tt / slow (mV) | 5.48 / 5.62 | 7.79 / 8.02 |
+
+The buffered two-tone moves by 0.06 dB, within the tolerance of the two-tone testbench (section Simulation accuracy of the two-tone testbench). The offset's samples change because the merged netlist makes one mismatch draw for each instance where Magic's made one for each finger, so the same seeds give other samples. The 30 samples gave a sigma of 2.63 mV at tt against 1.82 mV before, and two further draws of 30 (`signoff sim signoff/fenmix.toml offset --corner tt --samples 30 --seed 2`, and `--seed 3`) gave 1.81 and 2.11 mV. A sigma from 30 samples has a standard error of about 13%.
+
+| Testbench | ngspice time, merged (s) | Time points | ms a point | Before (s) |
+| --- | --- | --- | --- | --- |
+| model, three corners | 2,121 | 1,505,349 | 1.41 | 2,111 |
+| model, degeneration_quarter fault | 2,327 | 1,505,349 | 1.55 | 1,747 |
+| twotone, three corners | 956 | 480,072 | 1.99 | 9,250 |
+| model_modes, tt | 678 | 501,783 | 1.35 | |
+| wakeup, three corners | 198 | 54,252 | 3.64 | 1,306 |
+| twotone_lobuf, slow | 132 | 100,013 | 1.32 | 1,854 |
+| offset, 60 samples | 116 | 30,660 | 3.78 | 1,303 |
+
+The "before" column is the clean-clone run of a05a445. The model testbench's block decks simulate the schematic leaves, which carry `m` already, so only its comparison run changed. These ngspice times are the runs' elapsed times beside other runs (section The CI count budget).
+
+`.ci/run` on a clean clone of 75f19ce (empty HOME, CI=true, 8 cores, with up to six other simulations beside it for part of the run) passed the 529 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_peak and lobuf_lo_edge open. It took 2121 s in all, 1837 s of it in the sign-off runs with 6,383 s of CPU time (106 core-minutes, against 328 and 366 for the two clean-clone runs with Magic's netlist and 123 for the linearity tree), and counted 4,438,693 time points against the budget of 5,850,062. signoff/fenmix.toml took 910 s for its spec check and 924 s for its faults check, whose three reruns of the model testbench for the degeneration fault took 1,413 s of ngspice time. At 106 core-minutes a 2-core machine of this kind needs under an hour for the sign-off runs. The leaves' and the macro's own configurations keep Magic's netlists, so a time point of fenmix_macro's gain testbench costs 14.65 times the run's average against 1.19 for the merged two-tone.
 
 ## The CI count budget
 
