@@ -27,8 +27,8 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 40 ns, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
-tran 2p 140n 40n 2p
+* settle 100 ns, as the buffered two-tone testbench does, then record two 50 ns periods of the 20 MHz grid at a 2 ps step
+tran 2p 200n 100n 2p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)

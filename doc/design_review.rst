@@ -246,7 +246,7 @@ The steps that take the linearity back and draw the macro were read once more ag
      - A budget of 0.2 fF per coupling site lets the sites add up: with both cm sites at 0.2 fF the systematic IIP2 is about +63.8 dBm, and with the top level's routes as well about +57.8 dBm, while every site meets its own budget. DEGP and DEGN, which swing about half as much as RFP, had none.
      - medium
      - One budget for the sum over the extraction: each RF-side net's coupling to LOP less its coupling to LON, and likewise on the gate side, weighted by the impedance that it drives (53 against 44 ohm) and by its swing relative to RFP (DEGP, DEGN and the pair's sources at one half), under 0.5 fF per side referred to the pin side. fenmix_cm was redrawn with its LO units as a checkerboard, so each RF row faces one LOP and one LON unit alike.
-     - ``python -m fenmix.coupling`` on the extraction (fenmix_cm -0.032 fF, fenmix_core +0.010 fF per side, against +4.579 fF before; the whole drawn macro -0.058 fF per side); tests/test_coupling.py (a known netlist, the LO nets swapped, a missing net refused); the systematic IIP2 of the whole macro by difference, +81.35 dBm at tt (``make iip2-spread``)
+     - ``python -m fenmix.coupling`` on the extraction (fenmix_cm -0.032 fF, fenmix_core +0.010 fF per side, against +4.579 fF before; the whole drawn macro -0.058 fF per side); tests/test_coupling.py (a known netlist, the LO nets swapped, a missing net refused); the systematic IIP2 of the whole macro by difference, +81.35 dBm at tt before the LO buffer, and above +93.4 dBm with it, where the difference holds no IM2 clear of its floor (``make iip2-spread``, design notes, section Sweeps on the drawn macro)
    * - R34
      - A median of 8 samples within 3 dB of the model's median is a coin toss, because the model's random IM2 is dominated by the quad term, whose 20 log spreads with a sigma of about 9.6 dB, so the 8-sample median spreads with about 3.4 dB.
      - medium

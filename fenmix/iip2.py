@@ -57,13 +57,13 @@ set wr_vecnames
 
 * raise the threshold of every part of switch M1
 {raise_step}
-tran 2p 140n 40n 2p
+tran 2p 160n 60n 2p
 {record}
 wrdata {twotone.IIP2_STEP_RECORD} vif vrf
 
 * repeat without the step
 {restore}
-tran 2p 140n 40n 2p
+tran 2p 160n 60n 2p
 {record}
 wrdata {twotone.IIP2_PLAIN_RECORD} vif vrf
 

@@ -866,6 +866,9 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
     direct = models["tt"][1]
     spread_path, spread_target, _ = spread
     systematic = spread_systematic(spread)
+    bound = systematic_bound(systematic)
+    direct_iip2 = (formatted(records.sweep_figure(systematic, spread_path, 'iip2_dbm'), 'dBm') if bound is None
+                   else f"above {bound}, no IM2 clear of the floor")
     iip2_path, iip2_target, _ = iip2_lobuf
     own = iip2_lobuf_row(iip2_lobuf)
     direct_shares = direct["noise"]["shares"]
@@ -919,8 +922,7 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
         "| Figure | Buffered LO | Direct LO |",
         "| --- | --- | --- |",
         f"| IIP2 without mismatch, by difference | {formatted(records.sweep_figure(own, iip2_path, 'iip2_dbm'), 'dBm')} "
-        f"(extracted, {iip2_target}) | {formatted(records.sweep_figure(systematic, spread_path, 'iip2_dbm'), 'dBm')} "
-        f"(extracted, {spread_target}) |",
+        f"(extracted, {iip2_target}) | {direct_iip2} (extracted, {spread_target}) |",
         f"| Tone at the pins | {formatted(records.sweep_figure(own, iip2_path, 'pin_dbm'), 'dBm')} | "
         f"{formatted(records.sweep_figure(systematic, spread_path, 'pin_dbm'), 'dBm')} |",
         f"| Margin of that IM2 above the floor of the difference | "
@@ -1307,15 +1309,22 @@ def sample_rows(spread):
 
 
 def spread_systematic(spread):
-    """Return the row of the layout's own IIP2 without mismatch, refusing a missing or failed one."""
+    """Return the row of the layout's own IIP2 without mismatch, refusing a missing one."""
     path, _, rows = spread
     summary = {row["sample"]: row for row in rows}
     if SPREAD_SYSTEMATIC not in summary:
         raise RecordError(f"{path}: no row '{SPREAD_SYSTEMATIC}'")
     systematic = summary[SPREAD_SYSTEMATIC]
-    if systematic["status"] != "ok":
+    if systematic["status"] != "ok" and "IIP2 is above" not in systematic["status"]:
         raise RecordError(f"{path}: the systematic row {systematic['status']}")
     return systematic
+
+
+def systematic_bound(systematic):
+    """Return the lower bound of a systematic row whose difference held no IM2 clear of its floor, or None."""
+    if systematic["status"] == "ok":
+        return None
+    return systematic["status"].split("IIP2 is above ")[1].split(" dBm")[0] + " dBm"
 
 
 def spread_lines(spread):
@@ -1326,13 +1335,21 @@ def spread_lines(spread):
         if name not in summary:
             raise RecordError(f"{path}: no row '{name}'")
     systematic = spread_systematic(spread)
+    bound = systematic_bound(systematic)
+    if bound is None:
+        own = (f"{records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
+               f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor of that "
+               f"difference. The model's core deck reads "
+               f"{records.sweep_figure(systematic, path, 'model_iip2_dbm'):+.2f} dBm "
+               f"({systematic['model_minus_transistors_db']} dB, {systematic['medians']}).")
+    else:
+        own = (f"above {bound}, because that difference holds no IM2 clear of its floor (its IM2 bin lies "
+               f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor, and an IM2 "
+               f"10 dB above it would have been read). The model's core deck reads "
+               f"{records.sweep_figure(systematic, path, 'model_iip2_dbm'):+.2f} dBm, under that bound.")
     lines = [f"The layout's own IIP2, without mismatch, is read from the difference of two runs that share their "
              f"integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor "
-             f"removed ({target}): {records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
-             f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor of that "
-             f"difference. The model's core deck reads "
-             f"{records.sweep_figure(systematic, path, 'model_iip2_dbm'):+.2f} dBm "
-             f"({systematic['model_minus_transistors_db']} dB, {systematic['medians']}).",
+             f"removed ({target}): {own}",
              "",
              "Each sample's random part is the sample less the run without mismatch, because each record alone lies "
              "near its own floor.",

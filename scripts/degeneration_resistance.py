@@ -17,7 +17,7 @@ import sweep  # noqa: E402
 ADDED_OHMS = (0.0, 2.8)
 CORNERS = ("slow", "fast")
 COIL_RESISTORS = re.compile(r"^(r(?:degp|degn) \S+ tail )\{r_coil\}$", re.MULTILINE)
-BUILT = ("build/netlist", "build/lvs", "build/layout")
+BUILT = ("build/netlist", "build/lvs", "build/layout", "build/merged")
 
 
 def copy_tree(copy):

@@ -2,6 +2,7 @@
 """Whole-mixer systematic and random IIP2 beside the model's."""
 import argparse
 import csv
+import math
 import re
 import shutil
 import statistics
@@ -128,7 +129,26 @@ def systematic_row(nominal, uncoupled, model):
     try:
         added = tones.measure_im2(nominal, reference=uncoupled)
     except tones.TwoToneError as error:
-        return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
+        if "above the floor" not in error.fault:
+            return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
+        # bound the IIP2 where the difference holds no IM2 clear of its floor: an IM2 within the
+        # floor margin would have been read, so the IM2 lies under the floor times that margin
+        unchecked = tones.measure_im2(nominal, reference=uncoupled, check_floor=False)
+        limit = unchecked.floor * 10 ** (tones.FLOOR_MARGIN_DB / 20)
+        above = unchecked.iip2_dbm + 20 * math.log10(unchecked.im2 / limit) if unchecked.im2 > 0 else None
+        bound = "" if above is None else (f"; the IM2 that the couplings add lies under {limit * 1e6:.3g} uV, "
+                                          f"so the layout's own IIP2 is above {above:+.1f} dBm")
+        pin_dbm = min(tones.dbm(unchecked.rf1), tones.dbm(unchecked.rf2))
+        return row | {
+            "iip2_dbm": "",
+            "im2_uv": "",
+            "pin_dbm": f"{pin_dbm:.2f}",
+            "im2_floor_margin_db": f"{unchecked.floor_margin_db:.1f}",
+            "model_minus_transistors_db": "",
+            "status": f"failed: {error.fault}{bound}",
+            "model_floor_margin_db": f"{model['systematic_margin_db']:.1f}",
+            "medians": "not judged, the transistors' difference holds no IM2 clear of its floor",
+        }, None
     difference = predicted - added.iip2_dbm
     judged = model["systematic_margin_db"] >= tones.FLOOR_MARGIN_DB
     if judged:

@@ -28,6 +28,9 @@ A_RF_V = 12.75e-3
 PIN_NOMINAL_DBM = -25.0
 
 LO_STEPS_DB = (-4, -2, 0, 2, 4)
+# settle the LO sweep longer: above the nominal drive the quad gates' DC drifts for longer than the
+# two-tone testbench's 60 ns, and its records were refused at +2 and +4 dB
+LO_SETTLE_S = 200e-9
 # buffered LO across the on-chip termination: 141.4 mV a side from 50 ohm gives -10 dBm
 A_LOB_V = 141.4e-3
 LOB_NOMINAL_DBM = -10.0
@@ -167,12 +170,13 @@ def figures(outcome, wanted, state):
 
 def lo_drive():
     levels = {step: A_LO_V * 10 ** (step / 20) for step in LO_STEPS_DB}
-    invocation = Invocation("lo", ("twotone",), ("tt", "slow"), {"a_lo": list(levels.values())})
+    invocation = Invocation("lo", ("twotone",), ("tt", "slow"),
+                            {"a_lo": list(levels.values()), "t_settle": [LO_SETTLE_S]})
 
     def rows(out, outcomes):
         for corner in invocation.corners:
             for step, a_lo in levels.items():
-                outcome = find(outcomes, "twotone", corner, a_lo=float(word(a_lo)))
+                outcome = find(outcomes, "twotone", corner, a_lo=float(word(a_lo)), t_settle=LO_SETTLE_S)
                 state = status(outcome, point_folder(out, invocation, outcome), TWOTONE_FIGURES)
                 yield {"corner": corner, "lo_step_db": step, "a_lo_v": word(a_lo),
                        **figures(outcome, TWOTONE_FIGURES, state), "status": state}

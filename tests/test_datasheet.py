@@ -460,3 +460,30 @@ def test_lo_buffer_aim(inputs, tmp_path, iip3, verdict):
     print(section)
     assert "From -16 to -4 dBm" in section and verdict in section
     assert "These points failed" not in section
+
+
+def test_unresolved_systematic_iip2_is_shown_as_its_bound(inputs, tmp_path):
+    # a difference whose IM2 lies near its floor gives only a lower bound of the layout's own IIP2
+    edit(inputs / "sweeps/iip2_spread.csv",
+         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,91.30,0.55,-15.20,18.5,-1.20,ok,14.0,'
+         'aim of 1 dB missed,,,,,,',
+         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,,,-15.20,2.5,,'
+         '"failed: IM2 at 20 MHz is only 2.5 dB above the floor; the IM2 that the couplings add lies under 0.46 uV, '
+         'so the layout\'s own IIP2 is above +93.4 dBm",14.0,"not judged",,,,,,')
+    completed = generate(inputs, tmp_path / "out")
+    print(completed.stderr)
+    assert completed.returncode == 0
+    text = (tmp_path / "out" / "datasheet.md").read_text()
+    assert "| IIP2 without mismatch, by difference |" in text
+    assert "above +93.4 dBm, no IM2 clear of the floor (extracted, make iip2-spread) |" in text
+    assert "removed (make iip2-spread): above +93.4 dBm, because that difference holds no IM2 clear of its floor" in text
+
+
+def test_failed_systematic_iip2_without_a_bound_is_refused(inputs, tmp_path):
+    edit(inputs / "sweeps/iip2_spread.csv",
+         '91.30,0.55,-15.20,18.5,-1.20,ok,14.0,aim of 1 dB missed,,,,,,',
+         ',,-15.20,,,"failed: holds no RF tone at 1900 MHz",14.0,,,,,,,')
+    completed = generate(inputs, tmp_path / "out")
+    print(completed.stderr)
+    assert completed.returncode != 0
+    assert "the systematic row failed: holds no RF tone" in completed.stderr

@@ -30,6 +30,14 @@ Not a sign-off. Schematic of fenmix_bias, fenmix_cm, fenmix_buffer; runs in buil
 """
 
 
+# the same for the LO sweep, which settles longer
+PRINTED_LO = """\
+twotone tt a_lo=0.252383 t_settle=2e-07: gain_db=3.4104, iip3_dbm=6.6213, pin_dbm=-25.19, pin1_dbm=-25.19, pin2_dbm=-25.189, im3_step_db=9.13, floor_margin_db=20.1, iip3_step_dbm=6.55
+twotone slow a_lo=0.633957 t_settle=2e-07: the post of bench twotone exited with 1: twotone: refused; see build/x/post.log
+Not a sign-off. Schematic of fenmix_bias, fenmix_cm, fenmix_buffer; runs in build/x/spec
+"""
+
+
 def test_summary_lines_are_read_with_their_points():
     outcomes = sweep.parse_summary(PRINTED)
     print(outcomes)
@@ -54,10 +62,11 @@ def test_points_are_named_as_sign_off_names_them():
 
 def test_lo_sweep_records_every_point_and_its_failure(tmp_path):
     invocations, rows_of = sweep.lo_drive()
-    refused = tmp_path / "lo" / "spec" / "twotone" / "slow_a_lo_0.633957"
+    assert "--at t_settle=2e-07" in " ".join(invocations[0].command(tmp_path, 4))
+    refused = tmp_path / "lo" / "spec" / "twotone" / "slow_a_lo_0.633957_t_settle_2e-07"
     refused.mkdir(parents=True)
     (refused / "post.log").write_text("twotone: read twotone_base.dat\ntwotone: refused, upper IM3 rises 7.2 dB\n")
-    rows = list(rows_of(tmp_path, sweep.parse_summary(PRINTED)))
+    rows = list(rows_of(tmp_path, sweep.parse_summary(PRINTED_LO)))
     assert len(rows) == 10
     first = rows[0]
     assert (first["corner"], first["lo_step_db"], first["status"]) == ("tt", -4, "ok")
@@ -274,6 +283,14 @@ def test_systematic_difference_under_its_floor_is_refused(tmp_path):
     assert gap is None
     assert rows[0]["status"].startswith("failed: IM2 against twotone_base.dat at 20 MHz is only")
     assert all(row["status"] == "ok" for row in rows[1:])
+
+    # the IIP2 is bounded by an IM2 at the floor margin: 10 dB over the floor gives the least IIP2 read
+    floor_uv = float(rows[0]["status"].split("floor of the empty IF bins (")[1].split(" uV")[0])
+    limit_uv = float(rows[0]["status"].split("lies under ")[1].split(" uV")[0])
+    assert limit_uv == pytest.approx(floor_uv * 10 ** 0.5, rel=0.01)
+    above = float(rows[0]["status"].split("IIP2 is above ")[1].split(" dBm")[0])
+    assert above == pytest.approx(spread_iip2(complex(limit_uv * 1e-6, 0)), abs=0.2)
+    assert rows[0]["iip2_dbm"] == "" and rows[0]["model_minus_transistors_db"] == ""
 
 
 def test_truncated_record_of_a_run_without_mismatch_fails(tmp_path):

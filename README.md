@@ -72,7 +72,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents, the two sweeps of the buffered mode below and the records of three attempts that signoff/fenmix.toml lists under the edge and peak rows. The datasheet's LO-drive sweep of the buffered mode (`make sweep-lo-buffer`) and its buffered IIP2 (`make iip2-lobuf`) were run on the tree of that run. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change documents, the sweeps in doc/sweeps and their scripts, the settling of the point testbenches that only the sweeps run (twotone_point, twotone_spread, twotone_iip2 and twotone_spread_lobuf), the datasheet generator, and the records of three attempts that signoff/fenmix.toml lists under the edge and peak rows, and no testbench that a row reads. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
@@ -80,7 +80,7 @@ These items are open and listed in signoff/pending with their reasons and best f
 - the planted fault of a driver at half strength, written as a patch and not entered while those two rows miss
 - the buffered noise figure aim of 0.5 dB under the direct mode's (0.30 dB under; three attempts recorded, the only one that meets it draws 8.2 mA)
 - noise_figure, a stretch row, missed at fast
-- the model's systematic IM2 against the whole mixer's difference run, and the model's quad IM2 coefficient against the 2 mV step
+- the model's systematic IM2 against the whole mixer's difference run, which on the drawn macro only bounds the layout's own IIP2 (above +93.4 dBm)
 - the CI wall time on 8 cores, and a CI count that follows each testbench's CPU time
 - the wide-IF mode, not built yet
 
@@ -181,7 +181,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 | offset | LO on, RF sources at zero amplitude, 30 mismatch samples, the IF averaged over 10 ns (18 LO periods) after 10 ns of settling at a 40 ps step | offset_mv |
 | headroom | the two-tone over one whole 50 ns beat after 20 ns of settling at a 4 ps step, every MOSFET of the simulated netlist | sat_margin_mv |
 | model | block decks of the schematic leaves with the extracted macro's wiring at the corner (model/), the numpy model, and one run of the whole extracted macro, one tone at -25 dBm, 10 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
-| twotone_point | one two-tone record at a given source EMF (a_rf), without the 3 dB step check, for the power sweep | gain_db, iip3_dbm, pin_dbm |
+| twotone_point | one two-tone record at a given source EMF (a_rf) after 60 ns of settling, without the 3 dB step check, for the power sweep | gain_db, iip3_dbm, pin_dbm |
 | twotone_iip2 | command bench: the two-tone 10 dB higher, with and without a 2 mV threshold step on every part of quad switch M1 | iip2_dbm |
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
 | gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 10 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
@@ -207,21 +207,21 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 
 | Make target | What it does | Wall time of its recorded run, beside other runs |
 | --- | --- | --- |
-| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 21 minutes (SWEEP_JOBS=8, alone on the machine of the last clean-clone CI) |
-| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 30 minutes |
-| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 31 minutes |
-| `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings, and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 35 minutes |
-| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 24 minutes |
-| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 25 minutes |
-| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 46 minutes |
-| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V | 96 minutes |
-| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 71 minutes |
+| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 27 minutes |
+| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 8 minutes |
+| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 30 minutes |
+| `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings (or its lower bound where their difference holds no IM2 clear of its floor), and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 23 minutes |
+| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 11 minutes |
+| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 40 minutes (SWEEP_JOBS=1) |
+| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 16 minutes |
+| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V, after 200 ns of settling | 19 minutes |
+| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 17 minutes |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-Only `make iip2-spread` and `make iip2-check` have been run again on the drawn macro. The other sweeps in doc/sweeps were recorded before the macro was drawn, with every leaf extracted from its own layout and route estimates between the blocks, and the datasheet says so beside each of their figures.
+Every sweep in doc/sweeps was recorded on the drawn macro with the circuit and layout of the clean-clone run named under Results, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro). The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 

@@ -136,9 +136,9 @@ Each mode's own IIP2 without mismatch is read at tt from the difference of two r
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| IIP2 without mismatch, by difference | +71.16 dBm (extracted, make iip2-lobuf) | +81.35 dBm (extracted, make iip2-spread) |
+| IIP2 without mismatch, by difference | +71.37 dBm (extracted, make iip2-lobuf) | above +93.4 dBm, no IM2 clear of the floor (extracted, make iip2-spread) |
 | Tone at the pins | -15.25 dBm | -15.24 dBm |
-| Margin of that IM2 above the floor of the difference | 31.7 dB | 22.7 dB |
+| Margin of that IM2 above the floor of the difference | 25.2 dB | 2.5 dB |
 | LO at the RF pins, differential | -78.22 dBm (extracted, make iip2-lobuf) | -92.63 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
 
 The buffered IIP2 is judged against the aim that make iip2-lobuf records (at least +62 dBm, met). The LO at the RF pins is the differential RF-pin voltage at exactly 1.800 GHz as power across 100 ohm.
@@ -173,7 +173,7 @@ The model's block decks take the schematic leaves at each corner with the wiring
 | IF offset, \|mean\| + 3 sigma of the draws | 7.03 mV | 7.52 mV | 6.34 mV |
 | LO-to-IF feedthrough | 0.40 mV | 0.39 mV | 0.39 mV |
 
-The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +96.77 dBm on the transistors against +91.36 dBm from the model, with the whole macro extracted. The step's IM2 at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the step's output offset turns differential in the load, so the model cannot place it closely, and it reads the lower IIP2, the conservative side.
+The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +81.29 dBm on the transistors against +80.93 dBm from the model, with the whole macro extracted. The step's IM2 at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the step's output offset turns differential in the load, so the model cannot place it closely, and it reads the lower IIP2, the conservative side.
 
 ## Layout
 
@@ -206,8 +206,8 @@ Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit'
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| Gain at fast with 2.8 ohm more in each degeneration path | -0.13 dB | extracted, make degeneration-resistance, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes |
-| IIP3 at slow with 2.8 ohm more in each degeneration path | +0.09 dB | extracted, make degeneration-resistance, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes |
+| Gain at fast with 2.8 ohm more in each degeneration path | -0.13 dB | extracted, make degeneration-resistance |
+| IIP3 at slow with 2.8 ohm more in each degeneration path | +0.08 dB | extracted, make degeneration-resistance |
 
 The extraction is capacitance only, so the series resistance of the drawn degeneration path (about 2.8 ohm with contacts, against 40 ohm of Rs) is not in any extracted figure above. The last two lines give its effect. The wiring figure of fenmix_cm counts the metal4 over metal3 under each MIM top plate as wiring beside the MIM device, about 45 fF a unit.
 
@@ -217,7 +217,7 @@ The extraction is capacitance only, so the series resistance of the drawn degene
 
 ![Gain and IIP3 against input power](datasheet_input_power.png)
 
-The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -0.9 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes).
+The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -0.9 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
 
 ### Output spectrum
 
@@ -229,57 +229,57 @@ The line is the differential IF of the extracted mixer at tt (signoff run signof
 
 ![Gain against IF frequency](datasheet_if_response.png)
 
-The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the IF. The lines are the model's small-signal gain at tt and fast (make if-response, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes), in which the load and the buffer carry the IF response. The points are the extracted mixer, one tone a point with a 50 ns record (make if-response, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes).
+The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the IF. The lines are the model's small-signal gain at tt and fast (make if-response), in which the load and the buffer carry the IF response. The points are the extracted mixer, one tone a point with a 50 ns record (make if-response).
 
 | Corner | IF (MHz) | Gain, extracted (dB) | Gain, model (dB) |
 | --- | --- | --- | --- |
-| tt | 20 | 4.775 | 4.934 |
-| tt | 100 | 4.475 | 4.645 |
-| tt | 300 | 2.221 | 2.483 |
-| fast | 20 | 3.694 | 3.788 |
-| fast | 100 | 3.491 | 3.583 |
-| fast | 300 | 1.795 | 1.913 |
+| tt | 20 | 4.737 | 4.868 |
+| tt | 100 | 4.422 | 4.566 |
+| tt | 300 | 2.106 | 2.338 |
+| fast | 20 | 3.58 | 3.657 |
+| fast | 100 | 3.37 | 3.442 |
+| fast | 300 | 1.631 | 1.715 |
 
-At tt the model's gain is 1 dB below its 100 MHz value at 212 MHz and 3 dB below at 354 MHz. At fast the model's gain is 1 dB below its 100 MHz value at 239 MHz and 3 dB below at 399 MHz.
+At tt the model's gain is 1 dB below its 100 MHz value at 209 MHz and 3 dB below at 349 MHz. At fast the model's gain is 1 dB below its 100 MHz value at 235 MHz and 3 dB below at 393 MHz.
 
 ### LO drive
 
 ![Gain and IIP3 against LO drive](datasheet_lo_drive.png)
 
-The LO source amplitude is stepped from -4 to +4 dB around 0.4 V peak per side (extracted, make sweep-lo, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes). At tt the gain moves by +0.26 dB and the IIP3 by -0.72 dB from -4 to 4 dB of LO drive; at slow the gain moves by +0.05 dB and the IIP3 by -0.72 dB from -4 to 4 dB of LO drive.
+The LO source amplitude is stepped from -4 to +4 dB around 0.4 V peak per side (extracted, make sweep-lo). At tt the gain moves by +0.65 dB and the IIP3 by +0.27 dB from -4 to 4 dB of LO drive; at slow the gain moves by +0.45 dB and the IIP3 by +0.70 dB from -4 to 4 dB of LO drive.
 
 ### Temperature
 
 ![Gain, IIP3 and headroom against temperature](datasheet_temperature.png)
 
-Each process corner keeps its own supply (tt 1.8 V, slow 1.62 V, fast 1.98 V) while the temperature is stepped (extracted, make sweep-temperature, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes). The headroom is the least Vds - Vdsat of every device that must stay saturated over one 50 ns beat of the two-tone.
+Each process corner keeps its own supply (tt 1.8 V, slow 1.62 V, fast 1.98 V) while the temperature is stepped (extracted, make sweep-temperature). The headroom is the least Vds - Vdsat of every device that must stay saturated over one 50 ns beat of the two-tone.
 
 | Corner | Temperature (C) | Gain (dB) | IIP3 (dBm) | Least Vds - Vdsat (mV) | Tightest device |
 | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 4.516 | 5.091 | 80.12 | xdut.xcore.x211 |
-| tt | 27 | 4.255 | 5.916 | 64.65 | xdut.xcore.x211 |
-| tt | 85 | 4.027 | 6.411 | 50.14 | xdut.xcore.x2 |
-| slow | -40 | 4.896 | 4.656 | 67.96 | xdut.xcore.x211 |
-| slow | 27 | 4.591 | 5.447 | 53.39 | xdut.xcore.x211 |
-| slow | 85 | 4.305 | 5.908 | 39.98 | xdut.xcore.x2 |
-| fast | -40 | 3.727 | 5.424 | 85.71 | xdut.xcore.x211 |
-| fast | 27 | 3.507 | 6.324 | 77.61 | xdut.xcore.x4 |
-| fast | 85 | 3.319 | 6.694 | 64.92 | xdut.xcore.x10 |
+| tt | -40 | 4.482 | 6.278 | 80.95 | xdut.x0 |
+| tt | 27 | 4.199 | 6.977 | 65.15 | xdut.x0 |
+| tt | 85 | 3.949 | 7.263 | 50.29 | xdut.x0 |
+| slow | -40 | 4.896 | 5.928 | 68.61 | xdut.x0 |
+| slow | 27 | 4.564 | 6.434 | 53.68 | xdut.x0 |
+| slow | 85 | 4.255 | 6.683 | 40.02 | xdut.x0 |
+| fast | -40 | 3.656 | 6.801 | 86.76 | xdut.x0 |
+| fast | 27 | 3.421 | 7.312 | 78.79 | xdut.x0 |
+| fast | 85 | 3.197 | 7.595 | 66.46 | xdut.x0 |
 
 ### Coil terminal capacitance
 
 ![Gain against coil terminal capacitance](datasheet_coil_capacitance.png)
 
-The capacitance is added in the testbench fixture from each of DEGP and DEGN to VSS, beside the fixture's 20 fF routes to the coils (extracted, make coil-capacitance, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes). It resonates with the coil and raises the degeneration at 1.9 GHz. At slow the gain moves by -2.19 dB and the IIP3 by +2.31 dB from 0 to 200 fF per side; at fast the gain moves by -2.08 dB and the IIP3 by +2.08 dB from 0 to 200 fF per side.
+The capacitance is added in the testbench fixture from each of DEGP and DEGN to VSS, beside the fixture's 20 fF routes to the coils (extracted, make coil-capacitance). It resonates with the coil and raises the degeneration at 1.9 GHz. At slow the gain moves by -2.21 dB and the IIP3 by +2.29 dB from 0 to 200 fF per side; at fast the gain moves by -2.08 dB and the IIP3 by +2.16 dB from 0 to 200 fF per side.
 
 | Corner | Added capacitance per side (fF) | Gain (dB) | IIP3 (dBm) |
 | --- | --- | --- | --- |
-| slow | 0 | 4.896 | 4.656 |
-| slow | 100 | 3.943 | 5.703 |
-| slow | 200 | 2.704 | 6.97 |
-| fast | 0 | 3.319 | 6.694 |
-| fast | 100 | 2.416 | 7.66 |
-| fast | 200 | 1.24 | 8.778 |
+| slow | 0 | 4.896 | 5.928 |
+| slow | 100 | 3.936 | 6.982 |
+| slow | 200 | 2.69 | 8.218 |
+| fast | 0 | 3.197 | 7.595 |
+| fast | 100 | 2.291 | 8.583 |
+| fast | 200 | 1.114 | 9.759 |
 
 ### IF common mode
 
@@ -293,21 +293,22 @@ The mean of IFP and IFN while enabled, from the supply testbench (extracted, sig
 
 The histogram holds the IIP2 of 1000 mismatch draws of the model at tt (signoff run signoff/fenmix.toml). The marks on its axis are the random parts of the extracted macro's fixed-seed mismatch samples at tt, two tones of -15 dBm (make iip2-spread).
 
-The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): +81.35 dBm, 22.7 dB above the floor of that difference. The model's core deck reads +83.06 dBm (+1.72 dB, aim of 1 dB missed).
+The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): above +93.4 dBm, because that difference holds no IM2 clear of its floor (its IM2 bin lies 2.5 dB above the floor, and an IM2 10 dB above it would have been read). The model's core deck reads +87.52 dBm, under that bound.
 
 Each sample's random part is the sample less the run without mismatch, because each record alone lies near its own floor.
 
 | Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) | LO at the IF (mV) | Share of model draws below (%) |
 | --- | --- | --- | --- | --- | --- |
-| tt_a_rf_0.04032_sample_120002 | 67.19 | 29.1 | 20.4 | 0.325 | 41.2 |
-| tt_a_rf_0.04032_sample_120003 | 59.75 | 33.1 | 0.2 | 1.369 | 97.8 |
-| tt_a_rf_0.04032_sample_120004 | 60.70 | 33.0 | 0.8 | 0.4751 | 57.1 |
-| tt_a_rf_0.04032_sample_120006 | 70.75 | 17.2 | 40.7 | 0.1134 | 16.6 |
-| tt_a_rf_0.04032_sample_120007 | 76.86 | 16.7 | 68.2 | 0.588 | 67.1 |
+| tt_a_rf_0.04032_sample_120001 | 65.52 | 35.2 | 15.4 | 0.3093 | 39.6 |
+| tt_a_rf_0.04032_sample_120002 | 62.69 | 31.8 | 6.3 | 0.383 | 47.9 |
+| tt_a_rf_0.04032_sample_120004 | 62.76 | 28.0 | 6.6 | 0.7781 | 81.1 |
+| tt_a_rf_0.04032_sample_120005 | 76.76 | 17.9 | 69.6 | 0.3323 | 41.9 |
+| tt_a_rf_0.04032_sample_120007 | 65.81 | 14.3 | 17.0 | 0.08731 | 12.7 |
+| tt_a_rf_0.04032_sample_120008 | 73.44 | 12.4 | 58.6 | 1.043 | 91.9 |
 
-These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120001: IM2 against twotone_base.dat at 20 MHz is only 8.5 dB above the floor of the empty IF bins (0.994 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120005: IM2 against twotone_base.dat at 20 MHz is only 8.8 dB above the floor of the empty IF bins (0.422 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120008: IM2 against twotone_base.dat at 20 MHz is only 7.0 dB above the floor of the empty IF bins (0.441 uV), at least 10 dB is needed.
+These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120003: IM2 against twotone_base.dat at 20 MHz is only 7.5 dB above the floor of the empty IF bins (1.19 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120006: IM2 against twotone_base.dat at 20 MHz is only -6.3 dB above the floor of the empty IF bins (1.37 uV), at least 10 dB is needed.
 
-The samples' median random IIP2 is 67.19 dBm against 72.52 dBm for the model's random draws, and their median LO feedthrough is 1.32 times the model's. A median of 5 samples spreads too widely to judge the model, so these figures are for information only.
+The samples' median random IIP2 is 65.66 dBm against 71.57 dBm for the model's random draws, and their median LO feedthrough is 0.894 times the model's. A median of 6 samples spreads too widely to judge the model, so these figures are for information only.
 
 ### Noise contributions
 
@@ -317,4 +318,4 @@ The shares are those of the model's noise figure estimate from block .noise dens
 
 ## Accuracy
 
-With reltol and the maximum step of the two-tone testbench halved, the IM3 at tt moves by 0.32 dB and the IIP3 by -0.15 dB (extracted, make twotone-tolerance, recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes). Read every transistor IIP3 in this datasheet as carrying about that much integration error.
+With reltol and the maximum step of the two-tone testbench halved, the IM3 at tt moves by 0.12 dB and the IIP3 by -0.05 dB (extracted, make twotone-tolerance). Read every transistor IIP3 in this datasheet as carrying about that much integration error.

@@ -1087,7 +1087,7 @@ The buffered two-tone testbench at slow with 40 ns of settling was refused by it
 
 `make sweep-lo-buffer` (doc/sweeps/lo_buffer.csv) ran that testbench at tt from -16 to -4 dBm of LO across the termination. The IIP3 reads +6.653, +6.423, +7.061, +7.618 and +7.845 dBm at -16, -13, -10, -7 and -4 dBm, so it stays within 1 dB of its -10 dBm value over the sweep (-0.64 to +0.78 dB), and the gain moves from 4.043 to 4.411 dB. Run again on the tree of 75f19ce, with the new idle pull-downs and the merged extraction (304 s of wall time with three runs at once), it reads +6.563, +6.426, +7.013, +7.582 and +7.839 dBm (-0.59 to +0.83 dB about the -10 dBm value), with 4.033 to 4.407 dB of gain, and doc/sweeps/lo_buffer.csv holds that run.
 
-`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. Run again on the tree of 75f19ce (107 s of wall time) it reads +71.16 dBm, 31.7 dB above that floor, with -78.22 dBm of LO at the RF pins, and doc/sweeps/iip2_lobuf.csv holds that run. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's. These runs do not separate the paths; the buffer's inputs lie beside the RF pin routes, and LOBP and LOBN couple 0.27 to 0.75 fF each to RFP and RFN in the extraction. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
+`make iip2-lobuf` (doc/sweeps/iip2_lobuf.csv) read the buffered macro's own IIP2 at tt from the difference of two runs without mismatch at -15 dBm a tone, with and without the macro's 29 RF-to-LO capacitors, the buffer's among them: +71.36 dBm, 32.4 dB above the floor of the difference, against the aim of +62 dBm. Run again with the merged extraction and with the point testbench settling 100 ns, as the buffered two-tone testbench does (245 s of wall time), it reads +71.37 dBm, 25.2 dB above that floor, with -78.22 dBm of LO at the RF pins, and doc/sweeps/iip2_lobuf.csv holds that run. The LO at the RF pins reads -78.16 dBm across 100 ohm in that run, against -88.6 dBm in the direct mode's. These runs do not separate the paths; the buffer's inputs lie beside the RF pin routes, and LOBP and LOBN couple 0.27 to 0.75 fF each to RFP and RFN in the extraction. Summed over the macro's extraction with the buffer's nets counted, the differential RF-to-LO coupling is -0.009 fF per side referred to the pin side (`python -m fenmix.coupling` on the simulated netlist, `--cell fenmix`), against 0.5 fF; of it, the 7 capacitors to the buffer's nets give +0.034 fF, with its inner nets weighted as if they were the gates.
 
 ### Attempts at the edge
 
@@ -1325,6 +1325,7 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 | The left dummy of the injectors' resistor array was unconnected in LVS. | The array's ring contacts are on the right side only, so that the INJP and INJN buses can cross the left ring, which leaves that side without metal1. | The dummy heads are tied to the ring in li. |
 | The buffer-enable fault's run was refused: the merged netlist was not an extraction of the patched macro. | The fault's build rebuilt the layout and the LVS schematic but not build/merged/fenmix.spice, so the copy held the merged netlist of the healthy layout. | The fault's build names build/merged/fenmix.spice too. |
 | A test of the IIP2 spread's scratch configuration found two `extracted` lines under the macro. | signoff/fenmix.toml now names the merged netlist itself, and the scratch copy added its own. | The scratch copy replaces the configuration's `extracted` line. |
+| `make degeneration-resistance` could not run its copy of the tree. | The copy took build/netlist, build/lvs and build/layout but not build/merged, which signoff/fenmix.toml now simulates. | scripts/degeneration_resistance.py copies build/merged too. |
 
 ## CPU time
 
@@ -1496,6 +1497,31 @@ On the machine of the clean-clone run below, each pair here ran side by side, as
 The tree of this section first ran `.ci/run` on a clean clone with an empty HOME and CI=true, alone on an 8-core KVM guest that reports an AMD EPYC of family 25 (lscpu): SIGNOFF PASS on all five configurations, 366 tests, 1030 s in all, 960 s of it in the sign-off runs with 5,031 s of CPU time (83 core-minutes). A second run there, on the tree with the IIP2 spread's systematic gap derived and one deck comment mended, took 948 s in all, 876 s of it in the sign-off runs with 4,601 s of CPU time (76 core-minutes), with every row figure equal to the first's to the last digit of values.csv. The first run's row figures equal those of the four runs above to the printed digit but saturation, 67.96 against 68.02 mV (the headroom run above), the model gain, 0.16, 0.25 and 0.08 dB against 0.17, 0.25 and 0.09 dB (the comparison's transistor gain rose by 0.002 dB), and the leaves' conversion_gain_extracted, which rose by at most 0.003 dB (fenmix_bias at fast 4.376 dB, printed 4.38 against 4.37). The IF offset of the 30 samples read 8.311 and 8.744 mV at tt and slow, as before to the printed digit.
 
 This machine runs ngspice about twice as fast as the ones of the four runs above: the two-tone testbench at tt took about 10.5 minutes of wall time here beside five other runs, against about 20 to 25 minutes there, and one offset sample 8.6 s alone and 9.4 to 10.8 s with eight at once, against 21 to 30 s with eight at once there. So the 76 and 83 core-minutes of these two runs and the 161 to 183 of the runs above are not comparable, and the machine that a CI run lands on moves the figure more than anything else found. The cuts of this section, counted from the pairs above (the leaves' twelve gain runs at 46 s less each, the offset testbench's 60 runs at 4.4 s, the headroom run at 132 s and the model testbench's six comparison runs at about 44 s), take about 1,200 s off the 6,200 s that this tree would have taken here before them, about a fifth. On the slower machines of the four runs above, where the same share would bring 161 to 183 core-minutes to about 130 to 148, the tree is expected under the 150 of the budget, but no run there has shown it.
+
+## Sweeps on the drawn macro
+
+Every datasheet sweep ran again on the whole macro extracted as one layout, with its fingers merged, on the tree after 75f19ce (the circuit and layout of the clean-clone run named in the README), through `signoff sim` with SWEEP_DIR=build/sweeps and up to about fourteen simulations on the machine at once. The point testbenches now settle as long as their two-tone testbenches do: 60 ns in benches/twotone_point.sp and the IIP2 testbench (fenmix/iip2.py), and 100 ns in benches/twotone_point_lobuf.sp, instead of 40 ns. Each CSV in doc/sweeps names its commands.
+
+| Target | Result | Wall time |
+| --- | --- | --- |
+| `make sweep-temperature` | gain 4.48, 4.20, 3.95 dB at tt, 4.90, 4.56, 4.26 dB at slow, 3.66, 3.42, 3.20 dB at fast (-40, 27, 85 C); IIP3 +5.93 to +7.60 dBm, least at slow and -40 C; saturation margin over a beat at least 40.0 mV (slow, 85 C) | 1638 s |
+| `make sweep-lo` | gain 3.79 to 4.44 dB at tt and 4.64 to 5.09 dB at slow from -4 to +4 dB of LO; IIP3 +7.01 to +8.08 dBm at tt and +6.02 to +7.43 dBm at slow, least at -2 dB and slow | 1156 s |
+| `make sweep-power` | gain 4.21, 4.20, 4.17, 4.09 dB and IIP3 +6.89, +6.98, +6.97, +6.87 dBm at -30, -25, -20 and -15 dBm a tone, tt | 477 s |
+| `make if-response` | 1 dB IF bandwidth 209 MHz at tt and 235 MHz at fast (model); transistors 4.74, 4.42, 2.11 dB at 20, 100 and 300 MHz at tt against the model's 4.87, 4.57, 2.34 dB | 1819 s |
+| `make twotone-tolerance` | IM3 moves 0.12 dB with reltol and the maximum step halved, IIP3 +6.93 against +6.98 dBm | 983 s |
+| `make coil-capacitance` | with 0, 100 and 200 fF more at each coil terminal: gain 4.90, 3.94, 2.69 dB at slow and 3.20, 2.29, 1.11 dB at fast; IIP3 +5.93, +6.98, +8.22 dBm at slow | 2389 s |
+| `make degeneration-resistance` | with 2.8 ohm more in each degeneration path, gain at fast 3.07 against 3.20 dB and IIP3 at slow +6.01 against +5.93 dBm | 1047 s |
+| `make iip2-check` | +81.29 dBm on the transistors with 2 mV on quad switch M1, 24.7 dB above the floor of the difference, against +80.93 dBm from the model (-0.36 dB) | 640 s |
+| `make iip2-spread` | the layout's own IM2 lies under the difference's floor (below) and the model reads +87.52 dBm; the samples' median IIP2 +68.30 dBm against +71.18 dBm for the model's draws, LO at the IF 0.358 against 0.400 mV | 1354 s, then read again |
+| `make sweep-lo-buffer`, `make iip2-lobuf` | section The buffered two-tone, LO drive and IIP2 | 304 s, 245 s |
+
+The LO sweep first ran with the two-tone testbench's 60 ns of settling, and its records were refused at +4 dB at tt (IM3 only 2.6 dB above the empty bins) and at +2 and +4 dB at slow (4.3 and -2.2 dB), with 16 to 59 uV in the bins 10 MHz from the tones. Those are the sidebands of the quad gates' DC, which settles through the cm block's gate resistors and drifts further with a larger LO, so the LO sweep now settles 200 ns (`--at t_settle=2e-07`). The floor then lies 20 to 63 dB under the IM3 at every point. At the nominal drive that run reads +7.01 dBm at tt and +6.06 dBm at slow, against +6.98 and +5.93 dBm for the iip3 row after 60 ns, so the row reads the IIP3 0.03 and 0.14 dB low. The power sweep's -30 dBm point was refused the same way with 40 ns of settling (9.8 dB), and reads 22.3 dB above the floor with 60 ns.
+
+With 100 fF more at each coil terminal the gain at fast falls to 2.29 dB, over the 2 dB row, and with 200 fF to 1.11 dB, under it. The tolerance run's IM3 move of 0.12 dB stays under its 0.5 dB limit.
+
+The IIP2 spread's difference of the runs with and without the macro's 29 RF-to-LO capacitors holds 0.19 uV at 20 MHz, only 2.5 dB above its floor of 0.145 uV, so the layout's own IM2 cannot be read. An IM2 10 dB above that floor would have been read, so it lies under 0.46 uV, and the layout's own IIP2 is above +93.4 dBm. scripts/iip2_spread.py now records that bound in the row's status, and the datasheet gives it. With the records settled 40 ns, on a scratch copy of the tree, the same difference reads 0.19 uV over a floor of 0.61 uV, so the +81.35 dBm recorded before belongs to the tree before the LO buffer and the direct LO switches, whose LO at the RF pins read -88.6 dBm against -92.7 dBm now. The model reads +87.52 dBm, at least 5.9 dB under the bound. The mismatch samples come from other draws than before, because the merged netlist makes one draw for each transistor (section The extraction with its fingers merged), and three of the eight (120001, 120003 and 120006) hold no IM2 clear of their own floor.
+
+The 2 mV step now gives +81.29 dBm on the transistors against +96.77 dBm before, and the model +80.93 against +91.36 dBm. The step's IM2 at the IF is the residual of two terms that cancel by about 31 dB (section The quad's IM2 against the 2 mV step), so a small change in either term moves it by many dB, and the step and plain records now carry 9.41 and 7.58 uV of IM2 against 3.91 and 3.60 uV before. The model lies 0.36 dB from the transistors in this run, within the 1 dB of its aim.
 
 ## The extraction with its fingers merged
 
