@@ -229,13 +229,13 @@ Every design failure met so far, the recorded runs and the model's parameters at
 
 | Folder | Contents |
 | --- | --- |
-| xschem | leaf cells (fenmix_bias, fenmix_cm, fenmix_gm, fenmix_quad, fenmix_load, fenmix_buffer), and a symbol for every leaf, fenmix_core and fenmix |
+| xschem | leaf cells (fenmix_bias, fenmix_cm, fenmix_gm, fenmix_quad, fenmix_load, fenmix_buffer, fenmix_lobuf), and a symbol for every leaf, fenmix_core and fenmix |
 | spice | upper levels: fenmix_core (the drawn core's hierarchy) and fenmix (the macro as drawn) |
-| layout | the Magic scripts that draw fenmix_core, fenmix_bias, fenmix_cm and fenmix_buffer, and their shared procedures (devices.tcl) |
+| layout | the Magic scripts that draw the macro (fenmix.tcl), fenmix_core, fenmix_bias, fenmix_cm, fenmix_buffer and fenmix_lobuf, their shared procedures (devices.tcl) and the LEF writer (lef.tcl) |
 | benches | sign-off testbenches and their shared fixture, which holds the coils, their routes and the coil terminal capacitance |
 | model | block decks of the model testbench and its comparison run |
-| fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, and the shared ngspice runner and record reader |
+| fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, the finger merge of the macro's extraction, and the shared ngspice runner and record reader |
 | scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator, the layout pictures and the symbol picture |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock by `make lock`) and the pending list |
 | tests | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |
-| doc | the datasheet and its curves, the sweep results (doc/sweeps), design notes, design review findings, the layout pictures and the symbol picture |
+| doc | the datasheet and its curves, the sweep results (doc/sweeps), the records of the LO buffer attempts that the out-of-reach rows list (doc/attempts), design notes, design review findings, the layout pictures and the symbol picture |

@@ -1121,7 +1121,7 @@ A second round of ten attempts swapped a schematic variant of the leaf into the 
 | 21 | 17 with a weak cross-coupled inverter pair on the driver inputs | 138.8 at slow | 0.777 at slow | 7.61 |
 | 22 | 19 with its pull-ups trimmed toward the supply aim | refused: 15 rising edges in the record, gain 0.50 dB | | 7.51 |
 
-In every variant the rising edge is the slower, often by a factor of two, and the front stages gain only 2 to 3 each at 1.8 GHz at every corner. At slow a pfet_01v8 of L 0.15 gives about 107 uA/um, a pfet_01v8_lvt of L 0.35 about 119 uA/um and an nfet_01v8_lvt about 456 uA/um, and the pfet_01v8 header of L 0.35 about 33 uA/um. Each driver output carries 175 to 195 fF, so a 48 ps rise at slow needs about 5 mA of pull-up, at least 50 um of standard-Vt pfet, whose own gate must then rise in about 40 ps. A chain with a fan-out of 2 to that driver needs about 3.1 to 3.5 mA at tt, against the 3.0 mA that the lobuf_supply row leaves beside the direct mode's 4.42 mA. The edge row is therefore out of reach within the supply row, and signoff/fenmix.toml lists three attempts' records under it. Attempt 17 meets the peak row at every corner within the supply row, but it leaves the plan's circuit (standard-Vt devices in the driver, and no footer on the drivers' rail), and it is not drawn.
+In every variant the rising edge is the slower, often by a factor of two, and the front stages gain only 2 to 3 each at 1.8 GHz at every corner. At slow a pfet_01v8 of L 0.15 gives about 107 uA/um, a pfet_01v8_lvt of L 0.35 about 119 uA/um and an nfet_01v8_lvt about 456 uA/um, and the pfet_01v8 header of L 0.35 about 33 uA/um. Each driver output carries 175 to 195 fF, so a 48 ps rise at slow needs about 5 mA of pull-up, at least 50 um of standard-Vt pfet, whose own gate must then rise in about 40 ps. A chain with a fan-out of 2 to that driver needs about 3.1 to 3.5 mA at tt, against the 3.0 mA that the lobuf_supply row leaves beside the direct mode's 4.42 mA. The edge row is therefore out of reach within the supply row, and signoff/fenmix.toml lists the records of attempts 15, 17 and 19 (doc/attempts) under it. Attempt 17 meets the peak row at every corner within the supply row, but it leaves the plan's circuit (standard-Vt devices in the driver, and no footer on the drivers' rail), and it is not drawn.
 
 Six more attempts kept the plan's circuit (LVT stages, a header and a footer on every stage) and aimed at the peak at slow alone, each the drawn schematic with some sizes changed, swapped in the same way with the schematic's own junctions. The drawn schematic swapped in gives 0.468 V of peak and 208.9 ps at slow and 7.394 mA at tt, so this swap reads about 0.12 mA above the extraction. The unit is 2 nfet and 4 pfet fingers in the first stage and 4 and 8 in the limiting stage and the driver, and the decoupling is nfet_01v8 of 5 / 5 um across the drivers' switched rails.
 
@@ -1134,7 +1134,7 @@ Six more attempts kept the plan's circuit (LVT stages, a header and a footer on 
 | 27 | 26 with the front's header and footer twice as wide, a first stage of 3 / 6 fingers and 6 driver nfet fingers | 0.813 / 0.968 / 0.948 | 194.2 / 150.3 / 135.2 | 8.214 |
 | 28 | 26 with first and limiting stages of 3 / 6 fingers and a 10 um limiting feedback resistor | 0.578 at slow | 215.6 at slow | 7.649 |
 
-The quad oxide stays under 0.91 V in every run. In attempts 23 and 28 the limiting stage's output settles 60 to 154 mV under its input at slow, so the driver's output sits at 1.16 to 1.35 V and clips at its rail. More driver nfet fingers bring its trip point down (a mean of 0.649 V with 6, 0.831 V with 5). Only attempt 27 reaches 0.70 V at slow, at about 8.1 mA as extracted, and its peak at tt is already near the top of the band, so it cannot be trimmed back into the supply row. Within the plan's circuit the peak row is therefore out of reach beside the supply row too, and signoff/fenmix.toml lists three attempts' records under it.
+The quad oxide stays under 0.91 V in every run. In attempts 23 and 28 the limiting stage's output settles 60 to 154 mV under its input at slow, so the driver's output sits at 1.16 to 1.35 V and clips at its rail. More driver nfet fingers bring its trip point down (a mean of 0.649 V with 6, 0.831 V with 5). Only attempt 27 reaches 0.70 V at slow, at about 8.1 mA as extracted, and its peak at tt is already near the top of the band, so it cannot be trimmed back into the supply row. Within the plan's circuit the peak row is therefore out of reach beside the supply row too, and signoff/fenmix.toml lists the records of attempts 25, 26 and 27 (doc/attempts) under it.
 
 The buffered noise figure estimate of model_modes follows the buffer's edges. It was run for attempts 25, 26 and 27 with each variant's netlist in place of the leaf's schematic, which the model's block decks simulate (`signoff sim signoff/fenmix.toml model_modes --corner tt` on a copy of the tree), against 13.02 dB for the drawn buffer and 13.32 dB for the direct mode in the clean-clone run named in the README:
 
@@ -1326,6 +1326,8 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 | The buffer-enable fault's run was refused: the merged netlist was not an extraction of the patched macro. | The fault's build rebuilt the layout and the LVS schematic but not build/merged/fenmix.spice, so the copy held the merged netlist of the healthy layout. | The fault's build names build/merged/fenmix.spice too. |
 | A test of the IIP2 spread's scratch configuration found two `extracted` lines under the macro. | signoff/fenmix.toml now names the merged netlist itself, and the scratch copy added its own. | The scratch copy replaces the configuration's `extracted` line. |
 | `make degeneration-resistance` could not run its copy of the tree. | The copy took build/netlist, build/lvs and build/layout but not build/merged, which signoff/fenmix.toml now simulates. | scripts/degeneration_resistance.py copies build/merged too. |
+| Sign-off reported an error under the edge and peak rows: no file named by their out_of_reach lists. | The lists held a description of each attempt, and sign-off reads each entry as the path of a record. | Each attempt's record, with its printed figures and its netlist, is a file in doc/attempts, and the lists name those files. |
+| The power sweep refused its -30 dBm point, and the LO sweep its +2 and +4 dB points. | The point testbench settled 40 ns, and the two-tone testbench's 60 ns is too short above the nominal LO, while the quad gates' DC drifts. | The point testbenches settle as their two-tone testbenches do, and the LO sweep settles 200 ns. |
 
 ## CPU time
 
@@ -1551,7 +1553,7 @@ The buffered two-tone moves by 0.06 dB, within the tolerance of the two-tone tes
 
 The "before" column is the clean-clone run of a05a445. The model testbench's block decks simulate the schematic leaves, which carry `m` already, so only its comparison run changed. These ngspice times are the runs' elapsed times beside other runs (section The CI count budget).
 
-`.ci/run` on a clean clone of 75f19ce (empty HOME, CI=true, 8 cores, with up to six other simulations beside it for part of the run) passed the 529 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_peak and lobuf_lo_edge open. It took 2121 s in all, 1837 s of it in the sign-off runs with 6,383 s of CPU time (106 core-minutes, against 328 and 366 for the two clean-clone runs with Magic's netlist and 123 for the linearity tree), and counted 4,438,693 time points against the budget of 5,850,062. signoff/fenmix.toml took 910 s for its spec check and 924 s for its faults check, whose three reruns of the model testbench for the degeneration fault took 1,413 s of ngspice time. At 106 core-minutes a 2-core machine of this kind needs under an hour for the sign-off runs. The leaves' and the macro's own configurations keep Magic's netlists, so a time point of fenmix_macro's gain testbench costs 14.65 times the run's average against 1.19 for the merged two-tone.
+`.ci/run` on a clean clone of 75f19ce (empty HOME, CI=true, 8 cores, with up to six other simulations beside it for part of the run) passed the 529 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_peak and lobuf_lo_edge open. It took 2121 s in all, 1837 s of it in the sign-off runs with 6,383 s of CPU time (106 core-minutes, against 328 and 366 for the two clean-clone runs with Magic's netlist and 123 for the linearity tree), and counted 4,438,693 time points against the budget of 5,850,062. signoff/fenmix.toml took 910 s for its spec check and 924 s for its faults check, whose three reruns of the model testbench for the degeneration fault took 1,413 s of ngspice time. At 106 core-minutes a 2-core machine of this kind needs under an hour for the sign-off runs. A second `.ci/run` on a clean clone of 42a8f25 (the sweeps run again, the point testbenches' settling, the IIP2 bound), alone on the machine, passed 531 tests with the same verdicts and every row figure of values.csv equal to the first run's. It took 2279 s in all, 1991 s of it in the sign-off runs with 6,991 s of CPU time (116 core-minutes), signoff/fenmix.toml 1024 s for its spec check and 965 s for its faults check, and it counted the same 4,438,693 time points. That run reported an error under the edge and peak rows, whose out_of_reach lists then held words instead of the paths of records; they now name the records in doc/attempts. The leaves' and the macro's own configurations keep Magic's netlists, so a time point of fenmix_macro's gain testbench costs 14.65 times the run's average against 1.19 for the merged two-tone.
 
 ## The CI count budget
 

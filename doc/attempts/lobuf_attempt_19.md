@@ -1,0 +1,94 @@
+# LO buffer, attempt 19
+
+Recorded for the row lobuf_lo_edge of signoff/fenmix.toml. The design notes, section Attempts at the edge, give every attempt and the reasons.
+
+Seven stages: three 1:1 LVT self-biased stages without a footer, an AC-coupled self-biased stage and a fan-out-2 chain of LVT nfets and pfet_01v8 L 0.15 um to the driver, a 128 um front header and decoupling on both switched rails.
+
+The variant's leaf netlist below was put in place of the LO buffer's extracted devices in the run folders of `signoff sim signoff/fenmix.toml gain_lobuf --corner CORNER` and `signoff sim signoff/fenmix.toml supply_lobuf --corner tt` of the whole extracted macro (tree of 937687d, fingers merged), every wiring capacitor of the extraction kept and 10 fF added on each new net, and each deck was run again with ngspice and its post script. The lines below are the figures that they printed.
+
+| Run | Printed figures |
+| --- | --- |
+| gain_lobuf, slow | gain_db = 5.209, pin_dbm = -25.225, if_mhz = 120.000, lo_peak_v = 0.7977, lo_edge_ps = 124.45, vox_quad_v = 0.8975 |
+| gain_lobuf, tt | gain_db = 4.710, pin_dbm = -25.244, if_mhz = 120.000, lo_peak_v = 0.8064, lo_edge_ps = 74.88, vox_quad_v = 0.8447 |
+| gain_lobuf, fast | gain_db = 3.858, pin_dbm = -25.270, if_mhz = 120.000, lo_peak_v = 0.8090, lo_edge_ps = 57.20, vox_quad_v = 0.9808 |
+| supply_lobuf, tt | idd_on_ma = 7.82377 |
+
+```
+.subckt fenmix_lobuf VDD VSS LOBP LOBN LOBUF EN LOP_G LON_G
+XR1 LOBN LOBP VSS sky130_fd_pr__res_high_po W=5.73 L=0.52 mult=1 m=1
+XCINP INP LOBP sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
+XMN0P AMPP INP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP0P AMPP INP VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF0PA INP R2MID VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF0PB R2MID AMPP VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN1P AMBP AMPP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP1P AMBP AMPP VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF1PA AMPP R4MID VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF1PB R4MID AMBP VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN2P AMCP AMBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2P AMCP AMBP VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF2PA AMBP FB2P VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF2PB FB2P AMCP VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XCAC3P AC3P AMCP sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
+XMN3P AMDP AC3P VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP3P AMDP AC3P VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.54 pd=3.29 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XRF3PA AC3P FB3P VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF3PB FB3P AMDP VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN4P AMEP AMDP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XMP4P AMEP AMDP VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=3 m=3
+XMN5P LIMP AMEP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
+XMP5P LIMP AMEP VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 m=6
+XMN6P DRVP LIMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+XMP6P DRVP LIMP VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=12 m=12
+XCOUTP LON_G DRVP sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+XMHOLDP DRVP BUFENB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMINP LIMP BUFENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XCINN INN LOBN sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
+XMN0N AMPN INN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP0N AMPN INN VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF0NA INN R3MID VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF0NB R3MID AMPN VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN1N AMBN AMPN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP1N AMBN AMPN VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF1NA AMPN R5MID VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF1NB R5MID AMBN VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN2N AMCN AMBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2N AMCN AMBN VDD12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XRF2NA AMBN FB2N VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF2NB FB2N AMCN VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XCAC3N AC3N AMCN sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
+XMN3N AMDN AC3N VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMP3N AMDN AC3N VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.435 as=0.54 pd=3.29 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XRF3NA AC3N FB3N VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XRF3NB FB3N AMDN VSS sky130_fd_pr__res_high_po W=0.35 L=10.0 mult=1 m=1
+XMN4N AMEN AMDN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XMP4N AMEN AMDN VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=3 m=3
+XMN5N LIMN AMEN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
+XMP5N LIMN AMEN VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 m=6
+XMN6N DRVN LIMN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+XMP6N DRVN LIMN VDD3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=12 m=12
+XCOUTN LOP_G DRVN sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+XMHOLDN DRVN BUFENB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMINN LIMN BUFENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMHVDD12 VDD12 BUFENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=32 m=32
+XMHVDD3 VDD3 BUFENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=0.58 as=0.72 pd=4.29 ps=5.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=64 m=64
+XM19 BUFENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XM20 BUFENB LOBUF VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XM21 BUFENB EN ENABLE_STACK VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XM22 ENABLE_STACK LOBUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XM23 BUFEN BUFENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.29 as=0.36 pd=2.29 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2
+XM24 BUFEN BUFENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDEC0 VSS VDD3 VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=5 nf=1 ad=0.725 as=0.9 pd=5.29 ps=6.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+XMDEC1 VSS VDD12 VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=5 nf=1 ad=0.725 as=0.9 pd=5.29 ps=6.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=3 m=3
+CWIRE0 AMBP VSS 10f
+CWIRE1 AMBN VSS 10f
+CWIRE2 AMCP VSS 10f
+CWIRE3 AMCN VSS 10f
+CWIRE4 AMDP VSS 10f
+CWIRE5 AMDN VSS 10f
+CWIRE6 AMEP VSS 10f
+CWIRE7 AMEN VSS 10f
+CWIRE8 AC3P VSS 8f
+CWIRE9 AC3N VSS 8f
+.ends
+```
