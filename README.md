@@ -152,7 +152,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (about 6 minutes on one core):
+Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 785 s of ngspice time in the clean-clone run named under Results, so about 5 minutes at tt on one core):
 
     make twotone
 
@@ -160,7 +160,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms, which makes the whole-macro testbenches about ten times faster (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run named under Results, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
