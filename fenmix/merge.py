@@ -23,19 +23,9 @@ Resistors, capacitors and every other line are kept as they are.
 import sys
 from collections import OrderedDict
 
+from fenmix.blocks import spice_number
+
 AREA = ("ad", "as", "pd", "ps")
-
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def _number(text):
-    """A SPICE number with its scale suffix (1.26k, 3.5u, 2meg)."""
-    low = text.lower()
-    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
-        if low.endswith(suffix):
-            return float(low[: -len(suffix)]) * SCALE[suffix]
-    return float(low)
 
 
 def _is_fet(model):
@@ -76,7 +66,7 @@ def merge(lines):
     lines = _join(lines)
     groups = OrderedDict()
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         parsed = _split(line)
         if parsed is None:
             order.append(("line", line))
@@ -106,7 +96,7 @@ def merge(lines):
         params = OrderedDict()
         for key, value in first.items():
             if key in AREA:
-                total = sum(_number(p.get(key, "0")) for _, p in members)
+                total = sum(spice_number(p.get(key, "0")) for _, p in members)
                 params[key] = f"{total / count:.6g}"
             else:
                 params[key] = value

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from fenmix import merge
+from fenmix.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
 FINGERS = CASES / "merge_fingers.spice"
@@ -52,11 +53,12 @@ def test_a_multiplied_finger_is_refused():
 
 
 def test_scaled_numbers_are_read():
-    assert merge._number("1.26308k") == pytest.approx(1263.08)
-    assert merge._number("2meg") == pytest.approx(2e6)
-    assert merge._number("0.58") == pytest.approx(0.58)
-    with pytest.raises(ValueError):
-        merge._number("0.5x")
+    # the areas are read as ngspice reads them, by the project's one SPICE number reader
+    assert merge.spice_number("1.26308k") == pytest.approx(1263.08)
+    assert merge.spice_number("2meg") == pytest.approx(2e6)
+    assert merge.spice_number("0.58") == pytest.approx(0.58)
+    with pytest.raises(SpiceError):
+        merge.spice_number("p0.5")
 
 
 DECK = """* finger merge against ngspice: {name}
