@@ -866,7 +866,7 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
     direct = models["tt"][1]
     spread_path, spread_target, _ = spread
     systematic = spread_systematic(spread)
-    bound = systematic_bound(systematic)
+    bound = systematic_bound(systematic, spread_path)
     direct_iip2 = (formatted(records.sweep_figure(systematic, spread_path, 'iip2_dbm'), 'dBm') if bound is None
                    else f"above {bound}, no IM2 clear of the floor")
     iip2_path, iip2_target, _ = iip2_lobuf
@@ -1315,16 +1315,16 @@ def spread_systematic(spread):
     if SPREAD_SYSTEMATIC not in summary:
         raise RecordError(f"{path}: no row '{SPREAD_SYSTEMATIC}'")
     systematic = summary[SPREAD_SYSTEMATIC]
-    if systematic["status"] != "ok" and "IIP2 is above" not in systematic["status"]:
+    if systematic["status"] not in ("ok", "bound"):
         raise RecordError(f"{path}: the systematic row {systematic['status']}")
     return systematic
 
 
-def systematic_bound(systematic):
+def systematic_bound(systematic, path):
     """Return the lower bound of a systematic row whose difference held no IM2 clear of its floor, or None."""
     if systematic["status"] == "ok":
         return None
-    return systematic["status"].split("IIP2 is above ")[1].split(" dBm")[0] + " dBm"
+    return f"{records.sweep_figure(systematic, path, 'iip2_above_dbm'):+.1f} dBm"
 
 
 def spread_lines(spread):
@@ -1335,7 +1335,7 @@ def spread_lines(spread):
         if name not in summary:
             raise RecordError(f"{path}: no row '{name}'")
     systematic = spread_systematic(spread)
-    bound = systematic_bound(systematic)
+    bound = systematic_bound(systematic, path)
     if bound is None:
         own = (f"{records.sweep_figure(systematic, path, 'iip2_dbm'):+.2f} dBm, "
                f"{records.sweep_figure(systematic, path, 'im2_floor_margin_db'):.1f} dB above the floor of that "

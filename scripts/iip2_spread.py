@@ -127,27 +127,29 @@ def systematic_row(nominal, uncoupled, model):
     row = {"sample": SYSTEMATIC_ROW, "lo_at_rf_dbm": f"{lo_at_rf_dbm(nominal):.2f}",
            "model_iip2_dbm": f"{predicted:.2f}"}
     try:
-        added = tones.measure_im2(nominal, reference=uncoupled)
+        added = tones.measure_im2(nominal, reference=uncoupled, check_floor=False)
     except tones.TwoToneError as error:
-        if "above the floor" not in error.fault:
-            return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
+        return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
+    read = {
+        "pin_dbm": f"{min(tones.dbm(added.rf1), tones.dbm(added.rf2)):.2f}",
+        "im2_floor_margin_db": f"{added.floor_margin_db:.1f}",
+    }
+    model_margin = {"model_floor_margin_db": f"{model['systematic_margin_db']:.1f}"}
+    if added.floor_margin_db < tones.FLOOR_MARGIN_DB:
         # bound the IIP2 where the difference holds no IM2 clear of its floor: an IM2 within the
         # floor margin would have been read, so the IM2 lies under the floor times that margin
-        unchecked = tones.measure_im2(nominal, reference=uncoupled, check_floor=False)
-        limit = unchecked.floor * 10 ** (tones.FLOOR_MARGIN_DB / 20)
-        above = unchecked.iip2_dbm + 20 * math.log10(unchecked.im2 / limit) if unchecked.im2 > 0 else None
-        bound = "" if above is None else (f"; the IM2 that the couplings add lies under {limit * 1e6:.3g} uV, "
-                                          f"so the layout's own IIP2 is above {above:+.1f} dBm")
-        pin_dbm = min(tones.dbm(unchecked.rf1), tones.dbm(unchecked.rf2))
-        return row | {
-            "iip2_dbm": "",
-            "im2_uv": "",
-            "pin_dbm": f"{pin_dbm:.2f}",
-            "im2_floor_margin_db": f"{unchecked.floor_margin_db:.1f}",
+        if added.im2 <= 0:
+            return row | read | {"iip2_dbm": "", "status": "failed: the difference holds no IM2 at all"}, None
+        limit = added.floor * 10 ** (tones.FLOOR_MARGIN_DB / 20)
+        above = added.iip2_dbm + 20 * math.log10(added.im2 / limit)
+        return row | {"iip2_dbm": "", "iip2_above_dbm": f"{above:.1f}", "im2_uv": ""} | read | {
             "model_minus_transistors_db": "",
-            "status": f"failed: {error.fault}{bound}",
-            "model_floor_margin_db": f"{model['systematic_margin_db']:.1f}",
-            "medians": "not judged, the transistors' difference holds no IM2 clear of its floor",
+            "status": "bound",
+            **model_margin,
+            "medians": (f"not judged, the transistors' difference holds no IM2 clear of its floor: its IM2 lies "
+                        f"{added.floor_margin_db:.1f} dB above the floor of {added.floor * 1e6:.3g} uV, under "
+                        f"{tones.FLOOR_MARGIN_DB:g} dB, so the IM2 that the couplings add lies under "
+                        f"{limit * 1e6:.3g} uV"),
         }, None
     difference = predicted - added.iip2_dbm
     judged = model["systematic_margin_db"] >= tones.FLOOR_MARGIN_DB
@@ -156,14 +158,11 @@ def systematic_row(nominal, uncoupled, model):
     else:
         aim = (f"not judged, the model's difference lies {model['systematic_margin_db']:.1f} dB above its floor, "
                f"under {tones.FLOOR_MARGIN_DB:g} dB")
-    return row | {
-        "iip2_dbm": f"{added.iip2_dbm:.2f}",
-        "im2_uv": f"{added.im2 * 1e6:.4g}",
-        "pin_dbm": f"{min(tones.dbm(added.rf1), tones.dbm(added.rf2)):.2f}",
-        "im2_floor_margin_db": f"{added.floor_margin_db:.1f}",
+    return row | {"iip2_dbm": f"{added.iip2_dbm:.2f}", "iip2_above_dbm": "",
+                  "im2_uv": f"{added.im2 * 1e6:.4g}"} | read | {
         "model_minus_transistors_db": f"{difference:+.2f}",
         "status": "ok",
-        "model_floor_margin_db": f"{model['systematic_margin_db']:.1f}",
+        **model_margin,
         "medians": aim,
     }, difference if judged else None
 
@@ -303,11 +302,13 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     print(table)
-    failed = [row["sample"] for row in rows if row["status"] != "ok"]
+    failed = [row["sample"] for row in rows if row["status"] not in ("ok", "bound")]
+    bounds = [row["sample"] for row in rows if row["status"] == "bound"]
     if gap is not None:
         print(f"iip2_spread: the model's systematic IIP2 less the transistors' is {gap:+.2f} dB "
               f"(aim {SYSTEMATIC_AIM_DB:g} dB); the samples' ranks among the draws are for information only")
-    print(f"iip2_spread: wrote {args.csv}, {len(failed)} rows failed, {wall_s:.0f} s of wall time")
+    print(f"iip2_spread: wrote {args.csv}, {len(failed)} rows failed, {len(bounds)} read as a bound only, "
+          f"{wall_s:.0f} s of wall time")
     return 1 if failed else 0
 
 

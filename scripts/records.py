@@ -106,7 +106,8 @@ def read_sweep(path, columns):
     for line_number, row in enumerate(rows, start=1):
         if None in row or None in row.values():
             raise RecordError(f"{path}: row {line_number} has the wrong number of fields")
-        if "status" in row and row["status"] != "ok" and not row["status"].startswith("failed"):
+        # "bound" marks a figure read only as a bound, such as an IIP2 whose IM2 lies under the floor
+        if "status" in row and row["status"] not in ("ok", "bound") and not row["status"].startswith("failed"):
             raise RecordError(f"{path}: row {line_number} has the status '{row['status']}'")
     return comments, rows
 

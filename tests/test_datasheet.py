@@ -282,7 +282,7 @@ def edit(path, old, new):
     (lambda root: edit(root / "sweeps/iip2_spread.csv", '"systematic, as extracted', '"layout, as extracted'),
      "no row 'systematic, as extracted less without the RF-to-LO couplings'"),
     (lambda root: edit(root / "sweeps/iip2_spread.csv", "aim of 1 dB missed,,,,,,", "aim of 1 dB missed,,,,,,\n"
-                       "tt_a_rf_0.04032_sample_120009,,,70.1,,-15.2,9.0,,ok,,,50.0,0.41,50.0,70.x,30.0,50.0"),
+                       "tt_a_rf_0.04032_sample_120009,,,70.1,,,-15.2,9.0,,ok,,,50.0,0.41,50.0,70.x,30.0,50.0"),
      "random_iip2_dbm"),
     (lambda root: edit(root / "signoff/fenmix/spec/model_modes/tt/lobuf/model.json", '"corner": "tt"',
                        '"corner": "slow"'), "lobuf/model.json: written for corner slow, not tt"),
@@ -330,8 +330,8 @@ def test_draws_must_number_a_thousand(inputs, tmp_path):
 def test_a_refused_sample_is_named_and_left_out(inputs, tmp_path):
     path = inputs / "sweeps" / "iip2_spread.csv"
     refused = "failed: IM2 at 20 MHz is only 8.5 dB above the floor"
-    text = path.read_text().replace("tt_a_rf_0.04032_sample_120002,,,66.30,,-15.20,4.0,,ok,,,30.1,0.62,70.0,66.40,26.0,31.0",
-                                    f"tt_a_rf_0.04032_sample_120002,,,66.30,,-15.20,-2.0,,{refused},,,30.1,0.62,70.0,,,")
+    text = path.read_text().replace("tt_a_rf_0.04032_sample_120002,,,66.30,,,-15.20,4.0,,ok,,,30.1,0.62,70.0,66.40,26.0,31.0",
+                                    f"tt_a_rf_0.04032_sample_120002,,,66.30,,,-15.20,-2.0,,{refused},,,30.1,0.62,70.0,,,")
     path.write_text(text)
     completed = generate(inputs, tmp_path / "out")
     print(completed.stdout)
@@ -465,11 +465,10 @@ def test_lo_buffer_aim(inputs, tmp_path, iip3, verdict):
 def test_unresolved_systematic_iip2_is_shown_as_its_bound(inputs, tmp_path):
     # a difference whose IM2 lies near its floor gives only a lower bound of the layout's own IIP2
     edit(inputs / "sweeps/iip2_spread.csv",
-         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,91.30,0.55,-15.20,18.5,-1.20,ok,14.0,'
+         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,91.30,,0.55,-15.20,18.5,-1.20,ok,14.0,'
          'aim of 1 dB missed,,,,,,',
-         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,,,-15.20,2.5,,'
-         '"failed: IM2 at 20 MHz is only 2.5 dB above the floor; the IM2 that the couplings add lies under 0.46 uV, '
-         'so the layout\'s own IIP2 is above +93.4 dBm",14.0,"not judged",,,,,,')
+         '"systematic, as extracted less without the RF-to-LO couplings",-97.00,90.10,,93.4,,-15.20,2.5,,bound,14.0,'
+         '"not judged, the transistors\' difference holds no IM2 clear of its floor",,,,,,')
     completed = generate(inputs, tmp_path / "out")
     print(completed.stderr)
     assert completed.returncode == 0
@@ -481,8 +480,8 @@ def test_unresolved_systematic_iip2_is_shown_as_its_bound(inputs, tmp_path):
 
 def test_failed_systematic_iip2_without_a_bound_is_refused(inputs, tmp_path):
     edit(inputs / "sweeps/iip2_spread.csv",
-         '91.30,0.55,-15.20,18.5,-1.20,ok,14.0,aim of 1 dB missed,,,,,,',
-         ',,-15.20,,,"failed: holds no RF tone at 1900 MHz",14.0,,,,,,,')
+         '91.30,,0.55,-15.20,18.5,-1.20,ok,14.0,aim of 1 dB missed,,,,,,',
+         ',,,-15.20,,,"failed: holds no RF tone at 1900 MHz",14.0,,,,,,,')
     completed = generate(inputs, tmp_path / "out")
     print(completed.stderr)
     assert completed.returncode != 0

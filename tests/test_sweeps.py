@@ -276,19 +276,20 @@ def test_model_systematic_term_near_its_floor_is_not_judged(tmp_path):
     assert rows[0]["medians"].startswith("not judged, the model's difference lies 9.9 dB above its floor")
 
 
-def test_systematic_difference_under_its_floor_is_refused(tmp_path):
+def test_systematic_difference_under_its_floor_is_bounded(tmp_path):
     runs = spread_runs(tmp_path, systematic=complex(2e-9, 0))
     rows, gap = iip2_spread.compare(tmp_path, runs, tmp_path / "model.json")
     print(rows[0])
     assert gap is None
-    assert rows[0]["status"].startswith("failed: IM2 against twotone_base.dat at 20 MHz is only")
+    assert rows[0]["status"] == "bound"
+    assert float(rows[0]["im2_floor_margin_db"]) < 10
     assert all(row["status"] == "ok" for row in rows[1:])
 
     # the IIP2 is bounded by an IM2 at the floor margin: 10 dB over the floor gives the least IIP2 read
-    floor_uv = float(rows[0]["status"].split("floor of the empty IF bins (")[1].split(" uV")[0])
-    limit_uv = float(rows[0]["status"].split("lies under ")[1].split(" uV")[0])
+    floor_uv = float(rows[0]["medians"].split("above the floor of ")[1].split(" uV")[0])
+    limit_uv = float(rows[0]["medians"].split("lies under ")[1].split(" uV")[0])
     assert limit_uv == pytest.approx(floor_uv * 10 ** 0.5, rel=0.01)
-    above = float(rows[0]["status"].split("IIP2 is above ")[1].split(" dBm")[0])
+    above = float(rows[0]["iip2_above_dbm"])
     assert above == pytest.approx(spread_iip2(complex(limit_uv * 1e-6, 0)), abs=0.2)
     assert rows[0]["iip2_dbm"] == "" and rows[0]["model_minus_transistors_db"] == ""
 
