@@ -286,7 +286,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - Gain and IIP3 hardly move with the LO drive, so a weak or dead buffer passes every buffered row of gain and IIP3.
      - medium
      - The buffered rows bound the LO at the gates: its peak within 25% of the design value and its 10 to 90% edge under 55 ps at every corner, read from the gain testbench with the direct LO at zero amplitude. A planted driver of half strength must trip one of them.
-     - lobuf_lo_peak and lobuf_lo_edge, which read the drawn buffer as too weak: the edge misses at every corner (166 / 209 / 149 ps) and the peak at slow (0.493 V), both listed in signoff/pending with the attempts of the design notes (section The LO buffer). The half-strength fault is written as a patch and waits for those rows, because it cannot show anything while they miss.
+     - lobuf_lo_peak and lobuf_lo_edge, which read the drawn buffer as too weak: the edge misses at every corner (166 / 209 / 149 ps) and the peak at slow (0.493 V), both listed in signoff/pending with the attempts of the design notes (section The LO buffer). The half-strength fault is written as a patch and is not entered, because a fault must turn a passing row into a failing one and both rows miss on the healthy buffer; run on the drawn macro it lowers the peak to 0.647 V at tt and 0.631 V at fast, still inside the band, and to 0.411 V at slow (design notes, section The half-strength driver fault on the drawn macro).
    * - R40
      - The options' runs take CI past 120 minutes on two cores.
      - medium

@@ -77,7 +77,7 @@ The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_mode
 These items are open and listed in signoff/pending with their reasons and best figures:
 
 - the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; both are out of reach within the 7.5 mA of the buffered supply row, after the 28 attempts recorded in doc/design_notes.md, section Attempts at the edge
-- the planted fault of a driver at half strength, written as a patch and not entered while those two rows miss
+- the planted fault of a driver at half strength, written as a patch and not entered while those two rows miss; on the drawn macro it leaves the peak inside its band at tt and fast (design notes, section The half-strength driver fault on the drawn macro)
 - the buffered noise figure aim of 0.5 dB under the direct mode's (0.30 dB under; three attempts recorded, the only one that meets it draws 8.2 mA)
 - noise_figure, a stretch row, missed at fast
 - the model's systematic IM2 against the whole mixer's difference run, which on the drawn macro only bounds the layout's own IIP2 (above +93.4 dBm)

@@ -1147,6 +1147,20 @@ The buffered noise figure estimate of model_modes follows the buffer's edges. It
 
 Only attempt 27 is 0.5 dB under the direct mode's, and it draws more than the supply row allows, so the aim stays missed. The transistor gain of these runs comes from the extracted macro with the drawn buffer, so their model gain errors are not figures of the variants.
 
+### The half-strength driver fault on the drawn macro
+
+tests/faults/lobuf_half_driver.patch halves the fingers of the four driver devices in the schematic and in the layout script alike. It was applied to a copy of the tree of 4bbe277, the macro's merged extraction was built again (`make build/merged/fenmix.spice`, 709 transistors as 85 instances against 721 healthy), and `signoff sim signoff/fenmix.toml gain_lobuf --corner CORNER` was run at each corner, one at a time:
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| gate LO peak with the fault (V) | 0.6465 | 0.4106 | 0.6314 |
+| gate LO peak, healthy, clean-clone CI run named in the README (V) | 0.763 | 0.493 | 0.710 |
+| worst LO edge with the fault (ps) | 175.6 | 201.3 | 160.1 |
+| worst LO edge, healthy, same CI run (ps) | 166.2 | 208.7 | 148.8 |
+| buffered gain with the fault (dB) | 4.125 | 4.637 | 3.204 |
+
+The fault lowers the peak by 11 to 17% and leaves it inside its band at tt and fast, 0.017 V and 0.001 V over the band's 0.63 V. At slow, where the healthy peak already misses, it lowers it further. The edge moves by less than 10%, and at slow it reads faster, because the 10 to 90% points of a smaller swing lie closer together. So the fault is caught only by rows that already miss on the healthy buffer, and a faults check, which needs a row that passes without the fault, cannot be entered. The peak row at tt and fast would not catch it either. The patch stays in tests/faults, and the fault stays listed in signoff/pending.
+
 ## The direct LO switches
 
 With LOBUF high the LO buffer drives LOP_G and LON_G through a coupling cap of about the gate's own capacitance, and the direct LO caps would load each gate with the 50 ohm source behind them (11.2 + j9.9 mS at 1.8 GHz). Each direct LO path therefore gets a series nfet_01v8 of 40 / 0.15 um (eight fingers of 5 um) on the pin side of its coupling cap, M6 for LOP and M7 for LON. The cap's bottom plate becomes its own net, LOP_PLATE or LON_PLATE. A switch on the gate side loads the gate node with its channel capacitance, and a core-oxide switch with its gate at VDD sees the pin's -0.4 V below it, so the switch gate, DIRECT_ON, is driven from LO_CM (1.145 V at tt, 1.089 V at fast) by a NOR of ENB and LOBUF. A second NOR of ENB and DIRECT_ON gives PLATE_BIAS, which holds each open plate at LO_CM through 16 kohm (res_high_po 0.35 x 15 um) while LOBUF is high, so that the plate's swing from the buffered LO stays off the junction and the switch threshold. Both NORs are pfet_01v8 and nfet_01v8 of L 0.35 um, the pfets in a well on LO_CM.
@@ -1521,7 +1535,7 @@ The LO sweep first ran with the two-tone testbench's 60 ns of settling, and its 
 
 With 100 fF more at each coil terminal the gain at fast falls to 2.29 dB, over the 2 dB row, and with 200 fF to 1.11 dB, under it. The tolerance run's IM3 move of 0.12 dB stays under its 0.5 dB limit.
 
-The IIP2 spread's difference of the runs with and without the macro's 29 RF-to-LO capacitors holds 0.19 uV at 20 MHz, only 2.5 dB above its floor of 0.145 uV, so the layout's own IM2 cannot be read. An IM2 10 dB above that floor would have been read, so it lies under 0.46 uV, and the layout's own IIP2 is above +93.4 dBm. scripts/iip2_spread.py now records that bound in the row's status, and the datasheet gives it. With the records settled 40 ns, on a scratch copy of the tree, the same difference reads 0.19 uV over a floor of 0.61 uV, so the +81.35 dBm recorded before belongs to the tree before the LO buffer and the direct LO switches, whose LO at the RF pins read -88.6 dBm against -92.7 dBm now. The model reads +87.52 dBm, at least 5.9 dB under the bound. The mismatch samples come from other draws than before, because the merged netlist makes one draw for each transistor (section The extraction with its fingers merged), and three of the eight (120001, 120003 and 120006) hold no IM2 clear of their own floor.
+The IIP2 spread's difference of the runs with and without the macro's 29 RF-to-LO capacitors holds 0.19 uV at 20 MHz, only 2.5 dB above its floor of 0.145 uV, so the layout's own IM2 cannot be read. An IM2 10 dB above that floor would have been read, so it lies under 0.46 uV, and the layout's own IIP2 is above +93.4 dBm. scripts/iip2_spread.py records that bound in a column of its own, iip2_above_dbm, with the status bound, and the datasheet gives it. `make iip2-spread` was run again on the tree of 4bbe277 for that column (559 s of wall time, SWEEP_JOBS=6, alone on the machine), and every figure of doc/sweeps/iip2_spread.csv read as before. With the records settled 40 ns, on a scratch copy of the tree, the same difference reads 0.19 uV over a floor of 0.61 uV, so the +81.35 dBm recorded before belongs to the tree before the LO buffer and the direct LO switches, whose LO at the RF pins read -88.6 dBm against -92.7 dBm now. The model reads +87.52 dBm, at least 5.9 dB under the bound. The mismatch samples come from other draws than before, because the merged netlist makes one draw for each transistor (section The extraction with its fingers merged), and three of the eight (120001, 120003 and 120006) hold no IM2 clear of their own floor.
 
 The 2 mV step now gives +81.29 dBm on the transistors against +96.77 dBm before, and the model +80.93 against +91.36 dBm. The step's IM2 at the IF is the residual of two terms that cancel by about 31 dB (section The quad's IM2 against the 2 mV step), so a small change in either term moves it by many dB, and the step and plain records now carry 9.41 and 7.58 uV of IM2 against 3.91 and 3.60 uV before. The model lies 0.36 dB from the transistors in this run, within the 1 dB of its aim.
 
