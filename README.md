@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 75f19ce with an empty HOME on 8 cores, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 5f065c2 with an empty HOME on 8 cores of an AMD EPYC guest, which took 1011 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -72,7 +72,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change documents, the sweeps in doc/sweeps and their scripts, the settling of the point testbenches that only the sweeps run (twotone_point, twotone_spread, twotone_iip2 and twotone_spread_lobuf), the datasheet generator, and the records of three attempts that signoff/fenmix.toml lists under the edge and peak rows, and no testbench that a row reads. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
@@ -97,7 +97,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
 | fenmix_lobuf | LO buffer: termination, self-biased and limiting LVT inverters, drivers, coupling caps, enable gates | 45.9 x 38.0 | 1,746 | 450 |
 
-Areas and wiring come from each cell's own sign-off run of the 75f19ce clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 5f065c2 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
 
 The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, with LOBP, LOBN and LOBUF straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -152,7 +152,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 785 s of ngspice time in the clean-clone run named under Results, so about 5 minutes at tt on one core):
+Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 428 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -160,7 +160,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run named under Results, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 

@@ -1569,6 +1569,26 @@ The "before" column is the clean-clone run of a05a445. The model testbench's blo
 
 `.ci/run` on a clean clone of 75f19ce (empty HOME, CI=true, 8 cores, with up to six other simulations beside it for part of the run) passed the 529 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_peak and lobuf_lo_edge open. It took 2121 s in all, 1837 s of it in the sign-off runs with 6,383 s of CPU time (106 core-minutes, against 328 and 366 for the two clean-clone runs with Magic's netlist and 123 for the linearity tree), and counted 4,438,693 time points against the budget of 5,850,062. signoff/fenmix.toml took 910 s for its spec check and 924 s for its faults check, whose three reruns of the model testbench for the degeneration fault took 1,413 s of ngspice time. At 106 core-minutes a 2-core machine of this kind needs under an hour for the sign-off runs. A second `.ci/run` on a clean clone of 42a8f25 (the sweeps run again, the point testbenches' settling, the IIP2 bound), alone on the machine, passed 531 tests with the same verdicts and every row figure of values.csv equal to the first run's. It took 2279 s in all, 1991 s of it in the sign-off runs with 6,991 s of CPU time (116 core-minutes), signoff/fenmix.toml 1024 s for its spec check and 965 s for its faults check, and it counted the same 4,438,693 time points. That run reported an error under the edge and peak rows, whose out_of_reach lists then held words instead of the paths of records; they now name the records in doc/attempts. The leaves' and the macro's own configurations keep Magic's netlists, so a time point of fenmix_macro's gain testbench costs 14.65 times the run's average against 1.19 for the merged two-tone.
 
+### The clean-clone run on the AMD EPYC host
+
+`.ci/run` on a clean clone of 5f065c2 (empty HOME, CI=true, 8 cores of an AMD EPYC guest under KVM, lscpu, alone on the machine) passed the 531 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_peak and lobuf_lo_edge open, both recorded as out of reach. Every row figure of its values.csv equals that of the clean-clone run of 75f19ce, and `make datasheet` on its sign-off runs wrote doc/datasheet.md and its plots unchanged. The tree differs from 42a8f25 only in the finger merge's number reader, the IIP2 spread's bound column and documents, and no testbench that a row reads.
+
+It took 1011 s in all, 832 s of it in the sign-off runs with 3,136 s of CPU time (52 core-minutes), and counted the same 4,438,693 time points against the budget of 5,850,062. signoff/fenmix.toml took 458 s for its spec check and 374 s for its faults check. The same testbenches took 116 core-minutes on the Intel Xeon guest at 2.0 GHz, so this host runs them about 2.2 times as fast, and CI here is well inside its 30 minutes on 8 cores while on that host it is not (signoff/pending keeps the aim with both figures). The ngspice time of each testbench in this run (scripts/ci_count.py):
+
+| Testbench | Runs | Time points | ngspice time (s) | s a point against the run's mean |
+| --- | --- | --- | --- | --- |
+| model, three corners | 39 | 1,505,349 | 855.6 | 0.85 |
+| model, degeneration_quarter fault | 39 | 1,505,349 | 555.7 | 0.56 |
+| model_modes, tt | 13 | 501,783 | 245.4 | 0.74 |
+| twotone, three corners | 3 | 480,072 | 428.3 | 1.34 |
+| twotone_lobuf, slow | 1 | 100,013 | 86.5 | 1.30 |
+| wakeup, three corners | 3 | 54,252 | 74.3 | 2.06 |
+| offset, 60 samples | 60 | 30,660 | 80.6 | 3.95 |
+| fenmix_macro gain, Magic's netlist | 3 | 26,283 | 242.3 | 13.87 |
+| fenmix_core gain, Magic's netlist | 3 | 26,283 | 108.3 | 6.20 |
+
+A time point costs 0.56 to 3.95 times the run's mean in the testbenches of signoff/fenmix.toml and 1.75 to 13.87 times in the leaves' and the macro's own configurations, so the count still does not follow each testbench's CPU time within 20% (signoff/pending, ci_count_tracking_aim).
+
 ## The CI count budget
 
 CI gates the sign-off runs on the accepted transient time points of their ngspice runs, because the CPU time that `.ci/run` prints follows the host: one tree read 76 core-minutes on one 8-core host and 123 on another. The count depends on the netlists, the decks and the ngspice build, and not on how fast the host runs them. Every deck in benches/ and model/ and every deck that a command testbench writes (fenmix/headroom.py, fenmix/iip2.py, fenmix/blocks.py, and model/ through fenmix/spread.py and fenmix/modelbench.py) runs `rusage accept totalcputime` at the end of its control block and before every `reset`, because a reset loads the circuit again and clears the count. ngspice then prints two lines:
