@@ -1315,7 +1315,7 @@ def spread_systematic(spread):
     if SPREAD_SYSTEMATIC not in summary:
         raise RecordError(f"{path}: no row '{SPREAD_SYSTEMATIC}'")
     systematic = summary[SPREAD_SYSTEMATIC]
-    if systematic["status"] not in ("ok", "bound"):
+    if systematic["status"] not in records.READ:
         raise RecordError(f"{path}: the systematic row {systematic['status']}")
     return systematic
 

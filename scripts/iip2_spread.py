@@ -144,7 +144,7 @@ def systematic_row(nominal, uncoupled, model):
         above = added.iip2_dbm + 20 * math.log10(added.im2 / limit)
         return row | {"iip2_dbm": "", "iip2_above_dbm": f"{above:.1f}", "im2_uv": ""} | read | {
             "model_minus_transistors_db": "",
-            "status": "bound",
+            "status": records.BOUND,
             **model_margin,
             "medians": (f"not judged, the transistors' difference holds no IM2 clear of its floor: its IM2 lies "
                         f"{added.floor_margin_db:.1f} dB above the floor of {added.floor * 1e6:.3g} uV, under "
@@ -302,8 +302,8 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     print(table)
-    failed = [row["sample"] for row in rows if row["status"] not in ("ok", "bound")]
-    bounds = [row["sample"] for row in rows if row["status"] == "bound"]
+    failed = [row["sample"] for row in rows if row["status"] not in records.READ]
+    bounds = [row["sample"] for row in rows if row["status"] == records.BOUND]
     if gap is not None:
         print(f"iip2_spread: the model's systematic IIP2 less the transistors' is {gap:+.2f} dB "
               f"(aim {SYSTEMATIC_AIM_DB:g} dB); the samples' ranks among the draws are for information only")

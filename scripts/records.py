@@ -87,6 +87,12 @@ def series(record, path, *keys, length=None):
     return [float(value) for value in values]
 
 
+# the statuses of a sweep row whose figures were read; BOUND marks a figure read only as a bound,
+# such as an IIP2 whose IM2 lies under the floor of its record
+BOUND = "bound"
+READ = ("ok", BOUND)
+
+
 def read_sweep(path, columns):
     """Return (comment lines, rows) of a sweep CSV, refusing one without a generated line or a column."""
     path = Path(path)
@@ -106,8 +112,7 @@ def read_sweep(path, columns):
     for line_number, row in enumerate(rows, start=1):
         if None in row or None in row.values():
             raise RecordError(f"{path}: row {line_number} has the wrong number of fields")
-        # "bound" marks a figure read only as a bound, such as an IIP2 whose IM2 lies under the floor
-        if "status" in row and row["status"] not in ("ok", "bound") and not row["status"].startswith("failed"):
+        if "status" in row and row["status"] not in READ and not row["status"].startswith("failed"):
             raise RecordError(f"{path}: row {line_number} has the status '{row['status']}'")
     return comments, rows
 
