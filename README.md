@@ -72,7 +72,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
 
-The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The same run gave a buffered noise figure estimate of 13.02 dB at tt (model_modes), 0.30 dB under the direct mode's, and the LO at the RF pins read -92.6 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Later commits change only documents and where the sweep scripts name the status of a row read as a bound, which no testbench reads. The offset's samples differ from those of earlier runs because the merged netlist draws one mismatch value for each transistor instead of one for each finger (design notes, section The extraction with its fingers merged). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
