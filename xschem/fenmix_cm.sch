@@ -104,15 +104,15 @@ T {1 pF decoupling} 1380 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 -310 0 1 {name=l49 lab=LO_CM}
 C {lab_pin.sym} 1340 -250 0 1 {name=l50 lab=VSS}
 T {Direct LO switches and their control} 1700 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -500 0 0 {name=M6 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pin-side LO switch, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 1740 -560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -530 0 1 {name=l51 lab=LOP_PLATE}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -500 0 0 {name=M6 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pin-side LO switch, LVT for less LO lost in direct mode, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 1740 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -530 0 1 {name=l51 lab=LOP_MID}
 C {lab_pin.sym} 1680 -500 0 0 {name=l52 lab=DIRECT_ON}
 C {lab_pin.sym} 1720 -470 0 1 {name=l53 lab=LOP}
 C {lab_pin.sym} 1720 -500 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -500 0 0 {name=M7 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pin-side LO switch, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 2000 -560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 -530 0 1 {name=l55 lab=LON_PLATE}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -500 0 0 {name=M7 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pin-side LO switch, LVT for less LO lost in direct mode, gate at LO_CM so the pin's -0.4 V stays under 1.98 V of oxide} 2000 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 -530 0 1 {name=l55 lab=LON_MID}
 C {lab_pin.sym} 1940 -500 0 0 {name=l56 lab=DIRECT_ON}
 C {lab_pin.sym} 1980 -470 0 1 {name=l57 lab=LON}
 C {lab_pin.sym} 1980 -500 0 1 {name=l58 lab=VSS}
@@ -186,3 +186,27 @@ C {lab_pin.sym} 2500 -530 0 1 {name=l101 lab=LON_PLATE}
 C {lab_pin.sym} 2460 -500 0 0 {name=l102 lab=ENB}
 C {lab_pin.sym} 2500 -470 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2500 -500 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2740 -500 0 0 {name=M18 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {plate-side LO switch, LVT as the pin side, stays off in buffered mode because its source is held at VSS} 2780 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2760 -530 0 1 {name=l201 lab=LOP_PLATE}
+C {lab_pin.sym} 2720 -500 0 0 {name=l202 lab=DIRECT_ON}
+C {lab_pin.sym} 2760 -470 0 1 {name=l203 lab=LOP_MID}
+C {lab_pin.sym} 2760 -500 0 1 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -500 0 0 {name=M19 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {plate-side LO switch, LVT as the pin side, stays off in buffered mode because its source is held at VSS} 3040 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -530 0 1 {name=l205 lab=LON_PLATE}
+C {lab_pin.sym} 2980 -500 0 0 {name=l206 lab=DIRECT_ON}
+C {lab_pin.sym} 3020 -470 0 1 {name=l207 lab=LON_MID}
+C {lab_pin.sym} 3020 -500 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -220 0 0 {name=M20 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {middle node to VSS in buffered mode, so a direct LO left running turns on the pin-side switch only into VSS} 2780 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2760 -250 0 1 {name=l209 lab=LOP_MID}
+C {lab_pin.sym} 2720 -220 0 0 {name=l210 lab=PLATE_BIAS}
+C {lab_pin.sym} 2760 -190 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 2760 -220 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -220 0 0 {name=M21 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {middle node to VSS in buffered mode, so a direct LO left running turns on the pin-side switch only into VSS} 3040 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -250 0 1 {name=l213 lab=LON_MID}
+C {lab_pin.sym} 2980 -220 0 0 {name=l214 lab=PLATE_BIAS}
+C {lab_pin.sym} 3020 -190 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 3020 -220 0 1 {name=l216 lab=VSS}
