@@ -63,7 +63,7 @@ build/layout/fenmix.gds: layout/fenmix.tcl layout/devices.tcl $(LAYOUTS)
 # the macro's extraction with each transistor's parallel fingers as one instance (m and mult),
 # which signoff/fenmix.toml simulates: Magic's netlist from the macro's own configuration, which
 # keeps Magic's, merged by fenmix/merge.py; sign-off matches it against the layout again
-build/merged/fenmix.spice: build/layout/fenmix.gds build/lvs/fenmix.spice fenmix/merge.py
+build/merged/fenmix.spice: build/layout/fenmix.gds build/lvs/fenmix.spice fenmix/merge.py | .venv/.done
 	$(SIGNOFF) extract signoff/fenmix_macro.toml fenmix
 	mkdir -p $(dir $@)
 	$(PYTHON) -m fenmix.merge build/extracted/fenmix.spice $@.tmp
