@@ -12,6 +12,7 @@ set sink_size     {w 4 l 0.15 nf 1}
 set feed_size     {w 5 l 0.35 nf 8}
 set pull_size     {w 1 l 0.15 nf 1}
 set switch_size   {w 5 l 0.15 nf 8}
+set shunt_size    {w 5 l 0.15 nf 2}
 set plate_res_size {w 0.35 l 15}
 set gate_size     {w 1 l 0.35 nf 1}
 set hold_size     {w 2.5 l 0.35 nf 2}
@@ -553,10 +554,13 @@ lane_tap ENB [lindex $bar 1] [lindex $bar 3]
 puts "fenmix_cm: LO switches wired"
 
 # place the direct LO switches under the pin-side LO units, mirrored about the centre line
-# Each switch stands between its pin, a metal3 island on the edge, and its unit's bottom-plate
-# strip. DIRECT_ON joins the two switches at their gate bars that face the centre line, so that
-# the LO that each switch couples into its gate cancels there. At L 0.15 the kit contacts the
-# fingers from the top and the bottom in turn, so a link beside each switch joins its two bars.
+# Each path is a pin-side and a plate-side switch in series, with a shunt to VSS between them.
+# The plate-side switch stands next to the centre line, between its unit's bottom-plate strip and
+# the plate resistor. The pin-side switch stands beyond the plate crossing beside its pin, a metal3
+# island on the edge, and the shunt stands past the resistor at the same height to keep the middle
+# net short. DIRECT_ON joins the switches at the gate bars that face the centre line, so that the
+# LO that each path couples into its gate cancels there. At L 0.15 the kit contacts the fingers
+# from the top and the bottom in turn, so a link beside each pair of switches joins all four bars.
 proc rect {net layer x1 y1 x2 y2} {
     wire $net $layer [u $x1] [u $y1] [u $x2] [u $y2]
 }
@@ -566,45 +570,94 @@ proc cut_at {net kind x y} {
 }
 proc um {value} { expr {$value / 200.0} }
 
+# strap bands at the finger end next to the centre line and at the far end, DEPTH of the finger deep
+proc inner_band {dev sign {depth 0.43}} {
+    band $dev {*}[expr {$sign > 0 ? [list 0.02 [expr {0.02 + $depth}]] : [list [expr {0.98 - $depth}] 0.98]}]
+}
+proc outer_band {dev sign {depth 0.43}} { inner_band $dev [expr {-$sign}] $depth }
+proc band_mid {band} { um [expr {([lindex $band 0] + [lindex $band 1]) / 2}] }
+
 set switch [list w [size switch_size w] l [size switch_size l] nf [size switch_size nf] viagl 100]
+set shunt [list w [size shunt_size w] l [size shunt_size l] nf [size shunt_size nf] viagr 100]
 set plate_unit [list w [size plate_res_size w] l [size plate_res_size l] viagl 100]
-set switch_height [lindex [width_of $nfet {*}$switch] 1]
+set switch_height [lindex [width_of $nfet_lvt {*}$switch] 1]
+set shunt_height [lindex [width_of $nfet {*}$shunt] 1]
 set plate_res_height [lindex [width_of $plate_res {*}$plate_unit] 1]
 set strip_x 2.3
-foreach net {LOP LON} sign {1 -1} name {m6 m7} res {r7 r8} {
+set plate_y 1.9
+set pin_y 9.5
+set shunt_x 11.6
+set crossing [um $y_near]
+# The middle's vias stand this far either side of the crossing, clear of it in metal2 and of the
+# switches' gate bars in metal1.
+set hop 0.58
+# The middle and pin straps are narrow, because their metal2 lies under the bottom plate and
+# couples to it.
+set mid_depth 0.18
+set pin_depth 0.10
+foreach net {LOP LON} sign {1 -1} names {{m6 m18 m20} {m7 m19 m21}} res {r7 r8} {
+    lassign $names pin_name plate_name shunt_name
     set plate ${net}_PLATE
+    set mid ${net}_MID
     if {$sign > 0} {
-        set sw [device $name $nfet [u 3.6] [u 1.9] {*}$switch]
+        set sw [device $plate_name $nfet_lvt [u 3.6] [u $plate_y] {*}$switch]
+        set pin_sw [device $pin_name $nfet_lvt [u 3.6] [u $pin_y] {*}$switch]
+        set sh [device $shunt_name $nfet [u $shunt_x] [u $pin_y] {*}$shunt]
         set rr [device $res $plate_res [u 9.4] [u 1.85] {*}$plate_unit]
-        set inner_band [band $sw 0.02 0.45]
-        set outer_band [band $sw 0.55 0.98]
         set bar [dict get [gate_bars $sw] bottom]
         lassign [head_boxes $rr] inner_head outer_head
     } else {
-        set sw [device $name $nfet [u 3.6] [expr {-[u 1.9] - $switch_height}] {*}$switch]
+        set sw [device $plate_name $nfet_lvt [u 3.6] [expr {-[u $plate_y] - $switch_height}] {*}$switch]
+        set pin_sw [device $pin_name $nfet_lvt [u 3.6] [expr {-[u $pin_y] - $switch_height}] {*}$switch]
+        set sh [device $shunt_name $nfet [u $shunt_x] [expr {-[u $pin_y] - $shunt_height}] {*}$shunt]
         set rr [device $res $plate_res [u 9.4] [expr {-[u 1.85] - $plate_res_height}] {*}$plate_unit]
-        set inner_band [band $sw 0.55 0.98]
-        set outer_band [band $sw 0.02 0.45]
         set bar [dict get [gate_bars $sw] top]
         lassign [head_boxes $rr] outer_head inner_head
     }
     set switch_$net $sw
+    set pin_switch_$net $pin_sw
     set plate_res_$net $rr
     set inner_head_$net $inner_head
 
-    # pin side on the even fingers, next to the centre line, and the plate side on the odd ones
-    strap $net [list $sw] 0 {*}$inner_band
-    strap $plate [list $sw] 1 {*}$outer_band
+    # plate-side switch: the plate on the even stripes next to the centre line, the middle on the odd ones
+    set plate_band [inner_band $sw $sign]
+    strap $plate [list $sw] 0 {*}$plate_band
+    strap $mid [list $sw] 1 {*}[outer_band $sw $sign $mid_depth]
     set first [lindex [lsort -integer [dict get $sw stripes]] 0]
-    wire $net metal2 [u 0.2] [lindex $inner_band 0] $first [lindex $inner_band 1]
-    wire $plate metal2 [u $strip_x] [lindex $outer_band 0] $first [lindex $outer_band 1]
-    cut_at $plate via2 [expr {$strip_x + 0.16}] [um [expr {([lindex $outer_band 0] + [lindex $outer_band 1]) / 2}]]
+    wire $plate metal2 [u $strip_x] [lindex $plate_band 0] $first [lindex $plate_band 1]
+    cut_at $plate via2 [expr {$strip_x + 0.16}] [band_mid $plate_band]
 
-    # the pin's island on the edge and the pin side's run up to it
+    # pin-side switch: the middle on the odd stripes next to the crossing, the pin on the even ones
+    set pin_band [outer_band $pin_sw $sign $pin_depth]
+    strap $mid [list $pin_sw] 1 {*}[inner_band $pin_sw $sign $mid_depth]
+    strap $net [list $pin_sw] 0 {*}$pin_band
+    wire $net metal2 [u 0.2] [lindex $pin_band 0] $first [lindex $pin_band 1]
+
+    # the pin's island on the edge, reached straight from the pin strap
     rect $net metal3 0 [expr {$sign > 0 ? 11.6 : -15.9}] 1.0 [expr {$sign > 0 ? 15.9 : -11.6}]
-    set inner_edge [um [lindex $inner_band [expr {$sign > 0 ? 0 : 1}]]]
-    rect $net metal2 0.2 $inner_edge 0.8 [expr {$sign * 12.2}]
-    cut_at $net via2 0.5 [expr {$sign * 12.0}]
+    cut_at $net via2 0.5 [band_mid $pin_band]
+
+    # take the middle under the plate crossing in metal1
+    set hop_x [um [center $sw]]
+    set near [expr {$sign * ($crossing - $hop)}]
+    set far [expr {$sign * ($crossing + $hop)}]
+    set from [um [lindex [outer_band $sw $sign $mid_depth] [expr {$sign > 0 ? 1 : 0}]]]
+    set to [um [lindex [inner_band $pin_sw $sign $mid_depth] [expr {$sign > 0 ? 0 : 1}]]]
+    rect $mid metal2 [expr {$hop_x - 0.16}] $from [expr {$hop_x + 0.16}] [expr {$near + $sign * 0.13}]
+    cut_at $mid via1 $hop_x $near
+    rect $mid metal1 [expr {$hop_x - 0.16}] [expr {$near - $sign * 0.13}] [expr {$hop_x + 0.16}] [expr {$far + $sign * 0.13}]
+    cut_at $mid via1 $hop_x $far
+    rect $mid metal2 [expr {$hop_x - 0.16}] [expr {$far - $sign * 0.13}] [expr {$hop_x + 0.16}] $to
+
+    # shunt: the drain on the middle strap carried past the resistor, the sources to the ring
+    set shunt_band [inner_band $sh $sign $mid_depth]
+    strap $mid [list $sh] 1 {*}$shunt_band
+    set last [lindex [lsort -integer [dict get $pin_sw stripes]] end]
+    set shunt_stripes [lsort -integer [dict get $sh stripes]]
+    wire $mid metal2 $last [lindex $shunt_band 0] [lindex $shunt_stripes 0] [lindex $shunt_band 1]
+    set source_band [outer_band $sh $sign]
+    strap VSS [list $sh] 0 {*}$source_band
+    rect VSS metal1 [um [lindex $shunt_stripes end]] [um [lindex $source_band 0]] [expr {[um [dict get $sh x2]] + 0.05}] [um [lindex $source_band 1]]
 
     # the plate resistor's outer head to the strip past the switch, its inner head to PLATE_BIAS
     set head_y [um [center_y $outer_head]]
@@ -614,31 +667,44 @@ foreach net {LOP LON} sign {1 -1} name {m6 m7} res {r7 r8} {
     cut_at $plate via2 [expr {$strip_x + 0.16}] $head_y
     cut_at PLATE_BIAS via1 $head_x [um [center_y $inner_head]]
 
-    # join the two gate bars beside the switch, and take the inner one to DIRECT_ON, which crosses
-    # the centre line in metal2
-    set link_x [expr {[um [dict get $sw x2]] + 0.1}]
+    # shunt gate: PLATE_BIAS up the resistor and under the crossing to a link left of the shunt
+    cut_at PLATE_BIAS via1 $head_x $near
+    set bias_ends [list [expr {$near - $sign * 0.13}]]
     foreach side {top bottom} {
-        lassign [dict get [gate_bars $sw] $side] x1 y1 x2 y2
-        rect DIRECT_ON metal1 [um $x2] [um $y1] [expr {$link_x + 0.3}] [um $y2]
-        lappend link_ends [um $y1] [um $y2]
+        lassign [dict get [gate_bars $sh] $side] x1 y1 x2 y2
+        rect PLATE_BIAS metal1 [expr {$head_x - 0.16}] [um $y1] [um $x1] [um $y2]
+        lappend bias_ends [um $y1] [um $y2]
+    }
+    rect PLATE_BIAS metal1 [expr {$head_x - 0.16}] [tcl::mathfunc::min {*}$bias_ends] [expr {$head_x + 0.16}] [tcl::mathfunc::max {*}$bias_ends]
+
+    # join the four switch gate bars beside the switches, and take the bar next to the centre line
+    # to DIRECT_ON, which crosses the centre line in metal2
+    set link_x [expr {[um [dict get $sw x2]] + 0.1}]
+    set link_ends {}
+    foreach dev [list $sw $pin_sw] {
+        foreach side {top bottom} {
+            lassign [dict get [gate_bars $dev] $side] x1 y1 x2 y2
+            rect DIRECT_ON metal1 [um $x2] [um $y1] [expr {$link_x + 0.3}] [um $y2]
+            lappend link_ends [um $y1] [um $y2]
+        }
     }
     rect DIRECT_ON metal1 $link_x [tcl::mathfunc::min {*}$link_ends] [expr {$link_x + 0.3}] [tcl::mathfunc::max {*}$link_ends]
-    unset link_ends
     cut_at DIRECT_ON via1 6.09 [um [center_y $bar]]
 
-    # VSS round the outer end of the switch, from its ring to the resistor's ring
-    set outer_y [expr {$sign > 0 ? [um [dict get $sw y2]] + 0.13 : [um [dict get $sw y1]] - 0.33}]
-    rect VSS metal1 3.2 $outer_y [expr {[um [dict get $rr x1]] + 0.1}] [expr {$outer_y + 0.2}]
+    # VSS round the outer end of the pin-side switch, across the resistor's ring to the shunt's ring
+    set outer_y [expr {$sign > 0 ? [um [dict get $pin_sw y2]] - 0.07 : [um [dict get $pin_sw y1]] - 0.23}]
+    rect VSS metal1 3.2 $outer_y [expr {[um [dict get $sh x2]] + 0.05}] [expr {$outer_y + 0.3}]
 }
-rect VSS metal1 3.2 [expr {[um [dict get $switch_LON y1]] - 0.33}] [expr {[um [dict get $switch_LOP x1]] + 0.15}] \
-    [expr {[um [dict get $switch_LOP y2]] + 0.33}]
+rect VSS metal1 3.2 [expr {[um [dict get $pin_switch_LON y1]] - 0.23}] [expr {[um [dict get $switch_LOP x1]] + 0.15}] \
+    [expr {[um [dict get $pin_switch_LOP y2]] + 0.23}]
 set bar_y [um [center_y [dict get [gate_bars $switch_LOP] bottom]]]
 rect DIRECT_ON metal2 5.93 [expr {-$bar_y - 0.13}] 6.25 [expr {$bar_y + 0.13}]
 cut_at DIRECT_ON via1 6.09 -0.3
 
-# PLATE_BIAS between the resistors' inner heads, down the centre line to its track
+# PLATE_BIAS between the shunt gates, past the resistors' inner heads and down the centre line to its track
 set head_x [um [center_x $inner_head_LOP]]
-rect PLATE_BIAS metal2 [expr {$head_x - 0.16}] [um [center_y $inner_head_LON]] [expr {$head_x + 0.16}] [um [center_y $inner_head_LOP]]
+set bias_end [expr {$crossing - $hop + 0.13}]
+rect PLATE_BIAS metal2 [expr {$head_x - 0.16}] [expr {-$bias_end}] [expr {$head_x + 0.16}] $bias_end
 cut_at PLATE_BIAS via1 $head_x 1.1
 puts "fenmix_cm: direct LO switches placed"
 
