@@ -1239,6 +1239,33 @@ A transient of the supply testbench's circuit at fast over 10 to 30 ns gave the 
 
 The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fast, while the LO couples 3 to 5 mV of ripple below VSS onto their drains, so they read up to 5 mV over 1.98 V. M10 is 5 um wide; at 1 um it read 11 mV over and at 10 um 3 mV.
 
+### The series-shunt-series paths drawn
+
+Each direct LO path of fenmix_cm is drawn as two nfet_01v8_lvt switches of 40 / 0.15 um in series, M6 on the pin side and M18 on the plate side (M7 and M19 for LON), with the shunt M20 (M21), an nfet_01v8 of 10 / 0.15 um gated by PLATE_BIAS, from their middle net LOP_MID (LON_MID) to VSS. M18 stands where the single switch stood, next to the centre line, and takes the plate on its even stripes. M6 stands beyond the plate crossing at the height of its pin's metal3 island, so the pin's strap runs straight in from the island and the pin's metal2 run along the unit's edge is gone. M20 stands past the plate resistor at M6's height. LOP_MID leaves M18's odd stripes, passes under the plate crossing in metal1, and runs along M6's odd stripes to the shunt's drain. PLATE_BIAS reaches the shunt's gate up the plate resistor in metal2 and under the crossing in metal1. The pin and middle straps are 0.5 and 0.9 um of metal2, because that metal2 lies under the bottom plate. The LON side is the mirror image about the centre line, and the cell's outline and port labels are those of the drawing before.
+
+The couplings come from `signoff extract signoff/fenmix_cm.toml fenmix_cm` and `.venv/bin/python -m fenmix.coupling build/extracted/fenmix_cm.spice --cell fenmix_cm`, and the wiring and gain from `signoff run signoff/fenmix_cm.toml -j 3`, on the single-switch drawing against its own schematic and on this one, on the same machine.
+
+| Figure | Single switch | Series-shunt-series |
+| --- | --- | --- |
+| LOP to LOP_PLATE, LON to LON_PLATE (fF) | 11.15 | 1.83 |
+| LOP_MID and LON_MID wiring to every net (fF) | | 23.57 |
+| of which to VSS, DIRECT_ON and PLATE_BIAS (fF) | | 2.88, 2.25, 0.48 |
+| Summed differential RF-to-LO coupling, per side (fF) | -0.012 | -0.012 |
+| Wiring capacitance of fenmix_cm (fF) | 1,063 | 1,107 |
+| conversion_gain_extracted at tt, slow and fast (dB) | 5.389, 6.217, 4.257 | 5.347, 6.192, 4.205 |
+
+Most of the remaining LOP_MID wiring is the side coupling between the stripes inside M6 and M18, which bridges a closed switch in direct mode (6.94 fF to LOP and 10.95 fF to LOP_PLATE). With straps of the usual depth (2.15 um) the middle read 27.73 fF and LOP to LOP_PLATE 2.60 fF.
+
+With the whole macro extracted, `signoff run signoff/fenmix_macro.toml -j 3` reads a conversion_gain_extracted of 4.157, 4.871 and 3.136 dB at tt, slow and fast. The gain_lobuf testbench of signoff/fenmix.toml (`signoff sim signoff/fenmix.toml gain_lobuf --corner tt,slow,fast`, with `--at a_lo=0,0.8` for the buffered mode and `--at a_lo=0.4 --at lobuf_from=0 --at lobuf_to=0 --at a_lob=0` for the direct mode) reads:
+
+| Mode | gain_db at tt, slow, fast (dB) | lo_peak_v (V) | vox_quad_v (V) |
+| --- | --- | --- | --- |
+| direct | 4.157, 4.871, 3.136 | 0.5746, 0.5869, 0.5606 | 0.8109, 0.8735, 0.753 |
+| buffered, direct LO at zero | 4.278, 4.772, 3.394 | 0.7554, 0.4866, 0.7027 | 0.8364, 0.8752, 0.7942 |
+| buffered, direct LO at 0.8 V | 4.280, 4.760, 3.396 | 0.7461, 0.4823, 0.6933 | 0.8345, 0.8748, 0.7957 |
+
+A direct LO left running in buffered mode moves the gain by at most 0.012 dB.
+
 ## The first clean-clone run with the LO buffer
 
 `.ci/run` on a clean clone of c95a8c9 (empty HOME, CI=true, 8 cores) passed the 524 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro. In signoff/fenmix.toml the two-tone testbench at slow was refused by its post script: its IM3 stood only 8.8 dB above the empty IF bins, which held 9.93 uV at 110 MHz, so the iip3 row was not measured at slow, the same sidebands of slow settling that refused the buffered two-tone after 40 ns. At tt and fast the direct mode read an IIP3 of +7.29 and +7.56 dBm and a gain of 4.095 and 3.023 dB. The noise figure estimate read 13.55, 12.17 and 14.79 dB at tt, slow and fast, 0.33, 0.25 and 0.46 dB over the macro's figures before, against the 0.3 dB that the direct mode may lose. The tree was not landed. The next runs are the direct two-tone testbench with a longer settling time at slow, and the LO lost on the gates to the buffer's coupling caps and routes, which sets the noise figure's rise.
