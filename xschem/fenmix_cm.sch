@@ -201,12 +201,24 @@ C {lab_pin.sym} 3020 -500 0 1 {name=l208 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2740 -220 0 0 {name=M20 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {middle node to VSS in buffered mode, so a direct LO left running turns on the pin-side switch only into VSS} 2780 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2760 -250 0 1 {name=l209 lab=LOP_MID}
-C {lab_pin.sym} 2720 -220 0 0 {name=l210 lab=PLATE_BIAS}
+C {lab_pin.sym} 2720 -220 0 0 {name=l210 lab=SHUNT_ON}
 C {lab_pin.sym} 2760 -190 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 2760 -220 0 1 {name=l212 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -220 0 0 {name=M21 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {middle node to VSS in buffered mode, so a direct LO left running turns on the pin-side switch only into VSS} 3040 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 -250 0 1 {name=l213 lab=LON_MID}
-C {lab_pin.sym} 2980 -220 0 0 {name=l214 lab=PLATE_BIAS}
+C {lab_pin.sym} 2980 -220 0 0 {name=l214 lab=SHUNT_ON}
 C {lab_pin.sym} 3020 -190 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 3020 -220 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 60 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {SHUNT_ON is not DIRECT_ON at the LO_CM level, so the shunts' oxide sees about 1.1 V, well on LO_CM} 2780 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2760 30 0 1 {name=l301 lab=LO_CM}
+C {lab_pin.sym} 2720 60 0 0 {name=l302 lab=DIRECT_ON}
+C {lab_pin.sym} 2760 90 0 1 {name=l303 lab=SHUNT_ON}
+C {lab_pin.sym} 2760 60 0 1 {name=l304 lab=LO_CM}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 60 0 0 {name=M23 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a gate net of its own, because the plate resistors sit on PLATE_BIAS} 3040 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 30 0 1 {name=l305 lab=SHUNT_ON}
+C {lab_pin.sym} 2980 60 0 0 {name=l306 lab=DIRECT_ON}
+C {lab_pin.sym} 3020 90 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 3020 60 0 1 {name=l308 lab=VSS}
