@@ -39,13 +39,14 @@ PIN_DESCRIPTIONS = {
     "VSS": "substrate and every source return",
     **dict.fromkeys(("RFP", "RFN"), "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"),
     **dict.fromkeys(("LOP", "LON"), "direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, "
-                                    "used while LOBUF is low"),
+                                    "used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high"),
     "IREF": "10 uA into the pin while enabled, opened while disabled",
     "EN": "active high at VDD level",
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
-    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination"),
-    "LOBUF": "high at VDD level selects the buffered LO, and the direct LO pins may then stay on idle 50 ohm sources",
+    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
+                                      "used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low"),
+    "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON",
 }
 SIDES = ("left", "right", "bottom", "top")
 EDGE_TOLERANCE_UM = 1e-4
@@ -878,10 +879,13 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
     lines = [
         "## Buffered LO mode",
         "",
-        "With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. A series switch in each "
-        "direct LO path opens, and the LO buffer (fenmix_lobuf) amplifies the small LO across its on-chip 100 ohm "
-        "termination to a square wave, which drives the quad gates through coupling caps. While LOBUF is low the "
-        "buffer is switched off, and with EN low every branch is off whatever LOBUF is.",
+        "With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. Each direct LO path "
+        "opens as two series switches with their middle node held at VSS, so that a direct LO left running on LOP "
+        "and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) amplifies the small LO across its "
+        "on-chip 100 ohm termination in a chain of self-biased LVT inverters and drives the quad gates through "
+        "coupling caps. The buffer amplifies and does not limit: the gate LO is a sine whose amplitude follows the "
+        "level on LOBP and LOBN (section LO drive of the buffer). While LOBUF is low the buffer is switched off, "
+        "and with EN low every branch is off whatever LOBUF is.",
         "",
         *pin_lines([(pin, edges) for pin, edges in pins if pin.name in LOBUF_PINS]),
         "",
@@ -892,7 +896,8 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
         "| LOBUF | high, at VDD level |",
         f"| Buffered LO | 1.800 GHz sine on LOBP and LOBN, {LOB_NOMINAL_DBM:g} dBm across the on-chip 100 ohm "
         "termination (141.4 mV peak a side from 50 ohm) |",
-        "| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude |",
+        "| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude, or running at up to 0.8 V peak per "
+        "side in the rows that say so |",
         "| Supply, temperature, corners, RF tones and IF load | as in the default mode |",
         "",
         "### Buffered results over corners",
@@ -1040,6 +1045,8 @@ def document(inputs, rows):
         "| RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins |",
         "| LOBUF | low, for the direct LO on LOP and LON |",
         "| LO | 1.800 GHz sine, 0.4 V peak per side from 50 ohm |",
+        "| Buffered LO pins | LOBP and LOBN on 50 ohm sources at zero amplitude, or running at up to -4 dBm "
+        "across the termination |",
         "| IF load | 2 pF per side and 1 kohm across |",
         "| Coil terminal capacitance | under 100 fF per side from your floorplan |",
         "",

@@ -181,8 +181,10 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     # one description a pin, and where the table comes from
     assert rows["RFP"][5] == "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"
     assert rows["IREF"][5] == "10 uA into the pin while enabled, opened while disabled"
-    assert rows["LOP"][5].startswith("direct LO at 1.800 GHz") and rows["LOP"][5].endswith("used while LOBUF is low")
-    assert rows["LOBN"][5] == "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination"
+    assert rows["LOP"][5].startswith("direct LO at 1.800 GHz")
+    assert rows["LOP"][5].endswith("used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high")
+    assert rows["LOBN"][5] == ("buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
+                               "used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low")
     assert rows["LOBUF"][5].startswith("high at VDD level selects the buffered LO")
     assert "read from the macro's LEF, which `make lef` writes" in section
 
@@ -392,8 +394,8 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
 
     # every row of the mode here, and none of them in the main table
     names = ["lobuf_conversion_gain", "lobuf_iip3", "lobuf_supply_disabled", "lobuf_lo_peak", "lobuf_lo_edge",
-             "lobuf_quad_oxide", "lobuf_supply", "lobuf_saturation", "lobuf_wakeup", "lobuf_model_gain",
-             "fenmix_lobuf.conversion_gain_extracted"]
+             "lobuf_quad_oxide", "lobuf_gain_direct_running", "lobuf_oxide_direct_running", "lobuf_supply",
+             "lobuf_saturation", "lobuf_wakeup", "lobuf_model_gain", "fenmix_lobuf.conversion_gain_extracted"]
     for name in names:
         assert f"({name})" in section and f"({name})" not in main, name
     for name in ("conversion_gain", "iip3", "model_gain", "quad_oxide", "fenmix_core.conversion_gain_extracted"):
@@ -405,6 +407,9 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     assert table_row(section, "lobuf_iip3")[2:5] == ["not judged", "+4.12 dBm", "not judged"]
     assert table_row(section, "lobuf_lo_peak")[1] == "0.63 to 1.05 V"
     assert table_row(section, "lobuf_lo_edge")[2:6] == ["31.5 ps", "58.2 ps", "26.8 ps", "missed (open)"]
+    # a row run with a parameter set reads its corner from the front of the run's name
+    assert table_row(section, "lobuf_gain_direct_running")[2:6] == ["4.21 dB", "4.63 dB", "3.31 dB", "met"]
+    assert table_row(section, "lobuf_oxide_direct_running")[1:5] == ["at most 1.98 V", "1.207 V", "1.181 V", "1.262 V"]
     assert table_row(section, "lobuf_model_gain")[2:] == [
         "0.21 dB", "not judged", "not judged", "met", "model, signoff run signoff/fenmix.toml"]
     assert table_row(section, "fenmix_lobuf.conversion_gain_extracted")[2:] == [
@@ -416,7 +421,7 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     assert pins == ["LOBP", "LOBN", "LOBUF"]
     assert "| LOBUF | high, at VDD level |" in section
     assert "-10 dBm across the on-chip 100 ohm termination (141.4 mV peak a side from 50 ohm)" in section
-    assert "| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude |" in section
+    assert "| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude, or running at up to 0.8 V peak" in section
 
     # the model in each mode, at tt
     assert "| Conversion gain, model | 4.83 dB | 4.23 dB |" in section

@@ -128,13 +128,13 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and every source return |
 | RFP, RFN | input | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
-| LOP, LON | input | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low |
+| LOP, LON | input | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low; while LOBUF is high they may carry a direct LO of up to 0.8 V peak per side |
 | IREF | input | 10 uA into the pin while enabled, opened while disabled |
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
-| LOBP, LOBN | input | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination |
-| LOBUF | input | high at VDD level selects the buffered LO; the direct LO pins may stay on idle 50 ohm sources |
+| LOBP, LOBN | input | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
+| LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gave 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (recorded before the macro was drawn, with every leaf extracted from its own layout, doc/design_notes.md, section Sweeps on the re-centred injectors).
 
@@ -168,10 +168,11 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable and degeneration faults |
+| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable, degeneration and LO buffer select-gate faults |
 | signoff/fenmix_macro.toml | analog | DRC, LVS and the C-only extraction of the whole macro, sign-off's lef check on build/lef/fenmix.lef, and the locked row conversion_gain_extracted at every corner from the gain testbench |
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |
+| signoff/fenmix_lobuf.toml | analog | DRC, LVS and the C-only extraction of the LO buffer, and its row conversion_gain_extracted at every corner from the buffered gain testbench (LOBUF high, the buffered LO at -10 dBm) with the buffer alone extracted |
 
 | Testbench | What it does | Figures |
 | --- | --- | --- |
