@@ -1163,6 +1163,8 @@ The fault lowers the peak by 11 to 17% and leaves it inside its band at tt and f
 
 ## The direct LO switches
 
+This section describes the first direct LO switch, a single series nfet_01v8 a side, and the runs that sized it. A direct LO left running in buffered mode turned it on, so each path is now series-shunt-series with LVT series switches (section The path held open against a running direct LO, below).
+
 With LOBUF high the LO buffer drives LOP_G and LON_G through a coupling cap of about the gate's own capacitance, and the direct LO caps would load each gate with the 50 ohm source behind them (11.2 + j9.9 mS at 1.8 GHz). Each direct LO path therefore gets a series nfet_01v8 of 40 / 0.15 um (eight fingers of 5 um) on the pin side of its coupling cap, M6 for LOP and M7 for LON. The cap's bottom plate becomes its own net, LOP_PLATE or LON_PLATE. A switch on the gate side loads the gate node with its channel capacitance, and a core-oxide switch with its gate at VDD sees the pin's -0.4 V below it, so the switch gate, DIRECT_ON, is driven from LO_CM (1.145 V at tt, 1.089 V at fast) by a NOR of ENB and LOBUF. A second NOR of ENB and DIRECT_ON gives PLATE_BIAS, which holds each open plate at LO_CM through 16 kohm (res_high_po 0.35 x 15 um) while LOBUF is high, so that the plate's swing from the buffered LO stays off the junction and the switch threshold. Both NORs are pfet_01v8 and nfet_01v8 of L 0.35 um, the pfets in a well on LO_CM.
 
 | Mode | DIRECT_ON | PLATE_BIAS and the plates | Switches |
@@ -1239,32 +1241,56 @@ A transient of the supply testbench's circuit at fast over 10 to 30 ns gave the 
 
 The pull-downs on DIRECT_ON and the plates have their gate at VDD, 1.98 V at fast, while the LO couples 3 to 5 mV of ripple below VSS onto their drains, so they read up to 5 mV over 1.98 V. M10 is 5 um wide; at 1 um it read 11 mV over and at 10 um 3 mV.
 
-### The series-shunt-series paths drawn
+### The path held open against a running direct LO
 
-Each direct LO path of fenmix_cm is drawn as two nfet_01v8_lvt switches of 40 / 0.15 um in series, M6 on the pin side and M18 on the plate side (M7 and M19 for LON), with the shunt M20 (M21), an nfet_01v8 of 10 / 0.15 um gated by PLATE_BIAS, from their middle net LOP_MID (LON_MID) to VSS. M18 stands where the single switch stood, next to the centre line, and takes the plate on its even stripes. M6 stands beyond the plate crossing at the height of its pin's metal3 island, so the pin's strap runs straight in from the island and the pin's metal2 run along the unit's edge is gone. M20 stands past the plate resistor at M6's height. LOP_MID leaves M18's odd stripes, passes under the plate crossing in metal1, and runs along M6's odd stripes to the shunt's drain. PLATE_BIAS reaches the shunt's gate up the plate resistor in metal2 and under the crossing in metal1. The pin and middle straps are 0.5 and 0.9 um of metal2, because that metal2 lies under the bottom plate. The LON side is the mirror image about the centre line, and the cell's outline and port labels are those of the drawing before.
+With LOBUF high, a direct LO left running on LOP and LON at 0.8 V peak a side turned the single open switch on at each negative peak of its pin, because its gate sat at VSS and its pin side at 0 V DC. The rectified current dragged the plate and LO_CM down and starved the quad: `signoff sim signoff/fenmix.toml gain_lobuf --corner fast,slow,tt --at a_lo=0.8` on the tree of dbe47fb read a buffered gain of -13.61 / -78.43 / -21.97 dB at fast, slow and tt and a quad oxide of 2.013 V at fast, against 3.40 / 4.78 / 4.28 dB with the direct LO at zero.
 
-The couplings come from `signoff extract signoff/fenmix_cm.toml fenmix_cm` and `.venv/bin/python -m fenmix.coupling build/extracted/fenmix_cm.spice --cell fenmix_cm`, and the wiring and gain from `signoff run signoff/fenmix_cm.toml -j 3`, on the single-switch drawing against its own schematic and on this one, on the same machine.
+Each direct LO path is now series-shunt-series. M6 (LOP) and M7 (LON) on the pin side and M18 and M19 on the plate side are nfet_01v8_lvt of 40 / 0.15 um (eight fingers of 5 um), gated together by DIRECT_ON, and their middle node LOP_MID (LON_MID) is held at VSS in buffered mode by the shunt M20 (M21), an nfet_01v8 of 10 / 0.15 um. A running direct LO can still turn the pin-side switch on at its negative peaks, but only into the shunt, and the middle node stays near VSS, so the plate-side switch stays off. The shunts are gated by SHUNT_ON, an inverter of DIRECT_ON at the LO_CM level (M22 and M23, pfet_01v8 and nfet_01v8 of 1 / 0.35 um, the pfet in a well on LO_CM), so that their oxide sees about 1.1 V in buffered mode instead of VDD.
 
-| Figure | Single switch | Series-shunt-series |
-| --- | --- | --- |
-| LOP to LOP_PLATE, LON to LON_PLATE (fF) | 11.15 | 1.83 |
-| LOP_MID and LON_MID wiring to every net (fF) | | 23.57 |
-| of which to VSS, DIRECT_ON and PLATE_BIAS (fF) | | 2.88, 2.25, 0.48 |
-| Summed differential RF-to-LO coupling, per side (fF) | -0.012 | -0.012 |
-| Wiring capacitance of fenmix_cm (fF) | 1,063 | 1,107 |
-| conversion_gain_extracted at tt, slow and fast (dB) | 5.389, 6.217, 4.257 | 5.347, 6.192, 4.205 |
+| Mode | DIRECT_ON | SHUNT_ON | PLATE_BIAS and the plates | Series switches | Shunts |
+| --- | --- | --- | --- | --- | --- |
+| EN high, LOBUF low (direct) | LO_CM | VSS | VSS, plates at the pins' DC | closed | open |
+| EN high, LOBUF high (buffered) | VSS | LO_CM | LO_CM | open | closed |
+| EN low | VSS | VDD (LO_CM is at VDD) | VSS, the plates held by M16 and M17 | open | closed |
 
-Most of the remaining LOP_MID wiring is the side coupling between the stripes inside M6 and M18, which bridges a closed switch in direct mode (6.94 fF to LOP and 10.95 fF to LOP_PLATE). With straps of the usual depth (2.15 um) the middle read 27.73 fF and LOP to LOP_PLATE 2.60 fF.
+#### Sizing
 
-With the whole macro extracted, `signoff run signoff/fenmix_macro.toml -j 3` reads a conversion_gain_extracted of 4.157, 4.871 and 3.136 dB at tt, slow and fast. The gain_lobuf testbench of signoff/fenmix.toml (`signoff sim signoff/fenmix.toml gain_lobuf --corner tt,slow,fast`, with `--at a_lo=0,0.8` for the buffered mode and `--at a_lo=0.4 --at lobuf_from=0 --at lobuf_to=0 --at a_lob=0` for the direct mode) reads:
+The first runs took the schematic mixer (`signoff sim signoff/fenmix.toml gain_lobuf --schematic`, every leaf a schematic without wiring) with the direct mode at a_lo = 0.4 V (LOBUF low, a_lob = 0) and the buffered mode with the direct LO at 0.8 V. Sizes are pin side / plate side / shunt, all nfet_01v8 of L 0.15 um.
 
-| Mode | gain_db at tt, slow, fast (dB) | lo_peak_v (V) | vox_quad_v (V) |
-| --- | --- | --- | --- |
-| direct | 4.157, 4.871, 3.136 | 0.5746, 0.5869, 0.5606 | 0.8109, 0.8735, 0.753 |
-| buffered, direct LO at zero | 4.278, 4.772, 3.394 | 0.7554, 0.4866, 0.7027 | 0.8364, 0.8752, 0.7942 |
-| buffered, direct LO at 0.8 V | 4.280, 4.760, 3.396 | 0.7461, 0.4823, 0.6933 | 0.8345, 0.8748, 0.7957 |
+| Variant | Direct LO peak at the gates, tt (V) | Direct gain, tt / slow / fast (dB) | Buffered gain with the direct LO at 0.8 V, tt / slow / fast (dB) | Quad oxide then, fast (V) |
+| --- | --- | --- | --- | --- |
+| single switch, 40 um | 0.6527 | 5.406 / 6.226 / 4.292 | -5.235 / -18.184 / -2.284 | 1.959 |
+| 40 / 40 / 10 um | 0.5935 | 5.369 / 6.213 / 4.197 | 5.738 / 6.395 / 4.765 | 1.066 |
+| 60 / 60 / 10 um | 0.6037 | 5.374 / 6.212 / 4.221 | 5.731 / 6.388 / 4.755 | 1.050 |
+| 60 / 40 / 5 um | 0.6053 | 5.377 / 6.215 / 4.223 | 5.738 / 6.395 / 4.763 | 1.070 |
+| 80 / 40 / 5 um | 0.6098 | 5.378 / 6.212 / 4.231 | 5.738 / 6.395 / 4.761 | 1.073 |
+| 60 / 40 / 2 um | 0.6057 | 5.377 / 6.215 / 4.223 | 5.726 / 6.395 / 4.636 | 1.320 |
 
-A direct LO left running in buffered mode moves the gain by at most 0.012 dB.
+The plate-side switch loads the plate in buffered mode, so it stays at 40 um, and a shunt of 2 um let the middle node fall far enough at fast to turn the plate-side switch on. The next runs put the new devices into the merged extraction of the macro of dbe47fb (each pin-side switch's instance split in two, the shunt added and 10 fF from each middle node to VSS), in a scratch configuration whose schematic carried the same devices, so that the direct mode's own figures could be read on the extracted macro before anything was drawn:
+
+| Variant, extracted macro with the devices added | Direct LO peak, tt / slow / fast (V) | Direct gain, tt / slow / fast (dB) | IIP3 at slow (dBm) | Model testbench at fast |
+| --- | --- | --- | --- | --- |
+| single nfet_01v8 switch (the tree before) | 0.596 / 0.598 / 0.572 | 4.207 / 4.907 / 3.202 | +5.928 | quad step IM2 16.1 dB over its floor |
+| nfet_01v8 40 / 40 / 10 um | 0.521 / 0.526 / 0.487 | 4.142 / 4.886 / 3.032 | refused, IM3 8.9 dB over the floor | refused, quad step IM2 3.3 dB over its floor |
+| nfet_01v8 80 / 40 / 5 um | 0.544 / 0.548 / 0.515 | 4.164 / 4.890 / 3.102 | | refused, 5.7 dB |
+| nfet_01v8 pin side, LVT plate side, 40 / 40 / 10 um | | | +5.649, IM3 11.6 dB over the floor | |
+| LVT pin side, nfet_01v8 plate side, 40 / 40 / 10 um | | | +5.676, 13.5 dB over the floor | |
+| LVT 40 / 40, shunt 10 um | 0.575 / 0.587 / 0.561 | 4.157 / 4.872 / 3.136 | +5.678, 24.1 dB over the floor | 19.3 dB, noise figure 14.588 dB |
+| LVT 40 / 40, shunt 10 um of L 2 um | | | +5.727 | |
+| LVT 30 / 30, shunt 10 um | 0.570 at slow | 4.870 at slow | +5.724 | |
+| LVT 80 / 40, shunt 10 um | 0.591 / 0.602 / 0.579 | 4.164 / 4.865 / 3.160 | +5.480 | |
+| LVT 60 / 60, shunt 10 um | 0.589 / 0.599 / 0.577 | 4.163 / 4.865 / 3.158 | +5.449 | |
+| single LVT switch, 40 um | | | +5.410 | |
+
+With standard-Vt series switches the quad gates' DC settled more slowly as the LO started (LOP_G's mean drifted by 1.3 mV over the core deck's record at fast, against 0.45 mV before), and both the two-tone testbench at slow and the model's switch step at fast refused their records. LVT switches settle as the single switch did, and they take back most of the LO that the second switch costs. Among the LVT variants the IIP3 at slow falls as the gate LO rises, and no variant restored the single switch's +5.93 dBm. The IIP3 at slow is the figure closest to its tolerance, so the 40 / 40 um pair was kept: the wider ones cost IIP3 and the narrower one costs LO, noise and gain for 0.05 dB.
+
+The shunt's gate first hung on PLATE_BIAS. The headroom testbench does not count PLATE_BIAS among the nets that the enable gates form, because the plate resistors sit on it, so it judged the shunts: in buffered mode they are closed switches in triode, and headroom_lobuf read -201.6 mV at slow, while the direct mode judged 27 instances instead of 25. With SHUNT_ON the direct mode judges the same 25 instances as before at 68.13 mV and the buffered mode 29 at 67.96 mV (scratch configuration above, slow). The shunt gated by LOBUF itself would need no new device, but the middle node falls to -0.13 / -0.11 / -0.16 V at tt, slow and fast while the direct LO runs at 0.8 V, which puts 2.14 V across the shunt's oxide at fast. With SHUNT_ON the middle node falls to -0.20 / -0.17 / -0.25 V, about 1.35 V of oxide, and the buffered gain stays within 0.01 dB of its figure with the direct LO at zero.
+
+#### Drawn
+
+M18 stands where the single switch stood, next to the centre line, and takes the plate on its even stripes. M6 stands beyond the plate crossing at the height of its pin's metal3 island, so the pin's strap runs straight in from the island and the pin's metal2 run along the unit's edge, under the bottom plate, is gone. The shunt stands past the plate resistor at M6's height. LOP_MID leaves M18's odd stripes, passes under the plate crossing in metal1, and runs along M6's odd stripes to the shunt's drain. The pin and middle straps are 0.5 and 0.9 um of metal2, because that metal2 lies under the bottom plate; with straps of the usual 2.15 um the middle read 27.73 fF and LOP to LOP_PLATE 2.60 fF. The LON side is the mirror image about the centre line, and the cell's outline and port labels are those of the drawing before, so the macro's script is unchanged.
+
+DRAWN_FIGURES
 
 ## The first clean-clone run with the LO buffer
 
@@ -1369,6 +1395,10 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 | `make degeneration-resistance` could not run its copy of the tree. | The copy took build/netlist, build/lvs and build/layout but not build/merged, which signoff/fenmix.toml now simulates. | scripts/degeneration_resistance.py copies build/merged too. |
 | Sign-off reported an error under the edge and peak rows: no file named by their out_of_reach lists. | The lists held a description of each attempt, and sign-off reads each entry as the path of a record. | Each attempt's record, with its printed figures and its netlist, is a file in doc/attempts, and the lists name those files. |
 | The power sweep refused its -30 dBm point, and the LO sweep its +2 and +4 dB points. | The point testbench settled 40 ns, and the two-tone testbench's 60 ns is too short above the nominal LO, while the quad gates' DC drifts. | The point testbenches settle as their two-tone testbenches do, and the LO sweep settles 200 ns. |
+| With LOBUF high, a direct LO running at 0.8 V peak a side took the buffered gain to -78.4 dB at slow and the quad oxide to 2.013 V at fast. | The open series switch's gate sat at VSS and its pin side at 0 V DC, so it conducted at each negative peak of the pin and the rectified current dragged the plate and LO_CM down. | Each direct LO path is series-shunt-series, its middle node held at VSS by a shunt in buffered mode (section The path held open against a running direct LO). |
+| With standard-Vt series switches the model testbench at fast refused its switch step (3.3 dB over the floor) and the two-tone testbench at slow its record (8.9 dB). | The quad gates' DC settled more slowly as the LO started, and the sidebands of that drift filled the records' empty bins. | nfet_01v8_lvt series switches, with 19.3 dB and 24.1 dB of margin. |
+| headroom_lobuf read -201.6 mV at slow on the shunts, and the direct mode judged two more instances than before. | The shunts' gate hung on PLATE_BIAS, which carries the plate resistors, so the testbench did not count it as a net that the enable gates form and judged a closed switch. | The shunts have a gate net of their own, SHUNT_ON, from an inverter of DIRECT_ON at the LO_CM level. |
+| `make twotone`, the first command of the README, stopped on a fresh clone with ".venv/bin/python: No such file or directory". | make built `all` before `venv`, and the rule of build/merged/fenmix.spice runs the venv's Python without the venv as a prerequisite. CI ran `make venv` first and never saw it. | The rule takes .venv/.done as an order-only prerequisite, and .ci/run builds with `make all` before anything else creates .venv. |
 
 ## CPU time
 
