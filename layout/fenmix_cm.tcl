@@ -587,6 +587,7 @@ set strip_x 2.3
 set plate_y 1.9
 set pin_y 9.5
 set shunt_x 11.6
+set bias_x 10.65
 set crossing [um $y_near]
 # The middle's vias stand this far either side of the crossing, clear of it in metal2 and of the
 # switches' gate bars in metal1.
@@ -659,23 +660,25 @@ foreach net {LOP LON} sign {1 -1} names {{m6 m18 m20} {m7 m19 m21}} res {r7 r8} 
     strap VSS [list $sh] 0 {*}$source_band
     rect VSS metal1 [um [lindex $shunt_stripes end]] [um [lindex $source_band 0]] [expr {[um [dict get $sh x2]] + 0.05}] [um [lindex $source_band 1]]
 
-    # the plate resistor's outer head to the strip past the switch, its inner head to PLATE_BIAS
+    # the plate resistor's outer head to the strip past the switch, its inner head to the PLATE_BIAS rung
     set head_y [um [center_y $outer_head]]
     set head_x [um [center_x $outer_head]]
     cut_at $plate via1 $head_x $head_y
     rect $plate metal2 $strip_x [expr {$head_y - 0.2}] [expr {$head_x + 0.16}] [expr {$head_y + 0.2}]
     cut_at $plate via2 [expr {$strip_x + 0.16}] $head_y
-    cut_at PLATE_BIAS via1 $head_x [um [center_y $inner_head]]
+    set inner_y [um [center_y $inner_head]]
+    rect PLATE_BIAS metal1 [expr {$head_x - 0.1}] [expr {$inner_y - 0.15}] $bias_x [expr {$inner_y + 0.15}]
+    cut_at PLATE_BIAS via1 $bias_x $inner_y
 
-    # shunt gate: PLATE_BIAS up the resistor and under the crossing to a link left of the shunt
-    cut_at PLATE_BIAS via1 $head_x $near
-    set bias_ends [list [expr {$near - $sign * 0.13}]]
+    # shunt gate: SHUNT_ON up the resistor and under the crossing to a link left of the shunt
+    cut_at SHUNT_ON via1 $head_x $near
+    set gate_ends [list [expr {$near - $sign * 0.13}]]
     foreach side {top bottom} {
         lassign [dict get [gate_bars $sh] $side] x1 y1 x2 y2
-        rect PLATE_BIAS metal1 [expr {$head_x - 0.16}] [um $y1] [um $x1] [um $y2]
-        lappend bias_ends [um $y1] [um $y2]
+        rect SHUNT_ON metal1 [expr {$head_x - 0.16}] [um $y1] [um $x1] [um $y2]
+        lappend gate_ends [um $y1] [um $y2]
     }
-    rect PLATE_BIAS metal1 [expr {$head_x - 0.16}] [tcl::mathfunc::min {*}$bias_ends] [expr {$head_x + 0.16}] [tcl::mathfunc::max {*}$bias_ends]
+    rect SHUNT_ON metal1 [expr {$head_x - 0.16}] [tcl::mathfunc::min {*}$gate_ends] [expr {$head_x + 0.16}] [tcl::mathfunc::max {*}$gate_ends]
 
     # join the four switch gate bars beside the switches, and take the bar next to the centre line
     # to DIRECT_ON, which crosses the centre line in metal2
@@ -701,17 +704,24 @@ set bar_y [um [center_y [dict get [gate_bars $switch_LOP] bottom]]]
 rect DIRECT_ON metal2 5.93 [expr {-$bar_y - 0.13}] 6.25 [expr {$bar_y + 0.13}]
 cut_at DIRECT_ON via1 6.09 -0.3
 
-# PLATE_BIAS between the shunt gates, past the resistors' inner heads and down the centre line to its track
+# SHUNT_ON between the shunt gates, over the resistors' inner heads and down the centre line to its track
 set head_x [um [center_x $inner_head_LOP]]
-set bias_end [expr {$crossing - $hop + 0.13}]
-rect PLATE_BIAS metal2 [expr {$head_x - 0.16}] [expr {-$bias_end}] [expr {$head_x + 0.16}] $bias_end
-cut_at PLATE_BIAS via1 $head_x 1.1
+set shunt_end [expr {$crossing - $hop + 0.13}]
+rect SHUNT_ON metal2 [expr {$head_x - 0.16}] [expr {-$shunt_end}] [expr {$head_x + 0.16}] $shunt_end
+cut_at SHUNT_ON via1 $head_x 0.4
+
+# PLATE_BIAS rung between the inner heads, beside the SHUNT_ON line, to its track
+set inner_y [um [center_y $inner_head_LOP]]
+rect PLATE_BIAS metal2 [expr {$bias_x - 0.16}] [expr {-$inner_y - 0.13}] [expr {$bias_x + 0.16}] [expr {$inner_y + 0.13}]
+cut_at PLATE_BIAS via1 $bias_x 1.1
 puts "fenmix_cm: direct LO switches placed"
 
 # place the switch control gates between the plate resistors and the checkerboard centre
 # The upper row holds n gates with their gates down, the lower row the plate shunt of LON and
 # the p gates with their gates up, so that the control tracks run between the rows. Devices of
 # one height abut on their rings, which take their contacts from the first device of each group.
+# The shunt gate inverter has no room in the rows: M22 ends the p gates, and M23 stands on M15,
+# abutted on its ring, so that both take the DIRECT_ON risers of their neighbours.
 set gate_unit [list w [size gate_size w] l [size gate_size l] nf [size gate_size nf]]
 set hold_unit [list w [size hold_size w] l [size hold_size l] nf [size hold_size nf]]
 set x_logic 11.6
@@ -725,9 +735,11 @@ foreach {name unit extra} [list m14 $gate_unit {viagt 100} m15 $gate_unit {} gap
     set $name [device $name $nfet $x [u 2.9] {*}$unit topc 0 botc 1 {*}$extra]
     set x [dict get [set $name] x2]
 }
+set m23 [device m23 $nfet [dict get $m15 x1] [dict get $m15 y2] {*}$gate_unit topc 0 botc 1 viagt 100]
 set x [u $x_logic]
 foreach {name type unit extra} [list m17 $nfet $hold_unit {viagb 100} gap {} 0.6 {} \
-        m8 $pfet $gate_unit {viagb 100} m9 $pfet $gate_unit {} m12 $pfet $gate_unit {} m13 $pfet $gate_unit {}] {
+        m8 $pfet $gate_unit {viagb 100} m9 $pfet $gate_unit {} m12 $pfet $gate_unit {} m13 $pfet $gate_unit {} \
+        m22 $pfet $gate_unit {}] {
     if {$name eq "gap"} {
         # keep the n-well clear of the n gate's tap
         set x [expr {$x + [u $unit]}]
@@ -743,7 +755,7 @@ proc bar_of {dev side} { dict get [gate_bars $dev] $side }
 proc edge_of {dev key} { um [dict get $dev $key] }
 
 # control tracks between the rows, and the supply tracks beyond them
-set track [dict create VSS 7.3 ENB 2.4 LOBUF 1.8 PLATE_BIAS 1.1 DIRECT_ON -0.3 ENB_LOW -1.7 LOW -7.3]
+set track [dict create VSS 7.3 ENB 2.4 LOBUF 1.8 PLATE_BIAS 1.1 SHUNT_ON 0.4 DIRECT_ON -0.3 ENB_LOW -1.7 LOW -7.3]
 proc track {net x1 x2 {name ""}} {
     set y [dict get $::track [expr {$name eq "" ? $net : $name}]]
     rect $net metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -759,7 +771,8 @@ track ENB [expr {$x_link - 0.16}] [um [lindex $lane(ENB) 0]]
 lane_tap ENB [u 2.25] [u 2.55]
 track LOBUF [expr {$x_lobuf_m9 - 0.16}] [um [lindex $lane(LOBUF) 0]]
 lane_tap LOBUF [u 1.65] [u 1.95]
-track PLATE_BIAS [expr {[um [center_x $inner_head_LOP]] - 0.16}] [expr {[stripe $m13 1] + 0.16}]
+track PLATE_BIAS [expr {$bias_x - 0.16}] [expr {[stripe $m13 1] + 0.16}]
+track SHUNT_ON [expr {[um [center_x $inner_head_LOP]] - 0.16}] [expr {[stripe $m22 1] + 0.16}]
 track DIRECT_ON 5.93 [expr {$x_direct_m13 + 0.16}]
 track ENB [expr {$x_link - 0.16}] [expr {[um [lindex [bar_of $m12 top] 0]] + 0.3}] ENB_LOW
 track VSS [expr {[edge_of $plate_res_LON x1] - 0.1}] [edge_of $m17 x2] LOW
@@ -767,16 +780,21 @@ rect ENB metal2 [expr {$x_link - 0.16}] -1.83 [expr {$x_link + 0.16}] 2.53
 cut_at ENB via1 $x_link [dict get $track ENB]
 cut_at ENB via1 $x_link [dict get $track ENB_LOW]
 
-# upper row: sources and ring to VSS
-foreach dev [list $m14 $m15 $m16 $m10 $m11] {
+# upper row: sources and ring to VSS, on M15 only up to the ring that M23 stands on
+foreach name {m14 m15 m16 m10 m11} {
+    set dev [set $name]
     set ring_top [edge_of $dev y2]
-    rect VSS metal1 [edge_of $dev x1] [expr {$ring_top - 0.2}] [edge_of $dev x2] 7.45
+    rect VSS metal1 [edge_of $dev x1] [expr {$ring_top - 0.2}] [edge_of $dev x2] [expr {$name eq "m15" ? $ring_top : 7.45}]
     set i 0
     foreach x [lsort -integer [dict get $dev stripes]] {
         if {$i % 2 == 0} { rect VSS metal1 [expr {[um $x] - 0.115}] [um [dict get $dev sy2]] [expr {[um $x] + 0.115}] $ring_top }
         incr i
     }
 }
+
+# M23's source on its second stripe, up to its ring under the VSS track
+set x [stripe $m23 1]
+rect VSS metal1 [expr {$x - 0.115}] [um [dict get $m23 sy2]] [expr {$x + 0.115}] [edge_of $m23 y2]
 
 # lower row: n sources and ring to VSS, p sources and the n-well ring to LO_CM
 set i 0
@@ -785,8 +803,8 @@ foreach x [lsort -integer [dict get $m17 stripes]] {
     incr i
 }
 rect VSS metal1 [edge_of $m17 x1] -7.45 [edge_of $m17 x2] [expr {[edge_of $m17 y1] + 0.2}]
-rect LO_CM metal1 [edge_of $m8 x1] -7.45 [edge_of $m13 x2] [expr {[edge_of $m8 y1] + 0.2}]
-foreach dev [list $m8 $m12] {
+rect LO_CM metal1 [edge_of $m8 x1] -7.45 [edge_of $m22 x2] [expr {[edge_of $m8 y1] + 0.2}]
+foreach dev [list $m8 $m12 $m22] {
     set x [stripe $dev 0]
     rect LO_CM metal1 [expr {$x - 0.115}] -7.45 [expr {$x + 0.115}] [um [dict get $dev sy1]]
 }
@@ -805,7 +823,8 @@ foreach {dev side track_name} [list $m14 bottom ENB $m16 bottom ENB $m10 bottom 
     rect ENB metal1 [um $x1] [expr {min($y, [um $y1])}] [expr {[um $x1] + 0.3}] [expr {max($y, [um $y2])}]
 }
 foreach {dev side net x_via to} [list $m15 bottom DIRECT_ON $x_direct_m15 -0.3 $m11 bottom LOBUF $x_lobuf_m11 1.8 \
-        $m9 top LOBUF $x_lobuf_m9 1.8 $m13 top DIRECT_ON $x_direct_m13 -0.3] {
+        $m9 top LOBUF $x_lobuf_m9 1.8 $m13 top DIRECT_ON $x_direct_m13 -0.3 \
+        $m23 bottom DIRECT_ON $x_direct_m15 -0.3 $m22 top DIRECT_ON $x_direct_m13 -0.3] {
     lassign [bar_of $dev $side] x1 y1 x2 y2
     rect $net metal1 [expr {min([um $x1], $x_via - 0.16)}] [um $y1] [expr {max([um $x2], $x_via + 0.16)}] [um $y2]
     set bar_y [um [center_y [list $x1 $y1 $x2 $y2]]]
@@ -814,17 +833,24 @@ foreach {dev side net x_via to} [list $m15 bottom DIRECT_ON $x_direct_m15 -0.3 $
     cut_at $net via1 $x_via $to
 }
 
-# drains: PLATE_BIAS, DIRECT_ON and the plate shunts, each through metal2 to its track or plate line
+# drains: PLATE_BIAS, DIRECT_ON, SHUNT_ON and the plate shunts, each through metal2 to its track or plate line
 set plate_line [um [expr {$y_near + $line_half}]]
 foreach {dev net to} [list $m14 PLATE_BIAS 1.1 $m15 PLATE_BIAS 1.1 $m16 LOP_PLATE $plate_line \
         $m10 DIRECT_ON -0.3 $m11 DIRECT_ON -0.3 $m17 LON_PLATE -$plate_line \
-        $m9 DIRECT_ON -0.3 $m13 PLATE_BIAS 1.1] {
+        $m9 DIRECT_ON -0.3 $m13 PLATE_BIAS 1.1 $m22 SHUNT_ON 0.4] {
     set x [stripe $dev 1]
     set mid [stripe_mid $dev]
     cut_at $net via1 $x $mid
     rect $net metal2 [expr {$x - 0.16}] [expr {min($mid, $to) - 0.13}] [expr {$x + 0.16}] [expr {max($mid, $to) + 0.13}]
     if {$net ni {LOP_PLATE LON_PLATE}} { cut_at $net via1 $x $to }
 }
+
+# M23's drain on its first stripe, because M15's drain riser holds the second
+set x [stripe $m23 0]
+set mid [stripe_mid $m23]
+cut_at SHUNT_ON via1 $x $mid
+rect SHUNT_ON metal2 [expr {$x - 0.16}] [expr {[dict get $track SHUNT_ON] - 0.13}] [expr {$x + 0.16}] [expr {$mid + 0.13}]
+cut_at SHUNT_ON via1 $x [dict get $track SHUNT_ON]
 
 # LO_CM from the pull-up M4's drain, under the lanes between M4 and the ICM strap of M3, to the
 # checkerboard centre and down to the lower track
