@@ -1292,6 +1292,34 @@ M18 stands where the single switch stood, next to the centre line, and takes the
 
 DRAWN_FIGURES
 
+### The shunt gate inverter drawn
+
+The shunts M20 and M21 take their gate from SHUNT_ON, which the inverter M22 and M23 forms from DIRECT_ON at the LO_CM level. M22 is a pfet_01v8 of 1 / 0.35 um in the LO_CM well, and M23 an nfet_01v8 of the same size. The control rows had no room for another pair, so M22 ends the row of p gates and shares the gate riser of M13, while M23 stands on M15, abutted on its ring, and shares the gate riser of M15. SHUNT_ON takes the metal2 line that PLATE_BIAS held between the two shunt gates, over the plate resistors' inner heads, and meets its own track at y = 0.4 um, between the PLATE_BIAS and DIRECT_ON tracks. PLATE_BIAS now reaches the inner heads by a metal2 rung 0.5 um beside that line. The shunt gates are reached alike from the centre line, and the switches, the checkerboard, the plate crossing, the cell's outline and its port labels are those of the drawing before.
+
+The figures come from the same commands as in the previous section, on the drawing before against its own schematic and on this one, on the same machine.
+
+| Figure | Shunts on PLATE_BIAS | Shunts on SHUNT_ON |
+| --- | --- | --- |
+| LOP to LOP_PLATE, LON to LON_PLATE (fF) | 1.834 | 1.834 |
+| LOP_MID and LON_MID wiring to every net (fF) | 23.57 | 23.57 |
+| of which to the shunt gate net (fF) | 0.48 | 0.48 |
+| SHUNT_ON wiring (fF) | | 15.84 |
+| PLATE_BIAS wiring (fF) | 16.38 | 9.81 |
+| Summed differential RF-to-LO coupling, per side (fF) | -0.012 | -0.012 |
+| Wiring capacitance of fenmix_cm (fF) | 1,107 | 1,115 |
+| conversion_gain_extracted of fenmix_cm at tt, slow and fast (dB) | 5.347, 6.192, 4.205 | 5.347, 6.192, 4.205 |
+| conversion_gain_extracted of fenmix_macro at tt, slow and fast (dB) | 4.157, 4.871, 3.136 | 4.157, 4.871, 3.135 |
+
+SHUNT_ON couples 2.27 fF to LOP_PLATE and 1.84 fF to LON_PLATE, because M23 and the new track lie under the LOP unit, much as PLATE_BIAS coupled 2.52 and 1.98 fF before. The two plates' totals differ by 0.21 fF in 146 fF (0.16 fF before). Both gate nets are static in either mode.
+
+The headroom testbenches at slow read a sat_margin_mv of 68.12 in direct mode and 67.96 in buffered mode. The direct mode judges 25 devices and the buffered mode 29, and M20 to M23 are left out of both as mode switches. The gain_lobuf testbench reads:
+
+| Mode | gain_db at tt, slow, fast (dB) | lo_peak_v (V) | vox_quad_v (V) |
+| --- | --- | --- | --- |
+| direct | 4.157, 4.871, 3.135 | 0.5744, 0.5868, 0.5604 | 0.8109, 0.8734, 0.7529 |
+| buffered, direct LO at zero | 4.277, 4.771, 3.394 | 0.7543, 0.4857, 0.7018 | 0.8362, 0.8751, 0.794 |
+| buffered, direct LO at 0.8 V | 4.280, 4.759, 3.395 | 0.7451, 0.4814, 0.6924 | 0.8344, 0.8748, 0.7956 |
+
 ## The first clean-clone run with the LO buffer
 
 `.ci/run` on a clean clone of c95a8c9 (empty HOME, CI=true, 8 cores) passed the 524 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro. In signoff/fenmix.toml the two-tone testbench at slow was refused by its post script: its IM3 stood only 8.8 dB above the empty IF bins, which held 9.93 uV at 110 MHz, so the iip3 row was not measured at slow, the same sidebands of slow settling that refused the buffered two-tone after 40 ns. At tt and fast the direct mode read an IIP3 of +7.29 and +7.56 dBm and a gain of 4.095 and 3.023 dB. The noise figure estimate read 13.55, 12.17 and 14.79 dB at tt, slow and fast, 0.33, 0.25 and 0.46 dB over the macro's figures before, against the 0.3 dB that the direct mode may lose. The tree was not landed. The next runs are the direct two-tone testbench with a longer settling time at slow, and the LO lost on the gates to the buffer's coupling caps and routes, which sets the noise figure's rise.
