@@ -1290,13 +1290,24 @@ The shunt's gate first hung on PLATE_BIAS. The headroom testbench does not count
 
 M18 stands where the single switch stood, next to the centre line, and takes the plate on its even stripes. M6 stands beyond the plate crossing at the height of its pin's metal3 island, so the pin's strap runs straight in from the island and the pin's metal2 run along the unit's edge, under the bottom plate, is gone. The shunt stands past the plate resistor at M6's height. LOP_MID leaves M18's odd stripes, passes under the plate crossing in metal1, and runs along M6's odd stripes to the shunt's drain. The pin and middle straps are 0.5 and 0.9 um of metal2, because that metal2 lies under the bottom plate; with straps of the usual 2.15 um the middle read 27.73 fF and LOP to LOP_PLATE 2.60 fF. The LON side is the mirror image about the centre line, and the cell's outline and port labels are those of the drawing before, so the macro's script is unchanged.
 
-DRAWN_FIGURES
+The figures below come from `signoff extract signoff/fenmix_cm.toml fenmix_cm`, `.venv/bin/python -m fenmix.coupling build/extracted/fenmix_cm.spice --cell fenmix_cm` and `signoff run signoff/fenmix_cm.toml -j 3`, on the single-switch drawing against its own schematic and on the series-shunt-series drawing with the shunts still on PLATE_BIAS, on the same machine.
 
-### The shunt gate inverter drawn
+| Figure | Single switch | Series-shunt-series |
+| --- | --- | --- |
+| LOP to LOP_PLATE, LON to LON_PLATE (fF) | 11.15 | 1.83 |
+| LOP_MID and LON_MID wiring to every net (fF) | | 23.57 |
+| of which to LOP_PLATE, LOP and VSS (fF) | | 10.95, 6.94, 2.88 |
+| Summed differential RF-to-LO coupling, per side (fF) | -0.012 | -0.012 |
+| Wiring capacitance of fenmix_cm (fF) | 1,063 | 1,107 |
+| conversion_gain_extracted of fenmix_cm at tt, slow and fast (dB) | 5.389, 6.217, 4.257 | 5.347, 6.192, 4.205 |
+
+Most of the middle net's wiring is the side coupling between the stripes inside M6 and M18, which bridges a closed switch in direct mode. The RF-to-LO coupling of the block stays at -0.012 fF per side, against its 0.5 fF budget, with the shunts on SHUNT_ON too (below).
+
+#### The shunt gate inverter drawn
 
 The shunts M20 and M21 take their gate from SHUNT_ON, which the inverter M22 and M23 forms from DIRECT_ON at the LO_CM level. M22 is a pfet_01v8 of 1 / 0.35 um in the LO_CM well, and M23 an nfet_01v8 of the same size. The control rows had no room for another pair, so M22 ends the row of p gates and shares the gate riser of M13, while M23 stands on M15, abutted on its ring, and shares the gate riser of M15. SHUNT_ON takes the metal2 line that PLATE_BIAS held between the two shunt gates, over the plate resistors' inner heads, and meets its own track at y = 0.4 um, between the PLATE_BIAS and DIRECT_ON tracks. PLATE_BIAS now reaches the inner heads by a metal2 rung 0.5 um beside that line. The shunt gates are reached alike from the centre line, and the switches, the checkerboard, the plate crossing, the cell's outline and its port labels are those of the drawing before.
 
-The figures come from the same commands as in the previous section, on the drawing before against its own schematic and on this one, on the same machine.
+The figures come from the same commands as above, on the drawing with the shunts on PLATE_BIAS against its own schematic and on this one, on the same machine, and the testbench figures from `signoff sim signoff/fenmix.toml headroom headroom_lobuf --corner slow` and `signoff sim signoff/fenmix.toml gain_lobuf --corner tt,slow,fast` with `--at a_lo=0,0.8` for the buffered mode and `--at a_lo=0.4 --at lobuf_from=0 --at lobuf_to=0 --at a_lob=0` for the direct mode.
 
 | Figure | Shunts on PLATE_BIAS | Shunts on SHUNT_ON |
 | --- | --- | --- |
