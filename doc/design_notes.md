@@ -1161,6 +1161,22 @@ tests/faults/lobuf_half_driver.patch halves the fingers of the four driver devic
 
 The fault lowers the peak by 11 to 17% and leaves it inside its band at tt and fast, 0.017 V and 0.001 V over the band's 0.63 V. At slow, where the healthy peak already misses, it lowers it further. The edge moves by less than 10%, and at slow it reads faster, because the 10 to 90% points of a smaller swing lie closer together. So the fault is caught only by rows that already miss on the healthy buffer, and a faults check, which needs a row that passes without the fault, cannot be entered. The peak row at tt and fast would not catch it either. The patch stays in tests/faults, and the fault stays listed in signoff/pending.
 
+### The gate LO against the buffered LO's level
+
+The buffer amplifies and does not limit. `signoff sim signoff/fenmix.toml gain_lobuf --corner tt,slow,fast --at a_lob=0.0709,0.1414,0.2821` on the tree with the series-shunt-series direct LO paths (commit 7243fe4, the whole macro extracted) reads the gate LO peak and the buffered gain at -16, -10 and -4 dBm across the termination. The gate LO is a sine whose peak follows the input, so lobuf_lo_peak stays listed out of reach.
+
+| Buffered LO | Gate LO peak, tt / slow / fast (V) | Buffered gain, tt / slow / fast (dB) |
+| --- | --- | --- |
+| -16 dBm | 0.517 / 0.283 / 0.467 | 4.041 / 4.027 / 2.951 |
+| -10 dBm | 0.754 / 0.486 / 0.702 | 4.277 / 4.771 / 3.394 |
+| -4 dBm | 0.842 / 0.732 / 0.824 | 4.427 / 4.957 / 3.551 |
+
+The same run took the rows with the direct LO running at 0.8 V peak a side at each level, and the buffered gain read 4.033 / 3.963 / 2.932 dB at -16 dBm, within 0.07 dB of the figures above. With LOBUF low and the buffered LO at -4 dBm on LOBP and LOBN, `signoff sim signoff/fenmix.toml gain --corner tt,slow,fast --at a_lob=0.2821` reads 4.157 / 4.871 / 3.136 dB, exactly the direct mode's figures with LOBP and LOBN idle, so the datasheet lets each LO input carry its signal while the other mode is selected.
+
+### The select-gate fault
+
+tests/faults/lobuf_select_gate.patch ties the gates of M20 and M22 of fenmix_lobuf, the LOBUF input of the NAND that forms BUFENB, to VDD in the schematic and in the layout script alike. BUFENB then follows EN alone, and the buffer also runs in the direct mode. On a patched copy of dbe47fb, the tree before the series-shunt-series paths, the leaf's DRC and LVS and the macro's LVS and DRC passed, and `signoff sim signoff/fenmix.toml supply --corner tt` read 7.121 mA of enabled current against 4.424 mA healthy, so supply_enabled (at most 5.2 mA) catches it. The direct gain read 4.201 dB against 4.207 dB, which no row would catch. It is entered as the [[fault]] lobuf_select_gate of signoff/fenmix.toml, and `signoff run signoff/fenmix.toml --only faults` on that copy passed it, with the two faults before, 3 of 3.
+
 ## The direct LO switches
 
 This section describes the first direct LO switch, a single series nfet_01v8 a side, and the runs that sized it. A direct LO left running in buffered mode turned it on, so each path is now series-shunt-series with LVT series switches (section The path held open against a running direct LO, below).
