@@ -312,3 +312,23 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - medium
      - .ci/run gates on the summed accepted transient time points of the sign-off runs (ngspice's rusage), with a budget of 1.6 times the count of the linearity tree measured on a clean clone of it, and keeps printing the CPU time. A missing or unreadable count fails.
      - scripts/ci_count.py and tests/test_ci_count.py; the design notes, section The CI count budget, which also records that the count follows the CPU time within 20% only between corners of one testbench, not between testbenches
+
+The landed LO buffer
+--------------------
+
+The landed macro was run with both LO inputs driven at once, and one more fault was found. It is not a finding of the plan's reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R47
+     - With LOBUF high and the buffered LO at -10 dBm, a direct LO left running at 0.8 V peak a side turns on the open series switch at each negative peak of its pin, because its gate sits at VSS and its pin side at 0 V DC. The rectified current drags LOP_G's mean from 1.10 to 0.31 V at fast, the buffered gain falls to -13.6 dB at fast and -78.4 dB at slow, and the quad oxide reaches 2.013 V at fast.
+     - high
+     - Each direct LO path is series-shunt-series: two nfet_01v8_lvt switches of 40 / 0.15 um in series, gated by DIRECT_ON, with their middle node held at VSS in buffered mode by an nfet_01v8 shunt of 10 / 0.15 um, which an inverter of DIRECT_ON at the LO_CM level gates. The LVT series switches were chosen from extracted runs of the standard-Vt and LVT variants (design notes, section The path held open against a running direct LO), and the direct mode stays within 0.3 dB of its figures before.
+     - lobuf_gain_direct_running and lobuf_oxide_direct_running of signoff/fenmix.toml (gain_lobuf with a_lo at 0.8 V) on the whole extracted macro in the clean-clone CI run named in the README: 4.28 / 4.76 / 3.40 dB of buffered gain and 0.834 / 0.875 / 0.796 V of quad oxide at tt, slow and fast; the direct mode's rows in the same run, within 0.3 dB of the figures before (gain 4.15 / 4.86 / 3.13 dB, IIP3 +6.90 / +5.66 / +7.50 dBm, noise figure estimate 13.40 / 12.03 / 14.59 dB); the saturation rows, which judge the same devices as before in each mode (25 and 29 merged instances)

@@ -1173,6 +1173,12 @@ def document(inputs, rows):
     text += [
         "## Curves",
         "",
+        "The transistor points of these curves come from the make targets that each caption names, recorded in "
+        "doc/sweeps. The power, IF-response, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and "
+        "tolerance records describe "
+        "the macro before its direct LO paths became series-shunt-series (README, section Results), where the "
+        "direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.",
+        "",
         "### Gain and IIP3 against input power",
         "",
         "![Gain and IIP3 against input power](datasheet_input_power.png)",

@@ -16,8 +16,8 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | VSS | INOUT | GROUND | right, bottom | met5 | 140.420 (right), 5.000 (bottom) | substrate and every source return |
 | RFP | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
 | RFN | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
-| LOP | INPUT | SIGNAL | left | met3 | 0.895 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low |
-| LON | INPUT | SIGNAL | left | met3 | 0.905 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low |
+| LOP | INPUT | SIGNAL | left | met3 | 0.895 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
+| LON | INPUT | SIGNAL | left | met3 | 0.905 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
 | IREF | INPUT | SIGNAL | bottom | met3 | 0.400 | 10 uA into the pin while enabled, opened while disabled |
 | EN | INPUT | SIGNAL | bottom | met3 | 0.400 | active high at VDD level |
 | IFP | OUTPUT | SIGNAL | top | met3 | 1.500 | 100 MHz IF into 2 pF per side and 1 kohm across |
@@ -25,9 +25,9 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | DEGP | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | DEGN | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | TAIL | INOUT | SIGNAL | bottom | met3 | 2.000 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination |
-| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO, and the direct LO pins may then stay on idle 50 ohm sources |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 The direction, use, side, metal and width of each pin are read from the macro's LEF, which `make lef` writes with Magic from the macro's GDS (build/lef/fenmix.lef). The width is the length of the pin's shape along the edge of the macro, and a supply strap that runs into a corner is given on both of its sides.
 
@@ -45,6 +45,7 @@ You can place the macro in xschem with xschem/fenmix.sym, whose pins follow the 
 | RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins |
 | LOBUF | low, for the direct LO on LOP and LON |
 | LO | 1.800 GHz sine, 0.4 V peak per side from 50 ohm |
+| Buffered LO pins | LOBP and LOBN on 50 ohm sources at zero amplitude, or running at up to -4 dBm across the termination |
 | IF load | 2 pF per side and 1 kohm across |
 | Coil terminal capacitance | under 100 fF per side from your floorplan |
 
@@ -54,24 +55,24 @@ The rows below are those of the default mode, with the direct LO. Gain and IIP3 
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.20 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.20 dB | 4.90 dB | 3.20 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.98 dBm | +5.93 dBm | +7.59 dBm | met | extracted, signoff run signoff/fenmix.toml |
-| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -7.99 mV | -8.31 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.61 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.15 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.15 dB | 4.86 dB | 3.13 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.90 dBm | +5.66 dBm | +7.50 dBm | met | extracted, signoff run signoff/fenmix.toml |
+| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -10.05 mV | -10.19 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.12 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.42 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.027 uA | met | extracted, signoff run signoff/fenmix.toml |
-| IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.00 mV | 0.00 mV | 0.01 mV | met | extracted, signoff run signoff/fenmix.toml |
-| Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 73.5 ns | 96.5 ns | 55.5 ns | met | extracted, signoff run signoff/fenmix.toml |
-| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.14 dB | 0.21 dB | 0.07 dB | met | model, signoff run signoff/fenmix.toml |
-| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.32 dB | 11.98 dB | 14.49 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
+| Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.002 uA | met | extracted, signoff run signoff/fenmix.toml |
+| IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.00 mV | 0.00 mV | 0.00 mV | met | extracted, signoff run signoff/fenmix.toml |
+| Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 75.5 ns | 111.5 ns | 56.5 ns | met | extracted, signoff run signoff/fenmix.toml |
+| Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.22 dB | 0.08 dB | met | model, signoff run signoff/fenmix.toml |
+| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.40 dB | 12.03 dB | 14.59 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
 | Share of 1000 model mismatch draws with IIP2 of at least +40 dBm (iip2_yield) | at least 90 % | 100.0 % | 100.0 % | 100.0 % | met (stretch) | model, signoff run signoff/fenmix.toml |
-| Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.215 V | 0.378 V | 0.123 V | met | extracted, signoff run signoff/fenmix.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.42 dB | 6.21 dB | 4.35 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn coupling and common-mode block extracted (fenmix_cm.conversion_gain_extracted) | at least 2 dB | 5.39 dB | 6.22 dB | 4.26 dB | met | extracted, signoff run signoff/fenmix_cm.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn core extracted (fenmix_core.conversion_gain_extracted) | at least 2 dB | 4.32 dB | 5.05 dB | 3.30 dB | met | extracted, signoff run signoff/fenmix_core.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.39 dB | 6.20 dB | 4.29 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
-| Voltage conversion gain, differential IF over differential RF at the pins, with the whole drawn macro extracted (fenmix_macro.conversion_gain_extracted) | at least 2 dB | 4.21 dB | 4.91 dB | 3.20 dB | met | extracted, signoff run signoff/fenmix_macro.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.208 V | 0.371 V | 0.116 V | met | extracted, signoff run signoff/fenmix.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.40 dB | 6.19 dB | 4.32 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn coupling and common-mode block extracted (fenmix_cm.conversion_gain_extracted) | at least 2 dB | 5.35 dB | 6.19 dB | 4.21 dB | met | extracted, signoff run signoff/fenmix_cm.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn core extracted (fenmix_core.conversion_gain_extracted) | at least 2 dB | 4.29 dB | 5.02 dB | 3.25 dB | met | extracted, signoff run signoff/fenmix_core.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the drawn buffer extracted (fenmix_buffer.conversion_gain_extracted) | at least 2 dB | 5.37 dB | 6.18 dB | 4.26 dB | met | extracted, signoff run signoff/fenmix_buffer.toml |
+| Voltage conversion gain, differential IF over differential RF at the pins, with the whole drawn macro extracted (fenmix_macro.conversion_gain_extracted) | at least 2 dB | 4.16 dB | 4.87 dB | 3.13 dB | met | extracted, signoff run signoff/fenmix_macro.toml |
 
 ### LO at the RF pins
 
@@ -79,17 +80,17 @@ The LO reaches the RF pins through the same RF-to-LO couplings of the macro that
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| LO at the RF pins, differential | -92.63 dBm | -92.44 dBm | -93.11 dBm |
+| LO at the RF pins, differential | -93.11 dBm | -92.75 dBm | -93.44 dBm |
 
 ## Buffered LO mode
 
-With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. A series switch in each direct LO path opens, and the LO buffer (fenmix_lobuf) amplifies the small LO across its on-chip 100 ohm termination to a square wave, which drives the quad gates through coupling caps. While LOBUF is low the buffer is switched off, and with EN low every branch is off whatever LOBUF is.
+With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. Each direct LO path opens as two series switches with their middle node held at VSS, so that a direct LO left running on LOP and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) amplifies the small LO across its on-chip 100 ohm termination in a chain of self-biased LVT inverters and drives the quad gates through coupling caps. The buffer amplifies and does not limit: the gate LO is a sine whose amplitude follows the level on LOBP and LOBN (section LO drive of the buffer). While LOBUF is low the buffer is switched off, and with EN low every branch is off whatever LOBUF is.
 
 | Pin | Direction | Use | Side | Metal | Width along the edge (um) | Description |
 | --- | --- | --- | --- | --- | --- | --- |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination |
-| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO, and the direct LO pins may then stay on idle 50 ohm sources |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 ### Buffered operating conditions
 
@@ -97,7 +98,7 @@ With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON
 | --- | --- |
 | LOBUF | high, at VDD level |
 | Buffered LO | 1.800 GHz sine on LOBP and LOBN, -10 dBm across the on-chip 100 ohm termination (141.4 mV peak a side from 50 ohm) |
-| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude |
+| Direct LO pins | LOP and LON on 50 ohm sources at zero amplitude, or running at up to 0.8 V peak per side in the rows that say so |
 | Supply, temperature, corners, RF tones and IF load | as in the default mode |
 
 ### Buffered results over corners
@@ -106,14 +107,16 @@ Each row is judged with the conditions above in the buffered testbenches of the 
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.28 dB | 4.78 dB | 3.40 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.04 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.28 dB | 4.77 dB | 3.39 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.29 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current with LOBUF high and the buffered LO running (lobuf_supply_disabled) | at most 1 uA | not judged | not judged | 0.002 uA | met | extracted, signoff run signoff/fenmix.toml |
-| Peak of LOP_G less LON_G with the buffered LO, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.763 V | 0.493 V | 0.710 V | missed (open) | extracted, signoff run signoff/fenmix.toml |
-| Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 166.2 ps | 208.7 ps | 148.8 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
-| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO (lobuf_quad_oxide) | at most 1.98 V | 0.837 V | 0.876 V | 0.797 V | met | extracted, signoff run signoff/fenmix.toml |
-| Supply current with the buffered LO running (lobuf_supply) | at most 7.5 mA | 7.27 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat over one beat of the mixer's devices and the buffer's self-biased stages, buffered LO (lobuf_saturation) | at least 0 mV | not judged | 67.92 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of LOP_G less LON_G with the buffered LO, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.754 V | 0.486 V | 0.702 V | missed (open) | extracted, signoff run signoff/fenmix.toml |
+| Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 166.3 ps | 208.6 ps | 148.8 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO (lobuf_quad_oxide) | at most 1.98 V | 0.836 V | 0.875 V | 0.794 V | met | extracted, signoff run signoff/fenmix.toml |
+| Conversion gain with the buffered LO while the direct LO runs at 0.8 V peak a side on LOP and LON (lobuf_gain_direct_running) | at least 2 dB | 4.28 dB | 4.76 dB | 3.40 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO while the direct LO runs at 0.8 V peak a side (lobuf_oxide_direct_running) | at most 1.98 V | 0.834 V | 0.875 V | 0.796 V | met | extracted, signoff run signoff/fenmix.toml |
+| Supply current with the buffered LO running (lobuf_supply) | at most 7.5 mA | 7.28 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat over one beat of the mixer's devices and the buffer's self-biased stages, buffered LO (lobuf_saturation) | at least 0 mV | not judged | 67.96 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | EN rising to the IF within 1 dB of its final amplitude, LOBUF high and the buffered LO running (lobuf_wakeup) | at most 500 ns | not judged | 95.5 ns | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Model gain against the transistors with the buffered LO (lobuf_model_gain) | at most 0.5 dB | 0.15 dB | not judged | not judged | met | model, signoff run signoff/fenmix.toml |
 | Voltage conversion gain with the buffered LO, differential IF over differential RF at the pins, with the drawn LO buffer extracted (fenmix_lobuf.conversion_gain_extracted) | at least 2 dB | 5.60 dB | 6.24 dB | 4.62 dB | met | extracted, signoff run signoff/fenmix_lobuf.toml |
@@ -124,11 +127,11 @@ Both columns come from the model at tt in `signoff run signoff/fenmix.toml`, the
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| Conversion gain, model | 4.65 dB | 4.56 dB |
-| Conversion gain, extracted, one tone | 4.50 dB | 4.42 dB |
-| Model gain against the transistors | 0.15 dB | 0.14 dB |
-| IIP3, model | +7.17 dBm | +7.24 dBm |
-| Single-sideband noise figure, estimate from block .noise densities | 13.02 dB | 13.32 dB |
+| Conversion gain, model | 4.65 dB | 4.52 dB |
+| Conversion gain, extracted, one tone | 4.50 dB | 4.37 dB |
+| Model gain against the transistors | 0.15 dB | 0.15 dB |
+| IIP3, model | +7.15 dBm | +7.17 dBm |
+| Single-sideband noise figure, estimate from block .noise densities | 13.03 dB | 13.40 dB |
 
 ### IIP2 and LO at the RF pins
 
@@ -136,10 +139,10 @@ Each mode's own IIP2 without mismatch is read at tt from the difference of two r
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| IIP2 without mismatch, by difference | +71.37 dBm (extracted, make iip2-lobuf) | above +93.4 dBm, no IM2 clear of the floor (extracted, make iip2-spread) |
+| IIP2 without mismatch, by difference | +71.11 dBm (extracted, make iip2-lobuf) | above +83.3 dBm, no IM2 clear of the floor (extracted, make iip2-spread) |
 | Tone at the pins | -15.25 dBm | -15.24 dBm |
-| Margin of that IM2 above the floor of the difference | 25.2 dB | 2.5 dB |
-| LO at the RF pins, differential | -78.22 dBm (extracted, make iip2-lobuf) | -92.63 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
+| Margin of that IM2 above the floor of the difference | 21.8 dB | 1.8 dB |
+| LO at the RF pins, differential | -78.24 dBm (extracted, make iip2-lobuf) | -93.11 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
 
 The buffered IIP2 is judged against the aim that make iip2-lobuf records (at least +62 dBm, met). The LO at the RF pins is the differential RF-pin voltage at exactly 1.800 GHz as power across 100 ohm.
 
@@ -147,13 +150,13 @@ The buffered IIP2 is judged against the aim that make iip2-lobuf records (at lea
 
 ![Gain and IIP3 against the buffered LO](datasheet_lo_buffer.png)
 
-The LO source on LOBP and LOBN is stepped at tt (extracted, make sweep-lo-buffer). From -16 to -4 dBm the IIP3 departs furthest from its value at -10 dBm (+7.01 dBm) at -4 dBm, by +0.83 dB. The aim of within 1 dB over -16 to -4 dBm is met. The gain lies between 4.03 and 4.41 dB.
+The LO source on LOBP and LOBN is stepped at tt (extracted, make sweep-lo-buffer). From -16 to -4 dBm the IIP3 departs furthest from its value at -10 dBm (+6.97 dBm) at -4 dBm, by +0.86 dB. The aim of within 1 dB over -16 to -4 dBm is met. The gain lies between 4.02 and 4.40 dB.
 
 ### Noise contributions in each LO mode
 
 ![Noise contributions in each LO mode](datasheet_noise_lobuf.png)
 
-The shares are those of the model's noise figure estimate from block .noise densities at tt in each mode (signoff run signoff/fenmix.toml, the same two records as the model figures above). The quad share moves most, from 17.4% with the direct LO to 12.6% with the buffered LO.
+The shares are those of the model's noise figure estimate from block .noise densities at tt in each mode (signoff run signoff/fenmix.toml, the same two records as the model figures above). The quad share moves most, from 18.6% with the direct LO to 12.8% with the buffered LO.
 
 ## Model
 
@@ -161,16 +164,16 @@ The model's block decks take the schematic leaves at each corner with the wiring
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| Conversion gain, model | 4.56 dB | 5.38 dB | 3.44 dB |
-| Conversion gain, extracted, one tone | 4.42 dB | 5.18 dB | 3.37 dB |
-| Model gain against the transistors | 0.14 dB | 0.21 dB | 0.07 dB |
-| IIP3, model | +7.24 dBm | +6.42 dBm | +7.55 dBm |
-| Single-sideband noise figure, estimate from block .noise densities | 13.32 dB | 11.98 dB | 14.49 dB |
+| Conversion gain, model | 4.52 dB | 5.36 dB | 3.38 dB |
+| Conversion gain, extracted, one tone | 4.37 dB | 5.14 dB | 3.30 dB |
+| Model gain against the transistors | 0.15 dB | 0.22 dB | 0.08 dB |
+| IIP3, model | +7.17 dBm | +6.23 dBm | +7.45 dBm |
+| Single-sideband noise figure, estimate from block .noise densities | 13.40 dB | 12.03 dB | 14.59 dB |
 | Draws with IIP2 of at least +40 dBm | 100.0 % | 100.0 % | 100.0 % |
-| IIP2 at 10% of the draws | +63.93 dBm | +61.63 dBm | +63.13 dBm |
-| IIP2 at 50% of the draws | +71.18 dBm | +68.61 dBm | +70.59 dBm |
-| IIP2 with 2 mV on quad switch M1 | +80.93 dBm | +74.55 dBm | +98.36 dBm |
-| IF offset, \|mean\| + 3 sigma of the draws | 7.03 mV | 7.52 mV | 6.34 mV |
+| IIP2 at 10% of the draws | +64.42 dBm | +62.47 dBm | +63.16 dBm |
+| IIP2 at 50% of the draws | +71.91 dBm | +69.77 dBm | +70.58 dBm |
+| IIP2 with 2 mV on quad switch M1 | +85.62 dBm | +77.76 dBm | +85.04 dBm |
+| IF offset, \|mean\| + 3 sigma of the draws | 7.25 mV | 7.70 mV | 6.50 mV |
 | LO-to-IF feedthrough | 0.40 mV | 0.39 mV | 0.39 mV |
 
 The IIP2 coefficients are checked against a whole-mixer two-tone at tt (-15.2 dBm a tone) with the same 2 mV threshold step on every finger of quad switch M1 (extracted, make iip2-check): +81.29 dBm on the transistors against +80.93 dBm from the model, with the whole macro extracted. The step's IM2 at the IF is the small residual of two terms that nearly cancel, the quad's own IM2 and the IM2 that the step's output offset turns differential in the load, so the model cannot place it closely, and it reads the lower IIP2, the conservative side.
@@ -183,7 +186,7 @@ The macro is drawn by layout/fenmix.tcl, which places the drawn leaves and strap
 | --- | --- | --- |
 | Macro size, width x height | 234.64 x 144.00 um | SIZE of the LEF from `make lef` |
 | Macro area | 33,788 um2 | extracted, signoff run signoff/fenmix_macro.toml |
-| Macro wiring capacitance | 3609 fF | extracted, signoff run signoff/fenmix_macro.toml |
+| Macro wiring capacitance | 3661 fF | extracted, signoff run signoff/fenmix_macro.toml |
 
 ![fenmix layout](fenmix_layout.png)
 
@@ -192,7 +195,7 @@ Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit'
 | Leaf | Contents | Area (um2) | Wiring capacitance (fF) | Source |
 | --- | --- | --- | --- | --- |
 | fenmix_bias | bias mirror, enable inverter and power-down switches | 2,082 | 313 | extracted, signoff run signoff/fenmix_bias.toml |
-| fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,554 | 1063 | extracted, signoff run signoff/fenmix_cm.toml |
+| fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,554 | 1115 | extracted, signoff run signoff/fenmix_cm.toml |
 | fenmix_core | transconductor, quad and loads with their injectors | 12,974 | 1086 | extracted, signoff run signoff/fenmix_core.toml |
 | fenmix_buffer | IF source followers, sinks, headers and pull-downs | 1,239 | 368 | extracted, signoff run signoff/fenmix_buffer.toml |
 | fenmix_lobuf | termination, self-biased and limiting inverters, drivers, coupling caps and enable gates | 1,746 | 450 | extracted, signoff run signoff/fenmix_lobuf.toml |
@@ -213,17 +216,19 @@ The extraction is capacitance only, so the series resistance of the drawn degene
 
 ## Curves
 
+The transistor points of these curves come from the make targets that each caption names, recorded in doc/sweeps. The power, IF-response, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and tolerance records describe the macro before its direct LO paths became series-shunt-series (README, section Results), where the direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.
+
 ### Gain and IIP3 against input power
 
 ![Gain and IIP3 against input power](datasheet_input_power.png)
 
-The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -0.9 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
+The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -1.0 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
 
 ### Output spectrum
 
 ![Two-tone output spectrum](datasheet_spectrum.png)
 
-The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.98 dBm). The points are the model's output tones at -25 dBm a tone.
+The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.90 dBm). The points are the model's output tones at -25 dBm a tone.
 
 ### IF response
 
@@ -293,22 +298,22 @@ The mean of IFP and IFN while enabled, from the supply testbench (extracted, sig
 
 The histogram holds the IIP2 of 1000 mismatch draws of the model at tt (signoff run signoff/fenmix.toml). The marks on its axis are the random parts of the extracted macro's fixed-seed mismatch samples at tt, two tones of -15 dBm (make iip2-spread).
 
-The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): above +93.4 dBm, because that difference holds no IM2 clear of its floor (its IM2 bin lies 2.5 dB above the floor, and an IM2 10 dB above it would have been read). The model's core deck reads +87.52 dBm, under that bound.
+The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): above +83.3 dBm, because that difference holds no IM2 clear of its floor (its IM2 bin lies 1.8 dB above the floor, and an IM2 10 dB above it would have been read). The model's core deck reads +87.10 dBm, under that bound.
 
 Each sample's random part is the sample less the run without mismatch, because each record alone lies near its own floor.
 
 | Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) | LO at the IF (mV) | Share of model draws below (%) |
 | --- | --- | --- | --- | --- | --- |
-| tt_a_rf_0.04032_sample_120001 | 65.52 | 35.2 | 15.4 | 0.3093 | 39.6 |
-| tt_a_rf_0.04032_sample_120002 | 62.69 | 31.8 | 6.3 | 0.383 | 47.9 |
-| tt_a_rf_0.04032_sample_120004 | 62.76 | 28.0 | 6.6 | 0.7781 | 81.1 |
-| tt_a_rf_0.04032_sample_120005 | 76.76 | 17.9 | 69.6 | 0.3323 | 41.9 |
-| tt_a_rf_0.04032_sample_120007 | 65.81 | 14.3 | 17.0 | 0.08731 | 12.7 |
-| tt_a_rf_0.04032_sample_120008 | 73.44 | 12.4 | 58.6 | 1.043 | 91.9 |
+| tt_a_rf_0.04032_sample_120001 | 63.17 | 37.9 | 5.8 | 0.2742 | 36.6 |
+| tt_a_rf_0.04032_sample_120002 | 64.27 | 20.9 | 9.3 | 0.2789 | 36.8 |
+| tt_a_rf_0.04032_sample_120003 | 62.47 | 13.2 | 3.7 | 0.1533 | 22.6 |
+| tt_a_rf_0.04032_sample_120005 | 70.50 | 13.9 | 42.4 | 0.4097 | 51.4 |
+| tt_a_rf_0.04032_sample_120006 | 66.59 | 14.4 | 19.9 | 0.8011 | 82.4 |
+| tt_a_rf_0.04032_sample_120007 | 66.43 | 13.5 | 19.4 | 0.1558 | 22.7 |
 
-These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120003: IM2 against twotone_base.dat at 20 MHz is only 7.5 dB above the floor of the empty IF bins (1.19 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120006: IM2 against twotone_base.dat at 20 MHz is only -6.3 dB above the floor of the empty IF bins (1.37 uV), at least 10 dB is needed.
+These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120004: IM2 against twotone_base.dat at 20 MHz is only 2.2 dB above the floor of the empty IF bins (1.18 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120008: IM2 against twotone_base.dat at 20 MHz is only -9.6 dB above the floor of the empty IF bins (4.55 uV), at least 10 dB is needed.
 
-The samples' median random IIP2 is 65.66 dBm against 71.57 dBm for the model's random draws, and their median LO feedthrough is 0.894 times the model's. A median of 6 samples spreads too widely to judge the model, so these figures are for information only.
+The samples' median random IIP2 is 65.35 dBm against 72.09 dBm for the model's random draws, and their median LO feedthrough is 0.865 times the model's. A median of 6 samples spreads too widely to judge the model, so these figures are for information only.
 
 ### Noise contributions
 

@@ -1393,6 +1393,23 @@ A second `.ci/run` on a clean clone of 0223856 (the LEF's pin directions for LOB
 
 The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered IIP2 by difference (make iip2-lobuf) were first recorded on commit a49183e, before the idle pull-downs changed, and were run again on the tree of 75f19ce with the merged extraction (section The buffered two-tone, LO drive and IIP2).
 
+## The clean-clone run with the series-shunt-series paths
+
+`.ci/run` on a clean clone of 7a30bfe (empty HOME, CI=true, 8 cores of an AMD EPYC guest, nothing else running) passed the 531 tests and gave SIGNOFF PASS on fenmix_bias, fenmix_buffer, fenmix_cm, fenmix_core, fenmix_lobuf and fenmix_macro, and SIGNOFF OPEN on signoff/fenmix.toml, whose spec check met 21 of its 23 rows and failed only lobuf_lo_peak and lobuf_lo_edge, both out of reach and in signoff/pending. The faults check passed 3 of 3, lobuf_select_gate caught by supply_enabled at 7.121 mA. It took 1251 s, 1132 s of it in the sign-off runs with 47 core-minutes, and made 4,467,867 accepted time points against the budget of 5,850,062. The direct mode read, against the clean-clone run of 5f065c2:
+
+| Figure | tt | slow | fast | Before, tt / slow / fast |
+| --- | --- | --- | --- | --- |
+| two-tone gain (dB) | 4.149 | 4.859 | 3.130 | 4.199 / 4.896 / 3.197 |
+| IIP3 (dBm) | +6.898 | +5.662 | +7.499 | +6.974 / +5.928 / +7.595 |
+| noise figure estimate (dB) | 13.405 | 12.034 | 14.589 | 13.316 / 11.979 / 14.494 |
+| one-tone gain of fenmix_macro (dB) | 4.157 | 4.871 | 3.135 | 4.207 / 4.907 / 3.202 |
+| wake-up (ns) | 75.5 | 111.5 | 56.5 | 73.5 / 96.5 / 55.5 |
+| IF offset, \|mean\| + 3 sigma (mV) | 10.05 | 10.19 | | 7.99 / 8.31 |
+
+The buffered rows read 4.277 / 4.771 / 3.394 dB of gain, +6.286 dBm of IIP3 at slow, 7.277 mA of supply at tt, and with the direct LO running at 0.8 V peak a side 4.280 / 4.759 / 3.395 dB and 0.834 / 0.875 / 0.796 V of quad oxide. model_modes read a buffered noise figure estimate of 13.03 dB, 0.38 dB under the direct mode's. The wake-up at slow is 15 ns longer, which was not traced to a node; it stays far inside the 500 ns row.
+
+`make model-iip3` on this run reads the model's IIP3 +0.27 / +0.56 / -0.05 dB from the transistors' at tt, slow and fast, so the aim of 0.5 dB is now missed at slow by 0.06 dB: the transistors' IIP3 at slow fell 0.27 dB with the new LO path, the model's 0.19 dB. `make iip2-spread` (384 s of wall time with SWEEP_JOBS=8) finds no IM2 clear of the floor of its difference run, whose floor rose from 0.145 to 0.461 uV, so the layout's own IIP2 is bounded above +83.3 dBm, against the aim of +62 dBm, and the model's core deck reads +87.10 dBm. `make iip2-lobuf` (74 s) reads the buffered layout's own IIP2 at +71.11 dBm, 21.8 dB above the floor of its difference, with -78.24 dBm of LO at the RF pins. `make sweep-lo-buffer` (76 s) reads the buffered IIP3 at tt as +6.714, +6.402, +6.971, +7.582 and +7.832 dBm at -16, -13, -10, -7 and -4 dBm of LO, -0.57 to +0.86 dB about its -10 dBm value, so that aim stays met. The other records of doc/sweeps were not run again and describe the tree of 5f065c2.
+
 ## Design failures
 
 | Failure | Cause | Fix |
