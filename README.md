@@ -155,7 +155,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 428 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 348 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
