@@ -167,7 +167,7 @@ Run the tests:
 
 ## Sign-off
 
-The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. On the clean-clone run named under Results every configuration gave SIGNOFF PASS.
+The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. On the clean-clone run named under Results every configuration gave SIGNOFF PASS except signoff/fenmix.toml, which gave SIGNOFF OPEN on its two out-of-reach rows of the buffered LO, so the macro is not signed off yet.
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |

@@ -1079,7 +1079,7 @@ The model testbench of the options (`signoff sim signoff/fenmix.toml model_modes
 
 ### A LOBUF toggle with EN high
 
-`signoff sim signoff/fenmix.toml toggle_lobuf --corner tt` holds EN high with both LOs running and RF silent, raises LOBUF at 100 ns and lowers it at 400 ns, and compares every bias and signal node's mean from 900 to 1000 ns with its mean from 50 to 100 ns (fenmix/toggle.py). The largest shift is 0.80 mV on LOP_G and LON_G, whose DC settles through the gate resistors, then 0.51 mV on LO_CM and 0.24 mV on ICM; the IF outputs move by 0.07 mV and the supply current by 0.2 uA. Every node's 10 ns mean lies within 1 mV of its value before the toggle from 293 ns after LOBUF falls, inside the wake-up row's 500 ns. This run was made once, at tt, on the tree of the clean-clone CI run named in the README.
+`signoff sim signoff/fenmix.toml toggle_lobuf --corner tt` holds EN high with both LOs running and RF silent, raises LOBUF at 100 ns and lowers it at 400 ns, and compares every bias and signal node's mean from 900 to 1000 ns with its mean from 50 to 100 ns (fenmix/toggle.py). The largest shift is 0.80 mV on LOP_G and LON_G, whose DC settles through the gate resistors, then 0.51 mV on LO_CM and 0.24 mV on ICM; the IF outputs move by 0.07 mV and the supply current by 0.2 uA. Every node's 10 ns mean lies within 1 mV of its value before the toggle from 293 ns after LOBUF falls, inside the wake-up row's 500 ns. This run was made once, at tt, on the tree of the clean-clone run of 5f065c2. Run again on the tree with the series-shunt-series direct LO paths (commit 63b4937, `signoff sim signoff/fenmix.toml toggle_lobuf --corner tt`), the largest shift is 0.213 mV on LOP_G, then 0.192 mV on LON_G and 0.128 mV on LO_CM, the supply current moves by 0.02 uA, and every node's 10 ns mean lies within 1 mV of its value before the toggle from 240 ns after LOBUF falls.
 
 ### The buffered two-tone, LO drive and IIP2
 
@@ -1409,6 +1409,8 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 The buffered rows read 4.277 / 4.771 / 3.394 dB of gain, +6.286 dBm of IIP3 at slow, 7.277 mA of supply at tt, and with the direct LO running at 0.8 V peak a side 4.280 / 4.759 / 3.395 dB and 0.834 / 0.875 / 0.796 V of quad oxide. model_modes read a buffered noise figure estimate of 13.03 dB, 0.38 dB under the direct mode's. The wake-up at slow is 15 ns longer, which was not traced to a node; it stays far inside the 500 ns row.
 
 `make model-iip3` on this run reads the model's IIP3 +0.27 / +0.56 / -0.05 dB from the transistors' at tt, slow and fast, so the aim of 0.5 dB is now missed at slow by 0.06 dB: the transistors' IIP3 at slow fell 0.27 dB with the new LO path, the model's 0.19 dB. `make iip2-spread` (384 s of wall time with SWEEP_JOBS=8) finds no IM2 clear of the floor of its difference run, whose floor rose from 0.145 to 0.461 uV, so the layout's own IIP2 is bounded above +83.3 dBm, against the aim of +62 dBm, and the model's core deck reads +87.10 dBm. `make iip2-lobuf` (74 s) reads the buffered layout's own IIP2 at +71.11 dBm, 21.8 dB above the floor of its difference, with -78.24 dBm of LO at the RF pins. `make sweep-lo-buffer` (76 s) reads the buffered IIP3 at tt as +6.714, +6.402, +6.971, +7.582 and +7.832 dBm at -16, -13, -10, -7 and -4 dBm of LO, -0.57 to +0.86 dB about its -10 dBm value, so that aim stays met. The other records of doc/sweeps were not run again and describe the tree of 5f065c2.
+
+A second `.ci/run` on a clean clone of 63b4937, which changes only documents, the datasheet generator's text and records after 7a30bfe, gave the same verdicts and every row figure of values.csv equal to the first run's, in 1173 s, 1057 s of it in the sign-off runs with 45 core-minutes, and the same 4,467,867 time points. On a fresh clone of 63b4937 with an empty HOME, `make twotone`, the first command of the README, installed the venv, built the tree and printed the two-tone testbench at tt (4.149 dB, +6.898 dBm) in 150 s.
 
 ## Design failures
 
