@@ -1406,7 +1406,7 @@ The LO-drive sweep of the buffered mode (make sweep-lo-buffer) and the buffered 
 | wake-up (ns) | 75.5 | 111.5 | 56.5 | 73.5 / 96.5 / 55.5 |
 | IF offset, \|mean\| + 3 sigma (mV) | 10.05 | 10.19 | | 7.99 / 8.31 |
 
-The buffered rows read 4.277 / 4.771 / 3.394 dB of gain, +6.286 dBm of IIP3 at slow, 7.277 mA of supply at tt, and with the direct LO running at 0.8 V peak a side 4.280 / 4.759 / 3.395 dB and 0.834 / 0.875 / 0.796 V of quad oxide. model_modes read a buffered noise figure estimate of 13.03 dB, 0.38 dB under the direct mode's. The wake-up at slow is 15 ns longer, which was not traced to a node; it stays far inside the 500 ns row.
+The buffered rows read 4.277 / 4.771 / 3.394 dB of gain, +6.286 dBm of IIP3 at slow, 7.277 mA of supply at tt, and with the direct LO running at 0.8 V peak a side 4.280 / 4.759 / 3.395 dB and 0.834 / 0.875 / 0.796 V of quad oxide. model_modes read a buffered noise figure estimate of 13.03 dB, 0.38 dB under the direct mode's. The gate nodes' DC stays in place with the direct LO running: the time average of LOP_G over the gain_lobuf record (lo_drive.dat of the second run below) reads 1.1619 / 1.2304 / 1.1100 V at tt, slow and fast with the direct LO at zero and 1.1618 / 1.2305 / 1.1073 V with it at 0.8 V peak a side, where the single switch let it fall from 1.10 to 0.31 V at fast. The wake-up at slow is 15 ns longer, which was not traced to a node; it stays far inside the 500 ns row.
 
 `make model-iip3` on this run reads the model's IIP3 +0.27 / +0.56 / -0.05 dB from the transistors' at tt, slow and fast, so the aim of 0.5 dB is now missed at slow by 0.06 dB: the transistors' IIP3 at slow fell 0.27 dB with the new LO path, the model's 0.19 dB. `make iip2-spread` (384 s of wall time with SWEEP_JOBS=8) finds no IM2 clear of the floor of its difference run, whose floor rose from 0.145 to 0.461 uV, so the layout's own IIP2 is bounded above +83.3 dBm, against the aim of +62 dBm, and the model's core deck reads +87.10 dBm. `make iip2-lobuf` (74 s) reads the buffered layout's own IIP2 at +71.11 dBm, 21.8 dB above the floor of its difference, with -78.24 dBm of LO at the RF pins. `make sweep-lo-buffer` (76 s) reads the buffered IIP3 at tt as +6.714, +6.402, +6.971, +7.582 and +7.832 dBm at -16, -13, -10, -7 and -4 dBm of LO, -0.57 to +0.86 dB about its -10 dBm value, so that aim stays met. The other records of doc/sweeps were not run again and describe the tree of 5f065c2.
 
