@@ -45,7 +45,7 @@ PIN_DESCRIPTIONS = {
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
     **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
-                                      "used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low"),
+                                      "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low"),
     "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON",
 }
 SIDES = ("left", "right", "bottom", "top")
@@ -1175,9 +1175,8 @@ def document(inputs, rows):
         "",
         "The transistor points of these curves come from the make targets that each caption names, recorded in "
         "doc/sweeps. The power, IF-response, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and "
-        "tolerance records describe "
-        "the macro before its direct LO paths became series-shunt-series (README, section Results), where the "
-        "direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.",
+        "tolerance records describe the macro before its direct LO paths became series-shunt-series (README, "
+        "section Results), where the direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.",
         "",
         "### Gain and IIP3 against input power",
         "",

@@ -184,7 +184,7 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     assert rows["LOP"][5].startswith("direct LO at 1.800 GHz")
     assert rows["LOP"][5].endswith("used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high")
     assert rows["LOBN"][5] == ("buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
-                               "used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low")
+                               "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low")
     assert rows["LOBUF"][5].startswith("high at VDD level selects the buffered LO")
     assert "read from the macro's LEF, which `make lef` writes" in section
 

@@ -25,8 +25,8 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | DEGP | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | DEGN | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | TAIL | INOUT | SIGNAL | bottom | met3 | 2.000 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 The direction, use, side, metal and width of each pin are read from the macro's LEF, which `make lef` writes with Magic from the macro's GDS (build/lef/fenmix.lef). The width is the length of the pin's shape along the edge of the macro, and a supply strap that runs into a corner is given on both of its sides.
@@ -88,8 +88,8 @@ With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON
 
 | Pin | Direction | Use | Side | Metal | Width along the edge (um) | Description |
 | --- | --- | --- | --- | --- | --- | --- |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and they may carry up to -4 dBm while LOBUF is low |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 ### Buffered operating conditions
