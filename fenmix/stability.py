@@ -1,0 +1,101 @@
+"""The LO buffer's stability, start-up and quad oxide after LOBUF rises with no LO at its input."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fenmix import spice
+
+RECORD = "stability.dat"
+COLUMNS = ["lobuf", "lop_g", "lon_g", "outp", "outn", "dp", "dn", "rail", "drvp", "drvn"]
+# the judged window, the record's last 20 ns, after the self-bias has settled
+WINDOW_S = 20e-9
+# start-up: the drivers' outputs within 10 mV of their settled mean for good
+STARTUP_BAND_V = 10e-3
+LEAST_POINTS = 200
+
+
+class StabilityError(Exception):
+    """A record whose stability figures cannot be read."""
+
+
+def progress(message):
+    print(f"stability: {message}", file=sys.stderr)
+
+
+def rise_time(time, lobuf):
+    """Return the time at which LOBUF first crosses half its final level."""
+    final = lobuf[-1]
+    if final < 1.0 or lobuf[0] > 0.5 * final:
+        raise StabilityError(f"LOBUF runs from {lobuf[0]:.3f} to {final:.3f} V, not from low to high")
+    return float(time[np.nonzero(lobuf >= 0.5 * final)[0][0]])
+
+
+def settled(time, signal, inside, rise):
+    """Return the last time after rise at which signal lies outside its window mean's band."""
+    level = np.mean(signal[inside])
+    outside = np.nonzero((np.abs(signal - level) > STARTUP_BAND_V) & (time > rise))[0]
+    return float(time[outside[-1]]) if len(outside) else rise
+
+
+def measure(path):
+    """Return the window's differential, common-mode and rail peaks, the start-up and the oxide."""
+    try:
+        time, columns = spice.read_wrdata(path, COLUMNS, min_rows=LEAST_POINTS)
+    except spice.SpiceError as error:
+        raise StabilityError(str(error)) from None
+    if np.any(np.diff(time) <= 0):
+        raise StabilityError(f"{path}: time does not rise monotonically")
+    rise = rise_time(time, columns["lobuf"])
+    start = time[-1] - WINDOW_S
+    if start <= rise:
+        raise StabilityError(f"{path}: the record ends {1e9 * (time[-1] - rise):.1f} ns after LOBUF rises, "
+                             f"under the {1e9 * WINDOW_S:.0f} ns window")
+    inside = time >= start
+    if np.count_nonzero(inside) < LEAST_POINTS:
+        raise StabilityError(f"{path}: the window holds {np.count_nonzero(inside)} points, under {LEAST_POINTS}")
+
+    # the three judged figures, each a peak over the window
+    difference = columns["lop_g"] - columns["lon_g"]
+    common = (columns["lop_g"] + columns["lon_g"]) / 2
+    rail = columns["rail"]
+    diff_peak = float(np.max(np.abs(difference[inside])))
+    common_peak = float(np.max(np.abs(common[inside] - np.mean(common[inside]))))
+    rail_peak = float(np.max(np.abs(rail[inside] - np.mean(rail[inside]))))
+
+    # start-up: the drivers' outputs, which carry the coupling caps' drive side, settled for good
+    startup = max(settled(time, columns[name], inside, rise) for name in ("drvp", "drvn")) - rise
+
+    # gate-drain and gate-source of every quad switch from the step on, while the coupling caps recharge
+    after = time >= rise
+    oxide = 0.0
+    for gate in ("lop_g", "lon_g"):
+        for other in ("outp", "outn", "dp", "dn"):
+            oxide = max(oxide, float(np.max(np.abs(columns[gate][after] - columns[other][after]))))
+    progress(f"read {Path(path).name}, {len(time)} points, LOBUF rises at {rise * 1e9:.2f} ns, "
+             f"window from {start * 1e9:.1f} ns; rail mean {np.mean(rail[inside]):.4f} V, "
+             f"gate mean {np.mean(common[inside]):.4f} V")
+    return diff_peak, common_peak, rail_peak, startup, oxide
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("stability: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
+        return 2
+    try:
+        diff_peak, common_peak, rail_peak, startup, oxide = measure(Path(folder) / RECORD)
+    except StabilityError as error:
+        print(f"stability: refused, {error}", file=sys.stderr)
+        return 1
+    print(f"stab_diff_mv = {diff_peak * 1e3:.3f}")
+    print(f"stab_cm_mv = {common_peak * 1e3:.3f}")
+    print(f"stab_rail_mv = {rail_peak * 1e3:.3f}")
+    print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"vox_startup_v = {oxide:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
