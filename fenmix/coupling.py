@@ -30,10 +30,12 @@ LO_WEIGHT = {
 
 # The LO buffer's nets, with the polarity of the LO that each carries against LOP_G. A current into
 # LOBP or LOBN sees the 50 ohm source beside the 100 ohm termination, about 25 ohm a side. Each
-# stage inverts, so the LOBP chain ends on LON_G. The inner nets are counted as if coupled to the
+# stage inverts, six times in all, so the LOBP chain ends on LOP_G; the AC coupling cap into the
+# pre-driver keeps the polarity of its stage. The inner nets are counted as if coupled to the
 # gates themselves, without the chain's gain, so their weight is an estimate.
 LOBUF_PIN_OHMS = 25.0
-LOBUF_CHAIN = (("inp", "inn", 1), ("ampp", "ampn", -1), ("limp", "limn", 1), ("drvp", "drvn", -1))
+LOBUF_CHAIN = (("inp", "inn", 1), ("ampp", "ampn", -1), ("ambp", "ambn", 1), ("amcp", "amcn", -1),
+               ("amdp", "amdn", 1), ("acp", "acn", 1), ("limp", "limn", -1), ("drvp", "drvn", 1))
 LO_WEIGHT |= {"lobp": LOBUF_PIN_OHMS / PIN_OHMS, "lobn": -LOBUF_PIN_OHMS / PIN_OHMS}
 for positive, negative, polarity in LOBUF_CHAIN:
     LO_WEIGHT[f"xlobuf_{positive}"] = polarity * GATE_OHMS / PIN_OHMS
