@@ -23,6 +23,7 @@ from records import RecordError  # noqa: E402
 from fenmix import tones  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
+CORNER_COLOURS = ("tab:blue", "tab:red", "tab:green")
 MIXER = "signoff run signoff/fenmix.toml"
 MACRO = "fenmix"
 LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer", "fenmix_lobuf")
@@ -44,7 +45,7 @@ PIN_DESCRIPTIONS = {
     "EN": "active high at VDD level",
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
-    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
+    **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, "
                                       "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low"),
     "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON",
 }
@@ -78,6 +79,7 @@ MODE_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_i
 LOB_NOMINAL_DBM = -10.0
 LOB_SPAN_DBM = (-16.0, -4.0)
 LOB_IIP3_AIM_DB = 1.0
+LOB_PEAK_BAND_V = (0.63, 1.05)
 
 SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
 SPREAD_SYSTEMATIC = "systematic, as extracted less without the RF-to-LO couplings"
@@ -769,21 +771,24 @@ def plot_noise(out, models):
 
 def plot_lo_buffer(out, lo_buffer):
     path, target, rows = lo_buffer
-    measured = sorted(good(tt_rows(rows)), key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
-    levels = values(measured, path, "lo_dbm")
-    reference = nominal_iip3(path, measured)
-    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
-    gain_axes.plot(levels, values(measured, path, "gain_db"), "o-", color="tab:blue", label="tt")
-    iip3_axes.plot(levels, values(measured, path, "iip3_dbm"), "s-", color="tab:blue", label="tt")
-    iip3_axes.axhspan(reference - LOB_IIP3_AIM_DB, reference + LOB_IIP3_AIM_DB, color="tab:green", alpha=0.15,
-                      label=f"within {LOB_IIP3_AIM_DB:g} dB of the IIP3 at {LOB_NOMINAL_DBM:g} dBm")
+    figure, (gain_axes, iip3_axes, peak_axes) = plt.subplots(1, 3, figsize=(FIGURE_SIZE[0] * 1.35, FIGURE_SIZE[1]))
+    for corner, colour in zip(CORNERS, CORNER_COLOURS):
+        measured = corner_points(rows, path, corner)
+        if not measured:
+            continue
+        levels = values(measured, path, "lo_dbm")
+        gain_axes.plot(levels, values(measured, path, "gain_db"), "o-", color=colour, label=corner)
+        iip3_axes.plot(levels, values(measured, path, "iip3_dbm"), "s-", color=colour, label=corner)
+        peak_axes.plot(levels, values(measured, path, "lo_peak_v"), "^-", color=colour, label=corner)
+    peak_axes.axhspan(LOB_PEAK_BAND_V[0], LOB_PEAK_BAND_V[1], color="tab:green", alpha=0.15, label="row's band")
     gain_axes.set_ylabel("Gain (dB)")
     iip3_axes.set_ylabel("IIP3 (dBm)")
-    for axes in (gain_axes, iip3_axes):
+    peak_axes.set_ylabel("Gate LO peak, LOP_G less LON_G (V)")
+    for axes in (gain_axes, iip3_axes, peak_axes):
         axes.set_xlabel("LO across the termination (dBm)")
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle(f"Gain and IIP3 against the buffered LO, extracted, {target}", fontsize=10)
+    figure.suptitle(f"Gain, IIP3 and gate LO against the buffered LO, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_lo_buffer.png")
 
 
@@ -808,42 +813,49 @@ def plot_noise_lobuf(out, models, mode_model):
     save(figure, out / "datasheet_noise_lobuf.png")
 
 
-def tt_rows(rows):
-    return [row for row in rows if row["corner"] == "tt"]
+def corner_points(rows, path, corner):
+    return sorted(good([row for row in rows if row["corner"] == corner]),
+                  key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
 
 
-def nominal_iip3(path, measured):
-    """Return the IIP3 of the buffered LO sweep's -10 dBm point at tt, refusing a sweep without it."""
+def nominal_iip3(path, measured, corner):
+    """Return the IIP3 of the buffered LO sweep's -10 dBm point at one corner, refusing a sweep without it."""
     for row in measured:
         if records.sweep_figure(row, path, "lo_dbm") == LOB_NOMINAL_DBM:
             return records.sweep_figure(row, path, "iip3_dbm")
-    raise RecordError(f"{path}: no point at tt and {LOB_NOMINAL_DBM:g} dBm without a failure")
+    raise RecordError(f"{path}: no point at {corner} and {LOB_NOMINAL_DBM:g} dBm without a failure")
 
 
 def lo_buffer_lines(lo_buffer):
-    """Say how far the buffered IIP3 moves from its -10 dBm value over the LO sweep, and name the failed points."""
+    """Give the buffered sweep's figures at each corner, how far the IIP3 moves from its -10 dBm value, and the failed points."""
     path, target, rows = lo_buffer
-    measured = sorted(good(tt_rows(rows)), key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
-    if len(measured) < 2:
-        raise RecordError(f"{path}: fewer than two points at tt without a failure")
-    reference = nominal_iip3(path, measured)
-    levels = values(measured, path, "lo_dbm")
-    moves = [iip3 - reference for iip3 in values(measured, path, "iip3_dbm")]
-    worst = max(range(len(moves)), key=lambda index: abs(moves[index]))
-    gains = values(measured, path, "gain_db")
+    table = ["| Corner | IIP3 at -10 dBm | IIP3 move over the sweep | Gain | Gate LO peak | Aim |", "| --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        measured = corner_points(rows, path, corner)
+        if len(measured) < 2:
+            raise RecordError(f"{path}: fewer than two points at {corner} without a failure")
+        reference = nominal_iip3(path, measured, corner)
+        levels = values(measured, path, "lo_dbm")
+        moves = [iip3 - reference for iip3 in values(measured, path, "iip3_dbm")]
+        gains = values(measured, path, "gain_db")
+        peaks = values(measured, path, "lo_peak_v")
 
-    # a span that the good points do not cover cannot show the aim met
-    if abs(moves[worst]) > LOB_IIP3_AIM_DB:
-        verdict = "missed"
-    elif levels[0] <= LOB_SPAN_DBM[0] and levels[-1] >= LOB_SPAN_DBM[1]:
-        verdict = "met"
-    else:
-        verdict = "not shown, because the failed points leave part of that span without a figure"
+        # a span that the good points do not cover cannot show the aim met
+        if max(abs(move) for move in moves) > LOB_IIP3_AIM_DB:
+            verdict = "missed"
+        elif levels[0] <= LOB_SPAN_DBM[0] and levels[-1] >= LOB_SPAN_DBM[1]:
+            verdict = "met"
+        else:
+            verdict = "not shown, points missing"
+        table.append(f"| {corner} | {reference:+.2f} dBm | {min(moves):+.2f} to {max(moves):+.2f} dB | "
+                     f"{min(gains):.2f} to {max(gains):.2f} dB | {min(peaks):.3f} to {max(peaks):.3f} V | {verdict} |")
     return [
-        f"The LO source on LOBP and LOBN is stepped at tt (extracted, {target}). From {levels[0]:g} to "
-        f"{levels[-1]:g} dBm the IIP3 departs furthest from its value at {LOB_NOMINAL_DBM:g} dBm "
-        f"({reference:+.2f} dBm) at {levels[worst]:g} dBm, by {moves[worst]:+.2f} dB. The aim of within {LOB_IIP3_AIM_DB:g} dB over {LOB_SPAN_DBM[0]:g} to "
-        f"{LOB_SPAN_DBM[1]:g} dBm is {verdict}. The gain lies between {min(gains):.2f} and {max(gains):.2f} dB.",
+        f"The LO source on LOBP and LOBN is stepped from {LOB_SPAN_DBM[0]:g} to {LOB_SPAN_DBM[1]:g} dBm at every corner "
+        f"(extracted, {target}). Gain and IIP3 come from the buffered two-tone testbench and the gate LO peak from "
+        f"the one-tone testbench at each level. The aim is an IIP3 within {LOB_IIP3_AIM_DB:g} dB of its value at "
+        f"{LOB_NOMINAL_DBM:g} dBm over the span.",
+        "",
+        *table,
         *notes(failures(rows, lambda row: f"{row['corner']}, {row['lo_dbm']} dBm")),
     ]
 
@@ -881,11 +893,12 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
         "",
         "With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. Each direct LO path "
         "opens as two series switches with their middle node held at VSS, so that a direct LO left running on LOP "
-        "and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) amplifies the small LO across its "
-        "on-chip 100 ohm termination in a chain of self-biased LVT inverters and drives the quad gates through "
-        "coupling caps. The buffer amplifies and does not limit: the gate LO is a sine whose amplitude follows the "
-        "level on LOBP and LOBN (section LO drive of the buffer). While LOBUF is low the buffer is switched off, "
-        "and with EN low every branch is off whatever LOBUF is.",
+        "and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) is a limiter. It amplifies the small LO "
+        "across its on-chip 100 ohm termination in four self-biased LVT inverters until a pre-driver and a driver "
+        "switch rail to rail, and drives the quad gates through coupling caps. The gate LO is then set by the supply "
+        "and the coupling-cap divider and hardly moves from -16 to -4 dBm on LOBP and LOBN (section LO drive of the "
+        "buffer). While LOBUF is low the buffer is switched off, and with EN low every branch is off whatever LOBUF "
+        "is.",
         "",
         *pin_lines([(pin, edges) for pin, edges in pins if pin.name in LOBUF_PINS]),
         "",
@@ -989,7 +1002,7 @@ def document(inputs, rows):
                                            "random_iip2_dbm", "random_floor_margin_db", "random_rank_pct",
                                            "status", "medians"))
     lo_buffer = sweep(inputs, "lo_buffer", ("corner", "lo_dbm", "a_lob_v", "gain_db", "iip3_dbm", "pin_dbm",
-                                            "floor_margin_db", "status"))
+                                            "floor_margin_db", "lo_peak_v", "lo_edge_ps", "status"))
     iip2_lobuf = sweep(inputs, "iip2_lobuf", ("sample", "iip2_dbm", "im2_uv", "pin_dbm", "im2_floor_margin_db",
                                               "lo_at_rf_dbm", "aim"))
 

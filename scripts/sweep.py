@@ -46,6 +46,7 @@ IF_RECORD_S = 50e-9
 
 TWOTONE_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "im3_step_db", "floor_margin_db")
 POINT_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "floor_margin_db")
+DRIVE_FIGURES = ("lo_peak_v", "lo_edge_ps")
 SUMMARY = re.compile(r"^(?P<bench>[\w-]+) (?P<corner>\w+)(?P<changes>(?: [\w.]+=\S+)*): (?P<summary>.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(-?[\d.]+(?:e[-+]?\d+)?)$")
 
@@ -186,14 +187,20 @@ def lo_drive():
 
 def lo_buffer():
     levels = {dbm: A_LOB_V * 10 ** ((dbm - LOB_NOMINAL_DBM) / 20) for dbm in LOB_DBM}
-    invocation = Invocation("lo_buffer", ("twotone_lobuf",), ("tt",), {"a_lob": list(levels.values())})
+    invocation = Invocation("lo_buffer", ("twotone_lobuf", "gain_lobuf"), ("tt", "slow", "fast"),
+                            {"a_lob": list(levels.values())})
 
+    # the two-tone record gives gain and IIP3, the one-tone record the gate LO
     def rows(out, outcomes):
-        for dbm, a_lob in levels.items():
-            outcome = find(outcomes, "twotone_lobuf", "tt", a_lob=float(word(a_lob)))
-            state = status(outcome, point_folder(out, invocation, outcome), POINT_FIGURES)
-            yield {"corner": "tt", "lo_dbm": dbm, "a_lob_v": word(a_lob),
-                   **figures(outcome, POINT_FIGURES, state), "status": state}
+        for corner in invocation.corners:
+            for dbm, a_lob in levels.items():
+                twotone = find(outcomes, "twotone_lobuf", corner, a_lob=float(word(a_lob)))
+                drive = find(outcomes, "gain_lobuf", corner, a_lob=float(word(a_lob)))
+                state = status(twotone, point_folder(out, invocation, twotone), POINT_FIGURES)
+                drive_state = status(drive, point_folder(out, invocation, drive), DRIVE_FIGURES)
+                both = state if state != "ok" else drive_state
+                yield {"corner": corner, "lo_dbm": dbm, "a_lob_v": word(a_lob),
+                       **figures(twotone, POINT_FIGURES, both), **figures(drive, DRIVE_FIGURES, both), "status": both}
 
     return [invocation], rows
 

@@ -183,7 +183,7 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     assert rows["IREF"][5] == "10 uA into the pin while enabled, opened while disabled"
     assert rows["LOP"][5].startswith("direct LO at 1.800 GHz")
     assert rows["LOP"][5].endswith("used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high")
-    assert rows["LOBN"][5] == ("buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, "
+    assert rows["LOBN"][5] == ("buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, "
                                "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low")
     assert rows["LOBUF"][5].startswith("high at VDD level selects the buffered LO")
     assert "read from the macro's LEF, which `make lef` writes" in section
@@ -294,10 +294,11 @@ def edit(path, old, new):
      "lobuf/model.json: noise.shares.quad is not a finite number"),
     (lambda root: edit(root / "signoff/fenmix/report.json", '"name": "lobuf_wakeup"', '"name": "lobuf_wake"'),
      "no spec item for row lobuf_wakeup"),
-    (lambda root: edit(root / "signoff/fenmix/spec/values.csv", "lobuf_lo_peak,slow,0.846,V", "lobuf_lo_peak,slow,0.846,mV"),
-     "row lobuf_lo_peak at slow is in mV, not V"),
-    (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-10,0.1414,4.62,5.95,-25.21,20.0,ok",
-                       'tt,-10,0.1414,,,,,"failed: hand-made"'), "lo_buffer.csv: no point at tt and -10 dBm"),
+    (lambda root: edit(root / "signoff/fenmix/spec/values.csv", "lobuf_lo_peak,slow a_lob=0.1414,0.740,V",
+                       "lobuf_lo_peak,slow a_lob=0.1414,0.740,mV"),
+     "row lobuf_lo_peak at slow a_lob=0.1414 is in mV, not V"),
+    (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-10,0.1414,4.62,5.95,-25.21,20.0,0.790,102.0,ok",
+                       'tt,-10,0.1414,,,,,,,"failed: hand-made"'), "lo_buffer.csv: no point at tt and -10 dBm"),
     (lambda root: edit(root / "sweeps/lo_buffer.csv", "tt,-13,0.100108,4.55,5.81,", "tt,-13,0.100108,4.55,5.8l,"),
      "lo_buffer.csv: iip3_dbm: '5.8l' is not a number"),
     (lambda root: edit(root / "sweeps/lo_buffer.csv", ",a_lob_v,", ",a_lo_v,"), "lo_buffer.csv: no column a_lob_v"),
@@ -393,8 +394,9 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     main = text.split("\n## Results over corners\n")[1].split("\n## ")[0]
 
     # every row of the mode here, and none of them in the main table
-    names = ["lobuf_conversion_gain", "lobuf_iip3", "lobuf_supply_disabled", "lobuf_lo_peak", "lobuf_lo_edge",
-             "lobuf_quad_oxide", "lobuf_gain_direct_running", "lobuf_oxide_direct_running", "lobuf_supply",
+    names = ["lobuf_conversion_gain", "lobuf_iip3", "lobuf_supply_disabled", "lobuf_lo_peak", "lobuf_gain_lo_range",
+             "lobuf_oxide_lo_high", "lobuf_lo_edge", "lobuf_stability_diff", "lobuf_stability_cm",
+             "lobuf_stability_rail", "lobuf_quad_oxide", "lobuf_gain_direct_running", "lobuf_oxide_direct_running", "lobuf_supply",
              "lobuf_saturation", "lobuf_wakeup", "lobuf_model_gain", "fenmix_lobuf.conversion_gain_extracted"]
     for name in names:
         assert f"({name})" in section and f"({name})" not in main, name
@@ -440,9 +442,9 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
 
     # the LO drive, its failed point and the noise shares
     assert "(extracted, make sweep-lo-buffer)" in section
-    assert "From -16 to -7 dBm the IIP3 departs furthest from its value at -10 dBm (+5.95 dBm) at -16 dBm, " \
-        "by -0.43 dB." in section
-    assert "is not shown, because the failed points leave part of that span without a figure" in section
+    assert "| tt | +5.95 dBm | -0.43 to +0.13 dB | 4.41 to 4.66 dB | 0.780 to 0.795 V | not shown, points missing |" \
+        in section
+    assert "| slow | +4.82 dBm | -0.20 to +0.20 dB | 4.81 to 5.01 dB | 0.740 to 0.760 V | met |" in section
     assert "These points failed and are not plotted: tt, -4 dBm: twotone: refused, hand-made buffered step failure." \
         in section
     assert "The quad share moves most, from 10.0% with the direct LO to 4.0% with the buffered LO." in section
@@ -453,17 +455,17 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
 
 
 @pytest.mark.parametrize("iip3, verdict", [
-    ("6.20", "The aim of within 1 dB over -16 to -4 dBm is met."),
-    ("7.10", "The aim of within 1 dB over -16 to -4 dBm is missed."),
+    ("6.20", "| -0.43 to +0.25 dB | 4.41 to 4.69 dB | 0.780 to 0.800 V | met |"),
+    ("7.10", "| -0.43 to +1.15 dB | 4.41 to 4.69 dB | 0.780 to 0.800 V | missed |"),
 ])
 def test_lo_buffer_aim(inputs, tmp_path, iip3, verdict):
-    edit(inputs / "sweeps/lo_buffer.csv", 'tt,-4,0.282136,,,,,"failed: twotone: refused, hand-made buffered step failure"',
-         f"tt,-4,0.282136,4.69,{iip3},-25.21,20.1,ok")
+    edit(inputs / "sweeps/lo_buffer.csv", 'tt,-4,0.282136,,,,,,,"failed: twotone: refused, hand-made buffered step failure"',
+         f"tt,-4,0.282136,4.69,{iip3},-25.21,20.1,0.800,104.0,ok")
     completed = generate(inputs, tmp_path / "out")
     assert completed.returncode == 0, completed.stderr
     section = buffered_section((tmp_path / "out" / "datasheet.md").read_text())
     print(section)
-    assert "From -16 to -4 dBm" in section and verdict in section
+    assert f"| tt | +5.95 dBm {verdict}" in section
     assert "These points failed" not in section
 
 

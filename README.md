@@ -136,7 +136,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
-| LOBP, LOBN | input | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
+| LOBP, LOBN | input | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
 | LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gave 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (recorded before the macro was drawn, with every leaf extracted from its own layout, doc/design_notes.md, section Sweeps on the re-centred injectors).
