@@ -21,8 +21,9 @@ SUPPLY_NETS = ("vdd", "vss", "0")
 PASSIVE_MODELS = ("sky130_fd_pr__res", "sky130_fd_pr__cap")
 
 # Each mode drives the macro with its own stimulus and turns some blocks off. In the buffered mode
-# the LO buffer's limiting inverters and drivers switch rail to rail, so of its devices only those of
-# the self-biased stages, whose gates sit on the stage inputs, must stay saturated.
+# the LO buffer's later stages limit and its pre-driver and drivers switch rail to rail, so of its
+# devices only those of the first self-biased stage, whose gates sit on the buffer's inputs, must
+# stay saturated.
 MODES = {
     "direct": {
         "stimulus": {"a_lo": "0.4"},

@@ -15,8 +15,8 @@ GATE = 53.0 / 44.0
 KNOWN_PIN_F = 0.5 * (2.0 + 2.0 - 0.5 - 0.5 * 0.2 - 0.3) * 1e-15
 KNOWN_GATE_F = 0.5 * (1.1 + 1.1 + 0.5 * 0.4) * GATE * 1e-15
 # the LO buffer: RFP to LOBP behind about 25 ohm adds, RFN to the LOBP chain's driver, which
-# carries the LO of LON_G, adds too
-KNOWN_BUFFER_F = 0.5 * (0.4 * 25.0 / 44.0 + 0.2 * GATE) * 1e-15
+# carries the LO of LOP_G after six inversions, subtracts
+KNOWN_BUFFER_F = 0.5 * (0.4 * 25.0 / 44.0 - 0.2 * GATE) * 1e-15
 KNOWN_NAMES = ["C0", "C1", "C10", "C12", "C13", "C2", "C3", "C4", "C7", "C8"]
 CM = CASES / "coupling_cm.spice"
 # the four plate couplings cancel, so the gate pair and the pin pair remain

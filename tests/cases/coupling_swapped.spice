@@ -9,12 +9,20 @@ X6 xcm_lop_plate xcm_direct_on LOP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X7 xcm_lon_plate xcm_direct_on LON VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X10 xlobuf_inp LOBP sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 X11 xlobuf_inn LOBN sky130_fd_pr__cap_mim_m3_1 l=12 w=12
-X12 xlobuf_ampp xlobuf_inp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X13 xlobuf_ampn xlobuf_inn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X14 xlobuf_limp xlobuf_ampp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X15 xlobuf_limn xlobuf_ampn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X16 xlobuf_drvp xlobuf_limp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X17 xlobuf_drvn xlobuf_limn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X12 xlobuf_ampp xlobuf_inp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X13 xlobuf_ambp xlobuf_ampp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X14 xlobuf_amcp xlobuf_ambp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X15 xlobuf_amdp xlobuf_amcp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X16 xlobuf_limp xlobuf_acp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X17 xlobuf_drvp xlobuf_limp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X18 xlobuf_ampn xlobuf_inn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X19 xlobuf_ambn xlobuf_ampn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X20 xlobuf_amcn xlobuf_ambn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X21 xlobuf_amdn xlobuf_amcn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X22 xlobuf_limn xlobuf_acn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X23 xlobuf_drvn xlobuf_limn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X24 xlobuf_acp xlobuf_amdp sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X25 xlobuf_acn xlobuf_amdn sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 C0 RFP LON 2.0f
 C1 RFN LOP 2.0f
 C2 RFP LOP 0.5f
