@@ -1,33 +1,33 @@
 # Fenmix LO buffer layout
 
 # device sizes of one side as in the schematic (w and l in um, w of a MOS is its finger width)
-set first_n  {w 2 l 0.15 nf 2}
-set first_p  {w 4 l 0.35 nf 4}
-set limit_n  {w 2 l 0.15 nf 4}
-set limit_p  {w 4 l 0.35 nf 8}
+set stage_n {{w 2 l 0.15 nf 1} {w 2 l 0.15 nf 1} {w 2 l 0.15 nf 1} {w 3 l 0.15 nf 1}}
+set stage_p {{w 4 l 0.35 nf 2} {w 4 l 0.35 nf 2} {w 4 l 0.35 nf 2} {w 4 l 0.35 nf 3}}
+set predriver_n {w 2 l 0.15 nf 2}
+set predriver_p {w 4 l 0.15 nf 4}
 set driver_n {w 2 l 0.15 nf 4}
-set driver_p {w 4 l 0.35 nf 8}
-set pull_n   {w 2 l 4 nf 1}
-set hold_n   {w 1 l 0.5 nf 1}
-set input_cap    {w 12 l 12}
-set coupling_cap {w 11.5 l 11.5}
+set driver_p {w 4 l 0.15 nf 8}
+set hold_drive {w 2 l 4 nf 1}
+set hold_limit {w 1 l 0.5 nf 1}
+set rail_header {w 4 l 0.35 nf 32}
+set input_cap {w 12 l 12}
+set ac_cap {w 10 l 10}
+set coupling_cap {w 10.5 l 10.5}
 
-# each feedback resistor of the schematic is two of these in series
-set feedback_res {w 0.35 l 10}
-set termination  {w 5.73 l 0.52}
+# Each 20 um feedback resistor is one snake of two segments. Magic counts the bend, so
+# segments of 12.02 um extract as 20.01 um.
+set feedback {w 0.35 l 12.02 nx 2 snake 1}
 
-# headers and footers are shared by both sides, so each side holds half of their fingers: one
-# pair feeds the first two stages, the other the drivers, whose header half is two units
-set front_header {w 4 l 0.35 nf 24}
-set front_footer {w 2 l 0.35 nf 6}
-set driver_header {w 4 l 0.35 nf 8}
-set driver_footer {w 2 l 0.35 nf 8}
-
-# enable gates
+# shared devices, drawn once at the cell level
+set stage_header {w 4 l 0.35}
+set stage_header_fingers {4 4 4 5}
+set decoupling {w 5 l 5 nf 5}
+set enable_cap {w 5 l 5 nf 1}
 set nand_p {w 2 l 0.35 nf 1}
 set nand_n {w 2 l 0.35 nf 2}
-set inv_p  {w 2 l 0.35 nf 2}
-set inv_n  {w 2 l 0.35 nf 1}
+set inverter_p {{w 2 l 0.35 nf 2} {w 2 l 0.35 nf 1}}
+set inverter_n {{w 2 l 0.35 nf 1} {w 2 l 0.35 nf 2}}
+set termination {w 5.73 l 0.52}
 
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
@@ -39,7 +39,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set res_narrow sky130_fd_pr__res_high_po_0p35
 set res_wide sky130_fd_pr__res_high_po_5p73
 
-# place a MIM with its box lower left at x y, flipped on request, and read its plates
+# place a MIM with its box lower left at x y, flipped on request, and read its capm outline
 # Unflipped, the bottom plate comes up to metal4 in a strip on the right side.
 proc mim {name x y size flip} {
     set parameters [dict merge [sky130::${::mim}_defaults] $size]
@@ -50,49 +50,41 @@ proc mim {name x y size flip} {
     select cell $name
     if {$flip} { sideways }
     lassign [box values] x1 y1 x2 y2
-    set plate {}
-    foreach r [shapes $def mimcapcontact] {
-        lassign $r px1 py1 px2 py2
-        set plate [list $px1 $py1 $px2 $py2]
-    }
-    set m3 {}
-    foreach r [shapes $def metal3] { lappend m3 $r }
+    set m3 [shapes $def metal3]
     set mx1 [lindex [lsort -integer -index 0 $m3] 0 0]
     set my1 [lindex [lsort -integer -index 1 $m3] 0 1]
     set mx2 [lindex [lsort -integer -index 2 $m3] end 2]
-    lassign $plate px1 py1 px2 py2
+    set cx1 [lindex [lsort -integer -index 0 [shapes $def mimcap]] 0 0]
+    set cy1 [lindex [lsort -integer -index 1 [shapes $def mimcap]] 0 1]
+    set cx2 [lindex [lsort -integer -index 2 [shapes $def mimcap]] end 2]
+    set cy2 [lindex [lsort -integer -index 3 [shapes $def mimcap]] end 3]
     if {$flip} {
-        set plate [list [expr {$x1 + $mx2 - $px2}] [expr {$y1 + $py1 - $my1}] [expr {$x1 + $mx2 - $px1}] [expr {$y1 + $py2 - $my1}]]
+        set capm [list [expr {$x1 + $mx2 - $cx2}] [expr {$y1 + $cy1 - $my1}] [expr {$x1 + $mx2 - $cx1}] [expr {$y1 + $cy2 - $my1}]]
     } else {
-        set plate [list [expr {$x1 + $px1 - $mx1}] [expr {$y1 + $py1 - $my1}] [expr {$x1 + $px2 - $mx1}] [expr {$y1 + $py2 - $my1}]]
+        set capm [list [expr {$x1 + $cx1 - $mx1}] [expr {$y1 + $cy1 - $my1}] [expr {$x1 + $cx2 - $mx1}] [expr {$y1 + $cy2 - $my1}]]
     }
-    dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 plate $plate
-}
-
-# both gate bars of a device whose contacts alternate, extended to x and joined there in metal1
-proc bar_link {dev x} {
-    set bars [gate_bars $dev]
-    set ys {}
-    dict for {side bar} $bars {
-        lassign $bar x1 y1 x2 y2
-        wire G metal1 [expr {min($x1, $x - 30)}] $y1 [expr {max($x2, $x + 30)}] $y2
-        lappend ys $y1 $y2
-    }
-    set ys [lsort -integer $ys]
-    wire G metal1 [expr {$x - 30}] [lindex $ys 0] [expr {$x + 30}] [lindex $ys end]
-    return $bars
+    dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 capm $capm
 }
 
 # via1 centred at x y, with a metal2 pad
 proc tap1 {net x y} { via $net via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}] }
 
+# via2 centred at x y
+proc tap2 {net x y} { via $net via2 [expr {$x - 32}] [expr {$y - 28}] [expr {$x + 32}] [expr {$y + 28}] }
+
 # via1 and via2 centred at x y
 proc tap12 {net x y} {
     via $net via1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    via $net via2 [expr {$x - 32}] [expr {$y - 28}] [expr {$x + 32}] [expr {$y + 28}]
+    tap2 $net $x $y
 }
 
-# metal1 from the listed stripes of a device down or up to y
+# via3 centred at x y, on a metal3 pad large enough to stand alone
+proc tap3 {net x y} {
+    via $net via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    wire $net metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+}
+
+# drop metal1 from the listed stripes of a device to y
 proc stripe_drop {net dev parity y} {
     set i 0
     foreach x [dict get $dev stripes] {
@@ -106,459 +98,589 @@ proc stripe_drop {net dev parity y} {
 
 proc bar_y {bar} { expr {([lindex $bar 1] + [lindex $bar 3]) / 2} }
 
-# lower or upper head of a resistor, and its centre
-proc head_of {dev which} {
-    set heads [lsort -integer -index 1 [dict get $dev heads]]
-    expr {$which eq "low" ? [lindex $heads 0] : [lindex $heads end]}
+# extend a device's one gate bar to a tap at x
+proc bar_out {net dev side x} {
+    set bar [dict get [gate_bars $dev] $side]
+    lassign $bar x1 y1 x2 y2
+    wire $net metal1 [expr {min($x1, $x - 30)}] $y1 [expr {max($x2, $x + 30)}] $y2
+    tap1 $net $x [bar_y $bar]
+    return [bar_y $bar]
 }
-proc head_x {head} { expr {([lindex $head 0] + [lindex $head 2]) / 2} }
+
+# join both gate bars of a device whose contacts alternate at x
+proc bar_link {net dev x} {
+    set bars [gate_bars $dev]
+    set ys {}
+    dict for {side bar} $bars {
+        lassign $bar x1 y1 x2 y2
+        wire $net metal1 [expr {min($x1, $x - 30)}] $y1 [expr {max($x2, $x + 30)}] $y2
+        lappend ys $y1 $y2
+    }
+    set ys [lsort -integer $ys]
+    wire $net metal1 [expr {$x - 30}] [lindex $ys 0] [expr {$x + 30}] [lindex $ys end]
+    return $bars
+}
+
+# run horizontally at y, as tall as the via pads on it
+proc run {net layer x1 x2 y} {
+    set half [dict get {metal1 26 metal2 30 metal3 34 metal4 40} $layer]
+    set pad [dict get {metal1 32 metal2 41 metal3 38 metal4 40} $layer]
+    wire $net $layer [expr {min($x1, $x2) - $pad}] [expr {$y - $half}] [expr {max($x1, $x2) + $pad}] [expr {$y + $half}]
+}
+
+# rise vertically at x
+proc rise {net layer x y1 y2} {
+    set half [dict get {metal1 32 metal2 32 metal3 40 metal4 40} $layer]
+    wire $net $layer [expr {$x - $half}] [expr {min($y1, $y2) - 30}] [expr {$x + $half}] [expr {max($y1, $y2) + 30}]
+}
+
+# return a narrow resistor's head x, left first, and their top
+# The snake generator leaves its heads in local interconnect, so metal1 is added over them.
+proc head_pair {dev} {
+    set heads [lsort -integer -index 0 [dict get $dev heads]]
+    set xs {}
+    foreach head $heads {
+        lassign $head x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        box values [expr {$xc - 17}] [expr {$y1 + 17}] [expr {$xc + 17}] [expr {$y2 - 17}]
+        paint viali
+        wire RES metal1 [expr {$xc - 29}] [expr {$y1 + 11}] [expr {$xc + 29}] [expr {$y2 - 11}]
+        lappend xs $xc
+    }
+    return [list $xs [expr {[lindex $heads 0 3] - 11}]]
+}
 
 # ---------------------------------------------------------------- one side
-# The P side is drawn above the centre line, and the cell is placed again flipped below it
-# for the N side, so that the two sides match. Shared nets meet on the centre line.
+# The side is drawn as the N side, with its outer VSS edge at y = 0 and the centre line at
+# its top, and placed again flipped above the centre line for the P side. Its stages run
+# from the input cap at the pin edge to the coupling cap at the output edge, so that the late
+# nets stay far from the first stages.
 open_layout fenmix_lobuf_side
 puts "fenmix_lobuf: placing one side"
 
-# rows, from the centre line out (y in um)
-set y_p [u 7.6]
-set x_devices [u 16.1]
+set side_height [u 16.4]
 set gap [u 0.45]
 
-# place the nfet row on the centre line: the first stage, the front footer, the limiting stage,
-# the driver, its footer and the pull-down, and the hold-down of the driver's input above and
-# right of the pull-down
-set n1 [device n1 $nfet_lvt $x_devices 0 {*}$first_n viagb 100]
-set f12 [device f12 $nfet [expr {[dict get $n1 x2] + $gap}] 0 {*}$front_footer topc 1 botc 0 viagb 100]
-set n2 [device n2 $nfet_lvt [expr {[dict get $f12 x2] + $gap}] 0 {*}$limit_n viagb 100]
-set n3 [device n3 $nfet_lvt [expr {[dict get $n2 x2] + $gap}] 0 {*}$driver_n viagb 100]
-set f3 [device f3 $nfet [expr {[dict get $n3 x2] + $gap}] 0 {*}$driver_footer topc 1 botc 0 viagb 100]
-set pull [device pull $nfet [expr {[dict get $f3 x2] + $gap}] 0 {*}$pull_n viagb 100]
-set hold [device hold $nfet [expr {[dict get $pull x2] + $gap}] [expr {[dict get $pull y2] + $gap}] {*}$hold_n topc 1 botc 0]
+# Pfets keep 0.6 um from nfets and resistors, because Magic cuts an n-well back where it meets
+# another device's p-well.
+set gap_well [u 0.6]
+set x_front [u 11.2]
 
-# place the LVT pfets above, and the header halves above them with a gap, because the rows'
-# widths differ and shared ring sides would put their contacts out of line (licon.2)
-set p1 [device p1 $pfet_lvt $x_devices $y_p {*}$first_p topc 0 botc 1]
-set p2 [device p2 $pfet_lvt [expr {[dict get $p1 x2] + $gap}] $y_p {*}$limit_p topc 0 botc 1]
-set p3 [device p3 $pfet_lvt [expr {[dict get $p2 x2] + $gap}] $y_p {*}$driver_p topc 0 botc 1]
-set y_h [expr {[dict get $p1 y2] + [u 0.5]}]
-set h12 [device h12 $pfet $x_devices $y_h {*}$front_header topc 0 botc 1 viagt 100]
-set h3 [device h3 $pfet [expr {[dict get $h12 x2] + $gap}] $y_h {*}$driver_header topc 0 botc 1 viagt 100]
-set h3b [device h3b $pfet [dict get $h3 x2] $y_h {*}$driver_header topc 0 botc 1 viagt 100]
-set headers [list $h12 $h3 $h3b]
-set h_top [dict get $h12 y2]
+# set the rows: nfets on the outer edge, front pfets under the shared stage headers, drivers'
+# pfets under their rail header
+lassign [width_of $pfet_lvt {*}[lindex $stage_p 0] topc 0 botc 1] w_stage_p h_stage_p
+set y_front_p [expr {$side_height - [u 2.655] - [u 0.6] - $h_stage_p}]
+lassign [width_of $pfet {*}$rail_header topc 0 botc 1] w_header h_header
+set y_header [expr {$side_height - $h_header}]
+lassign [width_of $pfet {*}$predriver_p topc 0 botc 1] w_right_p h_right_p
+set y_right_p [expr {$y_header - [u 0.5] - $h_right_p}]
 
-# join the pfet n-wells
-box values [expr {$x_devices - [u 0.6]}] [expr {$y_p - [u 0.6]}] [expr {[dict get $h3b x2] + [u 0.3]}] [expr {$h_top + [u 0.3]}]
+# place the front stages, each with its resistor on its right
+set stages {}
+set x $x_front
+foreach k {0 1 2 3} {
+    set n [device sn$k $nfet_lvt $x 0 {*}[lindex $stage_n $k] topc 1 botc 0 viagb 100]
+    set p [device sp$k $pfet_lvt $x $y_front_p {*}[lindex $stage_p $k] topc 0 botc 1]
+    set r [device sr$k $res_narrow [expr {[dict get $p x2] + $gap_well}] 0 {*}$feedback viagb 100]
+    lappend stages [list $n $p $r]
+    set x [expr {[dict get $r x2] + $gap_well}]
+}
+
+# place the pre-driver's resistor, the rail header and the devices under it
+set r4 [device sr4 $res_narrow $x 0 {*}$feedback viagb 100]
+set x_rail [expr {[dict get $r4 x2] + $gap_well}]
+set header [device hr $pfet $x_rail $y_header {*}$rail_header topc 0 botc 1 viagt 100]
+set x [expr {$x_rail + [u 0.25]}]
+set pre_p [device p4 $pfet $x $y_right_p {*}$predriver_p topc 0 botc 1]
+set pre_n [device n4 $nfet_lvt $x 0 {*}$predriver_n topc 1 botc 0 viagb 100]
+set x [expr {[dict get $pre_p x2] + $gap}]
+set drv_p [device p5 $pfet $x $y_right_p {*}$driver_p topc 0 botc 1]
+set drv_n [device n5 $nfet $x 0 {*}$driver_n topc 1 botc 0 viagb 100]
+set hold_d [device hd $nfet [expr {[dict get $drv_n x2] + $gap}] 0 {*}$hold_drive topc 1 botc 0 viagb 100]
+set hold_l [device hl $nfet [expr {[dict get $hold_d x2] + $gap}] 0 {*}$hold_limit topc 1 botc 0 viagb 100]
+set x_lane [expr {[dict get $header x2] + [u 0.3]}]
+set side_right [expr {$x_lane + [u 0.45]}]
+
+# join the rail header's and the drivers' n-wells
+box values [expr {$x_rail - [u 0.3]}] [expr {$y_right_p - [u 0.3]}] [expr {[dict get $header x2] + [u 0.27]}] [expr {$side_height + [u 0.27]}]
 paint nwell
 
-# place the input cap, the feedback resistors under it and the coupling cap over the driver
-set res [concat $feedback_res viagb 100]
-lassign [width_of $res_narrow {*}$res] res_width
-set x_res [u 9.0]
-set y_res [u 0.4]
-set feedback {}
-foreach k {0 1 2 3} {
-    lappend feedback [device rf$k $res_narrow [expr {$x_res + $k * $res_width}] $y_res {*}$res]
-}
-set cin [mim cin [u 0.2] [u 6.5] $input_cap 0]
-set cc [mim cc [u 32.3] [u 6.4] $coupling_cap 1]
-set right [expr {[dict get $cc x2] + [u 0.25]}]
+# place the caps over the rows
+# The input cap's strip faces the pin edge, 0.3 um in, clear of the macro's metal4 there. The
+# coupling cap keeps 2 um from the AC cap, because their plates side by side couple the
+# driver output back onto the pre-driver input.
+set cin [mim cin [u 0.3] [u 2.0] $input_cap 1]
+set drain_x3 [lindex [dict get [lindex $stages 3 0] stripes] 1]
+set cac [mim cac [expr {$drain_x3 + [u 1.5]}] [u 4.2] $ac_cap 0]
+set cc [mim cc [expr {[dict get $cac x2] + [u 2.0]}] [u 3.6] $coupling_cap 1]
 
-# channel tracks between the nfet row and the pfet row
-# Metal3 keeps 1.2 um from the input cap's plate (capm.2b), so the tracks stay low.
-set bufen_y [list [u 3.75] [u 4.0]]
-set track_in [u 4.45]
-set track_amp [u 4.35]
-set track_lim [u 5.05]
-set rise_y [u 5.05]
+# ---------------------------------------------------------------- front stages
+puts "fenmix_lobuf: routing the front stages"
+set n_band [list [u 1.9] [u 2.4]]
+set p_low [list [expr {$y_front_p + [u 1.0]}] [expr {$y_front_p + [u 1.6]}]]
+set p_high [list [expr {$y_front_p + [u 3.9]}] [expr {$y_front_p + [u 4.5]}]]
+set y_in [u 1.0]
+set track_a [u 4.5]
+set track_b [u 5.6]
+set y_bridge [u 6.8]
+set y_amd [u 5.1]
 
-# bands in the nfet row (lower: stage source and footer drain, upper: stage drain)
-set n_low [list [u 0.9] [u 1.5]]
-set n_high [list [u 1.9] [u 2.4]]
-
-# ---------------------------------------------------------------- stages
-puts "fenmix_lobuf: routing the stages"
-set p_low [list [expr {$y_p + [u 1.0]}] [expr {$y_p + [u 1.6]}]]
-set p_high [list [expr {$y_p + [u 3.9]}] [expr {$y_p + [u 4.5]}]]
-set h_low [list [expr {$y_h + [u 1.0]}] [expr {$y_h + [u 1.6]}]]
-
-# join each nfet's alternating gate bars at its left end; the first two take the gate up
-# there, the driver in its middle, where its pfet's bar lies
+# join each stage's gates left of it and its drains over the nfet's drain
 set gate_x {}
-foreach n [list $n1 $n2 $n3] p [list $p1 $p2 $p3] {
-    set xl [expr {[dict get $n x1] - [u 0.25]}]
-    set bars [bar_link $n $xl]
-    set xg [expr {$n eq $n3 ? [lindex [dict get $n top] 0 0] + 17 : $xl}]
-    set pbar [dict get [gate_bars $p] bottom]
-    wire G metal1 [expr {min([lindex $pbar 0], $xg - 30)}] [lindex $pbar 1] [lindex $pbar 2] [lindex $pbar 3]
-    set ytop [bar_y [dict get $bars top]]
-    tap1 G $xg $ytop
-    tap1 G $xg [bar_y $pbar]
-    wire G metal2 [expr {$xg - 32}] $ytop [expr {$xg + 32}] [bar_y $pbar]
-    lappend gate_x $xg
-}
-
-# nfet sources with the footer drains on the lower band, one band for the front stages
-strap VSS12 [list $n1 $n2] 0 {*}$n_low
-strap VSS12 [list $f12] 1 {*}$n_low
-wire VSS12 metal2 [lindex [dict get $n1 stripes] 0] [lindex $n_low 0] [lindex [dict get $n2 stripes] end] [lindex $n_low 1]
-strap VSS3 [list $n3] 0 {*}$n_low
-strap VSS3 [list $f3] 1 {*}$n_low
-wire VSS3 metal2 [lindex [dict get $n3 stripes] 0] [lindex $n_low 0] [lindex [dict get $f3 stripes] end-1] [lindex $n_low 1]
-
-# join the stage sources to the other side across the centre line
-foreach n [list $n1 $n3] net {VSS12 VSS3} {
-    set xv [lindex [dict get $n stripes] 0]
-    wire $net metal2 [expr {$xv - 32}] 0 [expr {$xv + 32}] [lindex $n_low 1]
-}
-
-# footers: sources down to the ring, gate bars up to the enable line
-foreach f [list $f12 $f3] {
-    stripe_drop VSS $f 0 0
-    set fbar [dict get [gate_bars $f] top]
-    wire BUFEN metal1 [lindex $fbar 0] [lindex $fbar 1] [lindex $fbar 2] [lindex $bufen_y 1]
-}
-
-# stage outputs: nfet drains on the upper band, up to the pfet drains on their lower band;
-# the driver's riser stands over its footer, where the driver output line runs
-set out_x {}
-foreach n [list $n1 $n2 $n3] p [list $p1 $p2 $p3] {
-    strap OUT [list $n] 1 {*}$n_high
+set drain_x {}
+set heads {}
+foreach column $stages k {0 1 2 3} {
+    lassign $column n p r
+    set xg [expr {[dict get $n x1] - [u 0.25]}]
+    set y_nbar [bar_out G $n top $xg]
+    set y_pbar [bar_out G $p bottom $xg]
+    rise G metal2 $xg [expr {$k == 0 ? $y_in : $y_nbar}] $y_pbar
+    strap OUT [list $n] 1 {*}$n_band
     strap OUT [list $p] 1 {*}$p_low
-    set xo [expr {$n eq $n3 ? [lindex [dict get $p stripes] end-1] : [lindex [dict get $n stripes] 1]}]
-    wire OUT metal2 [expr {$xo - 32}] [lindex $n_high 0] [expr {$xo + 32}] [lindex $p_low 1]
-    lappend out_x $xo
+    set xo [lindex [dict get $n stripes] 1]
+    rise OUT metal2 $xo [lindex $n_band 0] [lindex $p_low 1]
+    stripe_drop VSS $n 0 [expr {[dict get $n y1] + 23}]
+    strap VDDX [list $p] 0 {*}$p_high
+    lappend gate_x $xg
+    lappend drain_x $xo
+    lappend heads [head_pair $r]
 }
+lassign $gate_x g0 g1 g2 g3
+lassign $drain_x d0 d1 d2 d3
+lassign [lindex $heads 0] h0
+lassign [lindex $heads 1] h1
+lassign [lindex $heads 2] h2
+lassign [lindex $heads 3] h3
+set y_head [lindex $heads 0 1]
+lassign $h0 in_head0 out_head0
+lassign $h1 in_head1 out_head1
+lassign $h2 in_head2 out_head2
+lassign $h3 in_head3 out_head3
 
-# pfet sources on the upper band, up to the header drains
-strap VDD12 [list $p1] 0 {*}$p_high
-strap VDD12 [list $p2] 0 {*}$p_high
-strap VDD3 [list $p3] 0 {*}$p_high
-strap VDD12 [list $h12] 1 {*}$h_low
-strap VDD3 [list $h3 $h3b] 1 {*}$h_low
-foreach p [list $p1 $p2] {
-    foreach i {1 3} {
-        set x [lindex [dict get $p stripes] $i]
-        wire VDD12 metal2 [expr {$x - 32}] [lindex $p_high 0] [expr {$x + 32}] [lindex $h_low 1]
-    }
+# bring INP under the first nfet from its gate to a drop right of the input cap
+# Metal3 keeps 1.34 um from a cap's capm (capm.11), so the top plate comes down past its edge.
+lassign [dict get $cin capm] cx1 cy1 cx2 cy2
+set x_drop [expr {$cx2 + [u 1.6]}]
+run IN metal2 $g0 $x_drop $y_in
+tap1 IN $in_head0 $y_in
+tap2 IN $x_drop $y_in
+tap3 IN $x_drop $y_in
+rise IN metal4 $x_drop $y_in [expr {$cy1 + [u 0.6]}]
+run IN metal4 [expr {$cx2 - [u 0.6]}] $x_drop [expr {$cy1 + [u 0.6]}]
+
+# run AMPP on a metal1 bridge under the input cap, then on track A
+rise AMP metal1 $out_head0 $y_head $y_bridge
+run AMP metal1 $d0 $out_head0 $y_bridge
+tap1 AMP $d0 $y_bridge
+run AMP metal3 $out_head0 $in_head1 $track_a
+tap12 AMP $out_head0 $track_a
+tap2 AMP $g1 $track_a
+rise AMP metal1 $in_head1 $y_head $track_a
+tap12 AMP $in_head1 $track_a
+
+# run AMBP on track B
+run AMB metal3 $d1 $in_head2 $track_b
+tap2 AMB $d1 $track_b
+foreach x [list $out_head1 $in_head2] {
+    rise AMB metal1 $x $y_head $track_b
+    tap12 AMB $x $track_b
 }
-set x_link3 [expr {[dict get $p3 x2] + [u 0.3]}]
-wire VDD3 metal2 [lindex [dict get $p3 stripes] 0] [lindex $p_high 0] [expr {$x_link3 + 32}] [lindex $p_high 1]
-wire VDD3 metal2 [expr {$x_link3 - 32}] [lindex $p_high 0] [expr {$x_link3 + 32}] [lindex $h_low 1]
-wire VDD3 metal2 [expr {$x_link3 - 32}] [lindex $h_low 0] [lindex [dict get $h3 stripes] 1] [lindex $h_low 1]
+tap2 AMB $g2 $track_b
 
-# header sources up to the VDD ring
-foreach h $headers { stripe_drop VDD $h 0 [expr {[dict get $h y2] + 23}] }
+# run AMCP on track A, then on a metal1 bridge under the AC cap
+run AMC metal3 $d2 $g3 $track_a
+tap2 AMC $d2 $track_a
+rise AMC metal1 $out_head2 $y_head $track_a
+tap12 AMC $out_head2 $track_a
+tap2 AMC $g3 $track_a
+run AMC metal1 $g3 $in_head3 $y_bridge
+tap1 AMC $g3 $y_bridge
+rise AMC metal1 $in_head3 $y_head $y_bridge
 
-# take each stage supply across to the other side in metal4, clear of the coupling cap
-foreach net {VDD12 VDD3} p [list $p1 $p3] {
-    set xs [lindex [dict get $p stripes] 0]
-    set ys [expr {([lindex $p_high 0] + [lindex $p_high 1]) / 2}]
-    via $net via2 [expr {$xs - 32}] [expr {$ys - 28}] [expr {$xs + 32}] [expr {$ys + 28}]
-    wire $net metal3 [expr {$xs - 52}] [expr {$ys - 52}] [expr {$xs + 52}] [expr {$ys + 52}]
-    via $net via3 [expr {$xs - 32}] [expr {$ys - 32}] [expr {$xs + 32}] [expr {$ys + 32}]
-    wire $net metal4 [expr {$xs - 40}] 0 [expr {$xs + 40}] [expr {$ys + 40}]
+# join AMDP to its resistor and the AC cap's top plate
+lassign [dict get $cac capm] ax1 ay1 ax2 ay2
+run AMD metal2 $d3 $out_head3 $y_amd
+rise AMD metal1 $out_head3 $y_head $y_amd
+tap1 AMD $out_head3 $y_amd
+tap2 AMD $d3 $y_amd
+tap3 AMD $d3 $y_amd
+run AMD metal4 $d3 [expr {$ax1 + [u 0.6]}] $y_amd
+rise AMD metal4 [expr {$ax1 + [u 0.6]}] $y_amd [expr {$ay1 + [u 0.6]}]
+
+# ---------------------------------------------------------------- pre-driver and driver
+puts "fenmix_lobuf: routing the pre-driver and driver"
+set right_low [list [expr {$y_right_p + [u 1.0]}] [expr {$y_right_p + [u 1.6]}]]
+set right_high [list [expr {$y_right_p + [u 3.9]}] [expr {$y_right_p + [u 4.5]}]]
+set header_low [list [expr {$y_header + [u 1.0]}] [expr {$y_header + [u 1.6]}]]
+set y_ac [u 3.85]
+set y_lim [u 4.7]
+set y_drv [u 4.2]
+set n_source [list [u 0.9] [u 1.4]]
+lassign [head_pair $r4] h4
+lassign $h4 lim_head ac_head
+
+# join the gates, drains and sources
+set stage_out {}
+foreach n [list $pre_n $drv_n] p [list $pre_p $drv_p] net {AC LIM} result {LIM DRV} {
+    set xg [expr {[dict get $n x1] - [u 0.25]}]
+    set nbars [bar_link $net $n $xg]
+    set pbars [bar_link $net $p $xg]
+    tap1 $net $xg [bar_y [dict get $nbars top]]
+    tap1 $net $xg [bar_y [dict get $pbars bottom]]
+    rise $net metal2 $xg [bar_y [dict get $nbars top]] [bar_y [dict get $pbars bottom]]
+    strap $result [list $n] 1 {*}$n_band
+    strap $result [list $p] 1 {*}$right_low
+    set xo [lindex [dict get $n stripes] 1]
+    rise $result metal2 $xo [lindex $n_band 0] [lindex $right_low 1]
+    strap VSS [list $n] 0 {*}$n_source
+    set xs [lindex [dict get $n stripes] 0]
+    rise VSS metal2 $xs [lindex $n_source 1] -10
+    tap1 VSS $xs -10
+    strap VDD3 [list $p] 0 {*}$right_high
+    lappend stage_out $xg $xo
 }
+lassign $stage_out g4 d4 g5 d5
 
-# run the header gate bars along the row as one BUFENB line
-set hbars {}
-foreach h $headers { lappend hbars [dict get [gate_bars $h] bottom] }
-set bufenb_y [list [lindex $hbars 0 1] [lindex $hbars 0 3]]
-set x_bufenb [expr {$x_devices - [u 0.6]}]
-wire BUFENB metal1 [expr {$x_bufenb - 40}] [lindex $bufenb_y 0] [lindex $hbars end 2] [lindex $bufenb_y 1]
+# bring the AC cap's bottom plate down between the resistor and the pre-driver
+set x_ac [expr {($ac_head + $g4) / 2}]
+wire AC metal3 [expr {$x_ac - 50}] [expr {$y_ac - 50}] [expr {$x_ac + 50}] [expr {[dict get $cac y1] + 20}]
+tap2 AC $x_ac $y_ac
+run AC metal2 $ac_head $g4 $y_ac
+rise AC metal1 $ac_head $y_head $y_ac
+tap1 AC $ac_head $y_ac
 
-# lay the enable line over the nfet row
-set x_bufen [expr {$x_devices - [u 0.9]}]
-wire BUFEN metal1 [expr {$x_bufen - 40}] [lindex $bufen_y 0] [lindex [dict get $f3 top] end 2] [lindex $bufen_y 1]
+# strap the hold-downs, drain on the left stripe
+set band_hold [list [u 0.9] [u 1.3]]
+strap DRV [list $hold_d] 0 {*}$n_band
+strap LIM [list $hold_l] 0 {*}$band_hold
+stripe_drop VSS $hold_d 1 [expr {[dict get $hold_d y1] + 23}]
+stripe_drop VSS $hold_l 1 [expr {[dict get $hold_l y1] + 23}]
+set x_hold_d [lindex [dict get $hold_d stripes] 0]
+set x_hold_l [lindex [dict get $hold_l stripes] 0]
+rise DRV metal2 $x_hold_d [lindex $n_band 0] $y_drv
+rise LIM metal2 $x_hold_l [lindex $band_hold 0] $y_lim
 
-# ---------------------------------------------------------------- feedback resistors
-# The four units stand in a row, IN, AMP, AMP, LIM on their lower heads, joined in pairs at the top.
-lassign $feedback ra rb rc rd
-foreach {a b} [list $ra $rb $rc $rd] {
-    set ha [head_of $a high]
-    set hb [head_of $b high]
-    wire MID metal1 [expr {[head_x $ha] - 25}] [expr {[lindex $ha 3] - [u 0.4]}] [expr {[head_x $hb] + 25}] [lindex $ha 3]
-}
-set hb [head_of $rb low]
-set hc [head_of $rc low]
-wire AMP metal1 [expr {[head_x $hb] - 25}] [lindex $hb 1] [expr {[head_x $hc] + 25}] [expr {[lindex $hb 1] + [u 0.4]}]
+# run LIMP through the channel
+rise LIM metal1 $lim_head $y_head $y_lim
+run LIM metal1 $lim_head $x_hold_l $y_lim
+foreach x [list $d4 $g5 $x_hold_l] { tap1 LIM $x $y_lim }
 
-# bring the lower heads up in metal1: IN to its metal2 line, AMP and LIM above it to metal3
-set x_in_head [head_x [head_of $ra low]]
-wire IN metal1 [expr {$x_in_head - 25}] [lindex [head_of $ra low] 1] [expr {$x_in_head + 25}] [expr {$track_in + 40}]
-tap1 IN $x_in_head $track_in
-set x_amp_head [head_x $hc]
-set x_lim_head [head_x [head_of $rd low]]
-foreach net {AMP LIM} x [list $x_amp_head $x_lim_head] head [list $hc [head_of $rd low]] {
-    wire $net metal1 [expr {$x - 25}] [lindex $head 1] [expr {$x + 25}] [expr {$rise_y + 40}]
-    tap12 $net $x $rise_y
-}
+# run DRVP to the hold-down and the coupling cap's bottom plate
+set x_cc_plate [expr {[dict get $cc x1] + [u 0.9]}]
+run DRV metal2 $d5 [expr {max($x_hold_d, $x_cc_plate)}] $y_drv
+tap2 DRV $x_cc_plate $y_drv
 
-# connect the stage inputs: IN on metal2 from its resistor to the first gate, AMP and LIM on
-# metal3 tracks that cross the gate and output risers, tapping their own
-lassign $gate_x g1 g2 g3
-lassign $out_x o1 o2 o3
-wire IN metal2 [expr {$x_in_head - 32}] [expr {$track_in - 40}] [expr {$g1 + 32}] [expr {$track_in + 40}]
-# LIM rises to a track of its own past the input cap's keep-out, clear of AMP
-set x_jog [expr {$x_devices - [u 0.6]}]
-set track_lim_far [u 6.2]
-foreach {net track from to taps} [list AMP $track_amp $x_amp_head $g2 [list $o1 $g2] \
-        LIM $track_lim $x_lim_head $x_jog {}] {
-    wire $net metal3 [expr {$from - 40}] [expr {$track - 30}] [expr {$to + 40}] [expr {$track + 30}]
-    wire $net metal3 [expr {$from - 40}] [expr {min($track, $rise_y) - 30}] [expr {$from + 40}] [expr {max($track, $rise_y) + 40}]
-    foreach x $taps {
-        via $net via2 [expr {$x - 32}] [expr {$track - 28}] [expr {$x + 32}] [expr {$track + 28}]
-        wire $net metal2 [expr {$x - 32}] [expr {$track - 40}] [expr {$x + 32}] [expr {$track + 40}]
-    }
-}
-wire LIM metal3 [expr {$x_jog - 40}] [expr {$track_lim - 30}] [expr {$x_jog + 40}] [expr {$track_lim_far + 30}]
-wire LIM metal3 [expr {$x_jog - 40}] [expr {$track_lim_far - 30}] [expr {$g3 + 40}] [expr {$track_lim_far + 30}]
-foreach x [list $o2 $g3] {
-    via LIM via2 [expr {$x - 32}] [expr {$track_lim_far - 28}] [expr {$x + 32}] [expr {$track_lim_far + 28}]
-    wire LIM metal2 [expr {$x - 32}] [expr {$track_lim_far - 40}] [expr {$x + 32}] [expr {$track_lim_far + 40}]
-}
+# take the hold-down gates to the BUFENB lane
+set y_hold [bar_out BUFENB $hold_d top $x_lane]
+set bar [dict get [gate_bars $hold_l] top]
+set x_bar [expr {[lindex $bar 2] - 15}]
+wire BUFENB metal1 [expr {$x_bar - 15}] [lindex $bar 1] [expr {$x_bar + 15}] $y_hold
+rise BUFENB metal2 $x_lane $y_hold $side_height
 
-# tie the resistor rings to the first nfet's ring along the centre line, under its gate link
-set res_right [dict get $rd x2]
-wire VSS metal1 $x_res 0 $res_right [expr {$y_res + 23}]
-wire VSS metal1 [expr {$res_right - [u 0.3]}] 0 [expr {$x_devices + [u 0.3]}] [u 0.2]
-wire VSS metal1 $x_devices 0 [dict get $pull x2] 23
-
-# ---------------------------------------------------------------- input cap
-# bring the termination's head up to the bottom plate here, in the plate's own cell, so that
-# the rule decks see one bottom plate polygon (capm.2b)
-set term [concat $termination viagr 100]
-set probe [device term_probe $res_wide 0 0 {*}$term]
-set term_height [dict get $probe y2]
-lassign [lindex [lsort -integer -index 1 [dict get $probe heads]] end] head_x1 head_y1 head_x2 head_y2
-set x_head [expr {[u 0.4] + $head_x1 + [u 0.4]}]
-set y_head [expr {($head_y1 + $head_y2) / 2 - $term_height / 2}]
-set probe_def [instance list celldef term_probe]
-select cell term_probe
-delete
-cellname delete $probe_def
-via LOBP via1 [expr {$x_head - 26}] [expr {$y_head - 32}] [expr {$x_head + 26}] [expr {$y_head + 32}]
-via LOBP via2 [expr {$x_head - 32}] [expr {$y_head - 28}] [expr {$x_head + 32}] [expr {$y_head + 28}]
-wire LOBP metal3 [expr {$x_head - 60}] [expr {$y_head - 60}] [expr {$x_head + 60}] [expr {[dict get $cin y1] + 60}]
-
-# bring the top plate down to the IN track, and the bottom plate out to the pin edge
-lassign [dict get $cin plate] px1 py1 px2 py2
-set x_in [expr {$x_in_head + [u 0.6]}]
-via IN via2 [expr {$x_in - 32}] [expr {$track_in - 28}] [expr {$x_in + 32}] [expr {$track_in + 28}]
-wire IN metal3 [expr {$x_in - 50}] [expr {$track_in - 50}] [expr {$x_in + 50}] [expr {$track_in + 50}]
-via IN via3 [expr {$x_in - 32}] [expr {$track_in - 32}] [expr {$x_in + 32}] [expr {$track_in + 32}]
-wire IN metal4 [expr {$x_in - 40}] [expr {$track_in - 40}] [expr {$x_in + 40}] [expr {$py1 + 40}]
-wire LOBP metal3 0 [dict get $cin y1] [dict get $cin x1] [dict get $cin y2]
-
-# ---------------------------------------------------------------- driver and coupling cap
-# join the pull-down's gates and take them to the BUFENB line
-set pull_xg [expr {[dict get $pull x1] - [u 0.25]}]
-set pbars [bar_link $pull $pull_xg]
-tap1 BUFENB $pull_xg [bar_y [dict get $pbars top]]
-set hbar3 [lindex $hbars end]
-tap1 BUFENB $pull_xg [bar_y $hbar3]
-wire BUFENB metal2 [expr {$pull_xg - 32}] [bar_y [dict get $pbars top]] [expr {$pull_xg + 32}] [bar_y $hbar3]
-
-# pull-down: drain on the driver output line, which runs over the last footer; its source
-# reaches VSS in metal2, because its lower gate bar blocks the stripe
-strap DRV [list $pull] 1 {*}$n_high
-strap VSS [list $pull] 0 {*}$n_low
-set xv [lindex [dict get $pull stripes] 0]
-wire VSS metal2 [expr {$xv - 32}] 0 [expr {$xv + 32}] [lindex $n_low 1]
-wire DRV metal2 [lindex [dict get $n3 stripes] 1] [lindex $n_high 0] [lindex [dict get $pull stripes] 1] [lindex $n_high 1]
-
-# drop the coupling cap's bottom plate to the driver output line
-set x_drop [expr {[lindex [dict get $pull stripes] 1] + [u 1.2]}]
-wire DRV metal2 [lindex [dict get $pull stripes] 1] [lindex $n_high 0] [expr {$x_drop + 40}] [lindex $n_high 1]
-set yd [expr {([lindex $n_high 0] + [lindex $n_high 1]) / 2}]
-via DRV via2 [expr {$x_drop - 32}] [expr {$yd - 28}] [expr {$x_drop + 32}] [expr {$yd + 28}]
-wire DRV metal3 [expr {$x_drop - 60}] [expr {$yd - 60}] [expr {$x_drop + 60}] [expr {[dict get $cc y1] + 40}]
-
-# hold-down: gate bar out to the BUFENB riser, left stripe across to the driver's gate riser in
-# metal1 above the pull-down, right stripe down to the VSS line in metal2
-set hold_bar [dict get [gate_bars $hold] top]
-wire BUFENB metal1 [expr {$pull_xg - 30}] [lindex $hold_bar 1] [lindex $hold_bar 2] [lindex $hold_bar 3]
-tap1 BUFENB $pull_xg [bar_y $hold_bar]
-lassign [dict get $hold stripes] hold_drain hold_source
-set y_hold [expr {([dict get $hold sy1] + [dict get $hold sy2]) / 2}]
-tap1 LIM $g3 $y_hold
-wire LIM metal1 [expr {$g3 - 26}] [expr {$y_hold - 30}] [expr {$hold_drain + 23}] [expr {$y_hold + 30}]
-via VSS via1 [expr {$hold_source - 26}] [expr {$y_hold - 40}] [expr {$hold_source + 26}] [expr {$y_hold + 40}]
-wire VSS metal2 [expr {$hold_source - 32}] 0 [expr {$hold_source + 32}] [expr {$y_hold + 40}]
-
-# take the top plate out to the cell edge
-lassign [dict get $cc plate] px1 py1 px2 py2
-set gate_pin [list [expr {($py1 + $py2) / 2 - [u 1.0]}] [expr {($py1 + $py2) / 2 + [u 1.0]}]]
-wire LON_G metal4 [expr {$px2 - 20}] [lindex $gate_pin 0] $right [lindex $gate_pin 1]
-
-# ---------------------------------------------------------------- rails
-set vdd_rail [list [expr {$h_top - [u 0.25]}] [expr {$h_top + [u 0.25]}]]
-wire VDD metal2 0 [lindex $vdd_rail 0] $right [lindex $vdd_rail 1]
-wire VDD metal1 [dict get $h12 x1] [expr {$h_top - 23}] [dict get $h3b x2] [expr {$h_top + 23}]
-foreach h $headers {
+# strap the rail header to the centre ring, the pfet sources and a DRVENB riser
+stripe_drop VDD $header 0 [expr {[dict get $header y2] - 23}]
+strap VDD3 [list $header] 1 {*}$header_low
+foreach p [list $pre_p $drv_p] {
     set i 0
-    foreach x [dict get $h stripes] {
-        if {$i % 2 == 0} { tap1 VDD $x $h_top }
+    foreach x [dict get $p stripes] {
+        if {$i % 4 == 0} { rise VDD3 metal2 $x [lindex $right_high 0] [lindex $header_low 1] }
         incr i
     }
 }
+set x_drvenb [expr {$x_rail - [u 0.25]}]
+set y_header_bar [bar_out DRVENB $header bottom $x_drvenb]
+rise DRVENB metal2 $x_drvenb $y_header_bar $side_height
 
-select top cell
-lassign [box values] side_x1 side_y1 side_x2 side_y2
+# take VDD3 to the outer edge for the decoupling
+set x_decoupling [expr {[dict get $header x2] - [u 1.5]}]
+rise VDD3 metal2 $x_decoupling 0 [lindex $header_low 1]
+
+# take the coupling cap's top plate to the output edge
+lassign [dict get $cc capm] ox1 oy1 ox2 oy2
+set gate_pin [list [expr {($oy1 + $oy2) / 2 - [u 1.0]}] [expr {($oy1 + $oy2) / 2 + [u 1.0]}]]
+wire OUT_G metal4 [expr {$ox2 - [u 0.6]}] [lindex $gate_pin 0] $side_right [lindex $gate_pin 1]
+
+# join the outer rings
+wire VSS metal1 $x_front -23 [dict get $header x2] 23
+
 writeall force fenmix_lobuf_side
-set side_right $right
 
 # ---------------------------------------------------------------- the cell
 load fenmix_lobuf -silent
 puts "fenmix_lobuf: placing both sides"
-# getcell puts an instance's box at the cursor, so each is moved until its origin sits on the
-# centre line, the second one flipped
 box values 0 0 0 0
-getcell fenmix_lobuf_side
-select cell fenmix_lobuf_side_0
-move left [expr {-$side_x1}]
-move down [expr {-$side_y1}]
-box values 0 0 0 0
-getcell fenmix_lobuf_side v
-select cell fenmix_lobuf_side_1
-move left [expr {-$side_x1}]
-move down $side_y2
+getcell fenmix_lobuf_side child 0 0 parent 0 [expr {-$side_height}]
+getcell fenmix_lobuf_side v child 0 0 parent 0 $side_height
 
-# paint a rectangle and its mirror below the centre line
-proc both {net layer x1 y1 x2 y2} {
-    wire $net $layer $x1 $y1 $x2 $y2
-    wire $net $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
-}
-proc both_via {net cut x1 y1 x2 y2} {
-    via $net $cut $x1 $y1 $x2 $y2
-    via $net $cut $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+# side y to cell y, N below and P above the centre line
+proc at_n {y} { expr {$y - $::side_height} }
+proc at_p {y} { expr {$::side_height - $y} }
+
+# label an inner net on a painted patch, so that the flat extraction keeps its name
+proc inner_label {net layer x y} {
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    paint $layer
+    label $net c $layer
 }
 
-# place the termination across the centre line and bring its heads up to the cap plates
+# ---------------------------------------------------------------- stage headers
+# place one header a stage across the centre line, its drains in line with the stage's pfet
+# sources on both sides
+puts "fenmix_lobuf: placing the stage headers"
+set stage_headers {}
+set bufenb_bars {}
+foreach column $stages nf $stage_header_fingers k {0 1 2 3} net {VDDA VDDB VDDC VDDD} {
+    set p [lindex $column 1]
+    lassign [width_of $pfet {*}$stage_header nf $nf topc 0 botc 1] w h
+    set x [expr {[dict get $p x1] + ([dict get $p x2] - [dict get $p x1] - $w) / 2}]
+    set h [device hs$k $pfet $x [expr {-$h / 2}] {*}$stage_header nf $nf topc 0 botc 1 viagt 100]
+    lappend stage_headers $h
+    stripe_drop VDD $h 0 [expr {[dict get $h y2] - 23}]
+    set upper [band $h 0.82 0.95]
+    set lower [band $h 0.05 0.18]
+    strap $net [list $h] 1 {*}$upper
+    strap $net [list $h] 1 {*}$lower
+    set i 0
+    foreach x [dict get $p stripes] {
+        if {$i % 2 == 0} {
+            rise $net metal2 $x [lindex $upper 0] [at_p [lindex $p_high 0]]
+            rise $net metal2 $x [lindex $lower 1] [at_n [lindex $p_high 0]]
+        }
+        incr i
+    }
+    lappend bufenb_bars [dict get [gate_bars $h] bottom]
+    inner_label $net metal2 [lindex [dict get $p stripes] 0] [expr {([lindex $upper 1] + [at_p [lindex $p_high 0]]) / 2}]
+}
+lassign $stage_headers ha hb hc hd
+
+# merge each header's n-well with its pfets'
+foreach column $stages {
+    set p [lindex $column 1]
+    box values [expr {[dict get $p x1] - [u 0.27]}] [at_n [expr {[dict get $p y2] - [u 0.3]}]] [expr {[dict get $p x2] + [u 0.27]}] [at_p [expr {[dict get $p y2] - [u 0.3]}]]
+    paint nwell
+}
+set y_bufenb_bar [bar_y [lindex $bufenb_bars 0]]
+set y_vdd_ring [expr {[dict get $ha y2] - 23}]
+
+# ---------------------------------------------------------------- termination
+# place the termination and bring its heads up to the input caps' bottom plates
 puts "fenmix_lobuf: placing the termination and the enable gates"
-set r1 [device r1 $res_wide [u 0.4] [expr {-$term_height / 2}] {*}$term]
-lassign [lindex [lsort -integer -index 1 [dict get $r1 heads]] end] head_x1 head_y1 head_x2 head_y2
-set head [lindex [lsort -integer -index 1 [dict get $r1 heads]] end]
-if {abs(($head_y1 + $head_y2) / 2 - $y_head) > 20 || [lindex $head 0] > $x_head - 60} {
-    error "fenmix_lobuf: the termination head moved from the stack drawn in the side cell"
+set term [concat $termination viagl 100]
+lassign [width_of $res_wide {*}$term] w_term h_term
+set r1 [device r1 $res_wide [u 0.45] [expr {-$h_term / 2}] {*}$term]
+set x_plate [expr {[dict get $cin x1] + [u 1.0]}]
+foreach head [lsort -integer -index 1 [dict get $r1 heads]] net {LOBN LOBP} side {-1 1} {
+    set y_head [expr {([lindex $head 1] + [lindex $head 3]) / 2}]
+    set y_plate [expr {$side * ($side_height - [dict get $cin y2]) + $side * [u 0.45]}]
+    via $net via1 [expr {$x_plate - 26}] [expr {$y_head - 26}] [expr {$x_plate + 26}] [expr {$y_head + 26}]
+    rise $net metal2 $x_plate $y_head $y_plate
+    tap2 $net $x_plate $y_plate
 }
 
-# tie the termination's ring to the centre line
-set ring_x [dict get $r1 x2]
-wire VSS metal1 [expr {$ring_x - 23}] [u -0.2] [expr {$x_res + [u 0.2]}] [u 0.2]
+# ---------------------------------------------------------------- enable gates
+# place the pfets above the termination and the nfets below it
+lassign [width_of $pfet {*}$nand_p topc 0 botc 1] w_en_p h_en_p
+lassign [width_of $nfet {*}$nand_n topc 1 botc 0] w_en_n h_en_n
+set y_en_p [u 3.55]
+set y_en_n [expr {[u -3.55] - $h_en_n}]
+set m_en_p [device p_en $pfet [u 0.6] $y_en_p {*}$nand_p topc 0 botc 1 viagt 100]
+set m_lobuf_p [device p_lobuf $pfet [expr {[dict get $m_en_p x2] + [u 0.5]}] $y_en_p {*}$nand_p topc 0 botc 1 viagt 100]
+set m_inv1_p [device p_inv1 $pfet [expr {[dict get $m_lobuf_p x2] + [u 0.5]}] $y_en_p {*}[lindex $inverter_p 0] topc 0 botc 1 viagt 100]
+set m_inv2_p [device p_inv2 $pfet [expr {[dict get $m_inv1_p x2] + [u 0.5]}] $y_en_p {*}[lindex $inverter_p 1] topc 0 botc 1 viagt 100]
+set m_en_n [device n_en $nfet [u 0.6] $y_en_n {*}$nand_n topc 1 botc 0 viagb 100]
+set m_lobuf_n [device n_lobuf $nfet [dict get $m_en_n x2] $y_en_n {*}$nand_n topc 1 botc 0 viagb 100]
+set m_inv1_n [device n_inv1 $nfet [dict get $m_lobuf_n x2] $y_en_n {*}[lindex $inverter_n 0] topc 1 botc 0 viagb 100]
+set m_inv2_n [device n_inv2 $nfet [dict get $m_inv1_n x2] $y_en_n {*}[lindex $inverter_n 1] topc 1 botc 0 viagb 100]
 
-# enable gates: the nfets above the termination, the pfets below it, one column each for
-# EN, LOBUF and the inverter, their gates joined across the termination in metal2
-set y_n [u 3.5]
-set m21 [device m21 $nfet [u 0.5] $y_n {*}$nand_n topc 0 botc 1 viagt 100]
-set m22 [device m22 $nfet [dict get $m21 x2] $y_n {*}$nand_n topc 0 botc 1 viagt 100]
-set m24 [device m24 $nfet [dict get $m22 x2] $y_n {*}$inv_n topc 0 botc 1 viagt 100]
-lassign [width_of $pfet {*}$nand_p topc 1 botc 0] w_p h_p
-set y_pl [expr {[u -3.6] - $h_p}]
-set m19 [device m19 $pfet [u 0.5] $y_pl {*}$nand_p topc 1 botc 0 viagb 100]
-set m20 [device m20 $pfet [expr {[dict get $m19 x2] + [u 0.5]}] $y_pl {*}$nand_p topc 1 botc 0 viagb 100]
-set m23 [device m23 $pfet [expr {[dict get $m20 x2] + [u 0.5]}] $y_pl {*}$inv_p topc 1 botc 0 viagb 100]
-box values [u 0.1] [expr {$y_pl - [u 0.4]}] [expr {[dict get $m23 x2] + [u 0.2]}] [u -3.2]
+# merge the pfets' n-well with the first stage's
+set y_well_top [expr {[dict get $m_en_p y2] + [u 0.3]}]
+box values [u 0.3] [expr {$y_en_p - [u 0.25]}] [expr {$x_front - [u 0.2]}] $y_well_top
+paint nwell
+box values [expr {[dict get $r1 x2] + [u 0.5]}] [u 2.6] [expr {$x_front - [u 0.2]}] $y_well_top
 paint nwell
 
-# join each column's gates
-set link_x [list [u 1.9] [u 3.9] [u 7.3]]
-foreach n [list $m21 $m22 $m24] p [list $m19 $m20 $m23] x $link_x net {EN LOBUF BUFENB} {
-    set nbar [dict get [gate_bars $n] bottom]
-    set pbar [dict get [gate_bars $p] top]
+# join each gate's pfet and nfet across the termination
+set columns {}
+foreach n [list $m_en_n $m_lobuf_n $m_inv1_n $m_inv2_n] p [list $m_en_p $m_lobuf_p $m_inv1_p $m_inv2_p] net {EN LOBUF BUFENB BUFEN} {
+    set nbar [dict get [gate_bars $n] top]
+    set pbar [dict get [gate_bars $p] bottom]
+    switch $net {
+        EN { set x [expr {$x_plate + [u 0.6]}] }
+        BUFEN { set x [expr {[lindex $nbar 0] + [u 0.3]}] }
+        default { set x [expr {([lindex $pbar 0] + [lindex $pbar 2]) / 2}] }
+    }
     foreach bar [list $nbar $pbar] {
         lassign $bar x1 y1 x2 y2
         wire $net metal1 [expr {min($x1, $x - 30)}] $y1 [expr {max($x2, $x + 30)}] $y2
         tap1 $net $x [bar_y $bar]
     }
-    wire $net metal2 [expr {$x - 32}] [bar_y $pbar] [expr {$x + 32}] [bar_y $nbar]
+    rise $net metal2 $x [bar_y $nbar] [bar_y $pbar]
+    lappend columns $x
+}
+lassign $columns x_en x_lobuf x_inv1 x_inv2
+
+# strap the nfets
+set n_upper [band $m_en_n 0.62 0.92]
+set n_lower [band $m_en_n 0.1 0.4]
+strap ENABLE_STACK [list $m_en_n] 0 {*}$n_lower
+strap ENABLE_STACK [list $m_lobuf_n] 1 {*}$n_lower
+wire ENABLE_STACK metal2 [lindex [dict get $m_en_n stripes] 0] [lindex $n_lower 0] [lindex [dict get $m_lobuf_n stripes] 1] [lindex $n_lower 1]
+foreach dev [list $m_lobuf_n $m_inv2_n] { stripe_drop VSS $dev 0 [expr {[dict get $dev y1] + 23}] }
+stripe_drop VSS $m_inv1_n 0 [expr {[dict get $m_inv1_n y1] + 23}]
+wire VSS metal1 0 [expr {[dict get $m_en_n y1] - 23}] [dict get $m_inv2_n x2] [expr {[dict get $m_en_n y1] + 23}]
+
+# strap the pfets
+set p_band [band $m_en_p 0.3 0.6]
+foreach dev [list $m_en_p $m_lobuf_p $m_inv1_p $m_inv2_p] { stripe_drop VDD $dev 0 [expr {[dict get $dev y2] - 23}] }
+set y_en_ring [expr {[dict get $m_en_p y2] - 23}]
+
+# join each gate's drains across the termination
+set x_nand [expr {($x_lobuf + $x_inv1) / 2}]
+set x_bufen [expr {($x_inv1 + $x_inv2) / 2}]
+set x_drvenb_out [lindex [dict get $m_inv2_p stripes] 1]
+strap BUFENB [list $m_en_n] 1 {*}$n_upper
+strap BUFENB [list $m_en_p $m_lobuf_p] 1 {*}$p_band
+wire BUFENB metal2 [lindex [dict get $m_en_n stripes] 1] [lindex $n_upper 0] [expr {$x_nand + 32}] [lindex $n_upper 1]
+wire BUFENB metal2 [lindex [dict get $m_lobuf_p stripes] 1] [lindex $p_band 0] [expr {$x_nand + 32}] [lindex $p_band 1]
+strap BUFEN [list $m_inv1_n] 1 {*}$n_upper
+strap BUFEN [list $m_inv1_p] 1 {*}$p_band
+wire BUFEN metal2 [lindex [dict get $m_inv1_n stripes] 1] [lindex $n_upper 0] [expr {$x_bufen + 32}] [lindex $n_upper 1]
+wire BUFEN metal2 [lindex [dict get $m_inv1_p stripes] 1] [lindex $p_band 0] [expr {$x_bufen + 32}] [lindex $p_band 1]
+strap DRVENB [list $m_inv2_n] 1 {*}$n_upper
+strap DRVENB [list $m_inv2_p] 1 {*}$p_band
+wire DRVENB metal2 [lindex [dict get $m_inv2_n stripes] 1] [lindex $n_upper 0] [expr {$x_drvenb_out + 32}] [lindex $n_upper 1]
+foreach net {BUFENB BUFEN DRVENB} x [list $x_nand $x_bufen $x_drvenb_out] {
+    rise $net metal2 $x [lindex $n_upper 0] [lindex $p_band 1]
 }
 
-# nfet straps: BUFENB low on M23, the stack above it joining M23 and M24, sources up to the ring
-set n_band_low [band $m21 0.2 0.5]
-set n_band_high [band $m21 0.62 0.92]
-set x_bufenb_gate [u 3.1]
-strap BUFENB [list $m21] 1 {*}$n_band_low
-wire BUFENB metal2 [lindex [dict get $m21 stripes] 1] [lindex $n_band_low 0] [expr {$x_bufenb_gate + 32}] [lindex $n_band_low 1]
-strap STACK [list $m21] 0 {*}$n_band_high
-strap STACK [list $m22] 1 {*}$n_band_high
-wire STACK metal2 [lindex [dict get $m21 stripes] 0] [lindex $n_band_high 0] [lindex [dict get $m22 stripes] 1] [lindex $n_band_high 1]
-foreach dev [list $m22 $m24] { stripe_drop VSS $dev 0 [expr {[dict get $dev y2] + 23}] }
-strap BUFEN [list $m24] 1 {*}$n_band_low
-set n_ring [dict get $m21 y2]
-wire VSS metal1 [dict get $m21 x1] [expr {$n_ring - 23}] [u 8.2] [expr {$n_ring + 23}]
+# tap the centre line tracks, all within the input caps' keep-out
+set y_bufen [u 0.64]
+set y_drvenb [u -0.64]
+tap2 BUFENB $x_nand 0
+tap2 BUFENB $x_inv1 0
+run BUFEN metal3 $x_bufen $x_inv2 $y_bufen
+tap2 BUFEN $x_bufen $y_bufen
+tap2 BUFEN $x_inv2 $y_bufen
+tap2 DRVENB $x_drvenb_out $y_drvenb
 
-# pfet straps: drains on one band, sources down to the ring
-set p_band [band $m19 0.1 0.4]
-strap BUFENB [list $m19 $m20] 1 {*}$p_band
-strap BUFEN [list $m23] 1 {*}$p_band
-foreach dev [list $m19 $m20 $m23] { stripe_drop VDD $dev 0 [expr {[dict get $dev y1] - 23}] }
-set p_ring [dict get $m19 y1]
-wire VDD metal1 [u 0.15] [expr {$p_ring - 23}] [dict get $m23 x2] [expr {$p_ring + 23}]
+# ---------------------------------------------------------------- BUFENB cap and decoupling
+# place both beyond the P side's outer edge, the decoupling over the drivers
+puts "fenmix_lobuf: placing the caps beyond the P side"
+set y_row [expr {$side_height + [u 0.5]}]
+set cb0 [device cb0 $pfet [u 0.6] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
+set cb1 [device cb1 $pfet [dict get $cb0 x2] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
+lassign [width_of $nfet {*}$decoupling topc 0 botc 1] w_dc h_dc
+set dc [device dc $nfet [expr {$side_right - $w_dc}] $y_row {*}$decoupling topc 0 botc 1 viagt 100 viagb 100]
+set cell_top [expr {max([dict get $dc y2], [dict get $cb0 y2])}]
+box values [u 0.33] [expr {$y_row - [u 0.27]}] [expr {[dict get $cb1 x2] + [u 0.27]}] [expr {[dict get $cb0 y2] + [u 0.27]}]
+paint nwell
 
-# NAND output down to the pfet drains and across to the inverter gate on metal3
-wire BUFENB metal2 [expr {$x_bufenb_gate - 32}] [lindex $p_band 0] [expr {$x_bufenb_gate + 32}] [lindex $n_band_low 1]
-set y_enb [u -1.6]
-set x_enb_feed [u 8.7]
-foreach x [list $x_bufenb_gate [lindex $link_x 2] $x_enb_feed] {
-    via BUFENB via2 [expr {$x - 32}] [expr {$y_enb - 28}] [expr {$x + 32}] [expr {$y_enb + 28}]
+# strap the BUFENB cap
+set cap_band [band $cb0 0.4 0.55]
+strap VDD [list $cb0 $cb1] 0 {*}$cap_band
+strap VDD [list $cb0 $cb1] 1 {*}$cap_band
+set cap_bar [dict get [gate_bars $cb0] bottom]
+set cap_bar1 [dict get [gate_bars $cb1] bottom]
+wire BUFENB metal1 [lindex $cap_bar 0] [lindex $cap_bar 1] [lindex $cap_bar1 2] [lindex $cap_bar 3]
+wire VDD metal1 [dict get $cb0 x1] [expr {$y_row - 23}] [dict get $cb1 x2] [expr {$y_row + 23}]
+
+# strap the decoupling to VSS and its gates to the VDD3 lane
+stripe_drop VSS $dc 0 [expr {[dict get $dc y2] - 23}]
+stripe_drop VSS $dc 1 [expr {[dict get $dc y2] - 23}]
+wire VSS metal1 [dict get $dc x1] [expr {$side_height - 23}] [dict get $dc x2] [expr {$y_row + 23}]
+set y_dc_bar [bar_out VDD3 $dc bottom $x_decoupling]
+rise VDD3 metal2 $x_decoupling $side_height $y_dc_bar
+
+# ---------------------------------------------------------------- enable feeds
+# feed VDD and BUFENB up the free left end to the headers and the cap
+set x_vdd_feed [expr {$x_front - [u 0.8]}]
+set x_vdd_drop [expr {([dict get $hd x2] + [dict get $r4 x1]) / 2 - [u 1.0]}]
+set x_bufenb_feed [expr {$x_vdd_feed - [u 0.6]}]
+wire VDD metal1 [dict get $m_en_p x1] [expr {$y_en_ring - 23}] [expr {$x_vdd_feed + 32}] [expr {$y_en_ring + 23}]
+run VDD metal1 $x_vdd_feed $x_vdd_drop $y_vdd_ring
+rise VDD metal2 $x_vdd_feed $y_vdd_ring [lindex $cap_band 1]
+foreach y [list $y_vdd_ring $y_en_ring [expr {[dict get $cb0 y1] + 0}]] { tap1 VDD $x_vdd_feed $y }
+wire BUFENB metal1 $x_bufenb_feed [expr {$y_bufenb_bar - 25}] [lindex [lindex $bufenb_bars end] 2] [expr {$y_bufenb_bar + 25}]
+rise BUFENB metal2 $x_bufenb_feed $y_bufenb_bar [bar_y $cap_bar]
+tap1 BUFENB $x_bufenb_feed $y_bufenb_bar
+tap2 BUFENB $x_bufenb_feed 0
+tap1 BUFENB $x_bufenb_feed [bar_y $cap_bar]
+
+# run BUFENB along the centre line to the hold-down lanes
+run BUFENB metal3 $x_nand $x_lane 0
+tap2 BUFENB $x_lane 0
+
+# run DRVENB to the rail headers, in metal2 where the AC caps keep metal3 out
+set x_drvenb_down [expr {[lindex [dict get $cac capm] 0] - [u 1.34] - [u 0.45]}]
+run DRVENB metal3 $x_drvenb_out $x_drvenb_down $y_drvenb
+tap2 DRVENB $x_drvenb_down $y_drvenb
+run DRVENB metal2 $x_drvenb_down $x_drvenb $y_drvenb
+
+# join the stage headers' ring to the rail headers'
+rise VDD metal1 $x_vdd_drop $y_vdd_ring 0
+run VDD metal1 $x_vdd_drop $x_rail 0
+
+# join both rail headers' drains across the centre line
+foreach p [list $pre_p $drv_p] {
+    set i 0
+    foreach x [dict get $p stripes] {
+        if {$i % 4 == 0} { rise VDD3 metal2 $x [at_n [lindex $header_low 1]] [at_p [lindex $header_low 1]] }
+        incr i
+    }
 }
-wire BUFENB metal3 [expr {$x_bufenb_gate - 40}] [expr {$y_enb - 30}] [expr {$x_enb_feed + 40}] [expr {$y_enb + 30}]
 
-# inverter output down to its pfet and out to the enable line's riser on metal3
-set x_out_n [lindex [dict get $m23 stripes] 1]
-wire BUFEN metal2 $x_out_n [lindex $n_band_low 0] [lindex [dict get $m24 stripes] 1] [lindex $n_band_low 1]
-wire BUFEN metal2 [expr {$x_out_n - 32}] [lindex $p_band 0] [expr {$x_out_n + 32}] [lindex $n_band_low 1]
-set y_en_out [u 1.6]
-set x_riser $x_bufen
-foreach x [list $x_out_n $x_riser] {
-    via BUFEN via2 [expr {$x - 32}] [expr {$y_en_out - 28}] [expr {$x + 32}] [expr {$y_en_out + 28}]
-}
-wire BUFEN metal3 [expr {$x_out_n - 40}] [expr {$y_en_out - 30}] [expr {$x_riser + 40}] [expr {$y_en_out + 30}]
-wire BUFEN metal2 [expr {$x_riser - 32}] [expr {-[lindex $bufen_y 1]}] [expr {$x_riser + 32}] [lindex $bufen_y 1]
-set y [expr {([lindex $bufen_y 0] + [lindex $bufen_y 1]) / 2}]
-both_via BUFEN via1 [expr {$x_riser - 26}] [expr {$y - 32}] [expr {$x_riser + 26}] [expr {$y + 32}]
+# ---------------------------------------------------------------- VSS
+# join the outer rails and the rings on a strap at the pin edge
+set vss_x [list 0 [u 0.32]]
+wire VSS metal2 [lindex $vss_x 0] [expr {-$side_height - 23}] [lindex $vss_x 1] [expr {$side_height + 23}]
+wire VSS metal1 0 [expr {-$side_height - 23}] $x_front [expr {-$side_height + 23}]
+wire VSS metal1 0 [expr {$side_height - 23}] $x_front [expr {$side_height + 23}]
+set ring_y [expr {([dict get $r1 y1] + [dict get $r1 y2]) / 2}]
+wire VSS metal1 [u 0.16] [expr {$ring_y - 26}] [expr {[dict get $r1 x1] + 40}] [expr {$ring_y + 26}]
+foreach y [list [expr {-$side_height}] [expr {$side_height}] [dict get $m_en_n y1] $ring_y] { tap1 VSS [u 0.16] $y }
 
-# BUFENB up and down to both header bar lines
-set yb [expr {([lindex $bufenb_y 0] + [lindex $bufenb_y 1]) / 2}]
-wire BUFENB metal2 [expr {$x_enb_feed - 32}] [expr {-$yb - 32}] [expr {$x_enb_feed + 32}] [expr {$yb + 32}]
-both BUFENB metal2 [expr {$x_enb_feed - 32}] [expr {$yb - 32}] [expr {$x_bufenb + 32}] [expr {$yb + 32}]
-both_via BUFENB via1 [expr {$x_bufenb - 26}] [expr {$yb - 32}] [expr {$x_bufenb + 26}] [expr {$yb + 32}]
+# ---------------------------------------------------------------- VDD
+# take VDD up to the top edge between the second and third headers
+set x_vdd_strip [expr {([dict get $hb x2] + [dict get $hc x1]) / 2}]
+via VDD via1 [expr {$x_vdd_strip - 26}] [expr {$y_vdd_ring - 26}] [expr {$x_vdd_strip + 26}] [expr {$y_vdd_ring + 26}]
+tap2 VDD $x_vdd_strip $y_vdd_ring
+tap3 VDD $x_vdd_strip $y_vdd_ring
+wire VDD metal4 [expr {$x_vdd_strip - [u 0.8]}] [expr {$y_vdd_ring - 40}] [expr {$x_vdd_strip + [u 0.8]}] $cell_top
 
-# tie the enable nfets' ring to the centre line, and the pfets' ring to the lower VDD rail
-set x_vss_drop [u 8.1]
-wire VSS metal1 [expr {$x_vss_drop - 20}] 0 [expr {$x_vss_drop + 20}] [expr {$n_ring + 23}]
-set x_vdd_drop [u 0.3]
-tap1 VDD $x_vdd_drop $p_ring
-wire VDD metal2 [expr {$x_vdd_drop - 32}] [expr {-[lindex $vdd_rail 1]}] [expr {$x_vdd_drop + 32}] $p_ring
-
-# EN and LOBUF in from the pin edge on metal3, under the cap plates' keep-out
-set en_y [u 0.4]
-foreach net {EN LOBUF} x [lrange $link_x 0 1] y [list $en_y [expr {-$en_y}]] {
-    via $net via2 [expr {$x - 32}] [expr {$y - 28}] [expr {$x + 32}] [expr {$y + 28}]
-    wire $net metal3 0 [expr {$y - 30}] [expr {$x + 40}] [expr {$y + 30}]
-}
-
-# VSS out to the right edge beside the pull-downs
-set pull_x1 [dict get $pull x1]
-wire VSS metal2 $pull_x1 [u -0.25] $side_right [u 0.25]
-wire VSS metal1 $pull_x1 [u -0.2] [dict get $pull x2] [u 0.2]
-for {set x [expr {$pull_x1 + [u 0.3]}]} {$x < [dict get $pull x2] - [u 0.2]} {incr x [u 0.6]} {
-    via VSS via1 [expr {$x - 26}] [u -0.13] [expr {$x + 26}] [u 0.13]
-}
-
-# label the ports at the edges, in the order of the schematic
+# ---------------------------------------------------------------- pins and labels
 puts "fenmix_lobuf: labelling the ports"
-set cap_y [list [expr {[dict get $cin y1] + [u 3]}] [expr {[dict get $cin y2] - [u 3]}]]
-pin VDD metal2 0 [lindex $vdd_rail 0] [u 1] [lindex $vdd_rail 1] 1
-pin VDD metal2 0 [expr {-[lindex $vdd_rail 1]}] [u 1] [expr {-[lindex $vdd_rail 0]}] 1
-pin VSS metal2 [expr {$side_right - [u 1]}] [u -0.25] $side_right [u 0.25] 2
+set en_y [u 0.35]
+foreach net {EN LOBUF} x [list $x_en $x_lobuf] y [list $en_y [expr {-$en_y}]] {
+    tap2 $net $x $y
+    wire $net metal3 0 [expr {$y - 30}] [expr {$x + 38}] [expr {$y + 30}]
+}
+set cap_y [list [expr {$side_height - [dict get $cin y2] + [u 2]}] [expr {$side_height - [dict get $cin y1] - [u 2]}]]
+set gate_y [list [at_p [lindex $gate_pin 1]] [at_p [lindex $gate_pin 0]]]
+pin VDD metal4 [expr {$x_vdd_strip - [u 0.8]}] [expr {$cell_top - [u 1]}] [expr {$x_vdd_strip + [u 0.8]}] $cell_top 1
+pin VSS metal2 0 [expr {-$side_height}] [lindex $vss_x 1] [expr {-$side_height + [u 1]}] 2
+foreach side {1 -1} {
+    wire LOB metal3 0 [expr {$side * ($side_height - [dict get $cin y2])}] [expr {[dict get $cin x1] + 20}] [expr {$side * ($side_height - [dict get $cin y1])}]
+}
 pin LOBP metal3 0 [lindex $cap_y 0] [u 0.2] [lindex $cap_y 1] 3
 pin LOBN metal3 0 [expr {-[lindex $cap_y 1]}] [u 0.2] [expr {-[lindex $cap_y 0]}] 4
 pin LOBUF metal3 0 [expr {-$en_y - 30}] [u 0.5] [expr {-$en_y + 30}] 5
 pin EN metal3 0 [expr {$en_y - 30}] [u 0.5] [expr {$en_y + 30}] 6
-pin LOP_G metal4 [expr {$side_right - [u 1]}] [expr {-[lindex $gate_pin 1]}] $side_right [expr {-[lindex $gate_pin 0]}] 7
-pin LON_G metal4 [expr {$side_right - [u 1]}] [lindex $gate_pin 0] $side_right [lindex $gate_pin 1] 8
+pin LOP_G metal4 [expr {$side_right - [u 1]}] [lindex $gate_y 0] $side_right [lindex $gate_y 1] 7
+pin LON_G metal4 [expr {$side_right - [u 1]}] [expr {-[lindex $gate_y 1]}] $side_right [expr {-[lindex $gate_y 0]}] 8
+
+# label the inner nets
+foreach {net layer x y} [list \
+        IN metal2 $x_drop $y_in  AMP metal3 $g1 $track_a  AMB metal3 $g2 $track_b \
+        AMC metal3 $g3 $track_a  AMD metal2 $out_head3 $y_amd  AC metal2 $g4 $y_ac \
+        LIM metal1 $g5 $y_lim  DRV metal2 $x_hold_d $y_drv] {
+    inner_label ${net}P $layer $x [at_p $y]
+    inner_label ${net}N $layer $x [at_n $y]
+}
+inner_label VDD3 metal2 $x_decoupling [at_p [expr {[lindex $header_low 1] - [u 1.5]}]]
+inner_label BUFENB metal3 [expr {$x_lane - [u 1.0]}] 0
+inner_label DRVENB metal3 [expr {$x_drvenb_down - [u 1.0]}] $y_drvenb
+inner_label BUFEN metal3 [expr {($x_bufen + $x_inv2) / 2}] $y_bufen
+inner_label ENABLE_STACK metal2 [lindex [dict get $m_en_n stripes] 0] [expr {([lindex $n_lower 0] + [lindex $n_lower 1]) / 2}]
 
 # write the layout and its GDS
 select top cell
