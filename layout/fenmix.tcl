@@ -7,7 +7,7 @@ set bias_size   {50.28 41.41}
 set cm_size     {101.64 94.0}
 set core_size   {120.0 108.12}
 set buffer_size {45.64 27.14}
-set lobuf_size  {45.91 38.04}
+set lobuf_size  {61.05 40.09}
 
 # floorplan in um: channels between the leaves and the macro edge
 set bottom_channel 4.0
@@ -69,11 +69,18 @@ lassign $bias_size bias_w bias_h
 lassign $cm_size cm_w cm_h
 lassign $core_size core_w core_h
 lassign $buffer_size buffer_w buffer_h
-set bias_x [expr {$left_channel + $cm_w - $bias_w}]
+lassign $lobuf_size lobuf_w lobuf_h
+# the LO buffer fills the corner under the cm block, between the RF pin routes at the bottom and
+# the bias VDD feed at the top, and the bias block sits right of it, past the bias control lines
+# that run up between them, with the gate channel beside it
+set lobuf_x [expr {$left_channel}]
+set lobuf_y 22.0
+set bias_x [expr {$lobuf_x + $lobuf_w + 4.1}]
 set bias_y $bottom_channel
 set cm_x $left_channel
 set cm_y [expr {$bias_y + $bias_h + $leaf_gap + $cm_h / 2.0}]
-set core_left [expr {$left_channel + $cm_w + $gate_channel}]
+set channel_left [expr {max($left_channel + $cm_w, $bias_x + $bias_w)}]
+set core_left [expr {$channel_left + $gate_channel}]
 set core_x [expr {$core_left + $core_w / 2.0}]
 set core_y $bottom_channel
 set core_right [expr {$core_left + $core_w}]
@@ -82,10 +89,6 @@ set buffer_x [expr {$core_right - $right_strap - 1.0 - $buffer_w / 2.0}]
 set buffer_bottom [expr {$core_y + $core_h + $leaf_gap}]
 set buffer_y [expr {$buffer_bottom + $buffer_h}]
 set cm_top [expr {$cm_y + $cm_h / 2.0}]
-# the LO buffer fills the corner under the cm block, left of the bias block, between the RF pin
-# routes at the bottom and the bias VDD feed at the top
-set lobuf_x [expr {$left_channel}]
-set lobuf_y 22.9
 set height [expr {$cm_top + $top_gap}]
 
 box values 0 0 0 0
@@ -130,7 +133,8 @@ rect VSS metal4 $buffer_right $rail_low [expr {$width - 0.3}] $rail_high
 cut VSS via4 [expr {$strap_x1 + 1.0}] [expr {$rail_low + 0.56}] [expr {$strap_x1 + 2.18}] [expr {$rail_low + 1.74}]
 
 # drop VDD from the top strap onto the core's VDD plane and the flipped buffer's VDD rail
-foreach x {125 145 165} {
+foreach offset {10.36 30.36 50.36} {
+    set x [expr {$core_left + $offset}]
     rect VDD metal5 [expr {$x - 1.0}] [expr {$core_y + 74.0}] [expr {$x + 1.0}] $vdd_bottom
     for {set y [expr {$core_y + 75.0}]} {$y < $core_y + 98.0} {set y [expr {$y + 4.0}]} {
         cut VDD via4 [expr {$x - 0.59}] $y [expr {$x + 0.59}] [expr {$y + 1.18}]
@@ -143,7 +147,7 @@ foreach offset {-9.5 9.5} {
     cut VDD via4 [expr {$x - 0.59}] [expr {$buffer_vdd - 0.59}] [expr {$x + 0.59}] [expr {$buffer_vdd + 0.59}]
 }
 
-# take the bias VDD rail out to the left strap
+# take the bias VDD rail out to the left strap, over the LO buffer's VDD pin
 set bias_vdd [list [expr {$bias_y + 38.91}] [expr {$bias_y + 41.41}]]
 rect VDD metal4 4.2 [lindex $bias_vdd 0] $bias_x [lindex $bias_vdd 1]
 
@@ -155,30 +159,20 @@ foreach x {8.0 16.0} {
     cut VDD via4 [expr {$x - 0.59}] [expr {[lindex $bias_vdd 0] + 0.66}] [expr {$x + 0.59}] [expr {[lindex $bias_vdd 0] + 1.84}]
 }
 
-# join the LO buffer's two VDD rails, top and bottom, and the bias VDD rail above them on a metal4
-# strip down the buffer's middle, where the buffer holds no metal4
-set lobuf_vdd_x [expr {$lobuf_x + 20.0}]
-lassign [at_lobuf 0 18.72] x lobuf_top_rail
-lassign [at_lobuf 0 -18.72] x lobuf_bottom_rail
-rect VDD metal4 [expr {$lobuf_vdd_x - 0.8}] [expr {$lobuf_bottom_rail - 0.3}] [expr {$lobuf_vdd_x + 0.8}] [expr {[lindex $bias_vdd 0] + 0.5}]
-foreach rail [list $lobuf_top_rail $lobuf_bottom_rail] {
-    cut VDD via2 [expr {$lobuf_vdd_x - 0.14}] [expr {$rail - 0.14}] [expr {$lobuf_vdd_x + 0.14}] [expr {$rail + 0.14}]
-    rect VDD metal3 [expr {$lobuf_vdd_x - 0.35}] [expr {$rail - 0.35}] [expr {$lobuf_vdd_x + 0.35}] [expr {$rail + 0.35}]
-    cut VDD via3 [expr {$lobuf_vdd_x - 0.16}] [expr {$rail - 0.16}] [expr {$lobuf_vdd_x + 0.16}] [expr {$rail + 0.16}]
-}
-
 # feed the cm block's VDD lane from the bias VDD rail below it, on the lane's left side, because
-# metal3 in the gap above the cm block would sit within the MIM spacing of its top row
+# metal3 in the gap above the cm block would sit within the MIM spacing of its top row. The stack
+# stands high in the gap to clear the bias block's NB_TAIL pin under it.
 lassign [at_cm 79.98 -47.0] lane_x lane_bottom
-set stack_y [expr {$lane_bottom - 1.9}]
+set stack_y [expr {$lane_bottom - 1.5}]
 rect VDD metal2 [expr {$lane_x - 0.2}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.2}] $lane_bottom
 rect VDD metal3 [expr {$lane_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
 riser VDD $lane_x $stack_y 2 4
 rect VDD metal4 [expr {$lane_x - 0.3}] [expr {$bias_y + $bias_h - 0.5}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
 
-# tie the cm block's VSS lane to a metal5 strap over the bias, down to the bottom strap
+# tie the cm block's VSS lane to a metal5 strap over the bias, down to the bottom strap, its stack
+# above the NB_TAIL bar
 lassign [at_cm 78.78 -47.0] lane_x lane_bottom
-set stack_y [expr {$lane_bottom - 2.11}]
+set stack_y [expr {$lane_bottom - 1.7}]
 rect VSS metal2 [expr {$lane_x - 0.5}] [expr {$stack_y - 0.4}] [expr {$lane_x + 0.5}] $lane_bottom
 rect VSS metal3 [expr {$lane_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$lane_x + 0.3}] [expr {$stack_y + 0.3}]
 riser VSS $lane_x $stack_y 2 4
@@ -192,7 +186,7 @@ rect VSS metal5 [expr {$lane_x - 0.9}] 0 [expr {$lane_x + 0.9}] [expr {$stack_y 
 set channel_x $core_left
 set track_x [dict create]
 foreach net {PB_LOAD NB_BUF SHIELD_LO LOP_G LON_G SHIELD_RF RFN_G RFP_G} index {0 1 2 3 4 5 6 7} {
-    dict set track_x $net [expr {$left_channel + $cm_w + 0.76 + 0.8 * $index}]
+    dict set track_x $net [expr {$channel_left + 0.76 + 0.8 * $index}]
 }
 proc track {net y1 y2} {
     set x [dict get $::track_x $net]
@@ -298,7 +292,10 @@ rect ICM metal2 [expr {$line - 0.2}] [expr {$icm_y - 0.3}] [expr {$bias_left + 0
 cut ICM via2 [expr {$line - 0.14}] [expr {$icm_y - 0.14}] [expr {$line + 0.14}] [expr {$icm_y + 0.14}]
 
 # control lines up the free corner to metal1 bars in the gap under the cm block, each to its lane
-set bars [dict create EN 0.95 ENB 1.55 ICM 2.15]
+# The lines climb under one of the cm block's bottom MIMs, so ICM takes the lowest bar and every
+# line's metal3 keeps 1.34 um from the MIM (capm.11). LOBUF, which climbs in the left channel,
+# takes the highest.
+set bars [dict create EN 0.95 ENB 1.55 ICM 0.29]
 foreach net {EN ENB ICM} lane {83.53 82.53 81.53} from [list 2.0 3.0 $icm_y] {
     set line [dict get $lines $net]
     set bar [expr {$bias_top + [dict get $bars $net]}]
@@ -353,8 +350,8 @@ foreach net {IFP IFN} local {-11.5 11.5} {
 # LO buffer: its outputs on metal4 over the bias block to the LO tracks, which come down the
 # gate channel to meet them; both outputs cross the same nets on the way, so they load alike
 puts "fenmix: LO buffer"
-foreach net {LOP_G LON_G} local {-12.35 12.35} {
-    lassign [at_lobuf 45.91 $local] lobuf_right y
+foreach net {LOP_G LON_G} local {7.35 -7.35} {
+    lassign [at_lobuf $lobuf_w $local] lobuf_right y
     set x [dict get $track_x $net]
     rect $net metal4 [expr {$lobuf_right - 1.0}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
     cut $net via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -362,31 +359,28 @@ foreach net {LOP_G LON_G} local {-12.35 12.35} {
     track $net [expr {$y - 0.3}] [expr {$to - 0.3}]
 }
 
-# LO buffer VSS: its metal2 port out to a metal5 strip down to the bottom strap
-lassign [at_lobuf 45.91 0] lobuf_right lobuf_mid
-set vss_x [expr {$lobuf_right + 1.0}]
-rect VSS metal2 [expr {$lobuf_right - 1.0}] [expr {$lobuf_mid - 0.25}] [expr {$vss_x + 0.2}] [expr {$lobuf_mid + 0.25}]
-cut VSS via2 [expr {$vss_x - 0.14}] [expr {$lobuf_mid - 0.14}] [expr {$vss_x + 0.14}] [expr {$lobuf_mid + 0.14}]
-rect VSS metal3 [expr {$vss_x - 0.3}] [expr {$lobuf_mid - 0.25}] [expr {$vss_x + 0.3}] [expr {$lobuf_mid + 0.25}]
-cut VSS via3 [expr {$vss_x - 0.16}] [expr {$lobuf_mid - 0.16}] [expr {$vss_x + 0.16}] [expr {$lobuf_mid + 0.16}]
-rect VSS metal4 [expr {$vss_x - 0.78}] [expr {$lobuf_mid - 0.78}] [expr {$vss_x + 0.78}] [expr {$lobuf_mid + 0.78}]
-cut VSS via4 [expr {$vss_x - 0.59}] [expr {$lobuf_mid - 0.59}] [expr {$vss_x + 0.59}] [expr {$lobuf_mid + 0.59}]
-rect VSS metal5 [expr {$vss_x - 0.8}] 0 [expr {$vss_x + 0.8}] [expr {$lobuf_mid + 0.8}]
+# LO buffer VSS: its metal2 port in the lower left corner up to the bottom strap
+lassign [at_lobuf 0.16 -15.9] vss_x vss_y
+rect VSS metal3 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.3}]
+riser VSS $vss_x $vss_y 2 4
+rect VSS metal4 [expr {$vss_x - 0.8}] [expr {$vss_y - 0.8}] [expr {$vss_x + 0.8}] [expr {$vss_y + 0.8}]
+cut VSS via4 [expr {$vss_x - 0.59}] [expr {$vss_y - 0.59}] [expr {$vss_x + 0.59}] [expr {$vss_y + 0.59}]
 
 # LO buffer inputs: LOBP, LOBN and LOBUF straight out to the left edge on metal3
-foreach net {LOBP LOBN} local {12.7 -12.7} {
+foreach net {LOBP LOBN} local {8.2 -8.2} {
     lassign [at_lobuf 0 $local] x y
     rect $net metal3 0 [expr {$y - 0.5}] [expr {$x + 0.2}] [expr {$y + 0.5}]
     dict set pin_y $net [list [expr {$y - 0.5}] [expr {$y + 0.5}]]
 }
-lassign [at_lobuf 0 -0.4] x lobuf_select
+lassign [at_lobuf 0 -0.35] x lobuf_select
 rect LOBUF metal3 0 [expr {$lobuf_select - 0.15}] [expr {$x + 0.5}] [expr {$lobuf_select + 0.15}]
 dict set pin_y LOBUF [list [expr {$lobuf_select - 0.15}] [expr {$lobuf_select + 0.15}]]
 
 # LOBUF and EN up the left channel on metal4, then on metal1 bars through the gap under the cm
-# block: LOBUF to its lane in the cm block, EN to the EN line beside the bias block
-set gap_bars [dict create LOBUF [expr {$bias_y + $bias_h + 0.29}] EN [expr {$bias_y + $bias_h + 0.95}]]
-lassign [at_lobuf 0 0.4] x lobuf_enable
+# block: LOBUF on the highest bar to its lane in the cm block, EN to the EN line beside the bias
+# block
+set gap_bars [dict create LOBUF [expr {$bias_y + $bias_h + 2.15}] EN [expr {$bias_y + $bias_h + 0.95}]]
+lassign [at_lobuf 0 0.35] x lobuf_enable
 foreach net {LOBUF EN} column {3.7 0.6} from [list $lobuf_select $lobuf_enable] {
     set bar [dict get $gap_bars $net]
     cut $net via3 [expr {$column - 0.16}] [expr {$from - 0.16}] [expr {$column + 0.16}] [expr {$from + 0.16}]
