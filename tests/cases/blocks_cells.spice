@@ -12,10 +12,18 @@ X8 xlobuf_inp LOBP sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 X9 xlobuf_inn LOBN sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 X10 xlobuf_ampp xlobuf_inp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 X11 xlobuf_ampn xlobuf_inn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X12 xlobuf_limp xlobuf_ampp xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X13 xlobuf_limn xlobuf_ampn xlobuf_vss1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X14 xlobuf_drvp xlobuf_limp xlobuf_vss3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-X15 xlobuf_drvn xlobuf_limn xlobuf_vss3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X12 xlobuf_ambp xlobuf_ampp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X13 xlobuf_amcp xlobuf_ambp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X14 xlobuf_amdp xlobuf_amcp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X15 xlobuf_limp xlobuf_acp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X16 xlobuf_drvp xlobuf_limp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X17 xlobuf_ambn xlobuf_ampn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X18 xlobuf_amcn xlobuf_ambn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X19 xlobuf_amdn xlobuf_amcn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X20 xlobuf_limn xlobuf_acn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X21 xlobuf_drvn xlobuf_limn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X22 xlobuf_acp xlobuf_amdp sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X23 xlobuf_acn xlobuf_amdn sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 Cw0 xcore_dp xcore_xgm_sp 2e-14
 Cw1 xcore_dp VSS 7.0e-15
 Cw2 outp xcore_dp 8f
