@@ -300,18 +300,25 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l175 lab=DRVENB}
 C {lab_pin.sym} 1220 2630 0 1 {name=l176 lab=VDD3}
 C {lab_pin.sym} 1220 2600 0 1 {name=l177 lab=VDD}
 T {header of both pre-drivers and drivers, 64 x 4/0.35; no footer} 1240 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=M34 L=5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=M34 L=5 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 1480 2600 0 0 {name=l179 lab=VDD3}
 C {lab_pin.sym} 1520 2630 0 1 {name=l180 lab=VSS}
 C {lab_pin.sym} 1520 2600 0 1 {name=l181 lab=VSS}
-T {about 1 pF of decoupling on the drivers' rail} 1540 2540 0 0 0.2 0.2 {}
+T {about 0.4 pF of decoupling on the drivers' rail} 1540 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2600 0 0 {name=M35 L=5 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 1 {name=l182 lab=VDD}
 C {lab_pin.sym} 1780 2600 0 0 {name=l183 lab=BUFENB}
 C {lab_pin.sym} 1820 2630 0 1 {name=l184 lab=VDD}
 C {lab_pin.sym} 1820 2600 0 1 {name=l185 lab=VDD}
 T {about 0.45 pF from the header gate net to VDD, which holds it at AC ground against the rails' ripple} 1840 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=M44 L=5 W=5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2570 0 1 {name=l218 lab=BUFENB}
+C {lab_pin.sym} 2080 2600 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 2120 2630 0 1 {name=l220 lab=BUFENB}
+C {lab_pin.sym} 2120 2600 0 1 {name=l221 lab=VSS}
+T {about 0.6 pF more from BUFENB to VDD, its channel on BUFENB, which is low while the buffer runs; with the first 0.45 pF alone the front's headers} 2140 2540 0 0 0.2 0.2 {}
+T {carried a common-mode ring at ss, -40 C and 1.98 V from one stage's rail through their shared gate to another's} 2140 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=M36 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} -20 3000 0 0 {name=l187 lab=EN}
