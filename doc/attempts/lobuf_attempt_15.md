@@ -13,6 +13,8 @@ The variant's leaf netlist below was put in place of the LO buffer's extracted d
 | gain_lobuf, fast | gain_db = 3.751, pin_dbm = -25.271, if_mhz = 120.000, lo_peak_v = 0.8107, lo_edge_ps = 96.59, vox_quad_v = 1.0010 |
 | supply_lobuf, tt | idd_on_ma = 7.03793 |
 
+Run again at slow on the tree of e621f9d with each coupling between two of the buffer's own nets moved to VSS at both ends (design notes, section The LO buffer as a limiter), it printed gain_db = 4.886, lo_peak_v = 0.7418 and lo_edge_ps = 165.66.
+
 ```
 .subckt fenmix_lobuf VDD VSS LOBP LOBN LOBUF EN LOP_G LON_G
 XR1 LOBN LOBP VSS sky130_fd_pr__res_high_po W=5.73 L=0.52 mult=1 m=1

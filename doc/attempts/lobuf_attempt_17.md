@@ -13,6 +13,8 @@ The variant's leaf netlist below was put in place of the LO buffer's extracted d
 | gain_lobuf, fast | gain_db = 3.823, pin_dbm = -25.270, if_mhz = 120.000, lo_peak_v = 0.8130, lo_edge_ps = 76.76, vox_quad_v = 0.9304 |
 | supply_lobuf, tt | idd_on_ma = 7.28619 |
 
+The swap above kept the extraction's couplings between two of the drawn buffer's nets under the variant's nets of the same name, and here they joined the first stage's output and input to the pre-driver's output (2.84 fF from AMPP to LIMP, 0.36 fF from INP to LIMP). Run again on the tree of e621f9d with each such coupling moved to VSS at both ends (design notes, section The LO buffer as a limiter), it printed lo_peak_v = 0.5969 and lo_edge_ps = 181.56 at slow at -10 dBm, and lo_peak_v = 0.1724 at -16 dBm.
+
 ```
 .subckt fenmix_lobuf VDD VSS LOBP LOBN LOBUF EN LOP_G LON_G
 XR1 LOBN LOBP VSS sky130_fd_pr__res_high_po W=5.73 L=0.52 mult=1 m=1

@@ -13,6 +13,8 @@ The variant's leaf netlist below was put in place of the LO buffer's extracted d
 | gain_lobuf, fast | gain_db = 3.858, pin_dbm = -25.270, if_mhz = 120.000, lo_peak_v = 0.8090, lo_edge_ps = 57.20, vox_quad_v = 0.9808 |
 | supply_lobuf, tt | idd_on_ma = 7.82377 |
 
+The swap above kept the extraction's couplings between two of the drawn buffer's nets under the variant's nets of the same name. Run again at slow on the tree of e621f9d with each such coupling moved to VSS at both ends (design notes, section The LO buffer as a limiter), the post script refused the record (lop_g has 4 whole rising edges, under 20), and the stability testbench found it ringing in common mode at tt and fast.
+
 ```
 .subckt fenmix_lobuf VDD VSS LOBP LOBN LOBUF EN LOP_G LON_G
 XR1 LOBN LOBP VSS sky130_fd_pr__res_high_po W=5.73 L=0.52 mult=1 m=1
