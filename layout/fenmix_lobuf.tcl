@@ -21,8 +21,9 @@ set feedback {w 0.35 l 12.02 nx 2 snake 1}
 # shared devices, drawn once at the cell level
 set stage_header {w 4 l 0.35}
 set stage_header_fingers {4 4 4 5}
-set decoupling {w 5 l 5 nf 5}
+set decoupling {w 5 l 5 nf 2}
 set enable_cap {w 5 l 5 nf 1}
+set enable_cap_n {w 5 l 5 nf 3}
 set nand_p {w 2 l 0.35 nf 1}
 set nand_n {w 2 l 0.35 nf 2}
 set inverter_p {{w 2 l 0.35 nf 2} {w 2 l 0.35 nf 1}}
@@ -563,15 +564,17 @@ tap2 BUFEN $x_bufen $y_bufen
 tap2 BUFEN $x_inv2 $y_bufen
 tap2 DRVENB $x_drvenb_out $y_drvenb
 
-# ---------------------------------------------------------------- BUFENB cap and decoupling
-# place both beyond the P side's outer edge, the decoupling over the drivers
+# ---------------------------------------------------------------- BUFENB caps and decoupling
+# place them beyond the P side's outer edge: the pfet and nfet BUFENB caps at the left end, the
+# decoupling over the drivers
 puts "fenmix_lobuf: placing the caps beyond the P side"
 set y_row [expr {$side_height + [u 0.5]}]
 set cb0 [device cb0 $pfet [u 0.6] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
 set cb1 [device cb1 $pfet [dict get $cb0 x2] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
+set cbn [device cbn $nfet [expr {[dict get $cb1 x2] + [u 1.0]}] $y_row {*}$enable_cap_n topc 1 botc 0 viagb 100]
 lassign [width_of $nfet {*}$decoupling topc 0 botc 1] w_dc h_dc
 set dc [device dc $nfet [expr {$side_right - $w_dc}] $y_row {*}$decoupling topc 0 botc 1 viagt 100 viagb 100]
-set cell_top [expr {max([dict get $dc y2], [dict get $cb0 y2])}]
+set cell_top [expr {max([dict get $dc y2], [dict get $cb0 y2], [dict get $cbn y2])}]
 box values [u 0.33] [expr {$y_row - [u 0.27]}] [expr {[dict get $cb1 x2] + [u 0.27]}] [expr {[dict get $cb0 y2] + [u 0.27]}]
 paint nwell
 
@@ -583,6 +586,17 @@ set cap_bar [dict get [gate_bars $cb0] bottom]
 set cap_bar1 [dict get [gate_bars $cb1] bottom]
 wire BUFENB metal1 [lindex $cap_bar 0] [lindex $cap_bar 1] [lindex $cap_bar1 2] [lindex $cap_bar 3]
 wire VDD metal1 [dict get $cb0 x1] [expr {$y_row - 23}] [dict get $cb1 x2] [expr {$y_row + 23}]
+
+# strap the nfet BUFENB cap's channel to the pfet caps' gate bar and its body to the P side's rail
+set x_cap_link [expr {[dict get $cbn x1] - [u 0.5]}]
+set cap_channel [band $cbn 0.4 0.55]
+strap BUFENB [list $cbn] 0 {*}$cap_channel
+strap BUFENB [list $cbn] 1 {*}$cap_channel
+wire BUFENB metal1 [lindex $cap_bar1 2] [lindex $cap_bar1 1] [expr {$x_cap_link + 30}] [lindex $cap_bar1 3]
+tap1 BUFENB $x_cap_link [bar_y $cap_bar1]
+rise BUFENB metal2 $x_cap_link [bar_y $cap_bar1] [lindex $cap_channel 1]
+wire BUFENB metal2 [expr {$x_cap_link - 32}] [lindex $cap_channel 0] [lindex [dict get $cbn stripes] 0] [lindex $cap_channel 1]
+wire VSS metal1 [dict get $cbn x1] [expr {$side_height - 23}] [dict get $cbn x2] [expr {$y_row + 23}]
 
 # strap the decoupling to VSS and its gates to the VDD3 lane
 stripe_drop VSS $dc 0 [expr {[dict get $dc y2] - 23}]
@@ -646,6 +660,11 @@ via VDD via1 [expr {$x_vdd_strip - 26}] [expr {$y_vdd_ring - 26}] [expr {$x_vdd_
 tap2 VDD $x_vdd_strip $y_vdd_ring
 tap3 VDD $x_vdd_strip $y_vdd_ring
 wire VDD metal4 [expr {$x_vdd_strip - [u 0.8]}] [expr {$y_vdd_ring - 40}] [expr {$x_vdd_strip + [u 0.8]}] $cell_top
+
+# tie the nfet BUFENB cap's gates to the strip
+set y_cap_gate [bar_out VDD $cbn top $x_vdd_strip]
+tap2 VDD $x_vdd_strip $y_cap_gate
+tap3 VDD $x_vdd_strip $y_cap_gate
 
 # ---------------------------------------------------------------- pins and labels
 puts "fenmix_lobuf: labelling the ports"
