@@ -194,7 +194,10 @@ set header [device hr $pfet $x_rail $y_header {*}$rail_header topc 0 botc 1 viag
 set x [expr {$x_rail + [u 0.25]}]
 set pre_p [device p4 $pfet $x $y_right_p {*}$predriver_p topc 0 botc 1]
 set pre_n [device n4 $nfet_lvt $x 0 {*}$predriver_n topc 1 botc 0 viagb 100]
-set x [expr {[dict get $pre_p x2] + $gap}]
+
+# The driver stands 1 um further right than the gap needs, so that its drains keep clear of the
+# AC cap's bottom plate.
+set x [expr {[dict get $pre_p x2] + $gap + [u 1.0]}]
 set drv_p [device p5 $pfet $x $y_right_p {*}$driver_p topc 0 botc 1]
 set drv_n [device n5 $nfet $x 0 {*}$driver_n topc 1 botc 0 viagb 100]
 set hold_d [device hd $nfet [expr {[dict get $drv_n x2] + $gap}] 0 {*}$hold_drive topc 1 botc 0 viagb 100]
@@ -208,8 +211,8 @@ paint nwell
 
 # place the caps over the rows
 # The input cap's strip faces the pin edge, 0.3 um in, clear of the macro's metal4 there. The
-# coupling cap keeps 2 um from the AC cap, because their plates side by side couple the
-# driver output back onto the pre-driver input.
+# coupling cap keeps 2 um from the AC cap, and a VSS wall stands between them, because their
+# plates side by side couple the driver output back onto the pre-driver input.
 set cin [mim cin [u 0.3] [u 2.0] $input_cap 1]
 set drain_x3 [lindex [dict get [lindex $stages 3 0] stripes] 1]
 set cac [mim cac [expr {$drain_x3 + [u 1.5]}] [u 4.2] $ac_cap 0]
@@ -321,6 +324,7 @@ lassign [head_pair $r4] h4
 lassign $h4 lim_head ac_head
 
 # join the gates, drains and sources
+# Each output rises at the nfet's last drain, so that the driver's keeps clear of the AC cap.
 set stage_out {}
 foreach n [list $pre_n $drv_n] p [list $pre_p $drv_p] net {AC LIM} result {LIM DRV} {
     set xg [expr {[dict get $n x1] - [u 0.25]}]
@@ -331,7 +335,7 @@ foreach n [list $pre_n $drv_n] p [list $pre_p $drv_p] net {AC LIM} result {LIM D
     rise $net metal2 $xg [bar_y [dict get $nbars top]] [bar_y [dict get $pbars bottom]]
     strap $result [list $n] 1 {*}$n_band
     strap $result [list $p] 1 {*}$right_low
-    set xo [lindex [dict get $n stripes] 1]
+    set xo [lindex [dict get $n stripes] end-1]
     rise $result metal2 $xo [lindex $n_band 0] [lindex $right_low 1]
     strap VSS [list $n] 0 {*}$n_source
     set xs [lindex [dict get $n stripes] 0]
@@ -370,6 +374,17 @@ foreach x [list $d4 $g5 $x_hold_l] { tap1 LIM $x $y_lim }
 set x_cc_plate [expr {[dict get $cc x1] + [u 0.9]}]
 run DRV metal2 $d5 [expr {max($x_hold_d, $x_cc_plate)}] $y_drv
 tap2 DRV $x_cc_plate $y_drv
+
+# stand the VSS wall between the AC and coupling caps on metal3 and metal4, from the driver's
+# source strap to the top of the caps
+set x_wall [expr {([dict get $cac x2] + [dict get $cc x1]) / 2}]
+set y_wall [expr {([lindex $n_source 0] + [lindex $n_source 1]) / 2}]
+set y_wall_top [expr {max([dict get $cac y2], [dict get $cc y2]) + [u 0.3]}]
+tap2 VSS $x_wall $y_wall
+wire VSS metal2 $x_wall [lindex $n_source 0] [lindex [dict get $drv_n stripes] 0] [lindex $n_source 1]
+wire VSS metal3 [expr {$x_wall - [u 0.4]}] [expr {$y_wall - 40}] [expr {$x_wall + [u 0.4]}] $y_wall_top
+wire VSS metal4 [expr {$x_wall - [u 0.4]}] [dict get $cc y1] [expr {$x_wall + [u 0.4]}] $y_wall_top
+tap3 VSS $x_wall [expr {[dict get $cc y1] + [u 0.5]}]
 
 # take the hold-down gates to the BUFENB lane
 set y_hold [bar_out BUFENB $hold_d top $x_lane]
