@@ -21,8 +21,9 @@ set feedback {w 0.35 l 12.02 nx 2 snake 1}
 # shared devices, drawn once at the cell level
 set stage_header {w 4 l 0.35}
 set stage_header_fingers {4 4 4 5}
-set decoupling {w 5 l 5 nf 5}
+set decoupling {w 5 l 5 nf 2}
 set enable_cap {w 5 l 5 nf 1}
+set enable_cap_n {w 5 l 5 nf 3}
 set nand_p {w 2 l 0.35 nf 1}
 set nand_n {w 2 l 0.35 nf 2}
 set inverter_p {{w 2 l 0.35 nf 2} {w 2 l 0.35 nf 1}}
@@ -193,7 +194,10 @@ set header [device hr $pfet $x_rail $y_header {*}$rail_header topc 0 botc 1 viag
 set x [expr {$x_rail + [u 0.25]}]
 set pre_p [device p4 $pfet $x $y_right_p {*}$predriver_p topc 0 botc 1]
 set pre_n [device n4 $nfet_lvt $x 0 {*}$predriver_n topc 1 botc 0 viagb 100]
-set x [expr {[dict get $pre_p x2] + $gap}]
+
+# The driver stands 1 um further right than the gap needs, so that its drains keep clear of the
+# AC cap's bottom plate.
+set x [expr {[dict get $pre_p x2] + $gap + [u 1.0]}]
 set drv_p [device p5 $pfet $x $y_right_p {*}$driver_p topc 0 botc 1]
 set drv_n [device n5 $nfet $x 0 {*}$driver_n topc 1 botc 0 viagb 100]
 set hold_d [device hd $nfet [expr {[dict get $drv_n x2] + $gap}] 0 {*}$hold_drive topc 1 botc 0 viagb 100]
@@ -207,8 +211,8 @@ paint nwell
 
 # place the caps over the rows
 # The input cap's strip faces the pin edge, 0.3 um in, clear of the macro's metal4 there. The
-# coupling cap keeps 2 um from the AC cap, because their plates side by side couple the
-# driver output back onto the pre-driver input.
+# coupling cap keeps 2 um from the AC cap, and a VSS wall stands between them, because their
+# plates side by side couple the driver output back onto the pre-driver input.
 set cin [mim cin [u 0.3] [u 2.0] $input_cap 1]
 set drain_x3 [lindex [dict get [lindex $stages 3 0] stripes] 1]
 set cac [mim cac [expr {$drain_x3 + [u 1.5]}] [u 4.2] $ac_cap 0]
@@ -320,6 +324,7 @@ lassign [head_pair $r4] h4
 lassign $h4 lim_head ac_head
 
 # join the gates, drains and sources
+# Each output rises at the nfet's last drain, so that the driver's keeps clear of the AC cap.
 set stage_out {}
 foreach n [list $pre_n $drv_n] p [list $pre_p $drv_p] net {AC LIM} result {LIM DRV} {
     set xg [expr {[dict get $n x1] - [u 0.25]}]
@@ -330,7 +335,7 @@ foreach n [list $pre_n $drv_n] p [list $pre_p $drv_p] net {AC LIM} result {LIM D
     rise $net metal2 $xg [bar_y [dict get $nbars top]] [bar_y [dict get $pbars bottom]]
     strap $result [list $n] 1 {*}$n_band
     strap $result [list $p] 1 {*}$right_low
-    set xo [lindex [dict get $n stripes] 1]
+    set xo [lindex [dict get $n stripes] end-1]
     rise $result metal2 $xo [lindex $n_band 0] [lindex $right_low 1]
     strap VSS [list $n] 0 {*}$n_source
     set xs [lindex [dict get $n stripes] 0]
@@ -369,6 +374,17 @@ foreach x [list $d4 $g5 $x_hold_l] { tap1 LIM $x $y_lim }
 set x_cc_plate [expr {[dict get $cc x1] + [u 0.9]}]
 run DRV metal2 $d5 [expr {max($x_hold_d, $x_cc_plate)}] $y_drv
 tap2 DRV $x_cc_plate $y_drv
+
+# stand the VSS wall between the AC and coupling caps on metal3 and metal4, from the driver's
+# source strap to the top of the caps
+set x_wall [expr {([dict get $cac x2] + [dict get $cc x1]) / 2}]
+set y_wall [expr {([lindex $n_source 0] + [lindex $n_source 1]) / 2}]
+set y_wall_top [expr {max([dict get $cac y2], [dict get $cc y2]) + [u 0.3]}]
+tap2 VSS $x_wall $y_wall
+wire VSS metal2 $x_wall [lindex $n_source 0] [lindex [dict get $drv_n stripes] 0] [lindex $n_source 1]
+wire VSS metal3 [expr {$x_wall - [u 0.4]}] [expr {$y_wall - 40}] [expr {$x_wall + [u 0.4]}] $y_wall_top
+wire VSS metal4 [expr {$x_wall - [u 0.4]}] [dict get $cc y1] [expr {$x_wall + [u 0.4]}] $y_wall_top
+tap3 VSS $x_wall [expr {[dict get $cc y1] + [u 0.5]}]
 
 # take the hold-down gates to the BUFENB lane
 set y_hold [bar_out BUFENB $hold_d top $x_lane]
@@ -563,15 +579,17 @@ tap2 BUFEN $x_bufen $y_bufen
 tap2 BUFEN $x_inv2 $y_bufen
 tap2 DRVENB $x_drvenb_out $y_drvenb
 
-# ---------------------------------------------------------------- BUFENB cap and decoupling
-# place both beyond the P side's outer edge, the decoupling over the drivers
+# ---------------------------------------------------------------- BUFENB caps and decoupling
+# place them beyond the P side's outer edge: the pfet and nfet BUFENB caps at the left end, the
+# decoupling over the drivers
 puts "fenmix_lobuf: placing the caps beyond the P side"
 set y_row [expr {$side_height + [u 0.5]}]
 set cb0 [device cb0 $pfet [u 0.6] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
 set cb1 [device cb1 $pfet [dict get $cb0 x2] $y_row {*}$enable_cap topc 0 botc 1 viagb 100]
+set cbn [device cbn $nfet [expr {[dict get $cb1 x2] + [u 1.0]}] $y_row {*}$enable_cap_n topc 1 botc 0 viagb 100]
 lassign [width_of $nfet {*}$decoupling topc 0 botc 1] w_dc h_dc
 set dc [device dc $nfet [expr {$side_right - $w_dc}] $y_row {*}$decoupling topc 0 botc 1 viagt 100 viagb 100]
-set cell_top [expr {max([dict get $dc y2], [dict get $cb0 y2])}]
+set cell_top [expr {max([dict get $dc y2], [dict get $cb0 y2], [dict get $cbn y2])}]
 box values [u 0.33] [expr {$y_row - [u 0.27]}] [expr {[dict get $cb1 x2] + [u 0.27]}] [expr {[dict get $cb0 y2] + [u 0.27]}]
 paint nwell
 
@@ -583,6 +601,17 @@ set cap_bar [dict get [gate_bars $cb0] bottom]
 set cap_bar1 [dict get [gate_bars $cb1] bottom]
 wire BUFENB metal1 [lindex $cap_bar 0] [lindex $cap_bar 1] [lindex $cap_bar1 2] [lindex $cap_bar 3]
 wire VDD metal1 [dict get $cb0 x1] [expr {$y_row - 23}] [dict get $cb1 x2] [expr {$y_row + 23}]
+
+# strap the nfet BUFENB cap's channel to the pfet caps' gate bar and its body to the P side's rail
+set x_cap_link [expr {[dict get $cbn x1] - [u 0.5]}]
+set cap_channel [band $cbn 0.4 0.55]
+strap BUFENB [list $cbn] 0 {*}$cap_channel
+strap BUFENB [list $cbn] 1 {*}$cap_channel
+wire BUFENB metal1 [lindex $cap_bar1 2] [lindex $cap_bar1 1] [expr {$x_cap_link + 30}] [lindex $cap_bar1 3]
+tap1 BUFENB $x_cap_link [bar_y $cap_bar1]
+rise BUFENB metal2 $x_cap_link [bar_y $cap_bar1] [lindex $cap_channel 1]
+wire BUFENB metal2 [expr {$x_cap_link - 32}] [lindex $cap_channel 0] [lindex [dict get $cbn stripes] 0] [lindex $cap_channel 1]
+wire VSS metal1 [dict get $cbn x1] [expr {$side_height - 23}] [dict get $cbn x2] [expr {$y_row + 23}]
 
 # strap the decoupling to VSS and its gates to the VDD3 lane
 stripe_drop VSS $dc 0 [expr {[dict get $dc y2] - 23}]
@@ -646,6 +675,11 @@ via VDD via1 [expr {$x_vdd_strip - 26}] [expr {$y_vdd_ring - 26}] [expr {$x_vdd_
 tap2 VDD $x_vdd_strip $y_vdd_ring
 tap3 VDD $x_vdd_strip $y_vdd_ring
 wire VDD metal4 [expr {$x_vdd_strip - [u 0.8]}] [expr {$y_vdd_ring - 40}] [expr {$x_vdd_strip + [u 0.8]}] $cell_top
+
+# tie the nfet BUFENB cap's gates to the strip
+set y_cap_gate [bar_out VDD $cbn top $x_vdd_strip]
+tap2 VDD $x_vdd_strip $y_cap_gate
+tap3 VDD $x_vdd_strip $y_cap_gate
 
 # ---------------------------------------------------------------- pins and labels
 puts "fenmix_lobuf: labelling the ports"
