@@ -23,7 +23,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
  | +--+------------+ LOP_G,   | +------+---------+ NB_TAIL, PB_LOAD             |
  | | fenmix_lobuf  | LON_G    | | fenmix_bias    |----------------------------->|
  | | termination,  |----------+ | mirror, EN inv,|                              |
- | | inverters,    |            | power-down     |                              |
+ | | limiter,      |            | power-down     |                              |
  | | drivers       |            +--^---------^---+                              |
  | +--^---^---^----+               |         |         |     |     |            |
  +----|---|---|--------------------|---------|---------|-----|-----|------------+

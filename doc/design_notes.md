@@ -1041,6 +1041,8 @@ The planted fault degeneration_quarter still fails model_gain. On a copy of this
 
 ## The LO buffer
 
+This section describes the first drawn buffer, a linear amplifier, and the runs and attempts made on it. The buffer is now a limiter (section The LO buffer as a limiter).
+
 With LOBUF and EN high, fenmix_lobuf takes the LO on LOBP and LOBN across an on-chip termination of 102 ohm (res_high_po 5.73 x 0.52 um, 90 to 114 ohm over the corners), about 71 mV peak a side from -10 dBm, and drives LOP_G and LON_G through a MIM coupling cap a side. Each side is a chain of three LVT inverters: an AC-coupled self-biased inverter (295 fF input cap, 21 kohm res_high_po feedback), a limiting inverter with a feedback resistor of its own, and a driver. Each chain inverts, so the LOBP chain drives LON_G and LOP_G follows LOBP, as on the direct path. The first two stages share one header and footer and the drivers another, all pfet_01v8 and nfet_01v8 of L 0.35 um, switched by BUFENB and BUFEN, which a NAND of EN and LOBUF and an inverter form in the leaf from the same standard devices. With LOBUF or EN low the buffer draws no current, an nfet_01v8 of 2 / 4 um on each driver output holds it and its coupling cap at VSS, and an nfet_01v8 of 1 / 0.5 um holds each driver's input at VSS, so that the idle drivers stay off while the direct LO swings their outputs (section The idle buffer's load on the direct LO, and the two-tone settling). The sizes and the reason for each are beside the devices in xschem/fenmix_lobuf.sch.
 
 | Block | Size, each side | Reason |
@@ -1176,6 +1178,93 @@ The same run took the rows with the direct LO running at 0.8 V peak a side at ea
 ### The select-gate fault
 
 tests/faults/lobuf_select_gate.patch ties the gates of M20 and M22 of fenmix_lobuf, the LOBUF input of the NAND that forms BUFENB, to VDD in the schematic and in the layout script alike. BUFENB then follows EN alone, and the buffer also runs in the direct mode. On a patched copy of dbe47fb, the tree before the series-shunt-series paths, the leaf's DRC and LVS and the macro's LVS and DRC passed, and `signoff sim signoff/fenmix.toml supply --corner tt` read 7.121 mA of enabled current against 4.424 mA healthy, so supply_enabled (at most 5.2 mA) catches it. The direct gain read 4.201 dB against 4.207 dB, which no row would catch. It is entered as the [[fault]] lobuf_select_gate of signoff/fenmix.toml, and `signoff run signoff/fenmix.toml --only faults` on that copy passed it, with the two faults before, 3 of 3.
+
+## The LO buffer as a limiter
+
+The drawn buffer of section The LO buffer amplified and did not limit, so its gate LO followed the LO level (section The gate LO against the buffered LO's level). It is now a limiter. Each side is four LVT self-biased inverters, an AC-coupled self-biased pre-driver and a driver, six inversions in all, so the LOBP chain drives LOP_G. The front gains enough at slow that the driver's input is a full-swing square from -16 dBm across the termination, and the gate LO is then set by the supply and the coupling-cap divider. The sizes and the reason for each are beside the devices in xschem/fenmix_lobuf.sch.
+
+| Block | Size, each side | Reason |
+| --- | --- | --- |
+| front stages 1 to 3 | nfet_01v8_lvt 2 / 0.15 um, pfet_01v8_lvt 2 x 4 / 0.35 um, 21 kohm feedback | about 2 to 2.5 of gain each at 1.8 GHz at slow; a stage of half the width gained too little at slow (attempt 32) |
+| front stage 4 | nfet_01v8_lvt 3 / 0.15 um, pfet_01v8_lvt 3 x 4 / 0.35 um | drives the AC coupling cap and the pre-driver |
+| AC coupling cap | MIM 10 x 10 um | the pre-driver's threshold is not the LVT front's |
+| pre-driver | nfet_01v8_lvt 2 x 2 / 0.15 um, pfet_01v8 4 x 4 / 0.15 um, 21 kohm feedback | switches rail to rail, where a pfet_01v8 of L 0.15 um has about half the gate capacitance of the LVT pfet for its current |
+| driver | nfet_01v8 4 x 2 / 0.15 um, pfet_01v8 8 x 4 / 0.15 um | the smallest driver whose peak held at slow with the supply row met |
+| coupling cap | MIM 10.5 x 10.5 um | the divider with the gate node gives about 0.4 V peak a side |
+| front headers, shared by both sides | pfet_01v8 4, 4, 4 and 5 x 4 / 0.35 um, one a stage, no footers | a header of its own gives no stage's current a path into another's rail |
+| drivers' header | pfet_01v8 64 x 4 / 0.35 um on its own gate net DRVENB, no footer | the drivers' inputs are held at VSS while off |
+| decoupling | nfet_01v8 5 x 5 / 5 um on the drivers' rail, pfet_01v8 2 x 5 / 5 um from BUFENB to VDD | about 1 pF and 0.45 pF |
+
+### The swap used for the variants
+
+Each variant below was put in place of the buffer's extracted devices in the run folders of `signoff sim signoff/fenmix.toml BENCH --corner CORNER` on the whole extracted macro of e621f9d, with every wiring capacitor of the extraction kept and 10 fF on each new net, as in section Attempts at the edge. The variants' junctions are counted finger by finger, so this swap reads about 0.1 mA above an extraction with shared diffusion, and the direct-mode gain 0.15 to 0.21 dB under the extraction for the drawn buffer and for the limiter alike.
+
+The swap of attempts 13 to 28 kept the couplings between two of the drawn buffer's nets, which in a variant joined nets whose roles had changed. In attempt 17 the drawn cell's 2.84 fF from AMPP to LIMP and 0.36 fF from INP to LIMP joined its first stage's output and input to the pre-driver's output, three and four inversions later. With those couplings the stability testbench found attempt 17 in a common-mode oscillation at 2.25 GHz at tt and fast (470 and 482 mV of common mode), and at slow the feedback added gain, so its recorded peak of 0.776 V at slow came partly from the swap. With each such coupling moved to VSS at both ends, attempt 17 is stable at every corner but reads 0.597 V of peak at slow at -10 dBm and 0.172 V at -16 dBm. Every run below moves those couplings to VSS. The same hazard holds for the drawn limiter, whose chain gains about 100 at 1.8 GHz, so its layout keeps AMCP to DRVP and the gate nets away from INP and AMPP (section The limiter drawn).
+
+### Attempts
+
+Gate LO peak at -16 dBm at slow, the corner and level that set the front's gain, and supply current at tt, from the swap above:
+
+| Attempt | Change | Peak at -16 dBm, slow (V) | Supply, tt (mA) |
+| --- | --- | --- | --- |
+| 29 | attempt 17 | 0.172 | 7.25 |
+| 30 | 17 with a header of its own on each front stage and no front footer, a 10 / 36 um driver | 0.643, 0.377 with every finger's junction counted | 7.32, 7.35 |
+| 31 | four LVT front stages of the first stage's unit, the fourth 1.5 times, 20, 20, 20 and 24 um headers | 0.762 | 7.69 |
+| 32 | 31 with first stages of half the unit (four variants) | 0.147 to 0.302 | 7.11 to 7.48 |
+| 33 | 31 with narrower headers or a smaller pre-driver and driver (seven variants) | 0.286 to 0.746 | 7.11 to 7.54 |
+| 34 | 31 with 16, 16, 16 and 20 um headers, a 4 / 16 um pre-driver and an 8 / 32 um driver | 0.738 | 7.45 |
+| 35 | 34 with 0.45 pF from the header gates to VDD | 0.738 | 7.45 |
+| 36 | 35 with the drivers' header on a gate net of its own | 0.738 | 7.45 |
+
+Attempt 34 holds 0.689 V at -19 dBm at slow, so the front has about 3 dB of gain in hand. Narrower headers and smaller stages that brought the supply under 7.4 mA lost the peak at -16 dBm at slow (attempt 33). At 1.98 V, tt and 85 C, and ss and -40 C, attempt 34 oscillated in common mode with 92 and 579 mV on the gates. With the headers' rails ideal it is stable, and with only the front headers' or only the drivers' header's rail ideal it is stable too. The loop runs through the shared header gate BUFENB, onto which the drivers' header (256 um of pfet in triode) couples its rail's ripple, and which steers every header at once. With 0.45 pF on BUFENB (attempt 35) it still oscillated at tt, -40 C and 1.98 V. A gate net of its own for the drivers' header, DRVENB from an inverter of BUFEN, makes the ripple steer only its own header, and attempt 36 is stable at seven conditions (the three corners, and tt at -40 C and at 85 C and 1.98 V, ss at -40 C and 1.98 V, ff at -40 C). Attempt 36 is drawn.
+
+| Attempt 36, swap | tt | slow | fast |
+| --- | --- | --- | --- |
+| gate LO peak at -16 / -10 / -4 dBm (V) | 0.789 / 0.791 / 0.791 | 0.738 / 0.750 / 0.752 | 0.801 / 0.801 / 0.801 |
+| worst edge at -10 dBm (ps) | 108.5 | 154.5 | 86.0 |
+| buffered gain at -16 / -10 / -4 dBm (dB) | 4.38 / 4.38 / 4.38 | 4.73 / 4.73 / 4.72 | 3.67 / 3.67 / 3.67 |
+| stability: differential / common mode / rail (mV) | 0.005 / 0.091 / 0.000 | 0.007 / 1.309 / 0.003 | 0.004 / 0.067 / 0.000 |
+| start-up after LOBUF rises (ns) | 29.1 | 80.0 | 22.5 |
+| direct-mode gain against the drawn buffer in the same swap (dB) | +0.001 | 0.000 | +0.001 |
+
+The supply current in this swap is 7.45 mA at tt.
+
+### The limiter drawn
+
+layout/fenmix_lobuf.tcl draws the limiter in 61.05 x 40.09 um (2,447 um2). Each side runs from its input cap at the pin edge through the four front stages, each beside its feedback resistor, to the AC cap, the pre-driver, the driver and the coupling cap at the output edge, so that the chain's early and late nets lie far apart. The stage headers and the drivers' header sit on the centre line, VDD runs on the centre line and VSS on the outer edges, the enable gates are at the pin edge and the decoupling is beyond the P side. Each feedback resistor is a two-segment snake that extracts as 20.01 um. The macro grows to 248.43 x 144 um (35,774 um2): the bias block, the gate channel, the core and the IF buffer move 13.79 um right, and IREF, EN, IFP, IFN, DEGP, DEGN and TAIL move with them.
+
+The chain gains about 100 at 1.8 GHz, so a coupling from a late net back to an early one closes a ring. In the macro's merged extraction the largest coupling from AMCP, AMDP, ACP, LIMP, DRVP or the gate nets back to INP or AMPP is 0.009 fF, and the largest between nets of one side an even number of inversions apart, which would be positive feedback, is 0.031 fF (ACP to DRVP). The first drawing had 1.06 fF from ACP to DRVP, around the pre-driver and driver's gain of about 70. A VSS wall on metal3 and metal4 between the AC cap and the coupling cap and a driver moved 1 um right brought it to 0.031 fF.
+
+The first drawing also rang in common mode at 1.98 V at ss and -40 C (326 mV on the gates' common mode, at 300 MHz) and at tt and -40 C (253 mV), though not at the three corners. Edited copies of the extracted run at ss, -40 C and 1.98 V found the loop: with BUFENB held at VSS by a source, or with the front's four header rails held at VDD, the chain was stable, while holding the drivers' rail or DRVENB changed nothing, and moving the ACP to DRVP coupling to VSS left 39 mV. The front's headers share BUFENB, so one stage's rail ripple reaches every other stage's header through their gate capacitance. With 1 pF more on BUFENB the ring was gone. Three of the five 5 / 5 um units of the drivers' rail decoupling became an nfet cap from BUFENB to VDD, 0.6 pF with its channel on BUFENB, which is low while the buffer runs, so that the cell keeps its outline. The drivers' rail keeps about 0.4 pF, and the gate LO peak at -16 dBm at slow moved by under 1 mV in the edited run. With the change drawn, `signoff sim signoff/fenmix.toml stability_lobuf --corner tt,slow --at temp=-40 --at vdd=1.98` reads 0.061 and 0.222 mV of common mode.
+
+Runs on the whole extracted macro of 621a86d, `signoff sim signoff/fenmix.toml BENCH --corner CORNER`, one at a time (the clean-clone CI run named in the README gives every row):
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| gate LO peak at -16 dBm (V) | 0.792 | 0.754 | 0.798 |
+| worst edge at -16 dBm (ps) | 107.9 | 155.2 | 86.8 |
+| buffered gain at -16 dBm (dB) | 4.51 | 4.91 | 3.73 |
+| stability: differential / common mode / rail (mV) | 0.001 / 0.093 / 0 | 0.004 / 1.269 / 0.003 | 0.001 / 0.069 / 0 |
+| start-up after LOBUF rises (ns) | 29.5 | 79.3 | 23.0 |
+| supply current, buffered (mA) | 7.449 | | |
+
+The supply row has 0.05 mA to spare at tt. The narrower headers and smaller stages that would leave more cost the peak at -16 dBm at slow (attempt 33), which the plan ranks above a supply margin.
+
+### Stability over supply and temperature
+
+The stability rows hold at the three corners. The same testbench was also run at -40 and 85 C with 1.62 and 1.98 V at each process corner (`signoff sim signoff/fenmix.toml stability_lobuf --corner tt,slow,fast --at temp=-40,85 --at vdd=1.62,1.98`). Before the BUFENB cap, two of those twelve points rang (above). On the macro of 8a2a878, with the cap drawn, every one of the twelve reads at most 1.94 mV of common mode, 0.006 mV of difference and 0.003 mV on the drivers' rail, and the start-up takes 21 to 79 ns.
+
+### The refused seven-stage variant
+
+Attempt 18, the seven-stage variant refused for a spur near 1.4 GHz, was rebuilt from attempt 19's record and run through the stability testbench in the same swap on the tree of ec9c262 (doc/attempts/lobuf_attempt_18.md). It rings in common mode at 0.40 GHz at tt and 1.05 GHz at fast, with 736 and 569 mV on the gates' common mode and 102 and 125 mV on the drivers' rail, so lobuf_stability_cm and lobuf_stability_rail fail there. The difference of the gates reads 8.4 and 16.5 mV, under its 20 mV, as the design review foresaw for a ring through the shared rails. At slow it starts no ring (12.7 mV of common mode, settling).
+
+### The half-strength driver fault
+
+tests/faults/lobuf_half_driver.patch halves the drivers of both sides (M11, M25: 4 of 8 units of 4 / 0.15 um; M12, M26: 2 of 4 units of 2 / 0.15 um) in the schematic and in the layout script alike. On a patched copy of 621a86d the leaf and the macro passed DRC and LVS, and `signoff sim signoff/fenmix.toml gain_lobuf --corner slow --at a_lob=0.0709` read 0.625 V of gate LO peak against 0.754 V healthy, under the 0.63 V of lobuf_lo_peak, with 184.2 ps of edge. A driver at half strength no longer squares the gate node at -16 dBm at slow, so it is entered as the [[fault]] lobuf_half_driver of signoff/fenmix.toml. The catch is 5 mV deep.
+
+### The select-gate fault on the limiter
+
+tests/faults/lobuf_select_gate.patch now ties the LOBUF gates of the limiter's NAND, M37 and M39, to VDD in the schematic and the layout alike. On a patched copy the supply testbench read 6.53 mA in the direct mode against 4.42 mA healthy, so supply_enabled (at most 5.2 mA) still catches it.
 
 ## The direct LO switches
 
@@ -1473,6 +1562,9 @@ A second `.ci/run` on a clean clone of 63b4937, which changes only documents, th
 | With standard-Vt series switches the model testbench at fast refused its switch step (3.3 dB over the floor) and the two-tone testbench at slow its record (8.9 dB). | The quad gates' DC settled more slowly as the LO started, and the sidebands of that drift filled the records' empty bins. | nfet_01v8_lvt series switches, with 19.3 dB and 24.1 dB of margin. |
 | headroom_lobuf read -201.6 mV at slow on the shunts, and the direct mode judged two more instances than before. | The shunts' gate hung on PLATE_BIAS, which carries the plate resistors, so the testbench did not count it as a net that the enable gates form and judged a closed switch. | The shunts have a gate net of their own, SHUNT_ON, from an inverter of DIRECT_ON at the LO_CM level. |
 | `make twotone`, the first command of the README, stopped on a fresh clone with ".venv/bin/python: No such file or directory". | make built `all` before `venv`, and the rule of build/merged/fenmix.spice runs the venv's Python without the venv as a prerequisite. CI ran `make venv` first and never saw it. | The rule takes .venv/.done as an order-only prerequisite, and .ci/run builds with `make all` before anything else creates .venv. |
+| The stability testbench found attempt 17 ringing in common mode at 2.25 GHz at tt and fast, and its swap had read 0.776 V of gate LO peak at slow where it gives 0.597 V. | The swap kept the extraction's couplings between two of the drawn buffer's nets, and in the variant they joined the first stage's output and input to the pre-driver's output (2.84 fF from AMPP to LIMP, 0.36 fF from INP to LIMP), which closed a ring and, at slow, added gain. | The swap moves every coupling between two of the buffer's own nets to VSS at both ends, and the records of attempts 15, 17 and 19 say what they read run again that way. |
+| The limiter rang in common mode at 1.98 V and -40 C at ss and tt (326 and 253 mV on the gates), though it was stable at the three corners. | The four front headers share one gate net, BUFENB, driven by the enable NAND, so one stage's rail ripple reached every other stage's header through their gate capacitance and closed a loop around the chain's low-frequency gain. | 0.6 pF more from BUFENB to VDD, three of the drivers' rail decoupling units turned into an nfet cap; every point of the three process corners at -40 and 85 C and 1.62 and 1.98 V is then stable. |
+| The first drawing of the limiter had 1.06 fF from ACP to DRVP. | The driver's drains sat under the AC cap's bottom plate, two inversions after ACP, which is positive feedback around about 70 of gain. | A VSS wall on metal3 and metal4 between the AC cap and the coupling cap and the driver moved 1 um right: 0.031 fF. |
 
 ## CPU time
 
