@@ -286,7 +286,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - Gain and IIP3 hardly move with the LO drive, so a weak or dead buffer passes every buffered row of gain and IIP3.
      - medium
      - The buffered rows bound the LO at the gates: its peak within 25% of the design value and its 10 to 90% edge under 55 ps at every corner, read from the gain testbench with the direct LO at zero amplitude. A planted driver of half strength must trip one of them.
-     - lobuf_lo_peak and lobuf_lo_edge, which read the drawn buffer as too weak: the edge misses at every corner (166 / 209 / 149 ps) and the peak at slow (0.493 V), both listed in signoff/pending with the attempts of the design notes (section The LO buffer). The half-strength fault is written as a patch and is not entered, because a fault must turn a passing row into a failing one and both rows miss on the healthy buffer; run on the drawn macro it lowers the peak to 0.647 V at tt and 0.631 V at fast, still inside the band, and to 0.411 V at slow (design notes, section The half-strength driver fault on the drawn macro).
+     - lobuf_lo_peak, now at -16, -10 and -4 dBm: 0.792 to 0.794 / 0.754 to 0.766 / 0.798 to 0.799 V at tt, slow and fast on the whole extracted macro with the limiter (clean-clone CI run named in the README), against 0.754 / 0.486 / 0.702 V at -10 dBm for the first drawn buffer; the half-strength driver, entered as the fault lobuf_half_driver, reads 0.625 V at slow and -16 dBm, so lobuf_lo_peak fails on it; lobuf_lo_edge still misses at every corner (108.2 / 154.6 / 86.1 ps) and stays in signoff/pending, out of reach within the supply row (design notes, sections Attempts at the edge and The LO buffer as a limiter)
    * - R40
      - The options' runs take CI past 120 minutes on two cores.
      - medium
@@ -332,3 +332,23 @@ The landed macro was run with both LO inputs driven at once, and one more fault 
      - high
      - Each direct LO path is series-shunt-series: two nfet_01v8_lvt switches of 40 / 0.15 um in series, gated by DIRECT_ON, with their middle node held at VSS in buffered mode by an nfet_01v8 shunt of 10 / 0.15 um, which an inverter of DIRECT_ON at the LO_CM level gates. The LVT series switches were chosen from extracted runs of the standard-Vt and LVT variants (design notes, section The path held open against a running direct LO), and the direct mode stays within 0.3 dB of its figures before.
      - lobuf_gain_direct_running and lobuf_oxide_direct_running of signoff/fenmix.toml (gain_lobuf with a_lo at 0.8 V) on the whole extracted macro in the clean-clone CI run named in the README: 4.28 / 4.76 / 3.40 dB of buffered gain and 0.834 / 0.875 / 0.796 V of quad oxide at tt, slow and fast; the direct mode's rows in the same run, within 0.3 dB of the figures before (gain 4.15 / 4.86 / 3.13 dB, IIP3 +6.90 / +5.66 / +7.50 dBm, noise figure estimate 13.40 / 12.03 / 14.59 dB); the saturation rows, which judge the same devices as before in each mode (25 and 29 merged instances)
+
+The limiter
+-----------
+
+The plan's revision of the LO buffer as a limiter carries one more finding of its reviewers, on the stability row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R46
+     - Both sides of the buffer share its switched rails and their decoupling, so a loop through the rails moves LOP_G and LON_G in phase. A row on LOP_G less LON_G alone reads a full-swing rail oscillation as about 16 mV with a 2% divider mismatch and 1 ps of skew, and passes, and a run that starts from a symmetric operating point may never grow the oscillation.
+     - high
+     - Three rows judge LOP_G less LON_G, the gates' common mode less its mean and the drivers' switched rail less its mean, each under 20 mV peak over the last 20 ns of a run that steps LOBUF from low to high with the buffered LO at zero amplitude (benches/stability_lobuf.sp, fenmix/stability.py). The same run prints the start-up and the quad oxide while the coupling caps recharge. Each front stage has a header of its own and no footer, the drivers' header has a gate net of its own, and 1.05 pF holds the front headers' shared gate at AC ground, after the testbench found rings through a shared header gate in the design runs and in the first drawing (design notes, section The LO buffer as a limiter).
+     - lobuf_stability_diff, lobuf_stability_cm and lobuf_stability_rail of signoff/fenmix.toml on the whole extracted macro in the clean-clone CI run named in the README: 0.001 / 0.004 / 0.001 mV of difference, 0.093 / 1.269 / 0.069 mV of common mode and 0.000 / 0.003 / 0.000 mV on the drivers' rail at tt, slow and fast, with a start-up of 29.5 / 79.3 / 23.0 ns and at most 0.849 V of quad oxide while the coupling caps recharge; the same testbench at -40 and 85 C and 1.62 and 1.98 V at every process corner, at most 1.94 mV of common mode (design notes, section Stability over supply and temperature); the refused seven-stage variant (doc/attempts/lobuf_attempt_18.md) fails the common-mode and rail rows at tt and fast (736 and 569 mV, 102 and 125 mV) while its difference reads 8.4 and 16.5 mV

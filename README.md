@@ -34,16 +34,16 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 7a30bfe with an empty HOME on 8 cores of an AMD EPYC guest, which took 1251 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the two pending rows of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 9f8d615 with an empty HOME on 8 cores of an AMD EPYC guest, which took 1318 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
 | Conversion gain at typical | at least 2 dB | 4.15 dB | | | met, extracted |
 | Conversion gain | at least 2 dB | 4.15 dB | 4.86 dB | 3.13 dB | met, extracted |
-| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.16 dB | 4.87 dB | 3.14 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.16 dB | 4.87 dB | 3.13 dB | met, extracted |
 | Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.29 to 5.40 dB | 5.02 to 6.19 dB | 3.26 to 4.32 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.90 dBm | +5.66 dBm | +7.50 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 10.05 mV | 10.19 mV | | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.91 dBm | +5.64 dBm | +7.54 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 6.62 mV | 6.88 mV | | met, extracted |
 | Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.1 mV | | met, extracted |
 | Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
 | Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.002 uA | met, extracted |
@@ -51,39 +51,40 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 75.5 ns | 111.5 ns | 56.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.21 V | 0.37 V | 0.12 V | met, extracted |
 | Model gain against the transistors | at most 0.5 dB | 0.15 dB | 0.22 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.40 dB | 12.03 dB | 14.59 dB | missed at fast, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.40 dB | 12.04 dB | 14.59 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
 ### Buffered LO mode
 
-With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the direct LO pins on 50 ohm at zero amplitude, except in the two rows that run the direct LO at 0.8 V peak a side:
+With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the direct LO pins on 50 ohm at zero amplitude, except in the rows that name another LO level or run the direct LO at 0.8 V peak a side:
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffered | at least 2 dB | 4.28 dB | 4.77 dB | 3.39 dB | met, extracted |
-| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.60 dB | 6.24 dB | 4.62 dB | met, extracted |
-| IIP3, buffered | at least +3 dBm | | +6.29 dBm | | met, extracted |
-| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.002 uA | met, extracted |
-| LO peak of LOP_G less LON_G (design value 0.84 V) | 0.63 to 1.05 V | 0.754 V | 0.486 V | 0.702 V | missed at slow, out of reach, extracted |
-| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 166.3 ps | 208.6 ps | 148.8 ps | missed, out of reach, extracted |
-| Quad oxide voltage, buffered | at most 1.98 V | 0.836 V | 0.875 V | 0.794 V | met, extracted |
-| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 4.28 dB | 4.76 dB | 3.40 dB | met, extracted |
-| Quad oxide voltage, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at most 1.98 V | 0.834 V | 0.875 V | 0.796 V | met, extracted |
-| Supply current, buffered | at most 7.5 mA | 7.28 mA | | | met, extracted |
-| Least Vds - Vdsat over one beat, the mixer and the buffer's self-biased stages | at least 0 | | 68.0 mV | | met, extracted |
-| Wake-up, buffered | at most 500 ns | | 95.5 ns | | met, extracted |
-| Model gain against the transistors, buffered | at most 0.5 dB | 0.15 dB | | | met, model |
+| Conversion gain, buffered | at least 2 dB | 4.51 dB | 4.90 dB | 3.74 dB | met, extracted |
+| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.80 dB | 6.35 dB | 4.91 dB | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +6.90 dBm | | met, extracted |
+| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.004 uA | met, extracted |
+| LO peak of LOP_G less LON_G at -16, -10 and -4 dBm (design value 0.84 V) | 0.63 to 1.05 V | 0.792 to 0.794 V | 0.754 to 0.766 V | 0.798 to 0.799 V | met, extracted |
+| Conversion gain, buffered, at -16 and -4 dBm (a row of the project's own) | at least 2 dB | 4.51 dB | 4.90 dB | 3.73 dB | met, extracted |
+| Quad oxide voltage, buffered, at -4 dBm (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.926 V | met, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 108.2 ps | 154.6 ps | 86.1 ps | missed, out of reach, extracted |
+| Stability with LOBUF stepped high and no LO: LOP_G less LON_G, their common mode, the drivers' rail (rows of the project's own) | each at most 20 mV | 0.001, 0.093, 0.000 mV | 0.004, 1.269, 0.003 mV | 0.001, 0.069, 0.000 mV | met, extracted |
+| Quad oxide voltage, buffered | at most 1.98 V | 0.836 V | 0.888 V | 0.923 V | met, extracted |
+| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 4.51 dB | 4.91 dB | 3.73 dB | met, extracted |
+| Quad oxide voltage, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.925 V | met, extracted |
+| Supply current, buffered | at most 7.5 mA | 7.45 mA | | | met, extracted |
+| Least Vds - Vdsat over one beat, the mixer and the buffer's first self-biased stage | at least 0 | | 65.7 mV | | met, extracted |
+| Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
+| Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The same run gave a buffered noise figure estimate of 13.03 dB at tt (model_modes), 0.38 dB under the direct mode's, and the LO at the RF pins read -93.1 dBm across 100 ohm in the direct two-tone testbench at tt and -82.6 dBm in the buffered one at slow. Against the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, the direct mode's gain is 0.05 / 0.04 / 0.07 dB lower at tt, slow and fast, its IIP3 0.08 / 0.27 / 0.10 dB lower and its noise figure estimate 0.09 / 0.05 / 0.09 dB higher, each within the 0.3 dB that the change may cost. The offset's 30 samples read 10.05 and 10.19 mV against 7.99 and 8.31 mV before. The merged netlist now holds 91 instances instead of 85. The merge itself moved this figure from 5.48 to 7.99 mV by giving each transistor one mismatch draw instead of one for each finger (design notes, section The extraction with its fingers merged), and no run was made to tell whether the new instances changed the draws of the other devices or the offset itself. Later commits change only documents and the records of doc/sweeps. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` reads the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of 9f8d615's tree). The same CI run gave a buffered noise figure estimate of 12.66 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree reads the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The direct mode's figures stay within 0.04 dB of those of the clean-clone run before the limiter (7a30bfe): its IIP3 moves by +0.01 / -0.02 / +0.04 dB at tt, slow and fast, its gain and noise figure estimate by at most 0.01 dB. The offset's 30 samples read 6.62 and 6.88 mV against 10.05 and 10.19 mV before: the merged netlist now holds 109 instances instead of 91, so each transistor takes another mismatch draw, and no run was made to tell that apart from a change of the offset itself. Later commits change only documents. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
-- the buffered LO edge, missed at every corner, and the buffered LO peak, missed at slow, because the drawn buffer gains too little at slow; both are out of reach within the 7.5 mA of the buffered supply row, after the 28 attempts recorded in doc/design_notes.md, section Attempts at the edge
-- the planted fault of a driver at half strength, written as a patch and not entered while those two rows miss; on the drawn macro it leaves the peak inside its band at tt and fast (design notes, section The half-strength driver fault on the drawn macro); the buffer's entered fault is the select-gate slip, which the direct mode's supply row catches
-- the buffered noise figure aim of 0.5 dB under the direct mode's (0.38 dB under; three attempts recorded, the only one that meets it draws 8.2 mA)
+- the buffered LO edge, missed at every corner, out of reach within the 7.5 mA of the buffered supply row after the attempts recorded in doc/design_notes.md, sections Attempts at the edge and The LO buffer as a limiter
 - noise_figure, a stretch row, missed at fast
-- the model's systematic IM2 against the whole mixer's difference run, which on the drawn macro only bounds the layout's own IIP2 (above +83.3 dBm)
-- the model's IIP3 within 0.5 dB of the iip3 row, missed at slow by 0.06 dB (+0.56 dB, `make model-iip3`) since the direct LO paths became series-shunt-series
+- the model's systematic IM2 against the whole mixer's difference run (+84.43 dBm against +80.90 dBm, `make iip2-spread`)
+- the model's IIP3 within 0.5 dB of the iip3 row, missed at slow since the direct LO paths became series-shunt-series (`make model-iip3`)
 - the CI wall time on 8 cores, and a CI count that follows each testbench's CPU time
 - the wide-IF mode, not built yet
 
@@ -93,16 +94,16 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 
 | Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
-| fenmix | the macro: the five leaves, their routes and the supply straps | 234.6 x 144.0 | 33,788 | 3,661 |
+| fenmix | the macro: the five leaves, their routes and the supply straps | 248.4 x 144.0 | 35,774 | 3,759 |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 313 |
 | fenmix_cm | RF and LO coupling caps, gate resistors, replica stack, direct LO switches and shunts | 101.6 x 94.0 | 9,554 | 1,115 |
 | fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.1 | 12,974 | 1,086 |
 | fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
-| fenmix_lobuf | LO buffer: termination, self-biased and limiting LVT inverters, drivers, coupling caps, enable gates | 45.9 x 38.0 | 1,746 | 450 |
+| fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 7a30bfe clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 27,596 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 9f8d615 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 28,297 um2 of the macro.
 
-The cm block stands over the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, with LOBP, LOBN and LOBUF straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
+The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
 | Pin | Side | Metal |
 | --- | --- | --- |
@@ -167,11 +168,11 @@ Run the tests:
 
 ## Sign-off
 
-The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. On the clean-clone run named under Results every configuration gave SIGNOFF PASS except signoff/fenmix.toml, which gave SIGNOFF OPEN on its two out-of-reach rows of the buffered LO, so the macro is not signed off yet.
+The project is judged by the sign-off command `signoff`, which this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While binding rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN. On the clean-clone run named under Results every configuration gave SIGNOFF PASS except signoff/fenmix.toml, which gave SIGNOFF OPEN on its out-of-reach edge row of the buffered LO, so the macro is not signed off yet.
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable, degeneration and LO buffer select-gate faults |
+| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable, degeneration, LO buffer select-gate and half-strength LO driver faults |
 | signoff/fenmix_macro.toml | analog | DRC, LVS and the C-only extraction of the whole macro, sign-off's lef check on build/lef/fenmix.lef, and the locked row conversion_gain_extracted at every corner from the gain testbench |
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |
@@ -189,6 +190,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 | twotone_iip2 | command bench: the two-tone 10 dB higher, with and without a 2 mV threshold step on every part of quad switch M1 | iip2_dbm |
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
 | gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 10 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
+| stability_lobuf | EN high, RF and both LOs silent, LOBUF stepped high at 5 ns with a 1 ns edge, 120 ns at a 5 ps step; the figures are peaks over the last 20 ns, and the start-up and quad oxide are read from the step on | stab_diff_mv, stab_cm_mv, stab_rail_mv, startup_ns, vox_startup_v |
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 

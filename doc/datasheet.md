@@ -12,7 +12,7 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 
 | Pin | Direction | Use | Side | Metal | Width along the edge (um) | Description |
 | --- | --- | --- | --- | --- | --- | --- |
-| VDD | INOUT | POWER | left, top | met5 | 3.000 (left), 228.040 (top) | 1.62 to 1.98 V |
+| VDD | INOUT | POWER | left, top | met5 | 3.000 (left), 241.830 (top) | 1.62 to 1.98 V |
 | VSS | INOUT | GROUND | right, bottom | met5 | 140.420 (right), 5.000 (bottom) | substrate and every source return |
 | RFP | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
 | RFN | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
@@ -25,8 +25,8 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | DEGP | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | DEGN | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | TAIL | INOUT | SIGNAL | bottom | met3 | 2.000 | one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 The direction, use, side, metal and width of each pin are read from the macro's LEF, which `make lef` writes with Magic from the macro's GDS (build/lef/fenmix.lef). The width is the length of the pin's shape along the edge of the macro, and a supply strap that runs into a corner is given on both of its sides.
@@ -57,15 +57,15 @@ The rows below are those of the default mode, with the direct LO. Gain and IIP3 
 | --- | --- | --- | --- | --- | --- | --- |
 | First whole-mixer conversion, 1.900 GHz RF to 100 MHz IF, on transistors (converts_typical) | at least 2 dB | 4.15 dB | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Voltage conversion gain, differential IF over differential RF at the pins, with the extracted core (conversion_gain) | at least 2 dB | 4.15 dB | 4.86 dB | 3.13 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.90 dBm | +5.66 dBm | +7.50 dBm | met | extracted, signoff run signoff/fenmix.toml |
-| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -10.05 mV | -10.19 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.12 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept across 100 ohm, tones at 1.900 and 1.920 GHz, -25 dBm each (iip3) | at least 3 dBm | +6.91 dBm | +5.64 dBm | +7.54 dBm | met | extracted, signoff run signoff/fenmix.toml |
+| Differential IF DC offset, \|mean\| + 3 sigma, schematic mismatch (if_offset) | -15 to 15 mV | -6.62 mV | -6.88 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat of every device that must stay saturated (saturation) | at least 0 mV | not judged | 68.08 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Enabled supply current with the LO running (supply_enabled) | at most 5.2 mA | 4.42 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current (supply_disabled) | at most 1 uA | not judged | not judged | 0.002 uA | met | extracted, signoff run signoff/fenmix.toml |
 | IF outputs with enable low, the larger distance from ground (disabled_output) | at most 100 mV | 0.00 mV | 0.00 mV | 0.00 mV | met | extracted, signoff run signoff/fenmix.toml |
 | Enable to IF amplitude within 1 dB of final (wakeup) | at most 500 ns | 75.5 ns | 111.5 ns | 56.5 ns | met | extracted, signoff run signoff/fenmix.toml |
 | Model conversion gain against the transistors (model_gain) | at most 0.5 dB | 0.15 dB | 0.22 dB | 0.08 dB | met | model, signoff run signoff/fenmix.toml |
-| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.40 dB | 12.03 dB | 14.59 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
+| Single-sideband noise figure against 100 ohm, estimated from block .noise densities (noise_figure) | at most 14 dB | 13.40 dB | 12.04 dB | 14.59 dB | missed (stretch) | estimate from block .noise densities, model, signoff run signoff/fenmix.toml |
 | Share of 1000 model mismatch draws with IIP2 of at least +40 dBm (iip2_yield) | at least 90 % | 100.0 % | 100.0 % | 100.0 % | met (stretch) | model, signoff run signoff/fenmix.toml |
 | Worst gate-drain or gate-source voltage across a quad switch with EN low and the LO running (quad_oxide) | at most 1.98 V | 0.208 V | 0.371 V | 0.116 V | met | extracted, signoff run signoff/fenmix.toml |
 | Voltage conversion gain, differential IF over differential RF at the pins, with the drawn bias block extracted (fenmix_bias.conversion_gain_extracted) | at least 2 dB | 5.40 dB | 6.19 dB | 4.32 dB | met | extracted, signoff run signoff/fenmix_bias.toml |
@@ -80,16 +80,16 @@ The LO reaches the RF pins through the same RF-to-LO couplings of the macro that
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| LO at the RF pins, differential | -93.11 dBm | -92.75 dBm | -93.44 dBm |
+| LO at the RF pins, differential | -91.79 dBm | -91.42 dBm | -92.14 dBm |
 
 ## Buffered LO mode
 
-With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. Each direct LO path opens as two series switches with their middle node held at VSS, so that a direct LO left running on LOP and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) amplifies the small LO across its on-chip 100 ohm termination in a chain of self-biased LVT inverters and drives the quad gates through coupling caps. The buffer amplifies and does not limit: the gate LO is a sine whose amplitude follows the level on LOBP and LOBN (section LO drive of the buffer). While LOBUF is low the buffer is switched off, and with EN low every branch is off whatever LOBUF is.
+With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON. Each direct LO path opens as two series switches with their middle node held at VSS, so that a direct LO left running on LOP and LON does not reach the quad gates. The LO buffer (fenmix_lobuf) is a limiter. It amplifies the small LO across its on-chip 100 ohm termination in four self-biased LVT inverters until a pre-driver and a driver switch rail to rail, and drives the quad gates through coupling caps. The gate LO is then set by the supply and the coupling-cap divider and hardly moves from -16 to -4 dBm on LOBP and LOBN (section LO drive of the buffer). While LOBUF is low the buffer is switched off, and with EN low every branch is off whatever LOBUF is.
 
 | Pin | Direction | Use | Side | Metal | Width along the edge (um) | Description |
 | --- | --- | --- | --- | --- | --- | --- |
-| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
-| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, about -10 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
+| LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 
 ### Buffered operating conditions
@@ -107,19 +107,24 @@ Each row is judged with the conditions above in the buffered testbenches of the 
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.28 dB | 4.77 dB | 3.39 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.29 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Disabled supply current with LOBUF high and the buffered LO running (lobuf_supply_disabled) | at most 1 uA | not judged | not judged | 0.002 uA | met | extracted, signoff run signoff/fenmix.toml |
-| Peak of LOP_G less LON_G with the buffered LO, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.754 V | 0.486 V | 0.702 V | missed (open) | extracted, signoff run signoff/fenmix.toml |
-| Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 166.3 ps | 208.6 ps | 148.8 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
-| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO (lobuf_quad_oxide) | at most 1.98 V | 0.836 V | 0.875 V | 0.794 V | met | extracted, signoff run signoff/fenmix.toml |
-| Conversion gain with the buffered LO while the direct LO runs at 0.8 V peak a side on LOP and LON (lobuf_gain_direct_running) | at least 2 dB | 4.28 dB | 4.76 dB | 3.40 dB | met | extracted, signoff run signoff/fenmix.toml |
-| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO while the direct LO runs at 0.8 V peak a side (lobuf_oxide_direct_running) | at most 1.98 V | 0.834 V | 0.875 V | 0.796 V | met | extracted, signoff run signoff/fenmix.toml |
-| Supply current with the buffered LO running (lobuf_supply) | at most 7.5 mA | 7.28 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Least Vds - Vdsat over one beat of the mixer's devices and the buffer's self-biased stages, buffered LO (lobuf_saturation) | at least 0 mV | not judged | 67.96 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| EN rising to the IF within 1 dB of its final amplitude, LOBUF high and the buffered LO running (lobuf_wakeup) | at most 500 ns | not judged | 95.5 ns | not judged | met | extracted, signoff run signoff/fenmix.toml |
-| Model gain against the transistors with the buffered LO (lobuf_model_gain) | at most 0.5 dB | 0.15 dB | not judged | not judged | met | model, signoff run signoff/fenmix.toml |
-| Voltage conversion gain with the buffered LO, differential IF over differential RF at the pins, with the drawn LO buffer extracted (fenmix_lobuf.conversion_gain_extracted) | at least 2 dB | 5.60 dB | 6.24 dB | 4.62 dB | met | extracted, signoff run signoff/fenmix_lobuf.toml |
+| Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.51 dB | 4.90 dB | 3.74 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.90 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Disabled supply current with LOBUF high and the buffered LO running (lobuf_supply_disabled) | at most 1 uA | not judged | not judged | 0.004 uA | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of LOP_G less LON_G with the buffered LO at -16, -10 and -4 dBm, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.792 V | 0.754 V | 0.798 V | met | extracted, signoff run signoff/fenmix.toml |
+| Conversion gain with the buffered LO at -16 and -4 dBm across the termination (lobuf_gain_lo_range) | at least 2 dB | 4.51 dB | 4.90 dB | 3.73 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO at -4 dBm (lobuf_oxide_lo_high) | at most 1.98 V | 0.836 V | 0.888 V | 0.926 V | met | extracted, signoff run signoff/fenmix.toml |
+| Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 108.2 ps | 154.6 ps | 86.1 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
+| Peak of LOP_G less LON_G after LOBUF rises with the buffered LO at zero amplitude (lobuf_stability_diff) | at most 20 mV | 0.00 mV | 0.00 mV | 0.00 mV | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of the gates' common mode less its mean after LOBUF rises with the buffered LO at zero amplitude (lobuf_stability_cm) | at most 20 mV | 0.09 mV | 1.27 mV | 0.07 mV | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of the drivers' switched rail less its mean after LOBUF rises with the buffered LO at zero amplitude (lobuf_stability_rail) | at most 20 mV | 0.00 mV | 0.00 mV | 0.00 mV | met | extracted, signoff run signoff/fenmix.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO (lobuf_quad_oxide) | at most 1.98 V | 0.836 V | 0.888 V | 0.923 V | met | extracted, signoff run signoff/fenmix.toml |
+| Conversion gain with the buffered LO while the direct LO runs at 0.8 V peak a side on LOP and LON (lobuf_gain_direct_running) | at least 2 dB | 4.51 dB | 4.91 dB | 3.73 dB | met | extracted, signoff run signoff/fenmix.toml |
+| Worst gate-drain or gate-source voltage across a quad switch with the buffered LO while the direct LO runs at 0.8 V peak a side (lobuf_oxide_direct_running) | at most 1.98 V | 0.836 V | 0.889 V | 0.925 V | met | extracted, signoff run signoff/fenmix.toml |
+| Supply current with the buffered LO running (lobuf_supply) | at most 7.5 mA | 7.45 mA | not judged | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Least Vds - Vdsat over one beat of the mixer's devices and the buffer's self-biased stages, buffered LO (lobuf_saturation) | at least 0 mV | not judged | 65.65 mV | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| EN rising to the IF within 1 dB of its final amplitude, LOBUF high and the buffered LO running (lobuf_wakeup) | at most 500 ns | not judged | 93.5 ns | not judged | met | extracted, signoff run signoff/fenmix.toml |
+| Model gain against the transistors with the buffered LO (lobuf_model_gain) | at most 0.5 dB | 0.16 dB | not judged | not judged | met | model, signoff run signoff/fenmix.toml |
+| Voltage conversion gain with the buffered LO, differential IF over differential RF at the pins, with the drawn LO buffer extracted (fenmix_lobuf.conversion_gain_extracted) | at least 2 dB | 5.80 dB | 6.35 dB | 4.91 dB | met | extracted, signoff run signoff/fenmix_lobuf.toml |
 
 ### Model figures in each LO mode
 
@@ -127,11 +132,11 @@ Both columns come from the model at tt in `signoff run signoff/fenmix.toml`, the
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| Conversion gain, model | 4.65 dB | 4.52 dB |
-| Conversion gain, extracted, one tone | 4.50 dB | 4.37 dB |
-| Model gain against the transistors | 0.15 dB | 0.15 dB |
-| IIP3, model | +7.15 dBm | +7.17 dBm |
-| Single-sideband noise figure, estimate from block .noise densities | 13.03 dB | 13.40 dB |
+| Conversion gain, model | 4.89 dB | 4.52 dB |
+| Conversion gain, extracted, one tone | 4.73 dB | 4.37 dB |
+| Model gain against the transistors | 0.16 dB | 0.15 dB |
+| IIP3, model | +8.37 dBm | +7.17 dBm |
+| Single-sideband noise figure, estimate from block .noise densities | 12.66 dB | 13.40 dB |
 
 ### IIP2 and LO at the RF pins
 
@@ -139,24 +144,30 @@ Each mode's own IIP2 without mismatch is read at tt from the difference of two r
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
-| IIP2 without mismatch, by difference | +71.11 dBm (extracted, make iip2-lobuf) | above +83.3 dBm, no IM2 clear of the floor (extracted, make iip2-spread) |
+| IIP2 without mismatch, by difference | +73.97 dBm (extracted, make iip2-lobuf) | +80.90 dBm (extracted, make iip2-spread) |
 | Tone at the pins | -15.25 dBm | -15.24 dBm |
-| Margin of that IM2 above the floor of the difference | 21.8 dB | 1.8 dB |
-| LO at the RF pins, differential | -78.24 dBm (extracted, make iip2-lobuf) | -93.11 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
+| Margin of that IM2 above the floor of the difference | 50.8 dB | 15.8 dB |
+| LO at the RF pins, differential | -86.64 dBm (extracted, make iip2-lobuf) | -91.79 dBm (extracted, signoff run signoff/fenmix.toml, two-tone testbench) |
 
 The buffered IIP2 is judged against the aim that make iip2-lobuf records (at least +62 dBm, met). The LO at the RF pins is the differential RF-pin voltage at exactly 1.800 GHz as power across 100 ohm.
 
 ### LO drive of the buffer
 
-![Gain and IIP3 against the buffered LO](datasheet_lo_buffer.png)
+![Gain, IIP3 and gate LO against the buffered LO](datasheet_lo_buffer.png)
 
-The LO source on LOBP and LOBN is stepped at tt (extracted, make sweep-lo-buffer). From -16 to -4 dBm the IIP3 departs furthest from its value at -10 dBm (+6.97 dBm) at -4 dBm, by +0.86 dB. The aim of within 1 dB over -16 to -4 dBm is met. The gain lies between 4.02 and 4.40 dB.
+The LO source on LOBP and LOBN is stepped from -16 to -4 dBm at every corner (extracted, make sweep-lo-buffer). Gain and IIP3 come from the buffered two-tone testbench and the gate LO peak from the one-tone testbench at each level. The aim is an IIP3 within 1 dB of its value at -10 dBm over the span.
+
+| Corner | IIP3 at -10 dBm | IIP3 move over the sweep | Gain | Gate LO peak | Aim |
+| --- | --- | --- | --- | --- | --- |
+| tt | +8.33 dBm | -0.01 to +0.02 dB | 4.52 to 4.52 dB | 0.792 to 0.794 V | met |
+| slow | +6.90 dBm | -0.02 to +0.02 dB | 4.92 to 4.93 dB | 0.754 to 0.766 V | met |
+| fast | +8.59 dBm | +0.00 to +0.02 dB | 3.74 to 3.75 dB | 0.798 to 0.799 V | met |
 
 ### Noise contributions in each LO mode
 
 ![Noise contributions in each LO mode](datasheet_noise_lobuf.png)
 
-The shares are those of the model's noise figure estimate from block .noise densities at tt in each mode (signoff run signoff/fenmix.toml, the same two records as the model figures above). The quad share moves most, from 18.6% with the direct LO to 12.8% with the buffered LO.
+The shares are those of the model's noise figure estimate from block .noise densities at tt in each mode (signoff run signoff/fenmix.toml, the same two records as the model figures above). The quad share moves most, from 18.6% with the direct LO to 7.2% with the buffered LO.
 
 ## Model
 
@@ -164,15 +175,15 @@ The model's block decks take the schematic leaves at each corner with the wiring
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| Conversion gain, model | 4.52 dB | 5.36 dB | 3.38 dB |
+| Conversion gain, model | 4.52 dB | 5.35 dB | 3.38 dB |
 | Conversion gain, extracted, one tone | 4.37 dB | 5.14 dB | 3.30 dB |
 | Model gain against the transistors | 0.15 dB | 0.22 dB | 0.08 dB |
-| IIP3, model | +7.17 dBm | +6.23 dBm | +7.45 dBm |
-| Single-sideband noise figure, estimate from block .noise densities | 13.40 dB | 12.03 dB | 14.59 dB |
+| IIP3, model | +7.17 dBm | +6.22 dBm | +7.44 dBm |
+| Single-sideband noise figure, estimate from block .noise densities | 13.40 dB | 12.04 dB | 14.59 dB |
 | Draws with IIP2 of at least +40 dBm | 100.0 % | 100.0 % | 100.0 % |
-| IIP2 at 10% of the draws | +64.42 dBm | +62.47 dBm | +63.16 dBm |
-| IIP2 at 50% of the draws | +71.91 dBm | +69.77 dBm | +70.58 dBm |
-| IIP2 with 2 mV on quad switch M1 | +85.62 dBm | +77.76 dBm | +85.04 dBm |
+| IIP2 at 10% of the draws | +64.40 dBm | +62.29 dBm | +63.07 dBm |
+| IIP2 at 50% of the draws | +71.82 dBm | +69.67 dBm | +70.33 dBm |
+| IIP2 with 2 mV on quad switch M1 | +85.63 dBm | +77.60 dBm | +83.16 dBm |
 | IF offset, \|mean\| + 3 sigma of the draws | 7.25 mV | 7.70 mV | 6.50 mV |
 | LO-to-IF feedthrough | 0.40 mV | 0.39 mV | 0.39 mV |
 
@@ -184,9 +195,9 @@ The macro is drawn by layout/fenmix.tcl, which places the drawn leaves and strap
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| Macro size, width x height | 234.64 x 144.00 um | SIZE of the LEF from `make lef` |
-| Macro area | 33,788 um2 | extracted, signoff run signoff/fenmix_macro.toml |
-| Macro wiring capacitance | 3661 fF | extracted, signoff run signoff/fenmix_macro.toml |
+| Macro size, width x height | 248.43 x 144.00 um | SIZE of the LEF from `make lef` |
+| Macro area | 35,774 um2 | extracted, signoff run signoff/fenmix_macro.toml |
+| Macro wiring capacitance | 3759 fF | extracted, signoff run signoff/fenmix_macro.toml |
 
 ![fenmix layout](fenmix_layout.png)
 
@@ -198,8 +209,8 @@ Every leaf is drawn by a Magic script of its own (layout/NAME.tcl) from the kit'
 | fenmix_cm | RF and LO coupling caps, gate resistors and the replica stack | 9,554 | 1115 | extracted, signoff run signoff/fenmix_cm.toml |
 | fenmix_core | transconductor, quad and loads with their injectors | 12,974 | 1086 | extracted, signoff run signoff/fenmix_core.toml |
 | fenmix_buffer | IF source followers, sinks, headers and pull-downs | 1,239 | 368 | extracted, signoff run signoff/fenmix_buffer.toml |
-| fenmix_lobuf | termination, self-biased and limiting inverters, drivers, coupling caps and enable gates | 1,746 | 450 | extracted, signoff run signoff/fenmix_lobuf.toml |
-| all leaves | | 27,596 | | |
+| fenmix_lobuf | termination, self-biased and limiting inverters, drivers, coupling caps and enable gates | 2,447 | 551 | extracted, signoff run signoff/fenmix_lobuf.toml |
+| all leaves | | 28,297 | | |
 
 ![fenmix_bias layout](fenmix_bias_layout.png)
 ![fenmix_cm layout](fenmix_cm_layout.png)
@@ -228,7 +239,7 @@ The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -1.0 
 
 ![Two-tone output spectrum](datasheet_spectrum.png)
 
-The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.90 dBm). The points are the model's output tones at -25 dBm a tone.
+The line is the differential IF of the extracted mixer at tt (signoff run signoff/fenmix.toml, the two-tone testbench's base record, IIP3 +6.91 dBm). The points are the model's output tones at -25 dBm a tone.
 
 ### IF response
 
@@ -298,22 +309,19 @@ The mean of IFP and IFN while enabled, from the supply testbench (extracted, sig
 
 The histogram holds the IIP2 of 1000 mismatch draws of the model at tt (signoff run signoff/fenmix.toml). The marks on its axis are the random parts of the extracted macro's fixed-seed mismatch samples at tt, two tones of -15 dBm (make iip2-spread).
 
-The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): above +83.3 dBm, because that difference holds no IM2 clear of its floor (its IM2 bin lies 1.8 dB above the floor, and an IM2 10 dB above it would have been read). The model's core deck reads +87.10 dBm, under that bound.
+The layout's own IIP2, without mismatch, is read from the difference of two runs that share their integration error, the macro as extracted and the same with every RF-to-LO coupling capacitor removed (make iip2-spread): +80.90 dBm, 15.8 dB above the floor of that difference. The model's core deck reads +84.43 dBm (+3.53 dB, aim of 1 dB missed).
 
 Each sample's random part is the sample less the run without mismatch, because each record alone lies near its own floor.
 
 | Sample | Random IIP2 (dBm) | Its floor margin (dB) | Share of the model's random draws below (%) | LO at the IF (mV) | Share of model draws below (%) |
 | --- | --- | --- | --- | --- | --- |
-| tt_a_rf_0.04032_sample_120001 | 63.17 | 37.9 | 5.8 | 0.2742 | 36.6 |
-| tt_a_rf_0.04032_sample_120002 | 64.27 | 20.9 | 9.3 | 0.2789 | 36.8 |
-| tt_a_rf_0.04032_sample_120003 | 62.47 | 13.2 | 3.7 | 0.1533 | 22.6 |
-| tt_a_rf_0.04032_sample_120005 | 70.50 | 13.9 | 42.4 | 0.4097 | 51.4 |
-| tt_a_rf_0.04032_sample_120006 | 66.59 | 14.4 | 19.9 | 0.8011 | 82.4 |
-| tt_a_rf_0.04032_sample_120007 | 66.43 | 13.5 | 19.4 | 0.1558 | 22.7 |
+| tt_a_rf_0.04032_sample_120002 | 64.24 | 42.3 | 9.3 | 0.08072 | 11.9 |
+| tt_a_rf_0.04032_sample_120003 | 60.30 | 34.9 | 1.0 | 0.6513 | 72.6 |
+| tt_a_rf_0.04032_sample_120005 | 83.88 | 14.0 | 86.1 | 0.0902 | 12.9 |
 
-These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120004: IM2 against twotone_base.dat at 20 MHz is only 2.2 dB above the floor of the empty IF bins (1.18 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120008: IM2 against twotone_base.dat at 20 MHz is only -9.6 dB above the floor of the empty IF bins (4.55 uV), at least 10 dB is needed.
+These points failed and are not plotted: sample tt_a_rf_0.04032_sample_120001: IM2 against twotone_base.dat at 20 MHz is only 8.5 dB above the floor of the empty IF bins (1.81 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120004: IM2 against twotone_base.dat at 20 MHz is only 8.3 dB above the floor of the empty IF bins (1.64 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120006: IM2 against twotone_base.dat at 20 MHz is only 7.7 dB above the floor of the empty IF bins (2.08 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120007: IM2 against twotone_base.dat at 20 MHz is only 6.7 dB above the floor of the empty IF bins (1.72 uV), at least 10 dB is needed; sample tt_a_rf_0.04032_sample_120008: IM2 against twotone_base.dat at 20 MHz is only 4.5 dB above the floor of the empty IF bins (1.47 uV), at least 10 dB is needed.
 
-The samples' median random IIP2 is 65.35 dBm against 72.09 dBm for the model's random draws, and their median LO feedthrough is 0.865 times the model's. A median of 6 samples spreads too widely to judge the model, so these figures are for information only.
+The samples' median random IIP2 is 64.24 dBm against 72.07 dBm for the model's random draws, and their median LO feedthrough is 0.776 times the model's. A median of 3 samples spreads too widely to judge the model, so these figures are for information only.
 
 ### Noise contributions
 

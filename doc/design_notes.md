@@ -1136,7 +1136,7 @@ Six more attempts kept the plan's circuit (LVT stages, a header and a footer on 
 | 27 | 26 with the front's header and footer twice as wide, a first stage of 3 / 6 fingers and 6 driver nfet fingers | 0.813 / 0.968 / 0.948 | 194.2 / 150.3 / 135.2 | 8.214 |
 | 28 | 26 with first and limiting stages of 3 / 6 fingers and a 10 um limiting feedback resistor | 0.578 at slow | 215.6 at slow | 7.649 |
 
-The quad oxide stays under 0.91 V in every run. In attempts 23 and 28 the limiting stage's output settles 60 to 154 mV under its input at slow, so the driver's output sits at 1.16 to 1.35 V and clips at its rail. More driver nfet fingers bring its trip point down (a mean of 0.649 V with 6, 0.831 V with 5). Only attempt 27 reaches 0.70 V at slow, at about 8.1 mA as extracted, and its peak at tt is already near the top of the band, so it cannot be trimmed back into the supply row. Within the plan's circuit the peak row is therefore out of reach beside the supply row too, and signoff/fenmix.toml lists the records of attempts 25, 26 and 27 (doc/attempts) under it.
+The quad oxide stays under 0.91 V in every run. In attempts 23 and 28 the limiting stage's output settles 60 to 154 mV under its input at slow, so the driver's output sits at 1.16 to 1.35 V and clips at its rail. More driver nfet fingers bring its trip point down (a mean of 0.649 V with 6, 0.831 V with 5). Only attempt 27 reaches 0.70 V at slow, at about 8.1 mA as extracted, and its peak at tt is already near the top of the band, so it cannot be trimmed back into the supply row. Within the plan's circuit the peak row is therefore out of reach beside the supply row too, and signoff/fenmix.toml lists the records of attempts 25, 26 and 27 (doc/attempts) under it. The plan was then revised for a limiter, which meets the row at every corner from -16 to -4 dBm (section The LO buffer as a limiter), so the row lists no records now.
 
 The buffered noise figure estimate of model_modes follows the buffer's edges. It was run for attempts 25, 26 and 27 with each variant's netlist in place of the leaf's schematic, which the model's block decks simulate (`signoff sim signoff/fenmix.toml model_modes --corner tt` on a copy of the tree), against 13.02 dB for the drawn buffer and 13.32 dB for the direct mode in the clean-clone run named in the README:
 
@@ -1147,7 +1147,7 @@ The buffered noise figure estimate of model_modes follows the buffer's edges. It
 | 26 | 12.83 | 0.49 | 7.61 |
 | 27 | 12.65 | 0.67 | 8.21 |
 
-Only attempt 27 is 0.5 dB under the direct mode's, and it draws more than the supply row allows, so the aim stays missed. The transistor gain of these runs comes from the extracted macro with the drawn buffer, so their model gain errors are not figures of the variants.
+Only attempt 27 is 0.5 dB under the direct mode's, and it draws more than the supply row allows, so the aim stays missed. The limiter meets it (section The clean-clone run with the limiter). The transistor gain of these runs comes from the extracted macro with the drawn buffer, so their model gain errors are not figures of the variants.
 
 ### The half-strength driver fault on the drawn macro
 
@@ -1161,7 +1161,7 @@ tests/faults/lobuf_half_driver.patch halves the fingers of the four driver devic
 | worst LO edge, healthy, same CI run (ps) | 166.2 | 208.7 | 148.8 |
 | buffered gain with the fault (dB) | 4.125 | 4.637 | 3.204 |
 
-The fault lowers the peak by 11 to 17% and leaves it inside its band at tt and fast, 0.017 V and 0.001 V over the band's 0.63 V. At slow, where the healthy peak already misses, it lowers it further. The edge moves by less than 10%, and at slow it reads faster, because the 10 to 90% points of a smaller swing lie closer together. So the fault is caught only by rows that already miss on the healthy buffer, and a faults check, which needs a row that passes without the fault, cannot be entered. The peak row at tt and fast would not catch it either. The patch stays in tests/faults, and the fault stays listed in signoff/pending.
+The fault lowers the peak by 11 to 17% and leaves it inside its band at tt and fast, 0.017 V and 0.001 V over the band's 0.63 V. At slow, where the healthy peak already misses, it lowers it further. The edge moves by less than 10%, and at slow it reads faster, because the 10 to 90% points of a smaller swing lie closer together. So the fault is caught only by rows that already miss on the healthy buffer, and a faults check, which needs a row that passes without the fault, cannot be entered. On the limiter it is caught and entered (section The LO buffer as a limiter). The peak row at tt and fast would not catch it either. The patch stays in tests/faults, and the fault stays listed in signoff/pending.
 
 ### The gate LO against the buffered LO's level
 
@@ -1500,6 +1500,29 @@ The buffered rows read 4.277 / 4.771 / 3.394 dB of gain, +6.286 dBm of IIP3 at s
 `make model-iip3` on this run reads the model's IIP3 +0.27 / +0.56 / -0.05 dB from the transistors' at tt, slow and fast, so the aim of 0.5 dB is now missed at slow by 0.06 dB: the transistors' IIP3 at slow fell 0.27 dB with the new LO path, the model's 0.19 dB. `make iip2-spread` (384 s of wall time with SWEEP_JOBS=8) finds no IM2 clear of the floor of its difference run, whose floor rose from 0.145 to 0.461 uV, so the layout's own IIP2 is bounded above +83.3 dBm, against the aim of +62 dBm, and the model's core deck reads +87.10 dBm. `make iip2-lobuf` (74 s) reads the buffered layout's own IIP2 at +71.11 dBm, 21.8 dB above the floor of its difference, with -78.24 dBm of LO at the RF pins. `make sweep-lo-buffer` (76 s) reads the buffered IIP3 at tt as +6.714, +6.402, +6.971, +7.582 and +7.832 dBm at -16, -13, -10, -7 and -4 dBm of LO, -0.57 to +0.86 dB about its -10 dBm value, so that aim stays met. The other records of doc/sweeps were not run again and describe the tree of 5f065c2.
 
 A second `.ci/run` on a clean clone of 63b4937, which changes only documents, the datasheet generator's text and records after 7a30bfe, gave the same verdicts and every row figure of values.csv equal to the first run's, in 1173 s, 1057 s of it in the sign-off runs with 45 core-minutes, and the same 4,467,867 time points. On a fresh clone of 63b4937 with an empty HOME, `make twotone`, the first command of the README, installed the venv, built the tree and printed the two-tone testbench at tt (4.149 dB, +6.898 dBm) in 150 s.
+
+## The clean-clone run with the limiter
+
+`.ci/run` on a clean clone of 9f8d615 with an empty HOME, on 8 cores of the AMD EPYC guest with nothing else running, passed in 1318 s, 1221 s of it in the sign-off runs with 50 core-minutes, and made 4,698,018 accepted time points against the budget of 5,850,062. Every configuration gave SIGNOFF PASS except signoff/fenmix.toml, SIGNOFF OPEN with only lobuf_lo_edge failing, and its faults check passed 4 of 4, the half-strength driver among them. The README's Results give its figures. Against the run of 7a30bfe the direct mode moved by at most 0.04 dB (IIP3 +6.91 / +5.64 / +7.54 dBm, gain 4.15 / 4.86 / 3.13 dB, noise figure estimate 13.40 / 12.04 / 14.59 dB at tt, slow and fast), and the buffered mode reads:
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| gate LO peak at -16 / -10 / -4 dBm (V) | 0.792 / 0.794 / 0.794 | 0.754 / 0.765 / 0.766 | 0.798 / 0.799 / 0.799 |
+| worst edge at -10 dBm (ps) | 108.2 | 154.6 | 86.1 |
+| buffered gain at -16 / -10 / -4 dBm (dB) | 4.51 / 4.51 / 4.51 | 4.91 / 4.90 / 4.90 | 3.73 / 3.74 / 3.74 |
+| quad oxide at -4 dBm (V) | 0.836 | 0.889 | 0.926 |
+| stability: differential / common mode / rail (mV) | 0.001 / 0.093 / 0.000 | 0.004 / 1.269 / 0.003 | 0.001 / 0.069 / 0.000 |
+| start-up after LOBUF rises (ns), quad oxide meanwhile (V) | 29.5, 0.777 | 79.3, 0.849 | 23.0, 0.705 |
+| supply current, buffered (mA) | 7.449 | | |
+
+The buffered IIP3 at slow is +6.90 dBm, the least saturation margin of headroom_lobuf 65.65 mV at slow and the buffered wake-up 93.5 ns at slow. model_modes reads a buffered noise figure estimate of 12.66 dB at tt against the direct mode's 13.40 dB, 0.75 dB under, so that aim is now met, with 0.16 dB of model gain error. The estimate follows the edges at the gates (section Attempts at the edge), and the limiter's are 108 ps at tt against the drawn amplifier's 166 ps.
+
+The records of doc/sweeps were run on the tree of 9f8d615 before the CI run, each with eight runs at once:
+
+- `make sweep-lo-buffer` (191 s) runs the buffered two-tone and one-tone testbenches at -16, -13, -10, -7 and -4 dBm at every corner. The IIP3 stays within 0.05 dB of its -10 dBm value at each corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast), and the gate LO peak within 13 mV.
+- `make iip2-spread` (365 s) now reads the direct mode's own IIP2 by difference at +80.90 dBm, 15.8 dB above its floor, against the model's +84.43 dBm, and the 8 samples read +58.40 to +90.01 dBm (median +68.82 dBm). Five samples' random parts lie within 10 dB of their floor and are listed as failed in the record, as two were before.
+- `make iip2-lobuf` (158 s) reads the buffered macro's own IIP2 at +73.97 dBm, 50.8 dB above the floor of its difference, with -86.6 dBm of LO at the RF pins. Over the same 8 mismatch samples the buffered IIP2 reads +52.80 to +63.16 dBm (median +57.88 dBm), 5 to 31 dB under each sample's direct-mode figure. No run separated the cause. A likely one is that each side of the limiter squares the LO at its own threshold, so that a mismatch between the sides moves the duty cycle and the edges of LOP_G against LON_G. The aim asks only for the record, which doc/sweeps/iip2_lobuf_samples.csv holds.
+- `make model-iip3` reads the model +0.25 / +0.58 / -0.09 dB from the transistors at tt, slow and fast.
 
 ## Design failures
 
