@@ -68,7 +68,6 @@ def main():
     try:
         folders = iip2_spread.extractions(out)
         runs = iip2_spread.invocations(out, folders, bench=BENCH)
-        runs["samples"].benches = (BENCH,)
         direct = direct_samples(DIRECT_CSV)
         _, wall_s = iip2_spread.run_stages(out, runs, args.jobs, [("nominal", "uncoupled"), ("samples",)])
         nominal = iip2_spread.point_record(out, runs["nominal"])

@@ -96,7 +96,7 @@ def invocations(out, folders, bench=BENCH):
     at = {"a_rf": [A_RF_V]}
     nominal = sweep.Invocation("nominal", (bench,), ("tt",), at, config=extracted)
     stripped = sweep.Invocation("uncoupled", (bench,), ("tt",), at, config=uncoupled)
-    samples = sweep.Invocation("samples", (BENCH,), ("tt",), at, samples=SAMPLES, seed=SEED, config=extracted)
+    samples = sweep.Invocation("samples", (bench,), ("tt",), at, samples=SAMPLES, seed=SEED, config=extracted)
     model = sweep.Invocation("model", ("model",), ("tt",))
     return {"nominal": nominal, "uncoupled": stripped, "samples": samples, "model": model}
 
