@@ -67,6 +67,15 @@ def edges(time, signal, rising):
     return np.array(found)
 
 
+def quad_oxide(columns, kept=slice(None)):
+    """Return the worst gate-drain or gate-source voltage of any quad switch over the kept points."""
+    oxide = 0.0
+    for gate in ("lop_g", "lon_g"):
+        for other in ("outp", "outn", "dp", "dn"):
+            oxide = max(oxide, float(np.max(np.abs(columns[gate][kept] - columns[other][kept]))))
+    return oxide
+
+
 def measure(path):
     """Return (differential peak in V, worst 10-90% edge in s, worst quad oxide voltage in V)."""
     try:
@@ -97,11 +106,7 @@ def measure(path):
                                  f"edges, under {LEAST_EDGES}")
             worst = max(worst, float(np.max(times)))
 
-    # gate-drain and gate-source of every quad switch
-    oxide = 0.0
-    for gate in ("lop_g", "lon_g"):
-        for other in ("outp", "outn", "dp", "dn"):
-            oxide = max(oxide, float(np.max(np.abs(columns[gate] - columns[other]))))
+    oxide = quad_oxide(columns)
     progress(f"read {Path(path).name}, {len(time)} points over {span * 1e9:.1f} ns")
     return peak, worst, oxide
 

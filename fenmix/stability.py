@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import lodrive, spice
 
 RECORD = "stability.dat"
 COLUMNS = ["lobuf", "lop_g", "lon_g", "outp", "outn", "dp", "dn", "rail", "drvp", "drvn"]
@@ -67,12 +67,8 @@ def measure(path):
     # start-up: the drivers' outputs, which carry the coupling caps' drive side, settled for good
     startup = max(settled(time, columns[name], inside, rise) for name in ("drvp", "drvn")) - rise
 
-    # gate-drain and gate-source of every quad switch from the step on, while the coupling caps recharge
-    after = time >= rise
-    oxide = 0.0
-    for gate in ("lop_g", "lon_g"):
-        for other in ("outp", "outn", "dp", "dn"):
-            oxide = max(oxide, float(np.max(np.abs(columns[gate][after] - columns[other][after]))))
+    # quad oxide from the step on, while the coupling caps recharge
+    oxide = lodrive.quad_oxide(columns, time >= rise)
     progress(f"read {Path(path).name}, {len(time)} points, LOBUF rises at {rise * 1e9:.2f} ns, "
              f"window from {start * 1e9:.1f} ns; rail mean {np.mean(rail[inside]):.4f} V, "
              f"gate mean {np.mean(common[inside]):.4f} V")
