@@ -77,7 +77,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` reads the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of 9f8d615's tree). The same CI run gave a buffered noise figure estimate of 12.66 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree reads the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The direct mode's figures stay within 0.04 dB of those of the clean-clone run before the limiter (7a30bfe): its IIP3 moves by +0.01 / -0.02 / +0.04 dB at tt, slow and fast, its gain and noise figure estimate by at most 0.01 dB. The offset's 30 samples read 6.62 and 6.88 mV against 10.05 and 10.19 mV before: the merged netlist now holds 109 instances instead of 91, so each transistor takes another mismatch draw, and no run was made to tell that apart from a change of the offset itself. Later commits change only documents, the wording of the datasheet generator, the reasons in signoff/pending and the record of `make model-iip3`. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` reads the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of 9f8d615's tree). The same CI run gave a buffered noise figure estimate of 12.66 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree reads the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The direct mode's figures stay within 0.04 dB of those of the clean-clone run before the limiter (7a30bfe): its IIP3 moves by +0.01 / -0.02 / +0.04 dB at tt, slow and fast, its gain and noise figure estimate by at most 0.01 dB. The offset's 30 samples read 6.62 and 6.88 mV against 10.05 and 10.19 mV before: the merged netlist now holds 109 instances instead of 91, so each transistor takes another mismatch draw, and no run was made to tell that apart from a change of the offset itself. Later commits change only documents, the wording of the datasheet generator, the reasons in signoff/pending and the record of `make model-iip3`, remove a stray scratch file, and share two pieces of script code without changing what they compute. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
