@@ -1,7 +1,7 @@
 * Fenmix testbench fixture
 
 * device under test
-xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf fenmix
+xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf ifw fenmix
 
 * degeneration coils of Q 10 at 1.9 GHz, from each coil pin to the tail
 .param l_deg=8.75n
@@ -50,6 +50,11 @@ rlobn lobn_1 lobn 50
 .param lobuf_from=0 lobuf_to=0 t_lobuf=0 lobuf_width=1
 vlobuf lobuf_1 0 pulse({lobuf_from} {lobuf_to} {t_lobuf} 1n 1n {lobuf_width} 2)
 rlobuf lobuf_1 lobuf 100
+
+* wide-IF select with a real edge, low unless set
+.param ifw_from=0 ifw_to=0 t_ifw=0 ifw_width=1
+vifw ifw_1 0 pulse({ifw_from} {ifw_to} {t_ifw} 1n 1n {ifw_width} 2)
+rifw ifw_1 ifw 100
 
 * 10 uA reference with finite compliance
 * The source folds back to zero within about 0.1 V of its own rail, so an open IREF

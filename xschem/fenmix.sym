@@ -30,12 +30,15 @@ T {LOP} -95 -56 0 0 0.2 0.2 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=LON dir=in}
 L 4 -120 -30 -100 -30 {}
 T {LON} -95 -36 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=IREF dir=in}
-L 4 -120 60 -100 60 {}
-T {IREF} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=EN dir=in}
-L 4 -120 80 -100 80 {}
-T {EN} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=IREF dir=in}
+L 4 -120 50 -100 50 {}
+T {IREF} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=EN dir=in}
+L 4 -120 70 -100 70 {}
+T {EN} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=IFW dir=in}
+L 4 -120 90 -100 90 {}
+T {IFW} -95 84 0 0 0.2 0.2 {}
 B 5 117.5 -82.5 122.5 -77.5 {name=IFP dir=out}
 L 4 100 -80 120 -80 {}
 T {IFP} 95 -86 0 1 0.2 0.2 {}

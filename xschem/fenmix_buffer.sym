@@ -35,5 +35,8 @@ T {NB_BUF} -115 14 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=ENB dir=in}
 L 4 -140 40 -120 40 {}
 T {ENB} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=IFW dir=in}
+L 4 -140 60 -120 60 {}
+T {IFW} -115 54 0 0 0.2 0.2 {}
 T {@symname} 0 -8 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -100 0 0 0.2 0.2 {}

@@ -51,5 +51,8 @@ T {NB_TAIL} -115 34 0 0 0.2 0.2 {}
 B 5 -142.5 57.5 -137.5 62.5 {name=PB_LOAD dir=in}
 L 4 -140 60 -120 60 {}
 T {PB_LOAD} -115 54 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=IFW dir=in}
+L 4 -140 80 -120 80 {}
+T {IFW} -115 74 0 0 0.2 0.2 {}
 T {@symname} 0 -18 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -140 0 0 0.2 0.2 {}

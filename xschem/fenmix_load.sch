@@ -10,6 +10,7 @@ C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -200 -140 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -200 -120 0 0 {name=p5 lab=PB_LOAD}
+C {ipin.sym} -200 -100 0 0 {name=p6 lab=IFW}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1 W=5.73 L=11.3 model=res_high_po spiceprefix=X mult=1}
 T {end dummy, both ends at VSS so it carries no current} 20 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VSS}
@@ -61,13 +62,13 @@ C {lab_pin.sym} 1800 -30 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 1800 30 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1780 0 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.21 pF, which with the injector drain cuts the ripple at twice the LO into the follower} 220 260 0 0 0.2 0.2 {}
+T {0.21 pF, which with the injector drain cuts the ripple at twice the LO into the follower; switched out with IFW high for the wide IF} 220 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 270 0 1 {name=l40 lab=OUTP}
-C {lab_pin.sym} 200 330 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 200 330 0 1 {name=l41 lab=FILTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {as C1} 420 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 270 0 1 {name=l42 lab=OUTN}
-C {lab_pin.sym} 400 330 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 400 330 0 1 {name=l43 lab=FILTN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M1 L=0.7 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {injector, ten units of 6 x 10 um at L 0.7, 0.32 mA at tt, gm/Id 11 to 16 per volt; LVT so that its diode leaves the feed room at ss and -40 C, W 600 so that its drain loads OUTP less, L 0.7 for output resistance} 840 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 1 {name=l44 lab=INJP}
@@ -90,3 +91,27 @@ T {same as RI1} 1120 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 490 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1100 550 0 1 {name=l56 lab=INJN}
 C {lab_pin.sym} 1080 520 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {filter switch, about 30 ohm at slow against the cap's 210 ohm at twice the LO; with IFW high its 10 fF of drain junction stays in series with the cap} 240 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 570 0 1 {name=l58 lab=FILTP}
+C {lab_pin.sym} 180 600 0 0 {name=l59 lab=IFWB}
+C {lab_pin.sym} 220 630 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l61 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M3} 440 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 570 0 1 {name=l62 lab=FILTN}
+C {lab_pin.sym} 380 600 0 0 {name=l63 lab=IFWB}
+C {lab_pin.sym} 420 630 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 420 600 0 1 {name=l65 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {IFW inverter for the filter switches, which carry no current} 640 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 770 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 580 800 0 0 {name=l67 lab=IFW}
+C {lab_pin.sym} 620 830 0 1 {name=l68 lab=IFWB}
+C {lab_pin.sym} 620 800 0 1 {name=l69 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M5} 640 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 970 0 1 {name=l70 lab=IFWB}
+C {lab_pin.sym} 580 1000 0 0 {name=l71 lab=IFW}
+C {lab_pin.sym} 620 1030 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 620 1000 0 1 {name=l73 lab=VSS}

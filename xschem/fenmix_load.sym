@@ -26,5 +26,8 @@ T {OUTN} 115 14 0 1 0.2 0.2 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=PB_LOAD dir=in}
 L 4 -140 0 -120 0 {}
 T {PB_LOAD} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=IFW dir=in}
+L 4 -140 40 -120 40 {}
+T {IFW} -115 34 0 0 0.2 0.2 {}
 T {@symname} 0 2 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -60 0 0 0.2 0.2 {}
