@@ -206,8 +206,10 @@ def empty_bins(count, step, periods):
     return np.flatnonzero((index % periods != 0) & (frequencies < FLOOR_BELOW))
 
 
-def measure(record):
-    """Return the TwoTone of a Record, refusing IM3 within 10 dB of the floor."""
+def measure(record, lo_hz=LO):
+    """Return the TwoTone of a Record at an LO, refusing IM3 within 10 dB of the floor."""
+    if_low, if_high = F1 - lo_hz, F2 - lo_hz
+    im3_low_hz, im3_high_hz = 2 * F1 - F2 - lo_hz, 2 * F2 - F1 - lo_hz
     if record.periods < 2:
         raise RecordError(
             record.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two"
@@ -226,24 +228,24 @@ def measure(record):
         path=record.path,
         rf1=at(rf, F1),
         rf2=at(rf, F2),
-        if1=at(intermediate, IF1),
-        if2=at(intermediate, IF2),
-        im3_low=at(intermediate, IM3_LOW),
-        im3_high=at(intermediate, IM3_HIGH),
+        if1=at(intermediate, if_low),
+        if2=at(intermediate, if_high),
+        im3_low=at(intermediate, im3_low_hz),
+        im3_high=at(intermediate, im3_high_hz),
         floor=float(intermediate[loudest]),
         floor_frequency=float(frequencies[loudest]),
-        lo_at_rf=at(rf, LO),
+        lo_at_rf=at(rf, lo_hz),
     )
 
     # refuse a missing tone
     expected = (
         ("RF", tones.rf1, F1),
         ("RF", tones.rf2, F2),
-        ("IF", tones.if1, IF1),
-        ("IF", tones.if2, IF2),
-        ("IM3", tones.im3_low, IM3_LOW),
-        ("IM3", tones.im3_high, IM3_HIGH),
-        ("RF-pin LO", tones.lo_at_rf, LO),
+        ("IF", tones.if1, if_low),
+        ("IF", tones.if2, if_high),
+        ("IM3", tones.im3_low, im3_low_hz),
+        ("IM3", tones.im3_high, im3_high_hz),
+        ("RF-pin LO", tones.lo_at_rf, lo_hz),
     )
     for name, value, frequency in expected:
         if value <= 0:

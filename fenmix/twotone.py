@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,18 +12,38 @@ BASE_RECORD = "twotone_base.dat"
 STEP_RECORD = "twotone_step.dat"
 IIP2_STEP_RECORD = "iip2_step.dat"
 IIP2_PLAIN_RECORD = "iip2_plain.dat"
+LOG = "run.log"
+LO_PLAN = re.compile(r"^twotone: LO at (\S+) Hz\s*$")
 
 
 def progress(message):
     print(f"twotone: {message}", file=sys.stderr)
 
 
-def extract(path):
+def lo_plan(path):
+    """Return the LO in Hz that the deck printed into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise tones.RecordError(path, "the deck's log is missing, so the LO is unknown")
+    found = [LO_PLAN.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise tones.RecordError(path, f"{len(found)} LO lines, expected one")
+    try:
+        lo_hz = float(found[0][1])
+    except ValueError:
+        raise tones.RecordError(path, f"the LO line is garbled: {found[0][0]}") from None
+    if not 0 < lo_hz < tones.F1:
+        raise tones.RecordError(path, f"an LO of {lo_hz:g} Hz gives no down-converted IF")
+    return lo_hz
+
+
+def extract(path, lo_hz=tones.LO):
     record = tones.read_record(path)
     progress(
-        f"read {path.name}, {record.periods} periods at {record.step * 1e12:.2f} ps"
+        f"read {path.name}, {record.periods} periods at {record.step * 1e12:.2f} ps, LO {lo_hz / 1e9:.3f} GHz"
     )
-    result = tones.measure(record)
+    result = tones.measure(record, lo_hz)
     progress(
         f"{path.name}: gain {result.gain_db:.2f} dB, IIP3 {result.iip3_dbm:.2f} dBm, "
         f"IM3 {result.floor_margin_db:.1f} dB above the floor, LO at the RF pins {result.lo_at_rf_dbm:.2f} dBm"
@@ -39,9 +60,9 @@ def figures(folder):
     return record_figures(base) | {"im3_step_db": im3_step, "iip3_step_dbm": step.iip3_dbm}
 
 
-def base_figures(folder):
+def base_figures(folder, lo_hz=tones.LO):
     """Return the printed figures of the base record alone, for a point without the 3 dB step."""
-    return record_figures(extract(Path(folder) / BASE_RECORD))
+    return record_figures(extract(Path(folder) / BASE_RECORD, lo_hz))
 
 
 def record_figures(result):
@@ -104,6 +125,8 @@ def main(argv=None):
     parser.add_argument("--base-only", action="store_true", help="read the base record alone, with no step check")
     parser.add_argument("--second-order", action="store_true",
                         help="read the IIP2 and the LO feedthrough of the base record alone")
+    parser.add_argument("--tone-plan", action="store_true",
+                        help="take the LO from the deck's log instead of the 1.800 GHz default")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -114,7 +137,8 @@ def main(argv=None):
         if args.second_order:
             results = second_order_figures(folder)
         elif args.base_only:
-            results = base_figures(folder)
+            lo_hz = lo_plan(Path(folder) / LOG) if args.tone_plan else tones.LO
+            results = base_figures(folder, lo_hz)
         else:
             results = figures(folder)
     except tones.TwoToneError as error:
