@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
-.PHONY: sweep-lo sweep-lo-buffer sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
+.PHONY: sweep-lo sweep-lo-buffer sweep-wide sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef \
 		build/merged/fenmix.spice
@@ -117,6 +117,10 @@ sweep-lo: all venv
 # buffered gain and IIP3 at tt against -16 to -4 dBm of LO across the termination
 sweep-lo-buffer: all venv
 	$(SWEEP) lo_buffer
+
+# the wide mode's IIP3 at a 300 MHz IF at every corner, and its gain with the buffered LO at tt
+sweep-wide: all venv
+	$(SWEEP) wide_mode
 
 # gain, IIP3 and headroom at -40, 27 and 85 C at every corner
 sweep-temperature: all venv

@@ -16,7 +16,7 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 # the project's own upper levels, each included only where the simulated netlist lacks it
 OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE}
 DUT = "xdut"
-ENABLE_NETS = ("en", "enb", "lobuf")
+ENABLE_NETS = ("en", "enb", "lobuf", "ifw")
 SUPPLY_NETS = ("vdd", "vss", "0")
 PASSIVE_MODELS = ("sky130_fd_pr__res", "sky130_fd_pr__cap")
 

@@ -1,4 +1,4 @@
-"""Operating points before and after an LO buffer toggle."""
+"""Operating points before and after a mode toggle."""
 import os
 import sys
 from pathlib import Path
@@ -31,16 +31,16 @@ def mean(time, signal, span):
     return float(np.mean(signal[inside]))
 
 
-def measure(path):
-    """Return the largest node shift, the supply shift and the settling time after LOBUF falls."""
+def measure(path, select="lobuf"):
+    """Return the largest node shift, the supply shift and the settling time after the select falls."""
     try:
-        time, columns = spice.read_wrdata(path, [*NODES, "lobuf", "idd"], min_rows=1000)
+        time, columns = spice.read_wrdata(path, [*NODES, select, "idd"], min_rows=1000)
     except spice.SpiceError as error:
         raise ToggleError(str(error)) from None
-    lobuf = columns["lobuf"]
-    high = np.nonzero(lobuf > 0.5 * lobuf.max())[0]
-    if lobuf.max() < 1.0 or len(high) == 0 or high[-1] == len(time) - 1:
-        raise ToggleError("LOBUF does not rise and fall in the record")
+    level = columns[select]
+    high = np.nonzero(level > 0.5 * level.max())[0]
+    if level.max() < 1.0 or len(high) == 0 or high[-1] == len(time) - 1:
+        raise ToggleError(f"{select.upper()} does not rise and fall in the record")
     fall = time[high[-1]]
 
     # compare each node's average before the toggle with the settled one
@@ -63,7 +63,7 @@ def measure(path):
         for index in range(start, len(time) - width, max(1, width // 10)):
             if abs(np.mean(signal[index:index + width]) - reference) > TOLERANCE_V:
                 settle = max(settle, time[index + width] - fall)
-    progress(f"LOBUF falls at {fall * 1e9:.1f} ns; largest shift on {worst}")
+    progress(f"{select.upper()} falls at {fall * 1e9:.1f} ns; largest shift on {worst}")
     return abs(shifts[worst]), abs(idd_shift), settle
 
 
@@ -72,8 +72,10 @@ def main():
     if not folder:
         print("toggle: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
         return 2
+    arguments = sys.argv[1:]
+    select = arguments[arguments.index("--select") + 1] if "--select" in arguments[:-1] else "lobuf"
     try:
-        shift, idd_shift, settle = measure(Path(folder) / RECORD)
+        shift, idd_shift, settle = measure(Path(folder) / RECORD, select)
     except ToggleError as error:
         print(f"toggle: refused, {error}", file=sys.stderr)
         return 1

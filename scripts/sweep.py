@@ -205,6 +205,28 @@ def lo_buffer():
     return [invocation], rows
 
 
+def wide_mode():
+    """The wide mode's IIP3 at a 300 MHz IF at every corner, and its gain with the buffered LO too."""
+    twotone = Invocation("wide_iip3", ("twotone_wide",), ("tt", "slow", "fast"))
+    both = Invocation("wide_both", ("gain_wide",), ("tt",),
+                      {"a_lo": [0.0], "a_lob": [A_LOB_V], "lobuf_from": [CORNER_VDD["tt"]],
+                       "lobuf_to": [CORNER_VDD["tt"]]})
+
+    def rows(out, outcomes):
+        for corner in twotone.corners:
+            outcome = find(outcomes, "twotone_wide", corner)
+            state = status(outcome, point_folder(out, twotone, outcome), POINT_FIGURES)
+            yield {"corner": corner, "lo": "direct", **figures(outcome, POINT_FIGURES, state), "status": state}
+        for corner in both.corners:
+            outcome = find(outcomes, "gain_wide", corner, a_lo=0.0, a_lob=float(word(A_LOB_V)),
+                           lobuf_from=CORNER_VDD[corner], lobuf_to=CORNER_VDD[corner])
+            state = status(outcome, point_folder(out, both, outcome), ("gain_db", "pin_dbm"))
+            yield {"corner": corner, "lo": "buffered", **figures(outcome, ("gain_db", "pin_dbm"), state),
+                   "status": state}
+
+    return [twotone, both], rows
+
+
 def temperature():
     invocation = Invocation("temperature", ("twotone", "headroom"), ("tt", "slow", "fast"),
                             {"temp": list(TEMPERATURES_C)})
@@ -345,6 +367,7 @@ def settings(log):
 
 
 SWEEPS_BY_NAME = {
+    "wide_mode": ("sweep-wide", wide_mode),
     "lo_drive": ("sweep-lo", lo_drive),
     "lo_buffer": ("sweep-lo-buffer", lo_buffer),
     "temperature": ("sweep-temperature", temperature),

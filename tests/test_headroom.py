@@ -133,7 +133,7 @@ def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
 
 def test_macro_ports_of_the_top_level_and_the_fixture():
     subcircuits, top = headroom.read_subcircuits([headroom.TOP, headroom.FIXTURE])
-    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf".split()
+    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf ifw".split()
     assert subcircuits["fenmix"].ports == ports
     dut = next(tokens for tokens in top if tokens[0] == headroom.DUT)
     assert len(headroom.nodes_of(dut)) == len(ports) + 1
