@@ -15,6 +15,8 @@ LOG = "run.log"
 TONES = re.compile(r"^droop: tones at (\S+) and (\S+) Hz RF and (\S+) Hz LO\s*$")
 COLUMNS = ("vif", "vrf", "vifp", "vifn")
 STEP_TOLERANCE = 1e-3
+# a tone under 1 nV is rounding, not signal
+FLOOR_V = 1e-9
 
 
 class DroopError(Exception):
@@ -72,7 +74,7 @@ def measure(path, low_hz, high_hz, lo_hz):
 
     def amplitude(name, frequency):
         value = abs(spice.phasor(time, columns[name][:-1], frequency))
-        if not value > 0:
+        if not value > FLOOR_V:
             raise DroopError(f"{path}: {name} holds no tone at {frequency / 1e6:.0f} MHz")
         return value
 

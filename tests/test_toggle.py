@@ -1,4 +1,4 @@
-"""LO buffer toggle figures against records of known shifts."""
+"""Mode toggle figures against records of known shifts."""
 import numpy as np
 import pytest
 
@@ -7,7 +7,7 @@ from fenmix import toggle
 STEP_S = 40e-12
 
 
-def write_record(path, shift_v=0.0, tail_s=50e-9, toggled=True):
+def write_record(path, shift_v=0.0, tail_s=50e-9, toggled=True, select="lobuf"):
     time = np.arange(0, 1000e-9 + STEP_S / 2, STEP_S)
     lobuf = np.where((time >= 100e-9) & (time < 400e-9), 1.8, 0.0) if toggled else np.zeros_like(time)
     columns = {"time": time}
@@ -18,7 +18,7 @@ def write_record(path, shift_v=0.0, tail_s=50e-9, toggled=True):
         after = time >= 400e-9
         level[after] += 0.02 * np.exp(-(time[after] - 400e-9) / (tail_s / 5)) + shift_v
         columns[name] = level
-    columns["lobuf"] = lobuf
+    columns[select] = lobuf
     columns["idd"] = np.full_like(time, 4.4e-3)
     names = list(columns)
     with open(path, "w") as handle:
@@ -45,3 +45,11 @@ def test_lasting_shift_is_reported(tmp_path):
 def test_record_without_a_toggle_is_refused(tmp_path):
     with pytest.raises(toggle.ToggleError, match="does not rise and fall"):
         toggle.measure(write_record(tmp_path / "toggle.dat", toggled=False))
+
+
+def test_wide_toggle_reads_its_own_select(tmp_path):
+    path = write_record(tmp_path / "toggle.dat", shift_v=2e-3, select="ifw")
+    shift, _, _ = toggle.measure(path, select="ifw")
+    assert shift == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(toggle.ToggleError):
+        toggle.measure(path)

@@ -76,6 +76,7 @@ def write_record(
     seed=1,
     im2=300e-6,
     rf_lines=(),
+    lo=tones.LO,
 ):
     """Write a synthetic two-tone record in the wrdata layout and return its path."""
     count = round(periods * tones.PERIOD / step)
@@ -93,10 +94,11 @@ def write_record(
     vrf += noise * rng.standard_normal(len(time))
 
     # build the IF with its products and LO feedthrough
-    vif = tone(gain[0] * rf[0], 100e6, 0.5) + tone(gain[1] * rf[1], 120e6, 2.0)
-    vif += tone(im3[0], 80e6, 0.9) + tone(im3[1], 140e6, 1.7)
-    vif += tone(im2, 20e6, 0.2) + tone(500e-6, 200e6, 1.3) + tone(400e-6, 240e6, 2.6)
-    vif += tone(20e-6, 300e6, 0.4) + tone(200e-6, tones.LO, 0.0) + tone(50e-6, tones.F1, 0.7)
+    if1, if2 = tones.F1 - lo, tones.F2 - lo
+    vif = tone(gain[0] * rf[0], if1, 0.5) + tone(gain[1] * rf[1], if2, 2.0)
+    vif += tone(im3[0], 2 * if1 - if2, 0.9) + tone(im3[1], 2 * if2 - if1, 1.7)
+    vif += tone(im2, if2 - if1, 0.2) + tone(500e-6, 2 * if1, 1.3) + tone(400e-6, 2 * if2, 2.6)
+    vif += tone(20e-6, 3 * if1, 0.4) + tone(200e-6, lo, 0.0) + tone(50e-6, tones.F1, 0.7)
     for frequency, amplitude in spurs:
         vif += tone(amplitude, frequency, 0.0)
     vif += noise * rng.standard_normal(len(time))
@@ -543,3 +545,39 @@ def test_truncated_record_with_an_lo_line_is_refused(tmp_path):
     assert completed.returncode != 0
     assert completed.stdout == ""
     assert "cut short" in completed.stderr
+
+
+# the wide mode's tone plan, LO at 1.600 GHz
+
+
+def test_record_at_a_moved_lo_reads_its_own_bins(tmp_path):
+    path = write_record(tmp_path / "wide.dat", lo=1.6e9)
+    result = tones.measure(tones.read_record(path), 1.6e9)
+    expected = hand_figures(RF, GAIN, IM3)
+    assert result.gain_db == pytest.approx(expected["gain_db"], abs=0.01)
+    assert result.iip3_dbm == pytest.approx(expected["iip3_dbm"], abs=0.01)
+    with pytest.raises(tones.MeasurementError):
+        tones.measure(tones.read_record(path))
+
+
+def test_post_script_takes_the_lo_from_the_log(tmp_path):
+    write_record(tmp_path / twotone.BASE_RECORD, lo=1.6e9)
+    (tmp_path / "run.log").write_text("twotone: LO at 1.6e+09 Hz\n")
+    completed = run_post_script(tmp_path, "--base-only", "--tone-plan")
+    assert completed.returncode == 0, completed.stderr
+    assert "LO 1.600 GHz" in completed.stderr
+
+
+@pytest.mark.parametrize("log, fault", [
+    (None, "log is missing"),
+    ("", "0 LO lines"),
+    ("twotone: LO at 1.6e+09 Hz\ntwotone: LO at 1.6e+09 Hz\n", "2 LO lines"),
+    ("twotone: LO at 2.0e+09 Hz\n", "no down-converted IF"),
+])
+def test_post_script_refuses_a_bad_lo_line(tmp_path, log, fault):
+    write_record(tmp_path / twotone.BASE_RECORD, lo=1.6e9)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    completed = run_post_script(tmp_path, "--base-only", "--tone-plan")
+    assert completed.returncode == 1
+    assert fault in completed.stderr
