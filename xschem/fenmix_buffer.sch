@@ -83,67 +83,67 @@ C {lab_pin.sym} 320 570 0 1 {name=l45 lab=IFN}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=NB_WIDE}
 C {lab_pin.sym} 320 630 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {passes NB_BUF to the wide-mode sinks, carries no current} 640 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 1 {name=l49 lab=NB_WIDE}
 C {lab_pin.sym} 580 600 0 0 {name=l50 lab=IFWE}
 C {lab_pin.sym} 620 630 0 1 {name=l51 lab=NB_BUF}
 C {lab_pin.sym} 620 600 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M12 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as M11} 940 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 570 0 1 {name=l53 lab=NB_BUF}
 C {lab_pin.sym} 880 600 0 0 {name=l54 lab=IFWEB}
 C {lab_pin.sym} 920 630 0 1 {name=l55 lab=NB_WIDE}
 C {lab_pin.sym} 920 600 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {holds the wide-mode sinks off unless IFW and EN are high} 1240 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 570 0 1 {name=l57 lab=NB_WIDE}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=IFWEB}
 C {lab_pin.sym} 1220 630 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {IFW inverter} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M14 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {IFW inverter, L 0.35 as every gate of the mode logic, because off devices of L 0.15 leaked 0.23 uA at fast} 40 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 870 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l62 lab=IFW}
 C {lab_pin.sym} 20 930 0 1 {name=l63 lab=IFWB}
 C {lab_pin.sym} 20 900 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M15 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M14} 340 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 870 0 1 {name=l65 lab=IFWB}
 C {lab_pin.sym} 280 900 0 0 {name=l66 lab=IFW}
 C {lab_pin.sym} 320 930 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 320 900 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M16 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {NOR of ENB and IFWB forms IFWE, IFW and EN both high} 640 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 870 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 580 900 0 0 {name=l70 lab=ENB}
 C {lab_pin.sym} 620 930 0 1 {name=l71 lab=NOR_MID}
 C {lab_pin.sym} 620 900 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M17 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as M16} 940 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 870 0 1 {name=l73 lab=NOR_MID}
 C {lab_pin.sym} 880 900 0 0 {name=l74 lab=IFWB}
 C {lab_pin.sym} 920 930 0 1 {name=l75 lab=IFWE}
 C {lab_pin.sym} 920 900 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M18 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M16} 1240 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 870 0 1 {name=l77 lab=IFWE}
 C {lab_pin.sym} 1180 900 0 0 {name=l78 lab=ENB}
 C {lab_pin.sym} 1220 930 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M19 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M16} 1540 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 870 0 1 {name=l81 lab=IFWE}
 C {lab_pin.sym} 1480 900 0 0 {name=l82 lab=IFWB}
 C {lab_pin.sym} 1520 930 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1520 900 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {IFWE inverter} 40 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=l86 lab=IFWE}
 C {lab_pin.sym} 20 1230 0 1 {name=l87 lab=IFWEB}
 C {lab_pin.sym} 20 1200 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M21 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M20} 340 1140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1170 0 1 {name=l89 lab=IFWEB}
 C {lab_pin.sym} 280 1200 0 0 {name=l90 lab=IFWE}

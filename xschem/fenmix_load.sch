@@ -103,13 +103,13 @@ C {lab_pin.sym} 420 570 0 1 {name=l62 lab=FILTN}
 C {lab_pin.sym} 380 600 0 0 {name=l63 lab=IFWB}
 C {lab_pin.sym} 420 630 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {IFW inverter for the filter switches, which carry no current} 640 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M5 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {IFW inverter for the filter switches, L 0.35 because an off pfet of L 0.15 leaks about 0.1 uA at fast} 640 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 580 800 0 0 {name=l67 lab=IFW}
 C {lab_pin.sym} 620 830 0 1 {name=l68 lab=IFWB}
 C {lab_pin.sym} 620 800 0 1 {name=l69 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M5} 640 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 970 0 1 {name=l70 lab=IFWB}
 C {lab_pin.sym} 580 1000 0 0 {name=l71 lab=IFW}
