@@ -7,6 +7,8 @@ set tail_size   {w 330  l 0.5  nf 44}
 set quad_size   {w 60   l 0.18 nf 12}
 set load_size   {w 5.73 l 11.3}
 set cap_size    {w 10   l 10}
+set switch_size {w 20   l 0.15 nf 4}
+set logic_size  {wn 1   wp 2   l 0.15}
 set inject_size {w 600  l 0.7  nf 60}
 set source_size {w 1.41 l 12.1 units 10}
 
@@ -17,7 +19,25 @@ set inject_parts 4
 set dummy_fingers 2
 set core_half_width 60.0
 
+# filter switch clearances in um: plate edge to switch box, MIM to foreign metal3 (capm.11)
+set switch_margin 0.5
+set mim_clearance 1.4
+
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
+
+# bounds of a placed MIM's bottom plate, which reaches past the device box on the right
+proc plate {dev} {
+    set def [instance list celldef [dict get $dev name]]
+    lassign [cellname property $def FIXED_BBOX] fx1 fy1
+    set dx [expr {[dict get $dev x1] - $fx1}]
+    set dy [expr {[dict get $dev y1] - $fy1}]
+    set rects [shift [shapes $def metal3] $dx $dy]
+    set x1 [lindex [lsort -integer -index 0 $rects] 0 0]
+    set y1 [lindex [lsort -integer -index 1 $rects] 0 1]
+    set x2 [lindex [lsort -integer -index 2 $rects] end 2]
+    set y2 [lindex [lsort -integer -index 3 $rects] end 3]
+    list $x1 $y1 $x2 $y2
+}
 
 lassign [parts_of pair_size $pair_parts] pair_w pair_fingers
 lassign [parts_of quad_size $quad_parts] quad_w quad_fingers
@@ -87,7 +107,19 @@ set cap [list w [size cap_size w] l [size cap_size l]]
 lassign [width_of $mim {*}$cap] cap_width cap_height
 set cap_y [expr {$y_load + [u 2.5]}]
 set cap_p [device cap_outp $mim [expr {[dict get $loads x2] + [u 3]}] $cap_y {*}$cap]
-set cap_n [device cap_outn $mim [expr {[dict get $cap_p x2] + [u 3]}] $cap_y {*}$cap]
+
+# filter switches between the caps, mirrored about the gap's centre line
+set plate_p [plate $cap_p]
+set switch_unit [list w [lindex [parts_of switch_size 1] 0] l [size switch_size l] nf [size switch_size nf] \
+    viagl 100 viagr 100]
+lassign [width_of $nfet {*}$switch_unit] switch_width switch_height
+set switch_x1 [expr {[lindex $plate_p 2] + [u $switch_margin]}]
+set switch_axis [expr {$switch_x1 + $switch_width}]
+set switch_y [expr {$cap_y + ($cap_height - $switch_height) / 2}]
+set switch_p [device switch_p $nfet $switch_x1 $switch_y {*}$switch_unit]
+set switch_n [device switch_n $nfet $switch_axis $switch_y {*}$switch_unit]
+set cap_n [device cap_outn $mim [expr {$switch_axis + $switch_width + [u $switch_margin]}] $cap_y {*}$cap]
+set plate_n [plate $cap_n]
 
 # injector pair: two rows in one n-well, each side's quarters placed ABBA and BAAB
 set y_inject [expr {max([dict get $loads y2], [dict get $cap_n y2]) + [u 6.0]}]
@@ -402,8 +434,98 @@ foreach dev [list $cap_p $cap_n] net {OUTP OUTN} bus [list $outp_bus $outn_bus] 
     vertical $net [expr {$x1 + [u 0.8]}] 1.0 [lindex $bus 0] [expr {$y1 - [u 1.65]}]
     via $net via3 [expr {$x1 + [u 0.45]}] [expr {[lindex $bus 0] + [u 0.2]}] [expr {$x1 + [u 1.15]}] [expr {[lindex $bus 1] - [u 0.2]}]
 }
-set plate_y [expr {[dict get $cap_n y2] - [u 0.4]}]
-wire VSS metal3 [expr {[dict get $cap_p x1] + [u 1]}] [expr {$plate_y}] [expr {$x_rail_right}] [expr {$plate_y + [u 2]}]
+
+# filter switches: drains to metal3 tabs on the facing plate edges, kept to the two drain stripes
+set switch_drain [band $switch_p 0.55 0.95]
+set switch_vss [band $switch_p 0.05 0.45]
+foreach dev [list $switch_p $switch_n] net {FILTP FILTN} edge [list [lindex $plate_p 2] [lindex $plate_n 0]] sign {1 -1} {
+    set tab_x [expr {$edge + $sign * [u 0.25]}]
+    wire $net metal3 [expr {$edge - $sign * [u 0.1]}] [lindex $switch_drain 0] [expr {$edge + $sign * [u 0.5]}] \
+        [lindex $switch_drain 1]
+    via $net via2 [expr {$tab_x - 32}] [expr {[lindex $switch_drain 0] + [u 0.05]}] [expr {$tab_x + 32}] \
+        [expr {[lindex $switch_drain 1] - [u 0.05]}]
+    strap $net [list $dev] 1 {*}$switch_drain
+    set near [lindex [dict get $dev stripes] [expr {$sign > 0 ? 0 : "end"}]]
+    wire $net metal2 $tab_x [lindex $switch_drain 0] $near [lindex $switch_drain 1]
+}
+
+# sources and rings to one strap, up the centre line to a VSS bar over the caps and on to the rail
+strap VSS [list $switch_p $switch_n] 0 {*}$switch_vss
+foreach x [list [dict get $switch_p x1] $switch_axis [dict get $switch_n x2]] {
+    via VSS via1 [expr {$x - 26}] [lindex $switch_vss 0] [expr {$x + 26}] [lindex $switch_vss 1]
+}
+wire VSS metal2 [dict get $switch_p x1] [lindex $switch_vss 0] [dict get $switch_n x2] [lindex $switch_vss 1]
+set mim_top [expr {[dict get $cap_n y2] - [u 0.2]}]
+set vss_bar [list [expr {$mim_top + [u $mim_clearance]}] [expr {$mim_top + [u $mim_clearance] + [u 1.0]}]]
+via VSS via2 [expr {$switch_axis - [u 0.25]}] [lindex $switch_vss 0] [expr {$switch_axis + [u 0.25]}] [lindex $switch_vss 1]
+vertical VSS $switch_axis 0.6 [lindex $switch_vss 0] [lindex $vss_bar 1]
+wire VSS metal3 [expr {$switch_axis - [u 0.3]}] [lindex $vss_bar 0] $x_rail_right [lindex $vss_bar 1]
+
+# switch gates: a riser on each centre stripe, joined by a metal2 bridge above the pair
+set bridge_y [expr {[dict get $switch_p y2] + [u 0.45]}]
+foreach dev [list $switch_p $switch_n] {
+    set x [lindex [dict get $dev stripes] 2]
+    gate_riser IFWB $dev $x $bridge_y
+    via IFWB via2 [expr {$x - [u 0.16]}] [expr {$bridge_y - [u 0.15]}] [expr {$x + [u 0.16]}] [expr {$bridge_y + [u 0.15]}]
+    lappend bridge_x $x
+}
+wire IFWB metal2 [expr {[lindex $bridge_x 0] - [u 0.2]}] [expr {$bridge_y - [u 0.15]}] [expr {[lindex $bridge_x 1] + [u 0.2]}] \
+    [expr {$bridge_y + [u 0.15]}]
+
+# IFW inverter over the OUTN cap, clear of the VSS bar, both devices bottom aligned
+set y_logic [expr {[lindex $vss_bar 1] + [u 0.3]}]
+set logic_n [device ifw_n $nfet [expr {[dict get $cap_n x1] + [u 3]}] $y_logic w [size logic_size wn] \
+    l [size logic_size l] nf 1 viagl 100]
+set logic_p [device ifw_p sky130_fd_pr__pfet_01v8 [expr {[dict get $logic_n x2] + [u 1.0]}] $y_logic \
+    w [size logic_size wp] l [size logic_size l] nf 1 viagr 100]
+
+# nfet source to its ring, the ring down to the VSS bar
+set source [lindex [dict get $logic_n stripes] 0]
+wire VSS metal1 [expr {[dict get $logic_n x1] - 23}] [dict get $logic_n sy1] [expr {$source + 23}] [dict get $logic_n sy2]
+set x [dict get $logic_n x1]
+set y [dict get $logic_n sy1]
+via VSS via1 [expr {$x - 26}] $y [expr {$x + 26}] [expr {$y + 52}]
+wire VSS metal2 [expr {$x - 32}] [lindex $vss_bar 0] [expr {$x + 32}] [expr {$y + 52}]
+via VSS via2 [expr {$x - 32}] [expr {[lindex $vss_bar 0] + [u 0.2]}] [expr {$x + 32}] [expr {[lindex $vss_bar 1] - [u 0.2]}]
+
+# pfet source to its ring, the ring up to the VDD bus
+set source [lindex [dict get $logic_p stripes] 1]
+set x [expr {[dict get $logic_p x2] + [u 0.45]}]
+set y [expr {([dict get $logic_p sy1] + [dict get $logic_p sy2]) / 2}]
+wire VDD metal1 [expr {$source - 23}] [dict get $logic_p sy1] [expr {[dict get $logic_p x2] + 23}] [dict get $logic_p sy2]
+wire VDD metal1 [dict get $logic_p x2] [expr {$y - [u 0.2]}] [expr {$x + [u 0.2]}] [expr {$y + [u 0.2]}]
+stack VDD [expr {$x - [u 0.2]}] [expr {$y - [u 0.2]}] [expr {$x + [u 0.2]}] [expr {$y + [u 0.2]}] 1 4
+wire VDD metal3 [expr {$x - [u 0.3]}] [expr {$y - [u 0.3]}] [expr {$x + [u 0.3]}] [expr {$y + [u 0.3]}]
+wire VDD metal4 [expr {$x - [u 0.3]}] [expr {$y - [u 0.3]}] [expr {$x + [u 0.3]}] [lindex $vdd_bus 1]
+
+# drains to IFWB, down between the devices, under the VSS bar and along to the bridge
+set drain_span [band $logic_n 0.25 0.75]
+set drain_n [lindex [dict get $logic_n stripes] 1]
+set drain_p [lindex [dict get $logic_p stripes] 0]
+foreach x [list $drain_n $drain_p] {
+    via IFWB via1 [expr {$x - 26}] [lindex $drain_span 0] [expr {$x + 26}] [lindex $drain_span 1]
+}
+wire IFWB metal2 [expr {$drain_n - 32}] [lindex $drain_span 0] [expr {$drain_p + 32}] [lindex $drain_span 1]
+set drop_x [expr {([dict get $logic_n x2] + [dict get $logic_p x1]) / 2}]
+set ifwb_y [expr {[lindex $vss_bar 0] - [u 0.6]}]
+wire IFWB metal2 [expr {$drop_x - [u 0.16]}] [expr {$ifwb_y - [u 0.15]}] [expr {$drop_x + [u 0.16]}] [lindex $drain_span 1]
+wire IFWB metal2 [expr {$switch_axis - [u 0.16]}] [expr {$ifwb_y - [u 0.15]}] [expr {$drop_x + [u 0.16]}] [expr {$ifwb_y + [u 0.15]}]
+wire IFWB metal2 [expr {$switch_axis - [u 0.16]}] [expr {$bridge_y - [u 0.15]}] [expr {$switch_axis + [u 0.16]}] \
+    [expr {$ifwb_y + [u 0.15]}]
+
+# gates up to the IFW line, which turns down to metal2 before the rail and climbs the edge to the top
+set ifw_y [expr {[dict get $logic_p y2] + [u 0.5]}]
+foreach dev [list $logic_n $logic_p] {
+    set pad [lindex [dict get $dev top] 0]
+    set x [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
+    gate_riser IFW $dev $x [expr {$ifw_y + [u 0.2]}]
+    lappend ifw_x $x
+}
+set ifw_turn [expr {$x_rail_right - [u 1.8]}]
+set ifw_edge [expr {$right - [u 0.5]}]
+wire IFW metal3 [expr {[lindex $ifw_x 0] - [u 0.2]}] [expr {$ifw_y - [u 0.2]}] [expr {$ifw_turn + [u 0.2]}] [expr {$ifw_y + [u 0.2]}]
+via IFW via2 [expr {$ifw_turn - [u 0.16]}] [expr {$ifw_y - [u 0.15]}] [expr {$ifw_turn + [u 0.16]}] [expr {$ifw_y + [u 0.15]}]
+wire IFW metal2 [expr {$ifw_turn - [u 0.2]}] [expr {$ifw_y - [u 0.2]}] [expr {$ifw_edge + [u 0.2]}] [expr {$ifw_y + [u 0.2]}]
 
 # injectors: sources to INJP and INJN, drains to the outputs on the left, gates to PB_LOAD
 wire VDD metal4 $left [lindex $vdd_bus 0] [expr {$right - [u 4]}] [lindex $vdd_bus 1]
@@ -538,6 +660,8 @@ pin DEGN metal3 [expr {[lindex $h 0] + 60}] 0 [expr {[lindex $h 2] - 60}] [u 1] 
 pin TAIL metal3 [u -1] 0 [u 1] [u 1] 11
 pin NB_TAIL metal3 [expr {$x_bias - [u 0.2]}] 0 [expr {$x_bias + [u 0.2]}] [u 1] 12
 pin PB_LOAD metal3 [expr {$pb_x - [u 0.4]}] [expr {$top_edge - [u 1]}] [expr {$pb_x + [u 0.4]}] $top_edge 13
+wire IFW metal2 [expr {$ifw_edge - [u 0.2]}] [expr {$ifw_y - [u 0.2]}] [expr {$ifw_edge + [u 0.2]}] $top_edge
+pin IFW metal2 [expr {$ifw_edge - [u 0.2]}] [expr {$top_edge - [u 1]}] [expr {$ifw_edge + [u 0.2]}] $top_edge 14
 
 # write the layout and its GDS
 select top cell
