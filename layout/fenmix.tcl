@@ -6,7 +6,8 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 set bias_size   {50.28 41.41}
 set cm_size     {101.64 94.0}
 set core_size   {120.0 108.12}
-set buffer_size {45.64 27.14}
+set buffer_size {76.66 27.14}
+set buffer_left -43.54
 set lobuf_size  {61.05 40.09}
 
 # floorplan in um: channels between the leaves and the macro edge
@@ -69,6 +70,7 @@ lassign $bias_size bias_w bias_h
 lassign $cm_size cm_w cm_h
 lassign $core_size core_w core_h
 lassign $buffer_size buffer_w buffer_h
+set buffer_right_x [expr {$buffer_w + $buffer_left}]
 lassign $lobuf_size lobuf_w lobuf_h
 # the LO buffer fills the corner under the cm block, between the RF pin routes at the bottom and
 # the bias VDD feed at the top, and the bias block sits right of it, past the bias control lines
@@ -85,7 +87,7 @@ set core_x [expr {$core_left + $core_w / 2.0}]
 set core_y $bottom_channel
 set core_right [expr {$core_left + $core_w}]
 set width [expr {$core_right}]
-set buffer_x [expr {$core_right - $right_strap - 1.0 - $buffer_w / 2.0}]
+set buffer_x [expr {$core_right - $right_strap - 1.0 - $buffer_right_x}]
 set buffer_bottom [expr {$core_y + $core_h + $leaf_gap}]
 set buffer_y [expr {$buffer_bottom + $buffer_h}]
 set cm_top [expr {$cm_y + $cm_h / 2.0}]
@@ -126,7 +128,7 @@ for {set x [expr {$core_left + 6}]} {$x < $core_right - 2} {set x [expr {$x + 12
 }
 
 # tie the flipped buffer's VSS rail, now on top, to the right strap
-set buffer_right [expr {$buffer_x + $buffer_w / 2.0}]
+set buffer_right [expr {$buffer_x + $buffer_right_x}]
 set rail_low [expr {$buffer_y - 2.4}]
 set rail_high [expr {$buffer_y - 0.1}]
 rect VSS metal4 $buffer_right $rail_low [expr {$width - 0.3}] $rail_high
@@ -251,25 +253,45 @@ rect PB_LOAD metal3 [expr {$core_pb - 0.2}] [expr {$core_top - 0.5}] [expr {$cor
 
 # NB_BUF: from the bias's right edge up the channel and over the core to the buffer's left edge
 lassign [at_bias 50.28 21.895] bias_right nb_y
-lassign [at_buffer -22.82 3.51] buffer_left nb_buffer
+lassign [at_buffer $buffer_left 3.51] buffer_edge nb_buffer
 set x [dict get $track_x NB_BUF]
 rect NB_BUF metal2 [expr {$bias_right - 0.5}] [expr {$nb_y - 0.3}] [expr {$x + 0.2}] [expr {$nb_y + 0.3}]
 cut NB_BUF via2 [expr {$x - 0.14}] [expr {$nb_y - 0.14}] [expr {$x + 0.14}] [expr {$nb_y + 0.14}]
 track NB_BUF [expr {$nb_y - 0.3}] [expr {$nb_buffer + 0.2}]
 cut NB_BUF via2 [expr {$x - 0.14}] [expr {$nb_buffer - 0.14}] [expr {$x + 0.14}] [expr {$nb_buffer + 0.14}]
-rect NB_BUF metal2 [expr {$x - 0.2}] [expr {$nb_buffer - 0.2}] [expr {$buffer_left + 0.5}] [expr {$nb_buffer + 0.2}]
+rect NB_BUF metal2 [expr {$x - 0.2}] [expr {$nb_buffer - 0.2}] [expr {$buffer_edge + 0.5}] [expr {$nb_buffer + 0.2}]
 
 # ENB: up the cm block's lane, along the gap above it and down to the buffer's left edge
 lassign [at_cm 82.53 47.0] enb_lane lane_top
-lassign [at_buffer -22.82 10.47] buffer_left enb_buffer
+lassign [at_buffer $buffer_left 10.47] buffer_edge enb_buffer
 set enb_line [expr {$lane_top + 0.8}]
-set enb_x [expr {$buffer_left - 1.6}]
+set enb_x [expr {$buffer_edge - 1.6}]
 rect ENB metal2 [expr {$enb_lane - 0.25}] [expr {$lane_top - 0.2}] [expr {$enb_lane + 0.25}] [expr {$enb_line + 0.2}]
 rect ENB metal2 [expr {$enb_lane - 0.25}] [expr {$enb_line - 0.2}] [expr {$enb_x + 0.2}] [expr {$enb_line + 0.2}]
 cut ENB via2 [expr {$enb_x - 0.14}] [expr {$enb_line - 0.14}] [expr {$enb_x + 0.14}] [expr {$enb_line + 0.14}]
 rect ENB metal3 [expr {$enb_x - 0.2}] [expr {$enb_buffer - 0.3}] [expr {$enb_x + 0.2}] [expr {$enb_line + 0.2}]
 cut ENB via2 [expr {$enb_x - 0.14}] [expr {$enb_buffer - 0.14}] [expr {$enb_x + 0.14}] [expr {$enb_buffer + 0.14}]
-rect ENB metal2 [expr {$enb_x - 0.2}] [expr {$enb_buffer - 0.3}] [expr {$buffer_left + 0.5}] [expr {$enb_buffer + 0.3}]
+rect ENB metal2 [expr {$enb_x - 0.2}] [expr {$enb_buffer - 0.3}] [expr {$buffer_edge + 0.5}] [expr {$enb_buffer + 0.3}]
+
+# IFW: from its pin beside EN along the bottom channel to the core's edge line at its right end,
+# which carries it up through the core, then over the core top to the buffer's left edge. The
+# route keeps out of the gate channel, where it would run beside RFP_G alone.
+set ifw_pin [lindex [at_bias 4.0 0] 0]
+set ifw_run 1.8
+lassign [at_core 59.5 108.12] core_ifw core_top
+set ifw_line [expr {$core_top + 2.3}]
+lassign [at_buffer $buffer_left 14.44] buffer_edge ifw_buffer
+set ifw_x [expr {$buffer_edge - 0.8}]
+rect IFW metal3 [expr {$ifw_pin - 0.2}] 0 [expr {$ifw_pin + 0.2}] [expr {$ifw_run + 0.2}]
+cut IFW via2 [expr {$ifw_pin - 0.14}] [expr {$ifw_run - 0.14}] [expr {$ifw_pin + 0.14}] [expr {$ifw_run + 0.14}]
+rect IFW metal2 [expr {$ifw_pin - 0.2}] [expr {$ifw_run - 0.2}] [expr {$core_ifw + 0.2}] [expr {$ifw_run + 0.2}]
+rect IFW metal2 [expr {$core_ifw - 0.2}] [expr {$ifw_run - 0.2}] [expr {$core_ifw + 0.2}] [expr {$core_y + 0.5}]
+rect IFW metal2 [expr {$core_ifw - 0.2}] [expr {$core_top - 0.5}] [expr {$core_ifw + 0.2}] [expr {$ifw_line + 0.2}]
+rect IFW metal2 [expr {$ifw_x - 0.2}] [expr {$ifw_line - 0.2}] [expr {$core_ifw + 0.2}] [expr {$ifw_line + 0.2}]
+cut IFW via2 [expr {$ifw_x - 0.14}] [expr {$ifw_line - 0.14}] [expr {$ifw_x + 0.14}] [expr {$ifw_line + 0.14}]
+rect IFW metal3 [expr {$ifw_x - 0.2}] [expr {$ifw_line - 0.2}] [expr {$ifw_x + 0.2}] [expr {$ifw_buffer + 0.2}]
+cut IFW via2 [expr {$ifw_x - 0.14}] [expr {$ifw_buffer - 0.14}] [expr {$ifw_x + 0.14}] [expr {$ifw_buffer + 0.14}]
+rect IFW metal2 [expr {$ifw_x - 0.2}] [expr {$ifw_buffer - 0.2}] [expr {$buffer_edge + 0.5}] [expr {$ifw_buffer + 0.2}]
 
 # bias bottom pins: IREF and EN straight to the edge, EN and ENB also round the bias to the cm lanes
 set lines [dict create EN 51.96 ENB 52.76 ICM 53.56 NB_TAIL 54.36]
@@ -331,7 +353,7 @@ foreach net {DEGP TAIL DEGN} center {-35.3 0 35.3} half {2.565 1.0 2.565} {
 
 # IF outputs from the core's output lines over the core on metal5 to the flipped buffer's gates
 puts "fenmix: IF routes"
-foreach net {OUTP OUTN} local {50.81 53.61} gate {-19.41 19.41} {
+foreach net {OUTP OUTN} local {50.81 53.61} gate {-23.245 23.245} {
     set line [expr {$core_y + $local + 0.9}]
     lassign [at_buffer $gate 27.14] x buffer_low
     cut $net via4 [expr {$x - 0.59}] [expr {$line - 0.59}] [expr {$x + 0.59}] [expr {$line + 0.59}]
@@ -342,7 +364,7 @@ foreach net {OUTP OUTN} local {50.81 53.61} gate {-19.41 19.41} {
     rect $net metal3 [expr {$x - 0.2}] [expr {$stack_y - 0.3}] [expr {$x + 0.2}] [expr {$buffer_low + 0.5}]
     dict set if_x $net $x
 }
-foreach net {IFP IFN} local {-11.5 11.5} {
+foreach net {IFP IFN} local {-15.34 15.34} {
     lassign [at_buffer $local 0] x buffer_high
     rect $net metal3 [expr {$x - 0.75}] [expr {$buffer_high - 0.5}] [expr {$x + 0.75}] $height
 }
@@ -437,7 +459,7 @@ foreach net {IREF EN} local {1.0 2.0} index {7 8} {
     lassign [at_bias $local 0] x
     edge_pin $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5 $index
 }
-foreach net {IFP IFN} local {-11.5 11.5} index {9 10} {
+foreach net {IFP IFN} local {-15.34 15.34} index {9 10} {
     lassign [at_buffer $local 0] x
     edge_pin $net metal3 [expr {$x - 0.75}] [expr {$height - 0.5}] [expr {$x + 0.75}] $height $index
 }
@@ -445,6 +467,7 @@ foreach net {DEGP DEGN TAIL} center {-35.3 35.3 0} half {2.565 2.565 1.0} index 
     lassign [at_core $center 0] x
     edge_pin $net metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 0.5 $index
 }
+edge_pin IFW metal3 [expr {$ifw_pin - 0.2}] 0 [expr {$ifw_pin + 0.2}] 0.5 17
 
 # label the nets that the testbenches probe, and the other routes, in the top cell
 foreach net {LOP_G LON_G RFP_G RFN_G} to [list $core_lop $core_lon $core_rfp $core_rfn] {

@@ -660,7 +660,9 @@ pin DEGN metal3 [expr {[lindex $h 0] + 60}] 0 [expr {[lindex $h 2] - 60}] [u 1] 
 pin TAIL metal3 [u -1] 0 [u 1] [u 1] 11
 pin NB_TAIL metal3 [expr {$x_bias - [u 0.2]}] 0 [expr {$x_bias + [u 0.2]}] [u 1] 12
 pin PB_LOAD metal3 [expr {$pb_x - [u 0.4]}] [expr {$top_edge - [u 1]}] [expr {$pb_x + [u 0.4]}] $top_edge 13
-wire IFW metal2 [expr {$ifw_edge - [u 0.2]}] [expr {$ifw_y - [u 0.2]}] [expr {$ifw_edge + [u 0.2]}] $top_edge
+# IFW runs the whole height of the right edge, so that the macro can feed it from the bottom
+# channel, far from the RF gate tracks, and take it on from the top to the buffer
+wire IFW metal2 [expr {$ifw_edge - [u 0.2]}] 0 [expr {$ifw_edge + [u 0.2]}] $top_edge
 pin IFW metal2 [expr {$ifw_edge - [u 0.2]}] [expr {$top_edge - [u 1]}] [expr {$ifw_edge + [u 0.2]}] $top_edge 14
 
 # write the layout and its GDS

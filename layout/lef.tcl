@@ -15,7 +15,7 @@ foreach {net class use} {
     VDD inout power  VSS inout ground
     RFP input signal  RFN input signal  LOP input signal  LON input signal
     LOBP input signal  LOBN input signal  LOBUF input signal
-    IREF input signal  EN input signal  IFP output signal  IFN output signal
+    IREF input signal  EN input signal  IFW input signal  IFP output signal  IFN output signal
     DEGP inout signal  DEGN inout signal  TAIL inout signal
 } {
     port $net class $class
