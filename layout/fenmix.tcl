@@ -2,7 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
-# leaf sizes in um, as each leaf's own script draws it
+# leaf sizes in um, as each leaf's own script draws it; the buffer's origin is off centre, with
+# its wide-mode logic on the left
 set bias_size   {50.28 41.41}
 set cm_size     {101.64 94.0}
 set core_size   {120.0 108.12}
