@@ -6,7 +6,7 @@ set header_size   {w 120 l 0.35 nf 12}
 set sink_size     {w 100 l 0.5  nf 20}
 set wide_size     {w 75  l 0.5  nf 15}
 set pull_size     {w 1   l 0.15 nf 1}
-set logic_size    {wn 1  wp 2   l 0.15}
+set logic_size    {wn 1  wp 2   l 0.35}
 
 # sink dummy fingers, and the isolated wells in um: device box to n-well ring,
 # ring over the deep n-well inside and outside, ring to header box

@@ -8,7 +8,7 @@ set quad_size   {w 60   l 0.18 nf 12}
 set load_size   {w 5.73 l 11.3}
 set cap_size    {w 10   l 10}
 set switch_size {w 20   l 0.15 nf 4}
-set logic_size  {wn 1   wp 2   l 0.15}
+set logic_size  {wn 1   wp 2   l 0.35}
 set inject_size {w 600  l 0.7  nf 60}
 set source_size {w 1.41 l 12.1 units 10}
 
