@@ -10,9 +10,10 @@ import numpy as np
 
 from fenmix import spice
 
-RECORD = "droop.dat"
+LOW_RECORD = "droop_low.dat"
+HIGH_RECORD = "droop_high.dat"
 LOG = "run.log"
-TONES = re.compile(r"^droop: tones at (\S+) and (\S+) Hz RF and (\S+) Hz LO\s*$")
+PLAN = re.compile(r"^droop: (\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
 COLUMNS = ("vif", "vrf", "vifp", "vifn")
 STEP_TOLERANCE = 1e-3
 # a tone under 1 nV is rounding, not signal
@@ -27,22 +28,33 @@ def progress(message):
     print(f"droop: {message}", file=sys.stderr)
 
 
-def tone_plan(path):
-    """Return (low RF, high RF, LO) in Hz as the deck printed them into its log."""
+def tone_plans(path):
+    """Return {record name: (RF, LO) in Hz} as the deck printed them into its log."""
     path = Path(path)
     if not path.is_file():
         raise DroopError(f"{path}: the deck's log is missing")
-    found = [TONES.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
-    found = [match for match in found if match]
-    if len(found) != 1:
-        raise DroopError(f"{path}: {len(found)} tone plan lines, expected one")
-    try:
-        low, high, lo = (float(found[0][index]) for index in (1, 2, 3))
-    except ValueError:
-        raise DroopError(f"{path}: the tone plan line is garbled: {found[0][0]}") from None
-    if not 0 < lo < low < high:
-        raise DroopError(f"{path}: tones at {low:g} and {high:g} Hz over an LO of {lo:g} Hz are out of order")
-    return low, high, lo
+    plans = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PLAN.match(line.strip())
+        if not match:
+            continue
+        if match[1] in plans:
+            raise DroopError(f"{path}: two tone plan lines for {match[1]}")
+        try:
+            rf_hz, lo_hz = float(match[2]), float(match[3])
+        except ValueError:
+            raise DroopError(f"{path}: the tone plan line is garbled: {match[0]}") from None
+        if not 0 < lo_hz < rf_hz:
+            raise DroopError(f"{path}: an RF of {rf_hz:g} Hz over an LO of {lo_hz:g} Hz gives no down-converted IF")
+        plans[match[1]] = (rf_hz, lo_hz)
+    for name in (LOW_RECORD, HIGH_RECORD):
+        if name not in plans:
+            raise DroopError(f"{path}: no tone plan line for {name}")
+    low_if = plans[LOW_RECORD][0] - plans[LOW_RECORD][1]
+    high_if = plans[HIGH_RECORD][0] - plans[HIGH_RECORD][1]
+    if not low_if < high_if:
+        raise DroopError(f"{path}: the IFs of {low_if / 1e6:.0f} and {high_if / 1e6:.0f} MHz are out of order")
+    return plans
 
 
 def whole_periods(span, frequency):
@@ -50,24 +62,25 @@ def whole_periods(span, frequency):
     return round(periods) >= 1 and abs(periods - round(periods)) <= STEP_TOLERANCE
 
 
-def measure(path, low_hz, high_hz, lo_hz):
-    """Return the gain at both IFs, their droop and the IFP against IFN split at the upper IF."""
+def measure(path, rf_hz, lo_hz):
+    """Return the gain and the IFP against IFN split in dB of one record of whole periods."""
     path = Path(path)
+    if_hz = rf_hz - lo_hz
     try:
         time, columns = spice.read_wrdata(path, list(COLUMNS), min_rows=3)
     except spice.SpiceError as error:
         raise DroopError(str(error)) from None
 
-    # hold the record to a uniform step over whole periods of every tone
+    # hold the record to a uniform step over whole RF, LO and IF periods
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
     if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
         raise DroopError(f"{path}: time step is not uniform, the record must be linearized")
-    for frequency in (low_hz, high_hz, lo_hz, low_hz - lo_hz, high_hz - lo_hz):
+    for frequency in (rf_hz, lo_hz, if_hz):
         if not whole_periods(span, frequency):
             raise DroopError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of {frequency / 1e6:.0f} MHz")
-    if 2 * high_hz * step >= 1:
-        raise DroopError(f"{path}: step of {step * 1e12:.1f} ps is too coarse for {high_hz / 1e9:.3f} GHz")
+    if 2 * rf_hz * step >= 1:
+        raise DroopError(f"{path}: step of {step * 1e12:.1f} ps is too coarse for {rf_hz / 1e9:.3f} GHz")
 
     # read each tone's phasor, closing point dropped
     time = time[:-1]
@@ -78,18 +91,23 @@ def measure(path, low_hz, high_hz, lo_hz):
             raise DroopError(f"{path}: {name} holds no tone at {frequency / 1e6:.0f} MHz")
         return value
 
-    gains = {}
-    for label, rf_hz in (("low", low_hz), ("high", high_hz)):
-        gains[label] = 20 * math.log10(amplitude("vif", rf_hz - lo_hz) / amplitude("vrf", rf_hz))
-    side = 20 * math.log10(amplitude("vifp", high_hz - lo_hz) / amplitude("vifn", high_hz - lo_hz))
-    progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, IFs "
-             f"{(low_hz - lo_hz) / 1e6:.0f} and {(high_hz - lo_hz) / 1e6:.0f} MHz")
-    progress(f"gain {gains['low']:.3f} dB at the lower IF, {gains['high']:.3f} dB at the upper, "
-             f"IFP {side:+.3f} dB against IFN at the upper")
+    gain = 20 * math.log10(amplitude("vif", if_hz) / amplitude("vrf", rf_hz))
+    side = 20 * math.log10(amplitude("vifp", if_hz) / amplitude("vifn", if_hz))
+    progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, IF {if_hz / 1e6:.0f} MHz: "
+             f"gain {gain:.3f} dB, IFP {side:+.3f} dB against IFN")
+    return gain, side
+
+
+def figures(folder):
+    """Return the gain at both IFs, their droop and the IFP against IFN split at the upper IF."""
+    folder = Path(folder)
+    plans = tone_plans(folder / LOG)
+    low, _ = measure(folder / LOW_RECORD, *plans[LOW_RECORD])
+    high, side = measure(folder / HIGH_RECORD, *plans[HIGH_RECORD])
     return {
-        "gain_low_db": gains["low"],
-        "gain_high_db": gains["high"],
-        "droop_db": abs(gains["low"] - gains["high"]),
+        "gain_low_db": low,
+        "gain_high_db": high,
+        "droop_db": abs(low - high),
         "side_db": abs(side),
     }
 
@@ -100,12 +118,11 @@ def main():
         print("droop: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
         return 2
     try:
-        low_hz, high_hz, lo_hz = tone_plan(Path(folder) / LOG)
-        figures = measure(Path(folder) / RECORD, low_hz, high_hz, lo_hz)
+        results = figures(folder)
     except DroopError as error:
         print(f"droop: refused, {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in results.items():
         print(f"{name} = {value:.3f}")
     return 0
 
