@@ -7,8 +7,8 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 set bias_size   {50.28 41.41}
 set cm_size     {101.64 94.0}
 set core_size   {120.0 108.12}
-set buffer_size {76.66 27.14}
-set buffer_left -43.54
+set buffer_size {77.86 27.14}
+set buffer_left -44.74
 set lobuf_size  {61.05 40.09}
 
 # floorplan in um: channels between the leaves and the macro edge
