@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 LEAVES = ["fenmix_bias", "fenmix_cm", "fenmix_gm", "fenmix_quad", "fenmix_load", "fenmix_buffer", "fenmix_lobuf"]
 UPPER = ["fenmix_core", "fenmix"]
-MACRO_PORTS = "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF".split()
+MACRO_PORTS = "VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF IFW".split()
 SCHEMATIC_DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
 PIN = re.compile(r"^B 5 (\S+ ){4}\{(?P<props>[^}]*)\}", re.M)

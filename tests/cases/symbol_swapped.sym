@@ -60,5 +60,8 @@ T {LOBN} -95 4 0 0 0.2 0.2 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=LOBUF dir=in}
 L 4 -120 30 -100 30 {}
 T {LOBUF} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=IFW dir=in}
+L 4 -120 90 -100 90 {}
+T {IFW} -95 84 0 0 0.2 0.2 {}
 T {@symname} 0 -18 0 0 0.3 0.3 {hcenter=true}
 T {@name} -100 -140 0 0 0.2 0.2 {}
