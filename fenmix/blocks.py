@@ -289,6 +289,21 @@ class MacroWiring:
         }
 
 
+def schematic_macro(netlist, top=TOP):
+    """Tell whether the netlist holds the macro as its schematic, the top level's block instances alone.
+
+    signoff sim --schematic gives the macro so, and it then has no wiring and no RF-to-LO couplings.
+    """
+    _, body = subcircuit(netlist, MACRO)
+    cells = {cell for _, cell, _ in top_level(top)}
+    cards = [card.lower().split() for card in joined_cards(body)]
+    for tokens in cards:
+        nodes = headroom.nodes_of(tokens)
+        if not tokens[0].startswith("x") or not nodes or nodes[-1] not in cells:
+            return False
+    return bool(cards)
+
+
 def macro_wiring(netlist, top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS):
     """Return the wiring capacitors of the flat macro, each given to a block by its nets.
 
@@ -296,9 +311,12 @@ def macro_wiring(netlist, top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS
     the core deck holds every block. One between nets of two blocks (an inner net of fenmix_cm and
     DP) is held whole by no block, so each end is lumped to VSS in the first block that holds it.
     A capacitor on one of the load's inner links is left out, and a net that no block holds is refused.
+    A schematic macro gives no wiring at all.
     """
     found = macro_blocks(top, core_level, schematic_dir)
     wiring = MacroWiring({}, {block.cell: [] for block in found if block.cell != CORE_CELL}, {}, [], [])
+    if schematic_macro(netlist, top):
+        return wiring
 
     def place(block, name, first, second, farads):
         if block.cell == CORE_CELL:
@@ -336,8 +354,11 @@ def macro_wiring(netlist, top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS
     return wiring
 
 
-def net_totals(capacitors):
-    """Return the capacitance on each net as the block decks add it, keyed by the deck's name."""
+def net_totals(capacitors, drawn=True):
+    """Return the capacitance on each net as the block decks add it, keyed by the deck's name.
+
+    A drawn core must have wiring on the pair's drains and sources and on the outputs; a schematic one has none.
+    """
     totals = {}
     for first, second, farads in capacitors.values():
         for net in (first, second):
@@ -346,7 +367,9 @@ def net_totals(capacitors):
                 totals[key] = totals.get(key, 0.0) + farads
     for key in ("dp", "dn", "sp", "sn", "outp", "outn"):
         if key not in totals:
-            raise SpiceError(f"the extracted core has no wiring capacitance on {key}")
+            if drawn:
+                raise SpiceError(f"the extracted core has no wiring capacitance on {key}")
+            totals[key] = 0.0
     totals["wiring"] = sum(farads for _, _, farads in capacitors.values())
     return totals
 
@@ -578,11 +601,12 @@ def deck_instances(deck=MODEL / "core.sp"):
     return instances
 
 
-def coupling_devices(found, wiring, deck=MODEL / "core.sp"):
+def coupling_devices(found, wiring, deck=MODEL / "core.sp", drawn=True):
     """Return (device, farads) in the core deck of every RF-to-LO coupling capacitor of the macro.
 
     found lists the couplings as fenmix.coupling lists them. A capacitor that no block holds whole is
-    refused, because removing its lumped ends would leave the coupling out of both runs.
+    refused, because removing its lumped ends would leave the coupling out of both runs. A drawn
+    macro without couplings is refused, and a schematic one has none.
     """
     instances = deck_instances(deck)
     devices = []
@@ -593,7 +617,7 @@ def coupling_devices(found, wiring, deck=MODEL / "core.sp"):
         if where.lower() not in instances:
             raise SpiceError(f"{deck} holds no instance of {where}, where capacitor {name} lies")
         devices.append((f"c.{instances[where.lower()]}.{name.lower()}", farads))
-    if not devices:
+    if not devices and drawn:
         raise SpiceError(f"{MACRO} holds no RF-to-LO coupling capacitor, so no systematic IM2 can be read "
                          "by difference")
     return devices
@@ -625,6 +649,18 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
 
     switch_raise, switch_restore = threshold_lines([SWITCH_M1])
     uncouple, couple = coupling_lines(devices)
+    if devices:
+        higher_runs = f"""* both tones {HIGH_DB:g} dB higher, for the cubic terms and the layout's IM2, with the couplings and then
+* without the {len(devices)} RF-to-LO coupling capacitors of the wiring
+{retone(higher)}
+{record('high')}
+{uncouple}
+{record('uncoupled')}
+{couple}"""
+    else:
+        higher_runs = f"""* both tones {HIGH_DB:g} dB higher, for the cubic terms; the macro has no couplings to remove
+{retone(higher)}
+{record('high')}"""
     text = f"""Fenmix core block run
 {includes(header, netlist, wiring, "core.sp")}
 {chr(10).join(parameters)}
@@ -654,13 +690,7 @@ alter @ioffset[dc] = {OFFSET_A:g}
 {record('offset')}
 alter @ioffset[dc] = 0
 
-* both tones {HIGH_DB:g} dB higher, for the cubic terms and the layout's IM2, with the couplings and then
-* without the {len(devices)} RF-to-LO coupling capacitors of the wiring
-{retone(higher)}
-{record('high')}
-{uncouple}
-{record('uncoupled')}
-{couple}
+{higher_runs}
 
 * small signal at the image and the RF with the LO at rest
 ac lin 3 {IMAGE:g} {F1:g}
@@ -1121,6 +1151,13 @@ def fit_systematic(base, uncoupled):
     return section, figures
 
 
+def no_systematic():
+    """Return the systematic section and figures of a macro without RF-to-LO couplings, which adds none."""
+    section = {"im2_if": 0j, "offset_v": 0.0, "floor_margin_db": 999.0}
+    figures = {"im2_systematic_floor_margin_db": math.inf, "im2_systematic_quad_na": 0.0, "im2_systematic_uv": 0.0}
+    return section, figures
+
+
 LOAD_KEYS = {20e6: "20e6", 100e6: "100e6", 1.8e9: "1.8e9"}
 
 
@@ -1228,8 +1265,9 @@ def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
     progress(f"core deck, two-tone, switch step, output offset, higher two-tone with and without "
              f"{len(devices)} RF-to-LO couplings, and AC")
     spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
+    names = ("base", "high", "step", "offset", "uncoupled") if devices else ("base", "high", "step", "offset")
     records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
-               for name in ("base", "high", "step", "offset", "uncoupled")}
+               for name in names}
     ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
     return records, ac
 
@@ -1297,7 +1335,10 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     progress(f"{shares['lumped']} capacitors between two blocks, {shares['lumped_farads'] * 1e15:.2f} fF, "
              "lumped to VSS at each end")
     progress(f"{shares['links']} capacitors on the load's inner links, {shares['links_farads'] * 1e15:.2f} fF, left out")
-    devices = coupling_devices(couplings, macro)
+    drawn = not schematic_macro(netlist)
+    if not drawn:
+        progress("the macro is its schematic, so the block decks take no wiring and no RF-to-LO coupling")
+    devices = coupling_devices(couplings, macro, drawn=drawn)
 
     # core: transconductor and quad
     records, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
@@ -1305,7 +1346,10 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     transconductor, figures = fit_transconductor(runs, ac)
     quad, quad_figures = fit_quad(runs, step)
     figures.update(quad_figures)
-    systematic, systematic_figures = fit_systematic(records["high"], records["uncoupled"])
+    if devices:
+        systematic, systematic_figures = fit_systematic(records["high"], records["uncoupled"])
+    else:
+        systematic, systematic_figures = no_systematic()
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
     operating = {
@@ -1341,7 +1385,7 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     check_margins(figures)
 
     record = {
-        "capacitance": net_totals(macro.core),
+        "capacitance": net_totals(macro.core, drawn),
         "wiring": shares,
         "transconductor": transconductor,
         "quad": quad,

@@ -91,6 +91,9 @@ def macro_couplings(netlist):
     A capacitor to one of the LO buffer's nets joins two blocks, so the block decks lump its ends to
     VSS and the difference run cannot remove it; it is printed and left out of the list.
     """
+    if blocks.schematic_macro(netlist):
+        progress(f"{blocks.MACRO} is its schematic, with no RF-to-LO coupling capacitors")
+        return []
     found = coupling.couplings(netlist, blocks.MACRO)
     progress(f"{blocks.MACRO}: {len(found)} RF-to-LO coupling capacitors, "
              f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
