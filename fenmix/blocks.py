@@ -79,16 +79,19 @@ INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 # Nets of fenmix_core as the core level names them, which the flat macro prefixes with xcore_, and
 # the ports of the lumped wiring in the core deck. The injectors' sources (INJP, INJN) lie inside
 # fenmix_load, where no block deck reaches them, and each sits behind about 630 ohm to VDD and the
-# injector's 1/gm, so their wiring is lumped to VDD.
+# injector's 1/gm, so their wiring is lumped to VDD. The filter caps' bottom plates (FILTP, FILTN)
+# and the switches' gate (IFWB) lie there too; with IFW low the plates sit on VSS behind the 30 ohm
+# switches, so their wiring is lumped to VSS, which with IFW high overstates what OUTP sees through them.
 CORE_NETS = {
     "vdd": "vdd", "vss": "vss", "rfp_g": "rfp_g", "rfn_g": "rfn_g", "lop_g": "lop_g",
     "lon_g": "lon_g", "dp": "dp", "dn": "dn", "xgm_sp": "sp", "xgm_sn": "sn", "degp": "degp",
     "degn": "degn", "tail": "tail", "nb_tail": "nb_tail", "outp": "outp", "outn": "outn",
-    "pb_load": "pb_load",
+    "pb_load": "pb_load", "ifw": "ifw",
     "xload_injp": "vdd", "xload_injn": "vdd",
+    "xload_filtp": "vss", "xload_filtn": "vss", "xload_ifwb": "vss",
 }
 CORE_PORTS = ("vdd", "vss", "rfp_g", "rfn_g", "lop_g", "lon_g", "dp", "dn", "dp_gm", "dn_gm",
-              "sp", "sn", "degp", "degn", "tail", "nb_tail", "outp", "outn", "pb_load")
+              "sp", "sn", "degp", "degn", "tail", "nb_tail", "outp", "outn", "pb_load", "ifw")
 TRANSCONDUCTOR_NETS = {"xgm_sp", "xgm_sn", "rfp_g", "rfn_g", "degp", "degn", "tail", "nb_tail"}
 PAIR_SIDE = {"dp": "dp_gm", "dn": "dn_gm"}
 LOAD_PORTS = ("vdd", "vss", "outp", "outn", "pb_load")

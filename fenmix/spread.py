@@ -41,10 +41,13 @@ TRANSCONDUCTOR_MODELS = {
     "sky130_fd_pr__res_high_po": "degeneration",
     "sky130_fd_pr__nfet_01v8": "tail",
 }
+# the filter switches and their inverter count with the loads
 LOAD_MODELS = {
     "sky130_fd_pr__res_high_po": "load",
     "sky130_fd_pr__pfet_01v8_lvt": "injectors",
     "sky130_fd_pr__cap_mim_m3_1": None,
+    "sky130_fd_pr__nfet_01v8": "load",
+    "sky130_fd_pr__pfet_01v8": "load",
 }
 # the injectors' source resistors are res_high_po like the loads, but their noise is the injectors'
 LOAD_DEVICES = {"xri1": "injectors", "xri2": "injectors"}

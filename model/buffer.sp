@@ -7,6 +7,10 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
+* the IF mode, narrow unless a stimulus line sets ifw_level
+.param ifw_level=0
+vifw ifw 0 {ifw_level}
+
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
@@ -20,7 +24,7 @@ vif2p outp outp_1 dc 0 sin(0 {a_if2 / 2} 120e6)
 vif1n outn_1 0 dc {v_out} ac 0.5 180 sin({v_out} {-a_if1 / 2} 100e6)
 vif2n outn outn_1 dc 0 sin(0 {-a_if2 / 2} 120e6)
 
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb ifw fenmix_buffer_model
 
 * IF load
 cifp ifp 0 2p

@@ -9,6 +9,10 @@ ven en 0 {vdd}
 .param lobuf_level=0
 vlobuf lobuf 0 {lobuf_level}
 
+* the IF mode, narrow unless a stimulus line sets ifw_level
+.param ifw_level=0
+vifw ifw 0 {ifw_level}
+
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
@@ -64,12 +68,12 @@ xquad 0 lop_g lon_g dp dn outp_q outn_q fenmix_quad
 vquad_p outp outp_q 0
 vquad_n outn outn_q 0
 
-xload vdd 0 outp outn pb_load fenmix_load
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
+xload vdd 0 outp outn pb_load ifw fenmix_load
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb ifw fenmix_buffer_model
 
 * the core's share of the macro's extracted wiring, lumped
 xwiring vdd 0 rfp_g rfn_g lop_g lon_g dp dn dp_gm dn_gm sp sn degp degn tail nb_tail outp outn pb_load
-+ fenmix_core_wiring
++ ifw fenmix_core_wiring
 
 * IF load
 cifp ifp 0 2p

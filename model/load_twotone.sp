@@ -7,6 +7,10 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
+* the IF mode, narrow unless a stimulus line sets ifw_level
+.param ifw_level=0
+vifw ifw 0 {ifw_level}
+
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
 biref ref_rail iref_src i=10u*tanh((v(ref_rail) - v(iref_src)) / 0.05)
@@ -32,8 +36,8 @@ itest2_n outn_q 0 sin(0 {-a_if2 / 2} 120e6)
 vquad_p outp outp_q 0
 vquad_n outn outn_q 0
 
-xload vdd 0 outp outn pb_load fenmix_load
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
+xload vdd 0 outp outn pb_load ifw fenmix_load
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb ifw fenmix_buffer_model
 
 * the core's share of the macro's extracted wiring at OUTP, OUTN and PB_LOAD, lumped
 xwiring vdd 0 outp outn pb_load fenmix_load_wiring

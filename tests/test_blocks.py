@@ -214,8 +214,8 @@ def test_top_level_instances_and_their_nets():
 
 
 @pytest.mark.parametrize("edit, fault", [
-    (lambda text: text.replace("xbuffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB", "xbuffer VDD VSS OUTP OUTN IFP IFN ENB"),
-     "xbuffer has 7 nodes, and fenmix_buffer"),
+    (lambda text: text.replace("xbuffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB IFW", "xbuffer VDD VSS OUTP OUTN IFP IFN ENB IFW"),
+     "xbuffer has 8 nodes, and fenmix_buffer"),
     (lambda text: text.replace(".ends fenmix", "rshort OUTP OUTN 1\n.ends fenmix"), "which is no block instance"),
     (lambda text: text.replace(" fenmix_core\n", " fenmix_core_other\n"), "holds no fenmix_core"),
 ])
@@ -294,7 +294,7 @@ def test_wiring_file_holds_every_part(tmp_path):
 
 def test_leaf_view_is_the_schematic_with_its_share_of_the_wiring():
     cards = blocks.leaf_view("fenmix_buffer", macro_wiring().views["fenmix_buffer"], SCHEMATICS)
-    assert cards[0] == ".subckt fenmix_buffer_model VDD VSS OUTP OUTN IFP IFN NB_BUF ENB"
+    assert cards[0] == ".subckt fenmix_buffer_model VDD VSS OUTP OUTN IFP IFN NB_BUF ENB IFW"
     assert "XM1 DRAINP OUTP IFP IFP sky130_fd_pr__nfet_01v8 L=0.3 W=200 nf=20" in cards
     assert "Cw40 OUTP DRAINP 4.400000e-15" in cards
     assert "Cw41 IFP VSS 2.200000e-14" in cards

@@ -318,7 +318,7 @@ def test_scratch_configuration_gives_the_macro_its_extraction(tmp_path):
         assert lines[index - 1] == "[[cell]]"
         assert lines[index + 1] == f'extracted = "{tmp_path / "u" / (cell + ".spice")}"'
     assert sum(line.startswith("extracted = ") for line in lines) == 1
-    assert 'include = ["signoff/fenmix.limits.toml", "signoff/fenmix_lo_buffer_mode.limits.toml"]' in lines
+    assert (ROOT / "signoff" / "fenmix.toml").read_text().splitlines()[0] in lines
 
 
 def test_scratch_configuration_without_the_macro_is_refused(tmp_path):

@@ -1,5 +1,5 @@
 * Fenmix block test cells: a flat macro and the schematic fenmix_gm
-.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF
+.subckt fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF IFW
 X0 xcore_dp rfp_g xcore_xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X1 outp lop_g xcore_dp VSS sky130_fd_pr__nfet_01v8_lvt ad=0.75 pd=5.3 as=0.75 ps=5.3 w=5 l=0.18
 X2 net_138_415_61_375 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=11.3
