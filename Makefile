@@ -138,7 +138,7 @@ twotone-tolerance: all venv
 degeneration-resistance: all venv
 	$(PYTHON) scripts/degeneration_resistance.py --jobs $(SWEEP_JOBS)
 
-# gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, beside the model's line
+# gain against IF at tt and fast with IFW low and high, RF at 1.900 GHz and the LO moved, beside the model's lines
 if-response: all venv
 	$(SWEEP) if_response
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from fenmix import headroom, spice
 from fenmix.spice import SpiceError
-from fenmix.model import IF_RESPONSE, SOURCE_OHMS, tone_amplitude
+from fenmix.model import DEFAULT_PLAN, IF_RESPONSE, SOURCE_OHMS, tone_amplitude
 from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, LO, PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,8 +63,8 @@ HIGH_DB = 10.0
 STEP_MV = 2.0
 OFFSET_A = 1e-6
 CROSSOVER_SHARE = 0.1
-LOAD_POINTS = (20e6, 100e6, 1.8e9)
-BUFFER_POINTS = {"a1_im2": 20e6, "a1_lo": 1.8e9}
+LOAD_POINTS = DEFAULT_PLAN.load_points
+BUFFER_POINTS = {"a1_im2": IM2, "a1_lo": LO}
 DIFF_TEST = (0.5, -0.5)
 CM_TEST = (0.5, 0.5)
 AC_SWEEP = "ac lin 90 20e6 1.8e9"
@@ -633,7 +633,16 @@ def coupling_lines(devices):
     return "\n".join(remove), "\n".join(restore)
 
 
-def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
+def plan_lines(plan):
+    """Return the .param line that sets the block decks' LO to that of a tone plan."""
+    return [f".param f_lo={plan.lo:.9g}"]
+
+
+def buffer_points(plan):
+    return {"a1_im2": IM2, "a1_lo": plan.lo}
+
+
+def core_deck(run_dir, header, netlist, wiring, devices, parameters=(), plan=DEFAULT_PLAN):
     """Write the core block's run. parameters are .param lines that follow model/core.sp, so that they win."""
     defaults = deck_parameters(MODEL / "core.sp")
     try:
@@ -666,7 +675,7 @@ def core_deck(run_dir, header, netlist, wiring, devices, parameters=()):
 {record('high')}"""
     text = f"""Fenmix core block run
 {includes(header, netlist, wiring, "core.sp")}
-{chr(10).join(parameters)}
+{chr(10).join([*plan_lines(plan), *parameters])}
 
 * differential DC test current from OUTN into OUTP, zero but in its own run
 ioffset outn outp dc 0
@@ -696,7 +705,7 @@ alter @ioffset[dc] = 0
 {higher_runs}
 
 * small signal at the image and the RF with the LO at rest
-ac lin 3 {IMAGE:g} {F1:g}
+ac lin 3 {plan.image:g} {F1:g}
 let vrf = v(rfp) - v(rfn)
 let idiff = vdrain_p#branch - vdrain_n#branch
 let vrf_re = real(vrf)
@@ -718,7 +727,7 @@ wrdata core_ac.dat vrf_re vrf_im id_re id_im
 LOAD_COLUMNS = ("vdd", "voutp", "voutn", "iinjp", "iinjn")
 
 
-def load_deck(run_dir, header, netlist, wiring, i_side):
+def load_deck(run_dir, header, netlist, wiring, i_side, parameters=()):
     ac_lets = """let vdiff = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vdiff_re = real(vdiff)
@@ -728,6 +737,7 @@ let vcm_im = imag(vcm)"""
     text = f"""Fenmix load block run
 {includes(header, netlist, wiring, "load.sp")}
 .param i_side={i_side:.9e}
+{chr(10).join(parameters)}
 
 .control
 set num_threads=1
@@ -776,11 +786,14 @@ wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im
 LOAD_TWOTONE_COLUMNS = ("iq", "vout")
 
 
-def load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2):
+def load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, parameters=(),
+                      plan=DEFAULT_PLAN):
     run = transient(LOAD_STEP_S, LOAD_SETTLE_S, RECORD_S)
     text = f"""Fenmix load block two-tone run
 {includes(header, netlist, wiring, "load_twotone.sp")}
 .param i_side={i_side:.9e} v_drain={v_drain:.9e} a_if1={a_if1:.9e} a_if2={a_if2:.9e}
+.param f_if1={plan.if1:.9g} f_if2={plan.if2:.9g}
+{chr(10).join(parameters)}
 
 .control
 set num_threads=1
@@ -804,13 +817,15 @@ wrdata load_twotone.dat {" ".join(LOAD_TWOTONE_COLUMNS)}
     return path
 
 
-def buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
+def buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2, parameters=(), plan=DEFAULT_PLAN):
     run = transient(STEP_S, BUFFER_SETTLE_S, RECORD_S)
     follower_raise, follower_restore = threshold_lines(follower_probes(wiring, header, "fenmix_buffer_model"))
     lets = "let vout = v(outp) - v(outn)\nlet vif = v(ifp) - v(ifn)"
     text = f"""Fenmix buffer block run
 {includes(header, netlist, wiring, "buffer.sp")}
 .param v_out={v_out:.9e} a_if1={a_if1:.9e} a_if2={a_if2:.9e}
+.param f_if1={plan.if1:.9g} f_if2={plan.if2:.9g}
+{chr(10).join(parameters)}
 
 .control
 set num_threads=1
@@ -1026,10 +1041,10 @@ def core_signals(window):
     return window
 
 
-def chain_iip3_dbm(window):
+def chain_iip3_dbm(window, plan=DEFAULT_PLAN):
     """Return the IIP3 at the IF of a core record, the worse side, and its IM3 margin over the off-grid floor."""
     v1, v2 = abs(window.tone("vrf", F1)), abs(window.tone("vrf", F2))
-    y1, y2, y_low, y_high = (abs(window.tone("vif", frequency)) for frequency in IF_TONES)
+    y1, y2, y_low, y_high = (abs(window.tone("vif", frequency)) for frequency in plan.if_tones)
     pins = [10 * math.log10(value**2 / (2 * SOURCE_OHMS) / 1e-3) for value in (v1, v2)]
     iip3 = min(pins[0] + 10 * math.log10(y1 / y_low), pins[1] + 10 * math.log10(y2 / y_high))
     return iip3, margin_db(min(y_low, y_high), window.floor("vif", *IF_BAND))
@@ -1041,12 +1056,12 @@ def agreement(cubic):
     return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
 
 
-def fit_transconductor(runs, ac):
+def fit_transconductor(runs, ac, plan=DEFAULT_PLAN):
     """Return the transconductor section and its fit figures from the core windows, base run first."""
     base = runs[0]
     cubic = fit_cubic([two_tone(run, "vrf", "id", RF_TONES, RF_TONES, RF_BAND, clean=True) for run in runs])
     v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
-    image = ac[IMAGE]["id"] / ac[IMAGE]["vrf"]
+    image = ac[plan.image]["id"] / ac[plan.image]["vrf"]
     signal = ac[F1]["id"] / ac[F1]["vrf"]
     section = {
         "y1": cubic.k1,
@@ -1068,10 +1083,10 @@ def fit_transconductor(runs, ac):
     return section, figures
 
 
-def fit_quad(runs, step):
+def fit_quad(runs, step, plan=DEFAULT_PLAN):
     """Return the quad section and its fit figures from the core windows, base run first."""
     base = runs[0]
-    cubic = fit_cubic([two_tone(run, "id", "iq", RF_TONES, IF_TONES, IF_BAND) for run in runs])
+    cubic = fit_cubic([two_tone(run, "id", "iq", RF_TONES, plan.if_tones, IF_BAND) for run in runs])
     v1, v2 = base.tone("vrf", F1), base.tone("vrf", F2)
     im2_base = second_order(base, "iq", v1, v2)
     im2_step = second_order(step, "iq", step.tone("vrf", F1), step.tone("vrf", F2))
@@ -1161,10 +1176,10 @@ def no_systematic():
     return section, figures
 
 
-LOAD_KEYS = {20e6: "20e6", 100e6: "100e6", 1.8e9: "1.8e9"}
+LOAD_KEYS = dict(zip(DEFAULT_PLAN.load_points, DEFAULT_PLAN.load_keys))
 
 
-def fit_load(operating, differential, common, i_side):
+def fit_load(operating, differential, common, i_side, plan=DEFAULT_PLAN):
     """Return the load section from its operating point and its two AC records."""
     vdd = float(np.mean(operating["vdd"]))
     injector = [abs(float(np.mean(operating[name]))) for name in ("iinjp", "iinjn")]
@@ -1174,22 +1189,23 @@ def fit_load(operating, differential, common, i_side):
     drops = [vdd - float(np.mean(operating[name])) for name in ("voutp", "voutn")]
     sides = [drop / current for drop, current in zip(drops, resistor)]
     return {
-        "z_diff": {LOAD_KEYS[f]: differential[f]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1]) for f in LOAD_POINTS},
-        "z_cm": {LOAD_KEYS[f]: common[f]["vcm"] / mean_of_sides(*CM_TEST) for f in LOAD_POINTS},
+        "z_diff": {key: differential[f]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1])
+                   for f, key in zip(plan.load_points, plan.load_keys)},
+        "z_cm": {key: common[f]["vcm"] / mean_of_sides(*CM_TEST) for f, key in zip(plan.load_points, plan.load_keys)},
         "r_side": mean_of_sides(*sides),
         "i_resistor": mean_of_sides(*resistor),
         "i_injector": mean_of_sides(*injector),
     }
 
 
-def fit_load_cubic(window, z_low, z_high):
+def fit_load_cubic(window, z_low, z_high, plan=DEFAULT_PLAN):
     """Return the load's envelope cubic z3 of v = Z_L(f) i + z3 |i|^2 i and its figures.
 
     i is the current from the load into the quad probes and v the differential output. The probe
     current carries a little IM3 of its own through the quad's drain capacitance, so Z_L at each
-    IM3 frequency (z_low at 80 MHz, z_high at 140 MHz) takes its share out first.
+    IM3 frequency (z_low at 80 MHz, z_high at 140 MHz at the 1.8 GHz LO) takes its share out first.
     """
-    run = two_tone(window, "iq", "vout", IF_TONES, IF_TONES, IF_BAND)
+    run = two_tone(window, "iq", "vout", plan.if_tones, plan.if_tones, IF_BAND)
     x1, x2, x_low, x_high = run.inputs
     y1, y2, y_low, y_high = run.outputs
     low = (y_low - z_low * x_low) / (x1**2 * x2.conjugate())
@@ -1204,16 +1220,17 @@ def fit_load_cubic(window, z_low, z_high):
     return z3, figures
 
 
-def fit_buffer(base, step, ac, v_out):
+def fit_buffer(base, step, ac, v_out, plan=DEFAULT_PLAN):
     """Return the buffer section and its fit figures from its records."""
-    cubic = fit_cubic([two_tone(base, "vout", "vif", IF_TONES, IF_TONES, IF_BAND, clean=True)])
-    im2_base = second_order(base, "vif", base.tone("vout", IF1), base.tone("vout", IF2))
-    im2_step = second_order(step, "vif", step.tone("vout", IF1), step.tone("vout", IF2))
+    cubic = fit_cubic([two_tone(base, "vout", "vif", plan.if_tones, plan.if_tones, IF_BAND, clean=True)])
+    im2_base = second_order(base, "vif", base.tone("vout", plan.if1), base.tone("vout", plan.if2))
+    im2_step = second_order(step, "vif", step.tone("vout", plan.if1), step.tone("vout", plan.if2))
+    points = buffer_points(plan)
     section = {
         "a1": cubic.k1,
         "a1_f2": cubic.k1_second,
-        "a1_im2": ac[BUFFER_POINTS["a1_im2"]]["vif"] / ac[BUFFER_POINTS["a1_im2"]]["vout"],
-        "a1_lo": ac[BUFFER_POINTS["a1_lo"]]["vif"] / ac[BUFFER_POINTS["a1_lo"]]["vout"],
+        "a1_im2": ac[points["a1_im2"]]["vif"] / ac[points["a1_im2"]]["vout"],
+        "a1_lo": ac[points["a1_lo"]]["vif"] / ac[points["a1_lo"]]["vout"],
         "a3": cubic.k3,
         "a2_per_mv": (im2_step - im2_base) / STEP_MV,
         "dc_per_mv": (step.mean("vif") - base.mean("vif")) / STEP_MV,
@@ -1226,9 +1243,9 @@ def fit_buffer(base, step, ac, v_out):
     return section, figures
 
 
-def small_signal_gain_db(record):
-    """Return 20 log10 |y1 c1 z_diff(100 MHz) a1| of a record with complex values."""
-    chain = (record["transconductor"]["y1"] * record["quad"]["c1"] * record["load"]["z_diff"]["100e6"]
+def small_signal_gain_db(record, plan=DEFAULT_PLAN):
+    """Return 20 log10 |y1 c1 z_diff(IF) a1| of a record with complex values."""
+    chain = (record["transconductor"]["y1"] * record["quad"]["c1"] * record["load"]["z_diff"][plan.load_keys[1]]
              * record["buffer"]["a1"])
     return 20 * math.log10(abs(chain))
 
@@ -1271,71 +1288,74 @@ def progress(text):
     print(f"blocks: {text}", file=sys.stderr, flush=True)
 
 
-def run_core(run_dir, header, netlist, wiring, devices, parameters=()):
+def run_core(run_dir, header, netlist, wiring, devices, parameters=(), plan=DEFAULT_PLAN):
     """Simulate the core deck and return its windows by run and its AC points."""
     progress(f"core deck, two-tone, switch step, output offset, higher two-tone with and without "
              f"{len(devices)} RF-to-LO couplings, and AC")
-    spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters))
+    spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters, plan))
     names = ("base", "high", "step", "offset", "uncoupled") if devices else ("base", "high", "step", "offset")
     records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))
                for name in names}
-    ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (IMAGE, F1))
+    ac = sweep_points(run_dir / "core_ac.dat", ("vrf", "id"), (plan.image, F1))
     return records, ac
 
 
-def run_load(run_dir, header, netlist, wiring, i_side):
-    """Simulate the load deck and return its section and the load's impedance at 120, 80 and 140 MHz."""
+def run_load(run_dir, header, netlist, wiring, i_side, parameters=(), plan=DEFAULT_PLAN):
+    """Simulate the load deck and return its section and the load's impedance at the IF tones and their IM3."""
     progress(f"load deck, {i_side * 1e3:.4f} mA a side")
-    spice.run(load_deck(run_dir, header, netlist, wiring, i_side))
+    spice.run(load_deck(run_dir, header, netlist, wiring, i_side, parameters))
     _, operating = spice.read_wrdata(run_dir / "load_op.dat", LOAD_COLUMNS)
-    differential = sweep_points(run_dir / "load_diff.dat", ("vdiff", "vcm"), (*LOAD_POINTS, *IF_TONES))
-    common = sweep_points(run_dir / "load_cm.dat", ("vdiff", "vcm"), LOAD_POINTS)
-    impedance = {frequency: differential[frequency]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1]) for frequency in IF_TONES}
-    return fit_load(operating, differential, common, i_side), impedance
+    differential = sweep_points(run_dir / "load_diff.dat", ("vdiff", "vcm"), (*plan.load_points, *plan.if_tones))
+    common = sweep_points(run_dir / "load_cm.dat", ("vdiff", "vcm"), plan.load_points)
+    impedance = {frequency: differential[frequency]["vdiff"] / (DIFF_TEST[0] - DIFF_TEST[1])
+                 for frequency in plan.if_tones}
+    return fit_load(operating, differential, common, i_side, plan), impedance
 
 
-def run_load_twotone(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, impedance):
+def run_load_twotone(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, impedance, parameters=(),
+                     plan=DEFAULT_PLAN):
     """Simulate the load deck's two-tone and return the load's z3 and its figures."""
     progress(f"load two-tone, {a_if1 * 1e6:.2f} and {a_if2 * 1e6:.2f} uA peak, quad sources at {v_drain:.4f} V")
-    spice.run(load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2))
+    spice.run(load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, parameters, plan))
     record = window(run_dir / "load_twotone.dat", LOAD_TWOTONE_COLUMNS, LOAD_SETTLE_S, RECORD_S)
-    return fit_load_cubic(record, impedance[IF_TONES[2]], impedance[IF_TONES[3]])
+    return fit_load_cubic(record, impedance[plan.im3_low], impedance[plan.im3_high], plan)
 
 
-def run_buffer(run_dir, header, netlist, wiring, v_out, a_if1, a_if2):
+def run_buffer(run_dir, header, netlist, wiring, v_out, a_if1, a_if2, parameters=(), plan=DEFAULT_PLAN):
     """Simulate the buffer deck and return its section and figures."""
     progress(f"buffer deck, {v_out:.4f} V with tones of {a_if1 * 1e3:.2f} and {a_if2 * 1e3:.2f} mV peak")
-    spice.run(buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2))
+    spice.run(buffer_deck(run_dir, header, netlist, wiring, v_out, a_if1, a_if2, parameters, plan))
     base = window(run_dir / "buffer_base.dat", ("vout", "vif"), BUFFER_SETTLE_S, RECORD_S)
     step = window(run_dir / "buffer_step.dat", ("vout", "vif"), BUFFER_SETTLE_S, RECORD_S)
-    ac = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), BUFFER_POINTS.values())
-    return fit_buffer(base, step, ac, v_out)
+    ac = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), buffer_points(plan).values())
+    return fit_buffer(base, step, ac, v_out, plan)
 
 
-def if_response(run_dir, frequencies=IF_RESPONSE):
-    """Return {IF: load impedance times buffer gain, over their value at 100 MHz} from the block AC records.
+def if_response(run_dir, frequencies=IF_RESPONSE, plan=DEFAULT_PLAN):
+    """Return {IF: load impedance times buffer gain, over their value at the plan's IF} from the block AC records.
 
     The transconductor and the quad work at the RF and the LO, so with the RF held at 1.900 GHz
     the IF response of the chain is that of the load and the buffer alone.
     """
     run_dir = Path(run_dir)
-    load = sweep_points(run_dir / "load_diff.dat", ("vdiff",), (*frequencies, IF1))
-    buffer = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), (*frequencies, IF1))
+    load = sweep_points(run_dir / "load_diff.dat", ("vdiff",), (*frequencies, plan.if1))
+    buffer = sweep_points(run_dir / "buffer_ac.dat", ("vout", "vif"), (*frequencies, plan.if1))
 
     def chain(frequency):
         return load[frequency]["vdiff"] * buffer[frequency]["vif"] / buffer[frequency]["vout"]
 
-    reference = chain(IF1)
+    reference = chain(plan.if1)
     if reference == 0:
-        raise SpiceError(f"{run_dir}: the load and buffer carry nothing at {IF1:g} Hz")
+        raise SpiceError(f"{run_dir}: the load and buffer carry nothing at {plan.if1:g} Hz")
     return {frequency: chain(frequency) / reference for frequency in frequencies}
 
 
-def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()):
+def characterise_with_figures(run_dir, header, netlist, couplings, parameters=(), plan=DEFAULT_PLAN, every=()):
     """Return the block record (complex values as Python complex) and the fit figures.
 
     couplings lists the macro's RF-to-LO coupling capacitors (fenmix.coupling.couplings), and
-    parameters are .param lines of the stimulus that the core block takes over its own.
+    parameters are .param lines of the stimulus that the core block takes over its own. every holds
+    .param lines that the load and buffer decks take too, and plan is the tone plan of every deck.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -1352,17 +1372,17 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     devices = coupling_devices(couplings, macro, drawn=drawn)
 
     # core: transconductor and quad
-    records, ac = run_core(run_dir, header, netlist, wiring, devices, parameters)
+    records, ac = run_core(run_dir, header, netlist, wiring, devices, parameters, plan)
     runs, step, base = [records["base"], records["high"]], records["step"], records["base"]
-    transconductor, figures = fit_transconductor(runs, ac)
-    quad, quad_figures = fit_quad(runs, step)
+    transconductor, figures = fit_transconductor(runs, ac, plan)
+    quad, quad_figures = fit_quad(runs, step, plan)
     figures.update(quad_figures)
     if devices:
         systematic, systematic_figures = fit_systematic(records["high"], records["uncoupled"])
     else:
         systematic, systematic_figures = no_systematic()
     figures.update(systematic_figures)
-    figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base)
+    figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = chain_iip3_dbm(base, plan)
     operating = {
         "v_outp": base.mean("voutp"),
         "v_outn": base.mean("voutn"),
@@ -1375,18 +1395,19 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
     }
 
     # load and buffer at the core's operating point and IF amplitude
-    load, impedance = run_load(run_dir, header, netlist, wiring, quad["i_side"])
-    z_second = impedance[IF2]
+    load, impedance = run_load(run_dir, header, netlist, wiring, quad["i_side"], every, plan)
+    z_second = impedance[plan.if2]
 
     # load two-tone at the quad's IF current of the model's own two-tone level
     scale = tone_amplitude(PIN_DBM)
     a_if1, a_if2 = (abs(base.tone("iq", tone)) * scale / abs(base.tone("vrf", rf))
-                    for tone, rf in ((IF1, F1), (IF2, F2)))
+                    for tone, rf in ((plan.if1, F1), (plan.if2, F2)))
     load["z3"], load_figures = run_load_twotone(run_dir, header, netlist, wiring, quad["i_side"],
-                                                (operating["v_dp"] + operating["v_dn"]) / 2, a_if1, a_if2, impedance)
+                                                (operating["v_dp"] + operating["v_dn"]) / 2, a_if1, a_if2, impedance,
+                                                every, plan)
     figures.update(load_figures)
     buffer, buffer_figures = run_buffer(run_dir, header, netlist, wiring, operating["v_out"],
-                                        abs(base.tone("vout", IF1)), abs(base.tone("vout", IF2)))
+                                        abs(base.tone("vout", plan.if1)), abs(base.tone("vout", plan.if2)), every, plan)
     figures.update(buffer_figures)
 
     # IM2 that an output offset turns differential, at the IF
@@ -1405,8 +1426,8 @@ def characterise_with_figures(run_dir, header, netlist, couplings, parameters=()
         "systematic": systematic,
         "operating": operating,
     }
-    record["if_response"] = {f"{frequency:g}": value for frequency, value in if_response(run_dir).items()}
-    figures["gain_estimate_db"] = small_signal_gain_db(record)
+    record["if_response"] = {f"{frequency:g}": value for frequency, value in if_response(run_dir, plan=plan).items()}
+    figures["gain_estimate_db"] = small_signal_gain_db(record, plan)
     second = transconductor["y1_f2"] * quad["c1"] * z_second * buffer["a1_f2"]
     figures["gain_estimate_f2_db"] = 20 * math.log10(abs(second))
     return record, figures

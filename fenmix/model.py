@@ -12,6 +12,10 @@ from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM3_HIGH, IM3_LOW, L
 # Tone plan, as the two-tone testbench has it
 IM2 = F2 - F1
 
+# LOs that a record may be taken at, on the 20 MHz grid: the block decks sweep the load and the
+# buffer from 20 MHz to 1.8 GHz, where the LO and every IF tone must lie
+LO_RANGE = (1.0e9, 1.8e9)
+
 # Envelope grid, one 50 ns period. A cascade of three cubics is of degree 27, so
 # 128 samples hold every product without aliasing.
 SAMPLES = 128
@@ -100,6 +104,73 @@ CUBICS = {"transconductor": "y3", "quad": "c3", "load": "z3", "buffer": "a3"}
 
 class ModelError(Exception):
     """A block record that the model cannot use, or a figure that it cannot form."""
+
+
+def frequency_key(frequency):
+    """Return the record key of a frequency, such as 20e6 or 1.8e9."""
+    if frequency >= 1e9:
+        return f"{frequency / 1e9:g}e9"
+    return f"{frequency / 1e6:g}e6"
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The two-tone testbench's RF tones at one LO and the frequencies that the mixer makes of them."""
+
+    lo: float = LO
+
+    @property
+    def if1(self):
+        return F1 - self.lo
+
+    @property
+    def if2(self):
+        return F2 - self.lo
+
+    @property
+    def im3_low(self):
+        return 2 * F1 - F2 - self.lo
+
+    @property
+    def im3_high(self):
+        return 2 * F2 - F1 - self.lo
+
+    @property
+    def image(self):
+        return 2 * self.lo - F1
+
+    @property
+    def if_tones(self):
+        return (self.if1, self.if2, self.im3_low, self.im3_high)
+
+    @property
+    def load_points(self):
+        return (IM2, self.if1, self.lo)
+
+    @property
+    def load_keys(self):
+        return tuple(frequency_key(point) for point in self.load_points)
+
+    def check(self):
+        """Refuse an LO off the 20 MHz grid or outside LO_RANGE."""
+        steps = self.lo * PERIOD
+        if not math.isfinite(self.lo) or abs(steps - round(steps)) > 1e-6:
+            raise ModelError(f"an LO of {self.lo:.6g} Hz is off the {1e-6 / PERIOD:.0f} MHz grid")
+        if not LO_RANGE[0] <= self.lo <= LO_RANGE[1]:
+            raise ModelError(f"an LO of {self.lo:.6g} Hz lies outside {LO_RANGE[0]:.6g} to {LO_RANGE[1]:.6g} Hz")
+        return self
+
+
+DEFAULT_PLAN = Plan()
+
+
+def record_layout(plan=DEFAULT_PLAN):
+    """Return the record layout with the load's curve at the points of a tone plan."""
+    layout = copy.deepcopy(LAYOUT)
+    curve = {key: COMPLEX for key in plan.load_keys}
+    layout["load"]["z_diff"] = curve
+    layout["load"]["z_cm"] = dict(curve)
+    return layout
 
 
 @dataclass
@@ -288,15 +359,16 @@ class Mixer:
     """The drawn mixer predicted from its block record."""
 
     def __init__(self, record):
-        check_record(record)
-        self.record = record
-        self.corner = record["corner"]
-
-        # check the tone plan
+        # check the tone plan, whose LO sets the load's points
+        check_record(record, {"tones": LAYOUT["tones"]})
         tones = record["tones"]
-        for key, planned in (("f1", F1), ("f2", F2), ("f_lo", LO)):
+        for key, planned in (("f1", F1), ("f2", F2)):
             if abs(tones[key] - planned) > 1.0:
                 raise ModelError(f"tones.{key} is {tones[key]:.6g} Hz, the model is built for {planned:.6g} Hz")
+        self.plan = Plan(float(tones["f_lo"])).check()
+        check_record(record, record_layout(self.plan))
+        self.record = record
+        self.corner = record["corner"]
 
         def complex_of(section, key):
             return complex_value(record[section][key], f"{section}.{key}")
@@ -319,10 +391,11 @@ class Mixer:
 
         # load
         load = record["load"]
+        plan = self.plan
         self.z_diff = {point: complex_value(load["z_diff"][key], f"load.z_diff.{key}")
-                       for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
+                       for point, key in zip(plan.load_points, plan.load_keys)}
         self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
-                     for point, key in zip(LOAD_POINTS, LOAD_KEYS)}
+                     for point, key in zip(plan.load_points, plan.load_keys)}
         self.z3 = complex_value(load["z3"], "load.z3")
         self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
         self.r_side = load["r_side"]
@@ -376,23 +449,23 @@ class Mixer:
         # Y1 and A1 are straight lines through the two tones, so the IM3 products at
         # 80 and 140 MHz see A1 extrapolated by one tone spacing.
         self.drain_gain = line_through(F1, self.y1, F2, self.y1_f2)
-        self.buffer_gain = line_through(IF1, self.a1, IF2, self.a1_f2)
-        self.load_impedance = self.fit_load(self.z_diff)
+        self.buffer_gain = line_through(plan.if1, self.a1, plan.if2, self.a1_f2)
+        self.load_impedance = self.fit_load(self.z_diff, plan.load_points)
 
     @classmethod
     def from_record(cls, record):
         return cls(record)
 
     @staticmethod
-    def fit_load(points):
-        """Return Z_L(f) from the admittance quadratic in f through the three points.
+    def fit_load(points, frequencies=LOAD_POINTS):
+        """Return Z_L(f) from the admittance quadratic in f through the three points at frequencies.
 
         A parallel R C gives an admittance linear in f, so the quadratic holds it exactly
         and leaves room for the curvature of the drawn load. A real network has
         Z(-f) = conj(Z(f)), which the envelope needs below 0 Hz.
         """
-        nodes = np.array(LOAD_POINTS) / 1e9
-        admittances = [1 / points[point] for point in LOAD_POINTS]
+        nodes = np.array(frequencies) / 1e9
+        admittances = [1 / points[point] for point in frequencies]
 
         def impedance(frequency):
             frequency = np.asarray(frequency, dtype=float)
@@ -407,22 +480,25 @@ class Mixer:
         return impedance
 
     def small_signal_gain_db(self):
-        return db(self.y1 * self.c1 * self.z_diff[IF1] * self.a1)
+        return db(self.y1 * self.c1 * self.z_diff[self.plan.if1] * self.a1)
 
     def if_response_db(self):
         """Return {IF: small-signal gain in dB} with the RF held at 1.900 GHz and the LO moved.
 
         Y1 stays at the RF, and c1 is taken as flat over the LO range, so the IF response
-        is that of the load impedance times the buffer gain, relative to 100 MHz.
+        is that of the load impedance times the buffer gain, relative to the plan's IF.
         """
         curve = self.record["if_response"]
         return {frequency: self.small_signal_gain_db() + db(complex_value(curve[f"{frequency:g}"], "if_response"))
                 for frequency in IF_RESPONSE}
 
     def if_corner_hz(self, drop_db):
-        """Return the IF above 100 MHz at which the gain is drop_db below its 100 MHz value, or None past 600 MHz."""
+        """Return the IF above 100 MHz at which the gain is drop_db below its 100 MHz value, or None past 600 MHz.
+
+        Both IF modes are judged against 100 MHz, the narrow mode's IF, so that their bandwidths compare.
+        """
         response = self.if_response_db()
-        reference = self.small_signal_gain_db()
+        reference = response[IF1]
         frequencies = [frequency for frequency in IF_RESPONSE if frequency >= IF1]
         for low, high in zip(frequencies, frequencies[1:]):
             below_low, below_high = reference - response[low], reference - response[high]
@@ -456,10 +532,11 @@ class Mixer:
         quad = self.c1 * drain + self.c3 * np.abs(drain) ** 2 * drain
 
         # load: v_out = Z_L(f) i_if + z3 |i_if|^2 i_if
-        output = envelope(self.load_impedance(IF1 + offsets) * spectrum(quad)) + self.z3 * np.abs(quad) ** 2 * quad
+        carrier = self.plan.if1
+        output = envelope(self.load_impedance(carrier + offsets) * spectrum(quad)) + self.z3 * np.abs(quad) ** 2 * quad
 
         # buffer: v_if = A1(f) v_out + a3 |v_out|^2 v_out
-        intermediate = (envelope(self.buffer_gain(IF1 + offsets) * spectrum(output))
+        intermediate = (envelope(self.buffer_gain(carrier + offsets) * spectrum(output))
                         + self.a3 * np.abs(output) ** 2 * output)
 
         return Cascade(offsets, spectrum(pin), spectrum(drain), spectrum(quad), spectrum(output),
@@ -469,12 +546,12 @@ class Mixer:
         """Return the IF output phasors (V) by absolute IF frequency (Hz).
 
         With a set of mismatch values, the IM2 at 20 MHz and the LO feedthrough at
-        1.8 GHz are added to the envelope's own products.
+        the LO are added to the envelope's own products.
         """
         stages = self.cascade(pin_dbm, tones)
         phasors = {}
         for offset, value in zip(stages.offsets, stages.intermediate):
-            frequency = float(round(IF1 + offset))
+            frequency = float(round(self.plan.if1 + offset))
 
             # fold the envelope below 0 Hz onto the real spectrum
             if frequency < 0:
@@ -487,23 +564,24 @@ class Mixer:
         if offsets is not None:
             if tones == 2:
                 phasors[IM2] += complex(self.im2_phasor(offsets, pin_dbm))
-            phasors[LO] = phasors.get(LO, 0) + complex(self.lo_feedthrough_phasor(offsets))
+            phasors[self.plan.lo] = phasors.get(self.plan.lo, 0) + complex(self.lo_feedthrough_phasor(offsets))
         return dict(sorted(phasors.items()))
 
     def gain_db(self, pin_dbm=-25.0, tones=1):
-        """Return 20 log of the IF at 100 MHz over the pin tone, the worse tone of two."""
+        """Return 20 log of the IF of the 1.900 GHz tone over the pin tone, the worse tone of two."""
         phasors = self.spectrum(pin_dbm, tones)
         amplitude = tone_amplitude(pin_dbm)
-        gains = [db(phasors[IF1] / amplitude)]
+        gains = [db(phasors[self.plan.if1] / amplitude)]
         if tones == 2:
-            gains.append(db(phasors[IF2] / amplitude))
+            gains.append(db(phasors[self.plan.if2] / amplitude))
         return min(gains)
 
     def iip3_sides_dbm(self, pin_dbm=-25.0):
-        """Return the IIP3 of the lower (80 MHz) and the upper (140 MHz) IM3 side."""
+        """Return the IIP3 of the lower (80 MHz at the 1.8 GHz LO) and the upper (140 MHz) IM3 side."""
+        plan = self.plan
         phasors = self.spectrum(pin_dbm, tones=2)
-        lower = pin_dbm + (db(phasors[IF1]) - db(phasors[IM3_LOW])) / 2
-        upper = pin_dbm + (db(phasors[IF2]) - db(phasors[IM3_HIGH])) / 2
+        lower = pin_dbm + (db(phasors[plan.if1]) - db(phasors[plan.im3_low])) / 2
+        upper = pin_dbm + (db(phasors[plan.if2]) - db(phasors[plan.im3_high])) / 2
         return lower, upper
 
     def iip3_dbm(self, pin_dbm=-25.0):
@@ -518,9 +596,9 @@ class Mixer:
                 if other != name:
                     setattr(alone, other, 0j)
             phasors = alone.spectrum(pin_dbm, tones=2)
-            shares[block] = complex(phasors[IM3_LOW] / phasors[IF1])
+            shares[block] = complex(phasors[self.plan.im3_low] / phasors[self.plan.if1])
         phasors = self.spectrum(pin_dbm, tones=2)
-        shares["all"] = complex(phasors[IM3_LOW] / phasors[IF1])
+        shares["all"] = complex(phasors[self.plan.im3_low] / phasors[self.plan.if1])
         return shares
 
     def p1db_dbm(self, start_dbm=-40.0, stop_dbm=20.0, step_db=0.25):
@@ -543,16 +621,17 @@ class Mixer:
 
     def sweep(self, pins_dbm):
         """Return the two-tone gain (worse tone) and IIP3 (worse side) at every input power."""
+        plan = self.plan
         pins = np.asarray(pins_dbm, dtype=float)
         gains, intercepts, fundamentals, products = [], [], [], []
         for pin_dbm in pins:
             phasors = self.spectrum(pin_dbm, tones=2)
             amplitude = tone_amplitude(pin_dbm)
-            gains.append(min(db(phasors[IF1] / amplitude), db(phasors[IF2] / amplitude)))
-            intercepts.append(min(pin_dbm + (db(phasors[IF1]) - db(phasors[IM3_LOW])) / 2,
-                                  pin_dbm + (db(phasors[IF2]) - db(phasors[IM3_HIGH])) / 2))
-            fundamentals.append(min(abs(phasors[IF1]), abs(phasors[IF2])))
-            products.append(max(abs(phasors[IM3_LOW]), abs(phasors[IM3_HIGH])))
+            gains.append(min(db(phasors[plan.if1] / amplitude), db(phasors[plan.if2] / amplitude)))
+            intercepts.append(min(pin_dbm + (db(phasors[plan.if1]) - db(phasors[plan.im3_low])) / 2,
+                                  pin_dbm + (db(phasors[plan.if2]) - db(phasors[plan.im3_high])) / 2))
+            fundamentals.append(min(abs(phasors[plan.if1]), abs(phasors[plan.if2])))
+            products.append(max(abs(phasors[plan.im3_low]), abs(phasors[plan.im3_high])))
         return Sweep(pins, np.array(gains), np.array(intercepts), np.array(fundamentals), np.array(products))
 
     def duty_error(self, dv):
@@ -602,7 +681,7 @@ class Mixer:
         """Return the IIP2 of the worse tone against the IM2 at 20 MHz of the two-tone."""
         phasors = self.spectrum(pin_dbm, tones=2)
         im2 = np.abs(self.im2_phasor(offsets, pin_dbm, systematic))
-        weaker = min(abs(phasors[IF1]), abs(phasors[IF2]))
+        weaker = min(abs(phasors[self.plan.if1]), abs(phasors[self.plan.if2]))
         with np.errstate(divide="ignore"):
             iip2 = pin_dbm + 20 * np.log10(weaker / im2)
         return float(iip2) if np.ndim(iip2) == 0 else iip2
@@ -638,14 +717,14 @@ class Mixer:
         return float(millivolts) if np.ndim(millivolts) == 0 else millivolts
 
     def lo_feedthrough_phasor(self, offsets):
-        """Return the differential IF at 1.8 GHz (V), phase against the LO fundamental."""
+        """Return the differential IF at the LO (V), phase against the LO fundamental."""
         # c1 is half the fundamental of the switching function
         drain = np.asarray(offsets.pair_current) * self.id_side
         quad = 2 * abs(self.c1) * drain
-        return self.a1_lo * self.z_diff[LO] * quad
+        return self.a1_lo * self.z_diff[self.plan.lo] * quad
 
     def lo_feedthrough_mv(self, offsets):
-        """Return the LO-to-IF feedthrough at 1.8 GHz (mV peak, differential)."""
+        """Return the LO-to-IF feedthrough at the LO (mV peak, differential)."""
         millivolts = 1e3 * np.abs(self.lo_feedthrough_phasor(offsets))
         return float(millivolts) if np.ndim(millivolts) == 0 else millivolts
 
@@ -680,10 +759,10 @@ class Mixer:
     def noise_figure(self):
         """Return the single-sideband noise figure against 100 ohm and each group's share."""
         noise = self.noise
-        conversion = abs(self.c1 * self.z_diff[IF1] * self.a1) ** 2
-        after_quad = abs(self.z_diff[IF1] * self.a1) ** 2
+        conversion = abs(self.c1 * self.z_diff[self.plan.if1] * self.a1) ** 2
+        after_quad = abs(self.z_diff[self.plan.if1] * self.a1) ** 2
 
-        # output density at 100 MHz, by group
+        # output density at the IF, by group
         source = conversion * noise["drain_source_rf"]
         groups = {
             "source": source,

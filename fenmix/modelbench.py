@@ -8,6 +8,7 @@ import os
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
 COMPARE_RECORD = "compare.dat"
 RF_HZ = 1.900e9
-IF_HZ = 100e6
 DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
@@ -28,10 +28,35 @@ STEP_MV = 2.0
 # decks' own defaults would win, so the testbench puts them after each deck's
 STIMULUS = ("a_lo",)
 
-# the options' stimulus, which follows every block deck and the comparison run, so that it wins
+
+@dataclass(frozen=True)
+class Mode:
+    """One option of the macro as the model testbench runs it.
+
+    stimulus follows the core deck and the comparison run, and blocks the load, buffer, mismatch and
+    noise decks too, so that each wins over the deck's own defaults. lo_hz is the LO of the tone plan,
+    which every deck and the model take.
+    """
+
+    stimulus: tuple = ()
+    blocks: tuple = ()
+    lo_hz: float = model.LO
+
+    @property
+    def plan(self):
+        return model.Plan(self.lo_hz).check()
+
+
+DEFAULT_MODE = Mode()
+
+# The buffered mode's lines reach the core deck and the comparison run alone, so its mismatch and noise
+# come from the direct mode's decks. IFW switches the load's filter caps and the buffer's wide sinks,
+# so every deck takes it, and the LO moves to 1.600 GHz, so that the RF at 1.900 GHz lands at a 300 MHz IF.
 MODES = {
-    "lobuf": (".param a_lo=0", ".param a_lob=141.4m", ".param lobuf_level={vdd}",
-              ".param lobuf_from={vdd}", ".param lobuf_to={vdd}"),
+    "lobuf": Mode((".param a_lo=0", ".param a_lob=141.4m", ".param lobuf_level={vdd}",
+                   ".param lobuf_from={vdd}", ".param lobuf_to={vdd}")),
+    "wide": Mode((".param ifw_level={vdd}", ".param ifw_from={vdd}", ".param ifw_to={vdd}"),
+                 (".param ifw_level={vdd}",), 1.600e9),
 }
 # the figures of each option that the modes testbench prints, under the mode's name
 MODE_FIGURES = ("gain_error_db", "model_gain_db", "transistor_gain_db", "model_small_signal_gain_db",
@@ -57,7 +82,7 @@ def stimulus():
 
 
 def compare_deck(run_dir, header, netlist, mode_lines=()):
-    """Write the one-tone run of the whole mixer as the netlist holds it."""
+    """Write the one-tone run of the whole mixer as the netlist holds it, mode_lines before its control block."""
     lines = COMPARE_DECK.read_text().splitlines()
     levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
     body = []
@@ -70,16 +95,17 @@ def compare_deck(run_dir, header, netlist, mode_lines=()):
     return deck
 
 
-def transistor_gain(run_dir, header, netlist, mode_lines=()):
+def transistor_gain(run_dir, header, netlist, mode=DEFAULT_MODE):
     """Return (gain in dB, tone power at the pins in dBm) of the whole mixer as the netlist holds it."""
     run_dir.mkdir(parents=True, exist_ok=True)
+    plan = mode.plan
     try:
-        deck = compare_deck(run_dir, header, netlist, mode_lines)
+        deck = compare_deck(run_dir, header, netlist, [*blocks.plan_lines(plan), *mode.stimulus])
     except headroom.HeadroomError as error:
         raise spice.SpiceError(str(error)) from None
     spice.run(deck)
     try:
-        return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, RF_HZ - IF_HZ)
+        return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, plan.lo)
     except gain.GainError as error:
         raise spice.SpiceError(str(error)) from None
 
@@ -105,40 +131,46 @@ def macro_couplings(netlist):
     return [item for item in found if item[2] not in buffer_nets]
 
 
-def characterise(run_dir, header, netlist, mode_lines=()):
-    """Return the block record of this corner, with an option's stimulus where mode_lines hold one."""
+def characterise(run_dir, header, netlist, mode=DEFAULT_MODE):
+    """Return the block record of this corner in one of the macro's modes."""
+    plan = mode.plan
     record = {
         "corner": spice.environment("SIGNOFF_CORNER"),
         "process": os.environ.get("SIGNOFF_PROCESS", ""),
         "vdd": float(spice.environment("SIGNOFF_VDD")),
         "temp": float(spice.environment("SIGNOFF_TEMP")),
-        "tones": {"f1": model.F1, "f2": model.F2, "f_lo": model.LO, "pin_dbm": -25.0},
+        "tones": {"f1": model.F1, "f2": model.F2, "f_lo": plan.lo, "pin_dbm": -25.0},
     }
-    parameters = [*stimulus(), *mode_lines]
+    parameters = [*stimulus(), *mode.stimulus]
+    progress(f"LO at {plan.lo / 1e9:.3f} GHz, IF at {plan.if1 / 1e6:.0f} MHz")
     for line in parameters:
         progress(f"stimulus {line}")
+    for line in mode.blocks:
+        progress(f"stimulus of every block deck {line}")
     started = time.monotonic()
     couplings = macro_couplings(netlist)
-    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist, couplings, parameters)
+    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist, couplings, parameters,
+                                                      plan, mode.blocks)
     record.update(blocks.as_json(sections))
     progress(f"blocks characterised in {time.monotonic() - started:.0f} s")
     for name, value in fits.items():
         progress(f"fit {name} {value:.2f}")
     started = time.monotonic()
-    record["mismatch"] = spread.mismatch(run_dir / "mismatch", header, netlist)
+    record["mismatch"] = spread.mismatch(run_dir / "mismatch", header, netlist, mode.blocks)
     progress(f"mismatch sigmas in {time.monotonic() - started:.0f} s")
     started = time.monotonic()
-    record["noise"] = spread.noise(run_dir / "noise", header, netlist, run_dir / "blocks", record["operating"])
+    record["noise"] = spread.noise(run_dir / "noise", header, netlist, run_dir / "blocks", record["operating"],
+                                   mode.blocks, plan)
     progress(f"noise densities in {time.monotonic() - started:.0f} s")
     return record, fits
 
 
-def evaluate(run_dir, header, netlist, mode_lines=()):
+def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE):
     """Return the figures and the results record of the model against the transistors."""
     # run the comparison beside the block decks, because it is the longest single run
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist, mode_lines)
-        record, fits = characterise(run_dir, header, netlist, mode_lines)
+        comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist, mode)
+        record, fits = characterise(run_dir, header, netlist, mode)
         transistor_db, pin_dbm = comparison.result()
     (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -164,7 +196,8 @@ def evaluate(run_dir, header, netlist, mode_lines=()):
                  f"its difference, under the {model.FLOOR_MARGIN_DB:g} dB of a measured term, so "
                  "iip2_systematic_dbm is its reading within the floor and the draws carry that reading")
     for block, value in im3.items():
-        progress(f"IM3 at 80 MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc at {value['deg']:+.1f} deg")
+        progress(f"IM3 at {mixer.plan.im3_low / 1e6:.0f} MHz at -25 dBm, {block}: {value['dbc']:.2f} dBc "
+                 f"at {value['deg']:+.1f} deg")
     for group, share in noise.shares.items():
         progress(f"noise share of {group}: {100 * share:.1f}%")
     progress(f"quad crossover share of the LO period: {mixer.crossover_share:.4f}")
@@ -221,11 +254,11 @@ def main(arguments=None):
         run_dir = Path(spice.environment("SIGNOFF_DIR"))
         if modes:
             printed = {}
-            for mode, lines in MODES.items():
-                progress(f"{mode} mode")
-                figures, results = evaluate(run_dir / mode, header, netlist, lines)
-                (run_dir / mode / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
-                printed.update({f"{mode}_{name}": figures[name] for name in MODE_FIGURES})
+            for name, mode in MODES.items():
+                progress(f"{name} mode")
+                figures, results = evaluate(run_dir / name, header, netlist, mode)
+                (run_dir / name / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+                printed.update({f"{name}_{figure}": figures[figure] for figure in MODE_FIGURES})
         else:
             printed, results = evaluate(run_dir, header, netlist)
     except (spice.SpiceError, model.ModelError) as error:

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import blocks, headroom, spice
+from fenmix.model import DEFAULT_PLAN
 from fenmix.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +27,6 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_TEMP = "16.85"
 RF = 1.900e9
-IMAGE = 1.700e9
-IF = 100e6
 RESISTOR_TOLERANCE = 0.05
 RESISTOR_CURRENT = 100e-6
 SUM_TOLERANCE = 1e-3
@@ -151,9 +150,9 @@ def operating_from(path):
     return point
 
 
-def operating_point(run_dir, header, netlist, wiring):
+def operating_point(run_dir, header, netlist, wiring, parameters=()):
     """Return the DC operating point of the core block at rest."""
-    spice.run(compose("mismatch_operating.sp", run_dir, (header, netlist, wiring, MODEL / "core.sp")))
+    spice.run(compose("mismatch_operating.sp", run_dir, (header, netlist, wiring, MODEL / "core.sp"), parameters))
     return operating_from(Path(run_dir) / "mismatch_operating.dat")
 
 
@@ -249,12 +248,15 @@ def follower_offsets(path, instances=INSTANCES):
                      for unit in range(1, instances + 1)])
 
 
-def mismatch(run_dir, header, netlist):
-    """Return the mismatch section of the block record from fixed-seed decks of separate instances."""
+def mismatch(run_dir, header, netlist, parameters=()):
+    """Return the mismatch section of the block record from fixed-seed decks of separate instances.
+
+    parameters are .param lines that the operating point, load and buffer decks take over their own.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     wiring, _ = blocks.write_wiring(run_dir, netlist)
-    point = operating_point(run_dir, header, netlist, wiring)
+    point = operating_point(run_dir, header, netlist, wiring, parameters)
     progress(f"operating point at rest: {point['id_side'] * 1e3:.4f} mA a side, OUTP at {point['v_out']:.4f} V")
     seeded = mismatch_header(header, run_dir)
 
@@ -273,14 +275,15 @@ def mismatch(run_dir, header, netlist):
 
     # load
     values = {"v_out": point["v_out"], "v_pb_load": point["v_pb_load"]}
-    spice.run(compose("mismatch_load.sp", run_dir, (seeded, netlist), parameter_lines(values)))
+    spice.run(compose("mismatch_load.sp", run_dir, (seeded, netlist), [*parameter_lines(values), *parameters]))
     loads, injectors = load_samples(run_dir / "mismatch_load.dat")
     load_ratio, injector_ratio = sigma(loads, "load ratio"), sigma(injectors, "injector ratio")
     progress(f"load, {INSTANCES} loads: resistors {load_ratio:.4%}, injectors {injector_ratio:.4%}")
 
     # buffer
     values = {"v_out": point["v_out"], "v_nb_buf": point["v_nb_buf"]}
-    spice.run(compose("mismatch_buffer.sp", run_dir, (seeded, netlist, wiring), parameter_lines(values)))
+    spice.run(compose("mismatch_buffer.sp", run_dir, (seeded, netlist, wiring),
+                      [*parameter_lines(values), *parameters]))
     follower_offset = sigma(follower_offsets(run_dir / "mismatch_buffer.dat"), "follower offset")
     progress(f"buffer, {INSTANCES} buffers: follower offset {follower_offset:.4f} mV")
 
@@ -419,14 +422,15 @@ def wiring_file(capacitance_file):
     return path
 
 
-def noise_section(drain_path, quad_path, output_path, transconductor, load):
+def noise_section(drain_path, quad_path, output_path, transconductor, load, plan=DEFAULT_PLAN):
     """Return the noise section from the three noise1 records.
 
     transconductor and load map the devices of fenmix_gm and fenmix_load to their groups.
     """
-    drain = read_noise(drain_path, (RF, IMAGE))
-    quad = read_noise(quad_path, (IF,))
-    output = read_noise(output_path, (IF,))
+    image, intermediate = plan.image, plan.if1
+    drain = read_noise(drain_path, (RF, image))
+    quad = read_noise(quad_path, (intermediate,))
+    output = read_noise(output_path, (intermediate,))
 
     def drain_rule(top, device):
         if not device and top in SOURCE_RESISTORS:
@@ -448,23 +452,23 @@ def noise_section(drain_path, quad_path, output_path, transconductor, load):
 
     # drain at the RF and the image
     bands = {}
-    for frequency in (RF, IMAGE):
+    for frequency in (RF, image):
         densities, total = drain[frequency]
         sums, counts = grouped(densities, drain_rule)
         require(sums, counts, ("source", *TRANSCONDUCTOR_GROUPS), f"{drain_path} at {frequency:g} Hz")
         bands[frequency] = (sums, total)
 
     # quad devices at the quad output, and the IF output's groups
-    quad_sums, quad_counts = grouped(quad[IF][0], lambda top, device: "quad" if top == "xquad" else None)
-    require(quad_sums, quad_counts, ("quad",), f"{quad_path} at 100 MHz")
-    output_sums, output_counts = grouped(output[IF][0], output_rule)
-    require(output_sums, output_counts, OUTPUT_GROUPS, f"{output_path} at 100 MHz")
+    quad_sums, quad_counts = grouped(quad[intermediate][0], lambda top, device: "quad" if top == "xquad" else None)
+    require(quad_sums, quad_counts, ("quad",), f"{quad_path} at {intermediate / 1e6:g} MHz")
+    output_sums, output_counts = grouped(output[intermediate][0], output_rule)
+    require(output_sums, output_counts, OUTPUT_GROUPS, f"{output_path} at {intermediate / 1e6:g} MHz")
 
-    (rf, rf_total), (image, image_total) = bands[RF], bands[IMAGE]
+    (rf, rf_total), (at_image, image_total) = bands[RF], bands[image]
     return {
         "drain_source_rf": rf["source"],
         "drain_total_rf": rf_total,
-        "drain_source_image": image["source"],
+        "drain_source_image": at_image["source"],
         "drain_total_image": image_total,
         "quad_crossover": quad_sums["quad"],
         "output": {group: output_sums[group] for group in OUTPUT_GROUPS},
@@ -472,8 +476,11 @@ def noise_section(drain_path, quad_path, output_path, transconductor, load):
     }
 
 
-def noise(run_dir, header, netlist, capacitance_file, operating):
-    """Return the noise section of the block record from .noise of each block at its operating point."""
+def noise(run_dir, header, netlist, capacitance_file, operating, parameters=(), plan=DEFAULT_PLAN):
+    """Return the noise section of the block record from .noise of each block at its operating point.
+
+    parameters are .param lines that the core and load decks take over their own, and plan sets their IF.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     wiring = wiring_file(capacitance_file)
@@ -487,16 +494,17 @@ def noise(run_dir, header, netlist, capacitance_file, operating):
     check_source_temperature()
 
     # run the core block with the LO at rest, then the load block at the side current
-    logs = [spice.run(compose("noise_core.sp", run_dir, (header, netlist, wiring, MODEL / "core.sp"))),
+    logs = [spice.run(compose("noise_core.sp", run_dir, (header, netlist, wiring, MODEL / "core.sp"),
+                              [*blocks.plan_lines(plan), *parameters])),
             spice.run(compose("noise_load.sp", run_dir, (header, netlist, wiring, MODEL / "load.sp"),
-                              parameter_lines({"i_side": operating["i_side"]})))]
+                              [*parameter_lines({"i_side": operating["i_side"], "f_if": plan.if1}), *parameters]))]
 
     # KLU gives wrong .noise densities, so only the default solver is accepted
     if any(re.search(r"\bKLU\b", log) for log in logs):
         raise SpreadError("a noise deck ran with the KLU solver, whose .noise densities are wrong")
     section = noise_section(run_dir / "noise_drain.dat", run_dir / "noise_quad.dat", run_dir / "noise_output.dat",
                             device_groups(netlist, "fenmix_gm", TRANSCONDUCTOR_MODELS),
-                            device_groups(netlist, "fenmix_load", LOAD_MODELS, LOAD_DEVICES))
+                            device_groups(netlist, "fenmix_load", LOAD_MODELS, LOAD_DEVICES), plan)
     progress(f"drain at 1.9 GHz: {section['drain_total_rf']:.4g} A^2/Hz, of it {section['drain_source_rf']:.4g} "
              f"from the source")
     return section

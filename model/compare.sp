@@ -18,7 +18,7 @@ save v(ifp) v(ifn) v(rfp) v(rfn)
 set wr_singlescale
 set wr_vecnames
 
-* settle 10 ns, as the gain testbench does, then two 10 ns periods of the 100 MHz IF
+* settle 10 ns, as the gain testbench does, then two 10 ns periods of the 100 MHz grid
 tran 4p 30n 10n 4p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let vif = v(ifp) - v(ifn)

@@ -1,7 +1,7 @@
 * Fenmix core block: transconductor and quad into the load and buffer
 
 * source EMF per side, as in the two-tone testbench, and the LO drive
-.param a_rf1=12.75m a_rf2=12.75m a_lo=0.4
+.param a_rf1=12.75m a_rf2=12.75m a_lo=0.4 f_lo=1.8e9
 
 * supply, enable, and the LO mode, direct unless a stimulus line sets lobuf_level
 vdd vdd 0 {vdd}
@@ -31,16 +31,16 @@ vrf2n rfn_2 rfn_1 sin(0 {-a_rf2} 1.92e9)
 rrfn rfn_2 rfn 50 temp=16.85
 
 * LO from 50 ohm per side
-vlop lop_1 0 sin(0 {a_lo} 1.8e9)
+vlop lop_1 0 sin(0 {a_lo} {f_lo})
 rlop lop_1 lop 50
-vlon lon_1 0 sin(0 {-a_lo} 1.8e9)
+vlon lon_1 0 sin(0 {-a_lo} {f_lo})
 rlon lon_1 lon 50
 
 * buffered LO from 50 ohm per side into the termination, idle unless a_lob is set
 .param a_lob=0
-vlobp lobp_1 0 sin(0 {a_lob} 1.8e9)
+vlobp lobp_1 0 sin(0 {a_lob} {f_lo})
 rlobp lobp_1 lobp 50
-vlobn lobn_1 0 sin(0 {-a_lob} 1.8e9)
+vlobn lobn_1 0 sin(0 {-a_lob} {f_lo})
 rlobn lobn_1 lobn 50
 xlobuf vdd 0 lobp lobn lobuf en lop_g lon_g fenmix_lobuf_model
 

@@ -1,7 +1,8 @@
 * Fenmix load block: loads and injectors into the buffer, driven by an IF two-tone
 
-* DC current of each quad output, the quad's source level, and the peak of each differential IF test tone
-.param i_side=1m v_drain=0.6 a_if1=70u a_if2=70u
+* DC current of each quad output, the quad's source level, and the peak and frequency of each differential
+* IF test tone
+.param i_side=1m v_drain=0.6 a_if1=70u a_if2=70u f_if1=100e6 f_if2=120e6
 
 * supply and enable
 vdd vdd 0 {vdd}
@@ -27,10 +28,10 @@ xquad 0 0 0 dp dp outp_q outn_q fenmix_quad
 * DC sinks of the measured side current, and IF test currents, sunk from the quad's outputs
 isink_p outp_q 0 {i_side}
 isink_n outn_q 0 {i_side}
-itest1_p outp_q 0 sin(0 {a_if1 / 2} 100e6)
-itest2_p outp_q 0 sin(0 {a_if2 / 2} 120e6)
-itest1_n outn_q 0 sin(0 {-a_if1 / 2} 100e6)
-itest2_n outn_q 0 sin(0 {-a_if2 / 2} 120e6)
+itest1_p outp_q 0 sin(0 {a_if1 / 2} {f_if1})
+itest2_p outp_q 0 sin(0 {a_if2 / 2} {f_if2})
+itest1_n outn_q 0 sin(0 {-a_if1 / 2} {f_if1})
+itest2_n outn_q 0 sin(0 {-a_if2 / 2} {f_if2})
 
 * quad output probes, from the load's OUTP and OUTN into the quad, as in the core block
 vquad_p outp outp_q 0

@@ -6,6 +6,11 @@ Fenmix core block noise with the LO frozen at the crossover
 * LO at rest
 .param a_lo=0
 
+* the image, and the IF with the two points below it, at the deck's LO
+.csparam noise_image={2 * f_lo - 1.9e9}
+.csparam noise_if={1.9e9 - f_lo}
+.csparam noise_if_low={1.9e9 - f_lo - 40e6}
+
 * drain and quad output currents as voltages of 1 V per A, because .noise reads a voltage
 hdrain_p drain_p 0 vdrain_p 1
 hdrain_n drain_n 0 vdrain_n 1
@@ -18,13 +23,13 @@ set sqrnoise
 set wr_singlescale
 set wr_vecnames
 
-* differential drain current at the image, 1.8 GHz and the RF
-noise v(drain_p, drain_n) vrf1p lin 3 1.7e9 1.9e9 1
+* differential drain current at the image, the LO and the RF
+noise v(drain_p, drain_n) vrf1p lin 3 $&noise_image 1.9e9 1
 setplot noise1
 wrdata noise_drain.dat all
 
-* differential quad output current at 60, 80 and 100 MHz
-noise v(quad_p, quad_n) vrf1p lin 3 60e6 100e6 1
+* differential quad output current at the IF and 20 and 40 MHz below it
+noise v(quad_p, quad_n) vrf1p lin 3 $&noise_if_low $&noise_if 1
 setplot noise3
 wrdata noise_quad.dat all
 

@@ -294,40 +294,60 @@ def tolerance():
     return [nominal, halved], rows
 
 
+@dataclass(frozen=True)
+class IfMode:
+    """Where one IF mode's points and model line come from."""
+
+    bench: str
+    model: str
+    record: str
+    figure: str
+
+
+# The wide mode's one-tone bench holds IFW high, and the modes testbench writes its record under wide/.
+IF_MODES = {
+    "default": IfMode("gain", "model", "model.json", "model_small_signal_gain_db"),
+    "wide": IfMode("gain_wide", "model_modes", "wide/model.json", "wide_model_small_signal_gain_db"),
+}
+
+
 def if_response():
-    """Gain against IF at tt and fast, the RF at 1.900 GHz and the LO moved, beside the model's line."""
+    """Gain against IF at tt and fast in both IF modes, RF at 1.900 GHz and the LO moved, beside the model's lines."""
     lo_hz = [IF_RF_HZ - frequency for frequency in IF_POINTS_HZ]
-    transistors = Invocation("if_points", ("gain",), ("tt", "fast"),
+    transistors = Invocation("if_points", tuple(mode.bench for mode in IF_MODES.values()), ("tt", "fast"),
                              {"f_rf2": [IF_RF_HZ], "f_lo": lo_hz, "t_record": [IF_RECORD_S]})
-    model = Invocation("if_model", ("model",), ("tt", "fast"))
+    model = Invocation("if_model", tuple(mode.model for mode in IF_MODES.values()), ("tt", "fast"))
+
+    def model_line(out, name, mode, corner, outcomes):
+        outcome = find(outcomes, mode.model, corner)
+        state = status(outcome, point_folder(out, model, outcome), (mode.figure,))
+        if state != "ok":
+            return {}, [{"mode": name, "corner": corner, "source": "model", "status": state}]
+        path = point_folder(out, model, outcome) / mode.record
+        record = records.read_json(path)
+        frequencies = records.series(record, path, "if_response", "frequency_hz")
+        line = dict(zip(frequencies, records.series(record, path, "if_response", "gain_db", length=len(frequencies))))
+        found = [{"mode": name, "corner": corner, "source": "model",
+                  "if_1db_mhz": megahertz(records.item(record, path, "if_response", "if_1db_hz")),
+                  "if_3db_mhz": megahertz(records.item(record, path, "if_response", "if_3db_hz")),
+                  "status": state}]
+        found += [{"mode": name, "corner": corner, "source": "model", "if_mhz": f"{frequency / 1e6:.0f}",
+                   "gain_db": f"{gain:.3f}", "status": state} for frequency, gain in line.items()]
+        return line, found
 
     def rows(out, outcomes):
-        for corner in transistors.corners:
-            outcome = find(outcomes, "model", corner)
-            state = status(outcome, point_folder(out, model, outcome), ("model_small_signal_gain_db",))
-            line = {}
-            if state == "ok":
-                path = point_folder(out, model, outcome) / "model.json"
-                record = records.read_json(path)
-                frequencies = records.series(record, path, "if_response", "frequency_hz")
-                line = dict(zip(frequencies, records.series(record, path, "if_response", "gain_db",
-                                                            length=len(frequencies))))
-                yield {"corner": corner, "source": "model",
-                       "if_1db_mhz": megahertz(records.item(record, path, "if_response", "if_1db_hz")),
-                       "if_3db_mhz": megahertz(records.item(record, path, "if_response", "if_3db_hz")),
-                       "status": state}
-                for frequency, gain in line.items():
-                    yield {"corner": corner, "source": "model", "if_mhz": f"{frequency / 1e6:.0f}",
-                           "gain_db": f"{gain:.3f}", "status": state}
-            else:
-                yield {"corner": corner, "source": "model", "status": state}
-            for frequency, lo in zip(IF_POINTS_HZ, lo_hz):
-                outcome = find(outcomes, "gain", corner, f_rf2=IF_RF_HZ, f_lo=float(word(lo)), t_record=IF_RECORD_S)
-                state = status(outcome, point_folder(out, transistors, outcome), ("gain_db", "if_mhz"))
-                predicted = line.get(frequency)
-                yield {"corner": corner, "source": "transistors", "if_mhz": f"{frequency / 1e6:.0f}",
-                       **figures(outcome, ("gain_db",), state),
-                       "model_gain_db": "" if predicted is None else f"{predicted:.3f}", "status": state}
+        for name, mode in IF_MODES.items():
+            for corner in transistors.corners:
+                line, found = model_line(out, name, mode, corner, outcomes)
+                yield from found
+                for frequency, lo in zip(IF_POINTS_HZ, lo_hz):
+                    outcome = find(outcomes, mode.bench, corner, f_rf2=IF_RF_HZ, f_lo=float(word(lo)),
+                                   t_record=IF_RECORD_S)
+                    state = status(outcome, point_folder(out, transistors, outcome), ("gain_db", "if_mhz"))
+                    predicted = line.get(frequency)
+                    yield {"mode": name, "corner": corner, "source": "transistors", "if_mhz": f"{frequency / 1e6:.0f}",
+                           **figures(outcome, ("gain_db",), state),
+                           "model_gain_db": "" if predicted is None else f"{predicted:.3f}", "status": state}
 
     return [transistors, model], rows
 
@@ -389,7 +409,7 @@ def table(rows):
 
 def write_csv(path, target, invocations, wall_s, rows, schematic):
     columns, _ = table(rows)
-    core = "schematic core" if schematic else records.MACRO_WORDS
+    core = "the whole macro as its schematic" if schematic else records.MACRO_WORDS
     with open(path, "w", newline="") as handle:
         handle.write(f"# generated by make {target}, {core}, {wall_s:.0f} s of wall time\n")
         for invocation in invocations:
@@ -405,10 +425,15 @@ def main():
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweeps", help="folder for the sign-off runs")
     parser.add_argument("--csv", type=Path, help="result file (default doc/sweeps/SWEEP.csv)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematics, while the drawn macro lags behind them")
     args = parser.parse_args()
 
     target, define = SWEEPS_BY_NAME[args.sweep]
     invocations, rows_of = define()
+    if args.schematic:
+        for invocation in invocations:
+            invocation.schematic = True
     out = (args.out / args.sweep).resolve()
 
     # run and collect

@@ -389,8 +389,9 @@ def test_load_twotone_deck_drives_the_quad_outputs(tmp_path):
     assert ".param i_side=9.000000000e-04 v_drain=5.500000000e-01 a_if1=7.500000000e-05 a_if2=7.400000000e-05" in text
     assert "tran 5e-12 1.2e-07 2e-08 5e-12" in text
     assert "let iq = vquad_p#branch - vquad_n#branch" in text
+    assert ".param f_if1=100000000 f_if2=120000000" in text
     deck = (blocks.MODEL / "load_twotone.sp").read_text()
-    assert "itest1_p outp_q 0 sin(0 {a_if1 / 2} 100e6)" in deck
+    assert "itest1_p outp_q 0 sin(0 {a_if1 / 2} {f_if1})" in deck
     assert "vquad_p outp outp_q 0" in deck
 
 
