@@ -1290,8 +1290,9 @@ def progress(text):
 
 def run_core(run_dir, header, netlist, wiring, devices, parameters=(), plan=DEFAULT_PLAN):
     """Simulate the core deck and return its windows by run and its AC points."""
-    progress(f"core deck, two-tone, switch step, output offset, higher two-tone with and without "
-             f"{len(devices)} RF-to-LO couplings, and AC")
+    couplings = f"with and without {len(devices)} RF-to-LO couplings" if devices else "without couplings to remove"
+    progress(f"core deck at an LO of {plan.lo / 1e9:.3f} GHz, two-tone, switch step, output offset, higher two-tone "
+             f"{couplings}, and AC")
     spice.run(core_deck(run_dir, header, netlist, wiring, devices, parameters, plan))
     names = ("base", "high", "step", "offset", "uncoupled") if devices else ("base", "high", "step", "offset")
     records = {name: core_signals(window(run_dir / f"core_{name}.dat", CORE_COLUMNS, SETTLE_S, RECORD_S))

@@ -95,12 +95,17 @@ def compare_deck(run_dir, header, netlist, mode_lines=()):
     return deck
 
 
+def comparison_lines(mode):
+    """Return the .param lines of a mode that the comparison run takes: its LO, then its stimulus."""
+    return [*blocks.plan_lines(mode.plan), *mode.stimulus]
+
+
 def transistor_gain(run_dir, header, netlist, mode=DEFAULT_MODE):
     """Return (gain in dB, tone power at the pins in dBm) of the whole mixer as the netlist holds it."""
     run_dir.mkdir(parents=True, exist_ok=True)
     plan = mode.plan
     try:
-        deck = compare_deck(run_dir, header, netlist, [*blocks.plan_lines(plan), *mode.stimulus])
+        deck = compare_deck(run_dir, header, netlist, comparison_lines(mode))
     except headroom.HeadroomError as error:
         raise spice.SpiceError(str(error)) from None
     spice.run(deck)

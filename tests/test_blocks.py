@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fenmix import blocks
+from fenmix import blocks, model
 from fenmix.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -214,7 +214,8 @@ def test_top_level_instances_and_their_nets():
 
 
 @pytest.mark.parametrize("edit, fault", [
-    (lambda text: text.replace("xbuffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB IFW", "xbuffer VDD VSS OUTP OUTN IFP IFN ENB IFW"),
+    (lambda text: text.replace("xbuffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB IFW",
+                               "xbuffer VDD VSS OUTP OUTN IFP IFN ENB IFW"),
      "xbuffer has 8 nodes, and fenmix_buffer"),
     (lambda text: text.replace(".ends fenmix", "rshort OUTP OUTN 1\n.ends fenmix"), "which is no block instance"),
     (lambda text: text.replace(" fenmix_core\n", " fenmix_core_other\n"), "holds no fenmix_core"),
@@ -1055,3 +1056,91 @@ def test_negative_wiring_capacitor_is_refused(tmp_path):
     netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD 1.2e-15", "Cw31 xbias_pg VDD -1.2e-15"))
     with pytest.raises(SpiceError, match="capacitor cw31 is negative"):
         macro_wiring(netlist)
+
+
+# the macro as its schematic
+
+SCHEMATIC_MACRO = CASES / "blocks_schematic_macro.spice"
+
+
+def test_schematic_macro_is_told_from_the_drawn_one():
+    assert blocks.schematic_macro(SCHEMATIC_MACRO)
+    assert not blocks.schematic_macro(CELLS)
+
+
+def test_schematic_macro_has_no_wiring(tmp_path):
+    wiring = macro_wiring(SCHEMATIC_MACRO)
+    print(f"schematic macro: {wiring.summary()}")
+    assert wiring.core == {} and wiring.held == {} and wiring.lumped == [] and wiring.links == []
+    assert all(capacitors == [] for capacitors in wiring.views.values())
+    totals = blocks.net_totals(wiring.core, drawn=False)
+    assert totals["outp"] == 0.0 and totals["wiring"] == 0.0
+    with pytest.raises(SpiceError, match="no wiring capacitance on dp"):
+        blocks.net_totals(wiring.core)
+    assert blocks.coupling_devices([], wiring, drawn=False) == []
+    with pytest.raises(SpiceError, match="no RF-to-LO coupling capacitor"):
+        blocks.coupling_devices([], wiring)
+
+
+def test_core_deck_without_couplings_has_no_uncoupled_run(tmp_path):
+    lines = blocks.core_deck(tmp_path, "h", "n", "w", []).read_text().splitlines()
+    assert f"wrdata core_high.dat {' '.join(blocks.CORE_COLUMNS)}" in lines
+    assert not any("core_uncoupled" in line or line.startswith("alter c.") for line in lines)
+    assert lines.count("tran 2e-12 1.4e-07 4e-08 2e-12") == 4
+
+
+def test_margins_of_the_schematic_macro_are_notes(capsys):
+    figures = {"quad_im2_step_floor_margin_db": 3.3, "y3_floor_margin_db": 25.0}
+    with pytest.raises(SpiceError, match="quad_im2_step_floor_margin_db is 3.3 dB"):
+        blocks.check_margins(figures)
+    blocks.check_margins(figures, drawn=False)
+    assert "note: quad_im2_step_floor_margin_db is 3.3 dB" in capsys.readouterr().err
+
+
+# the tone plan of the wide IF mode
+
+WIDE = model.Plan(1.6e9)
+
+
+def test_core_deck_takes_the_lo_of_its_plan(tmp_path):
+    deck = blocks.core_deck(tmp_path, "h", "n", "w", COUPLINGS, [".param ifw_level={vdd}"], WIDE)
+    lines = deck.read_text().splitlines()
+    model_deck = next(index for index, line in enumerate(lines) if line.endswith("core.sp"))
+    assert model_deck < lines.index(".param f_lo=1.6e+09") < lines.index(".param ifw_level={vdd}")
+    assert lines.index(".param ifw_level={vdd}") < lines.index(".control")
+    assert "ac lin 3 1.3e+09 1.9e+09" in lines
+    deck = (blocks.MODEL / "core.sp").read_text()
+    assert "vlop lop_1 0 sin(0 {a_lo} {f_lo})" in deck
+    assert "xload vdd 0 outp outn pb_load ifw fenmix_load" in deck
+    assert "vifw ifw 0 {ifw_level}" in deck
+
+
+def test_load_and_buffer_decks_take_the_plan_and_the_mode(tmp_path):
+    mode = [".param ifw_level={vdd}"]
+    load = blocks.load_deck(tmp_path, "h", "n", "w", 0.9e-3, mode).read_text().splitlines()
+    assert load.index(".param i_side=9.000000000e-04") < load.index(".param ifw_level={vdd}") < load.index(".control")
+    twotone = blocks.load_twotone_deck(tmp_path, "h", "n", "w", 0.9e-3, 0.55, 75e-6, 74e-6, mode, WIDE).read_text()
+    assert ".param f_if1=300000000 f_if2=320000000\n.param ifw_level={vdd}" in twotone
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    wiring, _ = blocks.write_wiring(tmp_path, CELLS, SCHEMATICS)
+    buffer = blocks.buffer_deck(tmp_path, header, CELLS, wiring, 1.34, 0.05, 0.05, mode, WIDE).read_text()
+    assert ".param f_if1=300000000 f_if2=320000000\n.param ifw_level={vdd}" in buffer
+    for deck in ("load.sp", "load_twotone.sp", "buffer.sp"):
+        assert "vifw ifw 0 {ifw_level}" in (blocks.MODEL / deck).read_text(), deck
+
+
+def test_load_at_the_wide_plan_is_keyed_by_its_points(tmp_path):
+    differential = parallel_rc(700.0, 0.1e-12)
+    frequencies = np.linspace(20e6, 1.8e9, 90)
+    path = write_sweep(tmp_path / "diff.dat", frequencies, {"vdiff": differential, "vcm": differential})
+    points = blocks.sweep_points(path, ("vdiff", "vcm"), WIDE.load_points)
+    operating = {"vdd": np.full(3, 1.8), "voutp": np.full(3, 1.35), "voutn": np.full(3, 1.35),
+                 "iinjp": np.full(3, -0.3e-3), "iinjn": np.full(3, -0.3e-3)}
+    section = blocks.fit_load(operating, points, points, 0.95e-3, WIDE)
+    print(f"wide load {section['z_diff']}")
+    assert list(section["z_diff"]) == ["20e6", "300e6", "1.6e9"]
+    assert close(section["z_diff"]["300e6"], differential(300e6))
+    record = {"transconductor": {"y1": 0.01}, "quad": {"c1": 0.6}, "load": section, "buffer": {"a1": 0.8}}
+    expected = 20 * math.log10(abs(0.01 * 0.6 * 0.8 * differential(300e6)))
+    assert blocks.small_signal_gain_db(record, WIDE) == pytest.approx(expected)

@@ -732,3 +732,75 @@ def test_record_without_if_response_is_refused():
     del record["if_response"]
     with pytest.raises(ModelError, match="if_response is missing"):
         Mixer(record)
+
+
+# tone plan of the wide IF mode
+
+WIDE_LO = 1.6e9
+
+
+def wide_record(pole_hz=POLE_HZ):
+    """Return the linear record at the 1.600 GHz LO, its load a single pole and its IF response relative to 300 MHz."""
+    record = linear_record()
+    record["tones"]["f_lo"] = WIDE_LO
+
+    def load(frequency):
+        return Z / complex(1, frequency / pole_hz)
+
+    points = {"20e6": 20e6, "300e6": 300e6, "1.6e9": 1.6e9}
+    record["load"]["z_diff"] = {key: pair(load(frequency)) for key, frequency in points.items()}
+    record["load"]["z_cm"] = {key: pair(Z) for key in points}
+    record["if_response"] = {f"{frequency:g}": pair(load(frequency) / load(300e6)) for frequency in model.IF_RESPONSE}
+    return record
+
+
+def test_wide_plan_moves_every_if_tone():
+    plan = model.Plan(WIDE_LO).check()
+    print(f"wide plan: IF {plan.if_tones}, image {plan.image:g} Hz, load points {plan.load_keys}")
+    assert plan.if_tones == (300e6, 320e6, 280e6, 340e6)
+    assert plan.image == 1.3e9
+    assert plan.load_keys == ("20e6", "300e6", "1.6e9")
+    assert model.DEFAULT_PLAN.load_keys == model.LOAD_KEYS
+    assert model.DEFAULT_PLAN.if_tones == (model.IF1, model.IF2, model.IM3_LOW, model.IM3_HIGH)
+
+
+@pytest.mark.parametrize("lo, fault", [(1.61e9, "off the 20 MHz grid"), (1.84e9, "outside"), (0.9e9, "outside")])
+def test_lo_that_the_decks_cannot_take_is_refused(lo, fault):
+    record = linear_record()
+    record["tones"]["f_lo"] = lo
+    with pytest.raises(ModelError, match=fault):
+        Mixer(record)
+
+
+def test_record_at_another_lo_needs_the_load_at_its_own_points():
+    record = linear_record()
+    record["tones"]["f_lo"] = WIDE_LO
+    with pytest.raises(ModelError, match="load.z_diff.300e6 is missing"):
+        Mixer(record)
+
+
+def test_wide_gain_is_that_of_the_load_at_300_mhz():
+    mixer = Mixer(wide_record())
+    expected = 20 * math.log10(abs(Y1 * C1 * A1 * Z / complex(1, 300e6 / POLE_HZ)))
+    print(f"wide gain {mixer.gain_db(PIN_DBM, tones=1):.4f} dB against {expected:.4f} dB")
+    assert mixer.small_signal_gain_db() == pytest.approx(expected, abs=1e-9)
+    assert mixer.gain_db(PIN_DBM, tones=1) == pytest.approx(expected, abs=1e-6)
+
+
+def test_wide_feedthrough_lies_at_its_own_lo():
+    mixer = Mixer(wide_record())
+    offsets = Mismatch(pair_current=0.01)
+    expected = 1e3 * 2 * C1 * 0.01 * 1e-3 * A1_LO * abs(Z / complex(1, 1.6e9 / POLE_HZ))
+    assert mixer.lo_feedthrough_mv(offsets) == pytest.approx(expected, rel=1e-9)
+    assert abs(mixer.spectrum(PIN_DBM, tones=1, offsets=offsets)[WIDE_LO]) == pytest.approx(expected / 1e3, rel=1e-9)
+
+
+def test_wide_bandwidth_is_judged_against_100_mhz():
+    mixer = Mixer(wide_record())
+    response = mixer.if_response_db()
+    assert response[300e6] == pytest.approx(mixer.small_signal_gain_db(), abs=1e-9)
+    for drop_db in (1.0, 3.0):
+        expected = POLE_HZ * math.sqrt(10 ** (drop_db / 10) * (1 + (100e6 / POLE_HZ) ** 2) - 1)
+        corner = mixer.if_corner_hz(drop_db)
+        print(f"wide {drop_db:g} dB corner {corner / 1e6:.1f} MHz against {expected / 1e6:.1f} MHz")
+        assert mixer.if_corner_hz(drop_db) == pytest.approx(expected, rel=0.02)

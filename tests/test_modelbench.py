@@ -71,3 +71,26 @@ def test_couplings_are_summed_over_the_flat_macro(capsys):
 def test_netlist_of_leaf_cells_without_the_macro_is_refused():
     with pytest.raises(spice.SpiceError, match="no subcircuit fenmix"):
         modelbench.macro_couplings(CELLS)
+
+
+def test_schematic_macro_has_no_couplings(capsys):
+    assert modelbench.macro_couplings(CASES / "blocks_schematic_macro.spice") == []
+    assert "fenmix is its schematic" in capsys.readouterr().err
+
+
+def test_wide_mode_moves_the_lo_and_raises_ifw_in_every_deck():
+    wide = modelbench.MODES["wide"]
+    print(f"wide mode: {wide}")
+    assert (wide.plan.lo, wide.plan.if1) == (1.6e9, 300e6)
+    assert ".param ifw_level={vdd}" in wide.stimulus and ".param ifw_level={vdd}" in wide.blocks
+    assert {".param ifw_from={vdd}", ".param ifw_to={vdd}"} <= set(wide.stimulus)
+    assert modelbench.MODES["lobuf"].plan == modelbench.DEFAULT_MODE.plan
+    assert modelbench.MODES["lobuf"].blocks == ()
+
+
+def test_wide_comparison_runs_at_its_own_lo(tmp_path):
+    wide = modelbench.comparison_lines(modelbench.MODES["wide"])
+    lines = modelbench.compare_deck(tmp_path, "header.spice", CELLS, wide).read_text().splitlines()
+    fixture = lines.index(f".include {headroom.FIXTURE}")
+    assert fixture < lines.index(".param f_lo=1.6e+09") < lines.index(".param ifw_from={vdd}") < lines.index(".control")
+    assert modelbench.comparison_lines(modelbench.DEFAULT_MODE) == [".param f_lo=1.8e+09"]

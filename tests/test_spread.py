@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fenmix import spread
+from fenmix import model, spread
 from fenmix.spice import SpiceError
 from fenmix.spread import SpreadError
 
@@ -512,3 +512,48 @@ def test_mismatch_decks_take_the_macro_wiring_and_the_fixture_coils(tmp_path, mo
     pair = decks[1].read_text()
     assert ".param l_deg=8.75n" in pair and ".param c_route_degp=20f" in pair
     assert "c_route_rfp" not in pair
+
+
+def test_filter_switches_and_their_inverter_count_with_the_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* load cut down to one side
+.subckt fenmix_load VDD VSS OUTP OUTN PB_LOAD IFW
+XR1 OUTP VDD VSS sky130_fd_pr__res_high_po W=5.73 L=11.3 mult=1 m=1
+XC1 OUTP FILTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XM1 OUTP PB_LOAD INJP VDD sky130_fd_pr__pfet_01v8_lvt L=0.7 W=600 nf=60
+XRI1[9] INJP VDD VSS sky130_fd_pr__res_high_po W=1.41 L=12.1 mult=1 m=1
+XM3 FILTP IFWB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
+XM5 IFWB IFW VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XM6 IFWB IFW VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends fenmix_load
+""")
+    groups = spread.device_groups(netlist, "fenmix_load", spread.LOAD_MODELS, spread.LOAD_DEVICES)
+    print(groups)
+    assert groups == {"xr1": "load", "xc1": None, "xm1": "injectors", "xri1[9]": "injectors", "xm3": "load",
+                      "xm5": "load", "xm6": "load"}
+
+
+def test_noise_section_at_the_wide_plan_reads_its_own_frequencies(tmp_path):
+    drain = drain_densities()
+    generators = {name + ".id": 0.9 * value for name, value in drain.items() if name.startswith("onoise.m.")}
+    generators |= {name + "_thermal": value for name, value in drain.items() if name.startswith("onoise_r")}
+    wide_if = np.array([260e6, 280e6, 300e6])
+    paths = (write_noise(tmp_path / "drain.dat", np.array([1.3e9, 1.6e9, 1.9e9]), drain | generators,
+                         extra=-sum(generators.values())),
+             write_noise(tmp_path / "quad.dat", wide_if, quad_densities()),
+             write_noise(tmp_path / "output.dat", wide_if, output_densities()))
+    section = spread.noise_section(*paths, TRANSCONDUCTOR, LOAD, model.Plan(1.6e9))
+    print(section)
+    assert section["drain_source_image"] == pytest.approx(6e-23)
+    assert section["output"] == pytest.approx({"load": 4e-18, "injectors": 4e-17, "buffer": 2.5e-18})
+    with pytest.raises(SpreadError, match="no point at 1.7e\\+09"):
+        spread.noise_section(*paths, TRANSCONDUCTOR, LOAD)
+
+
+def test_noise_decks_take_the_frequencies_of_their_plan():
+    core = (spread.MODEL / "noise_core.sp").read_text()
+    load = (spread.MODEL / "noise_load.sp").read_text()
+    assert ".csparam noise_image={2 * f_lo - 1.9e9}" in core
+    assert "noise v(drain_p, drain_n) vrf1p lin 3 $&noise_image 1.9e9 1" in core
+    assert "noise v(quad_p, quad_n) vrf1p lin 3 $&noise_if_low $&noise_if 1" in core
+    assert ".param f_if=100e6" in load and "lin 3 $&noise_if_low $&noise_if 1" in load
