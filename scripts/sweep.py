@@ -49,6 +49,8 @@ POINT_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "floor_margin_db")
 DRIVE_FIGURES = ("lo_peak_v", "lo_edge_ps")
 SUMMARY = re.compile(r"^(?P<bench>[\w-]+) (?P<corner>\w+)(?P<changes>(?: [\w.]+=\S+)*): (?P<summary>.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(-?[\d.]+(?:e[-+]?\d+)?)$")
+# sign-off prints an infinite figure as none, such as the schematic macro's IIP2 without mismatch
+NO_VALUE = re.compile(r"^[A-Za-z_]\w*=none$")
 
 
 class SweepError(Exception):
@@ -116,6 +118,8 @@ def parse_summary(text):
             figure = FIGURE.match(item)
             if figure:
                 figures[figure[1]] = float(figure[2])
+            elif NO_VALUE.match(item):
+                continue
             else:
                 fault = match["summary"]
                 figures = {}

@@ -444,3 +444,10 @@ def test_if_response_without_the_wide_model_record_fails(tmp_path):
         write_if_model(tmp_path / "if_model" / "spec" / "model" / corner, 350e6, 100e6)
     with pytest.raises(records.RecordError, match="wide"):
         list(rows_of(tmp_path, sweep.parse_summary(if_printed())))
+
+
+def test_figure_without_a_value_is_left_out_of_the_point():
+    printed = "model tt: gain_error_db=0.0736, iip2_systematic_dbm=none, model_small_signal_gain_db=5.5961\n"
+    outcome = sweep.find(sweep.parse_summary(printed), "model", "tt")
+    assert not outcome.fault
+    assert outcome.figures == {"gain_error_db": 0.0736, "model_small_signal_gain_db": 5.5961}
