@@ -1268,7 +1268,7 @@ BOUNDED_MARGINS = ("im2_systematic_floor_margin_db",)
 def check_margins(figures, drawn=True):
     """Refuse a fit whose terms lie within FLOOR_MARGIN_DB of the records' numerical floor, but for a bounded term.
 
-    The schematic macro leaves some IM2 steps near the floor (the quad's 2 mV step 3.3 dB above it at tt),
+    The schematic macro leaves some IM2 steps near the floor (the buffered mode's quad step 3.3 dB above it at tt),
     so for it every such margin is printed as a note, and the figures built on those terms are readings
     within the floor.
     """
