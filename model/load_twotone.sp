@@ -1,11 +1,16 @@
 * Fenmix load block: loads and injectors into the buffer, driven by an IF two-tone
 
-* DC current of each quad output, the quad's source level, and the peak of each differential IF test tone
-.param i_side=1m v_drain=0.6 a_if1=70u a_if2=70u
+* DC current of each quad output, the quad's source level, and the peak and frequency of each differential
+* IF test tone
+.param i_side=1m v_drain=0.6 a_if1=70u a_if2=70u f_if1=100e6 f_if2=120e6
 
 * supply and enable
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+
+* the IF mode, narrow unless a stimulus line sets ifw_level
+.param ifw_level=0
+vifw ifw 0 {ifw_level}
 
 * 10 uA reference that folds back within about 0.1 V of its own rail
 vref ref_rail 0 {vdd}
@@ -23,17 +28,17 @@ xquad 0 0 0 dp dp outp_q outn_q fenmix_quad
 * DC sinks of the measured side current, and IF test currents, sunk from the quad's outputs
 isink_p outp_q 0 {i_side}
 isink_n outn_q 0 {i_side}
-itest1_p outp_q 0 sin(0 {a_if1 / 2} 100e6)
-itest2_p outp_q 0 sin(0 {a_if2 / 2} 120e6)
-itest1_n outn_q 0 sin(0 {-a_if1 / 2} 100e6)
-itest2_n outn_q 0 sin(0 {-a_if2 / 2} 120e6)
+itest1_p outp_q 0 sin(0 {a_if1 / 2} {f_if1})
+itest2_p outp_q 0 sin(0 {a_if2 / 2} {f_if2})
+itest1_n outn_q 0 sin(0 {-a_if1 / 2} {f_if1})
+itest2_n outn_q 0 sin(0 {-a_if2 / 2} {f_if2})
 
 * quad output probes, from the load's OUTP and OUTN into the quad, as in the core block
 vquad_p outp outp_q 0
 vquad_n outn outn_q 0
 
-xload vdd 0 outp outn pb_load fenmix_load
-xbuffer vdd 0 outp outn ifp ifn nb_buf enb fenmix_buffer_model
+xload vdd 0 outp outn pb_load ifw fenmix_load
+xbuffer vdd 0 outp outn ifp ifn nb_buf enb ifw fenmix_buffer_model
 
 * the core's share of the macro's extracted wiring at OUTP, OUTN and PB_LOAD, lumped
 xwiring vdd 0 outp outn pb_load fenmix_load_wiring
