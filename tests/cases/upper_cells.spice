@@ -10,7 +10,7 @@ XR1 RFP RFP_G VSS sky130_fd_pr__res_high_po W=1 L=1
 XR2 LOP LOP_G VSS sky130_fd_pr__res_high_po W=1 L=1
 .ends
 
-.subckt fenmix_core VDD VSS RFP_G RFN_G LOP_G LON_G OUTP OUTN DEGP DEGN TAIL NB_TAIL PB_LOAD
+.subckt fenmix_core VDD VSS RFP_G RFN_G LOP_G LON_G OUTP OUTN DEGP DEGN TAIL NB_TAIL PB_LOAD IFW
 X0 dp RFP_G xgm_sp VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
 X1 OUTP LOP_G dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
 X2 dp LOP_G OUTP VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
@@ -18,7 +18,7 @@ X3 OUTN LON_G dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58
 C0 dp VSS 12.4f
 .ends
 
-.subckt fenmix_buffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB
+.subckt fenmix_buffer VDD VSS OUTP OUTN IFP IFN NB_BUF ENB IFW
 XM1 VDD OUTP IFP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 .ends
 
