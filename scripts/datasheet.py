@@ -43,11 +43,13 @@ PIN_DESCRIPTIONS = {
                                     "used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high"),
     "IREF": "10 uA into the pin while enabled, opened while disabled",
     "EN": "active high at VDD level",
-    **dict.fromkeys(("IFP", "IFN"), "100 MHz IF into 2 pF per side and 1 kohm across"),
+    **dict.fromkeys(("IFP", "IFN"), "100 MHz IF, or up to 300 MHz while IFW is high, into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.75 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
     **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, "
                                       "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low"),
     "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON",
+    "IFW": "high at VDD level selects the wide IF of up to 300 MHz, low the default 100 MHz IF, and it may be high "
+           "together with LOBUF",
 }
 SIDES = ("left", "right", "bottom", "top")
 EDGE_TOLERANCE_UM = 1e-4
@@ -80,6 +82,23 @@ LOB_NOMINAL_DBM = -10.0
 LOB_SPAN_DBM = (-16.0, -4.0)
 LOB_IIP3_AIM_DB = 1.0
 LOB_PEAK_BAND_V = (0.63, 1.05)
+
+# the wide-IF mode: its testbenches, the modes testbench's figures and the aims of its sweeps
+WIDE_PINS = ("IFW",)
+WIDE_SUFFIX = "_wide"
+WIDE_PREFIX = "wide_"
+IF_MODES = ("default", "wide")
+IF_CORNERS = ("tt", "fast")
+WIDE_IIP3_AIM_DBM = 3.0
+WIDE_IIP3_AIM_CORNERS = ("tt", "fast")
+WIDE_BOTH_GAIN_AIM_DB = 2.0
+WIDE_BANDWIDTH_AIM_MHZ = 250.0
+WIDE_SINK_EXTRA_MA = 0.75
+
+# words of the sweep records: a run on the macro's schematic, and a bandwidth past the end of a model line
+SCHEMATIC_WORDS = "as its schematic"
+ON_SCHEMATIC = "on the macro's schematic"
+BEYOND = "beyond "
 
 SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
 SPREAD_SYSTEMATIC = "systematic, as extracted less without the RF-to-LO couplings"
@@ -231,9 +250,22 @@ def source_of(row):
     return f"extracted, {MIXER}"
 
 
+def wide(row):
+    """Say whether a row belongs to the wide-IF mode."""
+    return row.bench.endswith(WIDE_SUFFIX) or (row.bench == MODES_BENCH
+                                               and row.figure.partition(".")[2].startswith(WIDE_PREFIX))
+
+
 def buffered(row):
     """Say whether a row belongs to the buffered LO mode."""
-    return row.bench.endswith(LOBUF_SUFFIX) or row.bench == MODES_BENCH
+    return row.bench.endswith(LOBUF_SUFFIX) or (row.bench == MODES_BENCH and not wide(row))
+
+
+def row_named(rows, name, config="fenmix"):
+    for row in rows:
+        if row.name == name and row.config == config:
+            return row
+    raise RecordError(f"signoff/{config}.toml: no row {name}")
 
 
 def read_runs(inputs):
@@ -575,7 +607,22 @@ def pin_lines(rows):
 def sweep(inputs, name, columns):
     path = inputs.sweeps / f"{name}.csv"
     comments, rows = records.read_sweep(path, columns)
-    return path, records.run_of_sweep(comments), rows
+    return path, sweep_run(comments), rows
+
+
+def sweep_run(comments):
+    """Return the run of a sweep with what it ran on, naming a run on the macro's schematic as such."""
+    if SCHEMATIC_WORDS in comments[0] and records.MACRO_WORDS not in comments[0]:
+        return f"{records.target_of(comments)}, {ON_SCHEMATIC}"
+    return records.run_of_sweep(comments)
+
+
+def sweep_kind(target):
+    return "schematic" if target.endswith(ON_SCHEMATIC) else "extracted"
+
+
+def points_of(target):
+    return "extracted mixer" if sweep_kind(target) == "extracted" else "macro as its schematic"
 
 
 def good(rows, status="status"):
@@ -735,24 +782,26 @@ def plot_iip2(out, models, spread):
     save(figure, out / "datasheet_iip2.png")
 
 
-def plot_if_response(out, response):
-    path, target, rows = response
+def plot_if_response(out, response, modes):
+    path, target, _ = response
+    kind = sweep_kind(target)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     colours = {"tt": "tab:blue", "fast": "tab:red"}
-    for corner, colour in colours.items():
-        line = [row for row in good(rows) if row["corner"] == corner and row["source"] == "model" and row["if_mhz"]]
-        points = [row for row in good(rows) if row["corner"] == corner and row["source"] == "transistors"]
-        if not line:
-            raise RecordError(f"{path}: no model line at {corner}")
-        axes.plot(values(line, path, "if_mhz"), values(line, path, "gain_db"), color=colour,
-                  label=f"{corner}, model")
-        axes.plot(values(points, path, "if_mhz"), values(points, path, "gain_db"), "o", color=colour,
-                  label=f"{corner}, extracted")
+    styles = {"default": ("-", "o"), "wide": ("--", "s")}
+    for mode, (line_style, marker) in styles.items():
+        for corner, colour in colours.items():
+            mine = [row for row in good(modes[mode]) if row["corner"] == corner]
+            line = [row for row in mine if row["source"] == "model" and row["if_mhz"]]
+            points = [row for row in mine if row["source"] == "transistors"]
+            axes.plot(values(line, path, "if_mhz"), values(line, path, "gain_db"), line_style, color=colour,
+                      label=f"{mode}, {corner}, model")
+            axes.plot(values(points, path, "if_mhz"), values(points, path, "gain_db"), marker, color=colour,
+                      mfc="none" if mode == "wide" else colour, label=f"{mode}, {corner}, {kind}")
     axes.set_xlabel("IF frequency (MHz)")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Gain against IF, RF at 1.900 GHz, LO moved")
+    axes.set_title("Gain against IF in both IF modes, RF at 1.900 GHz, LO moved")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, out / "datasheet_if_response.png")
 
 
@@ -971,13 +1020,228 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
     return lines
 
 
+def wide_rows(wide_mode):
+    """Return {(corner, LO): row} of the wide sweep, refusing a missing or repeated row."""
+    path, _, rows = wide_mode
+    found = {}
+    for row in rows:
+        key = (row["corner"], row["lo"])
+        if key in found:
+            raise RecordError(f"{path}: two rows at {key[0]} with the {key[1]} LO")
+        found[key] = row
+    for key in [(corner, "direct") for corner in CORNERS] + [("tt", "buffered")]:
+        if key not in found:
+            raise RecordError(f"{path}: no row at {key[0]} with the {key[1]} LO")
+    return found
+
+
+def wide_mode_lines(wide_mode, status):
+    """Give the wide sweep's IIP3 at every corner and its gain with both options set, against their aims."""
+    path, target, _ = wide_mode
+    found = wide_rows(wide_mode)
+    table = ["| Corner | LO | Gain | IIP3 | Aim | Aim met |", "| --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        row = found[(corner, "direct")]
+        aim = f"IIP3 at least {WIDE_IIP3_AIM_DBM:+g} dBm"
+        if corner not in WIDE_IIP3_AIM_CORNERS:
+            aim += ", row wide_iip3"
+        if row["status"] != "ok":
+            table.append(f"| {corner} | direct | failed | failed | {aim} | not shown, failed |")
+            continue
+        gain = records.sweep_figure(row, path, "gain_db")
+        iip3 = records.sweep_figure(row, path, "iip3_dbm")
+        if corner in WIDE_IIP3_AIM_CORNERS:
+            verdict = "met" if iip3 >= WIDE_IIP3_AIM_DBM else "missed"
+        else:
+            verdict = status["wide_iip3"]
+        table.append(f"| {corner} | direct | {formatted(gain, 'dB')} | {formatted(iip3, 'dBm')} | {aim} | {verdict} |")
+    row = found[("tt", "buffered")]
+    aim = f"gain at least {WIDE_BOTH_GAIN_AIM_DB:g} dB"
+    if row["status"] != "ok":
+        table.append(f"| tt | buffered, LOBUF high | failed | not measured | {aim} | not shown, failed |")
+    else:
+        gain = records.sweep_figure(row, path, "gain_db")
+        verdict = "met" if gain >= WIDE_BOTH_GAIN_AIM_DB else "missed"
+        table.append(f"| tt | buffered, LOBUF high | {formatted(gain, 'dB')} | not measured | {aim} | {verdict} |")
+    return [
+        f"The wide two-tone testbench is run at every corner ({sweep_kind(target)}, {target}), although sign-off "
+        "judges the IIP3 at slow only, where the verdict is that of the row wide_iip3. The same sweep runs the "
+        f"one-tone testbench at tt with LOBUF high too, the buffered LO at {LOB_NOMINAL_DBM:g} dBm across the "
+        "termination and the direct LO at zero amplitude, so that both options are set at once.",
+        "",
+        *table,
+        *notes(failures(found.values(), lambda row: f"{row['corner']} with the {row['lo']} LO")),
+    ]
+
+
+def supply_lines(tables, rows):
+    """Give the supply current of the default and the wide mode, enabled at tt and disabled at fast."""
+    values_path, values, _, _ = tables["fenmix"]
+    found = {name: corner_values(row_named(rows, name), values, values_path)
+             for name in ("supply_enabled", "wide_supply", "supply_disabled", "wide_supply_disabled")}
+    enabled = found["supply_enabled"]["tt"]
+    widened = found["wide_supply"]["tt"]
+    return [
+        "Each mode's figures come from its own supply testbench, with the direct LO running and LOBUF low while "
+        f"enabled (extracted, {MIXER}).",
+        "",
+        "| Figure | Default IF, IFW low | Wide IF, IFW high |",
+        "| --- | --- | --- |",
+        f"| Enabled supply current at tt | {formatted(enabled, 'mA')} (supply_enabled) | "
+        f"{formatted(widened, 'mA')} (wide_supply) |",
+        f"| Disabled supply current at fast | {formatted(found['supply_disabled']['fast'], 'uA')} (supply_disabled) | "
+        f"{formatted(found['wide_supply_disabled']['fast'], 'uA')} (wide_supply_disabled, LOBUF high and both LOs "
+        "running) |",
+        "",
+        f"IFW adds {widened - enabled:.2f} mA at tt, where the two followers' sinks are designed to carry "
+        f"{2 * WIDE_SINK_EXTRA_MA:.2f} mA more.",
+    ]
+
+
+def wide_section(inputs, tables, rows, pins, response, modes, wide_mode):
+    """Return the lines of the wide-IF mode's section."""
+    path, target, _ = response
+    status = tables["fenmix"][2]
+    lines = [
+        "## Wide-IF mode",
+        "",
+        "With IFW high an nfet in series with each 0.21 pF output filter cap of the load opens, and the sink of each "
+        f"IF follower carries {WIDE_SINK_EXTRA_MA:g} mA more ({1 + WIDE_SINK_EXTRA_MA:g} mA a follower). The IF then "
+        "stays flat to a wider band, and the mixer keeps its gain and IIP3 at a 300 MHz IF. While IFW is low the "
+        "mixer runs in the default mode. You can set IFW with LOBUF high too, for the buffered LO and the wide IF at "
+        "once. With EN low every branch is off whatever IFW and LOBUF are.",
+        "",
+        *pin_lines([(pin, edges) for pin, edges in pins if pin.name in WIDE_PINS]),
+        "",
+        "### Wide operating conditions",
+        "",
+        "| Condition | Value |",
+        "| --- | --- |",
+        "| IFW | high, at VDD level |",
+        "| LO | 1.600 GHz sine on LOP and LON, 0.4 V peak per side from 50 ohm, with LOBUF low |",
+        "| RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins, which land at IFs of 300 and "
+        "320 MHz |",
+        "| Droop and side rows | one tone at 1.900 GHz with the LO at 1.800 and then 1.650 GHz, for IFs of 100 and "
+        "250 MHz |",
+        f"| Disabled row | EN low with IFW and LOBUF high, the direct LO running and the buffered LO at "
+        f"{LOB_NOMINAL_DBM:g} dBm |",
+        "| Supply, temperature, corners and IF load | as in the default mode |",
+        "",
+        "### Wide results over corners",
+        "",
+        "Each row is judged with the conditions above in the wide testbenches of the sign-off run that its source "
+        "names. The model row compares the model with the transistors at a 300 MHz IF "
+        f"(build/signoff/fenmix/spec/{MODES_BENCH}/tt/wide/model.json).",
+        "",
+        results_table(inputs, tables, [row for row in rows if wide(row)], "wide-IF mode"),
+        "",
+        "### IF response in both modes",
+        "",
+        "![Gain against IF in both IF modes](datasheet_if_response.png)",
+        "",
+        "The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the IF. The lines are the "
+        "model's small-signal gain at tt and fast, solid for the default mode and dashed for the wide one. The "
+        f"points are the {points_of(target)}, one tone a point ({target}). Each bandwidth is where the model's gain "
+        f"falls 1 or 3 dB below its 100 MHz value. The aim is a 1 dB bandwidth of at least "
+        f"{WIDE_BANDWIDTH_AIM_MHZ:g} MHz in the wide mode at tt and fast.",
+        "",
+        *bandwidth_lines(path, modes),
+        "",
+        *if_point_lines(path, modes, sweep_kind(target)),
+        *notes(failures(modes["wide"], lambda row: f"wide mode, {row['source']} at {row['corner']}, "
+                                                  f"{row['if_mhz'] or 'line'} MHz")),
+        "",
+        "### IIP3 and gain at a 300 MHz IF",
+        "",
+        *wide_mode_lines(wide_mode, status),
+        "",
+        "### Supply current in both IF modes",
+        "",
+        *supply_lines(tables, rows),
+        "",
+    ]
+    return lines
+
+
+def if_modes(response):
+    """Return {mode: rows} of the IF response, refusing an unknown mode, a missing one or one without a model line."""
+    path, _, rows = response
+    found = {mode: [] for mode in IF_MODES}
+    for number, row in enumerate(rows, start=1):
+        if row["mode"] not in found:
+            raise RecordError(f"{path}: row {number} has the mode '{row['mode']}', not {' or '.join(IF_MODES)}")
+        found[row["mode"]].append(row)
+    for mode, mine in found.items():
+        if not mine:
+            raise RecordError(f"{path}: no row of the {mode} mode")
+        for corner in IF_CORNERS:
+            if not [row for row in good(mine) if row["corner"] == corner and row["source"] == "model" and row["if_mhz"]]:
+                raise RecordError(f"{path}: no model line of the {mode} mode at {corner}")
+    return found
+
+
+def bandwidth(path, row, name):
+    """Return one bandwidth cell of the IF response as written, and its least value in MHz."""
+    text = row[name]
+    return text, records.number(text.removeprefix(BEYOND), f"{path}: {name}")
+
+
+def bandwidth_lines(path, modes):
+    """Return the table of each mode's model bandwidths, with the wide mode's aim."""
+    lines = ["| Mode | Corner | 1 dB bandwidth (MHz) | 3 dB bandwidth (MHz) | Aim met |", "| --- | --- | --- | --- | --- |"]
+    for mode in IF_MODES:
+        for corner in IF_CORNERS:
+            found = [row for row in modes[mode] if row["corner"] == corner and row["source"] == "model"
+                     and not row["if_mhz"]]
+            if not found:
+                raise RecordError(f"{path}: no bandwidths of the {mode} mode at {corner}")
+            row = found[0]
+            if row["status"] != "ok":
+                verdict = "not shown, failed" if mode == "wide" else "no aim"
+                lines.append(f"| {mode} | {corner} | failed | failed | {verdict} |")
+                continue
+            one, least = bandwidth(path, row, "if_1db_mhz")
+            three, _ = bandwidth(path, row, "if_3db_mhz")
+            if mode != "wide":
+                verdict = "no aim"
+            elif least >= WIDE_BANDWIDTH_AIM_MHZ:
+                verdict = "met"
+            else:
+                verdict = "not shown, line too short" if one.startswith(BEYOND) else "missed"
+            lines.append(f"| {mode} | {corner} | {one} | {three} | {verdict} |")
+    return lines
+
+
+def if_point_lines(path, modes, kind):
+    """Return the transistor points of both modes side by side, with the model's gain at each."""
+    points = {}
+    for mode in IF_MODES:
+        for row in modes[mode]:
+            if row["source"] == "transistors":
+                key = (row["corner"], records.number(row["if_mhz"], f"{path}: if_mhz"))
+                points.setdefault(key, {})[mode] = row
+    lines = [f"| Corner | IF (MHz) | Default, {kind} (dB) | Default, model (dB) | Wide, {kind} (dB) | Wide, model (dB) |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    for corner, frequency in sorted(points, key=lambda key: (order.get(key[0], len(order)), key[1])):
+        cells = []
+        for mode in IF_MODES:
+            row = points[(corner, frequency)].get(mode)
+            if row is None:
+                cells += ["not recorded", "not recorded"]
+            else:
+                cells += [row["gain_db"] if row["status"] == "ok" else "failed", row["model_gain_db"] or "none"]
+        lines.append(f"| {corner} | {frequency:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
 # document
 
 
 def document(inputs, rows):
     """Return the datasheet text, and the curves to plot, after every input has been read."""
     tables, verdicts = read_runs(inputs)
-    table = results_table(inputs, tables, [row for row in rows if not buffered(row)], "default mode")
+    table = results_table(inputs, tables, [row for row in rows if not buffered(row) and not wide(row)], "default mode")
     drawn = layout_figures(inputs)
     macro_area, macro_wiring = drawn.pop(MACRO)
     macro_width, macro_height, pins = macro_pins(inputs)
@@ -995,8 +1259,10 @@ def document(inputs, rows):
     iip2 = sweep(inputs, "iip2_check", ("transistor_iip2_dbm", "pin_dbm", "model_iip2_step_dbm"))
     tolerance = sweep(inputs, "tolerance", ("run", "reltol", "max_step_s", "im3_low_dbv", "im3_high_dbv",
                                             "im3_move_db", "iip3_dbm", "status"))
-    response = sweep(inputs, "if_response", ("corner", "source", "if_mhz", "gain_db", "model_gain_db",
+    response = sweep(inputs, "if_response", ("mode", "corner", "source", "if_mhz", "gain_db", "model_gain_db",
                                              "if_1db_mhz", "if_3db_mhz", "status"))
+    modes = if_modes(response)
+    wide_mode = sweep(inputs, "wide_mode", ("corner", "lo", "gain_db", "iip3_dbm", "status"))
     spread = sweep(inputs, "iip2_spread", ("sample", "iip2_dbm", "pin_dbm", "im2_floor_margin_db", "model_iip2_dbm",
                                            "model_minus_transistors_db", "lo_feedthrough_mv", "feedthrough_rank_pct",
                                            "random_iip2_dbm", "random_floor_margin_db", "random_rank_pct",
@@ -1033,7 +1299,8 @@ def document(inputs, rows):
         "followers drive the 100 MHz IF. A mirror of the 10 uA reference biases every branch, and a replica stack sets "
         "the RF and LO common modes. While EN is low every branch is off and the IF outputs are held at VSS. "
         "With LOBUF high an LO buffer on the macro lets the mixer run from a small LO instead (section Buffered LO "
-        "mode).",
+        "mode). With IFW high the IF stays flat to a wider band, so that you can run the mixer at an IF of up to "
+        "300 MHz (section Wide-IF mode).",
         "",
         "## Pins",
         "",
@@ -1057,6 +1324,7 @@ def document(inputs, rows):
         "fast (ff, 1.98 V, 85 C, resistors and capacitors low) |",
         "| RF tones | 1.900 and 1.920 GHz, -25 dBm each across 100 ohm at the pins |",
         "| LOBUF | low, for the direct LO on LOP and LON |",
+        "| IFW | low, for the 100 MHz IF |",
         "| LO | 1.800 GHz sine, 0.4 V peak per side from 50 ohm |",
         "| Buffered LO pins | LOBP and LOBN on 50 ohm sources at zero amplitude, or running at up to -4 dBm "
         "across the termination |",
@@ -1087,6 +1355,7 @@ def document(inputs, rows):
     ]
 
     text += buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, spread, iip2_lobuf, lo_buffer)
+    text += wide_section(inputs, tables, rows, pins, response, modes, wide_mode)
 
     # model
     text += [
@@ -1187,7 +1456,7 @@ def document(inputs, rows):
         "## Curves",
         "",
         "The transistor points of these curves come from the make targets that each caption names, recorded in "
-        "doc/sweeps. The power, IF-response, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and "
+        "doc/sweeps. The power, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and "
         "tolerance records describe the macro before its direct LO paths became series-shunt-series (README, "
         "section Results), where the direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.",
         "",
@@ -1214,15 +1483,18 @@ def document(inputs, rows):
         "",
         f"The RF tone stays at 1.900 GHz, -25 dBm at the pins, and the LO moves to set the IF. The lines are the "
         f"model's small-signal gain at tt and fast ({response[1]}), in which the load and the buffer carry the IF "
-        f"response. The points are the extracted mixer, one tone a point with a 50 ns record ({response[1]}).",
+        f"response. The points are the {points_of(response[1])}, one tone a point with a 50 ns record ({response[1]}). "
+        "The solid lines and filled points are the default mode's, which the table and sentences below give, and "
+        "the dashed lines and open points the wide mode's (section Wide-IF mode).",
         "",
-        "| Corner | IF (MHz) | Gain, extracted (dB) | Gain, model (dB) |",
+        f"| Corner | IF (MHz) | Gain, {sweep_kind(response[1])} (dB) | Gain, model (dB) |",
         "| --- | --- | --- | --- |",
         *[f"| {row['corner']} | {row['if_mhz']} | {row['gain_db']} | {row['model_gain_db']} |"
-          for row in good(response[2]) if row["source"] == "transistors"],
+          for row in good(modes["default"]) if row["source"] == "transistors"],
         "",
-        *if_corner_lines(response),
-        *notes(failures(response[2], lambda row: f"{row['source']} at {row['corner']}, {row['if_mhz'] or 'line'} MHz")),
+        *if_corner_lines(response[0], modes["default"]),
+        *notes(failures(modes["default"],
+                        lambda row: f"{row['source']} at {row['corner']}, {row['if_mhz'] or 'line'} MHz")),
         "",
         "### LO drive",
         "",
@@ -1300,7 +1572,7 @@ def document(inputs, rows):
         "coil": lambda out: plot_coil(out, coil),
         "if_common_mode": lambda out: plot_if_common_mode(out, common_mode),
         "iip2": lambda out: plot_iip2(out, models, spread),
-        "if_response": lambda out: plot_if_response(out, response),
+        "if_response": lambda out: plot_if_response(out, response, modes),
         "noise": lambda out: plot_noise(out, models),
         "lo_buffer": lambda out: plot_lo_buffer(out, lo_buffer),
         "noise_lobuf": lambda out: plot_noise_lobuf(out, models, mode_model),
@@ -1311,17 +1583,28 @@ def document(inputs, rows):
     return "\n".join(text), curves
 
 
-def if_corner_lines(response):
+def if_corner_lines(path, rows):
     """Say where the model's gain falls 1 dB and 3 dB below its 100 MHz value at each corner."""
-    path, target, rows = response
     lines = []
     for row in good(rows):
         if row["source"] == "model" and not row["if_mhz"]:
-            lines.append(f"At {row['corner']} the model's gain is 1 dB below its 100 MHz value at "
-                         f"{row['if_1db_mhz']} MHz and 3 dB below at {row['if_3db_mhz']} MHz.")
+            lines.append(band_sentence(path, row))
     if not lines:
         raise RecordError(f"{path}: no model corner frequencies")
     return [" ".join(lines)]
+
+
+def band_sentence(path, row):
+    """Say where one corner's model line falls 1 and 3 dB, or that it ends first."""
+    one, _ = bandwidth(path, row, "if_1db_mhz")
+    three, _ = bandwidth(path, row, "if_3db_mhz")
+    start = f"At {row['corner']} the model's gain"
+    if one.startswith(BEYOND):
+        return f"{start} stays within 1 dB of its 100 MHz value up to {one.removeprefix(BEYOND)} MHz, the end of its line."
+    if three.startswith(BEYOND):
+        return (f"{start} is 1 dB below its 100 MHz value at {one} MHz and stays within 3 dB of it up to "
+                f"{three.removeprefix(BEYOND)} MHz, the end of its line.")
+    return f"{start} is 1 dB below its 100 MHz value at {one} MHz and 3 dB below at {three} MHz."
 
 
 def sample_rows(spread):
