@@ -261,7 +261,7 @@ The steps that take the linearity back and draw the macro were read once more ag
 Sixth and seventh rounds: the options
 -------------------------------------
 
-The two options, the LO buffer and the wide IF, were read once more against the specification, the built circuit's figures and small ngspice decks of single devices, stages and the direct LO path on the kit's models. The rows below are those of the LO buffer. R38 and R44 belong to the wide-IF mode, which is not built yet.
+The two options, the LO buffer and the wide IF, were read once more against the specification, the built circuit's figures and small ngspice decks of single devices, stages and the direct LO path on the kit's models. The rows below are those of the LO buffer. R38 and R44 belong to the wide-IF mode and stand in section The wide IF.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
      - The headroom testbench leaves out only devices gated by EN or ENB, so the direct LO switches and every idle device of the LO buffer would fail the saturation row in the direct mode.
      - high
      - The testbench also leaves out every device whose gate is on LOBUF or on a net that the enable gates form (every device on such a net has its gate on an enable or a formed net, and no resistor or capacitor of the kit touches it), every device of a block that the run's mode turns off, and in the buffered mode the buffer's limiting inverters and drivers. It prints the count that it judges and each device that it leaves out.
-     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges the same 442 transistor fingers in the direct mode as before, now as 25 merged instances, at 68.61 mV, and headroom_lobuf judges those and the 12 fingers of the self-biased stages (29 instances) at 67.92 mV at slow
+     - tests/test_headroom.py (formed nets, a resistor that keeps a net out, both modes); the saturation row judges the same 442 transistor fingers in the direct mode as before, now as 25 merged instances, at 68.61 mV, and headroom_lobuf judges those and the 12 fingers of the self-biased stages (29 instances) at 67.92 mV at slow; IFW is an enable net too since the wide-IF mode, so the filter switches, the wide sinks and the mode logic are left out, and the direct mode still judges the same 25 instances (68.07 mV at slow in the clean-clone CI run named in the README)
    * - R42
      - No series switch on the gate side of the direct LO cap loses under 2 dB of LO, and a core-oxide switch on the pin side with its gate at VDD sees 1.98 + 0.4 V.
      - high
@@ -352,3 +352,28 @@ The plan's revision of the LO buffer as a limiter carries one more finding of it
      - high
      - Three rows judge LOP_G less LON_G, the gates' common mode less its mean and the drivers' switched rail less its mean, each under 20 mV peak over the last 20 ns of a run that steps LOBUF from low to high with the buffered LO at zero amplitude (benches/stability_lobuf.sp, fenmix/stability.py). The same run prints the start-up and the quad oxide while the coupling caps recharge. Each front stage has a header of its own and no footer, the drivers' header has a gate net of its own, and 1.05 pF holds the front headers' shared gate at AC ground, after the testbench found rings through a shared header gate in the design runs and in the first drawing (design notes, section The LO buffer as a limiter).
      - lobuf_stability_diff, lobuf_stability_cm and lobuf_stability_rail of signoff/fenmix.toml on the whole extracted macro in the clean-clone CI run named in the README: 0.001 / 0.004 / 0.001 mV of difference, 0.093 / 1.269 / 0.069 mV of common mode and 0.000 / 0.003 / 0.000 mV on the drivers' rail at tt, slow and fast, with a start-up of 29.5 / 79.3 / 23.0 ns and at most 0.849 V of quad oxide while the coupling caps recharge; the same testbench at -40 and 85 C and 1.62 and 1.98 V at every process corner, at most 1.94 mV of common mode (design notes, section Stability over supply and temperature); the refused seven-stage variant (doc/attempts/lobuf_attempt_18.md) fails the common-mode and rail rows at tt and fast (736 and 569 mV, 102 and 125 mV) while its difference reads 8.4 and 16.5 mV
+
+The wide IF
+-----------
+
+The wide-IF mode carries two findings of the sixth and seventh rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R38
+     - At a 300 MHz IF each follower drives 4.27 mS against 2.36 mS at 100 MHz, so its IM3 grows with its current swing and the wide IIP3 at slow comes out near +1.6 to +2.7 dBm with today's sinks.
+     - high
+     - An IM3 split at a 300 MHz IF at slow on edited copies of the drawn macro's extraction (IIP3 at the IF pins and at OUTP less OUTN from one record) read +3.56 dBm with the caps switched out, 2 dB of it lost in the buffer, and showed that more sink current alone made it worse, because the 60 um headers dropped 0.48 V at 1.84 mA. The headers are 120 / 0.35 um in both modes, and IFW switches a second sink of 75 / 0.5 um onto each follower (1.75 mA a follower), which read +5.42 dBm at slow and left 0.67 mA under the wide supply row at tt (design notes, section The wide-IF mode).
+     - wide_iip3 at slow and wide_supply at tt of signoff/fenmix.toml on the whole extracted macro in the clean-clone CI run named in the README: +5.46 dBm and 5.84 mA; `make sweep-wide` on the same tree, +6.86 / +5.46 / +7.53 dBm at tt, slow and fast (doc/sweeps/wide_mode.csv)
+   * - R44
+     - The plan's poles droop 0.71 to 0.77 dB from 100 to 250 MHz and the default mode's extra droop adds about 0.32 dB, so a 1 dB droop row fails a working wide mode, while one stuck switch droops only about 0.3 dB more.
+     - high
+     - The droop row allows 1.3 dB at tt, and a second row of the same run holds IFP against IFN at 250 MHz within 0.3 dB. The testbench holds the RF at 1.900 GHz and moves the LO from 1.800 to 1.650 GHz, because a first version that moved the RF read 1.31 dB, the RF path's own slope included. The planted fault wide_switch_stuck names the side row.
+     - wide_droop and wide_side of signoff/fenmix.toml on the whole extracted macro in the clean-clone CI run named in the README: 0.78 dB and 0.08 dB; the fault wide_switch_stuck reads 0.968 dB of IFP against IFN and a droop of 1.132 dB on the drawn macro (design notes, section The wide-IF mode), and the faults check of the same CI run

@@ -34,24 +34,24 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 9f8d615 with an empty HOME on 8 cores of an AMD EPYC guest, which took 1318 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 3afd3ba with an empty HOME on 8 cores of an AMD EPYC guest, which took 2361 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at typical | at least 2 dB | 4.15 dB | | | met, extracted |
-| Conversion gain | at least 2 dB | 4.15 dB | 4.86 dB | 3.13 dB | met, extracted |
-| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.16 dB | 4.87 dB | 3.13 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.29 to 5.40 dB | 5.02 to 6.19 dB | 3.26 to 4.32 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.91 dBm | +5.64 dBm | +7.54 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 6.62 mV | 6.88 mV | | met, extracted |
+| Conversion gain at typical | at least 2 dB | 4.14 dB | | | met, extracted |
+| Conversion gain | at least 2 dB | 4.14 dB | 4.86 dB | 3.13 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.15 dB | 4.87 dB | 3.13 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.29 to 5.40 dB | 5.03 to 6.20 dB | 3.26 to 4.32 dB | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.90 dBm | +5.68 dBm | +7.53 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 7.44 mV | 7.61 mV | | met, extracted |
 | Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.1 mV | | met, extracted |
 | Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
 | Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.002 uA | met, extracted |
 | IF outputs with EN low | at most 100 mV | 0.002 mV | 0.001 mV | 0.004 mV | met, extracted |
-| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 75.5 ns | 111.5 ns | 56.5 ns | met, extracted |
+| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 76.5 ns | 111.5 ns | 56.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.21 V | 0.37 V | 0.12 V | met, extracted |
 | Model gain against the transistors | at most 0.5 dB | 0.15 dB | 0.22 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.40 dB | 12.04 dB | 14.59 dB | missed at fast, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.40 dB | 12.03 dB | 14.59 dB | missed at fast, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
 ### Buffered LO mode
@@ -60,24 +60,40 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffered | at least 2 dB | 4.51 dB | 4.90 dB | 3.74 dB | met, extracted |
+| Conversion gain, buffered | at least 2 dB | 4.51 dB | 4.91 dB | 3.74 dB | met, extracted |
 | Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.80 dB | 6.35 dB | 4.91 dB | met, extracted |
-| IIP3, buffered | at least +3 dBm | | +6.90 dBm | | met, extracted |
-| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.004 uA | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +6.91 dBm | | met, extracted |
+| Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.005 uA | met, extracted |
 | LO peak of LOP_G less LON_G at -16, -10 and -4 dBm (design value 0.84 V) | 0.63 to 1.05 V | 0.792 to 0.794 V | 0.754 to 0.766 V | 0.798 to 0.799 V | met, extracted |
 | Conversion gain, buffered, at -16 and -4 dBm (a row of the project's own) | at least 2 dB | 4.51 dB | 4.90 dB | 3.73 dB | met, extracted |
 | Quad oxide voltage, buffered, at -4 dBm (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.926 V | met, extracted |
-| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 108.2 ps | 154.6 ps | 86.1 ps | missed, out of reach, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 108.1 ps | 154.5 ps | 86.1 ps | missed, out of reach, extracted |
 | Stability with LOBUF stepped high and no LO: LOP_G less LON_G, their common mode, the drivers' rail (rows of the project's own) | each at most 20 mV | 0.001, 0.093, 0.000 mV | 0.004, 1.269, 0.003 mV | 0.001, 0.069, 0.000 mV | met, extracted |
 | Quad oxide voltage, buffered | at most 1.98 V | 0.836 V | 0.888 V | 0.923 V | met, extracted |
-| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 4.51 dB | 4.91 dB | 3.73 dB | met, extracted |
+| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 4.51 dB | 4.92 dB | 3.73 dB | met, extracted |
 | Quad oxide voltage, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.925 V | met, extracted |
 | Supply current, buffered | at most 7.5 mA | 7.45 mA | | | met, extracted |
 | Least Vds - Vdsat over one beat, the mixer and the buffer's first self-biased stage | at least 0 | | 65.7 mV | | met, extracted |
 | Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` reads the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of 9f8d615's tree). The same CI run gave a buffered noise figure estimate of 12.66 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree reads the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The direct mode's figures stay within 0.04 dB of those of the clean-clone run before the limiter (7a30bfe): its IIP3 moves by +0.01 / -0.02 / +0.04 dB at tt, slow and fast, its gain and noise figure estimate by at most 0.01 dB. The offset's 30 samples read 6.62 and 6.88 mV against 10.05 and 10.19 mV before: the merged netlist now holds 109 instances instead of 91, so each transistor takes another mismatch draw, and no run was made to tell that apart from a change of the offset itself. Later commits change only documents, the wording of the datasheet generator, the reasons in signoff/pending and the record of `make model-iip3`, remove a stray scratch file, and share two pieces of script code without changing what they compute. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+
+### Wide-IF mode
+
+With IFW high and the LO at 1.600 GHz, so that the tones at 1.900 and 1.920 GHz land at 300 and 320 MHz, and the direct LO at 0.4 V peak a side:
+
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain at a 300 MHz IF, wide | at least 2 dB | 3.67 dB | 4.19 dB | 2.87 dB | met, extracted |
+| IIP3 at a 300 MHz IF, wide | at least +3 dBm | | +5.46 dBm | | met, extracted |
+| Disabled supply current with IFW and LOBUF high and both LOs running | at most 1 uA | | | 0.004 uA | met, extracted |
+| Gain at a 250 MHz IF against 100 MHz, RF at 1.900 GHz and the LO moved (a row of the project's own) | at most 1.3 dB | 0.78 dB | | | met, extracted |
+| IFP against IFN at a 250 MHz IF (a row of the project's own) | at most 0.3 dB | 0.08 dB | | | met, extracted |
+| Supply current, wide (a row of the project's own) | at most 6.5 mA | 5.84 mA | | | met, extracted |
+| Model gain against the transistors at a 300 MHz IF, wide | at most 0.5 dB | 0.17 dB | | | met, model |
+
+`make if-response` on the tree of this run reads the model's 1 dB IF bandwidth at 289 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 3.67 and 2.87 dB against 2.05 and 1.55 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +6.86, +5.46 and +7.53 dBm at tt, slow and fast, and 3.95 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +7.17 dBm and its noise figure estimate 13.98 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
@@ -86,7 +102,6 @@ These items are open and listed in signoff/pending with their reasons and best f
 - the model's systematic IM2 against the whole mixer's difference run (+84.43 dBm against +80.90 dBm, `make iip2-spread`)
 - the model's IIP3 within 0.5 dB of the iip3 row, missed at slow since the direct LO paths became series-shunt-series (`make model-iip3`)
 - the CI wall time on 8 cores, and a CI count that follows each testbench's CPU time
-- the wide-IF mode, not built yet
 
 ## Layout
 
@@ -94,16 +109,16 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 
 | Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
-| fenmix | the macro: the five leaves, their routes and the supply straps | 248.4 x 144.0 | 35,774 | 3,759 |
+| fenmix | the macro: the five leaves, their routes and the supply straps | 248.4 x 144.0 | 35,774 | 3,981 |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 313 |
 | fenmix_cm | RF and LO coupling caps, gate resistors, replica stack, direct LO switches and shunts | 101.6 x 94.0 | 9,554 | 1,115 |
-| fenmix_core | transconductor, quad, loads and their injectors | 120.0 x 108.1 | 12,974 | 1,086 |
-| fenmix_buffer | IF source followers, sinks, headers, pull-downs | 45.6 x 27.1 | 1,239 | 368 |
+| fenmix_core | transconductor, quad, loads and their injectors, filter caps and their wide-IF switches | 120.0 x 108.1 | 12,974 | 1,132 |
+| fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 9f8d615 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 28,297 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 3afd3ba clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
-The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
+The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
 | Pin | Side | Metal |
 | --- | --- | --- |
@@ -115,7 +130,7 @@ The cm block stands over the LO buffer and the bias block on the left, and the c
 
 ![fenmix layout](doc/fenmix_layout.png)
 
-In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The direct LO switches, two LVT series switches a side with a shunt from their middle node to VSS, which LOBUF opens for the buffered LO, and their control gates lie under the pin-side LO units (doc/design_notes.md, section The path held open against a running direct LO). The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks in one interdigitated row.
+In the core the pair is an ABBA array with dummies, the quad a common-centroid array with dummies directly above it, the load units are interleaved with end dummies, and the LVT injectors are one interdigitated pair in a shared n-well beside their own array of degeneration units. The bias block holds the reference and its x10 mirrors in one common-centroid row and the pfet mirror in one interdigitated row, and each diode has the fingers of the device it mirrors into. The cm block is a 4 x 4 array of MIM units mirrored about its centre line, drawn so that each P net and its N mirror couple alike to every other net. The direct LO switches, two LVT series switches a side with a shunt from their middle node to VSS, which LOBUF opens for the buffered LO, and their control gates lie under the pin-side LO units (doc/design_notes.md, section The path held open against a running direct LO). The buffer's followers each sit in an isolated p-well in a deep n-well of their own, mirrored about the centre line, with the sinks and the wide-IF sinks in one interdigitated row of 70 fingers, and the wide-IF enable gates left of the followers. The core's two filter switches sit between its filter caps, mirrored about the gap between them.
 
 ![fenmix_core layout](doc/fenmix_core_layout.png)
 
@@ -173,7 +188,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, and the planted buffer-enable, degeneration, LO buffer select-gate and half-strength LO driver faults |
+| signoff/fenmix.toml | models | every row of the specification on the whole macro extracted as one layout, with the parallel fingers of each transistor merged into one instance (`make build/merged/fenmix.spice`, which sign-off matches against the layout), the model testbench, the rows of both options, and the planted buffer-enable, degeneration, LO buffer select-gate, half-strength LO driver and stuck filter switch faults |
 | signoff/fenmix_macro.toml | analog | DRC, LVS and the C-only extraction of the whole macro, sign-off's lef check on build/lef/fenmix.lef, and the locked row conversion_gain_extracted at every corner from the gain testbench |
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |
@@ -192,8 +207,13 @@ The project is judged by the sign-off command `signoff`, which this project need
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
 | gain | the two-tone testbench's worse tone alone (1.920 GHz at -25 dBm at the pins, IF of 120 MHz), 10 ns of settling and 25 ns of record; its tone plan and record length can be moved for the IF response | gain_db, pin_dbm, if_mhz |
 | stability_lobuf | EN high, RF and both LOs silent, LOBUF stepped high at 5 ns with a 1 ns edge, 120 ns at a 5 ps step; the figures are peaks over the last 20 ns, and the start-up and quad oxide are read from the step on | stab_diff_mv, stab_cm_mv, stab_rail_mv, startup_ns, vox_startup_v |
+| gain_wide | IFW high and the LO at 1.600 GHz, one tone at 1.900 GHz and -25 dBm, IF of 300 MHz, 10 ns of settling and 10 ns of record | gain_db, pin_dbm, if_mhz |
+| twotone_wide | IFW high and the LO at 1.600 GHz, two tones at -25 dBm landing at 300 and 320 MHz, one 100 ns record after 60 ns of settling without the 3 dB step | gain_db, iip3_dbm, pin_dbm |
+| supply_wide | EN high with IFW high, LOBUF low and the direct LO at 1.600 GHz, then EN low from the start with IFW and LOBUF high and both LOs running | idd_on_ma, idd_off_ua, if_off_mv, vox_quad_v |
+| droop_wide | IFW high, one tone at 1.900 GHz with the LO at 1.800 GHz and then 1.650 GHz, 20 ns records after 10 ns of settling | gain_low_db, gain_high_db, droop_db, side_db |
+| toggle_wide | EN high with the direct LO running, IFW high from 100 to 400 ns, run once and judged by no row | toggle_shift_mv, toggle_idd_shift_ua, toggle_settle_ns |
 
-The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out only the switches whose gate is on EN or ENB and the shorted dummies, and it fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
+The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out the switches whose gate is on EN, ENB, LOBUF or IFW or on a net that their gates form, the blocks that the run's mode turns off and the shorted dummies, prints what it leaves out, and fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 
 The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load and buffer from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp (fenmix/blocks.py). It reads the layout's own IM2 from two core-deck runs at -15 dBm a tone with and without the macro's RF-to-LO coupling capacitors, and the IM2 of an output offset from a run with a DC test current. The mismatch sigmas and noise densities come from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/spread.py). The testbench writes the parameters (blocks.json) and every model result (model.json) into its run folder. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -216,7 +236,8 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | --- | --- | --- |
 | `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 27 minutes |
 | `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 8 minutes |
-| `make if-response` | gain against IF at tt and fast, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside the model's line | 30 minutes |
+| `make if-response` | gain against IF at tt and fast in both IF modes, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside each mode's model line | 18 minutes |
+| `make sweep-wide` | the wide mode's two-tone gain and IIP3 at a 300 MHz IF at every corner, and its one-tone gain at tt with LOBUF high too | 4 minutes |
 | `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings (or its lower bound where their difference holds no IM2 clear of its floor), and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 23 minutes |
 | `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 11 minutes |
 | `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 40 minutes (SWEEP_JOBS=1) |
@@ -228,7 +249,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-The IIP2 spread, the buffered IIP2, the buffered LO sweep and the model's IIP3 in doc/sweeps were recorded on the tree of the clean-clone run named under Results (doc/design_notes.md, section The clean-clone run with the series-shunt-series paths). Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+The IF response of both modes, the wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of the clean-clone run named under Results (doc/design_notes.md, section The wide-IF mode). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 

@@ -1524,6 +1524,101 @@ The records of doc/sweeps were run on the tree of 9f8d615 before the CI run, eac
 - `make iip2-lobuf` (158 s) reads the buffered macro's own IIP2 at +73.97 dBm, 50.8 dB above the floor of its difference, with -86.6 dBm of LO at the RF pins. Over the same 8 mismatch samples the buffered IIP2 reads +52.80 to +63.16 dBm (median +57.88 dBm), 5 to 31 dB under each sample's direct-mode figure. No run separated the cause. A likely one is that each side of the limiter squares the LO at its own threshold, so that a mismatch between the sides moves the duty cycle and the edges of LOP_G against LON_G. The aim asks only for the record, which doc/sweeps/iip2_lobuf_samples.csv holds.
 - `make model-iip3` reads the model +0.25 / +0.58 / -0.09 dB from the transistors at tt, slow and fast.
 
+## The wide-IF mode
+
+With IFW high, an nfet_01v8 of 20 / 0.15 um in series with each 0.21 pF filter cap of fenmix_load opens, and the IF buffer switches a second sink of 75 / 0.5 um onto each follower, 7.5 times the NB_BUF diode, so that each follower carries 1.75 mA instead of 1 mA. The switch sits between the cap's lower plate and VSS, where its gate at VDD gives it about 30 ohm at slow against the cap's 210 ohm at twice the LO. With IFW high its drain junction and the plate's own wiring (8.4 and 8.9 fF to VSS on FILTP and FILTN in the extraction) stay in series with the cap on OUTP. The second sinks take their gate from NB_BUF through a transmission gate, and a hold-down keeps them off, unless IFW and EN are both high. A NOR of ENB and the inverted IFW forms that enable inside the buffer, and an inverter inside the load forms the switches' gate, so no new net crosses the top level except IFW. The headers of both followers are 120 / 0.35 um in both modes.
+
+### Sizing from an IM3 split at 300 MHz
+
+The sizes come from edited copies of the drawn macro's merged extraction (commit 343f5c2), simulated with the two-tone point testbench at slow, the LO at 1.600 GHz and -25 dBm a tone, each edit written into a copy of the run folder before the new cells were drawn. Each run reads the IIP3 at the IF pins and at OUTP less OUTN, the core's own output, from the same record, so the difference between the two columns is the buffer's share. The switches were added as nfet instances in series with the two filter caps, and the sinks as more fingers on NB_BUF.
+
+| Edit of the extraction, slow | IF gain (dB) | IIP3 at the IF pins (dBm) | IIP3 at OUTP less OUTN (dBm) | follower drain, mean (V) |
+| --- | --- | --- | --- | --- |
+| filter caps in, the default mode at 300 MHz | 1.78 | +4.34 | +5.94 | |
+| caps switched out | 3.28 | +3.56 | +5.56 | 1.470 |
+| caps out, sinks 1.5 mA, headers 60 um | 3.69 | +2.79 | +3.94 | |
+| caps out, sinks 2 mA, headers 60 um | 2.32 | -7.69 | -6.02 | 1.093 (0.72 at its lowest) |
+| caps out, headers 120 um | 3.29 | +3.82 | +5.80 | 1.552 |
+| caps out, sinks 1.5 mA, headers 120 um | 3.72 | +5.10 | +6.22 | 1.514 |
+| caps out, sinks 1.75 mA, headers 120 um | 3.83 | +5.42 | +6.31 | 1.494 |
+| caps out, sinks 2 mA, headers 120 um | 3.91 | +5.62 | +6.37 | 1.473 |
+| caps out, sinks 2 mA, headers 160 um | 3.90 | +5.60 | +6.33 | 1.515 |
+
+With the caps switched out and today's sinks, the wide IIP3 at slow is +3.56 dBm, 0.56 dB over the row, and the buffer takes 2 dB of it, as R38 of the design review foresaw. More sink current alone made it worse: the 60 um header dropped 0.48 V at 1.84 mA, the follower's drain fell to 0.72 V at the LO ripple's lowest, and the follower's distortion reached back into OUTP (its IIP3 fell with the buffer's). With 120 um headers the drain stays above 1.39 V, and each step of sink current raises the IIP3. At tt the same edits read 5.84 / 6.91 / 7.12 dBm at the IF pins for the caps in, 1.75 mA and 2 mA, at 4.41 / 5.83 / 6.30 mA of supply. The 1.75 mA sinks were chosen because 2 mA leaves only 0.2 mA under the 6.5 mA of the wide supply row at tt for 0.2 dB more IIP3. With the switches on and 120 um headers, the default mode at slow and an LO of 1.800 GHz moved by +0.01 dB of gain and +0.02 dB of IIP3 against the unedited copy.
+
+### Failures met while sizing
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| The wide IIP3 at slow fell from +3.56 to -7.69 dBm with 2 mA sinks | the 60 um header dropped 0.48 V, and the follower's drain fell below its gate on the ripple's troughs | headers of 120 um in both modes |
+| With IFW and LOBUF high and EN low, the supply testbench read 0.234 uA at fast on the schematic, against 0.004 uA with IFW low | the mode logic's off devices of L 0.15 um (pfets with their gate at VDD) leak at ff, 1.98 V and 85 C | every gate of the mode logic and the transmission gate at L 0.35 um, which read 0.0024 uA |
+| The first droop testbench read 1.31 dB on the drawn macro, over its 1.3 dB row | it moved the RF (1.700 and 1.850 GHz at an LO of 1.600 GHz), so it added the RF path's own slope from 1.70 to 1.85 GHz to the IF droop | the testbench holds the RF at 1.900 GHz and moves the LO from 1.800 to 1.650 GHz, as the IF response sweep does, and reads 0.78 dB |
+| The first drawn macro failed DRC (met3.2) at the buffer's left edge | the logic's longer gates widened the buffer by 1.2 um to the left, and the macro placed the buffer by its old left edge | the macro script takes the buffer's new size and left edge |
+
+### The drawn blocks
+
+fenmix_core keeps its size (120 x 108.12 um). The two filter switches sit in a widened gap between the MIM caps, mirrored about its centre line, each draining to a metal3 tab on the facing plate's edge with its own two drain stripes only, so that its junction stays small. Their sources go up the centre line to a VSS bar that keeps 1.4 um from the MIMs, and the old VSS strap over the plates is gone. Only the OUTN cap moved, 5.58 um to the right with its drop, which lands on the same full-width bus at the same length. The IFW inverter sits over the OUTN cap, and IFW runs up the core's right edge on metal2 to a pin on its top edge.
+
+fenmix_buffer grew from 45.64 x 27.14 to 77.86 x 27.14 um. The four sinks share one row of 70 fingers with the dummies as before, whose drain stripes take turns between IFP and IFN, M9's 15 fingers spread evenly over the IFP fingers and M10's mirroring them, with NB_BUF on the lower gate contacts and NB_WIDE on the upper. The logic, hold-down and transmission gate form a two-row block left of the P follower's well. The macro keeps 248.43 x 144 um (35,774 um2): the buffer stands by its right edge as before, its follower gates at 23.245 um from its centre line instead of 19.41, so the OUTP and OUTN drops moved and stay straight and of equal length. IFW leaves its pin on the bottom edge, 2 um right of EN, along the bottom channel to the core's right edge line and from the core's top to the buffer's left edge. A first route up the gate channel put 3.8 fF on RFP_G against 0.15 fF on RFN_G, so it was moved. The summed differential RF-to-LO coupling of the macro's extraction reads -0.025 fF a side, as before (`python -m fenmix.coupling`), and DEGP and DEGN see 0.82 fF each from IFW. IFP and IFN carry 128 and 127 fF of wiring instead of 105 and 106 fF because of the longer sink row, and OUTP and OUTN 167.9 and 167.4 fF instead of 169.4 and 168.4 fF.
+
+The leaves' and the macro's configurations passed DRC and LVS on the drawn cells, with these gains of their one-tone rows (tt / slow / fast), against the clean-clone run of 9f8d615: fenmix_core 4.288 / 5.030 / 3.256 dB (4.286 / 5.022 / 3.255), fenmix_buffer 5.366 / 6.185 / 4.256 dB (5.366 / 6.182 / 4.256), fenmix_macro 4.153 / 4.874 / 3.132 dB (4.155 / 4.869 / 3.134). These runs drew the logic at L 0.15 um; with L 0.35 um fenmix_core and fenmix_buffer passed again, and the macro after its buffer edge was corrected.
+
+### Design runs on the drawn macro
+
+These runs used `signoff sim signoff/fenmix.toml BENCH` on the whole extracted macro of the tree that went to CI, one bench at a time with other runs beside them.
+
+| Run | tt | slow | fast |
+| --- | --- | --- | --- |
+| `make sweep-wide`: two-tone gain (worse tone) and IIP3 at a 300 MHz IF (dB, dBm) | 3.41, +6.86 | 3.88, +5.46 | 2.65, +7.53 |
+| `make sweep-wide`: one-tone gain at a 300 MHz IF with LOBUF and IFW high, buffered LO at -10 dBm (dB) | 3.95 | | |
+| model_modes: the model's wide gain against the transistors, 300 MHz IF (dB) | 0.167 (model 3.835, transistors 3.667) | | |
+| model_modes: the model's wide IIP3 and noise figure estimate | +7.17 dBm, 13.99 dB | | |
+
+The headroom testbench on the schematic macro judges the same 25 devices in the direct mode as before the wide mode (68.89 mV at slow against 68.88 mV), and leaves out the 17 new devices: the filter switches, the wide sinks (their gate NB_WIDE is formed from the enables) and every gate of the mode logic.
+
+### The stuck-switch fault
+
+tests/faults/wide_switch_stuck.patch ties the OUTP side's filter switch to VDD in the load schematic and the core layout alike, so LVS still matches and IFW leaves one filter cap on OUTP. On the drawn macro the droop testbench reads 0.968 dB of IFP against IFN (wide_side, at most 0.3 dB) against 0.084 dB healthy, and a droop of 1.132 dB (wide_droop, at most 1.3 dB) against 0.782 dB, as R44 of the design review foresaw: the droop alone would not catch it.
+
+### IFW toggled with EN high
+
+benches/toggle_wide.sp holds EN high with the direct LO running and raises IFW from 100 to 400 ns. On the drawn macro at tt every operating point of the toggle testbench's list (NB_TAIL, PB_LOAD, NB_BUF, ICM, LO_CM, RF_CM, OUTP, OUTN, IFP, IFN, LOP_G, LON_G) lies within 0.237 mV of its value before the toggle 500 ns after IFW falls (LOP_G the largest), within 1 mV 12 ns after the fall, and the supply current within 0.02 uA. The run is recorded here and judged by no row.
+
+### The IF response of both modes
+
+`make if-response` (1049 s with five runs at once) now runs both modes at tt and fast on the drawn macro: the one-tone testbench (default mode) and the wide one-tone testbench with the RF at 1.900 GHz and the LO moved for IFs of 20, 100 and 300 MHz, beside the model's line of each mode (doc/sweeps/if_response.csv). The bandwidths are the model's, measured against its gain at 100 MHz.
+
+| Mode | Corner | 1 dB bandwidth, model | 3 dB bandwidth, model | transistors at 20 / 100 / 300 MHz (dB) | model at 300 MHz (dB) |
+| --- | --- | --- | --- | --- | --- |
+| default | tt | 208 MHz | 349 MHz | 4.685 / 4.370 / 2.053 | 2.280 |
+| default | fast | 234 MHz | 392 MHz | 3.512 / 3.301 / 1.554 | 1.638 |
+| wide | tt | 289 MHz | 488 MHz | 4.989 / 4.855 / 3.667 | 3.839 |
+| wide | fast | 323 MHz | 539 MHz | 3.830 / 3.742 / 2.867 | 2.970 |
+
+The aim of a 1 dB bandwidth of at least 250 MHz in the wide mode at tt and fast is met, 289 and 323 MHz. The transistors' gain at 300 MHz lies 1.19 dB under their 100 MHz figure at tt, so their own 1 dB point lies just under 300 MHz too. At a 300 MHz IF the wide mode holds 1.61 dB more gain than the default mode at tt and 1.31 dB more at fast.
+
+### The model in the wide mode
+
+The model's block decks take IFW as a port, held low unless the mode's stimulus sets it, and the tone plan follows the LO of the record (model.Plan), so that every deck runs at the wide mode's 1.600 GHz LO and its 300 and 320 MHz IFs. The load's filter plates and the switches' gate are lumped to VSS in the load decks' wiring, which with IFW high overstates what OUTP sees through the open switches by the plates' 8.4 and 8.9 fF. model_modes runs the model in each option at tt, and the wide mode's gain error, 0.167 dB, is held by the row wide_model_gain (at most 0.5 dB). The modes testbench's CPU time doubled with the second mode: its runs read 1,003,566 accepted time points against 501,783 with the LO buffer's alone.
+
+## The clean-clone run with the wide-IF mode
+
+`.ci/run` on a clean clone of 3afd3ba with an empty HOME, on 8 cores of the AMD EPYC guest with none of the project's other runs beside it, passed in 2361 s, 2198 s of it in the sign-off runs with 78 core-minutes, and made 5,330,929 accepted time points against the budget of 5,850,062. Every configuration gave SIGNOFF PASS except signoff/fenmix.toml, SIGNOFF OPEN with only lobuf_lo_edge failing (108.1 / 154.5 / 86.1 ps), and its faults check passed 5 of 5, the stuck filter switch among them (0.968 dB on wide_side). The README's Results give its figures.
+
+| Wide-mode row, whole extracted macro | tt | slow | fast |
+| --- | --- | --- | --- |
+| wide_conversion_gain, 300 MHz IF (dB) | 3.667 | 4.186 | 2.866 |
+| wide_iip3 (dBm) | | +5.464 | |
+| wide_supply_disabled (uA) | | | 0.0039 |
+| wide_droop, 100 to 250 MHz (dB) | 0.782 | | |
+| wide_side, at 250 MHz (dB) | 0.084 | | |
+| wide_supply (mA) | 5.844 | | |
+| wide_model_gain (dB) | 0.167 | | |
+
+Against the clean-clone run of 9f8d615 the direct mode's gain moved by at most 0.01 dB (4.145 / 4.862 / 3.126 dB) and its IIP3 by -0.01 / +0.04 / -0.01 dB (+6.902 / +5.676 / +7.527 dBm), within the 0.3 dB that the wide mode may cost, and its noise figure estimate stayed at 13.40 / 12.03 / 14.59 dB. The buffered mode moved by at most 0.01 dB, and the saturation row read 68.07 mV with 25 instances judged, as before. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV: the merged netlist holds 126 instances instead of 109, so the draws of the others moved, and no run separated that from a change of the offset. `make model-iip3` on this run reads the model +0.25 / +0.57 / -0.09 dB from the iip3 row.
+
+The run took 1043 s longer than the run of 9f8d615. Its ngspice time per accepted point was 1.2 to 1.5 times that run's in the testbenches that both ran (the two-tone testbench 450 s against 350 s for the same 480,066 points), so the host was slower, and model_modes now evaluates two modes one after the other (1,003,566 points against 501,783), which lengthens the spec check's longest testbench. The spec check took 1052 s and the faults check 1144 s, of which the degeneration fault's three reruns of the model testbench are the most.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -1588,6 +1683,10 @@ The records of doc/sweeps were run on the tree of 9f8d615 before the CI run, eac
 | The stability testbench found attempt 17 ringing in common mode at 2.25 GHz at tt and fast, and its swap had read 0.776 V of gate LO peak at slow where it gives 0.597 V. | The swap kept the extraction's couplings between two of the drawn buffer's nets, and in the variant they joined the first stage's output and input to the pre-driver's output (2.84 fF from AMPP to LIMP, 0.36 fF from INP to LIMP), which closed a ring and, at slow, added gain. | The swap moves every coupling between two of the buffer's own nets to VSS at both ends, and the records of attempts 15, 17 and 19 say what they read run again that way. |
 | The limiter rang in common mode at 1.98 V and -40 C at ss and tt (326 and 253 mV on the gates), though it was stable at the three corners. | The four front headers share one gate net, BUFENB, driven by the enable NAND, so one stage's rail ripple reached every other stage's header through their gate capacitance and closed a loop around the chain's low-frequency gain. | 0.6 pF more from BUFENB to VDD, three of the drivers' rail decoupling units turned into an nfet cap; every point of the three process corners at -40 and 85 C and 1.62 and 1.98 V is then stable. |
 | The first drawing of the limiter had 1.06 fF from ACP to DRVP. | The driver's drains sat under the AC cap's bottom plate, two inversions after ACP, which is positive feedback around about 70 of gain. | A VSS wall on metal3 and metal4 between the AC cap and the coupling cap and the driver moved 1 um right: 0.031 fF. |
+| The wide IIP3 at slow fell from +3.56 to -7.69 dBm on an edited extraction with 2 mA follower sinks. | The 60 um headers dropped 0.48 V, and the followers' drains fell below their gates on the LO ripple's troughs. | Headers of 120 um in both modes, and sinks of 1.75 mA (section The wide-IF mode). |
+| With IFW and LOBUF high and EN low the schematic macro drew 0.234 uA at fast. | The wide mode's logic gates of L 0.15 um leak when off at ff, 1.98 V and 85 C. | Every gate of the mode logic at L 0.35 um, 0.0024 uA. |
+| The first droop testbench read 1.31 dB on the drawn macro, over its 1.3 dB row. | It moved the RF from 1.70 to 1.85 GHz, so it added the RF path's slope to the IF droop. | The RF stays at 1.900 GHz and the LO moves, 0.78 dB. |
+| The macro failed DRC (met3.2) at the buffer's left edge after the logic's gates were lengthened. | The buffer grew 1.2 um to the left, and the macro script placed it by its old edge. | The macro script takes the buffer's new size and left edge. |
 
 ## CPU time
 
