@@ -150,7 +150,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | LOP, LON | input | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low; while LOBUF is high they may carry a direct LO of up to 0.8 V peak per side |
 | IREF | input | 10 uA into the pin while enabled, opened while disabled |
 | EN | input | active high at VDD level |
-| IFP, IFN | output | 100 MHz IF into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
+| IFP, IFN | output | 100 MHz IF (up to 300 MHz with IFW high) into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 | LOBP, LOBN | input | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
 | LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
