@@ -6,16 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from fenmix import spice
+from fenmix import gain, spice
 
 LOW_RECORD = "droop_low.dat"
 HIGH_RECORD = "droop_high.dat"
 LOG = "run.log"
 PLAN = re.compile(r"^droop: (\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
-COLUMNS = ("vif", "vrf", "vifp", "vifn")
-STEP_TOLERANCE = 1e-3
+SIDES = ("vifp", "vifn")
 # a tone under 1 nV is rounding, not signal
 FLOOR_V = 1e-9
 
@@ -57,45 +54,26 @@ def tone_plans(path):
     return plans
 
 
-def whole_periods(span, frequency):
-    periods = span * frequency
-    return round(periods) >= 1 and abs(periods - round(periods)) <= STEP_TOLERANCE
-
-
 def measure(path, rf_hz, lo_hz):
     """Return the gain and the IFP against IFN split in dB of one record of whole periods."""
     path = Path(path)
     if_hz = rf_hz - lo_hz
     try:
-        time, columns = spice.read_wrdata(path, list(COLUMNS), min_rows=3)
-    except spice.SpiceError as error:
+        gain_db, _ = gain.measure(path, rf_hz, lo_hz)
+        time, columns = spice.read_wrdata(path, list(SIDES), min_rows=3)
+    except (gain.GainError, spice.SpiceError) as error:
         raise DroopError(str(error)) from None
 
-    # hold the record to a uniform step over whole RF, LO and IF periods
-    span = time[-1] - time[0]
-    step = span / (len(time) - 1)
-    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
-        raise DroopError(f"{path}: time step is not uniform, the record must be linearized")
-    for frequency in (rf_hz, lo_hz, if_hz):
-        if not whole_periods(span, frequency):
-            raise DroopError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of {frequency / 1e6:.0f} MHz")
-    if 2 * rf_hz * step >= 1:
-        raise DroopError(f"{path}: step of {step * 1e12:.1f} ps is too coarse for {rf_hz / 1e9:.3f} GHz")
-
-    # read each tone's phasor, closing point dropped
-    time = time[:-1]
-
-    def amplitude(name, frequency):
-        value = abs(spice.phasor(time, columns[name][:-1], frequency))
+    # read each output's phasor at the IF, closing point dropped
+    amplitudes = []
+    for name in SIDES:
+        value = abs(spice.phasor(time[:-1], columns[name][:-1], if_hz))
         if not value > FLOOR_V:
-            raise DroopError(f"{path}: {name} holds no tone at {frequency / 1e6:.0f} MHz")
-        return value
-
-    gain = 20 * math.log10(amplitude("vif", if_hz) / amplitude("vrf", rf_hz))
-    side = 20 * math.log10(amplitude("vifp", if_hz) / amplitude("vifn", if_hz))
-    progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, IF {if_hz / 1e6:.0f} MHz: "
-             f"gain {gain:.3f} dB, IFP {side:+.3f} dB against IFN")
-    return gain, side
+            raise DroopError(f"{path}: {name} holds no tone at {if_hz / 1e6:.0f} MHz")
+        amplitudes.append(value)
+    side = 20 * math.log10(amplitudes[0] / amplitudes[1])
+    progress(f"{path.name}: gain {gain_db:.3f} dB, IFP {side:+.3f} dB against IFN")
+    return gain_db, side
 
 
 def figures(folder):

@@ -67,7 +67,7 @@ def test_coarse_step_is_refused(tmp_path):
 
 def test_missing_tone_is_refused(tmp_path):
     path = write_record(tmp_path / "droop.dat", -math.inf)
-    with pytest.raises(droop.DroopError, match="holds no tone"):
+    with pytest.raises(droop.DroopError, match="holds no"):
         droop.measure(path, RF_HZ, LOW_LO_HZ)
 
 
