@@ -1526,7 +1526,7 @@ The records of doc/sweeps were run on the tree of 9f8d615 before the CI run, eac
 
 ## The wide-IF mode
 
-With IFW high, an nfet_01v8 of 20 / 0.15 um in series with each 0.21 pF filter cap of fenmix_load opens, and the IF buffer switches a second sink of 75 / 0.5 um onto each follower, 7.5 times the NB_BUF diode, so that each follower carries 1.75 mA instead of 1 mA. The switch sits between the cap's lower plate and VSS, where its gate at VDD gives it about 30 ohm at slow against the cap's 210 ohm at twice the LO. With IFW high its drain junction and the plate's own wiring (8.4 and 8.9 fF to VSS on FILTP and FILTN in the extraction) stay in series with the cap on OUTP. The second sinks take their gate from NB_BUF through a transmission gate, and a hold-down keeps them off, unless IFW and EN are both high. A NOR of ENB and the inverted IFW forms that enable inside the buffer, and an inverter inside the load forms the switches' gate, so no new net crosses the top level except IFW. The headers of both followers are 120 / 0.35 um in both modes.
+With IFW high, an nfet_01v8 of 20 / 0.15 um in series with each 0.21 pF filter cap of fenmix_load opens, and the IF buffer switches a second sink of 75 / 0.5 um onto each follower, 7.5 times the NB_BUF diode, so that each follower carries 1.75 mA instead of 1 mA. The switch sits between the cap's lower plate and VSS, where its gate at VDD gives it 31.8, 31.1 and 31.3 ohm at tt, slow and fast (a DC run of the switch alone with 10 mV across it on the kit's corner models and each corner's supply and temperature), against the cap's 210 ohm at twice the LO and the 40 ohm that the plan allows. With IFW high its drain junction and the plate's own wiring (8.4 and 8.9 fF to VSS on FILTP and FILTN in the extraction) stay in series with the cap on OUTP. The second sinks take their gate from NB_BUF through a transmission gate, and a hold-down keeps them off, unless IFW and EN are both high. A NOR of ENB and the inverted IFW forms that enable inside the buffer, and an inverter inside the load forms the switches' gate, so no new net crosses the top level except IFW. The headers of both followers are 120 / 0.35 um in both modes.
 
 ### Sizing from an IM3 split at 300 MHz
 
