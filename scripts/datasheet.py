@@ -95,9 +95,7 @@ WIDE_BOTH_GAIN_AIM_DB = 2.0
 WIDE_BANDWIDTH_AIM_MHZ = 250.0
 WIDE_SINK_EXTRA_MA = 0.75
 
-# words of the sweep records: a run on the macro's schematic, and a bandwidth past the end of a model line
-SCHEMATIC_WORDS = "as its schematic"
-ON_SCHEMATIC = "on the macro's schematic"
+# a sweep's bandwidth past the end of a model line
 BEYOND = "beyond "
 
 SPREAD_SUMMARY = ("median of the samples", "median of the model's draws", "samples less model")
@@ -607,18 +605,11 @@ def pin_lines(rows):
 def sweep(inputs, name, columns):
     path = inputs.sweeps / f"{name}.csv"
     comments, rows = records.read_sweep(path, columns)
-    return path, sweep_run(comments), rows
-
-
-def sweep_run(comments):
-    """Return the run of a sweep with what it ran on, naming a run on the macro's schematic as such."""
-    if SCHEMATIC_WORDS in comments[0] and records.MACRO_WORDS not in comments[0]:
-        return f"{records.target_of(comments)}, {ON_SCHEMATIC}"
-    return records.run_of_sweep(comments)
+    return path, records.run_of_sweep(comments), rows
 
 
 def sweep_kind(target):
-    return "schematic" if target.endswith(ON_SCHEMATIC) else "extracted"
+    return "schematic" if target.endswith(records.ON_SCHEMATIC) else "extracted"
 
 
 def points_of(target):

@@ -120,6 +120,8 @@ def read_sweep(path, columns):
 # what a sweep recorded before the macro was drawn ran on, which its generated line does not say
 BEFORE_MACRO = "recorded before the macro was drawn, on every leaf extracted from its own layout with estimated routes"
 MACRO_WORDS = "the whole macro extracted"
+SCHEMATIC_WORDS = "the whole macro as its schematic"
+ON_SCHEMATIC = "on the macro's schematic"
 
 
 def target_of(comments):
@@ -130,7 +132,11 @@ def target_of(comments):
 def run_of_sweep(comments):
     """Return the run of a sweep with what it ran on, where that was not the drawn macro."""
     target = target_of(comments)
-    return target if MACRO_WORDS in comments[0] else f"{target}, {BEFORE_MACRO}"
+    if MACRO_WORDS in comments[0]:
+        return target
+    if SCHEMATIC_WORDS in comments[0]:
+        return f"{target}, {ON_SCHEMATIC}"
+    return f"{target}, {BEFORE_MACRO}"
 
 
 def sweep_figure(row, path, name):
