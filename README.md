@@ -77,7 +77,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The commits after 3afd3ba change the documents, the datasheet and the layout pictures made from that run, and the droop post script, which now reads each record's gain through the one-tone gain post script and gives the same figures from that run's records. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The commits after 3afd3ba change the documents, the datasheet and the layout pictures made from that run, and two pieces of script code that give the same figures and datasheet from that run's records: the droop post script, which now reads each record's gain through the one-tone gain post script, and the shared sweep reader, which now names a sweep run on the macro's schematic for the datasheet. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 ### Wide-IF mode
 
