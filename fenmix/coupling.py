@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from fenmix.blocks import capacitor_cards, joined_cards, subcircuit
+from fenmix.netlist import capacitor_cards, joined_cards, subcircuit
 from fenmix.spice import SpiceError
 
 # RF-side swing relative to RFP, nets as the flat macro names them; the degeneration pins and the

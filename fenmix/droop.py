@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from fenmix import gain, spice
+from fenmix import gain, records, spice
 
 LOW_RECORD = "droop_low.dat"
 HIGH_RECORD = "droop_high.dat"
@@ -60,14 +60,14 @@ def measure(path, rf_hz, lo_hz):
     if_hz = rf_hz - lo_hz
     try:
         gain_db, _ = gain.measure(path, rf_hz, lo_hz)
-        time, columns = spice.read_wrdata(path, list(SIDES), min_rows=3)
+        time, columns = records.read_wrdata(path, list(SIDES), min_rows=3)
     except (gain.GainError, spice.SpiceError) as error:
         raise DroopError(str(error)) from None
 
     # read each output's phasor at the IF, closing point dropped
     amplitudes = []
     for name in SIDES:
-        value = abs(spice.phasor(time[:-1], columns[name][:-1], if_hz))
+        value = abs(records.phasor(time[:-1], columns[name][:-1], if_hz))
         if not value > FLOOR_V:
             raise DroopError(f"{path}: {name} holds no tone at {if_hz / 1e6:.0f} MHz")
         amplitudes.append(value)

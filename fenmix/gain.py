@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, spice
+from fenmix import lodrive, records, spice
 
 RECORD = "gain.dat"
 LOG = "run.log"
@@ -54,7 +54,7 @@ def measure(path, rf_hz, lo_hz):
     path = Path(path)
     if_hz = rf_hz - lo_hz
     try:
-        time, columns = spice.read_wrdata(path, ["vif", "vrf"], min_rows=3)
+        time, columns = records.read_wrdata(path, ["vif", "vrf"], min_rows=3)
     except spice.SpiceError as error:
         raise GainError(str(error)) from None
 
@@ -72,8 +72,8 @@ def measure(path, rf_hz, lo_hz):
 
     # read the RF and IF phasors, closing point dropped
     time = time[:-1]
-    rf = abs(spice.phasor(time, columns["vrf"][:-1], rf_hz))
-    intermediate = abs(spice.phasor(time, columns["vif"][:-1], if_hz))
+    rf = abs(records.phasor(time, columns["vrf"][:-1], rf_hz))
+    intermediate = abs(records.phasor(time, columns["vif"][:-1], if_hz))
     if not rf > 0 or not intermediate > 0:
         raise GainError(f"{path}: holds no RF tone at {rf_hz / 1e6:.0f} MHz or no IF tone at {if_hz / 1e6:.0f} MHz")
 

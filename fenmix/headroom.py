@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import records, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "fenmix_core.spice"
@@ -375,7 +375,7 @@ def read_record(path, devices):
     """Return the time and each vector of an ngspice wrdata record, refusing any gap."""
     expected = [vector.lower() for device in devices for vector in vectors(device)]
     try:
-        time, columns = spice.read_wrdata(path, expected)
+        time, columns = records.read_wrdata(path, expected)
     except spice.SpiceError as error:
         raise HeadroomError(str(error)) from None
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import records, spice
 
 RECORD = "lo_drive.dat"
 COLUMNS = ["lop_g", "lon_g", "outp", "outn", "dp", "dn"]
@@ -79,7 +79,7 @@ def quad_oxide(columns, kept=slice(None)):
 def measure(path):
     """Return (differential peak in V, worst 10-90% edge in s, worst quad oxide voltage in V)."""
     try:
-        time, columns = spice.read_wrdata(path, COLUMNS, min_rows=100)
+        time, columns = records.read_wrdata(path, COLUMNS, min_rows=100)
     except spice.SpiceError as error:
         raise DriveError(str(error)) from None
     if np.any(np.diff(time) <= 0):

@@ -23,7 +23,7 @@ Resistors, capacitors and every other line are kept as they are.
 import sys
 from collections import OrderedDict
 
-from fenmix.blocks import spice_number
+from fenmix.netlist import spice_number
 
 AREA = ("ad", "as", "pd", "ps")
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import blocks, coupling, gain, headroom, model, spice, spread
+from fenmix.netlist import MACRO, schematic_macro
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
@@ -122,11 +123,11 @@ def macro_couplings(netlist):
     A capacitor to one of the LO buffer's nets joins two blocks, so the block decks lump its ends to
     VSS and the difference run cannot remove it; it is printed and left out of the list.
     """
-    if blocks.schematic_macro(netlist):
-        progress(f"{blocks.MACRO} is its schematic, with no RF-to-LO coupling capacitors")
+    if schematic_macro(netlist):
+        progress(f"{MACRO} is its schematic, with no RF-to-LO coupling capacitors")
         return []
-    found = coupling.couplings(netlist, blocks.MACRO)
-    progress(f"{blocks.MACRO}: {len(found)} RF-to-LO coupling capacitors, "
+    found = coupling.couplings(netlist, MACRO)
+    progress(f"{MACRO}: {len(found)} RF-to-LO coupling capacitors, "
              f"{coupling.per_side(found) * 1e15:+.3f} fF per side referred to the pin side")
     buffer_nets = set(coupling.LOBUF_NETS)
     to_buffer = [item for item in found if item[2] in buffer_nets]

@@ -1,12 +1,9 @@
-"""ngspice runs and wrdata records."""
-import math
+"""ngspice runs."""
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 # ngspice reports these and still exits with 0
 FAILURES = re.compile(
@@ -57,60 +54,3 @@ def run(deck, log=None):
         if FAILURES.search(line):
             raise SpiceError(f"ngspice on {deck.name}: {line.strip()} (see {log})")
     return text
-
-
-def read_wrdata(path, names=None, sweep=False, rows=None, min_rows=2):
-    """Return (scale, {name: column}) of a wrdata record written with wr_vecnames and wr_singlescale.
-
-    The scale is time or frequency, or with sweep a DC sweep's scale (v-sweep, i-sweep). The names
-    are compared without case. A record that is missing, empty, cut short, garbled, not finite,
-    without one of the named columns, or shorter than min_rows (of another length than rows,
-    where rows is given) is refused.
-    """
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise SpiceError(f"{path}: record is missing") from None
-    except UnicodeDecodeError:
-        raise SpiceError(f"{path}: record holds bytes that are not text") from None
-    if not text.strip():
-        raise SpiceError(f"{path}: record is empty")
-    if not text.endswith("\n"):
-        raise SpiceError(f"{path}: record ends in the middle of a row, so it was cut short")
-    lines = text.splitlines()
-    header = [name.lower() for name in lines[0].split()]
-    if sweep and (not header or not header[0].endswith("-sweep")):
-        raise SpiceError(f"{path}: header '{lines[0].strip()}' does not begin with a sweep scale")
-    if not sweep and (not header or header[0] not in ("time", "frequency")):
-        raise SpiceError(f"{path}: header '{lines[0].strip()}' does not begin with time or frequency")
-    wanted = [name.lower() for name in names] if names is not None else header[1:]
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise SpiceError(f"{path}: no column {missing[0]} ({len(missing)} of the named columns missing)")
-
-    # parse every row
-    data_rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise SpiceError(f"{path}: line {number} has {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SpiceError(f"{path}: line {number} holds a non-numeric value: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"{path}: line {number} holds a value that is not finite")
-        data_rows.append(values)
-    if rows is None and len(data_rows) < min_rows:
-        raise SpiceError(f"{path}: holds {len(data_rows)} rows, too few for a record")
-    if rows is not None and len(data_rows) != rows:
-        raise SpiceError(f"{path}: {len(data_rows)} data rows, expected {rows}")
-    data = np.array(data_rows)
-    columns = {name: data[:, header.index(name)] for name in wanted}
-    return data[:, 0], columns
-
-
-def phasor(time, signal, frequency):
-    """Return the complex amplitude of one tone over a record of whole periods, end point dropped."""
-    return 2 * np.mean(signal * np.exp(-2j * np.pi * frequency * time))

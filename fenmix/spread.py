@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, headroom, spice
+from fenmix import blocks, headroom, records, spice
+from fenmix.netlist import joined_cards, subcircuit
 from fenmix.model import DEFAULT_PLAN
 from fenmix.spice import SpiceError
 
@@ -98,7 +99,7 @@ def mismatch_header(header, run_dir, seed=SEED):
 def read_sweep(path, names, rows):
     """Return {name: column} of a DC sweep record written by wrdata, refusing a short or garbled one."""
     try:
-        _, columns = spice.read_wrdata(path, names, sweep=True, rows=rows)
+        _, columns = records.read_wrdata(path, names, sweep=True, rows=rows)
     except spice.SpiceError as failure:
         raise SpreadError(str(failure)) from None
     return {name: columns[name.lower()] for name in names}
@@ -304,9 +305,9 @@ def mismatch(run_dir, header, netlist, parameters=()):
 
 def device_groups(netlist, cell, models, devices=None):
     """Return {device: group} of one cell of the netlist, by name where devices names it, else by kit model."""
-    _, body = blocks.subcircuit(netlist, cell)
+    _, body = subcircuit(netlist, cell)
     groups = {}
-    for card in blocks.joined_cards(body):
+    for card in joined_cards(body):
         tokens = card.split()
         name = tokens[0].lower()
         if not name.startswith("x"):
@@ -351,7 +352,7 @@ def read_noise(path, frequencies):
     Each device's own total is kept and its generators (drain, flicker, body, gate) are
     dropped, and the totals must add up to the output density.
     """
-    scale, columns = spice.read_wrdata(path)
+    scale, columns = records.read_wrdata(path)
     names = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
     if "onoise_spectrum" not in columns or not names:
         raise SpreadError(f"{path}: no output noise and no device contributions")
@@ -391,7 +392,7 @@ def require(sums, counts, groups, where):
 
 def check_source_temperature(deck=MODEL / "core.sp"):
     """Refuse a core block whose source resistors are not held at 290 K."""
-    cards = blocks.joined_cards(Path(deck).read_text().splitlines())
+    cards = joined_cards(Path(deck).read_text().splitlines())
     for name in SOURCE_RESISTORS:
         card = next((card for card in cards if card.split()[0].lower() == name), None)
         if card is None:
@@ -404,7 +405,7 @@ def resistor_ratio(operating_path, noise_path, temperature):
     """Return the res_high_po unit's .noise density over 4 k T R, refusing one off by more than 5%."""
     volts = read_sweep(operating_path, ["v(a)"], 1)["v(a)"][0]
     resistance = volts / RESISTOR_CURRENT
-    _, columns = spice.read_wrdata(noise_path, ["onoise_spectrum"])
+    _, columns = records.read_wrdata(noise_path, ["onoise_spectrum"])
     density = float(columns["onoise_spectrum"][0])
     expected = 4 * BOLTZMANN * (temperature + KELVIN) * resistance
     progress(f"res_high_po unit of {resistance:.1f} ohm: {density:.4g} V^2/Hz against 4kTR {expected:.4g}")

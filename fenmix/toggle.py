@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import records, spice
 
 RECORD = "toggle.dat"
 NODES = ("nb_tail", "pb_load", "nb_buf", "icm", "lo_cm", "rf_cm", "outp", "outn", "ifp", "ifn", "lop_g", "lon_g")
@@ -34,7 +34,7 @@ def mean(time, signal, span):
 def measure(path, select="lobuf"):
     """Return the largest node shift, the supply shift and the settling time after the select falls."""
     try:
-        time, columns = spice.read_wrdata(path, [*NODES, select, "idd"], min_rows=1000)
+        time, columns = records.read_wrdata(path, [*NODES, select, "idd"], min_rows=1000)
     except spice.SpiceError as error:
         raise ToggleError(str(error)) from None
     level = columns[select]

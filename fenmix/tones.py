@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import records, spice
+from fenmix.records import PERIOD
 
 # Tone plan
-PERIOD = 50e-9
 F1 = 1.900e9
 F2 = 1.920e9
 LO = 1.800e9
@@ -142,7 +142,7 @@ def read_record(path):
 
     # parse through the shared reader, then hold the header to the column order as written
     try:
-        time, columns = spice.read_wrdata(path, min_rows=3)
+        time, columns = records.read_wrdata(path, min_rows=3)
     except spice.SpiceError as error:
         raise RecordError(path, str(error).removeprefix(f"{path}: ")) from None
     with open(path, encoding="ascii") as handle:

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from fenmix import spice
+from fenmix import records, spice
 
 IF_HZ = 100e6
 WINDOW_S = 10e-9
@@ -20,7 +20,7 @@ class WakeupError(Exception):
 def read_columns(path, names):
     """Read an ngspice wrdata record with a header line into named columns."""
     try:
-        time, columns = spice.read_wrdata(path)
+        time, columns = records.read_wrdata(path)
     except spice.SpiceError as error:
         raise WakeupError(f"unreadable record, {error}") from None
     if list(columns) != names:

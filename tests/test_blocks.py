@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fenmix import blocks, model
+import fenmix.netlist
+from fenmix import blocks, model, records
 from fenmix.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -63,7 +64,7 @@ SCHEMATICS = CASES / "blocks_schematics"
 
 
 def macro_wiring(netlist=CELLS):
-    return blocks.macro_wiring(netlist, schematic_dir=SCHEMATICS)
+    return fenmix.netlist.macro_wiring(netlist, schematic_dir=SCHEMATICS)
 
 
 def test_macro_wiring_is_split_by_block():
@@ -119,7 +120,7 @@ def test_capacitors_on_the_load_links_are_left_out_and_counted():
 
 
 def test_net_totals_as_added():
-    totals = blocks.net_totals(macro_wiring().core)
+    totals = fenmix.netlist.net_totals(macro_wiring().core)
     expected = {"dp": 36.2e-15, "dn": 22.04e-15, "sp": 29e-15, "sn": 30e-15, "outp": 83.6e-15,
                 "outn": 56.6e-15, "rfp_g": 1.14e-15, "rfn_g": 2e-15, "lop_g": 3.7e-15, "wiring": 201.54e-15}
     for key, value in expected.items():
@@ -201,11 +202,11 @@ def test_macro_without_core_wiring_is_refused(tmp_path):
 
 
 def test_top_level_instances_and_their_nets():
-    instances = blocks.top_level()
+    instances = fenmix.netlist.top_level()
     assert [(instance, cell) for instance, cell, _ in instances] == [
         ("xbias", "fenmix_bias"), ("xcm", "fenmix_cm"), ("xcore", "fenmix_core"), ("xbuffer", "fenmix_buffer"),
         ("xlobuf", "fenmix_lobuf")]
-    found = {block.instance: block for block in blocks.macro_blocks(schematic_dir=SCHEMATICS)}
+    found = {block.instance: block for block in fenmix.netlist.macro_blocks(schematic_dir=SCHEMATICS)}
     assert list(found) == ["xcore", "xbias", "xcm", "xbuffer", "xlobuf"]
     assert found["xcore"].nets["degp"] == "degp" and found["xcore"].nets["xcore_xgm_sp"] == "xgm_sp"
     assert found["xcm"].nets["rfp_g"] == "RFP_G" and found["xcm"].nets["xcm_lo_cm"] == "LO_CM"
@@ -222,16 +223,16 @@ def test_top_level_instances_and_their_nets():
 ])
 def test_top_level_that_cannot_be_read_is_refused(tmp_path, edit, fault):
     top = tmp_path / "fenmix.spice"
-    top.write_text(edit(blocks.TOP.read_text()))
+    top.write_text(edit(fenmix.netlist.TOP.read_text()))
     with pytest.raises(SpiceError, match=fault):
-        blocks.macro_wiring(CELLS, top=top, schematic_dir=SCHEMATICS)
+        fenmix.netlist.macro_wiring(CELLS, top=top, schematic_dir=SCHEMATICS)
 
 
 def test_spice_numbers():
     for text, value in (("4.3e-18", 4.3e-18), ("20f", 20e-15), ("8.75n", 8.75e-9), ("1meg", 1e6), ("2.5pF", 2.5e-12)):
-        assert blocks.spice_number(text) == pytest.approx(value, rel=1e-12), text
+        assert fenmix.netlist.spice_number(text) == pytest.approx(value, rel=1e-12), text
     with pytest.raises(SpiceError):
-        blocks.spice_number("7.5x-14")
+        fenmix.netlist.spice_number("7.5x-14")
 
 
 # generated include
@@ -266,7 +267,7 @@ def test_coil_and_route_values_are_read():
 def test_ports_stop_at_the_parameters(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(".subckt fenmix VDD VSS RFP\n+ RFN params: c_coil=0\nr1 VDD VSS 1k\n.ends fenmix\n")
-    ports, body = blocks.subcircuit(path, "fenmix")
+    ports, body = fenmix.netlist.subcircuit(path, "fenmix")
     assert ports == ["VDD", "VSS", "RFP", "RFN"]
     assert body == ["r1 VDD VSS 1k"]
 
@@ -362,7 +363,7 @@ def test_coupling_capacitors_are_named_as_the_core_deck_holds_them():
 
 
 def test_core_deck_instances_are_read_from_the_deck():
-    instances = blocks.deck_instances()
+    instances = fenmix.netlist.deck_instances()
     assert instances["fenmix_core_wiring"] == "xwiring"
     assert instances["fenmix_cm_model"] == "xcm"
     assert instances["fenmix_bias_model"] == "xbias"
@@ -476,7 +477,7 @@ def core_columns(v1, v2, differential, common, quad, quad_common, step_dc=0.0, l
 
 def core_window(path, columns):
     write_record(path, blocks.SETTLE_S, columns)
-    return blocks.core_signals(blocks.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S))
+    return blocks.core_signals(records.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S))
 
 
 def flat_ac():
@@ -629,7 +630,7 @@ def test_step_floor_is_taken_beside_the_im2(tmp_path, spur, lowest, highest):
     write_record(tmp_path / "base.dat", start, {"vif": lambda t: passband(t, {blocks.IM2: 1e-9})}, step=1e-9)
     write_record(tmp_path / "step.dat", start, {"vif": lambda t: passband(t, {blocks.IM2: 1e-9 + 1.5e-9, **spur})},
                  step=1e-9)
-    base, step = (blocks.window(tmp_path / name, ("vif",), start, blocks.RECORD_S) for name in ("base.dat", "step.dat"))
+    base, step = (records.window(tmp_path / name, ("vif",), start, blocks.RECORD_S) for name in ("base.dat", "step.dat"))
     margin = blocks.step_margin_db(base, step, "vif")
     print(f"spur {spur}: margin {margin:.1f} dB")
     assert lowest < margin < highest
@@ -650,8 +651,8 @@ def load_records(tmp_path):
                        {"vdiff": lambda f: differential(f) * 1.0, "vcm": lambda f: 0j})
     cm = write_sweep(tmp_path / "cm.dat", frequencies,
                      {"vdiff": lambda f: 0j, "vcm": lambda f: common(f) * 0.5})
-    return (blocks.sweep_points(diff, ("vdiff", "vcm"), blocks.LOAD_POINTS),
-            blocks.sweep_points(cm, ("vdiff", "vcm"), blocks.LOAD_POINTS), differential, common)
+    return (records.sweep_points(diff, ("vdiff", "vcm"), blocks.LOAD_POINTS),
+            records.sweep_points(cm, ("vdiff", "vcm"), blocks.LOAD_POINTS), differential, common)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -679,7 +680,7 @@ def test_load_of_a_known_network(tmp_path, order):
 def test_sweep_without_its_point_is_refused(tmp_path):
     path = write_sweep(tmp_path / "ac.dat", np.linspace(30e6, 1.8e9, 60), {"vdiff": lambda f: 1j, "vcm": lambda f: 1j})
     with pytest.raises(SpiceError, match="no point at 2e\\+07"):
-        blocks.sweep_points(path, ("vdiff", "vcm"), blocks.LOAD_POINTS)
+        records.sweep_points(path, ("vdiff", "vcm"), blocks.LOAD_POINTS)
 
 
 def test_load_without_resistor_current_is_refused(tmp_path):
@@ -720,7 +721,7 @@ def load_columns(z3_low, z3_high, leak=0.0, spur=0.0):
 
 def load_window(path, columns, step=STEP):
     write_record(path, blocks.LOAD_SETTLE_S, columns, step=step)
-    return blocks.window(path, blocks.LOAD_TWOTONE_COLUMNS, blocks.LOAD_SETTLE_S, blocks.RECORD_S)
+    return records.window(path, blocks.LOAD_TWOTONE_COLUMNS, blocks.LOAD_SETTLE_S, blocks.RECORD_S)
 
 
 # z3 of a known cubic must come back within 1e-5 of itself, the IM3 of the probe current taken out first
@@ -878,7 +879,7 @@ def test_a_truncated_uncoupled_record_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(SpiceError, match="before 1.4e-07"):
-        blocks.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
+        records.window(path, blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
 
 
 def test_records_on_other_time_points_are_refused(tmp_path):
@@ -924,8 +925,8 @@ def test_buffer_of_a_known_cubic_and_step(tmp_path, low, high):
     start = blocks.BUFFER_SETTLE_S
     write_record(tmp_path / "base.dat", start, buffer_columns(low, high, A2_BASE, 0.0), step=1e-9)
     write_record(tmp_path / "step.dat", start, buffer_columns(low, high, A2_STEP, DC_BUFFER), step=1e-9)
-    base = blocks.window(tmp_path / "base.dat", ("vout", "vif"), start, blocks.RECORD_S)
-    step = blocks.window(tmp_path / "step.dat", ("vout", "vif"), start, blocks.RECORD_S)
+    base = records.window(tmp_path / "base.dat", ("vout", "vif"), start, blocks.RECORD_S)
+    step = records.window(tmp_path / "step.dat", ("vout", "vif"), start, blocks.RECORD_S)
     ac = {20e6: {"vout": 1.0, "vif": polar(0.864, -0.9)}, 1.8e9: {"vout": 1.0, "vif": polar(0.467, -49)}}
     section, figures = blocks.fit_buffer(base, step, ac, 1.349)
     print(f"a1 {section['a1']:.6g}, a3 {section['a3']:.6g}, a2 {section['a2_per_mv']:.4g} per mV")
@@ -945,7 +946,7 @@ def test_buffer_im3_under_a_spur_is_refused(tmp_path):
     spur = 3e-6
     for name, a2 in (("base.dat", A2_BASE), ("step.dat", A2_STEP)):
         write_record(tmp_path / name, start, buffer_columns(A3_LOW, A3_HIGH, a2, 0.0, spur), step=1e-9)
-    windows = [blocks.window(tmp_path / name, ("vout", "vif"), start, blocks.RECORD_S) for name in ("base.dat", "step.dat")]
+    windows = [records.window(tmp_path / name, ("vout", "vif"), start, blocks.RECORD_S) for name in ("base.dat", "step.dat")]
     ac = {20e6: {"vout": 1.0, "vif": 0.86}, 1.8e9: {"vout": 1.0, "vif": 0.5}}
     _, figures = blocks.fit_buffer(*windows, ac, 1.35)
     print(f"a3 margin {figures['a3_floor_margin_db']:.1f} dB")
@@ -984,26 +985,26 @@ def test_complex_values_become_pairs():
 ])
 def test_malformed_record_is_refused(name, fault):
     with pytest.raises(SpiceError) as caught:
-        blocks.window(CASES / name, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+        records.window(CASES / name, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
     print(caught.value)
     assert fault in str(caught.value)
 
 
 def test_missing_record_is_refused(tmp_path):
     with pytest.raises(SpiceError, match="missing"):
-        blocks.window(tmp_path / "core_base.dat", blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
+        records.window(tmp_path / "core_base.dat", blocks.CORE_COLUMNS, blocks.SETTLE_S, blocks.RECORD_S)
 
 
 def test_record_without_a_column_is_refused(tmp_path):
     path = write_record(tmp_path / "buffer.dat", blocks.BUFFER_SETTLE_S, {"vout": np.cos}, step=1e-9)
     with pytest.raises(SpiceError, match="vif"):
-        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+        records.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
 
 
 def test_record_that_starts_late_is_refused(tmp_path):
     path = write_record(tmp_path / "buffer.dat", 25e-9, {"vout": np.cos, "vif": np.sin}, step=1e-9)
     with pytest.raises(SpiceError, match="does not begin"):
-        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+        records.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
 
 
 def test_record_of_uneven_steps_is_refused(tmp_path):
@@ -1014,7 +1015,7 @@ def test_record_of_uneven_steps_is_refused(tmp_path):
     lines[30] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SpiceError, match="not uniform"):
-        blocks.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
+        records.window(path, ("vout", "vif"), blocks.BUFFER_SETTLE_S, blocks.RECORD_S)
 
 
 # Follower probes
@@ -1064,8 +1065,8 @@ SCHEMATIC_MACRO = CASES / "blocks_schematic_macro.spice"
 
 
 def test_schematic_macro_is_told_from_the_drawn_one():
-    assert blocks.schematic_macro(SCHEMATIC_MACRO)
-    assert not blocks.schematic_macro(CELLS)
+    assert fenmix.netlist.schematic_macro(SCHEMATIC_MACRO)
+    assert not fenmix.netlist.schematic_macro(CELLS)
 
 
 def test_schematic_macro_has_no_wiring(tmp_path):
@@ -1073,10 +1074,10 @@ def test_schematic_macro_has_no_wiring(tmp_path):
     print(f"schematic macro: {wiring.summary()}")
     assert wiring.core == {} and wiring.held == {} and wiring.lumped == [] and wiring.links == []
     assert all(capacitors == [] for capacitors in wiring.views.values())
-    totals = blocks.net_totals(wiring.core, drawn=False)
+    totals = fenmix.netlist.net_totals(wiring.core, drawn=False)
     assert totals["outp"] == 0.0 and totals["wiring"] == 0.0
     with pytest.raises(SpiceError, match="no wiring capacitance on dp"):
-        blocks.net_totals(wiring.core)
+        fenmix.netlist.net_totals(wiring.core)
     assert blocks.coupling_devices([], wiring, drawn=False) == []
     with pytest.raises(SpiceError, match="no RF-to-LO coupling capacitor"):
         blocks.coupling_devices([], wiring)
@@ -1134,7 +1135,7 @@ def test_load_at_the_wide_plan_is_keyed_by_its_points(tmp_path):
     differential = parallel_rc(700.0, 0.1e-12)
     frequencies = np.linspace(20e6, 1.8e9, 90)
     path = write_sweep(tmp_path / "diff.dat", frequencies, {"vdiff": differential, "vcm": differential})
-    points = blocks.sweep_points(path, ("vdiff", "vcm"), WIDE.load_points)
+    points = records.sweep_points(path, ("vdiff", "vcm"), WIDE.load_points)
     operating = {"vdd": np.full(3, 1.8), "voutp": np.full(3, 1.35), "voutn": np.full(3, 1.35),
                  "iinjp": np.full(3, -0.3e-3), "iinjn": np.full(3, -0.3e-3)}
     section = blocks.fit_load(operating, points, points, 0.95e-3, WIDE)

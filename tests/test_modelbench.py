@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import fenmix.netlist
 from fenmix import blocks, headroom, modelbench, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -63,7 +64,7 @@ def test_couplings_are_summed_over_the_flat_macro(capsys):
     assert sorted(name for name, *_ in found) == ["Cw12", "Cw22"]
     assert "fenmix: 3 RF-to-LO coupling capacitors" in printed
     assert "1 of them end on the LO buffer's nets" in printed
-    devices = blocks.coupling_devices(found, blocks.macro_wiring(CASES / "blocks_cells.spice",
+    devices = blocks.coupling_devices(found, fenmix.netlist.macro_wiring(CASES / "blocks_cells.spice",
                                                                   schematic_dir=CASES / "blocks_schematics"))
     assert sorted(device for device, _ in devices) == ["c.xcm.cw22", "c.xwiring.cw12"]
 
