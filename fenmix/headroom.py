@@ -1,6 +1,4 @@
 """Saturation headroom over one two-tone beat."""
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,17 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import records, spice
+from fenmix.netlist import DUT, ROOT, Device, Flattener, kit_mosfets, read_subcircuits, upper_levels
+# the block decks and the model testbench read these from here too
+from fenmix.netlist import FIXTURE, TOP, nodes_of  # noqa: F401
 
-ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "spice" / "fenmix_core.spice"
-TOP = ROOT / "spice" / "fenmix.spice"
-FIXTURE = ROOT / "benches" / "fixture.spice"
-# the project's own upper levels, each included only where the simulated netlist lacks it
-OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE}
-DUT = "xdut"
 ENABLE_NETS = ("en", "enb", "lobuf", "ifw")
 SUPPLY_NETS = ("vdd", "vss", "0")
-PASSIVE_MODELS = ("sky130_fd_pr__res", "sky130_fd_pr__cap")
 
 # Each mode drives the macro with its own stimulus and turns some blocks off. In the buffered mode
 # the LO buffer's later stages limit and its pre-driver and drivers switch rail to rail, so of its
@@ -52,185 +45,10 @@ class HeadroomError(Exception):
 
 
 @dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    cards: list
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    probe: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-
-
-@dataclass
 class Margin:
     device: Device
     margin_mv: float
     time_s: float
-
-
-def cards(path):
-    """Return the lowercased cards of a SPICE file, continuations joined and comments dropped."""
-    joined = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(" $ ")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise HeadroomError(f"{path}: continuation line with nothing to continue")
-            joined[-1] += " " + line[1:]
-            continue
-        joined.append(line)
-    joined = [re.sub(r"\s*=\s*", "=", line) for line in joined]
-
-    # keep the case of an included path, because ngspice folds only names
-    result = []
-    for line in joined:
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        result.append([keyword, *tokens[1:]] if keyword in (".include", ".inc", ".lib") else line.lower().split())
-    return result
-
-
-def nodes_of(tokens):
-    """Return the positional fields of an instance card, before any parameter."""
-    nodes = []
-    for token in tokens[1:]:
-        if "=" in token or token == "params:":
-            break
-        nodes.append(token)
-    return nodes
-
-
-def netlist_cards(path):
-    """Return the cards of a netlist with the files that it includes read in their place."""
-    result = []
-    for tokens in cards(path):
-        if tokens[0] in (".include", ".inc"):
-            included = Path(path).parent / tokens[1].strip("'\"")
-            if not included.is_file():
-                raise HeadroomError(f"{path}: included file {included} is missing")
-            result.extend(netlist_cards(included))
-        else:
-            result.append(tokens)
-    return result
-
-
-def read_subcircuits(paths):
-    """Return the subcircuits of several files and the cards that lie outside any of them."""
-    subcircuits, top = {}, []
-    for path in paths:
-        current = None
-        for tokens in netlist_cards(path):
-            keyword = tokens[0]
-            if keyword == ".subckt":
-                if current is not None:
-                    raise HeadroomError(f"{path}: nested .subckt {tokens[1]} inside {current.name}")
-                ports = nodes_of(tokens[1:])
-                current = Subcircuit(tokens[1], ports, [])
-            elif keyword == ".ends":
-                if current is None:
-                    raise HeadroomError(f"{path}: .ends without .subckt")
-                subcircuits[current.name] = current
-                current = None
-            elif current is not None:
-                current.cards.append(tokens)
-            else:
-                top.append(tokens)
-        if current is not None:
-            raise HeadroomError(f"{path}: .subckt {current.name} has no .ends")
-    return subcircuits, top
-
-
-def kit_mosfets(header):
-    """Map each kit MOSFET subcircuit to the name of the transistor inside it."""
-    included = [Path(tokens[1].strip("'\"")) for tokens in cards(header) if tokens[0] in (".include", ".inc")]
-    inner = {}
-    for path in included:
-        if not path.is_file():
-            raise HeadroomError(f"{header}: included model file {path} is missing")
-        current, name = None, None
-        for tokens in cards(path):
-            if tokens[0] == ".subckt":
-                current, name = tokens[1], None
-            elif tokens[0] == ".ends":
-                if current is not None and name is not None:
-                    inner[current] = name
-                current = None
-            elif current is not None and tokens[0].startswith("m") and name is None:
-                name = tokens[0]
-    if not inner:
-        raise HeadroomError(f"{header}: no MOSFET subcircuit found in its model files")
-    return inner
-
-
-class Flattener:
-    """Walk the hierarchy below the testbench's DUT, resolving every net to its top-level name."""
-
-    def __init__(self, subcircuits, top, kit):
-        self.subcircuits = subcircuits
-        self.kit = kit
-        self.devices = []
-        self.enable_nets = set()
-        self.passive_nets = set()
-        self.ports = set()
-        duts = [tokens for tokens in top if tokens[0] == DUT]
-        if len(duts) != 1:
-            raise HeadroomError(f"the testbench holds {len(duts)} instances named {DUT}, not one")
-        nodes = nodes_of(duts[0])
-        self.walk(DUT, nodes[-1], nodes[:-1], depth=0)
-
-    @staticmethod
-    def resolve(path, nets, local):
-        if local in nets:
-            return nets[local]
-        if local in ("0", "gnd"):
-            return "0"
-        return f"{path}.{local}"
-
-    def walk(self, path, name, outer, depth):
-        if name not in self.subcircuits:
-            raise HeadroomError(f"{path}: subcircuit {name} is defined in no netlist")
-        subcircuit = self.subcircuits[name]
-        if len(outer) != len(subcircuit.ports):
-            raise HeadroomError(f"{path}: {len(outer)} nodes for the {len(subcircuit.ports)} ports of {name}")
-        nets = dict(zip(subcircuit.ports, outer))
-        if depth == 0:
-            self.enable_nets = {self.resolve(path, nets, net) for net in ENABLE_NETS}
-            self.ports = set(outer)
-        for tokens in subcircuit.cards:
-            instance = tokens[0]
-            if instance.startswith("x"):
-                nodes = nodes_of(tokens)
-                model, local = nodes[-1], [self.resolve(path, nets, node) for node in nodes[:-1]]
-                if model in self.subcircuits:
-                    self.walk(f"{path}.{instance}", model, local, depth + 1)
-                elif model in self.kit:
-                    self.add(f"{path}.{instance}", f"@m.{path}.{instance}.{self.kit[model]}", model, local)
-                elif model.startswith(PASSIVE_MODELS):
-                    self.passive_nets.update(local)
-                elif not model.startswith("sky130_fd_pr__") or "fet" in model:
-                    raise HeadroomError(f"{path}.{instance}: subcircuit {model} is defined in no netlist "
-                                        "and is no MOSFET of the kit's models")
-            elif instance.startswith("m"):
-                nodes = nodes_of(tokens)
-                if len(nodes) < 5:
-                    raise HeadroomError(f"{path}.{instance}: a MOSFET card without four nodes and a model")
-                local = [self.resolve(path, nets, node) for node in nodes[:4]]
-                self.add(f"{path}.{instance}", f"@m.{path}.{instance}", nodes[4], local)
-
-    def add(self, name, probe, model, nets):
-        if len(nets) != 4:
-            raise HeadroomError(f"{name}: a MOSFET with {len(nets)} nodes")
-        drain, gate, source, _ = nets
-        self.devices.append(Device(name, probe, model, drain, gate, source))
 
 
 def control_nets(devices, enable_nets, passive_nets, ports):
@@ -294,41 +112,14 @@ def classify(devices, enable_nets, passive_nets=(), ports=(), mode="direct"):
 
 def find_devices(netlist, header, upper_levels, mode="direct"):
     """Return the judged and left-out devices of the simulated netlist."""
-    subcircuits, top = read_subcircuits([netlist, *upper_levels])
-    flat = Flattener(subcircuits, top, kit_mosfets(header))
+    try:
+        flat = Flattener(*read_subcircuits([netlist, *upper_levels]), kit_mosfets(header))
+    except spice.SpiceError as error:
+        raise HeadroomError(str(error)) from None
     if not flat.devices:
         raise HeadroomError(f"no MOSFET found below {DUT}")
-    return classify(flat.devices, flat.enable_nets, flat.passive_nets, flat.ports, mode)
-
-
-def upper_levels(netlist, own=OWN_LEVELS, fixture=FIXTURE):
-    """Return the files that the testbench includes after the netlist: the fixture, and before it
-    each of the project's own upper levels that the netlist does not define.
-
-    A drawn top level comes into the netlist flat, and including the project's own fenmix over it
-    would define it twice. Every subcircuit that an included level instantiates must be defined.
-    """
-    def instantiated(cards, user):
-        return [(nodes_of(tokens)[-1], user) for tokens in cards
-                if tokens[0].startswith("x") and not nodes_of(tokens)[-1].startswith("sky130_fd_pr__")]
-
-    defined, _ = read_subcircuits([netlist])
-    _, top = read_subcircuits([fixture])
-    needed = instantiated(top, fixture)
-    levels = []
-    while needed:
-        name, user = needed.pop(0)
-        if name in defined:
-            continue
-        if name not in own:
-            raise HeadroomError(f"{netlist} defines no subcircuit {name}, which {user} instantiates")
-        subcircuits, _ = read_subcircuits([own[name]])
-        if name not in subcircuits:
-            raise HeadroomError(f"{own[name]} defines no subcircuit {name}")
-        defined.update(subcircuits)
-        levels.insert(0, own[name])
-        needed += instantiated(subcircuits[name].cards, own[name])
-    return levels + [fixture]
+    enable_nets = {flat.dut_net(net) for net in ENABLE_NETS}
+    return classify(flat.devices, enable_nets, flat.passive_nets, flat.ports, mode)
 
 
 def vectors(device):
@@ -417,10 +208,7 @@ def worst(margins):
 
 def simulate(run_dir, deck):
     log = Path(run_dir) / "headroom.log"
-    try:
-        spice.run(deck, log)
-    except spice.SpiceError as error:
-        raise HeadroomError(str(error)) from None
+    spice.run(deck, log)
     check_log(log)
 
 
@@ -431,13 +219,6 @@ def check_log(path):
             raise HeadroomError(f"ngspice: {line.strip()}")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise HeadroomError(f"${name} is not set; run this bench through signoff")
-    return value
-
-
 def main(arguments=None):
     log = sys.stderr
     arguments = sys.argv[1:] if arguments is None else arguments
@@ -446,8 +227,8 @@ def main(arguments=None):
         print(f"headroom: failed, no mode {mode}, only {', '.join(MODES)}", file=log)
         return 1
     try:
-        netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
-        run_dir = environment("SIGNOFF_DIR")
+        netlist, header = spice.environment("SIGNOFF_NETLIST"), spice.environment("SIGNOFF_HEADER")
+        run_dir = spice.environment("SIGNOFF_DIR")
 
         # find every MOSFET below the DUT
         levels = upper_levels(netlist)
@@ -465,7 +246,7 @@ def main(arguments=None):
 
         # judge every device over the beat
         margins = measure(judged, Path(run_dir) / RECORD)
-    except HeadroomError as error:
+    except (HeadroomError, spice.SpiceError) as error:
         print(f"headroom: failed, {error}", file=log)
         return 1
 

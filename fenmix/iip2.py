@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from fenmix import blocks, headroom, spice, tones, twotone
+from fenmix.netlist import upper_levels
 
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_GATE = "xdut.lop_g"
@@ -85,7 +86,7 @@ def main():
         run_dir = Path(spice.environment("SIGNOFF_DIR"))
 
         # find switch M1 in the simulated netlist
-        levels = headroom.upper_levels(netlist)
+        levels = upper_levels(netlist)
         judged, _ = headroom.find_devices(netlist, header, levels)
         devices = switch_m1(judged)
         print(f"iip2: {STEP_V * 1e3:g} mV on {len(devices)} parts of switch M1: "

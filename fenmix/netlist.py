@@ -4,14 +4,20 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from fenmix import headroom
 from fenmix.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "fenmix.spice"
 CORE_LEVEL = ROOT / "spice" / "fenmix_core.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
 NETLISTS = ROOT / "build" / "netlist"
 MODEL = ROOT / "model"
+
+# the project's own upper levels, each included only where the simulated netlist lacks it
+OWN_LEVELS = {"fenmix": TOP, "fenmix_core": CORE_LEVEL}
+DUT = "xdut"
+PASSIVE_MODELS = ("sky130_fd_pr__res", "sky130_fd_pr__cap")
+INCLUDES = (".include", ".inc")
 
 # the drawn macro, flat in the simulated netlist, and its core, whose wiring the core deck lumps;
 # every other block of its top level is taken as a schematic view with its share of the wiring
@@ -43,6 +49,9 @@ INNER_LINK = re.compile(r"net_")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+# ngspice ends a card at ' $ ' or ';'
+INLINE_COMMENT = re.compile(r" \$ |;")
+EQUALS = re.compile(r"\s*=\s*")
 
 
 def spice_number(text):
@@ -57,52 +66,270 @@ def spice_number(text):
     return value
 
 
-def subcircuit(path, name):
-    """Return the port line and the raw body lines of one subcircuit, continuations kept."""
-    lines = Path(path).read_text(errors="replace").splitlines()
-    start = None
-    for index, line in enumerate(lines):
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
-            start = index
-            break
-    if start is None:
-        raise SpiceError(f"{path}: no subcircuit {name}")
-    header = [lines[start]]
-    index = start + 1
-    while index < len(lines) and lines[index].startswith("+"):
-        header.append(lines[index])
-        index += 1
-    body = []
-    for line in lines[index:]:
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".ends":
-            ports = []
-            for token in " ".join(part.lstrip("+") for part in header).split()[2:]:
-                if token.lower() == "params:" or "=" in token:
-                    break
-                ports.append(token)
-            return ports, body
-        if tokens and tokens[0].lower() == ".subckt":
-            break
-        body.append(line)
-    raise SpiceError(f"{path}: subcircuit {name} has no .ends")
+# Cards and subcircuits
+
+def is_card(line):
+    text = line.strip()
+    return bool(text) and not text.startswith("*")
+
+
+def joined_lines(lines):
+    """Return some lines with each continuation joined to the card that it continues, comments kept."""
+    joined, last = [], None
+    for line in lines:
+        text = line.strip()
+        if text.startswith("+"):
+            if last is None:
+                raise SpiceError(f"continuation with nothing to continue: {text}")
+            end = "\n" if joined[last].endswith("\n") else ""
+            joined[last] = joined[last].rstrip() + " " + text[1:] + end
+            continue
+        if is_card(line):
+            last = len(joined)
+        joined.append(line)
+    return joined
 
 
 def joined_cards(lines):
     """Return the cards of some lines with continuations joined and comments dropped."""
-    cards = []
-    for line in lines:
-        text = line.strip()
-        if not text or text.startswith("*"):
+    lines = [INLINE_COMMENT.split(line, 1)[0] for line in lines]
+    return [line.strip() for line in joined_lines(lines) if is_card(line)]
+
+
+def cards(lines, fold=True):
+    """Return the cards of some lines as tokens with '=' unspaced, lowercased with fold as ngspice folds names."""
+    return [EQUALS.sub("=", card.lower() if fold else card).split() for card in joined_cards(lines)]
+
+
+def nodes_of(tokens):
+    """Return the positional fields of an instance card, before any parameter."""
+    nodes = []
+    for token in tokens[1:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        nodes.append(token)
+    return nodes
+
+
+def file_lines(path, includes=True):
+    """Return the lines of a SPICE file, with includes the lines of each included file in its place."""
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        tokens = line.split()
+        if not includes or not tokens or tokens[0].lower() not in INCLUDES:
+            lines.append(line)
             continue
-        if text.startswith("+"):
-            if not cards:
-                raise SpiceError(f"continuation with nothing to continue: {text}")
-            cards[-1] += " " + text[1:]
-        else:
-            cards.append(text)
-    return cards
+        included = Path(path).parent / tokens[1].strip("'\"")
+        if not included.is_file():
+            raise SpiceError(f"{path}: included file {included} is missing")
+        lines.extend(file_lines(included))
+    return lines
+
+
+def placed_lines(lines, path):
+    """Yield (lowercased name of the subcircuit that holds it or None, keyword, line) of some lines.
+
+    A .subckt line and its .ends line are held by their subcircuit. An unnamed or unclosed
+    subcircuit, or one inside another, is refused.
+    """
+    current = None
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower() if tokens else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise SpiceError(f"{path}: .subckt {current} has no .ends before .subckt {' '.join(tokens[1:2])}")
+            if len(tokens) < 2:
+                raise SpiceError(f"{path}: .subckt without a name")
+            current = tokens[1]
+        elif keyword == ".ends" and current is None:
+            raise SpiceError(f"{path}: .ends without .subckt")
+        yield current and current.lower(), keyword, line
+        if keyword == ".ends":
+            current = None
+    if current is not None:
+        raise SpiceError(f"{path}: .subckt {current} has no .ends")
+
+
+def sections(lines, path):
+    """Return {lowercased name: (header lines, body lines)} of the subcircuits in some lines, and the other lines."""
+    found, outside = {}, []
+    for name, keyword, line in placed_lines(lines, path):
+        if name is None:
+            outside.append(line)
+        elif keyword == ".subckt":
+            found[name] = ([line], [])
+        elif line.strip().startswith("+") and not found[name][1]:
+            found[name][0].append(line)
+        elif keyword != ".ends":
+            found[name][1].append(line)
+    return found, outside
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    cards: list
+
+
+def read_subcircuits(paths, fold=True, includes=True):
+    """Return {lowercased name: Subcircuit} of several files, and the cards that lie outside every subcircuit."""
+    subcircuits, top = {}, []
+    for path in paths:
+        found, outside = sections(file_lines(path, includes), path)
+        for name, (header, body) in found.items():
+            tokens, *rest = cards(header + body, fold)
+            subcircuits[name] = Subcircuit(tokens[1], nodes_of(tokens[1:]), rest)
+        top += cards(outside, fold)
+    return subcircuits, top
+
+
+def subcircuit(path, name):
+    """Return the ports and the raw body lines of one subcircuit, as written."""
+    found, _ = sections(file_lines(path, includes=False), path)
+    if name.lower() not in found:
+        raise SpiceError(f"{path}: no subcircuit {name}")
+    header, body = found[name.lower()]
+    return nodes_of(cards(header + body, fold=False)[0][1:]), body
+
+
+def outside_subcircuits(path):
+    """Return the raw lines of a file that lie outside every subcircuit."""
+    return sections(file_lines(path, includes=False), path)[1]
+
+
+def subcircuit_nets(ports, body):
+    """Return {lowercased net: net as written} of a subcircuit's ports and card nodes."""
+    nets = {port.lower(): port for port in ports}
+    for card in joined_cards(body):
+        for net in nodes_of(card.split())[:-1]:
+            nets.setdefault(net.lower(), net)
+    return nets
+
+
+def kit_mosfets(header):
+    """Map each kit MOSFET subcircuit to the name of the transistor inside it."""
+    included = [Path(tokens[1].strip("'\"")) for tokens in cards(file_lines(header, includes=False), fold=False)
+                if tokens[0].lower() in INCLUDES]
+    for path in included:
+        if not path.is_file():
+            raise SpiceError(f"{header}: included model file {path} is missing")
+    subcircuits, _ = read_subcircuits(included, includes=False)
+    inner = {}
+    for name, found in subcircuits.items():
+        transistors = [tokens[0] for tokens in found.cards if tokens[0].startswith("m")]
+        if transistors:
+            inner[name] = transistors[0]
+    if not inner:
+        raise SpiceError(f"{header}: no MOSFET subcircuit found in its model files")
+    return inner
+
+
+# Hierarchy below the testbench's DUT
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    probe: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+
+
+class Flattener:
+    """Walk the hierarchy below the testbench's DUT, resolving every net to its top-level name."""
+
+    def __init__(self, subcircuits, top, kit):
+        self.subcircuits = subcircuits
+        self.kit = kit
+        self.devices = []
+        self.passive_nets = set()
+        duts = [tokens for tokens in top if tokens[0] == DUT]
+        if len(duts) != 1:
+            raise SpiceError(f"the testbench holds {len(duts)} instances named {DUT}, not one")
+        nodes = nodes_of(duts[0])
+        self.ports = set(nodes[:-1])
+        self.walk(DUT, nodes[-1], nodes[:-1])
+
+    @staticmethod
+    def resolve(path, nets, local):
+        if local in nets:
+            return nets[local]
+        if local in ("0", "gnd"):
+            return "0"
+        return f"{path}.{local}"
+
+    def dut_net(self, local):
+        """Return the top-level name of a net of the DUT's own subcircuit."""
+        return self.resolve(DUT, self.dut_nets, local)
+
+    def walk(self, path, name, outer):
+        if name not in self.subcircuits:
+            raise SpiceError(f"{path}: subcircuit {name} is defined in no netlist")
+        subcircuit = self.subcircuits[name]
+        if len(outer) != len(subcircuit.ports):
+            raise SpiceError(f"{path}: {len(outer)} nodes for the {len(subcircuit.ports)} ports of {name}")
+        nets = dict(zip(subcircuit.ports, outer))
+        if path == DUT:
+            self.dut_nets = nets
+        for tokens in subcircuit.cards:
+            instance = tokens[0]
+            if instance.startswith("x"):
+                nodes = nodes_of(tokens)
+                model, local = nodes[-1], [self.resolve(path, nets, node) for node in nodes[:-1]]
+                if model in self.subcircuits:
+                    self.walk(f"{path}.{instance}", model, local)
+                elif model in self.kit:
+                    self.add(f"{path}.{instance}", f"@m.{path}.{instance}.{self.kit[model]}", model, local)
+                elif model.startswith(PASSIVE_MODELS):
+                    self.passive_nets.update(local)
+                elif not model.startswith("sky130_fd_pr__") or "fet" in model:
+                    raise SpiceError(f"{path}.{instance}: subcircuit {model} is defined in no netlist "
+                                     "and is no MOSFET of the kit's models")
+            elif instance.startswith("m"):
+                nodes = nodes_of(tokens)
+                if len(nodes) < 5:
+                    raise SpiceError(f"{path}.{instance}: a MOSFET card without four nodes and a model")
+                local = [self.resolve(path, nets, node) for node in nodes[:4]]
+                self.add(f"{path}.{instance}", f"@m.{path}.{instance}", nodes[4], local)
+
+    def add(self, name, probe, model, nets):
+        if len(nets) != 4:
+            raise SpiceError(f"{name}: a MOSFET with {len(nets)} nodes")
+        drain, gate, source, _ = nets
+        self.devices.append(Device(name, probe, model, drain, gate, source))
+
+
+def upper_levels(netlist, own=OWN_LEVELS, fixture=FIXTURE):
+    """Return the files that the testbench includes after the netlist: the fixture, and before it
+    each of the project's own upper levels that the netlist does not define.
+
+    A drawn top level comes into the netlist flat, and including the project's own fenmix over it
+    would define it twice. Every subcircuit that an included level instantiates must be defined.
+    """
+    def instantiated(cards, user):
+        return [(nodes_of(tokens)[-1], user) for tokens in cards
+                if tokens[0].startswith("x") and not nodes_of(tokens)[-1].startswith("sky130_fd_pr__")]
+
+    defined, _ = read_subcircuits([netlist])
+    _, top = read_subcircuits([fixture])
+    needed = instantiated(top, fixture)
+    levels = []
+    while needed:
+        name, user = needed.pop(0)
+        if name in defined:
+            continue
+        if name not in own:
+            raise SpiceError(f"{netlist} defines no subcircuit {name}, which {user} instantiates")
+        subcircuits, _ = read_subcircuits([own[name]])
+        if name not in subcircuits:
+            raise SpiceError(f"{own[name]} defines no subcircuit {name}")
+        defined.update(subcircuits)
+        levels.insert(0, own[name])
+        needed += instantiated(subcircuits[name].cards, own[name])
+    return levels + [fixture]
 
 
 # Extracted capacitance
@@ -133,22 +360,13 @@ def top_level(top=TOP):
     instances = []
     for card in joined_cards(body):
         tokens = card.lower().split()
-        nodes = headroom.nodes_of(tokens)
+        nodes = nodes_of(tokens)
         if not tokens[0].startswith("x") or len(nodes) < 2:
             raise SpiceError(f"{top}: {MACRO} holds '{card}', which is no block instance")
         instances.append((tokens[0], nodes[-1], nodes[:-1]))
     if not any(cell == CORE_CELL for _, cell, _ in instances):
         raise SpiceError(f"{top}: {MACRO} holds no {CORE_CELL}")
     return instances
-
-
-def schematic_nets(ports, body):
-    """Return {lowercased net: net as written} of a schematic's ports and card nodes."""
-    nets = {port.lower(): port for port in ports}
-    for card in joined_cards(body):
-        for net in headroom.nodes_of(card.split())[:-1]:
-            nets.setdefault(net.lower(), net)
-    return nets
 
 
 @dataclass
@@ -180,7 +398,7 @@ def macro_blocks(top=TOP, core_level=CORE_LEVEL, schematic_dir=NETLISTS):
         else:
             path = Path(schematic_dir) / f"{cell}.spice"
             ports, body = subcircuit(path, cell)
-            own = schematic_nets(ports, body)
+            own = subcircuit_nets(ports, body)
         if len(ports) != len(nodes):
             raise SpiceError(f"{top}: {instance} has {len(nodes)} nodes, and {cell} in {path} {len(ports)} ports")
         nets = {}
@@ -232,7 +450,7 @@ def schematic_macro(netlist, top=TOP):
     cells = {cell for _, cell, _ in top_level(top)}
     cards = [card.lower().split() for card in joined_cards(body)]
     for tokens in cards:
-        nodes = headroom.nodes_of(tokens)
+        nodes = nodes_of(tokens)
         if not tokens[0].startswith("x") or not nodes or nodes[-1] not in cells:
             return False
     return bool(cards)
@@ -308,20 +526,6 @@ def net_totals(capacitors, drawn=True):
     return totals
 
 
-def outside_subcircuits(path):
-    """Return the raw lines of a file that lie outside every subcircuit."""
-    lines, inside = [], False
-    for line in Path(path).read_text(errors="replace").splitlines():
-        keyword = line.split()[0].lower() if line.split() else ""
-        if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif not inside:
-            lines.append(line)
-    return lines
-
-
 def assigned_values(lines):
     """Return the .param values and the croute_ capacitors of some lines, names lowercased, values as written."""
     parameters, routes = {}, {}
@@ -337,12 +541,7 @@ def assigned_values(lines):
 
 def deck_parameters(path):
     """Return the .param defaults of a block deck, names lowercased, values as written."""
-    parameters = {}
-    for card in joined_cards(Path(path).read_text().splitlines()):
-        if card.split()[0].lower() == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card.split(None, 1)[1]):
-                parameters[name.lower()] = value
-    return parameters
+    return assigned_values(file_lines(path, includes=False))[0]
 
 
 def deck_instances(deck=MODEL / "core.sp"):
@@ -350,7 +549,7 @@ def deck_instances(deck=MODEL / "core.sp"):
     instances = {}
     for card in joined_cards(Path(deck).read_text().splitlines()):
         tokens = card.lower().split()
-        nodes = headroom.nodes_of(tokens)
+        nodes = nodes_of(tokens)
         if tokens[0].startswith("x") and nodes:
             instances.setdefault(nodes[-1], tokens[0])
     return instances

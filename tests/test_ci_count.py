@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from fenmix import blocks, headroom, iip2, spice
+from fenmix.netlist import Device
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "ci_count"
@@ -170,8 +171,8 @@ def test_every_deck_counts_each_circuit_load(deck):
 
 def test_generated_decks_count_each_circuit_load(tmp_path):
     header, netlist, wiring = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "wiring.spice"
-    device = headroom.Device("xdut.xcore.m1", "@m.xdut.xcore.m1", iip2.SWITCH_MODEL, "xdut.outp", iip2.SWITCH_GATE,
-                             "xdut.xcore.dp")
+    device = Device("xdut.xcore.m1", "@m.xdut.xcore.m1", iip2.SWITCH_MODEL, "xdut.outp", iip2.SWITCH_GATE,
+                    "xdut.xcore.dp")
     decks = {
         "headroom": headroom.write_deck(tmp_path, header, netlist, [], [device]),
         "iip2": iip2.write_deck(tmp_path, header, netlist, [], [device]),

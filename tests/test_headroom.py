@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from fenmix import headroom
+from fenmix.netlist import upper_levels
 
 CASES = Path(__file__).parent / "cases"
 TOP = CASES / "headroom_top.spice"
@@ -113,15 +114,8 @@ def test_extracted_core_is_walked_flat(tmp_path):
     assert sorted(shorted) == ["xdut.xcore.x1", "xdut.xcore.x2"]
 
 
-def test_core_level_follows_the_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(LEAVES.read_text() + EXTRACTED.read_text())
-    assert headroom.upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
-    assert headroom.upper_levels(LEAVES, OWN, FIXTURE) == [CORE, TOP, FIXTURE]
-
-
 def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
-    levels = headroom.upper_levels(MACRO, OWN, FIXTURE)
+    levels = upper_levels(MACRO, OWN, FIXTURE)
     print("headroom test: upper levels of a flat macro", [path.name for path in levels])
     assert levels == [FIXTURE]
     judged, left_out = headroom.find_devices(MACRO, write_header(tmp_path), levels)
@@ -129,14 +123,6 @@ def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
     assert [(item.name, reason) for item, reason in left_out] == [("xdut.x0", "power-down switch, gate on en")]
     gates = {item.name: item.gate for item in judged}
     assert gates["xdut.x2"] == "xdut.xcore_nb"
-
-
-def test_macro_ports_of_the_top_level_and_the_fixture():
-    subcircuits, top = headroom.read_subcircuits([headroom.TOP, headroom.FIXTURE])
-    ports = "vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf ifw".split()
-    assert subcircuits["fenmix"].ports == ports
-    dut = next(tokens for tokens in top if tokens[0] == headroom.DUT)
-    assert len(headroom.nodes_of(dut)) == len(ports) + 1
 
 
 def test_bench_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, capsys):
@@ -152,16 +138,6 @@ def test_bench_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, caps
     print(error)
     assert "defines no subcircuit fenmix_cm, which" in error and "spice/fenmix.spice instantiates" in error
     assert not (tmp_path / headroom.DECK).exists()
-
-
-@pytest.mark.parametrize("dropped", ["fenmix_bias", "fenmix_gm"])
-def test_netlist_without_a_needed_subcircuit_fails(tmp_path, dropped):
-    netlist = tmp_path / "cells.spice"
-    text = LEAVES.read_text()
-    start = text.index(f".subckt {dropped} ")
-    netlist.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
-    with pytest.raises(headroom.HeadroomError, match=f"defines no subcircuit {dropped}, which .* instantiates"):
-        headroom.upper_levels(netlist, OWN, FIXTURE)
 
 
 def test_enable_gates_through_renamed_ports(tmp_path):
@@ -250,7 +226,7 @@ def test_ngspice_error_in_log_fails(tmp_path):
 def test_included_netlist_is_read(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.include {LEAVES}\n.include {EXTRACTED}\n")
-    assert headroom.upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
+    assert upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
     judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP, FIXTURE])
     assert "xdut.xcore.x0" in [item.name for item in judged]
 

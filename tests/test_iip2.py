@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from fenmix import blocks, headroom, iip2
+from fenmix.netlist import FIXTURE, TOP, Device, upper_levels
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -13,7 +14,7 @@ MACRO = CASES / "upper_macro.spice"
 
 
 def device(name, gate="xdut.lop_g", drain="xdut.outp", source="xdut.xcore.dp", model=LVT):
-    return headroom.Device(name, f"@m.{name}.m{model}", model, drain, gate, source)
+    return Device(name, f"@m.{name}.m{model}", model, drain, gate, source)
 
 
 def test_every_finger_of_the_switch_is_found_in_either_orientation():
@@ -71,26 +72,26 @@ def definitions(paths, name):
 
 def test_leaf_cells_take_the_project_top_level(tmp_path):
     header = write_header(tmp_path)
-    levels = headroom.upper_levels(CELLS)
-    assert levels == [headroom.TOP, headroom.FIXTURE]
+    levels = upper_levels(CELLS)
+    assert levels == [TOP, FIXTURE]
     judged, _ = headroom.find_devices(CELLS, header, levels)
     devices = iip2.switch_m1(judged)
     assert [item.name for item in devices] == ["xdut.xcore.x1", "xdut.xcore.x2"]
     paths = included(iip2.write_deck(tmp_path, header, CELLS, levels, devices))
     print("iip2 test: leaf cells include", [path.name for path in paths])
-    assert paths == [header, CELLS, headroom.TOP, headroom.FIXTURE]
+    assert paths == [header, CELLS, TOP, FIXTURE]
     assert definitions(paths[1:], "fenmix") == 1
 
 
 def test_drawn_top_level_is_taken_from_the_netlist(tmp_path):
     header = write_header(tmp_path)
-    levels = headroom.upper_levels(MACRO)
-    assert levels == [headroom.FIXTURE]
+    levels = upper_levels(MACRO)
+    assert levels == [FIXTURE]
     judged, _ = headroom.find_devices(MACRO, header, levels)
     assert "xdut.x1" in [item.name for item in judged]
     paths = included(iip2.write_deck(tmp_path, header, MACRO, levels, judged[:1]))
     print("iip2 test: flat macro includes", [path.name for path in paths])
-    assert paths == [header, MACRO, headroom.FIXTURE]
+    assert paths == [header, MACRO, FIXTURE]
     assert definitions(paths[1:], "fenmix") == 1
     assert definitions(paths[1:], "fenmix_core") == 0
 
