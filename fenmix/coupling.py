@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from fenmix.netlist import capacitor_cards, joined_cards, subcircuit
+from fenmix.netlist import capacitor_cards, placed_lines, subcircuit, subcircuit_nets
 from fenmix.spice import SpiceError
 
 # RF-side swing relative to RFP, nets as the flat macro names them; the degeneration pins and the
@@ -51,18 +51,6 @@ REQUIRED = {
 BUDGET_F = 0.5e-15
 
 
-def cell_nets(netlist, cell):
-    """Return the lowercased ports and card nodes of one subcircuit."""
-    ports, body = subcircuit(netlist, cell)
-    nets = {port.lower() for port in ports}
-    for card in joined_cards(body):
-        tokens = card.split()
-        if tokens[0].startswith("."):
-            continue
-        nets.update(token.lower() for token in tokens[1:] if "=" not in token)
-    return nets
-
-
 def rf_lo_pair(first, second):
     """Return (rf, lo) when a capacitor joins an RF-side net to an LO-side one, else None."""
     first, second = first.lower(), second.lower()
@@ -76,7 +64,7 @@ def rf_lo_pair(first, second):
 def couplings(netlist, cell):
     """Return (name, rf, lo, farads) of every RF-to-LO capacitor of one extracted subcircuit."""
     required = REQUIRED.get(cell, tuple(RF_SWING) + tuple(LO_WEIGHT))
-    nets = cell_nets(netlist, cell)
+    nets = subcircuit_nets(*subcircuit(netlist, cell))
     missing = [net for net in required if net not in nets]
     if missing:
         raise SpiceError(f"{netlist}: {cell} has no net {', '.join(missing)}")
@@ -97,15 +85,11 @@ def strip(netlist, cells, out):
     """Write a copy of a netlist without the RF-to-LO capacitors of some cells, and return their names."""
     removed = {cell: {name for name, *_ in couplings(netlist, cell)} for cell in cells}
     lines = Path(netlist).read_text(errors="replace").splitlines()
-    kept, inside, dropping = [], None, False
-    for line in lines:
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt":
-            inside = tokens[1].lower() if len(tokens) > 1 else None
-        elif tokens and tokens[0].lower() == ".ends":
-            inside = None
+    kept, dropping = [], False
+    for inside, _, line in placed_lines(lines, netlist):
         if line.startswith("+") and dropping:
             continue
+        tokens = line.split()
         dropping = bool(tokens) and inside in removed and tokens[0] in removed[inside]
         if not dropping:
             kept.append(line)

@@ -23,7 +23,7 @@ Resistors, capacitors and every other line are kept as they are.
 import sys
 from collections import OrderedDict
 
-from fenmix.netlist import spice_number
+from fenmix.netlist import joined_lines, nodes_of, spice_number
 
 AREA = ("ad", "as", "pd", "ps")
 
@@ -37,33 +37,16 @@ def _split(line):
     words = line.split()
     if not words or not words[0][0] in "xX":
         return None
-    params = OrderedDict()
-    head = []
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
-        else:
-            head.append(word)
-    if len(head) != 5 or not _is_fet(head[-1]):
+    head = nodes_of(words)
+    params = [word.split("=", 1) for word in words[len(head) + 1:]]
+    if len(head) != 5 or not _is_fet(head[-1]) or any(len(pair) != 2 for pair in params):
         return None
-    return words[0], head[:4], head[4], params
-
-
-def _join(lines):
-    """Continuation lines (+) joined to the line that they continue."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] = out[-1].rstrip("\n") + " " + line[1:].strip() + "\n"
-        else:
-            out.append(line)
-    return out
+    return words[0], head[:4], head[4], OrderedDict((key.lower(), value) for key, value in params)
 
 
 def merge(lines):
     """The netlist's lines with each group of parallel fingers as one instance."""
-    lines = _join(lines)
+    lines = joined_lines(lines)
     groups = OrderedDict()
     order = []
     for line in lines:
@@ -116,7 +99,7 @@ def main(argv):
     merged = merge(lines)
     with open(argv[2], "w") as handle:
         handle.writelines(merged)
-    before = sum(1 for line in _join(lines) if _split(line))
+    before = sum(1 for line in joined_lines(lines) if _split(line))
     after = sum(1 for line in merged if _split(line))
     print(f"merge: {before} transistors as {after} instances")
 

@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from fenmix.netlist import subcircuit
+from fenmix.spice import SpiceError
+
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "xschem"
 NETLIST = ROOT / "build" / "netlist"
@@ -50,17 +53,10 @@ def subckt_ports(path, cell):
     """Ports of .subckt CELL in a SPICE file, continuation lines joined."""
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing (make netlists writes the leaves)")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word)
-            return ports
-    raise ValueError(f"{path}: no .subckt {cell}")
+    try:
+        return subcircuit(path, cell)[0]
+    except SpiceError as error:
+        raise ValueError(str(error)) from None
 
 
 def macro_ports(path=SPICE / "fenmix.spice"):
@@ -149,7 +145,7 @@ def test_subckt_ports_stop_at_parameters(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("* deck\n.subckt cell A B\n+ C params: x=1\n.ends cell\n")
     assert subckt_ports(deck, "cell") == ["A", "B", "C"]
-    with pytest.raises(ValueError, match="no .subckt other"):
+    with pytest.raises(ValueError, match="no subcircuit other"):
         subckt_ports(deck, "other")
 
 
