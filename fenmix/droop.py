@@ -6,12 +6,12 @@ import re
 import sys
 from pathlib import Path
 
-from fenmix import gain, records, spice
+from fenmix import gain, records
 
 LOW_RECORD = "droop_low.dat"
 HIGH_RECORD = "droop_high.dat"
 LOG = "run.log"
-PLAN = re.compile(r"^droop: (\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
+PLAN = re.compile(r"^droop: (?P<record>\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
 SIDES = ("vifp", "vifn")
 # a tone under 1 nV is rounding, not signal
 FLOOR_V = 1e-9
@@ -27,23 +27,12 @@ def progress(message):
 
 def tone_plans(path):
     """Return {record name: (RF, LO) in Hz} as the deck printed them into its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise DroopError(f"{path}: the deck's log is missing")
     plans = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = PLAN.match(line.strip())
-        if not match:
-            continue
-        if match[1] in plans:
-            raise DroopError(f"{path}: two tone plan lines for {match[1]}")
-        try:
-            rf_hz, lo_hz = float(match[2]), float(match[3])
-        except ValueError:
-            raise DroopError(f"{path}: the tone plan line is garbled: {match[0]}") from None
-        if not 0 < lo_hz < rf_hz:
-            raise DroopError(f"{path}: an RF of {rf_hz:g} Hz over an LO of {lo_hz:g} Hz gives no down-converted IF")
-        plans[match[1]] = (rf_hz, lo_hz)
+    for name, rf_hz, lo_hz in records.echoed(path, PLAN, "tone plan", error=DroopError):
+        if name in plans:
+            raise DroopError(f"{path}: two tone plan lines for {name}")
+        records.down_converted(path, rf_hz, lo_hz, error=DroopError)
+        plans[name] = (rf_hz, lo_hz)
     for name in (LOW_RECORD, HIGH_RECORD):
         if name not in plans:
             raise DroopError(f"{path}: no tone plan line for {name}")
@@ -60,9 +49,9 @@ def measure(path, rf_hz, lo_hz):
     if_hz = rf_hz - lo_hz
     try:
         gain_db, _ = gain.measure(path, rf_hz, lo_hz)
-        time, columns = records.read_wrdata(path, list(SIDES), min_rows=3)
-    except (gain.GainError, spice.SpiceError) as error:
+    except gain.GainError as error:
         raise DroopError(str(error)) from None
+    time, columns = records.read_wrdata(path, list(SIDES), min_rows=3, error=DroopError)
 
     # read each output's phasor at the IF, closing point dropped
     amplitudes = []

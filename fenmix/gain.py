@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records, spice
+from fenmix import lodrive, records
 
 RECORD = "gain.dat"
 LOG = "run.log"
@@ -28,19 +28,8 @@ def progress(message):
 
 def tone_plan(path):
     """Return (RF, LO) in Hz as the deck printed them into its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise GainError(f"{path}: the deck's log is missing")
-    found = [TONES.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
-    found = [match for match in found if match]
-    if len(found) != 1:
-        raise GainError(f"{path}: {len(found)} tone plan lines, expected one")
-    try:
-        rf_hz, lo_hz = float(found[0][1]), float(found[0][2])
-    except ValueError:
-        raise GainError(f"{path}: the tone plan line is garbled: {found[0][0]}") from None
-    if not 0 < lo_hz < rf_hz:
-        raise GainError(f"{path}: an RF of {rf_hz:g} Hz over an LO of {lo_hz:g} Hz gives no down-converted IF")
+    [(rf_hz, lo_hz)] = records.echoed(path, TONES, "tone plan", count=1, error=GainError)
+    records.down_converted(path, rf_hz, lo_hz, error=GainError)
     return rf_hz, lo_hz
 
 
@@ -53,16 +42,11 @@ def measure(path, rf_hz, lo_hz):
     """Return (gain in dB, tone power at the pins in dBm) of one record of whole RF and IF periods."""
     path = Path(path)
     if_hz = rf_hz - lo_hz
-    try:
-        time, columns = records.read_wrdata(path, ["vif", "vrf"], min_rows=3)
-    except spice.SpiceError as error:
-        raise GainError(str(error)) from None
+    time, columns = records.read_wrdata(path, ["vif", "vrf"], min_rows=3, uniform=True, error=GainError)
 
-    # hold the record to a uniform step over whole RF, LO and IF periods
+    # hold the record to whole RF, LO and IF periods
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
-    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
-        raise GainError(f"{path}: time step is not uniform, the record must be linearized")
     for name, frequency in (("RF", rf_hz), ("LO", lo_hz), ("IF", if_hz)):
         if not whole_periods(span, frequency):
             raise GainError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of the "

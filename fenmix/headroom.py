@@ -165,15 +165,10 @@ wrdata {RECORD} {" ".join(probes)}
 def read_record(path, devices):
     """Return the time and each vector of an ngspice wrdata record, refusing any gap."""
     expected = [vector.lower() for device in devices for vector in vectors(device)]
-    try:
-        time, columns = records.read_wrdata(path, expected)
-    except spice.SpiceError as error:
-        raise HeadroomError(str(error)) from None
+    time, columns = records.read_wrdata(path, expected, error=HeadroomError)
 
     # hold the record to one whole beat at the bench's step
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        raise HeadroomError(f"{path}: time does not increase")
     # ngspice stores its first point one step after the start
     tolerance = 1.01 * STEP_S
     if time[0] > SETTLE_S + tolerance or time[-1] < SETTLE_S + BEAT_S - 1e-3 * STEP_S:

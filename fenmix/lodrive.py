@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import records, spice
+from fenmix import records
 
 RECORD = "lo_drive.dat"
 COLUMNS = ["lop_g", "lon_g", "outp", "outn", "dp", "dn"]
@@ -78,12 +78,7 @@ def quad_oxide(columns, kept=slice(None)):
 
 def measure(path):
     """Return (differential peak in V, worst 10-90% edge in s, worst quad oxide voltage in V)."""
-    try:
-        time, columns = records.read_wrdata(path, COLUMNS, min_rows=100)
-    except spice.SpiceError as error:
-        raise DriveError(str(error)) from None
-    if np.any(np.diff(time) <= 0):
-        raise DriveError(f"{path}: time does not rise monotonically")
+    time, columns = records.read_wrdata(path, COLUMNS, min_rows=100, error=DriveError)
     span = time[-1] - time[0]
     if span * LO_HZ < LEAST_EDGES:
         raise DriveError(f"{path}: spans {span * 1e9:.2f} ns, under {LEAST_EDGES} LO periods")

@@ -9,58 +9,103 @@ from fenmix.spice import SpiceError
 
 # the 20 MHz tone grid of every record
 PERIOD = 50e-9
+# largest spread of a linearized record's steps, against its shortest step
+UNIFORM = 1e-3
 
 
-def read_wrdata(path, names=None, sweep=False, rows=None, min_rows=2):
+def read_wrdata(path, names=None, sweep=False, rows=None, min_rows=2, exact=False, uniform=False, error=SpiceError):
     """Return (scale, {name: column}) of a wrdata record written with wr_vecnames and wr_singlescale.
 
-    The scale is time or frequency, or with sweep a DC sweep's scale (v-sweep, i-sweep). The names
-    are compared without case. A record that is missing, empty, cut short, garbled, not finite,
-    without one of the named columns, or shorter than min_rows (of another length than rows,
-    where rows is given) is refused.
+    The scale is time or frequency, which must rise, or with sweep a DC sweep's scale (v-sweep,
+    i-sweep). The names are compared without case. With exact they list the whole header, the scale
+    first, and with uniform the scale must advance in equal steps, as a linearized transient does.
+    A record that is missing, empty, cut short, garbled, not finite, without one of the named
+    columns, or shorter than min_rows (of another length than rows, where rows is given) is refused
+    with error.
     """
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
     except FileNotFoundError:
-        raise SpiceError(f"{path}: record is missing") from None
+        raise error(f"{path}: file not found, so the record is missing") from None
     except UnicodeDecodeError:
-        raise SpiceError(f"{path}: record holds bytes that are not text") from None
+        raise error(f"{path}: record holds bytes that are not text") from None
     if not text.strip():
-        raise SpiceError(f"{path}: record is empty")
+        raise error(f"{path}: record is empty")
     if not text.endswith("\n"):
-        raise SpiceError(f"{path}: record ends in the middle of a row, so it was cut short")
+        raise error(f"{path}: record ends in the middle of a row, so it was cut short")
     lines = text.splitlines()
     header = [name.lower() for name in lines[0].split()]
     if sweep and (not header or not header[0].endswith("-sweep")):
-        raise SpiceError(f"{path}: header '{lines[0].strip()}' does not begin with a sweep scale")
+        raise error(f"{path}: header '{lines[0].strip()}' does not begin with a sweep scale")
     if not sweep and (not header or header[0] not in ("time", "frequency")):
-        raise SpiceError(f"{path}: header '{lines[0].strip()}' does not begin with time or frequency")
+        raise error(f"{path}: header '{lines[0].strip()}' does not begin with time or frequency")
     wanted = [name.lower() for name in names] if names is not None else header[1:]
+    if exact and header != wanted:
+        raise error(f"{path}: header reads '{' '.join(lines[0].split())}', expected '{' '.join(names)}'")
     missing = [name for name in wanted if name not in header]
     if missing:
-        raise SpiceError(f"{path}: no column {missing[0]} ({len(missing)} of the named columns missing)")
+        raise error(f"{path}: no column {missing[0]} ({len(missing)} of the named columns missing)")
 
     # parse every row
     data_rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(header):
-            raise SpiceError(f"{path}: line {number} has {len(fields)} columns, expected {len(header)}")
+            raise error(f"{path}: line {number} has {len(fields)} columns, expected {len(header)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise SpiceError(f"{path}: line {number} holds a non-numeric value: {line.strip()}") from None
+            raise error(f"{path}: line {number} holds a non-numeric value: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"{path}: line {number} holds a value that is not finite")
+            raise error(f"{path}: line {number} holds a value that is not finite")
         data_rows.append(values)
     if rows is None and len(data_rows) < min_rows:
-        raise SpiceError(f"{path}: holds {len(data_rows)} rows, too few for a record")
+        raise error(f"{path}: holds {len(data_rows)} rows, too few for a record")
     if rows is not None and len(data_rows) != rows:
-        raise SpiceError(f"{path}: {len(data_rows)} data rows, expected {rows}")
+        raise error(f"{path}: {len(data_rows)} data rows, expected {rows}")
     data = np.array(data_rows)
+
+    # check the scale
+    steps = np.diff(data[:, 0])
+    if not sweep and np.any(steps <= 0):
+        raise error(f"{path}: {header[0]} does not rise at line {int(np.argmax(steps <= 0)) + 3}")
+    if uniform and steps.size and steps.max() - steps.min() > UNIFORM * steps.min():
+        raise error(f"{path}: {header[0]} step is not uniform ({steps.min():.4g} to {steps.max():.4g}), "
+                    "the record must be linearized")
     columns = {name: data[:, header.index(name)] for name in wanted}
     return data[:, 0], columns
+
+
+def echoed(path, pattern, what, count=None, error=SpiceError):
+    """Return the groups of every line of a deck's log that pattern matches, read as numbers.
+
+    A named group is kept as text. A missing log, a matched line whose numbers do not read, or
+    another number of lines than count, where count is given, is refused with error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: the deck's log is missing")
+    words = set(pattern.groupindex.values())
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        try:
+            found.append(tuple(group if index in words else float(group)
+                               for index, group in enumerate(match.groups(), start=1)))
+        except ValueError:
+            raise error(f"{path}: the {what} line is garbled: {match[0]}") from None
+    if count is not None and len(found) != count:
+        raise error(f"{path}: {len(found)} {what} lines, expected {'one' if count == 1 else count}")
+    return found
+
+
+def down_converted(path, rf_hz, lo_hz, error=SpiceError):
+    """Refuse a tone plan whose RF does not lie above a positive LO."""
+    if not 0 < lo_hz < rf_hz:
+        raise error(f"{path}: an RF of {rf_hz:g} Hz over an LO of {lo_hz:g} Hz gives no down-converted IF")
 
 
 def phasor(time, signal, frequency):
@@ -101,11 +146,8 @@ class Window:
 
 def window(path, names, start, span):
     """Read a transient record and keep exactly span seconds from start at its uniform step."""
-    time_s, columns = read_wrdata(path, names)
-    steps = np.diff(time_s)
-    step = float(np.median(steps))
-    if not step > 0 or np.any(np.abs(steps - step) > 1e-3 * step):
-        raise SpiceError(f"{path}: the time step is not uniform, the record was not linearized")
+    time_s, columns = read_wrdata(path, names, uniform=True)
+    step = float(np.median(np.diff(time_s)))
     count = round(span / step)
     if abs(count * step - span) > 1e-3 * step:
         raise SpiceError(f"{path}: a step of {step:g} s does not divide the {span:g} s record")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records, spice
+from fenmix import lodrive, records
 
 RECORD = "stability.dat"
 COLUMNS = ["lobuf", "lop_g", "lon_g", "outp", "outn", "dp", "dn", "rail", "drvp", "drvn"]
@@ -41,12 +41,7 @@ def settled(time, signal, inside, rise):
 
 def measure(path):
     """Return the window's differential, common-mode and rail peaks, the start-up and the oxide."""
-    try:
-        time, columns = records.read_wrdata(path, COLUMNS, min_rows=LEAST_POINTS)
-    except spice.SpiceError as error:
-        raise StabilityError(str(error)) from None
-    if np.any(np.diff(time) <= 0):
-        raise StabilityError(f"{path}: time does not rise monotonically")
+    time, columns = records.read_wrdata(path, COLUMNS, min_rows=LEAST_POINTS, error=StabilityError)
     rise = rise_time(time, columns["lobuf"])
     start = time[-1] - WINDOW_S
     if start <= rise:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import records, spice
+from fenmix import records
 
 RECORD = "toggle.dat"
 NODES = ("nb_tail", "pb_load", "nb_buf", "icm", "lo_cm", "rf_cm", "outp", "outn", "ifp", "ifn", "lop_g", "lon_g")
@@ -33,10 +33,7 @@ def mean(time, signal, span):
 
 def measure(path, select="lobuf"):
     """Return the largest node shift, the supply shift and the settling time after the select falls."""
-    try:
-        time, columns = records.read_wrdata(path, [*NODES, select, "idd"], min_rows=1000)
-    except spice.SpiceError as error:
-        raise ToggleError(str(error)) from None
+    time, columns = records.read_wrdata(path, [*NODES, select, "idd"], min_rows=1000, error=ToggleError)
     level = columns[select]
     high = np.nonzero(level > 0.5 * level.max())[0]
     if level.max() < 1.0 or len(high) == 0 or high[-1] == len(time) - 1:

@@ -137,30 +137,15 @@ def dbm(amplitude):
 def read_record(path):
     """Read one wrdata record (time vif vrf) and return it as a Record."""
     path = Path(path)
-    if not path.is_file():
-        raise RecordError(path, "file not found")
-
-    # parse through the shared reader, then hold the header to the column order as written
     try:
-        time, columns = records.read_wrdata(path, min_rows=3)
+        time, columns = records.read_wrdata(path, COLUMNS, min_rows=3, exact=True, uniform=True)
     except spice.SpiceError as error:
         raise RecordError(path, str(error).removeprefix(f"{path}: ")) from None
-    with open(path, encoding="ascii") as handle:
-        header = tuple(handle.readline().split())
-    if header != COLUMNS:
-        raise RecordError(path, f"header reads '{' '.join(header)}', expected '{' '.join(COLUMNS)}'")
     vif, vrf = columns["vif"], columns["vrf"]
 
-    # check the time axis
+    # check the span and the step against the tones
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
-    steps = np.diff(time)
-    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
-        raise RecordError(
-            path,
-            f"time step is not uniform ({steps.min() * 1e12:.4g} to {steps.max() * 1e12:.4g} ps), "
-            "the record must be linearized",
-        )
     periods = round(span / PERIOD)
     if periods < 1 or abs(span - periods * PERIOD) > STEP_TOLERANCE * step:
         raise RecordError(

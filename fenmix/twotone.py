@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from fenmix import tones
+from fenmix import records, tones
+from fenmix.spice import SpiceError
 
 BASE_RECORD = "twotone_base.dat"
 STEP_RECORD = "twotone_step.dat"
@@ -22,19 +23,11 @@ def progress(message):
 
 def lo_plan(path):
     """Return the LO in Hz that the deck printed into its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise tones.RecordError(path, "the deck's log is missing, so the LO is unknown")
-    found = [LO_PLAN.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
-    found = [match for match in found if match]
-    if len(found) != 1:
-        raise tones.RecordError(path, f"{len(found)} LO lines, expected one")
     try:
-        lo_hz = float(found[0][1])
-    except ValueError:
-        raise tones.RecordError(path, f"the LO line is garbled: {found[0][0]}") from None
-    if not 0 < lo_hz < tones.F1:
-        raise tones.RecordError(path, f"an LO of {lo_hz:g} Hz gives no down-converted IF")
+        [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
+        records.down_converted(path, tones.F1, lo_hz)
+    except SpiceError as error:
+        raise tones.RecordError(path, str(error).removeprefix(f"{path}: ")) from None
     return lo_hz
 
 

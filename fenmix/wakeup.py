@@ -20,21 +20,10 @@ class WakeupError(Exception):
 def read_columns(path, names):
     """Read an ngspice wrdata record with a header line into named columns."""
     try:
-        time, columns = records.read_wrdata(path)
+        time, columns = records.read_wrdata(path, ["time", *names], exact=True, uniform=True)
     except spice.SpiceError as error:
         raise WakeupError(f"unreadable record, {error}") from None
-    if list(columns) != names:
-        raise WakeupError(f"{path}: columns {list(columns)} are not {' '.join(names)}")
-    step = np.diff(time)
-    if np.ptp(step) > 1e-3 * step.mean():
-        raise WakeupError(f"{path}: time step is not uniform")
     return time, [columns[name] for name in names]
-
-
-def tone_amplitude(time, signal, frequency):
-    """Peak amplitude of one tone over a record of whole periods."""
-    phasor = np.exp(-2j * np.pi * frequency * time)
-    return 2 * abs(np.mean(signal * phasor))
 
 
 def envelope(time, signal):
@@ -45,7 +34,7 @@ def envelope(time, signal):
     ends, levels = [], []
     for start in range(0, len(time) - width + 1, hop):
         window = slice(start, start + width)
-        levels.append(tone_amplitude(time[window], signal[window], IF_HZ))
+        levels.append(abs(records.phasor(time[window], signal[window], IF_HZ)))
         ends.append(time[start + width - 1] + step)
     return np.array(ends), np.array(levels)
 
@@ -63,7 +52,7 @@ def edge_time(time, enable):
 def final_amplitude(time, signal):
     """IF amplitude over the last 50 ns of the record with EN high from the start."""
     tail = time >= time[-1] - 50e-9
-    return tone_amplitude(time[tail][:-1], signal[tail][:-1], IF_HZ)
+    return abs(records.phasor(time[tail][:-1], signal[tail][:-1], IF_HZ))
 
 
 def wake_time(step_path, reference_path):
