@@ -60,6 +60,18 @@ class Record:
     vif: np.ndarray
     vrf: np.ndarray
 
+    def at(self, amplitudes, frequency):
+        """Return the bin of one of the record's spectra that holds a frequency of the 20 MHz grid."""
+        return float(amplitudes[bin_index(len(self.vif), self.step, frequency)])
+
+    def empty_bins(self):
+        """Return the indices of the empty IF bins: below 500 MHz and off the 20 MHz grid."""
+        if self.periods < 2:
+            raise RecordError(self.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two")
+        frequencies = np.fft.rfftfreq(len(self.vif), self.step)
+        index = np.arange(len(frequencies))
+        return np.flatnonzero((index % self.periods != 0) & (frequencies < FLOOR_BELOW))
+
 
 @dataclass
 class TwoTone:
@@ -179,35 +191,26 @@ def bin_index(count, step, frequency):
 
 def tone_amplitude(record, frequency):
     """Return the peak amplitude of the IF record at one frequency of the 20 MHz grid."""
-    count = len(record.vif)
-    _, amplitudes = spectrum(record.vif, record.step)
-    return float(amplitudes[bin_index(count, record.step, frequency)])
+    return record.at(spectrum(record.vif, record.step)[1], frequency)
 
 
-def empty_bins(count, step, periods):
-    """Return the indices of the empty IF bins: below 500 MHz and off the 20 MHz grid."""
-    frequencies = np.fft.rfftfreq(count, step)
-    index = np.arange(len(frequencies))
-    return np.flatnonzero((index % periods != 0) & (frequencies < FLOOR_BELOW))
+def refuse_missing(path, expected):
+    """Refuse a record in which any of some (name, amplitude, frequency) tones is missing."""
+    for name, value, frequency in expected:
+        if value <= 0:
+            raise MeasurementError(path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
 
 
 def measure(record, lo_hz=LO):
     """Return the TwoTone of a Record at an LO, refusing IM3 within 10 dB of the floor."""
     if_low, if_high = F1 - lo_hz, F2 - lo_hz
     im3_low_hz, im3_high_hz = 2 * F1 - F2 - lo_hz, 2 * F2 - F1 - lo_hz
-    if record.periods < 2:
-        raise RecordError(
-            record.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two"
-        )
-    count = len(record.vif)
+    empty = record.empty_bins()
     _, rf = spectrum(record.vrf, record.step)
     frequencies, intermediate = spectrum(record.vif, record.step)
 
     # read the tone bins
-    def at(amplitudes, frequency):
-        return float(amplitudes[bin_index(count, record.step, frequency)])
-
-    empty = empty_bins(count, record.step, record.periods)
+    at = record.at
     loudest = empty[np.argmax(intermediate[empty])]
     tones = TwoTone(
         path=record.path,
@@ -223,7 +226,7 @@ def measure(record, lo_hz=LO):
     )
 
     # refuse a missing tone
-    expected = (
+    refuse_missing(record.path, (
         ("RF", tones.rf1, F1),
         ("RF", tones.rf2, F2),
         ("IF", tones.if1, if_low),
@@ -231,10 +234,7 @@ def measure(record, lo_hz=LO):
         ("IM3", tones.im3_low, im3_low_hz),
         ("IM3", tones.im3_high, im3_high_hz),
         ("RF-pin LO", tones.lo_at_rf, lo_hz),
-    )
-    for name, value, frequency in expected:
-        if value <= 0:
-            raise MeasurementError(record.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
+    ))
 
     # refuse IM3 near the floor
     if tones.floor_margin_db < FLOOR_MARGIN_DB:
@@ -287,10 +287,7 @@ def measure_im2(record, reference=None, check_floor=True):
     With a reference record of the same circuit without the mismatch under test, the IM2 and the
     floor are read from the difference of the two IF records, so only what the mismatch adds is kept.
     """
-    if record.periods < 2:
-        raise RecordError(
-            record.path, f"spans one {PERIOD * 1e9:.0f} ns period, the floor needs at least two"
-        )
+    empty = record.empty_bins()
     count = len(record.vif)
     vif = record.vif
     if reference is not None:
@@ -300,11 +297,7 @@ def measure_im2(record, reference=None, check_floor=True):
     _, rf = spectrum(record.vrf, record.step)
     _, intermediate = spectrum(record.vif, record.step)
     _, second = spectrum(vif, record.step)
-
-    def at(amplitudes, frequency):
-        return float(amplitudes[bin_index(count, record.step, frequency)])
-
-    empty = empty_bins(count, record.step, record.periods)
+    at = record.at
     result = SecondOrder(
         path=record.path,
         rf1=at(rf, F1),
@@ -317,11 +310,8 @@ def measure_im2(record, reference=None, check_floor=True):
     )
 
     # refuse a missing tone or an IM2 near the floor
-    for name, value, frequency in (("RF", result.rf1, F1), ("RF", result.rf2, F2),
-                                   ("IF", result.if1, IF1), ("IF", result.if2, IF2),
-                                   ("RF-pin LO", result.lo_at_rf, LO)):
-        if value <= 0:
-            raise MeasurementError(record.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
+    refuse_missing(record.path, (("RF", result.rf1, F1), ("RF", result.rf2, F2), ("IF", result.if1, IF1),
+                                 ("IF", result.if2, IF2), ("RF-pin LO", result.lo_at_rf, LO)))
     if check_floor and result.floor_margin_db < FLOOR_MARGIN_DB:
         against = f" against {reference.path.name}" if reference is not None else ""
         raise MeasurementError(
