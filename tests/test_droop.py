@@ -22,10 +22,8 @@ def write_record(path, gain_db, side_db=0.0, lo_hz=LOW_LO_HZ, span=20e-9, step=S
     common = 0.6 + 0.01 * np.sin(2 * np.pi * lo_hz * time)
     vifp = intermediate * share / (1 + share) + common
     vifn = -intermediate / (1 + share) + common
-    with open(path, "w") as handle:
-        handle.write("time vif vrf vifp vifn\n")
-        for row in zip(time, vifp - vifn, vrf, vifp, vifn):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack([time, vifp - vifn, vrf, vifp, vifn]), fmt="%.12e",
+               header="time vif vrf vifp vifn", comments="")
     return path
 
 

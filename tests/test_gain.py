@@ -13,10 +13,7 @@ LO_HZ = 1.800e9
 
 
 def write_record(path, time, vif, vrf):
-    with open(path, "w") as handle:
-        handle.write("time vif vrf\n")
-        for row in zip(time, vif, vrf):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack([time, vif, vrf]), fmt="%.12e", header="time vif vrf", comments="")
 
 
 def make_record(tmp_path, gain_db, span=25e-9, rf_hz=RF_HZ, lo_hz=LO_HZ, if_hz=None, name="gain.dat"):

@@ -41,10 +41,7 @@ def write_record(path, waveforms, time=TIME, header=None):
         for vector, values in zip(headroom.vectors(item), (vds, vdsat, current)):
             names.append(vector)
             columns.append(np.broadcast_to(values, time.shape))
-    with open(path, "w") as handle:
-        handle.write((header or " ".join(names)) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(columns), fmt="%.8e", header=header or " ".join(names), comments="")
     return path
 
 

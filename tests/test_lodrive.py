@@ -29,10 +29,7 @@ def write_record(path, edge_s=50e-12, swing=0.9, points=20000, lon_edge_s=None):
     dp = np.full_like(time, 0.2)
     dn = np.full_like(time, 0.21)
     columns = [time, lop, lon, outp, outn, dp, dn]
-    with open(path, "w") as handle:
-        handle.write(" time lop_g lon_g outp outn dp dn\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" time lop_g lon_g outp outn dp dn", comments="")
     return path
 
 

@@ -28,10 +28,7 @@ def write_record(path, common_v=0.0, difference_v=0.0, rail_v=0.0, settle_s=10e-
         "drvp": drive,
         "drvn": drive,
     }
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.10e", header=" " + " ".join(columns), comments="")
     return path
 
 

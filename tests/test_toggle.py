@@ -20,11 +20,7 @@ def write_record(path, shift_v=0.0, tail_s=50e-9, toggled=True, select="lobuf"):
         columns[name] = level
     columns[select] = lobuf
     columns["idd"] = np.full_like(time, 4.4e-3)
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.10e", header=" " + " ".join(columns), comments="")
     return path
 
 

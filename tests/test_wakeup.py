@@ -10,10 +10,7 @@ TAU = 50e-9
 
 
 def write_record(path, columns, names):
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time", *names]) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(["time", *names]), comments="")
 
 
 def make_records(tmp_path, edge_s=20e-9, tau=TAU, length_s=1020e-9):
