@@ -1,0 +1,74 @@
+"""Cases and record writers shared by the model's block tests."""
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+
+import fenmix.netlist
+from fenmix import decks, model
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = CASES / "blocks_cells.spice"
+SCHEMATICS = CASES / "blocks_schematics"
+SCHEMATIC_MACRO = CASES / "blocks_schematic_macro.spice"
+STEP = 50e-12
+RELATIVE = 1e-6
+
+# the tone plan of the wide IF mode
+WIDE = model.Plan(1.6e9)
+
+
+def polar(magnitude, degrees):
+    return cmath.rect(magnitude, math.radians(degrees))
+
+
+def passband(time_s, tones, dc=0.0):
+    """Return dc plus the real signal of some phasors {frequency: complex}."""
+    signal = np.full_like(time_s, dc)
+    for frequency, value in tones.items():
+        signal += np.real(value * np.exp(2j * np.pi * frequency * time_s))
+    return signal
+
+
+def write_record(path, start, columns, step=STEP, span=decks.RECORD_S, scale="time"):
+    """Write a record in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    count = round(span / step)
+    time_s = start + step * np.arange(count + 1)
+    values = {name: build(time_s) for name, build in columns.items()}
+    header = " ".join([scale, *values])
+    rows = [" ".join(f"{number:.12e}" for number in row) for row in zip(time_s, *values.values())]
+    Path(path).write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def write_sweep(path, frequencies, columns):
+    """Write an AC record of complex columns as name_re and name_im."""
+    names = [f"{name}_{part}" for name in columns for part in ("re", "im")]
+    rows = []
+    for frequency in frequencies:
+        values = [frequency]
+        for response in columns.values():
+            value = response(frequency)
+            values += [value.real, value.imag]
+        rows.append(" ".join(f"{number:.12e}" for number in values))
+    Path(path).write_text("\n".join([" ".join(["frequency", *names]), *rows]) + "\n")
+    return path
+
+
+def write_dc_sweep(path, scale, columns, scale_name="v-sweep"):
+    """Write a DC sweep record in the layout of wrdata with wr_vecnames and wr_singlescale."""
+    names = [scale_name, *columns]
+    rows = [" ".join(f"{value: .8e}" for value in (scale[index], *(columns[name][index] for name in columns)))
+            for index in range(len(scale))]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def close(value, expected, relative=RELATIVE):
+    return abs(value - expected) <= relative * abs(expected)
+
+
+def macro_wiring(netlist=CELLS):
+    return fenmix.netlist.macro_wiring(netlist, schematic_dir=SCHEMATICS)
