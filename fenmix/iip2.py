@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 
-from fenmix import blocks, headroom, spice, tones, twotone
+from fenmix import decks, headroom, spice, tones, twotone
 
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCH_GATE = "xdut.lop_g"
@@ -33,7 +33,7 @@ def switch_m1(devices):
 
 def write_deck(run_dir, header, netlist, levels, devices):
     includes = "\n".join(f".include {path}" for path in [header, netlist, *levels])
-    raise_step, restore = blocks.threshold_lines([device.probe for device in devices], STEP_V)
+    raise_step, restore = decks.threshold_lines([device.probe for device in devices], STEP_V)
     record = ("linearize v(ifp) v(ifn) v(rfp) v(rfn)\n"
               "let vif = v(ifp) - v(ifn)\n"
               "let vrf = v(rfp) - v(rfn)")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from fenmix import blocks, headroom, iip2
+from fenmix import decks, headroom, iip2
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -43,7 +43,7 @@ def test_a_netlist_without_the_switch_fails():
 
 
 def test_the_step_is_added_to_the_corner_shift_and_put_back():
-    raise_lines, restore = blocks.threshold_lines([device("xdut.xcore.xquad.xm1").probe], 2e-3)
+    raise_lines, restore = decks.threshold_lines([device("xdut.xcore.xquad.xm1").probe], 2e-3)
     print(raise_lines, restore, sep="\n")
     parameter = f"@m.xdut.xcore.xquad.xm1.m{LVT}[delvto]"
     assert f"let nominal0 = {parameter}" in raise_lines
