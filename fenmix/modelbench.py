@@ -1,11 +1,11 @@
 """Model testbench."""
 import cmath
-import concurrent.futures
 import copy
 import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import blocks, coupling, gain, headroom, model, spice, spread
-from fenmix.netlist import MACRO, schematic_macro
+from fenmix import buffer, core, coupling, decks, gain, headroom, load, mismatch, model, noise, spice
+from fenmix.fit import check_margins
+from fenmix.netlist import CORE_WIRING, MACRO, VIEW_SUFFIX, net_totals, schematic_macro
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPARE_DECK = ROOT / "model" / "compare.sp"
@@ -24,6 +25,10 @@ DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
 STEP_MV = 2.0
+
+# decks at once in a bench run by hand; CI hands down its own count in FENMIX_MODEL_JOBS
+JOBS = 4
+NGSPICE = ("ngspice", "-b")
 
 # stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
 # decks' own defaults would win, so the testbench puts them after each deck's
@@ -85,7 +90,10 @@ def stimulus():
 def compare_deck(run_dir, header, netlist, mode_lines=()):
     """Write the one-tone run of the whole mixer as the netlist holds it, mode_lines before its control block."""
     lines = COMPARE_DECK.read_text().splitlines()
-    levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
+    try:
+        levels = [f".include {path}" for path in headroom.upper_levels(netlist)]
+    except headroom.HeadroomError as error:
+        raise spice.SpiceError(str(error)) from None
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".control":
@@ -98,20 +106,13 @@ def compare_deck(run_dir, header, netlist, mode_lines=()):
 
 def comparison_lines(mode):
     """Return the .param lines of a mode that the comparison run takes: its LO, then its stimulus."""
-    return [*blocks.plan_lines(mode.plan), *mode.stimulus]
+    return [*decks.plan_lines(mode.plan), *mode.stimulus]
 
 
-def transistor_gain(run_dir, header, netlist, mode=DEFAULT_MODE):
-    """Return (gain in dB, tone power at the pins in dBm) of the whole mixer as the netlist holds it."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    plan = mode.plan
+def transistor_gain(folder, plan):
+    """Return (gain in dB, tone power at the pins in dBm) of the comparison run's record."""
     try:
-        deck = compare_deck(run_dir, header, netlist, comparison_lines(mode))
-    except headroom.HeadroomError as error:
-        raise spice.SpiceError(str(error)) from None
-    spice.run(deck)
-    try:
-        return gain.measure(run_dir / COMPARE_RECORD, RF_HZ, plan.lo)
+        return gain.measure(Path(folder) / COMPARE_RECORD, RF_HZ, plan.lo)
     except gain.GainError as error:
         raise spice.SpiceError(str(error)) from None
 
@@ -137,8 +138,138 @@ def macro_couplings(netlist):
     return [item for item in found if item[2] not in buffer_nets]
 
 
-def characterise(run_dir, header, netlist, mode=DEFAULT_MODE):
-    """Return the block record of this corner in one of the macro's modes."""
+# Pool
+
+@dataclass(frozen=True)
+class Run:
+    """One deck of the pool, in a folder of its own named after it.
+
+    write(folder, *needed) writes the deck from what the runs named in needs returned, and
+    read(folder), where given, returns what this run gives the runs that need it.
+    """
+
+    name: str
+    write: object
+    read: object = None
+    needs: tuple = ()
+
+
+def job_count():
+    """Return how many decks the pool runs at once."""
+    text = os.environ.get("FENMIX_MODEL_JOBS")
+    if text is None:
+        return JOBS
+    if not text.isdigit() or int(text) < 1:
+        raise spice.SpiceError(f"FENMIX_MODEL_JOBS is '{text}', not a count of decks")
+    return int(text)
+
+
+def start(deck):
+    """Start ngspice on one deck in batch mode in its own folder, with its log beside it."""
+    with open(deck.with_suffix(".log"), "w") as log:
+        return subprocess.Popen([*NGSPICE, deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+
+
+def check_run(deck, status, usage):
+    """Refuse a run that exited with an error, and one whose log holds an error that ngspice exits 0 on."""
+    log = deck.with_suffix(".log")
+    progress(f"{deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise spice.SpiceError(f"ngspice exited with {code} on {deck.name}, see {log}")
+    failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if spice.FAILURES.search(line)]
+    if failed:
+        raise spice.SpiceError(f"ngspice on {deck.name}: {failed[0]} (see {log})")
+
+
+def run_pool(run_dir, runs, jobs):
+    """Run the decks at most jobs at once and return {name: what its read returned}.
+
+    A deck starts once every run that it needs has been read, the first of the list first, so the
+    list holds the longest runs first. A run that fails stops every other one, and nothing more starts.
+    """
+    spice.environment("SPICE_USERINIT_DIR")
+    waiting, running, results = list(runs), {}, {}
+    try:
+        while waiting or running:
+            ready = [run for run in waiting if all(name in results for name in run.needs)]
+            for run in ready[:jobs - len(running)]:
+                waiting.remove(run)
+                folder = Path(run_dir) / run.name
+                folder.mkdir(parents=True, exist_ok=True)
+                deck = run.write(folder, *(results[name] for name in run.needs))
+                process = start(deck)
+                running[process.pid] = (run, process, deck)
+            if not running:
+                raise spice.SpiceError(f"{', '.join(run.name for run in waiting)} need runs that the pool lacks")
+
+            # wait for any run, so that the next one starts as soon as a slot is free
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            run, process, deck = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            check_run(deck, status, usage)
+            results[run.name] = run.read(deck.parent) if run.read else None
+    finally:
+        for _, process, deck in running.values():
+            process.kill()
+            process.wait()
+            progress(f"stopped {deck.name}")
+    return results
+
+
+def corner_runs(header, netlist, wiring, seeded, devices, mode=DEFAULT_MODE):
+    """Return every run of the corner, longest first, a run that others wait for counted with them."""
+    plan = mode.plan
+    parameters, every = [*stimulus(), *mode.stimulus], mode.blocks
+
+    def core_run(name):
+        return Run(f"core_{name}", lambda folder: core.core_deck(folder, name, header, netlist, wiring, devices,
+                                                                 parameters, plan),
+                   lambda folder: core.read_core(folder, name))
+
+    def load_deck(folder, base):
+        progress(f"load deck, {base.mean('iq_cm') * 1e3:.4f} mA a side")
+        return load.load_deck(folder, header, netlist, wiring, base.mean("iq_cm"), every)
+
+    def twotone_deck(folder, base):
+        v_drain = (base.mean("vdp") + base.mean("vdn")) / 2
+        a_if1, a_if2 = load.if_amplitudes(base, plan)
+        progress(f"load two-tone, {a_if1 * 1e6:.2f} and {a_if2 * 1e6:.2f} uA peak, quad sources at {v_drain:.4f} V")
+        return load.load_twotone_deck(folder, header, netlist, wiring, base.mean("iq_cm"), v_drain, a_if1, a_if2,
+                                      every, plan)
+
+    def buffer_deck(folder, base):
+        v_out, a_if1, a_if2 = base.mean("vout_cm"), abs(base.tone("vout", plan.if1)), abs(base.tone("vout", plan.if2))
+        progress(f"buffer deck, {v_out:.4f} V with tones of {a_if1 * 1e3:.2f} and {a_if2 * 1e3:.2f} mV peak")
+        return buffer.buffer_deck(folder, header, netlist, wiring, v_out, a_if1, a_if2, every, plan)
+
+    base, point = ("core_base",), ("mismatch_operating",)
+    return [
+        *(core_run(name) for name in core.core_records(devices)),
+        Run("buffer", buffer_deck, needs=base),
+        Run("compare", lambda folder: compare_deck(folder, header, netlist, comparison_lines(mode))),
+        Run("load_twotone", twotone_deck, needs=base),
+        Run("mismatch_operating", lambda folder: mismatch.operating_deck(folder, header, netlist, wiring, every),
+            mismatch.read_operating),
+        Run("mismatch_buffer", lambda folder, at: mismatch.buffer_deck(folder, seeded, netlist, wiring, at, every),
+            needs=point),
+        Run("mismatch_load", lambda folder, at: mismatch.load_deck(folder, seeded, netlist, at, every), needs=point),
+        Run("noise_core", lambda folder: noise.core_deck(folder, header, netlist, wiring, every, plan)),
+        Run("mismatch_quad", lambda folder, at: mismatch.quad_deck(folder, seeded, netlist, at), needs=point),
+        Run("load", load_deck, needs=base),
+        Run("mismatch_pair", lambda folder, at: mismatch.pair_deck(folder, seeded, netlist, at), needs=point),
+        Run("noise_load", lambda folder, base: noise.load_deck(folder, header, netlist, wiring, base.mean("iq_cm"),
+                                                               every, plan), needs=base),
+        Run("noise_resistor", lambda folder: noise.resistor_deck(folder, header)),
+    ]
+
+
+def characterise(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
+    """Return the block record of this corner in one of the macro's modes, its fit figures and the comparison
+    run's gain and tone power."""
     plan = mode.plan
     record = {
         "corner": spice.environment("SIGNOFF_CORNER"),
@@ -147,37 +278,112 @@ def characterise(run_dir, header, netlist, mode=DEFAULT_MODE):
         "temp": float(spice.environment("SIGNOFF_TEMP")),
         "tones": {"f1": model.F1, "f2": model.F2, "f_lo": plan.lo, "pin_dbm": -25.0},
     }
-    parameters = [*stimulus(), *mode.stimulus]
     progress(f"LO at {plan.lo / 1e9:.3f} GHz, IF at {plan.if1 / 1e6:.0f} MHz")
-    for line in parameters:
+    for line in [*stimulus(), *mode.stimulus]:
         progress(f"stimulus {line}")
     for line in mode.blocks:
         progress(f"stimulus of every block deck {line}")
-    started = time.monotonic()
     couplings = macro_couplings(netlist)
-    sections, fits = blocks.characterise_with_figures(run_dir / "blocks", header, netlist, couplings, parameters,
-                                                      plan, mode.blocks)
-    record.update(blocks.as_json(sections))
-    progress(f"blocks characterised in {time.monotonic() - started:.0f} s")
+
+    # the generated includes that every deck shares
+    run_dir.mkdir(parents=True, exist_ok=True)
+    wiring, macro = decks.write_wiring(run_dir, netlist)
+    shares = macro.summary()
+    views = ", ".join(f"{count} in {cell}{VIEW_SUFFIX}" for cell, count in shares["views"].items())
+    progress(f"wiring of the macro in {wiring.name}: {shares['core']} capacitors in {CORE_WIRING}, {views}")
+    progress(f"{shares['lumped']} capacitors between two blocks, {shares['lumped_farads'] * 1e15:.2f} fF, "
+             "lumped to VSS at each end")
+    progress(f"{shares['links']} capacitors on the load's inner links, {shares['links_farads'] * 1e15:.2f} fF, left out")
+    drawn = not schematic_macro(netlist)
+    if not drawn:
+        progress("the macro is its schematic, so the block decks take no wiring and no RF-to-LO coupling")
+    devices = decks.coupling_devices(couplings, macro, drawn=drawn)
+    seeded = mismatch.mismatch_header(header, run_dir)
+    noise.check_source_temperature()
+
+    # every deck of the corner in one pool
+    runs = corner_runs(header, netlist, wiring, seeded, devices, mode)
+    removed = f"with and without {len(devices)} RF-to-LO couplings" if devices else "without couplings to remove"
+    progress(f"{len(runs)} decks at an LO of {plan.lo / 1e9:.3f} GHz, {jobs} at once, the core's records {removed} "
+             "first")
+    started = time.monotonic()
+    results = run_pool(run_dir, runs, jobs)
+    progress(f"every deck run in {time.monotonic() - started:.0f} s")
+
+    sections, fits = fit_blocks(run_dir, results, devices, plan)
+    check_margins(fits, drawn)
+    record.update(as_json({"capacitance": net_totals(macro.core, drawn), "wiring": shares, **sections}))
     for name, value in fits.items():
         progress(f"fit {name} {value:.2f}")
-    started = time.monotonic()
-    record["mismatch"] = spread.mismatch(run_dir / "mismatch", header, netlist, mode.blocks)
-    progress(f"mismatch sigmas in {time.monotonic() - started:.0f} s")
-    started = time.monotonic()
-    record["noise"] = spread.noise(run_dir / "noise", header, netlist, run_dir / "blocks", record["operating"],
-                                   mode.blocks, plan)
-    progress(f"noise densities in {time.monotonic() - started:.0f} s")
-    return record, fits
+    record["mismatch"] = mismatch.mismatch_section(run_dir)
+    record["noise"] = noise.noise_densities(run_dir, netlist, plan)
+    return record, fits, transistor_gain(run_dir / "compare", plan)
 
 
-def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE):
+def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
+    """Return the block sections (complex values as Python complex) and the fit figures from the pool's records."""
+    base, step, high = results["core_base"], results["core_step"], results["core_high"]
+    transconductor, figures = core.fit_transconductor([base, high], core.core_ac(run_dir / "core_base", plan), plan)
+    quad, quad_figures = core.fit_quad([base, high], step, plan)
+    figures.update(quad_figures)
+    if devices:
+        systematic, systematic_figures = core.fit_systematic(high, results["core_uncoupled"])
+    else:
+        systematic, systematic_figures = core.no_systematic()
+    figures.update(systematic_figures)
+    figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = core.chain_iip3_dbm(base, plan)
+    operating = {
+        "v_outp": base.mean("voutp"),
+        "v_outn": base.mean("voutn"),
+        "v_out": base.mean("vout_cm"),
+        "i_side": quad["i_side"],
+        "id_side": transconductor["id_side"],
+        "v_lo_cm": base.mean("vlo_cm"),
+        "v_dp": base.mean("vdp"),
+        "v_dn": base.mean("vdn"),
+    }
+
+    # load and buffer at the core's operating point and IF amplitude
+    block_load, impedance = load.read_load(run_dir / "load", quad["i_side"], plan)
+    block_load["z3"], load_figures = load.read_load_twotone(run_dir / "load_twotone", impedance, plan)
+    figures.update(load_figures)
+    block_buffer, buffer_figures = buffer.read_buffer(run_dir / "buffer", operating["v_out"], plan)
+    figures.update(buffer_figures)
+
+    # IM2 that an output offset turns differential, at the IF
+    block_load["im2_per_offset"], offset_figures = core.fit_offset_im2(base, results["core_offset"], step,
+                                                                       block_load["z_diff"]["20e6"],
+                                                                       block_buffer["a1_im2"])
+    figures.update(offset_figures)
+    sections = {"transconductor": transconductor, "quad": quad, "load": block_load, "buffer": block_buffer,
+                "systematic": systematic, "operating": operating}
+    response = buffer.if_response(run_dir / "load", run_dir / "buffer", plan=plan)
+    sections["if_response"] = {f"{frequency:g}": value for frequency, value in response.items()}
+    figures["gain_estimate_db"] = small_signal_gain_db(sections, plan)
+    second = transconductor["y1_f2"] * quad["c1"] * impedance[plan.if2] * block_buffer["a1_f2"]
+    figures["gain_estimate_f2_db"] = 20 * math.log10(abs(second))
+    return sections, figures
+
+
+def small_signal_gain_db(record, plan=model.DEFAULT_PLAN):
+    """Return 20 log10 |y1 c1 z_diff(IF) a1| of a record with complex values."""
+    chain = (record["transconductor"]["y1"] * record["quad"]["c1"] * record["load"]["z_diff"][plan.load_keys[1]]
+             * record["buffer"]["a1"])
+    return 20 * math.log10(abs(chain))
+
+
+def as_json(value):
+    """Return a record with every complex value as [real, imaginary]."""
+    if isinstance(value, dict):
+        return {key: as_json(item) for key, item in value.items()}
+    if isinstance(value, complex):
+        return [value.real, value.imag]
+    return value
+
+
+def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
     """Return the figures and the results record of the model against the transistors."""
-    # run the comparison beside the block decks, because it is the longest single run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        comparison = pool.submit(transistor_gain, run_dir / "compare", header, netlist, mode)
-        record, fits = characterise(run_dir, header, netlist, mode)
-        transistor_db, pin_dbm = comparison.result()
+    record, fits, (transistor_db, pin_dbm) = characterise(run_dir, header, netlist, mode, jobs)
     (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # evaluate the model at the comparison run's stimulus
@@ -246,6 +452,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE):
     return figures, results
 
 
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return children.ru_utime + children.ru_stime
@@ -262,11 +469,11 @@ def main(arguments=None):
             printed = {}
             for name, mode in MODES.items():
                 progress(f"{name} mode")
-                figures, results = evaluate(run_dir / name, header, netlist, mode)
+                figures, results = evaluate(run_dir / name, header, netlist, mode, job_count())
                 (run_dir / name / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
                 printed.update({f"{name}_{figure}": figures[figure] for figure in MODE_FIGURES})
         else:
-            printed, results = evaluate(run_dir, header, netlist)
+            printed, results = evaluate(run_dir, header, netlist, jobs=job_count())
     except (spice.SpiceError, model.ModelError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fenmix import blocks, headroom, iip2, spice
+from fenmix import core, headroom, iip2, load, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "ci_count"
@@ -175,12 +175,14 @@ def test_generated_decks_count_each_circuit_load(tmp_path):
     decks = {
         "headroom": headroom.write_deck(tmp_path, header, netlist, [], [device]),
         "iip2": iip2.write_deck(tmp_path, header, netlist, [], [device]),
-        "core": blocks.core_deck(tmp_path, header, netlist, wiring, [("c.xcm.c1", 1e-16)]),
-        "load": blocks.load_deck(tmp_path, header, netlist, wiring, 1e-3),
-        "load_twotone": blocks.load_twotone_deck(tmp_path, header, netlist, wiring, 1e-3, 1.3, 1e-3, 1e-3),
+        "load": load.load_deck(tmp_path, header, netlist, wiring, 1e-3),
+        "load_twotone": load.load_twotone_deck(tmp_path, header, netlist, wiring, 1e-3, 1.3, 1e-3, 1e-3),
     }
+    couplings = [("c.xcm.c1", 1e-16)]
+    decks |= {f"core_{name}": core.core_deck(tmp_path, name, header, netlist, wiring, couplings)
+              for name in core.core_records(couplings)}
     for name, deck in decks.items():
         printed, loads = counted_loads(Path(deck).read_text())
         print(f"ci_count test: {name} deck prints {printed} counts for {loads} circuit loads")
         assert printed == loads
-    assert counted_loads(decks["core"].read_text())[1] == 2
+    assert [counted_loads(decks[f"core_{name}"].read_text())[1] for name in core.RECORDS] == [1, 1, 1, 2, 2]

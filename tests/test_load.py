@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from fenmix import buffer, decks, fit, load, records, tones
+from fenmix import buffer, decks, fit, load, modelbench, records, tones
 from fenmix.spice import SpiceError
 from model_cases import CASES, CELLS, SCHEMATICS, STEP, WIDE, close, passband, polar, write_record, write_sweep
 
@@ -88,6 +88,22 @@ def test_load_without_resistor_current_is_refused(tmp_path):
                  "iinjp": np.full(3, -1e-3), "iinjn": np.full(3, -0.3e-3)}
     with pytest.raises(SpiceError, match="injectors"):
         load.fit_load(operating, differential, common, 0.95e-3)
+
+
+def test_load_at_the_wide_plan_is_keyed_by_its_points(tmp_path):
+    differential = parallel_rc(700.0, 0.1e-12)
+    frequencies = np.linspace(20e6, 1.8e9, 90)
+    path = write_sweep(tmp_path / "diff.dat", frequencies, {"vdiff": differential, "vcm": differential})
+    points = records.sweep_points(path, ("vdiff", "vcm"), WIDE.load_points)
+    operating = {"vdd": np.full(3, 1.8), "voutp": np.full(3, 1.35), "voutn": np.full(3, 1.35),
+                 "iinjp": np.full(3, -0.3e-3), "iinjn": np.full(3, -0.3e-3)}
+    section = load.fit_load(operating, points, points, 0.95e-3, WIDE)
+    print(f"wide load {section['z_diff']}")
+    assert list(section["z_diff"]) == ["20e6", "300e6", "1.6e9"]
+    assert close(section["z_diff"]["300e6"], differential(300e6))
+    record = {"transconductor": {"y1": 0.01}, "quad": {"c1": 0.6}, "load": section, "buffer": {"a1": 0.8}}
+    expected = 20 * math.log10(abs(0.01 * 0.6 * 0.8 * differential(300e6)))
+    assert modelbench.small_signal_gain_db(record, WIDE) == pytest.approx(expected)
 
 
 # load two-tone

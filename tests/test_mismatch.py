@@ -1,10 +1,11 @@
 """Mismatch deck tests."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fenmix import decks, mismatch
+from fenmix import decks, mismatch, modelbench
 from fenmix.mismatch import SpreadError
 from model_cases import write_dc_sweep
 
@@ -246,3 +247,33 @@ def test_garbled_sweep_record_is_refused(tmp_path, damage, fault):
 def test_missing_sweep_record_is_refused(tmp_path):
     with pytest.raises(SpreadError, match="missing"):
         mismatch.read_sweep(tmp_path / "absent.dat", ["a"], 2)
+
+
+def test_mismatch_decks_take_the_macro_wiring_and_the_fixture_coils(tmp_path, monkeypatch):
+    cases = Path(__file__).resolve().parent / "cases"
+    monkeypatch.setattr(decks, "NETLISTS", cases / "blocks_schematics")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    point = {"v(rfp_g)": 0.95, "v(rfn_g)": 0.95, "v(lop_g)": 1.15, "v(lon_g)": 1.15, "v(dp)": 0.6, "v(dn)": 0.6,
+             "v(tail)": 0.22, "v(nb_tail)": 0.6, "v(outp)": 1.34, "v(outn)": 1.34, "v(pb_load)": 0.71,
+             "v(nb_buf)": 0.6, "vdrain_p#branch": 0.95e-3, "vdrain_n#branch": 0.95e-3,
+             "vquad_p#branch": 1.2e-3, "vquad_n#branch": 1.2e-3}
+    wiring, _ = decks.write_wiring(tmp_path, cases / "blocks_cells.spice")
+    seeded = mismatch.mismatch_header(header, tmp_path)
+    runs = {run.name: run for run in modelbench.corner_runs(header, cases / "blocks_cells.spice", wiring, seeded, [])}
+
+    # the operating point first, then the pair deck at the point that it read
+    assert runs["mismatch_operating"].needs == () and runs["mismatch_pair"].needs == ("mismatch_operating",)
+    folders = [tmp_path / name for name in ("mismatch_operating", "mismatch_pair")]
+    for folder in folders:
+        folder.mkdir()
+    operating = runs["mismatch_operating"].write(folders[0])
+    write_dc_sweep(folders[0] / "mismatch_operating.dat", [0.0], {name: [value] for name, value in point.items()})
+    pair = runs["mismatch_pair"].write(folders[1], runs["mismatch_operating"].read(folders[0]))
+    assert [deck.name for deck in (operating, pair)] == ["mismatch_operating.sp", "mismatch_pair.sp"]
+    text = wiring.read_text()
+    assert ".subckt fenmix_core_wiring" in text and "Cw50 LO_CM VSS 2.000000e-16" in text
+    assert f".include {tmp_path / decks.WIRING}" in operating.read_text()
+    pair = pair.read_text()
+    assert ".param l_deg=8.75n" in pair and ".param c_route_degp=20f" in pair
+    assert "c_route_rfp" not in pair

@@ -1,12 +1,19 @@
 """Model testbench tests."""
+import math
+import os
+import shutil
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 import fenmix.netlist
-from fenmix import blocks, headroom, modelbench, spice
+from fenmix import core, decks, headroom, modelbench, spice
+from model_cases import polar
 
 CASES = Path(__file__).resolve().parent / "cases"
+STAND_IN = Path(__file__).resolve().parent / "stand_in_ngspice.py"
 CELLS = CASES / "upper_cells.spice"
 MACRO = CASES / "upper_macro.spice"
 
@@ -19,8 +26,8 @@ def test_lo_drive_of_sign_off_follows_each_deck(tmp_path, monkeypatch):
     assert lines.index(".param a_lo=0.3177") > lines.index(".param a_rf1=12.75m a_rf2=0 a_lo=0.4")
     assert lines.index(".param a_lo=0.3177") < lines.index(".control")
 
-    core = blocks.core_deck(tmp_path, "h", "n", "w", [("c.xcm.cw51", 2e-15)], modelbench.stimulus())
-    lines = core.read_text().splitlines()
+    deck = core.core_deck(tmp_path, "base", "h", "n", "w", [("c.xcm.cw51", 2e-15)], modelbench.stimulus())
+    lines = deck.read_text().splitlines()
     model_deck = next(index for index, line in enumerate(lines) if line.endswith("core.sp"))
     assert model_deck < lines.index(".param a_lo=0.3177") < lines.index(".control")
 
@@ -52,8 +59,9 @@ def test_comparison_without_a_leaf_of_the_top_level_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     text = CELLS.read_text()
     netlist.write_text(text[:text.index(".subckt fenmix_buffer")])
+    (tmp_path / "compare").mkdir()
     with pytest.raises(spice.SpiceError, match="defines no subcircuit fenmix_buffer"):
-        modelbench.transistor_gain(tmp_path / "compare", "header.spice", netlist)
+        modelbench.compare_deck(tmp_path / "compare", "header.spice", netlist)
     assert not (tmp_path / "compare" / "compare.sp").exists()
 
 
@@ -64,7 +72,7 @@ def test_couplings_are_summed_over_the_flat_macro(capsys):
     assert sorted(name for name, *_ in found) == ["Cw12", "Cw22"]
     assert "fenmix: 3 RF-to-LO coupling capacitors" in printed
     assert "1 of them end on the LO buffer's nets" in printed
-    devices = blocks.coupling_devices(found, fenmix.netlist.macro_wiring(CASES / "blocks_cells.spice",
+    devices = decks.coupling_devices(found, fenmix.netlist.macro_wiring(CASES / "blocks_cells.spice",
                                                                   schematic_dir=CASES / "blocks_schematics"))
     assert sorted(device for device, _ in devices) == ["c.xcm.cw22", "c.xwiring.cw12"]
 
@@ -95,3 +103,176 @@ def test_wide_comparison_runs_at_its_own_lo(tmp_path):
     fixture = lines.index(f".include {headroom.FIXTURE}")
     assert fixture < lines.index(".param f_lo=1.6e+09") < lines.index(".param ifw_from={vdd}") < lines.index(".control")
     assert modelbench.comparison_lines(modelbench.DEFAULT_MODE) == [".param f_lo=1.8e+09"]
+
+
+# whole record
+
+
+def test_small_signal_gain_of_a_known_chain():
+    record = {
+        "transconductor": {"y1": polar(5e-3, -57)},
+        "quad": {"c1": polar(0.6, 80)},
+        "load": {"z_diff": {"100e6": complex(-650, 240)}},
+        "buffer": {"a1": polar(0.86, -4)},
+    }
+    expected = 20 * math.log10(5e-3 * 0.6 * abs(complex(-650, 240)) * 0.86)
+    assert modelbench.small_signal_gain_db(record) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(5.046, abs=0.001)
+
+
+def test_complex_values_become_pairs():
+    record = modelbench.as_json({"quad": {"c1": 1 + 2j, "i_side": 1e-3}, "load": {"z_diff": {"20e6": -700 + 5j}}})
+    assert record == {"quad": {"c1": [1.0, 2.0], "i_side": 1e-3}, "load": {"z_diff": {"20e6": [-700.0, 5.0]}}}
+
+
+# runs of a corner
+
+
+def test_every_run_of_a_corner_waits_only_for_runs_of_the_pool():
+    runs = modelbench.corner_runs("h", "n", "w", "s", [("c.xcm.cw51", 2e-15)])
+    names = [run.name for run in runs]
+    print(f"model test: runs {names}")
+    assert len(set(names)) == len(names) == 17
+    assert names[:5] == ["core_base", "core_step", "core_offset", "core_high", "core_uncoupled"]
+    assert all(set(run.needs) <= set(names) for run in runs)
+    needs = {run.name: run.needs for run in runs if run.needs}
+    assert {name for name, need in needs.items() if need == ("core_base",)} == {"load", "load_twotone", "buffer",
+                                                                                "noise_load"}
+    assert {name for name, need in needs.items() if need == ("mismatch_operating",)} == {
+        f"mismatch_{block}" for block in ("pair", "quad", "load", "buffer")}
+    assert len(needs) == 8
+    assert "core_uncoupled" not in [run.name for run in modelbench.corner_runs("h", "n", "w", "s", [])]
+
+
+@pytest.mark.parametrize("value, jobs", [(None, modelbench.JOBS), ("6", 6), ("1", 1), ("0", None), ("-2", None),
+                                         ("four", None), ("", None)])
+def test_job_count_comes_from_the_environment(monkeypatch, value, jobs):
+    monkeypatch.delenv("FENMIX_MODEL_JOBS", raising=False)
+    if value is not None:
+        monkeypatch.setenv("FENMIX_MODEL_JOBS", value)
+    if jobs is None:
+        with pytest.raises(spice.SpiceError, match="not a count of decks"):
+            modelbench.job_count()
+    else:
+        assert modelbench.job_count() == jobs
+
+
+# the pool, with a stand-in for ngspice
+
+
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelbench, "NGSPICE", (sys.executable, str(STAND_IN)))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+def deck_run(name, control, events, needs=()):
+    """Return a run whose deck holds the control lines given, its writes and reads logged in events."""
+    def write(folder, *needed):
+        events.append(("write", name, needed))
+        deck = folder / f"{name}.sp"
+        deck.write_text(f"Pool test deck {name}\nrload a 0 1k\n.control\n{control}\nrusage accept totalcputime\n"
+                        ".endc\n.end\n")
+        return deck
+
+    def read(folder):
+        events.append(("read", name))
+        return (folder / f"{name}.dat").read_text()
+
+    return modelbench.Run(name, write, read, needs)
+
+
+def running_in(folder):
+    """Return the processes whose working folder is folder."""
+    found = []
+    for process in Path("/proc").iterdir():
+        try:
+            if process.name.isdigit() and Path(os.readlink(process / "cwd")) == folder:
+                found.append(process.name)
+        except OSError:
+            continue
+    return found
+
+
+def garbled_run(events, needs=()):
+    def write(folder, *needed):
+        events.append(("write", "model_garbled", needed))
+        return Path(shutil.copy(CASES / "model_garbled.sp", folder))
+
+    return modelbench.Run("model_garbled", write, lambda folder: events.append(("read", "model_garbled")), needs)
+
+
+def test_dependent_deck_starts_only_after_the_record_that_it_needs(tmp_path, stand_in):
+    events = []
+    runs = [deck_run("base", "shell sleep 1\nwrdata base.dat", events),
+            deck_run("load", "wrdata load.dat", events, ("base",)),
+            deck_run("beside", "wrdata beside.dat", events)]
+    results = modelbench.run_pool(tmp_path, runs, 3)
+    print(f"model test: pool events {events}")
+    assert events.index(("write", "beside", ())) < events.index(("read", "base"))
+    assert events.index(("read", "base")) < events.index(("write", "load", ("base.sp\n",)))
+    assert results == {"base": "base.sp\n", "load": "load.sp\n", "beside": "beside.sp\n"}
+    assert all((tmp_path / name / f"{name}.log").is_file() for name in results)
+
+
+def test_pool_starts_the_first_ready_deck_of_its_list(tmp_path, stand_in):
+    events = []
+    runs = [deck_run("base", "wrdata base.dat", events), deck_run("load", "wrdata load.dat", events, ("base",)),
+            deck_run("beside", "wrdata beside.dat", events)]
+    modelbench.run_pool(tmp_path, runs, 1)
+    assert [event[1] for event in events if event[0] == "write"] == ["base", "load", "beside"]
+
+
+def test_pool_with_a_need_that_no_run_meets_is_refused(tmp_path, stand_in):
+    with pytest.raises(spice.SpiceError, match="load need runs that the pool lacks"):
+        modelbench.run_pool(tmp_path, [deck_run("load", "wrdata load.dat", [], ("base",))], 2)
+
+
+@pytest.mark.parametrize("failing, fault", [
+    ("model_garbled", "'rload outp' is not a valid resistor instance line"),
+    ("crash", "ngspice exited with -11 on crash.sp"),
+])
+def test_failed_deck_stops_the_pool_and_names_its_log(tmp_path, stand_in, failing, fault):
+    events = []
+    failed = garbled_run(events) if failing == "model_garbled" else deck_run("crash", "shell kill -SEGV $PPID", events)
+    runs = [deck_run("slow", "shell sleep 60\nwrdata slow.dat", events), failed,
+            deck_run("later", "wrdata later.dat", events)]
+    started = time.monotonic()
+    with pytest.raises(spice.SpiceError) as caught:
+        modelbench.run_pool(tmp_path, runs, 2)
+    print(f"model test: {caught.value}, events {events}")
+    assert time.monotonic() - started < 30
+    assert fault in str(caught.value)
+    assert str(tmp_path / failing / f"{failing}.log") in str(caught.value)
+
+    # the slow run is stopped and the waiting one never starts
+    assert running_in(tmp_path / "slow") == []
+    assert not (tmp_path / "slow" / "slow.dat").exists()
+    assert not (tmp_path / "later").exists()
+    assert [event[1] for event in events] == ["slow", failing]
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    for name, value in (("HEADER", header), ("NETLIST", CASES / "blocks_cells.spice"), ("DIR", tmp_path / "run"),
+                        ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(decks, "NETLISTS", CASES / "blocks_schematics")
+    return tmp_path / "run"
+
+
+def test_failed_deck_fails_the_testbench_without_a_figure(tmp_path, stand_in, monkeypatch, capsys):
+    run_dir = signoff_environment(monkeypatch, tmp_path)
+    events = []
+    runs = [deck_run("slow", "shell sleep 60\nwrdata slow.dat", events), garbled_run(events, ("beside",)),
+            deck_run("beside", "wrdata beside.dat", events)]
+    monkeypatch.setattr(modelbench, "corner_runs", lambda *arguments: runs)
+    assert modelbench.main([]) == 1
+    out, err = capsys.readouterr()
+    print(err)
+    assert out == ""
+    assert "model: failed, ngspice on model_garbled.sp" in err
+    assert str(run_dir / "model_garbled" / "model_garbled.log") in err
+    assert ("read", "beside") in events
+    assert not (run_dir / "model.json").exists() and not (run_dir / "blocks.json").exists()
