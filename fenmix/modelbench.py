@@ -1,4 +1,5 @@
 """Model testbench."""
+import argparse
 import cmath
 import copy
 import json
@@ -64,7 +65,7 @@ MODES = {
     "wide": Mode((".param ifw_level={vdd}", ".param ifw_from={vdd}", ".param ifw_to={vdd}"),
                  (".param ifw_level={vdd}",), 1.600e9),
 }
-# the figures of each option that the modes testbench prints, under the mode's name
+# the figures that the testbench of an option prints, under the option's name
 MODE_FIGURES = ("gain_error_db", "model_gain_db", "transistor_gain_db", "model_small_signal_gain_db",
                 "model_iip3_dbm", "nf_ssb_db")
 
@@ -459,21 +460,15 @@ def cpu_seconds():
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    modes = "--modes" in arguments
+    parser = argparse.ArgumentParser(description="model testbench at the corner that sign-off sets")
+    parser.add_argument("--mode", choices=MODES, help="an option of the macro, its figures printed under its name")
+    args = parser.parse_args(arguments)
+    mode = MODES[args.mode] if args.mode else DEFAULT_MODE
     try:
         header = Path(spice.environment("SIGNOFF_HEADER"))
         netlist = Path(spice.environment("SIGNOFF_NETLIST"))
         run_dir = Path(spice.environment("SIGNOFF_DIR"))
-        if modes:
-            printed = {}
-            for name, mode in MODES.items():
-                progress(f"{name} mode")
-                figures, results = evaluate(run_dir / name, header, netlist, mode, job_count())
-                (run_dir / name / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
-                printed.update({f"{name}_{figure}": figures[figure] for figure in MODE_FIGURES})
-        else:
-            printed, results = evaluate(run_dir, header, netlist, jobs=job_count())
+        figures, results = evaluate(run_dir, header, netlist, mode, job_count())
     except (spice.SpiceError, model.ModelError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         return 1
@@ -481,9 +476,9 @@ def main(arguments=None):
     cpu_s = cpu_seconds()
     progress(f"ngspice CPU time {cpu_s:.0f} s")
     progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
-    if not modes:
-        results["cpu_s"] = cpu_s
-        (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    results["cpu_s"] = cpu_s
+    (run_dir / "model.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    printed = {f"{args.mode}_{name}": figures[name] for name in MODE_FIGURES} if args.mode else figures
     for name, value in printed.items():
         note = " estimate from block .noise densities" if name.endswith("nf_ssb_db") else ""
         print(f"{name} = {value:.4f}{note}")

@@ -76,17 +76,17 @@ DECIMALS = {"dB": 2, "dBm": 2, "mA": 2, "uA": 3, "mV": 2, "ns": 1, "ps": 1, "V":
 # the buffered mode: its testbenches, the model's mode record and the LO drive around -10 dBm
 LOBUF_PINS = ("LOBP", "LOBN", "LOBUF")
 LOBUF_SUFFIX = "_lobuf"
-MODES_BENCH = "model_modes"
+LOBUF_MODEL_BENCH = "model" + LOBUF_SUFFIX
 MODE_FIGURES = ("model_gain_db", "transistor_gain_db", "gain_error_db", "model_iip3_dbm", "nf_ssb_db")
 LOB_NOMINAL_DBM = -10.0
 LOB_SPAN_DBM = (-16.0, -4.0)
 LOB_IIP3_AIM_DB = 1.0
 LOB_PEAK_BAND_V = (0.63, 1.05)
 
-# the wide-IF mode: its testbenches, the modes testbench's figures and the aims of its sweeps
+# the wide-IF mode: its testbenches, the model's mode record and the aims of its sweeps
 WIDE_PINS = ("IFW",)
 WIDE_SUFFIX = "_wide"
-WIDE_PREFIX = "wide_"
+WIDE_MODEL_BENCH = "model" + WIDE_SUFFIX
 IF_MODES = ("default", "wide")
 IF_CORNERS = ("tt", "fast")
 WIDE_IIP3_AIM_DBM = 3.0
@@ -243,20 +243,19 @@ def source_of(row):
     if row.bench == "model":
         kind = "estimate from block .noise densities, model" if row.name == "noise_figure" else "model"
         return f"{kind}, {MIXER}"
-    if row.bench == MODES_BENCH:
+    if row.bench in (LOBUF_MODEL_BENCH, WIDE_MODEL_BENCH):
         return f"model, {MIXER}"
     return f"extracted, {MIXER}"
 
 
 def wide(row):
     """Say whether a row belongs to the wide-IF mode."""
-    return row.bench.endswith(WIDE_SUFFIX) or (row.bench == MODES_BENCH
-                                               and row.figure.partition(".")[2].startswith(WIDE_PREFIX))
+    return row.bench.endswith(WIDE_SUFFIX)
 
 
 def buffered(row):
     """Say whether a row belongs to the buffered LO mode."""
-    return row.bench.endswith(LOBUF_SUFFIX) or (row.bench == MODES_BENCH and not wide(row))
+    return row.bench.endswith(LOBUF_SUFFIX)
 
 
 def row_named(rows, name, config="fenmix"):
@@ -343,8 +342,8 @@ def noise_shares(model, path):
 
 
 def read_mode_model(inputs):
-    """Return the path and the model record of the buffered mode at tt from the modes testbench."""
-    path = inputs.mixer("spec", MODES_BENCH, "tt", "lobuf", "model.json")
+    """Return the path and the model record of the buffered mode at tt from its model testbench."""
+    path = inputs.mixer("spec", LOBUF_MODEL_BENCH, "tt", "model.json")
     model = records.read_json(path)
     if records.item(model, path, "corner") != "tt":
         raise RecordError(f"{path}: written for corner {model['corner']}, not tt")
@@ -962,8 +961,8 @@ def buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, 
         "",
         "### Model figures in each LO mode",
         "",
-        f"Both columns come from the model at tt in `{MIXER}`, the buffered one from the modes testbench "
-        f"(build/signoff/fenmix/spec/{MODES_BENCH}/tt/lobuf/model.json) and the direct one from the model testbench "
+        f"Both columns come from the model at tt in `{MIXER}`, the buffered one from its own model testbench "
+        f"(build/signoff/fenmix/spec/{LOBUF_MODEL_BENCH}/tt/model.json) and the direct one from the model testbench "
         "(build/signoff/fenmix/spec/model/tt/model.json). The one-tone gain is the testbench's own run of the "
         "extracted macro in the same mode.",
         "",
@@ -1122,7 +1121,7 @@ def wide_section(inputs, tables, rows, pins, response, modes, wide_mode):
         "",
         "Each row is judged with the conditions above in the wide testbenches of the sign-off run that its source "
         "names. The model row compares the model with the transistors at a 300 MHz IF "
-        f"(build/signoff/fenmix/spec/{MODES_BENCH}/tt/wide/model.json).",
+        f"(build/signoff/fenmix/spec/{WIDE_MODEL_BENCH}/tt/model.json).",
         "",
         results_table(inputs, tables, [row for row in rows if wide(row)], "wide-IF mode"),
         "",

@@ -326,14 +326,13 @@ class IfMode:
 
     bench: str
     model: str
-    record: str
     figure: str
 
 
-# The wide mode's one-tone bench holds IFW high, and the modes testbench writes its record under wide/.
+# The wide mode's one-tone bench and model testbench hold IFW high.
 IF_MODES = {
-    "default": IfMode("gain", "model", "model.json", "model_small_signal_gain_db"),
-    "wide": IfMode("gain_wide", "model_modes", "wide/model.json", "wide_model_small_signal_gain_db"),
+    "default": IfMode("gain", "model", "model_small_signal_gain_db"),
+    "wide": IfMode("gain_wide", "model_wide", "wide_model_small_signal_gain_db"),
 }
 
 
@@ -349,7 +348,7 @@ def if_response():
         state = status(outcome, point_folder(out, model, outcome), (mode.figure,))
         if state != "ok":
             return {}, [{"mode": name, "corner": corner, "source": "model", "status": state}]
-        path = point_folder(out, model, outcome) / mode.record
+        path = point_folder(out, model, outcome) / "model.json"
         record = records.read_json(path)
         frequencies = records.series(record, path, "if_response", "frequency_hz")
         line = dict(zip(frequencies, records.series(record, path, "if_response", "gain_db", length=len(frequencies))))

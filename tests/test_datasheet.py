@@ -246,7 +246,7 @@ def test_pin_missing_from_lef_fails(inputs, tmp_path):
     "sweeps/iip2_spread.csv",
     "sweeps/lo_drive.csv",
     "sweeps/degeneration_resistance.csv",
-    "signoff/fenmix/spec/model_modes/tt/lobuf/model.json",
+    "signoff/fenmix/spec/model_lobuf/tt/model.json",
     "signoff/fenmix_lobuf/report.json",
     "signoff/fenmix_lobuf/spec/values.csv",
     "sweeps/lo_buffer.csv",
@@ -290,12 +290,12 @@ def edit(path, old, new):
     (lambda root: edit(root / "sweeps/iip2_spread.csv", "aim of 1 dB missed,,,,,,", "aim of 1 dB missed,,,,,,\n"
                        "tt_a_rf_0.04032_sample_120009,,,70.1,,,-15.2,9.0,,ok,,,50.0,0.41,50.0,70.x,30.0,50.0"),
      "random_iip2_dbm"),
-    (lambda root: edit(root / "signoff/fenmix/spec/model_modes/tt/lobuf/model.json", '"corner": "tt"',
-                       '"corner": "slow"'), "lobuf/model.json: written for corner slow, not tt"),
-    (lambda root: edit(root / "signoff/fenmix/spec/model_modes/tt/lobuf/model.json", '"model_iip3_dbm": 5.74',
+    (lambda root: edit(root / "signoff/fenmix/spec/model_lobuf/tt/model.json", '"corner": "tt"',
+                       '"corner": "slow"'), "model_lobuf/tt/model.json: written for corner slow, not tt"),
+    (lambda root: edit(root / "signoff/fenmix/spec/model_lobuf/tt/model.json", '"model_iip3_dbm": 5.74',
                        '"model_iip3_dbm": null'), "figures.model_iip3_dbm is not a finite number"),
-    (lambda root: edit(root / "signoff/fenmix/spec/model_modes/tt/lobuf/model.json", '"quad": 0.04', '"quad": "x"'),
-     "lobuf/model.json: noise.shares.quad is not a finite number"),
+    (lambda root: edit(root / "signoff/fenmix/spec/model_lobuf/tt/model.json", '"quad": 0.04', '"quad": "x"'),
+     "model_lobuf/tt/model.json: noise.shares.quad is not a finite number"),
     (lambda root: edit(root / "signoff/fenmix/report.json", '"name": "lobuf_wakeup"', '"name": "lobuf_wake"'),
      "no spec item for row lobuf_wakeup"),
     (lambda root: edit(root / "signoff/fenmix/spec/values.csv", "lobuf_lo_peak,slow a_lob=0.1414,0.740,V",
@@ -488,7 +488,7 @@ def test_buffered_section_from_hand_made_runs(inputs, tmp_path):
     assert "| Model gain against the transistors | 0.21 dB | 0.12 dB |" in section
     assert "| IIP3, model | +5.74 dBm | +6.05 dBm |" in section
     assert "| Single-sideband noise figure, estimate from block .noise densities | 12.30 dB | 12.80 dB |" in section
-    assert "model_modes/tt/lobuf/model.json" in section
+    assert "model_lobuf/tt/model.json" in section
 
     # IIP2 and the LO at the RF pins beside the direct mode's
     assert "| IIP2 without mismatch, by difference | +63.40 dBm (extracted, make iip2-lobuf) | " \

@@ -1,4 +1,5 @@
 """Model testbench tests."""
+import json
 import math
 import os
 import shutil
@@ -276,3 +277,31 @@ def test_failed_deck_fails_the_testbench_without_a_figure(tmp_path, stand_in, mo
     assert str(run_dir / "model_garbled" / "model_garbled.log") in err
     assert ("read", "beside") in events
     assert not (run_dir / "model.json").exists() and not (run_dir / "blocks.json").exists()
+
+
+@pytest.mark.parametrize("arguments, printed", [([], "gain_error_db"), (["--mode", "lobuf"], "lobuf_gain_error_db"),
+                                                (["--mode", "wide"], "wide_gain_error_db")])
+def test_each_mode_prints_its_figures_under_its_name(tmp_path, monkeypatch, capsys, arguments, printed):
+    run_dir = signoff_environment(monkeypatch, tmp_path)
+    run_dir.mkdir()
+    figures = {name: 0.25 for name in [*modelbench.MODE_FIGURES, "iip2_yield_pct"]}
+    modes = []
+
+    def evaluate(folder, header, netlist, mode, jobs):
+        modes.append(mode)
+        return figures, {"corner": "tt", "figures": figures}
+
+    monkeypatch.setattr(modelbench, "evaluate", evaluate)
+    assert modelbench.main(arguments) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print(lines)
+    assert f"{printed} = 0.2500" in lines
+    assert len(lines) == (len(figures) if not arguments else len(modelbench.MODE_FIGURES))
+    assert modes == [modelbench.MODES[arguments[1]] if arguments else modelbench.DEFAULT_MODE]
+    assert json.loads((run_dir / "model.json").read_text())["figures"] == figures
+
+
+def test_unknown_mode_is_refused():
+    with pytest.raises(SystemExit):
+        modelbench.main(["--mode", "narrow"])
+

@@ -386,8 +386,7 @@ def if_printed(failed_wide_point=False):
                 gain = 4.8 + offset + drop - (0.01 if bench == "gain_wide" else 0.8) * if_mhz / 100
                 lines.append(f"{point}: gain_db={gain:.3f}, if_mhz={if_mhz}, pin_dbm=-25.0")
         lines.append(f"model {corner}: gain_error_db=0.1, model_small_signal_gain_db={4.5 + offset}")
-        lines.append(f"model_modes {corner}: lobuf_gain_error_db=0.2, wide_gain_error_db=0.3, "
-                     f"wide_model_small_signal_gain_db={3.4 + offset}")
+        lines.append(f"model_wide {corner}: wide_gain_error_db=0.3, wide_model_small_signal_gain_db={3.4 + offset}")
     return "\n".join(lines) + "\n"
 
 
@@ -406,10 +405,10 @@ def test_if_response_records_both_modes_with_their_bandwidths(tmp_path):
     print("\n".join(commands))
     assert "sim signoff/fenmix.toml gain gain_wide --corner tt,fast" in commands[0]
     assert "--at f_lo=1.88e+09,1.8e+09,1.6e+09" in commands[0]
-    assert "sim signoff/fenmix.toml model model_modes --corner tt,fast" in commands[1]
+    assert "sim signoff/fenmix.toml model model_wide --corner tt,fast" in commands[1]
     for corner in ("tt", "fast"):
         write_if_model(tmp_path / "if_model" / "spec" / "model" / corner, 350e6, 100e6)
-        write_if_model(tmp_path / "if_model" / "spec" / "model_modes" / corner / "wide", 900e6, 300e6)
+        write_if_model(tmp_path / "if_model" / "spec" / "model_wide" / corner, 900e6, 300e6)
     rows = list(rows_of(tmp_path, sweep.parse_summary(if_printed(failed_wide_point=True))))
     assert len(rows) == 2 * 2 * (1 + 30 + 3)
     assert list(rows[0])[:3] == ["mode", "corner", "source"]
