@@ -79,9 +79,13 @@ def core_deck(run_dir, name, header, netlist, wiring, devices, parameters=(), pl
     win.
 
     The higher records raise their tones with alterparam and a reset rather than a .param line, the form
-    whose records match those of one ngspice run of every record to the byte.
+    whose records match those of one ngspice run of every record to the byte. The offset record is
+    taken after the switch step has been made and undone. The undo writes the nominal delvto back
+    through a string, which rounds it at a corner that shifts it, and the offset's IM2 fit shows that
+    rounding in its last digits, so the record keeps it.
     """
     record = f"{transient(STEP_S, SETTLE_S, RECORD_S)}\n{CORE_LETS}\nwrdata core_{name}.dat {' '.join(CORE_COLUMNS)}"
+    switch_step, switch_restore = threshold_lines([SWITCH_M1])
     retone = "\n".join([*(f"alterparam {tone}={value:.6g}" for tone, value in higher_tones().items()),
                         "* count the accepted time points before reset clears them", spice.COUNT,
                         "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
@@ -99,10 +103,12 @@ let id_re = real(idiff)
 let id_im = imag(idiff)
 wrdata core_ac.dat vrf_re vrf_im id_re id_im""",
         "step": f"""* the two-tone with a {STEP_MV:g} mV threshold step on quad switch M1
-{threshold_lines([SWITCH_M1])[0]}
+{switch_step}
 {record}""",
         "offset": f"""* the two-tone with {OFFSET_A * 1e6:g} uA of differential DC current into the outputs,
-* for the IM2 of an output offset
+* for the IM2 of an output offset, and M1's threshold as the switch step leaves it once undone
+{switch_step}
+{switch_restore}
 alter @ioffset[dc] = {OFFSET_A:g}
 {record}""",
         "high": f"""* both tones {HIGH_DB:g} dB higher, for the cubic terms

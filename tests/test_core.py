@@ -60,8 +60,8 @@ def test_core_deck_runs_once_without_the_couplings(tmp_path):
     # the output offset's own run, its test current at zero in every other record
     assert all("ioffset outn outp dc 0" in lines for lines in decks.values())
     offset = decks["offset"]
-    assert offset.index("alter @ioffset[dc] = 1e-06") < offset.index(
-        f"wrdata core_offset.dat {' '.join(core.CORE_COLUMNS)}")
+    assert offset.index("alter @m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $restore0") < offset.index(
+        "alter @ioffset[dc] = 1e-06") < offset.index(f"wrdata core_offset.dat {' '.join(core.CORE_COLUMNS)}")
     assert not any(line.startswith("alter @ioffset") for name in ("base", "step", "high", "uncoupled")
                    for line in decks[name])
 
