@@ -218,7 +218,8 @@ def buffer_deck(run_dir, seeded, netlist, wiring, point, parameters=()):
 
 
 def mismatch_section(run_dir):
-    """Return the mismatch section of the block record from the runs of the four blocks in run_dir."""
+    """Return the mismatch section of the block record from the fixed-seed runs of the four blocks in run_dir,
+    each of separate instances."""
     def record(block):
         return Path(run_dir) / f"mismatch_{block}" / f"mismatch_{block}.dat"
 

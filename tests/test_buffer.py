@@ -1,5 +1,4 @@
 """IF buffer tests."""
-
 import pytest
 
 from fenmix import buffer, decks, fit, records, tones

@@ -1,5 +1,4 @@
 """Block deck and wiring tests."""
-
 import pytest
 
 import fenmix.netlist

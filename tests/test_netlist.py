@@ -1,5 +1,4 @@
 """Netlist reader tests."""
-
 import pytest
 
 import fenmix.netlist

@@ -1,5 +1,4 @@
 """Noise deck tests."""
-
 import numpy as np
 import pytest
 

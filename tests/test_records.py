@@ -1,5 +1,4 @@
 """Record reader tests."""
-
 import numpy as np
 import pytest
 
