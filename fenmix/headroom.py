@@ -7,8 +7,6 @@ import numpy as np
 
 from fenmix import records, spice
 from fenmix.netlist import DUT, ROOT, Device, Flattener, kit_mosfets, read_subcircuits, upper_levels
-# the block decks and the model testbench read these from here too
-from fenmix.netlist import FIXTURE, TOP, nodes_of  # noqa: F401
 
 ENABLE_NETS = ("en", "enb", "lobuf", "ifw")
 SUPPLY_NETS = ("vdd", "vss", "0")

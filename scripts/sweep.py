@@ -2,7 +2,7 @@
 """Datasheet sweeps through sign-off."""
 import argparse
 import csv
-import math
+import os
 import re
 import subprocess
 import sys
@@ -326,14 +326,13 @@ class IfMode:
 
     bench: str
     model: str
-    record: str
     figure: str
 
 
-# The wide mode's one-tone bench holds IFW high, and the modes testbench writes its record under wide/.
+# The wide mode's one-tone bench and model testbench hold IFW high.
 IF_MODES = {
-    "default": IfMode("gain", "model", "model.json", "model_small_signal_gain_db"),
-    "wide": IfMode("gain_wide", "model_modes", "wide/model.json", "wide_model_small_signal_gain_db"),
+    "default": IfMode("gain", "model", "model_small_signal_gain_db"),
+    "wide": IfMode("gain_wide", "model_wide", "wide_model_small_signal_gain_db"),
 }
 
 
@@ -349,7 +348,7 @@ def if_response():
         state = status(outcome, point_folder(out, model, outcome), (mode.figure,))
         if state != "ok":
             return {}, [{"mode": name, "corner": corner, "source": "model", "status": state}]
-        path = point_folder(out, model, outcome) / mode.record
+        path = point_folder(out, model, outcome) / "model.json"
         record = records.read_json(path)
         frequencies = records.series(record, path, "if_response", "frequency_hz")
         line = dict(zip(frequencies, records.series(record, path, "if_response", "gain_db", length=len(frequencies))))
@@ -405,6 +404,9 @@ SWEEPS_BY_NAME = {
 def run(invocations, out, jobs):
     """Start every signoff sim at once, sharing the cores, and return their output."""
     share = max(1, jobs // len(invocations))
+
+    # one deck at a time in a model testbench, so that each signoff sim keeps to its share of the cores
+    environment = {**os.environ, "FENMIX_MODEL_JOBS": "1"}
     out.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     processes = []
@@ -412,7 +414,8 @@ def run(invocations, out, jobs):
         command = invocation.command(out, share)
         print(f"sweep: {' '.join(command)}", flush=True)
         log = open(out / f"{invocation.name}.log", "w")
-        processes.append((invocation, log, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)))
+        processes.append((invocation, log, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                                            env=environment)))
     text = ""
     for invocation, log, process in processes:
         code = process.wait()
