@@ -170,8 +170,8 @@ The model section of the plan was read once more against the specification and t
    * - R25
      - .noise heats the source resistors with the corner, so a true 13 dB would read 12.1 dB at 85 C and 13.9 dB at -40 C.
      - low
-     - The source resistors of model/core.sp carry temp = 16.85, and fenmix/spread.py refuses a deck in which they do not.
-     - noise_figure stretch row at every corner; tests/test_spread.py
+     - The source resistors of model/core.sp carry temp = 16.85, and fenmix/noise.py refuses a deck in which they do not.
+     - noise_figure stretch row at every corner; tests/test_noise.py
    * - S2
      - The specification holds saturation at slow, -40 C only, but at ss, 1.62 V, 85 C the tail of the drawn core kept only 7.5 mV of margin (45.4 mV at -40 C), because its Vdsat rises with temperature while TAIL is held by the replica.
      - medium
@@ -290,7 +290,7 @@ The two options, the LO buffer and the wide IF, were read once more against the 
    * - R40
      - The options' runs take CI past 120 minutes on two cores.
      - medium
-     - The model's buffered figures run at tt only, in model_modes, which the planted degeneration fault does not rerun. The oxide figure comes from the buffered gain run, the buffered gain rows from the one-tone testbench, and the buffered IIP3 from one two-tone record at slow without the 3 dB step.
+     - The model's buffered figures run at tt only, in model_lobuf (model_modes before the model ran by block), which the planted degeneration fault does not rerun. The oxide figure comes from the buffered gain run, the buffered gain rows from the one-tone testbench, and the buffered IIP3 from one two-tone record at slow without the 3 dB step.
      - the count gate of .ci/run (design notes, section The CI count budget) and the CPU time that it prints
    * - R41
      - The headroom testbench leaves out only devices gated by EN or ENB, so the direct LO switches and every idle device of the LO buffer would fail the saturation row in the direct mode.

@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 3afd3ba with an empty HOME on 8 cores of an AMD EPYC guest, which took 2361 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 3b014d8 with an empty HOME on 8 cores of an AMD EPYC guest, which took 1008 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The commits after 3afd3ba change the documents, the datasheet and the layout pictures made from that run, and two pieces of script code that give the same figures and datasheet from that run's records: the droop post script, which now reads each record's gain through the one-tone gain post script, and the shared sweep reader, which now names a sweep run on the macro's schematic for the datasheet. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The run of 3b014d8 ran the model's block decks side by side, and every value of every configuration's spec/values.csv and every figure of each model.json equals that of the clean-clone run of c96818a before it, but for the buffered LO peak at -10 dBm, which now stands under its own row name (lobuf_lo_peak_nominal) with the same figures. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 ### Wide-IF mode
 
@@ -116,7 +116,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 3afd3ba clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 3b014d8 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
 The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -172,7 +172,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 348 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 364 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -180,7 +180,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the -j values of the runs never add up to more than `nproc`. On 4 or more cores one slot in four (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, one core is kept for the model testbench's comparison run, which runs beside its block decks, and the mixer's configuration takes the rest (`-j 5` on 8 cores). On fewer cores the leaves run first and the mixer's configuration after them on every core. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
@@ -201,7 +201,8 @@ The project is judged by the sign-off command `signoff`, which this project need
 | wakeup | one tone, EN rising with a 1 ns edge at 20 ns, against a run with EN high from the start | wake_ns |
 | offset | LO on, RF sources at zero amplitude, 30 mismatch samples, the IF averaged over 10 ns (18 LO periods) after 10 ns of settling at a 40 ps step | offset_mv |
 | headroom | the two-tone over one whole 50 ns beat after 20 ns of settling at a 4 ps step, every MOSFET of the simulated netlist | sat_margin_mv |
-| model | block decks of the schematic leaves with the extracted macro's wiring at the corner (model/), the numpy model, and one run of the whole extracted macro, one tone at -25 dBm, 10 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
+| model | command bench: 17 block decks of the schematic leaves with the extracted macro's wiring at the corner (model/), side by side, the numpy model, and one run of the whole extracted macro, one tone at -25 dBm, 10 ns of settling and 20 ns of record | gain_error_db, nf_ssb_db, iip2_yield_pct, and beside them the model's gain, IIP3, P1dB, offset, LO feedthrough and IIP2 at 10% and 50% of the draws |
+| model_lobuf, model_wide | the model testbench with LOBUF high and the buffered LO at -10 dBm, or with IFW high and the LO at 1.600 GHz, at tt | lobuf_gain_error_db or wide_gain_error_db, and the mode's model gain, IIP3 and noise figure estimate |
 | twotone_point | one two-tone record at a given source EMF (a_rf) after 60 ns of settling, without the 3 dB step check, for the power sweep | gain_db, iip3_dbm, pin_dbm |
 | twotone_iip2 | command bench: the two-tone 10 dB higher, with and without a 2 mV threshold step on every part of quad switch M1 | iip2_dbm |
 | twotone_spread | one two-tone record 10 dB above the two-tone testbench's, for mismatch samples | iip2_dbm, lo_feedthrough_mv |
@@ -215,7 +216,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out the switches whose gate is on EN, ENB, LOBUF or IFW or on a net that their gates form, the blocks that the run's mode turns off and the shorted dummies, prints what it leaves out, and fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 
-The model testbench (fenmix/modelbench.py) fits the transconductor, quad, load and buffer from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp (fenmix/blocks.py). It reads the layout's own IM2 from two core-deck runs at -15 dBm a tone with and without the macro's RF-to-LO coupling capacitors, and the IM2 of an output offset from a run with a DC test current. The mismatch sigmas and noise densities come from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/spread.py). The testbench writes the parameters (blocks.json) and every model result (model.json) into its run folder. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model testbench (fenmix/modelbench.py) fits the transconductor and the quad (fenmix/core.py), the load (fenmix/load.py) and the buffer (fenmix/buffer.py) from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp. The core block runs five records, each a deck of its own: the two-tone at -25 dBm, the same with a 2 mV step on one quad switch, the same with a DC test current into the outputs for the IM2 of an output offset, and the two-tone at -15 dBm a tone with and without the macro's RF-to-LO coupling capacitors, whose difference gives the layout's own IM2. The mismatch sigmas and noise densities come from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/mismatch.py, fenmix/noise.py), and fenmix/model.py holds the equations. Every deck of a corner runs in one pool, each in a folder of its own under the testbench's run folder: the core's records, the comparison run, the mismatch decks and the noise decks at once, and the load, buffer and noise-load decks as soon as the core's base record is read. The pool runs at most FENMIX_MODEL_JOBS decks at once (4 when it is not set), and where FENMIX_MODEL_SLOTS names a folder of slot files, as `.ci/run` does, the pools of every model testbench share those slots. A deck that fails stops the pool, and the testbench fails with that deck's log named and prints no figure. The testbench writes the parameters (blocks.json) and every model result (model.json) into its run folder. model_lobuf and model_wide run the buffered and wide modes at tt, each with its own model.json. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The block decks simulate the schematic leaves, and the wiring of the flat fenmix in $SIGNOFF_NETLIST is added to them as lumped capacitors, which the testbench writes into wiring.spice in its run folder. Each capacitor is given to a block by its two nets. The instance cards of spice/fenmix.spice tell which top-level net lies on which port of which leaf, and the flat macro names the inner nets of each leaf after its instance (xcore_dp, xcm_lo_cm). The coils, their loss and their routes come from benches/fixture.spice.
 
@@ -249,7 +250,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-The IF response of both modes, the wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of the clean-clone run named under Results (doc/design_notes.md, section The wide-IF mode). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+The IF response of both modes, the wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of 3afd3ba (doc/design_notes.md, section The wide-IF mode). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 
@@ -262,7 +263,7 @@ Every design failure met so far, the recorded runs and the model's parameters at
 | layout | the Magic scripts that draw the macro (fenmix.tcl), fenmix_core, fenmix_bias, fenmix_cm, fenmix_buffer and fenmix_lobuf, their shared procedures (devices.tcl) and the LEF writer (lef.tcl) |
 | benches | sign-off testbenches and their shared fixture, which holds the coils, their routes and the coil terminal capacitance |
 | model | block decks of the model testbench and its comparison run |
-| fenmix | Python: the model's equations, block fits, mismatch and noise decks and testbench, tone extraction, the two-tone and wake-up post scripts, the headroom and IIP2 testbenches, the finger merge of the macro's extraction, and the shared ngspice runner and record reader |
+| fenmix | Python: the netlist reader (netlist.py) and the record reader (records.py) that every testbench uses, the model's block decks and fits (decks.py, fit.py, core.py, load.py, buffer.py, mismatch.py, noise.py), its equations (model.py) and its testbench with the pool (modelbench.py), tone extraction, the post scripts, the headroom and IIP2 testbenches, the finger merge of the macro's extraction and the ngspice runner |
 | scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator, the layout pictures and the symbol picture |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock by `make lock`) and the pending list |
 | tests | pytest cases, test inputs in tests/cases and the planted faults in tests/faults |

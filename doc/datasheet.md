@@ -112,7 +112,8 @@ Each row is judged with the conditions above in the buffered testbenches of the 
 | Voltage conversion gain with the buffered LO, the one-tone gain testbench's tone at the pins, on the whole extracted macro (lobuf_conversion_gain) | at least 2 dB | 4.51 dB | 4.91 dB | 3.73 dB | met | extracted, signoff run signoff/fenmix.toml |
 | Input third-order intercept with the buffered LO, tones at 1.900 and 1.920 GHz, -25 dBm each (lobuf_iip3) | at least 3 dBm | not judged | +6.91 dBm | not judged | met | extracted, signoff run signoff/fenmix.toml |
 | Disabled supply current with LOBUF high and the buffered LO running (lobuf_supply_disabled) | at most 1 uA | not judged | not judged | 0.005 uA | met | extracted, signoff run signoff/fenmix.toml |
-| Peak of LOP_G less LON_G with the buffered LO at -16, -10 and -4 dBm, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.792 V | 0.754 V | 0.798 V | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of LOP_G less LON_G with the buffered LO at -16 and -4 dBm, within 25% of its design value (lobuf_lo_peak) | 0.63 to 1.05 V | 0.792 V | 0.754 V | 0.798 V | met | extracted, signoff run signoff/fenmix.toml |
+| Peak of LOP_G less LON_G with the buffered LO at -10 dBm, within 25% of its design value (lobuf_lo_peak_nominal) | 0.63 to 1.05 V | 0.793 V | 0.765 V | 0.798 V | met | extracted, signoff run signoff/fenmix.toml |
 | Conversion gain with the buffered LO at -16 and -4 dBm across the termination (lobuf_gain_lo_range) | at least 2 dB | 4.51 dB | 4.90 dB | 3.73 dB | met | extracted, signoff run signoff/fenmix.toml |
 | Worst gate-drain or gate-source voltage across a quad switch with the buffered LO at -4 dBm (lobuf_oxide_lo_high) | at most 1.98 V | 0.836 V | 0.888 V | 0.926 V | met | extracted, signoff run signoff/fenmix.toml |
 | Slowest 10 to 90% edge at LOP_G or LON_G with the buffered LO, a fifth of the half period (lobuf_lo_edge) | at most 55 ps | 108.1 ps | 154.5 ps | 86.1 ps | missed (open) | extracted, signoff run signoff/fenmix.toml |
@@ -130,7 +131,7 @@ Each row is judged with the conditions above in the buffered testbenches of the 
 
 ### Model figures in each LO mode
 
-Both columns come from the model at tt in `signoff run signoff/fenmix.toml`, the buffered one from the modes testbench (build/signoff/fenmix/spec/model_modes/tt/lobuf/model.json) and the direct one from the model testbench (build/signoff/fenmix/spec/model/tt/model.json). The one-tone gain is the testbench's own run of the extracted macro in the same mode.
+Both columns come from the model at tt in `signoff run signoff/fenmix.toml`, the buffered one from its own model testbench (build/signoff/fenmix/spec/model_lobuf/tt/model.json) and the direct one from the model testbench (build/signoff/fenmix/spec/model/tt/model.json). The one-tone gain is the testbench's own run of the extracted macro in the same mode.
 
 | Figure | Buffered LO | Direct LO |
 | --- | --- | --- |
@@ -192,7 +193,7 @@ With IFW high an nfet in series with each 0.21 pF output filter cap of the load 
 
 ### Wide results over corners
 
-Each row is judged with the conditions above in the wide testbenches of the sign-off run that its source names. The model row compares the model with the transistors at a 300 MHz IF (build/signoff/fenmix/spec/model_modes/tt/wide/model.json).
+Each row is judged with the conditions above in the wide testbenches of the sign-off run that its source names. The model row compares the model with the transistors at a 300 MHz IF (build/signoff/fenmix/spec/model_wide/tt/model.json).
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
