@@ -377,3 +377,23 @@ The wide-IF mode carries two findings of the sixth and seventh rounds.
      - high
      - The droop row allows 1.3 dB at tt, and a second row of the same run holds IFP against IFN at 250 MHz within 0.3 dB. The testbench holds the RF at 1.900 GHz and moves the LO from 1.800 to 1.650 GHz, because a first version that moved the RF read 1.31 dB, the RF path's own slope included. The planted fault wide_switch_stuck names the side row.
      - wide_droop and wide_side of signoff/fenmix.toml on the whole extracted macro in the clean-clone CI run named in the README: 0.78 dB and 0.08 dB; the fault wide_switch_stuck reads 0.968 dB of IFP against IFN and a droop of 1.132 dB on the drawn macro (design notes, section The wide-IF mode), and the faults check of the same CI run
+
+The model by block
+------------------
+
+The ninth round read the model's code by block, the noise figure and the behavioural view against the specification, the plan, the built tree and a finished clean-clone CI run of it. R48 belongs to the model by block. The round's other findings belong to the steps that follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R48
+     - Running the model's block decks side by side as they were leaves a corner at about 308 s, because the core deck was one ngspice run of five 140 ns transients (279 s of the testbench's 317 s at tt) and the load, buffer and noise decks took their operating point from its base record, so CI stays near 29 minutes.
+     - high
+     - Each core record is a deck of its own, and the load, load two-tone, buffer and noise-load decks start as soon as the base record is read. One pool runs every deck of a corner, each in a folder of its own, at most FENMIX_MODEL_JOBS at once, and the pools of one CI run share the slot files that `.ci/run` names in FENMIX_MODEL_SLOTS, so that at most ``nproc`` simulations run at once. A failed deck stops the pool and fails the testbench with its log named. The buffered and wide modes are two testbenches, model_lobuf and model_wide.
+     - the clean-clone CI run of 3b014d8 named in the README: 1008 s in all on 8 cores (2030 s for c96818a on the same guest), with every value of every spec/values.csv and every number of each model.json equal to that of c96818a's run, and every testbench's time points equal but the repeated buffered point that was removed; ``signoff sim signoff/fenmix.toml model`` at tt, slow and fast took 100, 101 and 105 s against 274, 286 and 281 s (design notes, section The model by block, run side by side); tests/test_modelbench.py (the garbled deck tests/cases/model_garbled.sp, a crashed deck, the dependent deck and the shared slots)

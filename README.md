@@ -101,7 +101,7 @@ These items are open and listed in signoff/pending with their reasons and best f
 - noise_figure, a stretch row, missed at fast
 - the model's systematic IM2 against the whole mixer's difference run (+84.43 dBm against +80.90 dBm, `make iip2-spread`)
 - the model's IIP3 within 0.5 dB of the iip3 row, missed at slow since the direct LO paths became series-shunt-series (`make model-iip3`)
-- the CI wall time on 8 cores, and a CI count that follows each testbench's CPU time
+- a CI count that follows each testbench's CPU time
 
 ## Layout
 
