@@ -237,7 +237,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | --- | --- | --- |
 | `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 27 minutes |
 | `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 8 minutes |
-| `make if-response` | gain against IF at tt and fast in both IF modes, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside each mode's model line | 18 minutes |
+| `make if-response` | gain against IF at tt and fast in both IF modes, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside each mode's model line | 10 minutes |
 | `make sweep-wide` | the wide mode's two-tone gain and IIP3 at a 300 MHz IF at every corner, and its one-tone gain at tt with LOBUF high too | 4 minutes |
 | `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings (or its lower bound where their difference holds no IM2 clear of its floor), and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 23 minutes |
 | `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 11 minutes |
@@ -250,7 +250,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-The IF response of both modes, the wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of 3afd3ba (doc/design_notes.md, section The wide-IF mode). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+The wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of 3afd3ba (doc/design_notes.md, section The wide-IF mode). The IF response of both modes was recorded there too and again on the tree of 3b014d8, whose model testbenches run their decks side by side, with every row equal (doc/design_notes.md, section The model by block, run side by side). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 
