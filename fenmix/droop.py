@@ -1,12 +1,11 @@
 """IF droop post script."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from fenmix import gain, records
+from fenmix import gain, records, spice
 
 LOW_RECORD = "droop_low.dat"
 HIGH_RECORD = "droop_high.dat"
@@ -80,18 +79,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("droop: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
-    try:
-        results = figures(folder)
-    except DroopError as error:
-        print(f"droop: refused, {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return spice.post("droop", figures, DroopError)
 
 
 if __name__ == "__main__":

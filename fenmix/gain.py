@@ -1,14 +1,13 @@
 """One-tone gain post script."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records
+from fenmix import lodrive, records, spice
 
 RECORD = "gain.dat"
 LOG = "run.log"
@@ -71,25 +70,20 @@ def measure(path, rf_hz, lo_hz):
     return 20 * math.log10(intermediate / rf), pin_dbm
 
 
+def figures(folder):
+    """Return the gain, the tone power at the pins and the IF of the run folder's record."""
+    rf_hz, lo_hz = tone_plan(folder / LOG)
+    gain_db, pin_dbm = measure(folder / RECORD, rf_hz, lo_hz)
+    return {"gain_db": gain_db, "pin_dbm": pin_dbm, "if_mhz": (rf_hz - lo_hz) / 1e6}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("gain: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
-    try:
-        rf_hz, lo_hz = tone_plan(Path(folder) / LOG)
-        gain_db, pin_dbm = measure(Path(folder) / RECORD, rf_hz, lo_hz)
-    except GainError as error:
-        print(f"gain: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"gain_db = {gain_db:.3f}")
-    print(f"pin_dbm = {pin_dbm:.3f}")
-    print(f"if_mhz = {(rf_hz - lo_hz) / 1e6:.3f}")
+    code = spice.post("gain", figures, GainError)
 
     # the buffered testbench also bounds the LO at the gates
-    if "--lo-drive" in sys.argv[1:]:
-        return lodrive.main(folder)
-    return 0
+    if code == 0 and "--lo-drive" in sys.argv[1:]:
+        return spice.post("lodrive", lodrive.figures, lodrive.DriveError, lodrive.FORMATS)
+    return code
 
 
 if __name__ == "__main__":

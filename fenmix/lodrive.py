@@ -13,6 +13,7 @@ LOW, HIGH = 0.1, 0.9
 LEAST_SWING_V = 0.05
 LEAST_EDGES = 20
 GRID_S = 0.25e-12
+FORMATS = {"lo_peak_v": ".4f", "lo_edge_ps": ".2f", "vox_quad_v": ".4f"}
 
 
 class DriveError(Exception):
@@ -106,13 +107,6 @@ def measure(path):
     return peak, worst, oxide
 
 
-def main(folder):
-    try:
-        peak, edge, oxide = measure(Path(folder) / RECORD)
-    except DriveError as error:
-        print(f"lodrive: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"lo_peak_v = {peak:.4f}")
-    print(f"lo_edge_ps = {edge * 1e12:.2f}")
-    print(f"vox_quad_v = {oxide:.4f}")
-    return 0
+def figures(folder):
+    peak, edge, oxide = measure(folder / RECORD)
+    return {"lo_peak_v": peak, "lo_edge_ps": edge * 1e12, "vox_quad_v": oxide}

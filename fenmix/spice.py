@@ -30,6 +30,26 @@ def environment(name):
     return value
 
 
+def post(name, figures, error, formats=None):
+    """Print what figures(run folder) returns as one 'name = value' line a figure and return the exit code.
+
+    A figure has three decimals unless formats gives its own. A run outside sign-off returns 2, and
+    records that figures refuses with error return 1, with the reason on stderr.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
+        return 2
+    try:
+        results = figures(Path(folder))
+    except error as refused:
+        print(f"{name}: refused, {refused}", file=sys.stderr)
+        return 1
+    for figure, value in results.items():
+        print(f"{figure} = {value:{(formats or {}).get(figure, '.3f')}}")
+    return 0
+
+
 def run(deck, log=None):
     """Run one deck in batch mode in its own folder and return the log text.
 

@@ -1,11 +1,10 @@
 """The LO buffer's stability, start-up and quad oxide after LOBUF rises with no LO at its input."""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records
+from fenmix import lodrive, records, spice
 
 RECORD = "stability.dat"
 COLUMNS = ["lobuf", "lop_g", "lon_g", "outp", "outn", "dp", "dn", "rail", "drvp", "drvn"]
@@ -70,22 +69,14 @@ def measure(path):
     return diff_peak, common_peak, rail_peak, startup, oxide
 
 
+def figures(folder):
+    diff_peak, common_peak, rail_peak, startup, oxide = measure(folder / RECORD)
+    return {"stab_diff_mv": diff_peak * 1e3, "stab_cm_mv": common_peak * 1e3, "stab_rail_mv": rail_peak * 1e3,
+            "startup_ns": startup * 1e9, "vox_startup_v": oxide}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stability: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
-    try:
-        diff_peak, common_peak, rail_peak, startup, oxide = measure(Path(folder) / RECORD)
-    except StabilityError as error:
-        print(f"stability: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"stab_diff_mv = {diff_peak * 1e3:.3f}")
-    print(f"stab_cm_mv = {common_peak * 1e3:.3f}")
-    print(f"stab_rail_mv = {rail_peak * 1e3:.3f}")
-    print(f"startup_ns = {startup * 1e9:.2f}")
-    print(f"vox_startup_v = {oxide:.4f}")
-    return 0
+    return spice.post("stability", figures, StabilityError, {"startup_ns": ".2f", "vox_startup_v": ".4f"})
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Operating points before and after a mode toggle."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from fenmix import records
+from fenmix import records, spice
 
 RECORD = "toggle.dat"
 NODES = ("nb_tail", "pb_load", "nb_buf", "icm", "lo_cm", "rf_cm", "outp", "outn", "ifp", "ifn", "lop_g", "lon_g")
@@ -65,21 +63,14 @@ def measure(path, select="lobuf"):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("toggle: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
     arguments = sys.argv[1:]
     select = arguments[arguments.index("--select") + 1] if "--select" in arguments[:-1] else "lobuf"
-    try:
-        shift, idd_shift, settle = measure(Path(folder) / RECORD, select)
-    except ToggleError as error:
-        print(f"toggle: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"toggle_shift_mv = {shift * 1e3:.3f}")
-    print(f"toggle_idd_shift_ua = {idd_shift * 1e6:.2f}")
-    print(f"toggle_settle_ns = {settle * 1e9:.1f}")
-    return 0
+
+    def figures(folder):
+        shift, idd_shift, settle = measure(folder / RECORD, select)
+        return {"toggle_shift_mv": shift * 1e3, "toggle_idd_shift_ua": idd_shift * 1e6, "toggle_settle_ns": settle * 1e9}
+
+    return spice.post("toggle", figures, ToggleError, {"toggle_idd_shift_ua": ".2f", "toggle_settle_ns": ".1f"})
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Two-tone post script."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from fenmix import records, tones
-from fenmix.spice import SpiceError
+from fenmix import records, spice, tones
 
 BASE_RECORD = "twotone_base.dat"
 STEP_RECORD = "twotone_step.dat"
@@ -26,7 +24,7 @@ def lo_plan(path):
     try:
         [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
         records.down_converted(path, tones.F1, lo_hz)
-    except SpiceError as error:
+    except spice.SpiceError as error:
         raise tones.RecordError(path, str(error).removeprefix(f"{path}: ")) from None
     return lo_hz
 
@@ -121,26 +119,15 @@ def main(argv=None):
     parser.add_argument("--tone-plan", action="store_true",
                         help="take the LO from the deck's log instead of the 1.800 GHz default")
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("twotone: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
 
-    try:
+    def chosen(folder):
         if args.second_order:
-            results = second_order_figures(folder)
-        elif args.base_only:
-            lo_hz = lo_plan(Path(folder) / LOG) if args.tone_plan else tones.LO
-            results = base_figures(folder, lo_hz)
-        else:
-            results = figures(folder)
-    except tones.TwoToneError as error:
-        print(f"twotone: refused, {error}", file=sys.stderr)
-        return 1
+            return second_order_figures(folder)
+        if args.base_only:
+            return base_figures(folder, lo_plan(folder / LOG) if args.tone_plan else tones.LO)
+        return figures(folder)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return spice.post("twotone", chosen, tones.TwoToneError)
 
 
 if __name__ == "__main__":
