@@ -7,7 +7,6 @@ import json
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -33,7 +32,6 @@ JOBS = 4
 
 # how often a pool whose every shared slot is held looks again
 SLOT_POLL_S = 0.1
-NGSPICE = ("ngspice", "-b")
 
 # stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
 # decks' own defaults would win, so the testbench puts them after each deck's
@@ -198,25 +196,6 @@ class Slots:
             held.close()
 
 
-def start(deck):
-    """Start ngspice on one deck in batch mode in its own folder, with its log beside it."""
-    with open(deck.with_suffix(".log"), "w") as log:
-        return subprocess.Popen([*NGSPICE, deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-
-
-def check_run(deck, status, usage):
-    """Refuse a run that exited with an error, and one whose log holds an error that ngspice exits 0 on."""
-    log = deck.with_suffix(".log")
-    progress(f"{deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time")
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise spice.SpiceError(f"ngspice exited with {code} on {deck.name}, see {log}")
-    failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if spice.FAILURES.search(line)]
-    if failed:
-        raise spice.SpiceError(f"ngspice on {deck.name}: {failed[0]} (see {log})")
-
-
 def run_pool(run_dir, runs, jobs, slots=None):
     """Run the decks at most jobs at once and return {name: what its read returned}.
 
@@ -239,7 +218,7 @@ def run_pool(run_dir, runs, jobs, slots=None):
                 folder.mkdir(parents=True, exist_ok=True)
                 try:
                     deck = run.write(folder, *(results[name] for name in run.needs))
-                    process = start(deck)
+                    process = spice.start(deck, deck.with_suffix(".log"))
                 except BaseException:
                     slots.give(held)
                     raise
@@ -258,8 +237,7 @@ def run_pool(run_dir, runs, jobs, slots=None):
                 continue
             run, process, deck, held = running.pop(pid)
             slots.give(held)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            check_run(deck, status, usage)
+            spice.check(deck, deck.with_suffix(".log"), process, status, usage, "model")
             results[run.name] = run.read(deck.parent) if run.read else None
     finally:
         for _, process, deck, held in running.values():

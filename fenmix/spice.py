@@ -16,6 +16,7 @@ FAILURES = re.compile(
 # the accepted time points of the loaded circuit and ngspice's own time, for the CI budget; a deck
 # prints them before every reset, which clears them, and at the end of its control block
 COUNT = "rusage accept totalcputime"
+NGSPICE = ("ngspice", "-b")
 
 
 class SpiceError(Exception):
@@ -61,12 +62,23 @@ def run(deck, log=None):
     environment("SPICE_USERINIT_DIR")
 
     # wait for this run alone, so that its own CPU time is known while another run goes on beside it
+    process = start(deck, log)
+    _, status, usage = os.wait4(process.pid, 0)
+    return check(deck, log, process, status, usage)
+
+
+def start(deck, log):
+    """Start ngspice on one deck in batch mode in its own folder, its output into log."""
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+        return subprocess.Popen([*NGSPICE, deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+
+
+def check(deck, log, process, status, usage, name="spice"):
+    """Return the log of a finished run, refusing an exit with an error and a log that holds an error that
+    ngspice exits 0 on."""
     process.returncode = os.waitstatus_to_exitcode(status)
-    print(f"spice: {deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time", file=sys.stderr, flush=True)
+    print(f"{name}: {deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} on {deck.name}, see {log}")

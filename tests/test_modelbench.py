@@ -164,7 +164,7 @@ def test_job_count_comes_from_the_environment(monkeypatch, value, jobs):
 
 @pytest.fixture
 def stand_in(monkeypatch, tmp_path):
-    monkeypatch.setattr(modelbench, "NGSPICE", (sys.executable, str(STAND_IN)))
+    monkeypatch.setattr(spice, "NGSPICE", (sys.executable, str(STAND_IN)))
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
 
 
