@@ -159,13 +159,7 @@ def progress(message):
 
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: not valid TOML ({error})") from None
+    return records.read_parsed(path, tomllib.loads, tomllib.TOMLDecodeError, "TOML")
 
 
 def included_rows(config_dir, path, settings):
@@ -311,9 +305,7 @@ def read_models(inputs):
     models = {}
     for corner in CORNERS:
         path = inputs.mixer("spec", "model", corner, "model.json")
-        model = records.read_json(path)
-        if records.item(model, path, "corner") != corner:
-            raise RecordError(f"{path}: written for corner {model['corner']}, not {corner}")
+        model = records.read_model(path, corner)
         for name in MODEL_FIGURES:
             records.figure(model, path, "figures", name)
         models[corner] = (path, model)
@@ -344,9 +336,7 @@ def noise_shares(model, path):
 def read_mode_model(inputs):
     """Return the path and the model record of the buffered mode at tt from its model testbench."""
     path = inputs.mixer("spec", LOBUF_MODEL_BENCH, "tt", "model.json")
-    model = records.read_json(path)
-    if records.item(model, path, "corner") != "tt":
-        raise RecordError(f"{path}: written for corner {model['corner']}, not tt")
+    model = records.read_model(path, "tt")
     for name in MODE_FIGURES:
         records.figure(model, path, "figures", name)
     noise_shares(model, path)

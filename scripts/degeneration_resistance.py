@@ -91,12 +91,9 @@ def main():
     path = sweep.SWEEPS / "degeneration_resistance.csv"
     invocations = [sweep.Invocation("added", ("twotone",), CORNERS)]
     rows.sort(key=lambda row: (row["corner"], float(row["added_ohm"])))
-    sweep.write_csv(path, "degeneration-resistance", invocations, wall_s, rows, False)
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines.insert(1, f"# the added rows run on a copy of this tree with {ADDED_OHMS[1]:g} ohm more in each coil's "
-                    "series loss in benches/fixture.spice\n")
-    path.write_text("".join(lines))
+    sweep.write_csv(path, "degeneration-resistance", invocations, wall_s, rows, False,
+                    [f"the added rows run on a copy of this tree with {ADDED_OHMS[1]:g} ohm more in each coil's "
+                     "series loss in benches/fixture.spice"])
     _, shown = sweep.table(rows)
     print(shown)
     failed = [row for row in rows if row["status"] != "ok"]

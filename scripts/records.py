@@ -46,14 +46,27 @@ def value_at(values, path, row, where):
     return found[0]
 
 
-def read_json(path):
+def read_parsed(path, loads, failure, kind):
+    """Return a file as loads reads it, refusing a missing one and one that loads fails on with failure."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing")
     try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: not valid JSON ({error})") from None
+        return loads(path.read_text())
+    except (failure, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: not valid {kind} ({error})") from None
+
+
+def read_json(path):
+    return read_parsed(path, json.loads, json.JSONDecodeError, "JSON")
+
+
+def read_model(path, corner):
+    """Return a model record, refusing one written for another corner."""
+    model = read_json(path)
+    if item(model, path, "corner") != corner:
+        raise RecordError(f"{path}: written for corner {model['corner']}, not {corner}")
+    return model
 
 
 def item(record, path, *keys):
@@ -91,6 +104,16 @@ def series(record, path, *keys, length=None):
 # such as an IIP2 whose IM2 lies under the floor of its record
 BOUND = "bound"
 READ = ("ok", BOUND)
+
+
+def write_sweep(path, comments, rows):
+    """Write a sweep CSV, each comment line after '# ' and then the rows under every column that they use."""
+    columns = list(dict.fromkeys(name for row in rows for name in row))
+    with open(path, "w", newline="") as handle:
+        handle.writelines(f"# {line}\n" for line in comments)
+        writer = csv.DictWriter(handle, columns, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def read_sweep(path, columns):
