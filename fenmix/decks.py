@@ -2,13 +2,11 @@
 from pathlib import Path
 
 from fenmix import spice
-from fenmix.netlist import (CORE_LEVEL, CORE_NETS, CORE_WIRING, MACRO, NETLISTS, TOP, VIEW_SUFFIX, assigned_values,
-                            deck_instances, joined_cards, macro_wiring, outside_subcircuits, spice_number, subcircuit)
+from fenmix.netlist import (CORE_LEVEL, CORE_NETS, CORE_WIRING, FIXTURE, MACRO, MODEL, NETLISTS, TOP, VIEW_SUFFIX,
+                            assigned_values, deck_instances, joined_cards, macro_wiring, outside_subcircuits,
+                            spice_number, subcircuit)
 from fenmix.spice import SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "model"
-FIXTURE = ROOT / "benches" / "fixture.spice"
 WIRING = "wiring.spice"
 
 # Transient records and threshold steps

@@ -7,9 +7,7 @@ import numpy as np
 
 from fenmix.records import margin_db, off_grid_floor
 from fenmix.spice import SpiceError
-from fenmix.tones import F1, F2, FLOOR_MARGIN_DB
-
-IM2 = F2 - F1
+from fenmix.tones import FLOOR_MARGIN_DB, IM2
 
 # Floor bands, off the 20 MHz grid
 RF_BAND = (1.7e9, 2.1e9)

@@ -7,10 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM3_HIGH, IM3_LOW, LO, PERIOD
-
-# Tone plan, as the two-tone testbench has it
-IM2 = F2 - F1
+from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM2, IM3_HIGH, IM3_LOW, LO, PERIOD
 
 # LOs that a record may be taken at, on the 20 MHz grid: the block decks sweep the load and the
 # buffer from 20 MHz to 1.8 GHz, where the LO and every IF tone must lie
@@ -451,10 +448,6 @@ class Mixer:
         self.drain_gain = line_through(F1, self.y1, F2, self.y1_f2)
         self.buffer_gain = line_through(plan.if1, self.a1, plan.if2, self.a1_f2)
         self.load_impedance = self.fit_load(self.z_diff, plan.load_points)
-
-    @classmethod
-    def from_record(cls, record):
-        return cls(record)
 
     @staticmethod
     def fit_load(points, frequencies=LOAD_POINTS):

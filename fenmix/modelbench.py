@@ -16,16 +16,13 @@ import numpy as np
 
 from fenmix import buffer, core, coupling, decks, gain, load, mismatch, model, noise, spice
 from fenmix.fit import check_margins
-from fenmix.netlist import CORE_WIRING, MACRO, VIEW_SUFFIX, net_totals, schematic_macro, upper_levels
+from fenmix.netlist import CORE_WIRING, MACRO, MODEL, VIEW_SUFFIX, net_totals, schematic_macro, upper_levels
 
-ROOT = Path(__file__).resolve().parent.parent
-COMPARE_DECK = ROOT / "model" / "compare.sp"
+COMPARE_DECK = MODEL / "compare.sp"
 COMPARE_RECORD = "compare.dat"
-RF_HZ = 1.900e9
 DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
-STEP_MV = 2.0
 
 # decks at once in a bench run by hand; CI hands down its own count in FENMIX_MODEL_JOBS
 JOBS = 4
@@ -112,7 +109,7 @@ def comparison_lines(mode):
 def transistor_gain(folder, plan):
     """Return (gain in dB, tone power at the pins in dBm) of the comparison run's record."""
     try:
-        return gain.measure(Path(folder) / COMPARE_RECORD, RF_HZ, plan.lo)
+        return gain.measure(Path(folder) / COMPARE_RECORD, model.F1, plan.lo)
     except gain.GainError as error:
         raise spice.SpiceError(str(error)) from None
 
@@ -415,7 +412,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
     (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # evaluate the model at the comparison run's stimulus
-    mixer = model.Mixer.from_record(record)
+    mixer = model.Mixer(record)
     model_db = mixer.gain_db(pin_dbm=pin_dbm, tones=1)
     sweep = mixer.sweep(SWEEP_DBM).as_dict() | {"p1db_dbm": mixer.p1db_dbm()}
     phasors = mixer.spectrum(-25.0, tones=2)
@@ -423,7 +420,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
                 "amplitude_v": [abs(value) for value in phasors.values()]}
     draws = mixer.draws(DRAWS, seed=DRAW_SEED)
     noise = mixer.noise_figure()
-    step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
+    step = mixer.iip2_dbm(model.Mismatch(dv1=decks.STEP_MV), systematic=False)
     quad_alone = copy.copy(mixer)
     quad_alone.im2_per_offset = 0j
     z3 = mixer.z3
@@ -458,7 +455,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
         "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
         "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
         "iip2_step_dbm": step,
-        "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
+        "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=decks.STEP_MV), systematic=False),
         "offset_3sigma_mv": draws.offset_3sigma_mv,
         "offset_systematic_mv": 1e3 * mixer.offset_systematic,
         "lo_feedthrough_mv": draws.feedthrough_p50_mv,

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import records, spice
-from fenmix.decks import MODEL, WIRING, compose, parameter_lines, plan_lines
+from fenmix.decks import MODEL, compose, parameter_lines, plan_lines
 from fenmix.mismatch import SpreadError, read_sweep
-from fenmix.model import DEFAULT_PLAN
+from fenmix.model import DEFAULT_PLAN, OUTPUT_GROUPS, TRANSCONDUCTOR_GROUPS
 from fenmix.netlist import joined_cards, nodes_of, subcircuit
 
 BOLTZMANN = 1.380649e-23
@@ -38,8 +38,6 @@ LOAD_MODELS = {
 }
 # the injectors' source resistors are res_high_po like the loads, but their noise is the injectors'
 LOAD_DEVICES = {"xri1": "injectors", "xri2": "injectors"}
-TRANSCONDUCTOR_GROUPS = ("pair", "degeneration", "tail", "coils", "bias")
-OUTPUT_GROUPS = ("load", "injectors", "buffer")
 
 
 def progress(message):
@@ -159,8 +157,6 @@ def resistor_ratio(operating_path, noise_path, temperature):
 
 def wiring_file(capacitance_file):
     path = Path(capacitance_file)
-    if path.is_dir():
-        path = path / WIRING
     if not path.is_file():
         raise SpreadError(f"{path}: the block wiring is missing")
     return path

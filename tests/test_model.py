@@ -119,7 +119,7 @@ def cubic_for(iip3_dbm, linear, drive):
 
 
 def test_small_signal_gain_of_a_linear_chain():
-    mixer = Mixer.from_record(linear_record())
+    mixer = Mixer(linear_record())
     expected = 20 * math.log10(0.01 * 0.6 * 500 * 0.8)
     print(f"small-signal gain {mixer.small_signal_gain_db():.4f} dB against {expected:.4f} dB")
     assert expected == pytest.approx(7.6042, abs=1e-4)
@@ -133,7 +133,7 @@ def test_if_phasor_keeps_every_phase():
     record["transconductor"]["y1"] = record["transconductor"]["y1_f2"] = pair(y1)
     record["quad"]["c1"] = pair(c1)
     record["buffer"]["a1"] = record["buffer"]["a1_f2"] = pair(a1)
-    phasors = Mixer.from_record(record).spectrum(PIN_DBM, tones=1)
+    phasors = Mixer(record).spectrum(PIN_DBM, tones=1)
     expected = y1 * c1 * Z * a1 * amplitude(PIN_DBM)
     print(f"IF phasor {phasors[100e6]:.6f} V against {expected:.6f} V")
     assert abs(phasors[100e6] - expected) < 1e-9 * abs(expected)
@@ -143,7 +143,7 @@ def test_second_tone_takes_its_own_gains():
     record = linear_record()
     record["transconductor"]["y1_f2"] = pair(0.5 * Y1)
     record["buffer"]["a1_f2"] = pair(0.5 * A1)
-    phasors = Mixer.from_record(record).spectrum(PIN_DBM, tones=2)
+    phasors = Mixer(record).spectrum(PIN_DBM, tones=2)
     first = Y1 * C1 * Z * A1 * amplitude(PIN_DBM)
     assert abs(phasors[100e6] - first) < 1e-9 * abs(first)
     assert abs(phasors[120e6] - first / 4) < 1e-9 * abs(first)
@@ -154,7 +154,7 @@ def test_worse_tone_gain_is_taken(weaker):
     record = linear_record()
     key = "y1" if weaker == "first" else "y1_f2"
     record["transconductor"][key] = pair(0.5 * Y1)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     expected = 20 * math.log10(0.01 * 0.6 * 500 * 0.8) + 20 * math.log10(0.5)
     print(f"weaker {weaker} tone: gain {mixer.gain_db(PIN_DBM, tones=2):.4f} dB against {expected:.4f} dB")
     assert mixer.gain_db(PIN_DBM, tones=2) == pytest.approx(expected, abs=1e-6)
@@ -163,7 +163,7 @@ def test_worse_tone_gain_is_taken(weaker):
 def test_one_tone_gain_reads_the_first_tone():
     record = linear_record()
     record["transconductor"]["y1_f2"] = pair(0.5 * Y1)
-    assert Mixer.from_record(record).gain_db(PIN_DBM, tones=1) == pytest.approx(7.6042, abs=1e-4)
+    assert Mixer(record).gain_db(PIN_DBM, tones=1) == pytest.approx(7.6042, abs=1e-4)
 
 
 def test_parallel_rc_load_is_held_between_its_points():
@@ -174,7 +174,7 @@ def test_parallel_rc_load_is_held_between_its_points():
 
     record = linear_record()
     record["load"]["z_diff"] = {key: pair(rc(float(key))) for key in ("20e6", "100e6", "1.8e9")}
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     for frequency in (80e6, 120e6, 140e6, 500e6):
         value = complex(mixer.load_impedance(frequency))
         print(f"Z_L({frequency / 1e6:.0f} MHz) = {value:.3f} ohm against {rc(frequency):.3f} ohm")
@@ -196,7 +196,7 @@ def test_known_cubic_gives_its_iip3(block):
         record["load"]["z3"] = pair(cubic_for(5.0, Z, Y1 * C1))
     else:
         record["buffer"]["a3"] = pair(cubic_for(5.0, A1, Y1 * C1 * abs(Z)))
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     lower, upper = mixer.iip3_sides_dbm(PIN_DBM)
     print(f"{block} cubic for +5 dBm: IIP3 {lower:.3f} / {upper:.3f} dBm")
     assert lower == pytest.approx(5.0, abs=TOLERANCE_DB)
@@ -207,7 +207,7 @@ def test_known_cubic_gives_its_iip3(block):
 def test_doubled_cubic_moves_iip3_by_3_db():
     record = linear_record()
     record["transconductor"]["y3"] = pair(2 * cubic_for(5.0, Y1, 1.0))
-    iip3 = Mixer.from_record(record).iip3_dbm(PIN_DBM)
+    iip3 = Mixer(record).iip3_dbm(PIN_DBM)
     print(f"doubled cubic: IIP3 {iip3:.3f} dBm against +1.99 dBm")
     assert iip3 == pytest.approx(5.0 - 10 * math.log10(2), abs=TOLERANCE_DB)
 
@@ -219,7 +219,7 @@ def test_worse_iip3_side_is_taken(weaker):
     record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
     key = "y1" if weaker == "lower" else "y1_f2"
     record["transconductor"][key] = pair(0.8 * Y1)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     lower, upper = mixer.iip3_sides_dbm(PIN_DBM)
     expected = 5.0 + 10 * math.log10(0.8)
     print(f"{weaker} side weaker: IIP3 {lower:.3f} / {upper:.3f} dBm")
@@ -233,7 +233,7 @@ def test_compression_point_of_a_known_cubic():
     # a real cubic compresses by 1 dB at IIP3 + 10 log(1 - 10^(-1/20)) = IIP3 - 9.636 dB
     record = linear_record()
     record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
-    p1db = Mixer.from_record(record).p1db_dbm()
+    p1db = Mixer(record).p1db_dbm()
     expected = 5.0 + 10 * math.log10(1 - 10 ** (-1 / 20))
     print(f"P1dB {p1db:.3f} dBm against {expected:.3f} dBm")
     assert p1db == pytest.approx(expected, abs=0.01)
@@ -241,13 +241,13 @@ def test_compression_point_of_a_known_cubic():
 
 def test_linear_chain_has_no_compression_point():
     with pytest.raises(ModelError, match="does not compress"):
-        Mixer.from_record(linear_record()).p1db_dbm()
+        Mixer(linear_record()).p1db_dbm()
 
 
 def test_sweep_agrees_with_the_single_figures():
     record = linear_record()
     record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     sweep = mixer.sweep([-30.0, -25.0, -20.0])
     print(f"sweep IIP3 {np.round(sweep.iip3_dbm, 3)} dBm, gain {np.round(sweep.gain_db, 3)} dB")
     for index, pin_dbm in enumerate(sweep.pin_dbm):
@@ -262,20 +262,20 @@ def test_load_cubic_adds_to_the_quad_cubic_in_phase():
     record = linear_record()
     record["quad"]["c3"] = pair(cubic_for(8.0103, C1, Y1))
     record["load"]["z3"] = pair(cubic_for(8.0103, Z, Y1 * C1))
-    iip3 = Mixer.from_record(record).iip3_dbm(PIN_DBM)
+    iip3 = Mixer(record).iip3_dbm(PIN_DBM)
     print(f"quad and load cubics of +8.01 dBm each: IIP3 {iip3:.3f} dBm against +5.00 dBm")
     assert iip3 == pytest.approx(5.0, abs=TOLERANCE_DB)
 
     # and cancel in opposite phase, but for the higher orders of the cascade
     record["load"]["z3"] = pair(-cubic_for(8.0103, Z, Y1 * C1))
-    assert Mixer.from_record(record).iip3_dbm(PIN_DBM) > 25
+    assert Mixer(record).iip3_dbm(PIN_DBM) > 25
 
 
 def test_im3_of_each_block_alone():
     record = linear_record()
     record["quad"]["c3"] = pair(cubic_for(8.0, C1, Y1))
     record["load"]["z3"] = pair(1j * cubic_for(12.0, Z, Y1 * C1))
-    shares = Mixer.from_record(record).im3_by_block(PIN_DBM)
+    shares = Mixer(record).im3_by_block(PIN_DBM)
     print({block: f"{abs(value):.3g}" for block, value in shares.items()})
     assert abs(shares["transconductor"]) < 1e-12 and abs(shares["buffer"]) < 1e-12
 
@@ -288,7 +288,7 @@ def test_im3_of_each_block_alone():
 def test_spectrum_holds_the_im3_products_at_their_frequencies():
     record = linear_record()
     record["transconductor"]["y3"] = pair(cubic_for(5.0, Y1, 1.0))
-    phasors = Mixer.from_record(record).spectrum(PIN_DBM, tones=2)
+    phasors = Mixer(record).spectrum(PIN_DBM, tones=2)
     im3 = abs(cubic_for(5.0, Y1, 1.0)) * amplitude(PIN_DBM) ** 3 * C1 * abs(Z) * A1
     for frequency in (80e6, 140e6):
         assert abs(phasors[frequency]) == pytest.approx(im3, rel=1e-6)
@@ -305,7 +305,7 @@ def iip2_by_hand(im2_volts, fundamental_gain=Y1 * C1 * abs(Z) * A1):
 def test_known_switch_offset_gives_its_iip2():
     record = linear_record()
     record["quad"]["im2_per_mv"] = pair(2e-5)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     im2 = A1_LOW * abs(Z) * 2e-5 * 2.0 * amplitude(PIN_DBM) ** 2
     expected = iip2_by_hand(im2)
     iip2 = mixer.iip2_dbm(Mismatch(dv1=2.0))
@@ -322,7 +322,7 @@ def test_systematic_im2_is_added_to_every_draw():
     record["quad"]["im2_per_mv"] = pair(2e-5)
     record["systematic"]["im2_if"] = pair(complex(0.02, -0.01))
     record["mismatch"]["switch_offset_mv"] = 2.0
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     layout = complex(0.02, -0.01) * amplitude(PIN_DBM) ** 2
     expected = iip2_by_hand(abs(layout))
     print(f"systematic IIP2 {mixer.iip2_dbm(Mismatch()):.3f} dBm against {expected:.3f} dBm")
@@ -343,26 +343,26 @@ def test_systematic_im2_near_its_floor_is_carried_as_a_bound():
     record = linear_record()
     record["systematic"]["im2_if"] = pair(complex(0.02, -0.01))
     record["systematic"]["floor_margin_db"] = 9.9
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     assert not mixer.systematic_resolved
     assert mixer.iip2_dbm(Mismatch()) == pytest.approx(iip2_by_hand(abs(complex(0.02, -0.01)) * amplitude(PIN_DBM) ** 2),
                                                        abs=0.01)
     record["systematic"]["floor_margin_db"] = 10.0
-    assert Mixer.from_record(record).systematic_resolved
+    assert Mixer(record).systematic_resolved
 
 
 def test_a_record_without_the_systematic_margin_is_refused():
     record = linear_record()
     del record["systematic"]["floor_margin_db"]
     with pytest.raises(ModelError, match="systematic.floor_margin_db is missing"):
-        Mixer.from_record(record)
+        Mixer(record)
 
 
 def test_step_iip2_can_leave_out_the_systematic_im2():
     record = linear_record()
     record["quad"]["im2_per_mv"] = pair(2e-5)
     record["systematic"]["im2_if"] = pair(0.05)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     im2 = A1_LOW * abs(Z) * 2e-5 * 2.0 * amplitude(PIN_DBM) ** 2
     assert mixer.iip2_dbm(Mismatch(dv1=2.0), systematic=False) == pytest.approx(iip2_by_hand(im2), abs=0.01)
     assert mixer.iip2_dbm(Mismatch(dv1=2.0)) != pytest.approx(iip2_by_hand(im2), abs=0.5)
@@ -372,7 +372,7 @@ def test_systematic_offset_is_added_to_every_draw():
     record = linear_record()
     record["systematic"]["offset_v"] = -3.5e-3
     record["mismatch"]["load_ratio"] = 0.002
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     assert mixer.if_offset_mv(Mismatch()) == pytest.approx(-3.5, abs=1e-9)
     assert mixer.if_offset_mv(Mismatch(), systematic=False) == 0
     draws = mixer.draws(1000, seed=3)
@@ -382,7 +382,7 @@ def test_systematic_offset_is_added_to_every_draw():
 def test_quad_im2_is_odd_in_the_offset_difference():
     record = linear_record()
     record["quad"]["im2_per_mv"] = pair(2e-6)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     first = mixer.im2_phasor(Mismatch(dv1=2.0))
     second = mixer.im2_phasor(Mismatch(dv2=2.0))
     assert second == pytest.approx(-first)
@@ -392,7 +392,7 @@ def test_load_ratio_carries_the_common_mode_im2():
     record = linear_record()
     record["quad"]["im2_cm"] = pair(1e-4)
     record["load"]["z_cm"]["20e6"] = pair(-400.0)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     im2 = A1_LOW * 0.01 * 400 * 1e-4 * amplitude(PIN_DBM) ** 2
     iip2 = mixer.iip2_dbm(Mismatch(load_ratio=0.01))
     print(f"1% load ratio: IIP2 {iip2:.3f} dBm against {iip2_by_hand(im2):.3f} dBm")
@@ -408,7 +408,7 @@ def test_output_offset_turns_the_common_mode_im2_differential(offsets, volts):
     record = linear_record()
     record["quad"]["dc_per_mv"] = -1e-6
     record["load"]["im2_per_offset"] = pair(complex(2.0, -1.0))
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     assert mixer.output_offset_v(offsets) == pytest.approx(volts, rel=1e-9)
 
     # the IM2 takes the offset through the load's small-signal 500 ohm, not r_side's 700 ohm
@@ -421,7 +421,7 @@ def test_output_offset_turns_the_common_mode_im2_differential(offsets, volts):
 def test_follower_offset_carries_the_buffer_im2():
     record = linear_record()
     record["buffer"]["a2_per_mv"] = pair(1e-3)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     output = Y1 * C1 * abs(Z) * amplitude(PIN_DBM)
     im2 = 1e-3 * 2.0 * output**2
     iip2 = mixer.iip2_dbm(Mismatch(df=2.0))
@@ -433,7 +433,7 @@ def test_pair_im2_needs_a_duty_cycle_error():
     record = linear_record()
     record["transconductor"]["y2_cm"] = pair(1e-3)
     record["quad"]["dc_per_mv"] = -1e-6
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     assert mixer.iip2_dbm(Mismatch(pair_y2=0.1)) == math.inf
 
     # mean duty-cycle error (dc_per_mv / id_side) (dv1 + dv2) / 2 = -1e-3
@@ -449,7 +449,7 @@ def test_worse_tone_iip2_is_taken(weaker):
     record["quad"]["im2_per_mv"] = pair(2e-6)
     key = "y1" if weaker == "first" else "y1_f2"
     record["transconductor"][key] = pair(0.8 * Y1)
-    iip2 = Mixer.from_record(record).iip2_dbm(Mismatch(dv1=2.0))
+    iip2 = Mixer(record).iip2_dbm(Mismatch(dv1=2.0))
     expected = iip2_by_hand(A1_LOW * abs(Z) * 2e-6 * 2.0 * amplitude(PIN_DBM) ** 2) + 20 * math.log10(0.8)
     print(f"weaker {weaker} tone: IIP2 {iip2:.3f} dBm against {expected:.3f} dBm")
     assert iip2 == pytest.approx(expected, abs=0.01)
@@ -472,7 +472,7 @@ def test_worse_tone_iip2_is_taken(weaker):
 def test_known_mismatch_gives_its_offset(offsets, millivolts):
     record = linear_record()
     record["quad"]["dc_per_mv"] = -1e-6
-    offset = Mixer.from_record(record).if_offset_mv(offsets)
+    offset = Mixer(record).if_offset_mv(offsets)
     print(f"{offsets}: offset {offset:.4f} mV against {millivolts} mV")
     assert offset == pytest.approx(millivolts, abs=1e-6)
 
@@ -481,7 +481,7 @@ def test_pair_imbalance_gives_its_feedthrough():
     # 1% of 1 mA commutated by 2 x 0.6, through |-20 + 80j| ohm and 0.5
     record = linear_record()
     record["load"]["z_diff"]["1.8e9"] = pair(Z_LO)
-    feedthrough = Mixer.from_record(record).lo_feedthrough_mv(Mismatch(pair_current=0.01))
+    feedthrough = Mixer(record).lo_feedthrough_mv(Mismatch(pair_current=0.01))
     expected = 1e3 * 0.01 * 1e-3 * 1.2 * abs(Z_LO) * 0.5
     print(f"feedthrough {feedthrough:.4f} mV against {expected:.4f} mV")
     assert expected == pytest.approx(0.4948, abs=1e-4)
@@ -491,7 +491,7 @@ def test_pair_imbalance_gives_its_feedthrough():
 def test_spectrum_carries_the_mismatch_products():
     record = linear_record()
     record["quad"]["im2_per_mv"] = pair(2e-6)
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     offsets = Mismatch(dv1=2.0, pair_current=0.01)
     phasors = mixer.spectrum(PIN_DBM, tones=2, offsets=offsets)
     assert abs(phasors[20e6]) == pytest.approx(A1_LOW * abs(Z) * 4e-6 * amplitude(PIN_DBM) ** 2, rel=1e-6)
@@ -504,7 +504,7 @@ def test_spectrum_carries_the_mismatch_products():
 def test_draws_of_the_load_ratio_give_its_spread():
     record = linear_record()
     record["mismatch"]["load_ratio"] = 0.002
-    draws = Mixer.from_record(record).draws(count=1000, seed=3)
+    draws = Mixer(record).draws(count=1000, seed=3)
     sigma = 0.002 * 0.6e-3 * 700 * 0.9 * 1e3
     print(f"offset at 3 sigma {draws.offset_3sigma_mv:.3f} mV against {3 * sigma:.3f} mV")
     assert draws.count == 1000
@@ -521,7 +521,7 @@ def test_draws_of_the_switch_offset_give_a_known_yield():
     im2 = fundamental * 10 ** ((PIN_DBM - 40.0) / 20)
     record["quad"]["im2_per_mv"] = pair(im2 / (A1_LOW * abs(Z) * limit * amplitude(PIN_DBM) ** 2))
     record["mismatch"]["switch_offset_mv"] = sigma
-    draws = Mixer.from_record(record).draws(count=1000, seed=5)
+    draws = Mixer(record).draws(count=1000, seed=5)
     median = 40.0 + 20 * math.log10(1.645 / 0.6745)
     print(
         f"yield {100 * draws.iip2_share:.1f}%, IIP2 at 10% {draws.iip2_p10_dbm:.2f} dBm, "
@@ -534,7 +534,7 @@ def test_draws_of_the_switch_offset_give_a_known_yield():
 
 def test_draws_repeat_with_their_seed():
     record = json.loads((CASES / "model_record.json").read_text())
-    mixer = Mixer.from_record(record)
+    mixer = Mixer(record)
     first, again, other = mixer.draws(200, seed=11), mixer.draws(200, seed=11), mixer.draws(200, seed=12)
     assert np.array_equal(first.iip2_dbm, again.iip2_dbm)
     assert np.array_equal(first.offset_mv, again.offset_mv)
@@ -558,7 +558,7 @@ def source_at_output(record):
 
 
 def test_noiseless_chain_reads_3_db():
-    figure = Mixer.from_record(noise_record()).noise_figure()
+    figure = Mixer(noise_record()).noise_figure()
     print(f"noiseless chain: {figure.nf_ssb_db:.4f} dB ({figure.label})")
     assert figure.nf_ssb_db == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert figure.shares["source"] == pytest.approx(0.5)
@@ -569,7 +569,7 @@ def test_noiseless_chain_reads_3_db():
 def test_image_band_counts_at_its_own_density():
     record = noise_record()
     record["noise"]["drain_source_image"] = record["noise"]["drain_total_image"] = 1e-23
-    figure = Mixer.from_record(record).noise_figure()
+    figure = Mixer(record).noise_figure()
     assert figure.nf_ssb_db == pytest.approx(10 * math.log10(1.5), abs=1e-6)
 
 
@@ -580,7 +580,7 @@ def test_image_band_counts_at_its_own_density():
 def test_known_output_density_reads_its_own_answer(group, factor):
     record = noise_record()
     record["noise"]["output"][group] = (factor - 2) * source_at_output(record)
-    figure = Mixer.from_record(record).noise_figure()
+    figure = Mixer(record).noise_figure()
     print(f"{group} at {factor - 2} times the source: {figure.nf_ssb_db:.4f} dB")
     assert figure.nf_ssb_db == pytest.approx(10 * math.log10(factor), abs=1e-6)
     assert figure.shares[group] == pytest.approx((factor - 2) / factor)
@@ -590,7 +590,7 @@ def test_quad_crossover_is_weighted_by_its_share():
     # 0.25 of |Z A1|^2 Q equal to the source's output gives F = 3
     record = noise_record()
     record["noise"]["quad_crossover"] = source_at_output(record) / (0.25 * abs(Z * A1) ** 2)
-    figure = Mixer.from_record(record).noise_figure()
+    figure = Mixer(record).noise_figure()
     print(f"quad crossover: {figure.nf_ssb_db:.4f} dB against 4.7712 dB")
     assert figure.nf_ssb_db == pytest.approx(10 * math.log10(3), abs=1e-6)
 
@@ -599,7 +599,7 @@ def test_transconductor_noise_is_split_by_its_groups():
     record = noise_record()
     record["noise"]["drain_total_rf"] = 4e-23
     record["noise"]["transconductor"].update(pair=3e-24, degeneration=1e-24)
-    figure = Mixer.from_record(record).noise_figure()
+    figure = Mixer(record).noise_figure()
     assert figure.nf_ssb_db == pytest.approx(10 * math.log10(3), abs=1e-6)
     assert figure.shares["pair"] == pytest.approx(0.25)
     assert figure.shares["degeneration"] == pytest.approx(1 / 12)
@@ -610,14 +610,14 @@ def test_drain_total_below_the_source_is_refused():
     record = noise_record()
     record["noise"]["drain_total_rf"] = 1e-23
     with pytest.raises(ModelError, match="below the source"):
-        Mixer.from_record(record).noise_figure()
+        Mixer(record).noise_figure()
 
 
 # the project's own record
 
 
 def test_record_of_plausible_numbers():
-    mixer = Mixer.from_record(json.loads((CASES / "model_record.json").read_text()))
+    mixer = Mixer(json.loads((CASES / "model_record.json").read_text()))
     draws = mixer.draws()
     figure = mixer.noise_figure()
     print(
@@ -659,7 +659,7 @@ def replaced(record, value, *path):
 )
 def test_missing_section_or_key_is_refused(path):
     with pytest.raises(ModelError, match="missing") as caught:
-        Mixer.from_record(without(linear_record(), *path))
+        Mixer(without(linear_record(), *path))
     print(caught.value)
 
 
@@ -670,14 +670,14 @@ def test_missing_section_or_key_is_refused(path):
 )
 def test_garbled_complex_value_is_refused(value):
     with pytest.raises(ModelError) as caught:
-        Mixer.from_record(replaced(linear_record(), value, "transconductor", "y1"))
+        Mixer(replaced(linear_record(), value, "transconductor", "y1"))
     print(caught.value)
 
 
 @pytest.mark.parametrize("value", [float("inf"), float("nan"), "1e-3", None, [1e-3, 0.0], True])
 def test_value_that_is_not_a_finite_number_is_refused(value):
     with pytest.raises(ModelError) as caught:
-        Mixer.from_record(replaced(linear_record(), value, "load", "r_side"))
+        Mixer(replaced(linear_record(), value, "load", "r_side"))
     print(caught.value)
 
 
@@ -688,20 +688,20 @@ def test_value_that_is_not_a_finite_number_is_refused(value):
 )
 def test_value_out_of_its_range_is_refused(value, path):
     with pytest.raises(ModelError) as caught:
-        Mixer.from_record(replaced(linear_record(), value, *path))
+        Mixer(replaced(linear_record(), value, *path))
     print(caught.value)
 
 
 def test_record_that_is_not_a_table_is_refused():
     with pytest.raises(ModelError):
-        Mixer.from_record([linear_record()])
+        Mixer([linear_record()])
     with pytest.raises(ModelError):
-        Mixer.from_record(replaced(linear_record(), [1, 2], "buffer"))
+        Mixer(replaced(linear_record(), [1, 2], "buffer"))
 
 
 def test_three_tones_are_refused():
     with pytest.raises(ModelError, match="one or two"):
-        Mixer.from_record(linear_record()).spectrum(PIN_DBM, tones=3)
+        Mixer(linear_record()).spectrum(PIN_DBM, tones=3)
 
 
 def test_module_keeps_the_tone_plan():

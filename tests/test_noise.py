@@ -226,9 +226,9 @@ def test_source_held_at_290_k(tmp_path):
 
 def test_missing_wiring_is_refused(tmp_path):
     with pytest.raises(SpreadError, match="wiring is missing"):
-        noise.wiring_file(tmp_path)
+        noise.wiring_file(tmp_path / decks.WIRING)
     (tmp_path / decks.WIRING).write_text("* wiring\n")
-    assert noise.wiring_file(tmp_path) == tmp_path / decks.WIRING
+    assert noise.wiring_file(tmp_path / decks.WIRING) == tmp_path / decks.WIRING
 
 
 def test_noise_section_at_the_wide_plan_reads_its_own_frequencies(tmp_path):
