@@ -74,18 +74,14 @@ class Record:
 
 
 @dataclass
-class TwoTone:
-    """Tone amplitudes of one record (V peak) and the figures built on them."""
+class Tones:
+    """The RF and IF tones of one record and the LO at its RF pins (V peak)."""
 
     path: Path
     rf1: float
     rf2: float
     if1: float
     if2: float
-    im3_low: float
-    im3_high: float
-    floor: float
-    floor_frequency: float
     lo_at_rf: float
 
     @property
@@ -103,6 +99,16 @@ class TwoTone:
     @property
     def lo_at_rf_dbm(self):
         return dbm(self.lo_at_rf)
+
+
+@dataclass
+class TwoTone(Tones):
+    """The tones of one record with its IM3 products and the figures built on them."""
+
+    im3_low: float
+    im3_high: float
+    floor: float
+    floor_frequency: float
 
     @property
     def gain_low_db(self):
@@ -130,10 +136,7 @@ class TwoTone:
 
     @property
     def floor_margin_db(self):
-        weaker = min(self.im3_low, self.im3_high)
-        if self.floor == 0:
-            return math.inf
-        return db(weaker / self.floor)
+        return math.inf if self.floor == 0 else db(min(self.im3_low, self.im3_high) / self.floor)
 
 
 def db(ratio):
@@ -248,33 +251,23 @@ def measure(record, lo_hz=LO):
 
 
 @dataclass
-class SecondOrder:
-    """Fundamentals and the IM2 product at f2 - f1 of one record (V peak)."""
+class SecondOrder(Tones):
+    """The tones of one record with the IM2 product at f2 - f1."""
 
-    path: Path
-    rf1: float
-    rf2: float
-    if1: float
-    if2: float
     im2: float
     floor: float
-    lo_at_rf: float
 
     @property
     def iip2_low_dbm(self):
-        return dbm(self.rf1) + db(self.if1 / self.im2)
+        return self.pin1_dbm + db(self.if1 / self.im2)
 
     @property
     def iip2_high_dbm(self):
-        return dbm(self.rf2) + db(self.if2 / self.im2)
+        return self.pin2_dbm + db(self.if2 / self.im2)
 
     @property
     def iip2_dbm(self):
         return min(self.iip2_low_dbm, self.iip2_high_dbm)
-
-    @property
-    def lo_at_rf_dbm(self):
-        return dbm(self.lo_at_rf)
 
     @property
     def floor_margin_db(self):

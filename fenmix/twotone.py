@@ -81,7 +81,7 @@ def second_order_figures(folder):
     )
     return {
         "iip2_dbm": second.iip2_dbm,
-        "pin_dbm": min(tones.dbm(second.rf1), tones.dbm(second.rf2)),
+        "pin_dbm": second.pin_dbm,
         "im2_floor_margin_db": second.floor_margin_db,
         "lo_feedthrough_mv": feedthrough * 1e3,
         "lo_at_rf_dbm": second.lo_at_rf_dbm,
@@ -103,7 +103,7 @@ def iip2_figures(folder):
     )
     return {
         "iip2_dbm": added.iip2_dbm,
-        "pin_dbm": min(tones.dbm(added.rf1), tones.dbm(added.rf2)),
+        "pin_dbm": added.pin_dbm,
         "im2_uv": added.im2 * 1e6,
         "im2_floor_margin_db": added.floor_margin_db,
         "im2_step_uv": whole.im2 * 1e6,

@@ -47,7 +47,7 @@ def sample_rows(out, samples, direct):
         rows.append({"sample": path.name, "iip2_dbm": f"{whole.iip2_dbm:.2f}",
                      "direct_iip2_dbm": f"{direct[path.name]:.2f}",
                      "im2_floor_margin_db": f"{whole.floor_margin_db:.1f}",
-                     "pin_dbm": f"{min(tones.dbm(whole.rf1), tones.dbm(whole.rf2)):.2f}"})
+                     "pin_dbm": f"{whole.pin_dbm:.2f}"})
     rows.append({"sample": "median of the samples", "iip2_dbm": f"{statistics.median(buffered):.2f}",
                  "direct_iip2_dbm": f"{statistics.median(beside):.2f}", "im2_floor_margin_db": "", "pin_dbm": ""})
     return rows
@@ -83,7 +83,7 @@ def main():
         "sample": iip2_spread.SYSTEMATIC_ROW,
         "iip2_dbm": f"{added.iip2_dbm:.2f}",
         "im2_uv": f"{added.im2 * 1e6:.4g}",
-        "pin_dbm": f"{min(tones.dbm(added.rf1), tones.dbm(added.rf2)):.2f}",
+        "pin_dbm": f"{added.pin_dbm:.2f}",
         "im2_floor_margin_db": f"{added.floor_margin_db:.1f}",
         "lo_at_rf_dbm": f"{iip2_spread.lo_at_rf_dbm(nominal):.2f}",
         "aim": f"at least {AIM_DBM:+g} dBm, {'met' if added.iip2_dbm >= AIM_DBM else 'missed'}",

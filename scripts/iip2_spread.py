@@ -130,7 +130,7 @@ def systematic_row(nominal, uncoupled, model):
     except tones.TwoToneError as error:
         return row | {"iip2_dbm": "", "status": f"failed: {error.fault}"}, None
     read = {
-        "pin_dbm": f"{min(tones.dbm(added.rf1), tones.dbm(added.rf2)):.2f}",
+        "pin_dbm": f"{added.pin_dbm:.2f}",
         "im2_floor_margin_db": f"{added.floor_margin_db:.1f}",
     }
     model_margin = {"model_floor_margin_db": f"{model['systematic_margin_db']:.1f}"}
@@ -183,7 +183,7 @@ def sample_row(folder, nominal, model):
         "iip2_rank_pct": f"{rank_pct(whole.iip2_dbm, model['iip2']):.1f}",
         "lo_feedthrough_mv": f"{feedthrough_mv:.4g}",
         "feedthrough_rank_pct": f"{rank_pct(feedthrough_mv, model['feedthrough']):.1f}",
-        "pin_dbm": f"{min(tones.dbm(whole.rf1), tones.dbm(whole.rf2)):.2f}",
+        "pin_dbm": f"{whole.pin_dbm:.2f}",
         "im2_floor_margin_db": f"{whole.floor_margin_db:.1f}",
     }
     try:
