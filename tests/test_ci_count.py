@@ -53,28 +53,16 @@ def test_named_configurations_only(capsys):
     assert "ci_count: sum 6300 accepted time points in 1 ngspice runs" in out
 
 
-def test_missing_configuration_fails(capsys):
-    status, out, err = count(CASES / "normal", capsys, "fenmix", "fenmix_macro")
+@pytest.mark.parametrize("case, arguments, fault", [
+    ("normal", ("fenmix", "fenmix_macro"), "fenmix_macro: no sign-off folder"),
+    ("no_count", (), "run.log: no count of accepted time points"),
+    ("garbled", (), "unreadable count 'Accepted timepoints = 70x12'"),
+    ("no_logs", (), "fenmix_bias: no ngspice run in this configuration's folder"),
+])
+def test_set_that_cannot_be_counted_fails(capsys, case, arguments, fault):
+    status, out, err = count(CASES / case, capsys, *arguments)
     assert status == 1
-    assert "fenmix_macro: no sign-off folder" in err and "sum" not in out
-
-
-def test_transient_without_count_fails(capsys):
-    status, out, err = count(CASES / "no_count", capsys)
-    assert status == 1
-    assert "run.log: no count of accepted time points" in err and "sum" not in out
-
-
-def test_unparsable_count_fails(capsys):
-    status, out, err = count(CASES / "garbled", capsys)
-    assert status == 1
-    assert "unreadable count 'Accepted timepoints = 70x12'" in err and "sum" not in out
-
-
-def test_no_logs_fails(capsys):
-    status, out, err = count(CASES / "no_logs", capsys)
-    assert status == 1
-    assert "fenmix_bias: no ngspice run in this configuration's folder" in err and "sum" not in out
+    assert fault in err and "sum" not in out
 
 
 def test_configuration_without_runs_fails_beside_others(tmp_path, capsys):
@@ -102,43 +90,32 @@ def copy_normal(tmp_path):
     return root
 
 
-def test_count_missing_after_a_reset_fails(tmp_path, capsys):
-    root = copy_normal(tmp_path)
-    log = root / "fenmix" / "spec" / "supply" / "tt" / "run.log"
+def cut_after_the_reset(log):
     text = log.read_text()
     log.write_text(text[:text.index("Reset re-loads")])
-    status, _, err = count(root, capsys)
-    assert status == 1 and "1 counts for the 2 circuit loads of run.sp" in err
 
 
-def test_transient_that_counts_nothing_fails(tmp_path, capsys):
+def edit(log, old, new):
+    log.write_text(log.read_text().replace(old, new))
+
+
+GAIN_RUN = "fenmix_core/spec/gain/slow"
+
+
+@pytest.mark.parametrize("damage, fault", [
+    (lambda root: cut_after_the_reset(root / "fenmix/spec/supply/tt/run.log"), "1 counts for the 2 circuit loads of run.sp"),
+    (lambda root: edit(root / GAIN_RUN / "run.log", "= 6300", "= 0"),
+     "runs a transient, but its log counts no time point"),
+    (lambda root: (root / GAIN_RUN / "run.log").write_text("Accepted timepoints = 6300\n"),
+     "no ngspice time beside the count"),
+    (lambda root: (root / GAIN_RUN / "run.log").unlink(), "a deck with no log beside it"),
+    (lambda root: (root / GAIN_RUN / "run.sp").unlink(), "an ngspice log with no deck beside it"),
+])
+def test_damaged_run_fails(tmp_path, capsys, damage, fault):
     root = copy_normal(tmp_path)
-    log = root / "fenmix_core" / "spec" / "gain" / "slow" / "run.log"
-    log.write_text(log.read_text().replace("= 6300", "= 0"))
+    damage(root)
     status, _, err = count(root, capsys)
-    assert status == 1 and "runs a transient, but its log counts no time point" in err
-
-
-def test_count_without_time_fails(tmp_path, capsys):
-    root = copy_normal(tmp_path)
-    log = root / "fenmix_core" / "spec" / "gain" / "slow" / "run.log"
-    log.write_text("Accepted timepoints = 6300\n")
-    status, _, err = count(root, capsys)
-    assert status == 1 and "no ngspice time beside the count" in err
-
-
-def test_deck_without_log_fails(tmp_path, capsys):
-    root = copy_normal(tmp_path)
-    (root / "fenmix_core" / "spec" / "gain" / "slow" / "run.log").unlink()
-    status, _, err = count(root, capsys)
-    assert status == 1 and "a deck with no log beside it" in err
-
-
-def test_ngspice_log_without_deck_fails(tmp_path, capsys):
-    root = copy_normal(tmp_path)
-    (root / "fenmix_core" / "spec" / "gain" / "slow" / "run.sp").unlink()
-    status, _, err = count(root, capsys)
-    assert status == 1 and "an ngspice log with no deck beside it" in err
+    assert status == 1 and fault in err
 
 
 def test_command_line_exit_status():
