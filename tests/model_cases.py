@@ -66,6 +66,13 @@ def write_dc_sweep(path, scale, columns, scale_name="v-sweep"):
     return path
 
 
+def kit_header(folder):
+    """Write a corner header that includes the small model file of the tests."""
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    return header
+
+
 def close(value, expected, relative=RELATIVE):
     return abs(value - expected) <= relative * abs(expected)
 

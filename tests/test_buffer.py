@@ -3,14 +3,12 @@ import pytest
 
 from fenmix import buffer, decks, fit, records, tones
 from fenmix.spice import SpiceError
-from model_cases import CASES, CELLS, SCHEMATICS, close, passband, polar, write_record
+from model_cases import CASES, CELLS, SCHEMATICS, close, kit_header, passband, polar, write_record
 
 
 def test_buffer_deck_steps_the_p_follower_of_the_buffer_view(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
     wiring, _ = decks.write_wiring(tmp_path, CELLS, SCHEMATICS)
-    text = buffer.buffer_deck(tmp_path, header, "n", wiring, 1.35, 0.05, 0.048).read_text()
+    text = buffer.buffer_deck(tmp_path, kit_header(tmp_path), "n", wiring, 1.35, 0.05, 0.048).read_text()
     assert "let nominal0 = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto]" in text
     assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&stepped0" in text
     assert "alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8[delvto] = $restore0" in text
@@ -84,12 +82,6 @@ def test_buffer_im3_under_a_spur_is_refused(tmp_path):
 
 
 # Follower probes
-
-def kit_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
-    return header
-
 
 def test_follower_probe_of_the_schematic(tmp_path):
     probes = buffer.follower_probes(CASES / "blocks_buffers.spice", kit_header(tmp_path))

@@ -1,12 +1,10 @@
 """RF-to-LO coupling sum tests."""
-from pathlib import Path
-
 import pytest
 
 from fenmix import coupling
 from fenmix.spice import SpiceError
+from model_cases import CASES
 
-CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = CASES / "coupling_macro.spice"
 GATE = 53.0 / 44.0
 

@@ -51,27 +51,15 @@ def test_peaking_and_a_low_side_print_as_magnitudes(tmp_path):
     assert figures["side_db"] == pytest.approx(0.5, abs=1e-3)
 
 
-def test_record_of_part_periods_is_refused(tmp_path):
-    path = write_record(tmp_path / "droop.dat", 4.0, span=15e-9)
-    with pytest.raises(droop.DroopError, match="not whole periods"):
-        droop.measure(path, RF_HZ, LOW_LO_HZ)
-
-
-def test_coarse_step_is_refused(tmp_path):
-    path = write_record(tmp_path / "droop.dat", 4.0, step=400e-12)
-    with pytest.raises(droop.DroopError, match="too coarse"):
-        droop.measure(path, RF_HZ, LOW_LO_HZ)
-
-
-def test_missing_tone_is_refused(tmp_path):
-    path = write_record(tmp_path / "droop.dat", -math.inf)
-    with pytest.raises(droop.DroopError, match="holds no"):
-        droop.measure(path, RF_HZ, LOW_LO_HZ)
-
-
-def test_record_at_another_lo_is_refused(tmp_path):
-    path = write_record(tmp_path / "droop.dat", 4.0, lo_hz=HIGH_LO_HZ)
-    with pytest.raises(droop.DroopError, match="holds no tone"):
+@pytest.mark.parametrize("gain_db, options, fault", [
+    (4.0, {"span": 15e-9}, "not whole periods"),
+    (4.0, {"step": 400e-12}, "too coarse"),
+    (-math.inf, {}, "holds no"),
+    (4.0, {"lo_hz": HIGH_LO_HZ}, "holds no tone"),
+])
+def test_record_that_cannot_be_read_is_refused(tmp_path, gain_db, options, fault):
+    path = write_record(tmp_path / "droop.dat", gain_db, **options)
+    with pytest.raises(droop.DroopError, match=fault):
         droop.measure(path, RF_HZ, LOW_LO_HZ)
 
 

@@ -68,17 +68,15 @@ def test_wrong_if_reads_nothing(tmp_path):
     assert gain.measure(path, RF_HZ, LO_HZ)[0] < -60
 
 
-def test_truncated_record_fails(tmp_path):
-    path = make_record(tmp_path, 4.15, span=24e-9)
-    with pytest.raises(gain.GainError, match="not whole periods"):
-        gain.measure(path, RF_HZ, LO_HZ)
-
-
-def test_short_record_for_a_1900_mhz_tone_fails(tmp_path):
+@pytest.mark.parametrize("span, rf_hz, lo_hz, fault", [
+    (24e-9, RF_HZ, LO_HZ, "not whole periods"),
     # 25 ns hold 47.5 periods of 1.900 GHz, so the IF response needs 50 ns records
-    path = make_record(tmp_path, 4.15, rf_hz=1.9e9, lo_hz=1.8e9)
-    with pytest.raises(gain.GainError, match="1900 MHz RF"):
-        gain.measure(path, 1.9e9, 1.8e9)
+    (25e-9, 1.9e9, 1.8e9, "1900 MHz RF"),
+])
+def test_record_of_part_periods_fails(tmp_path, span, rf_hz, lo_hz, fault):
+    path = make_record(tmp_path, 4.15, span=span, rf_hz=rf_hz, lo_hz=lo_hz)
+    with pytest.raises(gain.GainError, match=fault):
+        gain.measure(path, rf_hz, lo_hz)
 
 
 def test_missing_record_fails(tmp_path):

@@ -1,13 +1,11 @@
 """Saturation headroom against netlists and records of known margins."""
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from fenmix import headroom
 from fenmix.netlist import upper_levels
+from model_cases import CASES, kit_header
 
-CASES = Path(__file__).parent / "cases"
 TOP = CASES / "headroom_top.spice"
 FIXTURE = CASES / "headroom_fixture.spice"
 MACRO = CASES / "headroom_macro.spice"
@@ -20,12 +18,6 @@ OWN = {"fenmix": TOP, "fenmix_core": CORE}
 RECORD_STEP_S = 2e-12
 POINTS = round(headroom.BEAT_S / RECORD_STEP_S) + 1
 TIME = np.arange(0, POINTS) * RECORD_STEP_S + headroom.SETTLE_S
-
-
-def write_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
-    return header
 
 
 def device(name, model="sky130_fd_pr__nfet_01v8_lvt"):
@@ -87,7 +79,7 @@ def test_worst_instant_in_either_half(tmp_path, early):
 
 
 def test_hierarchy_finds_the_deep_worst_device(tmp_path):
-    judged, _ = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP, FIXTURE])
+    judged, _ = headroom.find_devices(LEAVES, kit_header(tmp_path), [CORE, TOP, FIXTURE])
     names = [item.name for item in judged]
     assert "xdut.xcore.xgm.xm1" in names
     probes = {item.name: item.probe for item in judged}
@@ -103,7 +95,7 @@ def test_hierarchy_finds_the_deep_worst_device(tmp_path):
 
 
 def test_extracted_core_is_walked_flat(tmp_path):
-    judged, left_out = headroom.find_devices(EXTRACTED, write_header(tmp_path), [LEAVES, TOP, FIXTURE])
+    judged, left_out = headroom.find_devices(EXTRACTED, kit_header(tmp_path), [LEAVES, TOP, FIXTURE])
     probes = {item.name: item.probe for item in judged}
     assert probes["xdut.xcore.x0"] == "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt"
     assert probes["xdut.xcore.x3"] == "@m.xdut.xcore.x3.msky130_fd_pr__pfet_01v8"
@@ -115,7 +107,7 @@ def test_drawn_top_level_comes_from_the_netlist_alone(tmp_path):
     levels = upper_levels(MACRO, OWN, FIXTURE)
     print("headroom test: upper levels of a flat macro", [path.name for path in levels])
     assert levels == [FIXTURE]
-    judged, left_out = headroom.find_devices(MACRO, write_header(tmp_path), levels)
+    judged, left_out = headroom.find_devices(MACRO, kit_header(tmp_path), levels)
     assert sorted(item.name for item in judged) == ["xdut.x1", "xdut.x2", "xdut.x3"]
     assert [(item.name, reason) for item, reason in left_out] == [("xdut.x0", "power-down switch, gate on en")]
     gates = {item.name: item.gate for item in judged}
@@ -128,7 +120,7 @@ def test_bench_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, caps
     start = text.index(".subckt fenmix_cm ")
     netlist.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert headroom.main() == 1
     error = capsys.readouterr().err
@@ -138,7 +130,7 @@ def test_bench_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, caps
 
 
 def test_enable_gates_through_renamed_ports(tmp_path):
-    judged, left_out = headroom.find_devices(LEAVES, write_header(tmp_path), [CORE, TOP, FIXTURE])
+    judged, left_out = headroom.find_devices(LEAVES, kit_header(tmp_path), [CORE, TOP, FIXTURE])
     switches = {item.name: reason for item, reason in left_out}
     assert "gate on en" in switches["xdut.xbias.xm1"]
     assert "gate on xdut.enb" in switches["xdut.xbias.xm2"]
@@ -174,7 +166,7 @@ def test_mode_select_leaves_out_the_gates_and_switches_that_it_drives():
 
 def test_undefined_subcircuit_fails(tmp_path):
     with pytest.raises(headroom.HeadroomError, match="fenmix_core"):
-        headroom.find_devices(LEAVES, write_header(tmp_path), [TOP, FIXTURE])
+        headroom.find_devices(LEAVES, kit_header(tmp_path), [TOP, FIXTURE])
 
 
 def test_missing_vector_fails(tmp_path):
@@ -224,7 +216,7 @@ def test_included_netlist_is_read(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.include {LEAVES}\n.include {EXTRACTED}\n")
     assert upper_levels(netlist, OWN, FIXTURE) == [TOP, FIXTURE]
-    judged, _ = headroom.find_devices(netlist, write_header(tmp_path), [TOP, FIXTURE])
+    judged, _ = headroom.find_devices(netlist, kit_header(tmp_path), [TOP, FIXTURE])
     assert "xdut.xcore.x0" in [item.name for item in judged]
 
 
@@ -239,7 +231,7 @@ def mode_fixture(tmp_path):
 
 @pytest.mark.parametrize("mode", ["direct", "lobuf"])
 def test_mode_switches_and_formed_enables_are_left_out(tmp_path, mode):
-    judged, left_out = headroom.find_devices(MODES, write_header(tmp_path), [mode_fixture(tmp_path)], mode)
+    judged, left_out = headroom.find_devices(MODES, kit_header(tmp_path), [mode_fixture(tmp_path)], mode)
     reasons = {item.name: reason for item, reason in left_out}
     names = [item.name for item in judged]
     assert "gate on lobuf" in reasons["xdut.m1"] and "gate on lobuf" in reasons["xdut.m2"]

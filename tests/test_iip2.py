@@ -6,9 +6,9 @@ import pytest
 
 from fenmix import decks, headroom, iip2
 from fenmix.netlist import FIXTURE, TOP, Device, upper_levels
+from model_cases import CASES, kit_header
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
-CASES = Path(__file__).resolve().parent / "cases"
 CELLS = CASES / "upper_cells.spice"
 MACRO = CASES / "upper_macro.spice"
 
@@ -54,12 +54,6 @@ def test_the_step_is_added_to_the_corner_shift_and_put_back():
     assert "= 0.002" not in raise_lines
 
 
-def write_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n")
-    return header
-
-
 def included(deck):
     return [Path(line.split()[1]) for line in deck.read_text().splitlines() if line.startswith(".include ")]
 
@@ -71,7 +65,7 @@ def definitions(paths, name):
 
 
 def test_leaf_cells_take_the_project_top_level(tmp_path):
-    header = write_header(tmp_path)
+    header = kit_header(tmp_path)
     levels = upper_levels(CELLS)
     assert levels == [TOP, FIXTURE]
     judged, _ = headroom.find_devices(CELLS, header, levels)
@@ -84,7 +78,7 @@ def test_leaf_cells_take_the_project_top_level(tmp_path):
 
 
 def test_drawn_top_level_is_taken_from_the_netlist(tmp_path):
-    header = write_header(tmp_path)
+    header = kit_header(tmp_path)
     levels = upper_levels(MACRO)
     assert levels == [FIXTURE]
     judged, _ = headroom.find_devices(MACRO, header, levels)
@@ -101,7 +95,7 @@ def test_netlist_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, ca
     text = CELLS.read_text()
     netlist.write_text(text[:text.index(".subckt fenmix_buffer")])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert iip2.main() == 1
     error = capsys.readouterr().err

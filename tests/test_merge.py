@@ -1,14 +1,13 @@
 """Tests of the finger merge of an extracted netlist."""
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from fenmix import merge
 from fenmix.spice import SpiceError
+from model_cases import CASES
 
-CASES = Path(__file__).resolve().parent / "cases"
 FINGERS = CASES / "merge_fingers.spice"
 
 

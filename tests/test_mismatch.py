@@ -1,13 +1,12 @@
 """Mismatch deck tests."""
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fenmix import decks, mismatch, modelbench
 from fenmix.mismatch import SpreadError
-from model_cases import write_dc_sweep
+from model_cases import CELLS, SCHEMATICS, write_dc_sweep
 
 
 UNITS = 60
@@ -250,17 +249,16 @@ def test_missing_sweep_record_is_refused(tmp_path):
 
 
 def test_mismatch_decks_take_the_macro_wiring_and_the_fixture_coils(tmp_path, monkeypatch):
-    cases = Path(__file__).resolve().parent / "cases"
-    monkeypatch.setattr(decks, "NETLISTS", cases / "blocks_schematics")
+    monkeypatch.setattr(decks, "NETLISTS", SCHEMATICS)
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.param MC_MM_SWITCH=0\n.option seed=1\n")
     point = {"v(rfp_g)": 0.95, "v(rfn_g)": 0.95, "v(lop_g)": 1.15, "v(lon_g)": 1.15, "v(dp)": 0.6, "v(dn)": 0.6,
              "v(tail)": 0.22, "v(nb_tail)": 0.6, "v(outp)": 1.34, "v(outn)": 1.34, "v(pb_load)": 0.71,
              "v(nb_buf)": 0.6, "vdrain_p#branch": 0.95e-3, "vdrain_n#branch": 0.95e-3,
              "vquad_p#branch": 1.2e-3, "vquad_n#branch": 1.2e-3}
-    wiring, _ = decks.write_wiring(tmp_path, cases / "blocks_cells.spice")
+    wiring, _ = decks.write_wiring(tmp_path, CELLS)
     seeded = mismatch.mismatch_header(header, tmp_path)
-    runs = {run.name: run for run in modelbench.corner_runs(header, cases / "blocks_cells.spice", wiring, seeded, [])}
+    runs = {run.name: run for run in modelbench.corner_runs(header, CELLS, wiring, seeded, [])}
 
     # the operating point first, then the pair deck at the point that it read
     assert runs["mismatch_operating"].needs == () and runs["mismatch_pair"].needs == ("mismatch_operating",)

@@ -3,15 +3,14 @@
 import copy
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from fenmix import model
 from fenmix.model import Mixer, ModelError, Mismatch
+from model_cases import CASES
 
-CASES = Path(__file__).resolve().parent / "cases"
 PIN_DBM = -25.0
 TOLERANCE_DB = 0.05
 

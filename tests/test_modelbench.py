@@ -12,9 +12,8 @@ import pytest
 
 import fenmix.netlist
 from fenmix import core, decks, modelbench, spice
-from model_cases import polar
+from model_cases import CASES, polar
 
-CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = Path(__file__).resolve().parent / "stand_in_ngspice.py"
 CELLS = CASES / "upper_cells.spice"
 MACRO = CASES / "upper_macro.spice"

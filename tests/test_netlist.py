@@ -1,14 +1,11 @@
 """Netlist reading against small netlists of known cards."""
-from pathlib import Path
-
 import pytest
 
 import fenmix.netlist
 from fenmix import netlist
 from fenmix.spice import SpiceError
-from model_cases import CELLS, SCHEMATICS, SCHEMATIC_MACRO, macro_wiring
+from model_cases import CASES, CELLS, SCHEMATICS, SCHEMATIC_MACRO, kit_header, macro_wiring
 
-CASES = Path(__file__).parent / "cases"
 TOP, FIXTURE, LEAVES, CORE, EXTRACTED = (CASES / f"headroom_{name}.spice"
                                          for name in ("top", "fixture", "leaves", "core", "extracted"))
 OWN = {"fenmix": TOP, "fenmix_core": CORE}
@@ -53,8 +50,7 @@ def test_missing_cut_or_garbled_netlist_fails(tmp_path, edit, fault):
 
 
 def test_kit_mosfets_name_their_transistors(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n")
+    header = kit_header(tmp_path)
     inner = netlist.kit_mosfets(header)
     assert inner["sky130_fd_pr__nfet_01v8_lvt"] == "msky130_fd_pr__nfet_01v8_lvt"
     assert inner["sky130_fd_pr__pfet_01v8"] == "msky130_fd_pr__pfet_01v8"

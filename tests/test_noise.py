@@ -14,11 +14,7 @@ def write_noise(path, frequencies, densities, extra=None):
     if extra is not None:
         columns["onoise_spectrum"] = columns["onoise_spectrum"] + extra
     columns.update(densities)
-    names = ["frequency", *columns]
-    rows = [" ".join(f"{value: .8e}" for value in (frequencies[index], *(columns[name][index] for name in columns)))
-            for index in range(len(frequencies))]
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
-    return path
+    return write_dc_sweep(path, frequencies, columns, scale_name="frequency")
 
 
 # noise
@@ -103,34 +99,25 @@ def test_missing_drain_group_is_refused(tmp_path, missing):
     print(caught.value)
 
 
-def test_zero_density_is_refused(tmp_path):
-    drain = drain_densities(**{"onoise_rdegp": flat(0.0), "onoise_rdegn": flat(0.0)})
-    with pytest.raises(SpreadError, match="makes no noise"):
-        noise.noise_section(*noise_records(tmp_path, drain=drain), TRANSCONDUCTOR, LOAD)
+@pytest.mark.parametrize("drain, output, fault", [
+    ({"onoise_rdegp": flat(0.0), "onoise_rdegn": flat(0.0)}, {}, "makes no noise"),
+    ({}, {"onoise_r.xload.xr1.rbody": flat(0.0), "onoise_r.xload.xr2.rhead": flat(0.0)}, "group load makes no noise"),
+    ({"onoise.m.xgm.xm9.msky130_fd_pr__nfet_01v8": flat(1e-24)}, {}, "does not hold"),
+])
+def test_silent_or_unknown_device_is_refused(tmp_path, drain, output, fault):
+    paths = noise_records(tmp_path, drain=drain_densities(**drain), output=output_densities(**output))
+    with pytest.raises(SpreadError, match=fault):
+        noise.noise_section(*paths, TRANSCONDUCTOR, LOAD)
 
 
-def test_silent_load_resistors_are_refused(tmp_path):
-    output = output_densities(**{"onoise_r.xload.xr1.rbody": flat(0.0), "onoise_r.xload.xr2.rhead": flat(0.0)})
-    with pytest.raises(SpreadError, match="group load makes no noise"):
-        noise.noise_section(*noise_records(tmp_path, output=output), TRANSCONDUCTOR, LOAD)
-
-
-def test_devices_that_do_not_add_up_are_refused(tmp_path):
-    path = write_noise(tmp_path / "drain.dat", DRAIN_FREQUENCIES, drain_densities(), extra=1e-22)
-    with pytest.raises(SpreadError, match="do not add up"):
-        noise.read_noise(path, (1.9e9,))
-
-
-def test_noise_record_without_the_frequency_is_refused(tmp_path):
-    path = write_noise(tmp_path / "output.dat", IF_FREQUENCIES, output_densities())
-    with pytest.raises(SpreadError, match="no point"):
-        noise.read_noise(path, (120e6,))
-
-
-def test_unknown_transconductor_device_is_refused(tmp_path):
-    drain = drain_densities(**{"onoise.m.xgm.xm9.msky130_fd_pr__nfet_01v8": flat(1e-24)})
-    with pytest.raises(SpreadError, match="does not hold"):
-        noise.noise_section(*noise_records(tmp_path, drain=drain), TRANSCONDUCTOR, LOAD)
+@pytest.mark.parametrize("frequencies, densities, extra, point, fault", [
+    (DRAIN_FREQUENCIES, drain_densities(), 1e-22, 1.9e9, "do not add up"),
+    (IF_FREQUENCIES, output_densities(), None, 120e6, "no point"),
+])
+def test_noise_record_that_cannot_be_read_is_refused(tmp_path, frequencies, densities, extra, point, fault):
+    path = write_noise(tmp_path / "noise.dat", frequencies, densities, extra)
+    with pytest.raises(SpreadError, match=fault):
+        noise.read_noise(path, (point,))
 
 
 def test_truncated_noise_record_is_refused(tmp_path):

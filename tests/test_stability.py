@@ -53,11 +53,8 @@ def test_differential_ring(tmp_path):
     assert common < 1e-9
 
 
-def test_record_without_the_step_is_refused(tmp_path):
-    with pytest.raises(stability.StabilityError, match="not from low to high"):
-        stability.measure(write_record(tmp_path / "stability.dat", rises=False))
-
-
-def test_record_too_short_for_the_window_is_refused(tmp_path):
-    with pytest.raises(stability.StabilityError, match="under the 20 ns window"):
-        stability.measure(write_record(tmp_path / "stability.dat", end_s=20e-9))
+@pytest.mark.parametrize("options, fault", [({"rises": False}, "not from low to high"),
+                                            ({"end_s": 20e-9}, "under the 20 ns window")])
+def test_record_without_the_step_or_the_window_is_refused(tmp_path, options, fault):
+    with pytest.raises(stability.StabilityError, match=fault):
+        stability.measure(write_record(tmp_path / "stability.dat", **options))
