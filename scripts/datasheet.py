@@ -357,16 +357,6 @@ def logged_figures(inputs, bench, log_name, name):
     return found
 
 
-def if_common_mode(inputs):
-    """Return {corner: IF common mode in V} from the supply testbench's run logs."""
-    return logged_figures(inputs, "supply", "run.log", "if_cm_v")
-
-
-def lo_at_rf(inputs):
-    """Return {corner: LO at the RF pins in dBm} that the two-tone post script printed."""
-    return logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
-
-
 def transistor_spectrum(inputs):
     path = inputs.mixer("spec", "twotone", "tt", "twotone_base.dat")
     try:
@@ -620,6 +610,14 @@ def values(rows, path, name):
 # curves
 
 
+def finish(*panels, xlabel, **legend):
+    """Label each panel's x axis, grid it and give it its legend."""
+    for axes in panels:
+        axes.set_xlabel(xlabel)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, **legend)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -639,11 +637,8 @@ def plot_input_power(out, models, power):
               label=f"gain, extracted, {target}")
     axes.plot(values(measured, path, "pin_dbm"), values(measured, path, "iip3_dbm"), "s", color="tab:red",
               label=f"IIP3, extracted, {target}")
-    axes.set_xlabel("Input power a tone (dBm)")
-    axes.set_ylabel("dB, dBm")
-    axes.set_title("Gain and IIP3 against input power at tt")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.set(ylabel="dB, dBm", title="Gain and IIP3 against input power at tt")
+    finish(axes, xlabel="Input power a tone (dBm)")
     save(figure, out / "datasheet_input_power.png")
 
 
@@ -670,11 +665,8 @@ def plot_spectrum(out, models, transistors):
     axes.plot(model_frequencies[kept] / 1e6, 20 * np.log10(model_amplitudes[kept]), "o", color="tab:blue",
               ms=4, mfc="none", label="model")
     axes.set_ylim(bottom=bottom)
-    axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Differential IF (dBV peak)")
-    axes.set_title("Two-tone output spectrum at tt, -25 dBm a tone")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.set(ylabel="Differential IF (dBV peak)", title="Two-tone output spectrum at tt, -25 dBm a tone")
+    finish(axes, xlabel="IF frequency (MHz)")
     save(figure, out / "datasheet_spectrum.png")
 
 
@@ -688,10 +680,7 @@ def plot_lo_drive(out, lo):
         iip3_axes.plot(steps, values(measured, path, "iip3_dbm"), "s-", color=color, label=corner)
     gain_axes.set_ylabel("Gain (dB)")
     iip3_axes.set_ylabel("IIP3 (dBm)")
-    for axes in (gain_axes, iip3_axes):
-        axes.set_xlabel("LO source amplitude against 0.4 V (dB)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, xlabel="LO source amplitude against 0.4 V (dB)")
     figure.suptitle(f"Gain and IIP3 against LO drive, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_lo_drive.png")
 
@@ -711,10 +700,7 @@ def plot_temperature(out, temperature):
     iip3_axes.set_ylabel("IIP3 (dBm)")
     headroom_axes.set_ylabel("Least Vds - Vdsat (mV)")
     headroom_axes.axhline(0, color="k", lw=0.8)
-    for axes in (gain_axes, iip3_axes, headroom_axes):
-        axes.set_xlabel("Temperature (C)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, headroom_axes, xlabel="Temperature (C)")
     figure.suptitle(f"Gain, IIP3 and headroom against temperature, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_temperature.png")
 
@@ -727,11 +713,9 @@ def plot_coil(out, coil):
         axes.plot(values(measured, path, "c_coil_ff"), values(measured, path, "gain_db"), "o-", color=color,
                   label=f"gain at {corner}")
     axes.axhline(2.0, color="k", lw=0.8, ls="--", label="conversion_gain limit")
-    axes.set_xlabel("Added capacitance at each coil terminal (fF)")
     axes.set_ylabel("Gain (dB)")
     axes.set_title(f"Gain against coil terminal capacitance, extracted, {target}", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    finish(axes, xlabel="Added capacitance at each coil terminal (fF)")
     save(figure, out / "datasheet_coil_capacitance.png")
 
 
@@ -755,9 +739,7 @@ def plot_iip2(out, models, spread):
     axes.plot(samples, np.zeros(len(samples)), "v", color="tab:red", ms=7, clip_on=False,
               label=f"extracted, random part of {len(samples)} mismatch samples")
     axes.axvline(IIP2_ROW_DBM, color="k", ls="--", lw=0.8, label="iip2_yield limit, +40 dBm")
-    axes.set_xlabel("IIP2 (dBm)")
-    axes.set_ylabel("Draws")
-    axes.set_title(f"IIP2 of {DRAWS} model mismatch draws at tt")
+    axes.set(xlabel="IIP2 (dBm)", ylabel="Draws", title=f"IIP2 of {DRAWS} model mismatch draws at tt")
     axes.legend(fontsize=7)
     save(figure, out / "datasheet_iip2.png")
 
@@ -777,11 +759,8 @@ def plot_if_response(out, response, modes):
                       label=f"{mode}, {corner}, model")
             axes.plot(values(points, path, "if_mhz"), values(points, path, "gain_db"), marker, color=colour,
                       mfc="none" if mode == "wide" else colour, label=f"{mode}, {corner}, {kind}")
-    axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Gain against IF in both IF modes, RF at 1.900 GHz, LO moved")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.set(ylabel="Conversion gain (dB)", title="Gain against IF in both IF modes, RF at 1.900 GHz, LO moved")
+    finish(axes, xlabel="IF frequency (MHz)", ncol=2)
     save(figure, out / "datasheet_if_response.png")
 
 
@@ -813,10 +792,7 @@ def plot_lo_buffer(out, lo_buffer):
     gain_axes.set_ylabel("Gain (dB)")
     iip3_axes.set_ylabel("IIP3 (dBm)")
     peak_axes.set_ylabel("Gate LO peak, LOP_G less LON_G (V)")
-    for axes in (gain_axes, iip3_axes, peak_axes):
-        axes.set_xlabel("LO across the termination (dBm)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, peak_axes, xlabel="LO across the termination (dBm)")
     figure.suptitle(f"Gain, IIP3 and gate LO against the buffered LO, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_lo_buffer.png")
 
@@ -1227,8 +1203,8 @@ def document(inputs, rows):
     macro_width, macro_height, pins = macro_pins(inputs)
     models = read_models(inputs)
     mode_model = read_mode_model(inputs)
-    common_mode = if_common_mode(inputs)
-    lo_levels = lo_at_rf(inputs)
+    common_mode = logged_figures(inputs, "supply", "run.log", "if_cm_v")
+    lo_levels = logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
     transistors = transistor_spectrum(inputs)
     lo = sweep(inputs, "lo_drive", ("corner", "lo_step_db", "a_lo_v", "gain_db", "iip3_dbm", "status"))
     temperature = sweep(inputs, "temperature", ("corner", "vdd_v", "temp_c", "gain_db", "iip3_dbm", "twotone_status",
@@ -1689,11 +1665,10 @@ def notes(lines):
 def temperature_lines(path, rows):
     lines = []
     for row in rows:
-        gain = row["gain_db"] if row["twotone_status"] == "ok" else "failed"
-        iip3 = row["iip3_dbm"] if row["twotone_status"] == "ok" else "failed"
-        margin = row["sat_margin_mv"] if row["headroom_status"] == "ok" else "failed"
-        device = row["tightest_device"] if row["headroom_status"] == "ok" else "failed"
-        lines.append(f"| {row['corner']} | {row['temp_c']} | {gain} | {iip3} | {margin} | {device} |")
+        cells = [row[name] if row[status] == "ok" else "failed" for name, status in (
+            ("gain_db", "twotone_status"), ("iip3_dbm", "twotone_status"), ("sat_margin_mv", "headroom_status"),
+            ("tightest_device", "headroom_status"))]
+        lines.append(f"| {row['corner']} | {row['temp_c']} | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -165,18 +165,13 @@ def test_capacitor_on_a_net_that_no_block_holds_is_refused(tmp_path, net):
         macro_wiring(netlist)
 
 
-def test_capacitor_named_twice_is_refused(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg", "CW30 xbias_pg"))
-    with pytest.raises(SpiceError, match="CW30 is named twice"):
-        macro_wiring(netlist)
-
-
 @pytest.mark.parametrize("text, damaged, fault", [
+    ("Cw31 xbias_pg", "CW30 xbias_pg", "CW30 is named twice"),
     ("fenmix VDD", "fenmix_other VDD", "no subcircuit fenmix"),
     (".ends fenmix\n", "* cut\n", "no .ends"),
+    ("Cw31 xbias_pg VDD 1.2e-15", "Cw31 xbias_pg VDD -1.2e-15", "capacitor cw31 is negative"),
 ])
-def test_netlist_without_a_whole_macro_is_refused(tmp_path, text, damaged, fault):
+def test_damaged_macro_is_refused(tmp_path, text, damaged, fault):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS.read_text().replace(text, damaged))
     with pytest.raises(SpiceError, match=fault):
@@ -240,13 +235,6 @@ def test_core_deck_instances_are_read_from_the_deck():
     assert instances["fenmix_core_wiring"] == "xwiring"
     assert instances["fenmix_cm_model"] == "xcm"
     assert instances["fenmix_bias_model"] == "xbias"
-
-
-def test_negative_wiring_capacitor_is_refused(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD 1.2e-15", "Cw31 xbias_pg VDD -1.2e-15"))
-    with pytest.raises(SpiceError, match="capacitor cw31 is negative"):
-        macro_wiring(netlist)
 
 
 def test_schematic_macro_is_told_from_the_drawn_one():

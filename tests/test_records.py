@@ -81,15 +81,13 @@ def test_missing_record_is_refused(tmp_path):
         records.window(tmp_path / "core_base.dat", core.CORE_COLUMNS, core.SETTLE_S, decks.RECORD_S)
 
 
-def test_record_without_a_column_is_refused(tmp_path):
-    path = write_record(tmp_path / "buffer.dat", buffer.BUFFER_SETTLE_S, {"vout": np.cos}, step=1e-9)
-    with pytest.raises(SpiceError, match="vif"):
-        records.window(path, ("vout", "vif"), buffer.BUFFER_SETTLE_S, decks.RECORD_S)
-
-
-def test_record_that_starts_late_is_refused(tmp_path):
-    path = write_record(tmp_path / "buffer.dat", 25e-9, {"vout": np.cos, "vif": np.sin}, step=1e-9)
-    with pytest.raises(SpiceError, match="does not begin"):
+@pytest.mark.parametrize("start, columns, fault", [
+    (buffer.BUFFER_SETTLE_S, {"vout": np.cos}, "vif"),
+    (25e-9, {"vout": np.cos, "vif": np.sin}, "does not begin"),
+])
+def test_record_without_a_column_or_its_start_is_refused(tmp_path, start, columns, fault):
+    path = write_record(tmp_path / "buffer.dat", start, columns, step=1e-9)
+    with pytest.raises(SpiceError, match=fault):
         records.window(path, ("vout", "vif"), buffer.BUFFER_SETTLE_S, decks.RECORD_S)
 
 
