@@ -1,6 +1,7 @@
 """Mixer error and noise model."""
 
 import copy
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -219,8 +220,7 @@ class Sweep:
     im3_v: np.ndarray
 
     def as_dict(self):
-        return {name: getattr(self, name).tolist()
-                for name in ("pin_dbm", "gain_db", "iip3_dbm", "fundamental_v", "im3_v")}
+        return {name: value.tolist() for name, value in vars(self).items()}
 
 
 @dataclass
@@ -266,21 +266,12 @@ class Draws:
         return float(np.median(self.feedthrough_mv))
 
     def as_dict(self):
-        return {
-            "count": self.count,
-            "seed": self.seed,
-            "iip2_goal_dbm": IIP2_GOAL_DBM,
-            "yield_pct": self.yield_pct,
-            "iip2_p10_dbm": self.iip2_p10_dbm,
-            "iip2_p50_dbm": self.iip2_p50_dbm,
-            "iip2_random_p50_dbm": self.iip2_random_p50_dbm,
-            "offset_3sigma_mv": self.offset_3sigma_mv,
-            "feedthrough_p50_mv": self.feedthrough_p50_mv,
-            "offset_mv": self.offset_mv.tolist(),
-            "iip2_dbm": self.iip2_dbm.tolist(),
-            "iip2_random_dbm": self.iip2_random_dbm.tolist(),
-            "feedthrough_mv": self.feedthrough_mv.tolist(),
-        }
+        summary = ("yield_pct", "iip2_p10_dbm", "iip2_p50_dbm", "iip2_random_p50_dbm", "offset_3sigma_mv",
+                   "feedthrough_p50_mv")
+        return {"count": self.count, "seed": self.seed, "iip2_goal_dbm": IIP2_GOAL_DBM,
+                **{name: getattr(self, name) for name in summary},
+                **{name: getattr(self, name).tolist() for name in ("offset_mv", "iip2_dbm", "iip2_random_dbm",
+                                                                   "feedthrough_mv")}}
 
 
 @dataclass
@@ -294,8 +285,7 @@ class NoiseFigure:
     label: str = "estimate from block .noise densities"
 
     def as_dict(self):
-        return {"nf_ssb_db": self.nf_ssb_db, "factor": self.factor, "output_density": self.output_density,
-                "shares": dict(self.shares), "label": self.label}
+        return dataclasses.asdict(self)
 
 
 def tone_amplitude(pin_dbm):
@@ -389,10 +379,9 @@ class Mixer:
         # load
         load = record["load"]
         plan = self.plan
-        self.z_diff = {point: complex_value(load["z_diff"][key], f"load.z_diff.{key}")
-                       for point, key in zip(plan.load_points, plan.load_keys)}
-        self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
-                     for point, key in zip(plan.load_points, plan.load_keys)}
+        self.z_diff, self.z_cm = ({point: complex_value(load[curve][key], f"load.{curve}.{key}")
+                                   for point, key in zip(plan.load_points, plan.load_keys)}
+                                  for curve in ("z_diff", "z_cm"))
         self.z3 = complex_value(load["z3"], "load.z3")
         self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
         self.r_side = load["r_side"]
@@ -619,10 +608,8 @@ class Mixer:
         gains, intercepts, fundamentals, products = [], [], [], []
         for pin_dbm in pins:
             phasors = self.spectrum(pin_dbm, tones=2)
-            amplitude = tone_amplitude(pin_dbm)
-            gains.append(min(db(phasors[plan.if1] / amplitude), db(phasors[plan.if2] / amplitude)))
-            intercepts.append(min(pin_dbm + (db(phasors[plan.if1]) - db(phasors[plan.im3_low])) / 2,
-                                  pin_dbm + (db(phasors[plan.if2]) - db(phasors[plan.im3_high])) / 2))
+            gains.append(self.gain_db(pin_dbm, tones=2))
+            intercepts.append(self.iip3_dbm(pin_dbm))
             fundamentals.append(min(abs(phasors[plan.if1]), abs(phasors[plan.if2])))
             products.append(max(abs(phasors[plan.im3_low]), abs(phasors[plan.im3_high])))
         return Sweep(pins, np.array(gains), np.array(intercepts), np.array(fundamentals), np.array(products))
