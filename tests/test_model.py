@@ -633,22 +633,17 @@ def test_record_of_plausible_numbers():
 # refused records
 
 
-def without(record, *path):
-    damaged = copy.deepcopy(record)
-    table = damaged
+def damaged(record, path, *value):
+    """Return a copy of a record with the entry at path set to value, or deleted where no value is given."""
+    copied = copy.deepcopy(record)
+    table = copied
     for key in path[:-1]:
         table = table[key]
-    del table[path[-1]]
-    return damaged
-
-
-def replaced(record, value, *path):
-    damaged = copy.deepcopy(record)
-    table = damaged
-    for key in path[:-1]:
-        table = table[key]
-    table[path[-1]] = value
-    return damaged
+    if value:
+        table[path[-1]] = value[0]
+    else:
+        del table[path[-1]]
+    return copied
 
 
 @pytest.mark.parametrize(
@@ -658,36 +653,24 @@ def replaced(record, value, *path):
 )
 def test_missing_section_or_key_is_refused(path):
     with pytest.raises(ModelError, match="missing") as caught:
-        Mixer(without(linear_record(), *path))
+        Mixer(damaged(linear_record(), path))
     print(caught.value)
 
 
-@pytest.mark.parametrize(
-    "value",
-    ["0.01-0.002j", [0.01], [0.01, 0.0, 0.0], [0.01, "0"], [0.01, None], [float("nan"), 0.0], 0.01,
-     {"real": 0.01, "imaginary": 0.0}, [True, 0.0]],
-)
-def test_garbled_complex_value_is_refused(value):
+@pytest.mark.parametrize("value, path", [
+    # garbled complex values
+    *((value, ("transconductor", "y1")) for value in ("0.01-0.002j", [0.01], [0.01, 0.0, 0.0], [0.01, "0"], [0.01, None],
+                                                      [float("nan"), 0.0], 0.01, {"real": 0.01, "imaginary": 0.0},
+                                                      [True, 0.0])),
+    # values that are not finite numbers
+    *((value, ("load", "r_side")) for value in (float("inf"), float("nan"), "1e-3", None, [1e-3, 0.0], True)),
+    # values out of their range
+    (1.9e9 + 1e6, ("tones", "f1")), (-0.01, ("mismatch", "load_ratio")), (1.5, ("quad", "crossover_share")),
+    (-1e-20, ("noise", "output", "buffer")), (0.0, ("noise", "drain_source_rf")), (60.5, ("mismatch", "samples")),
+])
+def test_garbled_or_out_of_range_value_is_refused(value, path):
     with pytest.raises(ModelError) as caught:
-        Mixer(replaced(linear_record(), value, "transconductor", "y1"))
-    print(caught.value)
-
-
-@pytest.mark.parametrize("value", [float("inf"), float("nan"), "1e-3", None, [1e-3, 0.0], True])
-def test_value_that_is_not_a_finite_number_is_refused(value):
-    with pytest.raises(ModelError) as caught:
-        Mixer(replaced(linear_record(), value, "load", "r_side"))
-    print(caught.value)
-
-
-@pytest.mark.parametrize(
-    "value, path",
-    [(1.9e9 + 1e6, ("tones", "f1")), (-0.01, ("mismatch", "load_ratio")), (1.5, ("quad", "crossover_share")),
-     (-1e-20, ("noise", "output", "buffer")), (0.0, ("noise", "drain_source_rf")), (60.5, ("mismatch", "samples"))],
-)
-def test_value_out_of_its_range_is_refused(value, path):
-    with pytest.raises(ModelError) as caught:
-        Mixer(replaced(linear_record(), value, *path))
+        Mixer(damaged(linear_record(), path, value))
     print(caught.value)
 
 
@@ -695,7 +678,7 @@ def test_record_that_is_not_a_table_is_refused():
     with pytest.raises(ModelError):
         Mixer([linear_record()])
     with pytest.raises(ModelError):
-        Mixer(replaced(linear_record(), [1, 2], "buffer"))
+        Mixer(damaged(linear_record(), ("buffer",), [1, 2]))
 
 
 def test_three_tones_are_refused():

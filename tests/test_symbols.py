@@ -6,12 +6,12 @@ import pytest
 
 from fenmix.netlist import subcircuit
 from fenmix.spice import SpiceError
+from model_cases import CASES
 
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "xschem"
 NETLIST = ROOT / "build" / "netlist"
 SPICE = ROOT / "spice"
-CASES = Path(__file__).resolve().parent / "cases"
 
 LEAVES = ["fenmix_bias", "fenmix_cm", "fenmix_gm", "fenmix_quad", "fenmix_load", "fenmix_buffer", "fenmix_lobuf"]
 UPPER = ["fenmix_core", "fenmix"]
@@ -126,19 +126,12 @@ def test_leaf_directions_follow_the_schematic(cell):
     assert dict(symbol_pins(XSCHEM / f"{cell}.sym")) == expected
 
 
-def test_missing_pin_fails():
-    with pytest.raises(ValueError, match=r"missing \['TAIL'\]"):
-        check_pins(CASES / "symbol_missing.sym", MACRO_PORTS)
-
-
-def test_swapped_pins_fail():
-    with pytest.raises(ValueError, match="pin order"):
-        check_pins(CASES / "symbol_swapped.sym", MACRO_PORTS)
-
-
-def test_unreadable_pin_fails():
-    with pytest.raises(ValueError, match="cannot be read|without a name"):
-        check_pins(CASES / "symbol_unnamed.sym", MACRO_PORTS)
+@pytest.mark.parametrize("name, fault", [("symbol_missing.sym", r"missing \['TAIL'\]"),
+                                         ("symbol_swapped.sym", "pin order"),
+                                         ("symbol_unnamed.sym", "cannot be read|without a name")])
+def test_missing_swapped_or_unreadable_pin_fails(name, fault):
+    with pytest.raises(ValueError, match=fault):
+        check_pins(CASES / name, MACRO_PORTS)
 
 
 def test_subckt_ports_stop_at_parameters(tmp_path):
