@@ -37,16 +37,17 @@ def test_swapped_lo_nets_change_the_sign():
     assert swapped == pytest.approx(-known, rel=1e-9)
 
 
-def test_missing_net_fails():
-    with pytest.raises(SpiceError, match="lon_g"):
-        coupling.couplings(CASES / "coupling_missing.spice", "fenmix")
-
-
-def test_macro_without_its_coil_pins_fails(tmp_path):
-    path = tmp_path / "macro.spice"
-    path.write_text(KNOWN.read_text().replace(" DEGP DEGN TAIL", " TAIL").replace("C8 DEGN LOP 0.2f\n", ""))
-    with pytest.raises(SpiceError, match="no net degp, degn"):
-        coupling.couplings(path, "fenmix")
+@pytest.mark.parametrize("text, cell, fault", [
+    ((CASES / "coupling_missing.spice").read_text(), "fenmix", "lon_g"),
+    (KNOWN.read_text().replace(" DEGP DEGN TAIL", " TAIL").replace("C8 DEGN LOP 0.2f\n", ""), "fenmix",
+     "no net degp, degn"),
+    (CM.read_text().replace("lop_plate", "lop"), "fenmix_cm", "no net lop_plate"),
+])
+def test_missing_net_fails(tmp_path, text, cell, fault):
+    path = tmp_path / "netlist.spice"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=fault):
+        coupling.couplings(path, cell)
 
 
 def test_missing_net_fails_the_command(capsys):
@@ -77,10 +78,3 @@ def test_cm_block_alone_sums_its_switched_plates():
     print("coupling test: the cm block alone", [(name, rf, lo) for name, rf, lo, _ in found])
     assert sorted(name for name, *_ in found) == ["C0", "C1", "C2", "C3", "C4", "C5"]
     assert coupling.per_side(found) == pytest.approx(CM_F, rel=1e-9)
-
-
-def test_cm_block_without_its_plates_fails(tmp_path):
-    path = tmp_path / "cm.spice"
-    path.write_text(CM.read_text().replace("lop_plate", "lop"))
-    with pytest.raises(SpiceError, match="no net lop_plate"):
-        coupling.couplings(path, "fenmix_cm")

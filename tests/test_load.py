@@ -6,7 +6,7 @@ import pytest
 
 from fenmix import buffer, decks, fit, load, modelbench, records, tones
 from fenmix.spice import SpiceError
-from model_cases import CASES, CELLS, SCHEMATICS, STEP, WIDE, close, passband, polar, write_record, write_sweep
+from model_cases import CELLS, SCHEMATICS, STEP, WIDE, close, kit_header, passband, polar, write_record, write_sweep
 
 
 def test_load_deck_sinks_the_side_current(tmp_path):
@@ -33,10 +33,8 @@ def test_load_and_buffer_decks_take_the_plan_and_the_mode(tmp_path):
     assert lines.index(".param i_side=9.000000000e-04") < lines.index(".param ifw_level={vdd}") < lines.index(".control")
     twotone = load.load_twotone_deck(tmp_path, "h", "n", "w", 0.9e-3, 0.55, 75e-6, 74e-6, mode, WIDE).read_text()
     assert ".param f_if1=300000000 f_if2=320000000\n.param ifw_level={vdd}" in twotone
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
     wiring, _ = decks.write_wiring(tmp_path, CELLS, SCHEMATICS)
-    text = buffer.buffer_deck(tmp_path, header, CELLS, wiring, 1.34, 0.05, 0.05, mode, WIDE).read_text()
+    text = buffer.buffer_deck(tmp_path, kit_header(tmp_path), CELLS, wiring, 1.34, 0.05, 0.05, mode, WIDE).read_text()
     assert ".param f_if1=300000000 f_if2=320000000\n.param ifw_level={vdd}" in text
     for deck in ("load.sp", "load_twotone.sp", "buffer.sp"):
         assert "vifw ifw 0 {ifw_level}" in (decks.MODEL / deck).read_text(), deck

@@ -107,36 +107,28 @@ def test_model_iip3_beside_each_corner():
     assert decks["slow"] == ("4.74", "+0.07", "within 0.5 dB: met")
 
 
+def edit(path, old, new):
+    path.write_text(path.read_text().replace(old, new))
+
+
 def test_model_iip3_reads_the_model_from_another_run(tmp_path):
     shutil.copytree(MIXER, tmp_path / "fenmix")
     shutil.copytree(MIXER / "spec" / "model", tmp_path / "model" / "spec" / "model")
-    path = tmp_path / "model" / "spec" / "model" / "fast" / "model.json"
-    path.write_text(path.read_text().replace('"model_iip3_dbm": 6.97', '"model_iip3_dbm": 7.53'))
+    edit(tmp_path / "model" / "spec" / "model" / "fast" / "model.json", '"model_iip3_dbm": 6.97', '"model_iip3_dbm": 7.53')
     rows = model_iip3.compare(tmp_path / "fenmix", tmp_path / "model")
     assert rows[2]["model_minus_transistors_db"] == "+0.70"
     assert rows[2]["aim"] == "within 0.5 dB: missed"
 
 
-def test_model_iip3_needs_every_corner(tmp_path):
+@pytest.mark.parametrize("damage, fault", [
+    (lambda run: (run / "spec/model/fast/model.json").unlink(), "fast/model.json: missing"),
+    (lambda run: edit(run / "spec/model/slow/model.json", '"corner": "slow"', '"corner": "tt"'), "not slow"),
+    (lambda run: edit(run / "spec/values.csv", "iip3,slow,4.69,dBm,schematic\n", ""), "0 figures of row iip3 at slow"),
+])
+def test_model_iip3_refuses_a_missing_or_garbled_record(tmp_path, damage, fault):
     shutil.copytree(MIXER, tmp_path / "fenmix")
-    (tmp_path / "fenmix" / "spec" / "model" / "fast" / "model.json").unlink()
-    with pytest.raises(records.RecordError, match="fast/model.json: missing"):
-        model_iip3.compare(tmp_path / "fenmix")
-
-
-def test_model_iip3_refuses_a_record_of_another_corner(tmp_path):
-    shutil.copytree(MIXER, tmp_path / "fenmix")
-    path = tmp_path / "fenmix" / "spec" / "model" / "slow" / "model.json"
-    path.write_text(path.read_text().replace('"corner": "slow"', '"corner": "tt"'))
-    with pytest.raises(records.RecordError, match="not slow"):
-        model_iip3.compare(tmp_path / "fenmix")
-
-
-def test_model_iip3_refuses_a_garbled_values_file(tmp_path):
-    shutil.copytree(MIXER, tmp_path / "fenmix")
-    path = tmp_path / "fenmix" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("iip3,slow,4.69,dBm,schematic\n", ""))
-    with pytest.raises(records.RecordError, match="0 figures of row iip3 at slow"):
+    damage(tmp_path / "fenmix")
+    with pytest.raises(records.RecordError, match=fault):
         model_iip3.compare(tmp_path / "fenmix")
 
 
