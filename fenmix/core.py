@@ -42,22 +42,12 @@ RECORDS = ("base", "step", "offset", "high", "uncoupled")
 
 CORE_SAVES = ("vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch v(rfp) v(rfn) v(outp) v(outn) "
               f"v(ifp) v(ifn) v(lop_g) v(lon_g) v(dp) v(dn) {SWITCH_M1}[id] {SWITCH_M2}[id]")
-CORE_COLUMNS = ("vrf", "idp", "idn", "iqp", "iqn", "voutp", "voutn", "vif", "vlop", "vlon", "vdp", "vdn",
-                "isw1", "isw2")
-CORE_LETS = f"""let vrf = v(rfp) - v(rfn)
-let idp = vdrain_p#branch
-let idn = vdrain_n#branch
-let iqp = vquad_p#branch
-let iqn = vquad_n#branch
-let voutp = v(outp)
-let voutn = v(outn)
-let vif = v(ifp) - v(ifn)
-let vlop = v(lop_g)
-let vlon = v(lon_g)
-let vdp = v(dp)
-let vdn = v(dn)
-let isw1 = {SWITCH_M1}[id]
-let isw2 = {SWITCH_M2}[id]"""
+CORE_VECTORS = {"vrf": "v(rfp) - v(rfn)", "idp": "vdrain_p#branch", "idn": "vdrain_n#branch", "iqp": "vquad_p#branch",
+                "iqn": "vquad_n#branch", "voutp": "v(outp)", "voutn": "v(outn)", "vif": "v(ifp) - v(ifn)",
+                "vlop": "v(lop_g)", "vlon": "v(lon_g)", "vdp": "v(dp)", "vdn": "v(dn)", "isw1": f"{SWITCH_M1}[id]",
+                "isw2": f"{SWITCH_M2}[id]"}
+CORE_COLUMNS = tuple(CORE_VECTORS)
+CORE_LETS = "\n".join(f"let {name} = {vector}" for name, vector in CORE_VECTORS.items())
 
 
 def core_records(devices):

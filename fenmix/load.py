@@ -27,7 +27,9 @@ CM_TEST = (0.5, 0.5)
 INJECTOR_P = "@m.xload.xm1.msky130_fd_pr__pfet_01v8_lvt"
 INJECTOR_N = "@m.xload.xm2.msky130_fd_pr__pfet_01v8_lvt"
 
-LOAD_COLUMNS = ("vdd", "voutp", "voutn", "iinjp", "iinjn")
+LOAD_VECTORS = {"vdd": "v(vdd)", "voutp": "v(outp)", "voutn": "v(outn)", "iinjp": f"{INJECTOR_P}[id]",
+                "iinjn": f"{INJECTOR_N}[id]"}
+LOAD_COLUMNS = tuple(LOAD_VECTORS)
 LOAD_TWOTONE_COLUMNS = ("iq", "vout")
 
 
@@ -44,14 +46,11 @@ let vdiff_re = real(vdiff)
 let vdiff_im = imag(vdiff)
 let vcm_re = real(vcm)
 let vcm_im = imag(vcm)"""
+    operating = "\n".join(f"let {name} = {vector}" for name, vector in LOAD_VECTORS.items())
     body = f"""* operating point from a short run at rest, because wrdata writes an op plot without a scale
 tran 10p 2n 1n 10p
 linearize
-let vdd = v(vdd)
-let voutp = v(outp)
-let voutn = v(outn)
-let iinjp = {INJECTOR_P}[id]
-let iinjn = {INJECTOR_N}[id]
+{operating}
 wrdata load_op.dat {" ".join(LOAD_COLUMNS)}
 
 * differential test current
@@ -65,9 +64,8 @@ wrdata load_diff.dat vdiff_re vdiff_im vcm_re vcm_im
 {AC_SWEEP}
 {ac_lets}
 wrdata load_cm.dat vdiff_re vdiff_im vcm_re vcm_im"""
-    saves = f"v(vdd) v(outp) v(outn) {INJECTOR_P}[id] {INJECTOR_N}[id]"
     return write_run(Path(run_dir) / "load_run.sp", "Fenmix load block run", (header, netlist, wiring, "load.sp"),
-                     [f".param i_side={i_side:.9e}", *parameters], saves, body)
+                     [f".param i_side={i_side:.9e}", *parameters], " ".join(LOAD_VECTORS.values()), body)
 
 
 def load_twotone_deck(run_dir, header, netlist, wiring, i_side, v_drain, a_if1, a_if2, parameters=(),

@@ -260,16 +260,12 @@ def test_empty_record_is_refused(tmp_path, text, fault):
         tones.read_record(path)
 
 
-def test_single_period_is_refused(tmp_path):
-    path = write_record(tmp_path / "twotone_base.dat", periods=1)
-    with pytest.raises(tones.RecordError, match="the floor needs at least two"):
+@pytest.mark.parametrize("options, fault", [({"periods": 1}, "the floor needs at least two"),
+                                            ({"step": 100e-9 / 333}, "too coarse")])
+def test_single_period_or_coarse_step_is_refused(tmp_path, options, fault):
+    path = write_record(tmp_path / "twotone_base.dat", **options)
+    with pytest.raises(tones.RecordError, match=fault):
         measure(path)
-
-
-def test_coarse_step_is_refused(tmp_path):
-    path = write_record(tmp_path / "twotone_base.dat", step=100e-9 / 333)
-    with pytest.raises(tones.RecordError, match="too coarse"):
-        tones.read_record(path)
 
 
 # floor
