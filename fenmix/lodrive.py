@@ -70,11 +70,8 @@ def edges(time, signal, rising):
 
 def quad_oxide(columns, kept=slice(None)):
     """Return the worst gate-drain or gate-source voltage of any quad switch over the kept points."""
-    oxide = 0.0
-    for gate in ("lop_g", "lon_g"):
-        for other in ("outp", "outn", "dp", "dn"):
-            oxide = max(oxide, float(np.max(np.abs(columns[gate][kept] - columns[other][kept]))))
-    return oxide
+    return max(float(np.max(np.abs(columns[gate][kept] - columns[other][kept])))
+               for gate in ("lop_g", "lon_g") for other in ("outp", "outn", "dp", "dn"))
 
 
 def measure(path):

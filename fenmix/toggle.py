@@ -39,9 +39,7 @@ def measure(path, select="lobuf"):
     fall = time[high[-1]]
 
     # compare each node's average before the toggle with the settled one
-    shifts = {}
-    for name in NODES:
-        shifts[name] = mean(time, columns[name], SETTLED_S) - mean(time, columns[name], BEFORE_S)
+    shifts = {name: mean(time, columns[name], SETTLED_S) - mean(time, columns[name], BEFORE_S) for name in NODES}
     worst = max(shifts, key=lambda name: abs(shifts[name]))
     for name, shift in shifts.items():
         progress(f"{name}: {1e3 * mean(time, columns[name], BEFORE_S):.2f} mV before, shift {1e3 * shift:+.3f} mV")

@@ -13,6 +13,7 @@ IIP2_STEP_RECORD = "iip2_step.dat"
 IIP2_PLAIN_RECORD = "iip2_plain.dat"
 LOG = "run.log"
 LO_PLAN = re.compile(r"^twotone: LO at (\S+) Hz\s*$")
+RECORD_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "pin1_dbm", "pin2_dbm", "floor_margin_db", "lo_at_rf_dbm")
 
 
 def progress(message):
@@ -58,15 +59,7 @@ def base_figures(folder, lo_hz=tones.LO):
 
 def record_figures(result):
     """Return the figures that one record gives by itself."""
-    return {
-        "gain_db": result.gain_db,
-        "iip3_dbm": result.iip3_dbm,
-        "pin_dbm": result.pin_dbm,
-        "pin1_dbm": result.pin1_dbm,
-        "pin2_dbm": result.pin2_dbm,
-        "floor_margin_db": result.floor_margin_db,
-        "lo_at_rf_dbm": result.lo_at_rf_dbm,
-    }
+    return {name: getattr(result, name) for name in RECORD_FIGURES}
 
 
 def second_order_figures(folder):
