@@ -17,7 +17,6 @@ from fenmix.tones import F1, F2
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
 IM3_HIGH = 2 * F2 - F1
-IMAGE = 1.700e9
 RF_TONES = (F1, F2, IM3_LOW, IM3_HIGH)
 
 SETTLE_S = 40e-9

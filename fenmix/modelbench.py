@@ -351,10 +351,8 @@ def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
     transconductor, figures = core.fit_transconductor([base, high], core.core_ac(run_dir / "core_base", plan), plan)
     quad, quad_figures = core.fit_quad([base, high], step, plan)
     figures.update(quad_figures)
-    if devices:
-        systematic, systematic_figures = core.fit_systematic(high, results["core_uncoupled"])
-    else:
-        systematic, systematic_figures = core.no_systematic()
+    systematic, systematic_figures = (core.fit_systematic(high, results["core_uncoupled"]) if devices
+                                      else core.no_systematic())
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = core.chain_iip3_dbm(base, plan)
     operating = {

@@ -100,6 +100,20 @@ class Tones:
     def lo_at_rf_dbm(self):
         return dbm(self.lo_at_rf)
 
+    def refuse_missing(self, lo_hz, products=()):
+        """Refuse a record that lacks one of its tones, of some (name, amplitude, frequency) products or the LO."""
+        for name, value, frequency in (("RF", self.rf1, F1), ("RF", self.rf2, F2), ("IF", self.if1, F1 - lo_hz),
+                                       ("IF", self.if2, F2 - lo_hz), *products, ("RF-pin LO", self.lo_at_rf, lo_hz)):
+            if value <= 0:
+                raise MeasurementError(self.path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
+
+
+def tone_bins(record, rf, intermediate, lo_hz):
+    """Return the Tones fields of a record from its RF and IF spectra at an LO."""
+    return {"path": record.path, "rf1": record.at(rf, F1), "rf2": record.at(rf, F2),
+            "if1": record.at(intermediate, F1 - lo_hz), "if2": record.at(intermediate, F2 - lo_hz),
+            "lo_at_rf": record.at(rf, lo_hz)}
+
 
 @dataclass
 class TwoTone(Tones):
@@ -197,47 +211,21 @@ def tone_amplitude(record, frequency):
     return record.at(spectrum(record.vif, record.step)[1], frequency)
 
 
-def refuse_missing(path, expected):
-    """Refuse a record in which any of some (name, amplitude, frequency) tones is missing."""
-    for name, value, frequency in expected:
-        if value <= 0:
-            raise MeasurementError(path, f"holds no {name} tone at {frequency / 1e6:.0f} MHz")
-
-
 def measure(record, lo_hz=LO):
     """Return the TwoTone of a Record at an LO, refusing IM3 within 10 dB of the floor."""
-    if_low, if_high = F1 - lo_hz, F2 - lo_hz
     im3_low_hz, im3_high_hz = 2 * F1 - F2 - lo_hz, 2 * F2 - F1 - lo_hz
     empty = record.empty_bins()
     _, rf = spectrum(record.vrf, record.step)
     frequencies, intermediate = spectrum(record.vif, record.step)
 
     # read the tone bins
-    at = record.at
     loudest = empty[np.argmax(intermediate[empty])]
-    tones = TwoTone(
-        path=record.path,
-        rf1=at(rf, F1),
-        rf2=at(rf, F2),
-        if1=at(intermediate, if_low),
-        if2=at(intermediate, if_high),
-        im3_low=at(intermediate, im3_low_hz),
-        im3_high=at(intermediate, im3_high_hz),
-        floor=float(intermediate[loudest]),
-        floor_frequency=float(frequencies[loudest]),
-        lo_at_rf=at(rf, lo_hz),
-    )
+    tones = TwoTone(**tone_bins(record, rf, intermediate, lo_hz), im3_low=record.at(intermediate, im3_low_hz),
+                    im3_high=record.at(intermediate, im3_high_hz), floor=float(intermediate[loudest]),
+                    floor_frequency=float(frequencies[loudest]))
 
     # refuse a missing tone
-    refuse_missing(record.path, (
-        ("RF", tones.rf1, F1),
-        ("RF", tones.rf2, F2),
-        ("IF", tones.if1, if_low),
-        ("IF", tones.if2, if_high),
-        ("IM3", tones.im3_low, im3_low_hz),
-        ("IM3", tones.im3_high, im3_high_hz),
-        ("RF-pin LO", tones.lo_at_rf, lo_hz),
-    ))
+    tones.refuse_missing(lo_hz, (("IM3", tones.im3_low, im3_low_hz), ("IM3", tones.im3_high, im3_high_hz)))
 
     # refuse IM3 near the floor
     if tones.floor_margin_db < FLOOR_MARGIN_DB:
@@ -290,21 +278,11 @@ def measure_im2(record, reference=None, check_floor=True):
     _, rf = spectrum(record.vrf, record.step)
     _, intermediate = spectrum(record.vif, record.step)
     _, second = spectrum(vif, record.step)
-    at = record.at
-    result = SecondOrder(
-        path=record.path,
-        rf1=at(rf, F1),
-        rf2=at(rf, F2),
-        if1=at(intermediate, IF1),
-        if2=at(intermediate, IF2),
-        im2=at(second, IM2),
-        floor=float(second[empty].max()),
-        lo_at_rf=at(rf, LO),
-    )
+    result = SecondOrder(**tone_bins(record, rf, intermediate, LO), im2=record.at(second, IM2),
+                         floor=float(second[empty].max()))
 
     # refuse a missing tone or an IM2 near the floor
-    refuse_missing(record.path, (("RF", result.rf1, F1), ("RF", result.rf2, F2), ("IF", result.if1, IF1),
-                                 ("IF", result.if2, IF2), ("RF-pin LO", result.lo_at_rf, LO)))
+    result.refuse_missing(LO)
     if check_floor and result.floor_margin_db < FLOOR_MARGIN_DB:
         against = f" against {reference.path.name}" if reference is not None else ""
         raise MeasurementError(

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fenmix import core, decks, fit, records, tones
+from fenmix import core, decks, fit, model, records, tones
 from fenmix.spice import SpiceError
 from model_cases import WIDE, close, passband, polar, write_record
 
@@ -152,7 +152,7 @@ def core_window(path, columns):
 
 
 def flat_ac():
-    return {core.IMAGE: {"vrf": 1.0, "id": polar(5.3e-3, -52)}, tones.F1: {"vrf": 1.0, "id": polar(5.1e-3, -57)}}
+    return {model.DEFAULT_PLAN.image: {"vrf": 1.0, "id": polar(5.3e-3, -52)}, tones.F1: {"vrf": 1.0, "id": polar(5.1e-3, -57)}}
 
 
 @pytest.mark.parametrize("low, high", [(Y3_LOW, Y3_HIGH), (Y3_HIGH, Y3_LOW)])
