@@ -65,6 +65,11 @@ def unit_column(prefix, unit, name):
     return f"{prefix}.xu{unit}.{name}"
 
 
+def unit_rows(columns, name, instances):
+    """Return the column of one source of every instance, a row an instance."""
+    return np.array([columns[unit_column("v", unit, name)] for unit in range(1, instances + 1)])
+
+
 # Operating point
 
 OPERATING_COLUMNS = ("v(rfp_g)", "v(rfn_g)", "v(lop_g)", "v(lon_g)", "v(dp)", "v(dn)", "v(tail)", "v(nb_tail)",
@@ -111,18 +116,14 @@ def pair_samples(path, instances=INSTANCES):
     if not np.allclose(columns["v-sweep"], PAIR_STEP_V * np.arange(-2, 3), atol=1e-9):
         raise SpreadError(f"{path}: gate steps {columns['v-sweep']} are not 10 mV from -20 to +20 mV")
 
-    currents, second_orders, wide = [], [], []
-    for unit in range(1, instances + 1):
-        positive = columns[unit_column("v", unit, "vp#branch")]
-        negative = columns[unit_column("v", unit, "vn#branch")]
-        currents.append(relative_difference(positive[2], negative[2]))
+    positive, negative = (unit_rows(columns, f"{side}#branch", instances) for side in ("vp", "vn"))
 
-        # second difference of each side over one and over two gate steps
-        second_orders.append(relative_difference(positive[3] - 2 * positive[2] + positive[1],
-                                                 negative[3] - 2 * negative[2] + negative[1]))
-        wide.append(relative_difference(positive[4] - 2 * positive[2] + positive[0],
-                                        negative[4] - 2 * negative[2] + negative[0]))
-    return np.array(currents), np.array(second_orders), np.array(wide)
+    # second difference of each side over one and over two gate steps
+    return (relative_difference(positive[:, 2], negative[:, 2]),
+            relative_difference(positive[:, 3] - 2 * positive[:, 2] + positive[:, 1],
+                                negative[:, 3] - 2 * negative[:, 2] + negative[:, 1]),
+            relative_difference(positive[:, 4] - 2 * positive[:, 2] + positive[:, 0],
+                                negative[:, 4] - 2 * negative[:, 2] + negative[:, 0]))
 
 
 def pair_sigmas(currents, second_orders, wide):
@@ -144,17 +145,14 @@ def switch_offsets(path, instances=INSTANCES):
     if not np.allclose(steps, [-SWITCH_STEP_V, 0, SWITCH_STEP_V], atol=1e-9):
         raise SpreadError(f"{path}: LO steps {steps} are not -5, 0 and +5 mV")
 
-    # offset = -(imbalance at zero drive) / (imbalance slope)
-    offsets = []
-    for unit in range(1, instances + 1):
-        first = columns[unit_column("v", unit, "vp_a#branch")] - columns[unit_column("v", unit, "vn_a#branch")]
-        second = columns[unit_column("v", unit, "vn_b#branch")] - columns[unit_column("v", unit, "vp_b#branch")]
-        for imbalance in (first, second):
-            slope = (imbalance[2] - imbalance[0]) / (steps[2] - steps[0])
-            if not slope > 0:
-                raise SpreadError(f"{path}: a switch pair of quad unit {unit} does not steer with the LO")
-            offsets.append(-imbalance[1] / slope * 1e3)
-    return np.array(offsets)
+    # offset = -(imbalance at zero drive) / (imbalance slope), each unit's two pairs in turn
+    rows = {source: unit_rows(columns, f"{source}#branch", instances) for source in ("vp_a", "vn_a", "vp_b", "vn_b")}
+    imbalance = np.stack([rows["vp_a"] - rows["vn_a"], rows["vn_b"] - rows["vp_b"]], axis=1).reshape(-1, 3)
+    slope = (imbalance[:, 2] - imbalance[:, 0]) / (steps[2] - steps[0])
+    if not np.all(slope > 0):
+        unit = int(np.argmin(slope > 0)) // 2 + 1
+        raise SpreadError(f"{path}: a switch pair of quad unit {unit} does not steer with the LO")
+    return -imbalance[:, 1] / slope * 1e3
 
 
 def load_samples(path, instances=INSTANCES):
@@ -163,17 +161,13 @@ def load_samples(path, instances=INSTANCES):
     columns = read_sweep(path, names, 2)
 
     # row 0 has the injectors on, row 1 off
-    loads, injectors = [], []
-    for unit in range(1, instances + 1):
-        positive = columns[unit_column("v", unit, "vp#branch")]
-        negative = columns[unit_column("v", unit, "vn#branch")]
-        resistor_p, resistor_n = positive[1], negative[1]
-        injector_p, injector_n = positive[0] - positive[1], negative[0] - negative[1]
-        if min(resistor_p, resistor_n, injector_p, injector_n) <= 0:
-            raise SpreadError(f"{path}: a resistor or an injector of load unit {unit} carries no current")
-        loads.append(resistor_n / resistor_p - 1)
-        injectors.append(injector_p / injector_n - 1)
-    return np.array(loads), np.array(injectors)
+    positive, negative = (unit_rows(columns, f"{side}#branch", instances) for side in ("vp", "vn"))
+    resistor_p, resistor_n = positive[:, 1], negative[:, 1]
+    injector_p, injector_n = positive[:, 0] - positive[:, 1], negative[:, 0] - negative[:, 1]
+    dead = np.flatnonzero(np.minimum.reduce([resistor_p, resistor_n, injector_p, injector_n]) <= 0)
+    if dead.size:
+        raise SpreadError(f"{path}: a resistor or an injector of load unit {dead[0] + 1} carries no current")
+    return resistor_n / resistor_p - 1, injector_p / injector_n - 1
 
 
 def follower_offsets(path, instances=INSTANCES):
