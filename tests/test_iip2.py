@@ -17,25 +17,20 @@ def device(name, gate="xdut.lop_g", drain="xdut.outp", source="xdut.xcore.dp", m
     return Device(name, f"@m.{name}.m{model}", model, drain, gate, source)
 
 
-def test_every_finger_of_the_switch_is_found_in_either_orientation():
-    fingers = [device("xdut.xcore.x10"), device("xdut.xcore.x13", drain="xdut.xcore.dp", source="xdut.outp")]
-    others = [
-        device("xdut.xcore.x6", drain="xdut.outn", source="xdut.xcore.dn"),  # M4
-        device("xdut.xcore.x8", gate="xdut.lon_g"),  # the other gate
-        device("xdut.xcore.x2", model="sky130_fd_pr__nfet_01v8"),  # not a switch
-    ]
-    found = iip2.switch_m1(others[:1] + fingers + others[1:])
+@pytest.mark.parametrize("devices, fingers", [
+    # every finger of the switch in either orientation, beside M4, the other gate and a device that is no switch
+    ([device("xdut.xcore.x6", drain="xdut.outn", source="xdut.xcore.dn"), device("xdut.xcore.x10"),
+      device("xdut.xcore.x13", drain="xdut.xcore.dp", source="xdut.outp"), device("xdut.xcore.x8", gate="xdut.lon_g"),
+      device("xdut.xcore.x2", model="sky130_fd_pr__nfet_01v8")], ["xdut.xcore.x10", "xdut.xcore.x13"]),
+    # the flat macro
+    ([device("xdut.x43", drain="xdut.outn", source="xdut.xcore_dn"),
+      device("xdut.x44", gate="xdut.lon_g", source="xdut.xcore_dp"), device("xdut.x41", source="xdut.xcore_dp"),
+      device("xdut.x42", drain="xdut.xcore_dp", source="xdut.outp")], ["xdut.x41", "xdut.x42"]),
+])
+def test_every_finger_of_the_switch_is_found(devices, fingers):
+    found = iip2.switch_m1(devices)
     print([item.name for item in found])
-    assert [item.name for item in found] == ["xdut.xcore.x10", "xdut.xcore.x13"]
-
-
-def test_the_switch_is_found_in_the_flat_macro():
-    fingers = [device("xdut.x41", source="xdut.xcore_dp"), device("xdut.x42", drain="xdut.xcore_dp", source="xdut.outp")]
-    others = [device("xdut.x43", drain="xdut.outn", source="xdut.xcore_dn"),
-              device("xdut.x44", gate="xdut.lon_g", source="xdut.xcore_dp")]
-    found = iip2.switch_m1(others + fingers)
-    print([item.name for item in found])
-    assert [item.name for item in found] == ["xdut.x41", "xdut.x42"]
+    assert [item.name for item in found] == fingers
 
 
 def test_a_netlist_without_the_switch_fails():

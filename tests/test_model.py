@@ -693,16 +693,6 @@ def test_module_keeps_the_tone_plan():
 # IF response
 
 
-def test_if_response_of_one_pole_has_its_corners():
-    mixer = Mixer(linear_record())
-    response = mixer.if_response_db()
-    assert response[100e6] == pytest.approx(mixer.small_signal_gain_db(), abs=1e-9)
-    for drop_db in (1.0, 3.0):
-        # a single pole falls by drop_db below its 100 MHz value where 1 + (f/p)^2 grows by 10^(drop/10)
-        expected = POLE_HZ * math.sqrt(10 ** (drop_db / 10) * (1 + (100e6 / POLE_HZ) ** 2) - 1)
-        assert mixer.if_corner_hz(drop_db) == pytest.approx(expected, rel=0.02)
-
-
 def test_if_response_beyond_its_last_point_gives_no_corner():
     record = linear_record()
     record["if_response"] = one_pole(5e9)
@@ -777,12 +767,15 @@ def test_wide_feedthrough_lies_at_its_own_lo():
     assert abs(mixer.spectrum(PIN_DBM, tones=1, offsets=offsets)[WIDE_LO]) == pytest.approx(expected / 1e3, rel=1e-9)
 
 
-def test_wide_bandwidth_is_judged_against_100_mhz():
-    mixer = Mixer(wide_record())
-    response = mixer.if_response_db()
-    assert response[300e6] == pytest.approx(mixer.small_signal_gain_db(), abs=1e-9)
+# the default mode's response and the wide mode's, each of one pole, are both judged against 100 MHz
+@pytest.mark.parametrize("record, intermediate", [(linear_record, 100e6), (wide_record, 300e6)])
+def test_if_response_of_one_pole_has_its_corners(record, intermediate):
+    mixer = Mixer(record())
+    assert mixer.if_response_db()[intermediate] == pytest.approx(mixer.small_signal_gain_db(), abs=1e-9)
     for drop_db in (1.0, 3.0):
+        # a single pole falls by drop_db below its 100 MHz value where 1 + (f/p)^2 grows by 10^(drop/10)
         expected = POLE_HZ * math.sqrt(10 ** (drop_db / 10) * (1 + (100e6 / POLE_HZ) ** 2) - 1)
         corner = mixer.if_corner_hz(drop_db)
-        print(f"wide {drop_db:g} dB corner {corner / 1e6:.1f} MHz against {expected / 1e6:.1f} MHz")
-        assert mixer.if_corner_hz(drop_db) == pytest.approx(expected, rel=0.02)
+        print(f"{intermediate / 1e6:g} MHz IF, {drop_db:g} dB corner {corner / 1e6:.1f} MHz "
+              f"against {expected / 1e6:.1f} MHz")
+        assert corner == pytest.approx(expected, rel=0.02)

@@ -44,16 +44,13 @@ def included(deck):
     return [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include ")]
 
 
-def test_comparison_includes_the_top_level_over_leaf_cells(tmp_path):
-    paths = included(modelbench.compare_deck(tmp_path, "header.spice", CELLS))
-    print("model test: comparison with leaf cells includes", paths)
-    assert paths == ["header.spice", str(CELLS), str(fenmix.netlist.TOP), str(fenmix.netlist.FIXTURE)]
-
-
-def test_comparison_takes_a_drawn_top_level_from_the_netlist(tmp_path):
-    paths = included(modelbench.compare_deck(tmp_path, "header.spice", MACRO))
-    print("model test: comparison with a flat macro includes", paths)
-    assert paths == ["header.spice", str(MACRO), str(fenmix.netlist.FIXTURE)]
+# the project's top level over leaf cells, and a drawn top level from the netlist alone
+@pytest.mark.parametrize("netlist, levels", [(CELLS, [fenmix.netlist.TOP, fenmix.netlist.FIXTURE]),
+                                             (MACRO, [fenmix.netlist.FIXTURE])])
+def test_comparison_includes_the_levels_that_the_netlist_lacks(tmp_path, netlist, levels):
+    paths = included(modelbench.compare_deck(tmp_path, "header.spice", netlist))
+    print(f"model test: comparison with {netlist.name} includes", paths)
+    assert paths == ["header.spice", str(netlist), *map(str, levels)]
 
 
 def test_comparison_without_a_leaf_of_the_top_level_fails(tmp_path):
