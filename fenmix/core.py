@@ -5,8 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import spice
-from fenmix.decks import (MODEL, RECORD_S, STEP_MV, STEP_S, coupling_lines, plan_lines, threshold_lines, transient,
-                          write_run)
+from fenmix.decks import MODEL, RECORD_S, STEP_MV, STEP_S, plan_lines, threshold_lines, transient, write_run
 from fenmix.fit import IF_BAND, IM2, IM2_BAND, RF_BAND, agreement, fit_cubic, second_order, step_margin_db, two_tone
 from fenmix.model import DEFAULT_PLAN, SOURCE_OHMS
 from fenmix.netlist import deck_parameters, spice_number
@@ -75,6 +74,7 @@ def core_deck(run_dir, name, header, netlist, wiring, devices, parameters=(), pl
     """
     record = f"{transient(STEP_S, SETTLE_S, RECORD_S)}\n{CORE_LETS}\nwrdata core_{name}.dat {' '.join(CORE_COLUMNS)}"
     switch_step, switch_restore = threshold_lines([SWITCH_M1])
+    removed = "\n".join(f"alter {device} = 0" for device, _ in devices)
     retone = "\n".join([*(f"alterparam {tone}={value:.6g}" for tone, value in higher_tones().items()),
                         "* count the accepted time points before reset clears them", spice.COUNT,
                         "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
@@ -106,7 +106,7 @@ alter @ioffset[dc] = {OFFSET_A:g}
         "uncoupled": f"""* both tones {HIGH_DB:g} dB higher without the {len(devices)} RF-to-LO coupling capacitors
 * of the wiring, for the layout's IM2 by difference with the high record
 {retone}
-{coupling_lines(devices)}
+{removed}
 {record}""",
     }
     cards = ["", "* differential DC test current from OUTN into OUTP, zero but in its own run",

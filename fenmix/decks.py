@@ -51,16 +51,6 @@ def wiring_cards(capacitors):
     return core, load
 
 
-def route_lines(path, where, routes, names):
-    lines = []
-    for name in names:
-        if name not in routes:
-            raise SpiceError(f"{path}: no route estimate croute_{name} in {where}")
-        spice_number(routes[name])
-        lines.append(f".param c_route_{name}={routes[name]}")
-    return lines
-
-
 def coil_and_route_values(fixture=FIXTURE):
     """Return the coil parameters and coil route estimates of the fixture as .param lines."""
     parameters, routes = assigned_values(outside_subcircuits(fixture))
@@ -69,7 +59,12 @@ def coil_and_route_values(fixture=FIXTURE):
         if name not in parameters:
             raise SpiceError(f"{fixture}: no .param {name} in the fixture")
         lines.append(f".param {name}={parameters[name]}")
-    return lines + route_lines(fixture, "the fixture", routes, FIXTURE_ROUTES)
+    for name in FIXTURE_ROUTES:
+        if name not in routes:
+            raise SpiceError(f"{fixture}: no route estimate croute_{name} in the fixture")
+        spice_number(routes[name])
+        lines.append(f".param c_route_{name}={routes[name]}")
+    return lines
 
 
 def exposed_transconductor(netlist):
@@ -193,11 +188,6 @@ def coupling_devices(found, wiring, deck=MODEL / "core.sp", drawn=True):
         raise SpiceError(f"{MACRO} holds no RF-to-LO coupling capacitor, so no systematic IM2 can be read "
                          "by difference")
     return devices
-
-
-def coupling_lines(devices):
-    """Return the control lines that remove the coupling capacitors."""
-    return "\n".join(f"alter {device} = 0" for device, _ in devices)
 
 
 def plan_lines(plan):
