@@ -79,17 +79,17 @@ def test_record_of_part_periods_fails(tmp_path, span, rf_hz, lo_hz, fault):
         gain.measure(path, rf_hz, lo_hz)
 
 
-def test_missing_record_fails(tmp_path):
-    with pytest.raises(gain.GainError, match="missing"):
-        gain.measure(tmp_path / "gain.dat", RF_HZ, LO_HZ)
-
-
-def test_garbled_record_fails(tmp_path):
-    path = make_record(tmp_path, 4.15)
+def garble(path):
     text = path.read_text().splitlines()
     text[100] = "4.1e-08 garbled 0.1"
     path.write_text("\n".join(text) + "\n")
-    with pytest.raises(gain.GainError, match="non-numeric"):
+
+
+@pytest.mark.parametrize("damage, fault", [(lambda path: path.unlink(), "missing"), (garble, "non-numeric")])
+def test_missing_or_garbled_record_fails(tmp_path, damage, fault):
+    path = make_record(tmp_path, 4.15)
+    damage(path)
+    with pytest.raises(gain.GainError, match=fault):
         gain.measure(path, RF_HZ, LO_HZ)
 
 

@@ -430,26 +430,19 @@ def test_post_script_prints_its_figures(tmp_path):
     assert {line.split(" = ")[0] for line in lines} == FIGURES
 
 
-def test_post_script_refuses_a_bad_step(tmp_path):
-    write_pair(tmp_path, rise=(6.0, 9.0))
-    completed = run_post_script(tmp_path)
+@pytest.mark.parametrize("write, faults", [
+    (lambda folder: write_pair(folder, rise=(6.0, 9.0)), ("twotone_step.dat", "outside 9 +/- 1 dB")),
+    (lambda folder: write_record(folder / twotone.BASE_RECORD), ("twotone_step.dat: file not found",)),
+    (None, ("SIGNOFF_DIR",)),
+])
+def test_post_script_refuses_a_bad_step_a_missing_record_and_no_run_folder(tmp_path, write, faults):
+    if write:
+        write(tmp_path)
+    completed = run_post_script(tmp_path if write else None)
     assert completed.returncode != 0
     assert completed.stdout == ""
-    assert "twotone_step.dat" in completed.stderr
-    assert "outside 9 +/- 1 dB" in completed.stderr
-
-
-def test_post_script_refuses_a_missing_record(tmp_path):
-    write_record(tmp_path / twotone.BASE_RECORD)
-    completed = run_post_script(tmp_path)
-    assert completed.returncode != 0
-    assert "twotone_step.dat: file not found" in completed.stderr
-
-
-def test_post_script_needs_its_run_folder():
-    completed = run_post_script(None)
-    assert completed.returncode != 0
-    assert "SIGNOFF_DIR" in completed.stderr
+    for fault in faults:
+        assert fault in completed.stderr
 
 
 def printed(completed):
