@@ -7,11 +7,11 @@ import numpy as np
 from fenmix import spice
 from fenmix.decks import MODEL, RECORD_S, STEP_MV, STEP_S, plan_lines, threshold_lines, transient, write_run
 from fenmix.fit import IF_BAND, IM2, IM2_BAND, RF_BAND, agreement, fit_cubic, second_order, step_margin_db, two_tone
-from fenmix.model import DEFAULT_PLAN, SOURCE_OHMS
+from fenmix.model import DEFAULT_PLAN
 from fenmix.netlist import deck_parameters, spice_number
 from fenmix.records import margin_db, off_grid_floor, phasor, sweep_points, window
 from fenmix.spice import SpiceError
-from fenmix.tones import F1, F2
+from fenmix.tones import F1, F2, dbm
 
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
@@ -154,7 +154,7 @@ def chain_iip3_dbm(window, plan=DEFAULT_PLAN):
     """Return the IIP3 at the IF of a core record, the worse side, and its IM3 margin over the off-grid floor."""
     v1, v2 = abs(window.tone("vrf", F1)), abs(window.tone("vrf", F2))
     y1, y2, y_low, y_high = (abs(window.tone("vif", frequency)) for frequency in plan.if_tones)
-    pins = [10 * math.log10(value**2 / (2 * SOURCE_OHMS) / 1e-3) for value in (v1, v2)]
+    pins = [dbm(value) for value in (v1, v2)]
     iip3 = min(pins[0] + 10 * math.log10(y1 / y_low), pins[1] + 10 * math.log10(y2 / y_high))
     return iip3, margin_db(min(y_low, y_high), window.floor("vif", *IF_BAND))
 

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records, spice
+from fenmix import lodrive, records, spice, tones
 
 RECORD = "gain.dat"
 LOG = "run.log"
 TONES = re.compile(r"^gain: tones at (\S+) Hz RF and (\S+) Hz LO\s*$")
-SOURCE_OHMS = 100.0
 STEP_TOLERANCE = 1e-3
 RF_SHARE = 0.9
 
@@ -64,7 +63,7 @@ def measure(path, rf_hz, lo_hz):
     share = rf**2 / 2 / np.mean(columns["vrf"][:-1] ** 2)
     if share < RF_SHARE:
         raise GainError(f"{path}: holds no RF tone at {rf_hz / 1e6:.0f} MHz ({share:.1%} of the RF column's power)")
-    pin_dbm = 10 * math.log10(rf**2 / (2 * SOURCE_OHMS) / 1e-3)
+    pin_dbm = tones.dbm(rf)
     progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, RF {rf_hz / 1e6:.0f} MHz, "
              f"IF {if_hz / 1e6:.0f} MHz")
     return 20 * math.log10(intermediate / rf), pin_dbm

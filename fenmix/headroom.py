@@ -199,12 +199,6 @@ def worst(margins):
     return min(margins, key=lambda entry: entry.margin_mv)
 
 
-def simulate(run_dir, deck):
-    log = Path(run_dir) / "headroom.log"
-    spice.run(deck, log)
-    check_log(log)
-
-
 def check_log(path):
     """Refuse a run whose log holds an ngspice error, because a missing vector still exits with 0."""
     for line in Path(path).read_text(errors="replace").splitlines():
@@ -235,7 +229,8 @@ def main(arguments=None):
         deck = write_deck(run_dir, header, netlist, levels, judged, mode)
         print(f"headroom: simulating {SETTLE_S * 1e9:g} to {(SETTLE_S + BEAT_S) * 1e9:g} ns "
               f"at a {STEP_S * 1e12:g} ps step", file=log, flush=True)
-        simulate(run_dir, deck)
+        spice.run(deck, Path(run_dir) / "headroom.log")
+        check_log(Path(run_dir) / "headroom.log")
 
         # judge every device over the beat
         margins = measure(judged, Path(run_dir) / RECORD)

@@ -176,22 +176,20 @@ def test_missing_vector_fails(tmp_path):
         headroom.measure(list(waveforms), record)
 
 
-@pytest.mark.parametrize("damage", ["word", "short_line", "truncated", "empty", "no_header"])
+GARBLED = {
+    "word": lambda lines: [*lines[:500], lines[500].replace("e", "x", 1), *lines[501:]],
+    "short_line": lambda lines: [*lines[:500], " ".join(lines[500].split()[:-1]), *lines[501:]],
+    "truncated": lambda lines: lines[: len(lines) // 2],
+    "empty": lambda lines: [],
+    "no_header": lambda lines: lines[1:],
+}
+
+
+@pytest.mark.parametrize("damage", list(GARBLED))
 def test_garbled_record_fails(tmp_path, damage):
     waveforms = known_waveforms()
     record = write_record(tmp_path / "headroom.dat", waveforms)
-    lines = record.read_text().splitlines()
-    if damage == "word":
-        lines[500] = lines[500].replace("e", "x", 1)
-    elif damage == "short_line":
-        lines[500] = " ".join(lines[500].split()[:-1])
-    elif damage == "truncated":
-        lines = lines[: len(lines) // 2]
-    elif damage == "empty":
-        lines = []
-    else:
-        lines = lines[1:]
-    record.write_text("\n".join(lines) + "\n")
+    record.write_text("\n".join(GARBLED[damage](record.read_text().splitlines())) + "\n")
     with pytest.raises(headroom.HeadroomError):
         headroom.measure(list(waveforms), record)
 

@@ -37,7 +37,6 @@ def amplitude(power_dbm):
 def linear_record():
     """Return a record in which every block is linear and flat and every mismatch sigma is zero."""
     flat = {"20e6": pair(Z), "100e6": pair(Z), "1.8e9": pair(Z)}
-    flat_cm = {"20e6": pair(Z), "100e6": pair(Z), "1.8e9": pair(Z)}
     return {
         "corner": "tt",
         "process": "tt",
@@ -63,7 +62,7 @@ def linear_record():
             "i_side": 1e-3,
             "crossover_share": 0.25,
         },
-        "load": {"z_diff": flat, "z_cm": flat_cm, "z3": pair(0), "im2_per_offset": pair(0), "r_side": 700.0,
+        "load": {"z_diff": flat, "z_cm": dict(flat), "z3": pair(0), "im2_per_offset": pair(0), "r_side": 700.0,
                  "i_resistor": 0.6e-3, "i_injector": 0.3e-3},
         "buffer": {
             "a1": pair(A1),
