@@ -31,11 +31,6 @@ def tone_plan(path):
     return rf_hz, lo_hz
 
 
-def whole_periods(span, frequency):
-    periods = span * frequency
-    return round(periods) >= 1 and abs(periods - round(periods)) <= STEP_TOLERANCE
-
-
 def measure(path, rf_hz, lo_hz):
     """Return (gain in dB, tone power at the pins in dBm) of one record of whole RF and IF periods."""
     path = Path(path)
@@ -46,7 +41,8 @@ def measure(path, rf_hz, lo_hz):
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
     for name, frequency in (("RF", rf_hz), ("LO", lo_hz), ("IF", if_hz)):
-        if not whole_periods(span, frequency):
+        periods = span * frequency
+        if round(periods) < 1 or abs(periods - round(periods)) > STEP_TOLERANCE:
             raise GainError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of the "
                             f"{frequency / 1e6:.0f} MHz {name}")
     if 2 * rf_hz * step >= 1:

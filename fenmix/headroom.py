@@ -116,7 +116,7 @@ def find_devices(netlist, header, upper_levels, mode="direct"):
         raise HeadroomError(str(error)) from None
     if not flat.devices:
         raise HeadroomError(f"no MOSFET found below {DUT}")
-    enable_nets = {flat.dut_net(net) for net in ENABLE_NETS}
+    enable_nets = {flat.resolve(DUT, flat.dut_nets, net) for net in ENABLE_NETS}
     return classify(flat.devices, enable_nets, flat.passive_nets, flat.ports, mode)
 
 

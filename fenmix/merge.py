@@ -28,10 +28,6 @@ from fenmix.netlist import joined_lines, nodes_of, spice_number
 AREA = ("ad", "as", "pd", "ps")
 
 
-def _is_fet(model):
-    return model.startswith("sky130_fd_pr__") and "fet_" in model
-
-
 def _split(line):
     """An X line's name, nets, model and parameters, or None for any other line."""
     words = line.split()
@@ -39,7 +35,7 @@ def _split(line):
         return None
     head = nodes_of(words)
     params = [word.split("=", 1) for word in words[len(head) + 1:]]
-    if len(head) != 5 or not _is_fet(head[-1]) or any(len(pair) != 2 for pair in params):
+    if len(head) != 5 or not (head[-1].startswith("sky130_fd_pr__") and "fet_" in head[-1]) or any(len(pair) != 2 for pair in params):
         return None
     return words[0], head[:4], head[4], OrderedDict((key.lower(), value) for key, value in params)
 

@@ -104,13 +104,6 @@ class ModelError(Exception):
     """A block record that the model cannot use, or a figure that it cannot form."""
 
 
-def frequency_key(frequency):
-    """Return the record key of a frequency, such as 20e6 or 1.8e9."""
-    if frequency >= 1e9:
-        return f"{frequency / 1e9:g}e9"
-    return f"{frequency / 1e6:g}e6"
-
-
 @dataclass(frozen=True)
 class Plan:
     """The two-tone testbench's RF tones at one LO and the frequencies that the mixer makes of them."""
@@ -147,7 +140,8 @@ class Plan:
 
     @property
     def load_keys(self):
-        return tuple(frequency_key(point) for point in self.load_points)
+        """Return the record keys of the load's points, such as 20e6 or 1.8e9."""
+        return tuple(f"{point / 1e9:g}e9" if point >= 1e9 else f"{point / 1e6:g}e6" for point in self.load_points)
 
     def check(self):
         """Refuse an LO off the 20 MHz grid or outside LO_RANGE."""
@@ -630,7 +624,6 @@ class Mixer:
         """
         stages = self.cascade(pin_dbm, tones=2)
         product = stages.at("pin", IM2) * np.conj(stages.at("pin", 0.0))
-
 
         # quad IM2, odd in dv1 - dv2
         quad = self.quad_im2_per_mv * (np.asarray(offsets.dv1) - offsets.dv2) * product

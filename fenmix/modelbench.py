@@ -475,12 +475,6 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
     return figures, results
 
 
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="model testbench at the corner that sign-off sets")
     parser.add_argument("--mode", choices=MODES, help="an option of the macro, its figures printed under its name")
@@ -495,7 +489,8 @@ def main(arguments=None):
         print(f"model: failed, {error}", file=sys.stderr)
         return 1
 
-    cpu_s = cpu_seconds()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = children.ru_utime + children.ru_stime
     progress(f"ngspice CPU time {cpu_s:.0f} s")
     progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
     results["cpu_s"] = cpu_s

@@ -261,10 +261,6 @@ class Flattener:
             return "0"
         return f"{path}.{local}"
 
-    def dut_net(self, local):
-        """Return the top-level name of a net of the DUT's own subcircuit."""
-        return self.resolve(DUT, self.dut_nets, local)
-
     def walk(self, path, name, outer):
         if name not in self.subcircuits:
             raise SpiceError(f"{path}: subcircuit {name} is defined in no netlist")

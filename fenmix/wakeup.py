@@ -49,16 +49,13 @@ def edge_time(time, enable):
     return time[k - 1] + (half - enable[k - 1]) / (enable[k] - enable[k - 1]) * (time[k] - time[k - 1])
 
 
-def final_amplitude(time, signal):
-    """IF amplitude over the last 50 ns of the record with EN high from the start."""
-    tail = time >= time[-1] - 50e-9
-    return abs(records.phasor(time[tail][:-1], signal[tail][:-1], IF_HZ))
-
-
 def wake_time(step_path, reference_path):
     time, (vif, enable) = read_columns(step_path, ["vif", "ven"])
     ref_time, (ref_vif,) = read_columns(reference_path, ["vif"])
-    final = final_amplitude(ref_time, ref_vif)
+
+    # IF amplitude over the last 50 ns of the record with EN high from the start
+    tail = ref_time >= ref_time[-1] - 50e-9
+    final = abs(records.phasor(ref_time[tail][:-1], ref_vif[tail][:-1], IF_HZ))
     if final <= 0:
         raise WakeupError(f"{reference_path}: no IF tone")
     ends, levels = envelope(time, vif)
