@@ -106,14 +106,6 @@ def comparison_lines(mode):
     return [*decks.plan_lines(mode.plan), *mode.stimulus]
 
 
-def transistor_gain(folder, plan):
-    """Return (gain in dB, tone power at the pins in dBm) of the comparison run's record."""
-    try:
-        return gain.measure(Path(folder) / COMPARE_RECORD, model.F1, plan.lo)
-    except gain.GainError as error:
-        raise spice.SpiceError(str(error)) from None
-
-
 def macro_couplings(netlist):
     """Return the RF-to-LO coupling capacitors of the flat macro that the core deck removes, after
     printing their sum.
@@ -342,7 +334,7 @@ def characterise(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
         progress(f"fit {name} {value:.2f}")
     record["mismatch"] = mismatch.mismatch_section(run_dir)
     record["noise"] = noise.noise_densities(run_dir, netlist, plan)
-    return record, fits, transistor_gain(run_dir / "compare", plan)
+    return record, fits, gain.measure(run_dir / "compare" / COMPARE_RECORD, model.F1, plan.lo)
 
 
 def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
@@ -485,7 +477,7 @@ def main(arguments=None):
         netlist = Path(spice.environment("SIGNOFF_NETLIST"))
         run_dir = Path(spice.environment("SIGNOFF_DIR"))
         figures, results = evaluate(run_dir, header, netlist, mode, job_count())
-    except (spice.SpiceError, model.ModelError) as error:
+    except (spice.SpiceError, model.ModelError, gain.GainError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         return 1
 

@@ -358,14 +358,8 @@ def logged_figures(inputs, bench, log_name, name):
 
 
 def transistor_spectrum(inputs):
-    path = inputs.mixer("spec", "twotone", "tt", "twotone_base.dat")
-    try:
-        record = tones.read_record(path)
-        measured = tones.measure(record)
-    except tones.TwoToneError as error:
-        raise RecordError(str(error)) from None
-    frequencies, amplitudes = tones.spectrum(record.vif, record.step)
-    return frequencies, amplitudes, measured
+    record = tones.read_record(inputs.mixer("spec", "twotone", "tt", "twotone_base.dat"))
+    return *tones.spectrum(record.vif, record.step), tones.measure(record)
 
 
 # macro LEF and ports
@@ -1689,7 +1683,7 @@ def main():
     try:
         progress(f"reading {args.signoff}, {args.sweeps} and {args.lef}")
         text, curves = document(inputs, read_rows(args.config))
-    except RecordError as error:
+    except (RecordError, tones.TwoToneError) as error:
         print(f"datasheet: failed, {error}", file=sys.stderr)
         return 1
 
