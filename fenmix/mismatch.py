@@ -43,10 +43,7 @@ def mismatch_header(header, run_dir, seed=SEED):
 
 def read_sweep(path, names, rows):
     """Return {name: column} of a DC sweep record written by wrdata, refusing a short or garbled one."""
-    try:
-        _, columns = records.read_wrdata(path, names, sweep=True, rows=rows)
-    except SpiceError as failure:
-        raise SpreadError(str(failure)) from None
+    _, columns = records.read_wrdata(path, names, sweep=True, rows=rows, error=SpreadError)
     return {name: columns[name.lower()] for name in names}
 
 

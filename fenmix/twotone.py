@@ -22,11 +22,8 @@ def progress(message):
 
 def lo_plan(path):
     """Return the LO in Hz that the deck printed into its log."""
-    try:
-        [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
-        records.down_converted(path, tones.F1, lo_hz)
-    except spice.SpiceError as error:
-        raise tones.RecordError(path, str(error).removeprefix(f"{path}: ")) from None
+    [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
+    records.down_converted(path, tones.F1, lo_hz)
     return lo_hz
 
 
@@ -120,7 +117,8 @@ def main(argv=None):
             return base_figures(folder, lo_plan(folder / LOG) if args.tone_plan else tones.LO)
         return figures(folder)
 
-    return spice.post("twotone", chosen, tones.TwoToneError)
+    # a bad LO line of the deck's log is refused as a bad record is
+    return spice.post("twotone", chosen, (tones.TwoToneError, spice.SpiceError))
 
 
 if __name__ == "__main__":
