@@ -14,14 +14,11 @@ PLAN = re.compile(r"^droop: (?P<record>\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
 SIDES = ("vifp", "vifn")
 # a tone under 1 nV is rounding, not signal
 FLOOR_V = 1e-9
+progress = spice.reporter("droop")
 
 
 class DroopError(Exception):
     """A droop record whose figures cannot be trusted."""
-
-
-def progress(message):
-    print(f"droop: {message}", file=sys.stderr)
 
 
 def tone_plans(path):

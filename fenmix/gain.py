@@ -14,14 +14,11 @@ LOG = "run.log"
 TONES = re.compile(r"^gain: tones at (\S+) Hz RF and (\S+) Hz LO\s*$")
 STEP_TOLERANCE = 1e-3
 RF_SHARE = 0.9
+progress = spice.reporter("gain")
 
 
 class GainError(Exception):
     """A one-tone record whose gain cannot be trusted."""
-
-
-def progress(message):
-    print(f"gain: {message}", file=sys.stderr)
 
 
 def tone_plan(path):

@@ -1,10 +1,9 @@
 """LO drive at the quad gates from the buffered gain testbench's record."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import records
+from fenmix import records, spice
 
 RECORD = "lo_drive.dat"
 COLUMNS = ["lop_g", "lon_g", "outp", "outn", "dp", "dn"]
@@ -14,14 +13,11 @@ LEAST_SWING_V = 0.05
 LEAST_EDGES = 20
 GRID_S = 0.25e-12
 FORMATS = {"lo_peak_v": ".4f", "lo_edge_ps": ".2f", "vox_quad_v": ".4f"}
+progress = spice.reporter("lodrive")
 
 
 class DriveError(Exception):
     """A gate record whose LO figures cannot be read."""
-
-
-def progress(message):
-    print(f"lodrive: {message}", file=sys.stderr)
 
 
 def crossings(time, signal, level, rising):

@@ -1,12 +1,11 @@
 """Mismatch decks of the mixer model."""
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import records
+from fenmix import records, spice
 from fenmix.decks import MODEL, coil_and_route_values, compose, parameter_lines
 from fenmix.spice import SpiceError
 
@@ -16,14 +15,11 @@ PAIR_STEP_V = 0.01
 STEP_AGREEMENT = 0.2
 SWITCH_STEP_V = 0.005
 LEAST_SAMPLES = 30
+progress = spice.reporter("mismatch")
 
 
 class SpreadError(SpiceError):
     """A mismatch or noise figure that cannot be trusted."""
-
-
-def progress(message):
-    print(f"mismatch: {message}", file=sys.stderr, flush=True)
 
 
 def mismatch_header(header, run_dir, seed=SEED):

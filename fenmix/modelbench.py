@@ -33,6 +33,7 @@ SLOT_POLL_S = 0.1
 # stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
 # decks' own defaults would win, so the testbench puts them after each deck's
 STIMULUS = ("a_lo",)
+progress = spice.reporter("model")
 
 
 @dataclass(frozen=True)
@@ -71,10 +72,6 @@ MODE_FIGURES = ("gain_error_db", "model_gain_db", "transistor_gain_db", "model_s
 # fit figures that the testbench prints beside the model's own
 PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_systematic_floor_margin_db",
                 "im2_offset_floor_margin_db", "deck_iip3_dbm")
-
-
-def progress(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
 
 
 def stimulus():

@@ -1,6 +1,5 @@
 """Noise decks of the mixer model."""
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +37,7 @@ LOAD_MODELS = {
 }
 # the injectors' source resistors are res_high_po like the loads, but their noise is the injectors'
 LOAD_DEVICES = {"xri1": "injectors", "xri2": "injectors"}
-
-
-def progress(message):
-    print(f"noise: {message}", file=sys.stderr, flush=True)
+progress = spice.reporter("noise")
 
 
 def device_groups(netlist, cell, models, devices=None):

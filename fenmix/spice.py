@@ -23,6 +23,11 @@ class SpiceError(Exception):
     """A simulation or a record that cannot be trusted."""
 
 
+def reporter(name):
+    """Return the progress printer of one script, which writes 'name: message' lines to stderr."""
+    return lambda message: print(f"{name}: {message}", file=sys.stderr, flush=True)
+
+
 def environment(name):
     """Return a variable that sign-off sets for a command bench, refusing a run outside sign-off."""
     value = os.environ.get(name)

@@ -13,14 +13,11 @@ WINDOW_S = 20e-9
 # start-up: the drivers' outputs within 10 mV of their settled mean for good
 STARTUP_BAND_V = 10e-3
 LEAST_POINTS = 200
+progress = spice.reporter("stability")
 
 
 class StabilityError(Exception):
     """A record whose stability figures cannot be read."""
-
-
-def progress(message):
-    print(f"stability: {message}", file=sys.stderr)
 
 
 def rise_time(time, lobuf):

@@ -12,14 +12,11 @@ BEFORE_S = (50e-9, 100e-9)
 SETTLED_S = (900e-9, 1000e-9)
 WINDOW_S = 10e-9
 TOLERANCE_V = 1e-3
+progress = spice.reporter("toggle")
 
 
 class ToggleError(Exception):
     pass
-
-
-def progress(message):
-    print(f"toggle: {message}", file=sys.stderr)
 
 
 def mean(time, signal, span):

@@ -14,10 +14,7 @@ IIP2_PLAIN_RECORD = "iip2_plain.dat"
 LOG = "run.log"
 LO_PLAN = re.compile(r"^twotone: LO at (\S+) Hz\s*$")
 RECORD_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "pin1_dbm", "pin2_dbm", "floor_margin_db", "lo_at_rf_dbm")
-
-
-def progress(message):
-    print(f"twotone: {message}", file=sys.stderr)
+progress = spice.reporter("twotone")
 
 
 def lo_plan(path):
