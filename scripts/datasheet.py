@@ -147,9 +147,6 @@ class Inputs:
     def mixer(self, *parts):
         return self.signoff.joinpath("fenmix", *parts)
 
-    def run(self, config, *parts):
-        return self.signoff.joinpath(config, *parts)
-
 
 def progress(message):
     print(f"datasheet: {message}", flush=True)
@@ -293,7 +290,7 @@ def layout_figures(inputs):
     """Return {cell: (area in um2, wiring capacitance in fF)} from the own sign-off report of each leaf and the macro."""
     found = {}
     for config, cell in [(leaf, leaf) for leaf in LEAVES] + [("fenmix_macro", MACRO)]:
-        path = inputs.run(config, "report.json")
+        path = inputs.signoff / config / "report.json"
         report = records.read_json(path)
         found[cell] = (records.figure(report, path, "figures", f"{cell}.area_um2"),
                        records.figure(report, path, "figures", f"{cell}.wiring_fF"))
