@@ -94,8 +94,7 @@ def main():
     sweep.write_csv(path, "degeneration-resistance", invocations, wall_s, rows, False,
                     [f"the added rows run on a copy of this tree with {ADDED_OHMS[1]:g} ohm more in each coil's "
                      "series loss in benches/fixture.spice"])
-    _, shown = sweep.table(rows)
-    print(shown)
+    print(sweep.table(rows)[1])
     failed = [row for row in rows if row["status"] != "ok"]
     print(f"degeneration_resistance: wrote {path.relative_to(ROOT)}, {len(failed)} rows with a failure, "
           f"{wall_s:.0f} s of wall time")

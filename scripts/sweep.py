@@ -472,8 +472,7 @@ def main():
     path = args.csv or SWEEPS / f"{args.sweep}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     write_csv(path, target, invocations, wall_s, rows, any(invocation.schematic for invocation in invocations))
-    _, shown = table(rows)
-    print(shown)
+    print(table(rows)[1])
     failed = [row for row in rows if any(str(value).startswith("failed") for value in row.values())]
     print(f"sweep: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}, "
           f"{len(rows)} rows, {len(failed)} with a failure, {wall_s:.0f} s of wall time")

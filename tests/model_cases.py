@@ -37,9 +37,8 @@ def write_record(path, start, columns, step=STEP, span=decks.RECORD_S, scale="ti
     count = round(span / step)
     time_s = start + step * np.arange(count + 1)
     values = {name: build(time_s) for name, build in columns.items()}
-    header = " ".join([scale, *values])
-    rows = [" ".join(f"{number:.12e}" for number in row) for row in zip(time_s, *values.values())]
-    Path(path).write_text("\n".join([header, *rows]) + "\n")
+    np.savetxt(path, np.column_stack([time_s, *values.values()]), fmt="%.12e", header=" ".join([scale, *values]),
+               comments="")
     return path
 
 
@@ -59,10 +58,8 @@ def write_sweep(path, frequencies, columns):
 
 def write_dc_sweep(path, scale, columns, scale_name="v-sweep"):
     """Write a DC sweep record in the layout of wrdata with wr_vecnames and wr_singlescale."""
-    names = [scale_name, *columns]
-    rows = [" ".join(f"{value: .8e}" for value in (scale[index], *(columns[name][index] for name in columns)))
-            for index in range(len(scale))]
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    np.savetxt(path, np.column_stack([scale, *columns.values()]), fmt="% .8e", header=" ".join([scale_name, *columns]),
+               comments="")
     return path
 
 

@@ -1,7 +1,6 @@
 """Netlist reading against small netlists of known cards."""
 import pytest
 
-import fenmix.netlist
 from fenmix import netlist
 from fenmix.spice import SpiceError
 from model_cases import CASES, CELLS, SCHEMATICS, SCHEMATIC_MACRO, kit_header, macro_wiring
@@ -137,7 +136,7 @@ def test_capacitors_on_the_load_links_are_left_out_and_counted():
 
 
 def test_net_totals_as_added():
-    totals = fenmix.netlist.net_totals(macro_wiring().core)
+    totals = netlist.net_totals(macro_wiring().core)
     expected = {"dp": 36.2e-15, "dn": 22.04e-15, "sp": 29e-15, "sn": 30e-15, "outp": 83.6e-15,
                 "outn": 56.6e-15, "rfp_g": 1.14e-15, "rfn_g": 2e-15, "lop_g": 3.7e-15, "wiring": 201.54e-15}
     for key, value in expected.items():
@@ -159,10 +158,10 @@ def test_bad_capacitor_is_refused(name, fault):
 
 @pytest.mark.parametrize("net", ["xcore_xquad_m1_g", "xbias_a_12_7#", "xlobuf_out", "outp_q"])
 def test_capacitor_on_a_net_that_no_block_holds_is_refused(tmp_path, net):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD", f"Cw31 {net} VDD"))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.read_text().replace("Cw31 xbias_pg VDD", f"Cw31 {net} VDD"))
     with pytest.raises(SpiceError, match=f"capacitor Cw31 ends on net {net}, which no block deck holds"):
-        macro_wiring(netlist)
+        macro_wiring(cells)
 
 
 @pytest.mark.parametrize("text, damaged, fault", [
@@ -189,11 +188,11 @@ def test_macro_without_core_wiring_is_refused(tmp_path):
 
 
 def test_top_level_instances_and_their_nets():
-    instances = fenmix.netlist.top_level()
+    instances = netlist.top_level()
     assert [(instance, cell) for instance, cell, _ in instances] == [
         ("xbias", "fenmix_bias"), ("xcm", "fenmix_cm"), ("xcore", "fenmix_core"), ("xbuffer", "fenmix_buffer"),
         ("xlobuf", "fenmix_lobuf")]
-    found = {block.instance: block for block in fenmix.netlist.macro_blocks(schematic_dir=SCHEMATICS)}
+    found = {block.instance: block for block in netlist.macro_blocks(schematic_dir=SCHEMATICS)}
     assert list(found) == ["xcore", "xbias", "xcm", "xbuffer", "xlobuf"]
     assert found["xcore"].nets["degp"] == "degp" and found["xcore"].nets["xcore_xgm_sp"] == "xgm_sp"
     assert found["xcm"].nets["rfp_g"] == "RFP_G" and found["xcm"].nets["xcm_lo_cm"] == "LO_CM"
@@ -210,33 +209,33 @@ def test_top_level_instances_and_their_nets():
 ])
 def test_top_level_that_cannot_be_read_is_refused(tmp_path, edit, fault):
     top = tmp_path / "fenmix.spice"
-    top.write_text(edit(fenmix.netlist.TOP.read_text()))
+    top.write_text(edit(netlist.TOP.read_text()))
     with pytest.raises(SpiceError, match=fault):
-        fenmix.netlist.macro_wiring(CELLS, top=top, schematic_dir=SCHEMATICS)
+        netlist.macro_wiring(CELLS, top=top, schematic_dir=SCHEMATICS)
 
 
 def test_spice_numbers():
     for text, value in (("4.3e-18", 4.3e-18), ("20f", 20e-15), ("8.75n", 8.75e-9), ("1meg", 1e6), ("2.5pF", 2.5e-12)):
-        assert fenmix.netlist.spice_number(text) == pytest.approx(value, rel=1e-12), text
+        assert netlist.spice_number(text) == pytest.approx(value, rel=1e-12), text
     with pytest.raises(SpiceError):
-        fenmix.netlist.spice_number("7.5x-14")
+        netlist.spice_number("7.5x-14")
 
 
 def test_ports_stop_at_the_parameters(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(".subckt fenmix VDD VSS RFP\n+ RFN params: c_coil=0\nr1 VDD VSS 1k\n.ends fenmix\n")
-    ports, body = fenmix.netlist.subcircuit(path, "fenmix")
+    ports, body = netlist.subcircuit(path, "fenmix")
     assert ports == ["VDD", "VSS", "RFP", "RFN"]
     assert body == ["r1 VDD VSS 1k"]
 
 
 def test_core_deck_instances_are_read_from_the_deck():
-    instances = fenmix.netlist.deck_instances()
+    instances = netlist.deck_instances()
     assert instances["fenmix_core_wiring"] == "xwiring"
     assert instances["fenmix_cm_model"] == "xcm"
     assert instances["fenmix_bias_model"] == "xbias"
 
 
 def test_schematic_macro_is_told_from_the_drawn_one():
-    assert fenmix.netlist.schematic_macro(SCHEMATIC_MACRO)
-    assert not fenmix.netlist.schematic_macro(CELLS)
+    assert netlist.schematic_macro(SCHEMATIC_MACRO)
+    assert not netlist.schematic_macro(CELLS)
