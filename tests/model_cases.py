@@ -45,14 +45,10 @@ def write_record(path, start, columns, step=STEP, span=decks.RECORD_S, scale="ti
 def write_sweep(path, frequencies, columns):
     """Write an AC record of complex columns as name_re and name_im."""
     names = [f"{name}_{part}" for name in columns for part in ("re", "im")]
-    rows = []
-    for frequency in frequencies:
-        values = [frequency]
-        for response in columns.values():
-            value = response(frequency)
-            values += [value.real, value.imag]
-        rows.append(" ".join(f"{number:.12e}" for number in values))
-    Path(path).write_text("\n".join([" ".join(["frequency", *names]), *rows]) + "\n")
+    values = [np.array([response(frequency) for frequency in frequencies], dtype=complex)
+              for response in columns.values()]
+    np.savetxt(path, np.column_stack([frequencies, *(part for value in values for part in (value.real, value.imag))]),
+               fmt="%.12e", header=" ".join(["frequency", *names]), comments="")
     return path
 
 
