@@ -355,19 +355,14 @@ class Mixer:
             return complex_value(record[section][key], f"{section}.{key}")
 
         # transconductor
-        self.y1 = complex_of("transconductor", "y1")
-        self.y1_f2 = complex_of("transconductor", "y1_f2")
-        self.y3 = complex_of("transconductor", "y3")
-        self.y2_cm = complex_of("transconductor", "y2_cm")
-        self.y2_diff = complex_of("transconductor", "y2_diff")
+        self.y1, self.y1_f2, self.y3, self.y2_cm, self.y2_diff = (
+            complex_of("transconductor", key) for key in ("y1", "y1_f2", "y3", "y2_cm", "y2_diff"))
         self.id_side = record["transconductor"]["id_side"]
 
         # quad
-        self.c1 = complex_of("quad", "c1")
-        self.c3 = complex_of("quad", "c3")
-        self.quad_im2_per_mv = complex_of("quad", "im2_per_mv")
+        self.c1, self.c3, self.quad_im2_per_mv, self.quad_im2_cm = (
+            complex_of("quad", key) for key in ("c1", "c3", "im2_per_mv", "im2_cm"))
         self.quad_dc_per_mv = record["quad"]["dc_per_mv"]
-        self.quad_im2_cm = complex_of("quad", "im2_cm")
         self.crossover_share = record["quad"]["crossover_share"]
 
         # load
@@ -376,19 +371,12 @@ class Mixer:
         self.z_diff, self.z_cm = ({point: complex_value(load[curve][key], f"load.{curve}.{key}")
                                    for point, key in zip(plan.load_points, plan.load_keys)}
                                   for curve in ("z_diff", "z_cm"))
-        self.z3 = complex_value(load["z3"], "load.z3")
-        self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
-        self.r_side = load["r_side"]
-        self.i_resistor = load["i_resistor"]
-        self.i_injector = load["i_injector"]
+        self.z3, self.im2_per_offset = (complex_of("load", key) for key in ("z3", "im2_per_offset"))
+        self.r_side, self.i_resistor, self.i_injector = (load[key] for key in ("r_side", "i_resistor", "i_injector"))
 
         # buffer
-        self.a1 = complex_of("buffer", "a1")
-        self.a1_f2 = complex_of("buffer", "a1_f2")
-        self.a1_im2 = complex_of("buffer", "a1_im2")
-        self.a1_lo = complex_of("buffer", "a1_lo")
-        self.a3 = complex_of("buffer", "a3")
-        self.buffer_im2_per_mv = complex_of("buffer", "a2_per_mv")
+        self.a1, self.a1_f2, self.a1_im2, self.a1_lo, self.a3, self.buffer_im2_per_mv = (
+            complex_of("buffer", key) for key in ("a1", "a1_f2", "a1_im2", "a1_lo", "a3", "a2_per_mv"))
         self.buffer_dc_per_mv = record["buffer"]["dc_per_mv"]
 
         # the drawn cells' own IM2 and offset at the IF, without mismatch
