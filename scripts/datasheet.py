@@ -814,14 +814,6 @@ def corner_points(rows, path, corner):
                   key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
 
 
-def nominal_iip3(path, measured, corner):
-    """Return the IIP3 of the buffered LO sweep's -10 dBm point at one corner, refusing a sweep without it."""
-    for row in measured:
-        if records.sweep_figure(row, path, "lo_dbm") == LOB_NOMINAL_DBM:
-            return records.sweep_figure(row, path, "iip3_dbm")
-    raise RecordError(f"{path}: no point at {corner} and {LOB_NOMINAL_DBM:g} dBm without a failure")
-
-
 def lo_buffer_lines(lo_buffer):
     """Give the buffered sweep's figures at each corner, how far the IIP3 moves from its -10 dBm value, and the failed points."""
     path, target, rows = lo_buffer
@@ -830,8 +822,10 @@ def lo_buffer_lines(lo_buffer):
         measured = corner_points(rows, path, corner)
         if len(measured) < 2:
             raise RecordError(f"{path}: fewer than two points at {corner} without a failure")
-        reference = nominal_iip3(path, measured, corner)
         levels = values(measured, path, "lo_dbm")
+        if LOB_NOMINAL_DBM not in levels:
+            raise RecordError(f"{path}: no point at {corner} and {LOB_NOMINAL_DBM:g} dBm without a failure")
+        reference = records.sweep_figure(measured[levels.index(LOB_NOMINAL_DBM)], path, "iip3_dbm")
         moves = [iip3 - reference for iip3 in values(measured, path, "iip3_dbm")]
         gains = values(measured, path, "gain_db")
         peaks = values(measured, path, "lo_peak_v")
