@@ -5,19 +5,17 @@ from pathlib import Path
 import numpy as np
 
 from fenmix import spice
-from fenmix.decks import (MODEL, RECORD_S, STEP_MV, STEP_S, coupling_lines, plan_lines, threshold_lines, transient,
-                          write_run)
+from fenmix.decks import MODEL, RECORD_S, STEP_MV, STEP_S, plan_lines, threshold_lines, transient, write_run
 from fenmix.fit import IF_BAND, IM2, IM2_BAND, RF_BAND, agreement, fit_cubic, second_order, step_margin_db, two_tone
-from fenmix.model import DEFAULT_PLAN, SOURCE_OHMS
+from fenmix.model import DEFAULT_PLAN
 from fenmix.netlist import deck_parameters, spice_number
 from fenmix.records import margin_db, off_grid_floor, phasor, sweep_points, window
 from fenmix.spice import SpiceError
-from fenmix.tones import F1, F2
+from fenmix.tones import F1, F2, dbm
 
 # Tone plan at the pins, on the two-tone testbench's grid
 IM3_LOW = 2 * F1 - F2
 IM3_HIGH = 2 * F2 - F1
-IMAGE = 1.700e9
 RF_TONES = (F1, F2, IM3_LOW, IM3_HIGH)
 
 SETTLE_S = 40e-9
@@ -42,22 +40,12 @@ RECORDS = ("base", "step", "offset", "high", "uncoupled")
 
 CORE_SAVES = ("vdrain_p#branch vdrain_n#branch vquad_p#branch vquad_n#branch v(rfp) v(rfn) v(outp) v(outn) "
               f"v(ifp) v(ifn) v(lop_g) v(lon_g) v(dp) v(dn) {SWITCH_M1}[id] {SWITCH_M2}[id]")
-CORE_COLUMNS = ("vrf", "idp", "idn", "iqp", "iqn", "voutp", "voutn", "vif", "vlop", "vlon", "vdp", "vdn",
-                "isw1", "isw2")
-CORE_LETS = f"""let vrf = v(rfp) - v(rfn)
-let idp = vdrain_p#branch
-let idn = vdrain_n#branch
-let iqp = vquad_p#branch
-let iqn = vquad_n#branch
-let voutp = v(outp)
-let voutn = v(outn)
-let vif = v(ifp) - v(ifn)
-let vlop = v(lop_g)
-let vlon = v(lon_g)
-let vdp = v(dp)
-let vdn = v(dn)
-let isw1 = {SWITCH_M1}[id]
-let isw2 = {SWITCH_M2}[id]"""
+CORE_VECTORS = {"vrf": "v(rfp) - v(rfn)", "idp": "vdrain_p#branch", "idn": "vdrain_n#branch", "iqp": "vquad_p#branch",
+                "iqn": "vquad_n#branch", "voutp": "v(outp)", "voutn": "v(outn)", "vif": "v(ifp) - v(ifn)",
+                "vlop": "v(lop_g)", "vlon": "v(lon_g)", "vdp": "v(dp)", "vdn": "v(dn)", "isw1": f"{SWITCH_M1}[id]",
+                "isw2": f"{SWITCH_M2}[id]"}
+CORE_COLUMNS = tuple(CORE_VECTORS)
+CORE_LETS = "\n".join(f"let {name} = {vector}" for name, vector in CORE_VECTORS.items())
 
 
 def core_records(devices):
@@ -86,6 +74,7 @@ def core_deck(run_dir, name, header, netlist, wiring, devices, parameters=(), pl
     """
     record = f"{transient(STEP_S, SETTLE_S, RECORD_S)}\n{CORE_LETS}\nwrdata core_{name}.dat {' '.join(CORE_COLUMNS)}"
     switch_step, switch_restore = threshold_lines([SWITCH_M1])
+    removed = "\n".join(f"alter {device} = 0" for device, _ in devices)
     retone = "\n".join([*(f"alterparam {tone}={value:.6g}" for tone, value in higher_tones().items()),
                         "* count the accepted time points before reset clears them", spice.COUNT,
                         "reset", "* reset drops the save list", f"save {CORE_SAVES}"])
@@ -117,7 +106,7 @@ alter @ioffset[dc] = {OFFSET_A:g}
         "uncoupled": f"""* both tones {HIGH_DB:g} dB higher without the {len(devices)} RF-to-LO coupling capacitors
 * of the wiring, for the layout's IM2 by difference with the high record
 {retone}
-{coupling_lines(devices)}
+{removed}
 {record}""",
     }
     cards = ["", "* differential DC test current from OUTN into OUTP, zero but in its own run",
@@ -165,7 +154,7 @@ def chain_iip3_dbm(window, plan=DEFAULT_PLAN):
     """Return the IIP3 at the IF of a core record, the worse side, and its IM3 margin over the off-grid floor."""
     v1, v2 = abs(window.tone("vrf", F1)), abs(window.tone("vrf", F2))
     y1, y2, y_low, y_high = (abs(window.tone("vif", frequency)) for frequency in plan.if_tones)
-    pins = [10 * math.log10(value**2 / (2 * SOURCE_OHMS) / 1e-3) for value in (v1, v2)]
+    pins = [dbm(value) for value in (v1, v2)]
     iip3 = min(pins[0] + 10 * math.log10(y1 / y_low), pins[1] + 10 * math.log10(y2 / y_high))
     return iip3, margin_db(min(y_low, y_high), window.floor("vif", *IF_BAND))
 

@@ -1,12 +1,11 @@
 """IF droop post script."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from fenmix import gain, records
+from fenmix import gain, records, spice
 
 LOW_RECORD = "droop_low.dat"
 HIGH_RECORD = "droop_high.dat"
@@ -15,14 +14,11 @@ PLAN = re.compile(r"^droop: (?P<record>\S+) at (\S+) Hz RF and (\S+) Hz LO\s*$")
 SIDES = ("vifp", "vifn")
 # a tone under 1 nV is rounding, not signal
 FLOOR_V = 1e-9
+progress = spice.reporter("droop")
 
 
 class DroopError(Exception):
     """A droop record whose figures cannot be trusted."""
-
-
-def progress(message):
-    print(f"droop: {message}", file=sys.stderr)
 
 
 def tone_plans(path):
@@ -80,18 +76,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("droop: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
-    try:
-        results = figures(folder)
-    except DroopError as error:
-        print(f"droop: refused, {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return spice.post("droop", figures, DroopError)
 
 
 if __name__ == "__main__":

@@ -1,29 +1,24 @@
 """One-tone gain post script."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import lodrive, records
+from fenmix import lodrive, records, spice, tones
 
 RECORD = "gain.dat"
 LOG = "run.log"
 TONES = re.compile(r"^gain: tones at (\S+) Hz RF and (\S+) Hz LO\s*$")
-SOURCE_OHMS = 100.0
 STEP_TOLERANCE = 1e-3
 RF_SHARE = 0.9
+progress = spice.reporter("gain")
 
 
 class GainError(Exception):
     """A one-tone record whose gain cannot be trusted."""
-
-
-def progress(message):
-    print(f"gain: {message}", file=sys.stderr)
 
 
 def tone_plan(path):
@@ -31,11 +26,6 @@ def tone_plan(path):
     [(rf_hz, lo_hz)] = records.echoed(path, TONES, "tone plan", count=1, error=GainError)
     records.down_converted(path, rf_hz, lo_hz, error=GainError)
     return rf_hz, lo_hz
-
-
-def whole_periods(span, frequency):
-    periods = span * frequency
-    return round(periods) >= 1 and abs(periods - round(periods)) <= STEP_TOLERANCE
 
 
 def measure(path, rf_hz, lo_hz):
@@ -48,7 +38,8 @@ def measure(path, rf_hz, lo_hz):
     span = time[-1] - time[0]
     step = span / (len(time) - 1)
     for name, frequency in (("RF", rf_hz), ("LO", lo_hz), ("IF", if_hz)):
-        if not whole_periods(span, frequency):
+        periods = span * frequency
+        if round(periods) < 1 or abs(periods - round(periods)) > STEP_TOLERANCE:
             raise GainError(f"{path}: spans {span * 1e9:.3f} ns, not whole periods of the "
                             f"{frequency / 1e6:.0f} MHz {name}")
     if 2 * rf_hz * step >= 1:
@@ -65,31 +56,26 @@ def measure(path, rf_hz, lo_hz):
     share = rf**2 / 2 / np.mean(columns["vrf"][:-1] ** 2)
     if share < RF_SHARE:
         raise GainError(f"{path}: holds no RF tone at {rf_hz / 1e6:.0f} MHz ({share:.1%} of the RF column's power)")
-    pin_dbm = 10 * math.log10(rf**2 / (2 * SOURCE_OHMS) / 1e-3)
+    pin_dbm = tones.dbm(rf)
     progress(f"read {path.name}, {span * 1e9:.1f} ns at {step * 1e12:.2f} ps, RF {rf_hz / 1e6:.0f} MHz, "
              f"IF {if_hz / 1e6:.0f} MHz")
     return 20 * math.log10(intermediate / rf), pin_dbm
 
 
+def figures(folder):
+    """Return the gain, the tone power at the pins and the IF of the run folder's record."""
+    rf_hz, lo_hz = tone_plan(folder / LOG)
+    gain_db, pin_dbm = measure(folder / RECORD, rf_hz, lo_hz)
+    return {"gain_db": gain_db, "pin_dbm": pin_dbm, "if_mhz": (rf_hz - lo_hz) / 1e6}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("gain: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
-    try:
-        rf_hz, lo_hz = tone_plan(Path(folder) / LOG)
-        gain_db, pin_dbm = measure(Path(folder) / RECORD, rf_hz, lo_hz)
-    except GainError as error:
-        print(f"gain: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"gain_db = {gain_db:.3f}")
-    print(f"pin_dbm = {pin_dbm:.3f}")
-    print(f"if_mhz = {(rf_hz - lo_hz) / 1e6:.3f}")
+    code = spice.post("gain", figures, GainError)
 
     # the buffered testbench also bounds the LO at the gates
-    if "--lo-drive" in sys.argv[1:]:
-        return lodrive.main(folder)
-    return 0
+    if code == 0 and "--lo-drive" in sys.argv[1:]:
+        return spice.post("lodrive", lodrive.figures, lodrive.DriveError, lodrive.FORMATS)
+    return code
 
 
 if __name__ == "__main__":

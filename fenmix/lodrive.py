@@ -1,10 +1,9 @@
 """LO drive at the quad gates from the buffered gain testbench's record."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from fenmix import records
+from fenmix import records, spice
 
 RECORD = "lo_drive.dat"
 COLUMNS = ["lop_g", "lon_g", "outp", "outn", "dp", "dn"]
@@ -13,14 +12,12 @@ LOW, HIGH = 0.1, 0.9
 LEAST_SWING_V = 0.05
 LEAST_EDGES = 20
 GRID_S = 0.25e-12
+FORMATS = {"lo_peak_v": ".4f", "lo_edge_ps": ".2f", "vox_quad_v": ".4f"}
+progress = spice.reporter("lodrive")
 
 
 class DriveError(Exception):
     """A gate record whose LO figures cannot be read."""
-
-
-def progress(message):
-    print(f"lodrive: {message}", file=sys.stderr)
 
 
 def crossings(time, signal, level, rising):
@@ -69,11 +66,8 @@ def edges(time, signal, rising):
 
 def quad_oxide(columns, kept=slice(None)):
     """Return the worst gate-drain or gate-source voltage of any quad switch over the kept points."""
-    oxide = 0.0
-    for gate in ("lop_g", "lon_g"):
-        for other in ("outp", "outn", "dp", "dn"):
-            oxide = max(oxide, float(np.max(np.abs(columns[gate][kept] - columns[other][kept]))))
-    return oxide
+    return max(float(np.max(np.abs(columns[gate][kept] - columns[other][kept])))
+               for gate in ("lop_g", "lon_g") for other in ("outp", "outn", "dp", "dn"))
 
 
 def measure(path):
@@ -106,13 +100,6 @@ def measure(path):
     return peak, worst, oxide
 
 
-def main(folder):
-    try:
-        peak, edge, oxide = measure(Path(folder) / RECORD)
-    except DriveError as error:
-        print(f"lodrive: refused, {error}", file=sys.stderr)
-        return 1
-    print(f"lo_peak_v = {peak:.4f}")
-    print(f"lo_edge_ps = {edge * 1e12:.2f}")
-    print(f"vox_quad_v = {oxide:.4f}")
-    return 0
+def figures(folder):
+    peak, edge, oxide = measure(folder / RECORD)
+    return {"lo_peak_v": peak, "lo_edge_ps": edge * 1e12, "vox_quad_v": oxide}

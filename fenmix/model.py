@@ -1,16 +1,14 @@
 """Mixer error and noise model."""
 
 import copy
+import dataclasses
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy import optimize
 
-from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM3_HIGH, IM3_LOW, LO, PERIOD
-
-# Tone plan, as the two-tone testbench has it
-IM2 = F2 - F1
+from fenmix.tones import F1, F2, FLOOR_MARGIN_DB, IF1, IF2, IM2, IM3_HIGH, IM3_LOW, LO, PERIOD
 
 # LOs that a record may be taken at, on the 20 MHz grid: the block decks sweep the load and the
 # buffer from 20 MHz to 1.8 GHz, where the LO and every IF tone must lie
@@ -106,13 +104,6 @@ class ModelError(Exception):
     """A block record that the model cannot use, or a figure that it cannot form."""
 
 
-def frequency_key(frequency):
-    """Return the record key of a frequency, such as 20e6 or 1.8e9."""
-    if frequency >= 1e9:
-        return f"{frequency / 1e9:g}e9"
-    return f"{frequency / 1e6:g}e6"
-
-
 @dataclass(frozen=True)
 class Plan:
     """The two-tone testbench's RF tones at one LO and the frequencies that the mixer makes of them."""
@@ -149,7 +140,8 @@ class Plan:
 
     @property
     def load_keys(self):
-        return tuple(frequency_key(point) for point in self.load_points)
+        """Return the record keys of the load's points, such as 20e6 or 1.8e9."""
+        return tuple(f"{point / 1e9:g}e9" if point >= 1e9 else f"{point / 1e6:g}e6" for point in self.load_points)
 
     def check(self):
         """Refuse an LO off the 20 MHz grid or outside LO_RANGE."""
@@ -222,8 +214,7 @@ class Sweep:
     im3_v: np.ndarray
 
     def as_dict(self):
-        return {name: getattr(self, name).tolist()
-                for name in ("pin_dbm", "gain_db", "iip3_dbm", "fundamental_v", "im3_v")}
+        return {name: value.tolist() for name, value in vars(self).items()}
 
 
 @dataclass
@@ -269,21 +260,12 @@ class Draws:
         return float(np.median(self.feedthrough_mv))
 
     def as_dict(self):
-        return {
-            "count": self.count,
-            "seed": self.seed,
-            "iip2_goal_dbm": IIP2_GOAL_DBM,
-            "yield_pct": self.yield_pct,
-            "iip2_p10_dbm": self.iip2_p10_dbm,
-            "iip2_p50_dbm": self.iip2_p50_dbm,
-            "iip2_random_p50_dbm": self.iip2_random_p50_dbm,
-            "offset_3sigma_mv": self.offset_3sigma_mv,
-            "feedthrough_p50_mv": self.feedthrough_p50_mv,
-            "offset_mv": self.offset_mv.tolist(),
-            "iip2_dbm": self.iip2_dbm.tolist(),
-            "iip2_random_dbm": self.iip2_random_dbm.tolist(),
-            "feedthrough_mv": self.feedthrough_mv.tolist(),
-        }
+        summary = ("yield_pct", "iip2_p10_dbm", "iip2_p50_dbm", "iip2_random_p50_dbm", "offset_3sigma_mv",
+                   "feedthrough_p50_mv")
+        return {"count": self.count, "seed": self.seed, "iip2_goal_dbm": IIP2_GOAL_DBM,
+                **{name: getattr(self, name) for name in summary},
+                **{name: getattr(self, name).tolist() for name in ("offset_mv", "iip2_dbm", "iip2_random_dbm",
+                                                                   "feedthrough_mv")}}
 
 
 @dataclass
@@ -297,8 +279,7 @@ class NoiseFigure:
     label: str = "estimate from block .noise densities"
 
     def as_dict(self):
-        return {"nf_ssb_db": self.nf_ssb_db, "factor": self.factor, "output_density": self.output_density,
-                "shares": dict(self.shares), "label": self.label}
+        return dataclasses.asdict(self)
 
 
 def tone_amplitude(pin_dbm):
@@ -374,41 +355,28 @@ class Mixer:
             return complex_value(record[section][key], f"{section}.{key}")
 
         # transconductor
-        self.y1 = complex_of("transconductor", "y1")
-        self.y1_f2 = complex_of("transconductor", "y1_f2")
-        self.y3 = complex_of("transconductor", "y3")
-        self.y2_cm = complex_of("transconductor", "y2_cm")
-        self.y2_diff = complex_of("transconductor", "y2_diff")
+        self.y1, self.y1_f2, self.y3, self.y2_cm, self.y2_diff = (
+            complex_of("transconductor", key) for key in ("y1", "y1_f2", "y3", "y2_cm", "y2_diff"))
         self.id_side = record["transconductor"]["id_side"]
 
         # quad
-        self.c1 = complex_of("quad", "c1")
-        self.c3 = complex_of("quad", "c3")
-        self.quad_im2_per_mv = complex_of("quad", "im2_per_mv")
+        self.c1, self.c3, self.quad_im2_per_mv, self.quad_im2_cm = (
+            complex_of("quad", key) for key in ("c1", "c3", "im2_per_mv", "im2_cm"))
         self.quad_dc_per_mv = record["quad"]["dc_per_mv"]
-        self.quad_im2_cm = complex_of("quad", "im2_cm")
         self.crossover_share = record["quad"]["crossover_share"]
 
         # load
         load = record["load"]
         plan = self.plan
-        self.z_diff = {point: complex_value(load["z_diff"][key], f"load.z_diff.{key}")
-                       for point, key in zip(plan.load_points, plan.load_keys)}
-        self.z_cm = {point: complex_value(load["z_cm"][key], f"load.z_cm.{key}")
-                     for point, key in zip(plan.load_points, plan.load_keys)}
-        self.z3 = complex_value(load["z3"], "load.z3")
-        self.im2_per_offset = complex_value(load["im2_per_offset"], "load.im2_per_offset")
-        self.r_side = load["r_side"]
-        self.i_resistor = load["i_resistor"]
-        self.i_injector = load["i_injector"]
+        self.z_diff, self.z_cm = ({point: complex_value(load[curve][key], f"load.{curve}.{key}")
+                                   for point, key in zip(plan.load_points, plan.load_keys)}
+                                  for curve in ("z_diff", "z_cm"))
+        self.z3, self.im2_per_offset = (complex_of("load", key) for key in ("z3", "im2_per_offset"))
+        self.r_side, self.i_resistor, self.i_injector = (load[key] for key in ("r_side", "i_resistor", "i_injector"))
 
         # buffer
-        self.a1 = complex_of("buffer", "a1")
-        self.a1_f2 = complex_of("buffer", "a1_f2")
-        self.a1_im2 = complex_of("buffer", "a1_im2")
-        self.a1_lo = complex_of("buffer", "a1_lo")
-        self.a3 = complex_of("buffer", "a3")
-        self.buffer_im2_per_mv = complex_of("buffer", "a2_per_mv")
+        self.a1, self.a1_f2, self.a1_im2, self.a1_lo, self.a3, self.buffer_im2_per_mv = (
+            complex_of("buffer", key) for key in ("a1", "a1_f2", "a1_im2", "a1_lo", "a3", "a2_per_mv"))
         self.buffer_dc_per_mv = record["buffer"]["dc_per_mv"]
 
         # the drawn cells' own IM2 and offset at the IF, without mismatch
@@ -451,10 +419,6 @@ class Mixer:
         self.drain_gain = line_through(F1, self.y1, F2, self.y1_f2)
         self.buffer_gain = line_through(plan.if1, self.a1, plan.if2, self.a1_f2)
         self.load_impedance = self.fit_load(self.z_diff, plan.load_points)
-
-    @classmethod
-    def from_record(cls, record):
-        return cls(record)
 
     @staticmethod
     def fit_load(points, frequencies=LOAD_POINTS):
@@ -626,10 +590,8 @@ class Mixer:
         gains, intercepts, fundamentals, products = [], [], [], []
         for pin_dbm in pins:
             phasors = self.spectrum(pin_dbm, tones=2)
-            amplitude = tone_amplitude(pin_dbm)
-            gains.append(min(db(phasors[plan.if1] / amplitude), db(phasors[plan.if2] / amplitude)))
-            intercepts.append(min(pin_dbm + (db(phasors[plan.if1]) - db(phasors[plan.im3_low])) / 2,
-                                  pin_dbm + (db(phasors[plan.if2]) - db(phasors[plan.im3_high])) / 2))
+            gains.append(self.gain_db(pin_dbm, tones=2))
+            intercepts.append(self.iip3_dbm(pin_dbm))
             fundamentals.append(min(abs(phasors[plan.if1]), abs(phasors[plan.if2])))
             products.append(max(abs(phasors[plan.im3_low]), abs(phasors[plan.im3_high])))
         return Sweep(pins, np.array(gains), np.array(intercepts), np.array(fundamentals), np.array(products))
@@ -650,7 +612,6 @@ class Mixer:
         """
         stages = self.cascade(pin_dbm, tones=2)
         product = stages.at("pin", IM2) * np.conj(stages.at("pin", 0.0))
-
 
         # quad IM2, odd in dv1 - dv2
         quad = self.quad_im2_per_mv * (np.asarray(offsets.dv1) - offsets.dv2) * product

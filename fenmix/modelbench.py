@@ -7,7 +7,6 @@ import json
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -17,27 +16,24 @@ import numpy as np
 
 from fenmix import buffer, core, coupling, decks, gain, load, mismatch, model, noise, spice
 from fenmix.fit import check_margins
-from fenmix.netlist import CORE_WIRING, MACRO, VIEW_SUFFIX, net_totals, schematic_macro, upper_levels
+from fenmix.netlist import CORE_WIRING, MACRO, MODEL, VIEW_SUFFIX, net_totals, schematic_macro, upper_levels
 
-ROOT = Path(__file__).resolve().parent.parent
-COMPARE_DECK = ROOT / "model" / "compare.sp"
+COMPARE_DECK = MODEL / "compare.sp"
 COMPARE_RECORD = "compare.dat"
-RF_HZ = 1.900e9
 DRAWS = 1000
 DRAW_SEED = 1900
 SWEEP_DBM = np.arange(-40.0, -4.0, 1.0)
-STEP_MV = 2.0
 
 # decks at once in a bench run by hand; CI hands down its own count in FENMIX_MODEL_JOBS
 JOBS = 4
 
 # how often a pool whose every shared slot is held looks again
 SLOT_POLL_S = 0.1
-NGSPICE = ("ngspice", "-b")
 
 # stimulus parameters that signoff sim --at may set: signoff writes them into the header, where the
 # decks' own defaults would win, so the testbench puts them after each deck's
 STIMULUS = ("a_lo",)
+progress = spice.reporter("model")
 
 
 @dataclass(frozen=True)
@@ -78,10 +74,6 @@ PRINTED_FITS = ("load_im3_dbc", "load_tone_mv", "z3_floor_margin_db", "im2_syste
                 "im2_offset_floor_margin_db", "deck_iip3_dbm")
 
 
-def progress(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
-
-
 def stimulus():
     """Return the .param lines of every stimulus parameter that sign-off was given."""
     lines = []
@@ -109,14 +101,6 @@ def compare_deck(run_dir, header, netlist, mode_lines=()):
 def comparison_lines(mode):
     """Return the .param lines of a mode that the comparison run takes: its LO, then its stimulus."""
     return [*decks.plan_lines(mode.plan), *mode.stimulus]
-
-
-def transistor_gain(folder, plan):
-    """Return (gain in dB, tone power at the pins in dBm) of the comparison run's record."""
-    try:
-        return gain.measure(Path(folder) / COMPARE_RECORD, RF_HZ, plan.lo)
-    except gain.GainError as error:
-        raise spice.SpiceError(str(error)) from None
 
 
 def macro_couplings(netlist):
@@ -198,25 +182,6 @@ class Slots:
             held.close()
 
 
-def start(deck):
-    """Start ngspice on one deck in batch mode in its own folder, with its log beside it."""
-    with open(deck.with_suffix(".log"), "w") as log:
-        return subprocess.Popen([*NGSPICE, deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-
-
-def check_run(deck, status, usage):
-    """Refuse a run that exited with an error, and one whose log holds an error that ngspice exits 0 on."""
-    log = deck.with_suffix(".log")
-    progress(f"{deck.name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU time")
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise spice.SpiceError(f"ngspice exited with {code} on {deck.name}, see {log}")
-    failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if spice.FAILURES.search(line)]
-    if failed:
-        raise spice.SpiceError(f"ngspice on {deck.name}: {failed[0]} (see {log})")
-
-
 def run_pool(run_dir, runs, jobs, slots=None):
     """Run the decks at most jobs at once and return {name: what its read returned}.
 
@@ -239,7 +204,7 @@ def run_pool(run_dir, runs, jobs, slots=None):
                 folder.mkdir(parents=True, exist_ok=True)
                 try:
                     deck = run.write(folder, *(results[name] for name in run.needs))
-                    process = start(deck)
+                    process = spice.start(deck, deck.with_suffix(".log"))
                 except BaseException:
                     slots.give(held)
                     raise
@@ -258,8 +223,7 @@ def run_pool(run_dir, runs, jobs, slots=None):
                 continue
             run, process, deck, held = running.pop(pid)
             slots.give(held)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            check_run(deck, status, usage)
+            spice.check(deck, deck.with_suffix(".log"), process, status, usage, "model")
             results[run.name] = run.read(deck.parent) if run.read else None
     finally:
         for _, process, deck, held in running.values():
@@ -367,7 +331,7 @@ def characterise(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
         progress(f"fit {name} {value:.2f}")
     record["mismatch"] = mismatch.mismatch_section(run_dir)
     record["noise"] = noise.noise_densities(run_dir, netlist, plan)
-    return record, fits, transistor_gain(run_dir / "compare", plan)
+    return record, fits, gain.measure(run_dir / "compare" / COMPARE_RECORD, model.F1, plan.lo)
 
 
 def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
@@ -376,10 +340,8 @@ def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
     transconductor, figures = core.fit_transconductor([base, high], core.core_ac(run_dir / "core_base", plan), plan)
     quad, quad_figures = core.fit_quad([base, high], step, plan)
     figures.update(quad_figures)
-    if devices:
-        systematic, systematic_figures = core.fit_systematic(high, results["core_uncoupled"])
-    else:
-        systematic, systematic_figures = core.no_systematic()
+    systematic, systematic_figures = (core.fit_systematic(high, results["core_uncoupled"]) if devices
+                                      else core.no_systematic())
     figures.update(systematic_figures)
     figures["deck_iip3_dbm"], figures["deck_im3_over_floor_db"] = core.chain_iip3_dbm(base, plan)
     operating = {
@@ -437,7 +399,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
     (run_dir / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # evaluate the model at the comparison run's stimulus
-    mixer = model.Mixer.from_record(record)
+    mixer = model.Mixer(record)
     model_db = mixer.gain_db(pin_dbm=pin_dbm, tones=1)
     sweep = mixer.sweep(SWEEP_DBM).as_dict() | {"p1db_dbm": mixer.p1db_dbm()}
     phasors = mixer.spectrum(-25.0, tones=2)
@@ -445,7 +407,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
                 "amplitude_v": [abs(value) for value in phasors.values()]}
     draws = mixer.draws(DRAWS, seed=DRAW_SEED)
     noise = mixer.noise_figure()
-    step = mixer.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False)
+    step = mixer.iip2_dbm(model.Mismatch(dv1=decks.STEP_MV), systematic=False)
     quad_alone = copy.copy(mixer)
     quad_alone.im2_per_offset = 0j
     z3 = mixer.z3
@@ -480,7 +442,7 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
         "iip2_random_p50_dbm": draws.iip2_random_p50_dbm,
         "iip2_systematic_dbm": mixer.iip2_dbm(model.Mismatch()),
         "iip2_step_dbm": step,
-        "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=STEP_MV), systematic=False),
+        "iip2_step_quad_dbm": quad_alone.iip2_dbm(model.Mismatch(dv1=decks.STEP_MV), systematic=False),
         "offset_3sigma_mv": draws.offset_3sigma_mv,
         "offset_systematic_mv": 1e3 * mixer.offset_systematic,
         "lo_feedthrough_mv": draws.feedthrough_p50_mv,
@@ -502,12 +464,6 @@ def evaluate(run_dir, header, netlist, mode=DEFAULT_MODE, jobs=JOBS):
     return figures, results
 
 
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="model testbench at the corner that sign-off sets")
     parser.add_argument("--mode", choices=MODES, help="an option of the macro, its figures printed under its name")
@@ -518,11 +474,12 @@ def main(arguments=None):
         netlist = Path(spice.environment("SIGNOFF_NETLIST"))
         run_dir = Path(spice.environment("SIGNOFF_DIR"))
         figures, results = evaluate(run_dir, header, netlist, mode, job_count())
-    except (spice.SpiceError, model.ModelError) as error:
+    except (spice.SpiceError, model.ModelError, gain.GainError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         return 1
 
-    cpu_s = cpu_seconds()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = children.ru_utime + children.ru_stime
     progress(f"ngspice CPU time {cpu_s:.0f} s")
     progress("nf_ssb_db is an estimate from block .noise densities, not a periodic noise analysis")
     results["cpu_s"] = cpu_s

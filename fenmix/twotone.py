@@ -1,13 +1,11 @@
 """Two-tone post script."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from fenmix import records, tones
-from fenmix.spice import SpiceError
+from fenmix import records, spice, tones
 
 BASE_RECORD = "twotone_base.dat"
 STEP_RECORD = "twotone_step.dat"
@@ -15,19 +13,14 @@ IIP2_STEP_RECORD = "iip2_step.dat"
 IIP2_PLAIN_RECORD = "iip2_plain.dat"
 LOG = "run.log"
 LO_PLAN = re.compile(r"^twotone: LO at (\S+) Hz\s*$")
-
-
-def progress(message):
-    print(f"twotone: {message}", file=sys.stderr)
+RECORD_FIGURES = ("gain_db", "iip3_dbm", "pin_dbm", "pin1_dbm", "pin2_dbm", "floor_margin_db", "lo_at_rf_dbm")
+progress = spice.reporter("twotone")
 
 
 def lo_plan(path):
     """Return the LO in Hz that the deck printed into its log."""
-    try:
-        [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
-        records.down_converted(path, tones.F1, lo_hz)
-    except SpiceError as error:
-        raise tones.RecordError(path, str(error).removeprefix(f"{path}: ")) from None
+    [(lo_hz,)] = records.echoed(path, LO_PLAN, "LO", count=1)
+    records.down_converted(path, tones.F1, lo_hz)
     return lo_hz
 
 
@@ -60,15 +53,7 @@ def base_figures(folder, lo_hz=tones.LO):
 
 def record_figures(result):
     """Return the figures that one record gives by itself."""
-    return {
-        "gain_db": result.gain_db,
-        "iip3_dbm": result.iip3_dbm,
-        "pin_dbm": result.pin_dbm,
-        "pin1_dbm": result.pin1_dbm,
-        "pin2_dbm": result.pin2_dbm,
-        "floor_margin_db": result.floor_margin_db,
-        "lo_at_rf_dbm": result.lo_at_rf_dbm,
-    }
+    return {name: getattr(result, name) for name in RECORD_FIGURES}
 
 
 def second_order_figures(folder):
@@ -83,7 +68,7 @@ def second_order_figures(folder):
     )
     return {
         "iip2_dbm": second.iip2_dbm,
-        "pin_dbm": min(tones.dbm(second.rf1), tones.dbm(second.rf2)),
+        "pin_dbm": second.pin_dbm,
         "im2_floor_margin_db": second.floor_margin_db,
         "lo_feedthrough_mv": feedthrough * 1e3,
         "lo_at_rf_dbm": second.lo_at_rf_dbm,
@@ -105,7 +90,7 @@ def iip2_figures(folder):
     )
     return {
         "iip2_dbm": added.iip2_dbm,
-        "pin_dbm": min(tones.dbm(added.rf1), tones.dbm(added.rf2)),
+        "pin_dbm": added.pin_dbm,
         "im2_uv": added.im2 * 1e6,
         "im2_floor_margin_db": added.floor_margin_db,
         "im2_step_uv": whole.im2 * 1e6,
@@ -121,26 +106,16 @@ def main(argv=None):
     parser.add_argument("--tone-plan", action="store_true",
                         help="take the LO from the deck's log instead of the 1.800 GHz default")
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("twotone: SIGNOFF_DIR is not set, it must name the run folder", file=sys.stderr)
-        return 2
 
-    try:
+    def chosen(folder):
         if args.second_order:
-            results = second_order_figures(folder)
-        elif args.base_only:
-            lo_hz = lo_plan(Path(folder) / LOG) if args.tone_plan else tones.LO
-            results = base_figures(folder, lo_hz)
-        else:
-            results = figures(folder)
-    except tones.TwoToneError as error:
-        print(f"twotone: refused, {error}", file=sys.stderr)
-        return 1
+            return second_order_figures(folder)
+        if args.base_only:
+            return base_figures(folder, lo_plan(folder / LOG) if args.tone_plan else tones.LO)
+        return figures(folder)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    # a bad LO line of the deck's log is refused as a bad record is
+    return spice.post("twotone", chosen, (tones.TwoToneError, spice.SpiceError))
 
 
 if __name__ == "__main__":

@@ -147,9 +147,6 @@ class Inputs:
     def mixer(self, *parts):
         return self.signoff.joinpath("fenmix", *parts)
 
-    def run(self, config, *parts):
-        return self.signoff.joinpath(config, *parts)
-
 
 def progress(message):
     print(f"datasheet: {message}", flush=True)
@@ -159,13 +156,7 @@ def progress(message):
 
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: not valid TOML ({error})") from None
+    return records.read_parsed(path, tomllib.loads, tomllib.TOMLDecodeError, "TOML")
 
 
 def included_rows(config_dir, path, settings):
@@ -299,7 +290,7 @@ def layout_figures(inputs):
     """Return {cell: (area in um2, wiring capacitance in fF)} from the own sign-off report of each leaf and the macro."""
     found = {}
     for config, cell in [(leaf, leaf) for leaf in LEAVES] + [("fenmix_macro", MACRO)]:
-        path = inputs.run(config, "report.json")
+        path = inputs.signoff / config / "report.json"
         report = records.read_json(path)
         found[cell] = (records.figure(report, path, "figures", f"{cell}.area_um2"),
                        records.figure(report, path, "figures", f"{cell}.wiring_fF"))
@@ -311,9 +302,7 @@ def read_models(inputs):
     models = {}
     for corner in CORNERS:
         path = inputs.mixer("spec", "model", corner, "model.json")
-        model = records.read_json(path)
-        if records.item(model, path, "corner") != corner:
-            raise RecordError(f"{path}: written for corner {model['corner']}, not {corner}")
+        model = records.read_model(path, corner)
         for name in MODEL_FIGURES:
             records.figure(model, path, "figures", name)
         models[corner] = (path, model)
@@ -344,9 +333,7 @@ def noise_shares(model, path):
 def read_mode_model(inputs):
     """Return the path and the model record of the buffered mode at tt from its model testbench."""
     path = inputs.mixer("spec", LOBUF_MODEL_BENCH, "tt", "model.json")
-    model = records.read_json(path)
-    if records.item(model, path, "corner") != "tt":
-        raise RecordError(f"{path}: written for corner {model['corner']}, not tt")
+    model = records.read_model(path, "tt")
     for name in MODE_FIGURES:
         records.figure(model, path, "figures", name)
     noise_shares(model, path)
@@ -367,25 +354,9 @@ def logged_figures(inputs, bench, log_name, name):
     return found
 
 
-def if_common_mode(inputs):
-    """Return {corner: IF common mode in V} from the supply testbench's run logs."""
-    return logged_figures(inputs, "supply", "run.log", "if_cm_v")
-
-
-def lo_at_rf(inputs):
-    """Return {corner: LO at the RF pins in dBm} that the two-tone post script printed."""
-    return logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
-
-
 def transistor_spectrum(inputs):
-    path = inputs.mixer("spec", "twotone", "tt", "twotone_base.dat")
-    try:
-        record = tones.read_record(path)
-        measured = tones.measure(record)
-    except tones.TwoToneError as error:
-        raise RecordError(str(error)) from None
-    frequencies, amplitudes = tones.spectrum(record.vif, record.step)
-    return frequencies, amplitudes, measured
+    record = tones.read_record(inputs.mixer("spec", "twotone", "tt", "twotone_base.dat"))
+    return *tones.spectrum(record.vif, record.step), tones.measure(record)
 
 
 # macro LEF and ports
@@ -630,6 +601,14 @@ def values(rows, path, name):
 # curves
 
 
+def finish(*panels, xlabel, **legend):
+    """Label each panel's x axis, grid it and give it its legend."""
+    for axes in panels:
+        axes.set_xlabel(xlabel)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, **legend)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -649,11 +628,8 @@ def plot_input_power(out, models, power):
               label=f"gain, extracted, {target}")
     axes.plot(values(measured, path, "pin_dbm"), values(measured, path, "iip3_dbm"), "s", color="tab:red",
               label=f"IIP3, extracted, {target}")
-    axes.set_xlabel("Input power a tone (dBm)")
-    axes.set_ylabel("dB, dBm")
-    axes.set_title("Gain and IIP3 against input power at tt")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.set(ylabel="dB, dBm", title="Gain and IIP3 against input power at tt")
+    finish(axes, xlabel="Input power a tone (dBm)")
     save(figure, out / "datasheet_input_power.png")
 
 
@@ -680,11 +656,8 @@ def plot_spectrum(out, models, transistors):
     axes.plot(model_frequencies[kept] / 1e6, 20 * np.log10(model_amplitudes[kept]), "o", color="tab:blue",
               ms=4, mfc="none", label="model")
     axes.set_ylim(bottom=bottom)
-    axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Differential IF (dBV peak)")
-    axes.set_title("Two-tone output spectrum at tt, -25 dBm a tone")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.set(ylabel="Differential IF (dBV peak)", title="Two-tone output spectrum at tt, -25 dBm a tone")
+    finish(axes, xlabel="IF frequency (MHz)")
     save(figure, out / "datasheet_spectrum.png")
 
 
@@ -698,10 +671,7 @@ def plot_lo_drive(out, lo):
         iip3_axes.plot(steps, values(measured, path, "iip3_dbm"), "s-", color=color, label=corner)
     gain_axes.set_ylabel("Gain (dB)")
     iip3_axes.set_ylabel("IIP3 (dBm)")
-    for axes in (gain_axes, iip3_axes):
-        axes.set_xlabel("LO source amplitude against 0.4 V (dB)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, xlabel="LO source amplitude against 0.4 V (dB)")
     figure.suptitle(f"Gain and IIP3 against LO drive, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_lo_drive.png")
 
@@ -721,10 +691,7 @@ def plot_temperature(out, temperature):
     iip3_axes.set_ylabel("IIP3 (dBm)")
     headroom_axes.set_ylabel("Least Vds - Vdsat (mV)")
     headroom_axes.axhline(0, color="k", lw=0.8)
-    for axes in (gain_axes, iip3_axes, headroom_axes):
-        axes.set_xlabel("Temperature (C)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, headroom_axes, xlabel="Temperature (C)")
     figure.suptitle(f"Gain, IIP3 and headroom against temperature, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_temperature.png")
 
@@ -737,11 +704,9 @@ def plot_coil(out, coil):
         axes.plot(values(measured, path, "c_coil_ff"), values(measured, path, "gain_db"), "o-", color=color,
                   label=f"gain at {corner}")
     axes.axhline(2.0, color="k", lw=0.8, ls="--", label="conversion_gain limit")
-    axes.set_xlabel("Added capacitance at each coil terminal (fF)")
     axes.set_ylabel("Gain (dB)")
     axes.set_title(f"Gain against coil terminal capacitance, extracted, {target}", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    finish(axes, xlabel="Added capacitance at each coil terminal (fF)")
     save(figure, out / "datasheet_coil_capacitance.png")
 
 
@@ -765,9 +730,7 @@ def plot_iip2(out, models, spread):
     axes.plot(samples, np.zeros(len(samples)), "v", color="tab:red", ms=7, clip_on=False,
               label=f"extracted, random part of {len(samples)} mismatch samples")
     axes.axvline(IIP2_ROW_DBM, color="k", ls="--", lw=0.8, label="iip2_yield limit, +40 dBm")
-    axes.set_xlabel("IIP2 (dBm)")
-    axes.set_ylabel("Draws")
-    axes.set_title(f"IIP2 of {DRAWS} model mismatch draws at tt")
+    axes.set(xlabel="IIP2 (dBm)", ylabel="Draws", title=f"IIP2 of {DRAWS} model mismatch draws at tt")
     axes.legend(fontsize=7)
     save(figure, out / "datasheet_iip2.png")
 
@@ -787,11 +750,8 @@ def plot_if_response(out, response, modes):
                       label=f"{mode}, {corner}, model")
             axes.plot(values(points, path, "if_mhz"), values(points, path, "gain_db"), marker, color=colour,
                       mfc="none" if mode == "wide" else colour, label=f"{mode}, {corner}, {kind}")
-    axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Gain against IF in both IF modes, RF at 1.900 GHz, LO moved")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.set(ylabel="Conversion gain (dB)", title="Gain against IF in both IF modes, RF at 1.900 GHz, LO moved")
+    finish(axes, xlabel="IF frequency (MHz)", ncol=2)
     save(figure, out / "datasheet_if_response.png")
 
 
@@ -823,10 +783,7 @@ def plot_lo_buffer(out, lo_buffer):
     gain_axes.set_ylabel("Gain (dB)")
     iip3_axes.set_ylabel("IIP3 (dBm)")
     peak_axes.set_ylabel("Gate LO peak, LOP_G less LON_G (V)")
-    for axes in (gain_axes, iip3_axes, peak_axes):
-        axes.set_xlabel("LO across the termination (dBm)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    finish(gain_axes, iip3_axes, peak_axes, xlabel="LO across the termination (dBm)")
     figure.suptitle(f"Gain, IIP3 and gate LO against the buffered LO, extracted, {target}", fontsize=10)
     save(figure, out / "datasheet_lo_buffer.png")
 
@@ -857,14 +814,6 @@ def corner_points(rows, path, corner):
                   key=lambda row: records.sweep_figure(row, path, "lo_dbm"))
 
 
-def nominal_iip3(path, measured, corner):
-    """Return the IIP3 of the buffered LO sweep's -10 dBm point at one corner, refusing a sweep without it."""
-    for row in measured:
-        if records.sweep_figure(row, path, "lo_dbm") == LOB_NOMINAL_DBM:
-            return records.sweep_figure(row, path, "iip3_dbm")
-    raise RecordError(f"{path}: no point at {corner} and {LOB_NOMINAL_DBM:g} dBm without a failure")
-
-
 def lo_buffer_lines(lo_buffer):
     """Give the buffered sweep's figures at each corner, how far the IIP3 moves from its -10 dBm value, and the failed points."""
     path, target, rows = lo_buffer
@@ -873,8 +822,10 @@ def lo_buffer_lines(lo_buffer):
         measured = corner_points(rows, path, corner)
         if len(measured) < 2:
             raise RecordError(f"{path}: fewer than two points at {corner} without a failure")
-        reference = nominal_iip3(path, measured, corner)
         levels = values(measured, path, "lo_dbm")
+        if LOB_NOMINAL_DBM not in levels:
+            raise RecordError(f"{path}: no point at {corner} and {LOB_NOMINAL_DBM:g} dBm without a failure")
+        reference = records.sweep_figure(measured[levels.index(LOB_NOMINAL_DBM)], path, "iip3_dbm")
         moves = [iip3 - reference for iip3 in values(measured, path, "iip3_dbm")]
         gains = values(measured, path, "gain_db")
         peaks = values(measured, path, "lo_peak_v")
@@ -1237,8 +1188,8 @@ def document(inputs, rows):
     macro_width, macro_height, pins = macro_pins(inputs)
     models = read_models(inputs)
     mode_model = read_mode_model(inputs)
-    common_mode = if_common_mode(inputs)
-    lo_levels = lo_at_rf(inputs)
+    common_mode = logged_figures(inputs, "supply", "run.log", "if_cm_v")
+    lo_levels = logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
     transistors = transistor_spectrum(inputs)
     lo = sweep(inputs, "lo_drive", ("corner", "lo_step_db", "a_lo_v", "gain_db", "iip3_dbm", "status"))
     temperature = sweep(inputs, "temperature", ("corner", "vdd_v", "temp_c", "gain_db", "iip3_dbm", "twotone_status",
@@ -1699,11 +1650,10 @@ def notes(lines):
 def temperature_lines(path, rows):
     lines = []
     for row in rows:
-        gain = row["gain_db"] if row["twotone_status"] == "ok" else "failed"
-        iip3 = row["iip3_dbm"] if row["twotone_status"] == "ok" else "failed"
-        margin = row["sat_margin_mv"] if row["headroom_status"] == "ok" else "failed"
-        device = row["tightest_device"] if row["headroom_status"] == "ok" else "failed"
-        lines.append(f"| {row['corner']} | {row['temp_c']} | {gain} | {iip3} | {margin} | {device} |")
+        cells = [row[name] if row[status] == "ok" else "failed" for name, status in (
+            ("gain_db", "twotone_status"), ("iip3_dbm", "twotone_status"), ("sat_margin_mv", "headroom_status"),
+            ("tightest_device", "headroom_status"))]
+        lines.append(f"| {row['corner']} | {row['temp_c']} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -1724,7 +1674,7 @@ def main():
     try:
         progress(f"reading {args.signoff}, {args.sweeps} and {args.lef}")
         text, curves = document(inputs, read_rows(args.config))
-    except RecordError as error:
+    except (RecordError, tones.TwoToneError) as error:
         print(f"datasheet: failed, {error}", file=sys.stderr)
         return 1
 

@@ -37,33 +37,33 @@ def write_record(path, start, columns, step=STEP, span=decks.RECORD_S, scale="ti
     count = round(span / step)
     time_s = start + step * np.arange(count + 1)
     values = {name: build(time_s) for name, build in columns.items()}
-    header = " ".join([scale, *values])
-    rows = [" ".join(f"{number:.12e}" for number in row) for row in zip(time_s, *values.values())]
-    Path(path).write_text("\n".join([header, *rows]) + "\n")
+    np.savetxt(path, np.column_stack([time_s, *values.values()]), fmt="%.12e", header=" ".join([scale, *values]),
+               comments="")
     return path
 
 
 def write_sweep(path, frequencies, columns):
     """Write an AC record of complex columns as name_re and name_im."""
     names = [f"{name}_{part}" for name in columns for part in ("re", "im")]
-    rows = []
-    for frequency in frequencies:
-        values = [frequency]
-        for response in columns.values():
-            value = response(frequency)
-            values += [value.real, value.imag]
-        rows.append(" ".join(f"{number:.12e}" for number in values))
-    Path(path).write_text("\n".join([" ".join(["frequency", *names]), *rows]) + "\n")
+    values = [np.array([response(frequency) for frequency in frequencies], dtype=complex)
+              for response in columns.values()]
+    np.savetxt(path, np.column_stack([frequencies, *(part for value in values for part in (value.real, value.imag))]),
+               fmt="%.12e", header=" ".join(["frequency", *names]), comments="")
     return path
 
 
 def write_dc_sweep(path, scale, columns, scale_name="v-sweep"):
     """Write a DC sweep record in the layout of wrdata with wr_vecnames and wr_singlescale."""
-    names = [scale_name, *columns]
-    rows = [" ".join(f"{value: .8e}" for value in (scale[index], *(columns[name][index] for name in columns)))
-            for index in range(len(scale))]
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    np.savetxt(path, np.column_stack([scale, *columns.values()]), fmt="% .8e", header=" ".join([scale_name, *columns]),
+               comments="")
     return path
+
+
+def kit_header(folder):
+    """Write a corner header that includes the small model file of the tests."""
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n.temp 27\n")
+    return header
 
 
 def close(value, expected, relative=RELATIVE):

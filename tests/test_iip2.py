@@ -6,9 +6,9 @@ import pytest
 
 from fenmix import decks, headroom, iip2
 from fenmix.netlist import FIXTURE, TOP, Device, upper_levels
+from model_cases import CASES, kit_header
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
-CASES = Path(__file__).resolve().parent / "cases"
 CELLS = CASES / "upper_cells.spice"
 MACRO = CASES / "upper_macro.spice"
 
@@ -17,25 +17,20 @@ def device(name, gate="xdut.lop_g", drain="xdut.outp", source="xdut.xcore.dp", m
     return Device(name, f"@m.{name}.m{model}", model, drain, gate, source)
 
 
-def test_every_finger_of_the_switch_is_found_in_either_orientation():
-    fingers = [device("xdut.xcore.x10"), device("xdut.xcore.x13", drain="xdut.xcore.dp", source="xdut.outp")]
-    others = [
-        device("xdut.xcore.x6", drain="xdut.outn", source="xdut.xcore.dn"),  # M4
-        device("xdut.xcore.x8", gate="xdut.lon_g"),  # the other gate
-        device("xdut.xcore.x2", model="sky130_fd_pr__nfet_01v8"),  # not a switch
-    ]
-    found = iip2.switch_m1(others[:1] + fingers + others[1:])
+@pytest.mark.parametrize("devices, fingers", [
+    # every finger of the switch in either orientation, beside M4, the other gate and a device that is no switch
+    ([device("xdut.xcore.x6", drain="xdut.outn", source="xdut.xcore.dn"), device("xdut.xcore.x10"),
+      device("xdut.xcore.x13", drain="xdut.xcore.dp", source="xdut.outp"), device("xdut.xcore.x8", gate="xdut.lon_g"),
+      device("xdut.xcore.x2", model="sky130_fd_pr__nfet_01v8")], ["xdut.xcore.x10", "xdut.xcore.x13"]),
+    # the flat macro
+    ([device("xdut.x43", drain="xdut.outn", source="xdut.xcore_dn"),
+      device("xdut.x44", gate="xdut.lon_g", source="xdut.xcore_dp"), device("xdut.x41", source="xdut.xcore_dp"),
+      device("xdut.x42", drain="xdut.xcore_dp", source="xdut.outp")], ["xdut.x41", "xdut.x42"]),
+])
+def test_every_finger_of_the_switch_is_found(devices, fingers):
+    found = iip2.switch_m1(devices)
     print([item.name for item in found])
-    assert [item.name for item in found] == ["xdut.xcore.x10", "xdut.xcore.x13"]
-
-
-def test_the_switch_is_found_in_the_flat_macro():
-    fingers = [device("xdut.x41", source="xdut.xcore_dp"), device("xdut.x42", drain="xdut.xcore_dp", source="xdut.outp")]
-    others = [device("xdut.x43", drain="xdut.outn", source="xdut.xcore_dn"),
-              device("xdut.x44", gate="xdut.lon_g", source="xdut.xcore_dp")]
-    found = iip2.switch_m1(others + fingers)
-    print([item.name for item in found])
-    assert [item.name for item in found] == ["xdut.x41", "xdut.x42"]
+    assert [item.name for item in found] == fingers
 
 
 def test_a_netlist_without_the_switch_fails():
@@ -54,12 +49,6 @@ def test_the_step_is_added_to_the_corner_shift_and_put_back():
     assert "= 0.002" not in raise_lines
 
 
-def write_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {CASES / 'headroom_models.spice'}\n")
-    return header
-
-
 def included(deck):
     return [Path(line.split()[1]) for line in deck.read_text().splitlines() if line.startswith(".include ")]
 
@@ -71,7 +60,7 @@ def definitions(paths, name):
 
 
 def test_leaf_cells_take_the_project_top_level(tmp_path):
-    header = write_header(tmp_path)
+    header = kit_header(tmp_path)
     levels = upper_levels(CELLS)
     assert levels == [TOP, FIXTURE]
     judged, _ = headroom.find_devices(CELLS, header, levels)
@@ -84,7 +73,7 @@ def test_leaf_cells_take_the_project_top_level(tmp_path):
 
 
 def test_drawn_top_level_is_taken_from_the_netlist(tmp_path):
-    header = write_header(tmp_path)
+    header = kit_header(tmp_path)
     levels = upper_levels(MACRO)
     assert levels == [FIXTURE]
     judged, _ = headroom.find_devices(MACRO, header, levels)
@@ -101,7 +90,7 @@ def test_netlist_without_a_leaf_of_the_top_level_fails(tmp_path, monkeypatch, ca
     text = CELLS.read_text()
     netlist.write_text(text[:text.index(".subckt fenmix_buffer")])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert iip2.main() == 1
     error = capsys.readouterr().err
