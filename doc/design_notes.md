@@ -1619,6 +1619,67 @@ Against the clean-clone run of 9f8d615 the direct mode's gain moved by at most 0
 
 The run took 1043 s longer than the run of 9f8d615. Its ngspice time per accepted point was 1.2 to 1.5 times that run's in the testbenches that both ran (the two-tone testbench 450 s against 350 s for the same 480,066 points), so the host was slower, and model_modes now evaluates two modes one after the other (1,003,566 points against 501,783), which lengthens the spec check's longest testbench. The spec check took 1052 s and the faults check 1144 s, of which the degeneration fault's three reruns of the model testbench are the most.
 
+## The model by block, run side by side
+
+The model's code now has the shape of the circuit. One netlist reader and one record reader serve every testbench, each block has a module for its decks, its runs and its fits, and the model testbench runs every deck of a corner side by side in one pool. No figure moved.
+
+| Module | Contents |
+| --- | --- |
+| fenmix/netlist.py | cards, subcircuits, the hierarchy below the DUT, kit device names, capacitors and the extraction's wiring given to each block |
+| fenmix/records.py | wrdata records, windows on the 20 MHz tone grid, phasors and the tone plan that a deck echoes into its log |
+| fenmix/decks.py | what every block deck shares: includes, records, threshold steps and the generated wiring include of the block decks |
+| fenmix/fit.py | the envelope cubic and second-order fits that several blocks use |
+| fenmix/core.py | the transconductor and the quad from the five core records |
+| fenmix/load.py, fenmix/buffer.py | the load and its two-tone, and the IF buffer |
+| fenmix/mismatch.py, fenmix/noise.py | the mismatch sigmas and the noise densities |
+| fenmix/model.py | the equations |
+| fenmix/modelbench.py | the run order, the pool and the comparison run |
+
+### The core records as decks of their own
+
+The core deck was one ngspice run of five 140 ns transients (base, step, offset, high and uncoupled) and an AC, 260 to 270 s of ngspice time a corner, and the load, buffer and noise decks waited for it. Each record is now a deck of its own of about 46 to 48 s: base with the AC at its end, step, offset, high (both tones 10 dB higher after `alterparam` and `reset`, as before) and uncoupled (the same without the macro's RF-to-LO couplings). Five decks cut by hand from the core deck of the tt run of `signoff sim signoff/fenmix.toml model --corner tt` on c96818a gave core_*.dat records equal to that run's to the byte, with the same sum of accepted time points.
+
+At slow and fast the offset record of the one-run deck was not taken from the nominal switch. The deck undid the 2 mV step on M1 by writing its delvto back through a string (`set restore0 = $&nominal0`), which rounds the corner's threshold shift, and the offset run came after it. A clean offset deck moved im2_offset_floor_margin_db from 58.4800 to 58.4811 dB at slow and from 47.9066 to 47.9093 dB at fast. The offset deck therefore makes and undoes the same step before its transient, so that every figure stays. A later change that may move figures can drop those lines.
+
+The load, load two-tone, buffer and noise-load decks take their side current, IF amplitudes and operating point from the base record and start as soon as it is read. The comparison run, the mismatch decks and the other noise decks start beside the core records. A corner holds 17 decks, each in a run folder of its own under the testbench's folder, started longest first. A deck that fails stops every other deck of the pool, nothing more starts, and the testbench fails with that deck's log named and prints no figure (tests/test_modelbench.py, with a stand-in for ngspice and the garbled deck tests/cases/model_garbled.sp).
+
+### Job count and shared slots
+
+A model testbench runs at most FENMIX_MODEL_JOBS decks at once, 4 when the variable is not set. `.ci/run` also names a folder of slot files in FENMIX_MODEL_SLOTS, and each deck holds one slot with flock while it runs, so the pools of every model testbench of one CI run, the degeneration fault's reruns among them, together hold no more slots than the folder has. A model testbench's own sign-off slot waits on its decks, so the decks may take one slot more than sign-off's other slots leave. On 8 cores the leaves run from a queue of one slot, signoff/fenmix.toml runs with `-j 4` and the model decks share 4 slots, so at most 8 simulations run at once. On fewer than 4 cores the leaves run first, then the mixer with `-j` of every core and one model deck at a time. The sweeps of scripts/sweep.py set FENMIX_MODEL_JOBS to 1, so that each `signoff sim` keeps to its share of the cores as before.
+
+### The modes as two testbenches
+
+The buffered and wide modes ran one after the other in one testbench, model_modes (1,003,566 time points, about 600 s of wall time). They are now two testbenches, model_lobuf and model_wide, each with its own model.json at the top of its run folder and its own row (lobuf_model_gain, wide_model_gain), which sign-off runs side by side. The datasheet and `make if-response` read them there.
+
+### The repeated point of the buffered gain testbench
+
+lobuf_lo_peak listed a_lob = 0.0709, 0.1414 and 0.2821, while every row of the testbench without an at-list reads the deck's own a_lob of 141.4m, so sign-off simulated -10 dBm twice a corner (the folders tt and tt_a_lob_0.1414 of gain_lobuf held equal figures). An at-list cannot name the deck's own level, so the row is split: lobuf_lo_peak keeps -16 and -4 dBm and lobuf_lo_peak_nominal reads -10 dBm from the run that the other rows read, with the same limits. The fault lobuf_half_driver is still caught by lobuf_lo_peak at slow and -16 dBm. The three values of -10 dBm now stand in spec/values.csv under lobuf_lo_peak_nominal with the figures that they had under lobuf_lo_peak, and CI makes 52,566 fewer time points: three gain_lobuf runs of the spec check and three of the fault's reruns, 8,761 points each.
+
+### Runs before and after
+
+Each run was a `.ci/run` on a clean clone with an empty HOME and CI=true on 8 cores of the AMD EPYC guest, or a `signoff sim` of the model testbench. The runs of the old tree (c96818a) had the work of this step beside them on the machine (a load average of 4 to 7), and so did the runs of the new tree (3b014d8).
+
+| Run | c96818a | 3b014d8 |
+| --- | --- | --- |
+| `.ci/run`, wall time in all | 2030 s | 1008 s |
+| sign-off wall time, CPU time | 1831 s, 68 core-minutes | 870 s, 61 core-minutes |
+| spec check and faults check of signoff/fenmix.toml | 974 s and 856 s | 571 s and 298 s |
+| accepted time points | 5,330,929 | 5,278,363 |
+| tests | 614 passed | 654 passed |
+| verdicts | SIGNOFF PASS on every leaf and the macro, SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_edge open | the same |
+| `signoff sim signoff/fenmix.toml model --corner tt` | 274 s (328 s beside the first CI run of the old tree) | 100 s, 4 decks at once |
+| the same at slow and fast | 286 s and 281 s, the two at once | 101 s and 105 s, one after the other, 4 decks at once |
+
+Every value of every configuration's spec/values.csv of the new run equals the old run's, and every number of each model.json (model at tt, slow and fast, and model_lobuf and model_wide against model_modes' lobuf and wide) equals the old one but cpu_s, which the mode testbenches now record too. The only keys that differ are the three points of -10 dBm renamed from lobuf_lo_peak to lobuf_lo_peak_nominal, with the same values. Every testbench makes the time points that it made before but gain_lobuf and the fault's reruns of it, which lost the repeated point. The tt run of the new tree printed the figure lines of the old one, character for character.
+
+In the new run the leaves' queue took about 7 minutes and signoff/fenmix.toml 870 s. Its spec check ended with the model testbenches, which take about 95 s a corner alone but shared the 4 slots at the three corners at once (96, 189 and 241 s of wall time at tt, slow and fast), and its faults check is the degeneration fault's three reruns of the model testbench, 91 to 97 s each (296 s in all, against about 850 s before). A first clean-clone run of the old tree was voided, because a scratch command stopped the ngspice runs of its model testbenches at fast and of model_modes (ngspice exited with -15), and its figures are not used.
+
+`make model-iip3` on the new run prints the figures that it prints on the old one (+0.25 / +0.57 / -0.09 dB from the iip3 row), `make datasheet` writes the same figures (the datasheet now reads the modes' model.json from model_lobuf and model_wide, and gives lobuf_lo_peak_nominal its own line), and `make if-response` on the tree of 3b014d8 wrote every row of doc/sweeps/if_response.csv as it stood, in 609 s against 1049 s, with the sweep's model testbenches at one deck at a time. The same three targets on the tree after the Python was shortened (53c90fe) gave the same datasheet, the same model-iip3 table and the same rows of if_response.csv (650 s).
+
+A `.ci/run` on a clean clone of 3b014d8 on 2 of the guest's cores (`taskset -c 0,1 bash .ci/run`, an empty HOME and CI=true) passed in 3164 s, 3021 s of it in the sign-off runs with 67 core-minutes, within the 120 minutes that a 2-core machine has. The leaves ran first, two at a time, and signoff/fenmix.toml followed with `-j 2` and one model deck at a time (its spec check 1902 s, its faults check 901 s). It gave the verdicts, the spec/values.csv and model.json figures and the 5,278,363 time points of the 8-core run. The other six cores ran `make if-response` (pinned to them) and the shortening of the Python below beside it.
+
+The Python of fenmix/, scripts/ and tests/ held 14,237 lines before this step and holds 14,193 now (fenmix 5,141 to 4,977, scripts 3,354 to 3,291, tests 5,742 to 5,925), with 654 tests against 614. The split into modules, the pool and its tests first took it to 14,695 lines. One helper in fenmix/spice.py now prints every post script's figures and refusals, ngspice is started and checked in one place for spice.run and the pool alike, every sweep CSV is written and every model record of a corner read through scripts/records.py, and tests that repeated one body are parametrized with every case kept. `duplicates --change --base c96818a` lists no pair that this step adds.
+
 ## Design failures
 
 | Failure | Cause | Fix |
