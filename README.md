@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 3b014d8 with an empty HOME on 8 cores of an AMD EPYC guest, which took 1008 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 47b7883 with an empty HOME on 8 cores of an AMD EPYC guest, which took 985 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. The run of 3b014d8 ran the model's block decks side by side, and every value of every configuration's spec/values.csv and every figure of each model.json equals that of the clean-clone run of c96818a before it, but for the buffered LO peak at -10 dBm, which now stands under its own row name (lobuf_lo_peak_nominal) with the same figures. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. That run and the clean-clone run of 3b014d8 ran the model's block decks side by side, and every value of every configuration's spec/values.csv and every figure of each model.json of both equals that of the clean-clone run of c96818a before them, but for the buffered LO peak at -10 dBm, which now stands under its own row name (lobuf_lo_peak_nominal) with the same figures. The commits after 47b7883 change only documents. The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 ### Wide-IF mode
 
@@ -116,7 +116,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 3b014d8 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 47b7883 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
 The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -172,7 +172,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 364 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 374 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -180,7 +180,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 1008 s on 8 cores, and the same tree took 3164 s on 2 of them (`taskset -c 0,1 bash .ci/run`). It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 985 s on 8 cores, and a clean-clone run of 3b014d8, whose testbenches are the same, took 3164 s on 2 of them (`taskset -c 0,1 bash .ci/run`). It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
