@@ -396,4 +396,4 @@ The ninth round read the model's code by block, the noise figure and the behavio
      - Running the model's block decks side by side as they were leaves a corner at about 308 s, because the core deck was one ngspice run of five 140 ns transients (279 s of the testbench's 317 s at tt) and the load, buffer and noise decks took their operating point from its base record, so CI stays near 29 minutes.
      - high
      - Each core record is a deck of its own, and the load, load two-tone, buffer and noise-load decks start as soon as the base record is read. One pool runs every deck of a corner, each in a folder of its own, at most FENMIX_MODEL_JOBS at once, and the pools of one CI run share the slot files that `.ci/run` names in FENMIX_MODEL_SLOTS, so that at most ``nproc`` simulations run at once. A failed deck stops the pool and fails the testbench with its log named. The buffered and wide modes are two testbenches, model_lobuf and model_wide.
-     - the clean-clone CI runs of 3b014d8 and of 47b7883, the run named in the README: 1008 s and 985 s in all on 8 cores (2030 s for c96818a on the same guest), and 3164 s for 3b014d8 on 2 of the cores, with every value of every spec/values.csv and every number of each model.json equal to that of c96818a's run, and every testbench's time points equal but the repeated buffered point that was removed; ``signoff sim signoff/fenmix.toml model`` at tt, slow and fast took 100, 101 and 105 s against 274, 286 and 281 s (design notes, section The model by block, run side by side); tests/test_modelbench.py (the garbled deck tests/cases/model_garbled.sp, a crashed deck, the dependent deck and the shared slots)
+     - the clean-clone CI runs of 3b014d8 and of 47b7883, the run named in the README: 1008 s and 985 s in all on 8 cores (2030 s for c96818a on the same guest), and 3164 s for 3b014d8 and 3000 s for the code of 47b7883 on 2 of the cores, with every value of every spec/values.csv and every number of each model.json equal to that of c96818a's run, and every testbench's time points equal but the repeated buffered point that was removed; ``signoff sim signoff/fenmix.toml model`` at tt, slow and fast took 100, 101 and 105 s against 274, 286 and 281 s (design notes, section The model by block, run side by side); tests/test_modelbench.py (the garbled deck tests/cases/model_garbled.sp, a crashed deck, the dependent deck and the shared slots)

@@ -1678,7 +1678,7 @@ In the new run the leaves' queue took about 7 minutes and signoff/fenmix.toml 87
 
 A `.ci/run` on a clean clone of 3b014d8 on 2 of the guest's cores (`taskset -c 0,1 bash .ci/run`, an empty HOME and CI=true) passed in 3164 s, 3021 s of it in the sign-off runs with 67 core-minutes, within the 120 minutes that a 2-core machine has. The leaves ran first, two at a time, and signoff/fenmix.toml followed with `-j 2` and one model deck at a time (its spec check 1902 s, its faults check 901 s). It gave the verdicts, the spec/values.csv and model.json figures and the 5,278,363 time points of the 8-core run. The other six cores ran `make if-response` (pinned to them) and the shortening of the Python below beside it.
 
-The tree after the Python was shortened (47b7883, the run that the README names) passed a clean-clone `.ci/run` on 8 cores in 985 s, 842 s of it in the sign-off runs with 63 core-minutes (spec check 530 s, faults check 311 s), with 654 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the run of 3b014d8, and the same 5,278,363 time points.
+The tree after the Python was shortened (47b7883, the run that the README names) passed a clean-clone `.ci/run` on 8 cores in 985 s, 842 s of it in the sign-off runs with 63 core-minutes (spec check 530 s, faults check 311 s), with 654 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the run of 3b014d8, and the same 5,278,363 time points. The same code on 2 of the cores (a clean clone of 667efdd, whose commits after 47b7883 change only documents, `taskset -c 0,1`) passed in 3000 s, 2852 s of it in the sign-off runs with 64 core-minutes, with the same verdicts, figures and time points, and nothing else running on the machine.
 
 The Python of fenmix/, scripts/ and tests/ held 14,237 lines before this step and holds 14,193 now (fenmix 5,141 to 4,977, scripts 3,354 to 3,291, tests 5,742 to 5,925), with 654 tests against 614. The split into modules, the pool and its tests first took it to 14,695 lines. One helper in fenmix/spice.py now prints every post script's figures and refusals, ngspice is started and checked in one place for spice.run and the pool alike, every sweep CSV is written and every model record of a corner read through scripts/records.py, and tests that repeated one body are parametrized with every case kept. `duplicates --change --base c96818a` lists no pair that this step adds.
 
