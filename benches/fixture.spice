@@ -4,7 +4,7 @@
 xdut vdd 0 rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf ifw fenmix
 
 * degeneration coils of Q 10 at 1.9 GHz, from each coil pin to the tail
-.param l_deg=8.75n
+.param l_deg=8.25n
 .param r_coil={2 * 3.14159265 * 1.9e9 * l_deg / 10}
 ldegp degp coil_p {l_deg}
 rdegp coil_p tail {r_coil}

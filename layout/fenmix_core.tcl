@@ -2,7 +2,7 @@
 
 # device sizes as in the schematics (w and l in um, w is the total width)
 set pair_size   {w 150  l 0.15 nf 30}
-set degen_size  {w 5.73 l 2.2  units 5}
+set degen_size  {w 5.73 l 0.55 units 5}
 set tail_size   {w 330  l 0.5  nf 44}
 set quad_size   {w 60   l 0.18 nf 12}
 set load_size   {w 5.73 l 11.3}

@@ -58,7 +58,7 @@ def test_transconductor_without_a_source_net_is_refused():
 def test_coil_and_route_values_are_read():
     lines = decks.coil_and_route_values()
     print("\n".join(lines))
-    assert ".param l_deg=8.75n" in lines
+    assert ".param l_deg=8.25n" in lines
     assert ".param c_route_degp=20f" in lines
     assert ".param c_route_tail=20f" in lines
     assert any(line.startswith(".param r_coil={") and "l_deg" in line for line in lines)

@@ -273,5 +273,5 @@ def test_mismatch_decks_take_the_macro_wiring_and_the_fixture_coils(tmp_path, mo
     assert ".subckt fenmix_core_wiring" in text and "Cw50 LO_CM VSS 2.000000e-16" in text
     assert f".include {tmp_path / decks.WIRING}" in operating.read_text()
     pair = pair.read_text()
-    assert ".param l_deg=8.75n" in pair and ".param c_route_degp=20f" in pair
+    assert ".param l_deg=8.25n" in pair and ".param c_route_degp=20f" in pair
     assert "c_route_rfp" not in pair

@@ -28,7 +28,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
  | +--^---^---^----+               |         |         |     |     |            |
  +----|---|---|--------------------|---------|--|------|-----|-----|------------+
   LOBP LOBN LOBUF (left edge)     IREF      EN IFW    DEGP  TAIL  DEGN (bottom edge)
-   RFP RFN (bottom edge)                         [L_DEGP] |  [L_DEGN]  coils of Q 10, 8.75 nH,
+   RFP RFN (bottom edge)                         [L_DEGP] |  [L_DEGN]  coils of Q 10, 8.25 nH,
                                                       +---+---+        outside the macro
 ```
 
@@ -151,7 +151,7 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | IREF | input | 10 uA into the pin while enabled, opened while disabled |
 | EN | input | active high at VDD level |
 | IFP, IFN | output | 100 MHz IF (up to 300 MHz with IFW high) into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
-| DEGP, DEGN, TAIL | to the coils | one 8.75 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
+| DEGP, DEGN, TAIL | to the coils | one 8.25 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 | LOBP, LOBN | input | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
 | LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
 | IFW | input | high at VDD level selects the wide IF (flat to 300 MHz), low the 100 MHz IF with its output filter; may be high together with LOBUF |
