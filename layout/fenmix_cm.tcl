@@ -4,8 +4,8 @@
 set cap_size      {w 22.2 l 22.2}
 set lo_cap_size   {w 20.8 l 22.2}
 set gate_res_size {w 0.69 l 9.5}
-set shift_size    {w 1.41 l 3.2}
-set degen_size    {w 5.73 l 2.2}
+set shift_size    {w 1.41 l 3.3}
+set degen_size    {w 5.73 l 0.55}
 set replica_size  {w 5 l 0.15 nf 6}
 set dummy_size    {w 5 l 0.15 nf 2}
 set sink_size     {w 4 l 0.15 nf 1}

@@ -55,8 +55,8 @@ T {5 kohm gate feed} 820 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -250 0 1 {name=l18 lab=LO_CM}
 C {lab_pin.sym} 780 -190 0 1 {name=l19 lab=LON_G}
 C {lab_pin.sym} 760 -220 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -60 0 0 {name=R5 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
-T {1 kohm, 0.2 V shift at 200 uA} 1140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -60 0 0 {name=R5 W=1.41 L=3.3 model=res_high_po spiceprefix=X mult=1}
+T {1.04 kohm, 0.2 V shift at 200 uA, 4 mV over 1 kohm for the pair at ff} 1140 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -90 0 1 {name=l21 lab=ICM}
 C {lab_pin.sym} 1100 -30 0 1 {name=l22 lab=RF_CM}
 C {lab_pin.sym} 1080 -60 0 0 {name=l23 lab=VSS}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1100 130 0 1 {name=l24 lab=RF_CM}
 C {lab_pin.sym} 1060 160 0 0 {name=l25 lab=RF_CM}
 C {lab_pin.sym} 1100 190 0 1 {name=l26 lab=REPS}
 C {lab_pin.sym} 1100 160 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 380 0 0 {name=R6 W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 380 0 0 {name=R6 W=5.73 L=0.55 model=res_high_po spiceprefix=X mult=1}
 T {one Rs unit, five times Rs at a fifth of the current} 1140 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 350 0 1 {name=l28 lab=REPS}
 C {lab_pin.sym} 1100 410 0 1 {name=l29 lab=HEAD}
