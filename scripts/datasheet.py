@@ -298,13 +298,14 @@ def layout_figures(inputs):
 
 
 def read_models(inputs):
-    """Return {corner: model record}, the whole record at tt and the figures elsewhere."""
+    """Return {corner: model record}, the whole record at tt and the figures and noise shares elsewhere."""
     models = {}
     for corner in CORNERS:
         path = inputs.mixer("spec", "model", corner, "model.json")
         model = records.read_model(path, corner)
         for name in MODEL_FIGURES:
             records.figure(model, path, "figures", name)
+        noise_shares(model, path)
         models[corner] = (path, model)
     path, model = models["tt"]
     pins = records.series(model, path, "sweep", "pin_dbm")
@@ -315,7 +316,6 @@ def read_models(inputs):
     records.series(model, path, "spectrum", "amplitude_v", length=len(frequencies))
     records.figure(model, path, "spectrum", "pin_dbm")
     records.series(model, path, "draws", "iip2_dbm", length=DRAWS)
-    noise_shares(model, path)
     return models
 
 
@@ -756,16 +756,36 @@ def plot_if_response(out, response, modes):
 
 
 def plot_noise(out, models):
-    _, model = models["tt"]
-    shares = model["noise"]["shares"]
+    corners = [(corner, models[corner][1], colour) for corner, colour in zip(CORNERS, CORNER_COLOURS)]
+    names = list(dict.fromkeys(name for _, model, _ in corners for name in model["noise"]["shares"]))
+    positions = np.arange(len(names))
+    height = 0.8 / len(corners)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    names = list(shares)
-    axes.barh(names, [100 * shares[name] for name in names], color="tab:blue")
+    for index, (corner, model, colour) in enumerate(corners):
+        shares = model["noise"]["shares"]
+        offset = (index - (len(corners) - 1) / 2) * height
+        axes.barh(positions + offset, [100 * shares.get(name, 0.0) for name in names], height, color=colour,
+                  label=f"{corner}, NF {model['noise']['nf_ssb_db']:.1f} dB")
+    axes.set_yticks(positions, names)
     axes.invert_yaxis()
     axes.set_xlabel("Share of the output noise (%)")
-    axes.set_title(f"Noise contributions at tt, NF {model['noise']['nf_ssb_db']:.1f} dB\n"
-                   "model estimate from block .noise densities", fontsize=9)
+    axes.set_title("Noise contributions at every corner\nmodel estimate from block .noise densities", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
     save(figure, out / "datasheet_noise.png")
+
+
+def noise_lines(models):
+    """Give each group's share of the output noise at every corner, largest at tt first."""
+    shares = {corner: models[corner][1]["noise"]["shares"] for corner in CORNERS}
+    names = sorted(dict.fromkeys(name for corner in CORNERS for name in shares[corner]),
+                   key=lambda name: -shares["tt"].get(name, 0.0))
+    table = ["| Group | " + " | ".join(CORNERS) + " |", "| --- |" + " --- |" * len(CORNERS)]
+    for name in names:
+        table.append(f"| {name} | " + " | ".join(f"{100 * shares[corner].get(name, 0.0):.1f}%" for corner in CORNERS)
+                     + " |")
+    figures = " | ".join(f"{models[corner][1]['noise']['nf_ssb_db']:.2f} dB" for corner in CORNERS)
+    table.append(f"| noise figure estimate | {figures} |")
+    return table
 
 
 def plot_lo_buffer(out, lo_buffer):
@@ -1495,7 +1515,11 @@ def document(inputs, rows):
         "",
         "![Noise contributions](datasheet_noise.png)",
         "",
-        f"The shares are those of the model's noise figure estimate from block .noise densities at tt ({MIXER}).",
+        f"The shares are those of the model's noise figure estimate from block .noise densities at each corner "
+        f"({MIXER}). The image groups are the source's own noise and the transconductor's noise at 1.700 GHz, "
+        "which the mixer folds onto the same IF, because nothing in front of the pair filters the image.",
+        "",
+        *noise_lines(models),
         "",
         "## Accuracy",
         "",

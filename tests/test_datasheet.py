@@ -123,6 +123,11 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert noise[6].startswith("estimate from block .noise densities, model")
     assert "| IIP2 with 2 mV on quad switch M1 | +55.00 dBm | +53.10 dBm | +56.40 dBm |" in text
 
+    # noise shares at every corner, each from its own record
+    assert "| injectors | 25.0% | 30.0% | 20.0% |" in text
+    assert "| quad | 10.0% | 5.0% | 15.0% |" in text
+    assert "| noise figure estimate | 12.80 dB | 12.10 dB | 13.60 dB |" in text
+
     # layout, degeneration and the IF common mode
     assert "| fenmix_core | transconductor, quad and loads with their injectors | 14,174 | 1325 | extracted, " \
         "signoff run signoff/fenmix_core.toml |" in text
@@ -289,6 +294,10 @@ def edit(path, old, new):
      "not fast"),
     (lambda root: edit(root / "signoff/fenmix/spec/model/slow/model.json", '"nf_ssb_db": 12.1', '"nf_ssb_db": "x"'),
      "figures.nf_ssb_db is not a finite number"),
+    (lambda root: edit(root / "signoff/fenmix/spec/model/fast/model.json", '"quad": 0.15', '"quad": "x"'),
+     "model/fast/model.json: noise.shares.quad is not a finite number"),
+    (lambda root: edit(root / "signoff/fenmix/spec/model/slow/model.json", '"noise"', '"noise_section"'),
+     "model/slow/model.json: no noise"),
     (lambda root: edit(root / "signoff/fenmix/report.json", '"name": "wakeup"', '"name": "wake"'),
      "no spec item for row wakeup"),
     (lambda root: edit(root / "sweeps/iip2_spread.csv", '"systematic, as extracted', '"layout, as extracted'),
