@@ -1417,9 +1417,7 @@ def document(inputs, rows):
         "## Curves",
         "",
         "The transistor points of these curves come from the make targets that each caption names, recorded in "
-        "doc/sweeps. The power, LO-drive, temperature, coil-capacitance, degeneration, IIP2-check and "
-        "tolerance records describe the macro before its direct LO paths became series-shunt-series (README, "
-        "section Results), where the direct mode's gain and IIP3 read up to 0.07 and 0.27 dB higher.",
+        "doc/sweeps on the circuit of the sign-off runs above.",
         "",
         "### Gain and IIP3 against input power",
         "",

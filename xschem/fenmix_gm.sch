@@ -27,12 +27,12 @@ C {lab_pin.sym} 340 0 0 0 {name=l6 lab=RFN_G}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=SN}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 20 160 0 0 {name=R1 W=5.73 L=0.55 model=res_high_po spiceprefix=X mult=5}
-T {five short units in parallel, Rs 21 ohm, the heads most of it, for noise} 60 100 0 0 0.2 0.2 {}
+T {five 0.55 um units in parallel, Rs 21 ohm, mostly heads, short for less noise} 60 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 130 0 1 {name=l9 lab=SP}
 C {lab_pin.sym} 20 190 0 1 {name=l10 lab=DEGP}
 C {lab_pin.sym} 0 160 0 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 380 160 0 0 {name=R2 W=5.73 L=0.55 model=res_high_po spiceprefix=X mult=5}
-T {five short units in parallel, Rs 21 ohm, the heads most of it, for noise} 420 100 0 0 0.2 0.2 {}
+T {five 0.55 um units in parallel, Rs 21 ohm, mostly heads, short for less noise} 420 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 130 0 1 {name=l12 lab=SN}
 C {lab_pin.sym} 380 190 0 1 {name=l13 lab=DEGN}
 C {lab_pin.sym} 360 160 0 0 {name=l14 lab=VSS}
