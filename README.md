@@ -34,25 +34,27 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/ (the sign-off runs of one `.ci/run` on a clean clone of commit 47b7883 with an empty HOME on 8 cores of an AMD EPYC guest, which took 985 s in all, in which every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open), with the whole macro extracted as one layout (C only, its parallel fingers merged) and the coils, their 20 fF routes and the coil-terminal capacitance in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit 218e5d4 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 1018 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at typical | at least 2 dB | 4.14 dB | | | met, extracted |
-| Conversion gain | at least 2 dB | 4.14 dB | 4.86 dB | 3.13 dB | met, extracted |
-| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 4.15 dB | 4.87 dB | 3.13 dB | met, extracted |
-| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 4.29 to 5.40 dB | 5.03 to 6.20 dB | 3.26 to 4.32 dB | met, extracted |
-| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.90 dBm | +5.68 dBm | +7.53 dBm | met, extracted |
-| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 7.44 mV | 7.61 mV | | met, extracted |
-| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 68.1 mV | | met, extracted |
-| Enabled supply current | at most 5.2 mA | 4.42 mA | | | met, extracted |
+| Conversion gain at typical | at least 2 dB | 5.38 dB | | | met, extracted |
+| Conversion gain | at least 2 dB | 5.38 dB | 6.19 dB | 4.26 dB | met, extracted |
+| Conversion gain of the macro's own configuration (fenmix_macro, one tone) | at least 2 dB | 5.39 dB | 6.20 dB | 4.26 dB | met, extracted |
+| Conversion gain with one leaf extracted (fenmix_bias, fenmix_cm, fenmix_core, fenmix_buffer configurations) | at least 2 dB | 5.53 to 6.58 dB | 6.36 to 7.47 dB | 4.39 to 5.39 dB | met, extracted |
+| IIP3, tones at 1.900 and 1.920 GHz, -25 dBm each | at least +3 dBm | +6.00 dBm | +4.69 dBm | +6.73 dBm | met, extracted |
+| Differential IF offset, \|mean\| + 3 sigma of 30 samples | at most 15 mV | 7.48 mV | 7.65 mV | | met, extracted |
+| Least Vds - Vdsat over one 50 ns beat | at least 0 | | 82.3 mV | | met, extracted |
+| Enabled supply current | at most 5.2 mA | 4.44 mA | | | met, extracted |
 | Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.002 uA | met, extracted |
 | IF outputs with EN low | at most 100 mV | 0.002 mV | 0.001 mV | 0.004 mV | met, extracted |
-| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 76.5 ns | 111.5 ns | 56.5 ns | met, extracted |
+| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 110.5 ns | 55.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.21 V | 0.37 V | 0.12 V | met, extracted |
-| Model gain against the transistors | at most 0.5 dB | 0.15 dB | 0.22 dB | 0.08 dB | met, model |
-| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 13.40 dB | 12.03 dB | 14.59 dB | missed at fast, model |
+| Model gain against the transistors | at most 0.5 dB | 0.14 dB | 0.21 dB | 0.08 dB | met, model |
+| Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.42 dB | 11.00 dB | 13.68 dB | met, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
+
+The noise figure estimate at fast misses the 13.5 dB that the design aims at under its row, because the IIP3 at slow, which comes first, keeps +4.69 dBm of its +4.5 dBm aim. The model's IIP3 reads +0.25, +0.55 and -0.13 dB from the iip3 row at tt, slow and fast (`make model-iip3` on this run, doc/sweeps/model_iip3.csv), so its aim of 0.5 dB is missed at slow. Two design runs on the same circuit (`signoff sim signoff/fenmix.toml BENCH --corner fast --at vdd=1.62`) read the gain at ff, 1.62 V, 85 C, the gain corner of every mode, at 3.93 dB in the direct mode and 3.66 dB in the wide mode.
 
 ### Buffered LO mode
 
@@ -60,24 +62,24 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffered | at least 2 dB | 4.51 dB | 4.91 dB | 3.74 dB | met, extracted |
-| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 5.80 dB | 6.35 dB | 4.91 dB | met, extracted |
-| IIP3, buffered | at least +3 dBm | | +6.91 dBm | | met, extracted |
+| Conversion gain, buffered | at least 2 dB | 5.75 dB | 6.24 dB | 4.87 dB | met, extracted |
+| Conversion gain with the LO buffer alone extracted (fenmix_lobuf configuration) | at least 2 dB | 6.99 dB | 7.62 dB | 5.99 dB | met, extracted |
+| IIP3, buffered | at least +3 dBm | | +5.67 dBm | | met, extracted |
 | Disabled supply current with LOBUF high and the buffered LO running | at most 1 uA | | | 0.005 uA | met, extracted |
-| LO peak of LOP_G less LON_G at -16, -10 and -4 dBm (design value 0.84 V) | 0.63 to 1.05 V | 0.792 to 0.794 V | 0.754 to 0.766 V | 0.798 to 0.799 V | met, extracted |
-| Conversion gain, buffered, at -16 and -4 dBm (a row of the project's own) | at least 2 dB | 4.51 dB | 4.90 dB | 3.73 dB | met, extracted |
-| Quad oxide voltage, buffered, at -4 dBm (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.926 V | met, extracted |
-| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 108.1 ps | 154.5 ps | 86.1 ps | missed, out of reach, extracted |
-| Stability with LOBUF stepped high and no LO: LOP_G less LON_G, their common mode, the drivers' rail (rows of the project's own) | each at most 20 mV | 0.001, 0.093, 0.000 mV | 0.004, 1.269, 0.003 mV | 0.001, 0.069, 0.000 mV | met, extracted |
-| Quad oxide voltage, buffered | at most 1.98 V | 0.836 V | 0.888 V | 0.923 V | met, extracted |
-| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 4.51 dB | 4.92 dB | 3.73 dB | met, extracted |
-| Quad oxide voltage, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at most 1.98 V | 0.836 V | 0.889 V | 0.925 V | met, extracted |
-| Supply current, buffered | at most 7.5 mA | 7.45 mA | | | met, extracted |
-| Least Vds - Vdsat over one beat, the mixer and the buffer's first self-biased stage | at least 0 | | 65.7 mV | | met, extracted |
-| Wake-up, buffered | at most 500 ns | | 93.5 ns | | met, extracted |
+| LO peak of LOP_G less LON_G at -16, -10 and -4 dBm (design value 0.84 V) | 0.63 to 1.05 V | 0.792 to 0.794 V | 0.754 to 0.766 V | 0.798 V | met, extracted |
+| Conversion gain, buffered, at -16 and -4 dBm (a row of the project's own) | at least 2 dB | 5.75 dB | 6.23 dB | 4.87 dB | met, extracted |
+| Quad oxide voltage, buffered, at -4 dBm (a row of the project's own) | at most 1.98 V | 0.837 V | 0.890 V | 0.923 V | met, extracted |
+| LO edge at LOP_G and LON_G, 10 to 90% | at most 55 ps | 108.2 ps | 154.6 ps | 86.1 ps | missed, out of reach, extracted |
+| Stability with LOBUF stepped high and no LO: LOP_G less LON_G, their common mode, the drivers' rail (rows of the project's own) | each at most 20 mV | 0.001, 0.088, 0.000 mV | 0.004, 1.249, 0.003 mV | 0.001, 0.065, 0.000 mV | met, extracted |
+| Quad oxide voltage, buffered | at most 1.98 V | 0.837 V | 0.890 V | 0.920 V | met, extracted |
+| Conversion gain, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at least 2 dB | 5.75 dB | 6.25 dB | 4.87 dB | met, extracted |
+| Quad oxide voltage, buffered, with the direct LO running at 0.8 V peak a side (a row of the project's own) | at most 1.98 V | 0.837 V | 0.890 V | 0.921 V | met, extracted |
+| Supply current, buffered | at most 7.5 mA | 7.47 mA | | | met, extracted |
+| Least Vds - Vdsat over one beat, the mixer and the buffer's first self-biased stage | at least 0 | | 79.5 mV | | met, extracted |
+| Wake-up, buffered | at most 500 ns | | 92.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV, the buffered gain by at most 0.01 dB, and `make sweep-lo-buffer` read the buffered IIP3 within 0.05 dB of its -10 dBm value at every corner (+8.33, +6.90 and +8.59 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv, a run of the tree of 9f8d615, before the wide-IF mode). The same CI run gave a buffered noise figure estimate of 12.65 dB at tt (model_modes), 0.75 dB under the direct mode's 13.40 dB. `make iip2-lobuf` on 9f8d615's tree read the buffered macro's own IIP2, by difference without mismatch, at +73.97 dBm, with -86.6 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +57.9 dBm against +68.8 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). Against the clean-clone run of 9f8d615, before the wide-IF mode, the direct mode's gain moved by at most 0.01 dB and its IIP3 by -0.01 / +0.04 / -0.01 dB at tt, slow and fast, and the buffered mode's figures by at most 0.01 dB. The offset's 30 samples read 7.44 and 7.61 mV against 6.62 and 6.88 mV before: the wide mode's new devices take their own mismatch draws, so the other instances' draws moved, and no run was made to tell that apart from a change of the offset itself. That run and the clean-clone run of 3b014d8 ran the model's block decks side by side, and every value of every configuration's spec/values.csv and every figure of each model.json of both equals that of the clean-clone run of c96818a before them, but for the buffered LO peak at -10 dBm, which now stands under its own row name (lobuf_lo_peak_nominal) with the same figures. The commits after 47b7883 change only documents. The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV and the buffered gain by at most 0.011 dB, and `make sweep-lo-buffer` on this circuit read the buffered IIP3 within 0.04 dB of its -10 dBm value at every corner (+7.08, +5.67 and +7.52 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv). The model testbench of this run gives a buffered noise figure estimate of 11.71 dB at tt (model_lobuf), 0.71 dB under the direct mode's 12.42 dB. `make iip2-lobuf` on this circuit read the buffered macro's own IIP2, by difference without mismatch, at +72.31 dBm, with -86.8 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +58.8 dBm against +69.7 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 ### Wide-IF mode
 
@@ -85,22 +87,22 @@ With IFW high and the LO at 1.600 GHz, so that the tones at 1.900 and 1.920 GHz 
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain at a 300 MHz IF, wide | at least 2 dB | 3.67 dB | 4.19 dB | 2.87 dB | met, extracted |
-| IIP3 at a 300 MHz IF, wide | at least +3 dBm | | +5.46 dBm | | met, extracted |
+| Conversion gain at a 300 MHz IF, wide | at least 2 dB | 4.91 dB | 5.52 dB | 4.00 dB | met, extracted |
+| IIP3 at a 300 MHz IF, wide | at least +3 dBm | | +4.42 dBm | | met, extracted |
 | Disabled supply current with IFW and LOBUF high and both LOs running | at most 1 uA | | | 0.004 uA | met, extracted |
 | Gain at a 250 MHz IF against 100 MHz, RF at 1.900 GHz and the LO moved (a row of the project's own) | at most 1.3 dB | 0.78 dB | | | met, extracted |
 | IFP against IFN at a 250 MHz IF (a row of the project's own) | at most 0.3 dB | 0.08 dB | | | met, extracted |
-| Supply current, wide (a row of the project's own) | at most 6.5 mA | 5.84 mA | | | met, extracted |
-| Model gain against the transistors at a 300 MHz IF, wide | at most 0.5 dB | 0.17 dB | | | met, model |
+| Supply current, wide (a row of the project's own) | at most 6.5 mA | 5.86 mA | | | met, extracted |
+| Model gain against the transistors at a 300 MHz IF, wide | at most 0.5 dB | 0.16 dB | | | met, model |
 
-`make if-response` on the tree of this run reads the model's 1 dB IF bandwidth at 289 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 3.67 and 2.87 dB against 2.05 and 1.55 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +6.86, +5.46 and +7.53 dBm at tt, slow and fast, and 3.95 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +7.17 dBm and its noise figure estimate 13.98 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
+`make if-response` on this circuit reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.24 dBm and its noise figure estimate 13.07 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
 - the buffered LO edge, missed at every corner, out of reach within the 7.5 mA of the buffered supply row after the attempts recorded in doc/design_notes.md, sections Attempts at the edge and The LO buffer as a limiter
-- noise_figure, a stretch row, missed at fast
-- the model's systematic IM2 against the whole mixer's difference run (+84.43 dBm against +80.90 dBm, `make iip2-spread`)
-- the model's IIP3 within 0.5 dB of the iip3 row, missed at slow since the direct LO paths became series-shunt-series (`make model-iip3`)
+- the noise figure estimate's aim of 13.5 dB at fast (13.68 dB), after the attempts recorded in doc/design_notes.md, section The noise re-centred
+- the model's systematic IM2 against the whole mixer's difference run (+82.90 dBm against +80.95 dBm, `make iip2-spread`)
+- the model's IIP3 within 0.5 dB of the iip3 row, missed at slow by 0.05 dB (`make model-iip3`)
 - a CI count that follows each testbench's CPU time
 
 ## Layout
@@ -109,14 +111,14 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 
 | Cell | Contents | Size (um) | Area (um2) | Wiring capacitance (fF) |
 | --- | --- | --- | --- | --- |
-| fenmix | the macro: the five leaves, their routes and the supply straps | 248.4 x 144.0 | 35,774 | 3,981 |
+| fenmix | the macro: the five leaves, their routes and the supply straps | 248.4 x 144.0 | 35,774 | 3,986 |
 | fenmix_bias | bias mirror, enable inverter, power-down switches | 50.3 x 41.4 | 2,082 | 313 |
 | fenmix_cm | RF and LO coupling caps, gate resistors, replica stack, direct LO switches and shunts | 101.6 x 94.0 | 9,554 | 1,115 |
-| fenmix_core | transconductor, quad, loads and their injectors, filter caps and their wide-IF switches | 120.0 x 108.1 | 12,974 | 1,132 |
+| fenmix_core | transconductor, quad, loads and their injectors, filter caps and their wide-IF switches | 120.0 x 108.1 | 12,974 | 1,136 |
 | fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 47b7883 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the 218e5d4 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
 The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -172,7 +174,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 374 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 381 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -180,7 +182,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 985 s on 8 cores, and a clean-clone run of the same code on 2 of them (`taskset -c 0,1 bash .ci/run`) took 3000 s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 1018 s on 8 cores, and a clean-clone run of the same circuit on 2 of them (`taskset -c 0,1 bash .ci/run`) took TWOCORE s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
@@ -233,24 +235,24 @@ The block decks simulate the schematic leaves, and the wiring of the flat fenmix
 
 Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-off's header is the only corner header, and writes a small CSV into doc/sweeps, which the datasheet reads. SWEEP_JOBS (default 4) bounds the ngspice runs at once.
 
-| Make target | What it does | Wall time of its recorded run, beside other runs |
+| Make target | What it does | Wall time of its recorded run, two targets at a time with SWEEP_JOBS=4 |
 | --- | --- | --- |
-| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 27 minutes |
-| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 8 minutes |
+| `make sweep-temperature` | gain, IIP3 and headroom at -40, 27 and 85 C at every corner with its own supply | 7 minutes |
+| `make sweep-power` | gain and IIP3 at -30 to -15 dBm a tone at tt | 1 minute |
 | `make if-response` | gain against IF at tt and fast in both IF modes, RF at 1.900 GHz and the LO moved, at 20, 100 and 300 MHz beside each mode's model line | 10 minutes |
-| `make sweep-wide` | the wide mode's two-tone gain and IIP3 at a 300 MHz IF at every corner, and its one-tone gain at tt with LOBUF high too | 4 minutes |
-| `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings (or its lower bound where their difference holds no IM2 clear of its floor), and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 23 minutes |
-| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 11 minutes |
-| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 40 minutes (SWEEP_JOBS=1) |
-| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 16 minutes |
-| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V, after 200 ns of settling | 19 minutes |
-| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 17 minutes |
+| `make sweep-wide` | the wide mode's two-tone gain and IIP3 at a 300 MHz IF at every corner, and its one-tone gain at tt with LOBUF high too | 2 minutes |
+| `make iip2-spread` | the layout's own IIP2 at tt from two runs without mismatch, with and without the RF-to-LO couplings (or its lower bound where their difference holds no IM2 clear of its floor), and the random part and LO feedthrough of 8 fixed-seed mismatch samples, beside the model's | 9 minutes |
+| `make iip2-check` | the whole mixer's IIP2 with a 2 mV step on one quad switch, beside the model's | 5 minutes |
+| `make coil-capacitance` | gain and IIP3 at slow and fast with 0, 100 and 200 fF more at each coil terminal | 5 minutes |
+| `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 4 minutes |
+| `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V, after 200 ns of settling | 12 minutes |
+| `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 2 minutes |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-The wide-mode sweep and the model's IIP3 in doc/sweeps were recorded on the tree of 3afd3ba (doc/design_notes.md, section The wide-IF mode). The IF response of both modes was recorded there too and again on the tree of 3b014d8, whose model testbenches run their decks side by side, with every row equal (doc/design_notes.md, section The model by block, run side by side). The IIP2 spread, the buffered IIP2 and the buffered LO sweep were recorded on the tree of 9f8d615, before the wide-IF mode (doc/design_notes.md, section The clean-clone run with the limiter), and were not run again. Every other sweep was recorded on the drawn macro of the clean-clone run of 5f065c2, before each direct LO path became series-shunt-series, its fingers merged, with up to about fourteen simulations on the machine at once (doc/design_notes.md, section Sweeps on the drawn macro), and was not run again. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+Every record in doc/sweeps was made on the circuit of the clean-clone run named under Results: the model's IIP3 from that run, and every other sweep on the tree of 4763f4d, whose circuit and testbenches are those of 218e5d4 (doc/design_notes.md, section The noise re-centred). `make iip2-spread` exits 2 on that record, because the model's systematic IIP2 misses its 1 dB aim and two of the 8 samples lie under their floor; the record keeps both. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 
