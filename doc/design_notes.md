@@ -1788,7 +1788,7 @@ With attempt 3g the replica's headroom nfet limited every ss point, and three ff
 
 ### Gain corner and fault
 
-At ff, 1.62 V, 85 C (`twotone --corner fast --at vdd=1.62` and `gain_wide --corner fast --at vdd=1.62`, attempt 3g drawn) the direct mode's gain reads 3.931 dB and the wide mode's 3.657 dB, both over the 3.0 dB aim.
+At ff, 1.62 V, 85 C (`twotone --corner fast --at vdd=1.62`, `gain_wide --corner fast --at vdd=1.62` and `twotone_wide --corner fast --at vdd=1.62`) the direct mode's gain reads 3.931 dB with attempt 3g drawn and 3.935 dB with attempt 4 drawn, and the wide mode's 3.657 and 3.661 dB, every figure over the 3.0 dB aim. The wide two-tone there reads 3.432 dB and +5.66 dBm with attempt 4.
 
 The planted fault degeneration_quarter now sets the schematic's Rs to 5.2 ohm (twenty 0.55 um units). On a copy of the tree of attempt 3g with its patch applied and `make netlists` run, `signoff sim signoff/fenmix.toml model --corner tt` read a gain error of 0.596 dB (model 6.209 dB against the transistors' 5.613 dB), and the faults check of the clean-clone CI run of 218e5d4 read 0.526 to 0.655 dB at the three corners (0.6545 dB at slow). A quartered Rs moves the gain less now that Rs is smaller, so the fault is caught by less than the 0.47 dB by which it was caught before. The quad is unchanged, so the LO buffer's coupling caps keep their 230 fF, and the faults check caught lobuf_half_driver at 0.6247 V at slow and -16 dBm against the band's 0.63 V, as before (0.6249 V).
 
@@ -1898,6 +1898,8 @@ Each cell gives tt / slow / fast where it holds three figures. Against the run o
 | With IFW and LOBUF high and EN low the schematic macro drew 0.234 uA at fast. | The wide mode's logic gates of L 0.15 um leak when off at ff, 1.98 V and 85 C. | Every gate of the mode logic at L 0.35 um, 0.0024 uA. |
 | The first droop testbench read 1.31 dB on the drawn macro, over its 1.3 dB row. | It moved the RF from 1.70 to 1.85 GHz, so it added the RF path's slope to the IF droop. | The RF stays at 1.900 GHz and the LO moves, 0.78 dB. |
 | The macro failed DRC (met3.2) at the buffer's left edge after the logic's gates were lengthened. | The buffer grew 1.2 um to the left, and the macro script placed it by its old edge. | The macro script takes the buffer's new size and left edge. |
+| The model testbench of a design clone with a shorter Rs in fenmix_gm stopped before its first deck, naming xcore/xgm/XR1 as L=1.1 in the schematic and L=2.2 in the layout. | Sign-off matches the macro's schematic against the merged extraction before each run, and the clone's macro schematic carried the changed leaf while its extraction did not. | Design runs of a changed leaf keep the drawn macro's schematic and extraction and take the changed leaf netlists alone, and the two-tone of the changed macro runs with `--schematic` (section The noise re-centred). |
+| A 3.4 um shift resistor in fenmix_cm failed DRC (met1.2). | Its ICM strap came within 0.14 um of a metal1 neighbour above the resistor. | The resistor is 3.3 um long, which still raises LO_CM by about 4 mV. |
 
 ## CPU time
 
