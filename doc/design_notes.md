@@ -1694,7 +1694,7 @@ Each attempt was judged with `signoff sim signoff/fenmix.toml model --corner fas
 
 | Attempt | Change | NF at fast (dB) | Gain at slow (dB) | IIP3 at slow (dBm) | Result |
 | --- | --- | --- | --- | --- | --- |
-| before | Rs 39.5 ohm, 8.75 nH, injector drop 0.106 V | 14.58 | 6.199 sch, 4.862 ext | +5.315 sch, +5.676 ext | |
+| before | Rs 39.5 ohm, 8.75 nH, injector drop 0.106 V | 14.59 | 6.199 sch, 4.862 ext | +5.315 sch, +5.676 ext | |
 | 1a | coil 7.5 nH | 14.11 | 5.752 ext | +4.731 ext | refused, 0.47 dB of noise figure for 0.95 dB of IIP3 |
 | 1b | coil 7.0 nH | 13.94 | 6.106 ext | +4.347 ext | refused, IIP3 under +4.5 dBm |
 | 2 | the injectors' source units and the diode's 17.6 um long, a drop of about 0.15 V | 14.46 | 6.233 sch | +5.077 sch | refused, 0.13 dB of noise figure for 0.24 dB of IIP3 |
@@ -1703,9 +1703,9 @@ Each attempt was judged with `signoff sim signoff/fenmix.toml model --corner fas
 | 3c | Rs units 0.55 um (20.8 ohm) | 13.92 | 7.109 sch | +4.727 sch | 14 dB met by 0.08 dB only |
 | 3d | Rs 27.0 ohm, coil 10 nH | 14.68 | 5.976 sch | +5.817 sch | refused, the coil's lost gain costs more noise than the resistor saves |
 | 3e | Rs 27.0 ohm, coil 8.0 nH | 13.83 | 7.323 sch | +4.368 sch | refused, IIP3 |
-| 3f | Rs 20.8 ohm, coil 8.0 nH | 13.59 | 7.654 sch | +4.149 sch | refused, about +4.5 dBm extracted, no margin |
+| 3f | Rs 20.8 ohm, coil 8.0 nH | 13.59 | 7.654 sch | +4.149 sch | refused, about +4.5 dBm once the extraction's offset at slow is added, no margin |
 | 3g | Rs 20.8 ohm, coil 8.25 nH | 13.70 | 7.471 sch | +4.345 sch | kept |
-| 4 | 3g with the replica's head resistor 0.55 um and the shift resistor 3.3 um | 13.68 ext wiring | 6.188 ext | +4.694 ext | kept, for the headroom (below) |
+| 4 | 3g with the replica's head resistor 0.55 um and the shift resistor 3.3 um | 13.68 | 6.188 ext | +4.694 ext | kept, for the headroom (below) |
 
 Per dB of gain the coil costs about 1.07 dB of IIP3 and buys 0.53 to 0.63 dB of noise figure, while a shorter Rs costs about 0.64 dB of IIP3 and buys about 0.72 dB, because it also takes out part of the resistors' own noise (their share at fast fell from 4.7% to 3.0%). The injectors' drop buys little, because their resistors' own noise stays. The wide mode's IIP3 at slow, the schematic macro with `twotone_wide --schematic`, read +5.102 dBm before, +4.103 dBm with attempt 3g, +4.091 dBm with 3g and a 3.4 um shift resistor, and +3.909 dBm with attempt 3f.
 
@@ -1794,7 +1794,7 @@ The planted fault degeneration_quarter now sets the schematic's Rs to 5.2 ohm (t
 
 ### Sweeps on the re-centred circuit
 
-Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit and testbenches are those of 218e5d4 (the later commit changes a schematic comment only), two targets at a time with SWEEP_JOBS=4 and nothing else on the machine.
+Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit and testbenches are those of 218e5d4 (the commit between them changes a schematic comment, the fault patch's context, the datasheet generator and documents), two targets at a time with SWEEP_JOBS=4. sweep-temperature began while the faults check of the CI run of 67ece83 was still running, and the other targets had the machine to themselves.
 
 | Target | Wall time | What it read |
 | --- | --- | --- |
@@ -1815,7 +1815,7 @@ Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit 
 
 | Run | 67ece83 (attempt 3g) | 218e5d4 (attempt 4, the run named in the README) |
 | --- | --- | --- |
-| `.ci/run` on a clean clone, empty HOME, CI=true, 8 cores | rc 0, 1132 s, with design runs and the first two sweeps beside it | rc 0, 1018 s, nothing else on the machine |
+| `.ci/run` on a clean clone, empty HOME, CI=true, 8 cores | rc 0, 1132 s, with design runs and then sweep-temperature beside it | rc 0, 1018 s, nothing else on the machine |
 | sign-off wall time, CPU time | 960 s, 66 core-minutes | 870 s, 63 core-minutes |
 | accepted time points | 5,278,408 | 5,279,483 |
 | tests | 654 passed | 656 passed |
