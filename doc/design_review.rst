@@ -415,7 +415,7 @@ R49, R50, R52 and R53 of the ninth round belong to the noise figure.
    * - R49
      - The supply left for the noise is 50 uA, not 0.78 mA. The buffered mode carries the same core, and lobuf_supply read 7.450 mA against its 7.5 mA, so 0.2 mA more tail current for the direct mode fails a met row.
      - high
-     - No current was added. The transconductance comes from less degeneration (Rs of five 0.55 um units, 20.8 ohm at tt, and 8.25 nH coils), which changes no branch current, and the cm block's replica and shift resistors move no current either.
+     - No branch was given more current. The transconductance comes from less degeneration (Rs of five 0.55 um units, 20.8 ohm at tt, and 8.25 nH coils), and the cm block's replica and shift resistors carry the same ICM. The shorter Rs leaves TAIL about 19 mV higher, so the tail draws 16 uA more on its output curve, which both supply rows keep within their limits and the direct mode within the 4.47 mA that this finding allows it.
      - lobuf_supply and supply_enabled in the clean-clone CI run of 218e5d4: 7.465 mA and 4.439 mA at tt, 16 uA each over the run of 47b7883, because the tail sits about 19 mV higher on its output curve
    * - R50
      - The first aim of the plan spends the main figure's margin. 13.5 dB at fast needs about 1.8 dB more transconductance, which puts the IIP3 near +3.7 dBm at slow and the wide mode's near +3.5 dBm.
