@@ -1,11 +1,14 @@
 """IF buffer of the mixer model."""
+import math
 from pathlib import Path
 
+import numpy as np
+
 from fenmix.decks import AC_SWEEP, RECORD_S, STEP_MV, STEP_S, if_lines, threshold_lines, transient, write_run
-from fenmix.fit import IF_BAND, IM2, fit_cubic, second_order, step_margin_db, two_tone
+from fenmix.fit import IF_BAND, IM2, fit_cubic, floor_weights, mean_of_sides, second_order, step_margin_db, two_tone
 from fenmix.model import DEFAULT_PLAN, IF_RESPONSE
 from fenmix.netlist import joined_cards, kit_mosfets, nodes_of, subcircuit
-from fenmix.records import sweep_points, window
+from fenmix.records import margin_db, sweep_points, window
 from fenmix.spice import SpiceError
 
 BUFFER_SETTLE_S = 20e-9
@@ -91,6 +94,36 @@ def fit_buffer(base, step, ac, v_out, plan=DEFAULT_PLAN):
         "buffer_im2_step_floor_margin_db": step_margin_db(base, step, "vif"),
     }
     return section, figures
+
+
+def fit_buffer_cubic(runs, gain, plan=DEFAULT_PLAN):
+    """Return the buffer's envelope cubic a3 of v_if = A1(f) v_out + a3 |v_out|^2 v_out from the core records.
+
+    In the core the followers also see the quad's ripple at twice the LO on OUTP and OUTN, which the
+    buffer deck's clean two-tone leaves out, and it raises their IM3. gain gives A1 at any frequency, so
+    that the IM3 that the output already carries is taken out at 80 and 140 MHz (at the 1.8 GHz LO) first.
+    The runs' a3 are weighted as the core's other cubics are, base run first.
+    """
+    estimates, sigmas = [], []
+    for run in runs:
+        missing = [name for name in ("vout", "vif") if name not in run.columns]
+        if missing:
+            raise SpiceError(f"a core record for the buffer's cubic holds no {', '.join(missing)}")
+        tone = two_tone(run, "vout", "vif", plan.if_tones, plan.if_tones, IF_BAND)
+        x1, x2, x_low, x_high = tone.inputs
+        _, _, y_low, y_high = tone.outputs
+        low = (y_low - complex(gain(plan.im3_low)) * x_low) / (x1**2 * x2.conjugate())
+        high = (y_high - complex(gain(plan.im3_high)) * x_high) / (x2**2 * x1.conjugate())
+        estimates.append(mean_of_sides(low, high))
+        sigmas.append(tone.sigma())
+    weights = floor_weights(sigmas)
+    a3 = sum(weight * value for weight, value in zip(weights, estimates)) / sum(weights)
+    ratio = estimates[-1] / estimates[0]
+    return a3, {
+        "a3_core_floor_margin_db": margin_db(abs(a3), min(sigmas) / math.sqrt(sum(weights))),
+        "a3_core_high_over_base_db": 20 * math.log10(abs(ratio)),
+        "a3_core_high_over_base_deg": math.degrees(np.angle(ratio)),
+    }
 
 
 def read_buffer(run_dir, v_out, plan=DEFAULT_PLAN):

@@ -68,6 +68,13 @@ class Cubic:
     margin_db: float
 
 
+def floor_weights(sigmas):
+    """Return each run's weight, the inverse square of its floor-limited uncertainty against the least."""
+    if min(sigmas) == 0:
+        return [1.0 if sigma == 0 else 0.0 for sigma in sigmas]
+    return [(min(sigmas) / sigma) ** 2 for sigma in sigmas]
+
+
 def fit_cubic(runs, iterations=8):
     """Fit the envelope cubic of a block to one or more two-tone runs.
 
@@ -78,10 +85,7 @@ def fit_cubic(runs, iterations=8):
     first = runs[0]
     x1, x2 = first.inputs[:2]
     sigmas = [run.sigma() for run in runs]
-    if min(sigmas) == 0:
-        weights = [1.0 if sigma == 0 else 0.0 for sigma in sigmas]
-    else:
-        weights = [(min(sigmas) / sigma) ** 2 for sigma in sigmas]
+    weights = floor_weights(sigmas)
     k1, k3 = first.outputs[0] / x1, 0j
     for _ in range(iterations):
         own = [run.cubic(k1) for run in runs]

@@ -362,6 +362,13 @@ def fit_blocks(run_dir, results, devices, plan=model.DEFAULT_PLAN):
     block_buffer, buffer_figures = buffer.read_buffer(run_dir / "buffer", operating["v_out"], plan)
     figures.update(buffer_figures)
 
+    # the buffer's cubic from the core records, where the followers see the quad's ripple too
+    gain_line = model.line_through(plan.if1, block_buffer["a1"], plan.if2, block_buffer["a1_f2"])
+    deck_a3 = block_buffer["a3"]
+    block_buffer["a3"], cubic_figures = buffer.fit_buffer_cubic([base, high], gain_line, plan)
+    cubic_figures["a3_deck_over_core_db"] = 20 * math.log10(abs(deck_a3 / block_buffer["a3"]))
+    figures.update(cubic_figures)
+
     # IM2 that an output offset turns differential, at the IF
     block_load["im2_per_offset"], offset_figures = core.fit_offset_im2(base, results["core_offset"], step,
                                                                        block_load["z_diff"]["20e6"],

@@ -1,7 +1,10 @@
 """IF buffer tests."""
+import math
+
 import pytest
 
 from fenmix import buffer, decks, fit, records, tones
+from fenmix import model as fenmix_model
 from fenmix.spice import SpiceError
 from model_cases import CASES, CELLS, SCHEMATICS, close, kit_header, passband, polar, write_record
 
@@ -79,6 +82,85 @@ def test_buffer_im3_under_a_spur_is_refused(tmp_path):
     assert figures["a3_floor_margin_db"] < 10
     with pytest.raises(SpiceError, match="a3_floor_margin_db"):
         fit.check_margins(figures)
+
+
+# buffer cubic from the core records
+
+XO_LOW = polar(2.1e-5, 130)
+XO_HIGH = polar(1.7e-5, -20)
+
+
+def core_buffer_columns(scale, a3_low, a3_high, spur=0.0):
+    """Return a core record's OUTP less OUTN and IF, the output carrying some IM3 of its own, scaled in level."""
+    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
+    vo1, vo2, x_low, x_high = (scale * VO1, scale * VO2, scale**3 * XO_LOW, scale**3 * XO_HIGH)
+    a3 = (a3_low + a3_high) / 2
+    output = {
+        tones.IF1: A1 * vo1 + a3 * (abs(vo1) ** 2 + 2 * abs(vo2) ** 2) * vo1,
+        tones.IF2: A1_F2 * vo2 + a3 * (abs(vo2) ** 2 + 2 * abs(vo1) ** 2) * vo2,
+        80e6: complex(line(80e6)) * x_low + a3_low * vo1**2 * vo2.conjugate(),
+        140e6: complex(line(140e6)) * x_high + a3_high * vo2**2 * vo1.conjugate(),
+    }
+    if spur:
+        output[90e6] = spur
+    return {
+        "vout": lambda t: passband(t, {tones.IF1: vo1, tones.IF2: vo2, 80e6: x_low, 140e6: x_high}),
+        "vif": lambda t: passband(t, output, 0.6),
+    }
+
+
+def core_windows(tmp_path, runs):
+    windows = []
+    for index, (scale, low, high, spur) in enumerate(runs):
+        path = write_record(tmp_path / f"core_{index}.dat", 0.0, core_buffer_columns(scale, low, high, spur), step=1e-9)
+        windows.append(records.window(path, ("vout", "vif"), 0.0, decks.RECORD_S))
+    return windows
+
+
+@pytest.mark.parametrize("low, high", [(A3_LOW, A3_HIGH), (A3_HIGH, A3_LOW)])
+def test_buffer_cubic_of_the_core_records_takes_the_output_im3_out(tmp_path, low, high):
+    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
+    runs = core_windows(tmp_path, [(1.0, low, high, 0.0), (3.1623, low, high, 0.0)])
+    a3, figures = buffer.fit_buffer_cubic(runs, line)
+    print(f"a3 {a3:.6g}, figures {figures}")
+    assert close(a3, (A3_LOW + A3_HIGH) / 2, 1e-4)
+    assert abs(figures["a3_core_high_over_base_db"]) < 0.01
+    assert figures["a3_core_floor_margin_db"] > 40
+
+    # a flat gain leaves the output's own IM3 in, which the fit must not accept as the buffer's
+    flat, _ = buffer.fit_buffer_cubic(runs, lambda frequency: A1)
+    assert not close(flat, (A3_LOW + A3_HIGH) / 2, 1e-2)
+
+
+def test_buffer_cubic_weights_the_record_farther_from_its_floor(tmp_path):
+    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
+    stronger = 1.1 * A3_LOW, 1.1 * A3_HIGH
+    runs = core_windows(tmp_path, [(1.0, A3_LOW, A3_HIGH, 2e-6), (3.1623, *stronger, 2e-6)])
+    a3, figures = buffer.fit_buffer_cubic(runs, line)
+    print(f"a3 {a3:.6g}, figures {figures}")
+    assert close(a3, (stronger[0] + stronger[1]) / 2, 2e-3)
+    assert figures["a3_core_high_over_base_db"] == pytest.approx(20 * math.log10(1.1), abs=0.05)
+
+    # the same records in the other order give the same cubic
+    back, _ = buffer.fit_buffer_cubic(runs[::-1], line)
+    assert close(back, a3, 1e-9)
+
+
+def test_buffer_cubic_under_a_spur_is_refused(tmp_path):
+    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
+    runs = core_windows(tmp_path, [(0.3, A3_LOW, A3_HIGH, 3e-6)])
+    _, figures = buffer.fit_buffer_cubic(runs, line)
+    print(f"a3 margin {figures['a3_core_floor_margin_db']:.1f} dB")
+    with pytest.raises(SpiceError, match="a3_core_floor_margin_db"):
+        fit.check_margins(figures)
+
+
+def test_buffer_cubic_of_a_record_without_the_if_fails(tmp_path):
+    path = write_record(tmp_path / "core.dat", 0.0, {"vout": core_buffer_columns(1.0, A3_LOW, A3_HIGH)["vout"]},
+                        step=1e-9)
+    run = records.window(path, ("vout",), 0.0, decks.RECORD_S)
+    with pytest.raises(SpiceError, match="holds no vif"):
+        buffer.fit_buffer_cubic([run], lambda frequency: A1)
 
 
 # Follower probes
