@@ -416,19 +416,19 @@ R49, R50, R52 and R53 of the ninth round belong to the noise figure.
      - The supply left for the noise is 50 uA, not 0.78 mA. The buffered mode carries the same core, and lobuf_supply read 7.450 mA against its 7.5 mA, so 0.2 mA more tail current for the direct mode fails a met row.
      - high
      - No branch was given more current. The transconductance comes from less degeneration (Rs of five 0.55 um units, 20.8 ohm at tt, and 8.25 nH coils), and the cm block's replica and shift resistors carry the same ICM. The shorter Rs leaves TAIL about 19 mV higher, so the tail draws 16 uA more on its output curve, which both supply rows keep within their limits and the direct mode within the 4.47 mA that this finding allows it.
-     - lobuf_supply and supply_enabled in the clean-clone CI run of 218e5d4: 7.465 mA and 4.439 mA at tt, 16 uA each over the run of 47b7883, because the tail sits about 19 mV higher on its output curve
+     - lobuf_supply and supply_enabled in the clean-clone CI runs of 218e5d4 and b9dde12: 7.465 mA and 4.439 mA at tt, 16 uA each over the run of 47b7883, because the tail sits about 19 mV higher on its output curve
    * - R50
      - The first aim of the plan spends the main figure's margin. 13.5 dB at fast needs about 1.8 dB more transconductance, which puts the IIP3 near +3.7 dBm at slow and the wide mode's near +3.5 dBm.
      - high
      - The aims are ordered as the finding asks. The noise figure estimate meets 14 dB at every corner, the IIP3 keeps at least +4.5 dBm at every corner and wide_iip3 at least +4.0 dBm, and 13.5 dB at fast is missed, because the Rs and coil attempts buy about 0.7 dB of noise figure for each 0.75 dB of IIP3 and the 1.08 dB that it needs would leave about +4.4 dBm at slow. The shorter Rs was chosen over the smaller coil, because it costs about 0.64 dB of IIP3 for each dB of gain against 1.07 dB and also removes part of the resistors' own noise.
-     - noise_figure, iip3 and wide_iip3 in the clean-clone CI run of 218e5d4: 12.42 / 11.00 / 13.68 dB, +6.00 / +4.69 / +6.73 dBm at tt, slow and fast, and +4.42 dBm; the attempts are in the design notes, section The noise re-centred
+     - noise_figure, iip3 and wide_iip3 in the clean-clone CI runs of 218e5d4 and b9dde12: 12.42 / 11.00 / 13.68 dB, +6.00 / +4.69 / +6.73 dBm at tt, slow and fast, and +4.42 dBm; the attempts are in the design notes, section The noise re-centred
    * - R52
      - The headroom aim watches ss, 85 C alone, while the noise levers can cost headroom at ff, 85 C.
      - low
      - The headroom testbench was run at ss and ff, 1.62 and 1.98 V, -40 and 85 C before and after, on the whole extracted macro. With the shorter Rs alone three ff points fell by 0.26 to 0.52 mV, where the pair limits, so the shift resistor of the cm block was lengthened from 3.2 to 3.3 um (LO_CM about 4 mV higher), and the replica's head resistor follows the shorter Rs units. Every point is now higher than before, 45.96 mV at ff, 1.62 V, 85 C the least (43.54 mV before), and 55.05 mV at ss, 1.62 V, 85 C (39.57 mV).
-     - headroom design runs at the eight points, recorded in the design notes, section The noise re-centred; the saturation row at slow in the clean-clone CI run of 218e5d4: 82.35 mV against 68.07 mV
+     - headroom design runs at the eight points, recorded in the design notes, section The noise re-centred; the saturation row at slow in the clean-clone CI runs of 218e5d4 and b9dde12: 82.35 mV against 68.07 mV
    * - R53
      - The half-strength driver fault is caught by 5.1 mV, and a lighter quad raises the faulted peak past the band.
      - low
      - The quad and its gate capacitance are unchanged, so the LO buffer's coupling caps keep their 230 fF. The fault was run again by the faults check.
-     - the faults check of the clean-clone CI run of 218e5d4, lobuf_half_driver: caught at 0.6247 V at slow and -16 dBm against the band's 0.63 V, as before
+     - the faults check of the clean-clone CI runs of 218e5d4 and b9dde12, lobuf_half_driver: caught at 0.6247 V at slow and -16 dBm against the band's 0.63 V, as before

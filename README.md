@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit 218e5d4 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 1018 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit b9dde12 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 960 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.42 dB | 11.00 dB | 13.68 dB | met, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The noise figure estimate at fast misses the 13.5 dB that the design aims at under its row, because the IIP3 at slow, which comes first, keeps +4.69 dBm of its +4.5 dBm aim. The model's IIP3 reads +0.25, +0.55 and -0.13 dB from the iip3 row at tt, slow and fast (`make model-iip3` on this run, doc/sweeps/model_iip3.csv), so its aim of 0.5 dB is missed at slow. Two design runs on the same circuit (`signoff sim signoff/fenmix.toml BENCH --corner fast --at vdd=1.62`) read the gain at ff, 1.62 V, 85 C, the gain corner of every mode, at 3.93 dB in the direct mode and 3.66 dB in the wide mode.
+The noise figure estimate at fast misses the 13.5 dB that the design aims at under its row, because the IIP3 at slow, which comes first, keeps +4.69 dBm of its +4.5 dBm aim. The model's IIP3 reads +0.04, +0.30 and -0.33 dB from the iip3 row at tt, slow and fast (`make model-iip3` on this run, doc/sweeps/model_iip3.csv), within its aim of 0.5 dB. Two design runs on the same circuit (`signoff sim signoff/fenmix.toml BENCH --corner fast --at vdd=1.62`) read the gain at ff, 1.62 V, 85 C, the gain corner of every mode, at 3.93 dB in the direct mode and 3.66 dB in the wide mode.
 
 ### Buffered LO mode
 
@@ -95,14 +95,13 @@ With IFW high and the LO at 1.600 GHz, so that the tones at 1.900 and 1.920 GHz 
 | Supply current, wide (a row of the project's own) | at most 6.5 mA | 5.86 mA | | | met, extracted |
 | Model gain against the transistors at a 300 MHz IF, wide | at most 0.5 dB | 0.16 dB | | | met, model |
 
-`make if-response` on this circuit reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.24 dBm and its noise figure estimate 13.07 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
+`make if-response` on this circuit reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.06 dBm and its noise figure estimate 13.07 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
 - the buffered LO edge, missed at every corner, out of reach within the 7.5 mA of the buffered supply row after the attempts recorded in doc/design_notes.md, sections Attempts at the edge and The LO buffer as a limiter
 - the noise figure estimate's aim of 13.5 dB at fast (13.68 dB), after the attempts recorded in doc/design_notes.md, section The noise re-centred
 - the model's systematic IM2 against the whole mixer's difference run (+82.90 dBm against +80.95 dBm, `make iip2-spread`)
-- the model's IIP3 within 0.5 dB of the iip3 row, missed at slow by 0.05 dB (`make model-iip3`)
 - a CI count that follows each testbench's CPU time
 
 ## Layout
@@ -118,7 +117,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the 218e5d4 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the b9dde12 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
 The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -174,7 +173,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 381 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 365 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -182,7 +181,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 1018 s on 8 cores, and a clean-clone run of the same circuit on 2 of them (`taskset -c 0,1 bash .ci/run`) took TWOCORE s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 960 s on 8 cores, and a clean-clone run of the same circuit on 2 of them (`taskset -c 0,1 bash .ci/run`) took TWOCORE s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
@@ -218,7 +217,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out the switches whose gate is on EN, ENB, LOBUF or IFW or on a net that their gates form, the blocks that the run's mode turns off and the shorted dummies, prints what it leaves out, and fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 
-The model testbench (fenmix/modelbench.py) fits the transconductor and the quad (fenmix/core.py), the load (fenmix/load.py) and the buffer (fenmix/buffer.py) from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp. The core block runs five records, each a deck of its own: the two-tone at -25 dBm, the same with a 2 mV step on one quad switch, the same with a DC test current into the outputs for the IM2 of an output offset, and the two-tone at -15 dBm a tone with and without the macro's RF-to-LO coupling capacitors, whose difference gives the layout's own IM2. The mismatch sigmas and noise densities come from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/mismatch.py, fenmix/noise.py), and fenmix/model.py holds the equations. Every deck of a corner runs in one pool, each in a folder of its own under the testbench's run folder: the core's records, the comparison run, the mismatch decks and the noise decks at once, and the load, buffer and noise-load decks as soon as the core's base record is read. The pool runs at most FENMIX_MODEL_JOBS decks at once (4 when it is not set), and where FENMIX_MODEL_SLOTS names a folder of slot files, as `.ci/run` does, the pools of every model testbench share those slots. A deck that fails stops the pool, and the testbench fails with that deck's log named and prints no figure. The testbench writes the parameters (blocks.json) and every model result (model.json) into its run folder. model_lobuf and model_wide run the buffered and wide modes at tt, each with its own model.json. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model testbench (fenmix/modelbench.py) fits the transconductor and the quad (fenmix/core.py), the load (fenmix/load.py) and the buffer (fenmix/buffer.py) from the block decks model/core.sp, model/load.sp, model/load_twotone.sp (the load's own cubic) and model/buffer.sp. The buffer's cubic comes from the core's two-tone records at -25 and -15 dBm, where the followers also see the quad's ripple at twice the LO, and the buffer deck gives its linear gain, IM2 and offset terms. The core block runs five records, each a deck of its own: the two-tone at -25 dBm, the same with a 2 mV step on one quad switch, the same with a DC test current into the outputs for the IM2 of an output offset, and the two-tone at -15 dBm a tone with and without the macro's RF-to-LO coupling capacitors, whose difference gives the layout's own IM2. The mismatch sigmas and noise densities come from the decks model/mismatch_*.sp and model/noise_*.sp (fenmix/mismatch.py, fenmix/noise.py), and fenmix/model.py holds the equations. Every deck of a corner runs in one pool, each in a folder of its own under the testbench's run folder: the core's records, the comparison run, the mismatch decks and the noise decks at once, and the load, buffer and noise-load decks as soon as the core's base record is read. The pool runs at most FENMIX_MODEL_JOBS decks at once (4 when it is not set), and where FENMIX_MODEL_SLOTS names a folder of slot files, as `.ci/run` does, the pools of every model testbench share those slots. A deck that fails stops the pool, and the testbench fails with that deck's log named and prints no figure. The testbench writes the parameters (blocks.json) and every model result (model.json) into its run folder. model_lobuf and model_wide run the buffered and wide modes at tt, each with its own model.json. Its noise figure is an estimate from block .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The block decks simulate the schematic leaves, and the wiring of the flat fenmix in $SIGNOFF_NETLIST is added to them as lumped capacitors, which the testbench writes into wiring.spice in its run folder. Each capacitor is given to a block by its two nets. The instance cards of spice/fenmix.spice tell which top-level net lies on which port of which leaf, and the flat macro names the inner nets of each leaf after its instance (xcore_dp, xcm_lo_cm). The coils, their loss and their routes come from benches/fixture.spice.
 
@@ -252,7 +251,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-Every record in doc/sweeps was made on the circuit of the clean-clone run named under Results: the model's IIP3 from that run, and every other sweep on the tree of 4763f4d, whose circuit and testbenches are those of 218e5d4 (doc/design_notes.md, section The noise re-centred). `make iip2-spread` exits 2 on that record, because the model's systematic IIP2 misses its 1 dB aim and two of the 8 samples lie under their floor; the record keeps both. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+Every record in doc/sweeps was made on the circuit of the clean-clone run named under Results: the model's IIP3 from that run, and every other sweep on the tree of 4763f4d, whose circuit and testbenches are those of b9dde12 (doc/design_notes.md, section The noise re-centred). Those sweeps ran before the model took the buffer's cubic from the core records, which moves their model figures (the IF response's small-signal lines and the model's IIP2) by under 0.002 dB. `make iip2-spread` exits 2 on that record, because the model's systematic IIP2 misses its 1 dB aim and two of the 8 samples lie under their floor; the record keeps both. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 

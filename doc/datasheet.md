@@ -138,7 +138,7 @@ Both columns come from the model at tt in `signoff run signoff/fenmix.toml`, the
 | Conversion gain, model | 6.13 dB | 5.76 dB |
 | Conversion gain, extracted, one tone | 5.98 dB | 5.61 dB |
 | Model gain against the transistors | 0.16 dB | 0.14 dB |
-| IIP3, model | +7.14 dBm | +6.25 dBm |
+| IIP3, model | +6.96 dBm | +6.04 dBm |
 | Single-sideband noise figure, estimate from block .noise densities | 11.71 dB | 12.42 dB |
 
 ### IIP2 and LO at the RF pins
@@ -258,12 +258,12 @@ The model's block decks take the schematic leaves at each corner with the wiring
 | Conversion gain, model | 5.76 dB | 6.69 dB | 4.52 dB |
 | Conversion gain, extracted, one tone | 5.61 dB | 6.48 dB | 4.44 dB |
 | Model gain against the transistors | 0.14 dB | 0.21 dB | 0.08 dB |
-| IIP3, model | +6.25 dBm | +5.24 dBm | +6.60 dBm |
+| IIP3, model | +6.04 dBm | +5.00 dBm | +6.40 dBm |
 | Single-sideband noise figure, estimate from block .noise densities | 12.42 dB | 11.00 dB | 13.68 dB |
 | Draws with IIP2 of at least +40 dBm | 100.0 % | 100.0 % | 100.0 % |
 | IIP2 at 10% of the draws | +64.24 dBm | +61.99 dBm | +63.29 dBm |
 | IIP2 at 50% of the draws | +71.75 dBm | +69.41 dBm | +70.45 dBm |
-| IIP2 with 2 mV on quad switch M1 | +85.54 dBm | +77.84 dBm | +82.66 dBm |
+| IIP2 with 2 mV on quad switch M1 | +85.53 dBm | +77.84 dBm | +82.65 dBm |
 | IF offset, \|mean\| + 3 sigma of the draws | 7.05 mV | 7.49 mV | 6.29 mV |
 | LO-to-IF feedthrough | 0.52 mV | 0.55 mV | 0.49 mV |
 
@@ -313,7 +313,7 @@ The transistor points of these curves come from the make targets that each capti
 
 ![Gain and IIP3 against input power](datasheet_input_power.png)
 
-The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -2.1 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
+The lines are the model sweep at tt (signoff run signoff/fenmix.toml, P1dB -2.3 dBm). The points are the extracted mixer at tt, one two-tone record a point without the 3 dB step check (make sweep-power).
 
 ### Output spectrum
 

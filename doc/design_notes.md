@@ -1666,7 +1666,7 @@ Each run was a `.ci/run` on a clean clone with an empty HOME and CI=true on 8 co
 | spec check and faults check of signoff/fenmix.toml | 974 s and 856 s | 571 s and 298 s |
 | accepted time points | 5,330,929 | 5,278,363 |
 | tests | 614 passed | 654 passed |
-| verdicts | SIGNOFF PASS on every leaf and the macro, SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_edge open | the same |
+| verdicts | SIGNOFF PASS on every leaf and the macro, SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_edge open | the same | the same |
 | `signoff sim signoff/fenmix.toml model --corner tt` | 274 s (328 s beside the first CI run of the old tree) | 100 s, 4 decks at once |
 | the same at slow and fast | 286 s and 281 s, the two at once | 101 s and 105 s, one after the other, 4 decks at once |
 
@@ -1792,6 +1792,29 @@ At ff, 1.62 V, 85 C (`twotone --corner fast --at vdd=1.62`, `gain_wide --corner 
 
 The planted fault degeneration_quarter now sets the schematic's Rs to 5.2 ohm (twenty 0.55 um units). On a copy of the tree of attempt 3g with its patch applied and `make netlists` run, `signoff sim signoff/fenmix.toml model --corner tt` read a gain error of 0.596 dB (model 6.209 dB against the transistors' 5.613 dB), and the faults check of the clean-clone CI run of 218e5d4 read 0.526 to 0.655 dB at the three corners (0.6545 dB at slow). A quartered Rs moves the gain less now that Rs is smaller, so the fault is caught by less than the 0.47 dB by which it was caught before. The quad is unchanged, so the LO buffer's coupling caps keep their 230 fF, and the faults check caught lobuf_half_driver at 0.6247 V at slow and -16 dBm against the band's 0.63 V, as before (0.6249 V).
 
+### The model's IIP3 and the buffer's cubic
+
+The model's IIP3 read +0.25 / +0.55 / -0.13 dB from the iip3 row at tt, slow and fast on the run of 218e5d4, so its aim of 0.5 dB was missed at slow. The chain of the model's own core deck, which holds the same schematic leaves, read 0.14 to 0.16 dB under the model at every corner, so about a third of the miss lay in the model and the rest between the schematic leaves and the extraction. The records of that run's model testbench were read again offline (the core's base and high records, the load and buffer decks) to find where:
+
+| Check, slow | Deck | Model |
+| --- | --- | --- |
+| IM3 of the quad's output current, lower and upper side (dBc) | -64.11 and -64.00 | -64.03 and -63.95 |
+| IM3 at OUTP less OUTN (dBc) | -63.18 and -63.01 | -62.97 and -63.11 |
+| IM3 at the IF (dBc) | -60.98 and -60.67 | -60.99 and -61.11 |
+| IIP3 of each side at the deck's own -25.25 dBm (dBm) | +5.234 and +5.081 | +5.244 and +5.304 |
+
+The model is evaluated at the deck's tone level here. The quad's output and the load agree within 0.2 dB, but from OUTP and OUTN to the IF the deck's IM3 rises 2.2 to 2.3 dB and the model's 2.0 dB, and on the upper side the model read 0.44 dB too little IM3. A cubic of each side for the transconductor and the quad, taken from the base record, moved the model's IIP3 the wrong way (+5.32 and +5.34 dBm), and the load's cubic fitted from the core's own records instead of the load deck moved it by 0.004 dB. The buffer's cubic fitted from the core's base record (vout to vif, A1 taken out at the IM3 frequencies) was 12 to 34% larger and 3 to 7 degrees off the buffer deck's at every corner, because in the core the followers also see the quad's ripple at twice the LO on OUTP and OUTN, while the buffer deck drives them with a clean two-tone.
+
+The model now takes the buffer's cubic from the core's base and high records (fenmix.buffer.fit_buffer_cubic), weighted by their floors as the transconductor's and the quad's are, and keeps the buffer deck for A1, the IM2 and the offset terms. The high record dominates the weights (22 to 27 dB of floor margin against 2.5 to 4.8 dB in the base record), and its cubic is 0.4 to 1.2 dB larger than the base record's, so the model now reads its IIP3 0.06 to 0.08 dB under the deck chain instead of 0.14 to 0.16 dB over it. Offline on the records of 218e5d4:
+
+| Corner | Model before (dBm) | Model after (dBm) | Deck chain (dBm) | Transistors, iip3 row (dBm) | After less transistors (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt | +6.247 | +6.040 | +6.108 | +6.002 | +0.04 |
+| slow | +5.245 | +4.998 | +5.081 | +4.694 | +0.30 |
+| fast | +6.601 | +6.401 | +6.457 | +6.727 | -0.33 |
+
+The model's gain at -25 dBm moves by at most 0.0004 dB, and its P1dB falls by 0.17 to 0.32 dB. The buffered and wide modes' model IIP3 at tt fall from +7.14 to +6.96 dBm and from +6.24 to +6.06 dBm. tests/test_buffer.py fits a known cubic in both orders of its sides with IM3 already on the output, refuses a flat A1, weights the record farther from its floor, refuses a cubic under a spur and fails on a record without the IF.
+
 ### Sweeps on the re-centred circuit
 
 Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit and testbenches are those of 218e5d4 (the commit between them changes a schematic comment, the fault patch's context, the datasheet generator and documents), two targets at a time with SWEEP_JOBS=4. sweep-temperature began while the faults check of the CI run of 67ece83 was still running, and the other targets had the machine to themselves.
@@ -1813,22 +1836,23 @@ Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit 
 
 ### Runs
 
-| Run | 67ece83 (attempt 3g) | 218e5d4 (attempt 4, the run named in the README) |
-| --- | --- | --- |
-| `.ci/run` on a clean clone, empty HOME, CI=true, 8 cores | rc 0, 1132 s, with design runs and then sweep-temperature beside it | rc 0, 1018 s, nothing else on the machine |
-| sign-off wall time, CPU time | 960 s, 66 core-minutes | 870 s, 63 core-minutes |
-| accepted time points | 5,278,408 | 5,279,483 |
-| tests | 654 passed | 656 passed |
-| verdicts | SIGNOFF PASS on every leaf and the macro, SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_edge open | the same |
-| faults | 5 of 5 caught | 5 of 5 caught |
-| noise_figure (dB) | 12.422 / 10.996 / 13.685 | 12.420 / 10.997 / 13.676 |
-| iip3 (dBm) | +6.015 / +4.700 / +6.724 | +6.002 / +4.694 / +6.727 |
-| conversion_gain (dB) | 5.382 / 6.191 / 4.254 | 5.382 / 6.188 / 4.257 |
-| wide_iip3 and lobuf_iip3 at slow (dBm) | +4.434 and +5.680 | +4.424 and +5.670 |
-| saturation at slow (mV) | 70.29 | 82.35 |
-| supply_enabled and lobuf_supply at tt (mA) | 4.441 and 7.467 | 4.439 and 7.465 |
+| Run | 67ece83 (attempt 3g) | 218e5d4 (attempt 4) | b9dde12 (the buffer's cubic from the core, the run named in the README) |
+| --- | --- | --- | --- |
+| `.ci/run` on a clean clone, empty HOME, CI=true, 8 cores | rc 0, 1132 s, with design runs and then sweep-temperature beside it | rc 0, 1018 s, nothing else on the machine | rc 0, 960 s, nothing else on the machine |
+| sign-off wall time, CPU time | 960 s, 66 core-minutes | 870 s, 63 core-minutes | 813 s, 60 core-minutes |
+| accepted time points | 5,278,408 | 5,279,483 | 5,279,483 |
+| tests | 654 passed | 656 passed | 661 passed |
+| verdicts | SIGNOFF PASS on every leaf and the macro, SIGNOFF OPEN on signoff/fenmix.toml with only lobuf_lo_edge open | the same | the same |
+| faults | 5 of 5 caught | 5 of 5 caught | 5 of 5 caught |
+| noise_figure (dB) | 12.422 / 10.996 / 13.685 | 12.420 / 10.997 / 13.676 | the same |
+| iip3 (dBm) | +6.015 / +4.700 / +6.724 | +6.002 / +4.694 / +6.727 | the same |
+| conversion_gain (dB) | 5.382 / 6.191 / 4.254 | 5.382 / 6.188 / 4.257 | the same |
+| wide_iip3 and lobuf_iip3 at slow (dBm) | +4.434 and +5.680 | +4.424 and +5.670 | the same |
+| saturation at slow (mV) | 70.29 | 82.35 | 82.35 |
+| supply_enabled and lobuf_supply at tt (mA) | 4.441 and 7.467 | 4.439 and 7.465 | the same |
+| the model's IIP3 less the iip3 row (dB) | +0.24 / +0.56 / -0.12 | +0.25 / +0.55 / -0.13 | +0.04 / +0.30 / -0.33 |
 
-Each cell gives tt / slow / fast where it holds three figures. Against the run of 47b7883 the direct mode's enabled current rose by 16 uA and the buffered mode's by 16 uA, because the tail sits about 19 mV higher on its output curve. lobuf_supply keeps 35 uA under its 7.5 mA and supply_enabled stays under the 4.47 mA that R49 allows the direct mode. `make model-iip3` on the run of 218e5d4 reads the model +0.25 / +0.55 / -0.13 dB from the iip3 row, against +0.25 / +0.57 / -0.09 dB before, so its aim stays missed at slow by 0.05 dB, and the chain of the model's own core deck reads 0.14 to 0.16 dB under the model at every corner, against 0.09 to 0.16 dB before. `make datasheet` on that run wrote the datasheet with the sweeps above.
+Each cell gives tt / slow / fast where it holds three figures. Against the run of 47b7883 the direct mode's enabled current rose by 16 uA and the buffered mode's by 16 uA, because the tail sits about 19 mV higher on its output curve. lobuf_supply keeps 35 uA under its 7.5 mA and supply_enabled stays under the 4.47 mA that R49 allows the direct mode. In the run of b9dde12 every value of every configuration's spec/values.csv equals that of 218e5d4 but the model gain rows, which moved by at most 0.0004 dB. `make model-iip3` on it reads the model +0.04 / +0.30 / -0.33 dB from the iip3 row at tt / slow / fast, within the aim of 0.5 dB, which has left signoff/pending. `make datasheet` on that run wrote the datasheet with the sweeps above. A `.ci/run` of 7401813 on 2 of the cores was stopped by hand after about 12 minutes, when the model's buffer cubic changed, and its figures are not used.
 
 ## Design failures
 
