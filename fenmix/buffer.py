@@ -1,11 +1,9 @@
 """IF buffer of the mixer model."""
-import math
 from pathlib import Path
 
-import numpy as np
-
 from fenmix.decks import AC_SWEEP, RECORD_S, STEP_MV, STEP_S, if_lines, threshold_lines, transient, write_run
-from fenmix.fit import IF_BAND, IM2, fit_cubic, floor_weights, mean_of_sides, second_order, step_margin_db, two_tone
+from fenmix.fit import (IF_BAND, IM2, agreement, fit_cubic, floor_mean, mean_of_sides, second_order, step_margin_db,
+                        two_tone)
 from fenmix.model import DEFAULT_PLAN, IF_RESPONSE
 from fenmix.netlist import joined_cards, kit_mosfets, nodes_of, subcircuit
 from fenmix.records import margin_db, sweep_points, window
@@ -110,19 +108,14 @@ def fit_buffer_cubic(runs, gain, plan=DEFAULT_PLAN):
         if missing:
             raise SpiceError(f"a core record for the buffer's cubic holds no {', '.join(missing)}")
         tone = two_tone(run, "vout", "vif", plan.if_tones, plan.if_tones, IF_BAND)
-        x1, x2, x_low, x_high = tone.inputs
-        _, _, y_low, y_high = tone.outputs
-        low = (y_low - complex(gain(plan.im3_low)) * x_low) / (x1**2 * x2.conjugate())
-        high = (y_high - complex(gain(plan.im3_high)) * x_high) / (x2**2 * x1.conjugate())
-        estimates.append(mean_of_sides(low, high))
+        estimates.append(mean_of_sides(*tone.sides(complex(gain(plan.im3_low)), complex(gain(plan.im3_high)))))
         sigmas.append(tone.sigma())
-    weights = floor_weights(sigmas)
-    a3 = sum(weight * value for weight, value in zip(weights, estimates)) / sum(weights)
-    ratio = estimates[-1] / estimates[0]
+    a3, combined = floor_mean(estimates, sigmas)
+    magnitude_db, phase_deg = agreement(estimates)
     return a3, {
-        "a3_core_floor_margin_db": margin_db(abs(a3), min(sigmas) / math.sqrt(sum(weights))),
-        "a3_core_high_over_base_db": 20 * math.log10(abs(ratio)),
-        "a3_core_high_over_base_deg": math.degrees(np.angle(ratio)),
+        "a3_core_floor_margin_db": margin_db(abs(a3), combined),
+        "a3_core_high_over_base_db": magnitude_db,
+        "a3_core_high_over_base_deg": phase_deg,
     }
 
 

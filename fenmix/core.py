@@ -176,7 +176,7 @@ def fit_transconductor(runs, ac, plan=DEFAULT_PLAN):
         "id_side": base.mean("id_cm"),
     }
     weaker = min(abs(base.tone("id", IM3_LOW)), abs(base.tone("id", IM3_HIGH)))
-    magnitude_db, phase_deg = agreement(cubic)
+    magnitude_db, phase_deg = agreement(cubic.own)
     figures = {
         "y3_floor_margin_db": cubic.margin_db,
         "drain_im3_base_margin_db": margin_db(weaker, base.floor("id", *RF_BAND)),
@@ -202,7 +202,7 @@ def fit_quad(runs, step, plan=DEFAULT_PLAN):
         "i_side": base.mean("iq_cm"),
         "crossover_share": crossover_share(base.columns["isw1"], base.columns["isw2"]),
     }
-    magnitude_db, phase_deg = agreement(cubic)
+    magnitude_db, phase_deg = agreement(cubic.own)
     figures = {
         "c3_floor_margin_db": cubic.margin_db,
         "c3_high_over_base_db": magnitude_db,

@@ -35,12 +35,16 @@ class TwoTone:
     outputs: tuple
     floor: float
 
-    def cubic(self, k1):
-        """Return this run's k3, the mean of its two sides' estimates, for a given k1."""
+    def sides(self, k_low, k_high):
+        """Return this run's k3 from the lower and the upper IM3, with the linear response at each IM3 taken out."""
         x1, x2, x_low, x_high = self.inputs
         _, _, y_low, y_high = self.outputs
-        return mean_of_sides((y_low - k1 * x_low) / (x1**2 * x2.conjugate()),
-                             (y_high - k1 * x_high) / (x2**2 * x1.conjugate()))
+        return ((y_low - k_low * x_low) / (x1**2 * x2.conjugate()),
+                (y_high - k_high * x_high) / (x2**2 * x1.conjugate()))
+
+    def cubic(self, k1):
+        """Return this run's k3, the mean of its two sides' estimates, for a given k1."""
+        return mean_of_sides(*self.sides(k1, k1))
 
     def sigma(self):
         """Return the uncertainty of k3 that the record's floor allows."""
@@ -68,11 +72,15 @@ class Cubic:
     margin_db: float
 
 
-def floor_weights(sigmas):
-    """Return each run's weight, the inverse square of its floor-limited uncertainty against the least."""
+def floor_mean(values, sigmas):
+    """Return the mean of the runs' values weighted by the inverse square of their floor-limited uncertainty,
+    and the uncertainty of that mean."""
     if min(sigmas) == 0:
-        return [1.0 if sigma == 0 else 0.0 for sigma in sigmas]
-    return [(min(sigmas) / sigma) ** 2 for sigma in sigmas]
+        weights = [1.0 if sigma == 0 else 0.0 for sigma in sigmas]
+    else:
+        weights = [(min(sigmas) / sigma) ** 2 for sigma in sigmas]
+    mean = sum(weight * value for weight, value in zip(weights, values)) / sum(weights)
+    return mean, min(sigmas) / math.sqrt(sum(weights))
 
 
 def fit_cubic(runs, iterations=8):
@@ -85,14 +93,12 @@ def fit_cubic(runs, iterations=8):
     first = runs[0]
     x1, x2 = first.inputs[:2]
     sigmas = [run.sigma() for run in runs]
-    weights = floor_weights(sigmas)
     k1, k3 = first.outputs[0] / x1, 0j
     for _ in range(iterations):
         own = [run.cubic(k1) for run in runs]
-        k3 = sum(weight * value for weight, value in zip(weights, own)) / sum(weights)
+        k3, combined = floor_mean(own, sigmas)
         k1 = first.outputs[0] / x1 - k3 * (abs(x1) ** 2 + 2 * abs(x2) ** 2)
     k1_second = first.outputs[1] / x2 - k3 * (abs(x2) ** 2 + 2 * abs(x1) ** 2)
-    combined = min(sigmas) / math.sqrt(sum(weights))
     return Cubic(k1, k1_second, k3, own, margin_db(abs(k3), combined))
 
 
@@ -108,9 +114,9 @@ def step_margin_db(base, step, name):
     return margin_db(change, off_grid_floor(base.time, difference, *IM2_BAND))
 
 
-def agreement(cubic):
+def agreement(own):
     """Return the last run's k3 against the first run's, in dB and degrees."""
-    ratio = cubic.own[-1] / cubic.own[0]
+    ratio = own[-1] / own[0]
     return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
 
 

@@ -108,10 +108,8 @@ def fit_load_cubic(window, z_low, z_high, plan=DEFAULT_PLAN):
     IM3 frequency (z_low at 80 MHz, z_high at 140 MHz at the 1.8 GHz LO) takes its share out first.
     """
     run = two_tone(window, "iq", "vout", plan.if_tones, plan.if_tones, IF_BAND)
-    x1, x2, x_low, x_high = run.inputs
     y1, y2, y_low, y_high = run.outputs
-    low = (y_low - z_low * x_low) / (x1**2 * x2.conjugate())
-    high = (y_high - z_high * x_high) / (x2**2 * x1.conjugate())
+    low, high = run.sides(z_low, z_high)
     z3 = mean_of_sides(low, high)
     figures = {
         "z3_floor_margin_db": margin_db(abs(z3), run.sigma()),

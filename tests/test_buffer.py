@@ -88,18 +88,18 @@ def test_buffer_im3_under_a_spur_is_refused(tmp_path):
 
 XO_LOW = polar(2.1e-5, 130)
 XO_HIGH = polar(1.7e-5, -20)
+GAIN_LINE = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
 
 
 def core_buffer_columns(scale, a3_low, a3_high, spur=0.0):
     """Return a core record's OUTP less OUTN and IF, the output carrying some IM3 of its own, scaled in level."""
-    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
     vo1, vo2, x_low, x_high = (scale * VO1, scale * VO2, scale**3 * XO_LOW, scale**3 * XO_HIGH)
     a3 = (a3_low + a3_high) / 2
     output = {
         tones.IF1: A1 * vo1 + a3 * (abs(vo1) ** 2 + 2 * abs(vo2) ** 2) * vo1,
         tones.IF2: A1_F2 * vo2 + a3 * (abs(vo2) ** 2 + 2 * abs(vo1) ** 2) * vo2,
-        80e6: complex(line(80e6)) * x_low + a3_low * vo1**2 * vo2.conjugate(),
-        140e6: complex(line(140e6)) * x_high + a3_high * vo2**2 * vo1.conjugate(),
+        80e6: complex(GAIN_LINE(80e6)) * x_low + a3_low * vo1**2 * vo2.conjugate(),
+        140e6: complex(GAIN_LINE(140e6)) * x_high + a3_high * vo2**2 * vo1.conjugate(),
     }
     if spur:
         output[90e6] = spur
@@ -119,9 +119,8 @@ def core_windows(tmp_path, runs):
 
 @pytest.mark.parametrize("low, high", [(A3_LOW, A3_HIGH), (A3_HIGH, A3_LOW)])
 def test_buffer_cubic_of_the_core_records_takes_the_output_im3_out(tmp_path, low, high):
-    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
     runs = core_windows(tmp_path, [(1.0, low, high, 0.0), (3.1623, low, high, 0.0)])
-    a3, figures = buffer.fit_buffer_cubic(runs, line)
+    a3, figures = buffer.fit_buffer_cubic(runs, GAIN_LINE)
     print(f"a3 {a3:.6g}, figures {figures}")
     assert close(a3, (A3_LOW + A3_HIGH) / 2, 1e-4)
     assert abs(figures["a3_core_high_over_base_db"]) < 0.01
@@ -133,23 +132,21 @@ def test_buffer_cubic_of_the_core_records_takes_the_output_im3_out(tmp_path, low
 
 
 def test_buffer_cubic_weights_the_record_farther_from_its_floor(tmp_path):
-    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
     stronger = 1.1 * A3_LOW, 1.1 * A3_HIGH
     runs = core_windows(tmp_path, [(1.0, A3_LOW, A3_HIGH, 2e-6), (3.1623, *stronger, 2e-6)])
-    a3, figures = buffer.fit_buffer_cubic(runs, line)
+    a3, figures = buffer.fit_buffer_cubic(runs, GAIN_LINE)
     print(f"a3 {a3:.6g}, figures {figures}")
     assert close(a3, (stronger[0] + stronger[1]) / 2, 2e-3)
     assert figures["a3_core_high_over_base_db"] == pytest.approx(20 * math.log10(1.1), abs=0.05)
 
     # the same records in the other order give the same cubic
-    back, _ = buffer.fit_buffer_cubic(runs[::-1], line)
+    back, _ = buffer.fit_buffer_cubic(runs[::-1], GAIN_LINE)
     assert close(back, a3, 1e-9)
 
 
 def test_buffer_cubic_under_a_spur_is_refused(tmp_path):
-    line = fenmix_model.line_through(tones.IF1, A1, tones.IF2, A1_F2)
     runs = core_windows(tmp_path, [(0.3, A3_LOW, A3_HIGH, 3e-6)])
-    _, figures = buffer.fit_buffer_cubic(runs, line)
+    _, figures = buffer.fit_buffer_cubic(runs, GAIN_LINE)
     print(f"a3 margin {figures['a3_core_floor_margin_db']:.1f} dB")
     with pytest.raises(SpiceError, match="a3_core_floor_margin_db"):
         fit.check_margins(figures)
