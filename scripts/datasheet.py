@@ -755,23 +755,29 @@ def plot_if_response(out, response, modes):
     save(figure, out / "datasheet_if_response.png")
 
 
-def plot_noise(out, models):
-    corners = [(corner, models[corner][1], colour) for corner, colour in zip(CORNERS, CORNER_COLOURS)]
-    names = list(dict.fromkeys(name for _, model, _ in corners for name in model["noise"]["shares"]))
+def plot_noise_bars(path, entries, title, **legend):
+    """Draw each entry's noise shares as bars side by side, one group a row; entries are (label, model, colour)."""
+    names = list(dict.fromkeys(name for _, model, _ in entries for name in model["noise"]["shares"]))
     positions = np.arange(len(names))
-    height = 0.8 / len(corners)
+    height = 0.8 / len(entries)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for index, (corner, model, colour) in enumerate(corners):
+    for index, (label, model, colour) in enumerate(entries):
         shares = model["noise"]["shares"]
-        offset = (index - (len(corners) - 1) / 2) * height
+        offset = (index - (len(entries) - 1) / 2) * height
         axes.barh(positions + offset, [100 * shares.get(name, 0.0) for name in names], height, color=colour,
-                  label=f"{corner}, NF {model['noise']['nf_ssb_db']:.1f} dB")
+                  label=f"{label}, NF {model['noise']['nf_ssb_db']:.1f} dB")
     axes.set_yticks(positions, names)
     axes.invert_yaxis()
     axes.set_xlabel("Share of the output noise (%)")
-    axes.set_title("Noise contributions at every corner\nmodel estimate from block .noise densities", fontsize=9)
-    axes.legend(fontsize=7, loc="lower right")
-    save(figure, out / "datasheet_noise.png")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, **legend)
+    save(figure, path)
+
+
+def plot_noise(out, models):
+    entries = [(corner, models[corner][1], colour) for corner, colour in zip(CORNERS, CORNER_COLOURS)]
+    plot_noise_bars(out / "datasheet_noise.png", entries,
+                    "Noise contributions at every corner\nmodel estimate from block .noise densities", loc="lower right")
 
 
 def noise_lines(models):
@@ -811,22 +817,9 @@ def plot_lo_buffer(out, lo_buffer):
 def plot_noise_lobuf(out, models, mode_model):
     _, direct = models["tt"]
     _, buffered_model = mode_model
-    modes = (("direct LO", direct, "tab:blue"), ("buffered LO", buffered_model, "tab:orange"))
-    names = list(dict.fromkeys([*direct["noise"]["shares"], *buffered_model["noise"]["shares"]]))
-    positions = np.arange(len(names))
-    height = 0.4
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for index, (mode, model, colour) in enumerate(modes):
-        shares = model["noise"]["shares"]
-        axes.barh(positions + (index - 0.5) * height, [100 * shares.get(name, 0.0) for name in names], height,
-                  color=colour, label=f"{mode}, NF {model['noise']['nf_ssb_db']:.1f} dB")
-    axes.set_yticks(positions, names)
-    axes.invert_yaxis()
-    axes.set_xlabel("Share of the output noise (%)")
-    axes.set_title(f"Noise contributions at tt in each LO mode\nmodel estimate from block .noise densities, {MIXER}",
-                   fontsize=9)
-    axes.legend(fontsize=7)
-    save(figure, out / "datasheet_noise_lobuf.png")
+    entries = [("direct LO", direct, "tab:blue"), ("buffered LO", buffered_model, "tab:orange")]
+    plot_noise_bars(out / "datasheet_noise_lobuf.png", entries,
+                    f"Noise contributions at tt in each LO mode\nmodel estimate from block .noise densities, {MIXER}")
 
 
 def corner_points(rows, path, corner):
