@@ -54,7 +54,7 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.42 dB | 11.00 dB | 13.68 dB | met, model |
 | IIP2 yield over 1000 model draws (stretch) | at least 90% | 100% | 100% | 100% | met, model |
 
-The noise figure estimate at fast misses the 13.5 dB that the design aims at under its row, because the IIP3 at slow, which comes first, keeps +4.69 dBm of its +4.5 dBm aim. The model's IIP3 reads +0.04, +0.30 and -0.33 dB from the iip3 row at tt, slow and fast (`make model-iip3` on this run, doc/sweeps/model_iip3.csv), within its aim of 0.5 dB. Two design runs on the same circuit (`signoff sim signoff/fenmix.toml BENCH --corner fast --at vdd=1.62`) read the gain at ff, 1.62 V, 85 C, the gain corner of every mode, at 3.93 dB in the direct mode and 3.66 dB in the wide mode.
+The noise figure estimate at fast misses the 13.5 dB that the design aims at under its row, because the IIP3 at slow, which comes first, keeps +4.69 dBm of its +4.5 dBm aim. The model's IIP3 reads +0.04, +0.30 and -0.33 dB from the iip3 row at tt, slow and fast (`make model-iip3` on this run, doc/sweeps/model_iip3.csv), within its aim of 0.5 dB. Two design runs on the tree of 7401813, whose circuit is that of this run (`signoff sim signoff/fenmix.toml BENCH --corner fast --at vdd=1.62` with twotone and gain_wide), read the gain at ff, 1.62 V, 85 C, the gain corner of every mode, at 3.93 dB in the direct mode and 3.66 dB in the wide mode.
 
 ### Buffered LO mode
 
@@ -79,7 +79,7 @@ With LOBUF high, the LO at -10 dBm across the LOBP-LOBN termination and the dire
 | Wake-up, buffered | at most 500 ns | | 92.5 ns | | met, extracted |
 | Model gain against the transistors, buffered | at most 0.5 dB | 0.16 dB | | | met, model |
 
-The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV and the buffered gain by at most 0.011 dB, and `make sweep-lo-buffer` on this circuit read the buffered IIP3 within 0.04 dB of its -10 dBm value at every corner (+7.08, +5.67 and +7.52 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv). The model testbench of this run gives a buffered noise figure estimate of 11.71 dB at tt (model_lobuf), 0.71 dB under the direct mode's 12.42 dB. `make iip2-lobuf` on this circuit read the buffered macro's own IIP2, by difference without mismatch, at +72.31 dBm, with -86.8 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +58.8 dBm against +69.7 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The history of each figure, with the runs that made it, is in doc/design_notes.md.
+The buffer is a limiter: from -16 to -4 dBm the gate LO peak moves by at most 13 mV and the buffered gain by at most 0.011 dB, and `make sweep-lo-buffer` on the tree of 4763f4d read the buffered IIP3 within 0.04 dB of its -10 dBm value at every corner (+7.08, +5.67 and +7.52 dBm at tt, slow and fast, doc/sweeps/lo_buffer.csv). The model testbench of this run gives a buffered noise figure estimate of 11.71 dB at tt (model_lobuf), 0.71 dB under the direct mode's 12.42 dB. `make iip2-lobuf` on the tree of 4763f4d read the buffered macro's own IIP2, by difference without mismatch, at +72.31 dBm, with -86.8 dBm of LO at the RF pins, and over 8 fixed-seed mismatch samples at tt a median of +58.8 dBm against +69.7 dBm for the same samples with the direct LO (doc/sweeps/iip2_lobuf_samples.csv). The history of each figure, with the runs that made it, is in doc/design_notes.md.
 
 ### Wide-IF mode
 
@@ -95,13 +95,13 @@ With IFW high and the LO at 1.600 GHz, so that the tones at 1.900 and 1.920 GHz 
 | Supply current, wide (a row of the project's own) | at most 6.5 mA | 5.86 mA | | | met, extracted |
 | Model gain against the transistors at a 300 MHz IF, wide | at most 0.5 dB | 0.16 dB | | | met, model |
 
-`make if-response` on this circuit reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.06 dBm and its noise figure estimate 13.07 dB. The planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
+`make if-response` on the tree of 4763f4d reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` on the same tree reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.06 dBm and its noise figure estimate 13.07 dB. In this run's faults check the planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
 
 These items are open and listed in signoff/pending with their reasons and best figures:
 
 - the buffered LO edge, missed at every corner, out of reach within the 7.5 mA of the buffered supply row after the attempts recorded in doc/design_notes.md, sections Attempts at the edge and The LO buffer as a limiter
-- the noise figure estimate's aim of 13.5 dB at fast (13.68 dB), after the attempts recorded in doc/design_notes.md, section The noise re-centred
-- the model's systematic IM2 against the whole mixer's difference run (+82.90 dBm against +80.95 dBm, `make iip2-spread`)
+- the noise figure estimate's aim of 13.5 dB at fast (13.68 dB in this run), after the attempts recorded in doc/design_notes.md, section The noise re-centred
+- the model's systematic IM2 against the whole mixer's difference run (+82.90 dBm against +80.95 dBm, `make iip2-spread` on the tree of 4763f4d)
 - a CI count that follows each testbench's CPU time
 
 ## Layout
