@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit b9dde12 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 960 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit b9dde12 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 960 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. A clean-clone `.ci/run` of fdd3e5c, whose commits after b9dde12 share code between the model's fits and the datasheet's plots and change documents, passed in 1024 s with every value of every spec/values.csv and every number of each model.json equal to that run's. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |

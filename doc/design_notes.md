@@ -1852,7 +1852,7 @@ Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit 
 | supply_enabled and lobuf_supply at tt (mA) | 4.441 and 7.467 | 4.439 and 7.465 | the same |
 | the model's IIP3 less the iip3 row (dB) | +0.24 / +0.56 / -0.12 | +0.25 / +0.55 / -0.13 | +0.04 / +0.30 / -0.33 |
 
-Each cell gives tt / slow / fast where it holds three figures. Against the run of 47b7883 the direct mode's enabled current rose by 16 uA and the buffered mode's by 16 uA, because the tail sits about 19 mV higher on its output curve. lobuf_supply keeps 35 uA under its 7.5 mA and supply_enabled stays under the 4.47 mA that R49 allows the direct mode. In the run of b9dde12 every value of every configuration's spec/values.csv equals that of 218e5d4 but the model gain rows, which moved by at most 0.0004 dB. `make model-iip3` on it reads the model +0.04 / +0.30 / -0.33 dB from the iip3 row at tt / slow / fast, within the aim of 0.5 dB, which has left signoff/pending. `make datasheet` on that run wrote the datasheet with the sweeps above. A `.ci/run` of 7401813 on 2 of the cores was stopped by hand after about 12 minutes, when the model's buffer cubic changed, and its figures are not used. A `.ci/run` on a clean clone of 1da292a, whose commits after b9dde12 change only documents, on 2 of the cores (`taskset -c 0,1`, nothing else running) passed in 2865 s, 2725 s of it in the sign-off runs with 61 core-minutes (spec check 1665 s, faults check 853 s), with 661 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the 8-core run of b9dde12, and the same 5,279,483 time points.
+Each cell gives tt / slow / fast where it holds three figures. Against the run of 47b7883 the direct mode's enabled current rose by 16 uA and the buffered mode's by 16 uA, because the tail sits about 19 mV higher on its output curve. lobuf_supply keeps 35 uA under its 7.5 mA and supply_enabled stays under the 4.47 mA that R49 allows the direct mode. In the run of b9dde12 every value of every configuration's spec/values.csv equals that of 218e5d4 but the model gain rows, which moved by at most 0.0004 dB. `make model-iip3` on it reads the model +0.04 / +0.30 / -0.33 dB from the iip3 row at tt / slow / fast, within the aim of 0.5 dB, which has left signoff/pending. `make datasheet` on that run wrote the datasheet with the sweeps above. A `.ci/run` of 7401813 on 2 of the cores was stopped by hand after about 12 minutes, when the model's buffer cubic changed, and its figures are not used. A `.ci/run` on a clean clone of 1da292a, whose commits after b9dde12 change only documents, on 2 of the cores (`taskset -c 0,1`, nothing else running) passed in 2865 s, 2725 s of it in the sign-off runs with 61 core-minutes (spec check 1665 s, faults check 853 s), with 661 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the 8-core run of b9dde12, and the same 5,279,483 time points. The two commits after 1da292a share the per-side cubic estimate, the floor-weighted mean and the agreement figure between the core, load and buffer fits, and one bar helper between the datasheet's two noise plots. Every fitted value on the records of b9dde12's run stayed equal to the digit, and the datasheet and its two noise pictures came out byte for byte as before. A `.ci/run` on a clean clone of fdd3e5c (8 cores, empty HOME, CI=true) then passed in 1024 s, 870 s of it in the sign-off runs with 63 core-minutes, with 661 tests, the same verdicts and every value of spec/values.csv and every number of each model.json equal to the run of b9dde12.
 
 ## Design failures
 
