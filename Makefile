@@ -5,15 +5,16 @@ export PDK_ROOT
 PYTHON ?= .venv/bin/python
 export PYTHON
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
-.PHONY: sweep-lo sweep-lo-buffer sweep-wide sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
+.PHONY: view-step sweep-lo sweep-lo-buffer sweep-wide sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef \
-		build/merged/fenmix.spice
+		build/merged/fenmix.spice build/view/fenmix_view.osdi
 
 # copy the locked limits, or keep the committed copy where no shared lock lies beside the clone
 lock:
@@ -67,6 +68,12 @@ build/merged/fenmix.spice: build/layout/fenmix.gds build/lvs/fenmix.spice fenmix
 	$(SIGNOFF) extract signoff/fenmix_macro.toml fenmix
 	mkdir -p $(dir $@)
 	$(PYTHON) -m fenmix.merge build/extracted/fenmix.spice $@.tmp
+	mv $@.tmp $@
+
+# the behavioural view for ngspice's OSDI loader
+build/view/fenmix_view.osdi: view/fenmix_view.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@.tmp
 	mv $@.tmp $@
 
 # the macro's LEF, written by Magic from the macro's GDS
@@ -145,6 +152,12 @@ degeneration-resistance: all venv
 # gain against IF at tt and fast with IFW low and high, RF at 1.900 GHz and the LO moved, beside the model's lines
 if-response: all venv
 	$(SWEEP) if_response
+
+# the view's gain, two-tone and wide decks at tt at the view testbench's step and at half of it;
+# VIEW_STEPS="10p 8p" proposes other steps
+VIEW_STEPS ?=
+view-step: all venv
+	$(PYTHON) scripts/view_step.py --jobs $(SWEEP_JOBS) --out $(SWEEP_DIR)/view_step $(VIEW_STEPS)
 
 # the model's IIP3 beside the iip3 row of the last signoff run
 model-iip3: venv
