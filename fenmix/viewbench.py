@@ -97,7 +97,7 @@ def without_inner_probes(lines):
 
 def deck_text(source, header, cells, extra=()):
     """Return a project testbench with sign-off's header, the cells and the fixture in place of its own
-    includes, extra after its own .param lines and no probe of the macro's inner nets."""
+    includes, extra before its control block and no probe of the macro's inner nets."""
     title, *body = Path(source).read_text().splitlines()
     kept = []
     for line in body:
@@ -193,10 +193,10 @@ def twotone_figures(folder, step=None):
 
 @dataclass(frozen=True)
 class Part:
-    """Testbench decks of one part, what each side's records give, and the figures compared.
+    """The testbench decks of one part, run in this order on each side, and the figures compared.
 
-    compared maps a side's figure to the name of its difference, view less macro; prefix comes before
-    every printed name.
+    compared maps a side's figure to the name of its difference, the view's less the macro's, and
+    prefix comes before every printed name.
     """
 
     decks: tuple
@@ -218,15 +218,16 @@ def run_side(run_dir, side, part, header, cells, step=None):
     """Run every deck of a part on one side and return its figures and its accepted time points."""
     figures, points = {}, 0
     for name in part.decks:
+        # write and run the deck in a folder of its own
         folder = Path(run_dir) / f"{side}_{name}"
-        extra = step_lines(name, step) if step else []
-        deck = write_deck(folder, name, header, cells, extra)
+        deck = write_deck(folder, name, header, cells, step_lines(name, step) if step else [])
         started = time.monotonic()
         spice.run(deck)
         count = accepted_points(deck.with_suffix(".log"))
         progress(f"{deck.name}: {count} accepted time points in {time.monotonic() - started:.1f} s")
-        found = READERS[name](folder, step)
-        figures |= found
+
+        # read its records as the sign-off post scripts do
+        figures |= READERS[name](folder, step)
         points += count
     return figures, points
 
@@ -248,6 +249,8 @@ def evaluate(part_name, run_dir, header, netlist, corner):
     wrapper = write_wrapper(run_dir, netlist, corner)
     progress(f"part {part_name} at {corner}: the view {VIEW_MODULE}_{corner} at a {step * 1e12:g} ps maximum step")
     cells = {"view": wrapper, "macro": netlist}
+
+    # run the view first, because its decks take seconds
     sides = {}
     for side in SIDES[:1] if view_only() else SIDES:
         started = time.monotonic()

@@ -171,7 +171,7 @@ A leaf symbol lies beside the schematic of the same name, so xschem netlists the
 
 ## Getting started
 
-You need ngspice 45, xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
+You need ngspice 45, OpenVAF (`openvaf`, for the behavioural view), xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
 Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 365 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
@@ -194,6 +194,7 @@ The project is judged by the sign-off command `signoff`, which this project need
 | signoff/fenmix_core.toml | analog | DRC, LVS and the C-only extraction of the drawn core, its row conversion_gain_extracted at every corner from the gain testbench, and the planted quad-strap fault |
 | signoff/fenmix_bias.toml, signoff/fenmix_cm.toml, signoff/fenmix_buffer.toml | analog | DRC, LVS and the C-only extraction of each drawn leaf, and its row conversion_gain_extracted at every corner from the gain testbench with that leaf alone extracted |
 | signoff/fenmix_lobuf.toml | analog | DRC, LVS and the C-only extraction of the LO buffer, and its row conversion_gain_extracted at every corner from the buffered gain testbench (LOBUF high, the buffered LO at -10 dBm) with the buffer alone extracted |
+| signoff/fenmix_view.toml | models | the behavioural Verilog-A view (view/fenmix_view.va, compiled into build/view/fenmix_view.osdi by `make all`, with the parameters of each corner in view/fenmix_view.lib) against the whole extracted macro at the same stimulus: its gain at every corner, its IIP3 and wide-IF gain at tt, its disabled IF outputs, and the planted fault of the two IF modes' load poles swapped |
 
 | Testbench | What it does | Figures |
 | --- | --- | --- |
@@ -214,6 +215,9 @@ The project is judged by the sign-off command `signoff`, which this project need
 | supply_wide | EN high with IFW high, LOBUF low and the direct LO at 1.600 GHz, then EN low from the start with IFW and LOBUF high and both LOs running | idd_on_ma, idd_off_ua, if_off_mv, vox_quad_v |
 | droop_wide | IFW high, one tone at 1.900 GHz with the LO at 1.800 GHz and then 1.650 GHz, 20 ns records after 10 ns of settling | gain_low_db, gain_high_db, droop_db, side_db |
 | toggle_wide | EN high with the direct LO running, IFW high from 100 to 400 ns, run once and judged by no row | toggle_shift_mv, toggle_idd_shift_ua, toggle_settle_ns |
+| view_gain | command bench: the gain and supply testbenches, once with the view in place of the macro and once with the macro | view_gain_db, macro_gain_db, gain_difference_db, view_if_off_mv, macro_if_off_mv |
+| view_twotone | command bench: the two-tone testbench with the view and with the macro, at tt | view_iip3_dbm, macro_iip3_dbm, iip3_difference_db, view_im3_step_db, macro_im3_step_db |
+| view_wide | command bench: the wide-IF gain testbench with the view and with the macro, at tt | view_wide_gain_db, macro_wide_gain_db, wide_gain_difference_db |
 
 The tone and intercept extraction (fenmix/tones.py) refuses a record whose IM3 lies within 10 dB of the off-grid floor, and the two-tone post script refuses an IM3 that does not rise 9 +/- 1 dB for the 3 dB step. The headroom testbench (fenmix/headroom.py) walks the netlist that sign-off simulates, so it finds the extracted core's devices under their own names. It leaves out the switches whose gate is on EN, ENB, LOBUF or IFW or on a net that their gates form, the blocks that the run's mode turns off and the shorted dummies, prints what it leaves out, and fails on a missing vector or any ngspice error. It includes spice/fenmix.spice and spice/fenmix_core.spice only where $SIGNOFF_NETLIST does not define fenmix or fenmix_core, so a drawn top level that comes in flat is not defined twice, and the IIP2 testbench (fenmix/iip2.py) and the model's comparison run choose their includes the same way. A netlist that lacks a subcircuit which an included level needs is refused.
 
@@ -229,6 +233,8 @@ The block decks simulate the schematic leaves, and the wiring of the flat fenmix
 | nets of two blocks | lumped to VSS at each end, in the block that holds that end, and counted in the testbench's output and in blocks.json |
 | an end on the load's inner links (net_...) | left out, and counted the same way |
 | an end on a net that no block holds | refused, so the testbench fails |
+
+The view testbench (fenmix/viewbench.py) runs the project's own testbench decks twice, once with the extracted macro of $SIGNOFF_NETLIST and once with a subcircuit fenmix of the same 17 pins that holds one instance of fenmix_view_CORNER and includes view/fenmix_view.lib. It reads the records with the sign-off post scripts' own code and prints the figures of both sides and their difference, the view's less the macro's. The view has no inner nets, so both sides' supply decks lose the probes of the macro's inner nets (the quad oxide figures). Sign-off loads the compiled view into every ngspice run through the [spice] osdi key. The transistor decks keep their own maximum step (4 ps for the gain, 2 ps for the two-tone), and the view runs at 8 ps, which `make view-step` checks: it runs the view's gain, two-tone and wide decks at tt at that step and at half of it, and fails when the gain moves by more than 0.02 dB or the IIP3 by more than 0.1 dB. `make view-step VIEW_STEPS="10p 8p"` tries other steps. Its runs leave the transistors out (FENMIX_VIEW_ONLY=1), and its table goes to build/sweeps/view_step/view_step.csv. A missing view/fenmix_view.lib, a library without the corner's card or a macro with other pins fails the testbench.
 
 `python -m fenmix.coupling NETLIST --cell fenmix` prints the summed differential RF-to-LO coupling of the whole macro, referred to the pin side.
 
@@ -246,6 +252,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 4 minutes |
 | `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V, after 200 ns of settling | 12 minutes |
 | `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 2 minutes |
+| `make view-step` | the view's gain, two-tone and wide decks at tt at its 8 ps step and at 4 ps, without the transistors | seconds |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
@@ -264,6 +271,7 @@ Every design failure met so far, the recorded runs and the model's parameters at
 | layout | the Magic scripts that draw the macro (fenmix.tcl), fenmix_core, fenmix_bias, fenmix_cm, fenmix_buffer and fenmix_lobuf, their shared procedures (devices.tcl) and the LEF writer (lef.tcl) |
 | benches | sign-off testbenches and their shared fixture, which holds the coils, their routes and the coil terminal capacitance |
 | model | block decks of the model testbench and its comparison run |
+| view | the behavioural Verilog-A view of the macro (fenmix_view.va) and its parameters at each corner (fenmix_view.lib) |
 | fenmix | Python: the netlist reader (netlist.py) and the record reader (records.py) that every testbench uses, the model's block decks and fits (decks.py, fit.py, core.py, load.py, buffer.py, mismatch.py, noise.py), its equations (model.py) and its testbench with the pool (modelbench.py), tone extraction, the post scripts, the headroom and IIP2 testbenches, the finger merge of the macro's extraction and the ngspice runner |
 | scripts | netlisting, the core's LVS schematic, the sweeps, the IIP2 checks, the datasheet generator, the layout pictures and the symbol picture |
 | signoff | sign-off configurations, the locked limits (copied from the shared lock by `make lock`) and the pending list |
