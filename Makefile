@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all lock netlists venv test signoff twotone clean layout layout-png lef symbol-png
-.PHONY: view-step sweep-lo sweep-lo-buffer sweep-wide sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
+.PHONY: view-parameters view-step sweep-lo sweep-lo-buffer sweep-wide sweep-temperature sweep-power coil-capacitance twotone-tolerance model-iip3 iip2-check iip2-spread iip2-lobuf if-response datasheet degeneration-resistance
 
 all: lock netlists build/lvs/fenmix_core.spice build/lvs/fenmix_buffer.spice build/lvs/fenmix.spice layout lef \
 		build/merged/fenmix.spice build/view/fenmix_view.osdi
@@ -152,6 +152,13 @@ degeneration-resistance: all venv
 # gain against IF at tt and fast with IFW low and high, RF at 1.900 GHz and the LO moved, beside the model's lines
 if-response: all venv
 	$(SWEEP) if_response
+
+# the view's parameters: the model testbench in every mode, the supply, gain and pin testbenches at
+# tt, slow and fast (build/view), then one .model card a corner into view/fenmix_view.lib
+VIEW_JOBS ?= 4
+view-parameters: all venv
+	$(PYTHON) scripts/view_runs.py --jobs $(VIEW_JOBS)
+	$(PYTHON) view/parameters.py
 
 # the view's gain, two-tone and wide decks at tt at the view testbench's step and at half of it;
 # VIEW_STEPS="10p 8p" proposes other steps

@@ -18,10 +18,11 @@ PINS = ("VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IREF", "EN", "IFP", "IFN", "D
         "LOBN", "LOBUF", "IFW")
 SIDES = ("view", "macro")
 
-# The view's maximum step in every deck that sets tran_step, while the transistor decks keep their
-# own. 8 ps is the longest step of the tolerance run at tt (make view-step) whose half moves the
-# view's gain by at most 0.02 dB and its IIP3 by at most 0.1 dB; 10 ps moved the wide gain 0.027 dB.
-VIEW_STEP_S = 8e-12
+# The view's maximum step of each part in every deck that sets tran_step, while the transistor decks
+# keep their own. Each is the longest step of the tolerance run at tt (make view-step) whose half
+# moves the view's gain by at most 0.02 dB or its IIP3 by at most 0.1 dB. At 8 ps the two-tone read
+# the IIP3 0.3 dB low and its upper IM3 rose 10.3 dB for the 3 dB step.
+VIEW_STEPS_S = {"gain": 8e-12, "twotone": 4e-12, "wide": 8e-12}
 
 # the step tolerance of a linearized record, as the gain post script allows
 STEP_TOLERANCE = 1e-3
@@ -40,11 +41,11 @@ class ViewError(spice.SpiceError):
 
 # Decks
 
-def view_step():
+def view_step(part):
     """Return the view's maximum step in seconds, from sign-off's view_step where a tolerance run sets it."""
     text = os.environ.get("SIGNOFF_VIEW_STEP")
     if not text:
-        return VIEW_STEP_S
+        return VIEW_STEPS_S[part]
     try:
         step = float(text)
     except ValueError:
@@ -245,7 +246,7 @@ def printed_figures(part, sides):
 
 def evaluate(part_name, run_dir, header, netlist, corner):
     part = PARTS[part_name]
-    step = view_step()
+    step = view_step(part_name)
     wrapper = write_wrapper(run_dir, netlist, corner)
     progress(f"part {part_name} at {corner}: the view {VIEW_MODULE}_{corner} at a {step * 1e12:g} ps maximum step")
     cells = {"view": wrapper, "macro": netlist}

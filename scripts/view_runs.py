@@ -29,6 +29,7 @@ LO_LEVELS_V = (0.317731, 0.4, 0.50357)
 
 SUPPLY_FIGURES = ("idd_on_ma", "if_cm_v", "idd_off_ua", "if_off_mv", "vox_quad_v")
 GAIN_FIGURES = ("gain_db", "pin_dbm", "if_mhz")
+LO_DRIVE_FIGURES = GAIN_FIGURES + ("lo_peak_v", "lo_edge_ps", "vox_quad_v")
 MODEL_BENCHES = {"model": "", "model_lobuf": "lobuf_", "model_wide": "wide_"}
 
 
@@ -57,6 +58,7 @@ EXPECTED = {
     "supply_lobuf": SUPPLY_FIGURES,
     "supply_wide": SUPPLY_FIGURES,
     "gain": GAIN_FIGURES,
+    "gain_lobuf": LO_DRIVE_FIGURES,
     "view_ports": view_port_figures(),
 }
 
@@ -129,7 +131,7 @@ def plan(corners, model_jobs, jobs):
             name = f"gain_{corner}_a_lo_{sweep.word(level)}"
             runs.append(Run(sweep.Invocation(name, ("gain",), (corner,), {"a_lo": [level]})))
     for corner in corners:
-        for bench in ("view_ports", "supply", "supply_lobuf", "supply_wide"):
+        for bench in ("view_ports", "supply", "supply_lobuf", "supply_wide", "gain_lobuf"):
             runs.append(Run(sweep.Invocation(f"{bench}_{corner}", (bench,), (corner,))))
     return runs
 

@@ -16,11 +16,11 @@ import sweep  # noqa: E402
 from fenmix import viewbench  # noqa: E402
 
 CONFIG = "signoff/fenmix_view.toml"
-# the view's figure of each part, and how far it may move when the step is halved
+# the view's figure of each part, how far it may move when the step is halved, and the part's name
 MOVES = {
-    "view_gain": ("view_gain_db", 0.02),
-    "view_twotone": ("view_iip3_dbm", 0.1),
-    "view_wide": ("view_wide_gain_db", 0.02),
+    "view_gain": ("view_gain_db", 0.02, "gain"),
+    "view_twotone": ("view_iip3_dbm", 0.1, "twotone"),
+    "view_wide": ("view_wide_gain_db", 0.02, "wide"),
 }
 
 
@@ -48,12 +48,12 @@ def run_figures(out, invocation, outcome):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("steps", nargs="*", type=seconds,
-                        help="proposed steps, as 8e-12 or 8p (default: the testbench's own)")
+                        help="proposed steps, as 8e-12 or 8p (default: each part's own)")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweeps" / "view_step",
                         help="folder for the sign-off runs and the table")
     args = parser.parse_args()
-    proposed = sorted(set(args.steps or [viewbench.VIEW_STEP_S]), reverse=True)
+    proposed = sorted(set(args.steps or viewbench.VIEW_STEPS_S.values()), reverse=True)
     steps = sorted({value for step in proposed for value in (step, step / 2)}, reverse=True)
     out = args.out.resolve()
 
@@ -70,7 +70,7 @@ def main():
     # read each point's figure and its time points
     measured, rows = {}, []
     for step in steps:
-        for bench, (figure, _) in MOVES.items():
+        for bench, (figure, _, _) in MOVES.items():
             outcome = sweep.find(outcomes, bench, "tt", view_step=float(sweep.word(step)))
             folder = sweep.point_folder(out, invocation, outcome)
             state = sweep.status(outcome, folder, (figure,))
@@ -86,23 +86,20 @@ def main():
                     state = f"failed: {error}"
             rows.append(row | {"status": state})
 
-    # judge each proposed step against its half
-    held = []
+    # judge each part's proposed steps against their halves
+    held = {bench: [] for bench in MOVES}
     for step in proposed:
-        failures = []
-        for bench, (figure, limit) in MOVES.items():
+        for bench, (figure, limit, _) in MOVES.items():
             if (step, bench) not in measured or (step / 2, bench) not in measured:
-                failures.append(f"{figure} missing")
-                continue
-            move = measured[step, bench] - measured[step / 2, bench]
-            next(row for row in rows if row["step_ps"] == f"{step * 1e12:g}" and row["bench"] == bench)["moved"] = \
-                f"{move:+.4f}"
-            if abs(move) > limit:
-                failures.append(f"{figure} moves {move:+.4f}, over {limit:g}")
-        print(f"view step: {step * 1e12:g} ps against {step * 1e12 / 2:g} ps: "
-              f"{'; '.join(failures) if failures else 'holds'}", flush=True)
-        if not failures:
-            held.append(step)
+                verdict = f"{figure} missing"
+            else:
+                move = measured[step, bench] - measured[step / 2, bench]
+                next(row for row in rows if row["step_ps"] == f"{step * 1e12:g}" and row["bench"] == bench)["moved"] = \
+                    f"{move:+.4f}"
+                verdict = f"{figure} moves {move:+.4f}, over {limit:g}" if abs(move) > limit else "holds"
+                if verdict == "holds":
+                    held[bench].append(step)
+            print(f"view step: {bench} at {step * 1e12:g} ps against {step * 1e12 / 2:g} ps: {verdict}", flush=True)
 
     # record the table beside the runs
     columns, shown = sweep.table(rows)
@@ -112,11 +109,15 @@ def main():
         writer.writerows(rows)
     print(shown)
     print(f"view step: {wall_s:.0f} s of wall time, table in {out / 'view_step.csv'}")
-    if not held:
-        print("view step: no proposed step holds", file=sys.stderr)
-        return 1
-    print(f"view step: the longest step that holds is {max(held) * 1e12:g} ps")
-    return 0
+    failed = False
+    for bench, (_, _, part) in MOVES.items():
+        own = viewbench.VIEW_STEPS_S[part]
+        longest = f"{max(held[bench]) * 1e12:g} ps" if held[bench] else "none"
+        print(f"view step: {bench}, the longest step that holds is {longest}; the testbench takes {own * 1e12:g} ps")
+        if own in proposed and own not in held[bench]:
+            print(f"view step: {bench}'s own step of {own * 1e12:g} ps does not hold", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

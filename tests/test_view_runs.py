@@ -87,8 +87,8 @@ def test_a_run_is_judged_by_its_summary_line():
 
 def test_every_corner_runs_every_bench():
     runs = view_runs.plan(view_runs.CORNERS, 1, 4)
-    assert len(runs) == 30
-    assert len({run.name for run in runs}) == 30
+    assert len(runs) == 33
+    assert len({run.name for run in runs}) == 33
     assert sorted(run.at for run in runs if run.bench == "gain" and run.corner == "slow") == [
         "a_lo=0.317731", "a_lo=0.4", "a_lo=0.50357"]
     model = next(run for run in runs if run.bench == "model_wide")

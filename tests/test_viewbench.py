@@ -28,7 +28,7 @@ def included(text):
 
 def view_deck(tmp_path, name, corner="tt"):
     wrapper = viewbench.write_wrapper(tmp_path, MACRO, corner)
-    step = viewbench.step_lines(name, viewbench.VIEW_STEP_S)
+    step = viewbench.step_lines(name, viewbench.VIEW_STEPS_S["gain"])
     return wrapper, viewbench.write_deck(tmp_path / f"view_{name}", name, tmp_path / "header.spice", wrapper, step)
 
 
@@ -41,7 +41,8 @@ def test_view_deck_takes_the_wrapper_and_a_step_after_its_own(tmp_path, library)
     print("\n".join(lines[:6]))
     assert lines[0] == "Fenmix one-tone gain testbench"
     assert included(deck.read_text()) == [str(tmp_path / "header.spice"), str(wrapper), str(fenmix.netlist.FIXTURE)]
-    own, view = lines.index(".param tran_step=4p"), lines.index(f".param tran_step={viewbench.VIEW_STEP_S:g}")
+    step = viewbench.VIEW_STEPS_S["gain"]
+    own, view = lines.index(".param tran_step=4p"), lines.index(f".param tran_step={step:g}")
     assert own < view < lines.index(".control")
     assert "rusage accept totalcputime" in lines
 
@@ -96,7 +97,7 @@ def test_macro_with_other_pins_is_refused(tmp_path, library):
         viewbench.write_wrapper(tmp_path, netlist, "tt")
 
 
-@pytest.mark.parametrize("text, step", [(None, viewbench.VIEW_STEP_S), ("4e-12", 4e-12), ("4p", None),
+@pytest.mark.parametrize("text, step", [(None, viewbench.VIEW_STEPS_S["twotone"]), ("4e-12", 4e-12), ("4p", None),
                                         ("0", None), ("2e-9", None)])
 def test_view_step_comes_from_sign_off(monkeypatch, text, step):
     monkeypatch.delenv("SIGNOFF_VIEW_STEP", raising=False)
@@ -104,9 +105,9 @@ def test_view_step_comes_from_sign_off(monkeypatch, text, step):
         monkeypatch.setenv("SIGNOFF_VIEW_STEP", text)
     if step is None:
         with pytest.raises(viewbench.ViewError, match="view_step is"):
-            viewbench.view_step()
+            viewbench.view_step("twotone")
     else:
-        assert viewbench.view_step() == step
+        assert viewbench.view_step("twotone") == step
 
 
 # whole runs, with a stand-in for ngspice

@@ -12,7 +12,7 @@
 module fenmix_view(VDD, VSS, RFP, RFN, LOP, LON, IREF, EN, IFP, IFN, DEGP, DEGN, TAIL, LOBP, LOBN, LOBUF, IFW);
 inout VDD, VSS, RFP, RFN, LOP, LON, IREF, EN, IFP, IFN, DEGP, DEGN, TAIL, LOBP, LOBN, LOBUF, IFW;
 electrical VDD, VSS, RFP, RFN, LOP, LON, IREF, EN, IFP, IFN, DEGP, DEGN, TAIL, LOBP, LOBN, LOBUF, IFW;
-electrical rfp_s, rfn_s, lop_s, lon_s, lobp_s, lobn_s, limited, load;
+electrical rfp_s, rfn_s, lop_s, lon_s, lobp_s, lobn_s, limited, load, follower;
 
 // input pins: a shunt conductance to the pin's DC level and a series R C, each pin in differential drive
 parameter real rf_gdc = 0.0 from [0:inf);
@@ -41,13 +41,15 @@ parameter real tau_lob = 50e-12 from (0:inf);
 parameter real kc = 0.5 from (0:inf);
 parameter real kc_lobuf = 0.5 from (0:inf);
 
-// IF: differential load of each IF mode, follower gain, output resistance and level
+// IF: differential load of each IF mode, follower gain, pole, output resistance and level
 parameter real rl = 700.0 from (0:inf);
 parameter real cl = 1e-12 from [0:inf);
 parameter real rl_wide = 700.0 from (0:inf);
 parameter real cl_wide = 0.5e-12 from [0:inf);
 parameter real a_if = 0.9 from (0:inf);
 parameter real a_if_wide = 0.9 from (0:inf);
+parameter real tau_if = 0.3e-9 from [0:inf);
+parameter real tau_if_wide = 0.2e-9 from [0:inf);
 parameter real ro = 100.0 from (0:inf);
 parameter real ro_wide = 100.0 from (0:inf);
 parameter real v_if = 0.7 from (0:inf);
@@ -122,11 +124,14 @@ analog begin
     I(load, VSS) <+ g_load * V(load, VSS) - current;
     I(load, VSS) <+ ddt(c_load * V(load, VSS));
 
-    // followers into the IF pins, held within the supply; with EN low the pins fall to VSS
+    // followers, with a pole of their own, into the IF pins, held within the supply; with EN low the
+    // pins fall to VSS
     gain = a_if + wide * (a_if_wide - a_if);
+    I(follower, VSS) <+ V(follower, VSS) - 0.5 * gain * V(load, VSS);
+    I(follower, VSS) <+ ddt((tau_if + wide * (tau_if_wide - tau_if)) * V(follower, VSS));
     g_out = 1.0 / ro + wide * (1.0 / ro_wide - 1.0 / ro);
     level = v_if + wide * (v_if_wide - v_if);
-    swing = `SOFTCLIP(0.5 * gain * V(load, VSS), v_swing);
+    swing = `SOFTCLIP(V(follower, VSS), v_swing);
     I(VDD, IFP) <+ enabled * g_out * (level + swing - V(IFP, VSS));
     I(VDD, IFN) <+ enabled * g_out * (level - swing - V(IFN, VSS));
     I(IFP, VSS) <+ (1.0 - enabled) * V(IFP, VSS) / r_off;
