@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fenmix datasheet generator."""
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -27,7 +28,8 @@ CORNER_COLOURS = ("tab:blue", "tab:red", "tab:green")
 MIXER = "signoff run signoff/fenmix.toml"
 MACRO = "fenmix"
 LEAVES = ("fenmix_bias", "fenmix_cm", "fenmix_core", "fenmix_buffer", "fenmix_lobuf")
-CONFIGS = ("fenmix", *LEAVES, "fenmix_macro")
+VIEW = "fenmix_view"
+CONFIGS = ("fenmix", *LEAVES, "fenmix_macro", VIEW)
 LEAF_ROLES = {
     "fenmix_bias": "bias mirror, enable inverter and power-down switches",
     "fenmix_cm": "RF and LO coupling caps, gate resistors and the replica stack",
@@ -95,6 +97,91 @@ WIDE_BOTH_GAIN_AIM_DB = 2.0
 WIDE_BANDWIDTH_AIM_MHZ = 250.0
 WIDE_SINK_EXTRA_MA = 0.75
 
+# the behavioural view: its source, its include of one card a corner and the printed figures of its testbench
+VIEW_MODULE = "fenmix_view"
+VIEW_SOURCE = ROOT / "view" / "fenmix_view.va"
+VIEW_LIB = ROOT / "view" / "fenmix_view.lib"
+VIEW_LOG = "command.log"
+VIEW_SIDES = ("view", "macro")
+VIEW_STEP_BENCH = "view_twotone"
+VIEW_STEP_FIGURE = "im3_step_db"
+PRINTED_UNITS = {"db": "dB", "dbm": "dBm", "mv": "mV"}
+VIEW_PARAMETERS = {
+    "rf_gdc": ("uS", 1e6, "RF pin's shunt conductance to its DC level"),
+    "rf_vdc": ("V", 1.0, "RF pin's DC level"),
+    "rf_rs": ("ohm", 1.0, "RF pin's series resistance"),
+    "rf_cs": ("fF", 1e15, "RF pin's series capacitance"),
+    "lo_gdc": ("uS", 1e6, "direct LO pin's shunt conductance to its DC level"),
+    "lo_vdc": ("V", 1.0, "direct LO pin's DC level"),
+    "lo_rs": ("ohm", 1.0, "direct LO pin's series resistance"),
+    "lo_cs": ("fF", 1e15, "direct LO pin's series capacitance"),
+    "lob_gdc": ("mS", 1e3, "buffered LO pin's shunt conductance to its DC level, mostly the termination"),
+    "lob_vdc": ("V", 1.0, "buffered LO pin's DC level"),
+    "lob_rs": ("ohm", 1.0, "buffered LO pin's series resistance"),
+    "lob_cs": ("fF", 1e15, "buffered LO pin's series capacitance"),
+    "gm": ("mS", 1e3, "transconductance, the model's y1 at 1.900 GHz"),
+    "isat": ("mA", 1e3, "saturation current of the transconductor's tanh, direct LO and default IF"),
+    "isat_lobuf": ("mA", 1e3, "saturation current with LOBUF high"),
+    "isat_wide": ("mA", 1e3, "saturation current with IFW high"),
+    "vk_lo": ("mV", 1e3, "knee of the direct LO's tanh, on LOP less LON"),
+    "vk_lob": ("mV", 1e3, "knee of the limiter's tanh, on LOBP less LOBN"),
+    "tau_lob": ("ps", 1e12, "time constant of the limited LO's pole, its 10 to 90% edge over ln 9"),
+    "kc": ("", 1.0, "conversion scale of the direct LO, set to the extracted macro's gain"),
+    "kc_lobuf": ("", 1.0, "conversion scale of the limited LO, set to the extracted macro's buffered gain"),
+    "rl": ("ohm", 1.0, "differential load resistance, default IF"),
+    "cl": ("fF", 1e15, "differential load capacitance, default IF"),
+    "rl_wide": ("ohm", 1.0, "differential load resistance, wide IF"),
+    "cl_wide": ("fF", 1e15, "differential load capacitance, wide IF"),
+    "a_if": ("V/V", 1.0, "follower gain, default IF, from the model's buffer"),
+    "a_if_wide": ("V/V", 1.0, "follower gain, wide IF, set to the extracted macro's wide gain"),
+    "tau_if": ("ps", 1e12, "time constant of the follower's pole, default IF"),
+    "tau_if_wide": ("ps", 1e12, "time constant of the follower's pole, wide IF"),
+    "ro": ("ohm", 1.0, "follower output resistance at each IF pin, default IF"),
+    "ro_wide": ("ohm", 1.0, "follower output resistance at each IF pin, wide IF"),
+    "v_if": ("V", 1.0, "IF level while enabled, default IF"),
+    "v_if_wide": ("V", 1.0, "IF level while enabled, wide IF"),
+    "v_swing": ("V", 1.0, "soft limit of each IF pin's swing, 0.9 of the least room between an IF level and a rail"),
+    "r_off": ("ohm", 1.0, "IF pin's resistance to VSS with EN low"),
+    "idd": ("mA", 1e3, "supply current, direct LO and default IF"),
+    "idd_lobuf": ("mA", 1e3, "supply current with LOBUF high"),
+    "idd_wide": ("mA", 1e3, "supply current with IFW high"),
+    "idd_off": ("nA", 1e9, "supply current with EN low"),
+    "i_tail": ("mA", 1e3, "tail current, out of DEGP and DEGN together and back in at TAIL"),
+    "v_tail": ("V", 1.0, "TAIL's level at the tail current"),
+    "i_ref": ("uA", 1e6, "reference current into IREF"),
+    "v_ref": ("V", 1.0, "IREF's level at the reference current"),
+    "g_ref_off": ("nS", 1e9, "IREF's conductance to VSS with EN low"),
+    "v_logic": ("mV", 1e3, "width of the control pins' tanh around half the supply"),
+}
+VIEW_PINS = [
+    (("VDD",), "Draws the supply current of the mode (idd, idd_lobuf or idd_wide) while EN is high, the tail's "
+               "share of it through DEGP and DEGN, and idd_off with EN low. The control pins switch at half of VDD."),
+    (("VSS",), "Return of every branch and the reference of every level."),
+    (("RFP", "RFN"), "Each pin has a shunt conductance rf_gdc to its DC level rf_vdc beside rf_rs in series with "
+                     "rf_cs to VSS, drawn from the pin testbench at 1.900 GHz in differential drive. RFP less RFN "
+                     "drives the transconductor, a tanh of gm and the mode's saturation current."),
+    (("LOP", "LON"), "Each pin has lo_gdc to lo_vdc beside lo_rs in series with lo_cs, drawn at 1.800 GHz in "
+                     "differential drive. While LOBUF is low, a tanh of LOP less LON with the knee vk_lo "
+                     "commutates the drain current."),
+    (("IREF",), "A resistance of v_ref / i_ref to VSS while EN is high, so that the 10 uA reference holds it at "
+                "v_ref, and g_ref_off with EN low."),
+    (("EN",), "Smooth level, a tanh of width v_logic around half the supply, with 1 nS to VSS. Low turns off the "
+              "transconductor, the tail and the followers."),
+    (("IFP", "IFN"), "Each pin is a Thevenin source from VDD behind ro (ro_wide with IFW high) at the mode's IF "
+                     "level (v_if or v_if_wide) plus or minus half the differential IF, which is softly limited to "
+                     "v_swing a side. With EN low each pin goes to VSS through r_off."),
+    (("DEGP", "DEGN"), "Each sources half the tail current, i_tail / 2, from VDD while enabled, out through its "
+                       "coil to TAIL, with 1 nS to VSS."),
+    (("TAIL",), "Takes the tail current back to VSS through v_tail / i_tail, so that it sits at v_tail."),
+    (("LOBP", "LOBN"), "Each pin has lob_gdc to lob_vdc beside lob_rs in series with lob_cs, drawn at 1.800 GHz "
+                       "in differential drive. While LOBUF is high, the limiter, a tanh of LOBP less LOBN with the "
+                       "knee vk_lob through one pole of tau_lob, commutates the drain current."),
+    (("LOBUF",), "Smooth level as EN, with 1 nS to VSS. High selects the limited LO and the buffered mode's "
+                 "saturation current, conversion scale and supply current."),
+    (("IFW",), "Smooth level as EN, with 1 nS to VSS. High selects the wide IF's load, follower gain and pole, "
+               "output resistance, IF level, saturation current and supply current."),
+]
+
 # a sweep's bandwidth past the end of a model line
 BEYOND = "beyond "
 
@@ -143,6 +230,8 @@ class Inputs:
     config: Path
     lef: Path
     subcircuit: Path
+    view_lib: Path = VIEW_LIB
+    view_source: Path = VIEW_SOURCE
 
     def mixer(self, *parts):
         return self.signoff.joinpath("fenmix", *parts)
@@ -161,6 +250,9 @@ def read_toml(path):
 
 def included_rows(config_dir, path, settings):
     """Return the rows of every limits file that one configuration includes, in its order."""
+    # the view judges itself against the macro, so its limits are its own and it includes no locked file
+    if Path(path).stem == VIEW and "include" not in settings:
+        return []
     include = settings.get("include")
     names = [include] if isinstance(include, str) else include
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
@@ -239,14 +331,19 @@ def source_of(row):
     return f"extracted, {MIXER}"
 
 
+def of_view(row):
+    """Say whether a row judges the behavioural view."""
+    return row.config == VIEW
+
+
 def wide(row):
     """Say whether a row belongs to the wide-IF mode."""
-    return row.bench.endswith(WIDE_SUFFIX)
+    return not of_view(row) and row.bench.endswith(WIDE_SUFFIX)
 
 
 def buffered(row):
     """Say whether a row belongs to the buffered LO mode."""
-    return row.bench.endswith(LOBUF_SUFFIX)
+    return not of_view(row) and row.bench.endswith(LOBUF_SUFFIX)
 
 
 def row_named(rows, name, config="fenmix"):
@@ -1189,18 +1286,379 @@ def if_point_lines(path, modes, kind):
     return lines
 
 
+# behavioural view
+
+
+def read_view_source(path, ports):
+    """Return the pins and {parameter: default} of the view's Verilog-A module, refusing pins other than the
+    macro's."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    text = re.sub(r"//[^\n]*", "", path.read_text(errors="replace"))
+    module = re.search(rf"\bmodule\s+{VIEW_MODULE}\s*\(([^)]*)\)", text)
+    if not module:
+        raise RecordError(f"{path}: no module {VIEW_MODULE}")
+    pins = [pin.strip() for pin in module[1].split(",")]
+    if pins != list(ports):
+        raise RecordError(f"{path}: {VIEW_MODULE} has the pins {' '.join(pins)}, the macro {' '.join(ports)}")
+    described = [pin for names, _ in VIEW_PINS for pin in names]
+    if described != pins:
+        raise RecordError(f"{path}: the generator describes the view's pins {' '.join(described)}, not these")
+    defaults = {}
+    for name, value in re.findall(r"\bparameter\s+real\s+(\w+)\s*=\s*([^\s;]+)", text):
+        if name not in VIEW_PARAMETERS:
+            raise RecordError(f"{path}: parameter {name} has no meaning in the generator")
+        defaults[name] = records.number(value, f"{path}: parameter {name}")
+    if not defaults:
+        raise RecordError(f"{path}: declares no parameter")
+    return pins, defaults
+
+
+def card_lines(path):
+    """Return the run that the include's header names and its statements as [line number, text], each
+    continuation joined to its card."""
+    run = None
+    statements = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        line = line.strip()
+        if line.startswith("*"):
+            comment = line[1:].strip()
+            if comment.startswith("Runs:"):
+                run = comment.removeprefix("Runs:").strip()
+            continue
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise RecordError(f"{path}:{number}: a continuation line before any card")
+            statements[-1][1] += " " + line[1:]
+        else:
+            statements.append([number, line])
+    if not run:
+        raise RecordError(f"{path}: the header names no run (* Runs: ...)")
+    return run, statements
+
+
+def read_view_cards(path, defaults, source):
+    """Return the run that the include names and {corner: {parameter: value}}, one card a corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    run, statements = card_lines(path)
+    cards = {}
+    for number, statement in statements:
+        match = re.fullmatch(r"\.model\s+(\S+)\s+(\S+)\s*\((.*)\)", statement, re.IGNORECASE)
+        if not match:
+            raise RecordError(f"{path}:{number}: '{statement[:40]}' is not a .model card in parentheses")
+        name, module, body = match.groups()
+        corner = name.removeprefix(f"{VIEW_MODULE}_")
+        if module != VIEW_MODULE or corner not in CORNERS or name != f"{VIEW_MODULE}_{corner}":
+            raise RecordError(f"{path}:{number}: .model {name} {module} is no card {VIEW_MODULE}_CORNER {VIEW_MODULE} "
+                              f"of {', '.join(CORNERS)}")
+        if corner in cards:
+            raise RecordError(f"{path}:{number}: a second card {name}")
+        parameters = {}
+        for word in re.sub(r"\s*=\s*", "=", body).split():
+            parameter, equals, value = word.partition("=")
+            if not equals or not parameter:
+                raise RecordError(f"{path}: card {name}: '{word}' is not NAME=VALUE")
+            if parameter not in defaults:
+                raise RecordError(f"{path}: card {name} sets {parameter}, which {source} does not declare")
+            if parameter in parameters:
+                raise RecordError(f"{path}: card {name} sets {parameter} twice")
+            parameters[parameter] = records.number(value, f"{path}: card {name}, {parameter}")
+        cards[corner] = parameters
+    for corner in CORNERS:
+        if corner not in cards:
+            raise RecordError(f"{path}: no card {VIEW_MODULE}_{corner}")
+    for corner in CORNERS:
+        if set(cards[corner]) != set(cards["tt"]):
+            odd = sorted(set(cards[corner]) ^ set(cards["tt"]))
+            raise RecordError(f"{path}: the cards of tt and {corner} differ in {', '.join(odd)}")
+    return run, cards
+
+
+def printed_figure(log, name):
+    """Return the last figure of name that a command testbench printed into its log."""
+    if not log.is_file():
+        raise RecordError(f"{log}: missing")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"))
+    if not found:
+        raise RecordError(f"{log}: no {name} line")
+    return records.number(found[-1], f"{log}: {name}")
+
+
+def view_step_ps(log):
+    """Return the view's maximum step in ps that the view testbench reported in its log."""
+    if not log.is_file():
+        raise RecordError(f"{log}: missing")
+    found = re.findall(r"(?m)^view: part \w+ at \w+: the view \w+ at a (\S+) ps maximum step$",
+                       log.read_text(errors="replace"))
+    if not found:
+        raise RecordError(f"{log}: no line of the view's maximum step")
+    return records.number(found[-1], f"{log}: the view's maximum step")
+
+
+def view_names(row):
+    """Return the printed stem of a view row's figures and the name of their difference, which is None where the
+    row judges the view's own figure."""
+    name = row.figure.partition(".")[2]
+    stem, difference, _ = name.rpartition("_difference_")
+    if difference and stem:
+        return stem, name
+    stem, unit = name.removeprefix("view_").rpartition("_")[::2]
+    if name.startswith("view_") and stem and unit in PRINTED_UNITS:
+        return stem, None
+    raise RecordError(f"signoff/{VIEW}.toml: row {row.name} reads {row.figure}, neither a difference nor a figure "
+                      "of the view")
+
+
+def printed_sides(log, stem):
+    """Return the view's and the macro's figure of one stem and their unit, as the view testbench printed them."""
+    if not log.is_file():
+        raise RecordError(f"{log}: missing")
+    text = log.read_text(errors="replace")
+    for suffix, unit in PRINTED_UNITS.items():
+        if re.search(rf"(?m)^view_{stem}_{suffix}\s*=", text):
+            return *(printed_figure(log, f"{side}_{stem}_{suffix}") for side in VIEW_SIDES), unit
+    raise RecordError(f"{log}: no view_{stem} line in {', '.join(PRINTED_UNITS.values())}")
+
+
+def view_formatted(value, unit, signed=False):
+    # the disabled outputs lie far under any fixed number of decimals
+    if unit == "mV":
+        return f"{value:{'+' if signed else ''}.3g} {unit}"
+    return f"{value:{'+' if signed or unit == 'dBm' else ''}.3f} {unit}"
+
+
+def view_comparison(inputs, tables, rows):
+    """Return the lines of the view's rows, a line a corner, from the printed figures checked against values.csv."""
+    values_path, values, status, _ = tables[VIEW]
+    if not rows:
+        raise RecordError(f"{inputs.config / (VIEW + '.toml')}: no row of the view")
+    lines = ["| Row | Corner | View | Extracted macro | View less macro | Limit | Status |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        if row.name not in status:
+            raise RecordError(f"{inputs.signoff / VIEW / 'report.json'}: no spec item for row {row.name}")
+        found = corner_values(row, values, values_path)
+        stem, difference_name = view_names(row)
+        about = (row.about[0].upper() + row.about[1:]).replace("|", "\\|")
+        for corner in row.corners:
+            log = inputs.signoff / VIEW / "spec" / row.bench / corner / VIEW_LOG
+            view, macro, unit = printed_sides(log, stem)
+            difference = printed_figure(log, difference_name) if difference_name else view - macro
+            judged = difference if difference_name else view
+
+            # a log and a values.csv of two different runs would not agree
+            if not math.isclose(judged, found[corner], rel_tol=1e-4, abs_tol=1e-9):
+                raise RecordError(f"{log}: printed {difference_name or row.figure.partition('.')[2]} = {judged:g}, "
+                                  f"but {values_path} holds {found[corner]:g} for row {row.name} at {corner}")
+            lines.append(f"| {about} ({row.name}) | {corner} | {view_formatted(view, unit)} | "
+                         f"{view_formatted(macro, unit)} | {view_formatted(difference, row.unit, signed=True)} | "
+                         f"{row.limit} | {status[row.name]} |")
+    return lines
+
+
+def read_view(inputs, tables, rows, models):
+    """Return everything that the view's section shows, after checking it."""
+    pins, defaults = read_view_source(inputs.view_source, subcircuit_ports(inputs.subcircuit))
+    run, cards = read_view_cards(inputs.view_lib, defaults, inputs.view_source.name)
+    own = [row for row in rows if of_view(row)]
+    comparison = view_comparison(inputs, tables, own)
+    log = inputs.signoff / VIEW / "spec" / VIEW_STEP_BENCH / "tt" / VIEW_LOG
+    im3_steps = {side: printed_figure(log, f"{side}_{VIEW_STEP_FIGURE}") for side in VIEW_SIDES}
+    time_steps = {}
+    for row in own:
+        if row.bench not in time_steps:
+            time_steps[row.bench] = view_step_ps(inputs.signoff / VIEW / "spec" / row.bench / row.corners[0] / VIEW_LOG)
+
+    # the RF response that the view leaves out, from the model's transconductor at tt
+    path, model = models["tt"]
+    y1, y1_f2 = (complex(*records.series(model, path, "record", "transconductor", name, length=2))
+                 for name in ("y1", "y1_f2"))
+    if y1 == 0:
+        raise RecordError(f"{path}: record.transconductor.y1 is zero")
+    rf_droop = 20 * math.log10(abs(y1_f2) / abs(y1))
+    return {"pins": pins, "defaults": defaults, "run": run, "cards": cards, "comparison": comparison, "im3_steps": im3_steps,
+            "time_steps": time_steps, "rf_droop": rf_droop, "verdict": tables[VIEW][3]["verdict"]}
+
+
+def view_pin_lines():
+    lines = ["| Pin | What the view does |", "| --- | --- |"]
+    lines += [f"| {', '.join(names)} | {behaviour} |" for names, behaviour in VIEW_PINS]
+    return lines
+
+
+def view_parameter_lines(cards):
+    lines = ["| Parameter | Unit | Meaning | tt | slow | fast |", "| --- | --- | --- | --- | --- | --- |"]
+    for name in cards["tt"]:
+        unit, scale, meaning = VIEW_PARAMETERS[name]
+        cells = " | ".join(f"{cards[corner][name] * scale:.4g}" for corner in CORNERS)
+        lines.append(f"| {name} | {unit} | {meaning} | {cells} |")
+    return lines
+
+
+def default_sentence(cards, defaults, source):
+    """Name the parameters that the cards leave at the module's defaults, if any."""
+    left = [name for name in defaults if name not in cards["tt"]]
+    if not left:
+        return []
+    shown = [f"{name} ({VIEW_PARAMETERS[name][2]}) at {defaults[name] * VIEW_PARAMETERS[name][1]:g} "
+             f"{VIEW_PARAMETERS[name][0]}".rstrip() for name in left]
+    listed = shown[0] if len(shown) == 1 else ", ".join(shown[:-1]) + f" and {shown[-1]}"
+    return ["", f"The cards leave {listed}, the {'default' if len(left) == 1 else 'defaults'} of {source}."]
+
+
+def typical(view, name):
+    """Return a parameter of the tt card, or the module's default where the card leaves it out."""
+    value = view["cards"]["tt"].get(name, view["defaults"].get(name))
+    if value is None:
+        raise RecordError(f"view/fenmix_view.va: no parameter {name}")
+    return value
+
+
+def view_section(inputs, view):
+    """Return the lines of the behavioural view's section."""
+    run = run_of(VIEW)
+    gain_step = view["time_steps"].get("view_gain")
+    twotone_step = view["time_steps"].get(VIEW_STEP_BENCH)
+    if gain_step is None or twotone_step is None:
+        raise RecordError(f"signoff/{VIEW}.toml: no row of view_gain or {VIEW_STEP_BENCH}")
+    modelled = [
+        ("Conversion gain of each mode", "kc, kc_lobuf and a_if_wide set the direct, buffered and wide gains to "
+         "the extracted macro's one-tone gain of each mode's model testbench"),
+        ("Effective cubic of each mode", "a tanh of the transconductor whose saturation current (isat, isat_lobuf, "
+         "isat_wide) is fitted so that its cubic gives the model's whole IM3 at -25 dBm on the worse side, with the "
+         "quad's and the load's IM3 in it"),
+        ("Commutation by the direct LO", "a tanh of LOP less LON, its knee vk_lo fitted to the extracted macro's gain "
+         "against the LO level, 2 dB under, at and 2 dB over 0.4 V"),
+        ("Commutation by the buffered LO", f"the limited LO, a tanh of LOBP less LOBN with a "
+         f"{typical(view, 'vk_lob') * 1e3:g} mV knee (vk_lob) through one pole set by the buffered gate LO's "
+         "edge (tau_lob), so that the gain hardly moves from -16 to -4 dBm"),
+        ("IF response of each IF mode", "a load pole (rl and cl, or rl_wide and cl_wide) and a follower pole (tau_if "
+         "or tau_if_wide), fitted in shape to the model's IF response of the mode"),
+        ("IF outputs", "the followers' output resistance (ro, ro_wide) and the IF levels (v_if, v_if_wide) of the pin "
+         "testbench"),
+        ("Supply current", "idd, idd_lobuf and idd_wide of each mode's supply testbench"),
+        ("Disabled state", "idd_off from VDD, and IFP and IFN pulled to VSS through r_off"),
+        ("Large signals", "the tanh of the transconductor and a soft limit of each IF pin's swing (v_swing), so that "
+         "the view compresses smoothly beyond the range that the rows below judge"),
+    ]
+    left_out = [
+        ("Noise", "The view holds no noise source. The model's noise figure estimate from block .noise densities "
+         "(section Model) stands in for it, because ngspice has no periodic noise analysis that could give the "
+         "macro's own."),
+        ("IM2, IF offset, LO feedthrough and mismatch", "Every path of the view is exactly balanced. These figures "
+         "come from mismatch and the layout's couplings, and the rows and the model draws of sections Results over "
+         "corners and IIP2 over mismatch give them."),
+        ("LO at the RF pins", "The input pins are passive networks of their own, so no LO reaches the RF pins. "
+         "Section LO at the RF pins gives the macro's."),
+        ("RF response of the transconductor", f"The view's gm is flat, while the model's y1 at tt falls "
+         f"{-view['rf_droop']:.2f} dB from 1.900 to 1.920 GHz ({MIXER}). The view therefore reads about that much "
+         "high at 1.920 GHz, where the view_gain row compares it."),
+        ("Wake-up time", "EN is a smooth level without delay, so the view wakes at once. The wakeup rows give the "
+         "macro's."),
+        ("LO pins' impedance with the LO running", "The pin testbench's AC analysis runs at the switches' balanced "
+         "point, so the LO pins keep the small-signal impedance of that point at every LO level."),
+        ("Supply and temperature other than each card's corner", "Each card holds the figures of its own corner. The "
+         "view reads VDD only for the control pins' threshold, and it does not read the temperature."),
+        ("LOBUF and IFW high together", "The view composes this mode from the parameters of the two modes without "
+         "a fit of its own, because no run of make view-parameters sets both."),
+    ]
+    steps = view["im3_steps"]
+    return [
+        "## Behavioural view",
+        "",
+        "The behavioural view is a Verilog-A model of the macro for simulating your whole receiver in ngspice. "
+        f"Its module {VIEW_MODULE} (view/fenmix_view.va) has the macro's {len(view['pins'])} pins in the order of "
+        "the fenmix subcircuit. OpenVAF compiles it into build/view/fenmix_view.osdi (`make build/view/fenmix_view.osdi`), and "
+        "view/fenmix_view.lib holds one `.model` card for each corner. To use it:",
+        "",
+        "1. Load the compiled view in your deck's control block with `pre_osdi build/view/fenmix_view.osdi`, or with "
+        "ngspice's `osdi` command in an interactive session.",
+        "2. Include the cards with `.include view/fenmix_view.lib`.",
+        "3. Place one instance whose name begins with N, as every OSDI device's must, with the pins in that order and "
+        f"the card of your corner ({', '.join(f'{VIEW_MODULE}_{corner}' for corner in CORNERS)}):",
+        "",
+        "```",
+        f"nmixer {' '.join(pin.lower() for pin in view['pins'])} {VIEW_MODULE}_tt",
+        "```",
+        "",
+        "4. Connect the coils, the 10 uA reference into IREF and the supply of your corner, and drive EN, LOBUF and "
+        "IFW at VDD level.",
+        f"5. Set the transient's maximum step to {gain_step:g} ps or less, or {twotone_step:g} ps for a two-tone "
+        "IM3, as the judged runs below do.",
+        "",
+        "view/example.sp is a whole deck at tt (one tone at 1.900 GHz and -25 dBm, the LO at 1.800 GHz, the coils and "
+        "the IF load), which you run from the project's root with `ngspice -b view/example.sp`.",
+        "",
+        "The view's figures hold with the coils of the testbench fixture, 8.25 nH of Q 10 from DEGP and DEGN to "
+        "TAIL. The view does not respond to other coils, because its tail current leaves DEGP and DEGN as a fixed "
+        "current and its gain and IIP3 were fitted with the fixture's coils in place. Its figures also hold for an "
+        "IF load up to what the followers' output resistance drives. IFP and IFN are Thevenin sources behind that "
+        "resistance, so the gain falls with a heavier load as the macro's does, but nothing limits the current that "
+        "they deliver.",
+        "",
+        "### Pins of the view",
+        "",
+        *view_pin_lines(),
+        "",
+        "### What the view models",
+        "",
+        "| Behaviour | How the view holds it |",
+        "| --- | --- |",
+        *[f"| {behaviour} | {how} |" for behaviour, how in modelled],
+        "",
+        "The view leaves these out:",
+        "",
+        "| Behaviour | Why |",
+        "| --- | --- |",
+        *[f"| {behaviour} | {why} |" for behaviour, why in left_out],
+        "",
+        "### Parameters of each corner",
+        "",
+        f"The cards are generated by view/parameters.py from the runs of {view['run']}, as the header of "
+        "view/fenmix_view.lib says. Those runs are the extracted macro's pin, supply and gain testbenches and the "
+        "model testbench of each mode, at every corner. Make the file again with `make view-parameters` rather than "
+        "editing it.",
+        "",
+        *view_parameter_lines(view["cards"]),
+        *default_sentence(view["cards"], view["defaults"], "view/fenmix_view.va"),
+        "",
+        "### View against the transistors",
+        "",
+        f"`{run}` runs the project's gain, supply, two-tone and wide gain testbenches once with the view in "
+        "place of the macro and once with the extracted macro, at the same stimulus, and judges the view's figure "
+        f"less the macro's (extracted against the view, verdict {view['verdict']}). The view ran at a maximum step "
+        f"of {gain_step:g} ps in the gain testbenches and {twotone_step:g} ps in the two-tone, the macro at its "
+        "testbenches' own. The view_if_off row judges the view's own disabled output, so its limit holds for the "
+        "view's column.",
+        "",
+        *view["comparison"],
+        "",
+        "The two-tone testbench also steps both tones by 3 dB to -22 dBm and checks that the IM3 rises by "
+        f"{tones.IM3_STEP_DB:g} +/- {tones.IM3_STEP_WINDOW_DB:g} dB, the 3:1 slope. It rose by {steps['view']:.2f} dB "
+        f"on the view and {steps['macro']:.2f} dB on the extracted macro at tt ({run}).",
+        "",
+    ]
+
+
 # document
 
 
 def document(inputs, rows):
     """Return the datasheet text, and the curves to plot, after every input has been read."""
     tables, verdicts = read_runs(inputs)
-    table = results_table(inputs, tables, [row for row in rows if not buffered(row) and not wide(row)], "default mode")
+    default_rows = [row for row in rows if not of_view(row) and not buffered(row) and not wide(row)]
+    table = results_table(inputs, tables, default_rows, "default mode")
     drawn = layout_figures(inputs)
     macro_area, macro_wiring = drawn.pop(MACRO)
     macro_width, macro_height, pins = macro_pins(inputs)
     models = read_models(inputs)
     mode_model = read_mode_model(inputs)
+    view = read_view(inputs, tables, rows, models)
     common_mode = logged_figures(inputs, "supply", "run.log", "if_cm_v")
     lo_levels = logged_figures(inputs, "twotone", "post.log", "lo_at_rf_dbm")
     transistors = transistor_spectrum(inputs)
@@ -1237,9 +1695,9 @@ def document(inputs, rows):
         + ", ".join(f"{verdicts[name]} ({name}.toml)" for name in CONFIGS)
         + ". Every figure says whether it comes from the model, the schematic or the extracted layout, and which run "
         "made it. \"Extracted\" means that the whole macro is extracted as one layout (C only). Every transistor "
-        "figure of fenmix.toml and fenmix_macro.toml is judged that way, with the two degeneration coils, their "
-        "routes and the coil terminal capacitance in the testbench fixture outside the macro. A leaf's own row "
-        "(fenmix_bias.conversion_gain_extracted and the like) is judged with that leaf alone extracted.",
+        "figure of fenmix.toml, fenmix_macro.toml and fenmix_view.toml is judged that way, with the two degeneration "
+        "coils, their routes and the coil terminal capacitance in the testbench fixture outside the macro. A leaf's "
+        "own row (fenmix_bias.conversion_gain_extracted and the like) is judged with that leaf alone extracted.",
         "",
         "## Design",
         "",
@@ -1254,7 +1712,8 @@ def document(inputs, rows):
         "the RF and LO common modes. While EN is low every branch is off and the IF outputs are held at VSS. "
         "With LOBUF high an LO buffer on the macro lets the mixer run from a small LO instead (section Buffered LO "
         "mode). With IFW high the IF stays flat to a wider band, so that you can run the mixer at an IF of up to "
-        "300 MHz (section Wide-IF mode).",
+        "300 MHz (section Wide-IF mode). A behavioural Verilog-A view of the macro lets you simulate your whole "
+        "receiver (section Behavioural view).",
         "",
         "## Pins",
         "",
@@ -1310,6 +1769,7 @@ def document(inputs, rows):
 
     text += buffered_section(inputs, tables, rows, pins, models, mode_model, lo_levels, spread, iip2_lobuf, lo_buffer)
     text += wide_section(inputs, tables, rows, pins, response, modes, wide_mode)
+    text += view_section(inputs, view)
 
     # model
     text += [
@@ -1681,13 +2141,14 @@ def main():
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef" / "fenmix.lef", help="the macro's LEF")
     parser.add_argument("--subcircuit", type=Path, default=ROOT / "spice" / "fenmix.spice",
                         help="netlist that holds the macro's .subckt line")
+    parser.add_argument("--view-lib", type=Path, default=VIEW_LIB, help="the behavioural view's cards of every corner")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for datasheet.md and its curves")
     args = parser.parse_args()
-    inputs = Inputs(args.signoff, args.sweeps, args.config, args.lef, args.subcircuit)
+    inputs = Inputs(args.signoff, args.sweeps, args.config, args.lef, args.subcircuit, args.view_lib)
 
     # read every input before anything is written
     try:
-        progress(f"reading {args.signoff}, {args.sweeps} and {args.lef}")
+        progress(f"reading {args.signoff}, {args.sweeps}, {args.lef} and {args.view_lib}")
         text, curves = document(inputs, read_rows(args.config))
     except (RecordError, tones.TwoToneError) as error:
         print(f"datasheet: failed, {error}", file=sys.stderr)

@@ -254,7 +254,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 2 minutes |
 | `make view-step` | the view's gain, two-tone and wide decks at tt at its 8 ps step and at 4 ps, without the transistors | seconds |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
-| `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
+| `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration, doc/sweeps and the view's cards in view/fenmix_view.lib | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
