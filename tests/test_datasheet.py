@@ -645,3 +645,116 @@ def test_model_line_ending_inside_its_bandwidth(inputs, tmp_path):
     assert "The points are the extracted mixer, one tone a point with a 50 ns record (make if-response)." in curve
     assert "| Corner | IF (MHz) | Gain, extracted (dB) | Gain, model (dB) |" in curve
     assert "| default | tt | 260 | beyond 300 | no aim |" in wide_section(text)
+
+
+def view_section(text):
+    return text.split("\n## Behavioural view\n")[1].split("\n## ")[0]
+
+
+def view_row(section, name, corner):
+    lines = [line for line in section.splitlines() if f"({name}) | {corner} |" in line]
+    assert len(lines) == 1, (name, corner)
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+def test_view_section_from_hand_made_runs(inputs, tmp_path):
+    text = generated(inputs, tmp_path)
+
+    # placed after the wide-IF mode, ahead of the model
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings.index("## Behavioural view") == headings.index("## Wide-IF mode") + 1
+    assert headings.index("## Model") == headings.index("## Behavioural view") + 1
+    section = view_section(text)
+
+    # every view row here, and in no other table
+    others = text.replace(section, "")
+    for name in ("view_gain", "view_iip3", "view_wide_gain", "view_if_off"):
+        assert f"({name}) |" in section and f"({name})" not in others, name
+
+    # how to use it
+    assert "`pre_osdi build/view/fenmix_view.osdi`" in section and "`osdi` command" in section
+    assert "`.include view/fenmix_view.lib`" in section
+    assert ("nmixer vdd vss rfp rfn lop lon iref en ifp ifn degp degn tail lobp lobn lobuf ifw fenmix_view_tt"
+            in section)
+    assert "(fenmix_view_tt, fenmix_view_slow, fenmix_view_fast)" in section
+    assert "`ngspice -b view/example.sp`" in section
+    assert "8.25 nH of Q 10 from DEGP and DEGN to TAIL. The view does not respond to other coils" in section
+    assert "Set the transient's maximum step to 8 ps or less, or 4 ps for a two-tone IM3" in section
+
+    # one line a pin or pair, in the order of the module
+    pins = [line.split("|")[1].strip() for line in section.split("### Pins of the view")[1].split("###")[0].splitlines()
+            if line.startswith("| ") and not line.startswith(("| Pin ", "| --- "))]
+    assert pins == ["VDD", "VSS", "RFP, RFN", "LOP, LON", "IREF", "EN", "IFP, IFN", "DEGP, DEGN", "TAIL", "LOBP, LOBN",
+                    "LOBUF", "IFW"]
+
+    # what it models and leaves out, with the model's RF response
+    assert "| Effective cubic of each mode |" in section and "| Noise |" in section
+    assert "the model's y1 at tt falls 0.08 dB from 1.900 to 1.920 GHz (signoff run signoff/fenmix.toml)" in section
+    assert "| LOBUF and IFW high together |" in section
+
+    # the cards of every corner, and the parameters that they leave at the module's defaults
+    assert "from the runs of make view-parameters, hand-made from no run, as the header" in section
+    assert "| rl | ohm | differential load resistance, default IF | 680 | 755 | 600 |" in section
+    assert "| cl_wide | fF | differential load capacitance, wide IF | 290 | 290 | 290 |" in section
+    assert "| idd_off | nA | supply current with EN low | 0.37 | 0.4 | 2.1 |" in section
+    assert "| tau_lob | ps |" in section and "| 49 | 70 | 39 |" in section
+    assert "leave g_ref_off (IREF's conductance to VSS with EN low) at 1 nS and v_logic" in section
+
+    # the view against the extracted macro, a line a judged corner
+    assert view_row(section, "view_gain", "slow")[2:] == ["4.781 dB", "4.706 dB", "+0.075 dB", "-0.5 to 0.5 dB", "met"]
+    assert view_row(section, "view_iip3", "tt")[2:] == ["+5.870 dBm", "+5.910 dBm", "-0.040 dB", "-1 to 1 dB", "met"]
+    assert view_row(section, "view_wide_gain", "tt")[2:5] == ["3.395 dB", "3.410 dB", "-0.015 dB"]
+    assert view_row(section, "view_if_off", "fast")[2:] == ["0 mV", "0.0035 mV", "-0.0035 mV", "at most 100 mV", "met"]
+    assert "(view_iip3) | slow |" not in section and "(view_wide_gain) | fast |" not in section
+    assert "`signoff run signoff/fenmix_view.toml` runs" in section and "extracted against the view" in section
+    assert "It rose by 8.93 dB on the view and 9.04 dB on the extracted macro at tt" in section
+
+
+def drop_card(lib, corner):
+    text = lib.read_text()
+    start = text.index(f".model fenmix_view_{corner} ")
+    lib.write_text(text[:start] + text[text.index("+ )\n", start) + len("+ )\n"):])
+
+
+@pytest.mark.parametrize("missing", [
+    "signoff/fenmix_view/report.json",
+    "signoff/fenmix_view/spec/values.csv",
+    "signoff/fenmix_view/spec/view_gain/fast/command.log",
+    "signoff/fenmix_view/spec/view_twotone/tt/command.log",
+    "fenmix_view.lib",
+])
+def test_missing_view_input_fails(inputs, tmp_path, missing):
+    (inputs / missing).unlink()
+    refused(inputs, tmp_path, missing)
+
+
+@pytest.mark.parametrize("damage, named", [
+    (lambda root: drop_card(root / "fenmix_view.lib", "slow"), "no card fenmix_view_slow"),
+    (lambda root: edit(root / "fenmix_view.lib", "rl=755", "rl=7S5"),
+     "card fenmix_view_slow, rl: '7S5' is not a number"),
+    (lambda root: edit(root / "fenmix_view.lib", "v_tail=0.249", "v_tail=249m"), "card fenmix_view_fast, v_tail"),
+    (lambda root: edit(root / "fenmix_view.lib", "kc_lobuf=1.15", "kc_limited=1.15"),
+     "card fenmix_view_slow sets kc_limited, which fenmix_view.va does not declare"),
+    (lambda root: edit(root / "fenmix_view.lib", "+ v_tail=0.192 i_ref=1e-05", "+ i_ref=1e-05"),
+     "the cards of tt and slow differ in v_tail"),
+    (lambda root: edit(root / "fenmix_view.lib", "fenmix_view_fast fenmix_view", "fenmix_view_ff fenmix_view"),
+     ".model fenmix_view_ff fenmix_view is no card"),
+    (lambda root: edit(root / "fenmix_view.lib", "* Runs: ", "* "), "the header names no run"),
+    (lambda root: edit(root / "signoff/fenmix_view/report.json", '"name": "view_iip3"', '"name": "view_ip3"'),
+     "no spec item for row view_iip3"),
+    (lambda root: edit(root / "signoff/fenmix_view/spec/values.csv", "view_gain,fast,0.028,dB,configured\n", ""),
+     "no figure of row view_gain at fast"),
+    (lambda root: edit(root / "signoff/fenmix_view/spec/view_gain/slow/command.log", "gain_difference_db = 0.075",
+                       "gain_difference_db = 0.105"), "printed gain_difference_db = 0.105, but"),
+    (lambda root: edit(root / "signoff/fenmix_view/spec/view_wide/tt/command.log", "macro_wide_gain_db = 3.41",
+                       "macro_wide_gain_db = 3.4l"), "macro_wide_gain_db: '3.4l' is not a number"),
+    (lambda root: edit(root / "signoff/fenmix_view/spec/view_twotone/tt/command.log", "macro_im3_step_db", "im3_step"),
+     "no macro_im3_step_db line"),
+    (lambda root: edit(root / "signoff/fenmix_view/spec/view_gain/tt/command.log", "at a 8 ps maximum step", "at 8 ps"),
+     "no line of the view's maximum step"),
+    (lambda root: edit(root / "signoff/fenmix/spec/model/tt/model.json", '"y1_f2"', '"y1_high"'),
+     "record.transconductor.y1_f2"),
+])
+def test_garbled_view_input_fails(inputs, tmp_path, damage, named):
+    damage(inputs)
+    refused(inputs, tmp_path, named)
