@@ -1562,8 +1562,9 @@ def view_section(inputs, view):
          "macro's."),
         ("LO pins' impedance with the LO running", "The pin testbench's AC analysis runs at the switches' balanced "
          "point, so the LO pins keep the small-signal impedance of that point at every LO level."),
-        ("Supply and temperature other than each card's corner", "Each card holds the figures of its own corner. The "
-         "view reads VDD only for the control pins' threshold, and it does not read the temperature."),
+        ("Supply and temperature other than each card's corner", "Each card holds the figures of its own corner. The view's "
+         "gain, IIP3, levels and currents move neither with VDD, which sets only the control pins' threshold, nor "
+         "with the deck's temperature."),
         ("LOBUF and IFW high together", "The view composes this mode from the parameters of the two modes without "
          "a fit of its own, because no run of make view-parameters sets both."),
     ]
