@@ -268,7 +268,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make view-parameters` | the model testbench in every mode, the supply testbench of every mode, the gain testbench at three LO levels, the buffered gain testbench and the pin testbench view_ports at tt, slow and fast (build/view), then view/fenmix_view.lib from them | 16 minutes |
 | `make view-step` | the view's gain, two-tone and wide decks at tt at each part's step (8, 4 and 8 ps) and at half of it, without the transistors | seconds |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
-| `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration and doc/sweeps | seconds |
+| `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration, doc/sweeps and the view's cards in view/fenmix_view.lib | seconds |
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
