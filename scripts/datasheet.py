@@ -1632,7 +1632,7 @@ def view_section(inputs, view):
         "",
         f"`{run}` runs the project's gain, supply, two-tone and wide gain testbenches once with the view in "
         "place of the macro and once with the extracted macro, at the same stimulus, and judges the view's figure "
-        f"less the macro's (extracted against the view, verdict {view['verdict']}). The view ran at a maximum step "
+        f"less the macro's (the view against the whole extracted macro, verdict {view['verdict']}). The view ran at a maximum step "
         f"of {gain_step:g} ps in the gain testbenches and {twotone_step:g} ps in the two-tone, the macro at its "
         "testbenches' own. The view_if_off row judges the view's own disabled output, so its limit holds for the "
         "view's column.",

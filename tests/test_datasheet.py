@@ -706,7 +706,7 @@ def test_view_section_from_hand_made_runs(inputs, tmp_path):
     assert view_row(section, "view_wide_gain", "tt")[2:5] == ["3.395 dB", "3.410 dB", "-0.015 dB"]
     assert view_row(section, "view_if_off", "fast")[2:] == ["0 mV", "0.0035 mV", "-0.0035 mV", "at most 100 mV", "met"]
     assert "(view_iip3) | slow |" not in section and "(view_wide_gain) | fast |" not in section
-    assert "`signoff run signoff/fenmix_view.toml` runs" in section and "extracted against the view" in section
+    assert "`signoff run signoff/fenmix_view.toml` runs" in section and "the view against the whole extracted macro" in section
     assert "It rose by 8.93 dB on the view and 9.04 dB on the extracted macro at tt" in section
 
 

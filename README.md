@@ -97,6 +97,19 @@ With IFW high and the LO at 1.600 GHz, so that the tones at 1.900 and 1.920 GHz 
 
 `make if-response` on the tree of 4763f4d reads the model's 1 dB IF bandwidth at 290 and 323 MHz at tt and fast in the wide mode, against 208 and 234 MHz in the default mode, and the extracted macro's gain at a 300 MHz IF at 4.91 and 4.01 dB against 3.30 and 2.69 dB (doc/sweeps/if_response.csv). `make sweep-wide` on the same tree reads the wide IIP3 at a 300 MHz IF at +5.97, +4.42 and +6.73 dBm at tt, slow and fast, and 5.20 dB of gain at tt with LOBUF high too (doc/sweeps/wide_mode.csv). The model testbench's wide IIP3 at tt is +6.06 dBm and its noise figure estimate 13.07 dB. In this run's faults check the planted stuck filter switch reads 0.97 dB of IFP against IFN and is caught by that row, while its droop, 1.13 dB, would pass.
 
+### Behavioural view
+
+signoff/fenmix_view.toml runs the gain, supply, two-tone and wide gain testbenches once with the behavioural view (section Behavioural view) and once with the whole extracted macro, at the same stimulus, and judges the view less the macro. These rows are the project's own:
+
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| View gain against the transistors, one tone at 1.920 GHz, IF of 120 MHz (view / macro) | within 0.5 dB | +0.055 dB (5.447 / 5.392 dB) | +0.072 dB (6.275 / 6.203 dB) | +0.041 dB (4.306 / 4.264 dB) | met, view against extracted |
+| View IIP3 against the transistors, with the IM3 rising 8.91 and 8.98 dB for the 3 dB step to -22 dBm | within 1 dB | -0.013 dB (+5.989 / +6.002 dBm) | | | met, view against extracted |
+| View gain against the transistors at a 300 MHz IF with IFW high | within 0.5 dB | -0.001 dB (4.912 / 4.913 dB) | | | met, view against extracted |
+| View IF outputs with EN low | at most 100 mV | 1.6e-12 mV | 4.3e-11 mV | 0 mV | met, view |
+
+The view's gain is drawn to the extracted macro's gain at 1.900 GHz in each mode's model testbench, and its transconductor is flat with frequency, so at 1.920 GHz it reads 0.04 to 0.07 dB above the macro, whose gain falls that much from 1.900 to 1.920 GHz. In this run's faults check the planted swap of the two IF modes' load poles in the view moves the wide gain by -1.17 dB and is caught by that row.
+
 These items are open and listed in signoff/pending with their reasons and best figures:
 
 - the buffered LO edge, missed at every corner, out of reach within the 7.5 mA of the buffered supply row after the attempts recorded in doc/design_notes.md, sections Attempts at the edge and The LO buffer as a limiter
@@ -193,7 +206,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro and the leaves, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 960 s on 8 cores, and a clean-clone run of 1da292a, whose code is that of the named run, on 2 of them (`taskset -c 0,1 bash .ci/run`) took 2865 s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro, the leaves and the behavioural view, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves and the view run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 960 s on 8 cores, and a clean-clone run of 1da292a, whose code is that of the named run, on 2 of them (`taskset -c 0,1 bash .ci/run`) took 2865 s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 

@@ -1854,6 +1854,79 @@ Every make target of doc/sweeps ran again on the tree of 4763f4d, whose circuit 
 
 Each cell gives tt / slow / fast where it holds three figures. Against the run of 47b7883 the direct mode's enabled current rose by 16 uA and the buffered mode's by 16 uA, because the tail sits about 19 mV higher on its output curve. lobuf_supply keeps 35 uA under its 7.5 mA and supply_enabled stays under the 4.47 mA that R49 allows the direct mode. In the run of b9dde12 every value of every configuration's spec/values.csv equals that of 218e5d4 but the model gain rows, which moved by at most 0.0004 dB. `make model-iip3` on it reads the model +0.04 / +0.30 / -0.33 dB from the iip3 row at tt / slow / fast, within the aim of 0.5 dB, which has left signoff/pending. `make datasheet` on that run wrote the datasheet with the sweeps above. A `.ci/run` of 7401813 on 2 of the cores was stopped by hand after about 12 minutes, when the model's buffer cubic changed, and its figures are not used. A `.ci/run` on a clean clone of 1da292a, whose commits after b9dde12 change only documents, on 2 of the cores (`taskset -c 0,1`, nothing else running) passed in 2865 s, 2725 s of it in the sign-off runs with 61 core-minutes (spec check 1665 s, faults check 853 s), with 661 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the 8-core run of b9dde12, and the same 5,279,483 time points. The two commits after 1da292a share the per-side cubic estimate, the floor-weighted mean and the agreement figure between the core, load and buffer fits, and one bar helper between the datasheet's two noise plots. Every fitted value on the records of b9dde12's run stayed equal to the digit, and the datasheet and its two noise pictures came out byte for byte as before. A `.ci/run` on a clean clone of fdd3e5c (8 cores, empty HOME, CI=true) then passed in 1024 s, 870 s of it in the sign-off runs with 63 core-minutes, with 661 tests, the same verdicts and every value of spec/values.csv and every number of each model.json equal to the run of b9dde12.
 
+## The behavioural view
+
+view/fenmix_view.va is a Verilog-A view of the macro for chip teams who simulate a whole receiver, with the macro's 17 pins in the subcircuit's order. OpenVAF compiles it into build/view/fenmix_view.osdi, and ngspice 45 loads it. It is continuous-time only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, so the EN, LOBUF and IFW pins act through a tanh of their voltage about half the supply, 50 mV wide.
+
+### The equations
+
+| Part | Equation |
+| --- | --- |
+| input pins | each of RFP, RFN, LOP, LON, LOBP and LOBN: a conductance gdc to its DC level beside a series rs and cs to VSS |
+| transconductor | i_d = isat tanh(gm v_rf / isat), with v_rf = V(RFP, RFN) and isat of the mode |
+| commutation | i_if = i_d (kc tanh(V(LOP, LON) / vk_lo)) with LOBUF low, i_d (kc_lobuf s) with LOBUF high, where s is tanh(V(LOBP, LOBN) / 5 mV) through one pole of tau_lob |
+| load | rl beside cl, or rl_wide beside cl_wide with IFW high, differential |
+| followers | a_if (or a_if_wide) half of the load voltage a side through one pole of tau_if (or tau_if_wide), held within v_swing of v_if by a smooth limiter, driving IFP and IFN through ro (or ro_wide) from VDD; with EN low, r_off to VSS |
+| supply, tail and reference | idd, idd_lobuf or idd_wide from VDD, idd_off with EN low; half of i_tail out of DEGP and of DEGN, back in at TAIL, which sits at v_tail; IREF at v_ref for 10 uA |
+
+A commutation that is a function of the LO alone is linear in the signal, so the only nonlinearity below the limiters is the transconductor's tanh. Its cubic term is -gm^3 / (3 isat^2), and isat is fitted for each mode and corner so that the view's IM3 at -25 dBm on its worse side gives the model's whole IIP3 (R51). The transconductor's own cubic would read the IIP3 3.6 to 5.7 dB high: the model's IM3 with the transconductor's cubic alone lies 7.2 to 11.5 dB under its whole IM3 over the three modes and corners (im3_by_block of the model records below), because the quad gives more at tt and slow. The limiter beyond the tanh keeps the outputs within the supply when the view is driven beyond its range. Its deviation from a straight line is (x / v_swing)^8 / 8, under 1e-6 at -25 dBm.
+
+### Parameters
+
+`make view-parameters` runs, with `signoff sim signoff/fenmix.toml` at tt, slow and fast, the model testbench in each mode (model, model_lobuf, model_wide), the supply testbench of each mode, the one-tone gain testbench with the LO source at 0.3177, 0.4 and 0.5036 V, the buffered gain testbench, and view_ports, a testbench of the pins (scripts/view_runs.py, 33 runs, 974 s on 4 cores on the tree of 83ca5ec). view/parameters.py then writes one card a corner into view/fenmix_view.lib.
+
+| Parameter | Where it comes from |
+| --- | --- |
+| pin networks | view_ports: the admittance of each pin in antiphase drive at its frequency (1.9 GHz for RF, 1.8 GHz for both LOs) and at 1 MHz, the real part at 1 MHz as gdc and the rest at the frequency as rs and cs, the pair averaged; the LO pins at the switches' balanced point, because AC linearises at the operating point |
+| gm | the model's Y1 at 1.900 GHz in the direct mode |
+| vk_lo | the least-squares fit of tanh's conversion to the gain testbench at the three LO levels, through the LO pins' network |
+| tau_lob | the buffered gate LO's 10 to 90% edge from the buffered gain testbench, over ln 9 |
+| rl, cl, tau_if and the wide ones | a least-squares fit of the load pole and the follower pole, with ro and the fixture's IF load, to the shape of the model's IF response from 20 to 600 MHz; rl is the model's load at 20 MHz |
+| a_if | the model's buffer gain into the fixture at 100 MHz, less the follower pole and the output divider |
+| kc, kc_lobuf, a_if_wide | each mode's gain set to the extracted macro's gain in its model testbench's comparison run, one tone at 1.900 GHz landing at 100 MHz (300 MHz in the wide mode) |
+| isat, isat_lobuf, isat_wide | the model's whole IM3 at -25 dBm on its worse side, through the view's IF response at the IM3 and tone frequencies (R51) |
+| ro, ro_wide, v_if, v_if_wide, r_off, i_tail, v_tail, v_ref | view_ports: the output impedance's magnitude at 100 and 300 MHz without the fixture's IF load, the IF levels, the IF resistance to ground with EN low, the coils' current, TAIL's level and IREF's level |
+| idd, idd_lobuf, idd_wide, idd_off | idd_on_ma of the supply testbench of each mode with its LO running, and idd_off_ua of the direct mode's |
+
+The gains are drawn to the transistors and not to the model's own gain, because the model_gain row reads the model 0.14, 0.21 and 0.08 dB high at tt, slow and fast, and a view drawn to it would spend most of its own 0.5 dB against the transistors. The model's IF response carries the gain from there. The comparison run's gain at 1.900 GHz and 100 MHz, moved to 1.920 GHz and 120 MHz by the model's IF response and its Y1 at the two tones, lies within 0.008 to 0.020 dB of the gain testbench at every corner. The view's transconductor is flat with frequency, while the model's Y1 falls 0.06 to 0.08 dB from 1.900 to 1.920 GHz, so at 1.920 GHz the view reads 0.04 to 0.07 dB above the macro.
+
+| Corner | gm (mS) | isat, direct / buffered / wide (mA) | vk_lo (mV) | tau_lob (ps) | rl (ohm) | cl / cl_wide (fF) | tau_if / tau_if_wide (ps) | ro / ro_wide (ohm) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 5.89 | 2.65 / 2.95 / 2.67 | 189 | 49.2 | 682 | 544 / 294 | 209 / 201 | 68.8 / 55.6 |
+| slow | 5.90 | 2.36 / 2.57 / 2.30 | 153 | 70.3 | 755 | 614 / 293 | 186 / 221 | 66.3 / 55.8 |
+| fast | 5.88 | 2.76 / 2.99 / 2.83 | 228 | 39.2 | 600 | 425 / 295 | 255 / 177 | 70.8 / 55.2 |
+
+The IF response fits within 0.10 dB of the model's over 20 to 600 MHz in both modes at every corner. One pole alone, the load's, missed it by 0.61 dB at tt, because the model's response falls as a second-order one with a Q of about 0.51 (the load and the followers), so the followers got a pole of their own. The LO knee fits the three LO levels within 0.002 dB.
+
+### Step
+
+The transistor decks keep their own maximum step. The view's was set by a tolerance run of the view alone at tt (`scripts/view_step.py 8p 4p` on the tree of 83ca5ec with these parameters, which `make view-step` runs), each step against its half:
+
+| Step (ps) | Gain (dB) | Move | Wide gain (dB) | Move | IIP3 (dBm) | Move | Time points, gain / two-tone / wide |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 8 | 5.4473 | -0.0104 | 4.9120 | +0.0131 | refused | | 7,408 / - / 2,511 |
+| 4 | 5.4577 | -0.0061 | 4.8989 | -0.0055 | 5.9888 | -0.0563 | 11,783 / 80,022 / 5,011 |
+| 2 | 5.4638 | | 4.9044 | | 6.0451 | | 20,533 / 160,022 / 10,011 |
+
+At 8 ps the two-tone's upper IM3 rose 10.29 dB for the 3 dB step and its IIP3 read +5.72 dBm, against +6.04 dBm at 1 ps, because the integration error of the strong sum-frequency currents at the load folds into an IM3 that lies 62 dB under its tones. So the gain and wide decks run the view at 8 ps and the two-tone at 4 ps. A run at 1 ps read +6.044 dBm, the model's +6.04 dBm.
+
+### Against the transistors
+
+`signoff run -j 3 signoff/fenmix_view.toml` on the tree of 83ca5ec with these parameters gave SIGNOFF PASS, its spec check in 149 s and its faults check in 14 s on 3 cores, and the view's figures less the extracted macro's:
+
+| Row | Limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| view_gain, 1.920 GHz to 120 MHz (view / macro, dB) | within 0.5 dB | +0.055 (5.447 / 5.392) | +0.072 (6.275 / 6.203) | +0.041 (4.306 / 4.264) |
+| view_iip3 (view / macro, dBm) | within 1 dB | -0.013 (+5.989 / +6.002) | | |
+| view_wide_gain, 1.900 GHz to 300 MHz (view / macro, dB) | within 0.5 dB | -0.001 (4.912 / 4.913) | | |
+| view_if_off, the view's IF with EN low | at most 100 mV | 1.6e-12 mV | 4.3e-11 mV | 0 mV |
+
+The IM3 rose 8.91 dB on the view and 8.98 dB on the macro for the 3 dB step of the two-tone. The planted fault view_poles_swapped, the two IF modes' load poles swapped in the .va, moved the wide gain by -1.17 dB, so view_wide_gain caught it. With the buffered LO at -16, -10 and -4 dBm across the termination, the view alone read 5.928, 5.932 and 5.926 dB (tests/test_view_example.py), against the transistors' 5.977 dB at -10 dBm that kc_lobuf was drawn to. Driven at +6 dBm the view's gain falls to 0.3 dB with the IF pins within the supply.
+
+### Runs
+
+A `.ci/run` on a clean clone of 4e288f6 (8 cores, empty HOME, CI=true, with other simulations on the machine for its first 10 minutes) passed in 1091 s, 925 s of it in the sign-off runs with 73 core-minutes, with 716 tests. signoff/fenmix_view.toml gave SIGNOFF PASS, with every figure of the table above, in the leaves' queue beside signoff/fenmix.toml. Its runs made 312,663 of the 5,592,146 accepted time points against the budget of 5,850,062: 57,573 for the gain part at three corners, 240,046 for the two-tone at tt (160,024 of them the macro's), 7,522 for the wide part and 7,522 for the fault. Every value of the other configurations' spec/values.csv and every number of each model.json equalled those of the clean-clone run of fdd3e5c.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -1924,6 +1997,8 @@ Each cell gives tt / slow / fast where it holds three figures. Against the run o
 | The macro failed DRC (met3.2) at the buffer's left edge after the logic's gates were lengthened. | The buffer grew 1.2 um to the left, and the macro script placed it by its old edge. | The macro script takes the buffer's new size and left edge. |
 | The model testbench of a design clone with a shorter Rs in fenmix_gm stopped before its first deck, naming xcore/xgm/XR1 as L=1.1 in the schematic and L=2.2 in the layout. | Sign-off matches the macro's schematic against the merged extraction before each run, and the clone's macro schematic carried the changed leaf while its extraction did not. | Design runs of a changed leaf keep the drawn macro's schematic and extraction and take the changed leaf netlists alone, and the two-tone of the changed macro runs with `--schematic` (section The noise re-centred). |
 | A 3.4 um shift resistor in fenmix_cm failed DRC (met1.2). | Its ICM strap came within 0.14 um of a metal1 neighbour above the resistor. | The resistor is 3.3 um long, which still raises LO_CM by about 4 mV. |
+| The view's IF response missed the model's by 0.61 dB over 20 to 600 MHz at tt. | One pole, the load's, against a response that falls as a second-order one with a Q of about 0.51, the load and the followers. | The followers have a pole of their own (tau_if, tau_if_wide), fitted with the load's; the fit holds within 0.10 dB at every corner. |
+| The view's two-tone read its IIP3 0.3 dB low and its upper IM3 rose 10.29 dB for the 3 dB step, so the two-tone check refused it. | A maximum step of 8 ps, at which the integration error of the strong sum-frequency currents at the view's load folds into an IM3 62 dB under its tones. | The view's two-tone runs at 4 ps, where halving the step moves the IIP3 by 0.056 dB, and its gain and wide decks at 8 ps. |
 
 ## CPU time
 
