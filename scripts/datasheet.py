@@ -150,7 +150,7 @@ VIEW_PARAMETERS = {
     "v_tail": ("V", 1.0, "TAIL's level at the tail current"),
     "i_ref": ("uA", 1e6, "reference current into IREF"),
     "v_ref": ("V", 1.0, "IREF's level at the reference current"),
-    "g_ref_off": ("nS", 1e9, "IREF's conductance to VSS with EN low"),
+    "g_ref_off": ("pS", 1e12, "IREF's conductance to VSS with EN low"),
     "v_logic": ("mV", 1e3, "width of the control pins' tanh around half the supply"),
 }
 VIEW_PINS = [

@@ -698,7 +698,7 @@ def test_view_section_from_hand_made_runs(inputs, tmp_path):
     assert "| cl_wide | fF | differential load capacitance, wide IF | 290 | 290 | 290 |" in section
     assert "| idd_off | nA | supply current with EN low | 0.37 | 0.4 | 2.1 |" in section
     assert "| tau_lob | ps |" in section and "| 49 | 70 | 39 |" in section
-    assert "leave g_ref_off (IREF's conductance to VSS with EN low) at 1 nS and v_logic" in section
+    assert "leave g_ref_off (IREF's conductance to VSS with EN low) at 1 pS and v_logic" in section
 
     # the view against the extracted macro, a line a judged corner
     assert view_row(section, "view_gain", "slow")[2:] == ["4.781 dB", "4.706 dB", "+0.075 dB", "-0.5 to 0.5 dB", "met"]

@@ -12,7 +12,7 @@ MODULE = ROOT / "build" / "view" / "fenmix_view.osdi"
 LIBRARY = ROOT / "view" / "fenmix_view.lib"
 PARAMETERS = ".param vdd=1.8 a_rf=12.75m a_lo=0.4"
 HARMONIC = re.compile(r"^\s*1\s+(\S+)\s+(\S+)\s", re.MULTILINE)
-MEASURE = re.compile(r"^(if_level|if_high|if_low)\s*=\s*(\S+)", re.MULTILINE)
+MEASURE = re.compile(r"^(supply|if_level|if_high|if_low)\s*=\s*(\S+)", re.MULTILINE)
 DRAWN = re.compile(r"^\* tt: drawn to the extracted macro's gain of (\S+) dB direct", re.MULTILINE)
 
 
@@ -44,7 +44,7 @@ def run_example(tmp_path, name, a_rf=12.75e-3, a_lo=0.4, a_lob=None):
     assert "error" not in output.lower(), output
     lines = {float(frequency): float(magnitude) for frequency, magnitude in HARMONIC.findall(output)}
     levels = {name: float(value) for name, value in MEASURE.findall(output)}
-    assert set(lines) == {100e6, 1.9e9} and set(levels) == {"if_level", "if_high", "if_low"}, output
+    assert set(lines) == {100e6, 1.9e9} and set(levels) == {"supply", "if_level", "if_high", "if_low"}, output
     assert all(math.isfinite(value) for value in [*lines.values(), *levels.values()])
     return 20 * math.log10(lines[100e6] / lines[1.9e9]), levels
 
@@ -55,6 +55,11 @@ def test_the_example_converts_with_the_transistors_gain(tmp_path):
     print(f"view example: {gain:.3f} dB against the {drawn:.3f} dB that the parameters were drawn to")
     assert gain == pytest.approx(drawn, abs=0.1)
     assert 0 < levels["if_low"] < levels["if_level"] < levels["if_high"] < 1.8
+
+    # the example draws its reference from VDD too, so its supply is the card's idd
+    card = re.search(r"\.model fenmix_view_tt .*?\+ \)", LIBRARY.read_text(), re.DOTALL)[0]
+    idd = float(re.search(r"\bidd=(\S+)", card)[1])
+    assert -levels["supply"] == pytest.approx(idd, rel=1e-3)
 
 
 def test_the_view_compresses_smoothly_and_stays_within_the_supply(tmp_path):

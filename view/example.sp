@@ -44,6 +44,7 @@ set num_threads=1
 
 * settle 20 ns, then record four periods of the 100 MHz IF at the view's 8 ps step
 tran 8p 60n 20n 8p
+meas tran supply avg i(vdd) from=20n to=60n
 meas tran if_level avg v(ifp) from=20n to=60n
 meas tran if_high max v(ifp) from=20n to=60n
 meas tran if_low min v(ifp) from=20n to=60n

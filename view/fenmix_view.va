@@ -66,7 +66,7 @@ parameter real i_tail = 2e-3 from (0:inf);
 parameter real v_tail = 0.2 from (0:inf);
 parameter real i_ref = 10e-6 from (0:inf);
 parameter real v_ref = 0.6 from (0:inf);
-parameter real g_ref_off = 1e-9 from [0:inf);
+parameter real g_ref_off = 1e-12 from [0:inf);
 parameter real v_logic = 0.05 from (0:inf);
 
 real vdd, enabled, buffered, wide;
@@ -147,8 +147,9 @@ analog begin
     // reference pin, held at its level at the reference current
     I(IREF, VSS) <+ V(IREF, VSS) * (enabled * i_ref / v_ref + (1.0 - enabled) * g_ref_off);
 
-    // the rest of each mode's supply current; the tail and the followers draw theirs above
-    I(VDD, VSS) <+ enabled * (idd + buffered * (idd_lobuf - idd) + wide * (idd_wide - idd) - i_tail)
+    // the rest of each mode's supply current; the tail and the followers draw theirs above, and idd
+    // counts the reference's current as the supply testbench does, so it is taken out here
+    I(VDD, VSS) <+ enabled * (idd + buffered * (idd_lobuf - idd) + wide * (idd_wide - idd) - i_tail - i_ref)
                    + (1.0 - enabled) * idd_off;
 end
 endmodule
