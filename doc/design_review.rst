@@ -451,9 +451,9 @@ R51 and R54 of the ninth round belong to the behavioural view.
      - A view whose commutation is a smooth function of the LO is linear in the signal, so with the transconductor's own cubic its IIP3 reads about 4.9 dB high at tt, about 4.0 dB in the buffered mode and 4.9 dB in the wide mode.
      - high
      - The view's transconductor is a tanh, and its saturation current is fitted for each mode and corner so that the view's IM3 at -25 dBm on the worse side, through the view's own IF response, gives the model's whole IIP3. On the re-centred circuit the transconductor's own cubic would have read the IIP3 4.5 dB high at tt, 3.8 dB in the buffered mode and 4.5 dB in the wide mode (3.6 to 5.7 dB over the three corners), by the model's IM3 of each block.
-     - view_iip3 in `signoff run signoff/fenmix_view.toml`: +5.989 dBm on the view against +6.002 dBm on the extracted macro at tt, with the IM3 rising 8.91 and 8.98 dB for the 3 dB step to -22 dBm; tests/test_view_parameters.py (the saturation current back from its IM3, and the known runs giving the model's IIP3 through the view's equations)
+     - view_iip3 in `signoff run signoff/fenmix_view.toml` of the clean-clone CI runs of 4e288f6 and 876535a: +5.989 dBm on the view against +6.002 dBm on the extracted macro at tt, with the IM3 rising 8.91 and 8.98 dB for the 3 dB step to -22 dBm; tests/test_view_parameters.py (the saturation current back from its IM3, and the known runs giving the model's IIP3 through the view's equations)
    * - R54
      - The view's parameters have no source: model.json holds no pin impedances, no follower output impedance, no supply current and no disabled state, and the modes' records exist at tt only. Judging every mode at every corner in CI would not fit the count budget.
      - high
      - `make view-parameters` runs the model testbench in every mode, the supply testbench of every mode, the gain testbench at three LO levels, the buffered gain testbench and the pin testbench view_ports at tt, slow and fast, and view/parameters.py writes one card a corner into view/fenmix_view.lib, which says that it is generated and names its run. CI judges the view's gain at every corner, its IIP3 and its wide gain at 300 MHz at tt and its disabled outputs at every corner, with the view's step set by a tolerance run (8 ps for the gain decks, 4 ps for the two-tone), and a planted fault of the two IF modes' load poles swapped.
-     - the view's rows in `signoff run signoff/fenmix_view.toml` (gain +0.055, +0.072 and +0.041 dB at tt, slow and fast, wide gain -0.001 dB, the fault caught at -1.17 dB) and the count gate of `.ci/run`; tests/test_view_parameters.py (a known record gives known parameters, and a missing or garbled figure fails); the tolerance run in the design notes, section The behavioural view
+     - the view's rows in `signoff run signoff/fenmix_view.toml` of the clean-clone CI runs of 4e288f6 and 876535a (gain +0.055, +0.072 and +0.041 dB at tt, slow and fast, wide gain -0.001 dB, the fault caught at -1.17 dB) and the count gate of `.ci/run`, 5,592,146 time points against 5,850,062, 312,663 of them the view's configuration's; tests/test_view_parameters.py (a known record gives known parameters, and a missing or garbled figure fails); the tolerance run in the design notes, section The behavioural view

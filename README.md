@@ -34,7 +34,7 @@ The whole macro is drawn (layout/fenmix.tcl) and extracted as one layout. The co
 
 ## Results
 
-Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit b9dde12 with an empty HOME on 8 cores of an AMD EPYC guest. That run took 960 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. A clean-clone `.ci/run` of fdd3e5c, whose commits after b9dde12 share code between the model's fits and the datasheet's plots and change documents, passed in 1024 s with every value of every spec/values.csv and every number of each model.json equal to that run's. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
+Each transistor figure below comes from one `signoff run` of every configuration in signoff/, the sign-off runs of one `.ci/run` on a clean clone of commit 876535a with an empty HOME on 8 cores of an AMD EPYC guest. That run took 1111 s in all, and every configuration gave SIGNOFF PASS or, for signoff/fenmix.toml, SIGNOFF OPEN with only the pending edge row of the buffered LO open. Every value of every spec/values.csv and every number of each model.json of the configurations other than the behavioural view's equals that of the clean-clone runs of b9dde12 and fdd3e5c, on the same circuit. The whole macro is extracted as one layout (C only, its parallel fingers merged), and the coils, their 20 fF routes and the coil-terminal capacitance are in the testbench fixture. The model rows come from the model testbench of the same run, whose block decks take the schematic leaves with the extracted macro's wiring lumped by net.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -130,7 +130,7 @@ The macro is drawn by layout/fenmix.tcl, which places the five drawn leaves and 
 | fenmix_buffer | IF source followers, sinks and the wide-IF sinks, headers, pull-downs, the wide-IF enable gates | 77.9 x 27.1 | 2,113 | 518 |
 | fenmix_lobuf | LO buffer: termination, four self-biased LVT inverters, AC-coupled pre-drivers, drivers, coupling caps, decoupling, enable gates | 61.1 x 40.1 | 2,447 | 551 |
 
-Areas and wiring come from each cell's own sign-off run of the b9dde12 clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
+Areas and wiring come from each cell's own sign-off run of the clean-clone `.ci/run` named under Results (NAME.area_um2, NAME.wiring_fF), extracted, C only. The leaves take 29,171 um2 of the macro.
 
 The cm block stands over the LO buffer and the bias block on the left, and the core on the right with the IF buffer over its right end, flipped so that the followers' gates face the core and the IF leaves on the top edge. The gate routes run down a 9 um channel between the two columns on metal3 tracks, with grounded shields between the control lines, the LO tracks and the RF tracks, and each stub that crosses a track crosses its partner too. The coil pins leave the core straight down to the bottom edge, beside RFP and RFN, so the coils sit just outside. The LO buffer fills the corner under the cm block and left of the bias block, which stands 13.79 um further right than before the limiter, so that the bias block's right edge sets the gate channel. LOBP, LOBN and LOBUF run straight out to the left edge. IFW leaves its pin 2 um right of EN along the bottom channel to the core's right edge, and from the core's top on to the buffer's left edge. Its two outputs run on metal4 over the bias block into the gate channel, where the LO tracks come down to meet them, and LOBUF and EN reach the cm block's lane and the EN line on metal1 bars in the gap under the cm block. VSS is a metal5 strap along the bottom and right edges and VDD one along the top and left edges. The floorplan and its channels are in doc/design_notes.md, section The macro drawn.
 
@@ -198,7 +198,7 @@ Run it from the project's root with `ngspice -b view/example.sp`. Give each card
 
 You need ngspice 45, OpenVAF (`openvaf`, for the behavioural view), xschem, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3.11, GNU make, the sign-off command `signoff` and, for the symbol picture, ImageMagick 7 (`magick`). The Makefile installs numpy, scipy, matplotlib and pytest into .venv of the project's own.
 
-Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 365 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
+Run the two-tone testbench at typical, which installs the Python packages into .venv, builds the netlists and the layouts and prints the gain and IIP3 with the whole macro extracted (its three corners took 390 s of ngspice time in the clean-clone run named under Results, on an AMD EPYC guest, and 785 s in the clean-clone run of 75f19ce on an Intel Xeon guest at 2.0 GHz, so a few minutes at tt on one core):
 
     make twotone
 
@@ -206,7 +206,7 @@ Run the tests:
 
     make test
 
-`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro, the leaves and the behavioural view, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves and the view run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 960 s on 8 cores, and a clean-clone run of 1da292a, whose code is that of the named run, on 2 of them (`taskset -c 0,1 bash .ci/run`) took 2865 s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
+`make all` netlists the schematics, builds the LVS schematics of the core, the buffer and the macro (build/lvs), draws every leaf and the macro (build/layout/NAME.gds), writes the macro's LEF (build/lef/fenmix.lef) and merges the parallel fingers of the macro's extraction into the netlist that signoff/fenmix.toml simulates (build/merged/fenmix.spice, fenmix/merge.py). ngspice then evaluates one instance for each transistor instead of one for each finger, with the same waveforms. The two-tone testbench took 785 s of ngspice time for its three corners in the clean-clone run of 75f19ce, against 9,250 s in the clean-clone run of a05a445 with Magic's netlist, both on an Intel Xeon guest at 2.0 GHz (doc/design_notes.md, section The extraction with its fingers merged). `make signoff` runs the whole sign-off of the mixer, and `.ci/run` does what CI does: it installs what it uses, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/. It shares the cores so that the simulations that it starts never add up to more than `nproc`. On 4 or more cores one slot in eight (at least one) serves the configurations of the macro, the leaves and the behavioural view, one core each from a queue that starts with the macro's and the core's, signoff/fenmix.toml runs with about half of the rest as its `-j`, and the model testbenches' decks share the other half and one more slot (on 8 cores: one leaf slot, `-j 4` and 4 model slots). On fewer cores the leaves and the view run first, then the mixer's configuration on every core with one model deck at a time. The clean-clone run named under Results took 1111 s on 8 cores, and a clean-clone run of the same commit on 2 of them (`taskset -c 0,1 bash .ci/run`) took 3544 s. It prints the CPU time of the sign-off runs, which the host moves, and gates on the accepted transient time points of every ngspice run instead: scripts/ci_count.py sums the counts that every deck prints (`rusage accept`) from the logs under build/signoff, and CI fails when the sum passes the budget or a count cannot be read (doc/design_notes.md, section The CI count budget).
 
 ## Sign-off
 
@@ -285,7 +285,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make layout-png` | the layout pictures from the built GDS | seconds |
 | `make symbol-png` | the picture of the macro symbol (doc/fenmix_symbol.png) from xschem's SVG export, rendered by ImageMagick | seconds |
 
-Every record in doc/sweeps was made on the circuit of the clean-clone run named under Results: the model's IIP3 from that run, and every other sweep on the tree of 4763f4d, whose circuit and testbenches are those of b9dde12 (doc/design_notes.md, section The noise re-centred). Those sweeps ran before the model took the buffer's cubic from the core records, which moves their model figures (the IF response's small-signal lines and the model's IIP2) by under 0.002 dB. `make iip2-spread` exits 2 on that record, because the model's systematic IIP2 misses its 1 dB aim and two of the 8 samples lie under their floor; the record keeps both. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
+Every record in doc/sweeps was made on the circuit of the clean-clone run named under Results: the model's IIP3 from the clean-clone run of b9dde12, whose values the named run repeats, and every other sweep on the tree of 4763f4d, whose circuit and testbenches are those of b9dde12 (doc/design_notes.md, section The noise re-centred). Those sweeps ran before the model took the buffer's cubic from the core records, which moves their model figures (the IF response's small-signal lines and the model's IIP2) by under 0.002 dB. `make iip2-spread` exits 2 on that record, because the model's systematic IIP2 misses its 1 dB aim and two of the 8 samples lie under their floor; the record keeps both. The LO sweep settles 200 ns instead of the two-tone testbench's 60 ns, because above the nominal drive the quad gates' DC takes longer to settle.
 
 Every design failure met so far, the recorded runs and the model's parameters at each corner are described in doc/design_notes.md. doc/design_review.rst keeps the findings of the plan's design reviews.
 

@@ -1921,11 +1921,15 @@ At 8 ps the two-tone's upper IM3 rose 10.29 dB for the 3 dB step and its IIP3 re
 | view_wide_gain, 1.900 GHz to 300 MHz (view / macro, dB) | within 0.5 dB | -0.001 (4.912 / 4.913) | | |
 | view_if_off, the view's IF with EN low | at most 100 mV | 1.6e-12 mV | 4.3e-11 mV | 0 mV |
 
-The IM3 rose 8.91 dB on the view and 8.98 dB on the macro for the 3 dB step of the two-tone. The planted fault view_poles_swapped, the two IF modes' load poles swapped in the .va, moved the wide gain by -1.17 dB, so view_wide_gain caught it. With the buffered LO at -16, -10 and -4 dBm across the termination, the view alone read 5.928, 5.932 and 5.926 dB (tests/test_view_example.py), against the transistors' 5.977 dB at -10 dBm that kc_lobuf was drawn to. Driven at +6 dBm the view's gain falls to 0.3 dB with the IF pins within the supply.
+The wide row's stimulus is that of model_wide's comparison run, to which a_if_wide is drawn, so that row judges the view's equations, its step and the freshness of its parameters rather than a prediction. The direct row runs at another tone and IF than the comparison run that kc is drawn to, and the IIP3 row against the model's IM3, so those two also judge the model's IF response and its IM3. The IM3 rose 8.91 dB on the view and 8.98 dB on the macro for the 3 dB step of the two-tone. The planted fault view_poles_swapped, the two IF modes' load poles swapped in the .va, moved the wide gain by -1.17 dB, so view_wide_gain caught it. With the buffered LO at -16, -10 and -4 dBm across the termination, the view alone read 5.928, 5.932 and 5.926 dB (tests/test_view_example.py), against the transistors' 5.977 dB at -10 dBm that kc_lobuf was drawn to. Driven at +6 dBm the view's gain falls to 0.3 dB with the IF pins within the supply.
 
 ### Runs
 
 A `.ci/run` on a clean clone of 4e288f6 (8 cores, empty HOME, CI=true, with other simulations on the machine for its first 10 minutes) passed in 1091 s, 925 s of it in the sign-off runs with 73 core-minutes, with 716 tests. signoff/fenmix_view.toml gave SIGNOFF PASS, with every figure of the table above, in the leaves' queue beside signoff/fenmix.toml. Its runs made 312,663 of the 5,592,146 accepted time points against the budget of 5,850,062: 57,573 for the gain part at three corners, 240,046 for the two-tone at tt (160,024 of them the macro's), 7,522 for the wide part and 7,522 for the fault. Every value of the other configurations' spec/values.csv and every number of each model.json equalled those of the clean-clone run of fdd3e5c.
+
+The commit after it takes the reference's 10 uA out of the view's VDD branch, because the supply testbench counts the IREF pin's current in idd_on_ma and the view's IREF draws it from its own source, and gives IREF with EN low 1 pS to VSS instead of 1 nS, which drew 1.8 nA against the macro's 0.37 nA of disabled current at tt. Neither touches a figure that a row reads. A `.ci/run` on a clean clone of 876535a, the run named in the README (8 cores, empty HOME, CI=true, nothing else running), passed in 1111 s, 918 s of it in the sign-off runs with 72 core-minutes, with 736 tests and the same 5,592,146 time points. Every value of every configuration's spec/values.csv, the view's among them, and every number of each model.json equalled those of the run of 4e288f6, and the datasheet generator on its outputs wrote doc/datasheet.md and its pictures byte for byte as committed. Its queue of the macro, the leaves and the view ended at 659 s, before signoff/fenmix.toml at 918 s, so the view's configuration does not lengthen CI on 8 cores. A time point of the view costs about a fiftieth of the macro's: the view's two-tone made 80,022 points in 1.3 s of ngspice time, the macro's 160,024 in 138.8 s.
+
+A `.ci/run` on a clean clone of 876535a on 2 of the cores (`taskset -c 0,1`, nothing else running) passed in 3544 s, 3364 s of it in the sign-off runs with 74 core-minutes, with 736 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the 8-core run, and the same time points. The leaves and the view ran first in two slots and ended at 450 s, and signoff/fenmix.toml took the rest (spec check 2022 s, faults check 892 s, against 1665 and 853 s in the 2-core run of 1da292a, on a host that also gave 72 core-minutes on 8 cores against 60 to 63 before).
 
 ## Design failures
 
