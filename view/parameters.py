@@ -13,6 +13,13 @@ import numpy as np
 from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from fenmix.model import tone_amplitude  # noqa: E402
+from fenmix.tones import F1, F2, LO  # noqa: E402
+from view_runs import LO_LEVELS_V as LO_LEVELS  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 MODES = {"direct": "model", "lobuf": "model_lobuf", "wide": "model_wide"}
 
@@ -23,14 +30,11 @@ LOBUF_EMF = 0.1414
 IF_LOAD_OHMS = 500.0
 IF_LOAD_FARADS = 2e-12
 REFERENCE_AMPS = 10e-6
-LO_LEVELS = (0.317731, 0.4, 0.50357)
 
 # tone plan of the judged figures
-RF_PAIR = (1.9e9, 1.92e9)
-LO = 1.8e9
+RF_PAIR = (F1, F2)
 LO_WIDE = 1.6e9
 PIN_DBM = -25.0
-SOURCE_DIFFERENTIAL_OHMS = 100.0
 
 # The limiter's knee keeps the buffered gain within 0.02 dB over -16 to -4 dBm on LOBP and LOBN, and
 # a 10 to 90% edge of a single pole is ln 9 time constants
@@ -144,11 +148,6 @@ def tanh_fundamental(x):
     """Return the fundamental of tanh(x sin wt), which is 4/pi for a hard limiter."""
     phase = 2 * np.pi * np.arange(PHASE_SAMPLES) / PHASE_SAMPLES
     return float(2 * np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)))
-
-
-def tone_amplitude(pin_dbm):
-    """Return the differential peak of one tone of pin_dbm across 100 ohm."""
-    return math.sqrt(2 * SOURCE_DIFFERENTIAL_OHMS * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 def im3_ratio(gm, saturation, amplitude):
@@ -410,7 +409,7 @@ def generate(runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the view's parameters from the runs of make view-runs.")
+    parser = argparse.ArgumentParser(description="Write the view's parameters from the runs of make view-parameters.")
     parser.add_argument("--runs", default=str(ROOT / "build" / "view"), help="folder of the runs' records")
     parser.add_argument("--out", default=str(ROOT / "view" / "fenmix_view.lib"), help="the include to write")
     arguments = parser.parse_args(argv)
