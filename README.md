@@ -278,7 +278,7 @@ Each sweep below runs the testbenches through `signoff sim ... --at`, so sign-of
 | `make twotone-tolerance` | the two-tone at tt as it is and with reltol and the maximum step halved, and how far IM3 moves | 4 minutes |
 | `make sweep-lo` | gain and IIP3 at tt and slow with the LO source -4 to +4 dB around 0.4 V, after 200 ns of settling | 12 minutes |
 | `make degeneration-resistance` | gain at fast and IIP3 at slow with 2.8 ohm more in each degeneration path, on a copy of the tree | 2 minutes |
-| `make view-parameters` | the model testbench in every mode, the supply testbench of every mode, the gain testbench at three LO levels, the buffered gain testbench and the pin testbench view_ports at tt, slow and fast (build/view), then view/fenmix_view.lib from them | 16 minutes |
+| `make view-parameters` | the model testbench in every mode, the supply testbench of every mode, the gain testbench at three LO levels, the buffered gain testbench and the pin testbench view_ports at tt, slow and fast (build/view), then view/fenmix_view.lib from them | 16 minutes, alone with its default VIEW_JOBS=4 on the tree of 83ca5ec |
 | `make view-step` | the view's gain, two-tone and wide decks at tt at each part's step (8, 4 and 8 ps) and at half of it, without the transistors | seconds |
 | `make model-iip3` | the model's IIP3 beside the iip3 row, from the last `signoff run` | seconds |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of every configuration, doc/sweeps and the view's cards in view/fenmix_view.lib | seconds |
