@@ -41,15 +41,19 @@ PIN_DESCRIPTIONS = {
     "VDD": "1.62 to 1.98 V",
     "VSS": "substrate and every source return",
     **dict.fromkeys(("RFP", "RFN"), "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"),
-    **dict.fromkeys(("LOP", "LON"), "direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, "
-                                    "used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high"),
+    **dict.fromkeys(("LOP", "LON"), "direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, DC-coupled to the direct "
+                                    "LO switches, which a DC level turns off, so drive it with no DC level (centred "
+                                    "on VSS), used while LOBUF is low, and it may carry up to 0.8 V peak per side "
+                                    "while LOBUF is high"),
     "IREF": "10 uA into the pin while enabled, opened while disabled",
-    "EN": "active high at VDD level",
+    "EN": "active high at VDD level. Raise it after VDD has settled, because with EN high as VDD ramps the IF takes "
+          "longer than the 500 ns wake-up limit to settle.",
     **dict.fromkeys(("IFP", "IFN"), "100 MHz IF, or up to 300 MHz while IFW is high, into 2 pF per side and 1 kohm across"),
     **dict.fromkeys(("DEGP", "DEGN", "TAIL"), "one 8.25 nH coil of Q 10 from each of DEGP and DEGN to TAIL"),
     **dict.fromkeys(("LOBP", "LOBN"), "buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, "
                                       "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low"),
-    "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON",
+    "LOBUF": "high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON. After "
+             "LOBUF falls with EN high, the direct LO takes longer than a wake-up from EN to reach the IF.",
     "IFW": "high at VDD level selects the wide IF of up to 300 MHz, low the default 100 MHz IF, and it may be high "
            "together with LOBUF",
 }
@@ -1560,6 +1564,8 @@ def view_section(inputs, view):
          "high at 1.920 GHz, where the view_gain row compares it."),
         ("Wake-up time", "EN is a smooth level without delay, so the view wakes at once. The wakeup rows give the "
          "macro's."),
+        ("DC level of LOP and LON", "The view commutates on LOP less LON alone, so it still converts with a DC "
+         "level on the LO pins that stops the macro."),
         ("LO pins' impedance with the LO running", "The pin testbench's AC analysis runs at the switches' balanced "
          "point, so the LO pins keep the small-signal impedance of that point at every LO level."),
         ("Supply and temperature other than each card's corner", "Each card holds the figures of its own corner. The view's "
@@ -1750,7 +1756,8 @@ def document(inputs, rows):
         "The rows below are those of the default mode, with the direct LO. "
         "Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the "
         "worse of the two tones is given. A cell reads \"not judged\" where the specification holds the row at other "
-        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro.",
+        "corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro. The wakeup row "
+        "is timed from EN rising with VDD settled.",
         "",
         table,
         "",

@@ -115,6 +115,10 @@ def test_datasheet_from_hand_made_runs(inputs, tmp_path):
     assert bias[2:5] == ["4.49 dB", "5.20 dB", "3.45 dB"]
     assert bias[6] == "extracted, signoff run signoff/fenmix_bias.toml"
 
+    # the wake-up row's start
+    results = text.split("\n## Results over corners\n")[1].split("\n|")[0]
+    assert "The wakeup row is timed from EN rising with VDD settled." in results
+
     # the worse of two offsets, in either order
     assert table_row(text, "if_offset")[2:5] == ["7.36 mV", "-8.21 mV", "not judged"]
 
@@ -208,6 +212,11 @@ def test_pin_table_from_hand_made_lef(inputs, tmp_path):
     assert rows["RFP"][5] == "RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip"
     assert rows["IREF"][5] == "10 uA into the pin while enabled, opened while disabled"
     assert rows["LOP"][5].startswith("direct LO at 1.800 GHz")
+    assert ("DC-coupled to the direct LO switches, which a DC level turns off, so drive it with no DC level "
+            "(centred on VSS)") in rows["LOP"][5]
+    assert rows["EN"][5].startswith("active high at VDD level. Raise it after VDD has settled")
+    assert rows["LOBUF"][5].endswith("After LOBUF falls with EN high, the direct LO takes longer than a wake-up from "
+                                     "EN to reach the IF.")
     assert rows["LOP"][5].endswith("used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high")
     assert rows["LOBN"][5] == ("buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, "
                                "used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low")
@@ -691,6 +700,8 @@ def test_view_section_from_hand_made_runs(inputs, tmp_path):
     assert "| Effective cubic of each mode |" in section and "| Noise |" in section
     assert "the model's y1 at tt falls 0.08 dB from 1.900 to 1.920 GHz (signoff run signoff/fenmix.toml)" in section
     assert "| LOBUF and IFW high together |" in section
+    assert ("| DC level of LOP and LON | The view commutates on LOP less LON alone, so it still converts with a DC "
+            "level on the LO pins that stops the macro. |") in section
 
     # the cards of every corner, and the parameters that they leave at the module's defaults
     assert "from the runs of make view-parameters, hand-made from no run, as the header" in section

@@ -48,7 +48,7 @@ Each transistor figure below comes from one `signoff run` of every configuration
 | Enabled supply current | at most 5.2 mA | 4.44 mA | | | met, extracted |
 | Disabled supply current (VDD and IREF pins) | at most 1 uA | | | 0.002 uA | met, extracted |
 | IF outputs with EN low | at most 100 mV | 0.002 mV | 0.001 mV | 0.004 mV | met, extracted |
-| Wake-up to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 110.5 ns | 55.5 ns | met, extracted |
+| Wake-up from EN rising with VDD settled to within 1 dB of the final IF amplitude | at most 500 ns | 72.5 ns | 110.5 ns | 55.5 ns | met, extracted |
 | Quad oxide voltage with EN low and the LO running (a row of the project's own) | at most 1.98 V | 0.21 V | 0.37 V | 0.12 V | met, extracted |
 | Model gain against the transistors | at most 0.5 dB | 0.14 dB | 0.21 dB | 0.08 dB | met, model |
 | Noise figure, an estimate from block .noise densities (stretch) | at most 14 dB | 12.42 dB | 11.00 dB | 13.68 dB | met, model |
@@ -161,13 +161,13 @@ The pictures are made from the built GDS by scripts/layout_png.py (`make layout-
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and every source return |
 | RFP, RFN | input | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
-| LOP, LON | input | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low; while LOBUF is high they may carry a direct LO of up to 0.8 V peak per side |
+| LOP, LON | input | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, DC-coupled to the direct LO switches, which a DC level turns off, so drive it with no DC level (centred on VSS), used while LOBUF is low; while LOBUF is high they may carry a direct LO of up to 0.8 V peak per side |
 | IREF | input | 10 uA into the pin while enabled, opened while disabled |
-| EN | input | active high at VDD level |
+| EN | input | active high at VDD level. Raise it after VDD has settled, because with EN high as VDD ramps the IF takes longer than the 500 ns wake-up limit to settle. |
 | IFP, IFN | output | 100 MHz IF (up to 300 MHz with IFW high) into 2 pF per side and 1 kohm across, within 0.1 V of VSS while disabled |
 | DEGP, DEGN, TAIL | to the coils | one 8.25 nH coil of Q 10 at 1.9 GHz from each of DEGP and DEGN to TAIL |
 | LOBP, LOBN | input | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high; while LOBUF is low they may carry up to -4 dBm |
-| LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
+| LOBUF | input | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON. After LOBUF falls with EN high, the direct LO takes longer than a wake-up from EN to reach the IF. |
 | IFW | input | high at VDD level selects the wide IF (flat to 300 MHz), low the 100 MHz IF with its output filter; may be high together with LOBUF |
 
 The subcircuit that you instantiate is `fenmix VDD VSS RFP RFN LOP LON IREF EN IFP IFN DEGP DEGN TAIL LOBP LOBN LOBUF IFW` in spice/fenmix.spice. The two degeneration coils are placed outside the macro, so you provide them, each from DEGP or DEGN to TAIL with its series loss of 2 pi 1.9 GHz L / 10. The testbench fixture benches/fixture.spice holds the coils, 20 fF route estimates from DEGP, DEGN and TAIL out to the coils, and a capacitor of `c_coil` (a .param, 0 by default) from each of DEGP and DEGN to ground. Keep the capacitance that your floorplan adds at each coil terminal under 100 fF per side. `signoff sim signoff/fenmix.toml twotone --corner CORNER --at c_coil=6e-14` runs the two-tone testbench with 60 fF there. `make coil-capacitance` gave 2.42 dB of gain at fast with 100 fF more on each of DEGP and DEGN and 1.24 dB with 200 fF, under the 2 dB row (recorded before the macro was drawn, with every leaf extracted from its own layout, doc/design_notes.md, section Sweeps on the re-centred injectors).

@@ -1931,6 +1931,35 @@ The commit after it takes the reference's 10 uA out of the view's VDD branch, be
 
 A `.ci/run` on a clean clone of 876535a on 2 of the cores (`taskset -c 0,1`, nothing else running) passed in 3544 s, 3364 s of it in the sign-off runs with 74 core-minutes, with 736 tests, the same verdicts, every value of spec/values.csv and every number of each model.json equal to the 8-core run, and the same time points. The leaves and the view ran first in two slots and ended at 450 s, and signoff/fenmix.toml took the rest (spec check 2022 s, faults check 892 s, against 1665 and 853 s in the 2-core run of 1da292a, on a host that also gave 72 core-minutes on 8 cores against 60 to 63 before).
 
+## The LO pins' DC, the supply ramp and a LOBUF fall
+
+The pin tables of the README and the datasheet called LOP and LON AC-coupled on chip, said nothing of when EN may rise against the supply, and gave no time for a change of LOBUF. Each of the three led a user astray. Runs of the whole extracted macro outside the project's testbenches found them, with the fixture's coils of Q 10, 2 pF per side and 1 kohm across at the IF, RF and LO from 50 ohm per side, and EN, LOBUF and IFW driven by kit buffers from VDD. Those runs are not kept in the project and were not repeated for these notes, so their figures below are as they were found and none of them stands in the README or the datasheet. The causes below were read in xschem/fenmix_cm.sch, and the testbenches' conditions in benches/wakeup.sp, benches/toggle_lobuf.sp, fenmix/toggle.py and benches/fixture.spice.
+
+### LOP and LON are DC-coupled
+
+Each pin is the source of a pin-side direct LO switch, M6 and M7 (nfet_01v8_lvt 40 / 0.15 um, gate on DIRECT_ON at the LO_CM level), which reaches its coupling cap's plate through the plate-side switch M18 or M19. In the direct mode M15 holds PLATE_BIAS at VSS, so the plates sit at the pins' DC only while the pins have none. A DC level on the pins takes the switches' Vgs down and turns them off. The fixture drives the LO with no DC level, so no testbench met the case. At tt, with one tone of -25 dBm at 1.900 GHz and the direct LO at 0.4 V peak a side, those runs read:
+
+| DC level on LOP and LON | Conversion gain, 190 to 200 ns after the operating point |
+| --- | --- |
+| 0 V | 5.60 dB |
+| 0.3 V | 5.31 dB |
+| 0.5 V | 2.96 dB |
+| 0.9 V | -27.07 dB |
+
+The behavioural view read 5.60 dB on 0.9 V as well, because it commutates on LOP less LON alone.
+
+### EN rising with the supply
+
+The wakeup row is judged by benches/wakeup.sp, which raises EN at 20 ns from the disabled operating point with VDD settled. With EN low, M4 (pfet_01v8 1 / 0.15 um on EN) presets LO_CM to VDD, so an EN edge only brings it down to ICM through M3. With EN tied to VDD as the supply ramps, LO_CM must instead charge up from ICM through M3 alone (pfet_01v8 40 / 0.35 um, source at ICM, n-well at VDD), whose body effect leaves it little overdrive at slow, and DIRECT_ON, taken from LO_CM, holds the direct LO switches off until LO_CM is nearly up. With the supply ramped from 0 in 1 ns, the LO and one tone running and EN tied to VDD, the IF came within 1 dB of its final amplitude 524 ns (tt), 1194 ns (slow) and 1764 ns (ss, 1.98 V, -40 C) after the ramp, and 224 ns at slow with EN raised 100 ns after the same ramp.
+
+### A LOBUF fall
+
+When LOBUF falls with EN high, the direct switches close, the plates discharge into them and kick LO_CM down, and LO_CM recharges through M3 as above. benches/toggle_lobuf.sp compares the operating points 500 to 600 ns after the fall at tt, where the return is complete, and no row reads the IF amplitude after it. In those runs the IF came within 1 dB of the direct mode's amplitude 341 ns (tt) and 845 ns (slow) after LOBUF fell, and at slow it stayed about 35 dB down for the first 700 ns.
+
+### The documents
+
+The pin tables of both documents now say that LOP and LON are DC-coupled to the direct LO switches and must be driven with no DC level, that EN must rise after VDD has settled, and that after LOBUF falls the direct LO takes longer than a wake-up from EN to reach the IF. The README names the wake-up row by its start, the datasheet's section Results over corners says when the wakeup row is timed from, and its table of what the behavioural view leaves out holds the LO pins' DC level. No circuit, testbench, row or limit changed, and no testbench of the project drives a DC level on the LO pins, EN on a supply ramp or the IF after a LOBUF fall.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -2003,6 +2032,9 @@ A `.ci/run` on a clean clone of 876535a on 2 of the cores (`taskset -c 0,1`, not
 | A 3.4 um shift resistor in fenmix_cm failed DRC (met1.2). | Its ICM strap came within 0.14 um of a metal1 neighbour above the resistor. | The resistor is 3.3 um long, which still raises LO_CM by about 4 mV. |
 | The view's IF response missed the model's by 0.61 dB over 20 to 600 MHz at tt. | One pole, the load's, against a response that falls as a second-order one with a Q of about 0.51, the load and the followers. | The followers have a pole of their own (tau_if, tau_if_wide), fitted with the load's; the fit holds within 0.10 dB at every corner. |
 | The view's two-tone read its IIP3 0.3 dB low and its upper IM3 rose 10.29 dB for the 3 dB step, so the two-tone check refused it. | A maximum step of 8 ps, at which the integration error of the strong sum-frequency currents at the view's load folds into an IM3 62 dB under its tones. | The view's two-tone runs at 4 ps, where halving the step moves the IIP3 by 0.056 dB, and its gain and wide decks at 8 ps. |
+| The pin tables called LOP and LON AC-coupled on chip, and the macro stopped converting with the LO on a DC level of 0.9 V (section The LO pins' DC, the supply ramp and a LOBUF fall). | Each pin is the source of a direct LO switch whose gate sits at the LO_CM level, and the plates behind it are held at VSS, so a DC level on the pin turns the switch off. | The pin tables say that LOP and LON are DC-coupled to the direct LO switches and must be driven with no DC level (centred on VSS), and the datasheet's view section says that the view still converts there. |
+| With EN tied to VDD as the supply ramped, the IF took longer than 500 ns to settle. | LO_CM is preset to VDD only while EN is low, and otherwise charges from ICM through M3 alone, which has little overdrive at slow. | The pin tables say that EN must rise after VDD has settled, and both documents say that the wake-up row is timed from EN rising with VDD settled. |
+| After LOBUF fell with EN high, the direct LO took longer than a wake-up to reach the IF. | The closing direct switches discharge the plates into LO_CM, which recharges through M3. | The pin tables' LOBUF rows say so. |
 
 ## CPU time
 
