@@ -16,10 +16,10 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | VSS | INOUT | GROUND | right, bottom | met5 | 140.420 (right), 5.000 (bottom) | substrate and every source return |
 | RFP | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
 | RFN | INPUT | SIGNAL | bottom | met3 | 3.000 | RF at 1.900 GHz from 50 ohm per side, AC-coupled on chip |
-| LOP | INPUT | SIGNAL | left | met3 | 0.895 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
-| LON | INPUT | SIGNAL | left | met3 | 0.905 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, AC-coupled on chip, used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
+| LOP | INPUT | SIGNAL | left | met3 | 0.895 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, DC-coupled to the direct LO switches, which a DC level turns off, so drive it with no DC level (centred on VSS), used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
+| LON | INPUT | SIGNAL | left | met3 | 0.905 | direct LO at 1.800 GHz, 0.4 V peak per side from 50 ohm, DC-coupled to the direct LO switches, which a DC level turns off, so drive it with no DC level (centred on VSS), used while LOBUF is low, and it may carry up to 0.8 V peak per side while LOBUF is high |
 | IREF | INPUT | SIGNAL | bottom | met3 | 0.400 | 10 uA into the pin while enabled, opened while disabled |
-| EN | INPUT | SIGNAL | bottom | met3 | 0.400 | active high at VDD level |
+| EN | INPUT | SIGNAL | bottom | met3 | 0.400 | active high at VDD level. Raise it after VDD has settled, because with EN high as VDD ramps the IF takes longer than the 500 ns wake-up limit to settle. |
 | IFP | OUTPUT | SIGNAL | top | met3 | 1.500 | 100 MHz IF, or up to 300 MHz while IFW is high, into 2 pF per side and 1 kohm across |
 | IFN | OUTPUT | SIGNAL | top | met3 | 1.500 | 100 MHz IF, or up to 300 MHz while IFW is high, into 2 pF per side and 1 kohm across |
 | DEGP | INOUT | SIGNAL | bottom | met3 | 5.130 | one 8.25 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
@@ -27,7 +27,7 @@ Fenmix is a double-balanced Gilbert-cell down-conversion mixer for a 1.9 GHz rec
 | TAIL | INOUT | SIGNAL | bottom | met3 | 2.000 | one 8.25 nH coil of Q 10 from each of DEGP and DEGN to TAIL |
 | LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
-| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
+| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON. After LOBUF falls with EN high, the direct LO takes longer than a wake-up from EN to reach the IF. |
 | IFW | INPUT | SIGNAL | bottom | met3 | 0.400 | high at VDD level selects the wide IF of up to 300 MHz, low the default 100 MHz IF, and it may be high together with LOBUF |
 
 The direction, use, side, metal and width of each pin are read from the macro's LEF, which `make lef` writes with Magic from the macro's GDS (build/lef/fenmix.lef). The width is the length of the pin's shape along the edge of the macro, and a supply strap that runs into a corner is given on both of its sides.
@@ -53,7 +53,7 @@ You can place the macro in xschem with xschem/fenmix.sym, whose pins follow the 
 
 ## Results over corners
 
-The rows below are those of the default mode, with the direct LO. Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the worse of the two tones is given. A cell reads "not judged" where the specification holds the row at other corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro.
+The rows below are those of the default mode, with the direct LO. Gain and IIP3 are referred to the differential RF voltage at the pins, with power across 100 ohm, and the worse of the two tones is given. A cell reads "not judged" where the specification holds the row at other corners only. The offset row is |mean| + 3 sigma of 30 mismatch samples of the extracted macro. The wakeup row is timed from EN rising with VDD settled.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -92,7 +92,7 @@ With LOBUF high the mixer takes its LO from LOBP and LOBN instead of LOP and LON
 | --- | --- | --- | --- | --- | --- | --- |
 | LOBP | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
 | LOBN | INPUT | SIGNAL | left | met3 | 1.000 | buffered LO at 1.800 GHz, -16 to -4 dBm across the on-chip 100 ohm termination, used while LOBUF is high, and it may carry up to -4 dBm while LOBUF is low |
-| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON |
+| LOBUF | INPUT | SIGNAL | left | met3 | 0.300 | high at VDD level selects the buffered LO on LOBP and LOBN, low the direct LO on LOP and LON. After LOBUF falls with EN high, the direct LO takes longer than a wake-up from EN to reach the IF. |
 
 ### Buffered operating conditions
 
@@ -308,6 +308,7 @@ The view leaves these out:
 | LO at the RF pins | The input pins are passive networks of their own, so no LO reaches the RF pins. Section LO at the RF pins gives the macro's. |
 | RF response of the transconductor | The view's gm is flat, while the model's y1 at tt falls 0.07 dB from 1.900 to 1.920 GHz (signoff run signoff/fenmix.toml). The view therefore reads about that much high at 1.920 GHz, where the view_gain row compares it. |
 | Wake-up time | EN is a smooth level without delay, so the view wakes at once. The wakeup rows give the macro's. |
+| DC level of LOP and LON | The view commutates on LOP less LON alone, so it still converts with a DC level on the LO pins that stops the macro. |
 | LO pins' impedance with the LO running | The pin testbench's AC analysis runs at the switches' balanced point, so the LO pins keep the small-signal impedance of that point at every LO level. |
 | Supply and temperature other than each card's corner | Each card holds the figures of its own corner. The view's gain, IIP3, levels and currents move neither with VDD, which sets only the control pins' threshold, nor with the deck's temperature. |
 | LOBUF and IFW high together | The view composes this mode from the parameters of the two modes without a fit of its own, because no run of make view-parameters sets both. |

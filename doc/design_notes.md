@@ -1960,6 +1960,8 @@ When LOBUF falls with EN high, the direct switches close, the plates discharge i
 
 The pin tables of both documents now say that LOP and LON are DC-coupled to the direct LO switches and must be driven with no DC level, that EN must rise after VDD has settled, and that after LOBUF falls the direct LO takes longer than a wake-up from EN to reach the IF. The README names the wake-up row by its start, the datasheet's section Results over corners says when the wakeup row is timed from, and its table of what the behavioural view leaves out holds the LO pins' DC level. No circuit, testbench, row or limit changed, and no testbench of the project drives a DC level on the LO pins, EN on a supply ramp or the IF after a LOBUF fall.
 
+A `.ci/run` on a clean clone of 1d51619, which carries the new words (8 cores, empty HOME, CI=true, nothing else running), passed in 1134 s, 942 s of it in the sign-off runs with 73 core-minutes, with 736 tests, the same verdicts and the same 5,592,146 accepted time points. `make datasheet` on its outputs wrote doc/datasheet.md again with only the new words changed and every picture byte for byte as committed, so every figure of the datasheet equals that of the clean-clone run of 876535a that the README names.
+
 ## Design failures
 
 | Failure | Cause | Fix |
