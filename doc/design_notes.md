@@ -1933,7 +1933,7 @@ A `.ci/run` on a clean clone of 876535a on 2 of the cores (`taskset -c 0,1`, not
 
 ## The LO pins' DC, the supply ramp and a LOBUF fall
 
-The pin tables of the README and the datasheet called LOP and LON AC-coupled on chip, said nothing of when EN may rise against the supply, and gave no time for a change of LOBUF. Each of the three led a user astray. Runs of the whole extracted macro outside the project's testbenches found them, with the fixture's coils of Q 10, 2 pF per side and 1 kohm across at the IF, RF and LO from 50 ohm per side, and EN, LOBUF and IFW driven by kit buffers from VDD. Those runs are not kept in the project and were not repeated for these notes, so their figures below are as they were found and none of them stands in the README or the datasheet. The causes below were read in xschem/fenmix_cm.sch, and the testbenches' conditions in benches/wakeup.sp, benches/toggle_lobuf.sp, fenmix/toggle.py and benches/fixture.spice.
+The pin tables of the README and the datasheet called LOP and LON AC-coupled on chip, said nothing of when EN may rise against the supply, and gave no time for a change of LOBUF. Each of the three led a user astray. Runs of the whole extracted macro outside the project's testbenches found them, with the fixture's coils of Q 10, 2 pF per side and 1 kohm across at the IF, RF and LO from 50 ohm per side, and EN, LOBUF and IFW driven by kit buffers from VDD. Those runs are not kept in the project and were not repeated for these notes, so their figures below are as they were found and none of them stands in the README or the datasheet. The devices and their connections below were read in xschem/fenmix_cm.sch, and the testbenches' conditions in benches/wakeup.sp, benches/toggle_lobuf.sp, fenmix/toggle.py and benches/fixture.spice. The causes are reasoned from the schematic, and no run of the project's own checked them.
 
 ### LOP and LON are DC-coupled
 
